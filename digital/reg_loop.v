@@ -26,9 +26,13 @@
 //   BLANK  N_BLANK edges: div_rst=0, run=0 (synchroniser flushes the stale
 //                         comparator decision taken with the tap in reset)
 //   REG    2**K edges   : div_rst=0, run <= cmp_s each edge, ready set
+//   PRE    1 edge       : div_rst=0, run=0 (guard: clk_gate finishes the
+//                         phi1/phi2 pair in flight before the tap is reset)
 //   REF    N_REF edges  : div_rst=1, run=0 (pump paused during refresh)
-//   then BLANK, REG, REF, BLANK, REG ... while en=1.
-// run and div_rst are never high together. In reset / en=0: run=0,
+//   then BLANK, REG, PRE, REF, BLANK, REG ... while en=1.
+// run and div_rst are never high together, and with clk_gate no phi pulse
+// occurs while div_rst=1 (en=1). When en falls div_rst rises at once; a
+// phi pair already started in clk_gate still completes. In reset / en=0: run=0,
 // div_rst=1, ready=0 (safe: pump stopped, divider held).
 //
 // `define PLANT_FAULT (test only): run follows cmp_s in every enabled state,
@@ -47,9 +51,14 @@ module reg_loop #(
     output reg  div_rst,
     output reg  ready
 );
-    localparam S_OFF = 3'd0, S_INIT = 3'd1, S_BLANK = 3'd2, S_REG = 3'd3, S_REF = 3'd4;
-    localparam CW = 8;                        // short counter width
+    localparam S_OFF = 3'd0, S_INIT = 3'd1, S_BLANK = 3'd2, S_REG = 3'd3, S_REF = 3'd4, S_PRE = 3'd5;
+    localparam CMAX = (N_INIT > N_REF) ? ((N_INIT > N_BLANK) ? N_INIT : N_BLANK)
+                                       : ((N_REF > N_BLANK) ? N_REF : N_BLANK);
+    localparam CW = (CMAX > 1) ? $clog2(CMAX) : 1;   // short counter width
     localparam [K-1:0] PMAX = {K{1'b1}};
+    /* verilator lint_off WIDTHTRUNC */
+    localparam [CW-1:0] C_INIT = N_INIT - 1, C_REF = N_REF - 1, C_BLANK = N_BLANK - 1;
+    /* verilator lint_on WIDTHTRUNC */
 
     reg [1:0]    sync;                        // 2-flop synchroniser
     wire         cmp_s = sync[1];
@@ -76,12 +85,12 @@ module reg_loop #(
 `endif
             case (state)
             S_OFF: begin
-                state <= S_INIT; cnt <= N_INIT - 1; div_rst <= 1'b1;
+                state <= S_INIT; cnt <= C_INIT; div_rst <= 1'b1;
             end
             S_INIT, S_REF: begin
                 div_rst <= 1'b1;
                 if (cnt == 0) begin
-                    state <= S_BLANK; cnt <= N_BLANK - 1; div_rst <= 1'b0;
+                    state <= S_BLANK; cnt <= C_BLANK; div_rst <= 1'b0;
                 end else
                     cnt <= cnt - 1'b1;
             end
@@ -96,12 +105,15 @@ module reg_loop #(
             end
             S_REG: begin
                 if (pcnt == PMAX) begin
-                    state <= S_REF; cnt <= N_REF - 1; div_rst <= 1'b1;
+                    state <= S_PRE;           // run=0, divider not yet reset
                 end else begin
                     pcnt <= pcnt + 1'b1;
                     run <= cmp_s;
                     if (!cmp_s) ready <= 1'b1;
                 end
+            end
+            S_PRE: begin
+                state <= S_REF; cnt <= C_REF; div_rst <= 1'b1;
             end
             default: begin
                 state <= S_OFF; div_rst <= 1'b1;

@@ -86,9 +86,9 @@ module tb_clk_gate;
             endcase
         end
         // asynchronous reset while running: phases forced low (pulse may be cut)
-        en = 1; run = 1; #100; trunc = 1; rst_n = 0; p1 = 0; p2 = 0; #0.1;
+        en = 1; run = 1; #100; trunc = 1; rst_n = 0; p1 = 0; p2 = 0; #1.5; // gate-level flops: 1 ns unit delay
         checks = checks + 1; if (phi1 | phi2) err("not low immediately in reset");
-        #49.9; rst_n = 1; #20; trunc = 0;
+        #48.5; rst_n = 1; #20; trunc = 0;
         en = 0; #60; checks = checks + 1; if (phi1 | phi2 | (p1 != p2)) err("final stop");
         if (errors == 0) $display("PASS clk_gate (%0d checks, %0d pulse pairs)", checks, pairs);
         else             $display("FAIL clk_gate (%0d errors / %0d checks)", errors, checks);

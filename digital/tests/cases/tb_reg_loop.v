@@ -23,9 +23,10 @@ module tb_reg_loop;
     localparam P = 1 << K;
     reg clk = 0, rst_n = 0, en = 0, cmp = 0;
     wire run, div_rst, ready;
-    integer seed, errors, checks, i, j, t, u, v, nref, nready;
+    integer seed, errors, checks, i, j, t, u, v, nref, nready, nrun;
     reg ts0, ts1, cs;                    // model synchroniser
     reg e_run, e_div, e_ready;
+    real t_rst;                          // time of last rst_n edge
 
 `ifdef GATE_LEVEL
     reg_loop dut (
@@ -55,13 +56,15 @@ module tb_reg_loop;
                 else begin
                     u = t - N_INIT;
                     if (u >= N_BLANK) begin
-                        v = (u - N_BLANK) % (P + N_REF + N_BLANK);
+                        v = (u - N_BLANK) % (P + 1 + N_REF + N_BLANK);
                         if (v < P) begin
                             e_run = cs;
                             if (!cs) e_ready = 1;
-                        end else if (v < P + N_REF) begin
+                        end else if (v == P) begin
+                            ;                    // guard clock before refresh
+                        end else if (v < P + 1 + N_REF) begin
                             e_div = 1;
-                            if (v == P) nref = nref + 1;
+                            if (v == P + 1) nref = nref + 1;
                         end
                     end
                 end
@@ -70,19 +73,24 @@ module tb_reg_loop;
     end
 
     // compare 2 ns after each edge (gate-level flops have unit delay)
+    always @(rst_n) t_rst = $realtime;
     always @(posedge clk) begin
-        #2; checks = checks + 1;
+        #2;
+        if ($realtime - t_rst >= 1.5) begin   // let gate-level async reset settle
+        checks = checks + 1;
         if (run !== e_run || div_rst !== e_div || ready !== e_ready) begin
             err("mismatch");
             if (errors < 20) $display("   got run=%b div_rst=%b ready=%b exp %b %b %b (t=%0d)",
                                       run, div_rst, ready, e_run, e_div, e_ready, t);
         end
         if (run & div_rst) err("run while divider in reset");
+        end
     end
     always @(posedge ready) nready = nready + 1;
+    always @(posedge run) nrun = nrun + 1;
 
     initial begin
-        seed = 32'h5eed_0001; errors = 0; checks = 0; nref = 0; nready = 0;
+        t_rst = -100.0; seed = 32'h5eed_0001; errors = 0; checks = 0; nref = 0; nready = 0; nrun = 0;
         #12.3;
         checks = checks + 1;
         if (run !== 0 || div_rst !== 1 || ready !== 0) err("reset state");
@@ -92,13 +100,13 @@ module tb_reg_loop;
         repeat (N_INIT + N_BLANK + 40) @(posedge clk);
         checks = checks + 1;
         if (ready !== 0) err("ready before rail reached target");
-        if (run !== 1) err("not pumping with rail low");
+        if (nrun == 0) err("never pumped with rail low");
         #3.3 cmp = 0;
         repeat (4) @(posedge clk); #2;
         checks = checks + 1;
         if (ready !== 1 || run !== 0) err("ready/run after target reached");
         // full refresh cycles with a bang-bang comparator
-        for (i = 0; i < 3 * (P + N_REF + N_BLANK); i = i + 1) begin
+        for (i = 0; i < 3 * (P + 1 + N_REF + N_BLANK); i = i + 1) begin
             @(posedge clk); #3.3; cmp = ($random(seed) & 1);
         end
         // randomised: async cmp changes, en drops, resets

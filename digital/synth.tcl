@@ -1,0 +1,58 @@
+# synth.tcl -- map peakvolt digital control to sky130_fd_sc_hd (Yosys Tcl mode)
+# Run from digital/:  yosys -c synth.tcl   (or: make synth)
+# Each module is synthesised separately at its default parameters, plus the
+# flattened top pv_ctrl. Writes gate-level netlists build/<mod>_gl.v and
+# build/<mod>_gl_fault.v (built with -DPLANT_FAULT, for the fault check of the
+# gate-level tests), and the report reports/synth.txt (cells + area).
+yosys -import
+set lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+file mkdir build reports
+set rpt reports/synth.txt
+set fh [open $rpt w]
+puts $fh "peakvolt digital control -- Yosys synthesis to sky130_fd_sc_hd (tt_025C_1v80)"
+puts $fh "module        cells   area_um2"
+close $fh
+
+set mods {
+    serial_reg {serial_reg.v}
+    clk_gate   {clk_gate.v}
+    reg_loop   {reg_loop.v}
+    pv_ctrl    {serial_reg.v clk_gate.v reg_loop.v pv_ctrl.v}
+}
+set summary {}
+foreach {top srcs} $mods {
+    foreach variant {nominal fault} {
+        design -reset
+        foreach s $srcs {
+            if {$variant eq "fault"} { read_verilog -DPLANT_FAULT $s } else { read_verilog $s }
+        }
+        synth -top $top -flatten
+        dfflibmap -liberty $lib -dont_use sky130_fd_sc_hd__lpflow_*
+        abc -liberty $lib -dont_use sky130_fd_sc_hd__lpflow_*
+        opt_clean -purge
+        hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+        setundef -zero
+        if {$variant eq "fault"} {
+            write_verilog -noattr build/${top}_gl_fault.v
+            continue
+        }
+        write_verilog -noattr build/${top}_gl.v
+        tee -q -o build/${top}_stat.txt stat -liberty $lib
+        # pull the totals out of the stat report
+        set f [open build/${top}_stat.txt r]; set txt [read $f]; close $f
+        set cells ?; set area ?
+        regexp -line {^\s*(\d+)\s+[\d.Ee+-]+\s+cells\s*$} $txt -> cells
+        regexp -line {Number of cells:\s+(\d+)} $txt -> cells
+        regexp {Chip area for (?:top )?module[^:]*:\s+([\d.]+)} $txt -> area
+        set fh [open $rpt a]
+        puts $fh [format "%-12s %6s %10s" $top $cells $area]
+        close $fh
+    }
+}
+set fh [open $rpt a]
+puts $fh "\nper-cell breakdown (stat -liberty):"
+foreach {top srcs} $mods {
+    set f [open build/${top}_stat.txt r]; set txt [read $f]; close $f
+    puts $fh "== $top ==\n$txt"
+}
+close $fh
