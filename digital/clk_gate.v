@@ -2,9 +2,9 @@
 //
 // Ports (declaration order = d_cosim port order):
 //   clk    in   free-running oscillator clock (~50 % duty)
+//   rst_n  in   asynchronous active-low reset
 //   en     in   tile enable (any timing)
 //   run    in   pump request from reg_loop (any timing)
-//   rst_n  in   asynchronous active-low reset
 //   phi1   out  gated clock, high during clk-HIGH half periods: phi1 = clk & e1
 //   phi2   out  gated complement, high during clk-LOW half periods: phi2 = ~clk & e2
 //
@@ -25,9 +25,9 @@
 // (runt pulses on both phases), which the tests must catch.
 module clk_gate (
     input  wire clk,
+    input  wire rst_n,
     input  wire en,
     input  wire run,
-    input  wire rst_n,
     output wire phi1,
     output wire phi2
 );

@@ -1,7 +1,11 @@
 // pv_ctrl.v -- peakvolt tile digital control, top level (one d_cosim model)
 //
 // Port order (= d_cosim port order; buses MSB first):
-//   inputs : clk, rst_n, en, cmp, sclk, sdi, strobe            (7 bits)
+//   inputs : clk, rst_n, sclk, strobe, en, cmp, sdi            (7 bits)
+//   (edge-sensitive inputs first: Verilator, and so d_cosim, lists inputs
+//   used as clocks/async resets before the others; declaring them first
+//   keeps declaration order == d_cosim order. tests/run_tests.tcl checks
+//   the generated header against this list.)
 //   outputs: phi1, phi2, run, div_rst, ready, sdo,
 //            sel[3:0], reg_trim[1:0], osc_trim[1:0]             (14 bits)
 //
@@ -27,11 +31,11 @@ module pv_ctrl #(
 ) (
     input  wire       clk,
     input  wire       rst_n,
+    input  wire       sclk,
+    input  wire       strobe,
     input  wire       en,
     input  wire       cmp,
-    input  wire       sclk,
     input  wire       sdi,
-    input  wire       strobe,
     output wire       phi1,
     output wire       phi2,
     output wire       run,

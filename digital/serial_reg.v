@@ -1,10 +1,11 @@
 // serial_reg.v -- peakvolt serial select register (8 bits)
 //
-// Ports (declaration order = d_cosim port order):
+// Ports (declaration order = d_cosim port order; edge-sensitive inputs are
+// declared first because Verilator lists clock/reset inputs first):
 //   sclk      in   shift clock, data sampled on the RISING edge
-//   sdi       in   serial data in
 //   strobe    in   latch strobe; shift word copied to outputs on its RISING edge
 //   rst_n     in   asynchronous active-low reset (shift reg and outputs -> 0)
+//   sdi       in   serial data in
 //   sdo       out  serial data out = shift-register bit 7 (the bit that leaves
 //                  the chain on the next sclk); chain sdo to the next sdi, or
 //                  read back: after 8 further clocks the word shifted in
@@ -30,9 +31,9 @@
 // register directly (strobe leaks shift data), which the tests must catch.
 module serial_reg (
     input  wire       sclk,
-    input  wire       sdi,
     input  wire       strobe,
     input  wire       rst_n,
+    input  wire       sdi,
     output wire       sdo,
     output wire [3:0] sel,
     output wire [1:0] reg_trim,
