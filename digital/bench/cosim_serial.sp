@@ -22,7 +22,9 @@
 vdd vdd 0 {vdd}
 
 * --- digital stimulus (1.8 V logic) ---
-vrst  rst_n  0 pwl(0 0 5n 0 5.1n 1.8)
+* rst_n starts high and is pulsed low: Verilator only sees an async reset
+* on a real falling edge (two-state, registers start at 0)
+vrst  rst_n  0 pwl(0 1.8 2n 1.8 2.1n 0 6n 0 6.1n 1.8)
 vsclk sclk   0 pwl(0 0
 + 20n 0 20.1n 1.8 30n 1.8 30.1n 0   40n 0 40.1n 1.8 50n 1.8 50.1n 0
 + 60n 0 60.1n 1.8 70n 1.8 70.1n 0   80n 0 80.1n 1.8 90n 1.8 90.1n 0

@@ -1,0 +1,48 @@
+# peakvolt digital control -- entry points (run as: make -C digital <target>)
+#   make test    everything: RTL unit tests + planted faults, gate-level tests
+#                + faults, d_cosim port-order check, ngspice co-simulation
+#                bench + its fault. Last line: "N passed, N failed"; exit 1 on failure.
+#   make synth   Yosys -> sky130_fd_sc_hd netlists in build/, reports/synth.txt
+#   make cosim   vlnggen shared objects for d_cosim in build/
+#   make clean   remove build/
+# Build output goes to build/ (git-ignored). PDK files are referenced by
+# $(PDK_ROOT) at run time, never copied into the repository.
+MAKEFLAGS += --no-print-directory
+export PDK_ROOT ?= /opt/pdk
+VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
+RTL     := serial_reg.v clk_gate.v reg_loop.v pv_ctrl.v
+
+.PHONY: test synth cosim clean
+
+test:
+	@mkdir -p build
+	@$(MAKE) synth cosim > build/prep.log 2>&1 || echo "build step failed, see digital/build/prep.log"
+	@tclsh tests/run_tests.tcl
+
+synth: build/synth.stamp
+build/synth.stamp: synth.tcl $(RTL)
+	@mkdir -p build reports
+	yosys -q -c synth.tcl > build/synth.log 2>&1
+	@touch $@
+
+cosim: build/cosim/serial_reg.so build/cosim_fault/serial_reg.so build/pv_ctrl/pv_ctrl.so
+
+# $(call vlnggen,dir,extra verilator args,sources): copy sources into the
+# build folder, drop stale headers/objects, build <first source>.so there
+define vlnggen
+	@mkdir -p $(1)
+	rm -rf $(1)/*_obj_dir $(1)/inputs.h $(1)/*.so
+	cp $(3) $(1)/
+	cd $(1) && ngspice -b $(VLNGGEN) -- --build-jobs 2 $(2) $(notdir $(3)) > vlnggen.log 2>&1
+	@test -f $@ || { echo "vlnggen failed: $(1)/vlnggen.log"; exit 1; }
+endef
+
+build/cosim/serial_reg.so: serial_reg.v
+	$(call vlnggen,build/cosim,,serial_reg.v)
+build/cosim_fault/serial_reg.so: serial_reg.v
+	$(call vlnggen,build/cosim_fault,-DPLANT_FAULT,serial_reg.v)
+build/pv_ctrl/pv_ctrl.so: $(RTL)
+	$(call vlnggen,build/pv_ctrl,--top-module pv_ctrl,pv_ctrl.v serial_reg.v clk_gate.v reg_loop.v)
+
+clean:
+	rm -rf build
