@@ -1,0 +1,154 @@
+# peakvolt digital control (`digital/`)
+
+Synthesizable Verilog-2005 for the tile's control: serial select register,
+pump clock gating and regulation loop, plus a top `pv_ctrl` that ngspice
+loads as one `d_cosim` model. Icarus is used only for the stand-alone unit
+tests; in the tile benches the logic runs inside ngspice through Verilator.
+
+```
+make -C digital test    # everything; last stdout line "N passed, N failed", exit != 0 on failure
+make -C digital synth   # Yosys -> sky130_fd_sc_hd, reports/synth.txt, netlists in build/
+make -C digital cosim   # vlnggen shared objects in build/
+make -C digital clean
+```
+
+Tools: iverilog 13, Verilator 5.046 (through ngspice's `vlnggen` script),
+ngspice 45, Yosys 0.69, tclsh 8.6. `PDK_ROOT` defaults to `/opt/pdk`
+(sky130A). PDK files are read from `$PDK_ROOT` at run time and never copied.
+Everything generated (`.so`, netlists, logs, result files) goes to `build/`,
+which git ignores.
+
+## Modules and ports
+
+Port lists are in declaration order, which is also the `d_cosim` port
+order (see "Port order" below). Buses are MSB first.
+
+### `serial_reg.v`: serial select register (8 bits)
+
+| port | dir | meaning |
+|---|---|---|
+| `sclk` | in | shift clock, rising edge |
+| `strobe` | in | latch strobe: the shift word goes to the outputs on its rising edge |
+| `rst_n` | in | async active-low reset: shift register and outputs go to 0 |
+| `sdi` | in | serial data in |
+| `sdo` | out | shift-register bit 7, for read-back or chaining |
+| `sel[3:0]` | out | one bit per 2x2 switch-matrix cell |
+| `reg_trim[1:0]` | out | regulation trim |
+| `osc_trim[1:0]` | out | oscillator trim |
+
+Bit order: bits are shifted in MSB first. Word = `{osc_trim[1:0], reg_trim[1:0], sel[3:0]}`.
+For example, `osc_trim=10, reg_trim=01, sel=0011` is sent as 1,0,0,1,0,0,1,1 and then strobed.
+The outputs change only on a strobe edge or on reset, never while shifting.
+After reset every output is 0. Keep `strobe` low while `sclk` toggles.
+
+### `clk_gate.v`: glitch-free gating of the oscillator clock
+
+| port | dir | meaning |
+|---|---|---|
+| `clk` | in | free-running ring-oscillator clock |
+| `rst_n` | in | async active-low reset: both phases low at once |
+| `en` | in | enable (any timing) |
+| `run` | in | pump request from `reg_loop` (any timing) |
+| `phi1` | out | `clk & e1`: high in clk-high half periods |
+| `phi2` | out | `~clk & e2`: high in clk-low half periods |
+
+`e1` is a flop that samples `en & run` on the falling edge of clk. `e2` is a flop that samples `e1` on the rising edge.
+So each enable changes only while its own phase is low. There are no runt pulses, and pulses always come in complete pairs, phi1 then phi2.
+When the request drops, at most one more pair is issued, and then both phases rest LOW. That is the safe state.
+The two phases are complementary. The non-overlap gap is made by the analog phase generator downstream.
+
+### `reg_loop.v`: regulation loop
+
+Parameters: `N_INIT=8` (divider reset clocks at start-up), `K=8` (refresh every 2^K regulation clocks), `N_REF=2` (refresh clocks), `N_BLANK=2` (blanking after any divider reset).
+
+| port | dir | meaning |
+|---|---|---|
+| `clk` | in | ungated oscillator clock (or a slower sample clock), rising edge |
+| `rst_n` | in | async active-low reset |
+| `en` | in | loop enable, sampled on clk |
+| `cmp` | in | comparator, 1 = high rail below target; asynchronous |
+| `run` | out | registered pump request to `clk_gate` |
+| `div_rst` | out | registered: 1 = divider tap held at its reference level |
+| `ready` | out | registered: the rail has reached target since enable (sticky) |
+
+Sequence, counted in clk edges from the first edge that samples `en=1`:
+
+1. INIT for `N_INIT` edges: `div_rst=1`, `run=0`.
+2. BLANK for `N_BLANK` edges: `run=0`. This lets the stale decision, taken while the tap was in reset, leave the synchroniser.
+3. REG for 2^K edges: `run <= cmp_s`, and `ready` is set at the first sample with `cmp_s=0`.
+4. PRE for 1 edge: `run=0`. This lets `clk_gate` finish the pair in flight.
+5. REF for `N_REF` edges: `div_rst=1`, pump paused.
+6. Back to BLANK, then REG, and so on while `en=1`.
+
+`run` and `div_rst` are never high together. In the full `pv_ctrl`, no phi pulse happens while `div_rst=1` (with `en=1`). Reset or `en=0` gives `run=0`, `div_rst=1`, `ready=0`.
+
+Timing assumptions:
+
+- `cmp` goes through a 2-flop synchroniser, so the loop acts on a decision that is 2 to 3 clocks old. One clock period is assumed to be enough for metastability to settle.
+- `en` is quasi-static and must meet setup to `clk`.
+- `clk` must keep running while `en=1`, and for at least one edge after `en` falls. Otherwise use `rst_n`.
+- Refresh while the rail is high resets the tap to its reference level. The analog divider/reference design must make that level correct at the regulated rail. That choice is analog, not something this logic decides.
+
+### `pv_ctrl.v`: top
+
+Inputs: `clk, rst_n, sclk, strobe, en, cmp, sdi` (7).
+Outputs: `phi1, phi2, run, div_rst, ready, sdo, sel[3:0], reg_trim[1:0], osc_trim[1:0]` (14 bits).
+It has the same parameters as `reg_loop`. `run` is brought out for observation.
+
+## Using `pv_ctrl` in an ngspice bench (d_cosim)
+
+Build: `make -C digital cosim` produces `digital/build/pv_ctrl/pv_ctrl.so`. Under the hood it copies the `.v` files into the build folder, removes any stale `inputs.h`/`*_obj_dir`, and runs
+`ngspice -b /usr/local/share/ngspice/scripts/vlnggen -- --build-jobs 2 --top-module pv_ctrl pv_ctrl.v serial_reg.v clk_gate.v reg_loop.v`.
+Add `-DPLANT_FAULT` for the faulty variants, and `-GK=4` etc. for other parameters.
+
+```spice
+.model adcb adc_bridge(in_low=0.9 in_high=0.9)            ; 1.8 V logic in
+.model dacb dac_bridge(out_low=0 out_high=1.8 t_rise=0.2n t_fall=0.2n)
+.model ctrl d_cosim(simulation="./pv_ctrl.so")
+aadc [clk rst_n sclk strobe en cmp sdi] [dclk drst dsclk dstb den dcmp dsdi] adcb
+actl [dclk drst dsclk dstb den dcmp dsdi]
++    [dphi1 dphi2 drun ddivrst dready dsdo dsel3 dsel2 dsel1 dsel0 drt1 drt0 dot1 dot0] ctrl
+adac [dphi1 dphi2 ddivrst] [phi1 phi2 div_rst] dacb
+```
+
+- Port order: `d_cosim` takes the port order that Verilator writes into its generated header. Verilator lists inputs used as clocks or async resets first. All modules here therefore declare their edge-sensitive inputs first, so declaration order equals `d_cosim` order. `make test` checks this against the generated `inputs.h`/`outputs.h`. If you add ports, keep that rule.
+- Verilator is two-state and starts every register at 0. An async reset acts only on a real falling edge. Start `rst_n` high and pulse it low, as `bench/cosim_serial.sp` does, or the reset values are never exercised.
+- Keep `adc_bridge` thresholds at mid-supply (0.9 V). Drive transistor-level `sky130_fd_sc_hd` cells from `dac_bridge` outputs at 1.8 V.
+- In the run folder, put a copy of `$PDK_ROOT/sky130A/libs.tech/combined/spinit` as `.spiceinit`, and `.lib …/sky130.lib.spice tt` and `.include …/sky130_fd_sc_hd.spice` by absolute path. `tests/run_tests.tcl` writes these into `pdk.inc` at run time.
+
+`bench/cosim_serial.sp` is the worked example. PWL sources drive `serial_reg.so` through `adc_bridge`. `dac_bridge` outputs drive 8 transistor-level `sky130_fd_sc_hd__inv_1` (tt models). It shifts in 0xA6 and checks at 175 ns that, before the strobe, all outputs are still 0 (inverters high) and `sdo`=1. After the strobe it checks at 250 ns that the inverter outputs are the inverted word. That is 17 measurements, written to `cosim_serial.result`, with PASS/FAIL on the last line. The planted fault is the same bench run on the `-DPLANT_FAULT` build, where outputs follow the shift register. It must report FAIL.
+
+## Tests (`make -C digital test`)
+
+Testbenches are in `tests/cases/`. Each one is self-checking and uses directed plus `$random` stimulus with a fixed seed. Each prints `PASS <module>` or `FAIL <module>` last. `tests/run_tests.tcl` (Tcl) runs the 24 checks below:
+
+| group | checks |
+|---|---|
+| RTL | serial_reg, clk_gate, reg_loop (defaults + two corner parameter sets), pv_ctrl; each with its `-DPLANT_FAULT` build, which must FAIL (12) |
+| gate level | the 4 Yosys netlists with `primitives.v` + `sky130_fd_sc_hd.v` (`-DFUNCTIONAL -DUNIT_DELAY=#1`), nominal and fault netlists (8) |
+| cosim | port order of serial_reg.so and pv_ctrl.so (2), cosim bench (1), cosim bench on fault build must FAIL (1) |
+
+Planted faults (`define PLANT_FAULT`):
+
+- `serial_reg`: the strobe leaks shift data. Outputs follow the shift register.
+- `clk_gate`: gating uses the raw request with no flop, which produces runt pulses.
+- `reg_loop`: `run` follows the comparator in every state, so the pump runs during divider reset.
+
+A fault check passes only if the faulty build's own test prints FAIL. A compile error does not count.
+
+Measured on the 2-core host: `make -C digital test` from a clean `build/` takes 34 s, including the three vlnggen builds and synthesis. A re-run takes 17 s.
+
+On failure, the last stdout line is still `N passed, N failed`. Make then adds its own `make: *** … Error 1` on stderr, and the exit status is 2.
+
+## Synthesis (`make -C digital synth`)
+
+`synth.tcl` runs in Yosys Tcl mode with these steps: `synth -flatten`, `dfflibmap`, `abc -liberty`, `hilomap`, and `stat -liberty`. The liberty file is `sky130_fd_sc_hd__tt_025C_1v80.lib`. The `lpflow_*` isolation cells are excluded with `-dont_use`.
+
+Each module is synthesised at its default parameters. The netlists go to `build/<mod>_gl.v` and `build/<mod>_gl_fault.v`, and the full report is in `reports/synth.txt`.
+
+| module | cells | flops | area (µm²) |
+|---|---|---|---|
+| serial_reg | 16 | 16 | 400.4 |
+| clk_gate | 5 | 2 | 68.8 |
+| reg_loop | 94 | 22 | 1014.7 |
+| pv_ctrl (flattened) | 117 | 40 | 1490.2 |
