@@ -25,7 +25,8 @@ build/synth.stamp: synth.tcl $(RTL)
 	yosys -q -c synth.tcl > build/synth.log 2>&1
 	@touch $@
 
-cosim: build/cosim/serial_reg.so build/cosim_fault/serial_reg.so build/pv_ctrl/pv_ctrl.so
+cosim: build/cosim/serial_reg.so build/cosim_fault/serial_reg.so build/pv_ctrl/pv_ctrl.so \
+       build/pv_ctrl_fault/pv_ctrl.so
 
 # $(call vlnggen,dir,extra verilator args,sources): copy sources into the
 # build folder, drop stale headers/objects, build <first source>.so there
@@ -43,6 +44,8 @@ build/cosim_fault/serial_reg.so: serial_reg.v
 	$(call vlnggen,build/cosim_fault,-DPLANT_FAULT,serial_reg.v)
 build/pv_ctrl/pv_ctrl.so: $(RTL)
 	$(call vlnggen,build/pv_ctrl,--top-module pv_ctrl,pv_ctrl.v serial_reg.v clk_gate.v reg_loop.v)
+build/pv_ctrl_fault/pv_ctrl.so: $(RTL)
+	$(call vlnggen,build/pv_ctrl_fault,--top-module pv_ctrl -DPLANT_FAULT,pv_ctrl.v serial_reg.v clk_gate.v reg_loop.v)
 
 clean:
 	rm -rf build

@@ -94,29 +94,34 @@ foreach {dir want} {
 }
 
 # ---- 4. ngspice co-simulation bench (nominal must pass, fault build must fail) ----
-proc cosim {dir} {
+proc cosim {dir bench so} {
     global pdk
-    if {![file exists $dir/serial_reg.so]} { return [list ERROR "missing $dir/serial_reg.so"] }
-    file copy -force bench/cosim_serial.sp $dir/
+    if {![file exists $dir/$so]} { return [list ERROR "missing $dir/$so"] }
+    file copy -force bench/$bench.sp $dir/
     file copy -force $pdk/sky130A/libs.tech/combined/spinit $dir/.spiceinit
     set fh [open $dir/pdk.inc w]
     puts $fh ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice tt"
     puts $fh ".include $pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     close $fh
-    file delete $dir/cosim_serial.result
+    file delete $dir/$bench.result
     set here [pwd]; cd $dir
-    catch {exec ngspice -b cosim_serial.sp > ngspice.log 2>@1}
+    catch {exec ngspice -b $bench.sp > $bench.log 2>@1}
     cd $here
-    if {![file exists $dir/cosim_serial.result]} { return [list ERROR "no result file"] }
-    set fh [open $dir/cosim_serial.result]; set t [string trim [read $fh]]; close $fh
+    if {![file exists $dir/$bench.result]} { return [list ERROR "no result file"] }
+    set fh [open $dir/$bench.result]; set t [string trim [read $fh]]; close $fh
     set last [lindex [split $t \n] end]
-    if {[regexp {^(PASS|FAIL) cosim_serial} $last -> v]} { return [list $v $last] }
+    if {[regexp "^(PASS|FAIL) $bench" $last -> v]} { return [list $v $last] }
     return [list ERROR $last]
 }
-lassign [cosim build/cosim] got line
-verdict [expr {$got eq "PASS"}] "cosim serial_reg + sky130 inverters" $line
-lassign [cosim build/cosim_fault] got line
-verdict [expr {$got eq "FAIL"}] "cosim serial_reg fault (planted fault caught)" $line
+foreach {dir bench so want label} {
+    build/cosim         cosim_serial  serial_reg.so PASS "cosim serial_reg + sky130 inverters"
+    build/cosim_fault   cosim_serial  serial_reg.so FAIL "cosim serial_reg fault (planted fault caught)"
+    build/pv_ctrl       cosim_pv_ctrl pv_ctrl.so    PASS "cosim pv_ctrl smoke"
+    build/pv_ctrl_fault cosim_pv_ctrl pv_ctrl.so    FAIL "cosim pv_ctrl fault (planted fault caught)"
+} {
+    lassign [cosim $dir $bench $so] got line
+    verdict [expr {$got eq $want}] $label $line
+}
 
 puts "$npass passed, $nfail failed"
 exit [expr {$nfail > 0}]

@@ -97,7 +97,7 @@ It has the same parameters as `reg_loop`. `run` is brought out for observation.
 
 ## Using `pv_ctrl` in an ngspice bench (d_cosim)
 
-Build: `make -C digital cosim` produces `digital/build/pv_ctrl/pv_ctrl.so`. Under the hood it copies the `.v` files into the build folder, removes any stale `inputs.h`/`*_obj_dir`, and runs
+Build: `make -C digital cosim` produces `digital/build/pv_ctrl/pv_ctrl.so`. `bench/cosim_pv_ctrl.sp` is a working example of the instance below. Under the hood it copies the `.v` files into the build folder, removes any stale `inputs.h`/`*_obj_dir`, and runs
 `ngspice -b /usr/local/share/ngspice/scripts/vlnggen -- --build-jobs 2 --top-module pv_ctrl pv_ctrl.v serial_reg.v clk_gate.v reg_loop.v`.
 Add `-DPLANT_FAULT` for the faulty variants, and `-GK=4` etc. for other parameters.
 
@@ -120,13 +120,13 @@ adac [dphi1 dphi2 ddivrst] [phi1 phi2 div_rst] dacb
 
 ## Tests (`make -C digital test`)
 
-Testbenches are in `tests/cases/`. Each one is self-checking and uses directed plus `$random` stimulus with a fixed seed. Each prints `PASS <module>` or `FAIL <module>` last. `tests/run_tests.tcl` (Tcl) runs the 24 checks below:
+Testbenches are in `tests/cases/`. Each one is self-checking and uses directed plus `$random` stimulus with a fixed seed. Each prints `PASS <module>` or `FAIL <module>` last. `tests/run_tests.tcl` (Tcl) runs the 26 checks below:
 
 | group | checks |
 |---|---|
 | RTL | serial_reg, clk_gate, reg_loop (defaults + two corner parameter sets), pv_ctrl; each with its `-DPLANT_FAULT` build, which must FAIL (12) |
 | gate level | the 4 Yosys netlists with `primitives.v` + `sky130_fd_sc_hd.v` (`-DFUNCTIONAL -DUNIT_DELAY=#1`), nominal and fault netlists (8) |
-| cosim | port order of serial_reg.so and pv_ctrl.so (2), cosim bench (1), cosim bench on fault build must FAIL (1) |
+| cosim | port order of serial_reg.so and pv_ctrl.so (2); `bench/cosim_serial.sp` nominal (1) and on the fault build, must FAIL (1); `bench/cosim_pv_ctrl.sp` smoke of the whole top (div_rst release, first phi1, ready, stop) nominal (1) and on the fault build, must FAIL (1) |
 
 Planted faults (`define PLANT_FAULT`):
 
@@ -136,7 +136,7 @@ Planted faults (`define PLANT_FAULT`):
 
 A fault check passes only if the faulty build's own test prints FAIL. A compile error does not count.
 
-Measured on the 2-core host: `make -C digital test` from a clean `build/` takes 34 s, including the three vlnggen builds and synthesis. A re-run takes 17 s.
+Measured on the 2-core host: `make -C digital test` from a clean `build/` takes 47 s, including the four vlnggen builds and synthesis. A re-run takes 16 s.
 
 On failure, the last stdout line is still `N passed, N failed`. Make then adds its own `make: *** … Error 1` on stderr, and the exit status is 2.
 
