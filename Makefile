@@ -1,0 +1,36 @@
+# peakvolt top-level entry points
+#   make         main job: set-up, hand analysis, pump netlist, benches at typical, spec table
+#   make test    set-up, then every test (harness unit tests, digital, short-form benches)
+#   make short   benches at typical and the extreme corners (CI form)
+#   make full    benches at all 15 corners (sign-off form)
+#   make setup   install what is missing on a fresh machine (Debian)
+export PDK_ROOT ?= /opt/pdk
+TCLSH ?= tclsh
+
+.PHONY: all setup analysis netlist typ short full test clean
+all: setup analysis netlist typ
+
+setup:
+	@sh tools/setup.sh
+
+analysis:
+	$(TCLSH) analysis/hand_analysis.tcl
+
+netlist: pump/pump_core.spice
+pump/pump_core.spice: pump/params.tcl pump/gen_pump.tcl
+	$(TCLSH) pump/gen_pump.tcl
+
+typ:
+	$(TCLSH) tools/run.tcl -form typ
+
+short:
+	$(TCLSH) tools/run.tcl -form short
+
+full:
+	$(TCLSH) tools/run.tcl -form full
+
+test: setup
+	$(TCLSH) tests/run_tests.tcl
+
+clean:
+	rm -rf build digital/build

@@ -1,0 +1,101 @@
+#!/usr/bin/env tclsh
+# peakvolt test runner: unit tests of the Tcl harness, the digital control tests,
+# the short-form benches against the specification table.
+# Last line: "N passed, N failed"; exit status 1 when any failed.
+#   tclsh tests/run_tests.tcl ?-quick?   (-quick: skip the short-form benches)
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root tools pv.tcl]
+set quick [expr {"-quick" in $argv}]
+set cases [file join $here cases]
+set build [file join $root build tests]
+file mkdir $build
+set npass 0; set nfail 0
+proc check {name cond {detail ""}} {
+    global npass nfail
+    if {$cond} { incr npass; puts "PASS $name" } else { incr nfail; puts "FAIL $name $detail" }
+}
+proc raises {script} { expr {[catch {uplevel 1 $script}] == 1} }
+
+# ---- spec table reader
+set rows [pv::read_spec [file join $cases spec_ok.txt]]
+check spec.rows [expr {[llength $rows] == 2}]
+check spec.fields [expr {[dict get [lindex $rows 1] max] == 3e-6 && [dict get [lindex $rows 1] min] eq ""
+    && [dict get [lindex $rows 1] reason] eq "tighter, see analysis"}]
+check spec.bad_columns [raises {pv::read_spec [file join $cases spec_bad.txt]}]
+check spec.bad_number [raises {pv::read_spec [file join $cases spec_badnum.txt]}]
+# the project's table: every row of the brief's table is there
+set spec [pv::read_spec [file join $root spec spec.txt]]
+set brief [lmap r $spec {expr {[dict get $r kind] eq "brief" ? [dict get $r id] : [continue]}}]
+check spec.brief_rows_all_nine [expr {[llength $brief] == 9}] $brief
+
+# ---- checker
+set r [lindex $rows 0]
+check judge.pass [expr {[pv::judge $r 1.0] eq "PASS"}]
+check judge.below [expr {[pv::judge $r 0.4] eq "FAIL"}]
+check judge.above [expr {[pv::judge $r 1.6] eq "FAIL"}]
+check judge.missing [expr {[pv::judge $r ""] eq "NOT MEASURED"}]
+check judge.max_only [expr {[pv::judge [lindex $rows 1] 4e-6] eq "FAIL" && [pv::judge [lindex $rows 1] 1e-6] eq "PASS"}]
+
+# ---- netlist parser and flattener
+set f [open [file join $cases flat.spice]]; set subs [pv::parse_spice [read $f]]; close $f
+set devs [pv::flatten $subs]
+set names [lmap d $devs {lindex $d 0}]
+check flat.count [expr {[llength $devs] == 4}] $names
+check flat.paths [expr {$names eq {x1.xi1.xm1 x1.xi1.xc x1.xi2.xm1 x1.xi2.xc}}] $names
+set m1 [lindex $devs 0]
+check flat.nodes [expr {[dict get [lindex $m1 2] d] eq "n1" && [dict get [lindex $m1 2] g] eq "x1.mid"
+    && [dict get [lindex $m1 2] s] eq "0"}] [lindex $m1 2]
+check flat.params [expr {[dict get [lindex $devs 0 3] w] == 4 && [dict get [lindex $devs 1 3] w] == 8
+    && [dict get [lindex $devs 2 3] w] == 1}] [lmap d $devs {lindex $d 3}]
+check flat.stress_pairs [expr {[llength [pv::stress_pairs $m1]] == 4 && [llength [pv::stress_pairs [lindex $devs 1]]] == 1}]
+
+# ---- stress check, through ngspice: 6 V on a gate is caught, 3 V is not
+set jobs {}
+foreach vg {6.0 3.0} {
+    pv::build_deck [file join $cases stress_gate.sp] [file join $build stress_$vg] tt 27 1 [list VG $vg]
+    lappend jobs [list $vg [file join $build stress_$vg]]
+}
+pv::run_jobs $jobs
+set s6 [pv::read_stress [file join $build stress_6.0 stress.txt]]
+set s3 [pv::read_stress [file join $build stress_3.0 stress.txt]]
+set v6 [dict get $s6 violations]
+check stress.catches_6V_gate [expr {[llength $v6] > 0 && [lsearch -index 1 $v6 gs] >= 0}] $v6
+set w [dict get $s6 worst]
+check stress.worst_is_gate [expr {[lindex $w 0] eq "xm1" && [lindex $w 1] in {gs gd}
+    && abs([lindex $w 2]) > 5.9 && [lindex $w 4] > 10e-9 && [lindex $w 4] < 21e-9}] $w
+check stress.mim_over_5V [expr {[lsearch -index 1 $v6 mim] >= 0}] $v6
+check stress.clean_at_3V [expr {[llength [dict get $s3 violations]] == 0}] [dict get $s3 violations]
+check stress.missing_output_is_error [raises {pv::read_stress [file join $build nonexistent.txt]}]
+
+# ---- pump netlist generator: the committed netlist is what the parameters make
+set gen [file join $build pump_core.spice]
+exec tclsh [file join $root pump gen_pump.tcl] -o $gen
+set a [open $gen]; set b [open [file join $root pump pump_core.spice]]
+check pump.netlist_up_to_date [expr {[read $a] eq [read $b]}]
+close $a; close $b
+check pump.generator_rejects_bad_param [raises {exec tclsh [file join $root pump gen_pump.tcl] -o $gen -set nosuch=1}]
+
+# ---- hand analysis runs and reads the table
+check analysis.runs [expr {![catch {exec tclsh [file join $root analysis hand_analysis.tcl]} out]
+    && [string match "*stages*" $out]}] [string range $out 0 300]
+
+# ---- digital control (its own runner; its last line is "N passed, N failed")
+if {[catch {exec make -C [file join $root digital] test 2>@1} dout]} {}
+set last [lindex [split [string trim $dout] \n] end]
+if {[regexp {^(\d+) passed, (\d+) failed$} $last -> dp df]} {
+    incr npass $dp; incr nfail $df
+    puts "digital: $last"
+} else {
+    check digital.ran 0 $last
+}
+
+# ---- short-form benches against the table
+if {!$quick} {
+    set rc [catch {exec tclsh [file join $root tools run.tcl] -form short 2>@1} out]
+    puts $out
+    check benches.short_form_holds_table [expr {$rc == 0}]
+}
+
+puts "$npass passed, $nfail failed"
+exit [expr {$nfail > 0}]

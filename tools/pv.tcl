@@ -1,0 +1,335 @@
+# peakvolt bench harness library (Tcl 8.6).
+#   spec table reader, SPICE netlist parser and flattener, stress-check generator,
+#   parallel ngspice runner, result collector and checker.
+# Used by tools/run.tcl and tests/run_tests.tcl.
+package require Tcl 8.6
+namespace eval pv {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable pdk  [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    variable lib  [file join $pdk sky130A libs.tech combined sky130.lib.spice]
+    variable spinit [file join $pdk sky130A libs.tech combined spinit]
+    # stress limits (V): brief's Vgs/Vds, our Vgd/Vbs, MIM layer, well to substrate
+    variable limits [dict create gs 5.5 ds 10.5 gd 5.5 bs 5.5 mim 5.0 well 11.0]
+    # corner sets
+    variable forms [dict create \
+        typ   {{tt 27}} \
+        short {{tt 27} {ss -40} {ff 125}} \
+        full  {{tt 27} {tt -40} {tt 125} {ff -40} {ff 27} {ff 125} {ss -40} {ss 27} {ss 125}
+               {fs -40} {fs 27} {fs 125} {sf -40} {sf 27} {sf 125}}]
+}
+
+# ---------------------------------------------------------------- spec table
+proc pv::num {s} {
+    set s [string trim $s]
+    if {$s eq "-" || $s eq ""} { return "" }
+    if {![string is double -strict $s]} { error "spec: '$s' is not a number" }
+    return $s
+}
+proc pv::read_spec {file} {
+    set rows {}
+    set f [open $file]
+    set n 0
+    while {[gets $f line] >= 0} {
+        incr n
+        if {[regexp {^\s*(#|$)} $line]} continue
+        set c [lmap x [split $line |] {string trim $x}]
+        if {[llength $c] != 10} { error "$file:$n: expected 10 columns, got [llength $c]" }
+        lassign $c id fig brief min max unit reason bench meas kind
+        if {$kind ni {brief ours}} { error "$file:$n: kind must be brief or ours" }
+        lappend rows [dict create id $id figure $fig brief $brief min [num $min] max [num $max] \
+            unit $unit reason $reason bench $bench measure $meas kind $kind]
+    }
+    close $f
+    return $rows
+}
+
+# ---------------------------------------------------------------- results
+# result file: lines "name value"; later lines win.
+proc pv::read_results {file} {
+    set r [dict create]
+    if {![file exists $file]} { return $r }
+    set f [open $file]
+    while {[gets $f line] >= 0} {
+        if {[llength $line] >= 2 && [string is double -strict [lindex $line 1]]} {
+            dict set r [lindex $line 0] [lindex $line 1]
+        }
+    }
+    close $f
+    return $r
+}
+
+# check one value against a row: returns PASS, FAIL or NOT MEASURED
+proc pv::judge {row value} {
+    if {$value eq ""} { return "NOT MEASURED" }
+    set min [dict get $row min]; set max [dict get $row max]
+    if {$min ne "" && $value < $min} { return FAIL }
+    if {$max ne "" && $value > $max} { return FAIL }
+    return PASS
+}
+
+# ---------------------------------------------------------------- netlist parser
+# Parse SPICE text into subckts: dict name -> {ports {...} params {...} insts {{name node.. model params}}}
+# Top level is subckt "" . Continuation lines ('+') are joined; comments dropped.
+proc pv::parse_spice {text {subs {}}} {
+    set lines {}
+    foreach l [split $text \n] {
+        set l [string trimright $l]
+        if {[regexp {^\s*\*} $l] || [string trim $l] eq ""} continue
+        if {[string index [string trimleft $l] 0] eq "+"} {
+            set last [lindex $lines end]
+            lset lines end "$last [string range [string trimleft $l] 1 end]"
+        } else {
+            lappend lines $l
+        }
+    }
+    set cur ""
+    if {![dict exists $subs ""]} { dict set subs "" [dict create ports {} insts {} defaults {}] }
+    set inctl 0
+    foreach l $lines {
+        set l [string tolower [regsub {\s*;.*$} $l ""]]
+        set w [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $l =]]
+        set k [lindex $w 0]
+        if {$k eq ".control"} { set inctl 1; continue }
+        if {$k eq ".endc"} { set inctl 0; continue }
+        if {$inctl} continue
+        if {$k eq ".subckt"} {
+            set cur [lindex $w 1]
+            set ports {}; set defaults {}
+            foreach t [lrange $w 2 end] {
+                if {[string first = $t] < 0} { lappend ports $t } else { lappend defaults $t }
+            }
+            dict set subs $cur [dict create ports $ports insts {} defaults $defaults]
+        } elseif {$k eq ".ends"} {
+            set cur ""
+        } elseif {[string index $k 0] eq "x"} {
+            set nodes {}; set params {}
+            foreach t [lrange $w 1 end] {
+                if {[string first = $t] >= 0} { lappend params $t } else { lappend nodes $t }
+            }
+            set model [lindex $nodes end]
+            dict with subs $cur { lappend insts [list $k [lrange $nodes 0 end-1] $model $params] }
+        }
+    }
+    return $subs
+}
+
+# Flatten from the top: returns list of leaf devices {path model {pin node ...} {param value ...}}
+# where nodes use ngspice's flattened names (x1.xm1.node) and leaves are sky130_fd_pr__
+# models. Instance parameters are evaluated (numbers, {expressions} of the enclosing
+# subckt's parameters).
+proc pv::leaf_pins {model} {
+    switch -glob -- $model {
+        *fet_* { return {d g s b} }
+        *cap_mim* { return {c0 c1} }
+        default { return "" }
+    }
+}
+proc pv::eval_params {plist scope} {
+    set out {}
+    foreach t $plist {
+        set eq [string first = $t]
+        set k [string range $t 0 [expr {$eq-1}]]
+        set e [string trim [string range $t [expr {$eq+1}] end] "{}'"]
+        dict for {n v} $scope { set e [regsub -all "\\m$n\\M" $e $v] }
+        if {[catch {expr $e} v]} { set v $e }
+        dict set out $k $v
+    }
+    return $out
+}
+proc pv::flatten {subs {sub ""} {prefix ""} {map {}} {scope {}}} {
+    set out {}
+    foreach inst [dict get $subs $sub insts] {
+        lassign $inst name nodes model params
+        set path [expr {$prefix eq "" ? $name : "$prefix.$name"}]
+        set gn {}
+        foreach n $nodes {
+            if {[dict exists $map $n]} { lappend gn [dict get $map $n] } \
+            elseif {$n eq "0" || $n eq "gnd" || $prefix eq ""} { lappend gn $n } \
+            else { lappend gn "$prefix.$n" }
+        }
+        set pv [eval_params $params $scope]
+        if {[dict exists $subs $model]} {
+            set ports [dict get $subs $model ports]
+            if {[llength $ports] != [llength $gn]} {
+                error "instance $path of $model: [llength $gn] nodes for [llength $ports] ports"
+            }
+            set m {}
+            foreach p $ports n $gn { dict set m $p $n }
+            set sc [dict merge [eval_params [dict get $subs $model defaults] {}] $pv]
+            lappend out {*}[flatten $subs $model $path $m $sc]
+        } elseif {[string match sky130_fd_pr__* $model]} {
+            set pins [leaf_pins $model]
+            if {[llength $pins] != [llength $gn]} { error "device $path ($model): wrong pin count" }
+            set pm {}
+            foreach p $pins n $gn { dict set pm $p $n }
+            lappend out [list $path $model $pm $pv]
+        }
+        # standard cells and other kit subckts are not stress-checked here
+    }
+    return $out
+}
+proc pv::parse_files {files} {
+    set subs {}
+    foreach f $files { set g [open $f]; set subs [parse_spice [read $g] $subs]; close $g }
+    return $subs
+}
+# Silicon footprint estimate of a subckt from its flattened devices (um^2):
+# MIM: (side + 2*1.0 um enclosure/spacing)^2 per stack (layers stacked share it);
+# MOSFET (g5v0d10v5): (w/nf + 2*0.9) * nf*(l + 1.4) incl. diffusion and contacts,
+# times 2.0 for the n-well/guard-ring spacing of the HV rules.
+proc pv::footprint {subs top} {
+    set devs [flatten [dict merge $subs [dict create "" [dict create ports {} defaults {} \
+        insts [list [list xtop [dict get $subs $top ports] $top {}]]]]]]
+    set mim 0.0; set fet 0.0; set stacks {}
+    foreach d $devs {
+        lassign $d path model pm pv
+        if {[string match *cap_mim_m3_2 $model]} continue
+        if {[string match *cap_mim* $model]} {
+            set mim [expr {$mim + ([dict get $pv w]+2.0)*([dict get $pv l]+2.0)}]
+        } elseif {[string match *fet* $model]} {
+            set nf [expr {[dict exists $pv nf] ? [dict get $pv nf] : 1}]
+            set fet [expr {$fet + 2.0*([dict get $pv w]/$nf + 1.8)*$nf*([dict get $pv l]+1.4)}]
+        }
+    }
+    return [dict create mim $mim fet $fet total [expr {$mim+$fet}] ndev [llength $devs]]
+}
+
+# ---------------------------------------------------------------- stress check
+# For each leaf device, the terminal pairs and their limit.
+proc pv::stress_pairs {dev} {
+    variable limits
+    lassign $dev path model pm pv
+    set out {}
+    if {[string match *fet_g5v0d10v5 $model] || [string match *fet_01v8* $model]} {
+        foreach {pair a b} {gs g s gd g d ds d s bs b s} {
+            lappend out [list $pair [dict get $pm $a] [dict get $pm $b] [dict get $limits $pair]]
+        }
+        if {[string match *pfet* $model]} {
+            lappend out [list well [dict get $pm b] 0 [dict get $limits well]]
+        }
+    } elseif {[string match *cap_mim* $model]} {
+        lappend out [list mim [dict get $pm c0] [dict get $pm c1] [dict get $limits mim]]
+    }
+    return $out
+}
+proc pv::vexpr {a b} {
+    if {$b eq "0" || $b eq "gnd"} { return "v($a)" }
+    if {$a eq "0" || $a eq "gnd"} { return "-v($b)" }
+    return "v($a)-v($b)"
+}
+# ngspice control lines that measure max/min of each pair over the transient and
+# append "STRESS path pair limit max min" lines to stress.txt; then the time of the
+# time of the worst value of each pair is written beside it (tran analyses).
+proc pv::stress_control {devs} {
+    set L {}
+    set i 0
+    foreach dev $devs {
+        foreach p [stress_pairs $dev] {
+            lassign $p pair a b lim
+            if {$a eq $b} continue
+            incr i
+            lappend L "let stv = [vexpr $a $b]"
+            lappend L "let stx = vecmax(stv)"
+            lappend L "let stn = vecmin(stv)"
+            lappend L "let sta = abs(stv)"
+            lappend L "let stt = vecmax(time * (sta ge (vecmax(sta) - 1e-6)))"
+            lappend L "echo STRESS [lindex $dev 0] $pair $lim \$&stx \$&stn \$&stt >> stress.txt"
+        }
+    }
+    return [join $L \n]
+}
+# Read stress.txt; returns dict: violations, worst {path pair value limit time}
+proc pv::read_stress {file} {
+    set viol {}
+    set worst ""
+    set wr -1
+    set n 0
+    if {![file exists $file]} { error "no stress output $file: the bench did not run its stress check" }
+    set f [open $file]
+    while {[gets $f l] >= 0} {
+        if {[lindex $l 0] ne "STRESS"} continue
+        incr n
+        lassign $l - path pair lim mx mn tm
+        set v [expr {max(abs($mx), abs($mn))}]
+        set sv [expr {abs($mx) >= abs($mn) ? $mx : $mn}]
+        set r [expr {$v / $lim}]
+        if {$r > $wr} { set wr $r; set worst [list $path $pair $sv $lim $tm] }
+        if {$v > $lim} { lappend viol [list $path $pair $sv $lim $tm] }
+    }
+    close $f
+    if {$n == 0} { error "stress output $file is empty" }
+    return [dict create count $n violations $viol worst $worst]
+}
+
+# ---------------------------------------------------------------- deck building
+# Build a run folder with .spiceinit and deck.sp for bench file at corner/temp/seed.
+# Bench text: a circuit with a .control block; a line '*@stress' in the control
+# block is replaced with the stress measurements of all devices in the circuit.
+# Includes are written as '.include <path>' relative to the repo root in the bench
+# with the token {ROOT}.
+proc pv::build_deck {benchfile rundir corner temp {seed 1} {defs {}}} {
+    variable root; variable lib; variable spinit
+    file mkdir $rundir
+    file copy -force $spinit [file join $rundir .spiceinit]
+    set f [open $benchfile]; set btxt [read $f]; close $f
+    set btxt [string map [list {{ROOT}} $root] $btxt]
+    foreach {k v} $defs { set btxt [string map [list "{$k}" $v] $btxt] }
+    # parse the bench and every included netlist for the stress check
+    set subs {}
+    foreach {- inc} [regexp -all -inline -line {^\s*\.include\s+(\S+)} $btxt] {
+        set g [open $inc]; set subs [parse_spice [read $g] $subs]; close $g
+    }
+    set subs [parse_spice $btxt $subs]
+    set devs [flatten $subs]
+    set stress [stress_control $devs]
+    set btxt [string map [list "*@stress" $stress] $btxt]
+    set lines [split $btxt \n]
+    set title [lindex $lines 0]
+    # rshunt: 100 Tohm from every node to ground, a simulator option (not a circuit
+    # element) that gives the floating middle plate of series MIM stacks a DC path,
+    # as their junction-free leakage does in silicon (0.1 pA at 10 V).
+    set deck "$title\n.lib $lib $corner\n.temp $temp\n.option scale=1u seed=$seed rshunt=1e14\n"
+    append deck [join [lrange $lines 1 end] \n]
+    set g [open [file join $rundir deck.sp] w]; puts $g $deck; close $g
+    file delete -force [file join $rundir result.txt] [file join $rundir stress.txt]
+    return [llength $devs]
+}
+
+# ---------------------------------------------------------------- parallel runner
+proc pv::ncpu {} {
+    if {[info exists ::env(PV_JOBS)]} { return $::env(PV_JOBS) }
+    if {![catch {exec nproc} n]} { return $n }
+    return 2
+}
+# jobs: list of {key rundir}; runs ngspice -b deck.sp in each, at most ncpu at once.
+proc pv::run_jobs {jobs} {
+    variable pending $jobs
+    variable running 0
+    variable done [dict create]
+    set max [ncpu]
+    proc ::pv::_start {} {
+        variable pending; variable running
+        lassign [lindex $pending 0] key dir
+        set pending [lrange $pending 1 end]
+        set t0 [clock milliseconds]
+        set ch [open "|sh -c {cd '$dir' && OMP_NUM_THREADS=1 exec ngspice -b deck.sp > log.txt 2>&1}" r]
+        fconfigure $ch -blocking 0
+        incr running
+        fileevent $ch readable [list ::pv::_done $ch $key $t0]
+    }
+    proc ::pv::_done {ch key t0} {
+        variable running; variable done
+        read $ch
+        if {![eof $ch]} return
+        fconfigure $ch -blocking 1
+        set rc [catch {close $ch}]
+        incr running -1
+        dict set done $key [dict create rc $rc secs [expr {([clock milliseconds]-$t0)/1000.0}]]
+        set ::pv::tick 1
+    }
+    while {[llength $pending] || $running} {
+        while {[llength $pending] && $running < $max} { _start }
+        vwait ::pv::tick
+    }
+    return $done
+}

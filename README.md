@@ -1,0 +1,85 @@
+# peakvolt
+
+```sh
+make          # set-up, hand analysis, pump netlist, benches at typical (tt, 27 C), specification table
+make test     # set-up, then every test: harness unit tests, digital control, short-form benches
+```
+
+Both commands install what is missing on a fresh machine of the `chip` kind (`tools/setup.sh`:
+gnuplot and Tcl from Debian's packages; ngspice, Icarus, Verilator, Yosys and the sky130A kit
+at `$PDK_ROOT`, default `/opt/pdk`, come with the machine). Generated files go to `build/`.
+
+peakvolt is an on-chip high-voltage actuation tile for SKY130: a regulated Dickson charge pump
+with a 9 V high rail (HV) and a 4.5 V intermediate rail (MID), stacked level shifters and a 2x2
+high-voltage switch matrix driving on-chip capacitors. The brief is `../shared/BRIEF.md`; the
+reference thesis and papers are indexed in `../shared/reference/INDEX.md`.
+
+## Layout of the repository
+
+| folder | what |
+|---|---|
+| `spec/spec.txt` | the specification table: the single source for the checker, the hand analysis and the datasheet (brief's figure, our limit, reason, bench, measurement) |
+| `analysis/hand_analysis.tcl` | the hand analysis of the pump (plain `tclsh`): stages, losses, capacitors, area, current, start-up, ripple; confirms or revises each row of the brief's table |
+| `pump/params.tcl` | pump parameters: one source for the netlist generator, the hand analysis and (later) the layout |
+| `pump/gen_pump.tcl` | generates `pump/pump_core.spice`, the pump netlist IP (committed) |
+| `pump/bench/` | ngspice control-script benches of the pump |
+| `tools/pv.tcl` | harness library: spec reader, netlist flattener, stress check, parallel ngspice runner |
+| `tools/run.tcl` | runs the benches at a corner form and prints the table |
+| `digital/` | Verilog control (serial select register, clock gating, regulation loop), Icarus tests, d_cosim benches, synthesis (see `digital/README.md`) |
+| `tests/` | test runner (`tests/run_tests.tcl`) and the cases the project writes itself (`tests/cases/`) |
+
+## The pump core netlist IP
+
+`pump/pump_core.spice`, `.subckt pv_pump_core VDD3V3 VSS EN HV MID`:
+
+- `VDD3V3` 3.3 V supply, also the pump input; `VSS` ground; `EN` enable at 3.3 V level (low: the
+  ring oscillator stops and both clock phases are held low).
+- `HV` the high rail (rectified from the last stage, with an on-chip reservoir); `MID` the
+  intermediate rail (rectified from stage 2, with its own reservoir).
+- Devices: `sky130_fd_pr__pfet_g5v0d10v5`, `sky130_fd_pr__nfet_g5v0d10v5`,
+  `sky130_fd_pr__cap_mim_m3_1` stacked over `sky130_fd_pr__cap_mim_m3_2`. Sizes in um:
+  simulate with `.option scale=1u` and `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`.
+- Regenerate after changing `pump/params.tcl`: `tclsh pump/gen_pump.tcl` (a test fails when the
+  committed netlist differs from what the parameters make). `-set name=value` writes a variant
+  elsewhere (`-o file`), used for planted faults.
+- The core is open-loop: it pumps while `EN` is high. The regulation loop (comparator on a
+  capacitive divider gating the clock) comes with release 1 part 2. Do not run it open-loop
+  unloaded: its open-circuit rail exceeds the device ratings at fast corners.
+
+## Benches, corners and the table
+
+```sh
+tclsh tools/run.tcl -form typ      # tt 27 C
+tclsh tools/run.tcl -form short    # tt 27 C, ss -40 C, ff 125 C (CI)
+tclsh tools/run.tcl -form full     # tt ff ss fs sf at -40, 27, 125 C (sign-off)
+tclsh tools/run.tcl -bench pump_ol -form short
+```
+
+Every bench is an ngspice control script beside the cell it tests (`<cell>/bench/<name>.sp`). It
+measures with `meas`/`let` and writes `name value` lines to `result.txt`; the harness builds the
+deck (corner, temperature, seed), runs the jobs in parallel (`PV_JOBS` sets how many, default
+`nproc`), collects the numbers and holds each against `spec/spec.txt`. Per-run folders, decks and
+logs are under `build/runs/<form>/<bench>/<corner>_<temp>/`.
+
+The short form uses ss at -40 C and ff at 125 C as its extremes rather than the brief's example
+(ss/125, ff/-40): the pump's weakest point is the slow, cold corner (highest thresholds: least
+clock amplitude and most switch drop), and its highest gain, rail stress and ripple are at the
+fast, hot corner.
+
+### Stress check
+
+A line `*@stress` in a bench's control block is replaced by the harness with measurements of
+every device in the flattened circuit (it parses the bench and its includes; nothing is listed
+by hand): for each MOSFET |Vgs|, |Vds| (brief: 5.5 V, 10.5 V), |Vgd|, |Vbs| (ours: 5.5 V), for
+each p-channel device its n-well to substrate (11.0 V, the kit's 11 V junction rating), for each
+MIM layer |V| <= 5.0 V (SkyWater validates the MIM models from 0 to 5 V only). The worst device,
+terminal pair, value and time are printed per run, and any violation fails the `stress` row.
+
+### Bench instruments
+
+Ideal sources are instruments and live in benches only. `pump_ol` closes the loop with an ideal
+XSPICE comparator at 9.00 V driving `EN`, standing in for the regulation loop until it exists;
+`pump_load` forces HV with an ideal source to measure the pump's output current at 9.4, 9.0 and
+8.6 V. The series MIM stacks have a floating middle plate: the benches ramp `VDD3V3` from 0 so
+every node starts from rest, and the decks carry `.option rshunt=1e14` (a simulator option, not
+a circuit element) to give that plate a DC path.
