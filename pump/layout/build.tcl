@@ -1,0 +1,50 @@
+# Magic batch driver: build one top cell from the cell scripts, then
+#   write GDS, run drc(full), extract (LVS netlist, optional RC netlist).
+# usage: PV_TOP=cell PV_OUT=dir [PV_FAULT=name] [PV_STEPS="drc lvs rc mag"] \
+#        magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc build.tcl
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib.tcl]
+foreach f [lsort [glob [file join $here pv_*.tcl]]] { source $f }
+set top $env(PV_TOP)
+set out [file normalize $env(PV_OUT)]
+set steps [expr {[info exists env(PV_STEPS)] ? $env(PV_STEPS) : "drc lvs"}]
+file mkdir $out
+cd $out
+
+pv::make $top
+load $top
+select top cell
+set bb [box values]
+set f [open $top.bbox w]
+puts $f "bbox_um [expr {[lindex $bb 0]/200.0}] [expr {[lindex $bb 1]/200.0}] [expr {[lindex $bb 2]/200.0}] [expr {[lindex $bb 3]/200.0}]"
+close $f
+gds write $top.gds
+if {"mag" in $steps} { writeall force }
+if {"drc" in $steps} {
+    drc style drc(full)
+    drc euclidean on
+    select top cell
+    drc check
+    drc catchup
+    set n [drc listall count total]
+    set f [open $top.magic_drc w]
+    puts $f "total $n"
+    foreach {why boxes} [drc listall why] { puts $f "[llength $boxes] $why [lrange $boxes 0 2]" }
+    close $f
+}
+if {"lvs" in $steps} {
+    extract style ngspice()
+    extract do local
+    extract all
+    ext2spice lvs
+    ext2spice -o $top.spice
+}
+if {"rc" in $steps} {
+    extract do resistance
+    extract all
+    ext2spice lvs
+    ext2spice cthresh 0 rthresh 0
+    ext2spice -o ${top}_rc.spice
+}
+puts "build $top done"
+quit -noprompt

@@ -1,0 +1,121 @@
+# peakvolt layout library: helpers shared by the Magic Tcl cell scripts.
+# Sourced inside Magic (sky130A tech). Units: um. Reads pump/params.tcl (array P).
+namespace eval pv {
+    variable here [file dirname [file normalize [info script]]]
+    variable defs
+    array set defs {}
+    # planted faults requested through the environment (PV_FAULT), see check.tcl
+    variable fault ""
+    if {[info exists ::env(PV_FAULT)]} { set fault $::env(PV_FAULT) }
+}
+source [file join $pv::here .. params.tcl]
+array set ::P [array get P]
+
+proc pv::fmt {v} { return [format %.3fum $v] }
+proc pv::bx {x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x1 $x2] x2 x1 }
+    if {$y1 > $y2} { lassign [list $y1 $y2] y2 y1 }
+    box [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
+}
+# paint one or more layers in a rectangle
+proc pv::rect {layers x1 y1 x2 y2} {
+    bx $x1 $y1 $x2 $y2
+    foreach l $layers { paint $l }
+}
+proc pv::erase_rect {layers x1 y1 x2 y2} {
+    bx $x1 $y1 $x2 $y2
+    foreach l $layers { erase $l }
+}
+# pin: a label on paint of this cell, made a port
+proc pv::pin {name layer x1 y1 x2 y2} {
+    bx $x1 $y1 $x2 $y2
+    paint $layer
+    label $name c $layer
+    port make
+}
+# start a fresh cell for editing
+proc pv::newcell {name} {
+    load $name -silent
+    box 0 0 0 0
+    return $name
+}
+# a kit device generator cell (created once per parameter set) -> cell def name
+proc pv::devdef {gen args} {
+    variable defs
+    set key [list $gen {*}$args]
+    if {[info exists defs($key)]} { return $defs($key) }
+    set cur [cellname list self]
+    box 0 0 0 0
+    set inst pvtmp[incr ::pv::tmpn]
+    magic::gencell sky130::$gen $inst {*}$args
+    select cell $inst
+    set d [instance list celldef $inst]
+    delete
+    set defs($key) $d
+    return $d
+}
+set ::pv::tmpn 0
+# place a cell with its origin at x,y (orient: 0 90 180 270 h v ...)
+proc pv::place {def x y {orient 0}} {
+    bx $x $y $x $y
+    if {$orient eq "0"} {
+        getcell $def child 0 0
+    } else {
+        getcell $def $orient child 0 0
+    }
+}
+
+# ---------------------------------------------------------------- vias
+# stacked via from layer a to layer b centred at x,y (size s = cut-region side)
+proc pv::via {from to x y {sx 0.32} {sy 0.32}} {
+    set order {li m1 m2 m3 m4 m5}
+    set cut {li mcon m1 via1 m2 via2 m3 via3 m4 via4}
+    set i [lsearch $order $from]; set j [lsearch $order $to]
+    if {$i > $j} { lassign [list $i $j] j i }
+    for {set k $i} {$k < $j} {incr k} {
+        set c [lindex {mcon via1 via2 via3 via4} $k]
+        set m [lindex {0.17 0.26 0.32 0.32 1.18} $k]
+        set hx [expr {max($sx,$m)/2.0}]; set hy [expr {max($sy,$m)/2.0}]
+        # via4 needs a larger m5 pad
+        rect $c [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}]
+    }
+}
+
+# ---------------------------------------------------------------- MOSFET geometry
+# Device drawn by the kit generator with guard 0, origin at its centre.
+# type n|p, w per finger, l, nf. Returns a dict of pin geometry (um, relative).
+proc pv::mosgeo {type w l nf} {
+    set p [expr {$l + 0.29}]
+    set g {}
+    set sd {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend sd [expr {($k - $nf/2.0)*$p}] }
+    set gx {}
+    for {set j 0} {$j < $nf} {incr j} { lappend gx [expr {($j - ($nf-1)/2.0)*$p}] }
+    set off [expr {$type eq "n" ? 0.16 : 0.205}]
+    dict set g sd $sd
+    dict set g gx $gx
+    dict set g hw [expr {$w/2.0}]
+    dict set g gy0 [expr {$w/2.0 + $off}]
+    dict set g gy1 [expr {$w/2.0 + $off + 0.23}]
+    dict set g ghw [expr {($l - 0.04)/2.0}]
+    dict set g dhw [expr {$nf/2.0*$p + 0.145}]
+    return $g
+}
+proc pv::mos {type x y w l nf {orient 0}} {
+    set gen [expr {$type eq "n" ? "sky130_fd_pr__nfet_g5v0d10v5" : "sky130_fd_pr__pfet_g5v0d10v5"}]
+    set d [devdef $gen w $w l $l nf $nf guard 0]
+    place $d $x $y $orient
+    return [mosgeo $type $w $l $nf]
+}
+
+# build a cell by name (the table of cells and their parameters from params.tcl)
+proc pv::make {top} {
+    global P
+    switch -glob -- $top {
+        pv_cap_par   { make_cap_par pv_cap_par [lindex $P(cap_side) 0] }
+        pv_cap_ser   { make_cap_ser pv_cap_ser [lindex $P(cap_side) end] }
+        default {
+            if {[info procs ::pv::make_$top] ne ""} { make_$top } else { error "unknown cell $top" }
+        }
+    }
+}
