@@ -21,6 +21,11 @@ close $f
 gds write $top.gds
 if {"mag" in $steps} { writeall force }
 if {"drc" in $steps} {
+    # checked on a flattened copy: the kit generators' device cells (guard 0)
+    # carry no well ties of their own; the ties are drawn by the parent cell,
+    # so a per-cell hierarchical count would report them out of context.
+    flatten ${top}_drcflat
+    load ${top}_drcflat
     drc style drc(full)
     drc euclidean on
     select top cell
@@ -31,6 +36,7 @@ if {"drc" in $steps} {
     puts $f "total $n"
     foreach {why boxes} [drc listall why] { puts $f "[llength $boxes] $why [lrange $boxes 0 2]" }
     close $f
+    load $top
 }
 if {"lvs" in $steps} {
     extract style ngspice()

@@ -119,3 +119,42 @@ proc pv::make {top} {
         }
     }
 }
+
+# ---------------------------------------------------------------- taps and rings
+# a tap bar (HV tap, type n = n-well tie, p = substrate/p-well tie) with licon, li,
+# mcon and met1 along its length. Bar given by its outer rectangle (>= 0.6 wide).
+proc pv::tapbar {t x1 y1 x2 y2} {
+    set diff [expr {$t eq "n" ? "mvnsubdiff" : "mvpsubdiff"}]
+    set cont [expr {$t eq "n" ? "mvnsc" : "mvpsc"}]
+    rect $diff $x1 $y1 $x2 $y2
+    set cx [expr {($x1+$x2)/2.0}]; set cy [expr {($y1+$y2)/2.0}]
+    if {abs($x2-$x1) >= abs($y2-$y1)} {
+        rect $cont [expr {$x1+0.2}] [expr {$cy-0.085}] [expr {$x2-0.2}] [expr {$cy+0.085}]
+        rect li [expr {$x1+0.13}] [expr {$cy-0.17}] [expr {$x2-0.13}] [expr {$cy+0.17}]
+        rect mcon [expr {$x1+0.2}] [expr {$cy-0.085}] [expr {$x2-0.2}] [expr {$cy+0.085}]
+        rect m1 [expr {$x1+0.1}] [expr {$cy-0.2}] [expr {$x2-0.1}] [expr {$cy+0.2}]
+    } else {
+        rect $cont [expr {$cx-0.085}] [expr {$y1+0.2}] [expr {$cx+0.085}] [expr {$y2-0.2}]
+        rect li [expr {$cx-0.17}] [expr {$y1+0.13}] [expr {$cx+0.17}] [expr {$y2-0.13}]
+        rect mcon [expr {$cx-0.085}] [expr {$y1+0.2}] [expr {$cx+0.085}] [expr {$y2-0.2}]
+        rect m1 [expr {$cx-0.2}] [expr {$y1+0.1}] [expr {$cx+0.2}] [expr {$y2-0.1}]
+    }
+}
+# a closed tap ring with outer box x1 y1 x2 y2 and width wd
+proc pv::ring {t x1 y1 x2 y2 {wd 0.6}} {
+    tapbar $t $x1 $y1 $x2 [expr {$y1+$wd}]
+    tapbar $t $x1 [expr {$y2-$wd}] $x2 $y2
+    tapbar $t $x1 $y1 [expr {$x1+$wd}] $y2
+    tapbar $t [expr {$x2-$wd}] $y1 $x2 $y2
+}
+# via1 with the met1/met2 pads it needs (0.26 x 0.32 region), centre x,y
+proc pv::v1 {x y {dir v}} {
+    if {$dir eq "v"} { set hx 0.13; set hy 0.16 } else { set hx 0.16; set hy 0.13 }
+    rect {m1 m2} [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}]
+    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+# via2 (met2-met3) with pads, centre x,y
+proc pv::v2 {x y} {
+    rect {m2 m3} [expr {$x-0.25}] [expr {$y-0.2}] [expr {$x+0.25}] [expr {$y+0.2}]
+    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
