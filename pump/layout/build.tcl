@@ -18,8 +18,22 @@ set bb [box values]
 set f [open $top.bbox w]
 puts $f "bbox_um [expr {[lindex $bb 0]/200.0}] [expr {[lindex $bb 1]/200.0}] [expr {[lindex $bb 2]/200.0}] [expr {[lindex $bb 3]/200.0}]"
 close $f
-gds write $top.gds
 if {"mag" in $steps} { writeall force }
+if {"lvs" in $steps} {
+    extract all
+    ext2spice lvs
+    ext2spice -o $top.spice
+}
+if {"rc" in $steps} {
+    extract do resistance
+    extract all
+    ext2spice lvs
+    ext2spice cthresh 0 rthresh 0
+    ext2spice -o ${top}_rc.spice
+}
+# GDS after extraction (writing GDS first loses the NMOS devices of the
+# generator cells in the extraction of this session)
+gds write $top.gds
 if {"drc" in $steps} {
     # checked on a flattened copy: the kit generators' device cells (guard 0)
     # carry no well ties of their own; the ties are drawn by the parent cell,
@@ -37,20 +51,6 @@ if {"drc" in $steps} {
     foreach {why boxes} [drc listall why] { puts $f "[llength $boxes] $why [lrange $boxes 0 2]" }
     close $f
     load $top
-}
-if {"lvs" in $steps} {
-    extract style ngspice()
-    extract do local
-    extract all
-    ext2spice lvs
-    ext2spice -o $top.spice
-}
-if {"rc" in $steps} {
-    extract do resistance
-    extract all
-    ext2spice lvs
-    ext2spice cthresh 0 rthresh 0
-    ext2spice -o ${top}_rc.spice
 }
 puts "build $top done"
 quit -noprompt

@@ -35,6 +35,7 @@ proc pv::pin {name layer x1 y1 x2 y2} {
 }
 # start a fresh cell for editing
 proc pv::newcell {name} {
+    variable cur $name
     load $name -silent
     box 0 0 0 0
     return $name
@@ -44,13 +45,13 @@ proc pv::devdef {gen args} {
     variable defs
     set key [list $gen {*}$args]
     if {[info exists defs($key)]} { return $defs($key) }
-    set cur [cellname list self]
+    variable cur
+    load pv_scratch -silent
     box 0 0 0 0
     set inst pvtmp[incr ::pv::tmpn]
     magic::gencell sky130::$gen $inst {*}$args
-    select cell $inst
     set d [instance list celldef $inst]
-    delete
+    load $cur
     set defs($key) $d
     return $d
 }
@@ -158,3 +159,100 @@ proc pv::v2 {x y} {
     rect {m2 m3} [expr {$x-0.25}] [expr {$y-0.2}] [expr {$x+0.25}] [expr {$y+0.2}]
     rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
 }
+
+# ---------------------------------------------------------------- logic-cell frame
+# Gates on VDD3V3 are drawn in one row frame so that cells abut: NMOS centred at
+# y=0 (fingers <= 4 um), PMOS centred at y=yp, p-tap VSS rail at the bottom, n-tap
+# VDD rail at the top inside the n-well. Gate inputs: vertical met1 from the NMOS
+# top gate contact to the PMOS bottom gate contact. Outputs on met2.
+namespace eval pv {
+    variable F
+    array set F {fmax 4.0 yp 7.0 vss0 -4.4 vss1 -3.8 vdd0 10.0 vdd1 10.6 nw0 4.2 nw1 11.2}
+}
+proc pv::nf_for {w} { variable F; return [expr {int(ceil($w/$F(fmax) - 1e-9))}] }
+# NMOS/PMOS of a logic cell: gate contact on the side facing the other row only
+proc pv::lmos {type x w l nf} {
+    variable F
+    set gen [expr {$type eq "n" ? "sky130_fd_pr__nfet_g5v0d10v5" : "sky130_fd_pr__pfet_g5v0d10v5"}]
+    set wf [expr {double($w)/$nf}]
+    if {$type eq "n"} {
+        set d [devdef $gen w $wf l $l nf $nf guard 0 topc 1 botc 0]
+        # the generator centres its bounding box: without the bottom contacts the
+        # diffusion centre sits 0.155 um (n) / 0.18 um (p) off the cell origin
+        place $d $x 0.155
+    } else {
+        set d [devdef $gen w $wf l $l nf $nf guard 0 topc 0 botc 1]
+        place $d $x [expr {$F(yp)-0.18}]
+    }
+    return [mosgeo $type $wf $l $nf]
+}
+# strip k of a device at x: to a rail (met1 straight down/up)
+proc pv::torail {type x0 g k} {
+    variable F
+    set x [expr {$x0 + [lindex [dict get $g sd] $k]}]
+    if {$type eq "n"} {
+        rect m1 [expr {$x-0.115}] [expr {($F(vss0)+$F(vss1))/2.0}] [expr {$x+0.115}] 0
+    } else {
+        rect m1 [expr {$x-0.115}] $F(yp) [expr {$x+0.115}] [expr {($F(vdd0)+$F(vdd1))/2.0}]
+    }
+}
+# x of strip k, y centre of the row
+proc pv::sx {x0 g k} { return [expr {$x0 + [lindex [dict get $g sd] $k]}] }
+proc pv::rowy {type} { variable F; return [expr {$type eq "n" ? 0.0 : $F(yp)}] }
+# join two strips of the same row (same net) with a met1 box inside the diffusion height
+proc pv::joinstrips {type xa xb g} {
+    set y [rowy $type]
+    set h [expr {min([dict get $g hw], 0.5)}]
+    rect m1 [expr {$xa-0.115}] [expr {$y-$h}] [expr {$xb+0.115}] [expr {$y+$h}]
+}
+# gate line: NMOS top contacts (all fingers) to PMOS bottom contacts, returns x
+proc pv::gateline {x0 gn gp} {
+    variable F
+    set ghn [dict get $gn ghw]; set ghp [dict get $gp ghw]
+    set gxn [dict get $gn gx]; set gxp [dict get $gp gx]
+    # bars over the contacts of all fingers
+    rect m1 [expr {$x0+[lindex $gxn 0]-$ghn}] [dict get $gn gy0] [expr {$x0+[lindex $gxn end]+$ghn}] [dict get $gn gy1]
+    rect m1 [expr {$x0+[lindex $gxp 0]-$ghp}] [expr {$F(yp)-[dict get $gp gy1]}] [expr {$x0+[lindex $gxp end]+$ghp}] [expr {$F(yp)-[dict get $gp gy0]}]
+    set x [expr {$x0+[lindex $gxn 0]}]
+    rect m1 [expr {$x-0.15}] [dict get $gn gy0] [expr {$x+0.15}] [expr {$F(yp)-[dict get $gp gy0]}]
+    return $x
+}
+# rails, wells and pins VDD/VSS over x range
+proc pv::frame {x0 x1} {
+    variable F
+    tapbar p $x0 $F(vss0) $x1 $F(vss1)
+    tapbar n [expr {$x0+0.4}] $F(vdd0) [expr {$x1-0.4}] $F(vdd1)
+    # full-width met1 rails so that abutted cells share them
+    rect m1 $x0 [expr {($F(vss0)+$F(vss1))/2.0-0.2}] $x1 [expr {($F(vss0)+$F(vss1))/2.0+0.2}]
+    rect m1 $x0 [expr {($F(vdd0)+$F(vdd1))/2.0-0.2}] $x1 [expr {($F(vdd0)+$F(vdd1))/2.0+0.2}]
+    rect nwell $x0 $F(nw0) $x1 $F(nw1)
+    set yv [expr {($F(vss0)+$F(vss1))/2.0}]
+    set yd [expr {($F(vdd0)+$F(vdd1))/2.0}]
+    pin VSS m1 [expr {$x0+0.2}] [expr {$yv-0.2}] [expr {$x0+0.6}] [expr {$yv+0.2}]
+    pin VDD m1 [expr {$x0+0.2}] [expr {$yd-0.2}] [expr {$x0+0.6}] [expr {$yd+0.2}]
+}
+# pin on the gate line
+proc pv::gpin {name x} {
+    variable F
+    set y [expr {$F(yp)/2.0}]
+    pin $name m1 [expr {$x-0.15}] [expr {$y-0.2}] [expr {$x+0.15}] [expr {$y+0.2}]
+}
+# output: via1 on every listed strip x (NMOS row and PMOS row), met2 between
+proc pv::outnet {name nx px} {
+    variable F
+    set ys {}
+    foreach x $nx { v1 $x 0 }
+    foreach x $px { v1 $x $F(yp) }
+    set all [concat $nx $px]
+    set xmin [tcl::mathfunc::min {*}$all]; set xmax [tcl::mathfunc::max {*}$all]
+    set xo [lindex $px 0]
+    if {[llength $nx] > 1} { rect m2 [tcl::mathfunc::min {*}$nx] -0.13 [tcl::mathfunc::max {*}$nx] 0.13 }
+    if {[llength $px] > 1} { rect m2 [tcl::mathfunc::min {*}$px] [expr {$F(yp)-0.13}] [tcl::mathfunc::max {*}$px] [expr {$F(yp)+0.13}] }
+    rect m2 [expr {$xo-0.13}] 0 [expr {$xo+0.13}] $F(yp)
+    if {[lsearch $nx $xo] < 0} { rect m2 [tcl::mathfunc::min $xo {*}$nx] -0.13 [tcl::mathfunc::max $xo {*}$nx] 0.13 }
+    set y [expr {$F(yp)/2.0}]
+    pin $name m2 [expr {$xo-0.13}] [expr {$y-0.2}] [expr {$xo+0.13}] [expr {$y+0.2}]
+    return $xo
+}
+# device pitch within a row
+proc pv::dpitch {l nf} { return [expr {$nf*($l+0.29) + 0.29 + 1.4}] }
