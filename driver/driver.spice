@@ -42,22 +42,24 @@ XC2 a m sky130_fd_pr__cap_mim_m3_2 w={side} l={side}
 *   GP      : gate drive of the high-side output PMOS, HV..MID domain; GPB its complement.
 *   Stack per branch: latch PMOS (HV) | clamp PMOS (gate MID, keeps GP/GPB >= MID+|Vtp|) |
 *   cascode NMOS (gate MID) | input NMOS (gate IN/INB). Static current: leakage only.
+*   Steady state: the floor diodes (w=wf, l=0.5) out-leak the clamp PMOS (w=wc, l=lc) in
+*   subthreshold, so the low node settles at ~MID, not below (latch PMOS |Vgs| <= HV-MID+0.3).
 *   Power-up without logic supply: floor diodes (PMOS, MID->GP/GPB) keep both nodes >= MID-|Vtp|
 *   while HV/MID ramp, and the series MIM CX couples GP to HV so the latch resolves to
 *   GP=HV (output off) by construction, not by chance.
 *   Params: wl latch PMOS width, kpu multiplies the width of the GP pull-up (planted fault:
 *   kpu large -> the input branch cannot pull GP down, the shifter cannot flip), cx side (um).
-.subckt pv_lshift IN INB GP GPB HV MID VDD1V8 VSS wl=1 kpu=1 wn=2 wc=2 cx=6
-XPLA GP GPB HV HV sky130_fd_pr__pfet_g5v0d10v5 w={wl*kpu} l=0.5 nf=1 ad={wl*kpu*0.5} as={wl*kpu*0.5} pd={2*wl*kpu+1} ps={2*wl*kpu+1}
-XPLB GPB GP HV HV sky130_fd_pr__pfet_g5v0d10v5 w={wl} l=0.5 nf=1 ad={wl*0.5} as={wl*0.5} pd={2*wl+1} ps={2*wl+1}
-XPCA za MID GP GP sky130_fd_pr__pfet_g5v0d10v5 w={wc} l=0.5 nf=1 ad={wc*0.5} as={wc*0.5} pd={2*wc+1} ps={2*wc+1}
-XPCB zb MID GPB GPB sky130_fd_pr__pfet_g5v0d10v5 w={wc} l=0.5 nf=1 ad={wc*0.5} as={wc*0.5} pd={2*wc+1} ps={2*wc+1}
+.subckt pv_lshift IN INB GP GPB HV MID VDD1V8 VSS wl=1 ll=2 kpu=1 wn=4 wc=1 lc=1 wf=4 cx=6
+XPLA GP GPB HV HV sky130_fd_pr__pfet_g5v0d10v5 w={wl*kpu} l={ll} nf=1 ad={wl*kpu*0.5} as={wl*kpu*0.5} pd={2*wl*kpu+1} ps={2*wl*kpu+1}
+XPLB GPB GP HV HV sky130_fd_pr__pfet_g5v0d10v5 w={wl} l={ll} nf=1 ad={wl*0.5} as={wl*0.5} pd={2*wl+1} ps={2*wl+1}
+XPCA za MID GP HV sky130_fd_pr__pfet_g5v0d10v5 w={wc} l={lc} nf=1 ad={wc*0.5} as={wc*0.5} pd={2*wc+1} ps={2*wc+1}
+XPCB zb MID GPB HV sky130_fd_pr__pfet_g5v0d10v5 w={wc} l={lc} nf=1 ad={wc*0.5} as={wc*0.5} pd={2*wc+1} ps={2*wc+1}
 XNCA za MID sa VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 nf=1 ad={wn*0.5} as={wn*0.5} pd={2*wn+1} ps={2*wn+1}
 XNCB zb MID sb VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 nf=1 ad={wn*0.5} as={wn*0.5} pd={2*wn+1} ps={2*wn+1}
 XNIA sa IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 nf=1 ad={wn*0.5} as={wn*0.5} pd={2*wn+1} ps={2*wn+1}
 XNIB sb INB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 nf=1 ad={wn*0.5} as={wn*0.5} pd={2*wn+1} ps={2*wn+1}
-XPFA GP GP MID HV sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.25 as=0.25 pd=2 ps=2
-XPFB GPB GPB MID HV sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.25 as=0.25 pd=2 ps=2
+XPFA GP GP MID HV sky130_fd_pr__pfet_g5v0d10v5 w={wf} l=0.5 nf=1 ad={wf*0.5} as={wf*0.5} pd={2*wf+1} ps={2*wf+1}
+XPFB GPB GPB MID HV sky130_fd_pr__pfet_g5v0d10v5 w={wf} l=0.5 nf=1 ad={wf*0.5} as={wf*0.5} pd={2*wf+1} ps={2*wf+1}
 XCX HV GP pv_dcap_ser side={cx}
 * cascode-source clamps: when an input NMOS is off, the fast drain edge of its cascode couples
 * the floating source above MID; a PMOS diode (source = that node, gate = drain = MID) returns

@@ -1,0 +1,56 @@
+* drv_lsflip: level-shifter flip margin (stand-alone pv_lshift), for corners and Monte Carlo
+* Rails at the hard-to-flip extreme: HV 9.4 V, MID 4.4 V (HV-MID 5.0 V, strongest latch PMOS,
+* lowest cascode gate). GP starts reset (INB pulse), then IN ramps 0 -> 1.8 V in 1 us (slow against the ns flip) with INB=0:
+* v_flip_set = IN voltage where GP crosses (HV+MID)/2 downward. Then IN returns to 0 and INB ramps:
+* v_flip_rst = INB voltage where GP crosses upward. flip_margin = 1.8 V - max of both (the logic
+* swing left over); -1 when the shifter does not flip at all (planted fault).
+* Static HV current is measured in both states (i_ls_set, i_ls_rst).
+.include {ROOT}/driver/driver.spice
+VHV hv 0 pwl(0 0 0.2u 0 2.2u 9.4)
+VMID mid 0 pwl(0 0 0.2u 0 2.2u 4.4)
+VDD vdd 0 pwl(0 0 2.5u 0 3u 1.8)
+VIN in 0 pwl(0 0 5u 0 6u 1.8 20u 1.8 20.01u 0)
+VINB inb 0 pwl(0 0 3u 0 3.5u 1.8 4u 1.8 4.01u 0 25u 0 26u 1.8)
+XLS in inb gp gpb hv mid vdd 0 pv_lshift
+* the output PMOS gate it drives in the switch cell (P1, w=4), drain at its cascode node level
+XP1 a gp hv hv sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2 as=2 pd=9 ps=9
+XPF a a mid hv sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2 as=2 pd=9 ps=9
+.control
+set noaskquit
+tran 5n 37u
+let vth = (9.4+4.4)/2
+let vfs = 99
+let vfr = 99
+let tfs = 99
+let tfr = 99
+meas tran tfs when v(gp)=vth fall=1 td=5u
+meas tran tfr when v(gp)=vth rise=1 td=25u
+if tfs < 20u
+  meas tran vfs find v(in) at=tfs
+end
+if tfr < 40u
+  meas tran vfr find v(inb) at=tfr
+end
+let vfm = vfs
+if vfr > vfm
+  let vfm = vfr
+end
+let flip_margin = 1.8 - vfm
+if vfm > 2
+  let flip_margin = -1
+end
+meas tran i_ls_set avg i(vhv) from=17u to=19.5u
+meas tran i_ls_rst avg i(vhv) from=36u to=37u
+let i_ls_set = abs(i_ls_set)
+let i_ls_rst = abs(i_ls_rst)
+let i_ls = i_ls_set
+if i_ls_rst > i_ls
+  let i_ls = i_ls_rst
+end
+echo v_flip_set $&vfs > result.txt
+echo v_flip_rst $&vfr >> result.txt
+echo flip_margin $&flip_margin >> result.txt
+echo i_ls $&i_ls >> result.txt
+*@stress
+.endc
+.end
