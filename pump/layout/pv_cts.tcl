@@ -54,7 +54,16 @@ proc pv::make_cts {name w l nf} {
     set yg [expr {$sgy0+0.115}]
     rect m1 [expr {$xb-$sghw}] $sgy0 [expr {$xb+$sghw}] $sgy1
     v1 $xb $yg; v2 $xb $yg
-    rect m3 [expr {$xb-0.2}] 0 [expr {$xb+0.2}] $yg
+    # planted fault "open": the XMBB gate loses its link to the a bus
+    if {!($pv::fault eq "open" && $name eq "pv_cts")} {
+        rect m3 [expr {$xb-0.2}] 0 [expr {$xb+0.2}] $yg
+    }
+    # planted fault "short": met2 from the first a via onto the b bus
+    if {$pv::fault eq "short" && $name eq "pv_cts"} {
+        set x [lindex $sd 0]
+        rect m2 [expr {$x-0.13}] [expr {$yb-0.14}] [expr {$x+0.13}] 0
+        rect m2 [expr {$x-0.13}] [expr {$yb-0.14}] [lindex $sd 1] [expr {$yb+0.14}]
+    }
     rect m3 $xl -0.2 [expr {$xb+0.2}] 0.2
     rect m2 [lindex $sd 1] [expr {$yb-0.14}] $xr [expr {$yb+0.14}]
     # --- well: inner strips of XMBA/XMBB joined and taken down to the n-tap ring
@@ -83,6 +92,11 @@ proc pv::make_cts {name w l nf} {
     rect m3 $gx0 -0.2 $xl 0.2
     pin b m2 [expr {$gx1-0.5}] [expr {$yb-0.14}] $gx1 [expr {$yb+0.14}]
     rect m2 $xr [expr {$yb-0.14}] $gx1 [expr {$yb+0.14}]
+    # planted fault "spacing": a met1 patch 0.10 um from the guard-ring met1 (rule 0.14)
+    if {$pv::fault eq "spacing" && $name eq "pv_cts"} {
+        set ym [expr {$gy0r+2.0}]
+        rect m1 [expr {$gx0+0.5+0.1}] [expr {$ym-0.2}] [expr {$gx0+0.5+0.1+0.5}] [expr {$ym+0.2}]
+    }
     set cts_geo($name) [list $gx0 $gy0r $gx1 $gy1r]
     return $name
 }

@@ -1,0 +1,192 @@
+#!/usr/bin/env tclsh
+# Layout check: reads a GDS (the layout itself, not the drawing scripts) and
+# confirms, around every pump stage (each instance of pv_cts / pv_cts_mid, or the
+# cell itself when it is the top), that
+#   - an n-tap ring (well tie) closes around the stage's n-well inside it, and
+#   - a p-tap guard ring closes around the n-well outside it.
+# A ring counts as present when, on each of the four sides of the n-well, the
+# tap shapes of the right type in a band along that side cover the full side.
+# usage: tclsh layout_check.tcl file.gds top ; exit 1 on any missing ring
+namespace eval gds {}
+# ---- minimal GDSII reader: structures with boundaries/boxes and srefs/arefs
+proc gds::real8 {b} {
+    binary scan $b cu1cu7 e m
+    set sign [expr {$e & 0x80 ? -1 : 1}]
+    set exp [expr {($e & 0x7f) - 64}]
+    set mant 0.0
+    foreach byte $m { set mant [expr {$mant*256.0 + $byte}] }
+    return [expr {$sign * $mant / pow(2,56) * pow(16,$exp)}]
+}
+proc gds::read {file} {
+    variable S
+    set f [open $file rb]; set data [::read $f]; close $f
+    set pos 0; set n [string length $data]
+    set cur ""; set el ""
+    array unset S
+    set S(dbu) 0.001
+    while {$pos + 4 <= $n} {
+        binary scan $data @${pos}Sucucu len rt dt
+        if {$len < 4} break
+        set body [string range $data [expr {$pos+4}] [expr {$pos+$len-1}]]
+        incr pos $len
+        switch -- $rt {
+            3 { set S(dbu) [real8 [string range $body 8 15]] }
+            6 { set cur [string trimright $body "\0"]; lappend S(cells) $cur; set S($cur,b) {}; set S($cur,r) {} }
+            8 - 45 { set el [dict create kind b layer 0 dt 0] }
+            9 - 12 { set el [dict create kind x] }
+            10 { set el [dict create kind s name "" mag 1.0 angle 0.0 refl 0] }
+            11 { set el [dict create kind a name "" mag 1.0 angle 0.0 refl 0] }
+            13 { dict set el layer [expr {[binary scan $body S v] ? $v : 0}] }
+            14 - 46 { binary scan $body S v; dict set el dt $v }
+            18 { dict set el name [string trimright $body "\0"] }
+            26 { binary scan $body Su v; dict set el refl [expr {($v & 0x8000) != 0}] }
+            27 { dict set el mag [real8 $body] }
+            28 { dict set el angle [real8 $body] }
+            19 { binary scan $body SS c r; dict set el cols $c; dict set el rows $r }
+            16 { binary scan $body I* xy; dict set el xy $xy }
+            17 {
+                if {$el ne "" && $cur ne ""} {
+                    set k [dict get $el kind]
+                    if {$k eq "b"} { lappend S($cur,b) $el } elseif {$k in {s a}} { lappend S($cur,r) $el }
+                }
+                set el ""
+            }
+            7 { set cur "" }
+        }
+    }
+}
+# transform point by (refl, angle, dx, dy)
+proc gds::xf {x y t} {
+    lassign $t refl ang dx dy
+    if {$refl} { set y [expr {-$y}] }
+    switch -- [expr {int(round($ang)) % 360}] {
+        0 { set X $x; set Y $y }
+        90 { set X [expr {-$y}]; set Y $x }
+        180 { set X [expr {-$x}]; set Y [expr {-$y}] }
+        270 { set X $y; set Y [expr {-$x}] }
+    }
+    return [list [expr {$X+$dx}] [expr {$Y+$dy}]]
+}
+proc gds::compose {t1 t2} {
+    # apply t1 (inner) then t2 (outer)
+    lassign $t1 r1 a1 dx1 dy1
+    lassign $t2 r2 a2 dx2 dy2
+    lassign [xf $dx1 $dy1 $t2] nx ny
+    set r [expr {$r1 ^ $r2}]
+    set a [expr {$r2 ? (360 - $a1 + $a2) : ($a1 + $a2)}]
+    return [list $r [expr {fmod($a,360)}] $nx $ny]
+}
+# flat list of {layer dt x1 y1 x2 y2} (bounding boxes of boundaries) of cell under t
+proc gds::flat {cell t {filter {}}} {
+    variable S
+    set out {}
+    foreach e $S($cell,b) {
+        set key "[dict get $e layer]/[dict get $e dt]"
+        if {$filter ne "" && [lsearch $filter $key] < 0} continue
+        set xs {}; set ys {}
+        foreach {x y} [dict get $e xy] { lassign [xf $x $y $t] X Y; lappend xs $X; lappend ys $Y }
+        lappend out [list $key [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+    }
+    foreach r $S($cell,r) {
+        lassign [dict get $r xy] x y
+        set tr [compose [list [dict get $r refl] [dict get $r angle] $x $y] $t]
+        lappend out {*}[flat [dict get $r name] $tr $filter]
+    }
+    return $out
+}
+# stages: {cellname transform} for every instance of pv_cts* under top
+proc gds::stages {cell t} {
+    variable S
+    set out {}
+    if {[string match pv_cts* $cell]} { return [list [list $cell $t]] }
+    foreach r $S($cell,r) {
+        lassign [dict get $r xy] x y
+        set tr [compose [list [dict get $r refl] [dict get $r angle] $x $y] $t]
+        lappend out {*}[stages [dict get $r name] $tr]
+    }
+    return $out
+}
+# does the union of intervals cover [a,b]?
+proc covers {ivs a b} {
+    set ivs [lsort -real -index 0 $ivs]
+    set reach $a
+    foreach iv $ivs {
+        lassign $iv lo hi
+        if {$lo > $reach + 1} { break }
+        if {$hi > $reach} { set reach $hi }
+    }
+    return [expr {$reach >= $b - 1}]
+}
+# ring of tap rects around box (x1 y1 x2 y2) in a band [din,dout] from the box edge
+# (positive = outside). Returns list of missing sides.
+proc ring_missing {taps box din dout} {
+    lassign $box x1 y1 x2 y2
+    set miss {}
+    foreach side {s n w e} {
+        set ivs {}
+        foreach r $taps {
+            lassign $r k a b c d
+            switch $side {
+                s { set lo [expr {$y1-$dout}]; set hi [expr {$y1-$din}]; set in [expr {$d > $lo && $b < $hi}]; set iv [list $a $c] }
+                n { set lo [expr {$y2+$din}]; set hi [expr {$y2+$dout}]; set in [expr {$d > $lo && $b < $hi}]; set iv [list $a $c] }
+                w { set lo [expr {$x1-$dout}]; set hi [expr {$x1-$din}]; set in [expr {$c > $lo && $a < $hi}]; set iv [list $b $d] }
+                e { set lo [expr {$x2+$din}]; set hi [expr {$x2+$dout}]; set in [expr {$c > $lo && $a < $hi}]; set iv [list $b $d] }
+            }
+            if {$in} { lappend ivs $iv }
+        }
+        # the ring side must span the n-well side (less the corner band)
+        if {$side in {s n}} { set ok [covers $ivs [expr {$x1+abs($din)}] [expr {$x2-abs($din)}]] } \
+        else { set ok [covers $ivs [expr {$y1+abs($din)}] [expr {$y2-abs($din)}]] }
+        if {!$ok} { lappend miss $side }
+    }
+    return $miss
+}
+proc inside {r box} {
+    lassign $r k a b c d; lassign $box x1 y1 x2 y2
+    expr {$a >= $x1 && $c <= $x2 && $b >= $y1 && $d <= $y2}
+}
+
+lassign $argv file top
+gds::read $file
+set u [expr {1.0/($gds::S(dbu)*1e9)}]  ;# database units per nm
+set um [expr {1000.0*$u}]
+set fails 0
+set stages [gds::stages $top {0 0.0 0 0}]
+if {![llength $stages]} { puts "FAIL no pump stage (pv_cts*) found in $top"; exit 1 }
+set nst 0
+foreach st $stages {
+    lassign $st cell t
+    incr nst
+    # layers: 64/20 nwell, 65/44 tap, 93/44 nsdm, 94/20 psdm, 65/20 diff
+    set sh [gds::flat $cell $t {64/20 65/44 93/44 94/20 65/20}]
+    set nw {}; set taps {}; set nsd {}; set psd {}; set diff {}
+    foreach r $sh {
+        switch [lindex $r 0] {
+            64/20 { lappend nw $r } 65/44 { lappend taps $r } 93/44 { lappend nsd $r }
+            94/20 { lappend psd $r } 65/20 { lappend diff $r }
+        }
+    }
+    # the stage's n-well: the largest n-well shape of the cell
+    set best ""; set ba 0
+    foreach r $nw { lassign $r k a b c d; set ar [expr {double($c-$a)*($d-$b)}]; if {$ar > $ba} { set ba $ar; set best [lrange $r 1 4] } }
+    if {$best eq ""} { puts "FAIL stage $nst ($cell): no n-well"; incr fails; continue }
+    # classify taps: n-tap when its centre lies in an nsdm shape, else p-tap
+    set nt {}; set pt {}
+    foreach r $taps {
+        set isn 0
+        lassign $r k a b c d
+        set cx [expr {($a+$c)/2.0}]; set cy [expr {($b+$d)/2.0}]
+        foreach s $nsd { if {[inside [list x $cx $cy $cx $cy] [lrange $s 1 4]]} { set isn 1; break } }
+        if {$isn} { lappend nt $r } else { lappend pt $r }
+    }
+    # every p-diffusion of the stage inside the n-well
+    foreach r $diff { if {![inside $r $best]} { puts "FAIL stage $nst ($cell): diffusion outside the n-well"; incr fails } }
+    # well tie: n-tap ring inside the n-well, 0.2..3 um in from its edge
+    set m [ring_missing $nt $best [expr {-3*$um}] [expr {-int(0.2*$um)}]]
+    if {[llength $m]} { puts "FAIL stage $nst ($cell): n-tap well-tie ring missing on side(s) $m"; incr fails }
+    # guard ring: p-tap ring outside the n-well, 0.5..4 um out
+    set m [ring_missing $pt $best [expr {int(0.5*$um)}] [expr {4*$um}]]
+    if {[llength $m]} { puts "FAIL stage $nst ($cell): p-tap guard ring missing on side(s) $m"; incr fails }
+}
+puts "layout check $top: $nst pump stage(s), $fails failure(s)"
+exit [expr {$fails ? 1 : 0}]
