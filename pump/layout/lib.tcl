@@ -234,25 +234,27 @@ proc pv::frame {x0 x1} {
 # pin on the gate line
 proc pv::gpin {name x} {
     variable F
+    variable pins
+    set pins($::pv::cur,$name) [list in $x]
     set y [expr {$F(yp)/2.0}]
     pin $name m1 [expr {$x-0.15}] [expr {$y-0.2}] [expr {$x+0.15}] [expr {$y+0.2}]
 }
-# output: via1 on every listed strip x (NMOS row and PMOS row), met2 between
-proc pv::outnet {name nx px} {
+# output: via1 on every listed strip (NMOS row at y=0, PMOS row at y=yp), met2
+# rows to a met2 vertical at xr (right edge of the cell, clear of the gate lines)
+proc pv::outnet {name nx px xr} {
     variable F
-    set ys {}
+    variable pins
     foreach x $nx { v1 $x 0 }
     foreach x $px { v1 $x $F(yp) }
-    set all [concat $nx $px]
-    set xmin [tcl::mathfunc::min {*}$all]; set xmax [tcl::mathfunc::max {*}$all]
-    set xo [lindex $px 0]
-    if {[llength $nx] > 1} { rect m2 [tcl::mathfunc::min {*}$nx] -0.13 [tcl::mathfunc::max {*}$nx] 0.13 }
-    if {[llength $px] > 1} { rect m2 [tcl::mathfunc::min {*}$px] [expr {$F(yp)-0.13}] [tcl::mathfunc::max {*}$px] [expr {$F(yp)+0.13}] }
-    rect m2 [expr {$xo-0.13}] 0 [expr {$xo+0.13}] $F(yp)
-    if {[lsearch $nx $xo] < 0} { rect m2 [tcl::mathfunc::min $xo {*}$nx] -0.13 [tcl::mathfunc::max $xo {*}$nx] 0.13 }
+    if {[llength $nx]} { rect m2 [tcl::mathfunc::min {*}$nx] -0.13 [expr {$xr+0.13}] 0.13 }
+    if {[llength $px]} { rect m2 [tcl::mathfunc::min {*}$px] [expr {$F(yp)-0.13}] [expr {$xr+0.13}] [expr {$F(yp)+0.13}] }
+    set y0 [expr {[llength $nx] ? 0 : $F(yp)}]
+    set y1 [expr {[llength $px] ? $F(yp) : 0}]
+    rect m2 [expr {$xr-0.13}] -0.13 [expr {$xr+0.13}] [expr {$F(yp)+0.13}]
     set y [expr {$F(yp)/2.0}]
-    pin $name m2 [expr {$xo-0.13}] [expr {$y-0.2}] [expr {$xo+0.13}] [expr {$y+0.2}]
-    return $xo
+    pin $name m2 [expr {$xr-0.13}] [expr {$y-0.2}] [expr {$xr+0.13}] [expr {$y+0.2}]
+    set pins($::pv::cur,$name) [list out $xr]
+    return $xr
 }
 # device pitch within a row
 proc pv::dpitch {l nf} { return [expr {$nf*($l+0.29) + 0.29 + 1.4}] }

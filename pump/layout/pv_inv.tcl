@@ -17,8 +17,10 @@ proc pv::make_inv {name wn wp l} {
     }
     set xg [gateline $x0 $gn $gp]
     gpin in $xg
-    outnet out $no $po
-    frame 0 [expr {2*$x0}]
+    set W [expr {2*$x0 + 0.6}]
+    outnet out $no $po [expr {$W-0.3}]
+    frame 0 $W
+    set ::pv::width($name) $W
     return $name
 }
 proc pv::inv_name {wn wp l} { return [string map {. p} "pv_inv_${wn}_${wp}_$l"] }

@@ -13,8 +13,10 @@ proc pv::make_nand2 {name wn wp l} {
     joinstrips p [sx $x0 $pb 1] [sx $x1 $pa 0] $pb
     gpin b [gateline $x0 $nb $pb]
     gpin a [gateline $x1 $na $pa]
-    outnet y [list [sx $x1 $na 1]] [list [sx $x1 $pa 0]]
-    frame 0 [expr {$x1 + $x0}]
+    set W [expr {$x1 + $x0 + 0.6}]
+    outnet y [list [sx $x1 $na 1]] [list [sx $x1 $pa 0]] [expr {$W-0.3}]
+    frame 0 $W
+    set ::pv::width($name) $W
     return $name
 }
 proc pv::make_pv_nand2 {} { make_nand2 pv_nand2 1 2 0.5 }

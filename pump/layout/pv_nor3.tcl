@@ -20,8 +20,10 @@ proc pv::make_nor3 {name wn wp l} {
     gpin a [gateline $xa $na $pa]
     gpin b [gateline $xb $nb $pb]
     gpin c [gateline $xc $nc $pc]
-    outnet y [list [sx $xa $na 1] [sx $xc $nc 1]] [list [sx $xc $pc 1]]
-    frame 0 [expr {$xc + $x0}]
+    set W [expr {$xc + $x0 + 0.6}]
+    outnet y [list [sx $xa $na 1] [sx $xc $nc 1]] [list [sx $xc $pc 1]] [expr {$W-0.3}]
+    frame 0 $W
+    set ::pv::width($name) $W
     return $name
 }
 proc pv::make_pv_nor3 {} { make_nor3 pv_nor3 1 3 0.5 }
