@@ -17,11 +17,11 @@ set P(mid_tap)     2
 set P(cap_side)    {12.7 12.7 17.3 17.3 17.3 17.3 17.3 17.3}
 set P(cap_stack)   {par par ser ser ser ser ser ser}
 # MID reservoir (on-chip) to ground. Series stack: MID can pass 5 V open loop.
-set P(cmid_side)   32
+set P(cmid_side)   40
 set P(cmid_stack)  ser
 # HV reservoir (on-chip, to ground), in parallel with the user's load: it divides the
 # charge packet of each pump cycle, hence the burst ripple of the regulated rail.
-set P(cres_side)   63.2
+set P(cres_side)   70
 set P(cres_stack)  ser
 
 # Charge-transfer switch (Shin's CTS, thesis 000_4f5482c496500429.txt l.602-615):
@@ -30,9 +30,13 @@ set P(cts_w)       16
 set P(cts_l)       0.5
 set P(cts_nf)      2
 set P(cts_bw)      1
-# the MID tap carries leakage only: a narrow switch keeps its clock feedthrough
-# into the MID reservoir small
-set P(cts_mid_w)   2
+# MID tap: a narrow, long switch limits the current it takes from stage 2 while
+# pumping (a few 100 nA) and keeps its clock feedthrough into the MID reservoir small;
+# the MID clamp (PMOS, gate on VDD3V3) sinks that current and sets MID = VDD3V3 + Vsg.
+set P(cts_mid_w)   0.5
+set P(cts_mid_l)   8
+set P(mclamp_w)    1
+set P(mclamp_l)    2
 set P(cts_bl)      0.5
 
 # Clock generator on VDD3V3 with g5v0d10v5 devices.

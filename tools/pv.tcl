@@ -121,6 +121,8 @@ proc pv::leaf_pins {model} {
     switch -glob -- $model {
         *fet_* { return {d g s b} }
         *cap_mim* { return {c0 c1} }
+        *res_* { return {r0 r1 b} }
+        *pnp_* - *npn_* { return {c b e} }
         default { return "" }
     }
 }
@@ -159,6 +161,7 @@ proc pv::flatten {subs {sub ""} {prefix ""} {map {}} {scope {}}} {
             lappend out {*}[flatten $subs $model $path $m $sc]
         } elseif {[string match sky130_fd_pr__* $model]} {
             set pins [leaf_pins $model]
+            if {$pins eq ""} { error "device $path: unknown kit device $model (add its pins to pv::leaf_pins)" }
             if {[llength $pins] != [llength $gn]} { error "device $path ($model): wrong pin count" }
             set pm {}
             foreach p $pins n $gn { dict set pm $p $n }

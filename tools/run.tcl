@@ -36,7 +36,7 @@ if {[llength $opt(-set)]} {
     exec tclsh [file join $root pump gen_pump.tcl] {*}$args
     puts "planted: $opt(-set)"
 }
-set defs [list STAGES $P(stages) PUMPNET $pumpnet]
+set defs [list STAGES $P(stages) PUMPNET $pumpnet VSTEPHI 1.24 VSTEPLO 1.14 VSTEPMID 1.19]
 
 # benches to run: those the spec names (or the -bench list)
 set benches {}
