@@ -29,7 +29,7 @@ set cells [list \
     pv_cap_par [list side=[lindex $P(cap_side) 0]] \
     pv_cap_ser [list side=[lindex $P(cap_side) end]] \
     pv_cts {} pv_cts_mid {} pv_inv {} pv_nand2 {} pv_nor3 {}]
-foreach extra {pv_clkgen pv_pump_core} {
+foreach extra {pv_ring pv_phgen pv_pump_stages pv_pump_core} {
     if {[file exists [file join $here $extra.tcl]]} { lappend cells $extra {} }
 }
 # planted faults: name cell fault-option expectation

@@ -258,3 +258,37 @@ proc pv::outnet {name nx px xr} {
 }
 # device pitch within a row
 proc pv::dpitch {l nf} { return [expr {$nf*($l+0.29) + 0.29 + 1.4}] }
+
+# ---------------------------------------------------------------- rows and tracks
+# place logic cells (built by make_inv/make_nand2/make_nor3, widths in pv::width)
+# abutted left to right from x0; returns the list of their x origins
+proc pv::row {cells x0} {
+    set xs {}
+    foreach c $cells {
+        place $c $x0 0
+        lappend xs $x0
+        set x0 [expr {$x0 + $::pv::width($c)}]
+    }
+    return $xs
+}
+# gate-line input of a logic cell at origin x: x of its gate line
+proc pv::gx {cell x {which in}} { return [expr {$x + [lindex $::pv::pins($cell,$which) 1]}] }
+# met2 output vertical of a logic cell at origin x
+proc pv::ox {cell x {which out}} { return [expr {$x + [lindex $::pv::pins($cell,$which) 1]}] }
+# a met3 track at y joining points {x kind}: kind g = met1 gate line (via1+via2),
+# o = met2 output vertical (via2)
+proc pv::track {y pts} {
+    set xs {}
+    foreach p $pts {
+        lassign $p x k
+        if {$k eq "g"} { v1 $x $y }
+        v2 $x $y
+        lappend xs $x
+    }
+    rect m3 [expr {[tcl::mathfunc::min {*}$xs]-0.25}] [expr {$y-0.15}] [expr {[tcl::mathfunc::max {*}$xs]+0.25}] [expr {$y+0.15}]
+}
+# output vertical (met2) of one cell to the gate line of the next, met2 at y
+proc pv::hop {xo xg y} {
+    v1 $xg $y
+    rect m2 [expr {$xo-0.13}] [expr {$y-0.13}] [expr {$xg+0.13}] [expr {$y+0.13}]
+}
