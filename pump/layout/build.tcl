@@ -19,6 +19,15 @@ set f [open $top.bbox w]
 puts $f "bbox_um [expr {[lindex $bb 0]/200.0}] [expr {[lindex $bb 1]/200.0}] [expr {[lindex $bb 2]/200.0}] [expr {[lindex $bb 3]/200.0}]"
 close $f
 if {"mag" in $steps} { writeall force }
+# cells with isolated p-wells (deep n-well) are extracted from a flattened copy:
+# a generator device cell's body is the global substrate in hierarchical extraction,
+# so the p-well inside the deep n-well would not reach it (cell scripts set pv::flatx)
+set xtop $top
+if {[info exists pv::flatx($top)] && ("lvs" in $steps || "rc" in $steps)} {
+    set xtop ${top}_xflat
+    flatten $xtop
+    load $xtop
+}
 if {"lvs" in $steps} {
     extract all
     ext2spice lvs
@@ -31,6 +40,15 @@ if {"rc" in $steps} {
     ext2spice cthresh 0 rthresh 0
     ext2spice -o ${top}_rc.spice
 }
+# the flattened copy's netlist carries the cell's own name
+foreach f [list $top.spice ${top}_rc.spice] {
+    if {$xtop ne $top && [file exists $f]} {
+        set h [open $f]; set t [read $h]; close $h
+        regsub -all -- "${xtop}" $t $top t
+        set h [open $f w]; puts -nonewline $h $t; close $h
+    }
+}
+load $top
 # GDS after extraction (writing GDS first loses the NMOS devices of the
 # generator cells in the extraction of this session)
 gds write $top.gds
