@@ -80,6 +80,11 @@ proc pv::make_cts {name w l nf} {
     # n-well over everything inside, HV enclosure of the n-tap
     set ne 0.5
     rect nwell [expr {$rx0-$ne}] [expr {$ry0-$ne}] [expr {$rx1+$ne}] [expr {$ry1+$ne}]
+    # deep n-well under the stage's n-well (n-well overlaps it by 0.4 outside,
+    # covers it inside): isolates the stage from the substrate
+    if {!($pv::fault eq "no_dnw" && $name eq "pv_cts")} {
+        rect dnwell [expr {$rx0-$ne+0.4}] [expr {$ry0-$ne+0.4}] [expr {$rx1+$ne-0.4}] [expr {$ry1+$ne-0.4}]
+    }
     # p-tap guard ring to substrate, HV spacing from the n-well
     set gsp 1.3
     set gx0 [expr {$rx0-$ne-$gsp-0.6}]; set gx1 [expr {$rx1+$ne+$gsp+0.6}]

@@ -151,7 +151,13 @@ proc pv::make_pv_phgen {} {
     # pins
     foreach p {EN PH1 PH2} i [list $iEI $iP1 $iP2] {
         set x [_x $cells $xs $i in]
-        pin $p m1 [expr {$x-0.15}] 4.3 [expr {$x+0.15}] 4.7
+        # input pins on met4 at the top edge (reached from above, clear of the rows)
+        v1 $x 4.0; v2 $x 4.0
+        rect m3 [expr {$x-0.3}] 3.75 [expr {$x+0.3}] 4.25
+        rect m4 [expr {$x-0.25}] 3.75 [expr {$x+0.25}] 4.25
+        rect via3 [expr {$x-0.16}] 3.84 [expr {$x+0.16}] 4.16
+        rect m4 [expr {$x-0.2}] 4.0 [expr {$x+0.2}] 12.6
+        pin $p m4 [expr {$x-0.2}] 12.0 [expr {$x+0.2}] 12.6
     }
     pin VSS m1 0.2 -4.3 0.6 -3.9
     pin VDD m1 0.2 10.1 0.6 10.5

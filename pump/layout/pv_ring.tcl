@@ -1,7 +1,8 @@
 # pv_ring: ring oscillator with enable (EN -> CK), one row of logic cells:
 #   NAND2 (a = EN, b = r_last) + P(ring_inv) inverters (ring_wn/ring_wp/ring_l),
 #   then the output inverter (nor_wn, 2*nor_wn, gate_l) driving CK.
-# Stage to stage on met2 (y = 3.5), the ring feedback on a met3 track (y = 2.5).
+# Stage to stage on met2 (y = 3.5), the ring feedback on met2 above the VDD rail
+# (y = 12): no met3 in this cell.
 proc pv::make_pv_ring {} {
     global P
     set nd [string map {. p} "pv_nand2_$P(ring_wn)_$P(ring_wp)_$P(ring_l)"]
@@ -21,7 +22,12 @@ proc pv::make_pv_ring {} {
     }
     # feedback: last ring inverter out -> nand b
     set k $P(ring_inv)
-    track 2.5 [list [list [ox $ri [lindex $xs $k]] o] [list [gx $nd 0 b] g]]
+    # on met2 above the VDD rail (no met3: the cell may sit under a MIM capacitor)
+    set xo [ox $ri [lindex $xs $k]]; set xb [gx $nd 0 b]
+    rect m2 [expr {$xo-0.13}] 7.0 [expr {$xo+0.13}] 12.13
+    rect m2 [expr {$xb-0.13}] 11.87 [expr {$xo+0.13}] 12.13
+    rect m2 [expr {$xb-0.13}] 5.2 [expr {$xb+0.13}] 12.13
+    v1 $xb 5.2
     # pins
     set xa [gx $nd 0 a]
     pin EN m1 [expr {$xa-0.15}] 4.3 [expr {$xa+0.15}] 4.7
