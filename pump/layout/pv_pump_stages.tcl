@@ -1,0 +1,278 @@
+# pv_pump_stages: the Dickson stages (PHI1 PHI2 HV MID VDD3V3 VSS).
+# Floor plan (y up):
+#   band (y 0..): MID reservoir XCMID (left, bottom), clamp XMCL and MID switch XTMID
+#                 above it, HV reservoir XCRES (right; its met3 plate, VSS, may cover
+#                 logic drawn without met3)
+#   row A (left to right):  XT0 XC1 XT1 XC2 XT2 XC3
+#   row B (right to left, cells rotated 180):  XT3 XC4 XT4 XC5 XT5
+#   row C (left to right):  XC6 XT6 XC7 XT7 XC8 XTHV
+# Each stage: its CTS (pv_cts: n-well, n-tap well tie ring, deep n-well, p-tap guard
+# ring) and its stacked MIM capacitor. In a row, node n(i) leaves XT(i-1).b (met2),
+# meets the capacitor's node plate through a via stack beside the capacitor, runs
+# on met2 under the capacitor (local v = -4.5) and enters XT(i).a (met3). The clock
+# rails run on met2 across each row (local v = +4.5 PHI1, +5.5 PHI2); each capacitor's
+# met3 plate drops onto its rail with a via2 beside it. No met3/met4/met5 crosses a
+# capacitor except its own plates. Cap sides from params.tcl.
+set pv::flatx(pv_pump_stages) 1
+namespace eval pv { variable RW }
+# ---- row-local drawing: u along the row, v across (mapped by x0, y0, d = +-1)
+proc pv::rsetup {x0 y0 d} { variable RW; set RW [list $x0 $y0 $d] }
+proc pv::X {u} { variable RW; lassign $RW x0 y0 d; expr {$x0 + $d*$u} }
+proc pv::Y {v} { variable RW; lassign $RW x0 y0 d; expr {$y0 + $d*$v} }
+proc pv::lrect {layers u1 v1 u2 v2} { rect $layers [X $u1] [Y $v1] [X $u2] [Y $v2] }
+proc pv::lv2 {u v} { v2 [X $u] [Y $v] }
+# via stack from met2 up to the node plate layer (m4 or m5) at x,y
+proc pv::stack {x y top} {
+    v2 $x $y
+    rect m3 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    if {$top eq "m4"} {
+        rect m4 [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}]
+    } else {
+        rect m4 [expr {$x-0.7}] [expr {$y-0.7}] [expr {$x+0.7}] [expr {$y+0.7}]
+        rect via4 [expr {$x-0.59}] [expr {$y-0.59}] [expr {$x+0.59}] [expr {$y+0.59}]
+        rect m5 [expr {$x-0.8}] [expr {$y-0.8}] [expr {$x+0.8}] [expr {$y+0.8}]
+    }
+}
+# bounding box (um) of a cell
+proc pv::cbb {c} {
+    variable cur
+    set keep $cur
+    load $c
+    select top cell
+    set b [box values]
+    if {$keep ne ""} { load $keep }
+    return [lmap v $b {expr {$v/200.0}}]
+}
+# a stacked capacitor cell for a given side: name, and its geometry
+proc pv::capcell {stack side} {
+    set n [string map {. p} "pv_cap_${stack}_$side"]
+    if {[lsearch [cellname list allcells] $n] < 0} { make_cap_$stack $n $side }
+    return $n
+}
+# a row: elems = list of {T name} | {C i} (capacitor of node i), node routing inside
+# the row; returns a dict of open ends: for each node its a-side and b-side points
+proc pv::stagerow {x0 y0 d elems start caps} {
+    global P
+    variable ROW
+    rsetup $x0 $y0 $d
+    set orient [expr {$d > 0 ? "0" : "180"}]
+    set u $start
+    set prev ""
+    set out {}
+    set pending ""
+    foreach e $elems {
+        lassign $e kind id
+        if {$kind eq "T"} {
+            if {$prev eq "C"} { set u [expr {$u + 2.2}] }
+            set uo [expr {$u + 4.735}]
+            place [lindex $caps end] [X $uo] $y0 $orient
+            set tl $u; set tr [expr {$uo + 9.215}]
+            dict set out T$id [list $tl $tr]
+            # node entering this switch from the capacitor before it
+            if {$pending ne ""} {
+                lassign $pending un
+                lrect m3 $un -0.2 [expr {$tl+0.3}] 0.2
+                set pending ""
+            }
+            set u $tr
+            set prev T
+            set lastT [list $id $tl $tr]
+        } else {
+            set i $id
+            set side [lindex $P(cap_side) [expr {$i-1}]]
+            set st [lindex $P(cap_stack) [expr {$i-1}]]
+            set cc [capcell $st $side]
+            set h [expr {$side/2.0}]
+            set cl [expr {$u + 2.0}]
+            set uc [expr {$cl + $h + 3.45}]
+            set cr [expr {$uc + $h + ($st eq "par" ? 2.96 : 1.66)}]
+            place $cc [X $uc] $y0 $orient
+            # node plate: via stack beside the capacitor (parallel stack: met4, near side)
+            set us [expr {$cl - 1.0}]
+            if {$st eq "ser"} {
+                # series stack: node = met5 top plate of m3_2; its left met5 strip is the
+                # floating middle plate, so the stack sits on the far side (gap2)
+                stack [X [expr {$cr+1.5}]] [Y 0] m5
+                lrect m5 [expr {$uc+$h-1.5}] -0.8 [expr {$cr+1.5}] 0.8
+            } else {
+                stack [X $us] [Y -0.52] m4
+                lrect m4 $us -0.92 [expr {$cl+1.0}] -0.12
+            }
+            # b side of the switch before it (if any) joins the stack on met2
+            if {$prev eq "T"} { lrect m2 [expr {$u-0.5}] -0.66 $us -0.38 }
+            # node run under the capacitor on met2, up beside its far side
+            set un [expr {$cr + 1.5}]
+            lrect m2 [expr {$us-0.15}] -4.65 [expr {$us+0.15}] -0.52
+            lrect m2 [expr {$us-0.15}] -4.65 [expr {$un+0.15}] -4.35
+            lrect m2 [expr {$un-0.15}] -4.65 [expr {$un+0.15}] 0
+            lv2 $un 0
+            # clock plate onto its rail
+            set vp [expr {$i % 2 ? 4.5 : 5.5}]
+            set uk [expr {$cr + 0.55}]
+            lrect m3 [expr {$uc+$h+1.0}] [expr {$vp-0.2}] $uk [expr {$vp+0.2}]
+            lv2 $uk $vp
+            dict set out n$i [list [X $us] [Y -0.52] [X $un] [Y 0]]
+            set pending [list $un]
+            set u $cr
+            set prev C
+        }
+    }
+    dict set out end [X $u]
+    return $out
+}
+proc pv::make_pv_pump_stages {} {
+    global P
+    set cts pv_cts
+    if {[lsearch [cellname list allcells] pv_cts] < 0} { make_pv_cts }
+    if {[lsearch [cellname list allcells] pv_cts_mid] < 0} { make_pv_cts_mid }
+    set cm [capcell $P(cmid_stack) $P(cmid_side)]
+    set cres [capcell $P(cres_stack) $P(cres_side)]
+    foreach i {1 2 3 4 5 6 7 8} { capcell [lindex $P(cap_stack) [expr {$i-1}]] [lindex $P(cap_side) [expr {$i-1}]] }
+    newcell pv_pump_stages
+    set x0 2.5
+    # ---------------- band: CMID, XTMID, XMCL, CRES
+    set sm $P(cmid_side); set hm [expr {$sm/2.0}]
+    set sr $P(cres_side); set hr [expr {$sr/2.0}]
+    set bandh [expr {max($sr, $sm) + 0.81}]
+    set cmx [expr {$x0 + $hm + 3.45}]; set cmy [expr {$hm + 0.405}]
+    place $cm $cmx $cmy
+    set crl [expr {$cmx + $hm + 1.66 + 2.0}]
+    set crx [expr {$crl + $hr + 3.45}]; set cry [expr {$hr + 0.405}]
+    place $cres $crx $cry
+    set crr [expr {$crx + $hr + 1.66}]
+    # VSS: bridge between the two bottom plates (met3)
+    set yv [expr {min($cmy, $cry)}]
+    rect m3 [expr {$cmx+$hm+1.0}] [expr {$yv-1.0}] [expr {$crx-$hr+0.5}] [expr {$yv+1.0}]
+    pin VSS m3 [expr {$cmx+$hm+1.8}] [expr {$yv-0.5}] [expr {$cmx+$hm+2.8}] [expr {$yv+0.5}]
+    # rows
+    set yA [expr {$bandh + 1.7 + 9.055}]
+    set yB [expr {$yA + 20.0}]
+    set yC [expr {$yB + 20.0}]
+    set rA [stagerow $x0 $yA 1 {{T 0} {C 1} {T 1} {C 2} {T 2} {C 3}} 0 [list $cts]]
+    # right margin: n3 riser, HV riser, PHI1/PHI2 risers
+    lassign [dict get $rA n3] - - xn3 yn3
+    set xhv [expr {$crr + 1.0}]
+    set xp1 [expr {$xhv + 1.3}]; set xp2 [expr {$xp1 + 1.0}]
+    # row B, right to left, starting just left of the n3 riser
+    set xB0 [expr {$xn3 - 0.7}]
+    set rB [stagerow $xB0 $yB -1 {{T 3} {C 4} {T 4} {C 5} {T 5}} 0 [list $cts]]
+    # n3: from the end of row A's node run up to XT3.a (met3)
+    rect m3 [expr {$xn3-0.2}] [expr {$yn3-4.5}] [expr {$xn3+0.2}] $yB
+    v2 $xn3 [expr {$yA-4.5}]
+    rect m3 [expr {$xB0-0.3}] [expr {$yB-0.2}] [expr {$xn3+0.2}] [expr {$yB+0.2}]
+    # remove the stray node via of row A's last capacitor at v=0 (kept: harmless, same net)
+    # row C
+    set rC [stagerow $x0 $yC 1 {{C 6} {T 6} {C 7} {T 7} {C 8} {T HV}} 0 [list $cts]]
+    # n6: XT5.b (row B, left end, y = yB+0.52) to the stack of XC6 (row C)
+    lassign [dict get $rB T5] tl5 tr5
+    set xT5l [expr {$xB0 - $tr5}]
+    lassign [dict get $rC n6] xs6 ys6
+    rect m2 [expr {$xs6-0.15}] [expr {$yB+0.38}] [expr {$xT5l+0.5}] [expr {$yB+0.66}]
+    rect m2 [expr {$xs6-0.15}] [expr {$yB+0.38}] [expr {$xs6+0.15}] $ys6
+    # HV: XTHV.b (row C right end) down the riser to the XCRES node stack
+    lassign [dict get $rC THV] tlh trh
+    set xbh [expr {$x0 + $trh}]
+    rect m2 [expr {$xbh-0.5}] [expr {$yC-0.66}] [expr {$xhv+0.15}] [expr {$yC-0.38}]
+    v2 $xhv [expr {$yC-0.52}]
+    set ysr [expr {$cry}]
+    set xsr [expr {$crr + 1.0}]
+    stack $xsr $ysr m5
+    rect m5 [expr {$crx+$hr-1.0}] [expr {$ysr-0.8}] $xsr [expr {$ysr+0.8}]
+    rect m3 [expr {$xhv-0.2}] $ysr [expr {$xhv+0.2}] [expr {$yC-0.52}]
+    pin HV m3 [expr {$xhv-0.2}] [expr {$ysr+2.0}] [expr {$xhv+0.2}] [expr {$ysr+3.0}]
+    # clock rails: per row on met2, risers on met3 at the right edge down to y=0
+    foreach y0 [list $yA $yB $yC] d {1 -1 1} xl [list $x0 [expr {$xT5l-0.5}] $x0] {
+        foreach v {4.5 5.5} xp [list $xp1 $xp2] {
+            set y [expr {$y0 + $d*$v}]
+            rect m2 $xl [expr {$y-0.15}] [expr {$xp+0.15}] [expr {$y+0.15}]
+            v2 $xp $y
+        }
+    }
+    rect m3 [expr {$xp1-0.2}] 0 [expr {$xp1+0.2}] [expr {$yC+4.5}]
+    rect m3 [expr {$xp2-0.2}] 0 [expr {$xp2+0.2}] [expr {$yC+5.5}]
+    pin PHI1 m3 [expr {$xp1-0.2}] 0 [expr {$xp1+0.2}] 1.0
+    pin PHI2 m3 [expr {$xp2-0.2}] 0 [expr {$xp2+0.2}] 1.0
+    # VDD3V3: riser on the left (met3) from y=0 to XT0.a
+    set xvd 1.0
+    rect m3 [expr {$xvd-0.2}] 0 [expr {$xvd+0.2}] [expr {$yA+0.2}]
+    rect m3 [expr {$xvd-0.2}] [expr {$yA-0.2}] [expr {$x0+0.3}] [expr {$yA+0.2}]
+    pin VDD3V3 m3 [expr {$xvd-0.2}] 0 [expr {$xvd+0.2}] 1.0
+    # VSS: met1 rail along each row on the guard-ring bars, spine on the left
+    set xsp -2.4
+    foreach r [list $rA $rB $rC] y0 [list $yA $yB $yC] d {1 -1 1} {
+        set xr $x0
+        dict for {k v} $r {
+            if {[string match T* $k]} {
+                lassign $v tl tr
+                set xr [expr {max($xr, $d > 0 ? $x0+$tr : $x0)}]
+            }
+        }
+        set y [expr {$y0 - $d*7.985}]
+        if {$d > 0} { set xe $xr } else { set xe $xB0 }
+        rect m1 [expr {$xsp-0.2}] [expr {$y-0.2}] $xe [expr {$y+0.2}]
+    }
+    rect m1 [expr {$xsp-0.2}] [expr {$yv-0.2}] [expr {$xsp+0.2}] [expr {$yC-7.785}]
+    # spine to the CMID bottom plate (met3) through via1/via2 left of it
+    set xq [expr {$x0 + 2.0}]
+    rect m1 [expr {$xsp-0.2}] [expr {$yv-0.2}] [expr {$xq+0.2}] [expr {$yv+0.2}]
+    v1 $xq $yv; v2 $xq $yv
+    rect m3 $xq [expr {$yv-0.2}] [expr {$cmx-$hm+0.5}] [expr {$yv+0.2}]
+    # ---------------- XTMID, MID, XMCL
+    set tmx [expr {$x0 + 8.09}]; set tmy [expr {$bandh - 4.785}]
+    place pv_cts_mid $tmx $tmy
+    # n2 from row A (node via at XT2.a) down to XTMID.a
+    lassign [dict get $rA n2] - - xn2 yn2
+    set ych [expr {$bandh + 1.2}]
+    rect m3 [expr {$xn2-0.2}] $ych [expr {$xn2+0.2}] $yn2
+    v2 $xn2 $ych
+    set xa [expr {$x0 + 0.5}]
+    rect m2 [expr {$xa-0.15}] [expr {$ych-0.15}] $xn2 [expr {$ych+0.15}]
+    rect m2 [expr {$xa-0.15}] $tmy [expr {$xa+0.15}] [expr {$ych+0.15}]
+    v2 [expr {$x0+0.25}] $tmy
+    # MID: XTMID.b -> riser -> XCMID node stack (above XCMID), XMCL source/body
+    set xmr [expr {$tmx + 12.57 + 0.9}]
+    rect m2 [expr {$tmx+12.07}] [expr {$tmy-0.66}] [expr {$xmr+0.15}] [expr {$tmy-0.38}]
+    set ysm [expr {$cmy + $hm + 0.405 + 1.7}]
+    stack $xmr $ysm m5
+    rect m5 [expr {$xmr-0.8}] [expr {$cmy+$hm-0.5}] [expr {$xmr+0.8}] $ysm
+    rect m2 [expr {$xmr-0.15}] $ysm [expr {$xmr+0.15}] [expr {$tmy-0.38}]
+    pin MID m2 [expr {$xmr-0.15}] [expr {$ysm+2.0}] [expr {$xmr+0.15}] [expr {$ysm+3.0}]
+    # XMCL: PMOS (source = body = MID, gate VDD3V3, drain VSS), n-tap ring, guard ring
+    set xm [expr {$x0 + 11.5}]; set ym [expr {($ysm + $tmy - 4.785)/2.0}]
+    set d [devdef sky130_fd_pr__pfet_g5v0d10v5 w $P(mclamp_w) l $P(mclamp_l) nf 1 guard 0 topc 1 botc 0]
+    place $d $xm [expr {$ym+0.18}]
+    set g [mosgeo p $P(mclamp_w) $P(mclamp_l) 1]
+    set sd [dict get $g sd]; set hw [dict get $g hw]; set dx [dict get $g dhw]
+    set gy0 [dict get $g gy0]; set gy1 [dict get $g gy1]; set ghw [dict get $g ghw]
+    set xs0 [expr {$xm+[lindex $sd 0]}]; set xs1 [expr {$xm+[lindex $sd 1]}]
+    foreach x [list $xs0 $xs1] { rect m1 [expr {$x-0.115}] [expr {$ym-$hw}] [expr {$x+0.115}] [expr {$ym+$hw}] }
+    rect m1 [expr {$xm-$ghw}] [expr {$ym+$gy0}] [expr {$xm+$ghw}] [expr {$ym+$gy1}]
+    set ygv [expr {$ym+$gy1+0.11}]
+    rect m1 [expr {$xm-0.15}] [expr {$ym+$gy0}] [expr {$xm+0.15}] [expr {$ygv+0.16}]
+    v1 $xm $ygv
+    set ex [expr {$dx + 0.8}]
+    set nx0 [expr {$xm-$ex-0.6}]; set nx1 [expr {$xm+$ex+0.6}]
+    set ny0 [expr {$ym-$hw-0.8-0.6}]; set ny1 [expr {$ygv+0.16+0.6+0.6}]
+    ring n $nx0 $ny0 $nx1 $ny1
+    rect nwell [expr {$nx0-0.5}] [expr {$ny0-0.5}] [expr {$nx1+0.5}] [expr {$ny1+0.5}]
+    set gx0 [expr {$nx0-0.5-1.3-0.6}]; set gx1 [expr {$nx1+0.5+1.3+0.6}]
+    set gy0r [expr {$ny0-0.5-1.3-0.6}]; set gy1r [expr {$ny1+0.5+1.3+0.6}]
+    ring p $gx0 $gy0r $gx1 $gy1r
+    # source -> n-tap ring (m1); ring -> MID riser (met2)
+    rect m1 [expr {$xs0-0.115}] [expr {$ny0+0.3}] [expr {$xs0+0.115}] $ym
+    v1 [expr {$nx1-0.3}] $ym
+    rect m2 [expr {$nx1-0.3}] [expr {$ym-0.13}] [expr {$xmr+0.15}] [expr {$ym+0.13}]
+    # drain -> guard ring and down to the XCMID plate (VSS)
+    v1 $xs1 [expr {$ym-0.2}]
+    rect m2 [expr {$xs1-0.13}] [expr {$gy0r+0.3}] [expr {$xs1+0.13}] [expr {$ym-0.2}]
+    v1 $xs1 [expr {$gy0r+0.3}]
+    v2 $xs1 [expr {$gy0r+0.3}]
+    rect m3 [expr {$xs1-0.2}] [expr {$cmy+$hm}] [expr {$xs1+0.2}] [expr {$gy0r+0.3}]
+    # gate -> VDD3V3 riser (met2 up, met3 across)
+    set ygt [expr {$gy1r + 0.8}]
+    rect m2 [expr {$xm-0.13}] $ygv [expr {$xm+0.13}] $ygt
+    v2 $xm $ygt
+    rect m3 $xvd [expr {$ygt-0.2}] $xm [expr {$ygt+0.2}]
+    return pv_pump_stages
+}
