@@ -89,7 +89,7 @@ proc pv::make_cts {name w l nf} {
     set gsp 1.3
     set gx0 [expr {$rx0-$ne-$gsp-0.6}]; set gx1 [expr {$rx1+$ne+$gsp+0.6}]
     set gy0r [expr {$ry0-$ne-$gsp-0.6}]; set gy1r [expr {$ry1+$ne+$gsp+0.6}]
-    if {!($pv::fault eq "no_guard" && $name eq "pv_cts")} {
+    if {!($pv::fault eq "no_guard" && $name eq "pv_cts") && $name ne "pv_cts_noguard"} {
         ring p $gx0 $gy0r $gx1 $gy1r
     }
     # pins at the outer edges (met2 over the rings)

@@ -39,6 +39,7 @@ proc pv::make_pv_phgen {} {
     set cells [list $gi $gi $nr {*}$dr $gi $nr {*}$dr]
     set xs [row $cells 0]
     set xrow [expr {[lindex $xs end] + $::pv::width([lindex $cells end])}]
+    set ::pv::phg(xrow) $xrow
     # indices in the row
     set iEI 0; set iP1 1; set iN1 2; set iP2 [expr {3+$n}]; set iN2 [expr {4+$n}]
     proc ::pv::_x {cells xs i {k in}} {
@@ -62,9 +63,12 @@ proc pv::make_pv_phgen {} {
     # ---- output stage
     set cy 3.4
     set l $P(drv_l)
-    set nfu [expr {int(ceil($P(drv_up)/5.0 - 1e-9))}]
+    set wup $P(drv_up)
+    # planted fault: one size too small for the pull-ups (LVS property error)
+    if {$pv::fault eq "core_missized"} { set wup [expr {$wup/2.0}] }
+    set nfu [expr {int(ceil($wup/5.0 - 1e-9))}]
     set nfd [expr {int(ceil($P(drv_dn)/5.0 - 1e-9))}]
-    set gu [mosgeo n [expr {double($P(drv_up))/$nfu}] $l $nfu]
+    set gu [mosgeo n [expr {double($wup)/$nfu}] $l $nfu]
     set gd [mosgeo n [expr {double($P(drv_dn))/$nfd}] $l $nfd]
     set dxu [dict get $gu dhw]; set hwu [dict get $gu hw]
     # island (p-well inside the deep n-well): tap ring 1.0 from the device, 0.8 from the n-well
@@ -77,7 +81,7 @@ proc pv::make_pv_phgen {} {
     set ix1 [expr {$nx0+$nwr}]; set ix2 [expr {$ix1+$iw+$nwr}]
     set nx1 [expr {$ix2+$iw+$nwr}]
     set ny0 [expr {$iy0-$nwr}]; set ny1 [expr {$iy1+$nwr}]
-    rect dnwell $dnx0 [expr {$ny0+0.4}] [expr {$nx1-0.4}] [expr {$ny1-0.4}]
+    if {$pv::fault ne "core_no_dnw"} { rect dnwell $dnx0 [expr {$ny0+0.4}] [expr {$nx1-0.4}] [expr {$ny1-0.4}] }
     # n-well ring and middle strip with n-tap bars (VDD)
     rect nwell $nx0 $ny0 $nx1 $iy0
     rect nwell $nx0 $iy1 $nx1 $ny1
@@ -94,7 +98,7 @@ proc pv::make_pv_phgen {} {
         rect pwell $ix $iy0 [expr {$ix+$iw}] $iy1
         ring p [expr {$ix+0.8}] [expr {$iy0+0.8}] [expr {$ix+$iw-0.8}] [expr {$iy1-0.8}]
         set xc [expr {$ix+$iw/2.0}]
-        set g [nmos_t $xc $cy $P(drv_up) $l $nfu]
+        set g [nmos_t $xc $cy $wup $l $nfu]
         set sd [dict get $g sd]
         # sources (even strips) down to the tap ring; drains (odd) to VDD on met2 at cy
         set odd {}
@@ -131,6 +135,7 @@ proc pv::make_pv_phgen {} {
         v1 $xp $yb
         rect m2 $xp [expr {$yb-0.13}] [tcl::mathfunc::max {*}$pts] [expr {$yb+0.13}]
         set xdn($ph) [dict get $g xg]; set ydn($ph) [dict get $g yv]
+        set ::pv::phg(PHI$ph) [list [tcl::mathfunc::max {*}$pts] $yb]
         pin PHI$ph m2 [expr {$xp+0.5}] [expr {$yb-0.13}] [expr {$xp+1.1}] [expr {$yb+0.13}]
     }
     # gates of the output stage from the chain on met3 tracks
@@ -158,6 +163,7 @@ proc pv::make_pv_phgen {} {
         rect via3 [expr {$x-0.16}] 3.84 [expr {$x+0.16}] 4.16
         rect m4 [expr {$x-0.2}] 4.0 [expr {$x+0.2}] 12.6
         pin $p m4 [expr {$x-0.2}] 12.0 [expr {$x+0.2}] 12.6
+        set ::pv::phg($p) $x
     }
     pin VSS m1 0.2 -4.3 0.6 -3.9
     pin VDD m1 0.2 10.1 0.6 10.5

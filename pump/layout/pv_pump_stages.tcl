@@ -66,7 +66,10 @@ proc pv::stagerow {x0 y0 d elems start caps} {
         if {$kind eq "T"} {
             if {$prev eq "C"} { set u [expr {$u + 2.2}] }
             set uo [expr {$u + 4.735}]
-            place [lindex $caps end] [X $uo] $y0 $orient
+            set tc [lindex $caps end]
+            # planted fault: one stage (XT4) drawn without its guard ring
+            if {$pv::fault eq "core_no_guard" && $id eq "4"} { set tc pv_cts_noguard }
+            place $tc [X $uo] $y0 $orient
             set tl $u; set tr [expr {$uo + 9.215}]
             dict set out T$id [list $tl $tr]
             # node entering this switch from the capacitor before it
@@ -129,6 +132,9 @@ proc pv::make_pv_pump_stages {} {
     set cm [capcell $P(cmid_stack) $P(cmid_side)]
     set cres [capcell $P(cres_stack) $P(cres_side)]
     foreach i {1 2 3 4 5 6 7 8} { capcell [lindex $P(cap_stack) [expr {$i-1}]] [lindex $P(cap_side) [expr {$i-1}]] }
+    if {$pv::fault eq "core_no_guard" && [lsearch [cellname list allcells] pv_cts_noguard] < 0} {
+        make_cts pv_cts_noguard $P(cts_w) $P(cts_l) $P(cts_nf)
+    }
     newcell pv_pump_stages
     set x0 2.5
     # ---------------- band: CMID, XTMID, XMCL, CRES
@@ -154,6 +160,7 @@ proc pv::make_pv_pump_stages {} {
     lassign [dict get $rA n3] - - xn3 yn3
     set xhv [expr {$crr + 1.0}]
     set xp1 [expr {$xhv + 1.3}]; set xp2 [expr {$xp1 + 1.0}]
+    set ::pv::stg(xp1) $xp1
     # row B, right to left, starting just left of the n3 riser
     set xB0 [expr {$xn3 - 0.7}]
     set rB [stagerow $xB0 $yB -1 {{T 3} {C 4} {T 4} {C 5} {T 5}} 0 [list $cts]]
@@ -181,6 +188,7 @@ proc pv::make_pv_pump_stages {} {
     rect m5 [expr {$crx+$hr-1.0}] [expr {$ysr-0.8}] $xsr [expr {$ysr+0.8}]
     rect m3 [expr {$xhv-0.2}] $ysr [expr {$xhv+0.2}] [expr {$yC-0.52}]
     pin HV m3 [expr {$xhv-0.2}] [expr {$ysr+2.0}] [expr {$xhv+0.2}] [expr {$ysr+3.0}]
+    set ::pv::stg(HV) [list $xhv [expr {$ysr+4.0}]]
     # clock rails: per row on met2, risers on met3 at the right edge down to y=0
     foreach y0 [list $yA $yB $yC] d {1 -1 1} xl [list $x0 [expr {$xT5l-0.5}] $x0] {
         foreach v {4.5 5.5} xp [list $xp1 $xp2] {
@@ -232,12 +240,16 @@ proc pv::make_pv_pump_stages {} {
     v2 [expr {$x0+0.25}] $tmy
     # MID: XTMID.b -> riser -> XCMID node stack (above XCMID), XMCL source/body
     set xmr [expr {$tmx + 12.57 + 0.9}]
-    rect m2 [expr {$tmx+12.07}] [expr {$tmy-0.66}] [expr {$xmr+0.15}] [expr {$tmy-0.38}]
+    # planted fault "core_open_mid": the MID tap switch left unconnected
+    if {$pv::fault ne "core_open_mid"} {
+        rect m2 [expr {$tmx+12.07}] [expr {$tmy-0.66}] [expr {$xmr+0.15}] [expr {$tmy-0.38}]
+    }
     set ysm [expr {$cmy + $hm + 0.405 + 1.7}]
     stack $xmr $ysm m5
     rect m5 [expr {$xmr-0.8}] [expr {$cmy+$hm-0.5}] [expr {$xmr+0.8}] $ysm
     rect m2 [expr {$xmr-0.15}] $ysm [expr {$xmr+0.15}] [expr {$tmy-0.38}]
     pin MID m2 [expr {$xmr-0.15}] [expr {$ysm+2.0}] [expr {$xmr+0.15}] [expr {$ysm+3.0}]
+    set ::pv::stg(MID) [list $xmr [expr {$ysm+4.0}]]
     # XMCL: PMOS (source = body = MID, gate VDD3V3, drain VSS), n-tap ring, guard ring
     set xm [expr {$x0 + 11.5}]; set ym [expr {($ysm + $tmy - 4.785)/2.0}]
     set d [devdef sky130_fd_pr__pfet_g5v0d10v5 w $P(mclamp_w) l $P(mclamp_l) nf 1 guard 0 topc 1 botc 0]

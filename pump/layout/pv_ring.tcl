@@ -30,8 +30,11 @@ proc pv::make_pv_ring {} {
     v1 $xb 5.2
     # pins
     set xa [gx $nd 0 a]
+    set ::pv::rg(a) $xa
     pin EN m1 [expr {$xa-0.15}] 4.3 [expr {$xa+0.15}] 4.7
     set xc [ox $ci [lindex $xs end]]
+    set ::pv::rg(ck) $xc
+    set ::pv::rg(w) [expr {[lindex $xs end] + $::pv::width($ci)}]
     pin CK m2 [expr {$xc-0.13}] 4.3 [expr {$xc+0.13}] 4.7
     pin VSS m1 0.2 -4.3 0.6 -3.9
     pin VDD m1 0.2 10.1 0.6 10.5
