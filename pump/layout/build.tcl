@@ -34,19 +34,45 @@ if {"lvs" in $steps} {
     ext2spice -o $top.spice
 }
 if {"rc" in $steps} {
+    # parasitic netlist: coupling and area capacitance (cthresh 0) and, through
+    # extresist on the (flattened) cell, the wiring resistance of every net
+    extract do capacitance
+    extract do coupling
     extract do resistance
     extract all
+    ext2sim labels on
+    ext2sim
+    extresist tolerance 10
+    extresist all
     ext2spice lvs
     ext2spice cthresh 0 rthresh 0
+    ext2spice extresist on
     ext2spice -o ${top}_rc.spice
+    ext2spice extresist off
 }
-# the flattened copy's netlist carries the cell's own name
-foreach f [list $top.spice ${top}_rc.spice] {
-    if {$xtop ne $top && [file exists $f]} {
-        set h [open $f]; set t [read $h]; close $h
-        regsub -all -- "${xtop}" $t $top t
-        set h [open $f w]; puts -nonewline $h $t; close $h
+# the flattened copy's netlist carries the cell's own name; the top subckt's ports
+# are put in the order of the schematic (pump/pump_core.spice), so that a bench can
+# instantiate the extracted netlist in place of the schematic one
+set sports {}
+if {![catch {open [file join $here .. pump_core.spice]} h]} {
+    foreach line [split [read $h] \n] {
+        if {[lindex $line 0] eq ".subckt" && [lindex $line 1] eq $top} { set sports [lrange $line 2 end] }
     }
+    close $h
+}
+foreach f [list $top.spice ${top}_rc.spice] {
+    if {![file exists $f]} continue
+    set h [open $f]; set t [read $h]; close $h
+    if {$xtop ne $top} { regsub -all -- "${xtop}" $t $top t }
+    set out {}
+    foreach line [split $t \n] {
+        if {[lindex $line 0] eq ".subckt" && [lindex $line 1] eq $top && [llength $sports]
+            && [lsort [lrange $line 2 end]] eq [lsort $sports]} {
+            set line ".subckt $top [join $sports]"
+        }
+        lappend out $line
+    }
+    set h [open $f w]; puts -nonewline $h [join $out \n]; close $h
 }
 load $top
 # GDS after extraction (writing GDS first loses the NMOS devices of the

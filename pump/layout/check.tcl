@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # peakvolt pump layout: one entry point.
-#   tclsh pump/layout/check.tcl ?-jobs N? ?-rc?
+#   tclsh pump/layout/check.tcl ?-jobs N?
+# (the RC-extracted core netlist is always written; -rc is accepted for compatibility)
 # Builds every layout cell from its Magic Tcl script (build/ only), runs Magic
 # drc(full) and the kit's KLayout deck (feol, beol, offgrid; no density), netgen LVS
 # against a flat parameter-expanded copy of pump/pump_core.spice, the layout check
@@ -39,6 +40,19 @@ set faults {
     fault_open      pv_cts open     lvs_fail
     fault_spacing   pv_cts spacing  drc_fail
     fault_no_guard  pv_cts no_guard check_fail
+    fault_no_dnw    pv_cts no_dnw   check_fail_dnw
+    fault_core_missized pv_pump_core core_missized lvs_property
+    fault_core_short    pv_pump_core core_short    lvs_fail
+    fault_core_open_mid pv_pump_core core_open_mid lvs_fail
+    fault_core_spacing  pv_pump_core core_spacing  drc_fail
+    fault_core_no_guard pv_pump_core core_no_guard check_fail
+    fault_core_no_dnw   pv_pump_core core_no_dnw   check_fail_dnw
+}
+# the pump core's faults build the whole core: skip them if its script is absent
+if {![file exists [file join $here pv_pump_core.tcl]]} {
+    set f2 {}
+    foreach {n c f e} $faults { if {$c ne "pv_pump_core"} { lappend f2 $n $c $f $e } }
+    set faults $f2
 }
 
 # ---- job runner (N in parallel)
@@ -83,7 +97,8 @@ proc run_all {n} {
 
 foreach {c args} $cells {
     set steps "drc lvs"
-    if {$c eq "pv_pump_core" && $dorc} { append steps " rc" }
+    # the core's RC-extracted netlist is always written (build/pv_pump_core/pv_pump_core_rc.spice)
+    if {$c eq "pv_pump_core"} { append steps " rc" }
     job $c $c "" $steps $args
 }
 foreach {name c f exp} $faults { job $name $c $f "drc lvs" {} }
@@ -101,7 +116,12 @@ proc magic_drc {d top} {
     if {![regexp {total (\d+)} $t -> n]} { return -1 }
     return $n
 }
-proc klayout_drc {d} {
+proc klayout_drc {d {top ""}} {
+    # an empty or missing GDS gives an empty report: not a pass
+    if {$top ne ""} {
+        set g [file join $d $top.gds]
+        if {![file exists $g] || [file size $g] < 1000} { return -1 }
+    }
     set t [slurp [file join $d kl.lyrdb]]
     if {$t eq "" || ![string match *</report-database>* [string trim $t]]} { return -1 }
     return [regexp -all {<item>} $t]
@@ -122,20 +142,35 @@ foreach {c args} $cells {
     set d [file join $build $c]
     set n [magic_drc $d $c]
     res [expr {$n == 0}] "drc_magic $c" "($n errors, see build/$c/$c.magic_drc)"
-    set k [klayout_drc $d]
+    set k [klayout_drc $d $c]
     res [expr {$k == 0}] "drc_klayout $c" "($k items, see build/$c/kl.lyrdb)"
     set l [lvs $d]
     res [expr {$l eq "match"}] "lvs $c" "($l, see build/$c/comp.out)"
-    if {[string match pv_cts* $c] || $c eq "pv_pump_core"} {
+    if {[string match pv_cts* $c] || $c in {pv_phgen pv_pump_stages pv_pump_core}} {
         set r [string trim [slurp [file join $d lcheck.rc]]]
         res [expr {$r eq "0"}] "layout_check $c" "([string trim [slurp [file join $d lcheck.log]]])"
     }
     if {$c eq "pv_pump_core"} {
         if {[regexp {bbox_um (\S+) (\S+) (\S+) (\S+)} [slurp [file join $d $c.bbox]] -> x1 y1 x2 y2]} {
             set a [expr {($x2-$x1)*($y2-$y1)*1e-6}]
-            res [expr {$a <= 0.02}] "area $c" [format "(%.5f mm^2 > 0.02 mm^2)" $a]
+            # the brief's pump core area: 0.02 mm^2
+            if {$a <= 0.02} {
+                res 1 [format "area %s %.5f mm^2 <= 0.02 mm^2" $c $a]
+            } else {
+                res 0 [format "area %s %.5f mm^2 > 0.02 mm^2" $c $a]
+            }
             set area [format "%.5f mm^2 (%.2f x %.2f um)" $a [expr {$x2-$x1}] [expr {$y2-$y1}]]
         } else { res 0 "area $c" "(no bounding box)" }
+        # RC netlist: same subckt name and ports (in order) as the schematic, with
+        # extracted resistors and capacitors
+        set rcf [file join $d ${c}_rc.spice]
+        set t [slurp $rcf]
+        set hdr ""; regexp -line "^\\.subckt $c (.*)\$" $t -> hdr
+        set sch ""; regexp -line "^\\.subckt $c (.*)\$" [slurp [file join $here .. pump_core.spice]] -> sch
+        set nr [regexp -all -line {^R\S+ } $t]; set nc [regexp -all -line {^C\S+ } $t]
+        res [expr {$hdr ne "" && [string trim $hdr] eq [string trim $sch] && $nr > 0 && $nc > 0}] "rc_netlist $c" \
+            "(ports '$hdr' vs '$sch', $nr R, $nc C in build/$c/${c}_rc.spice)"
+        if {$hdr ne ""} { set rcinfo "build/$c/${c}_rc.spice: .subckt $c $hdr, $nr R, $nc C" }
     }
 }
 # planted faults must be caught
@@ -150,8 +185,13 @@ foreach {name c f exp} $faults {
             res [expr {$ran && $l ne "match" && $l ne "property"}] $name "(LVS gave '$l', expected a failure)"
         }
         drc_fail {
-            set n [magic_drc $d $c]; set k [klayout_drc $d]
+            set n [magic_drc $d $c]; set k [klayout_drc $d $c]
             res [expr {$n > 0 && $k > 0}] $name "(magic $n, klayout $k errors: both must be > 0)"
+        }
+        check_fail_dnw {
+            set r [string trim [slurp [file join $d lcheck.rc]]]
+            set ran [regexp {deep n-well} [slurp [file join $d lcheck.log]]]
+            res [expr {$ran && $r ne "" && $r ne "0"}] $name "(layout check exit '$r', expected a missing deep n-well)"
         }
         check_fail {
             set r [string trim [slurp [file join $d lcheck.rc]]]
@@ -161,6 +201,7 @@ foreach {name c f exp} $faults {
     }
 }
 if {$area ne ""} { puts "area pv_pump_core: $area" }
+if {[info exists rcinfo]} { puts "rc netlist: $rcinfo" }
 puts "runtime [expr {[clock seconds]-$t0}] s"
 puts "$npass passed, $nfail failed"
 exit [expr {$nfail ? 1 : 0}]

@@ -152,20 +152,28 @@ set u [expr {1.0/($gds::S(dbu)*1e9)}]  ;# database units per nm
 set um [expr {1000.0*$u}]
 set fails 0
 set stages [gds::stages $top {0 0.0 0 0}]
-if {![llength $stages]} { puts "FAIL no pump stage (pv_cts*) found in $top"; exit 1 }
+if {![llength $stages] && $top ne "pv_phgen"} { puts "FAIL no pump stage (pv_cts*) found in $top"; exit 1 }
 set nst 0
 foreach st $stages {
     lassign $st cell t
     incr nst
     # layers: 64/20 nwell, 65/44 tap, 93/44 nsdm, 94/20 psdm, 65/20 diff
-    set sh [gds::flat $cell $t {64/20 65/44 93/44 94/20 65/20}]
-    set nw {}; set taps {}; set nsd {}; set psd {}; set diff {}
+    set sh [gds::flat $cell $t {64/20 65/44 93/44 94/20 65/20 64/18}]
+    set nw {}; set taps {}; set nsd {}; set psd {}; set diff {}; set sdnw {}
     foreach r $sh {
         switch [lindex $r 0] {
             64/20 { lappend nw $r } 65/44 { lappend taps $r } 93/44 { lappend nsd $r }
-            94/20 { lappend psd $r } 65/20 { lappend diff $r }
+            94/20 { lappend psd $r } 65/20 { lappend diff $r } 64/18 { lappend sdnw $r }
         }
     }
+    # deep n-well under the stage: one deep n-well shape holding all its diffusions
+    set okd [expr {[llength $diff] > 0}]
+    foreach r $diff {
+        set in 0
+        foreach q $sdnw { if {[inside $r [lrange $q 1 4]]} { set in 1; break } }
+        if {!$in} { set okd 0 }
+    }
+    if {!$okd} { puts "FAIL stage $nst ($cell): deep n-well missing under the stage"; incr fails }
     # the stage's n-well: the largest n-well shape of the cell
     set best ""; set ba 0
     foreach r $nw { lassign $r k a b c d; set ar [expr {double($c-$a)*($d-$b)}]; if {$ar > $ba} { set ba $ar; set best [lrange $r 1 4] } }
@@ -187,6 +195,92 @@ foreach st $stages {
     # guard ring: p-tap ring outside the n-well, 0.5..4 um out
     set m [ring_missing $pt $best [expr {int(0.5*$um)}] [expr {4*$um}]]
     if {[llength $m]} { puts "FAIL stage $nst ($cell): p-tap guard ring missing on side(s) $m"; incr fails }
+}
+# ---- expected counts from the schematic (pump/pump_core.spice)
+proc sch_subckts {} {
+    set f [open [file join [file dirname [file normalize [info script]]] .. pump_core.spice]]
+    set t [read $f]; close $f
+    set cur ""; set S {}
+    foreach line [split $t \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[lindex $w 0] eq ".subckt"} { set cur [lindex $w 1]; dict set S $cur {}; continue }
+        if {[lindex $w 0] eq ".ends"} { set cur ""; continue }
+        if {$cur ne "" && [string match X* [lindex $w 0]]} { dict lappend S $cur $w }
+    }
+    return $S
+}
+set S [sch_subckts]
+# instances of subckt $sub below $top in the schematic hierarchy (counts)
+proc sch_count {S top pred} {
+    set n 0
+    if {![dict exists $S $top]} { return 0 }
+    foreach w [dict get $S $top] {
+        if {[{*}$pred $w]} { incr n }
+        foreach x $w { if {[dict exists $S $x] && ![string match *=* $x]} { incr n [sch_count $S $x $pred] } }
+    }
+    return $n
+}
+proc is_stage {w} { expr {[lsearch -regexp $w {^pv_cts(_mid)?$}] >= 0} }
+# an NMOS whose body is not VSS needs an isolated p-well (the phgen pull-ups)
+proc is_isonmos {w} {
+    expr {[lsearch $w sky130_fd_pr__nfet_g5v0d10v5] == 5 && [lindex $w 4] ne "VSS"}
+}
+set nst_exp [sch_count $S $top is_stage]
+if {$nst_exp > 0 && $nst != $nst_exp} {
+    puts "FAIL $nst pump stage(s) found, the schematic has $nst_exp"; incr fails
+}
+# ---- pull-ups in isolated p-wells (deep n-well): every n-diffusion inside a deep
+# n-well must have: the n-well ring over the deep n-well edge with an n-tap well tie,
+# a p-tap ring (body tie) around it inside, and a p-tap guard ring outside the deep
+# n-well; and there must be as many as the schematic has such devices.
+set niso_exp [sch_count $S $top is_isonmos]
+if {$niso_exp > 0} {
+    set sh [gds::flat $top {0 0.0 0 0} {64/18 64/20 65/44 93/44 65/20}]
+    set dnw {}; set nw {}; set taps {}; set nsd {}; set diff {}
+    foreach r $sh {
+        switch [lindex $r 0] {
+            64/18 { lappend dnw $r } 64/20 { lappend nw $r } 65/44 { lappend taps $r }
+            93/44 { lappend nsd $r } 65/20 { lappend diff $r }
+        }
+    }
+    set nt {}; set pt {}
+    foreach r $taps {
+        lassign $r k a b c d
+        set cx [expr {($a+$c)/2.0}]; set cy [expr {($b+$d)/2.0}]
+        set isn 0
+        foreach q $nsd { if {[inside [list x $cx $cy $cx $cy] [lrange $q 1 4]]} { set isn 1; break } }
+        if {$isn} { lappend nt $r } else { lappend pt $r }
+    }
+    set niso 0
+    foreach r $diff {
+        # n-diffusion (in nsdm), not in an n-well
+        lassign $r k a b c d
+        set cx [expr {($a+$c)/2.0}]; set cy [expr {($b+$d)/2.0}]
+        set isn 0
+        foreach q $nsd { if {[inside $r [lrange $q 1 4]]} { set isn 1; break } }
+        if {!$isn} continue
+        set innw 0
+        foreach q $nw { if {[inside $r [lrange $q 1 4]]} { set innw 1; break } }
+        if {$innw} continue
+        set box ""
+        foreach q $dnw { if {[inside $r [lrange $q 1 4]]} { set box [lrange $q 1 4]; break } }
+        if {$box eq ""} continue
+        incr niso
+        set db [lrange $r 1 4]
+        set m [ring_missing $pt $db [expr {int(0.2*$um)}] [expr {3*$um}]]
+        if {[llength $m]} { puts "FAIL pull-up $niso: p-tap body ring missing on side(s) $m"; incr fails }
+        set m [ring_missing $nw $box [expr {-int(1.0*$um)}] [expr {int(0.35*$um)}]]
+        if {[llength $m]} { puts "FAIL pull-up $niso: n-well ring over the deep n-well edge missing on side(s) $m"; incr fails }
+        set m [ring_missing $nt $box [expr {-3*$um}] [expr {int(0.4*$um)}]]
+        if {[llength $m]} { puts "FAIL pull-up $niso: n-tap well tie of the deep n-well missing on side(s) $m"; incr fails }
+        set m [ring_missing $pt $box [expr {int(0.5*$um)}] [expr {4*$um}]]
+        if {[llength $m]} { puts "FAIL pull-up $niso: p-tap guard ring around the deep n-well missing on side(s) $m"; incr fails }
+    }
+    if {$niso != $niso_exp} {
+        puts "FAIL $niso pull-up(s) in an isolated p-well (deep n-well) found, the schematic has $niso_exp"
+        incr fails
+    }
+    puts "layout check $top: $niso pull-up(s) in deep n-well"
 }
 puts "layout check $top: $nst pump stage(s), $fails failure(s)"
 exit [expr {$fails ? 1 : 0}]
