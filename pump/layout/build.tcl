@@ -42,7 +42,7 @@ if {"rc" in $steps} {
     extract all
     ext2sim labels on
     ext2sim
-    extresist tolerance 10
+    extresist tolerance 1
     extresist all
     ext2spice lvs
     ext2spice cthresh 0 rthresh 0
