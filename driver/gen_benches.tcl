@@ -66,7 +66,7 @@ proc measure_block {m hv words T0 TP} {
                 lappend L "meas tran t10_$id when $o=[expr {0.1*$hv}] rise=1 td=[fmt $ts]"
                 lappend L "meas tran t90_$id when $o=[expr {0.9*$hv}] rise=1 td=[fmt $ts]"
                 lappend L "let tr_$id = t90_$id - t10_$id"
-                lappend L "let tr_$id = tr_$id * (t90_$id < 1) + (t90_$id >= 1)"
+                lappend L "let tr_$id = tr_$id * (t90_$id lt 1) + (t90_$id ge 1)"
                 lappend L [upd t_rise tr_$id >]
                 # shoot-through: pull-down device current while the output rises
                 lappend L "meas tran ish_$id max @m.$m.xs$j.xn1.msky130_fd_pr__nfet_g5v0d10v5\[id\] from=[fmt $ts] to=[fmt [expr {$ts+3e-6}]]"
@@ -78,9 +78,9 @@ proc measure_block {m hv words T0 TP} {
                 lappend L "meas tran t10_$id when $o=[expr {0.1*$hv}] fall=1 td=[fmt $ts]"
                 lappend L "meas tran td_$id when $o=0.5 fall=1 td=[fmt $ts]"
                 lappend L "let tf_$id = t10_$id - t90_$id"
-                lappend L "let tf_$id = tf_$id * (t10_$id < 1) + (t10_$id >= 1)"
+                lappend L "let tf_$id = tf_$id * (t10_$id lt 1) + (t10_$id ge 1)"
                 lappend L "let tdis_$id = td_$id - [fmt $ts]"
-                lappend L "let tdis_$id = tdis_$id * (td_$id < 1) + (td_$id >= 1)"
+                lappend L "let tdis_$id = tdis_$id * (td_$id lt 1) + (td_$id ge 1)"
                 lappend L [upd t_fall tf_$id >] [upd t_dis tdis_$id >]
                 # shoot-through: pull-up device current while the output falls
                 lappend L "meas tran isp_$id max @m.$m.xs$j.xp1.msky130_fd_pr__pfet_g5v0d10v5\[id\] from=[fmt $ts] to=[fmt [expr {$ts+3e-6}]]"

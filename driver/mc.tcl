@@ -1,0 +1,56 @@
+#!/usr/bin/env tclsh
+# Monte Carlo of the level shifter's flip margin (bench drv_lsflip) with device mismatch:
+# corner tt_mm (sky130.lib.spice: MC_MM_SWITCH=1), fixed seeds, through the harness
+# (pv::build_deck / pv::run_jobs). Prints one line per seed and the worst case; writes
+# build/runs/mc/drv_lsflip/summary.txt.
+# usage: tclsh driver/mc.tcl ?-seeds 1..8? ?-corner tt_mm? ?-temp 27? ?-kpu N (planted fault)?
+#   ?-min 0.3 (flip-margin limit)? ; exit 0 when every seed flips with margin >= min and the
+#   static HV current stays below 10 nA, else 1. Last line: "mc flip_margin min=.. PASS|FAIL".
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] tools pv.tcl]
+array set opt {-seeds 1..8 -corner tt_mm -temp 27 -kpu 1 -min 0.3 -imax 10e-9}
+foreach {k v} $argv {
+    if {![info exists opt($k)]} { puts stderr "unknown option $k"; exit 2 }
+    set opt($k) $v
+}
+lassign [split [string map {.. " "} $opt(-seeds)]] s0 s1
+set bench [file join $here bench drv_lsflip.sp]
+set tag mc
+if {$opt(-kpu) != 1} {
+    # planted fault: a variant of the bench with the GP pull-up widened kpu times
+    set tag mc_fault
+    file mkdir [file join $pv::root build runs $tag]
+    set f [open $bench]; set t [read $f]; close $f
+    set t [string map [list "pv_lshift\n" "pv_lshift kpu=$opt(-kpu)\n"] $t]
+    set bench [file join $pv::root build runs $tag drv_lsflip_kpu.sp]
+    set f [open $bench w]; puts -nonewline $f $t; close $f
+}
+set jobs {}
+for {set s $s0} {$s <= $s1} {incr s} {
+    set dir [file join $pv::root build runs $tag drv_lsflip $opt(-corner)_$opt(-temp)_s$s]
+    pv::build_deck $bench $dir $opt(-corner) $opt(-temp) $s
+    lappend jobs [list $s $dir]
+}
+pv::run_jobs $jobs
+set worst ""; set iworst 0; set bad 0
+set sf [open [file join $pv::root build runs $tag drv_lsflip summary.txt] w]
+foreach j $jobs {
+    lassign $j s dir
+    set r [pv::read_results [file join $dir result.txt]]
+    if {![dict exists $r flip_margin] || ![dict exists $r i_ls]} {
+        puts "seed $s: no result (see $dir/log.txt)"; incr bad; continue
+    }
+    set m [dict get $r flip_margin]; set i [dict get $r i_ls]
+    set st [pv::read_stress [file join $dir stress.txt]]
+    set nv [llength [dict get $st violations]]
+    puts [format "seed %2d  v_flip_set %.3f  v_flip_rst %.3f  flip_margin %.3f V  i_ls %.3g A  stress viol %d" \
+        $s [dict get $r v_flip_set] [dict get $r v_flip_rst] $m $i $nv]
+    puts $sf "$s $m $i $nv"
+    if {$worst eq "" || $m < $worst} { set worst $m }
+    if {$i > $iworst} { set iworst $i }
+    if {$nv} { incr bad }
+}
+close $sf
+set ok [expr {!$bad && $worst ne "" && $worst >= $opt(-min) && $iworst < $opt(-imax)}]
+puts [format "mc flip_margin min=%s V (limit %s) i_ls max=%.3g A seeds %s %s" $worst $opt(-min) $iworst $opt(-seeds) [expr {$ok ? "PASS" : "FAIL"}]]
+exit [expr {$ok ? 0 : 1}]
