@@ -12,8 +12,8 @@ foreach {k v} $argv { if {$k eq "-kpu"} { set kpu_fault $v } }
 # ---------------------------------------------------------------- stimulus
 # serial words, MSB first: {osc_trim reg_trim sel3..sel0}; sel word per phase
 set words {0001 0010 0100 1000 1111 0000}
-set T0 6e-6 ;# first strobe
-set TP 10e-6 ;# phase length
+set T0 5e-6 ;# first strobe
+set TP 6e-6 ;# phase length
 set tsclk 50e-9
 proc fmt {x} { return [format %.6g $x] }
 proc serial_pwl {words T0 TP tsclk} {

@@ -4,7 +4,8 @@
 * Power-up: VDD3V3 0->3.3 V in 100 ns, EN at 200 ns, VDD1V8 1..1.5 us, pump start-up ~10 us.
 * Select (1.8 V PWL instruments): cell 0 at 20 us, all four at 30 us, none at 40 us, end 50 us.
 * Results: hv_min/hv_max and mid_min/mid_max while the cells switch (20..50 us), hv_pre (HV just
-* before the first selection), dmid_max (HV-MID), hv_dip = hv_pre - hv_min, the recovery time of
+* before the first selection), dmid_max (HV-MID), hv_dip = hv_pre - hv_min (hv_dip1: one cell switching at 20 us,
+* hv_dip3: three more cells at 30 us), the recovery time of
 * HV to 8.6 V after the all-select, cell-0 rise time and discharge, output highs at phase ends.
 .include {PUMPNET}
 .include {ROOT}/driver/driver.spice
@@ -33,12 +34,16 @@ set noaskquit
 tran 2n 50u
 meas tran hv_pre avg v(hv) from=18u to=19.9u
 meas tran hv_min min v(hv) from=20u to=50u
+meas tran hv_min1 min v(hv) from=20u to=29.9u
+meas tran hv_min3 min v(hv) from=30u to=39.9u
 meas tran hv_max max v(hv) from=20u to=50u
 meas tran mid_min min v(mid) from=20u to=50u
 meas tran mid_max max v(mid) from=20u to=50u
 let dm = v(hv) - v(mid)
 meas tran dmid_max max dm from=1u to=50u
 let hv_dip = hv_pre - hv_min
+let hv_dip1 = hv_pre - hv_min1
+let hv_dip3 = hv_pre - hv_min3
 let t_rec = 1
 meas tran t_rec when v(hv)=8.6 rise=1 td=30.01u
 let t_rec = t_rec - 30u
@@ -55,6 +60,8 @@ echo hv_pre $&hv_pre > result.txt
 echo hv_min $&hv_min >> result.txt
 echo hv_max $&hv_max >> result.txt
 echo hv_dip $&hv_dip >> result.txt
+echo hv_dip1 $&hv_dip1 >> result.txt
+echo hv_dip3 $&hv_dip3 >> result.txt
 echo mid_min $&mid_min >> result.txt
 echo mid_max $&mid_max >> result.txt
 echo dmid_max $&dmid_max >> result.txt

@@ -1,0 +1,93 @@
+# peakvolt driver release (issue 5): stacked level shifter and 2x2 HV switch matrix
+
+```sh
+make -C digital cosim                 # the serial register as a d_cosim model (check.tcl does it if missing)
+tclsh driver/check.tcl                # pattern bench short form, planted fault, Monte Carlo; last line "N passed, N failed"
+tclsh tools/run.tcl -spec driver/spec_rows.txt -form short -bench drv_pattern,drv_lsflip
+tclsh tools/run.tcl -spec driver/spec_rows.txt -form short -bench drv_pump      # slow: ~20 min per corner
+tclsh driver/mc.tcl -seeds 1..8       # flip margin, tt_mm mismatch, fixed seeds
+tclsh driver/gen_benches.tcl          # regenerates bench/drv_pattern.sp and bench/drv_fault.sp
+```
+
+## Files
+
+| file | what |
+|---|---|
+| `driver.spice` | `pv_lshift`, `pv_swcell`, `pv_matrix2x2` (+ 1.8 V gates `pv_dinv`, `pv_dnor2`, `pv_dnand2`, series MIM `pv_dcap_ser`); pin order in the comments |
+| `bench/drv_pattern.sp` | pattern bench (generated): ideal rails, select word through `digital/serial_reg.v` in d_cosim |
+| `bench/drv_fault.sp` | the same bench on the planted fault (generated, `kpu=30`) |
+| `bench/drv_lsflip.sp` | stand-alone level shifter: flip margin and static HV current (corners and MC) |
+| `bench/drv_pump.sp` | pump-powered form: `pv_pump_core` + ideal-comparator instrument + 2 pF, matrix on its rails |
+| `gen_benches.tcl`, `mc.tcl`, `check.tcl` | bench generator, Monte Carlo driver, check entry point |
+| `spec_rows.txt` | proposed spec rows (bench/measure for the brief's `t_sw`, `t_dis`, plus ours) |
+
+## Circuits
+
+- **pv_lshift** `IN INB GP GPB HV MID VDD1V8 VSS`: cross-coupled PMOS latch at HV (l=2), per branch
+  a clamp PMOS (gate MID, n-well at HV) that stops the low node at ~MID, a cascode NMOS (gate
+  MID) and an input NMOS (1.8 V). No DC path in either state: static HV current is leakage.
+  Protection devices: floor diodes (PMOS, MID -> GP/GPB) hold the low node at >= MID - |Vtp| at
+  power-up and out-leak the clamp so the node settles at ~MID; PMOS diodes (MID -> cascode source)
+  stop the floating cascode sources from being coupled above MID. Defined power-up: a series MIM
+  (18 fF) couples GP to HV, so with the logic unpowered (IN=INB=0) the latch resolves to GP=HV,
+  output PMOS off; with the logic powered, SEL=0 resets it. Parameter `kpu` widens the GP
+  pull-up (planted fault).
+- **pv_swcell** `SEL OUT HV MID VDD1V8 VSS`: output stack PMOS (gate GP) | PMOS cascode (gate
+  MID) | OUT | NMOS cascode (gate MID) | NMOS (gate PD, 1.8 V, w=1 l=4: limits the falling dV/dt so the
+  cascode node stays within ratings). Break-before-make from a 4-stage long-channel delay
+  (SELD): PD = nor(SEL, SELD), IN = and(SEL, SELD).
+- **pv_matrix2x2** `SEL0..3 OUT0..3 HV MID VDD1V8 VSS`: four cells, each with a 1 pF series MIM
+  load (side 31.6 um) on chip.
+- The driver uses no VDD3V3; the cascodes are biased from MID only. NMOS bodies at VSS.
+
+## Design window (finding)
+
+Every protected device sees about HV - MID. With HV 9.4 V and MID 4.0 V (5.4 V) the low latch node
+would have to stay within 0.1 V of MID in every transient; it cannot with leakage-only biasing
+(first version: 8 violations at 5.6..6.0 V). The design holds for **HV - MID <= 5.0 V**, the
+project's own row `dmid` (3.5..5.0 V). The pattern bench therefore runs two matrices at once: XA at
+HV 9.4 / MID 4.4 (HV-MID 5.0, stress corner) and XB at HV 8.6 / MID 5.0 (HV-MID 3.6, weakest drive).
+
+## Results (all figures from runs of this release)
+
+Pattern bench + flip bench, short form (`tools/run.tcl -spec driver/spec_rows.txt -form short`), worst over
+both matrices, all cells, all 6 phases:
+
+| figure | tt 27 | ss -40 | ff 125 | limit |
+|---|---|---|---|---|
+| rise 10-90 % into 1 pF | 39.7 ns | 50.3 ns | 33.0 ns | 2 us |
+| fall 10-90 % | 751 ns | 692 ns | 831 ns | 2 us |
+| discharge below 0.5 V, from strobe | 0.98 us | 0.91 us | 1.08 us | 5 us |
+| HV - selected output at phase end | 0 | 0 | 1 uV | 50 mV |
+| deselected output | 1.4 uV | 1.0 uV | 31 uV | 50 mV |
+| unselected cell while others switch | 3.8 uV | 2.5 uV | 31 uV | 0.1 V |
+| outputs at power-up (HV first, 1.8 V later) | 59 mV | 56 mV | 61 mV | 0.5 V |
+| static HV current per cell | 0.31 nA | 0.30 nA | 4.3 nA | 10 nA |
+| peak current of the opposite output device | 0.65 uA | 0.61 uA | 0.69 uA | 1 uA |
+| level-shifter flip margin (1.8 V - trip) | 0.83 V | 0.70 V | 0.99 V | >= 0.3 V |
+| level-shifter static HV current | 0.19 nA | 0.18 nA | 4.2 nA | 10 nA |
+| stress violations (every device) | 0 | 0 | 0 | 0 |
+| worst stress, pattern bench | P1 Vgd 5.24 V | MIM 4.70 V | P1 Vgd 5.41 V | 5.5 / 5.0 |
+
+The "opposite device" current is the largest current in the off device of the stack during an
+edge (N1 while rising, P1 while falling). It is the charge of the cascode node and junctions
+(~0.6 uA for ns), not a through-path: PD is released before the shifter is set, and the shifter is
+reset before PD comes on.
+
+Monte Carlo (tt_mm, 27 C, seeds 1..8): flip margin 0.814..0.837 V, static current <= 0.20 nA, no
+stress violation.
+
+Planted fault (`kpu=30`, GP pull-up widened 30x): the shifter never flips; on the pattern bench the
+selected outputs stay at 0 (v_hi fails by 9.4 V), the rise and discharge checks fail, static HV
+current rises to 220 uA per cell; the MC run reports flip margin -1 (no flip). `check.tcl` requires
+both to fail.
+
+Pump-powered form (`drv_pump`), ff 125 (other corners: see the report of the run): HV 9.00 V before
+switching, **minimum 6.48 V** when three cells switch at once (dip 2.52 V, back above 8.6 V 3.1 us
+later), MID 3.90..4.23 V, HV-MID up to 5.09 V. The cell still rises in 254 ns and discharges in
+1.04 us. The dip is charge sharing: each 1 pF electrode at 9 V takes 9 pC from a rail
+holding ~6 pF (4 pF reservoir in the core + 2 pF load); the pump's ~2 uA cannot refill it within the
+edge. The brief's 8.6..9.4 V window does not hold while cells switch unless the HV reservoir grows
+(~9x the switched electrode capacitance for a 0.4 V dip) or the cells are switched one at a time
+with a rise slowed to the pump's current (about 5 us per pF). This is for the project lead to decide.
+The MID at ff 125 sits at ~4.0 V with HV 9.0 V: HV - MID at the dmid limit even without switching.
