@@ -59,10 +59,10 @@ both matrices, all cells, all 6 phases:
 | fall 10-90 % | 751 ns | 692 ns | 831 ns | 2 us |
 | discharge below 0.5 V, from strobe | 0.98 us | 0.91 us | 1.08 us | 5 us |
 | HV - selected output at phase end | 0 | 0 | 1 uV | 50 mV |
-| deselected output | 1.4 uV | 1.0 uV | 31 uV | 50 mV |
-| unselected cell while others switch | 3.8 uV | 2.5 uV | 31 uV | 0.1 V |
+| deselected output | 2.0 uV | 1.3 uV | 31 uV | 50 mV |
+| unselected cell while others switch | 4.9 uV | 3.1 uV | 32 uV | 0.1 V |
 | outputs at power-up (HV first, 1.8 V later) | 59 mV | 56 mV | 61 mV | 0.5 V |
-| static HV current per cell | 0.31 nA | 0.30 nA | 4.3 nA | 10 nA |
+| static HV current per cell | 0.55 nA | 0.55 nA | 4.6 nA | 10 nA |
 | peak current of the opposite output device | 0.65 uA | 0.61 uA | 0.69 uA | 1 uA |
 | level-shifter flip margin (1.8 V - trip) | 0.83 V | 0.70 V | 0.99 V | >= 0.3 V |
 | level-shifter static HV current | 0.19 nA | 0.18 nA | 4.2 nA | 10 nA |
@@ -82,12 +82,29 @@ selected outputs stay at 0 (v_hi fails by 9.4 V), the rise and discharge checks 
 current rises to 220 uA per cell; the MC run reports flip margin -1 (no flip). `check.tcl` requires
 both to fail.
 
-Pump-powered form (`drv_pump`), ff 125 (other corners: see the report of the run): HV 9.00 V before
-switching, **minimum 6.48 V** when three cells switch at once (dip 2.52 V, back above 8.6 V 3.1 us
-later), MID 3.90..4.23 V, HV-MID up to 5.09 V. The cell still rises in 254 ns and discharges in
-1.04 us. The dip is charge sharing: each 1 pF electrode at 9 V takes 9 pC from a rail
+Pump-powered form (`drv_pump`, short form; the matrix is the only HV load besides the 2 pF):
+
+| figure | tt 27 | ss -40 | ff 125 |
+|---|---|---|---|
+| HV before switching | 9.006 V | 9.001 V | 9.002 V |
+| HV minimum, one cell selected (dip) | 7.85 V (1.16 V, tt run of the current bench) | - | - |
+| HV minimum, three more cells at once (dip) | 6.46 V (2.55 V) | 6.47 V (2.53 V) | 6.48 V (2.52 V) |
+| HV back above 8.6 V after that | 3.9 us | 5.7 us | 3.1 us |
+| HV maximum | 9.02 V | 9.01 V | 9.04 V |
+| MID min..max | 4.00..4.34 V | 3.89..4.42 V | 3.90..4.23 V |
+| HV-MID maximum | 5.00 V | 5.10 V | 5.09 V |
+| cell 0 rise 10-90 % / discharge | 330 ns / 0.95 us | 467 ns / 0.89 us | 254 ns / 1.04 us |
+| stress violations | 0 | 0 | 0 |
+
+The dip is charge sharing: each 1 pF electrode at 9 V takes 9 pC from a rail
 holding ~6 pF (4 pF reservoir in the core + 2 pF load); the pump's ~2 uA cannot refill it within the
 edge. The brief's 8.6..9.4 V window does not hold while cells switch unless the HV reservoir grows
 (~9x the switched electrode capacitance for a 0.4 V dip) or the cells are switched one at a time
-with a rise slowed to the pump's current (about 5 us per pF). This is for the project lead to decide.
-The MID at ff 125 sits at ~4.0 V with HV 9.0 V: HV - MID at the dmid limit even without switching.
+with a rise slowed to the pump's current (about 5 us per pF). This is for the project lead to decide;
+the rows hv_sw_min, mid_sw_min and dmid_sw in `spec_rows.txt` fail on this bench today (by design of
+the check, not hidden). MID drops to 3.9 V at ss -40 and ff 125 and HV-MID reaches 5.1 V: the pump's
+MID sits at the bottom of its window, so the driver's 5.0 V design limit is exceeded by 0.1 V on the
+pump rail (no device violation resulted: worst P1 Vgd 5.41 V at ff 125).
+
+`check.tcl` took 4 min 41 s with PV_JOBS=2 on a machine shared with other jobs (load ~20): 4 passed,
+0 failed. Not run yet: the full 15-corner form.
