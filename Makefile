@@ -7,7 +7,7 @@
 export PDK_ROOT ?= /opt/pdk
 TCLSH ?= tclsh
 
-.PHONY: all setup analysis netlist typ short full test clean
+.PHONY: all setup analysis netlist cosim typ short full test clean
 all: setup analysis netlist typ
 
 setup:
@@ -20,13 +20,17 @@ netlist: pump/pump_core.spice
 pump/pump_core.spice: pump/params.tcl pump/gen_pump.tcl
 	$(TCLSH) pump/gen_pump.tcl
 
-typ:
+# the control logic as a shared object for d_cosim (Verilator), used by the hvgen benches
+cosim:
+	$(MAKE) -C digital cosim
+
+typ: cosim
 	$(TCLSH) tools/run.tcl -form typ
 
-short:
+short: cosim
 	$(TCLSH) tools/run.tcl -form short
 
-full:
+full: cosim
 	$(TCLSH) tools/run.tcl -form full
 
 test: setup

@@ -30,8 +30,8 @@ set CBP   12.4e-18 ;# F/um^2 met3 to substrate (Magic sky130A tech, areacap)
 sec "Clock amplitude"
 say "A reverse-biased Dickson switch sees 2*k*Vclk - Vd0 across gate and source: the"
 say "neighbouring nodes swing in antiphase. With a 3.3 V CMOS clock (k = 0.95,"
-say "Vd0 = 0.8 V) that is %.2f V, above the %.1f V gate rating: the brief's devices cannot" [expr {2*0.95*$VDD-0.8}] $VGOX
-say "take a full-swing clock. The output stage of each clock driver is therefore an NMOS"
+say "Vd0 = 0.8 V) that is %.2f V against the %.1f V gate rating: no margin at the fast corner" [expr {2*0.95*$VDD-0.8}] $VGOX
+say "or at 3.63 V supply (%.2f V). The output stage of each clock driver is therefore an NMOS" [expr {2*0.95*3.63-0.8}]
 say "follower (body tied to source, deep n-well): Vclk = VDD - Vtn0 = %.2f V." [expr {$VDD-$VTN0}]
 set VCLK [expr {$VDD-$VTN0}]
 set REV [expr {2*0.95*$VCLK-0.8}]
@@ -62,15 +62,16 @@ set RS [expr {$N/($F*$C)}]
 say "open-circuit rail V0 = VDD - Vd + N*(k*Vclk - Vd) - Vd = %.2f V; Rs = N/(f*C) = %.0f kohm" $V0 [expr {$RS/1e3}]
 say "  loaded rail at 1 uA: V0 - I*Rs = %.2f V (the regulation target is 9.0 V)" [expr {$V0-$ILOAD*$RS}]
 set m $P(mid_tap)
-set VMIDP [expr {$VDD - $VD + $m*($k*$VCLK-$VD) - $VD}]
-say "MID is rectified from node n%d: VDD - Vd + %d*(k*Vclk - Vd) - Vd = %.2f V (target %.1f V)." $m $m $VMIDP $VMID
-say "  It carries only leakage, so it sits at the open-circuit level of the lower stages,"
-say "  whatever the regulated HV is: in a regulated Dickson the lower nodes stay at their"
-say "  no-load level and the top switches absorb the excess. The thesis' tap two stages"
-say "  below the output (000_4f5482c496500429.txt l.806-810, 856-858) holds HV-MID only for"
-say "  a continuously running pump; ours is gated, so MID is tapped low in the chain."
-say "  Its spread follows Vtn (clock amplitude) and Vtp (switch drop): about +-0.3 V."
-
+set VSG 0.95 ;# clamp PMOS (W/L = mclamp_w/mclamp_l) at the tap's 0.1-0.3 uA, tt 27 C
+say "MID: rectified from node n%d through a narrow, long switch and clamped by a PMOS whose" $m
+say "  gate sits on VDD3V3: MID = VDD3V3 + Vsg = %.2f V (target %.1f V). A rectified tap alone" [expr {$VDD+$VSG}] $VMID
+say "  carries only leakage and sits at the open-circuit level of the lower stages whatever"
+say "  the regulated HV is (%.2f V from n%d here), because in a gated Dickson the lower nodes" \
+    [expr {$VDD - $VD + $m*($k*$VCLK-$VD)}] $m
+say "  rest at their no-load level; the thesis' tap two stages below the output"
+say "  (000_4f5482c496500429.txt l.806-810, 856-858) holds HV-MID only for a pump that runs"
+say "  continuously. The clamp makes MID independent of the pump: its spread is that of Vsg,"
+say "  about +-0.15 V over corners and temperature, and it follows VDD3V3 one to one."
 sec "Capacitors: stacking and area"
 set tot 0.0
 for {set i 1} {$i <= $N} {incr i} {
@@ -85,7 +86,8 @@ for {set i 1} {$i <= $N} {incr i} {
 }
 say "layers in parallel (4 fF/um^2) where the capacitor sees <= 5 V, in series (1 fF/um^2) above."
 set cm [expr {$P(cmid_side)**2}]; set cr [expr {$P(cres_side)**2}]
-say "MID reservoir %.1f pF, HV reservoir %.1f pF (series stacks)" [expr {$CMIM*$cm*0.5e12}] [expr {$CMIM*$cr*0.5e12}]
+say "MID reservoir %.1f pF, HV reservoir %.1f pF (series stacks): the HV reservoir divides each" [expr {$CMIM*$cm*0.5e12}] [expr {$CMIM*$cr*0.5e12}]
+say "  pump cycle's charge packet, which sets the ripple of the gated rail (below)."
 set area [expr {$tot+$cm+$cr}]
 say "MIM plate area %.0f um^2 (layers stacked over each other share it)" $area
 
@@ -112,8 +114,9 @@ set TS [expr {$TAU*log($V0/($V0-0.9*$VHV))}]
 say "start-up to 8.1 V into 2 pF + HV reservoir: Rs*C*ln(V0/(V0-8.1)) = %.2f us (brief <= 20 us)" [expr {$TS*1e6}]
 set STEP [expr {($V0-$VHV)*$C/($N*$CT)}]
 say "ripple of a gated pump: one cycle's charge (V0-V)*C/N into the rail capacitance:"
-say "  %.0f mV at tt; MID carries no load and stays flat, so this is the ripple between the rails." [expr {$STEP*1e3}]
-say "  It grows with V0 - V: at the fast corner V0 is about 3 V higher."
+say "  %.0f mV at tt; MID is held by its clamp and reservoir, so this is the ripple between" [expr {$STEP*1e3}]
+say "  the rails, plus the comparator and synchroniser delay (2-3 clocks at f, each a packet)."
+say "  It grows with V0 - V: at the fast, hot corner V0 is about 3.5 V higher: %.0f mV." [expr {($V0+3.5-$VHV)*$C/($N*$CT)*1e3}]
 
 sec "Pump core area"
 set fp [pv::footprint [pv::parse_files [file join $root pump pump_core.spice]] pv_pump_core]

@@ -80,22 +80,45 @@ check pump.generator_rejects_bad_param [raises {exec tclsh [file join $root pump
 check analysis.runs [expr {![catch {exec tclsh [file join $root analysis hand_analysis.tcl]} out]
     && [string match "*stages*" $out]}] [string range $out 0 300]
 
-# ---- digital control (its own runner; its last line is "N passed, N failed")
-if {[catch {exec make -C [file join $root digital] test 2>@1} dout]} {}
-set last [lindex [split [string trim $dout] \n] end]
-if {[regexp {^(\d+) passed, (\d+) failed$} $last -> dp df]} {
-    incr npass $dp; incr nfail $df
-    puts "digital: $last"
-} else {
-    check digital.ran 0 $last
+# ---- a sub-suite whose last line is "N passed, N failed" (digital, layout, driver)
+proc suite {name cmd} {
+    global npass nfail
+    set t0 [clock seconds]
+    catch {exec {*}$cmd 2>@1} out
+    set last [lindex [split [string trim $out] \n] end]
+    if {[regexp {^(\d+) passed, (\d+) failed$} $last -> p f]} {
+        incr npass $p; incr nfail $f
+        foreach l [split $out \n] { if {[string match FAIL* $l]} { puts "  $name: $l" } }
+        puts "$name: $last ([expr {[clock seconds]-$t0}] s)"
+    } else {
+        check $name.ran 0 [string range $out end-2000 end]
+    }
 }
+set jobs [pv::ncpu]
+suite digital [list make -C [file join $root digital] test]
+suite layout [list tclsh [file join $root pump layout check.tcl] -jobs $jobs]
+suite driver [list tclsh [file join $root driver check.tcl]]
 
-# ---- short-form benches against the table
-if {!$quick} {
-    set rc [catch {exec tclsh [file join $root tools run.tcl] -form short 2>@1} out]
+# ---- benches against the table (short form), Monte Carlo, planted fault, extracted
+proc bench {name want args} {
+    set t0 [clock seconds]
+    set rc [catch {exec tclsh [file join $::root tools run.tcl] {*}$args 2>@1} out]
     puts $out
-    check benches.short_form_holds_table [expr {$rc == 0}]
+    set ok [expr {$want eq "pass" ? $rc == 0 : $rc != 0}]
+    check $name $ok "(exit [expr {$rc}], want $want; [expr {[clock seconds]-$t0}] s)"
+    return $out
 }
-
+if {!$quick} {
+    bench benches.short_form_holds_table pass -form short
+    bench mc.short_fixed_seed_holds_table pass -bench reg_trip -mc 8 -mccorner tt_mm
+    set rc [file join $root pump layout build pv_pump_core pv_pump_core_rc.spice]
+    bench extracted.short_form_holds_table pass -bench pump_load -form short -extracted $rc
+    # the brief's planted fault: one pump capacitor halved (area) must fail the table
+    source [file join $root pump params.tcl]
+    set sides $P(cap_side)
+    lset sides 3 [format %.2f [expr {[lindex $sides 3]/sqrt(2)}]]
+    set out [bench fault.pump_cap_halved_caught fail -form short -bench pump_load -set cap_side=$sides]
+    check fault.caught_by_load_line_row [regexp -line {^iout_90 .*!} $out]
+}
 puts "$npass passed, $nfail failed"
 exit [expr {$nfail > 0}]

@@ -291,7 +291,12 @@ proc pv::build_deck {benchfile rundir corner temp {seed 1} {defs {}}} {
     # rshunt: 100 Tohm from every node to ground, a simulator option (not a circuit
     # element) that gives the floating middle plate of series MIM stacks a DC path,
     # as their junction-free leakage does in silicon (0.1 pA at 10 V).
-    set deck "$title\n.lib $lib $corner\n.temp $temp\n.option scale=1u seed=$seed rshunt=1e14\n"
+    # corner mc_mm: process and mismatch Monte Carlo (the kit's mc section draws process
+    # only; its mismatch switch is turned on after it)
+    set libsec [expr {$corner eq "mc_mm" ? "mc" : $corner}]
+    set deck "$title\n.lib $lib $libsec\n"
+    if {$corner eq "mc_mm"} { append deck ".param MC_MM_SWITCH=1\n" }
+    append deck ".temp $temp\n.option scale=1u seed=$seed rshunt=1e14\n"
     append deck [join [lrange $lines 1 end] \n]
     set g [open [file join $rundir deck.sp] w]; puts $g $deck; close $g
     file delete -force [file join $rundir result.txt] [file join $rundir stress.txt]
@@ -335,4 +340,14 @@ proc pv::run_jobs {jobs} {
         vwait ::pv::tick
     }
     return $done
+}
+
+# Area of a laid-out cell (mm^2) from the bounding box the layout flow writes
+# (pump/layout/build/<cell>/<cell>.bbox: "bbox_um x0 y0 x1 y1"); "" when not built.
+proc pv::layout_area {cell} {
+    variable root
+    set f [file join $root pump layout build $cell $cell.bbox]
+    if {![file exists $f]} { return "" }
+    set h [open $f]; lassign [read $h] - x0 y0 x1 y1; close $h
+    return [expr {($x1-$x0)*($y1-$y0)*1e-6}]
 }

@@ -1,16 +1,22 @@
 #!/usr/bin/env tclsh
-# Run the benches named in the specification table at a corner form, hold every
-# measured figure against the table and print it.
+# Run the benches named in the specification table at a corner form (or a Monte Carlo),
+# hold every measured figure against the table and print it beside the brief's figure.
 # usage: tclsh tools/run.tcl ?-form typ|short|full? ?-bench name,...? ?-build dir?
-#        ?-spec file? ?-set pump_param=value ...? ?-expect-fail row,...?
+#        ?-spec file? ?-set pump_param=value ...? ?-tag name?
+#        ?-mc N -mccorner tt_mm|mc_mm? ?-seed0 K? ?-extracted rc.spice?
 #   -set   regenerates the pump netlist into the build folder with a changed parameter
 #          (planted faults); the committed netlist is not touched.
-#   exit status: 0 when every measured row passes and no bench failed to run.
+#   -mc    N fixed-seed runs (seeds seed0..seed0+N-1, default seed0 = 1) at 27 C with
+#          mismatch (tt_mm) or process + mismatch (mc_mm); every seed is held against
+#          the table and the mean, sigma and worst case are printed.
+#   -extracted  replaces the schematic pv_pump_core by the RC-extracted layout netlist
+#          (pump/layout/build/pv_pump_core/pv_pump_core_rc.spice); the other subckts stay.
+#   exit status: 0 when every measured row passes and every run produced results.
 set here [file dirname [file normalize [info script]]]
 source [file join $here pv.tcl]
 set root $pv::root
 array set opt [list -form typ -bench "" -build [file join $root build] \
-    -spec [file join $root spec spec.txt] -set {}]
+    -spec [file join $root spec spec.txt] -set {} -tag "" -mc 0 -mccorner tt_mm -seed0 1 -extracted ""]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set k [lindex $argv $i]
     set v [lindex $argv [incr i]]
@@ -18,11 +24,21 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     if {![info exists opt($k)]} { puts stderr "unknown option $k"; exit 2 }
     set opt($k) $v
 }
-if {![dict exists $pv::forms $opt(-form)]} { puts stderr "unknown form $opt(-form)"; exit 2 }
-set corners [dict get $pv::forms $opt(-form)]
-set spec [pv::read_spec $opt(-spec)]
-set tag $opt(-form)
+if {$opt(-mc) > 0} {
+    set corners {}
+    for {set s $opt(-seed0)} {$s < $opt(-seed0) + $opt(-mc)} {incr s} {
+        lappend corners [list $opt(-mccorner) 27 $s]
+    }
+    set tag mc_$opt(-mccorner)
+} else {
+    if {![dict exists $pv::forms $opt(-form)]} { puts stderr "unknown form $opt(-form)"; exit 2 }
+    set corners [lmap c [dict get $pv::forms $opt(-form)] {list {*}$c 1}]
+    set tag $opt(-form)
+}
 if {[llength $opt(-set)]} { append tag _fault }
+if {$opt(-extracted) ne ""} { append tag _rc }
+if {$opt(-tag) ne ""} { set tag $opt(-tag) }
+set spec [pv::read_spec $opt(-spec)]
 set bdir [file join $opt(-build) runs $tag]
 file mkdir $bdir
 
@@ -36,7 +52,19 @@ if {[llength $opt(-set)]} {
     exec tclsh [file join $root pump gen_pump.tcl] {*}$args
     puts "planted: $opt(-set)"
 }
-set defs [list STAGES $P(stages) PUMPNET $pumpnet VSTEPHI 1.24 VSTEPLO 1.14 VSTEPMID 1.19]
+if {$opt(-extracted) ne ""} {
+    # the schematic netlist without its pv_pump_core, then the extracted pv_pump_core;
+    # Magic's '#' in generated node names is renamed for ngspice's vector syntax
+    set f [open $pumpnet]; set txt [read $f]; close $f
+    regsub {\n\.subckt pv_pump_core .*?\n\.ends pv_pump_core\n} $txt "\n" txt
+    set f [open $opt(-extracted)]; set rc [read $f]; close $f
+    set pumpnet [file join $bdir pump_core_rc.spice]
+    set f [open $pumpnet w]; puts $f $txt; puts $f [string map {# _h} $rc]; close $f
+    puts "extracted: $opt(-extracted)"
+}
+# substitutions the benches may use
+set defs [list STAGES $P(stages) PUMPNET $pumpnet VSTEPHI 1.24 VSTEPLO 1.14 VSTEPMID 1.19 \
+    ILOAD 1u CTRLSO [file join $root digital build pv_ctrl pv_ctrl.so]]
 
 # benches to run: those the spec names (or the -bench list)
 set benches {}
@@ -50,19 +78,23 @@ proc bench_file {b} {
     if {[llength $f] != 1} { error "bench $b: found [llength $f] files" }
     return [lindex $f 0]
 }
+proc colname {c} {
+    lassign $c corner temp seed
+    return [expr {$::opt(-mc) > 0 ? "s$seed" : "${corner}_$temp"}]
+}
 set jobs {}
 set t0 [clock milliseconds]
 foreach b $benches {
     foreach c $corners {
-        lassign $c corner temp
-        set key "$b/${corner}_$temp"
-        set dir [file join $bdir $b ${corner}_$temp]
-        pv::build_deck [bench_file $b] $dir $corner $temp 1 $defs
-        lappend jobs [list $key $dir]
+        lassign $c corner temp seed
+        set cn [colname $c]
+        set dir [file join $bdir $b $cn]
+        pv::build_deck [bench_file $b] $dir $corner $temp $seed $defs
+        lappend jobs [list "$b/$cn" $dir]
     }
 }
 puts "running [llength $jobs] ngspice jobs on [pv::ncpu] cores ..."
-set done [pv::run_jobs $jobs]
+pv::run_jobs $jobs
 set wall [expr {([clock milliseconds]-$t0)/1000.0}]
 
 # collect
@@ -83,54 +115,79 @@ foreach j $jobs {
     lappend stressrep [list $key $s]
 }
 
-# report
+# the value of a row at one column: "" when its bench did not run there
+proc rowvalue {r cn} {
+    global res pumpnet benches
+    set b [dict get $r bench]; set m [dict get $r measure]
+    if {$b eq "*"} {
+        if {![dict exists $res $cn]} { return "" }
+        set v 0
+        dict for {bb rr} [dict get $res $cn] { set v [expr {$v + [dict get $rr $m]}] }
+        return $v
+    }
+    if {$b eq "@layout_area"} { return [pv::layout_area [dict get $r measure]] }
+    if {$b eq "@footprint"} {
+        set fp [pv::footprint [pv::parse_files $pumpnet] pv_pump_core]
+        return [expr {[dict get $fp total]*1e-6}]
+    }
+    if {[dict exists $res $cn $b $m]} { return [dict get $res $cn $b $m] }
+    return ""
+}
 proc fmt {v} { if {$v eq ""} { return "-" }; return [format %.4g $v] }
-set cols [lmap c $corners {join $c _}]
-puts ""
-puts [format "%-10s %-46s %-14s %-18s %s" id figure "brief" "our limit" [join [lmap c $cols {format %-11s $c}] ""]]
+set cols [lmap c $corners {colname $c}]
 set fails 0
-set nmeas 0
+set rows_shown 0
+puts ""
+if {$opt(-mc) == 0} {
+    puts [format "%-10s %-46s %-15s %-19s %s" id figure "brief" "our limit" [join [lmap c $cols {format %-11s $c}] ""]]
+} else {
+    puts [format "%-10s %-46s %-15s %-19s %-4s %-11s %-11s %-11s %-11s %s" id figure brief "our limit" n mean sigma min max fails]
+}
 foreach r $spec {
+    set b [dict get $r bench]
+    # a row is shown when its bench ran (or it is computed), or it belongs to the brief
+    set ran [expr {$b eq "*" || [string match @* $b] || $b in $benches}]
+    if {!$ran && ([dict get $r kind] ne "brief" || $opt(-bench) ne "")} continue
     set lim "[fmt [dict get $r min]] .. [fmt [dict get $r max]] [dict get $r unit]"
-    set line [format "%-10s %-46s %-14s %-18s " [dict get $r id] [string range [dict get $r figure] 0 45] \
-        [string range [dict get $r brief] 0 13] $lim]
+    set line [format "%-10s %-46s %-15s %-19s " [dict get $r id] [string range [dict get $r figure] 0 45] \
+        [string range [dict get $r brief] 0 14] $lim]
+    set vals {}
+    set nf 0
     foreach cn $cols {
-        set b [dict get $r bench]; set m [dict get $r measure]
-        set v ""
-        if {$b eq "*"} {
-            # stress row: sum over every bench at this corner
-            set v 0
-            dict for {bb rr} [expr {[dict exists $res $cn] ? [dict get $res $cn] : {}}] {
-                set v [expr {$v + [dict get $rr $m]}]
-            }
-        } elseif {$b eq "@footprint"} {
-            # estimate from the pump netlist's devices (the layout release replaces it)
-            set fp [pv::footprint [pv::parse_files $pumpnet] pv_pump_core]
-            set v [expr {[dict get $fp total]*1e-6}]
-        } elseif {[dict exists $res $cn $b $m]} {
-            set v [dict get $res $cn $b $m]
-        }
+        set v [rowvalue $r $cn]
         set j [pv::judge $r $v]
-        if {$j eq "FAIL"} { incr fails }
-        if {$j ne "NOT MEASURED"} { incr nmeas }
-        append line [format "%-11s" [expr {$j eq "NOT MEASURED" ? "n/m" : "[fmt $v][expr {$j eq "FAIL" ? "!" : ""}]"}]]
+        if {$j eq "FAIL"} { incr fails; incr nf }
+        if {$v ne ""} { lappend vals $v }
+        if {$opt(-mc) == 0} {
+            append line [format "%-11s" [expr {$j eq "NOT MEASURED" ? "n/m" : "[fmt $v][expr {$j eq "FAIL" ? "!" : ""}]"}]]
+        }
+    }
+    if {$opt(-mc) > 0} {
+        set n [llength $vals]
+        if {$n == 0} { append line "n/m"; puts $line; continue }
+        set mean [expr {[tcl::mathop::+ {*}$vals]/double($n)}]
+        set var 0.0
+        foreach v $vals { set var [expr {$var + ($v-$mean)**2}] }
+        set sd [expr {$n > 1 ? sqrt($var/($n-1)) : 0.0}]
+        append line [format "%-4d %-11s %-11s %-11s %-11s %d" $n [fmt $mean] [fmt $sd] \
+            [fmt [tcl::mathfunc::min {*}$vals]] [fmt [tcl::mathfunc::max {*}$vals]] $nf]
     }
     puts $line
+    incr rows_shown
 }
 puts "(! = outside our limit; n/m = not measured in this release)"
-if {[llength [lsearch -all -index 4 $spec *]] == 0} {}
 puts ""
-puts "worst stress per bench and corner (device, pair, value, limit, time):"
+puts "worst stress per bench and run (device, pair, value, limit, time):"
 foreach sr $stressrep {
     lassign $sr key s
     lassign [dict get $s worst] p pair v l t
     puts [format "  %-28s %-32s %-5s %8.3f V (limit %4.1f) at %.3g s, %d violations" $key $p $pair $v $l $t [llength [dict get $s violations]]]
     foreach vv [lrange [dict get $s violations] 0 4] { puts "      VIOLATION $vv" }
 }
-# write a machine-readable summary
+# machine-readable summary: column bench name value
 set f [open [file join $bdir summary.txt] w]
 dict for {cn bb} $res { dict for {b r} $bb { dict for {m v} $r { puts $f "$cn $b $m $v" } } }
 close $f
 puts ""
-puts "form $opt(-form): [llength $jobs] runs in $wall s wall; $fails limit failures; $bad runs without results"
+puts "$tag: [llength $jobs] runs in $wall s wall; $fails limit failures; $bad runs without results"
 exit [expr {$fails || $bad ? 1 : 0}]

@@ -1,0 +1,109 @@
+* peakvolt regulated high-voltage generator: reference, capacitive divider, comparator,
+* level shifters and the externally gated pump core (pump/pump_core.spice, included by
+* the user beside this file). Sizes in um: simulate with .option scale=1u.
+* Devices: sky130_fd_pr g5v0d10v5 MOSFETs, pnp_05v5, res_xhigh_po, cap_mim_m3_1/_2.
+
+* ---------------------------------------------------------------- bandgap reference
+* Self-biased PTAT cell: XM4/XM5 force V(e1) = V(a2), so R1 carries Vt*ln(8)/R1;
+* XM3 copies it into R2 + Q3: VREF = Vbe + (R2/R1)*Vt*ln(8), about 1.2 V, flat in
+* temperature. PB biases the comparator. The start-up inverter pulls PB low (turning the
+* mirror on) while VREF is below ~0.8 V.
+.subckt pv_bgr VDD VSS VREF PB
+XM1 ng PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1
+XM2 PB PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1
+XM3 VREF PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1
+XM4 ng ng e1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 nf=1
+XM5 PB ng a2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 nf=1
+XR1 a2 e2 VSS sky130_fd_pr__res_xhigh_po w=1 l=27
+XQ1 VSS VSS e1 sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2A VSS VSS e2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2B VSS VSS e2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2C VSS VSS e2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2D VSS VSS e2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2E VSS VSS e2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2F VSS VSS e2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2G VSS VSS e2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2H VSS VSS e2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+XR2 VREF e3 VSS sky130_fd_pr__res_xhigh_po w=1 l=203
+XQ3 VSS VSS e3 sky130_fd_pr__pnp_05v5_W0p68L0p68
+* start-up
+XMSP su VREF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1
+XMSN su VREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1
+XMS PB su VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1
+.ends pv_bgr
+
+* ---------------------------------------------------------------- comparator
+* PMOS-input comparator (input common mode ~1.2 V), tail from the reference's PB.
+* OUT (3.3 V level) is high when INP < INN, i.e. the divided rail is below the reference.
+.subckt pv_cmp INP INN PB OUT VDD VSS
+XMT t PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1
+XMA na INN t t sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1
+XMB nb INP t t sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1
+XMC na na VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1
+XMD nb na VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1
+XI1 nb o1 VDD VSS pv_inv wn=1 wp=2 l=0.5
+XI2 o1 OUT VDD VSS pv_inv wn=1 wp=2 l=0.5
+.ends pv_cmp
+
+* ---------------------------------------------------------------- level shifters
+* 1.8 V logic -> 3.3 V: cross-coupled PMOS, NMOS pull-downs driven by IN and its
+* complement (inverter on VDD18); OUT follows IN.
+.subckt pv_ls_up IN OUT VDD18 VDD33 VSS
+XI IN inb VDD18 VSS pv_inv wn=1 wp=2 l=0.5
+XN1 o1 IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
+XN2 o2 inb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
+XP1 o1 o2 VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 nf=1
+XP2 o2 o1 VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 nf=1
+XB1 o2 o3 VDD33 VSS pv_inv wn=1 wp=2 l=0.5
+XB2 o3 OUT VDD33 VSS pv_inv wn=1 wp=2 l=0.5
+.ends pv_ls_up
+
+* 3.3 V -> 1.8 V logic: two inverters on VDD18 (thick-oxide devices take the 3.3 V input).
+.subckt pv_ls_dn IN OUT VDD18 VSS
+XI1 IN o1 VDD18 VSS pv_inv wn=1 wp=2 l=0.5
+XI2 o1 OUT VDD18 VSS pv_inv wn=1 wp=2 l=0.5
+.ends pv_ls_dn
+
+* ---------------------------------------------------------------- divider, discharge
+* Capacitive divider HV -> TAP: Ctop (series stack, sees HV - TAP) over Cbot (parallel
+* stack) with the comparator's input and the reset switch's junction; TAP = HV*Ctop/Csum.
+* The tap is shorted to ground only while both RST (the control's div_rst) and DIS (the
+* generator disabled, HV being discharged) are high: a reset with HV up would set the
+* divider's zero at that HV and the loop would then pump HV to twice it. So the tap is
+* initialised while EN is low, and the control's periodic refresh only pauses the pump.
+.subckt pv_div HV TAP RST DIS VSS
+XCT TAP HV pv_cap_ser side=12.2
+XCB TAP VSS pv_cap_par side=15.37
+XMR TAP RST x VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
+XMD x DIS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
+.ends pv_div
+
+* HV (and through it the divider) discharged while ENB (3.3 V) is high: cascode with its
+* gate on MID keeps every device under 5.5 V gate stress while HV is up.
+.subckt pv_hvdis HV MID ENB VSS
+XD1 HV MID x VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1
+XD2 x ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1
+.ends pv_hvdis
+
+* ---------------------------------------------------------------- the generator
+* peakvolt_hvgen: pins VDD3V3 VDD1V8 VSS EN HV MID (the IP's pins), then the interface
+* to the control logic (1.8 V logic levels, see README):
+*   CKO   out  pump ring clock, to pv_ctrl clk
+*   CMPO  out  comparator decision, 1 = HV below target, to pv_ctrl cmp
+*   PH1I  in   phase request 1 from pv_ctrl phi1
+*   PH2I  in   phase request 2 from pv_ctrl phi2
+*   DRSTI in   divider reset from pv_ctrl div_rst
+.subckt peakvolt_hvgen VDD3V3 VDD1V8 VSS EN HV MID CKO CMPO PH1I PH2I DRSTI
+XLSE EN en3 VDD1V8 VDD3V3 VSS pv_ls_up
+XLS1 PH1I ph1 VDD1V8 VDD3V3 VSS pv_ls_up
+XLS2 PH2I ph2 VDD1V8 VDD3V3 VSS pv_ls_up
+XLSR DRSTI drst VDD1V8 VDD3V3 VSS pv_ls_up
+XENB en3 enb3 VDD3V3 VSS pv_inv wn=1 wp=2 l=0.5
+XP VDD3V3 VSS en3 ph1 ph2 ck HV MID pv_pump_ext
+XLCK ck CKO VDD1V8 VSS pv_ls_dn
+XBG VDD3V3 VSS vref pb pv_bgr
+XDIV HV tap drst enb3 VSS pv_div
+XCMP tap vref pb cmp3 VDD3V3 VSS pv_cmp
+XLCM cmp3 CMPO VDD1V8 VSS pv_ls_dn
+XDIS HV MID enb3 VSS pv_hvdis
+.ends peakvolt_hvgen

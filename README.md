@@ -23,6 +23,11 @@ reference thesis and papers are indexed in `../shared/reference/INDEX.md`.
 | `pump/params.tcl` | pump parameters: one source for the netlist generator, the hand analysis and (later) the layout |
 | `pump/gen_pump.tcl` | generates `pump/pump_core.spice`, the pump netlist IP (committed) |
 | `pump/bench/` | ngspice control-script benches of the pump |
+| `pump/layout/` | Magic Tcl layout of the pump core, one cell per file; DRC, LVS, layout check, RC extraction (`pump/layout/README.md`) |
+| `hvgen/hvgen.spice` | the regulated generator: bandgap reference, capacitive divider, comparator, level shifters, HV discharge, `peakvolt_hvgen` |
+| `hvgen/bench/` | closed-loop benches (with the control logic in d_cosim), reference/comparator, regulation threshold |
+| `driver/` | stacked level shifter and 2x2 switch matrix (`driver/README.md`) |
+| `tools/datasheet.tcl` | writes `docs/datasheet.md` and its plots from the measured results |
 | `tools/pv.tcl` | harness library: spec reader, netlist flattener, stress check, parallel ngspice runner |
 | `tools/run.tcl` | runs the benches at a corner form and prints the table |
 | `digital/` | Verilog control (serial select register, clock gating, regulation loop), Icarus tests, d_cosim benches, synthesis (see `digital/README.md`) |
@@ -46,6 +51,38 @@ reference thesis and papers are indexed in `../shared/reference/INDEX.md`.
   capacitive divider gating the clock) comes with release 1 part 2. Do not run it open-loop
   unloaded: its open-circuit rail exceeds the device ratings at fast corners.
 
+## The regulated generator `peakvolt_hvgen`
+
+`hvgen/hvgen.spice` (include `pump/pump_core.spice` beside it):
+
+```spice
+.subckt peakvolt_hvgen VDD3V3 VDD1V8 VSS EN HV MID CKO CMPO PH1I PH2I DRSTI
+```
+
+- `VDD3V3` 3.3 V clock supply and pump input, `VDD1V8` 1.8 V logic supply, `VSS` ground,
+  `EN` enable at 1.8 V logic level, `HV` the 9 V rail, `MID` the intermediate rail.
+- The control logic (`digital/pv_ctrl.v`: regulation loop, clock gating, serial register) sits
+  outside the subcircuit, as a d_cosim instance in the bench or as synthesised cells in the
+  tile, on the 1.8 V logic pins: `CKO` (ring clock) -> `pv_ctrl.clk`, `CMPO` (1 = HV below
+  target) -> `pv_ctrl.cmp`, `pv_ctrl.phi1/phi2` -> `PH1I/PH2I`, `pv_ctrl.div_rst` -> `DRSTI`;
+  the same `EN` drives `pv_ctrl.en`. `hvgen/bench/hvgen_reg.sp` is the worked example:
+
+```spice
+.model ctrl d_cosim(simulation="digital/build/pv_ctrl/pv_ctrl.so")   ; make -C digital cosim
+AADC [cko rst_n sclk strobe en cmpo sdi] [dclk drst dsclk dstb den dcmp dsdi] adcb
+ACTL [dclk drst dsclk dstb den dcmp dsdi]
++    [dphi1 dphi2 drun ddivrst dready dsdo dsel3 dsel2 dsel1 dsel0 drt1 drt0 dot1 dot0] ctrl
+ADAC [dphi1 dphi2 ddivrst dready] [ph1i ph2i drsti ready] dacb
+```
+
+- Regulation: a capacitive divider (series MIM stack over a parallel one) brings HV down to the
+  1.18 V bandgap reference; a PMOS-input comparator tells the loop whether to pump; the loop
+  gates the pump's phases cycle by cycle. The divider has no DC path: its tap is grounded while
+  `EN` is low, when `HV` is also discharged (cascode from HV to ground with its gate on MID), and
+  released with `HV` at 0 V. The control's periodic refresh (`div_rst` while `EN` is high) only
+  pauses the pump: resetting the tap with HV up would move the regulation point. Keep `EN` low for
+  at least 10 us before re-enabling, so HV is discharged when the tap is released.
+
 ## Benches, corners and the table
 
 ```sh
@@ -53,6 +90,10 @@ tclsh tools/run.tcl -form typ      # tt 27 C
 tclsh tools/run.tcl -form short    # tt 27 C, ss -40 C, ff 125 C (CI)
 tclsh tools/run.tcl -form full     # tt ff ss fs sf at -40, 27, 125 C (sign-off)
 tclsh tools/run.tcl -bench pump_ol -form short
+tclsh tools/run.tcl -bench reg_trip -mc 40 -mccorner tt_mm     # Monte Carlo, seeds 1..40, mismatch
+tclsh tools/run.tcl -bench reg_trip -mc 40 -mccorner mc_mm     # process and mismatch
+tclsh tools/run.tcl -form short -bench pump_load -extracted pump/layout/build/pv_pump_core/pv_pump_core_rc.spice
+tclsh tools/datasheet.tcl                                      # docs/datasheet.md from build/runs/*
 ```
 
 Every bench is an ngspice control script beside the cell it tests (`<cell>/bench/<name>.sp`). It
