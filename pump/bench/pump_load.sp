@@ -10,7 +10,7 @@ VEN  en 0 pwl(0 0 200n 0 201n 3.3)
 X1   vdd 0 en hvp mid pv_pump_core
 VHV  hvp 0 pwl(0 0 100n 2.5 200n 2.5 1.2u 9.4 8u 9.4 8.01u 9.0 12u 9.0 12.01u 8.6 16u 8.6)
 .control
-tran 1n 16u
+tran 5n 16u
 meas tran i94 avg i(vhv) from=5u to=8u
 meas tran i90 avg i(vhv) from=10u to=12u
 meas tran i86 avg i(vhv) from=14u to=16u
