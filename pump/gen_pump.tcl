@@ -1,27 +1,22 @@
 #!/usr/bin/env tclsh
 # Generate the pump core netlist (the netlist IP) from pump/params.tcl.
-# usage: tclsh pump/gen_pump.tcl ?-set name value ...? ?-o file?
-#   -set overrides a parameter (used by the planted faults, e.g. -set cap_side {...}).
+# usage: tclsh pump/gen_pump.tcl ?-o file? ?-set name=value ...?
+#   -set overrides a parameter (planted faults, e.g. -set "cap_side=12.7 12.7 ...").
 set here [file dirname [file normalize [info script]]]
 source [file join $here params.tcl]
 set out [file join $here pump_core.spice]
-foreach {k v} $argv {
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set k [lindex $argv $i]
+    set v [lindex $argv [incr i]]
     switch -- $k {
         -o { set out $v }
-        default {
-            if {[string match -set* $k]} { error "use: -set name=value" }
+        -set {
+            set eq [string first = $v]
+            set name [string range $v 0 [expr {$eq-1}]]
+            if {$eq < 1 || ![info exists P($name)]} { error "unknown pump parameter in '-set $v'" }
+            set P($name) [string range $v [expr {$eq+1}] end]
         }
-    }
-}
-# -set name=value pairs
-for {set i 0} {$i < [llength $argv]} {incr i} {
-    if {[lindex $argv $i] eq "-set"} {
-        incr i
-        set kv [lindex $argv $i]
-        set eq [string first = $kv]
-        set name [string range $kv 0 [expr {$eq-1}]]
-        if {![info exists P($name)]} { error "unknown pump parameter '$name'" }
-        set P($name) [string range $kv [expr {$eq+1}] end]
+        default { error "usage: gen_pump.tcl ?-o file? ?-set name=value ...?" }
     }
 }
 
