@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Driver release checks: tclsh driver/check.tcl
-#   1. drv_pattern + drv_lsflip at the short form (tt 27, ss -40, ff 125) against driver/spec_rows.txt
+#   1. drv_pattern + drv_lsflip at the short form (tt 27, ss -40, ff 125) against spec/spec.txt
 #      (every measured row and the stress check of every device must pass)
 #   2. planted fault (brief): level-shifter GP pull-up widened 30x (drv_fault, tt 27): the
 #      pattern checks must catch it (output never reaches HV -> t_sw / v_hi fail)
@@ -44,7 +44,7 @@ if {![file exists [file join $root digital build cosim serial_reg.so]]} {
 }
 
 # 1. pattern bench, short form
-set spec [file join $here spec_rows.txt]
+set spec [file join $root spec spec.txt]
 lassign [run tclsh tools/run.tcl -spec $spec -form short -bench drv_pattern,drv_lsflip -build build/drv_check] rc out
 puts $out
 set f [table_fails $out]

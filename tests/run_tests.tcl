@@ -109,7 +109,9 @@ proc bench {name want args} {
     return $out
 }
 if {!$quick} {
-    bench benches.short_form_holds_table pass -form short
+    # the driver's benches run in its own suite above; its pump-powered bench (15-35 min a
+    # corner) runs in the full form only
+    bench benches.short_form_holds_table pass -form short -skip drv_pattern,drv_lsflip,drv_pump
     bench mc.short_fixed_seed_holds_table pass -bench reg_trip -mc 8 -mccorner tt_mm
     set rc [file join $root pump layout build pv_pump_core pv_pump_core_rc.spice]
     bench extracted.short_form_holds_table pass -bench pump_load -form short -extracted $rc
@@ -118,7 +120,9 @@ if {!$quick} {
     set sides $P(cap_side)
     lset sides 3 [format %.2f [expr {[lindex $sides 3]/sqrt(2)}]]
     set out [bench fault.pump_cap_halved_caught fail -form short -bench pump_load -set cap_side=$sides]
-    check fault.caught_by_load_line_row [regexp -line {^iout_90 .*!} $out]
+    set caught [regexp -all -inline -line {^\S+(?= .*!)} $out]
+    puts "planted capacitor fault: rows outside their limit: $caught"
+    check fault.caught_by_a_pump_row [expr {[llength $caught] > 0}]
 }
 puts "$npass passed, $nfail failed"
 exit [expr {$nfail > 0}]

@@ -8,7 +8,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here pv.tcl]
 set root $pv::root
-array set opt [list -forms "full short typ mc_tt_mm mc_mc_mm" -out [file join $root docs]]
+array set opt [list -forms "full short typ mc_tt_mm mc_mc_mm short_rc" -out [file join $root docs]]
 foreach {k v} $argv { set opt($k) $v }
 file mkdir $opt(-out)
 set spec [pv::read_spec [file join $root spec spec.txt]]
@@ -91,12 +91,33 @@ foreach form {mc_tt_mm mc_mc_mm} {
             lappend vals $v
             if {[pv::judge $r $v] eq "FAIL"} { incr nf }
         }
-        if {![llength $vals] || [dict get $r bench] in {* @footprint}} continue
+        if {![llength $vals] || [dict get $r bench] in {* @footprint @layout_area}} continue
         set n [llength $vals]
         set mean [expr {[tcl::mathop::+ {*}$vals]/double($n)}]
         set var 0.0; foreach v $vals { set var [expr {$var+($v-$mean)**2}] }
         set sd [expr {$n > 1 ? sqrt($var/($n-1)) : 0}]
         lappend out "| [dict get $r id] | [dict get $r figure] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] [dict get $r unit] | $n | [fmt $mean] | [fmt $sd] | [fmt [tcl::mathfunc::min {*}$vals]] | [fmt [tcl::mathfunc::max {*}$vals]] | $nf |"
+    }
+    lappend out ""
+}
+# schematic against RC-extracted layout, for the rows the extracted run measured
+if {[dict exists $sum short_rc] && [dict exists $sum short]} {
+    set cols [lsort [dict keys [dict get $sum short_rc]]]
+    lappend out "## Schematic against extracted layout (short form)" ""
+    lappend out "Pump core from \`pump/layout\` (Magic, \`ext2spice cthresh 0 rthresh 0\`, \`extresist\`) in place of the schematic \`pv_pump_core\`." ""
+    lappend out "| id | figure | our limit | [join [lmap c $cols {set c "$c sch | $c ext"}] { | }] |"
+    lappend out "|[string repeat ---| [expr {3+2*[llength $cols]}]]"
+    foreach r $spec {
+        set any 0; set cells {}
+        foreach cn $cols {
+            set a [val short $cn $r]; set b [val short_rc $cn $r]
+            if {$b ne "" && [dict get $r bench] ni {* @footprint @layout_area}} { set any 1 }
+            foreach v [list $a $b] {
+                set j [pv::judge $r $v]
+                lappend cells [expr {$j eq "NOT MEASURED" ? "n/m" : "[fmt $v][expr {$j eq "FAIL" ? " **!**" : ""}]"}]
+            }
+        }
+        if {$any} { lappend out "| [dict get $r id] | [dict get $r figure] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] [dict get $r unit] | [join $cells { | }] |" }
     }
     lappend out ""
 }

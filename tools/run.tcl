@@ -2,7 +2,7 @@
 # Run the benches named in the specification table at a corner form (or a Monte Carlo),
 # hold every measured figure against the table and print it beside the brief's figure.
 # usage: tclsh tools/run.tcl ?-form typ|short|full? ?-bench name,...? ?-build dir?
-#        ?-spec file? ?-set pump_param=value ...? ?-tag name?
+#        ?-spec file? ?-set pump_param=value ...? ?-tag name? ?-skip name,...?
 #        ?-mc N -mccorner tt_mm|mc_mm? ?-seed0 K? ?-extracted rc.spice?
 #   -set   regenerates the pump netlist into the build folder with a changed parameter
 #          (planted faults); the committed netlist is not touched.
@@ -16,7 +16,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here pv.tcl]
 set root $pv::root
 array set opt [list -form typ -bench "" -build [file join $root build] \
-    -spec [file join $root spec spec.txt] -set {} -tag "" -mc 0 -mccorner tt_mm -seed0 1 -extracted ""]
+    -spec [file join $root spec spec.txt] -set {} -tag "" -mc 0 -mccorner tt_mm -seed0 1 -extracted "" -skip ""]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set k [lindex $argv $i]
     set v [lindex $argv [incr i]]
@@ -73,6 +73,7 @@ foreach r $spec {
     if {$b ni {- *} && ![string match @* $b] && $b ni $benches} { lappend benches $b }
 }
 if {$opt(-bench) ne ""} { set benches [split $opt(-bench) ,] }
+set benches [lmap b $benches {expr {$b in [split $opt(-skip) ,] ? [continue] : $b}}]
 proc bench_file {b} {
     set f [glob -nocomplain [file join $::root * bench $b.sp]]
     if {[llength $f] != 1} { error "bench $b: found [llength $f] files" }

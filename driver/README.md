@@ -3,8 +3,8 @@
 ```sh
 make -C digital cosim                 # the serial register as a d_cosim model (check.tcl does it if missing)
 tclsh driver/check.tcl                # pattern bench short form, planted fault, Monte Carlo; last line "N passed, N failed"
-tclsh tools/run.tcl -spec driver/spec_rows.txt -form short -bench drv_pattern,drv_lsflip
-tclsh tools/run.tcl -spec driver/spec_rows.txt -form short -bench drv_pump      # slow: ~20 min per corner
+tclsh tools/run.tcl -form short -bench drv_pattern,drv_lsflip
+tclsh tools/run.tcl -form short -bench drv_pump      # slow: ~20 min per corner
 tclsh driver/mc.tcl -seeds 1..8       # flip margin, tt_mm mismatch, fixed seeds
 tclsh driver/gen_benches.tcl          # regenerates bench/drv_pattern.sp and bench/drv_fault.sp
 ```
@@ -19,7 +19,6 @@ tclsh driver/gen_benches.tcl          # regenerates bench/drv_pattern.sp and ben
 | `bench/drv_lsflip.sp` | stand-alone level shifter: flip margin and static HV current (corners and MC) |
 | `bench/drv_pump.sp` | pump-powered form: `pv_pump_core` + ideal-comparator instrument + 2 pF, matrix on its rails |
 | `gen_benches.tcl`, `mc.tcl`, `check.tcl` | bench generator, Monte Carlo driver, check entry point |
-| `spec_rows.txt` | proposed spec rows (bench/measure for the brief's `t_sw`, `t_dis`, plus ours) |
 
 ## Circuits
 
@@ -50,7 +49,7 @@ HV 9.4 / MID 4.4 (HV-MID 5.0, stress corner) and XB at HV 8.6 / MID 5.0 (HV-MID 
 
 ## Results (all figures from runs of this release)
 
-Pattern bench + flip bench, short form (`tools/run.tcl -spec driver/spec_rows.txt -form short`), worst over
+Pattern bench + flip bench, short form (`tools/run.tcl -form short -bench drv_pattern,drv_lsflip`), worst over
 both matrices, all cells, all 6 phases:
 
 | figure | tt 27 | ss -40 | ff 125 | limit |
@@ -101,7 +100,7 @@ holding ~6 pF (4 pF reservoir in the core + 2 pF load); the pump's ~2 uA cannot 
 edge. The brief's 8.6..9.4 V window does not hold while cells switch unless the HV reservoir grows
 (~9x the switched electrode capacitance for a 0.4 V dip) or the cells are switched one at a time
 with a rise slowed to the pump's current (about 5 us per pF). This is for the project lead to decide;
-the rows hv_sw_min, mid_sw_min and dmid_sw in `spec_rows.txt` fail on this bench today (by design of
+the rows hv_sw_min, mid_sw_min and dmid_sw in `spec/spec.txt` fail on this bench today (by design of
 the check, not hidden). MID drops to 3.9 V at ss -40 and ff 125 and HV-MID reaches 5.1 V: the pump's
 MID sits at the bottom of its window, so the driver's 5.0 V design limit is exceeded by 0.1 V on the
 pump rail (no device violation resulted: worst P1 Vgd 5.41 V at ff 125).
