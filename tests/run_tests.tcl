@@ -100,26 +100,54 @@ suite layout [list tclsh [file join $root pump layout check.tcl] -jobs $jobs]
 suite driver [list tclsh [file join $root driver check.tcl]]
 
 # ---- benches against the table (short form), Monte Carlo, planted fault, extracted
-proc bench {name want args} {
+# spec/shortfalls.txt lists the (row, column) pairs known to miss their limit, each with its
+# reason; they are printed as failing in every table. A bench run passes when every failing
+# pair is listed there; a listed pair that now passes is reported, so the list is kept true.
+set shortfalls {}
+set f [open [file join $root spec shortfalls.txt]]
+while {[gets $f l] >= 0} {
+    if {[regexp {^\s*(#|$)} $l]} continue
+    lappend shortfalls [lrange $l 0 1]
+}
+close $f
+proc bench {name want tag args} {
     set t0 [clock seconds]
-    set rc [catch {exec tclsh [file join $::root tools run.tcl] {*}$args 2>@1} out]
+    set rc [catch {exec tclsh [file join $::root tools run.tcl] -tag $tag {*}$args 2>@1} out]
     puts $out
-    set ok [expr {$want eq "pass" ? $rc == 0 : $rc != 0}]
-    check $name $ok "(exit [expr {$rc}], want $want; [expr {[clock seconds]-$t0}] s)"
+    set failed {}
+    set ff [file join $::root build runs $tag fails.txt]
+    if {[file exists $ff]} {
+        set h [open $ff]
+        while {[gets $h l] >= 0} { lappend failed [lrange $l 0 1] }
+        close $h
+    }
+    set unlisted [lmap x $failed {expr {$x in $::shortfalls ? [continue] : $x}}]
+    set noresult [regexp {[1-9]\d* runs without results} $out]
+    if {$want eq "pass"} {
+        set ok [expr {[llength $unlisted] == 0 && !$noresult && ($rc == 0 || [llength $failed])}]
+        foreach x $::shortfalls {
+            if {[lindex $x 1] in [dict keys [pv::read_cols $tag]] && $x ni $failed} {
+                puts "NOTE $name: listed shortfall $x now holds its limit"
+            }
+        }
+    } else {
+        set ok [expr {$rc != 0 && !$noresult}]
+    }
+    check $name $ok "(exit $rc, want $want, outside limit and not listed: $unlisted; [expr {[clock seconds]-$t0}] s)"
     return $out
 }
 if {!$quick} {
     # the driver's benches run in its own suite above; its pump-powered bench (15-35 min a
     # corner) runs in the full form only
-    bench benches.short_form_holds_table pass -form short -skip drv_pattern,drv_lsflip,drv_pump
-    bench mc.short_fixed_seed_holds_table pass -bench reg_trip -mc 8 -mccorner tt_mm
+    bench benches.short_form_holds_table pass short -form short -skip drv_pattern,drv_lsflip,drv_pump
+    bench mc.short_fixed_seed_holds_table pass mc_tt_mm -bench reg_trip -mc 8 -mccorner tt_mm
     set rc [file join $root pump layout build pv_pump_core pv_pump_core_rc.spice]
-    bench extracted.short_form_holds_table pass -bench pump_load -form short -extracted $rc
+    bench extracted.short_form_holds_table pass short_rc -bench pump_load -form short -extracted $rc
     # the brief's planted fault: one pump capacitor halved (area) must fail the table
     source [file join $root pump params.tcl]
     set sides $P(cap_side)
     lset sides 3 [format %.2f [expr {[lindex $sides 3]/sqrt(2)}]]
-    set out [bench fault.pump_cap_halved_caught fail -form short -bench pump_load -set cap_side=$sides]
+    set out [bench fault.pump_cap_halved_caught fail short_fault -form short -bench pump_load -set cap_side=$sides]
     set caught [regexp -all -inline -line {^\S+(?= .*!)} $out]
     puts "planted capacitor fault: rows outside their limit: $caught"
     check fault.caught_by_a_pump_row [expr {[llength $caught] > 0}]

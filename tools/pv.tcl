@@ -351,3 +351,15 @@ proc pv::layout_area {cell} {
     set h [open $f]; lassign [read $h] - x0 y0 x1 y1; close $h
     return [expr {($x1-$x0)*($y1-$y0)*1e-6}]
 }
+
+# Columns (corner_temp or seed) that a run.tcl form produced, from its summary.
+proc pv::read_cols {tag} {
+    variable root
+    set f [file join $root build runs $tag summary.txt]
+    set cols [dict create]
+    if {![file exists $f]} { return $cols }
+    set h [open $f]
+    while {[gets $h l] >= 0} { dict set cols [lindex $l 0] 1 }
+    close $h
+    return $cols
+}

@@ -138,6 +138,7 @@ proc fmt {v} { if {$v eq ""} { return "-" }; return [format %.4g $v] }
 set cols [lmap c $corners {colname $c}]
 set fails 0
 set rows_shown 0
+set failed {}
 puts ""
 if {$opt(-mc) == 0} {
     puts [format "%-10s %-46s %-15s %-19s %s" id figure "brief" "our limit" [join [lmap c $cols {format %-11s $c}] ""]]
@@ -157,7 +158,7 @@ foreach r $spec {
     foreach cn $cols {
         set v [rowvalue $r $cn]
         set j [pv::judge $r $v]
-        if {$j eq "FAIL"} { incr fails; incr nf }
+        if {$j eq "FAIL"} { incr fails; incr nf; lappend failed [list [dict get $r id] $cn $v] }
         if {$v ne ""} { lappend vals $v }
         if {$opt(-mc) == 0} {
             append line [format "%-11s" [expr {$j eq "NOT MEASURED" ? "n/m" : "[fmt $v][expr {$j eq "FAIL" ? "!" : ""}]"}]]
@@ -185,6 +186,10 @@ foreach sr $stressrep {
     puts [format "  %-28s %-32s %-5s %8.3f V (limit %4.1f) at %.3g s, %d violations" $key $p $pair $v $l $t [llength [dict get $s violations]]]
     foreach vv [lrange [dict get $s violations] 0 4] { puts "      VIOLATION $vv" }
 }
+# rows outside their limit: id column value
+set f [open [file join $bdir fails.txt] w]
+foreach x $failed { puts $f $x }
+close $f
 # machine-readable summary: column bench name value
 set f [open [file join $bdir summary.txt] w]
 dict for {cn bb} $res { dict for {b r} $bb { dict for {m v} $r { puts $f "$cn $b $m $v" } } }
