@@ -24,20 +24,8 @@ foreach form $opt(-forms) {
 }
 proc fmt {v} { if {$v eq ""} { return "-" }; return [format %.4g $v] }
 proc val {form cn r} {
-    set b [dict get $r bench]; set m [dict get $r measure]
-    if {$b eq "*"} {
-        set v 0
-        if {![dict exists $::sum $form $cn]} { return "" }
-        dict for {bb rr} [dict get $::sum $form $cn] { if {[dict exists $rr $m]} { set v [expr {$v+[dict get $rr $m]}] } }
-        return $v
-    }
-    if {$b eq "@layout_area"} { return [pv::layout_area [dict get $r measure]] }
-    if {$b eq "@footprint"} {
-        set fp [pv::footprint [pv::parse_files [file join $::root pump pump_core.spice]] pv_pump_core]
-        return [expr {[dict get $fp total]*1e-6}]
-    }
-    if {[dict exists $::sum $form $cn $b $m]} { return [dict get $::sum $form $cn $b $m] }
-    return ""
+    if {![dict exists $::sum $form]} { return "" }
+    pv::row_value $r [dict get $::sum $form] $cn [file join $::root pump pump_core.spice]
 }
 set out {}
 lappend out "# peakvolt high-voltage generator: datasheet" ""
@@ -175,7 +163,7 @@ if {[dict exists $sum $corner_form]} {
 }
 lappend out "## Plots" ""
 foreach {k png t} {reg regulation.png "Start-up and regulation" ripple ripple.png "Ripple between the rails" step steps.png "Load and line steps" load loadline.png "Load line"} {
-    if {[dict exists $plots $k]} { lappend out "### $t" "" "![$t]($png)" "" }
+    if {[dict exists $plots $k]} { lappend out "### $t" "" "!\[$t\]($png)" "" }
 }
 set h [open [file join $opt(-out) datasheet.md] w]; puts $h [join $out \n]; close $h
 puts "wrote [file join $opt(-out) datasheet.md] ([dict size $plots] plots)"

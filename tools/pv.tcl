@@ -363,3 +363,26 @@ proc pv::read_cols {tag} {
     close $h
     return $cols
 }
+
+# The value of a spec row in one column of a result set (column -> bench -> name -> value):
+# the sum over every bench for the stress row ('*'), the layout bounding box ('@layout_area'),
+# the netlist footprint of the pump ('@footprint', from netlist file pumpnet), else the bench's
+# measurement; "" when it was not measured there.
+proc pv::row_value {r res cn pumpnet} {
+    set b [dict get $r bench]; set m [dict get $r measure]
+    switch -- $b {
+        * {
+            if {![dict exists $res $cn]} { return "" }
+            set v 0
+            dict for {bb rr} [dict get $res $cn] { if {[dict exists $rr $m]} { set v [expr {$v + [dict get $rr $m]}] } }
+            return $v
+        }
+        @layout_area { return [layout_area $m] }
+        @footprint {
+            set fp [footprint [parse_files $pumpnet] pv_pump_core]
+            return [expr {[dict get $fp total]*1e-6}]
+        }
+    }
+    if {[dict exists $res $cn $b $m]} { return [dict get $res $cn $b $m] }
+    return ""
+}

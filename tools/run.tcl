@@ -116,24 +116,7 @@ foreach j $jobs {
     lappend stressrep [list $key $s]
 }
 
-# the value of a row at one column: "" when its bench did not run there
-proc rowvalue {r cn} {
-    global res pumpnet benches
-    set b [dict get $r bench]; set m [dict get $r measure]
-    if {$b eq "*"} {
-        if {![dict exists $res $cn]} { return "" }
-        set v 0
-        dict for {bb rr} [dict get $res $cn] { set v [expr {$v + [dict get $rr $m]}] }
-        return $v
-    }
-    if {$b eq "@layout_area"} { return [pv::layout_area [dict get $r measure]] }
-    if {$b eq "@footprint"} {
-        set fp [pv::footprint [pv::parse_files $pumpnet] pv_pump_core]
-        return [expr {[dict get $fp total]*1e-6}]
-    }
-    if {[dict exists $res $cn $b $m]} { return [dict get $res $cn $b $m] }
-    return ""
-}
+proc rowvalue {r cn} { pv::row_value $r $::res $cn $::pumpnet }
 proc fmt {v} { if {$v eq ""} { return "-" }; return [format %.4g $v] }
 set cols [lmap c $corners {colname $c}]
 set fails 0
@@ -190,9 +173,21 @@ foreach sr $stressrep {
 set f [open [file join $bdir fails.txt] w]
 foreach x $failed { puts $f $x }
 close $f
-# machine-readable summary: column bench name value
-set f [open [file join $bdir summary.txt] w]
-dict for {cn bb} $res { dict for {b r} $bb { dict for {m v} $r { puts $f "$cn $b $m $v" } } }
+# machine-readable summary (column bench name value) of every bench run in this form so far:
+# this run's results replace those of the same bench and column
+set sf [file join $bdir summary.txt]
+set all [dict create]
+if {[file exists $sf]} {
+    set f [open $sf]
+    while {[gets $f l] >= 0} {
+        lassign $l cn b m v
+        if {![dict exists $res $cn $b]} { dict set all $cn $b $m $v }
+    }
+    close $f
+}
+dict for {cn bb} $res { dict for {b r} $bb { dict for {m v} $r { dict set all $cn $b $m $v } } }
+set f [open $sf w]
+dict for {cn bb} $all { dict for {b r} $bb { dict for {m v} $r { puts $f "$cn $b $m $v" } } }
 close $f
 puts ""
 puts "$tag: [llength $jobs] runs in $wall s wall; $fails limit failures; $bad runs without results"
