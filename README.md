@@ -47,9 +47,10 @@ reference thesis and papers are indexed in `../shared/reference/INDEX.md`.
 - Regenerate after changing `pump/params.tcl`: `tclsh pump/gen_pump.tcl` (a test fails when the
   committed netlist differs from what the parameters make). `-set name=value` writes a variant
   elsewhere (`-o file`), used for planted faults.
-- The core is open-loop: it pumps while `EN` is high. The regulation loop (comparator on a
-  capacitive divider gating the clock) comes with release 1 part 2. Do not run it open-loop
-  unloaded: its open-circuit rail exceeds the device ratings at fast corners.
+- The core is open-loop: it pumps while `EN` is high. Do not run it open-loop unloaded: its
+  open-circuit rail (13.5 V at tt, 17 V at ff/125 C) exceeds the device ratings. The regulated
+  generator below uses `pv_pump_ext VDD3V3 VSS EN PH1 PH2 CK HV MID`, the same stages with the
+  ring clock brought out (`CK`) and the phase requests (`PH1`, `PH2`, 3.3 V level) brought in.
 
 ## The regulated generator `peakvolt_hvgen`
 
@@ -115,6 +116,20 @@ by hand): for each MOSFET |Vgs|, |Vds| (brief: 5.5 V, 10.5 V), |Vgd|, |Vbs| (our
 each p-channel device its n-well to substrate (11.0 V, the kit's 11 V junction rating), for each
 MIM layer |V| <= 5.0 V (SkyWater validates the MIM models from 0 to 5 V only). The worst device,
 terminal pair, value and time are printed per run, and any violation fails the `stress` row.
+
+### Tests and known shortfalls
+
+`make test` (`tests/run_tests.tcl`) runs: unit tests of the harness (spec reader, checker,
+netlist flattener, stress check through ngspice, netlist generator up to date), the digital
+suite (`make -C digital test`), the layout suite (`pump/layout/check.tcl`: DRC on both decks,
+LVS, layout check, planted layout faults, RC extraction), the driver suite (`driver/check.tcl`),
+the short form of every bench, an 8-seed mismatch Monte Carlo, the pump load line on the
+extracted layout, and the brief's planted fault (one pump capacitor halved), which must fail.
+
+Rows that miss their limit are printed failing in every table and in the datasheet.
+`spec/shortfalls.txt` lists each such (row, corner) with its cause; a bench run passes in the
+tests only when every failing pair is listed there, and a listed pair that holds again is
+reported. The stress row is never listed there.
 
 ### Bench instruments
 
