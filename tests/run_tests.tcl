@@ -100,35 +100,38 @@ suite layout [list tclsh [file join $root pump layout check.tcl] -jobs $jobs]
 suite driver [list tclsh [file join $root driver check.tcl]]
 
 # ---- benches against the table (short form), Monte Carlo, planted fault, extracted
-# spec/shortfalls.txt lists the (row, column) pairs known to miss their limit, each with its
-# reason; they are printed as failing in every table. A bench run passes when every failing
-# pair is listed there; a listed pair that now passes is reported, so the list is kept true.
+# spec/shortfalls.txt lists the (row, column, run) triples known to miss their limit, each
+# with its reason; they are printed as failing in every table. A bench run passes when every
+# failing pair is listed for it; a listed pair that now holds is reported, so the list is kept true.
 set shortfalls {}
 set f [open [file join $root spec shortfalls.txt]]
 while {[gets $f l] >= 0} {
     if {[regexp {^\s*(#|$)} $l]} continue
-    lappend shortfalls [lrange $l 0 1]
+    lappend shortfalls [lrange $l 0 2]
 }
 close $f
+proc read_pairs {file} {
+    set out {}
+    if {![file exists $file]} { return $out }
+    set h [open $file]
+    while {[gets $h l] >= 0} { lappend out [lrange $l 0 1] }
+    close $h
+    return $out
+}
 proc bench {name want tag args} {
     set t0 [clock seconds]
+    file delete [file join $::root build runs $tag fails.txt] [file join $::root build runs $tag held.txt]
     set rc [catch {exec tclsh [file join $::root tools run.tcl] -tag $tag {*}$args 2>@1} out]
     puts $out
-    set failed {}
-    set ff [file join $::root build runs $tag fails.txt]
-    if {[file exists $ff]} {
-        set h [open $ff]
-        while {[gets $h l] >= 0} { lappend failed [lrange $l 0 1] }
-        close $h
-    }
-    set unlisted [lmap x $failed {expr {$x in $::shortfalls ? [continue] : $x}}]
+    set failed [read_pairs [file join $::root build runs $tag fails.txt]]
+    set held [read_pairs [file join $::root build runs $tag held.txt]]
+    set listed [lmap x $::shortfalls {expr {[lindex $x 2] eq $tag ? [lrange $x 0 1] : [continue]}}]
+    set unlisted [lmap x $failed {expr {$x in $listed ? [continue] : $x}}]
     set noresult [regexp {[1-9]\d* runs without results} $out]
     if {$want eq "pass"} {
         set ok [expr {[llength $unlisted] == 0 && !$noresult && ($rc == 0 || [llength $failed])}]
-        foreach x $::shortfalls {
-            if {[lindex $x 1] in [dict keys [pv::read_cols $tag]] && $x ni $failed} {
-                puts "NOTE $name: listed shortfall $x now holds its limit"
-            }
+        foreach x $listed {
+            if {$x in $held} { puts "NOTE $name: listed shortfall $x now holds its limit" }
         }
     } else {
         set ok [expr {$rc != 0 && !$noresult}]

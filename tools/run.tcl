@@ -122,6 +122,7 @@ set cols [lmap c $corners {colname $c}]
 set fails 0
 set rows_shown 0
 set failed {}
+set held {}
 puts ""
 if {$opt(-mc) == 0} {
     puts [format "%-10s %-46s %-15s %-19s %s" id figure "brief" "our limit" [join [lmap c $cols {format %-11s $c}] ""]]
@@ -142,6 +143,7 @@ foreach r $spec {
         set v [rowvalue $r $cn]
         set j [pv::judge $r $v]
         if {$j eq "FAIL"} { incr fails; incr nf; lappend failed [list [dict get $r id] $cn $v] }
+        if {$j eq "PASS"} { lappend held [list [dict get $r id] $cn $v] }
         if {$v ne ""} { lappend vals $v }
         if {$opt(-mc) == 0} {
             append line [format "%-11s" [expr {$j eq "NOT MEASURED" ? "n/m" : "[fmt $v][expr {$j eq "FAIL" ? "!" : ""}]"}]]
@@ -169,10 +171,12 @@ foreach sr $stressrep {
     puts [format "  %-28s %-32s %-5s %8.3f V (limit %4.1f) at %.3g s, %d violations" $key $p $pair $v $l $t [llength [dict get $s violations]]]
     foreach vv [lrange [dict get $s violations] 0 4] { puts "      VIOLATION $vv" }
 }
-# rows outside their limit: id column value
-set f [open [file join $bdir fails.txt] w]
-foreach x $failed { puts $f $x }
-close $f
+# rows outside their limit and rows within it: id column value
+foreach {name l} [list fails.txt $failed held.txt $held] {
+    set f [open [file join $bdir $name] w]
+    foreach x $l { puts $f $x }
+    close $f
+}
 # machine-readable summary (column bench name value) of every bench run in this form so far:
 # this run's results replace those of the same bench and column
 set sf [file join $bdir summary.txt]
