@@ -141,7 +141,8 @@ foreach form {full short typ} {
 }
 if {[dict exists $sum $corner_form]} {
     # load line: pump output current at the forced rail, every corner of the form
-    set dat [file join $opt(-out) loadline.dat]
+    file mkdir [file join $root build]
+    set dat [file join $root build loadline.dat]
     set h [open $dat w]
     set pl {}
     set i 0
