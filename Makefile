@@ -1,5 +1,6 @@
 # peakvolt top-level entry points
 #   make         main job: set-up, hand analysis, pump netlist, benches at typical, spec table
+#                (the pump-powered driver bench, 15-35 min a corner, runs in make full only)
 #   make test    set-up, then every test (harness unit tests, digital, short-form benches)
 #   make short   benches at typical and the extreme corners (CI form)
 #   make full    benches at all 15 corners (sign-off form)
@@ -25,7 +26,7 @@ cosim:
 	$(MAKE) -C digital cosim
 
 typ: cosim
-	$(TCLSH) tools/run.tcl -form typ
+	$(TCLSH) tools/run.tcl -form typ -skip drv_pump
 
 short: cosim
 	$(TCLSH) tools/run.tcl -form short
