@@ -81,8 +81,8 @@ ADAC [dphi1 dphi2 ddivrst dready] [ph1i ph2i drsti ready] dacb
   gates the pump's phases cycle by cycle. The divider has no DC path: its tap is grounded while
   `EN` is low, when `HV` is also discharged (cascode from HV to ground with its gate on MID), and
   released with `HV` at 0 V. The control's periodic refresh (`div_rst` while `EN` is high) only
-  pauses the pump: resetting the tap with HV up would move the regulation point. Keep `EN` low for
-  at least 10 us before re-enabling, so HV is discharged when the tap is released.
+  pauses the pump: resetting the tap with HV up would move the regulation point. Keep `EN` low
+  until HV has discharged before re-enabling (the discharge time is not characterised yet).
 
 ## Benches, corners and the table
 
