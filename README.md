@@ -48,7 +48,7 @@ reference thesis and papers are indexed in `../shared/reference/INDEX.md`.
   committed netlist differs from what the parameters make). `-set name=value` writes a variant
   elsewhere (`-o file`), used for planted faults.
 - The core is open-loop: it pumps while `EN` is high. Do not run it open-loop unloaded: its
-  open-circuit rail (13.5 V at tt, 17 V at ff/125 C) exceeds the device ratings. The regulated
+  open-circuit rail (13.3 V at tt, 16.9 V at ff/125 C, extrapolated by `pump_load`) exceeds the ratings. The regulated
   generator below uses `pv_pump_ext VDD3V3 VSS EN PH1 PH2 CK HV MID`, the same stages with the
   ring clock brought out (`CK`) and the phase requests (`PH1`, `PH2`, 3.3 V level) brought in.
 
