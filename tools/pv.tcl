@@ -278,11 +278,8 @@ proc pv::build_deck {benchfile rundir corner temp {seed 1} {defs {}}} {
     set btxt [string map [list {{ROOT}} $root] $btxt]
     foreach {k v} $defs { set btxt [string map [list "{$k}" $v] $btxt] }
     # parse the bench and every included netlist for the stress check
-    set subs {}
-    foreach {- inc} [regexp -all -inline -line {^\s*\.include\s+(\S+)} $btxt] {
-        set g [open $inc]; set subs [parse_spice [read $g] $subs]; close $g
-    }
-    set subs [parse_spice $btxt $subs]
+    set incs [lmap {- inc} [regexp -all -inline -line {^\s*\.include\s+(\S+)} $btxt] {set inc}]
+    set subs [parse_spice $btxt [parse_files $incs]]
     set devs [flatten $subs]
     set stress [stress_control $devs]
     set btxt [string map [list "*@stress" $stress] $btxt]
@@ -350,18 +347,6 @@ proc pv::layout_area {cell} {
     if {![file exists $f]} { return "" }
     set h [open $f]; lassign [read $h] - x0 y0 x1 y1; close $h
     return [expr {($x1-$x0)*($y1-$y0)*1e-6}]
-}
-
-# Columns (corner_temp or seed) that a run.tcl form produced, from its summary.
-proc pv::read_cols {tag} {
-    variable root
-    set f [file join $root build runs $tag summary.txt]
-    set cols [dict create]
-    if {![file exists $f]} { return $cols }
-    set h [open $f]
-    while {[gets $h l] >= 0} { dict set cols [lindex $l 0] 1 }
-    close $h
-    return $cols
 }
 
 # The value of a spec row in one column of a result set (column -> bench -> name -> value):
