@@ -62,7 +62,8 @@ set RS [expr {$N/($F*$C)}]
 say "open-circuit rail V0 = VDD - Vd + N*(k*Vclk - Vd) - Vd = %.2f V; Rs = N/(f*C) = %.0f kohm" $V0 [expr {$RS/1e3}]
 say "  loaded rail at 1 uA: V0 - I*Rs = %.2f V (the regulation target is 9.0 V)" [expr {$V0-$ILOAD*$RS}]
 set m $P(mid_tap)
-set VSG 0.95 ;# clamp PMOS (W/L = mclamp_w/mclamp_l) at the tap's 0.1-0.3 uA, tt 27 C
+set VSG 1.15 ;# clamp PMOS (W/L = mclamp_w/mclamp_l = 0.5/8) in weak inversion at the tap's
+             ;# few 10 nA, tt 27 C (0.23 V a decade of current, read off a DC sweep)
 say "MID: rectified from node n%d through a narrow, long switch and clamped by a PMOS whose" $m
 say "  gate sits on VDD3V3: MID = VDD3V3 + Vsg = %.2f V (target %.1f V). A rectified tap alone" [expr {$VDD+$VSG}] $VMID
 say "  carries only leakage and sits at the open-circuit level of the lower stages whatever"
@@ -72,6 +73,9 @@ say "  rest at their no-load level; the thesis' tap two stages below the output"
 say "  (000_4f5482c496500429.txt l.806-810, 856-858) holds HV-MID only for a pump that runs"
 say "  continuously. The clamp makes MID independent of the pump: its spread is that of Vsg,"
 say "  about +-0.15 V over corners and temperature, and it follows VDD3V3 one to one."
+say "MID's reservoir is tied to HV (param cmid_to = %s), not to ground: MID then follows HV's" $P(cmid_to)
+say "  burst ripple, and HV-MID (the level shifters' stack voltage) carries only what the tap"
+say "  injects into MID during a burst before the clamp takes it away (below)."
 sec "Capacitors: stacking and area"
 set tot 0.0
 for {set i 1} {$i <= $N} {incr i} {
@@ -114,9 +118,15 @@ set TS [expr {$TAU*log($V0/($V0-0.9*$VHV))}]
 say "start-up to 8.1 V into 2 pF + HV reservoir: Rs*C*ln(V0/(V0-8.1)) = %.2f us (brief <= 20 us)" [expr {$TS*1e6}]
 set STEP [expr {($V0-$VHV)*$C/($N*$CT)}]
 say "ripple of a gated pump: one cycle's charge (V0-V)*C/N into the rail capacitance:"
-say "  %.0f mV at tt; MID is held by its clamp and reservoir, so this is the ripple between" [expr {$STEP*1e3}]
-say "  the rails, plus the comparator and synchroniser delay (2-3 clocks at f, each a packet)."
-say "  It grows with V0 - V: at the fast, hot corner V0 is about 3.5 V higher: %.0f mV." [expr {($V0+3.5-$VHV)*$C/($N*$CT)*1e3}]
+say "  %.0f mV at tt. The bang-bang loop adds its latency: comparator (about 40 ns) and 4 clocks" [expr {$STEP*1e3}]
+set TLAT [expr {40e-9 + 4.0/$F}]
+say "  (synchroniser, registered run, clock gate) = %.0f ns, over which HV keeps falling (load) or" [expr {$TLAT*1e9}]
+say "  rising (pump minus load): HV ripple ~ Tlat*Ipump/C = Tlat*(V0-V)/(Rs*C) = %.0f mV." [expr {$TLAT*($V0-$VHV)/($RS*$CT)*1e3}]
+say "  The packet grows with V0 - V: at the fast, hot corner V0 is about 3.5 V higher: %.0f mV." [expr {($V0+3.5-$VHV)*$C/($N*$CT)*1e3}]
+say "  That is HV's ripple. MID follows it through its reservoir (tied to HV), so it cancels in"
+say "  HV-MID to first order; what remains is the tap's charge into MID during a burst over"
+say "  the MID reservoir, Q/Cmid, taken back by the clamp between bursts. The tap switch"
+say "  (W/L %.1f/%.0f) and the clamp are not modelled here: the benches measure it." $P(cts_mid_w) $P(cts_mid_l)
 
 sec "Pump core area"
 set fp [pv::footprint [pv::parse_files [file join $root pump pump_core.spice]] pv_pump_core]

@@ -129,7 +129,7 @@ foreach form {full short typ} {
     set w [file join $root build runs $form hvgen_reg tt_27 wave.txt]
     if {[file exists $w] && ![dict exists $plots reg]} {
         plot [file join $opt(-out) regulation.png] "HV and MID, start-up and regulation (tt, 27 C, 1 uA, 2 pF)" $w {2 4} {HV MID}
-        plot [file join $opt(-out) ripple.png] "Ripple between the rails: HV-MID while regulating (tt, 27 C)" $w {(\$2-\$4)} {HV-MID} "16:24"
+        plot [file join $opt(-out) ripple.png] "Ripple between the rails: HV-MID while regulating (tt, 27 C)" $w {(\$2-\$4)} {HV-MID} "24:32"
         dict set plots reg 1
         dict set plots ripple 1
     }

@@ -1,4 +1,6 @@
 * hvgen_reg: regulated generator with its control logic (d_cosim) - rails, ripple, start-up, supply
+* Steady state is measured over 24-32 us: MID follows HV through its reservoir (MID to HV) and
+* settles on its clamp more slowly than HV (the ramp of HV couples charge into MID at start-up).
 * HV loaded by 2 pF (kit MIM) and {ILOAD}; pv_ctrl (digital/pv_ctrl.v through Verilator) closes the
 * loop: ring clock in, comparator in, phase requests out.
 .include {PUMPNET}
@@ -23,21 +25,21 @@ ACTL [dclk drst dsclk dstb den dcmp dsdi]
 +    [dphi1 dphi2 drun ddivrst dready dsdo dsel3 dsel2 dsel1 dsel0 drt1 drt0 dot1 dot0] ctrl
 ADAC [dphi1 dphi2 ddivrst dready] [ph1i ph2i drsti ready] dacb
 .control
-tran 5n 24u
+tran 5n 32u
 meas tran t_cross when v(hv)=8.1 rise=1
 let t_start = t_cross - 505n
 meas tran t_rdy when v(ready)=0.9 rise=1
 let t_ready = t_rdy - 505n
-meas tran vhv avg v(hv) from=16u to=24u
-meas tran vhv_max max v(hv) from=16u to=24u
-meas tran vhv_min min v(hv) from=16u to=24u
-meas tran vhv_pk max v(hv) from=0 to=24u
-meas tran vmid avg v(mid) from=16u to=24u
+meas tran vhv avg v(hv) from=24u to=32u
+meas tran vhv_max max v(hv) from=24u to=32u
+meas tran vhv_min min v(hv) from=24u to=32u
+meas tran vhv_pk max v(hv) from=0 to=32u
+meas tran vmid avg v(mid) from=24u to=32u
 let dmid = v(hv) - v(mid)
-meas tran dmid_avg avg dmid from=16u to=24u
-meas tran rip_rails pp dmid from=16u to=24u
-meas tran i3 avg i(vdd3) from=16u to=24u
-meas tran i1 avg i(vdd1) from=16u to=24u
+meas tran dmid_avg avg dmid from=24u to=32u
+meas tran rip_rails pp dmid from=24u to=32u
+meas tran i3 avg i(vdd3) from=24u to=32u
+meas tran i1 avg i(vdd1) from=24u to=32u
 let i_supply = -(i3 + i1)
 let i_vdd3 = -i3
 let i_vdd1 = -i1

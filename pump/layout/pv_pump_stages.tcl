@@ -1,8 +1,8 @@
 # pv_pump_stages: the Dickson stages (PHI1 PHI2 HV MID VDD3V3 VSS).
 # Floor plan (y up):
-#   band (y 0..): MID reservoir XCMID (left, bottom), clamp XMCL and MID switch XTMID
-#                 above it, HV reservoir XCRES (right; its met3 plate, VSS, may cover
-#                 logic drawn without met3)
+#   band (y 0..): MID reservoir XCMID (left, bottom; met3 plate on HV), clamp XMCL and
+#                 MID switch XTMID above it, HV reservoir XCRES (right; its met3 plate,
+#                 VSS, may cover logic drawn without met3)
 #   row A (left to right):  XT0 XC1 XT1 XC2 XT2 XC3
 #   row B (right to left, cells rotated 180):  XT3 XC4 XT4 XC5 XT5
 #   row C (left to right):  XC6 XT6 XC7 XT7 XC8 XTHV
@@ -147,10 +147,31 @@ proc pv::make_pv_pump_stages {} {
     set crx [expr {$crl + $hr + 3.45}]; set cry [expr {$hr + 0.405}]
     place $cres $crx $cry
     set crr [expr {$crx + $hr + 1.66}]
-    # VSS: bridge between the two bottom plates (met3)
+    # gap between the two capacitors: XCMID's met3 plate (HV) ends at cmx+hm+1.66,
+    # XCRES's met3 plate (VSS) starts at crx-hr-0.2; XCRES's floating met5 strip
+    # (its middle plate) spans crl..crl+1.6 over the whole height of XCRES
     set yv [expr {min($cmy, $cry)}]
-    rect m3 [expr {$cmx+$hm+1.0}] [expr {$yv-1.0}] [expr {$crx-$hr+0.5}] [expr {$yv+1.0}]
-    pin VSS m3 [expr {$cmx+$hm+1.8}] [expr {$yv-0.5}] [expr {$cmx+$hm+2.8}] [expr {$yv+0.5}]
+    # VSS: drop from the met1 spine (run under XCMID, see below) onto XCRES's met3
+    # plate in the gap; the VSS pin sits on that strap
+    set xg [expr {$crl + 1.0}]
+    v1 $xg $yv; v2 $xg $yv
+    rect m3 [expr {$xg-0.25}] [expr {$yv-0.3}] [expr {$crx-$hr+0.5}] [expr {$yv+0.3}]
+    pin VSS m3 [expr {$xg+0.4}] [expr {$yv-0.3}] [expr {$xg+1.4}] [expr {$yv+0.3}]
+    # HV (P(cmid_to)): XCMID's met3 plate joins XCRES's met5 top plate. XCMID's
+    # bottom-plate contact strip (met4, cmx+hm+1.16..+1.64, on the met3 plate through
+    # via3) is run up the gap on met4 above XCRES (met4 >= 1.34 um from its capm2,
+    # cap2m.11), across over the end of XCRES's floating met5 strip to a via4 on a met5
+    # riser from XCRES's top plate (the riser 1.68 um right of that strip, 1.6 um
+    # from the met5 of row A)
+    set x4 [expr {$cmx+$hm+1.16}]
+    set yt [expr {$cry+$hr+2.195}]
+    set xr5 [expr {$crx-$hr-0.17}]
+    set xv4 [expr {$xr5+0.9}]
+    rect m4 $x4 [expr {$cmy+$hm-0.4}] [expr {$x4+1.0}] [expr {$yt+0.5}]
+    rect m4 $x4 [expr {$yt-0.5}] [expr {$xv4+0.78}] [expr {$yt+0.5}]
+    rect m4 [expr {$xv4-0.78}] [expr {$yt-0.78}] [expr {$xv4+0.78}] [expr {$yt+0.78}]
+    rect via4 [expr {$xv4-0.59}] [expr {$yt-0.59}] [expr {$xv4+0.59}] [expr {$yt+0.59}]
+    rect m5 $xr5 [expr {$cry+$hr-1.0}] [expr {$xr5+1.8}] [expr {$yt+0.9}]
     # rows
     set yA [expr {$bandh + 1.7 + 9.055}]
     set yB [expr {$yA + 20.0}]
@@ -221,11 +242,8 @@ proc pv::make_pv_pump_stages {} {
         rect m1 [expr {$xsp-0.2}] [expr {$y-0.2}] $xe [expr {$y+0.2}]
     }
     rect m1 [expr {$xsp-0.2}] [expr {$yv-0.2}] [expr {$xsp+0.2}] [expr {$yC-7.785}]
-    # spine to the CMID bottom plate (met3) through via1/via2 left of it
-    set xq [expr {$x0 + 2.0}]
-    rect m1 [expr {$xsp-0.2}] [expr {$yv-0.2}] [expr {$xq+0.2}] [expr {$yv+0.2}]
-    v1 $xq $yv; v2 $xq $yv
-    rect m3 $xq [expr {$yv-0.2}] [expr {$cmx-$hm+0.5}] [expr {$yv+0.2}]
+    # spine on met1 under XCMID to the via stack onto XCRES's plate in the gap
+    rect m1 [expr {$xsp-0.2}] [expr {$yv-0.2}] [expr {$xg+0.2}] [expr {$yv+0.2}]
     # ---------------- XTMID, MID, XMCL
     set tmx [expr {$x0 + 8.09}]; set tmy [expr {$bandh - 4.785}]
     place pv_cts_mid $tmx $tmy
@@ -275,12 +293,12 @@ proc pv::make_pv_pump_stages {} {
     rect m1 [expr {$xs0-0.115}] [expr {$ny0+0.3}] [expr {$xs0+0.115}] $ym
     v1 [expr {$nx1-0.3}] $ym
     rect m2 [expr {$nx1-0.3}] [expr {$ym-0.13}] [expr {$xmr+0.15}] [expr {$ym+0.13}]
-    # drain -> guard ring and down to the XCMID plate (VSS)
+    # drain -> guard ring and on met2 to the VSS spine (met1)
     v1 $xs1 [expr {$ym-0.2}]
     rect m2 [expr {$xs1-0.13}] [expr {$gy0r+0.3}] [expr {$xs1+0.13}] [expr {$ym-0.2}]
     v1 $xs1 [expr {$gy0r+0.3}]
-    v2 $xs1 [expr {$gy0r+0.3}]
-    rect m3 [expr {$xs1-0.2}] [expr {$cmy+$hm}] [expr {$xs1+0.2}] [expr {$gy0r+0.3}]
+    rect m2 $xsp [expr {$gy0r+0.17}] $xs1 [expr {$gy0r+0.43}]
+    v1 $xsp [expr {$gy0r+0.3}]
     # gate -> VDD3V3 riser (met2 up, met3 across)
     set ygt [expr {$gy1r + 0.8}]
     rect m2 [expr {$xm-0.13}] $ygv [expr {$xm+0.13}] $ygt
