@@ -39,8 +39,11 @@ reference thesis and papers are indexed in `../shared/reference/INDEX.md`.
 
 - `VDD3V3` 3.3 V supply, also the pump input; `VSS` ground; `EN` enable at 3.3 V level (low: the
   ring oscillator stops and both clock phases are held low).
-- `HV` the high rail (rectified from the last stage, with an on-chip reservoir); `MID` the
-  intermediate rail (rectified from stage 2, with its own reservoir).
+- `HV` the high rail (rectified from the last stage, with an on-chip reservoir to ground);
+  `MID` the intermediate rail (rectified from stage 2, clamped at VDD3V3 + Vsg by a PMOS that
+  sinks the tap's current to ground). MID's reservoir sits between MID and HV, so MID follows
+  HV's burst ripple and HV-MID stays steady; MID therefore also moves with any dip of HV, and it
+  settles on its clamp more slowly than HV after start-up (the benches measure from 24 us).
 - Devices: `sky130_fd_pr__pfet_g5v0d10v5`, `sky130_fd_pr__nfet_g5v0d10v5`,
   `sky130_fd_pr__cap_mim_m3_1` stacked over `sky130_fd_pr__cap_mim_m3_2`. Sizes in um:
   simulate with `.option scale=1u` and `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`.
