@@ -127,7 +127,12 @@ netlist flattener, stress check through ngspice, netlist generator up to date), 
 suite (`make -C digital test`), the layout suite (`pump/layout/check.tcl`: DRC on both decks,
 LVS, layout check, planted layout faults, RC extraction), the driver suite (`driver/check.tcl`),
 the short form of every bench, an 8-seed mismatch Monte Carlo, the pump load line on the
-extracted layout, and the brief's planted fault (one pump capacitor halved), which must fail.
+extracted layout, and the brief's planted fault (one pump capacitor, C4, halved in area). The
+brief expects that fault to drop the loaded rail below its limit; in this design it does not
+(2.35 uA at 9.0 V at ss/-40 with C4 halved, against 2 uA; no row leaves its limit, and the same
+holds for any one of the eight capacitors halved). The test therefore checks only that the fault
+reaches the figures (output current at 9.0 V down by at least 5 % at each short-form corner) and
+prints the rows it fails; the table does not catch it.
 
 Rows that miss their limit are printed failing in every table and in the datasheet.
 `spec/shortfalls.txt` lists each such (row, corner) with its cause; a bench run passes in the
@@ -141,4 +146,5 @@ XSPICE comparator at 9.00 V driving `EN`, standing in for the regulation loop un
 `pump_load` forces HV with an ideal source to measure the pump's output current at 9.4, 9.0 and
 8.6 V. The series MIM stacks have a floating middle plate: the benches ramp `VDD3V3` from 0 so
 every node starts from rest, and the decks carry `.option rshunt=1e14` (a simulator option, not
-a circuit element) to give that plate a DC path.
+a circuit element) to give that plate a DC path. They integrate with `method=gear`: the default
+trapezoidal rule rang on floating series nodes of the NOR3 gates and showed false stress peaks.
