@@ -62,8 +62,8 @@ set RS [expr {$N/($F*$C)}]
 say "open-circuit rail V0 = VDD - Vd + N*(k*Vclk - Vd) - Vd = %.2f V; Rs = N/(f*C) = %.0f kohm" $V0 [expr {$RS/1e3}]
 say "  loaded rail at 1 uA: V0 - I*Rs = %.2f V (the regulation target is 9.0 V)" [expr {$V0-$ILOAD*$RS}]
 set m $P(mid_tap)
-set VSG 1.15 ;# clamp PMOS (W/L = mclamp_w/mclamp_l = 0.5/8) in weak inversion at the tap's
-             ;# few 10 nA, tt 27 C (0.23 V a decade of current, read off a DC sweep)
+set VSG 1.15 ;# clamp PMOS (W/L = mclamp_w/mclamp_l = 0.5/8), weak inversion, tt 27 C: the 1/2
+             ;# clamp's 0.95 V plus 0.23 V a decade (a DC sweep of the 1/2 device) for 8x less W/L
 say "MID: rectified from node n%d through a narrow, long switch and clamped by a PMOS whose" $m
 say "  gate sits on VDD3V3: MID = VDD3V3 + Vsg = %.2f V (target %.1f V). A rectified tap alone" [expr {$VDD+$VSG}] $VMID
 say "  carries only leakage and sits at the open-circuit level of the lower stages whatever"
