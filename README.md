@@ -148,3 +148,6 @@ XSPICE comparator at 9.00 V driving `EN`, standing in for the regulation loop un
 every node starts from rest, and the decks carry `.option rshunt=1e14` (a simulator option, not
 a circuit element) to give that plate a DC path. They integrate with `method=gear`: the default
 trapezoidal rule rang on floating series nodes of the NOR3 gates and showed false stress peaks.
+Known defect: under gear the closed-loop bench `hvgen_reg` aborts at ss/27 ("timestep too
+small" at the divider's reset NMOS) in the full form; the short form (tt/27, ss/-40, ff/125)
+runs to the end.
