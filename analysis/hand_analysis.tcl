@@ -73,7 +73,7 @@ say "  rest at their no-load level; the thesis' tap two stages below the output"
 say "  (000_4f5482c496500429.txt l.806-810, 856-858) holds HV-MID only for a pump that runs"
 say "  continuously. The clamp makes MID independent of the pump: its spread is that of Vsg,"
 say "  about +-0.15 V over corners and temperature, and it follows VDD3V3 one to one."
-say "MID's reservoir is tied to HV (param cmid_to = %s), not to ground: MID then follows HV's" $P(cmid_to)
+say "MID's reservoir is tied to HV, not to ground: MID then follows HV's"
 say "  burst ripple, and HV-MID (the level shifters' stack voltage) carries only what the tap"
 say "  injects into MID during a burst before the clamp takes it away (below)."
 sec "Capacitors: stacking and area"

@@ -167,10 +167,11 @@ for {set i 1} {$i <= $N} {incr i} {
 }
 emit "XTHV n$N HV pv_cts"
 emit "XTMID n$mid MID pv_cts_mid"
-emit "XCMID MID $P(cmid_to) pv_cap_$P(cmid_stack) side=$P(cmid_side)"
+# MID reservoir between MID and HV (the layout draws it so): MID follows HV's burst ripple
+emit "XCMID MID HV pv_cap_$P(cmid_stack) side=$P(cmid_side)"
 # MID clamp: PMOS from MID to ground with its gate on VDD3V3 sinks the excess the tap
 # delivers, so MID = VDD3V3 + Vsg (1.04 V measured at tt, 27 C in hvgen_reg).
-emit "XMCL VSS VDD3V3 MID $P(mclamp_b) sky130_fd_pr__pfet_g5v0d10v5 w=$P(mclamp_w) l=$P(mclamp_l) nf=1"
+emit "XMCL VSS VDD3V3 MID MID sky130_fd_pr__pfet_g5v0d10v5 w=$P(mclamp_w) l=$P(mclamp_l) nf=1"
 if {$P(cres_side) > 0} {
     emit "XCRES HV VSS pv_cap_$P(cres_stack) side=$P(cres_side)"
 }

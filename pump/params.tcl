@@ -16,11 +16,9 @@ set P(mid_tap)     2
 # Index i is the capacitor on node n(i).
 set P(cap_side)    {12.7 12.7 17.3 17.3 17.3 17.3 17.3 17.3}
 set P(cap_stack)   {par par ser ser ser ser ser ser}
-# MID reservoir (on-chip). Series stack: each layer sees half of HV-MID (up to 5 V).
+# MID reservoir (on-chip), between MID and HV (met3 plate on HV). Series stack: each layer sees half of HV-MID (up to 5 V).
 set P(cmid_side)   40
 set P(cmid_stack)  ser
-# the MID reservoir's other plate (met3, bottom): VSS, or HV so that MID follows HV's ripple
-set P(cmid_to)     HV
 # HV reservoir (on-chip, to ground), in parallel with the user's load: it divides the
 # charge packet of each pump cycle, hence the burst ripple of the regulated rail.
 set P(cres_side)   70
@@ -39,8 +37,6 @@ set P(cts_mid_w)   0.5
 set P(cts_mid_l)   8
 set P(mclamp_w)    0.5
 set P(mclamp_l)    8
-# the clamp's body (n-well): MID (its source), or HV (body effect raises its |Vt|)
-set P(mclamp_b)    MID
 set P(cts_bl)      0.5
 
 # Clock generator on VDD3V3 with g5v0d10v5 devices.

@@ -165,14 +165,8 @@ if {!$quick} {
     foreach c [glob -nocomplain -tails -directory [file join $root build runs short_fault pump_load] *] {
         set v {}
         foreach tag {short short_fault} {
-            set rf [file join $root build runs $tag pump_load $c result.txt]
-            set x ""
-            if {[file exists $rf]} {
-                set h [open $rf]
-                while {[gets $h l] >= 0} { if {[lindex $l 0] eq "i_out_90"} { set x [lindex $l 1] } }
-                close $h
-            }
-            lappend v $x
+            set r [pv::read_results [file join $root build runs $tag pump_load $c result.txt]]
+            lappend v [expr {[dict exists $r i_out_90] ? [dict get $r i_out_90] : ""}]
         }
         lassign $v a b
         if {![string is double -strict $a] || ![string is double -strict $b] || $a <= 0} { set ok 0; lappend drops "$c n/m"; continue }

@@ -157,7 +157,7 @@ proc pv::make_pv_pump_stages {} {
     v1 $xg $yv; v2 $xg $yv
     rect m3 [expr {$xg-0.25}] [expr {$yv-0.3}] [expr {$crx-$hr+0.5}] [expr {$yv+0.3}]
     pin VSS m3 [expr {$xg+0.4}] [expr {$yv-0.3}] [expr {$xg+1.4}] [expr {$yv+0.3}]
-    # HV (P(cmid_to)): XCMID's met3 plate joins XCRES's met5 top plate. XCMID's
+    # HV: XCMID's met3 plate joins XCRES's met5 top plate. XCMID's
     # bottom-plate contact strip (met4, cmx+hm+1.16..+1.64, on the met3 plate through
     # via3) is run up the gap on met4 above XCRES (met4 >= 1.34 um from its capm2,
     # cap2m.11), across over the end of XCRES's floating met5 strip to a via4 on a met5
