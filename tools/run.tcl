@@ -4,6 +4,7 @@
 # usage: tclsh tools/run.tcl ?-form typ|short|full? ?-bench name,...? ?-build dir?
 #        ?-spec file? ?-set pump_param=value ...? ?-tag name? ?-skip name,...?
 #        ?-mc N -mccorner tt_mm|mc_mm? ?-seed0 K? ?-extracted rc.spice?
+#        ?-corners corner_temp,...?
 #   -set   regenerates the pump netlist into the build folder with a changed parameter
 #          (planted faults); the committed netlist is not touched.
 #   -mc    N fixed-seed runs (seeds seed0..seed0+N-1, default seed0 = 1) at 27 C with
@@ -11,12 +12,14 @@
 #          the table and the mean, sigma and worst case are printed.
 #   -extracted  replaces the schematic pv_pump_core by the RC-extracted layout netlist
 #          (pump/layout/build/pv_pump_core/pv_pump_core_rc.spice); the other subckts stay.
+#   -corners  runs only the listed columns (e.g. ss_27,tt_27) instead of a form; the run
+#          folder's tag is 'corners' unless -tag is given.
 #   exit status: 0 when every measured row passes and every run produced results.
 set here [file dirname [file normalize [info script]]]
 source [file join $here pv.tcl]
 set root $pv::root
 array set opt [list -form typ -bench "" -build [file join $root build] \
-    -spec [file join $root spec spec.txt] -set {} -tag "" -mc 0 -mccorner tt_mm -seed0 1 -extracted "" -skip ""]
+    -spec [file join $root spec spec.txt] -set {} -tag "" -mc 0 -mccorner tt_mm -seed0 1 -extracted "" -skip "" -corners ""]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set k [lindex $argv $i]
     set v [lindex $argv [incr i]]
@@ -30,6 +33,13 @@ if {$opt(-mc) > 0} {
         lappend corners [list $opt(-mccorner) 27 $s]
     }
     set tag mc_$opt(-mccorner)
+} elseif {$opt(-corners) ne ""} {
+    set corners {}
+    foreach c [split $opt(-corners) ,] {
+        if {![regexp {^(\w+)_(-?\d+)$} $c -> pc pt]} { puts stderr "bad corner $c (want e.g. ss_27)"; exit 2 }
+        lappend corners [list $pc $pt 1]
+    }
+    set tag corners
 } else {
     if {![dict exists $pv::forms $opt(-form)]} { puts stderr "unknown form $opt(-form)"; exit 2 }
     set corners [lmap c [dict get $pv::forms $opt(-form)] {list {*}$c 1}]
