@@ -68,6 +68,44 @@ check stress.mim_over_5V [expr {[lsearch -index 1 $v6 mim] >= 0}] $v6
 check stress.clean_at_3V [expr {[llength [dict get $s3 violations]] == 0}] [dict get $s3 violations]
 check stress.missing_output_is_error [raises {pv::read_stress [file join $build nonexistent.txt]}]
 
+# ---- run status: an aborted transient is not a measurement
+# run_abort.sp stops with "Timestep too small" after writing a number over its partial waveform;
+# run_good.sp runs to the end. Through the harness: the aborted run is an ERROR, counted as a
+# run without results, its rows print "abort"; the good run is not flagged.
+set jobs {}
+foreach c {abort good} {
+    pv::build_deck [file join $cases run_$c.sp] [file join $build run_$c] tt 27
+    lappend jobs [list $c [file join $build run_$c]]
+}
+set st [pv::run_jobs $jobs]
+set why [pv::run_status [file join $build run_abort] [dict get $st abort rc]]
+check runstatus.abort_detected [string match "run aborted: *Timestep too small*" $why] $why
+set why [pv::run_status [file join $build run_good] [dict get $st good rc]]
+check runstatus.good_not_flagged [expr {$why eq ""}] $why
+# the same checks on planted run folders: a non-zero exit, no result.txt, no numeric value
+set fake [file join $build run_fake]
+file delete -force $fake; file mkdir $fake
+foreach {n txt} {log.txt "Circuit: fake\nNo. of Data Rows : 10\n" result.txt "va 1.0\nvb\n"} {
+    set f [open [file join $fake $n] w]; puts -nonewline $f $txt; close $f
+}
+check runstatus.fake_good_not_flagged [expr {[pv::run_status $fake 0] eq ""}] [pv::run_status $fake 0]
+check runstatus.nonzero_exit [string match "run aborted: *exited*" [pv::run_status $fake 1]]
+set f [open [file join $fake result.txt] w]; puts $f "va\nvb abc"; close $f
+check runstatus.no_numeric_value [string match "run aborted: *numeric*" [pv::run_status $fake 0]]
+file delete [file join $fake result.txt]
+check runstatus.no_result_file [string match "run aborted: *result.txt*" [pv::run_status $fake 0]]
+set f [open [file join $fake log.txt] a]; puts $f "tran simulation(s) aborted"; close $f
+set f [open [file join $fake result.txt] w]; puts $f "va 1.0"; close $f
+check runstatus.aborted_log_line [expr {[pv::run_status $fake 0] eq "run aborted: tran simulation(s) aborted"}] [pv::run_status $fake 0]
+set rc [catch {exec tclsh [file join $root tools run.tcl] -spec [file join $cases spec_run.txt] \
+    -bench [file join $cases run_abort.sp],[file join $cases run_good.sp] -corners tt_27 \
+    -build $build -tag runstatus 2>@1} out]
+check runstatus.table_reports_abort [expr {$rc != 0
+    && [regexp -line {^ERROR run_abort/tt_27: run aborted: .*Timestep too small} $out]
+    && [regexp -line {^va_abort .* abort\s*$} $out] && [regexp -line {^stress .* abort\s*$} $out]
+    && [regexp -line {^va_good .* 1\s*$} $out] && ![regexp {ERROR run_good} $out]
+    && [regexp {0 limit failures; 1 runs without results} $out]}] "(exit $rc)\n$out"
+
 # ---- pump netlist generator: the committed netlist is what the parameters make
 set gen [file join $build pump_core.spice]
 exec tclsh [file join $root pump gen_pump.tcl] -o $gen

@@ -342,6 +342,42 @@ proc pv::run_jobs {jobs} {
     return $done
 }
 
+# Did the run in dir (ngspice exit: rc from run_jobs, 0 = clean) produce a measurement?
+# Returns "" for a complete run, else the reason it has no results: the first line of
+# log.txt that tells of an aborted analysis (ngspice keeps the vectors up to the abort,
+# so the bench's measurements would still write numbers over the partial waveform), a
+# non-zero exit status, or a result.txt that is missing or holds no numeric value. A
+# single measurement that failed in a complete run (its line has no value) is not an
+# abort: that row stays "not measured", as before.
+proc pv::run_status {dir {rc 0}} {
+    set log [file join $dir log.txt]
+    set first ""
+    if {[file exists $log]} {
+        set f [open $log]
+        while {[gets $f l] >= 0} {
+            if {[regexp -nocase {timestep too small|simulation\(s\) aborted|doAnalyses:|fatal error|\mmemory exhausted|segmentation fault|core dumped} $l]} {
+                # ngspice's progress lines end in a carriage return, not a new line
+                set first [string trim [regsub {^.*\r} [string trimright $l \r] ""]]; break
+            }
+        }
+        close $f
+    } else {
+        return "run aborted: no log.txt"
+    }
+    if {$first ne ""} { return "run aborted: $first" }
+    if {$rc != 0} {
+        set f [open $log]
+        set err ""
+        while {[gets $f l] >= 0} { if {[regexp -nocase {^\s*error} $l]} { set err ": [string trim $l]"; break } }
+        close $f
+        return "run aborted: ngspice exited with an error status$err"
+    }
+    set res [file join $dir result.txt]
+    if {![file exists $res]} { return "run aborted: no result.txt" }
+    if {[dict size [read_results $res]] == 0} { return "run aborted: result.txt holds no numeric value" }
+    return ""
+}
+
 # Area of a laid-out cell (mm^2) from the bounding box the layout flow writes
 # (pump/layout/build/<cell>/<cell>.bbox: "bbox_um x0 y0 x1 y1"); "" when not built.
 proc pv::layout_area {cell} {

@@ -84,7 +84,14 @@ foreach r $spec {
 }
 if {$opt(-bench) ne ""} { set benches [split $opt(-bench) ,] }
 set benches [lmap b $benches {expr {$b in [split $opt(-skip) ,] ? [continue] : $b}}]
+# a -bench item may also be a bench file's path (name: the file's root name), e.g. the
+# planted decks of tests/cases
+foreach b $benches {
+    if {[string match *.sp $b] && [file exists $b]} { set bfile([file rootname [file tail $b]]) [file normalize $b] }
+}
+set benches [lmap b $benches {expr {[string match *.sp $b] ? [file rootname [file tail $b]] : $b}}]
 proc bench_file {b} {
+    if {[info exists ::bfile($b)]} { return $::bfile($b) }
     set f [glob -nocomplain [file join $::root * bench $b.sp]]
     if {[llength $f] != 1} { error "bench $b: found [llength $f] files" }
     return [lindex $f 0]
@@ -105,16 +112,25 @@ foreach b $benches {
     }
 }
 puts "running [llength $jobs] ngspice jobs on [pv::ncpu] cores ..."
-pv::run_jobs $jobs
+set status [pv::run_jobs $jobs]
 set wall [expr {([clock milliseconds]-$t0)/1000.0}]
 
 # collect
 set res [dict create]
 set stressrep {}
 set bad 0
+# runs that aborted (column -> bench): their partial measurements are not results
+set aborted [dict create]
 foreach j $jobs {
     lassign $j key dir
     lassign [split $key /] b cn
+    set why [pv::run_status $dir [dict get $status $key rc]]
+    if {$why ne ""} {
+        puts "ERROR $key: $why (see $dir/log.txt)"
+        incr bad
+        dict set aborted $cn $b 1
+        continue
+    }
     set r [pv::read_results [file join $dir result.txt]]
     if {[catch {pv::read_stress [file join $dir stress.txt]} s]} {
         puts "ERROR $key: $s (see $dir/log.txt)"
@@ -150,6 +166,10 @@ foreach r $spec {
     set vals {}
     set nf 0
     foreach cn $cols {
+        if {[dict exists $aborted $cn] && ($b eq "*" || [dict exists $aborted $cn $b])} {
+            if {$opt(-mc) == 0} { append line [format "%-11s" abort] }
+            continue
+        }
         set v [rowvalue $r $cn]
         set j [pv::judge $r $v]
         if {$j eq "FAIL"} { incr fails; incr nf; lappend failed [list [dict get $r id] $cn $v] }
