@@ -13,17 +13,9 @@ X1   vdd3 vdd1 0 en hv mid cko cmpo ph1i ph2i drsti peakvolt_hvgen
 * 2 pF load on HV: pv_cap_ser side 44.72 um (1 fF/um^2)
 XCL  hv 0 pv_cap_ser side=44.72
 IL   hv 0 pwl(0 0 500n 0 600n {ILOAD})
-* ---- control logic (instrument side: ideal bridges at 1.8 V logic levels)
-.model adcb adc_bridge(in_low=0.9 in_high=0.9)
-.model dacb dac_bridge(out_low=0 out_high=1.8 t_rise=1n t_fall=1n)
+* ---- control logic: pv_ctrl in d_cosim, bridged at 1.8 V logic levels (ctrl_bridge.inc)
 .model ctrl d_cosim(simulation="{CTRLSO}")
-VSCLK sclk 0 0
-VSTB  strobe 0 0
-VSDI  sdi 0 0
-AADC [cko rst_n sclk strobe en cmpo sdi] [dclk drst dsclk dstb den dcmp dsdi] adcb
-ACTL [dclk drst dsclk dstb den dcmp dsdi]
-+    [dphi1 dphi2 drun ddivrst dready dsdo dsel3 dsel2 dsel1 dsel0 drt1 drt0 dot1 dot0] ctrl
-ADAC [dphi1 dphi2 ddivrst dready] [ph1i ph2i drsti ready] dacb
+.include {ROOT}/hvgen/bench/ctrl_bridge.inc
 .control
 tran 5n 32u
 meas tran t_cross when v(hv)=8.1 rise=1

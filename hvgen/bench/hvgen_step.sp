@@ -9,16 +9,9 @@ VRST rst_n 0 pwl(0 1.8 150n 1.8 160n 0 200n 0 210n 1.8)
 X1   vdd3 vdd1 0 en hv mid cko cmpo ph1i ph2i drsti peakvolt_hvgen
 XCL  hv 0 pv_cap_ser side=44.72
 IL   hv 0 pwl(0 0 500n 0 600n 1u 12u 1u 12.01u 0 15u 0 15.01u 10u 19u 10u 19.01u 1u)
-.model adcb adc_bridge(in_low=0.9 in_high=0.9)
-.model dacb dac_bridge(out_low=0 out_high=1.8 t_rise=1n t_fall=1n)
+* ---- control logic: pv_ctrl in d_cosim, bridged at 1.8 V logic levels (ctrl_bridge.inc)
 .model ctrl d_cosim(simulation="{CTRLSO}")
-VSCLK sclk 0 0
-VSTB  strobe 0 0
-VSDI  sdi 0 0
-AADC [cko rst_n sclk strobe en cmpo sdi] [dclk drst dsclk dstb den dcmp dsdi] adcb
-ACTL [dclk drst dsclk dstb den dcmp dsdi]
-+    [dphi1 dphi2 drun ddivrst dready dsdo dsel3 dsel2 dsel1 dsel0 drt1 drt0 dot1 dot0] ctrl
-ADAC [dphi1 dphi2 ddivrst dready] [ph1i ph2i drsti ready] dacb
+.include {ROOT}/hvgen/bench/ctrl_bridge.inc
 .control
 tran 5n 32u
 * load released (1 -> 0 uA at 12 us): overshoot
