@@ -69,7 +69,8 @@ reference thesis and papers are indexed in `../shared/reference/INDEX.md`.
   outside the subcircuit, as a d_cosim instance in the bench or as synthesised cells in the
   tile, on the 1.8 V logic pins: `CKO` (ring clock) -> `pv_ctrl.clk`, `CMPO` (1 = HV below
   target) -> `pv_ctrl.cmp`, `pv_ctrl.phi1/phi2` -> `PH1I/PH2I`, `pv_ctrl.div_rst` -> `DRSTI`;
-  the same `EN` drives `pv_ctrl.en`. `hvgen/bench/hvgen_reg.sp` is the worked example:
+  the same `EN` drives `pv_ctrl.en`. `hvgen/bench/hvgen_reg.sp` is the worked example (its
+  `ctrl` model, then `hvgen/bench/ctrl_bridge.inc`, which both closed-loop benches include):
 
 ```spice
 .model ctrl d_cosim(simulation="digital/build/pv_ctrl/pv_ctrl.so")   ; make -C digital cosim
