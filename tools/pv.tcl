@@ -320,17 +320,23 @@ proc pv::run_jobs {jobs} {
         lassign [lindex $pending 0] key dir
         set pending [lrange $pending 1 end]
         set t0 [clock milliseconds]
-        set ch [open "|sh -c {cd '$dir' && OMP_NUM_THREADS=1 exec ngspice -b deck.sp > log.txt 2>&1}" r]
+        # the shell waits for ngspice and then prints its exit status: the pipe reaches
+        # end-of-file only when the run has ended. (With 'exec ngspice > log.txt' the pipe
+        # closed at once, and the blocking close in _done waited for that one run while the
+        # free slots stayed empty: the jobs ran nearly one after the other.)
+        set ch [open "|sh -c {cd '$dir' && OMP_NUM_THREADS=1 ngspice -b deck.sp > log.txt 2>&1; echo rc=\$?}" r]
         fconfigure $ch -blocking 0
         incr running
-        fileevent $ch readable [list ::pv::_done $ch $key $t0]
+        fileevent $ch readable [list ::pv::_done $ch $key $t0 ""]
     }
-    proc ::pv::_done {ch key t0} {
+    proc ::pv::_done {ch key t0 acc} {
         variable running; variable done
-        read $ch
-        if {![eof $ch]} return
+        append acc [read $ch]
+        if {![eof $ch]} { fileevent $ch readable [list ::pv::_done $ch $key $t0 $acc]; return }
         fconfigure $ch -blocking 1
         set rc [catch {close $ch}]
+        if {[regexp {rc=(\d+)} $acc -> n] && $n != 0} { set rc 1 }
+        if {![regexp {rc=\d+} $acc]} { set rc 1 }
         incr running -1
         dict set done $key [dict create rc $rc secs [expr {([clock milliseconds]-$t0)/1000.0}]]
         set ::pv::tick 1
