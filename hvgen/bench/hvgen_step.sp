@@ -12,10 +12,6 @@ IL   hv 0 pwl(0 0 500n 0 600n 1u 12u 1u 12.01u 0 15u 0 15.01u 10u 19u 10u 19.01u
 * ---- control logic: pv_ctrl in d_cosim, bridged at 1.8 V logic levels (ctrl_bridge.inc)
 .model ctrl d_cosim(simulation="{CTRLSO}")
 .include {ROOT}/hvgen/bench/ctrl_bridge.inc
-* abstol 100 pA (default 1 pA): with the default the run aborted at ss/27 at 15.86 us, 0.85 us
-* into the 10 uA step ("Timestep too small", trouble with ven#branch, the step stuck at one time
-* point), also with tmax 1 ns and with itl4=100; the currents measured here are 1-10 uA
-.option abstol=1e-10
 .control
 * tmax 1 ns (a step ceiling, ~1/47 of the ring clock's period): under the harness's method=gear
 * and the default ceiling the run aborted at ss/27 ("Timestep too small" at 1.6 us at the source
