@@ -17,10 +17,7 @@ IL   hv 0 pwl(0 0 500n 0 600n {ILOAD})
 .model ctrl d_cosim(simulation="{CTRLSO}")
 .include {ROOT}/hvgen/bench/ctrl_bridge.inc
 .control
-* tmax 1 ns (a step ceiling, ~1/47 of the ring clock's period): under the harness's method=gear
-* and the default ceiling the run aborted at ss/27 ("Timestep too small" at 1.6 us at the source
-* of the divider's reset NMOS x1.xdiv.xmd); with it every corner runs to the end
-tran 5n 32u 0 1n
+tran 5n 32u
 meas tran t_cross when v(hv)=8.1 rise=1
 let t_start = t_cross - 505n
 meas tran t_rdy when v(ready)=0.9 rise=1

@@ -13,10 +13,7 @@ IL   hv 0 pwl(0 0 500n 0 600n 1u 12u 1u 12.01u 0 15u 0 15.01u 10u 19u 10u 19.01u
 .model ctrl d_cosim(simulation="{CTRLSO}")
 .include {ROOT}/hvgen/bench/ctrl_bridge.inc
 .control
-* tmax 1 ns (a step ceiling, ~1/47 of the ring clock's period): under the harness's method=gear
-* and the default ceiling the run aborted at ss/27 ("Timestep too small" at 1.6 us at the source
-* of the divider's reset NMOS x1.xdiv.xmd); with it every corner runs to the end
-tran 5n 32u 0 1n
+tran 5n 32u
 * load released (1 -> 0 uA at 12 us): overshoot
 meas tran hv_max_0u max v(hv) from=12u to=15u
 * 10 uA (15-19 us): the pump's capability at the rail; droop
