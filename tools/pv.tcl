@@ -334,9 +334,8 @@ proc pv::run_jobs {jobs} {
         append acc [read $ch]
         if {![eof $ch]} { fileevent $ch readable [list ::pv::_done $ch $key $t0 $acc]; return }
         fconfigure $ch -blocking 1
-        set rc [catch {close $ch}]
-        if {[regexp {rc=(\d+)} $acc -> n] && $n != 0} { set rc 1 }
-        if {![regexp {rc=\d+} $acc]} { set rc 1 }
+        # failed: the pipe failed, or the shell printed no status or a non-zero one
+        set rc [expr {[catch {close $ch}] || ![regexp {rc=(\d+)} $acc -> n] || $n != 0}]
         incr running -1
         dict set done $key [dict create rc $rc secs [expr {([clock milliseconds]-$t0)/1000.0}]]
         set ::pv::tick 1
