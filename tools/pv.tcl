@@ -274,6 +274,10 @@ proc pv::build_deck {benchfile rundir corner temp {seed 1} {defs {}}} {
     variable root; variable lib; variable spinit
     file mkdir $rundir
     file copy -force $spinit [file join $rundir .spiceinit]
+    # one thread per run: ngspice starts two OpenMP threads for device evaluation unless
+    # num_threads is set (OMP_NUM_THREADS is not read). The runner already fills every core
+    # with runs, so a second, spin-waiting thread per run only oversubscribes the machine.
+    set h [open [file join $rundir .spiceinit] a]; puts $h "set num_threads=1"; close $h
     set f [open $benchfile]; set btxt [read $f]; close $f
     set btxt [string map [list {{ROOT}} $root] $btxt]
     foreach {k v} $defs { set btxt [string map [list "{$k}" $v] $btxt] }
