@@ -289,9 +289,12 @@ proc pv::build_deck {benchfile rundir corner temp {seed 1} {defs {}}} {
     set btxt [string map [list "*@stress" $stress] $btxt]
     set lines [split $btxt \n]
     set title [lindex $lines 0]
-    # rshunt: 100 Tohm from every node to ground, a simulator option (not a circuit
+    # rshunt: 10 Tohm from every node to ground, a simulator option (not a circuit
     # element) that gives the floating middle plate of series MIM stacks a DC path,
-    # as their junction-free leakage does in silicon (0.1 pA at 10 V).
+    # as their junction-free leakage does in silicon (1 pA at 10 V). At 100 Tohm the
+    # closed loop aborted at ss/27 ('Timestep too small' at 1.6 us, on the node between
+    # the divider's two series reset NMOS, floating while both are off); at 10 Tohm it
+    # completes and the tt/27 figures of hvgen_reg move in the fifth digit.
     # method=gear: the default trapezoidal rule rings on floating series-PMOS nodes of
     # the NOR3 gates (+-2 V spikes, a false stress violation at tt/125 and fs/27);
     # gear damps that numerical ringing.
@@ -300,7 +303,7 @@ proc pv::build_deck {benchfile rundir corner temp {seed 1} {defs {}}} {
     set libsec [expr {$corner eq "mc_mm" ? "mc" : $corner}]
     set deck "$title\n.lib $lib $libsec\n"
     if {$corner eq "mc_mm"} { append deck ".param MC_MM_SWITCH=1\n" }
-    append deck ".temp $temp\n.option scale=1u seed=$seed rshunt=1e14 method=gear\n"
+    append deck ".temp $temp\n.option scale=1u seed=$seed rshunt=1e13 method=gear\n"
     append deck [join [lrange $lines 1 end] \n]
     set g [open [file join $rundir deck.sp] w]; puts $g $deck; close $g
     file delete -force [file join $rundir result.txt] [file join $rundir stress.txt]

@@ -146,9 +146,9 @@ Ideal sources are instruments and live in benches only. `pump_ol` closes the loo
 XSPICE comparator at 9.00 V driving `EN`, standing in for the regulation loop until it exists;
 `pump_load` forces HV with an ideal source to measure the pump's output current at 9.4, 9.0 and
 8.6 V. The series MIM stacks have a floating middle plate: the benches ramp `VDD3V3` from 0 so
-every node starts from rest, and the decks carry `.option rshunt=1e14` (a simulator option, not
-a circuit element) to give that plate a DC path. They integrate with `method=gear`: the default
-trapezoidal rule rang on floating series nodes of the NOR3 gates and showed false stress peaks.
-Known defect: under gear the closed-loop bench `hvgen_reg` aborts at ss/27 ("timestep too
-small" at the divider's reset NMOS) in the full form; the short form (tt/27, ss/-40, ff/125)
-runs to the end.
+every node starts from rest, and the decks carry `.option rshunt=1e13` (a simulator option, not
+a circuit element, 1 pA at 10 V) to give that plate a DC path. They integrate with `method=gear`:
+the default trapezoidal rule rang on floating series nodes of the NOR3 gates and showed false
+stress peaks. With `rshunt=1e14` the closed-loop bench `hvgen_reg` aborted at ss/27 ("timestep
+too small" at 1.6 us, on the node between the divider's two series reset NMOS); with `1e13` it
+runs to the end and the tt/27 figures move only in the fifth digit.
