@@ -18,9 +18,15 @@ tran 5n 32u
 meas tran hv_max_0u max v(hv) from=12u to=15u
 * 10 uA (15-19 us): the pump's capability at the rail; droop
 meas tran hv_min_10u min v(hv) from=15u to=19u
-* back to 1 uA at 19 us: recovery into the band
-meas tran t_rec when v(hv)=8.6 rise=1 td=19u
-let t_recover = t_rec - 19u
+* back to 1 uA at 19 us: recovery into the band (0 when HV is already in it at 19 us: a
+* strong pump climbs back above 8.6 V while still carrying the 10 uA, and 'when' finds no rise)
+meas tran hv_19 find v(hv) at=19u
+if hv_19 >= 8.6
+  let t_recover = 0
+else
+  meas tran t_rec when v(hv)=8.6 rise=1 td=19u
+  let t_recover = t_rec - 19u
+end
 meas tran hv_max_rec max v(hv) from=19u to=24u
 * line: VDD3V3 +10 % (24.5-28 us) and -10 % (28.5-32 us)
 meas tran hv_hi_line avg v(hv) from=26u to=28u
