@@ -128,15 +128,10 @@ set plots {}
 foreach form {full short typ} {
     set w [file join $root build runs $form hvgen_reg tt_27 wave.txt]
     if {[file exists $w] && ![dict exists $plots reg]} {
-        plot [file join $opt(-out) regulation.png] "HV and MID, start-up and regulation (tt, 27 C, 1 uA, 2 pF)" $w {2 4} {HV MID}
+        plot [file join $opt(-out) regulation.png] "HV and MID, start-up and regulation (tt, 27 C, 1 uA, 2 pF)" $w {2 4} {HV MID} "0:32"
         plot [file join $opt(-out) ripple.png] "Ripple between the rails: HV-MID while regulating (tt, 27 C)" $w {(\$2-\$4)} {HV-MID} "24:32"
-        dict set plots reg 1
-        dict set plots ripple 1
-    }
-    set w [file join $root build runs $form hvgen_step tt_27 wave.txt]
-    if {[file exists $w] && ![dict exists $plots step]} {
-        plot [file join $opt(-out) steps.png] "Load steps 1-0-10-1 uA (12, 15, 19 us), VDD3V3 +-10 % (24.5, 28.5 us), tt 27 C" $w {2 4} {HV MID}
-        dict set plots step 1
+        plot [file join $opt(-out) steps.png] "Load steps 1-0-10-1 uA (32, 35, 39 us), VDD3V3 +-10 % (44.5, 48.5 us), tt 27 C" $w {2 4} {HV MID} "30:52"
+        foreach k {reg ripple step} { dict set plots $k 1 }
     }
 }
 if {[dict exists $sum $corner_form]} {

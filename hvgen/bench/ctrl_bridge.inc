@@ -1,5 +1,5 @@
 * ctrl_bridge.inc: the control logic (digital/pv_ctrl.v through Verilator, d_cosim) bridged to
-* peakvolt_hvgen's 1.8 V logic pins, for the closed-loop benches (hvgen_reg.sp, hvgen_step.sp).
+* peakvolt_hvgen's 1.8 V logic pins, for the closed-loop bench (hvgen_reg.sp).
 * Instruments: ideal bridges at 1.8 V logic levels, the serial register's inputs held low.
 * Nodes used: cko rst_n en cmpo (in), ph1i ph2i drsti ready (out).
 * The including bench defines the model 'ctrl' (.model ctrl d_cosim(simulation="{CTRLSO}")):
