@@ -14,14 +14,14 @@ set P(mid_tap)     2
 # ser = the two layers in series (met5 | met4 floating | met3), 1 fF/um^2,
 #       each layer sees half the voltage (<= 10 V across the stack).
 # Index i is the capacitor on node n(i).
-set P(cap_side)    {12.7 12.7 17.3 17.3 17.3 17.3 17.3 17.3}
+set P(cap_side)    {14 14 18.6 18.6 18.6 18.6 18.6 18.6}
 set P(cap_stack)   {par par ser ser ser ser ser ser}
 # MID reservoir (on-chip), between MID and HV (met3 plate on HV). Series stack: each layer sees half of HV-MID (up to 5 V).
 set P(cmid_side)   40
 set P(cmid_stack)  ser
 # HV reservoir (on-chip, to ground), in parallel with the user's load: it divides the
 # charge packet of each pump cycle, hence the burst ripple of the regulated rail.
-set P(cres_side)   70
+set P(cres_side)   62
 set P(cres_stack)  ser
 
 # Charge-transfer switch (Shin's CTS, thesis 000_4f5482c496500429.txt l.602-615):
@@ -44,7 +44,7 @@ set P(cts_bl)      0.5
 set P(ring_inv)    4
 set P(ring_wn)     1
 set P(ring_wp)     2
-set P(ring_l)      5
+set P(ring_l)      4.5
 # Gate sizes of the non-overlap NOR3 and the buffer chain into the stage caps.
 set P(nor_wn)      1
 set P(nor_wp)      3

@@ -186,34 +186,16 @@ if {!$quick} {
     bench mc.short_fixed_seed_holds_table pass mc_tt_mm -bench reg_trip -mc 8 -mccorner tt_mm
     set rc [file join $root pump layout build pv_pump_core pv_pump_core_rc.spice]
     bench extracted.short_form_holds_table pass short_rc -bench pump_load -form short -extracted $rc
-    # the brief's planted fault: one pump capacitor (C4) halved in area. The brief expects it
-    # to drop the loaded rail below its limit; in this design it does not (the schematic pump
-    # carries 2.35 uA at 9.0 V at ss/-40 with C4 halved, limit 2 uA), so the table's limits do
-    # not catch it and no test claims they do. What is checked: the fault reaches the measured
-    # figures - the output current at 9.0 V falls by at least 5 % at every short-form corner
-    # against the unfaulted short form above - and which rows (if any) leave their limit is printed.
-    source [file join $root pump params.tcl]
-    set sides $P(cap_side)
-    lset sides 3 [format %.2f [expr {[lindex $sides 3]/sqrt(2)}]]
-    set out [bench fault.pump_cap_halved_ran ran short_fault -form short -bench pump_load -set cap_side=$sides]
-    set caught [regexp -all -inline -line {^\S+(?= .*!)} $out]
+    # the brief's planted fault: one pump capacitor (C4) halved in area, drawn in the layout
+    # (pump/layout/check.tcl, fault_core_half_c4, extracted like the good core). The slow,
+    # cold corner is where the pump's current has the least headroom; the extracted pump
+    # there must leave the table: its output current at 9.0 V falls below our iout_90 row
+    # (twice the brief's 1 uA load).
+    set rcf [file join $root pump layout build fault_core_half_c4 pv_pump_core_rc.spice]
+    set out [bench fault.pump_cap_halved_caught fail short_rc_fault -bench pump_load -corners ss_-40 -extracted $rcf]
+    set caught [lmap x [read_pairs [file join $root build runs short_rc_fault fails.txt]] {lindex $x 0}]
     puts "planted capacitor fault: rows outside their limit: [expr {[llength $caught] ? $caught : "none"}]"
-    set drops {}
-    set ok 1
-    foreach c [glob -nocomplain -tails -directory [file join $root build runs short_fault pump_load] *] {
-        set v {}
-        foreach tag {short short_fault} {
-            set r [pv::read_results [file join $root build runs $tag pump_load $c result.txt]]
-            lappend v [expr {[dict exists $r i_out_90] ? [dict get $r i_out_90] : ""}]
-        }
-        lassign $v a b
-        if {![string is double -strict $a] || ![string is double -strict $b] || $a <= 0} { set ok 0; lappend drops "$c n/m"; continue }
-        set d [expr {1.0 - $b/$a}]
-        lappend drops [format "%s %.1f %%" $c [expr {$d*100}]]
-        if {$d < 0.05} { set ok 0 }
-    }
-    if {![llength $drops]} { set ok 0 }
-    check fault.pump_cap_halved_lowers_iout $ok "(i_out_90 drop per corner: [join $drops {, }])"
+    check fault.pump_cap_halved_fails_iout [expr {"iout_90" in $caught}] "(rows outside their limit: $caught)"
 }
 puts "$npass passed, $nfail failed"
 exit [expr {$nfail > 0}]

@@ -47,6 +47,7 @@ set faults {
     fault_core_spacing  pv_pump_core core_spacing  drc_fail
     fault_core_no_guard pv_pump_core core_no_guard check_fail
     fault_core_no_dnw   pv_pump_core core_no_dnw   check_fail_dnw
+    fault_core_half_c4  pv_pump_core core_half_c4  lvs_property
 }
 # the pump core's faults build the whole core: skip them if its script is absent
 if {![file exists [file join $here pv_pump_core.tcl]]} {
@@ -101,7 +102,9 @@ foreach {c args} $cells {
     if {$c eq "pv_pump_core"} { append steps " rc" }
     job $c $c "" $steps $args
 }
-foreach {name c f exp} $faults { job $name $c $f "drc lvs" {} }
+# the brief's planted capacitor fault is also extracted: tests/run_tests.tcl runs the pump
+# benches on build/fault_core_half_c4/pv_pump_core_rc.spice and requires the table to fail
+foreach {name c f exp} $faults { job $name $c $f [expr {$f eq "core_half_c4" ? "drc lvs rc" : "drc lvs"}] {} }
 run_all $jobs
 
 # ---- results

@@ -86,11 +86,20 @@ proc pv::stagerow {x0 y0 d elems start caps} {
             set side [lindex $P(cap_side) [expr {$i-1}]]
             set st [lindex $P(cap_stack) [expr {$i-1}]]
             set cc [capcell $st $side]
+            # planted fault (the brief's): stage capacitor C4 drawn with half its area, in
+            # the frame of the full one (node and clock wiring unchanged)
+            # (a series stack, right-aligned: its clock and node contacts stay where they were)
+            set ucc 0.0
+            if {$pv::fault eq "core_half_c4" && $i == 4} {
+                set s2 [format %.2f [expr {$side/sqrt(2)}]]
+                set cc [capcell $st $s2]
+                set ucc [expr {($side-$s2)/2.0}]
+            }
             set h [expr {$side/2.0}]
             set cl [expr {$u + 2.0}]
             set uc [expr {$cl + $h + 3.45}]
             set cr [expr {$uc + $h + ($st eq "par" ? 2.96 : 1.66)}]
-            place $cc [X $uc] $y0 $orient
+            place $cc [X [expr {$uc+$ucc}]] $y0 $orient
             # node plate: via stack beside the capacitor (parallel stack: met4, near side)
             set us [expr {$cl - 1.0}]
             if {$st eq "ser"} {
@@ -173,15 +182,15 @@ proc pv::make_pv_pump_stages {} {
     rect via4 [expr {$xv4-0.59}] [expr {$yt-0.59}] [expr {$xv4+0.59}] [expr {$yt+0.59}]
     rect m5 $xr5 [expr {$cry+$hr-1.0}] [expr {$xr5+1.8}] [expr {$yt+0.9}]
     # rows
-    set yA [expr {$bandh + 1.7 + 9.055}]
-    set yB [expr {$yA + 20.0}]
-    set yC [expr {$yB + 20.0}]
+    # row pitch: 20 um (CTS cell with its guard ring) or the largest stage capacitor plus
+    # 2.7 um (plate enclosure and spacing to the next row's plates), whichever is larger
+    set hcap [expr {[tcl::mathfunc::max {*}$P(cap_side)]/2.0}]
+    set pitch [expr {max(20.0, 2*$hcap + 2.7)}]
+    set yA [expr {$bandh + 1.7 + max(9.055, $hcap + 0.405)}]
+    set yB [expr {$yA + $pitch}]
+    set yC [expr {$yB + $pitch}]
     set rA [stagerow $x0 $yA 1 {{T 0} {C 1} {T 1} {C 2} {T 2} {C 3}} 0 [list $cts]]
-    # right margin: n3 riser, HV riser, PHI1/PHI2 risers
     lassign [dict get $rA n3] - - xn3 yn3
-    set xhv [expr {$crr + 1.0}]
-    set xp1 [expr {$xhv + 1.3}]; set xp2 [expr {$xp1 + 1.0}]
-    set ::pv::stg(xp1) $xp1
     # row B, right to left, starting just left of the n3 riser
     set xB0 [expr {$xn3 - 0.7}]
     set rB [stagerow $xB0 $yB -1 {{T 3} {C 4} {T 4} {C 5} {T 5}} 0 [list $cts]]
@@ -198,8 +207,13 @@ proc pv::make_pv_pump_stages {} {
     lassign [dict get $rC n6] xs6 ys6
     rect m2 [expr {$xs6-0.15}] [expr {$yB+0.38}] [expr {$xT5l+0.5}] [expr {$yB+0.66}]
     rect m2 [expr {$xs6-0.15}] [expr {$yB+0.38}] [expr {$xs6+0.15}] $ys6
-    # HV: XTHV.b (row C right end) down the riser to the XCRES node stack
+    # right margin: HV riser and the PHI1/PHI2 risers (met3, y = 0 up to row C), right of
+    # the HV reservoir, of the n3 riser at row A's end and of row C's last switch
     lassign [dict get $rC THV] tlh trh
+    set xhv [expr {max($crr, $xn3 + 0.2, $x0 + $trh) + 1.0}]
+    set xp1 [expr {$xhv + 1.3}]; set xp2 [expr {$xp1 + 1.0}]
+    set ::pv::stg(xp1) $xp1
+    # HV: XTHV.b (row C right end) down the riser to the XCRES node stack
     set xbh [expr {$x0 + $trh}]
     rect m2 [expr {$xbh-0.5}] [expr {$yC-0.66}] [expr {$xhv+0.15}] [expr {$yC-0.38}]
     v2 $xhv [expr {$yC-0.52}]
@@ -208,6 +222,7 @@ proc pv::make_pv_pump_stages {} {
     stack $xsr $ysr m5
     rect m5 [expr {$crx+$hr-1.0}] [expr {$ysr-0.8}] $xsr [expr {$ysr+0.8}]
     rect m3 [expr {$xhv-0.2}] $ysr [expr {$xhv+0.2}] [expr {$yC-0.52}]
+    rect m3 [expr {$xsr-0.3}] [expr {$ysr-0.2}] [expr {$xhv+0.2}] [expr {$ysr+0.2}]
     pin HV m3 [expr {$xhv-0.2}] [expr {$ysr+2.0}] [expr {$xhv+0.2}] [expr {$ysr+3.0}]
     set ::pv::stg(HV) [list $xhv [expr {$ysr+4.0}]]
     # clock rails: per row on met2, risers on met3 at the right edge down to y=0
