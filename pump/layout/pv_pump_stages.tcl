@@ -141,6 +141,10 @@ proc pv::make_pv_pump_stages {} {
     set cm [capcell $P(cmid_stack) $P(cmid_side)]
     set cres [capcell $P(cres_stack) $P(cres_side)]
     foreach i {1 2 3 4 5 6 7 8} { capcell [lindex $P(cap_stack) [expr {$i-1}]] [lindex $P(cap_side) [expr {$i-1}]] }
+    # (capacitor cells are made before pv_pump_stages is opened: making one switches cells)
+    if {$pv::fault eq "core_half_c4"} {
+        capcell [lindex $P(cap_stack) 3] [format %.2f [expr {[lindex $P(cap_side) 3]/sqrt(2)}]]
+    }
     if {$pv::fault eq "core_no_guard" && [lsearch [cellname list allcells] pv_cts_noguard] < 0} {
         make_cts pv_cts_noguard $P(cts_w) $P(cts_l) $P(cts_nf)
     }
