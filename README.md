@@ -51,7 +51,7 @@ reference thesis and papers are indexed in `../shared/reference/INDEX.md`.
   committed netlist differs from what the parameters make). `-set name=value` writes a variant
   elsewhere (`-o file`), used for planted faults.
 - The core is open-loop: it pumps while `EN` is high. Do not run it open-loop unloaded: its
-  open-circuit rail (13.3 V at tt, 16.9 V at ff/125 C, extrapolated by `pump_load`) exceeds the ratings. The regulated
+  open-circuit rail (13.5 V at tt, 15.7 V at ff/125 C on the schematic netlist, extrapolated by `pump_load`) exceeds the ratings. The regulated
   generator below uses `pv_pump_ext VDD3V3 VSS EN PH1 PH2 CK HV MID`, the same stages with the
   ring clock brought out (`CK`) and the phase requests (`PH1`, `PH2`, 3.3 V level) brought in.
 
@@ -128,12 +128,13 @@ netlist flattener, stress check through ngspice, netlist generator up to date), 
 suite (`make -C digital test`), the layout suite (`pump/layout/check.tcl`: DRC on both decks,
 LVS, layout check, planted layout faults, RC extraction), the driver suite (`driver/check.tcl`),
 the short form of every bench, an 8-seed mismatch Monte Carlo, the pump load line on the
-extracted layout, and the brief's planted fault (one pump capacitor, C4, halved in area). The
-brief expects that fault to drop the loaded rail below its limit; in this design it does not
-(2.35 uA at 9.0 V at ss/-40 with C4 halved, against 2 uA; no row leaves its limit, and the same
-holds for any one of the eight capacitors halved). The test therefore checks only that the fault
-reaches the figures (output current at 9.0 V down by at least 5 % at each short-form corner) and
-prints the rows it fails; the table does not catch it.
+extracted layout, and the brief's planted fault: one pump capacitor, C4, halved in area. The
+fault is drawn in the layout (`pump/layout/check.tcl`, `fault_core_half_c4`: LVS must report
+the property error), extracted like the good core, and the pump load line is run on that
+extracted netlist at ss/-40 C, where the pump has the least headroom; the test fails unless
+the table catches it through `iout_90` (output current at 9.0 V below twice the 1 uA load).
+On the schematic netlist the fault is not caught: the schematic pump has far more headroom
+than the extracted one, and the table is held on the extracted pump.
 
 Rows that miss their limit are printed failing in every table and in the datasheet.
 `spec/shortfalls.txt` lists each such (row, corner) with its cause; a bench run passes in the
