@@ -36,7 +36,10 @@ coupling/area capacitance with `cthresh 0`, resistance from `extresist` on the f
 core). Planted faults (must be caught): pv_cts mis-sized / short / open / spacing / no
 guard ring / no deep n-well; core: pull-up mis-sized (LVS property error), PHI1-PHI2
 short, MID tap opened (LVS), met1 spacing cut (both DRC decks), one stage's guard ring
-deleted and the pull-ups' deep n-well deleted (layout check).
+deleted and the pull-ups' deep n-well deleted (layout check). The brief's fault, stage capacitor C4 drawn with half its
+area (`fault_core_half_c4`), must give an LVS property error; it is also RC-extracted
+(`build/fault_core_half_c4/pv_pump_core_rc.spice`) and `tests/run_tests.tcl` runs the pump
+load line on it at ss/-40 C, where the table must fail.
 
 The RC netlist uses the schematic's conventions (sizes in um: `.option scale=1u`), so a
 bench can include it in place of `pump/pump_core.spice`.
