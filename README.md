@@ -141,6 +141,30 @@ Rows that miss their limit are printed failing in every table and in the datashe
 tests only when every failing pair is listed there, and a listed pair that holds again is
 reported. The stress row is never listed there.
 
+### CI time
+
+CI must end within 60 minutes and may run on two cores. The closed-loop bench dominates: with
+the control logic in d_cosim, ngspice lowers the transient's `trtol` from 7 to 1 for the whole
+circuit ("Reducing trtol to 1 for xspice 'A' devices"), so the loop takes about three times the
+time points of the open-loop pump, and the pump's ring clock sets a fine step all the time.
+Measured on two cores (`taskset -c 0,1`, clean clone, 2026-12-16), with the former two benches
+of 32 us each: `hvgen_reg` 942 s at tt/27, 1357 s at ss/-40; `hvgen_step` 1404 s at tt/27. The
+suites took 73 s (digital), 208 s (layout) and 477 s (driver), then the short form 3167 s
+(53 min), one after the other. What was done about it:
+
+- ngspice started two OpenMP threads per run whatever `OMP_NUM_THREADS` said; each run's
+  `.spiceinit` now sets `num_threads=1`, as the runner already puts one run on every core.
+- The start-up, half of a closed-loop run's time points, is simulated once: `hvgen_reg` carries
+  the load and line steps after its steady-state window (52 us, was 2 x 32 us).
+- `tests/run_tests.tcl` starts the short form and the Monte Carlo before the suites and the
+  extracted runs as soon as the layout is extracted, so no core idles.
+- Not done, and why: `set xtrtol=7` (ngspice's override of that `trtol`) halves the loop's run
+  time but moves its figures: tt/27 `vhv` 9.069 V and `i_supply` 67.2 uA (trtol 3: 9.124 V),
+  where `trtol` 1 gives 8.999 V and 72.0 uA and a tighter run (`reltol=2e-4`) 9.011 V and
+  71.9 uA. The loop's average sits where the comparator and the burst timing put it, and a
+  coarse step moves both; the benches keep `trtol` 1. KLU (`.option klu`) saved about 10 %
+  and device bypass nothing; neither is used.
+
 ### Bench instruments
 
 Ideal sources are instruments and live in benches only. `pump_ol` closes the loop with an ideal
