@@ -132,6 +132,10 @@ proc suite {name cmd} {
         check $name.ran 0 [string range $out end-2000 end]
     }
 }
+set jobs [pv::ncpu]
+suite digital [list make -C [file join $root digital] test]
+suite layout [list tclsh [file join $root pump layout check.tcl] -jobs $jobs]
+suite driver [list tclsh [file join $root driver check.tcl]]
 
 # ---- benches against the table (short form), Monte Carlo, planted fault, extracted
 # spec/shortfalls.txt lists the (row, column, run) triples known to miss their limit, each
@@ -152,23 +156,10 @@ proc read_pairs {file} {
     close $h
     return $out
 }
-# A bench run is started in the background (its output to a log) and judged when it ends, so
-# that the long closed-loop runs share the cores with the suites and with each other instead
-# of leaving cores idle while the last run of a form finishes (CI may have two cores).
-proc bench_start {tag args} {
-    set log [file join $::root build runs $tag.log]
-    file mkdir [file dirname $log]
+proc bench {name want tag args} {
+    set t0 [clock seconds]
     file delete [file join $::root build runs $tag fails.txt] [file join $::root build runs $tag held.txt]
-    set cmd [list tclsh [file join $::root tools run.tcl] -tag $tag {*}$args]
-    set ch [open "|sh -c {[join $cmd] > '$log' 2>&1; echo rc=\$?}" r]
-    return [list $ch $log [clock seconds]]
-}
-proc bench_finish {name want tag job} {
-    lassign $job ch log t0
-    set line [gets $ch]
-    catch {close $ch}
-    set rc [expr {[regexp {^rc=(\d+)} $line -> n] ? $n : 99}]
-    set f [open $log]; set out [read $f]; close $f
+    set rc [catch {exec tclsh [file join $::root tools run.tcl] -tag $tag {*}$args 2>@1} out]
     puts $out
     set failed [read_pairs [file join $::root build runs $tag fails.txt]]
     set held [read_pairs [file join $::root build runs $tag held.txt]]
@@ -188,37 +179,23 @@ proc bench_finish {name want tag job} {
     check $name $ok "(exit $rc, want $want, outside limit and not listed: $unlisted; [expr {[clock seconds]-$t0}] s)"
     return $out
 }
-
-set jobs [pv::ncpu]
 if {!$quick} {
-    # the closed-loop runs are the longest: start the short form before the suites (its
-    # control-logic model is built first); the driver's benches run in its own suite, its
-    # pump-powered bench (15-35 min a corner) in the full form only
-    catch {exec make -C [file join $root digital] cosim} out
-    set short [bench_start short -form short -skip drv_pattern,drv_lsflip,drv_pump]
-    set mc [bench_start mc_tt_mm -bench reg_trip -mc 8 -mccorner tt_mm]
-}
-suite digital [list make -C [file join $root digital] test]
-suite layout [list tclsh [file join $root pump layout check.tcl] -jobs $jobs]
-suite driver [list tclsh [file join $root driver check.tcl]]
-if {!$quick} {
-    # the extracted runs need the layout suite's extraction
+    # the driver's benches run in its own suite above; its pump-powered bench (15-35 min a
+    # corner) runs in the full form only
+    bench benches.short_form_holds_table pass short -form short -skip drv_pattern,drv_lsflip,drv_pump
+    bench mc.short_fixed_seed_holds_table pass mc_tt_mm -bench reg_trip -mc 8 -mccorner tt_mm
     set rc [file join $root pump layout build pv_pump_core pv_pump_core_rc.spice]
-    set rcjob [bench_start short_rc -bench pump_load -form short -extracted $rc]
+    bench extracted.short_form_holds_table pass short_rc -bench pump_load -form short -extracted $rc
     # the brief's planted fault: one pump capacitor (C4) halved in area, drawn in the layout
     # (pump/layout/check.tcl, fault_core_half_c4, extracted like the good core). The slow,
     # cold corner is where the pump's current has the least headroom; the extracted pump
     # there must leave the table: its output current at 9.0 V falls below our iout_90 row
     # (twice the brief's 1 uA load).
     set rcf [file join $root pump layout build fault_core_half_c4 pv_pump_core_rc.spice]
-    set fjob [bench_start short_rc_fault -bench pump_load -corners ss_-40 -extracted $rcf]
-    bench_finish mc.short_fixed_seed_holds_table pass mc_tt_mm $mc
-    bench_finish extracted.short_form_holds_table pass short_rc $rcjob
-    set out [bench_finish fault.pump_cap_halved_caught fail short_rc_fault $fjob]
+    set out [bench fault.pump_cap_halved_caught fail short_rc_fault -bench pump_load -corners ss_-40 -extracted $rcf]
     set caught [lmap x [read_pairs [file join $root build runs short_rc_fault fails.txt]] {lindex $x 0}]
     puts "planted capacitor fault: rows outside their limit: [expr {[llength $caught] ? $caught : "none"}]"
     check fault.pump_cap_halved_fails_iout [expr {"iout_90" in $caught}] "(rows outside their limit: $caught)"
-    bench_finish benches.short_form_holds_table pass short $short
 }
 puts "$npass passed, $nfail failed"
 exit [expr {$nfail > 0}]
