@@ -181,8 +181,10 @@ proc bench {name want tag args} {
 }
 if {!$quick} {
     # the driver's benches run in its own suite above; its pump-powered bench (15-35 min a
-    # corner) runs in the full form only
-    bench benches.short_form_holds_table pass short -form short -skip drv_pattern,drv_lsflip,drv_pump
+    # corner) runs in the full form only. The pump's load line is held on the extracted
+    # layout below at the same corners (the table is held on the extracted pump); its
+    # schematic short form runs in 'make short', not here, for CI time (README, "CI time").
+    bench benches.short_form_holds_table pass short -form short -skip drv_pattern,drv_lsflip,drv_pump,pump_load
     bench mc.short_fixed_seed_holds_table pass mc_tt_mm -bench reg_trip -mc 8 -mccorner tt_mm
     set rc [file join $root pump layout build pv_pump_core pv_pump_core_rc.spice]
     bench extracted.short_form_holds_table pass short_rc -bench pump_load -form short -extracted $rc
