@@ -156,8 +156,11 @@ suites took 73 s (digital), 208 s (layout) and 477 s (driver), then the short fo
   `.spiceinit` now sets `num_threads=1`, as the runner already puts one run on every core.
 - The start-up, half of a closed-loop run's time points, is simulated once: `hvgen_reg` carries
   the load and line steps after its steady-state window (52 us, was 2 x 32 us).
-- `tests/run_tests.tcl` starts the short form and the Monte Carlo before the suites and the
-  extracted runs as soon as the layout is extracted, so no core idles.
+- CI's short form skips the schematic `pump_load`: the load line is held on the extracted pump
+  at the same corners (`make short` still runs it).
+- Tried and taken back: starting the short form and the Monte Carlo in the background before
+  the suites. On two cores up to six processes then shared the two cores and the closed-loop
+  runs went slower (the ss/-40 run had reached 37 us of 52 after 57 minutes).
 - Not done, and why: `set xtrtol=7` (ngspice's override of that `trtol`) halves the loop's run
   time but moves its figures: tt/27 `vhv` 9.069 V and `i_supply` 67.2 uA (trtol 3: 9.124 V),
   where `trtol` 1 gives 8.999 V and 72.0 uA and a tighter run (`reltol=2e-4`) 9.011 V and
