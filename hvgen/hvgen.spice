@@ -71,11 +71,22 @@ XI2 o1 OUT VDD18 VSS pv_inv wn=1 wp=2 l=0.5
 * generator disabled, HV being discharged) are high: a reset with HV up would set the
 * divider's zero at that HV and the loop would then pump HV to twice it. So the tap is
 * initialised while EN is low, and the control's periodic refresh only pauses the pump.
-.subckt pv_div HV TAP RST DIS VSS
+* The tap has no DC path, so whatever leaks from it moves the regulation point: a tap that
+* droops by d is pumped back up by d/ratio on HV. The reset switch XMR is the leak: with
+* its far side (x) at ground and Vgs = 0 it carried about 40 pA at tt 125 C (HV drifted up
+* by 0.27 V/ms, 1.8 V/ms at sf 125 C; div_droop bench). So XMR is switched by DIS alone and
+* its far side is held at VREF by XMH while EN is high: the tap sits near VREF, XMR sees
+* Vgs = -VREF and Vds near 0, and only its drain junction leaks. XMD1/XMD2 ground x only
+* while RST and DIS are both high (EN low), so a refresh with EN high never loads VREF.
+* EN must rise only after DIS has fallen (the generator delays it by three inverters): the
+* tap is never tied to VREF while HV is low.
+.subckt pv_div HV TAP RST DIS EN VREF VSS
 XCT TAP HV pv_cap_ser side=12.2
 XCB TAP VSS pv_cap_par side=15.37
-XMR TAP RST x VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
-XMD x DIS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
+XMR TAP DIS x VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
+XMH VREF EN x VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
+XMD1 x RST y VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
+XMD2 y DIS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 .ends pv_div
 
 * HV (and through it the divider) discharged while ENB (3.3 V) is high: cascode with its
@@ -102,7 +113,10 @@ XENB en3 enb3 VDD3V3 VSS pv_inv wn=1 wp=2 l=0.5
 XP VDD3V3 VSS en3 ph1 ph2 ck HV MID pv_pump_ext
 XLCK ck CKO VDD1V8 VSS pv_ls_dn
 XBG VDD3V3 VSS vref pb pv_bgr
-XDIV HV tap drst enb3 VSS pv_div
+XEND1 enb3 end1 VDD3V3 VSS pv_inv wn=1 wp=2 l=2
+XEND2 end1 end2 VDD3V3 VSS pv_inv wn=1 wp=2 l=2
+XEND3 end2 en3d VDD3V3 VSS pv_inv wn=1 wp=2 l=2
+XDIV HV tap drst enb3 en3d vref VSS pv_div
 XCMP tap vref pb cmp3 VDD3V3 VSS pv_cmp
 XLCM cmp3 CMPO VDD1V8 VSS pv_ls_dn
 XDIS HV MID enb3 VSS pv_hvdis

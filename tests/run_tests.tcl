@@ -198,6 +198,12 @@ if {!$quick} {
     set caught [lmap x [read_pairs [file join $root build runs short_rc_fault fails.txt]] {lindex $x 0}]
     puts "planted capacitor fault: rows outside their limit: [expr {[llength $caught] ? $caught : "none"}]"
     check fault.pump_cap_halved_fails_iout [expr {"iout_90" in $caught}] "(rows outside their limit: $caught)"
+    # planted fault: the divider's reset switch with its far side grounded (the divider before
+    # the VREF hold): at 125 C its channel leaks tens of pA from the tap, which pumps HV up by
+    # hundreds of V/s; the table must catch it through hv_drift
+    bench fault.div_leak_caught fail div_fault -bench div_droop -corners tt_125 -def DIVHOLD=0
+    set caught [lmap x [read_pairs [file join $root build runs div_fault fails.txt]] {lindex $x 0}]
+    check fault.div_leak_fails_hv_drift [expr {"hv_drift" in $caught}] "(rows outside their limit: $caught)"
 }
 puts "$npass passed, $nfail failed"
 exit [expr {$nfail > 0}]

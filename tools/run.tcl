@@ -4,7 +4,7 @@
 # usage: tclsh tools/run.tcl ?-form typ|short|full? ?-bench name,...? ?-build dir?
 #        ?-spec file? ?-set pump_param=value ...? ?-tag name? ?-skip name,...?
 #        ?-mc N -mccorner tt_mm|mc_mm? ?-seed0 K? ?-extracted rc.spice?
-#        ?-corners corner_temp,...?
+#        ?-corners corner_temp,...? ?-def NAME=value ...?
 #   -set   regenerates the pump netlist into the build folder with a changed parameter
 #          (planted faults); the committed netlist is not touched.
 #   -mc    N fixed-seed runs (seeds seed0..seed0+N-1, default seed0 = 1) at 27 C with
@@ -12,6 +12,8 @@
 #          the table and the mean, sigma and worst case are printed.
 #   -extracted  replaces the schematic pv_pump_core by the RC-extracted layout netlist
 #          (pump/layout/build/pv_pump_core/pv_pump_core_rc.spice); the other subckts stay.
+#   -def   sets a bench substitution token {NAME} (overrides the defaults below; planted
+#          faults in a bench's instruments or wiring, e.g. -def DIVHOLD=0).
 #   -corners  runs only the listed columns (e.g. ss_27,tt_27) instead of a form; the run
 #          folder's tag is 'corners' unless -tag is given.
 #   exit status: 0 when every measured row passes and every run produced results.
@@ -19,11 +21,11 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here pv.tcl]
 set root $pv::root
 array set opt [list -form typ -bench "" -build [file join $root build] \
-    -spec [file join $root spec spec.txt] -set {} -tag "" -mc 0 -mccorner tt_mm -seed0 1 -extracted "" -skip "" -corners ""]
+    -spec [file join $root spec spec.txt] -set {} -def {} -tag "" -mc 0 -mccorner tt_mm -seed0 1 -extracted "" -skip "" -corners ""]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set k [lindex $argv $i]
     set v [lindex $argv [incr i]]
-    if {$k eq "-set"} { lappend opt(-set) $v; continue }
+    if {$k in {-set -def}} { lappend opt($k) $v; continue }
     if {![info exists opt($k)]} { puts stderr "unknown option $k"; exit 2 }
     set opt($k) $v
 }
@@ -45,7 +47,7 @@ if {$opt(-mc) > 0} {
     set corners [lmap c [dict get $pv::forms $opt(-form)] {list {*}$c 1}]
     set tag $opt(-form)
 }
-if {[llength $opt(-set)]} { append tag _fault }
+if {[llength $opt(-set)] || [llength $opt(-def)]} { append tag _fault }
 if {$opt(-extracted) ne ""} { append tag _rc }
 if {$opt(-tag) ne ""} { set tag $opt(-tag) }
 set spec [pv::read_spec $opt(-spec)]
@@ -74,7 +76,12 @@ if {$opt(-extracted) ne ""} {
 }
 # substitutions the benches may use
 set defs [list STAGES $P(stages) PUMPNET $pumpnet VSTEPHI 1.24 VSTEPLO 1.14 VSTEPMID 1.19 \
-    ILOAD 1u CTRLSO [file join $root digital build pv_ctrl pv_ctrl.so]]
+    ILOAD 1u CTRLSO [file join $root digital build pv_ctrl pv_ctrl.so] DIVHOLD vref]
+foreach d $opt(-def) {
+    if {![regexp {^(\w+)=(.*)$} $d -> k v]} { puts stderr "bad -def $d (want NAME=value)"; exit 2 }
+    dict set defs $k $v
+    puts "planted: {$k} = $v"
+}
 
 # benches to run: those the spec names (or the -bench list)
 set benches {}

@@ -7,9 +7,11 @@
 .include {ROOT}/hvgen/hvgen.spice
 VDD  vdd 0 pwl(0 0 200n 3.3)
 VRST rst 0 pwl(0 3.3 1u 3.3 1.01u 0)
+* EN (3.3 V): rises after RST/DIS has fallen, as in peakvolt_hvgen
+VENR enr 0 pwl(0 0 1.05u 0 1.06u 3.3)
 VHV  hv 0 pwl(0 0 1.5u 0 3u 8.0 23u 10.0)
 XBG  vdd 0 vref pb pv_bgr
-XDIV hv tap rst rst 0 pv_div
+XDIV hv tap rst rst enr vref 0 pv_div
 XCMP tap vref pb out vdd 0 pv_cmp
 * a second comparator on the same reference, ramped directly: its input offset
 VIN  inp 0 pwl(0 0 3u 1.0 23u 1.4)

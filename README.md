@@ -87,6 +87,13 @@ ADAC [dphi1 dphi2 ddivrst dready] [ph1i ph2i drsti ready] dacb
   released with `HV` at 0 V. The control's periodic refresh (`div_rst` while `EN` is high) only
   pauses the pump: resetting the tap with HV up would move the regulation point. Keep `EN` low
   until HV has discharged before re-enabling (the discharge time is not characterised yet).
+- The tap's only leak is its reset switch, and a leaking tap is pumped back up by HV: the
+  regulation point drifts by I_leak/(C_tap*ratio). With the switch's far side grounded it
+  drifted 270 V/s at tt 125 C and 1800 V/s at sf 125 C (`div_droop`), out of the band within
+  a millisecond. The switch's far side is therefore held at `VREF` while `EN` is high (the
+  tap sits near `VREF`, so the switch sees Vgs = -VREF and Vds near 0). `div_droop` now
+  measures about 3 V/s at every corner, which is the simulator's own floor (the decks'
+  `rshunt`); the hold time below that floor (junction and MIM leakage) is for measurement.
 
 ## Benches, corners and the table
 
@@ -98,6 +105,7 @@ tclsh tools/run.tcl -bench pump_ol -form short
 tclsh tools/run.tcl -bench reg_trip -mc 40 -mccorner tt_mm     # Monte Carlo, seeds 1..40, mismatch
 tclsh tools/run.tcl -bench reg_trip -mc 40 -mccorner mc_mm     # process and mismatch
 tclsh tools/run.tcl -form short -bench pump_load -extracted pump/layout/build/pv_pump_core/pv_pump_core_rc.spice
+tclsh tools/run.tcl -bench div_droop -corners tt_125 -def DIVHOLD=0   # a planted fault: -def sets a bench token
 tclsh tools/datasheet.tcl                                      # docs/datasheet.md from build/runs/*
 ```
 
@@ -128,7 +136,8 @@ netlist flattener, stress check through ngspice, netlist generator up to date), 
 suite (`make -C digital test`), the layout suite (`pump/layout/check.tcl`: DRC on both decks,
 LVS, layout check, planted layout faults, RC extraction), the driver suite (`driver/check.tcl`),
 the short form of every bench, an 8-seed mismatch Monte Carlo, the pump load line on the
-extracted layout, and the brief's planted fault: one pump capacitor, C4, halved in area. The
+extracted layout, the divider with its reset switch's far side grounded (a planted leak that
+`hv_drift` must catch at tt 125 C), and the brief's planted fault: one pump capacitor, C4, halved in area. The
 fault is drawn in the layout (`pump/layout/check.tcl`, `fault_core_half_c4`: LVS must report
 the property error), extracted like the good core, and the pump load line is run on that
 extracted netlist at ss/-40 C, where the pump has the least headroom; the test fails unless
