@@ -66,6 +66,29 @@ if {$corner_form ne ""} {
         lappend out "| [dict get $r id] | [dict get $r figure] | [dict get $r brief] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] | [dict get $r unit] | $worst | [join $cells { | }] |"
     }
     lappend out ""
+    # every (row, column) outside its limit, with its cause from spec/shortfalls.txt
+    # (row column run reason; the run tag of the corner form, or another run of the same column)
+    set why [dict create]
+    set h [open [file join $root spec shortfalls.txt]]
+    while {[gets $h l] >= 0} {
+        if {[regexp {^\s*(#|$)} $l]} continue
+        lassign $l id cn run
+        set reason [string trim [join [lrange $l 3 end]]]
+        if {$run eq $corner_form || ![dict exists $why $id $cn]} { dict set why $id $cn $reason }
+    }
+    close $h
+    set outside {}
+    foreach r $spec {
+        set id [dict get $r id]
+        foreach cn $cols {
+            set v [val $corner_form $cn $r]
+            if {[pv::judge $r $v] ne "FAIL"} continue
+            set reason [expr {[dict exists $why $id $cn] ? [dict get $why $id $cn] : "cause not yet recorded"}]
+            lappend outside "- $id at $cn: [fmt $v] [dict get $r unit] against [fmt [dict get $r min]] .. [fmt [dict get $r max]]. $reason"
+        }
+    }
+    lappend out "### Rows outside their limit ($corner_form form)" ""
+    lappend out {*}[expr {[llength $outside] ? $outside : [list "none"]}] ""
     set rev [lmap r $spec {expr {[dict get $r reason] ne "" ? "- [dict get $r id]: [dict get $r reason]" : [continue]}}]
     lappend out "Revised limits: [expr {[llength $rev] ? "" : "none; every row of the brief's table stands at the brief's figure."}]" {*}$rev ""
 }
