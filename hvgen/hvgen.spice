@@ -12,6 +12,12 @@
 XM1 ng PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1
 XM2 PB PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1
 XM3 VREF PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1
+* VREF filter: 1.8 pF to VSS. Without it VREF rose 11 mV above its settled value during the
+* benches' 0.5 us supply ramp to 3.63 V and fell 23 mV below it on the ramp to 2.97 V (every
+* corner), which the loop turned into 0.08 and 0.18 V on HV; with it both stay below 1 mV.
+* It slows the reference's settling after power-up: within 0.5 mV by 6.2 us at every corner
+* (EN waits 10 us).
+XCVR VREF VSS pv_cap_par side=21.2
 XM4 ng ng e1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 nf=1
 XM5 PB ng a2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 nf=1
 XR1 a2 e2 VSS sky130_fd_pr__res_xhigh_po w=1 l=27
@@ -26,9 +32,13 @@ XQ2G VSS VSS e2 sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQ2H VSS VSS e2 sky130_fd_pr__pnp_05v5_W0p68L0p68
 XR2 VREF e3 VSS sky130_fd_pr__res_xhigh_po w=1 l=203
 XQ3 VSS VSS e3 sky130_fd_pr__pnp_05v5_W0p68L0p68
-* start-up
+* start-up: the inverter XMSP/XMSN must hold su near 0 once VREF is up, at every corner and
+* supply. With XMSN 0.42/1 it did not at fs -40 C (weak NMOS at 1.18 V gate, PMOS at 2.4 V):
+* su rose to 0.95 V at VDD 3.63 V, XMS pulled extra current from PB and VREF rose with the
+* supply (0.074 V/V; the loop then regulated HV to 10.1 V). XMSN 2/1 keeps su below 0.04 V
+* (2.9-3.7 V, all 15 corners) and the cell still starts from a 1 us and a 100 us ramp.
 XMSP su VREF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1
-XMSN su VREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1
+XMSN su VREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
 XMS PB su VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1
 .ends pv_bgr
 
@@ -81,7 +91,7 @@ XI2 o1 OUT VDD18 VSS pv_inv wn=1 wp=2 l=0.5
 * EN must rise only after DIS has fallen (the generator delays it by three inverters): the
 * tap is never tied to VREF while HV is low.
 .subckt pv_div HV TAP RST DIS EN VREF VSS
-XCT TAP HV pv_cap_ser side=12.2
+XCT TAP HV pv_cap_ser side=12.29
 XCB TAP VSS pv_cap_par side=15.37
 XMR TAP DIS x VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 XMH VREF EN x VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1

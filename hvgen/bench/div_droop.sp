@@ -4,7 +4,7 @@
 * it ramps HV to 9.0 V and holds it for 2 ms. The comparator's input (pv_cmp, biased from the
 * bandgap as in the generator) hangs on the tap as in peakvolt_hvgen, so its gate and the
 * reset NMOS's drain junction are the tap's leakage paths.
-*   ratio      tap/HV just after the ramp (10 us)
+*   ratio      tap/HV just after the ramp (19 us)
 *   ratio_err  ratio against the drawn capacitor ratio Ctop/(Ctop+Cbot) (1 and 4 fF/um^2)
 *   tap_droop  fall of the tap over the 2 ms hold (V)
 *   hv_drift   the regulation point's drift this causes, referred to HV (V/s): the loop
@@ -16,19 +16,19 @@
 .include {PUMPNET}
 .include {ROOT}/hvgen/hvgen.spice
 VDD  vdd 0 pwl(0 0 200n 3.3)
-VRST rst 0 pwl(0 3.3 1u 3.3 1.01u 0)
+VRST rst 0 pwl(0 3.3 10u 3.3 10.01u 0)
 * EN (3.3 V): rises after RST/DIS has fallen, as in peakvolt_hvgen
-VENR enr 0 pwl(0 0 1.05u 0 1.06u 3.3)
-VHV  hv 0 pwl(0 0 1.5u 0 3u 9.0)
+VENR enr 0 pwl(0 0 10.05u 0 10.06u 3.3)
+VHV  hv 0 pwl(0 0 10.5u 0 12u 9.0)
 XBG  vdd 0 vref pb pv_bgr
 * {DIVHOLD} is vref; a planted fault grounds the reset switch's far side instead (-def DIVHOLD=0)
 XDIV hv tap rst rst enr {DIVHOLD} 0 pv_div
 XCMP tap vref pb out vdd 0 pv_cmp
 .option gmin=1e-15
 .control
-tran 50n 2.01m 0 2u
-meas tran tap0 find v(tap) at=10u
-meas tran tap1 find v(tap) at=2.01m
+tran 50n 2.019m 0 2u
+meas tran tap0 find v(tap) at=19u
+meas tran tap1 find v(tap) at=2.019m
 let ratio = tap0/9.0
 let ratio_drawn = (12.2*12.2*1)/(12.2*12.2*1 + 15.37*15.37*4)
 let ratio_err = ratio/ratio_drawn - 1

@@ -3,8 +3,9 @@
 .include {ROOT}/hvgen/hvgen.spice
 VDD  vdd 0 pwl(0 0 1u 3.3)
 XBG  vdd 0 vref pb pv_bgr
-* comparator input: slow ramp across VREF (4-14 us), then steps of +-50 mV around it
-VIN  inp 0 pwl(0 0 2u 1.0 4u 1.0 14u 1.6 15u 1.0 16u 1.0 16.001u {VSTEPHI} 19u {VSTEPHI} 19.001u {VSTEPLO})
+* comparator input: slow ramp across VREF (10-20 us, after the filtered reference has settled),
+* then steps of +-50 mV around it
+VIN  inp 0 pwl(0 0 8u 1.0 10u 1.0 20u 1.6 21u 1.0 22u 1.0 22.001u {VSTEPHI} 25u {VSTEPHI} 25.001u {VSTEPLO})
 XCMP inp vref pb out vdd 0 pv_cmp
 .control
 * reference against the clock supply (3.3 V +-10 %) and temperature, DC
@@ -15,13 +16,13 @@ let vref_dc = vr[1]
 echo vref_dc $&vref_dc > result.txt
 echo line_reg $&line_reg >> result.txt
 * temperature dependence: from the corner runs (tt at -40, 27, 125 C in the full form)
-tran 5n 22u
-meas tran vref avg v(vref) from=10u to=14u
-meas tran vtrip find v(inp) when v(out)=1.65 fall=1 td=4.1u
+tran 5n 28u
+meas tran vref avg v(vref) from=16u to=20u
+meas tran vtrip find v(inp) when v(out)=1.65 fall=1 td=10.1u
 let offset = vtrip - vref
-meas tran td_fall trig v(inp) val={VSTEPMID} rise=1 td=15.5u targ v(out) val=1.65 fall=1 td=15.5u
-meas tran td_rise trig v(inp) val={VSTEPMID} fall=1 td=18.5u targ v(out) val=1.65 rise=1 td=18.5u
-meas tran i_ref avg i(vdd) from=10u to=14u
+meas tran td_fall trig v(inp) val={VSTEPMID} rise=1 td=21.5u targ v(out) val=1.65 fall=1 td=21.5u
+meas tran td_rise trig v(inp) val={VSTEPMID} fall=1 td=24.5u targ v(out) val=1.65 rise=1 td=24.5u
+meas tran i_ref avg i(vdd) from=16u to=20u
 let i_ref = -i_ref
 echo vref $&vref >> result.txt
 echo offset $&offset >> result.txt

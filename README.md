@@ -43,7 +43,7 @@ reference thesis and papers are indexed in `../shared/reference/INDEX.md`.
   `MID` the intermediate rail (rectified from stage 2, clamped at VDD3V3 + Vsg by a PMOS that
   sinks the tap's current to ground). MID's reservoir sits between MID and HV, so MID follows
   HV's burst ripple and HV-MID stays steady; MID therefore also moves with any dip of HV, and it
-  settles on its clamp more slowly than HV after start-up (the benches measure from 24 us).
+  settles on its clamp more slowly than HV after start-up (the benches measure from 23.5 us after EN).
 - Devices: `sky130_fd_pr__pfet_g5v0d10v5`, `sky130_fd_pr__nfet_g5v0d10v5`,
   `sky130_fd_pr__cap_mim_m3_1` stacked over `sky130_fd_pr__cap_mim_m3_2`. Sizes in um:
   simulate with `.option scale=1u` and `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`.
@@ -87,6 +87,19 @@ ADAC [dphi1 dphi2 ddivrst dready] [ph1i ph2i drsti ready] dacb
   released with `HV` at 0 V. The control's periodic refresh (`div_rst` while `EN` is high) only
   pauses the pump: resetting the tap with HV up would move the regulation point. Keep `EN` low
   until HV has discharged before re-enabling (the discharge time is not characterised yet).
+- Power-up: `EN` must rise at least 10 us after `VDD3V3` is up. The tap is released when `EN`
+  rises, and its zero includes the comparator's input charge at that instant, which depends on
+  whether the reference and its bias have settled. Released at 1 us (the reference then took
+  1.2-1.7 us), `reg_trip` and `div_droop` saw the divider ratio spread by 1.3 % over the
+  corners and the threshold at sf 125 C 0.11 V lower; released after settling, the ratio
+  spreads by 0.13 %. The reference now carries a 1.8 pF filter (below) and settles within
+  0.5 mV by 6.2 us at every corner; the benches raise `EN` at 10 us.
+- The reference is filtered (1.8 pF from VREF to VSS): without it VREF rose 11 mV above its
+  settled value during the benches' 0.5 us ramp of `VDD3V3` to 3.63 V and fell 23 mV below it on
+  the ramp to 2.97 V, at every corner, and the loop followed (0.08 and 0.18 V on HV).
+- The regulated average sits above the comparator's trip by the packets the loop lets through
+  after the trip (0.10-0.23 V over the corners), so the divider places the trip at 8.88 V, 0.12 V
+  below 9.0 V; `reg_err` is the trip's error against 8.88 V.
 - The tap's only leak is its reset switch, and a leaking tap is pumped back up by HV: the
   regulation point drifts by I_leak/(C_tap*ratio). With the switch's far side grounded it
   drifted 270 V/s at tt 125 C and 1800 V/s at sf 125 C (`div_droop`), out of the band within
@@ -135,7 +148,8 @@ terminal pair, value and time are printed per run, and any violation fails the `
 netlist flattener, stress check through ngspice, netlist generator up to date), the digital
 suite (`make -C digital test`), the layout suite (`pump/layout/check.tcl`: DRC on both decks,
 LVS, layout check, planted layout faults, RC extraction), the driver suite (`driver/check.tcl`),
-the short form of every bench, an 8-seed mismatch Monte Carlo, the pump load line on the
+the closed loop (`hvgen_reg`) at the short form, the fast benches (`ref_cmp`, `reg_trip`,
+`div_droop`) at all 15 corners, an 8-seed mismatch Monte Carlo, the pump load line on the
 extracted layout, the divider with its reset switch's far side grounded (a planted leak that
 `hv_drift` must catch at tt 125 C), and the brief's planted fault: one pump capacitor, C4, halved in area. The
 fault is drawn in the layout (`pump/layout/check.tcl`, `fault_core_half_c4`: LVS must report
@@ -164,7 +178,7 @@ suites took 73 s (digital), 208 s (layout) and 477 s (driver), then the short fo
 - ngspice started two OpenMP threads per run whatever `OMP_NUM_THREADS` said; each run's
   `.spiceinit` now sets `num_threads=1`, as the runner already puts one run on every core.
 - The start-up, half of a closed-loop run's time points, is simulated once: `hvgen_reg` carries
-  the load and line steps after its steady-state window (52 us, was 2 x 32 us).
+  the load and line steps after its steady-state window (51.5 us after EN, was 2 x 32 us).
 - CI's short form skips the schematic `pump_load`: the load line is held on the extracted pump
   at the same corners (`make short` still runs it).
 - Tried and taken back: starting the short form and the Monte Carlo in the background before
