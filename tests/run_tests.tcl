@@ -184,7 +184,11 @@ if {!$quick} {
     # corner) runs in the full form only. The pump's load line is held on the extracted
     # layout below at the same corners (the table is held on the extracted pump); its
     # schematic short form runs in 'make short', not here, for CI time (README, "CI time").
-    bench benches.short_form_holds_table pass short -form short -skip drv_pattern,drv_lsflip,drv_pump,pump_load
+    # The fast benches (reference, comparator, threshold, divider: seconds a run) run at all
+    # 15 corners instead of the short form: a corner outside it can break them alone (the
+    # reference's start-up at fs -40 C left it 0.074 V/V line-sensitive, seen in the full form).
+    bench benches.short_form_holds_table pass short -form short -bench hvgen_reg
+    bench benches.full_corners_fast_benches_hold_table pass full_fast -form full -bench ref_cmp,reg_trip,div_droop
     bench mc.short_fixed_seed_holds_table pass mc_tt_mm -bench reg_trip -mc 8 -mccorner tt_mm
     set rc [file join $root pump layout build pv_pump_core pv_pump_core_rc.spice]
     bench extracted.short_form_holds_table pass short_rc -bench pump_load -form short -extracted $rc
