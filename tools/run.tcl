@@ -77,6 +77,14 @@ if {$opt(-extracted) ne ""} {
 # substitutions the benches may use
 set defs [list STAGES $P(stages) PUMPNET $pumpnet VSTEPHI 1.24 VSTEPLO 1.14 VSTEPMID 1.19 \
     ILOAD 1u CTRLSO [file join $root digital build pv_ctrl pv_ctrl.so] DIVHOLD vref]
+# the divider's drawn capacitor sides, read from the netlist so that div_droop's drawn ratio
+# cannot drift from pv_div
+set f [open [file join $root hvgen hvgen.spice]]; set hvnet [read $f]; close $f
+if {![regexp -line {^XCT TAP HV pv_cap_ser side=(\S+)} $hvnet -> divct]
+    || ![regexp -line {^XCB TAP VSS pv_cap_par side=(\S+)} $hvnet -> divcb]} {
+    puts stderr "hvgen/hvgen.spice: pv_div's XCT/XCB lines not found"; exit 2
+}
+lappend defs DIVCT $divct DIVCB $divcb
 foreach d $opt(-def) {
     if {![regexp {^(\w+)=(.*)$} $d -> k v]} { puts stderr "bad -def $d (want NAME=value)"; exit 2 }
     dict set defs $k $v

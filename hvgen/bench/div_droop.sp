@@ -30,8 +30,8 @@ tran 50n 2.019m 0 2u
 meas tran tap0 find v(tap) at=19u
 meas tran tap1 find v(tap) at=2.019m
 let ratio = tap0/9.0
-* pv_div draws XCT (series stack) 12.29 um square and XCB (parallel stack) 15.37 um square
-let ratio_drawn = (12.29*12.29*1)/(12.29*12.29*1 + 15.37*15.37*4)
+* pv_div's XCT (series stack) and XCB (parallel stack) sides, read from hvgen.spice by run.tcl
+let ratio_drawn = ({DIVCT}*{DIVCT}*1)/({DIVCT}*{DIVCT}*1 + {DIVCB}*{DIVCB}*4)
 let ratio_err = ratio/ratio_drawn - 1
 let tap_droop = tap0 - tap1
 let hv_drift = tap_droop/ratio/2.0e-3
