@@ -141,13 +141,7 @@ suite driver [list tclsh [file join $root driver check.tcl]]
 # spec/shortfalls.txt lists the (row, column, run) triples known to miss their limit, each
 # with its reason; they are printed as failing in every table. A bench run passes when every
 # failing pair is listed for it; a listed pair that now holds is reported, so the list is kept true.
-set shortfalls {}
-set f [open [file join $root spec shortfalls.txt]]
-while {[gets $f l] >= 0} {
-    if {[regexp {^\s*(#|$)} $l]} continue
-    lappend shortfalls [lrange $l 0 2]
-}
-close $f
+set shortfalls [lmap x [pv::read_shortfalls [file join $root spec shortfalls.txt]] {lrange $x 0 2}]
 proc read_pairs {file} {
     set out {}
     if {![file exists $file]} { return $out }

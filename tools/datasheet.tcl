@@ -37,13 +37,10 @@ lappend out "Limits are from \`spec/spec.txt\`; the brief's figure stands beside
 # every (row, column) outside its limit gets its cause from spec/shortfalls.txt (row column
 # run reason): the entry of the same run, else one of another run for the same column
 set why [dict create]
-set h [open [file join $root spec shortfalls.txt]]
-while {[gets $h l] >= 0} {
-    if {[regexp {^\s*(#|$)} $l]} continue
-    lassign $l id cn run
-    dict set why $id $cn $run [string trim [join [lrange $l 3 end]]]
+foreach x [pv::read_shortfalls [file join $root spec shortfalls.txt]] {
+    lassign $x id cn run reason
+    dict set why $id $cn $run $reason
 }
-close $h
 proc cause {id cn run} {
     if {![dict exists $::why $id $cn]} { return "cause not yet recorded" }
     set w [dict get $::why $id $cn]

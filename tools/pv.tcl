@@ -43,6 +43,19 @@ proc pv::read_spec {file} {
     return $rows
 }
 
+# ---------------------------------------------------------------- known shortfalls
+# spec/shortfalls.txt: lines "row column run reason..."; returns {row column run reason} items.
+proc pv::read_shortfalls {file} {
+    set out {}
+    set f [open $file]
+    while {[gets $f l] >= 0} {
+        if {[regexp {^\s*(#|$)} $l]} continue
+        lappend out [list {*}[lrange $l 0 2] [string trim [join [lrange $l 3 end]]]]
+    }
+    close $f
+    return $out
+}
+
 # ---------------------------------------------------------------- results
 # result file: lines "name value"; later lines win.
 proc pv::read_results {file} {
