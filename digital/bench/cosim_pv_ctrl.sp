@@ -24,6 +24,14 @@ adac [dphi1 dphi2 ddivrst dready] [phi1 phi2 div_rst ready] dacb
 set noaskquit
 tran 0.5n 800n
 let nerr = 0
+* a meas that finds nothing keeps the vector's earlier value: each starts outside its window,
+* so a measurement that finds nothing fails its check (never a silent pass)
+let tdiv = -1
+let tphi = -1
+let trdy = -1
+let p1max = 99
+let p2max = 99
+let p1pre = 99
 meas tran tdiv when v(div_rst)=0.9 fall=1
 meas tran tphi when v(phi1)=0.9 rise=1
 meas tran trdy when v(ready)=0.9 rise=1

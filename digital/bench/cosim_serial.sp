@@ -70,9 +70,12 @@ tran 0.1n 260n
 * expected word A6: bit order ot1 ot0 rt1 rt0 sel3 sel2 sel1 sel0 = 1 0 1 0 0 1 1 0
 let nerr = 0
 let nchk = 0
+* each measured vector is set outside its window before its meas: a meas that finds nothing
+* keeps that value and fails its check (never a silent pass)
 echo "# node time_ns volts expected_level" > cosim_serial.result
 * before strobe: all latched outputs 0 -> inverter outputs high
 foreach node y_sel0 y_sel1 y_sel2 y_sel3 y_rt0 y_rt1 y_ot0 y_ot1
+  let vpre = -1
   meas tran vpre find v($node) at=175n
   let nchk = nchk + 1
   if vpre < 1.6
@@ -80,6 +83,7 @@ foreach node y_sel0 y_sel1 y_sel2 y_sel3 y_rt0 y_rt1 y_ot0 y_ot1
   end
   echo "$node 175 $&vpre high" >> cosim_serial.result
 end
+let vsdo = -1
 meas tran vsdo find v(sdo) at=175n
 let nchk = nchk + 1
 if vsdo < 1.6
@@ -90,6 +94,7 @@ echo "sdo 175 $&vsdo high" >> cosim_serial.result
 set hinodes = ( y_sel0 y_sel3 y_rt0 y_ot0 )
 set lonodes = ( y_sel1 y_sel2 y_rt1 y_ot1 )
 foreach node $hinodes
+  let vpost = -1
   meas tran vpost find v($node) at=250n
   let nchk = nchk + 1
   if vpost < 1.6
@@ -98,6 +103,7 @@ foreach node $hinodes
   echo "$node 250 $&vpost high" >> cosim_serial.result
 end
 foreach node $lonodes
+  let vpost = 99
   meas tran vpost find v($node) at=250n
   let nchk = nchk + 1
   if vpost > 0.2

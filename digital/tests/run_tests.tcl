@@ -94,11 +94,21 @@ foreach {dir want} {
 }
 
 # ---- 4. ngspice co-simulation bench (nominal must pass, fault build must fail) ----
-proc cosim {dir bench so} {
+# bench: a bench of bench/, or a path to a bench file (a planted variant); edit: a string
+# map applied to the bench text (planted faults in the stimulus)
+proc cosim {dir bench so {edit {}}} {
     global pdk
     if {![file exists $dir/$so]} { return [list ERROR "missing $dir/$so"] }
-    file copy -force bench/$bench.sp $dir/
+    set fh [open bench/$bench.sp]; set t [read $fh]; close $fh
+    if {[llength $edit]} {
+        set t2 [string map $edit $t]
+        if {$t2 eq $t} { return [list ERROR "planted edit did not apply: $edit"] }
+        set t $t2
+    }
+    set fh [open $dir/$bench.sp w]; puts -nonewline $fh $t; close $fh
     file copy -force $pdk/sky130A/libs.tech/combined/spinit $dir/.spiceinit
+    # one thread per ngspice run (ngspice otherwise starts two OpenMP threads)
+    set fh [open $dir/.spiceinit a]; puts $fh "set num_threads=1"; close $fh
     set fh [open $dir/pdk.inc w]
     puts $fh ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice tt"
     puts $fh ".include $pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -122,6 +132,13 @@ foreach {dir bench so want label} {
     lassign [cosim $dir $bench $so] got line
     verdict [expr {$got eq $want}] $label $line
 }
+# planted: EN held low, so div_rst never falls, phi1 never rises and ready never comes: the
+# bench's meas lines find nothing and it must FAIL (a meas that finds nothing is never a pass)
+file mkdir build/pv_ctrl_nomeas
+catch {file copy -force build/pv_ctrl/pv_ctrl.so build/pv_ctrl_nomeas/}
+lassign [cosim build/pv_ctrl_nomeas cosim_pv_ctrl pv_ctrl.so \
+    {"ven   en     0 pwl(0 0 20n 0 20.1n 1.8)" "ven   en     0 0"}] got line
+verdict [expr {$got eq "FAIL"}] "cosim pv_ctrl meas finds nothing (EN held low) fails" $line
 
 puts "$npass passed, $nfail failed"
 exit [expr {$nfail > 0}]
