@@ -1,13 +1,13 @@
 #!/usr/bin/env tclsh
 # Run the benches named in the specification table at a corner form (or a Monte Carlo),
 # hold every measured figure against the table and print it beside the brief's figure.
-# usage: tclsh tools/run.tcl ?-form typ|short|full? ?-bench name,...? ?-build dir?
+# usage: tclsh tools/run.tcl ?-form typ|short|rc|full? ?-bench name,...? ?-build dir?
 #        ?-spec file? ?-set pump_param=value ...? ?-tag name? ?-skip name,...?
 #        ?-mc N -mccorner tt_mm|mc_mm? ?-seed0 K? ?-extracted rc.spice?
 #        ?-corners corner_temp,...? ?-def NAME=value ...?
 #   -set   regenerates the pump netlist into the build folder with a changed parameter
 #          (planted faults); the committed netlist is not touched.
-#   -mc    N fixed-seed runs (seeds seed0..seed0+N-1, default seed0 = 1) at 27 C with
+#   -mc    N fixed-seed runs (seeds seed0..seed0+N-1, default seed0 = 1) at @mc_temp (spec) with
 #          mismatch (tt_mm) or process + mismatch (mc_mm); every seed is held against
 #          the table and the mean, sigma and worst case are printed.
 #   -extracted  replaces the schematic pv_pump_core by the RC-extracted layout netlist
@@ -16,7 +16,13 @@
 #          faults in a bench's instruments or wiring, e.g. -def DIVHOLD=0).
 #   -corners  runs only the listed columns (e.g. ss_27,tt_27) instead of a form; the run
 #          folder's tag is 'corners' unless -tag is given.
-#   exit status: 0 when every measured row passes and every run produced results.
+#   A row whose bench ran in a column and gave no value there is NOT MEASURED and fails
+#   ('n/m!'; written to fails.txt with the value n/m), as a row outside its limit does.
+#   In Monte Carlo runs the row hv_reg_mc (bench @mc_rail) is computed here: each seed's
+#   regulation trip (reg_trip's hv_trip) plus the loop's overshoot above its trip at tt 27 C
+#   without mismatch (hvgen_reg's vhv - reg_trip's hv_trip, read from the summary of the
+#   typ, short or full form run before; without them the row is not measured).
+#   exit status: 0 when every row that should be measured passes and every run produced results.
 set here [file dirname [file normalize [info script]]]
 source [file join $here pv.tcl]
 set root $pv::root
@@ -32,7 +38,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
 if {$opt(-mc) > 0} {
     set corners {}
     for {set s $opt(-seed0)} {$s < $opt(-seed0) + $opt(-mc)} {incr s} {
-        lappend corners [list $opt(-mccorner) 27 $s]
+        lappend corners [list $opt(-mccorner) [dict get $pv::conditions mc_temp] $s]
     }
     set tag mc_$opt(-mccorner)
 } elseif {$opt(-corners) ne ""} {
@@ -76,7 +82,7 @@ if {$opt(-extracted) ne ""} {
 }
 # substitutions the benches may use
 set defs [list STAGES $P(stages) PUMPNET $pumpnet VSTEPHI 1.24 VSTEPLO 1.14 VSTEPMID 1.19 \
-    ILOAD 1u CTRLSO [file join $root digital build pv_ctrl pv_ctrl.so] DIVHOLD vref]
+    ILOAD [dict get $pv::conditions iload] CTRLSO [file join $root digital build pv_ctrl pv_ctrl.so] DIVHOLD vref]
 # the divider's drawn capacitor sides, read from the netlist so that div_droop's drawn ratio
 # cannot drift from pv_div
 set f [open [file join $root hvgen hvgen.spice]]; set hvnet [read $f]; close $f
@@ -157,7 +163,44 @@ foreach j $jobs {
     lappend stressrep [list $key $s]
 }
 
+# Monte Carlo: the regulated rail of each seed (row hv_reg_mc) = its trip + the loop's overshoot
+# at the nominal corner (tt 27 C), from the closed loop and the trip bench of an earlier form
+set overshoot ""
+if {$opt(-mc) > 0 && "reg_trip" in $benches} {
+    set nom [dict create]
+    foreach form {typ short full full_fast} {
+        set sf [file join $opt(-build) runs $form summary.txt]
+        if {![file exists $sf]} continue
+        set h [open $sf]
+        while {[gets $h l] >= 0} {
+            lassign $l cn b m v
+            if {$cn eq "tt_27" && "$b $m" in {{hvgen_reg vhv} {reg_trip hv_trip}} && ![dict exists $nom $b]} {
+                dict set nom $b [list $v $form]
+            }
+        }
+        close $h
+    }
+    if {[dict exists $nom hvgen_reg] && [dict exists $nom reg_trip]} {
+        lassign [dict get $nom hvgen_reg] vhv f1
+        lassign [dict get $nom reg_trip] trip f2
+        set overshoot [expr {$vhv - $trip}]
+        puts [format "hv_reg_mc: loop overshoot at tt 27 C %.4f V (vhv %.4f V from the %s form, hv_trip %.4f V from the %s form)" $overshoot $vhv $f1 $trip $f2]
+        dict for {cn bb} $res {
+            if {[dict exists $bb reg_trip hv_trip]} {
+                dict set res $cn reg_trip hv_rail [expr {[dict get $bb reg_trip hv_trip] + $overshoot}]
+            }
+        }
+    } else {
+        puts "hv_reg_mc: not measured: no closed-loop (hvgen_reg vhv) and trip (reg_trip hv_trip) figures at tt_27 in build/runs/{typ,short,full,full_fast}: run the short form of hvgen_reg first"
+    }
+}
 proc rowvalue {r cn} { pv::row_value $r $::res $cn $::pumpnet }
+# should this run have measured the row? (its bench ran; hv_reg_mc in a Monte Carlo of reg_trip)
+proc should_measure {r} {
+    set b [dict get $r bench]
+    if {$b eq "@mc_rail"} { return [expr {$::opt(-mc) > 0 && "reg_trip" in $::benches}] }
+    return [expr {$b in $::benches}]
+}
 proc fmt {v} { if {$v eq ""} { return "-" }; return [format %.4g $v] }
 set cols [lmap c $corners {colname $c}]
 set fails 0
@@ -173,7 +216,7 @@ if {$opt(-mc) == 0} {
 foreach r $spec {
     set b [dict get $r bench]
     # a row is shown when its bench ran (or it is computed), or it belongs to the brief
-    set ran [expr {$b eq "*" || [string match @* $b] || $b in $benches}]
+    set ran [expr {$b eq "@mc_rail" ? [should_measure $r] : ($b eq "*" || [string match @* $b] || $b in $benches)}]
     if {!$ran && ([dict get $r kind] ne "brief" || $opt(-bench) ne "")} continue
     set lim "[fmt [dict get $r min]] .. [fmt [dict get $r max]] [dict get $r unit]"
     set line [format "%-10s %-46s %-15s %-19s " [dict get $r id] [string range [dict get $r figure] 0 45] \
@@ -181,22 +224,25 @@ foreach r $spec {
     set vals {}
     set nf 0
     foreach cn $cols {
-        if {[dict exists $aborted $cn] && ($b eq "*" || [dict exists $aborted $cn $b])} {
+        set ab [expr {$b eq "@mc_rail" ? "reg_trip" : $b}]
+        if {[dict exists $aborted $cn] && ($b eq "*" || [dict exists $aborted $cn $ab])} {
             if {$opt(-mc) == 0} { append line [format "%-11s" abort] }
             continue
         }
         set v [rowvalue $r $cn]
         set j [pv::judge $r $v]
-        if {$j eq "FAIL"} { incr fails; incr nf; lappend failed [list [dict get $r id] $cn $v] }
+        # not measured where it should have been: a failure, never a pass
+        set nm [expr {$j eq "NOT MEASURED" && [should_measure $r]}]
+        if {$j eq "FAIL" || $nm} { incr fails; incr nf; lappend failed [list [dict get $r id] $cn [expr {$nm ? "n/m" : $v}]] }
         if {$j eq "PASS"} { lappend held [list [dict get $r id] $cn $v] }
         if {$v ne ""} { lappend vals $v }
         if {$opt(-mc) == 0} {
-            append line [format "%-11s" [expr {$j eq "NOT MEASURED" ? "n/m" : "[fmt $v][expr {$j eq "FAIL" ? "!" : ""}]"}]]
+            append line [format "%-11s" [expr {$j eq "NOT MEASURED" ? ($nm ? "n/m!" : "n/m") : "[fmt $v][expr {$j eq "FAIL" ? "!" : ""}]"}]]
         }
     }
     if {$opt(-mc) > 0} {
         set n [llength $vals]
-        if {$n == 0} { append line "n/m"; puts $line; continue }
+        if {$n == 0} { append line [expr {$nf ? "n/m! ($nf seeds not measured)" : "n/m"}]; puts $line; continue }
         set mean [expr {[tcl::mathop::+ {*}$vals]/double($n)}]
         set var 0.0
         foreach v $vals { set var [expr {$var + ($v-$mean)**2}] }
@@ -207,7 +253,7 @@ foreach r $spec {
     puts $line
     incr rows_shown
 }
-puts "(! = outside our limit; n/m = not measured in this release)"
+puts "(! = outside our limit; n/m! = not measured where its bench ran: a failure; n/m = its bench did not run here)"
 puts ""
 puts "worst stress per bench and run (device, pair, value, limit, time):"
 foreach sr $stressrep {
