@@ -8,15 +8,51 @@ namespace eval pv {
     variable pdk  [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     variable lib  [file join $pdk sky130A libs.tech combined sky130.lib.spice]
     variable spinit [file join $pdk sky130A libs.tech combined spinit]
-    # stress limits (V): brief's Vgs/Vds, our Vgd/Vbs, MIM layer, well to substrate
-    variable limits [dict create gs 5.5 ds 10.5 gd 5.5 bs 5.5 mim 5.0 well 11.0]
-    # corner sets
-    variable forms [dict create \
-        typ   {{tt 27}} \
-        short {{tt 27} {ss -40} {ff 125}} \
-        full  {{tt 27} {tt -40} {tt 125} {ff -40} {ff 27} {ff 125} {ss -40} {ss 27} {ss 125}
-               {fs -40} {fs 27} {fs 125} {sf -40} {sf 27} {sf 125}}]
+    variable specfile [file join $root spec spec.txt]
+    variable unmetfile [file join $root spec shortfalls.txt]
 }
+
+# ---------------------------------------------------------------- conditions
+# The '@name | value | unit | what' lines of spec/spec.txt: dict name -> value.
+proc pv::read_conditions {file} {
+    set c [dict create]
+    set f [open $file]
+    set n 0
+    while {[gets $f line] >= 0} {
+        incr n
+        if {![regexp {^\s*@(\w+)\s*\|(.*)$} $line -> k rest]} continue
+        set cols [lmap x [split $rest |] {string trim $x}]
+        if {[llength $cols] < 3} { error "$file:$n: expected '@name | value | unit | what'" }
+        if {[dict exists $c $k]} { error "$file:$n: condition @$k given twice" }
+        dict set c $k [lindex $cols 0]
+    }
+    close $f
+    return $c
+}
+# stress limits (V) and corner forms, from the conditions of the specification table:
+#   limits: pair -> limit (gs ds gd bs: MOSFET terminal pairs, well: n-well to substrate,
+#   mim: each MIM layer); forms: name -> {{corner temp} ...} (full: every corner at every
+#   temperature, tt at 27 C first)
+proc pv::load_conditions {} {
+    variable specfile; variable conditions; variable limits; variable forms
+    set conditions [read_conditions $specfile]
+    set limits [dict create]
+    foreach k {gs ds gd bs mim well} { dict set limits $k [dict get $conditions stress_$k] }
+    set full {{tt 27}}
+    foreach c [dict get $conditions corners] {
+        foreach t [dict get $conditions temps] {
+            if {"$c $t" ne "tt 27"} { lappend full [list $c $t] }
+        }
+    }
+    set forms [dict create full $full]
+    foreach {f k} {typ form_typ short form_short rc form_rc} {
+        dict set forms $f [lmap x [dict get $conditions $k] {
+            if {![regexp {^(\w+)_(-?\d+)$} $x -> pc pt]} { error "spec: bad corner '$x' in @$k" }
+            list $pc $pt
+        }]
+    }
+}
+pv::load_conditions
 
 # ---------------------------------------------------------------- spec table
 proc pv::num {s} {
@@ -31,7 +67,7 @@ proc pv::read_spec {file} {
     set n 0
     while {[gets $f line] >= 0} {
         incr n
-        if {[regexp {^\s*(#|$)} $line]} continue
+        if {[regexp {^\s*(#|@|$)} $line]} continue
         set c [lmap x [split $line |] {string trim $x}]
         if {[llength $c] != 10} { error "$file:$n: expected 10 columns, got [llength $c]" }
         lassign $c id fig brief min max unit reason bench meas kind
@@ -43,17 +79,86 @@ proc pv::read_spec {file} {
     return $rows
 }
 
-# ---------------------------------------------------------------- known shortfalls
-# spec/shortfalls.txt: lines "row column run reason..."; returns {row column run reason} items.
-proc pv::read_shortfalls {file} {
+# ---------------------------------------------------------------- the unmet list
+# spec/shortfalls.txt: one entry a line, 'id | kind | where | best | cause'.
+#   kind figure     a figure outside its limit; where = 'row column run' (column: a corner
+#                   such as ss_-40, or a Monte Carlo seed such as s20; run: the run's tag)
+#   kind attempt    a recorded attempt at a listed figure; where = the figure's 'row column run'
+#   kind not built  something of the brief not built yet; where is one of
+#                   file <path>            a file of the repository (absent while not built)
+#                   cell <name>            a layout: no tracked file '.../layout/.../<name>.*'
+#                   subckt <name>          a circuit: no tracked netlist defines it
+#                   fault <name>           a planted fault: no tracked Tcl script names it
+#                   row <row> <col|*> <run>  a row not measured in that run
+#                   bench <bench> <run>    a bench not run in that run
+# Returns a list of dicts (id kind where best cause line); errors on a malformed entry.
+proc pv::read_unmet {file} {
     set out {}
     set f [open $file]
+    set n 0
+    set ids {}
     while {[gets $f l] >= 0} {
+        incr n
         if {[regexp {^\s*(#|$)} $l]} continue
-        lappend out [list {*}[lrange $l 0 2] [string trim [join [lrange $l 3 end]]]]
+        # four fields, then the cause (which may hold '|')
+        if {![regexp {^([^|]*)\|([^|]*)\|([^|]*)\|([^|]*)\|(.*)$} $l -> id kind where best cause]} {
+            error "$file:$n: expected 'id | kind | where | best | cause'"
+        }
+        foreach v {id kind where best cause} { set $v [string trim [set $v]] }
+        if {$id eq "" || [regexp {\s} $id]} { error "$file:$n: bad id '$id'" }
+        if {$id in $ids} { error "$file:$n: id $id given twice" }
+        lappend ids $id
+        if {$kind ni {figure attempt {not built}}} { error "$file:$n: kind must be figure, attempt or not built, not '$kind'" }
+        if {$cause eq ""} { error "$file:$n: entry $id has no cause" }
+        set w [regexp -all -inline {\S+} $where]
+        if {$kind in {figure attempt}} {
+            if {[llength $w] != 3} { error "$file:$n: a $kind's where is 'row column run', not '$where'" }
+        } else {
+            set ok [switch -- [lindex $w 0] {
+                file - cell - subckt - fault { expr {[llength $w] == 2} }
+                row { expr {[llength $w] == 4} }
+                bench { expr {[llength $w] == 3} }
+                default { expr 0 }
+            }]
+            if {!$ok} { error "$file:$n: a 'not built' where is file|cell|subckt|fault <name>, row <row> <col> <run> or bench <bench> <run>, not '$where'" }
+        }
+        lappend out [dict create id $id kind $kind where $w best $best cause $cause line $n]
     }
     close $f
     return $out
+}
+# The (row column run) triples of the figures the list names as outside their limit or not
+# measured: every 'figure' entry, and every 'not built' row entry (column '*' = any).
+proc pv::unmet_triples {entries} {
+    set out {}
+    foreach e $entries {
+        set w [dict get $e where]
+        switch -- [dict get $e kind] {
+            figure { lappend out $w }
+            {not built} { if {[lindex $w 0] eq "row"} { lappend out [lrange $w 1 3] } }
+        }
+    }
+    return $out
+}
+# Is (row column run) on the list? ('*' in a listed column matches any column)
+proc pv::listed {triples row col run} {
+    foreach t $triples {
+        lassign $t r c u
+        if {$r eq $row && $u eq $run && ($c eq $col || $c eq "*")} { return 1 }
+    }
+    return 0
+}
+# One line per entry and a count per kind, as CI prints them before its count line.
+proc pv::format_unmet {entries} {
+    set L {}
+    set count [dict create figure 0 attempt 0 {not built} 0]
+    foreach e $entries { dict incr count [dict get $e kind] }
+    lappend L "unmet list (spec/shortfalls.txt): [llength $entries] entries: [dict get $count figure] figure, [dict get $count {not built}] not built, [dict get $count attempt] attempt"
+    foreach e $entries {
+        lappend L [format "  %-26s %-9s %-40s %-16s %s" [dict get $e id] [dict get $e kind] \
+            [join [dict get $e where]] [dict get $e best] [dict get $e cause]]
+    }
+    return $L
 }
 
 # ---------------------------------------------------------------- results
@@ -427,6 +532,12 @@ proc pv::row_value {r res cn pumpnet} {
             return $v
         }
         @layout_area { return [layout_area $m] }
+        @mc_rail {
+            # the regulated rail of a Monte Carlo seed: its trip plus the loop's overshoot
+            # at that corner without mismatch (tools/run.tcl writes it as reg_trip's hv_rail)
+            if {[dict exists $res $cn reg_trip $m]} { return [dict get $res $cn reg_trip $m] }
+            return ""
+        }
         @footprint {
             set fp [footprint [parse_files $pumpnet] pv_pump_core]
             return [expr {[dict get $fp total]*1e-6}]
@@ -434,4 +545,58 @@ proc pv::row_value {r res cn pumpnet} {
     }
     if {[dict exists $res $cn $b $m]} { return [dict get $res $cn $b $m] }
     return ""
+}
+
+# ---------------------------------------------------------------- the unmet list kept true
+# Tracked files of the repository (git ls-files; all files under root when it is not a git
+# checkout), relative paths.
+proc pv::tracked_files {} {
+    variable root
+    if {![catch {exec git -C $root ls-files} out]} { return [split [string trim $out] \n] }
+    set out {}
+    set dirs [list $root]
+    while {[llength $dirs]} {
+        set d [lindex $dirs 0]; set dirs [lrange $dirs 1 end]
+        foreach f [glob -nocomplain -directory $d *] {
+            if {[file isdirectory $f]} { if {[file tail $f] ni {build .git}} { lappend dirs $f } } \
+            else { lappend out [string range $f [string length $root]+1 end] }
+        }
+    }
+    return $out
+}
+# Does the thing a 'not built' entry (file, cell, subckt or fault) names exist now? Returns the
+# evidence (a path) when it does, "" when it does not; row and bench entries are judged against
+# the runs (tests/run_tests.tcl) and return "" here.
+proc pv::built_evidence {where tracked} {
+    variable root
+    lassign $where form name
+    switch -- $form {
+        file { return [expr {[file exists [file join $root $name]] ? $name : ""}] }
+        cell {
+            foreach f $tracked {
+                if {[regexp "(^|/)layout/(.*/)?[string map {. \\.} $name](\\.|/)" $f]} { return $f }
+            }
+        }
+        subckt {
+            foreach f $tracked {
+                if {![regexp {\.(spice|sp|cir|inc|cdl)$} $f]} continue
+                set h [open [file join $root $f]]; set t [read $h]; close $h
+                if {[regexp -nocase -line "^\\s*\\.subckt\\s+[string map {. \\.} $name](\\s|$)" $t]} { return $f }
+            }
+        }
+        fault {
+            foreach f $tracked {
+                if {![string match *.tcl $f]} continue
+                set h [open [file join $root $f]]; set t [read $h]; close $h
+                if {[regexp "\\m[string map {. \\.} $name]\\M" $t]} { return $f }
+            }
+        }
+    }
+    return ""
+}
+# Print the unmet list (used by the test runner and by .ci/run when the runner died early).
+proc pv::print_unmet {} {
+    variable unmetfile
+    if {[catch {read_unmet $unmetfile} e]} { puts "unmet list unreadable: $e"; return }
+    foreach l [format_unmet $e] { puts $l }
 }
