@@ -89,18 +89,38 @@ proc pv::make_cts {name w l nf} {
     set gsp 1.3
     set gx0 [expr {$rx0-$ne-$gsp-0.6}]; set gx1 [expr {$rx1+$ne+$gsp+0.6}]
     set gy0r [expr {$ry0-$ne-$gsp-0.6}]; set gy1r [expr {$ry1+$ne+$gsp+0.6}]
-    if {!($pv::fault eq "no_guard" && $name eq "pv_cts") && $name ne "pv_cts_noguard"} {
+    if {$pv::fault eq "guard_gap" && $name eq "pv_cts"} {
+        # planted fault "guard_gap": the guard ring's south bar omitted (west, east
+        # and north bars drawn as by pv::ring): a partial ring
+        tapbar p $gx0 [expr {$gy1r-0.6}] $gx1 $gy1r
+        tapbar p $gx0 $gy0r [expr {$gx0+0.6}] $gy1r
+        tapbar p [expr {$gx1-0.6}] $gy0r $gx1 $gy1r
+    } elseif {!($pv::fault eq "no_guard" && $name eq "pv_cts") && $name ne "pv_cts_noguard"} {
         ring p $gx0 $gy0r $gx1 $gy1r
     }
-    # pins at the outer edges (met2 over the rings)
-    pin a m3 $gx0 -0.2 [expr {$gx0+0.5}] 0.2
+    # pins at the outer edges (met2 over the rings); planted fault "pin_swap": the
+    # labels (ports) a and b exchanged, the drawing unchanged
+    set pa a; set pb b
+    if {$pv::fault eq "pin_swap" && $name eq "pv_cts"} { set pa b; set pb a }
+    pin $pa m3 $gx0 -0.2 [expr {$gx0+0.5}] 0.2
     rect m3 $gx0 -0.2 $xl 0.2
-    pin b m2 [expr {$gx1-0.5}] [expr {$yb-0.14}] $gx1 [expr {$yb+0.14}]
+    pin $pb m2 [expr {$gx1-0.5}] [expr {$yb-0.14}] $gx1 [expr {$yb+0.14}]
     rect m2 $xr [expr {$yb-0.14}] $gx1 [expr {$yb+0.14}]
-    # planted fault "spacing": a met1 patch 0.10 um from the guard-ring met1 (rule 0.14)
-    if {$pv::fault eq "spacing" && $name eq "pv_cts"} {
+    # planted fault "spacing" / "spacing=G": a met1 patch G um (default 0.10) right of
+    # the guard ring's west met1 bar (rule m1.2: 0.14 um). The patch carries an mcon
+    # (li-met1 contact), so it is not floating met1 (KLayout's floating_met rule m1.x
+    # would otherwise flag it whatever the gap).
+    if {[regexp {^spacing(?:=([0-9.]+))?$} $pv::fault -> gap] && $name eq "pv_cts"} {
+        if {$gap eq ""} { set gap 0.10 }
         set ym [expr {$gy0r+2.0}]
-        rect m1 [expr {$gx0+0.5+0.1}] [expr {$ym-0.2}] [expr {$gx0+0.5+0.1+0.5}] [expr {$ym+0.2}]
+        set px0 [expr {$gx0+0.5+$gap}]
+        # every coordinate on the 0.005 um manufacturing grid
+        foreach v [list $px0 [expr {$ym-0.2}]] {
+            set q [expr {$v/0.005}]
+            if {abs($q-round($q)) > 1e-6} { error "spacing fault: $v um is off the 0.005 um grid" }
+        }
+        rect m1 $px0 [expr {$ym-0.2}] [expr {$px0+0.5}] [expr {$ym+0.2}]
+        rect mcon [expr {$px0+0.09}] [expr {$ym-0.16}] [expr {$px0+0.41}] [expr {$ym+0.16}]
     }
     set cts_geo($name) [list $gx0 $gy0r $gx1 $gy1r]
     return $name
