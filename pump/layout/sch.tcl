@@ -1,15 +1,29 @@
 #!/usr/bin/env tclsh
 # Write a flat, parameter-expanded copy of a subckt of pump/pump_core.spice for
 # netgen (the committed netlist uses {param} expressions and nested subckts).
-# usage: tclsh sch.tcl subckt out.spice ?name=value ...?  (parameter overrides of the subckt)
+# usage: tclsh sch.tcl subckt out.spice ?name=value ...? ?-scalew device factor ...?
+#   name=value: parameter overrides of the subckt
+#   -scalew device factor: multiply the W of one device by factor (device = its
+#     instance path below the subckt as in pump_core.spice, dots between levels,
+#     any case, e.g. XM or XT4.XM); the LVS property gates of check.tcl use it
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. tools pv.tcl]
 lassign $argv sub out
+set scalew {}
+set args {}
+for {set i 2} {$i < [llength $argv]} {incr i} {
+    if {[lindex $argv $i] eq "-scalew"} {
+        set dev [string tolower [lindex $argv [incr i]]]
+        set fac [lindex $argv [incr i]]
+        if {![string is double -strict $fac] || $fac <= 0} { puts stderr "sch.tcl: -scalew $dev: bad factor '$fac'"; exit 1 }
+        dict set scalew $dev $fac
+    } else { lappend args [lindex $argv $i] }
+}
 set subs [pv::parse_files [list [file join $here .. pump_core.spice]]]
 set sub [string tolower $sub]
 set ports [dict get $subs $sub ports]
 set scope [pv::eval_params [dict get $subs $sub defaults] {}]
-foreach kv [lrange $argv 2 end] {
+foreach kv $args {
     lassign [split $kv =] k v
     dict set scope [string tolower $k] $v
 }
@@ -28,8 +42,20 @@ foreach d $devs {
         lappend nodes [string map {. _} $n]
     }
     set pl {}
+    set lp [string tolower $path]
+    if {[dict exists $scalew $lp]} {
+        if {![dict exists $pv w]} { puts stderr "sch.tcl: -scalew: device $path has no w"; exit 1 }
+        dict set pv w [expr {[dict get $pv w]*[dict get $scalew $lp]}]
+        dict unset scalew $lp
+    }
     foreach k {w l} { if {[dict exists $pv $k]} { lappend pl "$k=[dict get $pv $k]" } }
     puts $f "X[string map {. _} $path] [join $nodes] $model [join $pl]"
 }
 puts $f ".ends $sub"
 close $f
+# a -scalew device that was not found is an error (the gate would test nothing)
+if {[dict size $scalew]} {
+    file delete $out
+    puts stderr "sch.tcl: -scalew: no device [join [dict keys $scalew] {, }] in $sub"
+    exit 1
+}
