@@ -405,9 +405,10 @@ proc pv::run_status {dir {rc 0}} {
 
 # Area of a laid-out cell (mm^2) from the bounding box the layout flow writes
 # (pump/layout/build/<cell>/<cell>.bbox: "bbox_um x0 y0 x1 y1"); "" when not built.
-proc pv::layout_area {cell} {
+# An optional file reads that bounding-box file instead (pump/layout/check.tcl's area gate).
+proc pv::layout_area {cell {file ""}} {
     variable root
-    set f [file join $root pump layout build $cell $cell.bbox]
+    set f [expr {$file ne "" ? $file : [file join $root pump layout build $cell $cell.bbox]}]
     if {![file exists $f]} { return "" }
     set h [open $f]; lassign [read $h] - x0 y0 x1 y1; close $h
     return [expr {($x1-$x0)*($y1-$y0)*1e-6}]
