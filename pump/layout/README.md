@@ -34,12 +34,35 @@ the core area against the brief's 0.02 mm^2, and the RC netlist
 `build/pv_pump_core/pv_pump_core_rc.spice` (`.subckt pv_pump_core VDD3V3 VSS EN HV MID`,
 coupling/area capacitance with `cthresh 0`, resistance from `extresist` on the flattened
 core). Planted faults (must be caught): pv_cts mis-sized / short / open / spacing / no
-guard ring / no deep n-well; core: pull-up mis-sized (LVS property error), PHI1-PHI2
+guard ring / no deep n-well (and the gate cases below: spacing at the rule, pins swapped,
+no well tie, guard ring with one side missing); core: pull-up mis-sized (LVS property error), PHI1-PHI2
 short, MID tap opened (LVS), met1 spacing cut (both DRC decks), one stage's guard ring
 deleted and the pull-ups' deep n-well deleted (layout check). The brief's fault, stage capacitor C4 drawn with half its
 area (`fault_core_half_c4`), must give an LVS property error; it is also RC-extracted
 (`build/fault_core_half_c4/pv_pump_core_rc.spice`) and `tests/run_tests.tcl` runs the pump
 load line on it at ss/-40 C, where the table must fail.
+
+Gates at their limits (`gate ... (past) fails` must be rejected, `gate ... (inside) passes`
+must be accepted; a PASS line means the gate did what it should):
+
+| gate | past (must fail) | inside (must pass) |
+|---|---|---|
+| DRC met1 spacing, each deck | pv_cts `spacing=0.135`: met1 patch one 0.005 um grid step under the rule; Magic `drc listall why` must list `(met1.2)`, the KLayout report category `'m1.2'` | `spacing=0.140`: no met1.2 / m1.2 error and the cell clean in both decks |
+| LVS pins | `fault_pin_swap`: pv_cts with labels a and b exchanged; netgen must reach its final result and report a pin-matching failure or a mismatch | the as-drawn pv_cts |
+| LVS W property | netgen only, `build/pv_cts/pv_cts.spice` against `sch.tcl pv_cts ... -scalew XM 1+3t` (property error on w) | `-scalew XM 1+0.5t` (unique match) |
+| layout check | `fault_no_welltie` (n-tap well-tie ring removed: "n-tap well-tie ring missing"), `fault_guard_gap` (south bar of the p-tap guard ring removed: "guard ring missing on side(s) s") | the as-drawn pv_cts |
+| core area | synthetic `build/gate_area_past/pv_pump_core.bbox`, a square rounded up to 0.01 um over the limit (141.43 um) | `build/gate_area_inside/...`, rounded down (141.42 um) |
+
+The limits are read, not typed: met1 spacing from the kit's decks (`sky130A_mr.drc` m1.2 and
+`sky130A.tech` met1.2, which must agree), netgen's W tolerance t of
+`sky130_fd_pr__pfet_g5v0d10v5` from `sky130A_setup.tcl` (0.01), the area limit from
+`spec/spec.txt` row `area_core`, column max (the core's own area check uses the same proc,
+`area_gate`, through `pv::layout_area` with a file argument). The spacing patch carries an
+mcon so that it is not floating met1 (with `floating_met` KLayout flags a floating patch as
+`m1.x` whatever the gap); the pump core's `core_spacing` patch is floating, so the DRC fault
+checks count the met1 spacing rule itself, not all items. `sch.tcl ... -scalew <device>
+<factor>` scales one device's W in the flat schematic (device path as in pump_core.spice,
+dots between levels, e.g. `XM` or `XST.XT4.XM`; an unknown device is an error).
 
 The RC netlist uses the schematic's conventions (sizes in um: `.option scale=1u`), so a
 bench can include it in place of `pump/pump_core.spice`.
