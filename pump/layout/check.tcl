@@ -3,7 +3,8 @@
 #   tclsh pump/layout/check.tcl ?-jobs N?
 # (the RC-extracted core netlist is always written; -rc is accepted for compatibility)
 # Builds every layout cell from its Magic Tcl script (build/ only), runs Magic
-# drc(full) and the kit's KLayout deck (feol, beol, offgrid; no density), netgen LVS against a flat parameter-expanded copy of pump/pump_core.spice,
+# drc(full) and the kit's KLayout deck (feol, beol, offgrid, seal, floating_met; no
+# density), netgen LVS against a flat parameter-expanded copy of pump/pump_core.spice,
 # the layout check (guard rings and well ties around each pump stage), the planted
 # faults and the gates at their limits (a case just past each limit must fail, one
 # just inside must pass), then prints "PASS name" / "FAIL name detail" per check and
@@ -116,7 +117,7 @@ proc job {dir top fault steps schargs} {
     set sh "cd [list $d] && PV_TOP=$top PV_OUT=[list $d] PV_FAULT=[shq $fault] PV_STEPS=[shq $steps] magic -dnull -noconsole -rcfile [list $rc] [list [file join $here build.tcl]] > magic.log 2>&1"
     append sh " ; tclsh [list [file join $here sch.tcl]] $top sch.spice $schargs > sch.log 2>&1"
     append sh " ; netgen -batch lvs \"$top.spice $top\" \"sch.spice $top\" [list $nsetup] comp.out -json > netgen.log 2>&1"
-    append sh " ; klayout -b -rd input=$top.gds -rd top_cell=$top -rd report=kl.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -r [list $kdrc] > kl.log 2>&1"
+    append sh " ; klayout -b -rd input=$top.gds -rd top_cell=$top -rd report=kl.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd seal=1 -rd floating_met=1 -r [list $kdrc] > kl.log 2>&1"
     append sh " ; tclsh [list [file join $here layout_check.tcl]] $top.gds $top > lcheck.log 2>&1; echo \$? > lcheck.rc"
     lappend ::queue $sh
 }

@@ -25,7 +25,8 @@ Cells with isolated p-wells (`pv_phgen`, `pv_pump_stages`, `pv_pump_core`, marke
 substrate in hierarchical extraction); the netlist keeps the cell's name and the
 schematic's port order.
 
-Checks per cell: Magic drc(full), KLayout `sky130A_mr.drc` (feol, beol, offgrid), netgen
+Checks per cell: Magic drc(full), KLayout `sky130A_mr.drc` (feol, beol, offgrid, seal,
+floating_met), netgen
 LVS against the flat schematic (unique match, no property errors, pins), the layout check
 (pv_cts*, pv_phgen, pv_pump_stages, pv_pump_core: every stage has its deep n-well, n-tap
 ring and guard ring, the number of stages and of pull-ups in deep n-well equals the
