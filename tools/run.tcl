@@ -79,9 +79,15 @@ if {$opt(-extracted) ne ""} {
     set pumpnet [file join $bdir pump_core_rc.spice]
     set f [open $pumpnet w]; puts $f $txt; puts $f [string map {# _h} $rc]; close $f
     puts "extracted: $opt(-extracted)"
+    # the core's internal phase PHI1 is named by its layout path in the extracted netlist
+    # (e.g. pv_pump_stages_0.PHI1): the benches probe it there
+    set names [lsort -unique [regexp -all -inline -nocase {\m(?:[A-Za-z0-9_]+\.)*PHI1\M} [string map {# _h} $rc]]]
+    set names [lsort -command {apply {{a b} {expr {[string length $a] - [string length $b]}}}} $names]
+    if {[llength $names]} { set phi1 "x1.[string tolower [lindex $names 0]]" } else { set phi1 "" }
 }
 # substitutions the benches may use
-set defs [list STAGES $P(stages) PUMPNET $pumpnet VSTEPHI 1.24 VSTEPLO 1.14 VSTEPMID 1.19 \
+if {![info exists phi1] || $phi1 eq ""} { set phi1 x1.phi1 }
+set defs [list PHI1 $phi1 STAGES $P(stages) PUMPNET $pumpnet VSTEPHI 1.24 VSTEPLO 1.14 VSTEPMID 1.19 \
     ILOAD [dict get $pv::conditions iload] CTRLSO [file join $root digital build pv_ctrl pv_ctrl.so] DIVHOLD vref]
 # the divider's drawn capacitor sides, read from the netlist so that div_droop's drawn ratio
 # cannot drift from pv_div

@@ -16,7 +16,9 @@ meas tran i90 avg i(vhv) from=10u to=12u
 meas tran i86 avg i(vhv) from=14u to=16u
 meas tran vmid90 avg v(mid) from=10u to=12u
 meas tran ivdd90 avg i(vdd) from=10u to=12u
-meas tran tper trig v(x1.phi1) val=1.65 rise=20 targ v(x1.phi1) val=1.65 rise=60
+* the clock: phase PHI1 inside the core (bench token PHI1: x1.phi1 on the schematic; on an extracted
+* netlist the net carries its layout path, which tools/run.tcl finds)
+meas tran tper trig v({PHI1}) val=1.65 rise=20 targ v({PHI1}) val=1.65 rise=60
 let f_clk = 40/tper
 let i_out_94 = i94
 let i_out_90 = i90

@@ -2,12 +2,17 @@
 
 ```sh
 make          # set-up, hand analysis, pump netlist, benches at typical (tt, 27 C), specification table
-make test     # set-up, then every test: harness unit tests, digital control, short-form benches
+make test     # set-up, then every test: gates at their limits, digital, layout, driver, short-form benches, the unmet list
 ```
 
 Both commands install what is missing on a fresh machine of the `chip` kind (`tools/setup.sh`:
-gnuplot and Tcl from Debian's packages; ngspice, Icarus, Verilator, Yosys and the sky130A kit
-at `$PDK_ROOT`, default `/opt/pdk`, come with the machine). Generated files go to `build/`.
+make, Tcl, gnuplot and git from Debian's packages; ngspice, Icarus, Verilator, Yosys, Magic,
+netgen, KLayout and the sky130A kit at `$PDK_ROOT`, default `/opt/pdk`, come with the machine
+and are checked). Generated files go to `build/`. CI (`.ci/run`) runs the set-up, then
+`make test`, and ends with the unmet list and the count.
+
+**Status:** no block is signed off yet. What is not met or not built is in ONE list,
+`spec/shortfalls.txt` (printed by `tclsh tools/unmet.tcl`, by every test run and by CI).
 
 peakvolt is an on-chip high-voltage actuation tile for SKY130: a regulated Dickson charge pump
 with a 9 V high rail (HV) and a 4.5 V intermediate rail (MID), stacked level shifters and a 2x2
@@ -18,7 +23,8 @@ reference thesis and papers are indexed in `../shared/reference/INDEX.md`.
 
 | folder | what |
 |---|---|
-| `spec/spec.txt` | the specification table: the single source for the checker, the hand analysis and the datasheet (brief's figure, our limit, reason, bench, measurement) |
+| `spec/spec.txt` | the specification table: the single source for the checker, the hand analysis and the datasheet (brief's figure, our limit, reason, bench, measurement), and the conditions the harness uses (stress limits, corners, temperatures, supplies, load, Monte Carlo seeds) |
+| `spec/shortfalls.txt` | the unmet list: every figure not met and everything of the brief not built yet (`id \| kind \| where \| best \| cause`) |
 | `analysis/hand_analysis.tcl` | the hand analysis of the pump (plain `tclsh`): stages, losses, capacitors, area, current, start-up, ripple; confirms or revises each row of the brief's table |
 | `pump/params.tcl` | pump parameters: one source for the netlist generator, the hand analysis and (later) the layout |
 | `pump/gen_pump.tcl` | generates `pump/pump_core.spice`, the pump netlist IP (committed) |
@@ -30,6 +36,7 @@ reference thesis and papers are indexed in `../shared/reference/INDEX.md`.
 | `tools/datasheet.tcl` | writes `docs/datasheet.md` and its plots from the measured results |
 | `tools/pv.tcl` | harness library: spec reader, netlist flattener, stress check, parallel ngspice runner |
 | `tools/run.tcl` | runs the benches at a corner form and prints the table |
+| `tools/unmet.tcl` | prints the unmet list with a count per kind |
 | `digital/` | Verilog control (serial select register, clock gating, regulation loop), Icarus tests, d_cosim benches, synthesis (see `digital/README.md`) |
 | `tests/` | test runner (`tests/run_tests.tcl`) and the cases the project writes itself (`tests/cases/`) |
 
@@ -113,11 +120,12 @@ ADAC [dphi1 dphi2 ddivrst dready] [ph1i ph2i drsti ready] dacb
 ```sh
 tclsh tools/run.tcl -form typ      # tt 27 C
 tclsh tools/run.tcl -form short    # tt 27 C, ss -40 C, ff 125 C (CI)
+tclsh tools/run.tcl -form rc       # the corners at which CI runs the extracted netlists (same three)
 tclsh tools/run.tcl -form full     # tt ff ss fs sf at -40, 27, 125 C (sign-off)
 tclsh tools/run.tcl -bench pump_ol -form short
 tclsh tools/run.tcl -bench reg_trip -mc 40 -mccorner tt_mm     # Monte Carlo, seeds 1..40, mismatch
 tclsh tools/run.tcl -bench reg_trip -mc 40 -mccorner mc_mm     # process and mismatch
-tclsh tools/run.tcl -form short -bench pump_load -extracted pump/layout/build/pv_pump_core/pv_pump_core_rc.spice
+tclsh tools/run.tcl -form rc -bench pump_load -extracted pump/layout/build/pv_pump_core/pv_pump_core_rc.spice -tag short_rc
 tclsh tools/run.tcl -bench div_droop -corners tt_125 -def DIVHOLD=0   # a planted fault: -def sets a bench token
 tclsh tools/datasheet.tcl                                      # docs/datasheet.md from build/runs/*
 ```
@@ -127,6 +135,17 @@ measures with `meas`/`let` and writes `name value` lines to `result.txt`; the ha
 deck (corner, temperature, seed), runs the jobs in parallel (`PV_JOBS` sets how many, default
 `nproc`), collects the numbers and holds each against `spec/spec.txt`. Per-run folders, decks and
 logs are under `build/runs/<form>/<bench>/<corner>_<temp>/`.
+
+The forms' corners and temperatures, the stress limits, the supplies, the load and the Monte
+Carlo seeds are the `@` lines of `spec/spec.txt`; the harness reads them there, and the tests
+compare them with what the runs actually used (the decks' `.lib` corner, `.temp` and seed, the
+benches' supply sources and load). A row whose bench ran but gave no value (a `meas` that found
+nothing) prints `n/m!` and fails like a row outside its limit.
+
+The Monte Carlo runs only the threshold bench; the row `hv_reg_mc` holds the brief's 8.6-9.4 V
+on each seed's regulated rail, taken as its trip plus the loop's overshoot above its trip at
+tt 27 C without mismatch (the closed loop's `vhv` less the trip bench's `hv_trip`, from a form
+run before the Monte Carlo).
 
 The short form uses ss at -40 C and ff at 125 C as its extremes rather than the brief's example
 (ss/125, ff/-40): the pump's weakest point is the slow, cold corner (highest thresholds: least
@@ -142,10 +161,18 @@ each p-channel device its n-well to substrate (11.0 V, the kit's 11 V junction r
 MIM layer |V| <= 5.0 V (SkyWater validates the MIM models from 0 to 5 V only). The worst device,
 terminal pair, value and time are printed per run, and any violation fails the `stress` row.
 
-### Tests and known shortfalls
+### Tests and the unmet list
 
 `make test` (`tests/run_tests.tcl`) runs: unit tests of the harness (spec reader, checker,
-netlist flattener, stress check through ngspice, netlist generator up to date), the digital
+netlist flattener, stress check through ngspice, netlist generator up to date); every gate at
+its limit, a case just past it that must fail and one just inside that must pass: every bound
+of every row of the table, every stress pair (|Vgs|, |Vgd|, |Vds|, |Vbs|, n-well, each MIM
+layer) in both polarities through ngspice (`tests/cases/stress_limits.sp`), a row not measured,
+and in the layout suite Magic and KLayout met1 spacing (0.135/0.140 um), LVS with pins swapped,
+LVS W property (3x and 0.5x netgen's tolerance), the n-tap well tie and one side of the guard
+ring removed, and the core area gate (141.43/141.42 um squares); the harness against the spec's
+conditions; the unmet list's reader and truth check (planted entries that name things that
+exist); the digital
 suite (`make -C digital test`), the layout suite (`pump/layout/check.tcl`: DRC on both decks,
 LVS, layout check, planted layout faults, RC extraction), the driver suite (`driver/check.tcl`),
 the closed loop (`hvgen_reg`) at the short form, the fast benches (`ref_cmp`, `reg_trip`,
@@ -159,10 +186,16 @@ the table catches it through `iout_90` (output current at 9.0 V below twice the 
 On the schematic netlist the fault is not caught: the schematic pump has far more headroom
 than the extracted one, and the table is held on the extracted pump.
 
-Rows that miss their limit are printed failing in every table and in the datasheet.
-`spec/shortfalls.txt` lists each such (row, corner) with its cause; a bench run passes in the
-tests only when every failing pair is listed there, and a listed pair that holds again is
-reported. The stress row is never listed there.
+Rows that miss their limit are printed failing in every table and in the datasheet. The unmet
+list, `spec/shortfalls.txt`, holds every figure not met (kind `figure`: row, column, run, best
+figure, cause), the recorded attempts at them (`attempt`), and everything of the brief not built
+yet (`not built`: the file, layout cell, circuit, planted fault, row or bench that will hold
+it). A bench run passes in the tests only when every row it failed or did not measure is listed
+for that run; a listed figure that holds again, or a `not built` entry whose file, cell,
+circuit, fault, row or bench now exists, fails the tests; and every row of the table must have a
+value at each short-form corner in some run of the test (the Monte Carlo row at each seed) or be
+listed. The stress row is never listed there. The list is printed in full, with a count per
+kind, just before the count line.
 
 ### CI time
 
