@@ -305,11 +305,15 @@ if {[catch {pv::read_unmet $pv::unmetfile} unmet]} {
 } else {
     check unmet.list_readable 1
 }
+# the runs this test makes (tags): in them a stress violation is always a failure, so the list
+# may name the stress row only for a run outside them (e.g. the pump-powered driver bench)
+set ci_tags {short full_fast mc_tt_mm short_rc short_rc_fault div_fault}
 set figs [lmap x $unmet {expr {[dict get $x kind] eq "figure" ? [dict get $x where] : [continue]}}]
 set badf {}
 foreach x $unmet {
     set w [dict get $x where]
-    if {[dict get $x kind] eq "figure" && ([row [lindex $w 0]] eq "" || [lindex $w 0] eq "stress")} { lappend badf [dict get $x id] }
+    if {[dict get $x kind] eq "figure" && ([row [lindex $w 0]] eq ""
+        || ([lindex $w 0] eq "stress" && [lindex $w 2] in $ci_tags))} { lappend badf [dict get $x id] }
     if {[dict get $x kind] eq "attempt" && $w ni $figs} { lappend badf [dict get $x id] }
     if {[dict get $x kind] eq "not built" && [lindex $w 0] eq "row" && [row [lindex $w 1]] eq ""} { lappend badf [dict get $x id] }
 }
@@ -363,8 +367,9 @@ set triples [pv::unmet_triples $unmet]
 set ran_tags {}
 proc bench {name want tag args} {
     set t0 [clock seconds]
-    file delete [file join $::root build runs $tag fails.txt] [file join $::root build runs $tag held.txt] \
-        [file join $::root build runs $tag summary.txt]
+    if {$tag ni $::ci_tags} { error "bench $name: run tag $tag is not in ci_tags" }
+    # a fresh run folder: nothing of an earlier run is read as this one's
+    file delete -force [file join $::root build runs $tag]
     set rc [catch {exec tclsh [file join $::root tools run.tcl] -tag $tag {*}$args 2>@1} out]
     puts $out
     lappend ::ran_tags $tag
@@ -509,9 +514,17 @@ if {!$quick} {
         while {[gets $h l] >= 0} { lassign $l cn b m v; dict set res $cn $b $m $v }
         close $h
     }
+    # benches the list names as not run in a run of this test ('bench <bench> <tag>'): their rows
+    # are on the list as a whole
+    set notrun {}
+    foreach x $unmet {
+        set w [dict get $x where]
+        if {[dict get $x kind] eq "not built" && [lindex $w 0] eq "bench" && [lindex $w 2] in $ci_tags} { lappend notrun [lindex $w 1] }
+    }
     set missing {}
     foreach r $spec {
         set id [dict get $r id]
+        if {[dict get $r bench] in $notrun} continue
         if {[dict get $r bench] eq "@mc_rail"} {
             foreach i [lsort -integer [lmap x $want {lindex $x 2}]] {
                 if {[pv::row_value $r $res s$i ""] eq "" && ![pv::listed $triples $id s$i mc_tt_mm]} { lappend missing "$id s$i" }

@@ -194,8 +194,9 @@ it). A bench run passes in the tests only when every row it failed or did not me
 for that run; a listed figure that holds again, or a `not built` entry whose file, cell,
 circuit, fault, row or bench now exists, fails the tests; and every row of the table must have a
 value at each short-form corner in some run of the test (the Monte Carlo row at each seed) or be
-listed. The stress row is never listed there. The list is printed in full, with a count per
-kind, just before the count line.
+listed. The stress row is listed only for a run that CI does not make (the pump-powered driver
+bench, run tag `drv_pump`): in CI's own runs a stress violation is always a failure. The list is
+printed in full, with a count per kind, just before the count line.
 
 ### CI time
 
