@@ -8,7 +8,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here pv.tcl]
 set root $pv::root
-array set opt [list -forms "full short typ mc_tt_mm mc_mc_mm short_rc" -out [file join $root docs]]
+array set opt [list -forms "full short typ mc_tt_mm mc_mc_mm short_rc drv_pump" -out [file join $root docs]]
 foreach {k v} $argv { set opt($k) $v }
 file mkdir $opt(-out)
 set spec [pv::read_spec [file join $root spec spec.txt]]
@@ -58,6 +58,8 @@ if {$corner_form ne ""} {
     lappend out "| id | figure | brief | our limit | unit | worst | [join $cols { | }] |"
     lappend out "|[string repeat ---| [expr {6+[llength $cols]}]]"
     foreach r $spec {
+        # the Monte Carlo row has no corner columns (its section is below)
+        if {[dict get $r bench] eq "@mc_rail"} continue
         set vals {}
         set cells {}
         foreach cn $cols {
@@ -143,6 +145,36 @@ if {[dict exists $sum short_rc]} {
             }
         }
         if {$any} { lappend out "| [dict get $r id] | [dict get $r figure] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] [dict get $r unit] | [join $cells { | }] |" }
+    }
+    lappend out ""
+}
+# the pump-powered driver bench (not run in CI; its own run, tag drv_pump, or the short form)
+set dpform ""
+foreach form {drv_pump short} {
+    if {[dict exists $sum $form] && [llength [lmap cn [dict keys [dict get $sum $form]] {expr {[dict exists $sum $form $cn drv_pump] ? 1 : [continue]}}]]} {
+        set dpform $form; break
+    }
+}
+if {$dpform ne ""} {
+    set cols [lsort [lmap cn [dict keys [dict get $sum $dpform]] {expr {[dict exists $sum $dpform $cn drv_pump] ? $cn : [continue]}}]]
+    lappend out "## Switch matrix on the pump's rails (driver/bench/drv_pump.sp)" ""
+    lappend out "The matrix on the pump core's HV and MID (ideal-comparator instrument in place of the loop), one cell then three more selected. Not run in CI; stress counts this bench's devices only." ""
+    lappend out "| id | figure | brief | our limit | unit | [join $cols { | }] |"
+    lappend out "|[string repeat ---| [expr {5+[llength $cols]}]]"
+    foreach r $spec {
+        if {[dict get $r bench] ni {drv_pump *}} continue
+        set cells {}
+        foreach cn $cols {
+            set v ""
+            if {[dict get $r bench] eq "*"} {
+                if {[dict exists $sum $dpform $cn drv_pump stress_violations]} { set v [dict get $sum $dpform $cn drv_pump stress_violations] }
+            } elseif {[dict exists $sum $dpform $cn drv_pump [dict get $r measure]]} {
+                set v [dict get $sum $dpform $cn drv_pump [dict get $r measure]]
+            }
+            set j [pv::judge $r $v]
+            lappend cells [expr {$j eq "NOT MEASURED" ? "n/m" : "[fmt $v][expr {$j eq "FAIL" ? " **!**" : ""}]"}]
+        }
+        lappend out "| [dict get $r id] | [dict get $r figure] | [dict get $r brief] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] | [dict get $r unit] | [join $cells { | }] |"
     }
     lappend out ""
 }

@@ -218,6 +218,12 @@ suites took 73 s (digital), 208 s (layout) and 477 s (driver), then the short fo
 - Tried and taken back: starting the short form and the Monte Carlo in the background before
   the suites. On two cores up to six processes then shared the two cores and the closed-loop
   runs went slower (the ss/-40 run had reached 37 us of 52 after 57 minutes).
+- Measured again on two cores (`taskset -c 0,1`, clean clone of c17f6e9, empty HOME, 2026-12-17,
+  other runs on the machine's other cores): 200 passed, 0 failed in 2915 s (48.6 min): suites
+  38 s (digital), 111 s (layout, with the gates at their limits), 188 s (driver); closed loop
+  short form 1409 s; fast benches at 15 corners 165 s; 8-seed Monte Carlo 35 s; extracted load
+  line 621 s; the halved-C4 fault 323 s; the divider-leak fault 4 s. The closed loop and the
+  extracted load line are three quarters of it; the margin to 60 minutes is about 11 minutes.
 - Not done, and why: `set xtrtol=7` (ngspice's override of that `trtol`) halves the loop's run
   time but moves its figures: tt/27 `vhv` 9.069 V and `i_supply` 67.2 uA (trtol 3: 9.124 V),
   where `trtol` 1 gives 8.999 V and 72.0 uA and a tighter run (`reltol=2e-4`) 9.011 V and
