@@ -81,29 +81,31 @@ selected outputs stay at 0 (v_hi fails by 9.4 V), the rise and discharge checks 
 current rises to 220 uA per cell; the MC run reports flip margin -1 (no flip). `check.tcl` requires
 both to fail.
 
-Pump-powered form (`drv_pump`, short form; the matrix is the only HV load besides the 2 pF):
+Pump-powered form (`drv_pump`, short form; the matrix is the only HV load besides the 2 pF), on
+the current pump core (run of 2026-12-16, `tclsh tools/run.tcl -form short -bench drv_pump`;
+from now on it runs with `-tag drv_pump`; it is not run in CI). Limits of `mid_sw_min/max` are
+the brief's 4.2/4.8 V:
 
 | figure | tt 27 | ss -40 | ff 125 |
 |---|---|---|---|
-| HV before switching | 9.006 V | 9.001 V | 9.002 V |
-| HV minimum, one cell selected (dip) | 7.85 V (1.16 V, tt run of the current bench) | - | - |
-| HV minimum, three more cells at once (dip) | 6.46 V (2.55 V) | 6.47 V (2.53 V) | 6.48 V (2.52 V) |
-| HV back above 8.6 V after that | 3.9 us | 5.7 us | 3.1 us |
-| HV maximum | 9.02 V | 9.01 V | 9.04 V |
-| MID min..max | 4.00..4.34 V | 3.89..4.42 V | 3.90..4.23 V |
-| HV-MID maximum | 5.00 V | 5.10 V | 5.09 V |
-| cell 0 rise 10-90 % / discharge | 330 ns / 0.95 us | 467 ns / 0.89 us | 254 ns / 1.04 us |
-| stress violations | 0 | 0 | 0 |
+| HV before switching | 9.002 V | 9.001 V | 9.002 V |
+| HV minimum, one cell selected (dip) | 7.696 V (1.305 V) | 7.649 V (1.351 V) | 7.694 V (1.308 V) |
+| HV minimum, three more cells at once (dip) | 6.227 V (2.774 V) | 6.181 V (2.819 V) | 6.237 V (2.765 V) |
+| HV back above 8.6 V after that | 2.72 us | 3.95 us | 2.22 us |
+| HV maximum | 9.027 V | 9.012 V | 9.048 V |
+| MID min..max while cells switch | 1.818..4.980 V | 1.806..4.839 V | 1.850..5.095 V |
+| HV-MID maximum (from 1 us) | 4.699 V | 4.656 V | 4.734 V |
+| cell 0 rise 10-90 % / discharge | 307 ns / 0.952 us | 451 ns / 0.888 us | 245 ns / 1.043 us |
+| stress violations | 40 | 0 | 40 |
 
-The dip is charge sharing: each 1 pF electrode at 9 V takes 9 pC from a rail
-holding ~6 pF (4 pF reservoir in the core + 2 pF load); the pump's ~2 uA cannot refill it within the
-edge. The brief's 8.6..9.4 V window does not hold while cells switch unless the HV reservoir grows
-(~9x the switched electrode capacitance for a 0.4 V dip) or the cells are switched one at a time
-with a rise slowed to the pump's current (about 5 us per pF). This is for the project lead to decide;
-the rows hv_sw_min, mid_sw_min and dmid_sw in `spec/spec.txt` fail on this bench today (by design of
-the check, not hidden). MID drops to 3.9 V at ss -40 and ff 125 and HV-MID reaches 5.1 V: the pump's
-MID sits at the bottom of its window, so the driver's 5.0 V design limit is exceeded by 0.1 V on the
-pump rail (no device violation resulted: worst P1 Vgd 5.41 V at ff 125).
+The HV dip is charge sharing: each 1 pF electrode charged to 9 V takes 9 pC from a rail holding
+about 5.8 pF (3.8 pF reservoir in the core + 2 pF load); the pump's few uA cannot refill it within
+the edge. MID now falls with HV (its reservoir sits between MID and HV) and lower still, to 1.8 V.
+The stress violations are MID's start-up overshoot, before any cell is selected: the shifter's
+cascode NMOS and clamp PMOS have their gates on MID and their other terminal near 0 V, and see
+MID itself, 5.556 V at 3.35 us (tt) and 5.801 V at 3.47 us (ff). Every failing figure is on the
+unmet list (`spec/shortfalls.txt`); the decision (one electrode at a time, current-limited edges)
+is issue 19's.
 
 `check.tcl` took 4 min 41 s with PV_JOBS=2 on a machine shared with other jobs (load ~20): 4 passed,
 0 failed. Not run yet: the full 15-corner form.
