@@ -208,6 +208,7 @@ check gate.not_measured_fails [expr {$rc != 0 && [regexp -line {^vx_nomeas .* n/
 
 # ---- conditions: the spec's values that the harness uses
 set cond [pv::read_conditions [file join $root spec spec.txt]]
+check conditions.reader_rejects_duplicate [raises {pv::read_conditions [file join $cases conditions_dup.txt]}]
 check conditions.read [expr {[dict get $cond stress_gs] == 5.5 && [dict get $cond vdd3v3] == 3.3
     && [llength [dict get $cond corners]] == 5 && [llength [dict get $cond temps]] == 3}] $cond
 # the harness's stress limits and corner forms are the spec's
