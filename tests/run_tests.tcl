@@ -542,9 +542,8 @@ if {!$quick} {
     check "ci.every_row_measured_or_listed ([llength $spec] rows at [llength [form_cols short]] corners)" [expr {![llength $missing]}] $missing
 }
 
-# ---- the unmet list, in full, before the count
+# ---- the unmet list, in full, just before the count
 puts ""
 foreach l [pv::format_unmet $unmet] { puts $l }
-puts ""
 puts "$npass passed, $nfail failed"
 exit [expr {$nfail > 0}]
