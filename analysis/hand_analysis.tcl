@@ -9,7 +9,7 @@ set root [file dirname $here]
 source [file join $root pump params.tcl]
 source [file join $root tools pv.tcl]
 set spec [pv::read_spec [file join $root spec spec.txt]]
-proc row {id} { foreach r $::spec { if {[dict get $r id] eq $id} { return $r } }; error "no row $id" }
+proc row {id} { set r [pv::spec_row $::spec $id]; if {$r eq ""} { error "no row $id" }; return $r }
 proc say {fmt args} { puts [format $fmt {*}$args] }
 proc sec {t} { puts "\n== $t" }
 

@@ -43,7 +43,7 @@ set ids [lmap r $spec {dict get $r id}]
 check spec.ids_unique [expr {[llength $ids] == [llength [lsort -unique $ids]]}] $ids
 # the restored limits (never eased again): eff_rel's first limit, the brief's 4.5 V +-0.3 V on
 # the rails while cells switch, and the brief's band on the rail under mismatch
-proc row {id} { foreach r $::spec { if {[dict get $r id] eq $id} { return $r } }; return "" }
+proc row {id} { pv::spec_row $::spec $id }
 check spec.restored_limits [expr {[dict get [row eff_rel] min] == 0.25 && [dict get [row mid_sw_min] min] == 4.2
     && [dict get [row mid_sw_max] max] == 4.8 && [dict get [row hv_reg_mc] min] == 8.6 && [dict get [row hv_reg_mc] max] == 9.4}]
 
@@ -290,7 +290,8 @@ check unmet.reader [expr {[llength $e] == 8 && [dict get [lindex $e 1] cause] eq
     && [dict get [lindex $e 6] where] eq {row t_sw * short_rc}}] $e
 set tr [pv::unmet_triples $e]
 check unmet.triples [expr {$tr eq {{hv_reg tt_27 short} {t_sw * short_rc}} && [pv::listed $tr t_sw ss_-40 short_rc]
-    && ![pv::listed $tr t_sw ss_-40 short] && [pv::listed $tr hv_reg tt_27 short] && ![pv::listed $tr hv_reg ss_-40 short]}] $tr
+    && ![pv::listed $tr t_sw ss_-40 short] && [pv::listed $tr hv_reg tt_27 short] && ![pv::listed $tr hv_reg ss_-40 short]
+    && [pv::listed $tr t_sw ss_-40 *] && [pv::listed $tr hv_reg tt_27 *] && ![pv::listed $tr hv_reg ss_-40 *]}] $tr
 foreach c {bad_kind bad_where bad_figure dup nocause} {
     check unmet.reader_rejects_$c [raises {pv::read_unmet [file join $cases unmet_$c.txt]}]
 }
@@ -487,20 +488,18 @@ if {!$quick} {
         if {[dict get $x kind] ne "not built" || [lindex $w 0] ni {row bench}} continue
         set tag [lindex $w end]
         if {$tag ni $ran_tags} continue
-        set sf [file join $root build runs $tag summary.txt]
-        if {![file exists $sf]} continue
-        set h [open $sf]
-        while {[gets $h l] >= 0} {
-            lassign $l cn b m v
-            if {[lindex $w 0] eq "bench" && $b eq [lindex $w 1]} { lappend stale "[dict get $x id]: $b ran in $tag" ; break }
-            if {[lindex $w 0] eq "row"} {
-                set r [row [lindex $w 1]]
-                if {$b eq [dict get $r bench] && $m eq [dict get $r measure] && ([lindex $w 2] in [list * $cn])} {
-                    lappend stale "[dict get $x id]: [lindex $w 1] measured in $tag ($cn)"; break
-                }
+        set sum [pv::read_summary [file join $root build runs $tag summary.txt]]
+        if {[lindex $w 0] eq "bench"} {
+            set key [list [lindex $w 1]]
+        } else {
+            set r [row [lindex $w 1]]
+            set key [list [dict get $r bench] [dict get $r measure]]
+        }
+        dict for {cn bb} $sum {
+            if {([lindex $w 0] eq "bench" || [lindex $w 2] in [list * $cn]) && [dict exists $bb {*}$key]} {
+                lappend stale "[dict get $x id]: [join $key] has results in $tag ($cn)"; break
             }
         }
-        close $h
     }
     check unmet.row_and_bench_entries_still_not_measured [expr {![llength $stale]}] $stale
 
@@ -510,10 +509,8 @@ if {!$quick} {
     set res [dict create]
     foreach sf [list {*}[lmap t $ran_tags {file join $root build runs $t summary.txt}] \
                     [file join $root build drv_check runs short summary.txt]] {
-        if {[string match *_fault* $sf] || [string match *div_fault* $sf] || ![file exists $sf]} continue
-        set h [open $sf]
-        while {[gets $h l] >= 0} { lassign $l cn b m v; dict set res $cn $b $m $v }
-        close $h
+        # the planted faults' runs are not measurements of the design
+        if {![string match *_fault* $sf]} { set res [pv::read_summary $sf $res] }
     }
     # benches the list names as not run in a run of this test ('bench <bench> <tag>'): their rows
     # are on the list as a whole
@@ -534,9 +531,7 @@ if {!$quick} {
         }
         foreach cn [form_cols short] {
             if {[pv::row_value $r $res $cn [file join $root pump pump_core.spice]] ne ""} continue
-            set l 0
-            foreach t $triples { if {[lindex $t 0] eq $id && [lindex $t 1] in [list $cn *]} { set l 1 } }
-            if {!$l} { lappend missing "$id $cn" }
+            if {![pv::listed $triples $id $cn *]} { lappend missing "$id $cn" }
         }
     }
     check "ci.every_row_measured_or_listed ([llength $spec] rows at [llength [form_cols short]] corners)" [expr {![llength $missing]}] $missing

@@ -17,14 +17,19 @@ set spec [pv::read_spec [file join $root spec spec.txt]]
 set sum [dict create]
 # (a suite's own build folder, e.g. build/drv_check/runs/<form>, is read too)
 foreach form $opt(-forms) {
-    foreach f [glob -nocomplain [file join $root build runs $form summary.txt] \
-                   [file join $root build * runs $form summary.txt]] {
-        set h [open $f]
-        while {[gets $h l] >= 0} { lassign $l cn b m v; dict set sum $form $cn $b $m $v }
-        close $h
-    }
+    set files [glob -nocomplain [file join $root build runs $form summary.txt] \
+                   [file join $root build * runs $form summary.txt]]
+    if {![llength $files]} continue
+    set s {}
+    foreach f $files { set s [pv::read_summary $f $s] }
+    dict set sum $form $s
 }
 proc fmt {v} { if {$v eq ""} { return "-" }; return [format %.4g $v] }
+# a table cell: the value, marked when outside the row's limit, or n/m
+proc cell {r v} {
+    set j [pv::judge $r $v]
+    expr {$j eq "NOT MEASURED" ? "n/m" : "[fmt $v][expr {$j eq "FAIL" ? " **!**" : ""}]"}
+}
 proc val {form cn r} {
     if {![dict exists $::sum $form]} { return "" }
     pv::row_value $r [dict get $::sum $form] $cn [file join $::root pump pump_core.spice]
@@ -64,9 +69,8 @@ if {$corner_form ne ""} {
         set cells {}
         foreach cn $cols {
             set v [val $corner_form $cn $r]
-            set j [pv::judge $r $v]
             if {$v ne ""} { lappend vals $v }
-            lappend cells [expr {$j eq "NOT MEASURED" ? "n/m" : "[fmt $v][expr {$j eq "FAIL" ? " **!**" : ""}]"}]
+            lappend cells [cell $r $v]
         }
         set worst "-"
         if {[llength $vals]} {
@@ -139,41 +143,31 @@ if {[dict exists $sum short_rc]} {
             set a [val short $cn $r]; set b [val short_rc $cn $r]
             if {$a eq "" && $corner_form ne ""} { set a [val $corner_form $cn $r] }
             if {$b ne "" && [dict get $r bench] ni {* @footprint @layout_area}} { set any 1 }
-            foreach v [list $a $b] {
-                set j [pv::judge $r $v]
-                lappend cells [expr {$j eq "NOT MEASURED" ? "n/m" : "[fmt $v][expr {$j eq "FAIL" ? " **!**" : ""}]"}]
-            }
+            foreach v [list $a $b] { lappend cells [cell $r $v] }
         }
         if {$any} { lappend out "| [dict get $r id] | [dict get $r figure] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] [dict get $r unit] | [join $cells { | }] |" }
     }
     lappend out ""
 }
 # the pump-powered driver bench (not run in CI; its own run, tag drv_pump, or the short form)
-set dpform ""
+# (this bench's results alone: its stress row counts this bench's devices only)
+set dp [dict create]
 foreach form {drv_pump short} {
-    if {[dict exists $sum $form] && [llength [lmap cn [dict keys [dict get $sum $form]] {expr {[dict exists $sum $form $cn drv_pump] ? 1 : [continue]}}]]} {
-        set dpform $form; break
+    if {![dict exists $sum $form]} continue
+    dict for {cn bb} [dict get $sum $form] {
+        if {[dict exists $bb drv_pump]} { dict set dp $cn drv_pump [dict get $bb drv_pump] }
     }
+    if {[dict size $dp]} break
 }
-if {$dpform ne ""} {
-    set cols [lsort [lmap cn [dict keys [dict get $sum $dpform]] {expr {[dict exists $sum $dpform $cn drv_pump] ? $cn : [continue]}}]]
+if {[dict size $dp]} {
+    set cols [lsort [dict keys $dp]]
     lappend out "## Switch matrix on the pump's rails (driver/bench/drv_pump.sp)" ""
     lappend out "The matrix on the pump core's HV and MID (ideal-comparator instrument in place of the loop), one cell then three more selected. Not run in CI; stress counts this bench's devices only." ""
     lappend out "| id | figure | brief | our limit | unit | [join $cols { | }] |"
     lappend out "|[string repeat ---| [expr {5+[llength $cols]}]]"
     foreach r $spec {
         if {[dict get $r bench] ni {drv_pump *}} continue
-        set cells {}
-        foreach cn $cols {
-            set v ""
-            if {[dict get $r bench] eq "*"} {
-                if {[dict exists $sum $dpform $cn drv_pump stress_violations]} { set v [dict get $sum $dpform $cn drv_pump stress_violations] }
-            } elseif {[dict exists $sum $dpform $cn drv_pump [dict get $r measure]]} {
-                set v [dict get $sum $dpform $cn drv_pump [dict get $r measure]]
-            }
-            set j [pv::judge $r $v]
-            lappend cells [expr {$j eq "NOT MEASURED" ? "n/m" : "[fmt $v][expr {$j eq "FAIL" ? " **!**" : ""}]"}]
-        }
+        set cells [lmap cn $cols {cell $r [pv::row_value $r $dp $cn ""]}]
         lappend out "| [dict get $r id] | [dict get $r figure] | [dict get $r brief] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] | [dict get $r unit] | [join $cells { | }] |"
     }
     lappend out ""

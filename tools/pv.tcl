@@ -140,11 +140,12 @@ proc pv::unmet_triples {entries} {
     }
     return $out
 }
-# Is (row column run) on the list? ('*' in a listed column matches any column)
+# Is (row column run) on the list? ('*' in a listed column matches any column; run '*' asks
+# for any run)
 proc pv::listed {triples row col run} {
     foreach t $triples {
         lassign $t r c u
-        if {$r eq $row && $u eq $run && ($c eq $col || $c eq "*")} { return 1 }
+        if {$r eq $row && ($u eq $run || $run eq "*") && ($c eq $col || $c eq "*")} { return 1 }
     }
     return 0
 }
@@ -161,7 +162,22 @@ proc pv::format_unmet {entries} {
     return $L
 }
 
+# The row of a table with this id; "" when there is none.
+proc pv::spec_row {spec id} {
+    foreach r $spec { if {[dict get $r id] eq $id} { return $r } }
+    return ""
+}
+
 # ---------------------------------------------------------------- results
+# A run's summary (tools/run.tcl: lines "column bench name value"), merged into the dict res
+# (column -> bench -> name -> value); res unchanged when the file does not exist.
+proc pv::read_summary {file {res {}}} {
+    if {![file exists $file]} { return $res }
+    set f [open $file]
+    while {[gets $f l] >= 0} { lassign $l cn b m v; dict set res $cn $b $m $v }
+    close $f
+    return $res
+}
 # result file: lines "name value"; later lines win.
 proc pv::read_results {file} {
     set r [dict create]
@@ -565,6 +581,13 @@ proc pv::tracked_files {} {
     }
     return $out
 }
+# The text of a tracked file, read once per process (the truth check reads every netlist and
+# script once for all entries, not once an entry)
+proc pv::tracked_text {f} {
+    variable root; variable ttext
+    if {![info exists ttext($f)]} { set h [open [file join $root $f]]; set ttext($f) [read $h]; close $h }
+    return $ttext($f)
+}
 # Does the thing a 'not built' entry (file, cell, subckt or fault) names exist now? Returns the
 # evidence (a path) when it does, "" when it does not; row and bench entries are judged against
 # the runs (tests/run_tests.tcl) and return "" here.
@@ -581,15 +604,13 @@ proc pv::built_evidence {where tracked} {
         subckt {
             foreach f $tracked {
                 if {![regexp {\.(spice|sp|cir|inc|cdl)$} $f]} continue
-                set h [open [file join $root $f]]; set t [read $h]; close $h
-                if {[regexp -nocase -line "^\\s*\\.subckt\\s+[string map {. \\.} $name](\\s|$)" $t]} { return $f }
+                if {[regexp -nocase -line "^\\s*\\.subckt\\s+[string map {. \\.} $name](\\s|$)" [tracked_text $f]]} { return $f }
             }
         }
         fault {
             foreach f $tracked {
                 if {![string match *.tcl $f]} continue
-                set h [open [file join $root $f]]; set t [read $h]; close $h
-                if {[regexp "\\m[string map {. \\.} $name]\\M" $t]} { return $f }
+                if {[regexp "\\m[string map {. \\.} $name]\\M" [tracked_text $f]]} { return $f }
             }
         }
     }

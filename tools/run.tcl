@@ -70,23 +70,24 @@ if {[llength $opt(-set)]} {
     exec tclsh [file join $root pump gen_pump.tcl] {*}$args
     puts "planted: $opt(-set)"
 }
+# the core's internal phase PHI1, which the benches probe (bench token PHI1)
+set phi1 x1.phi1
 if {$opt(-extracted) ne ""} {
     # the schematic netlist without its pv_pump_core, then the extracted pv_pump_core;
     # Magic's '#' in generated node names is renamed for ngspice's vector syntax
     set f [open $pumpnet]; set txt [read $f]; close $f
     regsub {\n\.subckt pv_pump_core .*?\n\.ends pv_pump_core\n} $txt "\n" txt
-    set f [open $opt(-extracted)]; set rc [read $f]; close $f
+    set f [open $opt(-extracted)]; set rc [string map {# _h} [read $f]]; close $f
     set pumpnet [file join $bdir pump_core_rc.spice]
-    set f [open $pumpnet w]; puts $f $txt; puts $f [string map {# _h} $rc]; close $f
+    set f [open $pumpnet w]; puts $f $txt; puts $f $rc; close $f
     puts "extracted: $opt(-extracted)"
-    # the core's internal phase PHI1 is named by its layout path in the extracted netlist
-    # (e.g. pv_pump_stages_0.PHI1): the benches probe it there
-    set names [lsort -unique [regexp -all -inline -nocase {\m(?:[A-Za-z0-9_]+\.)*PHI1\M} [string map {# _h} $rc]]]
+    # in the extracted netlist PHI1 is named by its layout path (e.g. pv_pump_stages_0.PHI1):
+    # the shortest such name; without one the probe stays x1.phi1 and f_clk is not measured
+    set names [lsort -unique [regexp -all -inline -nocase {\m(?:[A-Za-z0-9_]+\.)*PHI1\M} $rc]]
     set names [lsort -command {apply {{a b} {expr {[string length $a] - [string length $b]}}}} $names]
-    if {[llength $names]} { set phi1 "x1.[string tolower [lindex $names 0]]" } else { set phi1 "" }
+    if {[llength $names]} { set phi1 "x1.[string tolower [lindex $names 0]]" }
 }
 # substitutions the benches may use
-if {![info exists phi1] || $phi1 eq ""} { set phi1 x1.phi1 }
 set defs [list PHI1 $phi1 STAGES $P(stages) PUMPNET $pumpnet VSTEPHI 1.24 VSTEPLO 1.14 VSTEPMID 1.19 \
     ILOAD [dict get $pv::conditions iload] CTRLSO [file join $root digital build pv_ctrl pv_ctrl.so] DIVHOLD vref]
 # the divider's drawn capacitor sides, read from the netlist so that div_droop's drawn ratio
@@ -171,20 +172,13 @@ foreach j $jobs {
 
 # Monte Carlo: the regulated rail of each seed (row hv_reg_mc) = its trip + the loop's overshoot
 # at the nominal corner (tt 27 C), from the closed loop and the trip bench of an earlier form
-set overshoot ""
 if {$opt(-mc) > 0 && "reg_trip" in $benches} {
     set nom [dict create]
     foreach form {typ short full full_fast} {
-        set sf [file join $opt(-build) runs $form summary.txt]
-        if {![file exists $sf]} continue
-        set h [open $sf]
-        while {[gets $h l] >= 0} {
-            lassign $l cn b m v
-            if {$cn eq "tt_27" && "$b $m" in {{hvgen_reg vhv} {reg_trip hv_trip}} && ![dict exists $nom $b]} {
-                dict set nom $b [list $v $form]
-            }
+        set s [pv::read_summary [file join $opt(-build) runs $form summary.txt]]
+        foreach {b m} {hvgen_reg vhv reg_trip hv_trip} {
+            if {![dict exists $nom $b] && [dict exists $s tt_27 $b $m]} { dict set nom $b [list [dict get $s tt_27 $b $m] $form] }
         }
-        close $h
     }
     if {[dict exists $nom hvgen_reg] && [dict exists $nom reg_trip]} {
         lassign [dict get $nom hvgen_reg] vhv f1
@@ -277,16 +271,8 @@ foreach {name l} [list fails.txt $failed held.txt $held] {
 # machine-readable summary (column bench name value) of every bench run in this form so far:
 # this run's results replace those of the same bench and column
 set sf [file join $bdir summary.txt]
-set all [dict create]
-if {[file exists $sf]} {
-    set f [open $sf]
-    while {[gets $f l] >= 0} {
-        lassign $l cn b m v
-        if {![dict exists $res $cn $b]} { dict set all $cn $b $m $v }
-    }
-    close $f
-}
-dict for {cn bb} $res { dict for {b r} $bb { dict for {m v} $r { dict set all $cn $b $m $v } } }
+set all [pv::read_summary $sf]
+dict for {cn bb} $res { dict for {b r} $bb { dict set all $cn $b $r } }
 set f [open $sf w]
 dict for {cn bb} $all { dict for {b r} $bb { dict for {m v} $r { puts $f "$cn $b $m $v" } } }
 close $f

@@ -221,9 +221,8 @@ proc lvs {d} {
 # area gate: the pump core's bounding box (a bbox file as build.tcl writes it) against
 # the limit of spec/spec.txt row area_core, column max; returns {ok area_mm2}
 set area_max ""
-foreach r [pv::read_spec [file join $here .. .. spec spec.txt]] {
-    if {[dict get $r id] eq "area_core"} { set area_max [dict get $r max] }
-}
+set r [pv::spec_row [pv::read_spec [file join $here .. .. spec spec.txt]] area_core]
+if {$r ne ""} { set area_max [dict get $r max] }
 proc area_gate {bbox} {
     global area_max
     set a [pv::layout_area pv_pump_core $bbox]
