@@ -91,6 +91,9 @@ proc pv::read_spec {file} {
 #                   fault <name>           a planted fault: no tracked Tcl script names it
 #                   row <row> <col|*> <run>  a row not measured in that run
 #                   bench <bench> <run>    a bench not run in that run
+#                   xcheck <row>           a row without a second measurement (no line for it
+#                                          in spec/xcheck.txt)
+# A figure's row may be 'xc.<row>': the row's cross-check failed in that column and run.
 # Returns a list of dicts (id kind where best cause line); errors on a malformed entry.
 proc pv::read_unmet {file} {
     set out {}
@@ -115,12 +118,12 @@ proc pv::read_unmet {file} {
             if {[llength $w] != 3} { error "$file:$n: a $kind's where is 'row column run', not '$where'" }
         } else {
             set ok [switch -- [lindex $w 0] {
-                file - cell - subckt - fault { expr {[llength $w] == 2} }
+                file - cell - subckt - fault - xcheck { expr {[llength $w] == 2} }
                 row { expr {[llength $w] == 4} }
                 bench { expr {[llength $w] == 3} }
                 default { expr 0 }
             }]
-            if {!$ok} { error "$file:$n: a 'not built' where is file|cell|subckt|fault <name>, row <row> <col> <run> or bench <bench> <run>, not '$where'" }
+            if {!$ok} { error "$file:$n: a 'not built' where is file|cell|subckt|fault|xcheck <name>, row <row> <col> <run> or bench <bench> <run>, not '$where'" }
         }
         lappend out [dict create id $id kind $kind where $w best $best cause $cause line $n]
     }
@@ -360,6 +363,10 @@ proc pv::vexpr {a b} {
 proc pv::stress_control {devs} {
     set L {}
     set i 0
+    # the worst pair (largest |V| over its limit) is tracked as the lines run, and its two
+    # terminal waveforms are written to stress_worst.txt (STRESSWORST line in stress.txt names
+    # it): the cross-check (tools/xcheck.tcl, xc::stress_second) recomputes its value from them
+    lappend L "let stw = -1" "let stz = 0*time" "set stwa = stz" "set stwb = stz" "set stwn = none" "set stwq = none"
     foreach dev $devs {
         foreach p [stress_pairs $dev] {
             lassign $p pair a b lim
@@ -371,8 +378,14 @@ proc pv::stress_control {devs} {
             lappend L "let sta = abs(stv)"
             lappend L "let stt = vecmax(time * (sta ge (vecmax(sta) - 1e-6)))"
             lappend L "echo STRESS [lindex $dev 0] $pair $lim \$&stx \$&stn \$&stt >> stress.txt"
+            set va [expr {$a in {0 gnd} ? "stz" : "v($a)"}]
+            set vb [expr {$b in {0 gnd} ? "stz" : "v($b)"}]
+            lappend L "let str = vecmax(sta)/$lim" "if str > stw" "let stw = str" "set stwa = \"$va\"" \
+                "set stwb = \"$vb\"" "set stwn = \"[lindex $dev 0]\"" "set stwq = $pair" "end"
         }
     }
+    lappend L "echo STRESSWORST \$stwn \$stwq >> stress.txt" "set wr_singlescale" "set wr_vecnames" \
+        "wrdata stress_worst.txt \$stwa \$stwb"
     return [join $L \n]
 }
 # Read stress.txt; returns dict: violations, worst {path pair value limit time}
@@ -419,6 +432,23 @@ proc pv::build_deck {benchfile rundir corner temp {seed 1} {defs {}}} {
     set incs [lmap {- inc} [regexp -all -inline -line {^\s*\.include\s+(\S+)} $btxt] {set inc}]
     set subs [parse_spice $btxt [parse_files $incs]]
     set devs [flatten $subs]
+    # a measurement vector named like a node hides that node's waveform from every later line
+    # (v(vref) after 'meas tran vref ...' is the scalar): the stress lines and the waveform
+    # files would read a constant. Refuse such a bench.
+    set nodes {}
+    foreach inst [dict get $subs "" insts] { lappend nodes {*}[lindex $inst 1] }
+    set i0 [string first "\n.control" [string tolower $btxt]]; set i1 [string first "\n.endc" [string tolower $btxt]]
+    # the nodes of the bench's own sources and elements (the netlist before its control block)
+    foreach l [split [string tolower [string range $btxt 0 [expr {$i0 < 0 ? "end" : $i0}]]] \n] {
+        if {[regexp {^\s*[virc]\S*\s+(\S+)\s+(\S+)} $l -> a b]} { lappend nodes $a $b }
+    }
+    if {$i0 >= 0 && $i1 > $i0} {
+        foreach l [split [string tolower [string range $btxt $i0 $i1]] \n] {
+            if {[regexp {^\s*meas\S*\s+\S+\s+(\S+)} $l -> v] || [regexp {^\s*let\s+([^\s=\[]+)\s*=} $l -> v]} {
+                if {$v in $nodes && $v ni {0 gnd}} { error "$benchfile: measurement vector '$v' has the name of a node: it hides v($v) from the lines after it (rename the vector)" }
+            }
+        }
+    }
     set stress [stress_control $devs]
     set btxt [string map [list "*@stress" $stress] $btxt]
     set lines [split $btxt \n]
@@ -444,19 +474,90 @@ proc pv::build_deck {benchfile rundir corner temp {seed 1} {defs {}}} {
     return [llength $devs]
 }
 
+# A deck that measures stored waveforms instead of simulating (tools/run.tcl -remeasure): the
+# bench's control block with its tokens substituted, less its analyses, waveform writes and
+# stress check, after 'load raw'. The bench's measurement lines run unchanged on the stored
+# vectors (a bench that writes meas.raw writes every vector its measurement lines use).
+proc pv::build_remeasure_deck {benchfile rundir raw {defs {}}} {
+    variable root; variable spinit
+    file mkdir $rundir
+    file copy -force $spinit [file join $rundir .spiceinit]
+    set h [open [file join $rundir .spiceinit] a]; puts $h "set num_threads=1"; close $h
+    set f [open $benchfile]; set btxt [read $f]; close $f
+    set btxt [string map [list {{ROOT}} $root] $btxt]
+    foreach {k v} $defs { set btxt [string map [list "{$k}" $v] $btxt] }
+    set i0 [string first "\n.control" [string tolower $btxt]]; set i1 [string first "\n.endc" [string tolower $btxt]]
+    if {$i0 < 0 || $i1 < $i0} { error "$benchfile: no .control block" }
+    set ctl [lrange [split [string range $btxt $i0 $i1] \n] 2 end-1]
+    set ctl [join $ctl \n]
+    set keep {}
+    foreach l [split $ctl \n] {
+        if {[regexp -nocase {^\s*(tran|dc|ac|op|noise|wrdata|write|\*@stress)(\s|$)} $l]} continue
+        lappend keep $l
+    }
+    set deck "remeasure [file tail $benchfile] on $raw\n.control\nload $raw\n[join $keep \n]\n.endc\n.end\n"
+    set g [open [file join $rundir deck.sp] w]; puts -nonewline $g $deck; close $g
+    file delete -force [file join $rundir result.txt] [file join $rundir stress.txt]
+}
+
 # ---------------------------------------------------------------- parallel runner
 proc pv::ncpu {} {
     if {[info exists ::env(PV_JOBS)]} { return $::env(PV_JOBS) }
     if {![catch {exec nproc} n]} { return $n }
     return 2
 }
-# jobs: list of {key rundir}; runs ngspice -b deck.sp in each, at most ncpu at once.
+# Machine-wide job slots, shared by every runner that sees the same PV_SLOTDIR (the test
+# runner sets it, so that runs started side by side never put more ngspice processes on the
+# machine than PV_SLOTS, default ncpu): a job takes a slot by creating slot<i> there (atomic,
+# O_EXCL) and gives it back by deleting it. Jobs wait their turn in the order they were queued,
+# over all runners (ticket files q.<microseconds>.<pid>.<n>): the closed loop's last corner,
+# queued first, gets the first slot that frees, not a later runner's job. Slots and tickets of a
+# process that is gone are cleared. Without PV_SLOTDIR each runner has its own ncpu slots.
+proc pv::slotdir {} { expr {[info exists ::env(PV_SLOTDIR)] ? $::env(PV_SLOTDIR) : ""} }
+proc pv::nslots {} {
+    if {[info exists ::env(PV_SLOTS)]} { return $::env(PV_SLOTS) }
+    if {![catch {exec nproc} n]} { return $n }
+    return 2
+}
+proc pv::_alive {f} {
+    if {[catch {set h [open $f]; set p [string trim [read $h]]; close $h}]} { return 1 }
+    expr {$p eq "" || [file exists /proc/$p]}
+}
+proc pv::ticket {} {
+    variable nticket
+    if {![info exists nticket]} { set nticket 0 }
+    set f [file join [slotdir] [format "q.%020d.%08d.%06d" [clock microseconds] [pid] [incr nticket]]]
+    set h [open $f w]; puts $h [pid]; close $h
+    return $f
+}
+# a slot for the ticket if it is the oldest waiting and a slot is free: the slot's file, else ""
+proc pv::slot_take {ticket} {
+    set d [slotdir]
+    foreach q [lsort [glob -nocomplain -directory $d q.*]] {
+        if {$q eq $ticket} break
+        if {![_alive $q]} { file delete -force $q; continue }
+        return ""
+    }
+    for {set i 0} {$i < [nslots]} {incr i} {
+        set f [file join $d slot$i]
+        if {[file exists $f] && ![_alive $f]} { file delete -force $f }
+        if {![catch {open $f {WRONLY CREAT EXCL}} h]} { puts $h [pid]; close $h; file delete -force $ticket; return $f }
+    }
+    return ""
+}
+# jobs: list of {key rundir}; runs ngspice -b deck.sp in each, at most ncpu at once (and, with
+# PV_SLOTDIR, only in a machine-wide slot).
 proc pv::run_jobs {jobs} {
     variable pending $jobs
     variable running 0
     variable done [dict create]
+    variable tickets {}
     set max [ncpu]
-    proc ::pv::_start {} {
+    if {[slotdir] ne ""} {
+        file mkdir [slotdir]
+        foreach j $jobs { lappend tickets [ticket] }
+    }
+    proc ::pv::_start {slot} {
         variable pending; variable running
         lassign [lindex $pending 0] key dir
         set pending [lrange $pending 1 end]
@@ -468,22 +569,32 @@ proc pv::run_jobs {jobs} {
         set ch [open "|sh -c {cd '$dir' && OMP_NUM_THREADS=1 ngspice -b deck.sp > log.txt 2>&1; echo rc=\$?}" r]
         fconfigure $ch -blocking 0
         incr running
-        fileevent $ch readable [list ::pv::_done $ch $key $t0 ""]
+        fileevent $ch readable [list ::pv::_done $ch $key $t0 "" $slot]
     }
-    proc ::pv::_done {ch key t0 acc} {
+    proc ::pv::_done {ch key t0 acc slot} {
         variable running; variable done
         append acc [read $ch]
-        if {![eof $ch]} { fileevent $ch readable [list ::pv::_done $ch $key $t0 $acc]; return }
+        if {![eof $ch]} { fileevent $ch readable [list ::pv::_done $ch $key $t0 $acc $slot]; return }
         fconfigure $ch -blocking 1
         # failed: the pipe failed, or the shell printed no status or a non-zero one
         set rc [expr {[catch {close $ch}] || ![regexp {rc=(\d+)} $acc -> n] || $n != 0}]
         incr running -1
+        if {$slot ne ""} { file delete -force $slot }
         dict set done $key [dict create rc $rc secs [expr {([clock milliseconds]-$t0)/1000.0}]]
         set ::pv::tick 1
     }
     while {[llength $pending] || $running} {
-        while {[llength $pending] && $running < $max} { _start }
+        while {[llength $pending] && $running < $max} {
+            if {[slotdir] eq ""} { _start ""; continue }
+            set slot [slot_take [lindex $tickets 0]]
+            if {$slot eq ""} break
+            set tickets [lrange $tickets 1 end]
+            _start $slot
+        }
+        # waiting for a machine-wide slot: look again in a second
+        if {[llength $pending] && $running < $max} { set aid [after 1000 {set ::pv::tick 1}] }
         vwait ::pv::tick
+        if {[info exists aid]} { after cancel $aid; unset aid }
     }
     return $done
 }
@@ -605,6 +716,13 @@ proc pv::built_evidence {where tracked} {
             foreach f $tracked {
                 if {![regexp {\.(spice|sp|cir|inc|cdl)$} $f]} continue
                 if {[regexp -nocase -line "^\\s*\\.subckt\\s+[string map {. \\.} $name](\\s|$)" [tracked_text $f]]} { return $f }
+            }
+        }
+        xcheck {
+            set xf [file join $root spec xcheck.txt]
+            if {[file exists $xf]} {
+                set h [open $xf]; set t [read $h]; close $h
+                if {[regexp -line "^\\s*[string map {. \\.} $name]\\s*\\|" $t]} { return spec/xcheck.txt }
             }
         }
         fault {
