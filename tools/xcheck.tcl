@@ -1,0 +1,281 @@
+# peakvolt cross-checks: every reported figure measured a second, independent way.
+#
+# The benches measure with ngspice 'meas'/'let' lines; this file measures the same figures
+# again with code that shares nothing with them: waveform figures are recomputed from the
+# bench's own waveform files (wrdata: own reader, own crossing search with linear
+# interpolation, own trapezoid average, own extremes), and the figures of the small benches
+# come from a second analysis in the same deck (a DC sweep against a transient, an AC or a
+# fit against a two-point difference) evaluated here. spec/xcheck.txt names, for each row
+# of spec/spec.txt, the second measurement, its tolerance and the sign of the quantity.
+#
+# Contract of a bench's second measurement: proc xc::bench_<bench> {dir} returns a dict
+# measure-name -> value (the names of spec.txt's 'measure' column) computed from the files
+# that the bench wrote into its run folder dir. A name it cannot compute is left out (the
+# comparison then fails as 'no second value').
+# Used by tools/run.tcl (after every run), tests/run_tests.tcl and tools/datasheet.tcl.
+package require Tcl 8.6
+namespace eval xc {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+    variable table [file join $root spec xcheck.txt]
+}
+
+# ---------------------------------------------------------------- the table
+# spec/xcheck.txt: 'row | second | tolerance | sign | how'
+#   second     <bench>:<name>  the value xc::bench_<bench> computes under <name>
+#   tolerance  'abs A', 'rel R' or 'abs A rel R': |primary - second| <= max(A, R*|primary|)
+#   sign       + (the quantity is positive: primary and second must be > 0), 0+ (>= 0),
+#              - (negative), +- (either sign is physical; the row bounds both sides)
+#   how        the method in words (printed in the datasheet)
+# '@hand | row | lo hi | how' lines: the hand analysis's prediction of a row, whose ratio to
+# the simulated value at tt 27 C must lie in lo..hi.
+# Returns dict rows -> row -> dict(second bench name tol_abs tol_rel sign how), hand -> row -> dict(lo hi how)
+proc xc::read_table {{file ""}} {
+    variable table
+    if {$file eq ""} { set file $table }
+    set rows [dict create]; set hand [dict create]
+    set f [open $file]
+    set n 0
+    while {[gets $f l] >= 0} {
+        incr n
+        if {[regexp {^\s*(#|$)} $l]} continue
+        set c [lmap x [split $l |] {string trim $x}]
+        if {[lindex $c 0] eq "@hand"} {
+            if {[llength $c] != 4} { error "$file:$n: expected '@hand | row | lo hi | how'" }
+            lassign $c - id band how
+            if {[llength $band] != 2 || ![string is double -strict [lindex $band 0]] || ![string is double -strict [lindex $band 1]]
+                || [lindex $band 0] >= [lindex $band 1]} { error "$file:$n: band must be 'lo hi' with lo < hi" }
+            if {[dict exists $hand $id]} { error "$file:$n: @hand $id given twice" }
+            dict set hand $id [dict create lo [lindex $band 0] hi [lindex $band 1] how $how]
+            continue
+        }
+        # four fields, then the method in words (which may hold '|')
+        if {[llength $c] < 5} { error "$file:$n: expected 'row | second | tolerance | sign | how', got [llength $c] columns" }
+        lassign $c id second tol sign
+        set how [string trim [join [lrange [split $l |] 4 end] |]]
+        if {[dict exists $rows $id]} { error "$file:$n: row $id given twice" }
+        if {![regexp {^(\w+):(\w+)$} $second -> b m]} { error "$file:$n: second must be <bench>:<name>, not '$second'" }
+        set ta 0.0; set tr 0.0
+        set w [regexp -all -inline {\S+} $tol]
+        if {![llength $w] || [llength $w] % 2} { error "$file:$n: tolerance must be 'abs A', 'rel R' or 'abs A rel R'" }
+        foreach {k v} $w {
+            if {![string is double -strict $v] || $v < 0} { error "$file:$n: tolerance '$v' is not a number >= 0" }
+            switch -- $k { abs { set ta $v } rel { set tr $v } default { error "$file:$n: tolerance kind '$k' (abs or rel)" } }
+        }
+        if {$ta == 0 && $tr == 0} { error "$file:$n: a zero tolerance" }
+        if {$sign ni {+ 0+ - +-}} { error "$file:$n: sign must be +, 0+, - or +-, not '$sign'" }
+        if {$how eq ""} { error "$file:$n: row $id: say how the second value is measured" }
+        dict set rows $id [dict create second $second bench $b name $m tol_abs $ta tol_rel $tr sign $sign how $how]
+    }
+    close $f
+    return [dict create rows $rows hand $hand]
+}
+
+# One comparison: primary (the bench's meas), second (this file's), an entry of the table.
+# Returns {verdict tolerance why}: verdict PASS or FAIL.
+proc xc::compare {primary second e} {
+    if {$primary eq ""} { return [list FAIL "" "no primary value"] }
+    if {$second eq ""} { return [list FAIL "" "no second value"] }
+    set tol [expr {max([dict get $e tol_abs], [dict get $e tol_rel]*abs($primary))}]
+    switch -- [dict get $e sign] {
+        + { if {$primary <= 0 || $second <= 0} { return [list FAIL $tol "sign: must be > 0"] } }
+        0+ { if {$primary < 0 || $second < 0} { return [list FAIL $tol "sign: must be >= 0"] } }
+        - { if {$primary >= 0 || $second >= 0} { return [list FAIL $tol "sign: must be < 0"] } }
+    }
+    if {abs($primary - $second) > $tol} { return [list FAIL $tol "differ by more than the tolerance"] }
+    return [list PASS $tol ""]
+}
+
+# ---------------------------------------------------------------- waveform files
+# A file written by ngspice's wrdata with wr_singlescale and wr_vecnames: a header line of
+# vector names (the scale first), then one line of numbers a point. Returns a dict
+# name -> list of values (names as written, lower case); an error when the file is missing,
+# empty or ragged.
+proc xc::read_wave {file} {
+    if {![file exists $file]} { error "no waveform file $file" }
+    set f [open $file]; set data [read $f]; close $f
+    set lines [split [string trim $data] \n]
+    set names [string tolower [regexp -all -inline {\S+} [lindex $lines 0]]]
+    set nc [llength $names]
+    if {$nc < 2 || [llength $lines] < 3} { error "waveform file $file is empty" }
+    set cols [lrepeat $nc {}]
+    for {set i 0} {$i < $nc} {incr i} { set c$i {} }
+    foreach l [lrange $lines 1 end] {
+        set w [regexp -all -inline {\S+} $l]
+        if {[llength $w] != $nc} { error "waveform file $file: a line of [llength $w] values for $nc names" }
+        set i 0
+        foreach v $w { lappend c$i $v; incr i }
+    }
+    set out [dict create]
+    set i 0
+    foreach n $names { dict set out $n [set c$i]; incr i }
+    return $out
+}
+# the column of a waveform (error naming the file's columns when absent)
+proc xc::col {w name} {
+    if {![dict exists $w $name]} { error "waveform has no vector $name (it has: [dict keys $w])" }
+    return [dict get $w $name]
+}
+# index of the first point with t >= t0 (binary search; t ascending)
+proc xc::index {t t0} {
+    set lo 0; set hi [expr {[llength $t] - 1}]
+    if {[lindex $t $hi] < $t0} { return [expr {$hi + 1}] }
+    while {$lo < $hi} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $t $mid] < $t0} { set lo [expr {$mid + 1}] } else { set hi $mid }
+    }
+    return $lo
+}
+# value at time t0, linear between points
+proc xc::at {t v t0} {
+    set i [index $t $t0]
+    if {$i >= [llength $t]} { return [lindex $v end] }
+    if {$i == 0} { return [lindex $v 0] }
+    set ta [lindex $t [expr {$i-1}]]; set tb [lindex $t $i]
+    set va [lindex $v [expr {$i-1}]]; set vb [lindex $v $i]
+    if {$tb == $ta} { return $vb }
+    return [expr {$va + ($vb-$va)*($t0-$ta)/($tb-$ta)}]
+}
+# the points of a window t0..t1, with the values at both ends interpolated: {ts vs}
+proc xc::window {t v t0 t1} {
+    if {$t1 <= $t0} { error "window $t0..$t1 is empty" }
+    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} { error "window $t0..$t1 outside the waveform ([lindex $t 0]..[lindex $t end])" }
+    set i0 [index $t $t0]; set i1 [index $t $t1]
+    set ts [list $t0]; set vs [list [at $t $v $t0]]
+    for {set i $i0} {$i < $i1} {incr i} {
+        set ti [lindex $t $i]
+        if {$ti > $t0 && $ti < $t1} { lappend ts $ti; lappend vs [lindex $v $i] }
+    }
+    lappend ts $t1; lappend vs [at $t $v $t1]
+    return [list $ts $vs]
+}
+# time average over t0..t1 (trapezoid rule)
+proc xc::mean {t v t0 t1} {
+    lassign [window $t $v $t0 $t1] ts vs
+    set s 0.0
+    set tp [lindex $ts 0]; set vp [lindex $vs 0]
+    foreach ti [lrange $ts 1 end] vi [lrange $vs 1 end] {
+        set s [expr {$s + 0.5*($vi+$vp)*($ti-$tp)}]
+        set tp $ti; set vp $vi
+    }
+    return [expr {$s/($t1-$t0)}]
+}
+proc xc::top {t v t0 t1} { lassign [window $t $v $t0 $t1] ts vs; tcl::mathfunc::max {*}$vs }
+proc xc::bottom {t v t0 t1} { lassign [window $t $v $t0 $t1] ts vs; tcl::mathfunc::min {*}$vs }
+# the n-th crossing of level in direction dir (rise or fall) after tmin, linear between
+# points; "" when there is none
+proc xc::crossing {t v level dir {n 1} {tmin 0}} {
+    set i [index $t $tmin]
+    if {$i == 0} { set i 1 }
+    set k 0
+    set len [llength $t]
+    for {} {$i < $len} {incr i} {
+        set va [lindex $v [expr {$i-1}]]; set vb [lindex $v $i]
+        set hit [expr {$dir eq "rise" ? ($va < $level && $vb >= $level) : ($va > $level && $vb <= $level)}]
+        if {!$hit} continue
+        set ta [lindex $t [expr {$i-1}]]; set tb [lindex $t $i]
+        set tc [expr {$ta + ($level-$va)*($tb-$ta)/($vb-$va)}]
+        if {$tc < $tmin} continue
+        if {[incr k] == $n} { return $tc }
+    }
+    return ""
+}
+# element-wise a - b, a + b, scale*a
+proc xc::sub {a b} { lmap x $a y $b {expr {$x - $y}} }
+proc xc::add {a b} { lmap x $a y $b {expr {$x + $y}} }
+proc xc::scale {a k} { lmap x $a {expr {$k*$x}} }
+# least-squares slope of v against t over t0..t1 (the points of the window)
+proc xc::slope {t v t0 t1} {
+    lassign [window $t $v $t0 $t1] ts vs
+    set n [llength $ts]
+    set st 0.0; set sv 0.0
+    foreach x $ts y $vs { set st [expr {$st+$x}]; set sv [expr {$sv+$y}] }
+    set mt [expr {$st/$n}]; set mv [expr {$sv/$n}]
+    set sxy 0.0; set sxx 0.0
+    foreach x $ts y $vs { set sxy [expr {$sxy+($x-$mt)*($y-$mv)}]; set sxx [expr {$sxx+($x-$mt)**2}] }
+    return [expr {$sxy/$sxx}]
+}
+
+# The points of a pwl source in a deck (the run folder's deck.sp): {t v t v ...}, numbers with
+# SPICE suffixes evaluated; error when the source is not there.
+proc xc::si {s} {
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[afpnumk]?)[a-z]*$} $s -> m u]} { error "not a number: $s" }
+    return [expr {$m * [dict get {"" 1 k 1e3 meg 1e6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18} [string tolower $u]]}]
+}
+proc xc::pwl {deckfile src} {
+    set f [open $deckfile]; set txt [read $f]; close $f
+    set txt [regsub -all {\n\+} $txt " "]
+    if {![regexp -nocase -line "^$src\\s+\\S+\\s+\\S+\\s+pwl\\s*\\((\[^)\]*)\\)" $txt -> pts]} { error "$deckfile: no pwl source $src" }
+    return [lmap x [regexp -all -inline {\S+} $pts] {si $x}]
+}
+# times at which a pwl leaves value a for value b (start of each such ramp)
+proc xc::pwl_steps {pts a b} {
+    set out {}
+    set tp ""; set vp ""
+    foreach {t v} $pts {
+        if {$vp ne "" && abs($vp-$a) <= 1e-9*max(1.0,abs($a)) && abs($v-$b) <= 1e-9*max(1.0,abs($b))} { lappend out $tp }
+        set tp $t; set vp $v
+    }
+    return $out
+}
+
+# A run's comparisons as run.tcl writes them (xsummary.txt: row column figure second tolerance
+# verdict; '-' = none): dict row -> column -> {figure second tolerance verdict}
+proc xc::read_xsummary {file {d {}}} {
+    if {![file exists $file]} { return $d }
+    set f [open $file]
+    while {[gets $f l] >= 0} {
+        if {[llength $l] < 6} continue
+        lassign $l id cn p s tol v
+        dict set d $id $cn [lmap y [list $p $s $tol $v] {expr {$y eq "-" ? "" : $y}}]
+    }
+    close $f
+    return $d
+}
+
+# ---------------------------------------------------------------- stress: the worst case again
+# The harness's stress lines (tools/pv.tcl, pv::stress_control) name the worst pair of a run
+# (STRESSWORST path pair in stress.txt) and write its two terminal waveforms to
+# stress_worst.txt. Here its value is recomputed from those waveforms: the difference of the
+# two columns at every point, its largest magnitude with its sign. Returns dict path pair
+# value limit, or dict error.
+proc xc::stress_second {dir} {
+    set sf [file join $dir stress.txt]
+    if {![file exists $sf]} { return [dict create error "no stress.txt"] }
+    set f [open $sf]; set txt [read $f]; close $f
+    if {![regexp -line {^STRESSWORST (\S+) (\S+)\s*$} $txt -> path pair] || $path eq "none"} { return [dict create error "no STRESSWORST line"] }
+    set lim ""
+    foreach l [split $txt \n] { if {[lindex $l 0] eq "STRESS" && [lindex $l 1] eq $path && [lindex $l 2] eq $pair} { set lim [lindex $l 3] } }
+    if {$lim eq ""} { return [dict create error "worst pair $path $pair has no STRESS line"] }
+    if {[catch {read_wave [file join $dir stress_worst.txt]} w]} { return [dict create error $w] }
+    set names [dict keys $w]
+    if {[llength $names] != 3} { return [dict create error "stress_worst.txt has [llength $names] columns, not 3"] }
+    set best 0.0
+    foreach a [dict get $w [lindex $names 1]] b [dict get $w [lindex $names 2]] {
+        set d [expr {$a - $b}]
+        if {abs($d) > abs($best)} { set best $d }
+    }
+    return [dict create path $path pair $pair value $best limit $lim]
+}
+
+# ---------------------------------------------------------------- the benches' second measurements
+# the run folder's results (name -> value), as the bench wrote them
+proc xc::results {dir} {
+    set r [dict create]
+    set f [file join $dir result.txt]
+    if {![file exists $f]} { return $r }
+    set h [open $f]
+    while {[gets $h l] >= 0} { if {[llength $l] >= 2 && [string is double -strict [lindex $l 1]]} { dict set r [lindex $l 0] [lindex $l 1] } }
+    close $h
+    return $r
+}
+# second values of a run: xc::bench_<bench> if it exists; {} otherwise. Errors become an
+# empty dict and a message in ::xc::why($dir).
+proc xc::second {bench dir} {
+    variable why
+    if {[info procs ::xc::bench_$bench] eq ""} { return {} }
+    if {[catch {bench_$bench $dir} d]} { set why($dir) $d; return {} }
+    return $d
+}
+# each block's second measurements live beside its benches: <block>/bench/xcheck.tcl
+foreach f [lsort [glob -nocomplain [file join $xc::root * bench xcheck.tcl]]] { source $f }
