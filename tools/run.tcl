@@ -5,6 +5,7 @@
 #        ?-spec file? ?-set pump_param=value ...? ?-tag name? ?-skip name,...?
 #        ?-mc N -mccorner tt_mm|mc_mm? ?-seed0 K? ?-extracted rc.spice?
 #        ?-corners corner_temp,...? ?-def NAME=value ...?
+#        ?-plant 'old=>new' ...? ?-remeasure tag?
 #   -set   regenerates the pump netlist into the build folder with a changed parameter
 #          (planted faults); the committed netlist is not touched.
 #   -mc    N fixed-seed runs (seeds seed0..seed0+N-1, default seed0 = 1) at @mc_temp (spec) with
@@ -14,8 +15,19 @@
 #          (pump/layout/build/pv_pump_core/pv_pump_core_rc.spice); the other subckts stay.
 #   -def   sets a bench substitution token {NAME} (overrides the defaults below; planted
 #          faults in a bench's instruments or wiring, e.g. -def DIVHOLD=0).
+#   -bench name@col+col  runs that bench at those columns of the form only
 #   -corners  runs only the listed columns (e.g. ss_27,tt_27) instead of a form; the run
 #          folder's tag is 'corners' unless -tag is given.
+#   -plant  a planted measurement fault: the text 'old' of the deck is replaced by 'new' (every
+#          occurrence; a plant whose text is not in the deck is an error). The cross-checks
+#          (spec/xcheck.txt) must then fail for the row it touches.
+#   -remeasure  runs no simulation: each deck loads the waveforms (meas.raw) that the same
+#          bench wrote at the same column in run <tag> and runs the bench's measurement lines
+#          on them (with -plant: a planted measurement fault on a stored run, in seconds). The
+#          cross-checks take their second values from that run's folders; no stress check.
+#   After the table every row that spec/xcheck.txt names is compared with its second,
+#   independent measurement (tools/xcheck.tcl) at every column the run covers; a comparison
+#   outside its tolerance fails like a row outside its limit (fails.txt: row 'xc.<row>').
 #   A row whose bench ran in a column and gave no value there is NOT MEASURED and fails
 #   ('n/m!'; written to fails.txt with the value n/m), as a row outside its limit does.
 #   In Monte Carlo runs the row hv_reg_mc (bench @mc_rail) is computed here: each seed's
@@ -27,11 +39,11 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here pv.tcl]
 set root $pv::root
 array set opt [list -form typ -bench "" -build [file join $root build] \
-    -spec [file join $root spec spec.txt] -set {} -def {} -tag "" -mc 0 -mccorner tt_mm -seed0 1 -extracted "" -skip "" -corners ""]
+    -spec [file join $root spec spec.txt] -set {} -def {} -plant {} -remeasure "" -tag "" -mc 0 -mccorner tt_mm -seed0 1 -extracted "" -skip "" -corners ""]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set k [lindex $argv $i]
     set v [lindex $argv [incr i]]
-    if {$k in {-set -def}} { lappend opt($k) $v; continue }
+    if {$k in {-set -def -plant}} { lappend opt($k) $v; continue }
     if {![info exists opt($k)]} { puts stderr "unknown option $k"; exit 2 }
     set opt($k) $v
 }
@@ -53,7 +65,7 @@ if {$opt(-mc) > 0} {
     set corners [lmap c [dict get $pv::forms $opt(-form)] {list {*}$c 1}]
     set tag $opt(-form)
 }
-if {[llength $opt(-set)] || [llength $opt(-def)]} { append tag _fault }
+if {[llength $opt(-set)] || [llength $opt(-def)] || [llength $opt(-plant)]} { append tag _fault }
 if {$opt(-extracted) ne ""} { append tag _rc }
 if {$opt(-tag) ne ""} { set tag $opt(-tag) }
 set spec [pv::read_spec $opt(-spec)]
@@ -110,7 +122,16 @@ foreach r $spec {
     set b [dict get $r bench]
     if {$b ni {- *} && ![string match @* $b] && $b ni $benches} { lappend benches $b }
 }
-if {$opt(-bench) ne ""} { set benches [split $opt(-bench) ,] }
+# a -bench item name@col+col... runs that bench at those columns of the form only (e.g. the
+# schematic load line at tt_27 beside the fast benches at every corner, in one run)
+set only [dict create]
+if {$opt(-bench) ne ""} {
+    set benches {}
+    foreach b [split $opt(-bench) ,] {
+        if {[regexp {^([^@]+)@(.+)$} $b -> bn cc]} { dict set only $bn [split $cc +]; set b $bn }
+        lappend benches $b
+    }
+}
 set benches [lmap b $benches {expr {$b in [split $opt(-skip) ,] ? [continue] : $b}}]
 # a -bench item may also be a bench file's path (name: the file's root name), e.g. the
 # planted decks of tests/cases
@@ -128,14 +149,43 @@ proc colname {c} {
     lassign $c corner temp seed
     return [expr {$::opt(-mc) > 0 ? "s$seed" : "${corner}_$temp"}]
 }
+# planted measurement faults: 'old=>new' text replacements of the deck
+set plants [lmap p $opt(-plant) {
+    if {[set i [string first => $p]] < 1} { puts stderr "bad -plant '$p' (want 'old=>new')"; exit 2 }
+    list [string range $p 0 [expr {$i-1}]] [string range $p [expr {$i+2}] end]
+}]
+foreach p $plants { puts "planted measurement fault: '[lindex $p 0]' -> '[lindex $p 1]'" }
+# a run folder of the run that -remeasure reads (its waveforms, its cross-check files)
+proc source_dir {b cn} {
+    if {$::opt(-remeasure) eq ""} { return "" }
+    return [file join $::opt(-build) runs $::opt(-remeasure) $b $cn]
+}
 set jobs {}
 set t0 [clock milliseconds]
 foreach b $benches {
     foreach c $corners {
         lassign $c corner temp seed
         set cn [colname $c]
+        if {[dict exists $only $b] && $cn ni [dict get $only $b]} continue
         set dir [file join $bdir $b $cn]
-        pv::build_deck [bench_file $b] $dir $corner $temp $seed $defs
+        if {$opt(-remeasure) ne ""} {
+            set src [source_dir $b $cn]
+            if {![file exists [file join $src meas.raw]]} {
+                puts stderr "-remeasure $opt(-remeasure): no waveforms $src/meas.raw (run the bench at $cn with tag $opt(-remeasure) first)"; exit 2
+            }
+            pv::build_remeasure_deck [bench_file $b] $dir [file join $src meas.raw] $defs
+        } else {
+            pv::build_deck [bench_file $b] $dir $corner $temp $seed $defs
+        }
+        if {[llength $plants]} {
+            set f [open [file join $dir deck.sp]]; set txt [read $f]; close $f
+            foreach p $plants {
+                lassign $p old new
+                if {[string first $old $txt] < 0} { puts stderr "-plant: '$old' is not in the deck of $b ($cn)"; exit 2 }
+                set txt [string map [list $old $new] $txt]
+            }
+            set f [open [file join $dir deck.sp] w]; puts -nonewline $f $txt; close $f
+        }
         lappend jobs [list "$b/$cn" $dir]
     }
 }
@@ -160,6 +210,7 @@ foreach j $jobs {
         continue
     }
     set r [pv::read_results [file join $dir result.txt]]
+    if {$opt(-remeasure) ne ""} { dict set res $cn $b $r; continue }
     if {[catch {pv::read_stress [file join $dir stress.txt]} s]} {
         puts "ERROR $key: $s (see $dir/log.txt)"
         incr bad
@@ -202,6 +253,8 @@ proc should_measure {r} {
     return [expr {$b in $::benches}]
 }
 proc fmt {v} { if {$v eq ""} { return "-" }; return [format %.4g $v] }
+# did the bench run at this column (a bench@col item restricts it)?
+proc ran_at {b cn} { expr {![dict exists $::only $b] || $cn in [dict get $::only $b]} }
 set cols [lmap c $corners {colname $c}]
 set fails 0
 set rows_shown 0
@@ -215,6 +268,8 @@ if {$opt(-mc) == 0} {
 }
 foreach r $spec {
     set b [dict get $r bench]
+    # a remeasured run has no stress check
+    if {$b eq "*" && $opt(-remeasure) ne ""} continue
     # a row is shown when its bench ran (or it is computed), or it belongs to the brief
     set ran [expr {$b eq "@mc_rail" ? [should_measure $r] : ($b eq "*" || [string match @* $b] || $b in $benches)}]
     if {!$ran && ([dict get $r kind] ne "brief" || $opt(-bench) ne "")} continue
@@ -232,7 +287,7 @@ foreach r $spec {
         set v [rowvalue $r $cn]
         set j [pv::judge $r $v]
         # not measured where it should have been: a failure, never a pass
-        set nm [expr {$j eq "NOT MEASURED" && [should_measure $r]}]
+        set nm [expr {$j eq "NOT MEASURED" && [should_measure $r] && [ran_at $b $cn]}]
         if {$j eq "FAIL" || $nm} { incr fails; incr nf; lappend failed [list [dict get $r id] $cn [expr {$nm ? "n/m" : $v}]] }
         if {$j eq "PASS"} { lappend held [list [dict get $r id] $cn $v] }
         if {$v ne ""} { lappend vals $v }
@@ -262,6 +317,125 @@ foreach sr $stressrep {
     puts [format "  %-28s %-32s %-5s %8.3f V (limit %4.1f) at %.3g s, %d violations" $key $p $pair $v $l $t [llength [dict get $s violations]]]
     foreach vv [lrange [dict get $s violations] 0 4] { puts "      VIOLATION $vv" }
 }
+# ---- cross-checks: each row that spec/xcheck.txt names, against its second measurement
+source [file join $here xcheck.tcl]
+set xtab [dict get [xc::read_table] rows]
+# second values: column -> bench -> name -> value; the stress worst case of each run
+set sec [dict create]
+set sworst [dict create]
+foreach j $jobs {
+    lassign $j key dir
+    lassign [split $key /] b cn
+    if {[dict exists $aborted $cn $b]} continue
+    set sdir [expr {$opt(-remeasure) ne "" ? [source_dir $b $cn] : $dir}]
+    dict set sec $cn $b [xc::second $b $sdir]
+    if {$opt(-remeasure) eq ""} { dict set sworst $cn $b [xc::stress_second $dir] }
+}
+# the second value of a row's measurement: the Monte Carlo rail is the seed's trip (second) plus
+# the loop's overshoot at tt 27 C from the seconds of the form run before (xsummary.txt)
+proc second_of {e cn} {
+    set b [dict get $e bench]; set m [dict get $e name]
+    if {[dict exists $::sec $cn $b $m]} { return [dict get $::sec $cn $b $m] }
+    return ""
+}
+set xlines {}
+proc xline {id cn p s tol v why} {
+    lappend ::xlines [list $id $cn $p $s $tol $v $why]
+    if {$v ne "PASS"} { incr ::fails; lappend ::failed [list xc.$id $cn [expr {$p eq "" ? "n/m" : $p}]] }
+}
+set xnom ""
+foreach r $spec {
+    set id [dict get $r id]
+    if {![dict exists $xtab $id]} continue
+    set e [dict get $xtab $id]
+    set b [dict get $r bench]
+    if {$b eq "*"} {
+        # stress: the worst pair of each run, recomputed from its two terminal waveforms
+        dict for {cn bb} $sworst {
+            dict for {bn w} $bb {
+                set p ""; set s ""; set why ""; set nviol 0
+                if {[catch {pv::read_stress [file join $bdir $bn $cn stress.txt]} st]} { set why $st } else {
+                    set p [lindex [dict get $st worst] 2]
+                    set nviol [llength [dict get $st violations]]
+                }
+                if {[dict exists $w error]} { set why [dict get $w error] } else { set s [dict get $w value] }
+                lassign [xc::compare $p $s $e] v tol w2
+                if {$why eq ""} { set why $w2 }
+                # the count agrees with the recomputed worst case: none over its limit <=> 0
+                if {$v eq "PASS" && (($nviol == 0) != (abs($s) <= [dict get $w limit]))} {
+                    set v FAIL; set why "the recomputed worst case ([format %.4g $s] V, limit [dict get $w limit]) disagrees with $nviol violations"
+                }
+                # one comparison a run: the column names the bench too (column/bench)
+                xline $id $cn/$bn $p $s $tol $v "[expr {[dict exists $w path] ? "[dict get $w path] [dict get $w pair]: " : ""}]$why"
+            }
+        }
+        continue
+    }
+    if {$b eq "@mc_rail"} {
+        if {!($opt(-mc) > 0 && "reg_trip" in $benches)} continue
+        # the nominal overshoot's second: hv_reg's and reg_err's seconds at tt 27 C of a form
+        if {$xnom eq ""} {
+            foreach form {typ short full full_fast} {
+                set xs [xc::read_xsummary [file join $opt(-build) runs $form xsummary.txt]]
+                foreach rid {hv_reg reg_err} {
+                    if {![dict exists $xnom $rid] && [dict exists $xs $rid tt_27]} { dict set xnom $rid [lindex [dict get $xs $rid tt_27] 1] }
+                }
+            }
+        }
+        set ee [dict get $xtab reg_err]
+        foreach cn $cols {
+            if {[dict exists $aborted $cn reg_trip]} continue
+            set p [rowvalue $r $cn]
+            set s ""
+            set re [second_of $ee $cn]
+            if {$re ne "" && [dict exists $xnom hv_reg] && [dict exists $xnom reg_err]} {
+                set s [expr {$re - [dict get $xnom reg_err] + [dict get $xnom hv_reg]}]
+            }
+            lassign [xc::compare $p $s $e] v tol why
+            xline $id $cn $p $s $tol $v $why
+        }
+        continue
+    }
+    if {$b in {@layout_area @footprint}} {
+        # once a run (column 'layout'), when the layout flow has built the core (pump/layout)
+        if {$opt(-remeasure) ne "" || ![file exists [file join $root pump layout build pv_pump_core pv_pump_core.gds]]} continue
+        set p [rowvalue $r [lindex $cols 0]]
+        if {[catch {expr {$b eq "@layout_area" ? [xc::area_core_second] : [xc::area_est_second]}} s]} { set why $s; set s "" } else { set why "" }
+        lassign [xc::compare $p $s $e] v tol w2
+        xline $id layout $p $s $tol $v [string trim "$why $w2"]
+        continue
+    }
+    if {[string match @* $b] || $b ni $benches} continue
+    foreach cn $cols {
+        if {[dict exists $aborted $cn $b] || ![ran_at $b $cn]} continue
+        set p [rowvalue $r $cn]
+        set s [second_of $e $cn]
+        lassign [xc::compare $p $s $e] v tol why
+        if {$s eq "" && [info exists xc::why([file join $bdir [dict get $e bench] $cn])]} {
+            append why ": $xc::why([file join $bdir [dict get $e bench] $cn])"
+        }
+        xline $id $cn $p $s $tol $v $why
+    }
+}
+if {[llength $xlines]} {
+    puts ""
+    puts "cross-checks (spec/xcheck.txt: the bench's figure against a second, independent measurement):"
+    puts [format "  %-10s %-19s %-13s %-13s %-11s %-11s %s" row column figure second difference tolerance verdict]
+    foreach x $xlines {
+        lassign $x id cn p s tol v why
+        set d [expr {$p ne "" && $s ne "" ? [format %.3g [expr {$s - $p}]] : "-"}]
+        puts [format "  %-10s %-19s %-13s %-13s %-11s %-11s %s" $id $cn [fmt $p] [fmt $s] $d [fmt $tol] \
+            [expr {$v eq "PASS" ? "ok" : "FAIL ($why)"}]]
+    }
+}
+# the comparisons of this run, merged into the form's earlier ones: row column figure second tolerance verdict
+set xf [file join $bdir xsummary.txt]
+set xall [xc::read_xsummary $xf]
+foreach x $xlines { lassign $x id cn p s tol v; dict set xall $id $cn [list $p $s $tol $v] }
+set f [open $xf w]
+dict for {id cc} $xall { dict for {cn x} $cc { puts $f [list $id $cn {*}[lmap y $x {expr {$y eq "" ? "-" : $y}}]] } }
+close $f
+
 # rows outside their limit and rows within it: id column value
 foreach {name l} [list fails.txt $failed held.txt $held] {
     set f [open [file join $bdir $name] w]
