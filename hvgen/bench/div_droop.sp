@@ -13,6 +13,9 @@
 * default) would alone leak 1.2 pA from the tap; it is not silicon, so this bench lowers it.
 * What remains at every corner (about 0.5 pA, 3 V/s on HV) is the harness's rshunt (1e13 ohm
 * from every node, for the series stacks' floating plates): the simulator's floor.
+* Second measurements (hvgen/bench/xcheck.tcl): the ratio as the incremental slope of the tap
+* against HV over the ramp (a fit) against tap/HV at 19 us; the drift from a fitted slope of
+* the tap over the whole hold against the two-point difference.
 .include {PUMPNET}
 .include {ROOT}/hvgen/hvgen.spice
 VDD  vdd 0 pwl(0 0 200n 3.3)
@@ -39,6 +42,9 @@ echo ratio $&ratio > result.txt
 echo ratio_err $&ratio_err >> result.txt
 echo tap_droop $&tap_droop >> result.txt
 echo hv_drift $&hv_drift >> result.txt
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(hv) v(tap)
 *@stress
 .endc
 .end

@@ -1,7 +1,12 @@
 * ref_cmp: bandgap reference over supply and temperature, comparator trip point and delay
+* Second measurements (hvgen/bench/xcheck.tcl, spec/xcheck.txt): the reference from the DC
+* sweep against the transient average; the line sensitivity from transient steps of VDD3V3
+* (28-44 us) against the DC sweep's secant; the comparator delay from the waveforms.
 .include {PUMPNET}
 .include {ROOT}/hvgen/hvgen.spice
-VDD  vdd 0 pwl(0 0 1u 3.3)
+* VDD3V3 steps +10 % (28.5 us) and -10 % (36.5 us) after the comparator's measurements: the
+* transient line sensitivity (second measurement of line_reg)
+VDD  vdd 0 pwl(0 0 1u 3.3 28u 3.3 28.5u 3.63 36u 3.63 36.5u 2.97)
 XBG  vdd 0 vref pb pv_bgr
 * comparator input: slow ramp across VREF (10-20 us, after the filtered reference has settled),
 * then steps of +-50 mV around it
@@ -15,20 +20,24 @@ let line_reg = (vr[2]-vr[0])/0.66
 let vref_dc = vr[1]
 echo vref_dc $&vref_dc > result.txt
 echo line_reg $&line_reg >> result.txt
+set wr_singlescale
+set wr_vecnames
+wrdata refdc.txt v(vref)
 * temperature dependence: from the corner runs (tt at -40, 27, 125 C in the full form)
-tran 5n 28u
-meas tran vref avg v(vref) from=16u to=20u
+tran 5n 44u
+meas tran vref_avg avg v(vref) from=16u to=20u
 meas tran vtrip find v(inp) when v(out)=1.65 fall=1 td=10.1u
-let offset = vtrip - vref
+let offset = vtrip - vref_avg
 meas tran td_fall trig v(inp) val={VSTEPMID} rise=1 td=21.5u targ v(out) val=1.65 fall=1 td=21.5u
 meas tran td_rise trig v(inp) val={VSTEPMID} fall=1 td=24.5u targ v(out) val=1.65 rise=1 td=24.5u
 meas tran i_ref avg i(vdd) from=16u to=20u
 let i_ref = -i_ref
-echo vref $&vref >> result.txt
+echo vref $&vref_avg >> result.txt
 echo offset $&offset >> result.txt
 echo td_cmp_fall $&td_fall >> result.txt
 echo td_cmp_rise $&td_rise >> result.txt
 echo i_ref_cmp $&i_ref >> result.txt
+wrdata wave.txt v(vref) v(inp) v(out)
 *@stress
 .endc
 .end

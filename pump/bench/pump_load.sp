@@ -2,6 +2,8 @@
 * (ideal source) at 9.4, 9.0 and 8.6 V in turn; the current the pump pushes into it is
 * the load it can carry at that rail voltage. The clock frequency and the supply
 * current are measured with the pump running continuously.
+* Second measurements (pump/bench/xcheck.tcl): every figure again from the waveforms
+* (wave.txt); meas.raw holds the vectors the measurement lines use (tools/run.tcl -remeasure).
 .include {PUMPNET}
 * power-up: VDD3V3 ramps from 0, so every node (also the floating middle plate of
 * the series MIM stacks) starts from rest, as in silicon
@@ -38,6 +40,10 @@ echo vmid_90 $&vmid90 >> result.txt
 echo eff_90 $&eff_90 >> result.txt
 echo eff_rel_90 $&eff_rel_90 >> result.txt
 echo f_clk $&f_clk >> result.txt
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt i(vhv) i(vdd) v({PHI1}) v(mid)
+write meas.raw i(vhv) i(vdd) v({PHI1}) v(mid)
 *@stress
 .endc
 .end
