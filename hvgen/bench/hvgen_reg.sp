@@ -7,68 +7,94 @@
 *              comparator's bias settle (within 0.5 mV by 6.2 us at every corner) before EN
 *              releases the divider's tap, whose zero includes the comparator's input charge
 *              at that instant (README, power-up)
-*  10 - 41.5   EN at 10 us: start-up into 2 pF and 1 uA, steady state measured over 33.5-41.5 us:
-*              MID follows HV through its reservoir (MID to HV) and settles on its clamp more
-*              slowly than HV (the ramp of HV couples charge into MID at start-up).
-* 41.5 - 53.5  load released (1 -> 0 uA at 41.5 us), 10 uA overload (44.5-48.5 us), back to 1 uA
-* 53.5 - 61.5  VDD3V3 +10 % (54-57.5 us) and -10 % (58-61.5 us)
+*  10 - 69     EN at 10 us: start-up into 2 pF and 1 uA, then regulation. The control refreshes
+*              the divider every 261 clocks (2^8 of regulation, 1 guard, 2 of reset, 2 of
+*              blanking; 7.3-14 us over the corners), and the loop's figures repeat with that
+*              period: a window that is not a whole number of refresh cycles aliases (an 8 us
+*              window read the ripple 24.7-34.4 mV and the supply current 62.6-68.1 uA at tt/27
+*              from one refresh cycle to the next). The steady-state figures are therefore
+*              measured over one whole refresh cycle, from the 2nd to the 3rd refresh after EN
+*              (the rising edges of DRSTI; settling criterion: the loop has run at least 528
+*              clocks, 15-28 us, since EN: start-up ends within 7 us at every corner and MID
+*              within about 13 us); the cross-check (hvgen/bench/xcheck.tcl) measures them
+*              again over two whole cycles (2nd to 4th refresh), which also shows they have
+*              settled. The 4th refresh comes by 66.5 us at the slowest clock (18.6 MHz, ss 125 C).
+*              A window that does not end before the load step is not measured (n/m).
+*  69 - 81     load released (1 -> 0 uA at 69 us), 10 uA overload (72-76 us), back to 1 uA
+*  81 - 89     VDD3V3 +10 % (81.5-85 us) and -10 % (85.5-89 us)
 * HV loaded by 2 pF (kit MIM) and {ILOAD}; pv_ctrl (digital/pv_ctrl.v through Verilator) closes the
 * loop: ring clock in, comparator in, phase requests out.
+* Waveforms: wave.txt (the cross-check's input) and meas.raw (the vectors every measurement line
+* uses: tools/run.tcl -remeasure runs the measurement lines again on them, with planted faults).
 .include {PUMPNET}
 .include {ROOT}/hvgen/hvgen.spice
-VDD3 vdd3 0 pwl(0 0 100n 3.3 53.5u 3.3 54u 3.63 57.5u 3.63 58u 2.97)
+VDD3 vdd3 0 pwl(0 0 100n 3.3 81u 3.3 81.5u 3.63 85u 3.63 85.5u 2.97)
 VDD1 vdd1 0 pwl(0 0 100n 1.8)
 VEN  en 0 pwl(0 0 10u 0 10.01u 1.8)
 VRST rst_n 0 pwl(0 1.8 150n 1.8 160n 0 200n 0 210n 1.8)
 X1   vdd3 vdd1 0 en hv mid cko cmpo ph1i ph2i drsti peakvolt_hvgen
 * 2 pF load on HV: pv_cap_ser side 44.72 um (1 fF/um^2)
 XCL  hv 0 pv_cap_ser side=44.72
-IL   hv 0 pwl(0 0 10u 0 10.1u {ILOAD} 41.5u {ILOAD} 41.51u 0 44.5u 0 44.51u 10u 48.5u 10u 48.51u {ILOAD})
+IL   hv 0 pwl(0 0 10u 0 10.1u {ILOAD} 69u {ILOAD} 69.01u 0 72u 0 72.01u 10u 76u 10u 76.01u {ILOAD})
 * ---- control logic: pv_ctrl in d_cosim, bridged at 1.8 V logic levels (ctrl_bridge.inc)
 .model ctrl d_cosim(simulation="{CTRLSO}")
 .include {ROOT}/hvgen/bench/ctrl_bridge.inc
 .control
-tran 5n 61.5u
+tran 5n 89u
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(hv) v(mid) v(drsti) v(ready) i(vdd3) i(vdd1)
+write meas.raw v(hv) v(mid) v(drsti) v(ready) i(vdd3) i(vdd1)
 meas tran t_cross when v(hv)=8.1 rise=1
 let t_start = t_cross - 10.005u
 meas tran t_rdy when v(ready)=0.9 rise=1
 let t_ready = t_rdy - 10.005u
-meas tran vhv avg v(hv) from=33.5u to=41.5u
-meas tran vhv_max max v(hv) from=33.5u to=41.5u
-meas tran vhv_min min v(hv) from=33.5u to=41.5u
-meas tran vhv_pk max v(hv) from=0 to=41.5u
-meas tran vmid avg v(mid) from=33.5u to=41.5u
-let dmid = v(hv) - v(mid)
-meas tran dmid_avg avg dmid from=33.5u to=41.5u
-meas tran rip_rails pp dmid from=33.5u to=41.5u
-meas tran i3 avg i(vdd3) from=33.5u to=41.5u
-meas tran i1 avg i(vdd1) from=33.5u to=41.5u
-let i_supply = -(i3 + i1)
-let i_vdd3 = -i3
-let i_vdd1 = -i1
-* load released (1 -> 0 uA at 41.5 us): overshoot
-meas tran hv_max_0u max v(hv) from=41.5u to=44.5u
-* 10 uA (44.5-48.5 us): the pump's capability at the rail; droop
-meas tran hv_min_10u min v(hv) from=44.5u to=48.5u
-* back to 1 uA at 48.5 us: recovery into the band (0 when HV is already in it then: a
+* the steady-state window: the 2nd to the 3rd refresh after EN (DRSTI rising), before the
+* load step at 69 us
+meas tran t_ref2 when v(drsti)=0.9 rise=2 td=10.1u
+meas tran t_ref3 when v(drsti)=0.9 rise=3 td=10.1u
+let t_win = t_ref3 - t_ref2
+if t_ref3 < 69u
+  meas tran vhv avg v(hv) from=$&t_ref2 to=$&t_ref3
+  meas tran vhv_max max v(hv) from=$&t_ref2 to=$&t_ref3
+  meas tran vhv_min min v(hv) from=$&t_ref2 to=$&t_ref3
+  meas tran vmid avg v(mid) from=$&t_ref2 to=$&t_ref3
+  let dmid = v(hv) - v(mid)
+  meas tran dmid_avg avg dmid from=$&t_ref2 to=$&t_ref3
+  meas tran rip_rails pp dmid from=$&t_ref2 to=$&t_ref3
+  meas tran i3 avg i(vdd3) from=$&t_ref2 to=$&t_ref3
+  meas tran i1 avg i(vdd1) from=$&t_ref2 to=$&t_ref3
+  let i_supply = -(i3 + i1)
+  let i_vdd3 = -i3
+  let i_vdd1 = -i1
+end
+* the peak from EN to the load step, start-up included
+meas tran vhv_pk max v(hv) from=0 to=69u
+* load released (1 -> 0 uA at 69 us): overshoot
+meas tran hv_max_0u max v(hv) from=69u to=72u
+* 10 uA (72-76 us): the pump's capability at the rail; droop
+meas tran hv_min_10u min v(hv) from=72u to=76u
+* back to 1 uA at 76 us: recovery into the band (0 when HV is already in it then: a
 * strong pump climbs back above 8.6 V while still carrying the 10 uA, and 'when' finds no rise)
-meas tran hv_39 find v(hv) at=48.5u
+meas tran hv_39 find v(hv) at=76u
 if hv_39 >= 8.6
   let t_recover = 0
 else
-  meas tran t_rec when v(hv)=8.6 rise=1 td=48.5u
-  let t_recover = t_rec - 48.5u
+  meas tran t_rec when v(hv)=8.6 rise=1 td=76u
+  let t_recover = t_rec - 76u
 end
-meas tran hv_max_rec max v(hv) from=48.5u to=53.5u
-* line: VDD3V3 +10 % (54-57.5 us) and -10 % (58-61.5 us)
-meas tran hv_hi_line avg v(hv) from=55.5u to=57.5u
-meas tran hv_lo_line avg v(hv) from=59.5u to=61.5u
-meas tran mid_hi_line avg v(mid) from=55.5u to=57.5u
-meas tran mid_lo_line avg v(mid) from=59.5u to=61.5u
-meas tran hv_max_line max v(hv) from=53.5u to=61.5u
-meas tran hv_min_line min v(hv) from=53.5u to=61.5u
+meas tran hv_max_rec max v(hv) from=76u to=81u
+* line: VDD3V3 +10 % (81.5-85 us) and -10 % (85.5-89 us)
+meas tran hv_hi_line avg v(hv) from=83u to=85u
+meas tran hv_lo_line avg v(hv) from=87u to=89u
+meas tran mid_hi_line avg v(mid) from=83u to=85u
+meas tran mid_lo_line avg v(mid) from=87u to=89u
+meas tran hv_max_line max v(hv) from=81u to=89u
+meas tran hv_min_line min v(hv) from=81u to=89u
 echo t_start $&t_start > result.txt
 echo t_ready $&t_ready >> result.txt
+echo t_ref2 $&t_ref2 >> result.txt
+echo t_win $&t_win >> result.txt
 echo vhv $&vhv >> result.txt
 echo vhv_max $&vhv_max >> result.txt
 echo vhv_min $&vhv_min >> result.txt
@@ -89,8 +115,6 @@ echo mid_hi_line $&mid_hi_line >> result.txt
 echo mid_lo_line $&mid_lo_line >> result.txt
 echo hv_max_line $&hv_max_line >> result.txt
 echo hv_min_line $&hv_min_line >> result.txt
-* waveforms for the datasheet plots (build folder only)
-wrdata wave.txt v(hv) v(mid)
 *@stress
 .endc
 .end
