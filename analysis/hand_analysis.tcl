@@ -2,7 +2,10 @@
 # peakvolt hand analysis of the pump (release 1). Plain tclsh, no simulator.
 # Reads the pump parameters (pump/params.tcl) and the specification table
 # (spec/spec.txt); prints each derived figure with its reason, then confirms or
-# revises each row of the brief's table.
+# revises each row of the brief's table. Writes its predictions of the rows that benches
+# also simulate to build/analysis/predictions.txt ('<row> <value in SI units>') and, when a
+# schematic run exists (build/runs/<short|full|typ>/summary.txt), prints them beside the
+# simulated values at tt 27 C with their ratio and the band of spec/xcheck.txt ('@hand').
 # usage: tclsh analysis/hand_analysis.tcl
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -12,9 +15,11 @@ set spec [pv::read_spec [file join $root spec spec.txt]]
 proc row {id} { set r [pv::spec_row $::spec $id]; if {$r eq ""} { error "no row $id" }; return $r }
 proc say {fmt args} { puts [format $fmt {*}$args] }
 proc sec {t} { puts "\n== $t" }
+set PRED [dict create]   ;# row -> predicted value (SI), written to build/analysis/predictions.txt
 
 # ---- conditions (brief) and device numbers (kit models, tt 27 C)
 set VDD   3.3      ;# clock supply and pump input (brief)
+set VDD18 1.8      ;# logic supply (brief)
 set VHV   9.0      ;# regulated high rail (brief)
 set ILOAD 1e-6     ;# load (brief)
 set CL    2e-12    ;# load capacitance (brief)
@@ -22,10 +27,112 @@ set VMID  4.5      ;# intermediate rail (brief)
 # g5v0d10v5 thresholds at about 1 uA/um, tt 27 C (ngspice DC sweep of the kit model):
 set VTN0  0.86
 set VTP0  1.07
+set IUT   1e-6     ;# the current per um of width at which VTN0/VTP0 are taken
+set VTH   0.02585  ;# kT/q at 27 C
+set NSS   1.4      ;# subthreshold slope factor of g5v0d10v5 (about 84 mV a decade)
 set VGOX  5.5      ;# gate-oxide rating (brief)
 set VMIM  5.0      ;# MIM layer validated range (SkyWater)
-set CMIM  2.0e-15  ;# F/um^2 per MIM layer (kit model)
+set CMIM  2.0e-15  ;# F/um^2 per MIM layer (kit: sw_cap_mim_ca)
+set DWMIM 0.15     ;# um added to each side of a MIM plate (kit: sw_cap_mim_dw)
 set CBP   12.4e-18 ;# F/um^2 met3 to substrate (Magic sky130A tech, areacap)
+# Gate and junction charge over a 0 -> 3.3 V swing, as capacitance (ngspice transient of the
+# kit model, charge integrated at the gate / drain, the other terminals at rest): gate of a
+# 10/4.5 and a 10/0.5 device gives the channel per um^2 and the overlap per um of width.
+set COXN  2.63e-15 ;# F/um^2 n channel      (10/4.5: 121 fF, 10/0.5: 16.0 fF)
+set COVN  0.142e-15;# F/um   n overlap, each side
+set COXP  2.17e-15 ;# F/um^2 p channel      (10/4.5: 100 fF, 10/0.5: 13.4 fF)
+set COVP  0.128e-15;# F/um   p overlap, each side
+set CJN   0.70e-15 ;# F/um   n drain junction (ad = W/2, pd = 2W+1) and overlap, 0 -> 3.3 V
+set CJP   0.66e-15 ;# F/um   p drain junction, the same
+# saturation currents at |Vgs| = |Vds| = 3.3 V (DC point of the kit model)
+set IDN45 50.6e-6  ;# n 1/4.5
+set IDP45 30.7e-6  ;# p 2/4.5
+set IDN05 346e-6   ;# n 1/0.5
+# crowbar current of an inverter averaged over its input swept 0..3.3 V (DC sweep):
+set IXS   14.1e-6  ;# wn/wp = 1/2, L = 0.5
+set IXL   0.75e-6  ;# wn/wp = 1/2, L = 4.5
+set RSHX  2000.0   ;# ohm/sq of res_xhigh_po (kit: sw_sky130_fd_pr__res_xhigh_po_rs)
+set ISU   1.13e-6  ;# reference start-up PMOS 0.42/8 at Vsg = 3.3 - VREF (DC point)
+# the comparator pv_cmp (DC sweep of its input about VREF, with the reference's PB): its
+# amplifier's output nb crosses the conducting window of the first output inverter (VTN0 to
+# 2.0 V; nb's high level is 2.2 V) over an input span of 9.3 mV (a gain of about 120), and
+# while nb is inside it both output inverters (1/2/0.5) conduct: 41 uA on average
+set WCMP  9.3e-3
+set ICMPW 41.1e-6
+# gate and junction capacitance of a device (F), from the numbers above
+proc cg {t w l} { if {$t eq "n"} { expr {$w*($::COXN*$l + 2*$::COVN)} } else { expr {$w*($::COXP*$l + 2*$::COVP)} } }
+proc cj {t w}   { if {$t eq "n"} { expr {$w*$::CJN} } else { expr {$w*$::CJP} } }
+# input and output capacitance of an inverter wn/wp/l
+proc cin  {wn wp l} { expr {[cg n $wn $l] + [cg p $wp $l]} }
+proc cout {wn wp}   { expr {[cj n $wn] + [cj p $wp]} }
+# square-law drain current from the saturation current isat at |Vgs| = |Vds| = VDD
+proc isq {isat vt vgs vds} {
+    set k [expr {$isat/($::VDD-$vt)**2}]
+    set ov [expr {$vgs-$vt}]
+    if {$ov <= 0} { return 0.0 }
+    if {$vds >= $ov} { return [expr {$k*$ov*$ov}] }
+    return [expr {$k*(2*$ov*$vds - $vds*$vds)}]
+}
+# effective switching current (Na et al., IEDM 2002): the mean of I(Vgs=VDD, Vds=VDD/2) and
+# I(Vgs=VDD/2, Vds=VDD); the delay of a stage is C*VDD/(2*Ieff)
+proc ieff {isat vt} { expr {([isq $isat $vt $::VDD [expr {$::VDD/2}]] + [isq $isat $vt [expr {$::VDD/2}] $::VDD])/2} }
+
+sec "Device numbers (kit models, tt 27 C)"
+say "thresholds VTN0 %.2f V, VTP0 %.2f V at about 1 uA/um (DC sweeps); subthreshold slope %.0f mV a decade" $VTN0 $VTP0 [expr {$NSS*$VTH*log(10)*1e3}]
+say "gate channel n %.2f, p %.2f fF/um^2, overlap n %.3f, p %.3f fF/um a side; drain junction n %.2f, p %.2f fF/um" \
+    [expr {$COXN*1e15}] [expr {$COXP*1e15}] [expr {$COVN*1e15}] [expr {$COVP*1e15}] [expr {$CJN*1e15}] [expr {$CJP*1e15}]
+say "  (charge of a 0 -> 3.3 V swing of the kit model's gate / drain, as capacitance: it includes"
+say "  depletion and inversion as a switching node sees them)"
+say "MIM %.1f fF/um^2 per layer on (side + %.2f um)^2 (kit); the schematic MIM has no bottom-plate parasitic" [expr {$CMIM*1e15}] $DWMIM
+
+sec "Ring oscillator (pump clock)"
+# ring: NAND(EN) + ring_inv inverters, wn/wp/ring_l; the last node (r4) also drives the
+# clock inverter XCK (1/2/0.5), whose output CK goes out (to the control logic through the
+# 3.3 -> 1.8 V level shifter pv_ls_dn in the generator, to XCKB and the phase generator in the
+# self-clocked core)
+set NR [expr {$P(ring_inv)+1}]
+set RL $P(ring_l)
+set CRG [cin $P(ring_wn) $P(ring_wp) $RL]
+set CRJ [cout $P(ring_wn) $P(ring_wp)]
+set IEN [ieff $IDN45 $VTN0]
+set IEP [ieff [expr {$IDP45*$P(ring_wp)/2.0}] $VTP0]
+set IEN [expr {$IEN*$P(ring_wn)}]
+set T 0.0; set CRSUM 0.0; set TTR {}
+for {set i 0} {$i < $NR} {incr i} {
+    set c [expr {$CRG + $CRJ}]
+    set in $IEN
+    if {$i == 0} { set c [expr {$c + [cj p $P(ring_wp)]}]; set in [expr {$IEN/2}] }   ;# NAND: 2 PMOS drains, 2 NMOS in series
+    if {$i == $NR-1} { set c [expr {$c + [cin 1 2 $P(gate_l)]}] }                       ;# r4 also drives XCK
+    set tf [expr {$c*$VDD/2/$in}]; set tr [expr {$c*$VDD/2/$IEP}]
+    set T [expr {$T + $tf + $tr}]
+    set CRSUM [expr {$CRSUM + $c}]
+    lappend TTR [expr {$tf + $tr}]
+}
+set F [expr {1.0/$T}]
+set FCLK $F
+say "%d stages (NAND + %d inverters), %g/%g/%g um: node = next gate %.1f fF + own drains %.1f fF" $NR $P(ring_inv) $P(ring_wn) $P(ring_wp) $RL [expr {$CRG*1e15}] [expr {$CRJ*1e15}]
+say "  (the NAND's node adds a PMOS drain, the last node the clock inverter's gate): %.0f fF in all" [expr {$CRSUM*1e15}]
+say "  square law from the saturation currents (n 1/4.5 %.1f uA, p 2/4.5 %.1f uA at 3.3 V):" [expr {$IDN45*1e6}] [expr {$IDP45*1e6}]
+say "  Ieff = (I(VDD, VDD/2) + I(VDD/2, VDD))/2 = n %.1f uA, p %.1f uA (the NAND's NMOS stack half)" [expr {$IEN*1e6}] [expr {$IEP*1e6}]
+say "  each node falls and rises once a period, each edge C*VDD/(2*Ieff): T = %.1f ns, f = %.1f MHz" [expr {$T*1e9}] [expr {$F/1e6}]
+say "  (20 MHz was assumed before; the long ring_l = %.1f um sets it, not the load)" $RL
+dict set PRED f_clk $F
+# the ring's current: its nodes' charge every period, and the crowbar current of its slow edges
+# (a full-swing edge lasts C*VDD/Ieff: the two edges of a node take 2*(tf + tr) a period; the
+# next inverter's crowbar averaged over its input swing, IXL, flows for that time)
+set IRSW [expr {$F*$CRSUM*$VDD}]
+set IRXB 0.0
+foreach t $TTR { set IRXB [expr {$IRXB + $F*2*$t*$IXL}] }
+# clock inverter XCK (1/2/0.5): its output node (the 1/2/0.5 input of the next stage and its
+# drains) and its crowbar: its input is the ring's slow edge
+set CCK [expr {[cin 1 2 $P(gate_l)] + [cout 1 2]}]
+set ICKSW [expr {$F*$CCK*$VDD}]
+set ICKXB [expr {$F*2*[lindex $TTR end]*$IXS}]
+set IRING [expr {$IRSW + $IRXB + $ICKSW + $ICKXB}]
+say "ring current, all the time (its clock also runs the control logic): f*C*VDD = %.1f uA, crowbar %.1f uA" [expr {$IRSW*1e6}] [expr {$IRXB*1e6}]
+say "  clock inverter XCK: f*C*VDD = %.1f uA, crowbar of its slow input edge (%.1f ns, mean %.1f uA over" \
+    [expr {$ICKSW*1e6}] [expr {2*[lindex $TTR end]*1e9}] [expr {$IXS*1e6}]
+say "  the swing) %.1f uA: ring and XCK %.1f uA" [expr {$ICKXB*1e6}] [expr {$IRING*1e6}]
 
 sec "Clock amplitude"
 say "A reverse-biased Dickson switch sees 2*k*Vclk - Vd0 across gate and source: the"
@@ -33,42 +140,92 @@ say "neighbouring nodes swing in antiphase. With a 3.3 V CMOS clock (k = 0.95,"
 say "Vd0 = 0.8 V) that is %.2f V against the %.1f V gate rating: no margin at the fast corner" [expr {2*0.95*$VDD-0.8}] $VGOX
 say "or at 3.63 V supply (%.2f V). The output stage of each clock driver is therefore an NMOS" [expr {2*0.95*3.63-0.8}]
 say "follower (body tied to source, deep n-well): Vclk = VDD - Vtn0 = %.2f V." [expr {$VDD-$VTN0}]
-set VCLK [expr {$VDD-$VTN0}]
-set REV [expr {2*0.95*$VCLK-0.8}]
+set VCLK0 [expr {$VDD-$VTN0}]
+set REV [expr {2*0.95*$VCLK0-0.8}]
 say "  reverse voltage across a switch: 2*k*Vclk - Vd0 = %.2f V (limit %.1f V)" $REV $VGOX
+# the follower keeps charging in weak inversion to the end of its half period: its Vgs falls
+# below VTN0 by n*Vt*ln(I_T*t/(n*Vt*C)) (log settling of a subthreshold source into C)
+set CPH 0.0
+for {set i 1} {$i <= $P(stages)} {incr i 2} {
+    set s [lindex $P(cap_side) [expr {$i-1}]]; set st [lindex $P(cap_stack) [expr {$i-1}]]
+    set CPH [expr {$CPH + $CMIM*($s+$DWMIM)**2*($st eq "par" ? 2 : 0.5)}]
+}
+set VCLK [expr {$VDD - $VTN0 + $NSS*$VTH*log($IUT*$P(drv_up)*$T/2/($NSS*$VTH*$CPH))}]
+say "  at the end of a half period (%.1f ns) the follower (W = %g um) has charged its phase's %.2f pF in" [expr {$T/2*1e9}] $P(drv_up) [expr {$CPH*1e12}]
+say "  weak inversion to Vclk = VDD - Vtn0 + n*Vt*ln(1uA/um*W*T/2/(n*Vt*C)) = %.2f V (used for the gain;" $VCLK
+say "  the stress figure above keeps VDD - Vtn0)"
 
 sec "Per-stage gain, stage count, intermediate tap"
 set N $P(stages)
-# top-plate parasitic per node: 3 CTS junctions + wiring, about 30 fF
-set CS 30e-15
-set C [expr {$CMIM*[lindex $P(cap_side) end]**2*([lindex $P(cap_stack) end] eq "par" ? 2 : 0.5)}]
+# stage capacitors from the kit (side + dw), and the top-plate parasitic of each node from the
+# transfer switches' sizes: in the schematic nothing ties a pump node to ground; the node sees
+# the junction of a main CTS device to its well (the well follows the higher node, so about one
+# junction switches with the node) and the gate-drain overlaps to its two neighbours, which
+# swing in antiphase (Miller: twice each): Cs = (Cj + 4*Cov)*W + the well switches
+set CS [expr {($CJP + 4*$COVP)*$P(cts_w) + 2*([cj p $P(cts_bw)] + 2*$COVP*$P(cts_bw))}]
+set CLIST {}; set KSUM 0.0; set RINV 0.0
+for {set i 1} {$i <= $N} {incr i} {
+    set s [lindex $P(cap_side) [expr {$i-1}]]; set st [lindex $P(cap_stack) [expr {$i-1}]]
+    set ci [expr {$CMIM*($s+$DWMIM)**2*($st eq "par" ? 2 : 0.5)}]
+    lappend CLIST $ci
+    set KSUM [expr {$KSUM + $ci/($ci+$CS)}]
+    set RINV [expr {$RINV + 1.0/$ci}]
+}
+set C [lindex $CLIST end]
 set k [expr {$C/($C+$CS)}]
-# Shin's switch at the pumping current: the drop is about 0.8 of |Vtp| (moderate inversion)
-set VD [expr {0.8*$VTP0}]
-# clock frequency: ring of 5 stages, L = ring_l; measured in the bench (f_clk)
-set F 20e6
+set RS [expr {$RINV/$F}]
+# Shin's switch is a diode-connected PMOS with its well on the higher node (Vsb = 0). It
+# conducts half a period; at a mean current I it needs Vsg = VTP0 + n*Vt*ln(2*I/(1uA/um*W))
+# (weak inversion), and at no load it stops where its current no longer moves the pair of
+# capacitors it connects within the half period: the settling current n*Vt*(C/2)/(T/2).
+set IST [expr {$NSS*$VTH*($C/2)/($T/2)}]
+proc vd {i} { expr {$::VTP0 + $::NSS*$::VTH*log((2*$i + $::IST)/($::IUT*$::P(cts_w)))} }
+# rail at a load current I: VDD + sum(k_i)*Vclk - (N+1)*Vd(I) - I*sum(1/(f*C_i))
+# (N+1 switches: the input switch, N-1 between stages and the output switch; the previous
+# version counted N+2 drops)
+proc vrail {i} { expr {$::VDD + $::KSUM*$::VCLK - ($::N+1)*[vd $i] - $i*$::RS} }
+# current at a rail voltage v: solve vrail(I) = v
+proc irail {v} {
+    set i 1e-6
+    for {set n 0} {$n < 50} {incr n} {
+        set i2 [expr {($::VDD + $::KSUM*$::VCLK - ($::N+1)*[vd $i] - $v)/$::RS}]
+        if {$i2 < 1e-9} { set i2 1e-9 }
+        if {abs($i2-$i) < 1e-12} { set i $i2; break }
+        set i [expr {0.5*($i+$i2)}]
+    }
+    return $i
+}
+set VD [vd $ILOAD]
 set ILOSS [expr {$ILOAD/($F*$C)}]
 set G [expr {$k*$VCLK - $VD - $ILOSS}]
-say "stage capacitor (top stages) C = %.2f pF; top-plate parasitic Cs = %.0f fF: k = C/(C+Cs) = %.3f" [expr {$C*1e12}] [expr {$CS*1e15}] $k
+say "stage capacitor (top stages) C = %.2f pF; top-plate parasitic Cs = (Cj + 4*Cov)*W + well switches = %.0f fF: k = C/(C+Cs) = %.3f" \
+    [expr {$C*1e12}] [expr {$CS*1e15}] $k
 say "  top-plate loss in gain per stage: (1-k)*Vclk = %.0f mV" [expr {(1-$k)*$VCLK*1e3}]
-say "switch drop at pumping current Vd = 0.8*|Vtp| = %.2f V (Shin's switch keeps Vsb = 0)" $VD
-say "per-stage loss at %.0f uA, f = %.0f MHz: I/(f*C) = %.0f mV" [expr {$ILOAD*1e6}] [expr {$F/1e6}] [expr {$ILOSS*1e3}]
+say "switch drop (diode-connected PMOS %g/%g, Vsb = 0 by Shin's well switches): Vd = VTP0 + n*Vt*ln((2I + Iset)/(1uA/um*W))" $P(cts_w) $P(cts_l)
+say "  with Iset = n*Vt*(C/2)/(T/2) = %.2f uA: Vd(0) = %.2f V, Vd(1 uA) = %.2f V, Vd(7 uA) = %.2f V" [expr {$IST*1e6}] [vd 0] $VD [vd 7e-6]
+say "per-stage loss at %.0f uA, f = %.1f MHz: I/(f*C) = %.0f mV" [expr {$ILOAD*1e6}] [expr {$F/1e6}] [expr {$ILOSS*1e3}]
 say "gain per stage g = k*Vclk - Vd - I/(f*C) = %.2f V" $G
 set HEAD 1.0
-set NREQ [expr {($VHV+0.4+$HEAD - ($VDD-$VD) + $VD)/$G}]
-say "stages for 9.4 V + %.1f V regulation headroom: N >= (Vhv - (VDD-Vd) + Vd)/g = %.1f -> N = %d" $HEAD $NREQ $N
-set V0 [expr {$VDD - $VD + $N*($k*$VCLK-$VD) - $VD}]
-set RS [expr {$N/($F*$C)}]
-say "open-circuit rail V0 = VDD - Vd + N*(k*Vclk - Vd) - Vd = %.2f V; Rs = N/(f*C) = %.0f kohm" $V0 [expr {$RS/1e3}]
-say "  loaded rail at 1 uA: V0 - I*Rs = %.2f V (the regulation target is 9.0 V)" [expr {$V0-$ILOAD*$RS}]
+set NREQ [expr {($VHV+0.4+$HEAD - $VDD + $VD)/$G}]
+say "stages for 9.4 V + %.1f V regulation headroom: N >= (Vhv - VDD + Vd)/g = %.1f -> N = %d" $HEAD $NREQ $N
+set V0 [vrail 0.0]
+say "open-circuit rail V0 = VDD + sum(k_i)*Vclk - (N+1)*Vd(0) = %.2f V; Rs = sum(1/(f*C_i)) = %.0f kohm" $V0 [expr {$RS/1e3}]
+say "  loaded rail at 1 uA: VDD + sum(k_i)*Vclk - (N+1)*Vd(1uA) - I*Rs = %.2f V (the regulation target is 9.0 V)" [vrail $ILOAD]
+set I90 [irail 9.0]
+set I94 [irail 9.4]
+say "pump current at HV = 9.0 V (open loop): %.2f uA (Vd = %.2f V); at 9.4 V: %.2f uA" [expr {$I90*1e6}] [vd $I90] [expr {$I94*1e6}]
+dict set PRED iout_90 $I90
 set m $P(mid_tap)
 set VSG 1.15 ;# clamp PMOS (W/L = mclamp_w/mclamp_l = 0.5/8), weak inversion, tt 27 C: the 1/2
              ;# clamp's 0.95 V plus 0.23 V a decade (a DC sweep of the 1/2 device) for 8x less W/L
 say "MID: rectified from node n%d through a narrow, long switch and clamped by a PMOS whose" $m
 say "  gate sits on VDD3V3: MID = VDD3V3 + Vsg = %.2f V (target %.1f V). A rectified tap alone" [expr {$VDD+$VSG}] $VMID
+dict set PRED mid_reg [expr {$VDD+$VSG}]
+set KM 0.0
+for {set i 0} {$i < $m} {incr i} { set ci [lindex $CLIST $i]; set KM [expr {$KM + $ci/($ci+$CS)}] }
 say "  carries only leakage and sits at the open-circuit level of the lower stages whatever"
 say "  the regulated HV is (%.2f V from n%d here), because in a gated Dickson the lower nodes" \
-    [expr {$VDD - $VD + $m*($k*$VCLK-$VD)}] $m
+    [expr {$VDD + $KM*$VCLK - $m*[vd 0]}] $m
 say "  rest at their no-load level; the thesis' tap two stages below the output"
 say "  (000_4f5482c496500429.txt l.806-810, 856-858) holds HV-MID only for a pump that runs"
 say "  continuously. The clamp makes MID independent of the pump: its spread is that of Vsg,"
@@ -77,18 +234,21 @@ say "MID's reservoir is tied to HV, not to ground: MID then follows HV's"
 say "  burst ripple, and HV-MID (the level shifters' stack voltage) carries only what the tap"
 say "  injects into MID during a burst before the clamp takes it away (below)."
 sec "Capacitors: stacking and area"
+# the nodes stand highest at no load: the smallest drop Vd(0)
+set VDS [vd 0.0]
 set tot 0.0
 for {set i 1} {$i <= $N} {incr i} {
     set s [lindex $P(cap_side) [expr {$i-1}]]; set st [lindex $P(cap_stack) [expr {$i-1}]]
     # highest voltage across the stage capacitor: node valley when its clock is low
-    set vmax [expr {min($VDD - $VD + ($i-1)*($k*$VCLK-$VD), $VHV+$VD)}]
+    set vmax [expr {min($VDD - $VDS + ($i-1)*($k*$VCLK-$VDS), $VHV+$VDS)}]
     set c [expr {$CMIM*$s*$s*($st eq "par" ? 2 : 0.5)}]
     set per [expr {$st eq "par" ? $vmax : $vmax/2}]
     set tot [expr {$tot + $s*$s}]
     say "  C%d: %4.1f um side, %s, %.2f pF, sees up to %.1f V -> %.1f V per MIM layer%s" $i $s $st [expr {$c*1e12}] $vmax $per \
         [expr {$per > $VMIM ? "  OVER 5 V" : ""}]
 }
-say "layers in parallel (4 fF/um^2) where the capacitor sees <= 5 V, in series (1 fF/um^2) above."
+say "layers in parallel (4 fF/um^2) where the capacitor sees <= 5 V, in series (1 fF/um^2) above"
+say "  (node valleys with the no-load drop Vd(0) = %.2f V: the highest they stand)" $VDS
 set cm [expr {$P(cmid_side)**2}]; set cr [expr {$P(cres_side)**2}]
 say "MID reservoir %.1f pF, HV reservoir %.1f pF (series stacks): the HV reservoir divides each" [expr {$CMIM*$cm*0.5e12}] [expr {$CMIM*$cr*0.5e12}]
 say "  pump cycle's charge packet, which sets the ripple of the gated rail (below)."
@@ -98,28 +258,121 @@ say "MIM plate area %.0f um^2 (layers stacked over each other share it)" $area
 sec "Bottom-plate loss, supply current, efficiency"
 set cbp [expr {$CBP*$tot}]
 say "bottom plates (met3) on the clock side: %.1f fF in all to substrate; driver power" [expr {$cbp*1e15}]
-say "  f*Cbp*Vclk*VDD = %.2f uW, %.2f uA from VDD while pumping" [expr {$F*$cbp*$VCLK*$VDD*1e6}] [expr {$F*$cbp*$VCLK*1e6}]
-set CDRV 0.6e-12 ;# ring, non-overlap gates and driver chain, switched each cycle
-set IOVH [expr {$F*($CDRV + $cbp + $N*$CS)*$VDD}]
-say "clock overhead (ring + drivers %.1f pF, top-plate parasitics): %.1f uA while pumping" [expr {$CDRV*1e12}] [expr {$IOVH*1e6}]
-set IP [expr {($V0-$VHV)/$RS}]
-set DUTY [expr {min(1.0,$ILOAD/$IP)}]
-set IDD [expr {($N+1)*$ILOAD + $DUTY*$IOVH}]
-say "pump current at 9.0 V: (V0-9)/Rs = %.2f uA; duty while regulating at 1 uA = %.2f" [expr {$IP*1e6}] $DUTY
-say "supply current while regulating: (N+1)*I + duty*overhead = %.1f uA (brief <= 100 uA)" [expr {$IDD*1e6}]
+say "  f*Cbp*Vclk*VDD = %.2f uW, %.2f uA from VDD while pumping (in the layout only: the" [expr {$F*$cbp*$VCLK*$VDD*1e6}] [expr {$F*$cbp*$VCLK*1e6}]
+say "  schematic MIM model has no bottom plate, so the comparison below leaves it out)"
+# ---- charge drawn from VDD3V3 per pump cycle, beyond the (N+1)*Q of the pumped charge:
+# the phase generator (pv_phgen): per phase the request inverter, the NOR3, the taper
+# 1/3/10 and the follower / pull-down gates; every node charges once a cycle
+set L5 $P(gate_l)
+set W1 [lindex $P(drv_wn) 0]; set W2 [lindex $P(drv_wn) 1]; set W3 [lindex $P(drv_wn) 2]
+set cph1b [expr {[cg n $P(nor_wn) $L5] + [cg p $P(nor_wp) $L5] + [cout 1 2]}]                        ;# request inverter -> NOR3 input
+set cx1   [expr {[cin $W1 [expr {2*$W1}] $L5] + [cj n [expr {3*$P(nor_wn)}]] + [cj p [expr {3*$P(nor_wp)}]]}] ;# NOR3 out (+ its series PMOS nodes)
+set cd11  [expr {[cin $W2 [expr {2*$W2}] $L5] + [cout $W1 [expr {2*$W1}]]}]
+set cd12  [expr {[cin $W3 [expr {2*$W3}] $L5] + [cg n $P(drv_up) $P(drv_l)] + [cg n $P(nor_wn) $L5] + [cg p $P(nor_wp) $L5] + [cout $W2 [expr {2*$W2}]]}]
+set cd13  [expr {[cg n $P(drv_dn) $P(drv_l)] + [cout $W3 [expr {2*$W3}]]}]
+set CPHG  [expr {2*($cph1b + $cx1 + $cd11 + $cd12 + $cd13)}]
+set CPHI  [expr {2*([cj n $P(drv_up)] + [cj n $P(drv_dn)])}]   ;# PHI nodes: follower source and pull-down drain
+# the follower and the pull-down overlap for the delay of the last taper inverter (its gate
+# d1_3 lags d1_2): the follower, its gate half way up, drives the pull-down for that time
+set TOV   [expr {$cd13*$VDD/2/[ieff [expr {$IDN05*$W3}] $VTN0]}]
+set QSHT  [expr {2*[isq [expr {$IDN05*$P(drv_up)}] $VTN0 [expr {$VDD/2}] $VCLK]*$TOV}]
+# top plates: every node's Cs is swung by k*Vclk each cycle through the drivers
+set QTOP  [expr {$N*$CS*$k*$VCLK}]
+set QCYC  [expr {$CPHG*$VDD + $CPHI*$VCLK + $QSHT + $QTOP}]
+say "charge from VDD per pump cycle besides the pumped charge (N+1)*Q:"
+say "  phase generator nodes (2 x: request inverter, NOR3, taper %g/%g/%g, follower and pull-down gates) %.0f fF * VDD = %.2f pC" \
+    $W1 $W2 $W3 [expr {$CPHG*1e15}] [expr {$CPHG*$VDD*1e12}]
+say "  clock lines PHI1/PHI2 (follower sources, pull-down drains) %.0f fF * Vclk = %.2f pC" [expr {$CPHI*1e15}] [expr {$CPHI*$VCLK*1e12}]
+say "  follower/pull-down overlap (%.0f ps, the last taper stage's delay): %.2f pC" [expr {$TOV*1e12}] [expr {$QSHT*1e12}]
+say "  top plates N*Cs*k*Vclk = %.2f pC: in all %.2f pC a cycle, %.1f uA at f while pumping" [expr {$QTOP*1e12}] [expr {$QCYC*1e12}] [expr {$QCYC*$F*1e6}]
+# level shifters of the phase requests (pv_ls_up, generator only): o1, o2, o3, out at 3.3 V;
+# the ratioed flip (NMOS 2/0.5 against PMOS 0.5/1) lasts tens of ps: left out
+set CLS [expr {2*([cg p 0.5 1] + [cj n 2] + [cj p 0.5] + [cg p 0.5 1] + [cin 1 2 $L5] + [cj n 2] + [cj p 0.5] + [cin 1 2 $L5] + [cout 1 2] + [cin 1 2 $L5] + [cout 1 2])}]
+set QLS [expr {$CLS*$VDD}]
+say "  phase-request level shifters (generator only, 2 x pv_ls_up): %.0f fF * VDD = %.2f pC a cycle" [expr {$CLS*1e15}] [expr {$QLS*1e12}]
+
+# ---- supply current while regulating (the bench hvgen_reg: 1 uA into 2 pF, control logic as
+# a zero-current d_cosim model)
+set DUTY [expr {min(1.0,$ILOAD/$I90)}]
+set IPUMP [expr {($N+1)*$ILOAD}]
+set IBURST [expr {$DUTY*$F*($QCYC + $QLS)}]
+# the reference: PTAT current Vt*ln(8)/R1 in three branches (XM1, XM2, XM3) and the start-up
+set R1L 27.0; set R1W 1.0
+set R1 [expr {$RSHX*($R1L-0.0592)/($R1W-0.056) + 2*188.2/($R1W-0.056+1.41)}]
+set IPT [expr {$VTH*log(8)/$R1}]
+set IBGR [expr {3*$IPT + $ISU}]
+# the comparator: tail XMT (8/4) mirrors PB (8/8): 2*Iptat. It is no clean comparator at
+# this ripple: its gain of about 120 spreads its output over a 9.3 mV input span, and the
+# tap's ripple (HV's ripple times the divider's VREF/8.88 V) is only a few times that, so
+# its output nb sits inside the output inverters' conducting window for the fraction
+# span/ripple of the time (a sawtooth spends equal time in equal voltage steps), drawing
+# ICMPW there. HV's ripple: the loop's latency times the pump's net current (below)
+set TLAT [expr {40e-9 + 4.0/$F}]
+set CTR  [expr {$CL + $CMIM*$cr*0.5}]
+set RIPHV [expr {$TLAT*($V0-$VHV)/($RS*$CTR)}]
+set RIPTAP [expr {$RIPHV*1.18/8.88}]
+set FWIN [expr {min(1.0, $WCMP/$RIPTAP)}]
+set ITAIL [expr {2*$IPT}]
+set ICMPX [expr {$FWIN*($ICMPW - $ITAIL)}]
+set ICMP [expr {$ITAIL + $ICMPX}]
+# 1.8 V: the clock's level shifter pv_ls_dn (two 1/2/0.5 inverters on VDD1V8) at f
+set ILSDN [expr {$F*([cin 1 2 $L5] + 2*[cout 1 2])*$VDD18}]
+set IDD [expr {$IPUMP + $IBURST + $IRING + $IBGR + $ICMP + $ILSDN}]
+say "pump current at 9.0 V %.2f uA: duty while regulating at 1 uA = I/I(9 V) = %.2f" [expr {$I90*1e6}] $DUTY
+say "supply current while regulating, term by term (VDD3V3 + VDD1V8):"
+say "  pumped charge (N+1)*I                                   %5.1f uA" [expr {$IPUMP*1e6}]
+say "  phase generator, clock lines, top plates, request level shifters, duty*f*Q  %5.1f uA" [expr {$IBURST*1e6}]
+say "  ring oscillator and its clock inverter, all the time    %5.1f uA" [expr {$IRING*1e6}]
+say "  reference: 3 branches of Vt*ln(8)/R1 (R1 = %.1f kohm: %.2f uA) + start-up %.2f uA  %5.1f uA" \
+    [expr {$R1/1e3}] [expr {$IPT*1e6}] [expr {$ISU*1e6}] [expr {$IBGR*1e6}]
+say "  comparator: tail 2*Iptat %.1f uA + (%.0f - %.1f uA) * span/ripple (%.1f mV / %.1f mV at the tap)  %5.1f uA" \
+    [expr {$ITAIL*1e6}] [expr {$ICMPW*1e6}] [expr {$ITAIL*1e6}] [expr {$WCMP*1e3}] [expr {$RIPTAP*1e3}] [expr {$ICMP*1e6}]
+say "    (the output inverters' crowbar while the comparator's output crosses slowly: the largest term after the ring)"
+say "  clock level shifter to 1.8 V (VDD1V8)                  %5.1f uA" [expr {$ILSDN*1e6}]
+say "supply current while regulating: %.1f uA (brief <= 100 uA); the previous (N+1)*I + duty*overhead gave 26.9 uA" [expr {$IDD*1e6}]
+dict set PRED i_supply $IDD
+# the control logic in the tile (sky130_fd_sc_hd, VDD1V8): not in the bench (d_cosim). Its
+# flops are clocked by the ring all the time: reg_loop 2 + 3 + 3 + 8 + 3, clk_gate 2 = 21
+# dfrtp; the library gives 16 + 25 fJ of internal energy a clock cycle and 1.8 fF of pin
+set NFF 21
+set EFF [expr {(16.2e-15 + 24.8e-15) + 1.8e-15*$VDD18*$VDD18}]
+set ILOGIC [expr {$NFF*$EFF*$F/$VDD18}]
+say "  the control logic in the tile (not in the bench, whose logic is a d_cosim model): %d flops" $NFF
+say "  clocked at f, %.0f fJ each a cycle (sky130_fd_sc_hd__dfrtp_1, tt 1.8 V): %.1f uA from VDD1V8;" [expr {$EFF*1e15}] [expr {$ILOGIC*1e6}]
+say "  the tile then draws about %.1f uA" [expr {($IDD+$ILOGIC)*1e6}]
+# open loop at 9.0 V (pump_load: the self-clocked core, pumping all the time): efficiency
+set CKB [expr {$F*[cin 1 2 $L5]*$VDD + $F*[cout 1 2]*$VDD}]
+set IOL [expr {($N+1)*$I90 + $IRING + $CKB + $F*$QCYC}]
+set EFFREL [expr {($N+1)*$I90/$IOL}]
+say "open loop at 9.0 V: supply (N+1)*I + ring + f*Q = %.0f uA: current efficiency against the" [expr {$IOL*1e6}]
+say "  ideal Dickson (N+1)*I/I_supply = %.2f" $EFFREL
+dict set PRED eff_rel $EFFREL
 set ETA [expr {$VHV*$ILOAD/($VDD*$IDD)}]
 set ETAI [expr {$VHV/(($N+1)*$VDD)}]
-say "efficiency %.1f %%, ideal Dickson limit Vout/((N+1)*VDD) = %.1f %%, ratio %.2f" [expr {$ETA*100}] [expr {$ETAI*100}] [expr {$ETA/$ETAI}]
+say "efficiency while regulating %.1f %%, ideal Dickson limit Vout/((N+1)*VDD) = %.1f %%, ratio %.2f" [expr {$ETA*100}] [expr {$ETAI*100}] [expr {$ETA/$ETAI}]
 
 sec "Start-up, ripple between rails"
-set CT [expr {$CL + $CMIM*$cr*0.5}]
-set TAU [expr {$RS*$CT}]
-set TS [expr {$TAU*log($V0/($V0-0.9*$VHV))}]
-say "start-up to 8.1 V into 2 pF + HV reservoir: Rs*C*ln(V0/(V0-8.1)) = %.2f us (brief <= 20 us)" [expr {$TS*1e6}]
+# the rail charges CL, the HV reservoir and MID's reservoir (MID sits on its clamp from
+# early in the ramp, so HV's rise above it charges Cmid too) through Rs; the diode drops
+# are taken at the mean charging current; the control first holds the divider (N_INIT = 8
+# clocks) and blanks (2) before it lets the pump run, and its synchroniser adds 2
+set CTSU [expr {$CL + $CMIM*($P(cres_side)+$DWMIM)**2*0.5 + $CMIM*($P(cmid_side)+$DWMIM)**2*0.5}]
+set TAU [expr {$RS*$CTSU}]
+set TCTL [expr {12.0/$F}]
+set TS 5e-6
+for {set n 0} {$n < 20} {incr n} {
+    set IM [expr {$ILOAD + $CTSU*0.9*$VHV/$TS}]
+    set VI [expr {[vrail $IM] + $IM*$RS - $ILOAD*$RS}]   ;# Thevenin source with the drops at IM, less the load
+    set TS [expr {$TAU*log($VI/($VI-0.9*$VHV))}]
+}
+set TS [expr {$TS + $TCTL}]
+say "start-up to 8.1 V into 2 pF + HV and MID reservoirs (%.1f pF): Rs*C*ln(V/(V-8.1)) + 12 clocks of the" [expr {$CTSU*1e12}]
+say "  control = %.2f us (brief <= 20 us; V = %.2f V with the drops at the mean current %.1f uA)" [expr {$TS*1e6}] $VI [expr {$IM*1e6}]
+dict set PRED t_start $TS
+set CT $CTR
 set STEP [expr {($V0-$VHV)*$C/($N*$CT)}]
 say "ripple of a gated pump: one cycle's charge (V0-V)*C/N into the rail capacitance:"
 say "  %.0f mV at tt. The bang-bang loop adds its latency: comparator (about 40 ns) and 4 clocks" [expr {$STEP*1e3}]
-set TLAT [expr {40e-9 + 4.0/$F}]
 say "  (synchroniser, registered run, clock gate) = %.0f ns, over which HV keeps falling (load) or" [expr {$TLAT*1e9}]
 say "  rising (pump minus load): HV ripple ~ Tlat*Ipump/C = Tlat*(V0-V)/(Rs*C) = %.0f mV." [expr {$TLAT*($V0-$VHV)/($RS*$CT)*1e3}]
 say "  The packet grows with V0 - V: at the fast, hot corner V0 is about 3.5 V higher: %.0f mV." [expr {($V0+3.5-$VHV)*$C/($N*$CT)*1e3}]
@@ -140,4 +393,49 @@ foreach r $spec {
     set why [dict get $r reason]
     say "  %-10s brief: %-32s ours: %-20s %s" [dict get $r id] [dict get $r brief] $lim \
         [expr {$why eq "" ? "confirmed" : "REVISED: $why"}]
+}
+
+# ---- predictions: build/analysis/predictions.txt, one line a row: '<row> <value in SI units>'
+set PROWS {i_supply t_start mid_reg iout_90 f_clk eff_rel}
+set outdir [file join $root build analysis]
+file mkdir $outdir
+set pf [file join $outdir predictions.txt]
+set h [open $pf w]
+foreach id $PROWS { puts $h [format "%s %.6g" $id [dict get $PRED $id]] }
+close $h
+sec "Predictions"
+say "written to %s" [file join build analysis predictions.txt]
+
+# ---- predicted vs simulated at tt 27 C (schematic runs only: full, short, typ, full_fast; each
+# bench's figures from the first run that has them at tt_27)
+set SIMTAG {}; set res {}
+foreach tag {full short typ full_fast} {
+    set r [pv::read_summary [file join $root build runs $tag summary.txt]]
+    if {![dict exists $r tt_27]} continue
+    dict for {b v} [dict get $r tt_27] {
+        if {![dict exists $res tt_27 $b]} { dict set res tt_27 $b $v; if {$tag ni $SIMTAG} { lappend SIMTAG $tag } }
+    }
+}
+if {$SIMTAG eq ""} {
+    say "no simulated result yet (build/runs/full|short|typ|full_fast/summary.txt with a tt_27 column): nothing to compare"
+} else {
+    source [file join $root tools xcheck.tcl]
+    set bands [dict get [xc::read_table] hand]
+    sec "predicted vs simulated at tt 27 C (runs: [join $SIMTAG {, }])"
+    say "  %-9s %12s %12s %8s %11s %s" row predicted simulated ratio band in/out
+    set pumpnet [file join $root pump pump_core.spice]
+    foreach id $PROWS {
+        set p [dict get $PRED $id]
+        set sim [pv::row_value [row $id] $res tt_27 $pumpnet]
+        set band [expr {[dict exists $bands $id] ? "[dict get $bands $id lo]-[dict get $bands $id hi]" : "-"}]
+        if {$sim eq "" || $sim == 0} {
+            say "  %-9s %12.4g %12s %8s %11s %s" $id $p "-" "-" $band "not simulated"
+            continue
+        }
+        set q [expr {$p/$sim}]
+        if {![dict exists $bands $id]} { set io "no band" } else {
+            set io [expr {$q >= [dict get $bands $id lo] && $q <= [dict get $bands $id hi] ? "in" : "OUT"}]
+        }
+        say "  %-9s %12.4g %12.4g %8.3f %11s %s" $id $p $sim $q $band $io
+    }
 }
