@@ -18,6 +18,7 @@ proc check {name cond {detail ""}} {
     if {$cond} { incr npass; puts "PASS $name" } else { incr nfail; puts "FAIL $name $detail" }
 }
 proc raises {script} { expr {[catch {uplevel 1 $script}] == 1} }
+proc fmt4 {v} { expr {$v eq "" ? "-" : [format %.4g $v]} }
 # the (row column) pairs of a run's fails.txt or held.txt
 proc read_pairs {file} {
     set out {}
@@ -206,6 +207,46 @@ check gate.not_measured_fails [expr {$rc != 0 && [regexp -line {^vx_nomeas .* n/
     && [regexp -line {^va_ok .* 1\s*$} $out] && [lsearch $fl {vx_nomeas tt_27}] >= 0 && [llength $fl] == 1
     && [regexp {1 limit failures; 0 runs without results} $out]}] "(exit $rc, fails.txt: $fl)\n$out"
 
+# ---- machine-wide slots: two runners of three jobs each, side by side, on two slots: never more
+# than two jobs at once, and the first runner's third job (queued first) starts before the
+# second runner's jobs
+set sd [file join $build slots_case]
+file delete -force $sd; file mkdir $sd
+set sl {}
+foreach r {a b} {
+    set jl {}
+    foreach i {1 2 3} {
+        set d [file join $sd run_$r$i]; file mkdir $d
+        set h [open [file join $d deck.sp] w]
+        puts $h "slot case\nV1 x 0 1\nR1 x 0 1k\n.control\nshell cp /proc/uptime t0.txt\nshell sleep 1\nshell cp /proc/uptime t1.txt\nop\n.endc\n.end"
+        close $h
+        lappend jl [list $r$i $d]
+    }
+    set h [open [file join $sd $r.tcl] w]
+    puts $h "source [list [file join $root tools pv.tcl]]\npv::run_jobs [list $jl]\nclose \[open [list [file join $sd $r.done]] w\]"
+    close $h
+}
+set env(PV_SLOTDIR) [file join $sd q]; set env(PV_SLOTS) 2
+set pa [exec tclsh [file join $sd a.tcl] &]
+after 300
+catch {exec tclsh [file join $sd b.tcl]}
+while {![file exists [file join $sd a.done]]} { after 100 }
+unset env(PV_SLOTDIR) env(PV_SLOTS)
+set ev {}
+foreach r {a b} { foreach i {1 2 3} {
+    set d [file join $sd run_$r$i]
+    if {[catch {set h [open [file join $d t0.txt]]; set t0 [lindex [read $h] 0]; close $h
+                set h [open [file join $d t1.txt]]; set t1 [lindex [read $h] 0]; close $h}]} { continue }
+    lappend ev [list $t0 1 $r$i] [list $t1 -1 $r$i]
+} }
+set peak 0; set n 0
+foreach e [lsort -real -index 0 $ev] { incr n [lindex $e 1]; set peak [expr {max($peak, $n)}] }
+set start [dict create]
+foreach e $ev { if {[lindex $e 1] == 1} { dict set start [lindex $e 2] [lindex $e 0] } }
+check "harness.machine_wide_slots (peak [set peak] of 2, first runner's third job first)" [expr {[llength $ev] == 12 && $peak == 2
+    && [dict get $start a3] < [dict get $start b1] && [dict get $start a3] < [dict get $start b2]
+    && ![llength [glob -nocomplain -directory [file join $sd q] *]]}] $ev
+
 # ---- conditions: the spec's values that the harness uses
 set cond [pv::read_conditions [file join $root spec spec.txt]]
 check conditions.reader_rejects_duplicate [raises {pv::read_conditions [file join $cases conditions_dup.txt]}]
@@ -298,7 +339,7 @@ foreach c {bad_kind bad_where bad_figure dup nocause} {
 set tracked [pv::tracked_files]
 set e [pv::read_unmet [file join $cases unmet_stale.txt]]
 set stale [lmap x $e {expr {[pv::built_evidence [dict get $x where] $tracked] ne "" ? [dict get $x id] : [continue]}}]
-check unmet.truth_check_catches_built_things [expr {$stale eq {s1 s2 s3 s4}}] "(reported: $stale; want s1 s2 s3 s4)"
+check unmet.truth_check_catches_built_things [expr {$stale eq {s1 s2 s3 s4 s5}}] "(reported: $stale; want s1 s2 s3 s4 s5)"
 # the project's list: readable, every figure names a row of the table and is not the stress
 # row, every attempt belongs to a listed figure
 if {[catch {pv::read_unmet $pv::unmetfile} unmet]} {
@@ -314,10 +355,12 @@ set figs [lmap x $unmet {expr {[dict get $x kind] eq "figure" ? [dict get $x whe
 set badf {}
 foreach x $unmet {
     set w [dict get $x where]
-    if {[dict get $x kind] eq "figure" && ([row [lindex $w 0]] eq ""
+    # a figure names a row of the table, or a row's cross-check (xc.<row>)
+    set fr [regsub {^xc\.} [lindex $w 0] ""]
+    if {[dict get $x kind] eq "figure" && ([row $fr] eq ""
         || ([lindex $w 0] eq "stress" && [lindex $w 2] in $ci_tags))} { lappend badf [dict get $x id] }
     if {[dict get $x kind] eq "attempt" && $w ni $figs} { lappend badf [dict get $x id] }
-    if {[dict get $x kind] eq "not built" && [lindex $w 0] eq "row" && [row [lindex $w 1]] eq ""} { lappend badf [dict get $x id] }
+    if {[dict get $x kind] eq "not built" && [lindex $w 0] in {row xcheck} && [row [lindex $w 1]] eq ""} { lappend badf [dict get $x id] }
 }
 check unmet.entries_name_rows_of_the_table [expr {![llength $badf]}] $badf
 # every 'not built' file, cell, circuit or fault is still absent
@@ -329,6 +372,60 @@ foreach x $unmet {
 }
 set nnb [llength [lmap x $unmet {expr {[dict get $x kind] eq "not built" && [lindex [dict get $x where] 0] in {file cell subckt fault} ? 1 : [continue]}}]]
 check "unmet.not_built_entries_still_absent ($nnb entries)" [expr {![llength $stale]}] [join $stale "\n"]
+
+# ---- cross-checks: the table (spec/xcheck.txt), its gates at their limits, every reported row
+source [file join $root tools xcheck.tcl]
+set xt [xc::read_table [file join $cases xcheck_ok.txt]]
+check xcheck.reader [expr {[dict size [dict get $xt rows]] == 3 && [dict get $xt rows vc tol_abs] == 1e-3
+    && [dict get $xt rows vc tol_rel] == 0.1 && [dict get $xt rows vc bench] eq "benchy" && [dict get $xt rows vc name] eq "vc_2"
+    && [dict get $xt rows vb sign] eq "+-" && [dict get $xt hand va lo] == 0.7}] $xt
+foreach c {dup bad_tol bad_sign nohow bad_second bad_hand zero_tol} {
+    check xcheck.reader_rejects_$c [raises {xc::read_table [file join $cases xcheck_$c.txt]}]
+}
+if {[catch {xc::read_table} xtab]} { check xcheck.table_readable 0 $xtab; set xtab [dict create rows {} hand {}] }
+set xrows [dict get $xtab rows]
+# every comparison at its limit: a second value just past the tolerance fails, at and just inside
+# it passes, on both sides (at a positive, a negative and a large primary value); a primary of
+# the wrong sign fails a signed row; a missing value on either side fails
+set bad {}
+set ngate 0
+dict for {id e} $xrows {
+    set sg [dict get $e sign]
+    foreach p [expr {$sg in {+ 0+} ? {1.0 1e3} : $sg eq "-" ? {-1.0 -1e3} : {1.0 -1.0 1e3}}] {
+        set tol [expr {max([dict get $e tol_abs], [dict get $e tol_rel]*abs($p))}]
+        foreach side {1 -1} {
+            incr ngate
+            if {[lindex [xc::compare $p [expr {$p + $side*$tol*1.001}] $e] 0] ne "FAIL"} { lappend bad "$id $p past $side" }
+            if {[lindex [xc::compare $p [expr {$p + $side*$tol*0.999}] $e] 0] ne "PASS"} { lappend bad "$id $p inside $side" }
+        }
+    }
+    if {$sg ne "+-" && [lindex [xc::compare [expr {$sg eq "-" ? 1.0 : -1.0}] [expr {$sg eq "-" ? 1.0 : -1.0}] $e] 0] ne "FAIL"} { lappend bad "$id sign" }
+    if {$sg eq "+" && [lindex [xc::compare 0.0 0.0 $e] 0] ne "FAIL"} { lappend bad "$id zero is not > 0" }
+    if {$sg eq "0+" && [lindex [xc::compare 0.0 0.0 $e] 0] ne "PASS"} { lappend bad "$id zero is >= 0" }
+    if {[lindex [xc::compare "" 1.0 $e] 0] ne "FAIL" || [lindex [xc::compare 1.0 "" $e] 0] ne "FAIL"} { lappend bad "$id missing" }
+}
+check "gate.xcheck_tolerances_at_limits ($ngate sides of [dict size $xrows] rows: past fails, inside passes; wrong sign and missing fail)" \
+    [expr {$ngate > 20 && ![llength $bad]}] $bad
+# every row of the table that the datasheet reports has a second measurement, or the unmet list
+# says it has none ('not built | xcheck <row>'); every line names a row of the table, and a
+# second measurement that a procedure computes (the rows computed by the harness excepted)
+set nox [lmap x $unmet {expr {[dict get $x kind] eq "not built" && [lindex [dict get $x where] 0] eq "xcheck" ? [lindex [dict get $x where] 1] : [continue]}}]
+set miss {}
+foreach r $spec { set id [dict get $r id]; if {![dict exists $xrows $id] && $id ni $nox} { lappend miss $id } }
+check "xcheck.every_row_has_a_second_measurement_or_is_listed ([dict size $xrows] rows with one, [llength $nox] listed)" [expr {![llength $miss]}] $miss
+set orphan {}
+dict for {id e} $xrows {
+    set r [row $id]
+    if {$r eq ""} { lappend orphan "$id: no such row"; continue }
+    if {![string match {[*@]*} [dict get $r bench]] && [info procs ::xc::bench_[dict get $e bench]] eq ""} { lappend orphan "$id: no xc::bench_[dict get $e bench]" }
+}
+dict for {id h} [dict get $xtab hand] { if {[row $id] eq ""} { lappend orphan "@hand $id: no such row" } }
+check xcheck.lines_name_rows_and_procedures [expr {![llength $orphan]}] $orphan
+
+# the harness refuses a bench whose measurement vector has a node's name (it would hide that
+# node's waveform from the stress lines and the waveform files); a bench without one is built
+check gate.measurement_vector_shadowing_a_node_refused [expr {[raises {pv::build_deck [file join $cases shadow_node.sp] [file join $build shadow] tt 27}]
+    && ![raises {pv::build_deck [file join $cases run_good.sp] [file join $build shadow_ok] tt 27}]}]
 
 # ---- pump netlist generator: the committed netlist is what the parameters make
 set gen [file join $build pump_core.spice]
@@ -357,6 +454,25 @@ proc suite {name cmd} {
     }
 }
 set jobs [pv::ncpu]
+# Machine-wide ngspice slots (tools/pv.tcl, pv::run_jobs): every run below, the suites' included,
+# shares them, so the closed loop's short form (the longest runs: three corners on two cores
+# leave one core idle for a whole run) can start before the suites and the other runs fill the
+# slots it leaves free, without ever putting more ngspice processes on the machine than cores.
+set env(PV_SLOTDIR) [file join $root build slots]
+file delete -force $env(PV_SLOTDIR)
+file mkdir $env(PV_SLOTDIR)
+set bg {}
+# a bench run started in the background (judged later by bench_wait)
+proc bench_bg {tag args} {
+    if {$tag ni $::ci_tags} { error "bench run tag $tag is not in ci_tags" }
+    file delete -force [file join $::root build runs $tag]
+    set out [file join $::build bg_$tag.out]; set rcf [file join $::build bg_$tag.rc]
+    file delete -force $out $rcf
+    set cmd "tclsh [list [file join $::root tools run.tcl]] -tag $tag $args > [list $out] 2>&1; echo \$? > [list $rcf]"
+    exec sh -c $cmd &
+    dict set ::bg $tag [list $out $rcf [clock seconds]]
+}
+if {!$quick} { bench_bg short -form short -bench hvgen_reg }
 suite digital [list make -C [file join $root digital] test]
 suite layout [list tclsh [file join $root pump layout check.tcl] -jobs $jobs]
 suite driver [list tclsh [file join $root driver check.tcl]]
@@ -373,6 +489,18 @@ proc bench {name want tag args} {
     # a fresh run folder: nothing of an earlier run is read as this one's
     file delete -force [file join $::root build runs $tag]
     set rc [catch {exec tclsh [file join $::root tools run.tcl] -tag $tag {*}$args 2>@1} out]
+    return [bench_judge $name $want $tag $rc $out $t0]
+}
+# wait for a run started by bench_bg and judge it like bench
+proc bench_wait {name want tag} {
+    lassign [dict get $::bg $tag] outf rcf t0
+    while {![file exists $rcf] || [file size $rcf] == 0} { after 2000 }
+    after 200
+    set h [open $rcf]; set rc [string trim [read $h]]; close $h
+    set h [open $outf]; set out [string trimright [read $h]]; close $h
+    return [bench_judge $name $want $tag [expr {$rc eq "0" ? 0 : 1}] $out $t0]
+}
+proc bench_judge {name want tag rc out t0} {
     puts $out
     lappend ::ran_tags $tag
     set failed [read_pairs [file join $::root build runs $tag fails.txt]]
@@ -437,9 +565,9 @@ if {!$quick} {
     # 15 corners instead of the short form: a corner outside it can break them alone (the
     # reference's start-up at fs -40 C left it 0.074 V/V line-sensitive, seen in the full form).
     set nseeds [dict get $cond mc_seeds_ci]
-    bench benches.short_form_holds_table pass short -form short -bench hvgen_reg
-    bench benches.full_corners_fast_benches_hold_table pass full_fast -form full -bench ref_cmp,reg_trip,div_droop
-    bench mc.short_fixed_seed_holds_table pass mc_tt_mm -bench reg_trip -mc $nseeds -mccorner tt_mm
+    # (the closed loop's short form started before the suites, in the background: judged below)
+    # (with the schematic load line at tt 27 C, which the hand analysis predicts)
+    bench benches.full_corners_fast_benches_hold_table pass full_fast -form full -bench pump_load@tt_27,ref_cmp,reg_trip,div_droop
     set rcnet [file join $root pump layout build pv_pump_core pv_pump_core_rc.spice]
     bench extracted.short_form_holds_table pass short_rc -bench pump_load -form rc -extracted $rcnet
     # the brief's planted fault: one pump capacitor (C4) halved in area, drawn in the layout
@@ -459,10 +587,86 @@ if {!$quick} {
     set caught [caught_rows div_fault]
     check fault.div_leak_fails_hv_drift [expr {"hv_drift" in $caught}] "(rows outside their limit: $caught)"
 
+    # the closed loop's short form (started before the suites), then the Monte Carlo, whose
+    # rail row takes the loop's overshoot from it
+    bench_wait benches.short_form_holds_table pass short
+    bench mc.short_fixed_seed_holds_table pass mc_tt_mm -bench reg_trip -mc $nseeds -mccorner tt_mm
+
+    # ---- planted measurement faults: each must fail its row's cross-check, while the row itself
+    # holds its limit with the wrong number (a max-only row takes a negative current, a peak
+    # written as a minimum, a doubled time, a delay measured on the other edge). The closed
+    # loop's measurement lines run again on the short form's stored tt 27 C waveforms (run.tcl
+    # -remeasure, seconds); the delay bench is simulated again with its line changed.
+    proc plant_fault {name tag row args} {
+        file delete -force [file join $::root build runs $tag]
+        set rc [catch {exec tclsh [file join $::root tools run.tcl] -tag $tag -corners tt_27 {*}$args 2>@1} out]
+        set f [read_pairs [file join $::root build runs $tag fails.txt]]
+        set ok [expr {$rc != 0 && [list xc.$row tt_27] in $f && [list $row tt_27] ni $f && ![regexp {[1-9]\d* runs without results} $out]}]
+        puts "planted measurement fault $name: failed: [expr {[llength $f] ? $f : "none"}]"
+        check "fault.measurement_${name}_fails_xc.$row" $ok "(exit $rc; outside their limit or cross-check: $f)\n[string range $out end-2500 end]"
+    }
+    # the control: the measurement lines on the stored waveforms give the run's own figures, and
+    # every cross-check passes
+    file delete -force [file join $root build runs xc_remeasure]
+    set rc [catch {exec tclsh [file join $root tools run.tcl] -tag xc_remeasure -corners tt_27 -remeasure short -bench hvgen_reg 2>@1} out]
+    set a [pv::read_results [file join $root build runs xc_remeasure hvgen_reg tt_27 result.txt]]
+    set b [pv::read_results [file join $root build runs short hvgen_reg tt_27 result.txt]]
+    set diff {}
+    dict for {k v} $b { if {![dict exists $a $k] || abs([dict get $a $k] - $v) > 1e-9*max(1.0,abs($v))} { lappend diff $k } }
+    check remeasure.stored_waveforms_give_the_run_figures [expr {$rc == 0 && [dict size $b] > 10 && ![llength $diff]}] "(exit $rc; differ: $diff)\n[string range $out end-1500 end]"
+    plant_fault sign_flipped xc_fault_sign i_supply -remeasure short -bench hvgen_reg -plant {let i_supply = -(i3 + i1)=>let i_supply = (i3 + i1)}
+    plant_fault min_for_max xc_fault_minmax hv_max -remeasure short -bench hvgen_reg -plant {meas tran vhv_pk max v(hv)=>meas tran vhv_pk min v(hv)}
+    plant_fault doubled xc_fault_double t_start -remeasure short -bench hvgen_reg -plant {let t_start = t_cross - 10.005u=>let t_start = 2*(t_cross - 10.005u)}
+    plant_fault rise_fall_swapped xc_fault_edge td_cmp -bench ref_cmp \
+        -plant {trig v(inp) val=1.19 fall=1 td=24.5u targ v(out) val=1.65 rise=1 td=24.5u=>trig v(inp) val=1.19 rise=1 td=21.5u targ v(out) val=1.65 fall=1 td=21.5u}
+    # the stress cross-check, planted: the worst pair's recorded maximum and minimum exchanged in a
+    # copy of a run's stress.txt (a harness that reported the min for the max) must fail it
+    set src [file join $root build runs full_fast reg_trip tt_27]
+    set cp [file join $build xc_stress_swap]
+    file delete -force $cp; file copy $src $cp
+    set h [open [file join $cp stress.txt]]; set st [read $h]; close $h
+    set w [xc::stress_second $cp]
+    set out {}
+    foreach l [split [string trimright $st \n] \n] {
+        if {[lindex $l 0] eq "STRESS" && [lindex $l 1] eq [dict get $w path] && [lindex $l 2] eq [dict get $w pair]} {
+            lassign $l k p q lim mx mn tm; set l [list $k $p $q $lim $mn $mx $tm]
+        }
+        lappend out $l
+    }
+    set h [open [file join $cp stress.txt] w]; puts $h [join $out \n]; close $h
+    set e [dict get $xrows stress]
+    set good [xc::compare [lindex [dict get [pv::read_stress [file join $src stress.txt]] worst] 2] [dict get $w value] $e]
+    set swapped [xc::compare [lindex [dict get [pv::read_stress [file join $cp stress.txt]] worst] 2] [dict get [xc::stress_second $cp] value] $e]
+    check fault.stress_min_for_max_fails_its_cross_check [expr {[lindex $good 0] eq "PASS" && [lindex $swapped 0] eq "FAIL"}] "(as run: $good; swapped: $swapped)"
+
+    # ---- the hand analysis's predictions against the simulated figures at tt 27 C (the closed
+    # loop's short form, the schematic load line of the fast benches' run): the ratio inside each row's band
+    # (spec/xcheck.txt '@hand'), or the row on the unmet list (figure xc.<row> hand analysis)
+    set pred [dict create]
+    set pf [file join $root build analysis predictions.txt]
+    if {[file exists $pf]} { set h [open $pf]; while {[gets $h l] >= 0} { if {[llength $l] >= 2} { dict set pred [lindex $l 0] [lindex $l 1] } }; close $h }
+    set simres [pv::read_summary [file join $root build runs full_fast summary.txt] [pv::read_summary [file join $root build runs short summary.txt]]]
+    dict for {id h} [dict get $xtab hand] {
+        set sim [pv::row_value [row $id] $simres tt_27 ""]
+        set p [expr {[dict exists $pred $id] ? [dict get $pred $id] : ""}]
+        set ratio [expr {$p ne "" && $sim ne "" && $sim != 0 ? $p/double($sim) : ""}]
+        set in [expr {$ratio ne "" && $ratio >= [dict get $h lo] && $ratio <= [dict get $h hi]}]
+        set listed [pv::listed $triples xc.$id hand analysis]
+        puts [format "hand analysis %-9s predicted %-11s simulated %-11s ratio %-7s band %s..%s%s" $id [fmt4 $p] [fmt4 $sim] \
+            [expr {$ratio eq "" ? "-" : [format %.3f $ratio]}] [dict get $h lo] [dict get $h hi] [expr {$listed ? " (on the unmet list)" : ""}]]
+        check "xcheck.hand_analysis_$id" [expr {$ratio ne "" && ($in != $listed)}] \
+            [expr {$in ? "inside its band but listed as outside: the list must stay true" : "ratio $ratio outside [dict get $h lo]..[dict get $h hi] and not on the unmet list"}]
+        # the band catches a prediction off by a factor of 2 either way
+        if {$ratio ne ""} {
+            check "gate.hand_band_$id catches a factor of 2" [expr {2*$ratio > [dict get $h hi] && 0.5*$ratio < [dict get $h lo]}] "ratio $ratio"
+        }
+    }
+
     # ---- what the harness used is what the spec says: corners and temperatures of every run
     # (read back from the decks it wrote), Monte Carlo seeds and temperature, the load
     check harness.short_run_corners_equal_spec [expr {[run_corners short hvgen_reg] eq [form_cols short]}] [run_corners short hvgen_reg]
     check harness.full_run_corners_equal_spec [expr {[run_corners full_fast reg_trip] eq [form_cols full]}] [run_corners full_fast reg_trip]
+    check harness.bench_at_listed_columns_only [expr {[run_corners full_fast pump_load] eq {tt_27}}] [run_corners full_fast pump_load]
     check harness.extracted_run_corners_equal_spec [expr {[run_corners short_rc pump_load] eq [form_cols rc]}] [run_corners short_rc pump_load]
     check harness.driver_run_corners_equal_spec [expr {[lsort [lmap d [glob -nocomplain -type d [file join $root build drv_check runs short drv_pattern *]] {
         lassign [deck_conditions $d] l t; expr {"${l}_$t"}}]] eq [form_cols short]}]
@@ -480,6 +684,29 @@ if {!$quick} {
         }
     }
     check harness.closed_loop_iload_in_deck_equals_spec $ok
+
+    # ---- the tolerances catch real errors: at every comparison made in the runs above, the
+    # figure doubled and the figure with its sign flipped fail the cross-check, unless the figure
+    # lies within its tolerance of zero (a factor of 2 of nothing cannot be told; counted)
+    set weak {}; set nres 0; set nzero 0
+    foreach tag $ran_tags {
+        if {[string match *_fault* $tag]} continue
+        set xs [xc::read_xsummary [file join $root build runs $tag xsummary.txt]]
+        dict for {id cc} $xs {
+            if {![dict exists $xrows $id]} continue
+            set e [dict get $xrows $id]
+            dict for {cn x} $cc {
+                lassign $x p sv tol v
+                if {$v ne "PASS" || $p eq "" || $sv eq ""} continue
+                if {abs($p) <= $tol} { incr nzero; continue }
+                incr nres
+                if {[lindex [xc::compare [expr {2*$p}] $sv $e] 0] ne "FAIL"} { lappend weak "$id $cn $tag doubled" }
+                if {[lindex [xc::compare [expr {-$p}] $sv $e] 0] ne "FAIL"} { lappend weak "$id $cn $tag sign" }
+            }
+        }
+    }
+    check "xcheck.tolerances_catch_a_doubled_and_a_sign_flipped_figure ($nres comparisons; $nzero within their tolerance of zero)" \
+        [expr {$nres > 50 && ![llength $weak]}] $weak
 
     # ---- the unmet list's row and bench entries, for the runs made here: still not measured
     set stale {}

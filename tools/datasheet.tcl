@@ -25,6 +25,27 @@ foreach form $opt(-forms) {
     dict set sum $form $s
 }
 proc fmt {v} { if {$v eq ""} { return "-" }; return [format %.4g $v] }
+# the cross-checks (tools/run.tcl's xsummary.txt): form -> row -> column -> {figure second tolerance verdict}
+source [file join $here xcheck.tcl]
+set xtab [dict get [xc::read_table] rows]
+set xsum [dict create]
+foreach form $opt(-forms) {
+    set x {}
+    foreach f [glob -nocomplain [file join $root build runs $form xsummary.txt] [file join $root build * runs $form xsummary.txt]] { set x [xc::read_xsummary $f $x] }
+    if {[dict size $x]} { dict set xsum $form $x }
+}
+# a row's cross-checks in a form: "ok n/n" or "FAIL k of n", with the largest |difference|/tolerance
+proc xcell {form id} {
+    if {![dict exists $::xsum $form $id]} { return [expr {[dict exists $::xtab $id] ? "not run" : "none"}] }
+    set n 0; set nf 0; set q 0.0
+    dict for {cn x} [dict get $::xsum $form $id] {
+        lassign $x p s tol v
+        incr n
+        if {$v ne "PASS"} { incr nf }
+        if {$p ne "" && $s ne "" && $tol ne "" && $tol > 0} { set q [expr {max($q, abs($s-$p)/$tol)}] }
+    }
+    return [expr {$nf ? "**FAIL** $nf of $n" : "ok $n/$n ([format %.2f $q] of tol.)"}]
+}
 # a table cell: the value, marked when outside the row's limit, or n/m
 proc cell {r v} {
     set j [pv::judge $r $v]
@@ -60,8 +81,8 @@ foreach form {full short typ} { if {[dict exists $sum $form]} { set corner_form 
 if {$corner_form ne ""} {
     set cols [lsort [dict keys [dict get $sum $corner_form]]]
     lappend out "## Specification table, $corner_form form" ""
-    lappend out "| id | figure | brief | our limit | unit | worst | [join $cols { | }] |"
-    lappend out "|[string repeat ---| [expr {6+[llength $cols]}]]"
+    lappend out "| id | figure | brief | our limit | unit | worst | cross-check | [join $cols { | }] |"
+    lappend out "|[string repeat ---| [expr {7+[llength $cols]}]]"
     foreach r $spec {
         # the Monte Carlo row has no corner columns (its section is below)
         if {[dict get $r bench] eq "@mc_rail"} continue
@@ -85,9 +106,10 @@ if {$corner_form ne ""} {
             }
             set worst [fmt $best]
         }
-        lappend out "| [dict get $r id] | [dict get $r figure] | [dict get $r brief] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] | [dict get $r unit] | $worst | [join $cells { | }] |"
+        lappend out "| [dict get $r id] | [dict get $r figure] | [dict get $r brief] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] | [dict get $r unit] | $worst | [xcell $corner_form [dict get $r id]] | [join $cells { | }] |"
     }
     lappend out ""
+    lappend out "Cross-check: each figure measured a second, independent way (\`spec/xcheck.txt\`, section below): ok n/n = the two agreed within the row's tolerance at all n corners (in brackets the largest difference as a fraction of the tolerance)." ""
     set outside {}
     foreach r $spec {
         set id [dict get $r id]
@@ -180,17 +202,22 @@ proc plot {png title wave cols labels {xr ""} {yr ""}} {
     if {$xr ne ""} { puts $g "set xrange \[$xr\]" }
     if {$yr ne ""} { puts $g "set yrange \[$yr\]" }
     set p {}
-    foreach c $cols l $labels { lappend p "'$wave' every 5 using (\$1*1e6):$c with lines title '$l'" }
+    foreach c $cols l $labels { lappend p "'$wave' every 5::1 using (\$1*1e6):$c with lines title '$l'" }
     puts $g "plot [join $p ,]"
     close $g
 }
 set plots {}
 foreach form {full short typ} {
+    # wave.txt: a header line, then time v(hv) v(mid) ... (hvgen/bench/hvgen_reg.sp)
     set w [file join $root build runs $form hvgen_reg tt_27 wave.txt]
+    set r [file join $root build runs $form hvgen_reg tt_27 result.txt]
     if {[file exists $w] && ![dict exists $plots reg]} {
-        plot [file join $opt(-out) regulation.png] "HV and MID, start-up (EN at 10 us) and regulation (tt, 27 C, 1 uA, 2 pF)" $w {2 4} {HV MID} "0:41.5"
-        plot [file join $opt(-out) ripple.png] "Ripple between the rails: HV-MID while regulating (tt, 27 C)" $w {(\$2-\$4)} {HV-MID} "33.5:41.5"
-        plot [file join $opt(-out) steps.png] "Load steps 1-0-10-1 uA (41.5, 44.5, 48.5 us), VDD3V3 +-10 % (54, 58 us), tt 27 C" $w {2 4} {HV MID} "39.5:61.5"
+        set rr [pv::read_results $r]
+        set t0 [expr {[dict exists $rr t_ref2] ? [dict get $rr t_ref2]*1e6 : 30}]
+        set t1 [expr {[dict exists $rr t_win] ? $t0 + [dict get $rr t_win]*1e6 : 40}]
+        plot [file join $opt(-out) regulation.png] "HV and MID, start-up (EN at 10 us) and regulation (tt, 27 C, 1 uA, 2 pF)" $w {2 3} {HV MID} "0:69"
+        plot [file join $opt(-out) ripple.png] "Ripple between the rails: HV-MID over the measured refresh cycle (tt, 27 C)" $w {(\$2-\$3)} {HV-MID} [format %.2f:%.2f $t0 $t1]
+        plot [file join $opt(-out) steps.png] "Load steps 1-0-10-1 uA (69, 72, 76 us), VDD3V3 +-10 % (81.5, 85.5 us), tt 27 C" $w {2 3} {HV MID} "67:89"
         foreach k {reg ripple step} { dict set plots $k 1 }
     }
 }
@@ -221,6 +248,34 @@ if {[dict exists $sum $corner_form]} {
         dict set plots load 1
     }
 }
+# every row's cross-check: the method, the tolerance, the two values at tt 27 C and where they
+# differ most (largest |difference| over tolerance), over every form that ran it
+lappend out "## Cross-checks: every figure measured twice" ""
+lappend out "Each figure of the table is measured a second way that shares no code with the bench's \`meas\` line (\`spec/xcheck.txt\`, \`tools/xcheck.tcl\`, \`*/bench/xcheck.tcl\`): from the bench's own waveform file, or by another analysis in the same deck. Pass: \|figure - second\| <= max(abs, rel x \|figure\|), and both have the row's sign (+: > 0, 0+: >= 0, +-: either)." ""
+lappend out "| id | second measurement | tolerance | sign | tt_27: figure / second / difference | largest difference: column (form) figure / second / difference | result |"
+lappend out "|---|---|---|---|---|---|---|"
+foreach r $spec {
+    set id [dict get $r id]
+    if {![dict exists $xtab $id]} { lappend out "| $id | none: on the unmet list | | | | | |"; continue }
+    set e [dict get $xtab $id]
+    set tolt [string trim "[expr {[dict get $e tol_abs] > 0 ? "abs [fmt [dict get $e tol_abs]]" : ""}] [expr {[dict get $e tol_rel] > 0 ? "rel [fmt [dict get $e tol_rel]]" : ""}]"]
+    set typ "not run"; set wst "-"; set wq -1; set n 0; set nf 0
+    foreach form $opt(-forms) {
+        if {![dict exists $xsum $form $id]} continue
+        dict for {cn x} [dict get $xsum $form $id] {
+            lassign $x p sv tol v
+            incr n; if {$v ne "PASS"} { incr nf }
+            set d [expr {$p ne "" && $sv ne "" ? $sv - $p : ""}]
+            set txt "[fmt $p] / [fmt $sv] / [fmt $d][expr {$v ne "PASS" ? " **FAIL**" : ""}]"
+            if {($cn eq "tt_27" || $cn eq "layout" || ($id eq "stress" && [string match tt_27/* $cn])) && $typ eq "not run"} { set typ "[expr {$cn ne "tt_27" ? "$cn: " : ""}]$txt" }
+            if {$d ne "" && $tol ne "" && $tol > 0 && abs($d)/$tol > $wq} { set wq [expr {abs($d)/$tol}]; set wst "$cn ($form) $txt" }
+        }
+    }
+    set res [expr {$n ? ($nf ? "**FAIL** $nf of $n" : "ok $n/$n") : "not run"}]
+    lappend out "| $id | [string map {| /} [dict get $e how]] | $tolt | [dict get $e sign] | $typ | $wst | $res |"
+}
+lappend out ""
+
 # the whole distance to the brief: every entry of the unmet list
 set cnt [dict create figure 0 attempt 0 {not built} 0]
 foreach e $unmet { dict incr cnt [dict get $e kind] }

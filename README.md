@@ -50,7 +50,9 @@ reference thesis and papers are indexed in `../shared/reference/INDEX.md`.
   `MID` the intermediate rail (rectified from stage 2, clamped at VDD3V3 + Vsg by a PMOS that
   sinks the tap's current to ground). MID's reservoir sits between MID and HV, so MID follows
   HV's burst ripple and HV-MID stays steady; MID therefore also moves with any dip of HV, and it
-  settles on its clamp more slowly than HV after start-up (the benches measure from 23.5 us after EN).
+  settles on its clamp more slowly than HV after start-up (the closed-loop bench measures from the
+  second refresh of the divider after EN, 15-28 us after it, and checks that the figures agree over
+  the cycle after: see "Cross-checks").
 - Devices: `sky130_fd_pr__pfet_g5v0d10v5`, `sky130_fd_pr__nfet_g5v0d10v5`,
   `sky130_fd_pr__cap_mim_m3_1` stacked over `sky130_fd_pr__cap_mim_m3_2`. Sizes in um:
   simulate with `.option scale=1u` and `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`.
@@ -230,6 +232,56 @@ suites took 73 s (digital), 208 s (layout) and 477 s (driver), then the short fo
   71.9 uA. The loop's average sits where the comparator and the burst timing put it, and a
   coarse step moves both; the benches keep `trtol` 1. KLU (`.option klu`) saved about 10 %
   and device bypass nothing; neither is used.
+
+### Cross-checks: every figure measured twice
+
+Each figure that the tables and the datasheet print is measured a second way that shares no
+code with the bench's `meas` line, and the two are compared after every run (`tools/run.tcl`
+prints a "cross-checks" table after the stress report; a comparison outside its tolerance fails
+like a row outside its limit, as `xc.<row>` in the run's `fails.txt`). `spec/xcheck.txt` names,
+for each row of `spec/spec.txt`, the second measurement, its tolerance
+(`|figure - second| <= max(abs, rel x |figure|)`), the sign the quantity must have (`+` > 0,
+`0+` >= 0, `+-` either: a supply current is positive into the circuit) and the method in words.
+The second measurements live beside the benches (`hvgen/bench/xcheck.tcl`,
+`pump/bench/xcheck.tcl`, `driver/bench/xcheck.tcl`) and use `tools/xcheck.tcl` (its own reader
+of `wrdata` files, crossing search, trapezoid average, extremes, least-squares slope):
+
+- waveform figures (rails, ripple, start-up, supply current, load and line steps, transition and
+  discharge times, the load line, the clock) are recomputed from the bench's own waveform file,
+  with the stimulus times read from the deck's sources, not from the `meas` lines;
+- the small benches' figures come from a second analysis in the same deck: the reference from
+  its DC sweep against the transient's average; the line sensitivity from transient supply steps
+  against the DC secant; the comparator offset from a DC sweep of its input against the up and
+  down ramps; the divider ratio as the fitted slope of the tap against HV over the ramp against
+  tap/HV at one instant; the drift from a fit over the whole hold against two points;
+- the stress row: the harness writes the worst pair's two terminal waveforms (`stress_worst.txt`)
+  and its value is recomputed from them; the violation count must agree with it (none <=> the
+  recomputed worst within its limit);
+- the layout rows: the core's bounding box read by KLayout from the GDS against Magic's, the
+  footprint estimate summed over the devices Magic extracted against the schematic's;
+- the hand analysis (`analysis/hand_analysis.tcl`) writes its predictions to
+  `build/analysis/predictions.txt`; the tests print each beside the simulated figure at tt 27 C
+  with their ratio, which must lie in the row's band (`@hand` lines of `spec/xcheck.txt`).
+
+Windows that do not alias: the control refreshes the divider every 261 ring clocks (7.3-14 us
+over the corners) and the loop's figures repeat with that period, so an 8 us window read the
+ripple 24.7-34.4 mV and the supply current 62.6-68.1 uA at tt/27 from one refresh cycle to the
+next. `hvgen_reg` measures its steady-state figures over one whole refresh cycle, from the 2nd to
+the 3rd rising edge of `DRSTI` after EN (settling criterion: the loop has run 528 clocks since EN;
+start-up ends within 7 us everywhere), and the cross-check measures them over two whole cycles
+(2nd to 4th refresh): a loop still settling, or a window that aliases, leaves the tolerance. The
+4th refresh comes by 66.5 us at the slowest clock (18.6 MHz), before the load step at 69 us.
+
+The tests prove the cross-checks can fail: four planted measurement faults (the supply current's
+sign flipped, `max` written `min` in the rail's peak, the start-up time doubled: the closed
+loop's measurement lines run again on its stored waveforms, `tools/run.tcl -remeasure short
+-plant 'old=>new'`; the comparator delay measured on the falling edge instead of the rising one)
+each hold their row's limit and fail their cross-check; the stress worst case with its maximum
+and minimum exchanged fails its own. Every tolerance is checked at its limit (just past fails,
+just inside passes, both sides, and the sign), and at every comparison made in CI a doubled or
+sign-flipped figure must fail it. A bench whose measurement vector has a node's name is refused
+(`meas tran vref ...` hid the node `vref` from every later line, the stress lines included: the
+reference's and the threshold bench's stress check read a constant there until this release).
 
 ### Bench instruments
 
