@@ -495,7 +495,9 @@ proc pv::build_remeasure_deck {benchfile rundir raw {defs {}}} {
         if {[regexp -nocase {^\s*(tran|dc|ac|op|noise|wrdata|write|\*@stress)(\s|$)} $l]} continue
         lappend keep $l
     }
-    set deck "remeasure [file tail $benchfile] on $raw\n.control\nload $raw\n[join $keep \n]\n.endc\n.end\n"
+    # (ngspice -b refuses a deck without a circuit, and one without an analysis: one grounded
+    # source stands in for the circuit, and the control block quits when it is done)
+    set deck "remeasure [file tail $benchfile] on $raw\nVremeasure remeasure_node 0 0\n.control\nload $raw\n[join $keep \n]\nquit 0\n.endc\n.end\n"
     set g [open [file join $rundir deck.sp] w]; puts -nonewline $g $deck; close $g
     file delete -force [file join $rundir result.txt] [file join $rundir stress.txt]
 }
