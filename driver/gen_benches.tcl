@@ -111,6 +111,20 @@ proc saves {} {
     } }
     return [join $L \n]
 }
+# second measurement (driver/bench/xcheck.tcl): the waveforms the bench's figures come from,
+# written with wrdata (one header line of vector names, time first, then one row per point):
+# the eight outputs, the four select lines, both HV source currents and the current of the
+# opposite output device of every cell (the vectors saved by [saves])
+proc waves {file} {
+    set v {}
+    foreach m {xa xb} { foreach j {0 1 2 3} { lappend v "v(${m}o$j)" } }
+    foreach j {0 1 2 3} { lappend v "v(sel$j)" }
+    lappend v i(vhva) i(vhvb)
+    foreach m {xa xb} { foreach j {0 1 2 3} {
+        lappend v "@m.$m.xs$j.xn1.msky130_fd_pr__nfet_g5v0d10v5\[id\]" "@m.$m.xs$j.xp1.msky130_fd_pr__pfet_g5v0d10v5\[id\]"
+    } }
+    return "set wr_singlescale\nset wr_vecnames\nwrdata $file [join $v]"
+}
 proc echoes {names} {
     set L {}
     set r >
@@ -187,6 +201,7 @@ let i_hv_cell = abs(ia_on)/4
 [upd i_hv_cell abs(ib_on)/4 >]
 [upd i_hv_cell abs(ib_off)/4 >]
 [echoes {t_rise t_fall t_dis v_hi_def v_lo v_idle v_pwrup i_hv_cell i_shoot}]
+[waves drv_wave.txt]
 *@stress
 .endc
 .end"

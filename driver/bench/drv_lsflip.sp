@@ -5,6 +5,7 @@
 * v_flip_rst = INB voltage where GP crosses upward. flip_margin = 1.8 V - max of both (the logic
 * swing left over); -1 when the shifter does not flip at all (planted fault).
 * Static HV current is measured in both states (i_ls_set, i_ls_rst).
+* After the stress lines: a second measurement for tools/xcheck.tcl (see there).
 .include {ROOT}/driver/driver.spice
 VHV hv 0 pwl(0 0 0.2u 0 2.2u 9.4)
 VMID mid 0 pwl(0 0 0.2u 0 2.2u 4.4)
@@ -52,5 +53,62 @@ echo v_flip_rst $&vfr >> result.txt
 echo flip_margin $&flip_margin >> result.txt
 echo i_ls $&i_ls >> result.txt
 *@stress
+* ---- second measurement (driver/bench/xcheck.tcl, evaluated in Tcl; nothing above depends on it)
+* 1. the transient's waveforms (for the static current, averaged in Tcl over the last 2 us of
+*    each held state).
+* 2. trip levels by bisection on static input levels, with the static HV current at the DC
+*    operating point of each state. Each trial is a transient of its own from a DC operating
+*    point: the rails are held at their final values from t=0 and the latch is forced into one
+*    state by the other input (set trip: reset by INB = 1.8 V; reset trip: set by IN = 1.8 V);
+*    that input is released at 20-30 ns, the input under test steps to the trial level x at
+*    100-110 ns and holds it for 2 us. Trial k of direction d (1 set, 2 reset) is written to
+*    lsx<d>k<k>.txt; trial 0 is the full 1.8 V swing (no flip there: no further trials), trials
+*    1..12 halve the bracket. Tcl reads the bracket (highest level that did not flip, lowest that
+*    did) and the operating-point currents (t = 0) from those files.
+set wr_singlescale
+set wr_vecnames
+wrdata lsf_tran.txt v(in) v(inb) v(gp) v(gpb) v(hv) v(mid) i(vhv)
+alter @vhv[pwl] = [ 0 9.4 1 9.4 ]
+alter @vmid[pwl] = [ 0 4.4 1 4.4 ]
+alter @vdd[pwl] = [ 0 1.8 1 1.8 ]
+foreach xd 1 2
+  set xlo = 0
+  set xhi = 1.8
+  set xx = 1.8
+  set xk = 0
+  while $xk lt 13
+    if $xd = 1
+      alter @vinb[pwl] = [ 0 1.8 20n 1.8 30n 0 ]
+      alter @vin[pwl] = [ 0 0 100n 0 110n $xx ]
+    else
+      alter @vin[pwl] = [ 0 1.8 20n 1.8 30n 0 ]
+      alter @vinb[pwl] = [ 0 0 100n 0 110n $xx ]
+    end
+    tran 5n 2.1u
+    wrdata lsx{$xd}k{$xk}.txt v(in) v(inb) v(gp) v(gpb) v(hv) v(mid) i(vhv)
+    let xg = v(gp)[length(v(gp))-1]
+    let xm = (v(hv)[length(v(hv))-1] + v(mid)[length(v(mid))-1])/2
+    let xf = xg lt xm
+    if $xd = 2
+      let xf = xg gt xm
+    end
+    if $xk = 0
+      if xf = 0
+        break
+      end
+    else
+      if xf
+        set xhi = $xx
+      else
+        set xlo = $xx
+      end
+    end
+    let xn = ($xlo + $xhi)/2
+    set xx = "$&xn"
+    let xn = $xk + 1
+    set xk = "$&xn"
+    destroy
+  end
+end
 .endc
 .end
