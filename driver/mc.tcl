@@ -28,7 +28,8 @@ if {$opt(-kpu) != 1} {
 set jobs {}
 for {set s $s0} {$s <= $s1} {incr s} {
     set dir [file join $pv::root build runs $tag drv_lsflip $opt(-corner)_$opt(-temp)_s$s]
-    pv::build_deck $bench $dir $opt(-corner) $opt(-temp) $s
+    # (no cross-check here: the bench's bisection, its second measurement, is left out)
+    pv::build_deck $bench $dir $opt(-corner) $opt(-temp) $s {XCHECK 0}
     lappend jobs [list $s $dir]
 }
 pv::run_jobs $jobs

@@ -17,8 +17,9 @@ set spec [pv::read_spec [file join $root spec spec.txt]]
 set sum [dict create]
 # (a suite's own build folder, e.g. build/drv_check/runs/<form>, is read too)
 foreach form $opt(-forms) {
-    set files [glob -nocomplain [file join $root build runs $form summary.txt] \
-                   [file join $root build * runs $form summary.txt]]
+    # (a planted fault's run folder is not a measurement of the design)
+    set files [lmap f [glob -nocomplain [file join $root build runs $form summary.txt] \
+                   [file join $root build * runs $form summary.txt]] {expr {[string match *fault* $f] ? [continue] : $f}}]
     if {![llength $files]} continue
     set s {}
     foreach f $files { set s [pv::read_summary $f $s] }
@@ -31,7 +32,9 @@ set xtab [dict get [xc::read_table] rows]
 set xsum [dict create]
 foreach form $opt(-forms) {
     set x {}
-    foreach f [glob -nocomplain [file join $root build runs $form xsummary.txt] [file join $root build * runs $form xsummary.txt]] { set x [xc::read_xsummary $f $x] }
+    foreach f [glob -nocomplain [file join $root build runs $form xsummary.txt] [file join $root build * runs $form xsummary.txt]] {
+        if {![string match *fault* $f]} { set x [xc::read_xsummary $f $x] }
+    }
     if {[dict size $x]} { dict set xsum $form $x }
 }
 # a row's cross-checks in a form: "ok n/n" or "FAIL k of n", with the largest |difference|/tolerance

@@ -101,7 +101,7 @@ if {$opt(-extracted) ne ""} {
 }
 # substitutions the benches may use
 set defs [list PHI1 $phi1 STAGES $P(stages) PUMPNET $pumpnet VSTEPHI 1.24 VSTEPLO 1.14 VSTEPMID 1.19 \
-    ILOAD [dict get $pv::conditions iload] CTRLSO [file join $root digital build pv_ctrl pv_ctrl.so] DIVHOLD vref]
+    ILOAD [dict get $pv::conditions iload] CTRLSO [file join $root digital build pv_ctrl pv_ctrl.so] DIVHOLD vref XCHECK 1]
 # the divider's drawn capacitor sides, read from the netlist so that div_droop's drawn ratio
 # cannot drift from pv_div
 set f [open [file join $root hvgen hvgen.spice]]; set hvnet [read $f]; close $f

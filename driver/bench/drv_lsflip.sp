@@ -68,6 +68,9 @@ echo i_ls $&i_ls >> result.txt
 set wr_singlescale
 set wr_vecnames
 wrdata lsf_tran.txt v(in) v(inb) v(gp) v(gpb) v(hv) v(mid) i(vhv)
+* the bisection runs where a cross-check reads it: {XCHECK} is 1 in tools/run.tcl, 0 in the
+* Monte Carlo of driver/mc.tcl (which holds the bench's own figures only)
+if {XCHECK}
 alter @vhv[pwl] = [ 0 9.4 1 9.4 ]
 alter @vmid[pwl] = [ 0 4.4 1 4.4 ]
 alter @vdd[pwl] = [ 0 1.8 1 1.8 ]
@@ -109,6 +112,7 @@ foreach xd 1 2
     set xk = "$&xn"
     destroy
   end
+end
 end
 .endc
 .end
