@@ -174,6 +174,14 @@ set why [pv::run_status [file join $build run_abort] [dict get $st abort rc]]
 check runstatus.abort_detected [string match "run aborted: *Timestep too small*" $why] $why
 set why [pv::run_status [file join $build run_good] [dict get $st good rc]]
 check runstatus.good_not_flagged [expr {$why eq ""}] $why
+# a co-simulation model that did not load: ngspice simulates on without it and exits 0
+set d [file join $build run_nocosim]
+file delete -force $d; file mkdir $d
+file copy -force [file join $cases run_nocosim.sp] [file join $d deck.sp]
+set st [pv::run_jobs [list [list nocosim $d]]]
+set why [pv::run_status $d [dict get $st nocosim rc]]
+check runstatus.cosim_model_not_loaded_is_abort [expr {[dict get $st nocosim rc] == 0 && [file exists [file join $d result.txt]]
+    && [string match "run aborted: *failed to load simulation binary*" $why]}] $why
 # the same checks on planted run folders: a non-zero exit, no result.txt, no numeric value
 set fake [file join $build run_fake]
 file delete -force $fake; file mkdir $fake
@@ -472,7 +480,11 @@ proc bench_bg {tag args} {
     exec sh -c $cmd &
     dict set ::bg $tag [list $out $rcf [clock seconds]]
 }
-if {!$quick} { bench_bg short -form short -bench hvgen_reg }
+# (the closed loop's control logic is a d_cosim model: build it first, as the digital suite would)
+if {!$quick} {
+    if {[catch {exec make -C [file join $root digital] cosim 2>@1} out]} { check digital.cosim_model_built 0 [string range $out end-1500 end] }
+    bench_bg short -form short -bench hvgen_reg
+}
 suite digital [list make -C [file join $root digital] test]
 suite layout [list tclsh [file join $root pump layout check.tcl] -jobs $jobs]
 suite driver [list tclsh [file join $root driver check.tcl]]
@@ -619,8 +631,9 @@ if {!$quick} {
     plant_fault doubled xc_fault_double t_start -remeasure short -bench hvgen_reg -plant {let t_start = t_cross - 10.005u=>let t_start = 2*(t_cross - 10.005u)}
     plant_fault rise_fall_swapped xc_fault_edge td_cmp -bench ref_cmp \
         -plant {trig v(inp) val=1.19 fall=1 td=24.5u targ v(out) val=1.65 rise=1 td=24.5u=>trig v(inp) val=1.19 rise=1 td=21.5u targ v(out) val=1.65 fall=1 td=21.5u}
-    # the stress cross-check, planted: the worst pair's recorded maximum and minimum exchanged in a
-    # copy of a run's stress.txt (a harness that reported the min for the max) must fail it
+    # the stress cross-check, planted: in a copy of a run's stress.txt every pair's minimum
+    # written as its maximum (a harness with max for min: the worst case here is a minimum, a
+    # series MIM stack's negative voltage) must fail it
     set src [file join $root build runs full_fast reg_trip tt_27]
     set cp [file join $build xc_stress_swap]
     file delete -force $cp; file copy $src $cp
@@ -628,16 +641,14 @@ if {!$quick} {
     set w [xc::stress_second $cp]
     set out {}
     foreach l [split [string trimright $st \n] \n] {
-        if {[lindex $l 0] eq "STRESS" && [lindex $l 1] eq [dict get $w path] && [lindex $l 2] eq [dict get $w pair]} {
-            lassign $l k p q lim mx mn tm; set l [list $k $p $q $lim $mn $mx $tm]
-        }
+        if {[lindex $l 0] eq "STRESS"} { lassign $l k p q lim mx mn tm; set l [list $k $p $q $lim $mx $mx $tm] }
         lappend out $l
     }
     set h [open [file join $cp stress.txt] w]; puts $h [join $out \n]; close $h
     set e [dict get $xrows stress]
     set good [xc::compare [lindex [dict get [pv::read_stress [file join $src stress.txt]] worst] 2] [dict get $w value] $e]
     set swapped [xc::compare [lindex [dict get [pv::read_stress [file join $cp stress.txt]] worst] 2] [dict get [xc::stress_second $cp] value] $e]
-    check fault.stress_min_for_max_fails_its_cross_check [expr {[lindex $good 0] eq "PASS" && [lindex $swapped 0] eq "FAIL"}] "(as run: $good; swapped: $swapped)"
+    check fault.stress_max_for_min_fails_its_cross_check [expr {[dict get $w value] < 0 && [lindex $good 0] eq "PASS" && [lindex $swapped 0] eq "FAIL"}] "(as run: $good; planted: $swapped; worst [dict get $w value])"
 
     # ---- the hand analysis's predictions against the simulated figures at tt 27 C (the closed
     # loop's short form, the schematic load line of the fast benches' run): the ratio inside each row's band

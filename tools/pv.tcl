@@ -603,8 +603,10 @@ proc pv::run_jobs {jobs} {
 
 # Did the run in dir (ngspice exit: rc from run_jobs, 0 = clean) produce a measurement?
 # Returns "" for a complete run, else the reason it has no results: the first line of
-# log.txt that tells of an aborted analysis (ngspice keeps the vectors up to the abort,
-# so the bench's measurements would still write numbers over the partial waveform), a
+# log.txt that tells of an aborted analysis (ngspice keeps the vectors up to the abort, so the
+# bench's measurements would still write numbers over the partial waveform) or of a
+# co-simulation model that did not load (the transient then runs without the control logic, and
+# rows bounded on one side passed on its dead rail), a
 # non-zero exit status, or a result.txt that is missing or holds no numeric value. A
 # single measurement that failed in a complete run (its line has no value) is not an
 # abort: that row stays "not measured", as before.
@@ -614,7 +616,7 @@ proc pv::run_status {dir {rc 0}} {
     if {[file exists $log]} {
         set f [open $log]
         while {[gets $f l] >= 0} {
-            if {[regexp -nocase {timestep too small|simulation\(s\) aborted|doAnalyses:|fatal error|\mmemory exhausted|segmentation fault|core dumped} $l]} {
+            if {[regexp -nocase {timestep too small|simulation\(s\) aborted|doAnalyses:|fatal error|\mmemory exhausted|segmentation fault|core dumped|failed to load simulation binary} $l]} {
                 # ngspice's progress lines end in a carriage return, not a new line
                 set first [string trim [regsub {^.*\r} [string trimright $l \r] ""]]; break
             }
