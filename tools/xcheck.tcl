@@ -94,21 +94,20 @@ proc xc::compare {primary second e} {
 proc xc::read_wave {file} {
     if {![file exists $file]} { error "no waveform file $file" }
     set f [open $file]; set data [read $f]; close $f
-    set lines [split [string trim $data] \n]
-    set names [string tolower [regexp -all -inline {\S+} [lindex $lines 0]]]
+    set nl [string first \n $data]
+    set names [string tolower [regexp -all -inline {\S+} [string range $data 0 $nl]]]
     set nc [llength $names]
-    if {$nc < 2 || [llength $lines] < 3} { error "waveform file $file is empty" }
-    set cols [lrepeat $nc {}]
-    for {set i 0} {$i < $nc} {incr i} { set c$i {} }
-    foreach l [lrange $lines 1 end] {
-        set w [regexp -all -inline {\S+} $l]
-        if {[llength $w] != $nc} { error "waveform file $file: a line of [llength $w] values for $nc names" }
-        set i 0
-        foreach v $w { lappend c$i $v; incr i }
-    }
+    set nums [regexp -all -inline {\S+} [string range $data $nl end]]
+    if {$nc < 2 || [llength $nums] < 2*$nc} { error "waveform file $file is empty" }
+    if {[llength $nums] % $nc} { error "waveform file $file: [llength $nums] values for $nc names (a ragged line)" }
+    # one column a pass: lmap over rows of nc values, keeping the i-th
+    set vars [lmap n $names {string cat c[incr k]}]
     set out [dict create]
     set i 0
-    foreach n $names { dict set out $n [set c$i]; incr i }
+    foreach n $names {
+        dict set out $n [lmap $vars $nums [list set [lindex $vars $i]]]
+        incr i
+    }
     return $out
 }
 # the column of a waveform (error naming the file's columns when absent)
@@ -140,13 +139,11 @@ proc xc::at {t v t0} {
 proc xc::window {t v t0 t1} {
     if {$t1 <= $t0} { error "window $t0..$t1 is empty" }
     if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} { error "window $t0..$t1 outside the waveform ([lindex $t 0]..[lindex $t end])" }
+    # the points strictly inside, then both ends interpolated
     set i0 [index $t $t0]; set i1 [index $t $t1]
-    set ts [list $t0]; set vs [list [at $t $v $t0]]
-    for {set i $i0} {$i < $i1} {incr i} {
-        set ti [lindex $t $i]
-        if {$ti > $t0 && $ti < $t1} { lappend ts $ti; lappend vs [lindex $v $i] }
-    }
-    lappend ts $t1; lappend vs [at $t $v $t1]
+    if {[lindex $t $i0] == $t0} { incr i0 }
+    set ts [concat [list $t0] [lrange $t $i0 [expr {$i1-1}]] [list $t1]]
+    set vs [concat [list [at $t $v $t0]] [lrange $v $i0 [expr {$i1-1}]] [list [at $t $v $t1]]]
     return [list $ts $vs]
 }
 # time average over t0..t1 (trapezoid rule)
