@@ -430,6 +430,15 @@ dict for {id e} $xrows {
 dict for {id h} [dict get $xtab hand] { if {[row $id] eq ""} { lappend orphan "@hand $id: no such row" } }
 check xcheck.lines_name_rows_and_procedures [expr {![llength $orphan]}] $orphan
 
+# a row whose quantity takes either sign (sign +-) has a lower bound: a max-only row would pass
+# any negative value (the stress row's sign is its worst pair's voltage, its count is >= 0)
+set onesided {}
+dict for {id e} $xrows {
+    set r [row $id]
+    if {$r ne "" && [dict get $e sign] eq "+-" && $id ne "stress" && [dict get $r min] eq ""} { lappend onesided $id }
+}
+check xcheck.signed_rows_bounded_below [expr {![llength $onesided]}] $onesided
+
 # the harness refuses a bench whose measurement vector has a node's name (it would hide that
 # node's waveform from the stress lines and the waveform files); a bench without one is built
 check gate.measurement_vector_shadowing_a_node_refused [expr {[raises {pv::build_deck [file join $cases shadow_node.sp] [file join $build shadow] tt 27}]

@@ -226,6 +226,19 @@ suites took 73 s (digital), 208 s (layout) and 477 s (driver), then the short fo
   short form 1409 s; fast benches at 15 corners 165 s; 8-seed Monte Carlo 35 s; extracted load
   line 621 s; the halved-C4 fault 323 s; the divider-leak fault 4 s. The closed loop and the
   extracted load line are three quarters of it; the margin to 60 minutes is about 11 minutes.
+- Cross-checks (this release) made the closed loop longer: its steady-state window is now whole
+  refresh cycles, and the cross-check's second cycle must end before the load step at the
+  slowest clock, so `hvgen_reg` runs 89 us instead of 61.5 us. Measured side by side, each on
+  a core of its own of this machine (2026-12-17, tt/27, two other runs on the machine): the
+  former bench 1176 s, this one 1878 s (1.6 times). To keep CI's two cores busy, the test runner starts the closed loop's short
+  form before the suites, and every run shares machine-wide ngspice slots (`PV_SLOTDIR`,
+  first queued, first served): the first two corners take both cores, then the third runs on
+  one core while the suites' benches, the fast benches, the extracted load line and the faults
+  take the other; the closed loop no longer waits for the suites and no core idles while its
+  last corner runs. The cross-checks' own Tcl (waveform files of up to 30 MB) costs about 20 s
+  a closed-loop run. The two-core rehearsal of this release ran while other simulations loaded
+  the machine's remaining cores (they slowed its ngspice runs about fivefold for half an hour),
+  so its total is not a measurement of CI's time; see the closing note of issue 13.
 - Not done, and why: `set xtrtol=7` (ngspice's override of that `trtol`) halves the loop's run
   time but moves its figures: tt/27 `vhv` 9.069 V and `i_supply` 67.2 uA (trtol 3: 9.124 V),
   where `trtol` 1 gives 8.999 V and 72.0 uA and a tighter run (`reltol=2e-4`) 9.011 V and
