@@ -417,8 +417,9 @@ proc pv::read_stress {file} {
 # block is replaced with the stress measurements of all devices in the circuit.
 # Includes are written as '.include <path>' relative to the repo root in the bench
 # with the token {ROOT}.
-proc pv::build_deck {benchfile rundir corner temp {seed 1} {defs {}}} {
-    variable root; variable lib; variable spinit
+# A run folder with its .spiceinit; returns the bench's text with its tokens substituted.
+proc pv::run_folder {benchfile rundir defs} {
+    variable root; variable spinit
     file mkdir $rundir
     file copy -force $spinit [file join $rundir .spiceinit]
     # one thread per run: ngspice starts two OpenMP threads for device evaluation unless
@@ -428,6 +429,17 @@ proc pv::build_deck {benchfile rundir corner temp {seed 1} {defs {}}} {
     set f [open $benchfile]; set btxt [read $f]; close $f
     set btxt [string map [list {{ROOT}} $root] $btxt]
     foreach {k v} $defs { set btxt [string map [list "{$k}" $v] $btxt] }
+    return $btxt
+}
+# The lines of a bench's .control block (without .control and .endc); "" when it has none.
+proc pv::control_lines {btxt} {
+    set i0 [string first "\n.control" [string tolower $btxt]]; set i1 [string first "\n.endc" [string tolower $btxt]]
+    if {$i0 < 0 || $i1 < $i0} { return "" }
+    return [lrange [split [string range $btxt $i0 $i1] \n] 2 end-1]
+}
+proc pv::build_deck {benchfile rundir corner temp {seed 1} {defs {}}} {
+    variable lib
+    set btxt [run_folder $benchfile $rundir $defs]
     # parse the bench and every included netlist for the stress check
     set incs [lmap {- inc} [regexp -all -inline -line {^\s*\.include\s+(\S+)} $btxt] {set inc}]
     set subs [parse_spice $btxt [parse_files $incs]]
@@ -437,16 +449,14 @@ proc pv::build_deck {benchfile rundir corner temp {seed 1} {defs {}}} {
     # files would read a constant. Refuse such a bench.
     set nodes {}
     foreach inst [dict get $subs "" insts] { lappend nodes {*}[lindex $inst 1] }
-    set i0 [string first "\n.control" [string tolower $btxt]]; set i1 [string first "\n.endc" [string tolower $btxt]]
+    set i0 [string first "\n.control" [string tolower $btxt]]
     # the nodes of the bench's own sources and elements (the netlist before its control block)
     foreach l [split [string tolower [string range $btxt 0 [expr {$i0 < 0 ? "end" : $i0}]]] \n] {
         if {[regexp {^\s*[virc]\S*\s+(\S+)\s+(\S+)} $l -> a b]} { lappend nodes $a $b }
     }
-    if {$i0 >= 0 && $i1 > $i0} {
-        foreach l [split [string tolower [string range $btxt $i0 $i1]] \n] {
-            if {[regexp {^\s*meas\S*\s+\S+\s+(\S+)} $l -> v] || [regexp {^\s*let\s+([^\s=\[]+)\s*=} $l -> v]} {
-                if {$v in $nodes && $v ni {0 gnd}} { error "$benchfile: measurement vector '$v' has the name of a node: it hides v($v) from the lines after it (rename the vector)" }
-            }
+    foreach l [control_lines [string tolower $btxt]] {
+        if {[regexp {^\s*meas\S*\s+\S+\s+(\S+)} $l -> v] || [regexp {^\s*let\s+([^\s=\[]+)\s*=} $l -> v]} {
+            if {$v in $nodes && $v ni {0 gnd}} { error "$benchfile: measurement vector '$v' has the name of a node: it hides v($v) from the lines after it (rename the vector)" }
         }
     }
     set stress [stress_control $devs]
@@ -479,19 +489,10 @@ proc pv::build_deck {benchfile rundir corner temp {seed 1} {defs {}}} {
 # stress check, after 'load raw'. The bench's measurement lines run unchanged on the stored
 # vectors (a bench that writes meas.raw writes every vector its measurement lines use).
 proc pv::build_remeasure_deck {benchfile rundir raw {defs {}}} {
-    variable root; variable spinit
-    file mkdir $rundir
-    file copy -force $spinit [file join $rundir .spiceinit]
-    set h [open [file join $rundir .spiceinit] a]; puts $h "set num_threads=1"; close $h
-    set f [open $benchfile]; set btxt [read $f]; close $f
-    set btxt [string map [list {{ROOT}} $root] $btxt]
-    foreach {k v} $defs { set btxt [string map [list "{$k}" $v] $btxt] }
-    set i0 [string first "\n.control" [string tolower $btxt]]; set i1 [string first "\n.endc" [string tolower $btxt]]
-    if {$i0 < 0 || $i1 < $i0} { error "$benchfile: no .control block" }
-    set ctl [lrange [split [string range $btxt $i0 $i1] \n] 2 end-1]
-    set ctl [join $ctl \n]
+    set ctl [control_lines [run_folder $benchfile $rundir $defs]]
+    if {![llength $ctl]} { error "$benchfile: no .control block" }
     set keep {}
-    foreach l [split $ctl \n] {
+    foreach l $ctl {
         if {[regexp -nocase {^\s*(tran|dc|ac|op|noise|wrdata|write|\*@stress)(\s|$)} $l]} continue
         lappend keep $l
     }
