@@ -177,10 +177,8 @@ proc xc::crossing {t v level dir {n 1} {tmin 0}} {
     }
     return ""
 }
-# element-wise a - b, a + b, scale*a
+# element-wise a - b
 proc xc::sub {a b} { lmap x $a y $b {expr {$x - $y}} }
-proc xc::add {a b} { lmap x $a y $b {expr {$x + $y}} }
-proc xc::scale {a k} { lmap x $a {expr {$k*$x}} }
 # least-squares slope of v against t over t0..t1 (the points of the window)
 proc xc::slope {t v t0 t1} {
     lassign [window $t $v $t0 $t1] ts vs
@@ -256,16 +254,6 @@ proc xc::stress_second {dir} {
 }
 
 # ---------------------------------------------------------------- the benches' second measurements
-# the run folder's results (name -> value), as the bench wrote them
-proc xc::results {dir} {
-    set r [dict create]
-    set f [file join $dir result.txt]
-    if {![file exists $f]} { return $r }
-    set h [open $f]
-    while {[gets $h l] >= 0} { if {[llength $l] >= 2 && [string is double -strict [lindex $l 1]]} { dict set r [lindex $l 0] [lindex $l 1] } }
-    close $h
-    return $r
-}
 # second values of a run: xc::bench_<bench> if it exists; {} otherwise. Errors become an
 # empty dict and a message in ::xc::why($dir).
 proc xc::second {bench dir} {
