@@ -4,6 +4,7 @@
 #                bench + its fault. Last line: "N passed, N failed"; exit 1 on failure.
 #   make synth   Yosys -> sky130_fd_sc_hd netlists in build/, reports/synth.txt
 #   make cosim   vlnggen shared objects for d_cosim in build/
+#   make glspice the committed gate-level view pv_ctrl_gl.spice (kit standard cells by reference)
 #   make clean   remove build/
 # Build output goes to build/ (git-ignored). PDK files are referenced by
 # $(PDK_ROOT) at run time, never copied into the repository.
@@ -12,7 +13,7 @@ export PDK_ROOT ?= /opt/pdk
 VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
 RTL     := serial_reg.v clk_gate.v reg_loop.v pv_ctrl.v
 
-.PHONY: test synth cosim clean
+.PHONY: test synth cosim glspice clean
 
 test:
 	@mkdir -p build
@@ -24,6 +25,12 @@ build/synth.stamp: synth.tcl $(RTL)
 	@mkdir -p build reports
 	yosys -q -c synth.tcl > build/synth.log 2>&1
 	@touch $@
+
+# the gate-level view: a committed file, rewritten from the synthesis (tests: up to date, and it
+# passes the RTL's Icarus test when read back)
+glspice: pv_ctrl_gl.spice
+pv_ctrl_gl.spice: build/synth.stamp gl2spice.tcl
+	tclsh gl2spice.tcl build/pv_ctrl_gl.json pv_ctrl $@
 
 cosim: build/cosim/serial_reg.so build/cosim_fault/serial_reg.so build/pv_ctrl/pv_ctrl.so \
        build/pv_ctrl_fault/pv_ctrl.so

@@ -32,11 +32,14 @@ foreach {top srcs} $mods {
         opt_clean -purge
         hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
         setundef -zero
+        # short instance names (_<n>_) instead of abc's source-line names
+        yosys rename -enumerate
         if {$variant eq "fault"} {
             write_verilog -noattr build/${top}_gl_fault.v
             continue
         }
         write_verilog -noattr build/${top}_gl.v
+        write_json build/${top}_gl.json
         tee -q -o build/${top}_stat.txt stat -liberty $lib
         # pull the totals out of the stat report
         set f [open build/${top}_stat.txt r]; set txt [read $f]; close $f

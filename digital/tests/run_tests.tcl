@@ -74,6 +74,27 @@ foreach m $mods {
     }
 }
 
+# ---- 2b. the gate-level SPICE view (pv_ctrl_gl.spice, kit cells by reference) ----
+# up to date: written again from this synthesis it is the committed file, line for line
+source tests/spice2v.tcl
+if {[catch {exec tclsh gl2spice.tcl build/pv_ctrl_gl.json pv_ctrl build/pv_ctrl_gl_now.spice 2>@1} msg]} {
+    verdict 0 "gate-level spice view up to date" $msg
+} else {
+    set fh [open pv_ctrl_gl.spice]; set a [read $fh]; close $fh
+    set fh [open build/pv_ctrl_gl_now.spice]; set b [read $fh]; close $fh
+    verdict [expr {$a eq $b}] "gate-level spice view up to date" "pv_ctrl_gl.spice differs from the synthesis: make -C digital glspice"
+}
+# the view read back as Verilog (by pin names from the kit's SPICE headers) passes the RTL's test;
+# planted: one flop's D tied to ground in the view must fail it
+set fh [open pv_ctrl_gl.spice]; set t [read $fh]; close $fh
+set ok [regexp -line -indices {^X\S+ (\S+) (\S+) .*sky130_fd_sc_hd__dfrtp_1$} $t -> - dpos]
+set tf [string replace $t {*}$dpos VGND]
+set fh [open build/pv_ctrl_gl_fault.spice w]; puts -nonewline $fh $tf; close $fh
+foreach {sp want lab} {pv_ctrl_gl.spice PASS "gate-level spice view" build/pv_ctrl_gl_fault.spice FAIL "gate-level spice view, a flop's D grounded"} {
+    if {[catch {spice2v $sp build/pv_ctrl_back.v} msg]} { verdict 0 $lab $msg; continue }
+    expect pv_ctrl $lab [concat build/pv_ctrl_back.v $cells] $gldefs $want
+}
+
 # ---- 3. d_cosim port order: generated header == documented declaration order ----
 proc vlports {dir} {
     set r {}
@@ -139,6 +160,99 @@ catch {file copy -force build/pv_ctrl/pv_ctrl.so build/pv_ctrl_nomeas/}
 lassign [cosim build/pv_ctrl_nomeas cosim_pv_ctrl pv_ctrl.so \
     {"ven   en     0 pwl(0 0 20n 0 20.1n 1.8)" "ven   en     0 0"}] got line
 verdict [expr {$got eq "FAIL"}] "cosim pv_ctrl meas finds nothing (EN held low) fails" $line
+
+# ---- 5. static timing (OpenSTA: sta/run_sta.tcl, sta/pv_ctrl.sdc; sta/README.md) ----
+# spec/spec.txt: a row's columns, a condition's value
+proc spec_row {id} {
+    set fh [open ../spec/spec.txt]; set t [read $fh]; close $fh
+    foreach l [split $t \n] {
+        set c [lmap x [split $l |] {string trim $x}]
+        if {[lindex $c 0] eq $id} { return $c }
+    }
+    return ""
+}
+proc spec_cond {name} { lindex [spec_row @$name] 1 }
+proc sdc_num {re} {
+    set fh [open sta/pv_ctrl.sdc]; set t [read $fh]; close $fh
+    if {[regexp -line $re $t -> v]} { return $v }
+    return ""
+}
+# run_sta at a corner into build/sta/<tag>: {rc result-dict message}
+proc run_sta {corner tag args} {
+    file delete -force build/sta/$tag
+    set rc [catch {exec tclsh sta/run_sta.tcl -corner $corner -out build/sta/$tag {*}$args 2>@1} msg]
+    set r [dict create]
+    if {[file exists build/sta/$tag/result.txt]} {
+        set fh [open build/sta/$tag/result.txt]
+        foreach {k v} [read $fh] { dict set r $k $v }
+        close $fh
+    }
+    return [list $rc $r $msg]
+}
+# (a) the constraints are the spec's: period 1/max(f_clk), corners @sta_corners, derates @sta_derate
+set fmax [lindex [spec_row f_clk] 4]
+set per [sdc_num {^create_clock -name clk -period (\S+)}]
+verdict [expr {$fmax ne "" && $per ne "" && abs($per*1e-9*$fmax - 1) < 1e-9
+    && abs([spec_cond sta_period]*$fmax - 1) < 1e-9}] \
+    "sta SDC clock period $per ns = 1/max(f_clk) ($fmax Hz) = @sta_period" "SDC $per ns, @sta_period [spec_cond sta_period]"
+set derate [list [sdc_num {^set_timing_derate -late (\S+)}] [sdc_num {^set_timing_derate -early (\S+)}]]
+verdict [expr {$derate eq [spec_cond sta_derate]}] "sta SDC derates (late early) $derate = @sta_derate" "@sta_derate: [spec_cond sta_derate]"
+set corners [spec_cond sta_corners]
+# (b) every corner: result has its four lines, setup and hold slack >= 0, period the SDC's
+set okc {}
+foreach c $corners {
+    lassign [run_sta $c $c] rc r msg
+    set have [expr {[llength [lmap k {setup_slack hold_slack period crit_path_delay} {expr {[dict exists $r $k] ? 1 : [continue]}}]] == 4}]
+    if {$have} { lappend okc $c; set res($c) $r }
+    set txt [expr {$have ? [format "setup %.3f ns, hold %.3f ns, crit path %.3f ns" [expr {[dict get $r setup_slack]*1e9}] \
+        [expr {[dict get $r hold_slack]*1e9}] [expr {[dict get $r crit_path_delay]*1e9}]] : "no result"}]
+    verdict [expr {$rc == 0 && $have && [dict get $r setup_slack] >= 0 && [dict get $r hold_slack] >= 0
+        && abs([dict get $r period]/($per*1e-9) - 1) < 1e-9}] "sta $c slack >= 0 ($txt)" $msg
+}
+verdict [expr {[llength $corners] == 3 && $okc eq $corners}] "sta corners run = @sta_corners ($corners)" "ran: $okc"
+# (c) planted: the clock period. Slack falls linearly with the period, by all of it on a
+# full-period path and by half on a half-period one (phi1/phi2, e1), so the minimum period lies
+# in P - 2*s .. P - s (P, s: period and worst setup slack at ss -40 C). Just below the lower end
+# (the critical path's own limit when it is a half-period path) and below the critical path's
+# delay, the slack must be negative; just above the upper end, >= 0.
+set c0 ss_n40C_1v60
+if {[info exists res($c0)]} {
+    set P [expr {[dict get $res($c0) period]*1e9}]; set s [expr {[dict get $res($c0) setup_slack]*1e9}]
+    set cd [expr {[dict get $res($c0) crit_path_delay]*1e9}]
+    foreach {p want lab} [list [expr {0.98*$cd}] neg "0.98 x crit_path_delay" [expr {$P - 2*$s - 0.05}] neg "P - 2 slack - 0.05 ns" \
+                              [expr {$P - $s + 0.05}] pos "P - slack + 0.05 ns"] {
+        lassign [run_sta $c0 planted -period $p] rc r msg
+        set ok [expr {$rc == 0 && [dict exists $r setup_slack] && $p > 0
+            && ($want eq "neg" ? [dict get $r setup_slack] < 0 : [dict get $r setup_slack] >= 0)}]
+        set sl none
+        if {[dict exists $r setup_slack]} { set sl [format %.3f [expr {[dict get $r setup_slack]*1e9}]] }
+        verdict $ok "sta planted period [format %.3f $p] ns ($lab): setup slack $sl ns [expr {$want eq "neg" ? "< 0 (caught)" : ">= 0"}]" $msg
+    }
+} else { verdict 0 "sta planted period" "no result at $c0" }
+# (d) a wrong corner name and a missing netlist: exit != 0 with a message, no result.txt
+lassign [run_sta nokit_tt bad] rc r msg
+verdict [expr {$rc != 0 && [string match *corner* $msg] && ![file exists build/sta/bad/result.txt]}] "sta bad corner nokit_tt refused" $msg
+lassign [run_sta $c0 bad -netlist build/nonexistent_gl.v] rc r msg
+verdict [expr {$rc != 0 && [string match *netlist* $msg] && ![file exists build/sta/bad/result.txt]}] "sta missing netlist refused" $msg
+# (e) independent check: the clk domain's longest flop-to-flop path (sta.tcl's path.txt at
+# ss -40 C) in ngspice, the kit's cells extracted from their layouts by magic (sta/xcheck.tcl).
+# STA's arrival without its late derate against the simulated clock-to-D time: within 35 %;
+# a doubled STA figure must fail the same comparison.
+source sta/xcheck.tcl
+set tol 0.35
+if {[catch {
+    set fh [open build/sta/$c0/path.txt]; regexp -line {^arrival (\S+)} [read $fh] -> arr; close $fh
+    set sta_d [expr {$arr/[lindex $derate 0]}]
+    set sim [stx::run build/sta/xcheck build/sta/$c0/path.txt [sdc_num {^set_clock_transition -rise (\S+)}] ext]
+    set sim_d [dict get $sim t_d]
+} msg]} {
+    verdict 0 "sta cross-check (ngspice) of the longest path" $msg
+} else {
+    set dev [expr {($sim_d - $sta_d)/$sta_d}]
+    verdict [expr {abs($dev) <= $tol}] [format "sta cross-check: longest path clock-to-D, STA %.3f ns (underated), ngspice %.3f ns (%+.0f %%, tolerance %.0f %%)" \
+        [expr {$sta_d*1e9}] [expr {$sim_d*1e9}] [expr {100*$dev}] [expr {100*$tol}]]
+    verdict [expr {abs(($sim_d - 2*$sta_d)/(2*$sta_d)) > $tol}] "sta cross-check: a doubled STA figure fails it"
+}
 
 puts "$npass passed, $nfail failed"
 exit [expr {$nfail > 0}]

@@ -1,0 +1,113 @@
+# sta.tcl -- OpenSTA static timing of pv_ctrl at one Liberty corner.
+# Run by digital/sta/run_sta.tcl as `sta -no_init -no_splash -exit sta.tcl`; its inputs come
+# in the environment: PV_STA_LIB (Liberty), PV_STA_NET (netlist), PV_STA_SDC, PV_STA_OUT
+# (output folder), PV_STA_PERIOD (optional: clk period in ns, overrides the SDC's).
+# Writes OUT/sta.rpt (checks and the worst paths), OUT/result.txt (setup_slack, hold_slack,
+# period, crit_path_delay: seconds) and OUT/path.txt (the clk domain's longest flop-to-flop
+# path, for the ngspice cross-check, digital/sta/xcheck.tcl). Any failure prints
+# "sta.tcl: ERROR ..." and leaves no result.txt (run_sta.tcl turns that into exit 1).
+proc fail {msg} { puts "sta.tcl: ERROR $msg"; exit 1 }
+# the report text of an OpenSTA command (evaluated at global level)
+proc capture {cmd} { set ::_cmd $cmd; with_output_to_variable s { uplevel #0 $::_cmd }; return $s }
+foreach v {LIB NET SDC OUT} { set $v $::env(PV_STA_$v) }
+file delete -force $OUT/result.txt $OUT/path.txt
+
+if {[catch {read_liberty $LIB} e]} { fail "Liberty $LIB: $e" }
+if {[catch {read_verilog $NET} e]} { fail "netlist $NET: $e" }
+if {[catch {link_design pv_ctrl} e] || !$e} { fail "link_design pv_ctrl failed: $e" }
+if {[catch {read_sdc $SDC} e]} { fail "SDC $SDC: $e" }
+if {[info exists ::env(PV_STA_PERIOD)] && $::env(PV_STA_PERIOD) ne ""} {
+    # the planted fault: the same clock at another period (every constraint on it is kept)
+    set P $::env(PV_STA_PERIOD)
+    create_clock -name clk -period $P -waveform [list 0 [expr {$P/2.0}]] [get_ports clk]
+}
+
+# cmp is asynchronous: the SDC's treatment holds only if it drives one flop's D alone
+set loads [get_pins -of_objects [get_nets cmp] -filter "direction == input"]
+if {[llength $loads] != 1 || [get_property [lindex $loads 0] lib_pin_name] ne "D"
+    || ![string match *df* [get_property [get_cells -of_objects [lindex $loads 0]] ref_name]]} {
+    fail "cmp must drive exactly one flop's D (the synchroniser's first flop); it drives [llength $loads] pins"
+}
+
+# constraints complete: no unconstrained endpoint, unclocked register, missing I/O delay
+set v [capture {check_setup -verbose}]
+set rpt [open $OUT/sta.rpt w]
+puts $rpt "pv_ctrl static timing\nLiberty $LIB\nnetlist $NET\nSDC     $SDC\nperiod  [get_property [get_clocks clk] period] ns\n"
+puts $rpt "---- check_setup\n[expr {$v eq "" ? "(no warnings)" : $v}]"
+if {[string match *Warning* $v]} { close $rpt; fail "check_setup: constraints incomplete:\n$v" }
+
+set setup [sta::worst_slack_cmd max]
+set hold  [sta::worst_slack_cmd min]
+puts $rpt "---- worst slacks (ns)"
+puts $rpt [capture {report_worst_slack -max; report_worst_slack -min; report_tns}]
+foreach {d n} {max 3 min 3} {
+    puts $rpt "---- report_checks -path_delay $d (the $n worst paths of each group)"
+    puts $rpt [capture "report_checks -path_delay $d -group_path_count $n -format full_clock_expanded \
+        -fields {slew cap input_pins} -digits 3"]
+}
+# the critical path: the worst setup (or output) check of clk, recovery excluded (a reset
+# pin's path has no logic); its data arrival minus its launching clock edge
+set crit ""
+foreach pe [find_timing_paths -path_delay max -group_path_count 20 -endpoint_path_count 1 -sort_by_slack] {
+    if {[$pe check_role] ne "recovery"} { set crit $pe; break }
+}
+if {$crit eq ""} { close $rpt; fail "no setup path found" }
+# (PathEnd objects die at the next report: take what is needed first)
+set ::from [[lindex [get_property $crit points] 0] pin]
+set ::to [$crit pin]
+set arr [$crit data_arrival_time]
+set js [capture {report_checks -path_delay max -from $::from -to $::to -format json}]
+# launching edge of clk's 50 % waveform: rise at 0, fall at half the period (ideal clock)
+if {![regexp {"source_clock": "clk",\s*"source_clock_edge": "(rise|fall)"} $js -> edge]} { close $rpt; fail "the critical path is not launched by clk" }
+set launch [expr {$edge eq "fall" ? [get_property [get_clocks clk] period]/2.0e9 : 0.0}]
+set crit [expr {$arr - $launch}]
+puts $rpt "---- the critical (setup) path"
+puts $rpt [capture {report_checks -path_delay max -from $::from -to $::to -format full_clock_expanded -fields {slew cap} -digits 3}]
+
+# the clk domain's longest flop-to-flop path (largest D arrival after its launching edge)
+set best ""; set bd -1
+foreach pe [find_timing_paths -path_delay max -from [all_registers -clock clk] \
+                -to [all_registers -data_pins] -group_path_count 1000 -endpoint_path_count 1] {
+    set pts [get_property $pe points]
+    set q [[lindex $pts 0] pin]
+    # launching edge: the clock pin's edge time of the start flop (CLK rising, CLK_N falling)
+    set t0 [expr {[get_property $q lib_pin_name] eq "Q" && [llength [get_pins -of_objects [get_cells -of_objects $q] -filter "lib_pin_name == CLK_N"]] ? [get_property [get_clocks clk] period]/2.0e9 : 0.0}]
+    set d [expr {[$pe data_arrival_time] - $t0}]
+    if {$d > $bd} { set bd $d; set best $pe; set bt0 $t0 }
+}
+puts $rpt "---- the longest flop-to-flop path of clk (cross-checked in ngspice: digital/sta/xcheck.tcl)"
+if {$best ne ""} {
+    set f [open $OUT/path.txt w]
+    puts $f "# point: pin cell lib_pin edge arrival(s, after the launching edge); load: net pin cell lib_pin"
+    puts $f "launch_edge $bt0"
+    puts $f "arrival $bd"
+    foreach pt [get_property $best points] {
+        set pin [$pt pin]; set inst [get_cells -of_objects $pin]
+        puts $f "point [get_full_name $pin] [get_property $inst ref_name] [get_property $pin lib_pin_name] [$pt edge] [expr {[$pt arrival] - $bt0}]"
+        if {[get_property $pin direction] eq "output"} {
+            set net [get_nets -of_objects $pin]
+            foreach l [get_pins -of_objects $net -filter "direction == input"] {
+                puts $f "load [get_full_name $net] [get_full_name $l] [get_property [get_cells -of_objects $l] ref_name] [get_property $l lib_pin_name]"
+            }
+        }
+        # side inputs of each cell on the path: the pins of its instance, for sensitisation
+        if {[get_property $pin direction] eq "input"} {
+            foreach s [get_pins -of_objects $inst -filter "direction == input"] {
+                if {$s ne $pin} { puts $f "side [get_full_name $pin] [get_property $s lib_pin_name]" }
+            }
+        }
+    }
+    close $f
+    set ::from [get_cells -of_objects [[lindex [get_property $best points] 0] pin]]
+    set ::to [[lindex [get_property $best points] end] pin]
+    puts $rpt [capture {report_checks -path_delay max -from $::from -to $::to -format full_clock_expanded -fields {slew cap} -digits 3}]
+}
+close $rpt
+
+set r [open $OUT/result.txt w]
+puts $r "setup_slack $setup"
+puts $r "hold_slack $hold"
+puts $r "period [expr {[get_property [get_clocks clk] period]*1e-9}]"
+puts $r "crit_path_delay $crit"
+close $r
+puts "sta.tcl: setup_slack $setup hold_slack $hold crit_path_delay $crit"

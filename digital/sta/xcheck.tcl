@@ -1,0 +1,219 @@
+# xcheck.tcl -- the independent check of the static timing (tclsh; sourced by
+# digital/tests/run_tests.tcl). The clk domain's longest flop-to-flop path that STA reports
+# (path.txt, written by sta.tcl) is simulated in ngspice with the kit's transistor-level cells
+# (instantiated by reference, see Cells below), ss models, -40 C, 1.60 V: the launching
+# flop, each cell of the path with its side inputs tied to sensitising levels (from each cell's
+# Liberty function), every other fan-out pin of each path net as a load (the cells themselves,
+# other inputs grounded), and the capturing flop's D. Deck: digital/sta/xcheck_path.sp, which
+# includes sim.inc (models, cells, corner) and path.inc (the generated path) from the run folder.
+# Cells: kit  the kit's cell netlist (sky130_fd_sc_hd.spice: schematic, no diffusion areas,
+#             no wiring capacitance)
+#        ext  (the test's) the same cells extracted at run time by magic from the kit's layouts
+#             (libs.ref/sky130_fd_sc_hd/mag: diffusion areas and wiring capacitance), into the
+#             run folder, never into the repository
+#   stx::run rundir pathfile trise ?kit|ext? -> dict t_q t_d (s, after the launching clock
+#   edge's 50 % point)
+namespace eval stx {
+    variable here [file dirname [file normalize [info script]]]
+    variable pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    variable cells $pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    variable lib $pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
+}
+# pin order of every cell: .subckt lines of the kit's cell netlist
+proc stx::pinorder {} {
+    variable cells; variable pins
+    if {[info exists pins]} return
+    set f [open $cells]
+    while {[gets $f l] >= 0} {
+        if {[regexp {^\.subckt\s+(\S+)\s+(.*)$} $l -> c p]} { set pins($c) $p }
+    }
+    close $f
+}
+# Liberty function of a cell's output pin, as a Tcl expression over $v(<pin>)
+proc stx::func {cell out} {
+    variable lib; variable libtext
+    if {![info exists libtext]} { set f [open $lib]; set libtext [read $f]; close $f }
+    set i [string first "cell (\"$cell\")" $libtext]
+    if {$i < 0} { error "no cell $cell in $lib" }
+    set j [string first "pin (\"$out\")" $libtext $i]
+    if {![regexp -start $j {function : "([^"]+)"} $libtext -> fn]} { error "no function of $cell/$out" }
+    regsub -all {([A-Za-z_][A-Za-z0-9_]*)} $fn {$v(\1)} fn
+    return [string map {& && | ||} $fn]
+}
+# side-input levels that make cell output out follow input in with the given polarity
+# (same: 1 if out rises when in rises): a dict pin -> 0/1
+proc stx::sensitise {cell in out sides same} {
+    set fn [func $cell $out]
+    set n [llength $sides]
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        set v() 0
+        foreach s $sides b [lrange [split [string reverse [format %0${n}b $k]] ""] 0 end] { set v($s) $b }
+        set v($in) 0; set y0 [expr $fn]
+        set v($in) 1; set y1 [expr $fn]
+        if {$y0 != $y1 && ($y1 == 1) == $same} {
+            set d {}; foreach s $sides { dict set d $s $v($s) }; return $d
+        }
+    }
+    error "$cell: no side-input levels pass $in to $out"
+}
+proc stx::read_path {file} {
+    set pts {}; set loads {}; set sides {}
+    set f [open $file]
+    while {[gets $f l] >= 0} {
+        switch -- [lindex $l 0] {
+            point { lappend pts [lrange $l 1 end] }
+            load  { lappend loads [lrange $l 1 end] }
+            side  { dict lappend sides [lindex $l 1] [lindex $l 2] }
+            arrival { set arr [lindex $l 1] }
+        }
+    }
+    close $f
+    return [list $pts $loads $sides $arr]
+}
+# path.inc: the launch flop, the path's cells, the loads and the capturing flop's D.
+# Clock node ck: first edge at 1 ns presets the launch flop (D = its value before the
+# measured transition), D changes at 7 ns, the measured (active) edge starts at 11 ns.
+# trise: the clock's 20-80 % transition (ns) STA used (pv_ctrl.sdc) -> a linear ramp of trise/0.6.
+proc stx::path_inc {pathfile trise} {
+    pinorder
+    variable pins
+    lassign [read_path $pathfile] pts loads sides
+    set net {}; set L {}
+    set inst() ""
+    # nets of the path: the node name n<k> for each output point's net
+    set k 0
+    set q [lindex $pts 0]
+    lassign $q qpin qcell qlp qedge
+    set qinst [lindex [split $qpin /] 0]
+    # launch flop: active edge rising (CLK) or falling (CLK_N)
+    set neg [string match *CLK_N* $pins($qcell)]
+    set r [expr {$trise/0.6}]
+    set lo [expr {$neg ? "{vdd}" : 0}]; set hi [expr {$neg ? 0 : "{vdd}"}]
+    lappend L "vck ck 0 pwl(0 $lo 1n $lo [expr {1+$r}]n $hi 6n $hi [expr {6+$r}]n $lo 11n $lo [expr {11+$r}]n $hi)"
+    # D of the launch flop: Q's level before the measured edge, then its level after
+    set qafter [expr {$qedge eq "^" ? 1 : 0}]
+    set dv [expr {$qafter ? "0 0 7n 0 7.2n {vdd}" : "0 {vdd} 7n {vdd} 7.2n 0"}]
+    lappend L "vdl dl 0 pwl($dv)"
+    lappend L [cellinst X$qinst $qcell [dict create CLK ck CLK_N ck D dl Q n0]]
+    set cur n0
+    set prev_edge $qedge
+    set seen [list $qinst]
+    foreach {a b} [lrange $pts 1 end] {
+        if {$b eq ""} { set endp $a; break }
+        lassign $a apin acell alp aedge
+        lassign $b bpin bcell blp bedge
+        set ainst [lindex [split $apin /] 0]
+        set same [expr {$aedge eq $bedge}]
+        set sd {}
+        if {[dict exists $sides $apin]} { set sd [sensitise $acell $alp $blp [dict get $sides $apin] $same] }
+        set conn [dict create $alp $cur $blp n[incr k]]
+        dict for {s lv} $sd { dict set conn $s [expr {$lv ? "vdd" : "0"}] }
+        lappend L "* $apin ($acell) -> $blp, side inputs: $sd"
+        lappend L [cellinst X$ainst $acell $conn]
+        lappend seen $ainst
+        set cur n$k
+    }
+    # the endpoint (last point): the capturing flop's D pin, its clock held low
+    lassign [lindex $pts end] epin ecell elp
+    set einst [lindex [split $epin /] 0]
+    lappend L [cellinst X$einst $ecell [dict create $elp $cur]]
+    lappend seen $einst
+    lappend L "vdend dend $cur 0"
+    # other fan-out pins of the path nets: cells as loads (other inputs grounded)
+    # the path nets in the order of path.txt's load lines are n0..nk
+    set netmap {}
+    foreach l $loads {
+        lassign $l lnet lpin lcell llp
+        if {![dict exists $netmap $lnet]} { dict set netmap $lnet n[dict size $netmap] }
+        set li [lindex [split $lpin /] 0]
+        if {$li in $seen} continue
+        lappend L [cellinst XL_$li $lcell [dict create $llp [dict get $netmap $lnet]]]
+        lappend seen $li
+    }
+    return [join $L \n]
+}
+# one cell instance by reference: named pins from conn, supplies, other inputs to ground,
+# outputs to private nodes
+proc stx::cellinst {name cell conn} {
+    variable pins
+    set line "$name"
+    foreach p $pins($cell) {
+        if {[dict exists $conn $p]} { append line " [dict get $conn $p]" } elseif {$p in {VPWR VPB}} {
+            append line " vdd"
+        } elseif {$p in {VGND VNB}} { append line " 0" } elseif {$p in {RESET_B SET_B}} { append line " vdd"
+        } elseif {$p in {X Y Q Q_N}} { append line " ${name}_$p" } else { append line " 0" }
+    }
+    return "$line $cell"
+}
+# the cells of path.inc extracted from the kit's layouts by magic: rundir/cells_ext.spice, one
+# subcircuit each with the kit netlist's pin order
+proc stx::extract {rundir names} {
+    variable pdk; variable pins
+    pinorder
+    set f [open $rundir/ext.tcl w]
+    foreach c $names {
+        puts $f "load $pdk/sky130A/libs.ref/sky130_fd_sc_hd/mag/$c.mag\nselect top cell\nextract all"
+        puts $f "ext2spice format ngspice\next2spice cthresh 0\next2spice rthresh infinite\next2spice -o $c.ext.spice"
+    }
+    puts $f "quit -noprompt"
+    close $f
+    set h [pwd]; cd $rundir
+    catch {exec magic -dnull -noconsole -rcfile $pdk/sky130A/libs.tech/magic/sky130A.magicrc ext.tcl > magic.log 2>@1}
+    cd $h
+    set out {}
+    foreach c $names {
+        if {![file exists $rundir/$c.ext.spice]} { error "magic extracted no $c (see $rundir/magic.log)" }
+        set f [open $rundir/$c.ext.spice]; set t [read $f]; close $f
+        set body [lsearch -all -inline -regexp [split $t \n] {^[XC]}]
+        if {![llength $body]} { error "empty extraction of $c" }
+        lappend out ".subckt $c $pins($c)" {*}$body ".ends"
+    }
+    set f [open $rundir/cells_ext.spice w]; puts $f [join $out \n]; close $f
+}
+# run the deck in rundir at ss -40 C 1.60 V; returns dict t_q t_d (seconds)
+proc stx::run {rundir pathfile trise {which ext}} {
+    variable here; variable pdk; variable cells
+    file mkdir $rundir
+    file copy -force $pdk/sky130A/libs.tech/combined/spinit $rundir/.spiceinit
+    set f [open $rundir/.spiceinit a]; puts $f "set num_threads=1"; close $f
+    set pinc [path_inc $pathfile $trise]
+    set f [open $rundir/path.inc w]; puts $f $pinc; close $f
+    if {$which eq "ext"} {
+        set names [lsort -unique [regexp -all -inline -line {sky130_fd_sc_hd__\w+$} $pinc]]
+        extract $rundir $names
+        set inc [file normalize $rundir/cells_ext.spice]
+    } else { set inc $cells }
+    set f [open $rundir/sim.inc w]
+    puts $f ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice ss\n.include $inc\n.temp -40\n.param vdd=1.6"
+    close $f
+    file copy -force $here/xcheck_path.sp $rundir/deck.sp
+    file delete -force $rundir/xcheck.result
+    set h [pwd]; cd $rundir
+    catch {exec ngspice -b deck.sp > ngspice.log 2>@1}
+    cd $h
+    if {![file exists $rundir/xcheck.result]} { error "ngspice wrote no xcheck.result (see $rundir/ngspice.log)" }
+    set f [open $rundir/xcheck.result]; set t [read $f]; close $f
+    set d [dict create]
+    foreach {k v} $t { if {![string is double -strict $v]} { error "xcheck: $k not measured ($v)" }; dict set d $k $v }
+    return $d
+}
+# the generator's interface cells (ls_delay.sp) at a corner and temperature, VDD1V8 1.60 V and
+# VDD3V3 2.97 V: dict ls_up_rise ls_up_fall ls_dn_rise ls_dn_fall ck_tr_rise ck_tr_fall (s)
+proc stx::ls {rundir corner temp} {
+    variable here; variable pdk
+    set root [file dirname [file dirname $here]]
+    file mkdir $rundir
+    file copy -force $pdk/sky130A/libs.tech/combined/spinit $rundir/.spiceinit
+    set f [open $rundir/.spiceinit a]; puts $f "set num_threads=1"; close $f
+    set f [open $rundir/sim.inc w]
+    puts $f ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner\n.temp $temp\n.param VDL=1.6 VDH=2.97"
+    puts $f ".include $root/pump/pump_core.spice\n.include $root/hvgen/hvgen.spice"
+    close $f
+    file copy -force $here/ls_delay.sp $rundir/deck.sp
+    file delete -force $rundir/result.txt
+    set h [pwd]; cd $rundir
+    catch {exec ngspice -b deck.sp > ngspice.log 2>@1}
+    cd $h
+    set f [open $rundir/result.txt]; set t [read $f]; close $f
+    return $t
+}

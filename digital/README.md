@@ -118,15 +118,47 @@ adac [dphi1 dphi2 ddivrst] [phi1 phi2 div_rst] dacb
 
 `bench/cosim_serial.sp` is the worked example. PWL sources drive `serial_reg.so` through `adc_bridge`. `dac_bridge` outputs drive 8 transistor-level `sky130_fd_sc_hd__inv_1` (tt models). It shifts in 0xA6 and checks at 175 ns that, before the strobe, all outputs are still 0 (inverters high) and `sdo`=1. After the strobe it checks at 250 ns that the inverter outputs are the inverted word. That is 17 measurements, written to `cosim_serial.result`, with PASS/FAIL on the last line. The planted fault is the same bench run on the `-DPLANT_FAULT` build, where outputs follow the shift register. It must report FAIL.
 
+## The gate-level view (`pv_ctrl_gl.spice`) and the logic's current
+
+`make -C digital glspice` writes `pv_ctrl_gl.spice` (committed): the synthesised `pv_ctrl`
+(Yosys onto sky130_fd_sc_hd, `synth.tcl`, instance names `_<n>_` from `rename -enumerate`) as
+one subcircuit of kit standard cells, called by name, with each cell's pin order read from the
+kit's own SPICE library (`gl2spice.tcl` over Yosys's JSON netlist). No cell is copied: a deck
+includes `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` beside it.
+
+```spice
+.subckt pv_ctrl clk rst_n sclk strobe en cmp sdi phi1 phi2 run div_rst ready sdo sel_3 sel_2 sel_1 sel_0
++ reg_trim_1 reg_trim_0 osc_trim_1 osc_trim_0 VPWR VGND
+```
+
+The tests check that the committed view is what this synthesis writes, and read it back into
+Verilog by pin names (`tests/spice2v.tcl`, from the kit's SPICE headers, an independent path) to
+run the RTL's own Icarus test on it; one flop's D grounded in the view must fail that test.
+
+- `bench/ctrl_supply.sp` (a harness bench: `tclsh tools/run.tcl -bench ctrl_supply`): the
+  view on its own 1.8 V source, clocked by the pump's ring oscillator at the corner's frequency
+  through `pv_ls_dn`, its outputs loading the generator's level shifters, the comparator's
+  decision a 50 % pattern. Row `i_logic`; `tools/run.tcl` adds it to the closed loop's
+  `i_supply` at the same corner. The view in the loop itself: `tools/run.tcl -ctrl gl`
+  (`hvgen/bench/ctrl_gl.inc`), about 2.6 h a corner (the logic's 1900 MOSFETs).
+- The kit's cell netlist carries no diffusion areas and no wiring: the digital suite's timing
+  cross-check found its cells about twice as fast as the Liberty (`sta/README.md`), so their
+  switched capacitance, and `i_logic`, are on the low side; the hand analysis's Liberty estimate
+  sits above it (its `@hand` band in `spec/xcheck.txt`).
+- Static timing: `sta/` (OpenSTA at the Liberty corners nearest the spec's extremes; rows
+  `sta_setup`, `sta_hold`).
+
 ## Tests (`make -C digital test`)
 
-Testbenches are in `tests/cases/`. Each one is self-checking and uses directed plus `$random` stimulus with a fixed seed. Each prints `PASS <module>` or `FAIL <module>` last. `tests/run_tests.tcl` (Tcl) runs the 26 checks below:
+Testbenches are in `tests/cases/`. Each one is self-checking and uses directed plus `$random` stimulus with a fixed seed. Each prints `PASS <module>` or `FAIL <module>` last. `tests/run_tests.tcl` (Tcl) runs the 43 checks below:
 
 | group | checks |
 |---|---|
 | RTL | serial_reg, clk_gate, reg_loop (defaults + two corner parameter sets), pv_ctrl; each with its `-DPLANT_FAULT` build, which must FAIL (12) |
 | gate level | the 4 Yosys netlists with `primitives.v` + `sky130_fd_sc_hd.v` (`-DFUNCTIONAL -DUNIT_DELAY=#1`), nominal and fault netlists (8) |
-| cosim | port order of serial_reg.so and pv_ctrl.so (2); `bench/cosim_serial.sp` nominal (1) and on the fault build, must FAIL (1); `bench/cosim_pv_ctrl.sp` smoke of the whole top (div_rst release, first phi1, ready, stop) nominal (1) and on the fault build, must FAIL (1) |
+| cosim | port order of serial_reg.so and pv_ctrl.so (2); `bench/cosim_serial.sp` nominal (1) and on the fault build, must FAIL (1); `bench/cosim_pv_ctrl.sp` smoke of the whole top (div_rst release, first phi1, ready, stop) nominal (1) and on the fault build, must FAIL (1); the smoke bench with EN held low must FAIL (1) |
+| gate-level view | `pv_ctrl_gl.spice` up to date with the synthesis (1); read back into Verilog it passes `tb_pv_ctrl` (1); one flop's D grounded in it must FAIL (1) |
+| static timing | SDC period, derates against the spec (2); setup and hold slack >= 0 at the 3 corners (3) and the corners run (1); planted periods on both sides of the minimum (3); bad corner and missing netlist refused (2); ngspice cross-check of the longest path and a doubled figure caught (2) |
 
 Planted faults (`define PLANT_FAULT`):
 
