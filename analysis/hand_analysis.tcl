@@ -291,8 +291,8 @@ set CLS [expr {2*([cg p 0.5 1] + [cj n 2] + [cj p 0.5] + [cg p 0.5 1] + [cin 1 2
 set QLS [expr {$CLS*$VDD}]
 say "  phase-request level shifters (generator only, 2 x pv_ls_up): %.0f fF * VDD = %.2f pC a cycle" [expr {$CLS*1e15}] [expr {$QLS*1e12}]
 
-# ---- supply current while regulating (the bench hvgen_reg: 1 uA into 2 pF, control logic as
-# a zero-current d_cosim model)
+# ---- supply current while regulating (the bench hvgen_reg: 1 uA into 2 pF; the control logic
+# below, from its Liberty energies: the bench ctrl_supply measures it at gate level)
 set DUTY [expr {min(1.0,$ILOAD/$I90)}]
 set IPUMP [expr {($N+1)*$ILOAD}]
 set IBURST [expr {$DUTY*$F*($QCYC + $QLS)}]
@@ -329,17 +329,19 @@ say "  comparator: tail 2*Iptat %.1f uA + (%.0f - %.1f uA) * span/ripple (%.1f m
     [expr {$ITAIL*1e6}] [expr {$ICMPW*1e6}] [expr {$ITAIL*1e6}] [expr {$WCMP*1e3}] [expr {$RIPTAP*1e3}] [expr {$ICMP*1e6}]
 say "    (the output inverters' crowbar while the comparator's output crosses slowly: the largest term after the ring)"
 say "  clock level shifter to 1.8 V (VDD1V8)                  %5.1f uA" [expr {$ILSDN*1e6}]
-say "supply current while regulating: %.1f uA (brief <= 100 uA); the previous (N+1)*I + duty*overhead gave 26.9 uA" [expr {$IDD*1e6}]
-dict set PRED i_supply $IDD
-# the control logic in the tile (sky130_fd_sc_hd, VDD1V8): not in the bench (d_cosim). Its
-# flops are clocked by the ring all the time: reg_loop 2 + 3 + 3 + 8 + 3, clk_gate 2 = 21
-# dfrtp; the library gives 16 + 25 fJ of internal energy a clock cycle and 1.8 fF of pin
+say "the generator without its control logic: %.1f uA; the previous (N+1)*I + duty*overhead gave 26.9 uA" [expr {$IDD*1e6}]
+# the control logic (the synthesised pv_ctrl, sky130_fd_sc_hd on VDD1V8; the row i_logic, and
+# part of i_supply). Its flops are clocked by the ring all the time: reg_loop 2 + 3 + 3 + 8 + 3,
+# clk_gate 2 = 21 dfrtp; the Liberty (tt 1.8 V) gives 16 + 25 fJ of internal energy a clock
+# cycle and 1.8 fF of clock pin. The logic between the flops switches with the counter: left out.
 set NFF 21
 set EFF [expr {(16.2e-15 + 24.8e-15) + 1.8e-15*$VDD18*$VDD18}]
 set ILOGIC [expr {$NFF*$EFF*$F/$VDD18}]
-say "  the control logic in the tile (not in the bench, whose logic is a d_cosim model): %d flops" $NFF
-say "  clocked at f, %.0f fJ each a cycle (sky130_fd_sc_hd__dfrtp_1, tt 1.8 V): %.1f uA from VDD1V8;" [expr {$EFF*1e15}] [expr {$ILOGIC*1e6}]
-say "  the tile then draws about %.1f uA" [expr {($IDD+$ILOGIC)*1e6}]
+say "  the control logic: %d flops clocked at f, %.0f fJ each a cycle (sky130_fd_sc_hd__dfrtp_1," $NFF [expr {$EFF*1e15}]
+say "  Liberty at tt 1.8 V): %.1f uA from VDD1V8" [expr {$ILOGIC*1e6}]
+say "supply current while regulating, the logic included: %.1f uA (brief <= 100 uA)" [expr {($IDD+$ILOGIC)*1e6}]
+dict set PRED i_supply [expr {$IDD + $ILOGIC}]
+dict set PRED i_logic $ILOGIC
 # open loop at 9.0 V (pump_load: the self-clocked core, pumping all the time): efficiency
 set CKB [expr {$F*[cin 1 2 $L5]*$VDD + $F*[cout 1 2]*$VDD}]
 set IOL [expr {($N+1)*$I90 + $IRING + $CKB + $F*$QCYC}]
@@ -396,7 +398,7 @@ foreach r $spec {
 }
 
 # ---- predictions: build/analysis/predictions.txt, one line a row: '<row> <value in SI units>'
-set PROWS {i_supply t_start mid_reg iout_90 f_clk eff_rel}
+set PROWS {i_supply i_logic t_start mid_reg iout_90 f_clk eff_rel}
 set outdir [file join $root build analysis]
 file mkdir $outdir
 set pf [file join $outdir predictions.txt]

@@ -7,6 +7,9 @@
 #   tclsh tests/run_tests.tcl ?-quick?   (-quick: skip the bench runs after the suites)
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+package require md5
+# the run's own time (CI's limit, at the end)
+set t_run0 [clock seconds]
 source [file join $root tools pv.tcl]
 set quick [expr {"-quick" in $argv}]
 set cases [file join $here cases]
@@ -365,6 +368,7 @@ foreach x $unmet {
     set w [dict get $x where]
     # a figure names a row of the table, or a row's cross-check (xc.<row>)
     set fr [regsub {^xc\.} [lindex $w 0] ""]
+    if {[dict get $x kind] eq "figure" && [lindex $w 0] eq "ci"} continue
     if {[dict get $x kind] eq "figure" && ([row $fr] eq ""
         || ([lindex $w 0] eq "stress" && [lindex $w 2] in $ci_tags))} { lappend badf [dict get $x id] }
     if {[dict get $x kind] eq "attempt" && $w ni $figs} { lappend badf [dict get $x id] }
@@ -492,7 +496,8 @@ proc bench_bg {tag args} {
 # (the closed loop's control logic is a d_cosim model: build it first, as the digital suite would)
 if {!$quick} {
     if {[catch {exec make -C [file join $root digital] cosim 2>@1} out]} { check digital.cosim_model_built 0 [string range $out end-1500 end] }
-    bench_bg short -form short -bench hvgen_reg
+    # (with the gate-level logic's own current at the same corners: i_supply adds it)
+    bench_bg short -form short -bench hvgen_reg,ctrl_supply
 }
 suite digital [list make -C [file join $root digital] test]
 suite layout [list tclsh [file join $root pump layout check.tcl] -jobs $jobs]
@@ -612,6 +617,42 @@ if {!$quick} {
     # rail row takes the loop's overshoot from it
     bench_wait benches.short_form_holds_table pass short
     bench mc.short_fixed_seed_holds_table pass mc_tt_mm -bench reg_trip -mc $nseeds -mccorner tt_mm
+
+    # ---- the gate-level loop against the d_cosim loop at tt 27 C. The loop with the synthesised
+    # logic (1900 MOSFETs, hours on a core) runs outside CI; its figures over the first whole
+    # refresh cycle after EN and its start-up are kept in tests/cases/gl_loop_tt27.txt with the
+    # md5 of each input (tools/glref.tcl). Held here: the file is not stale, and CI's d_cosim loop
+    # (short form, tt 27 C), measured on the same window by the same code (xc::hvgen_window),
+    # agrees with it: the rails within 0.05 V (the logic's delay shifts the bursts by a fraction
+    # of a clock), the ripple within 35 % (its cycle-to-cycle spread, as its cross-check), the
+    # start-up within 5 %, and i_supply within 10 %: the d_cosim loop's supplies plus ctrl_supply's
+    # gate-level logic current against the gate-level loop's true sum of VDD3V3 and VDD1V8 (the
+    # logic's current in ctrl_supply is taken with a comparator pattern, not the loop's own).
+    set glf [file join $cases gl_loop_tt27.txt]
+    set gl [dict create]; set glin {}
+    if {[file exists $glf]} {
+        set h [open $glf]
+        while {[gets $h l] >= 0} {
+            if {[lindex $l 0] eq "@input"} { lappend glin [lindex $l 1] [lindex $l 2] } elseif {[llength $l] == 2 && [string is double -strict [lindex $l 1]]} { dict set gl {*}$l }
+        }
+        close $h
+    }
+    set changed {}
+    foreach {f m} $glin { if {[md5::md5 -hex -file [file join $root $f]] ne $m} { lappend changed $f } }
+    check "gl_loop.reference_not_stale ([expr {[llength $glin]/2}] inputs)" [expr {[llength $glin] >= 10 && ![llength $changed]}] \
+        "changed since the gate-level run: $changed (re-run: tclsh tools/run.tcl -corners tt_27 -bench hvgen_reg -ctrl gl -tag gl_tt -def TSTOP=32u; tclsh tools/glref.tcl)"
+    set co {}
+    if {[catch {xc::hvgen_window [file join $root build runs short hvgen_reg tt_27] 1 2} co]} { puts "d_cosim loop: $co"; set co {} }
+    set il [pv::read_results [file join $root build runs short ctrl_supply tt_27 result.txt]]
+    if {[dict exists $co i_supply] && [dict exists $il i_logic]} { dict set co i_supply [expr {[dict get $co i_supply] + [dict get $il i_logic]}] } else { dict unset co i_supply }
+    proc gl_agree {a b tol} { lassign $tol k x; expr {$a ne "" && $b ne "" && abs($a - $b) <= ($k eq "abs" ? $x : $x*abs($b))} }
+    foreach {m tol} {vhv {abs 0.05} vmid {abs 0.05} rip_rails {rel 0.35} t_start {rel 0.05} i_supply {rel 0.1}} {
+        set a [expr {[dict exists $co $m] ? [dict get $co $m] : ""}]
+        set b [expr {[dict exists $gl $m] ? [dict get $gl $m] : ""}]
+        check "gl_loop.d_cosim_agrees_$m (d_cosim [fmt4 $a], gate level [fmt4 $b], $tol)" [gl_agree $a $b $tol]
+        # the tolerance catches a factor of 2
+        if {$a ne "" && $b ne ""} { check "gate.gl_loop_$m catches a doubled figure" [expr {![gl_agree [expr {2*$a}] $b $tol] && ![gl_agree $a [expr {2*$b}] $tol]}] }
+    }
 
     # ---- planted measurement faults: each must fail its row's cross-check, while the row itself
     # holds its limit with the wrong number (a max-only row takes a negative current, a peak
@@ -782,6 +823,19 @@ if {!$quick} {
         }
     }
     check "ci.every_row_measured_or_listed ([llength $spec] rows at [llength [form_cols short]] corners)" [expr {![llength $missing]}] $missing
+}
+
+# ---- CI's own time: the brief's limit (60 minutes) on a two-core machine. On two cores the list
+# names it ('ci <limit>') exactly when this run took longer; on more cores it is only printed.
+set tci [expr {[clock seconds] - $t_run0}]
+set cie [lmap x $unmet {expr {[lindex [dict get $x where] 0] eq "ci" ? $x : [continue]}}]
+set ncores [pv::ncpu]
+puts "test run time: $tci s on $ncores cores"
+if {!$quick && $ncores <= 2} {
+    set lim 3600
+    foreach x $cie { set lim [lindex [dict get $x where] 1] }
+    check "ci.time_within_limit_or_listed ($tci s, limit $lim s)" [expr {($tci > $lim) == ([llength $cie] > 0)}] \
+        [expr {[llength $cie] ? "listed, but this run took $tci s" : "over the limit and not on the unmet list"}]
 }
 
 # ---- the unmet list, in full, just before the count

@@ -127,6 +127,42 @@ if {$corner_form ne ""} {
     set rev [lmap r $spec {expr {[dict get $r reason] ne "" ? "- [dict get $r id]: [dict get $r reason]" : [continue]}}]
     lappend out "Revised limits: [expr {[llength $rev] ? "" : "none; every row of the brief's table stands at the brief's figure."}]" {*}$rev ""
 }
+# the control logic: the supply current's two parts at each corner, the gate-level loop's
+# reference at tt 27 C, and the static timing at each Liberty corner
+if {$corner_form ne ""} {
+    lappend out "## Control logic: supply current and timing" ""
+    lappend out "The closed loop runs the control logic in d_cosim (zero current); \`i_supply\` above is the loop's VDD3V3 + VDD1V8 plus the synthesised logic's own current (\`digital/bench/ctrl_supply.sp\`: \`digital/pv_ctrl_gl.spice\`, kit standard cells on 1.8 V, clocked by the pump's ring at the same corner; row \`i_logic\`). The kit's cell netlist has no diffusion areas or wiring, so \`i_logic\` is on the low side (the hand analysis's Liberty estimate sits above it)." ""
+    lappend out "| column | i_supply | generator (d_cosim loop) | logic (ctrl_supply) | logic clock (MHz) |" "|---|---|---|---|---|"
+    foreach cn [lsort [dict keys [dict get $sum $corner_form]]] {
+        set bb [dict get $sum $corner_form $cn]
+        set g [expr {[dict exists $bb hvgen_reg i_supply_analog] ? [dict get $bb hvgen_reg i_supply_analog] : ""}]
+        set l [expr {[dict exists $bb ctrl_supply i_logic] ? [dict get $bb ctrl_supply i_logic] : ""}]
+        set f [expr {[dict exists $bb ctrl_supply f_logic] ? [dict get $bb ctrl_supply f_logic]*1e-6 : ""}]
+        set t [expr {[dict exists $bb hvgen_reg i_supply] ? [dict get $bb hvgen_reg i_supply] : ""}]
+        lappend out "| $cn | [fmt $t] | [fmt $g] | [fmt $l] | [fmt $f] |"
+    }
+    lappend out ""
+    set glf [file join $root tests cases gl_loop_tt27.txt]
+    if {[file exists $glf]} {
+        set gl [pv::read_results $glf]
+        set co [expr {[dict exists $sum $corner_form tt_27 hvgen_reg] ? [dict get $sum $corner_form tt_27 hvgen_reg] : {}}]
+        lappend out "The loop with the gate-level logic in place of d_cosim (\`tools/run.tcl -ctrl gl\`, about 2.6 h a corner, kept in \`tests/cases/gl_loop_tt27.txt\`; the tests hold CI's d_cosim loop against it), tt 27 C:" ""
+        lappend out "| figure | gate-level loop | d_cosim loop (+ ctrl_supply) |" "|---|---|---|"
+        foreach m {vhv vmid rip_rails t_start i_supply} {
+            set a [expr {[dict exists $gl $m] ? [dict get $gl $m] : ""}]
+            set b [expr {[dict exists $co $m] ? [dict get $co $m] : ""}]
+            lappend out "| $m | [fmt $a] | [fmt $b] |"
+        }
+        lappend out ""
+    }
+    lappend out "Static timing (\`digital/sta\`, OpenSTA on the synthesised netlist, clock period [fmt [dict get $pv::conditions sta_period]] s = 1/max(f_clk), derates [dict get $pv::conditions sta_derate]; no 125 C Liberty exists, see \`digital/sta/README.md\`):" ""
+    lappend out "| Liberty corner | setup slack (ns) | hold slack (ns) | critical path (ns) |" "|---|---|---|---|"
+    dict for {c rr} [pv::sta_results] {
+        if {![dict size $rr]} { lappend out "| $c | failed | | |"; continue }
+        lappend out "| $c | [format %.3f [expr {[dict get $rr setup_slack]*1e9}]] | [format %.3f [expr {[dict get $rr hold_slack]*1e9}]] | [format %.3f [expr {[dict get $rr crit_path_delay]*1e9}]] |"
+    }
+    lappend out ""
+}
 foreach form {mc_tt_mm mc_mc_mm} {
     if {![dict exists $sum $form]} continue
     set cols [dict keys [dict get $sum $form]]

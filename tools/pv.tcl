@@ -94,6 +94,7 @@ proc pv::read_spec {file} {
 #                   xcheck <row>           a row without a second measurement (no line for it
 #                                          in spec/xcheck.txt)
 # A figure's row may be 'xc.<row>': the row's cross-check failed in that column and run.
+# A figure's where may be 'ci <seconds>': CI's own run time, on two cores, over the brief's limit.
 # Returns a list of dicts (id kind where best cause line); errors on a malformed entry.
 proc pv::read_unmet {file} {
     set out {}
@@ -114,7 +115,11 @@ proc pv::read_unmet {file} {
         if {$kind ni {figure attempt {not built}}} { error "$file:$n: kind must be figure, attempt or not built, not '$kind'" }
         if {$cause eq ""} { error "$file:$n: entry $id has no cause" }
         set w [regexp -all -inline {\S+} $where]
-        if {$kind in {figure attempt}} {
+        if {$kind eq "figure" && [lindex $w 0] eq "ci"} {
+            # CI's own run time against the brief's limit: 'ci <limit in s>' (tests/run_tests.tcl
+            # holds it on a two-core machine)
+            if {[llength $w] != 2 || ![string is integer -strict [lindex $w 1]]} { error "$file:$n: CI's time is 'ci <seconds>', not '$where'" }
+        } elseif {$kind in {figure attempt}} {
             if {[llength $w] != 3} { error "$file:$n: a $kind's where is 'row column run', not '$where'" }
         } else {
             set ok [switch -- [lindex $w 0] {
@@ -461,6 +466,27 @@ proc pv::build_deck {benchfile rundir corner temp {seed 1} {defs {}}} {
     }
     set stress [stress_control $devs]
     set btxt [string map [list "*@stress" $stress] $btxt]
+    # A large circuit (the gate-level logic: 1900 MOSFETs, each with three internal body nodes of
+    # the kit's 1.8 V models) saves only what its control block reads: every v(..) and i(..) its
+    # measurement, waveform and stress lines name. With all 6000 vectors kept, each control line's
+    # vector lookup scanned them all (the stress lines of ctrl_supply took 6.5 min, 50 s with
+    # this) and the closed loop's 1.2 M time points would not fit in memory. The solution is the
+    # same: saving selects what is stored, not how it is computed.
+    if {[llength $devs] > 1000} {
+        set want {}
+        foreach {v} [regexp -all -inline -nocase {\m[vi]\([^()]+\)} [join [control_lines $btxt] \n]] {
+            dict set want [string tolower $v] 1
+        }
+        set sv {}
+        set k 0
+        foreach v [dict keys $want] {
+            if {$k % 16 == 0} { lappend sv "\n+" }
+            lappend sv $v
+            incr k
+        }
+        set i0 [string first "\n.control" [string tolower $btxt]]
+        set btxt "[string range $btxt 0 $i0].save[join $sv { }]\n[string range $btxt [expr {$i0 + 1}] end]"
+    }
     set lines [split $btxt \n]
     set title [lindex $lines 0]
     # rshunt: 10 Tohm from every node to ground, a simulator option (not a circuit
@@ -651,9 +677,33 @@ proc pv::layout_area {cell {file ""}} {
     return [expr {($x1-$x0)*($y1-$y0)*1e-6}]
 }
 
+# The static timing of the control logic (digital/sta/run_sta.tcl, OpenSTA on the synthesised
+# netlist) at each Liberty corner of the conditions' @sta_corners, run once a process into
+# build/sta/<corner>: corner -> {setup_slack s hold_slack s ...}; a corner whose run failed has
+# no entries (its rows are then not measured). The netlist comes from make -C digital synth.
+proc pv::sta_results {} {
+    variable root; variable conditions; variable sta_cache
+    if {[info exists sta_cache]} { return $sta_cache }
+    set sta_cache [dict create]
+    if {![file exists [file join $root digital build pv_ctrl_gl.v]]} {
+        catch {exec make -C [file join $root digital] synth >@ stdout 2>@1}
+    }
+    foreach c [dict get $conditions sta_corners] {
+        set out [file join $root build sta $c]
+        if {[catch {exec tclsh [file join $root digital sta run_sta.tcl] -corner $c -out $out} msg]} {
+            puts "static timing at $c failed: $msg"
+            dict set sta_cache $c {}
+            continue
+        }
+        dict set sta_cache $c [read_results [file join $out result.txt]]
+    }
+    return $sta_cache
+}
+
 # The value of a spec row in one column of a result set (column -> bench -> name -> value):
 # the sum over every bench for the stress row ('*'), the layout bounding box ('@layout_area'),
-# the netlist footprint of the pump ('@footprint', from netlist file pumpnet), else the bench's
+# the netlist footprint of the pump ('@footprint', from netlist file pumpnet), the worst static
+# timing slack of the control logic over its Liberty corners ('@sta'), else the bench's
 # measurement; "" when it was not measured there.
 proc pv::row_value {r res cn pumpnet} {
     set b [dict get $r bench]; set m [dict get $r measure]
@@ -674,6 +724,16 @@ proc pv::row_value {r res cn pumpnet} {
         @footprint {
             set fp [footprint [parse_files $pumpnet] pv_pump_core]
             return [expr {[dict get $fp total]*1e-6}]
+        }
+        @sta {
+            # the control logic's static timing: the worst over the Liberty corners @sta_corners
+            set v ""
+            dict for {c rr} [sta_results] {
+                if {![dict exists $rr $m]} { return "" }
+                set x [dict get $rr $m]
+                if {$v eq "" || $x < $v} { set v $x }
+            }
+            return $v
         }
     }
     if {[dict exists $res $cn $b $m]} { return [dict get $res $cn $b $m] }

@@ -5,7 +5,7 @@
 #        ?-spec file? ?-set pump_param=value ...? ?-tag name? ?-skip name,...?
 #        ?-mc N -mccorner tt_mm|mc_mm? ?-seed0 K? ?-extracted rc.spice?
 #        ?-corners corner_temp,...? ?-def NAME=value ...?
-#        ?-plant 'old=>new' ...? ?-remeasure tag?
+#        ?-plant 'old=>new' ...? ?-remeasure tag? ?-ctrl cosim|gl?
 #   -set   regenerates the pump netlist into the build folder with a changed parameter
 #          (planted faults); the committed netlist is not touched.
 #   -mc    N fixed-seed runs (seeds seed0..seed0+N-1, default seed0 = 1) at @mc_temp (spec) with
@@ -21,6 +21,12 @@
 #   -plant  a planted measurement fault: the text 'old' of the deck is replaced by 'new' (every
 #          occurrence; a plant whose text is not in the deck is an error). The cross-checks
 #          (spec/xcheck.txt) must then fail for the row it touches.
+#   -ctrl  the closed loop's control logic (hvgen_reg's CTRL token): cosim (default) runs pv_ctrl
+#          in d_cosim (zero current; the logic's current i_logic of the gate-level bench
+#          ctrl_supply at the same column is added to i_supply, and i_supply is not measured
+#          where ctrl_supply did not run); gl runs its gate-level netlist (digital/pv_ctrl_gl.spice,
+#          kit cells on VDD1V8) in the loop, whose i_supply is then the true sum (slow: sign-off);
+#          the run folder's tag gets '_gl'.
 #   -remeasure  runs no simulation: each deck loads the waveforms (meas.raw) that the same
 #          bench wrote at the same column in run <tag> and runs the bench's measurement lines
 #          on them (with -plant: a planted measurement fault on a stored run, in seconds). The
@@ -39,7 +45,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here pv.tcl]
 set root $pv::root
 array set opt [list -form typ -bench "" -build [file join $root build] \
-    -spec [file join $root spec spec.txt] -set {} -def {} -plant {} -remeasure "" -tag "" -mc 0 -mccorner tt_mm -seed0 1 -extracted "" -skip "" -corners ""]
+    -spec [file join $root spec spec.txt] -set {} -def {} -plant {} -remeasure "" -tag "" -mc 0 -mccorner tt_mm -seed0 1 -extracted "" -skip "" -corners "" -ctrl cosim]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set k [lindex $argv $i]
     set v [lindex $argv [incr i]]
@@ -67,6 +73,8 @@ if {$opt(-mc) > 0} {
 }
 if {[llength $opt(-set)] || [llength $opt(-def)] || [llength $opt(-plant)]} { append tag _fault }
 if {$opt(-extracted) ne ""} { append tag _rc }
+if {$opt(-ctrl) ni {cosim gl}} { puts stderr "-ctrl $opt(-ctrl): want cosim or gl"; exit 2 }
+if {$opt(-ctrl) eq "gl"} { append tag _gl }
 if {$opt(-tag) ne ""} { set tag $opt(-tag) }
 set spec [pv::read_spec $opt(-spec)]
 set bdir [file join $opt(-build) runs $tag]
@@ -101,7 +109,12 @@ if {$opt(-extracted) ne ""} {
 }
 # substitutions the benches may use
 set defs [list PHI1 $phi1 STAGES $P(stages) PUMPNET $pumpnet VSTEPHI 1.24 VSTEPLO 1.14 VSTEPMID 1.19 \
-    ILOAD [dict get $pv::conditions iload] CTRLSO [file join $root digital build pv_ctrl pv_ctrl.so] DIVHOLD vref XCHECK 1]
+    ILOAD [dict get $pv::conditions iload] DIVHOLD vref XCHECK 1 TSTOP 89u]
+# the control logic of the closed loop (-ctrl) and the kit's standard-cell library (gate level)
+set sclib [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+lappend defs SCLIB $sclib CTRL [expr {$opt(-ctrl) eq "gl"
+    ? ".include [file join $root digital pv_ctrl_gl.spice]\n.include $sclib\n.include [file join $root hvgen bench ctrl_gl.inc]"
+    : ".model ctrl d_cosim(simulation=\"[file join $root digital build pv_ctrl pv_ctrl.so]\")\n.include [file join $root hvgen bench ctrl_bridge.inc]"}]
 # the divider's drawn capacitor sides, read from the netlist so that div_droop's drawn ratio
 # cannot drift from pv_div
 set f [open [file join $root hvgen hvgen.spice]]; set hvnet [read $f]; close $f
@@ -221,6 +234,39 @@ foreach j $jobs {
     lappend stressrep [list $key $s]
 }
 
+# The control logic's current. With -ctrl cosim the loop's logic is a d_cosim model that draws
+# nothing: hvgen_reg's i_supply then gets the gate-level logic's own current (ctrl_supply's
+# i_logic) at the same column (clocked by the same ring at the same corner); where ctrl_supply did
+# not run, i_supply is not measured. A remeasured run takes i_logic from its source run.
+# (-ctrl gl: the loop's VDD1V8 carries the logic itself; nothing is added.)
+set ilogic [dict create]
+proc logic_current {cn} {
+    if {$::opt(-remeasure) eq ""} {
+        if {[dict exists $::res $cn ctrl_supply i_logic]} { return [dict get $::res $cn ctrl_supply i_logic] }
+        return ""
+    }
+    set f [file join [source_dir ctrl_supply $cn] result.txt]
+    if {![file exists $f]} { return "" }
+    set r [pv::read_results $f]
+    expr {[dict exists $r i_logic] ? [dict get $r i_logic] : ""}
+}
+if {$opt(-ctrl) eq "cosim"} {
+    dict for {cn bb} $res {
+        if {![dict exists $bb hvgen_reg i_supply]} continue
+        set il [logic_current $cn]
+        set ia [dict get $bb hvgen_reg i_supply]
+        dict set res $cn hvgen_reg i_supply_analog $ia
+        if {$il ne ""} {
+            dict set ilogic $cn $il
+            dict set res $cn hvgen_reg i_supply [expr {$ia + $il}]
+            puts [format "i_supply at %s: %.4g A = %.4g A (hvgen_reg, logic in d_cosim) + %.4g A (ctrl_supply, gate-level logic)" $cn [expr {$ia + $il}] $ia $il]
+        } else {
+            dict unset res $cn hvgen_reg i_supply
+            puts "i_supply at $cn: not measured: the logic's current (bench ctrl_supply) did not run at $cn (run it beside hvgen_reg, or use -ctrl gl)"
+        }
+    }
+}
+
 # Monte Carlo: the regulated rail of each seed (row hv_reg_mc) = its trip + the loop's overshoot
 # at the nominal corner (tt 27 C), from the closed loop and the trip bench of an earlier form
 if {$opt(-mc) > 0 && "reg_trip" in $benches} {
@@ -250,6 +296,8 @@ proc rowvalue {r cn} { pv::row_value $r $::res $cn $::pumpnet }
 proc should_measure {r} {
     set b [dict get $r bench]
     if {$b eq "@mc_rail"} { return [expr {$::opt(-mc) > 0 && "reg_trip" in $::benches}] }
+    # the control logic's static timing: in every run of a whole form (typ, short, full)
+    if {$b eq "@sta"} { return [expr {$::opt(-bench) eq "" && $::opt(-mc) == 0 && $::opt(-remeasure) eq ""}] }
     return [expr {$b in $::benches}]
 }
 proc fmt {v} { if {$v eq ""} { return "-" }; return [format %.4g $v] }
@@ -271,7 +319,7 @@ foreach r $spec {
     # a remeasured run has no stress check
     if {$b eq "*" && $opt(-remeasure) ne ""} continue
     # a row is shown when its bench ran (or it is computed), or it belongs to the brief
-    set ran [expr {$b eq "@mc_rail" ? [should_measure $r] : ($b eq "*" || [string match @* $b] || $b in $benches)}]
+    set ran [expr {$b in {@mc_rail @sta} ? [should_measure $r] : ($b eq "*" || [string match @* $b] || $b in $benches)}]
     if {!$ran && ([dict get $r kind] ne "brief" || $opt(-bench) ne "")} continue
     set lim "[fmt [dict get $r min]] .. [fmt [dict get $r max]] [dict get $r unit]"
     set line [format "%-10s %-46s %-15s %-19s " [dict get $r id] [string range [dict get $r figure] 0 45] \
@@ -309,6 +357,15 @@ foreach r $spec {
     incr rows_shown
 }
 puts "(! = outside our limit; n/m! = not measured where its bench ran: a failure; n/m = its bench did not run here)"
+# the control logic's static timing at each Liberty corner (the rows above: the worst of them)
+if {[llength [lsearch -all -inline -index 0 [lmap r $spec {list [dict get $r bench]}] @sta]] && [should_measure [dict create bench @sta]]} {
+    puts "static timing of the control logic (digital/sta, OpenSTA; period [dict get $pv::conditions sta_period] s):"
+    dict for {c rr} [pv::sta_results] {
+        if {![dict size $rr]} { puts "  $c: failed"; continue }
+        puts [format "  %-14s setup slack %8.3f ns   hold slack %8.3f ns   critical path %6.3f ns" $c \
+            [expr {[dict get $rr setup_slack]*1e9}] [expr {[dict get $rr hold_slack]*1e9}] [expr {[dict get $rr crit_path_delay]*1e9}]]
+    }
+}
 puts ""
 puts "worst stress per bench and run (device, pair, value, limit, time):"
 foreach sr $stressrep {
@@ -330,6 +387,11 @@ foreach j $jobs {
     set sdir [expr {$opt(-remeasure) ne "" ? [source_dir $b $cn] : $dir}]
     dict set sec $cn $b [xc::second $b $sdir]
     if {$opt(-remeasure) eq ""} { dict set sworst $cn $b [xc::stress_second $dir] }
+}
+# the second i_supply gets the same gate-level logic current as the row (the cross-check holds
+# the closed loop's own part; ctrl_supply's i_logic has its own second)
+dict for {cn il} $ilogic {
+    if {[dict exists $sec $cn hvgen_reg i_supply]} { dict set sec $cn hvgen_reg i_supply [expr {[dict get $sec $cn hvgen_reg i_supply] + $il}] }
 }
 # the second value of a row's measurement: the Monte Carlo rail is the seed's trip (second) plus
 # the loop's overshoot at tt 27 C from the seconds of the form run before (xsummary.txt)

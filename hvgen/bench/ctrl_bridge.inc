@@ -2,8 +2,8 @@
 * peakvolt_hvgen's 1.8 V logic pins, for the closed-loop bench (hvgen_reg.sp).
 * Instruments: ideal bridges at 1.8 V logic levels, the serial register's inputs held low.
 * Nodes used: cko rst_n en cmpo (in), ph1i ph2i drsti ready (out).
-* The including bench defines the model 'ctrl' (.model ctrl d_cosim(simulation="{CTRLSO}")):
-* the harness substitutes {CTRLSO} in the bench text only, not in included files.
+* The including deck defines the model 'ctrl' (.model ctrl d_cosim(simulation=".../pv_ctrl.so")):
+* tools/run.tcl writes both lines in place of the bench's {CTRL} token (-ctrl cosim).
 .model adcb adc_bridge(in_low=0.9 in_high=0.9)
 .model dacb dac_bridge(out_low=0 out_high=1.8 t_rise=1n t_fall=1n)
 VSCLK sclk 0 0

@@ -1,4 +1,4 @@
-* hvgen_reg: regulated generator with its control logic (d_cosim) - start-up, rails, ripple,
+* hvgen_reg: regulated generator with its control logic (d_cosim or gate level) - start-up, rails, ripple,
 * supply, then load steps (1 -> 0 -> 10 -> 1 uA) and line steps (VDD3V3 3.3 -> 3.63 -> 2.97 V).
 * One transient carries both parts so that the start-up (half of the run's time points: the
 * pump runs without pause) is simulated once; the two parts were separate benches until the
@@ -22,8 +22,8 @@
 *              A window that does not end before the load step is not measured (n/m).
 *  69 - 81     load released (1 -> 0 uA at 69 us), 10 uA overload (72-76 us), back to 1 uA
 *  81 - 89     VDD3V3 +10 % (81.5-85 us) and -10 % (85.5-89 us)
-* HV loaded by 2 pF (kit MIM) and {ILOAD}; pv_ctrl (digital/pv_ctrl.v through Verilator) closes the
-* loop: ring clock in, comparator in, phase requests out.
+* HV loaded by 2 pF (kit MIM) and {ILOAD}; pv_ctrl (digital/pv_ctrl.v, through Verilator or as
+* its gate-level netlist) closes the loop: ring clock in, comparator in, phase requests out.
 * Waveforms: wave.txt (the cross-check's input) and meas.raw (the vectors every measurement line
 * uses: tools/run.tcl -remeasure runs the measurement lines again on them, with planted faults).
 .include {PUMPNET}
@@ -36,11 +36,17 @@ X1   vdd3 vdd1 0 en hv mid cko cmpo ph1i ph2i drsti peakvolt_hvgen
 * 2 pF load on HV: pv_cap_ser side 44.72 um (1 fF/um^2)
 XCL  hv 0 pv_cap_ser side=44.72
 IL   hv 0 pwl(0 0 10u 0 10.1u {ILOAD} 69u {ILOAD} 69.01u 0 72u 0 72.01u 10u 76u 10u 76.01u {ILOAD})
-* ---- control logic: pv_ctrl in d_cosim, bridged at 1.8 V logic levels (ctrl_bridge.inc)
-.model ctrl d_cosim(simulation="{CTRLSO}")
-.include {ROOT}/hvgen/bench/ctrl_bridge.inc
+* ---- control logic: the CTRL token on the line below this comment is set by tools/run.tcl -ctrl:
+*   cosim (default)  pv_ctrl in d_cosim (the 'ctrl' model, then ctrl_bridge.inc), bridged at
+*                    1.8 V logic levels: zero delay, zero current; run.tcl adds the logic's
+*                    current from the gate-level bench digital/bench/ctrl_supply.sp (same corner)
+*   gl               the synthesised netlist (digital/pv_ctrl_gl.spice, kit standard cells) on
+*                    vdd1 (ctrl_gl.inc): i_supply is then the true sum of VDD3V3 and VDD1V8
+{CTRL}
 .control
-tran 5n 89u
+* TSTOP is 89u (tools/run.tcl); the gate-level loop's reference at tt (tools/glref.tcl) may stop
+* after the first refresh cycle (-def TSTOP=32u): the figures after it are then not measured
+tran 5n {TSTOP}
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(hv) v(mid) v(drsti) v(ready) i(vdd3) i(vdd1)

@@ -158,3 +158,31 @@ proc xc::bench_hvgen_reg {dir} {
     dict set out hv_min_line [bottom $t $hv $tup $tend]
     return $out
 }
+
+# The closed loop's figures between the k1-th and the k2-th rising edge of DRSTI after EN (whole
+# refresh cycles), and its start-up, from a run folder of hvgen_reg (wave.txt, deck.sp): the same
+# code on two runs, so that two forms of the loop compare on one window (the gate-level loop
+# against the d_cosim one: tools/glref.tcl, tests/run_tests.tcl). i_supply here is what the
+# loop's two supplies carry, -(i(vdd3) + i(vdd1)), without anything added.
+proc xc::hvgen_window {dir k1 k2} {
+    set deck [file join $dir deck.sp]
+    set w [read_wave [file join $dir wave.txt]]
+    set t [col $w time]; set hv [col $w v(hv)]; set mid [col $w v(mid)]; set dr [col $w v(drsti)]
+    set en [pwl $deck VEN]
+    set k [lsearch -exact -real [lmap {a b} $en {set b}] 1.8]
+    set ten [expr {([lindex $en [expr {2*$k-2}]] + [lindex $en [expr {2*$k}]])/2.0}]
+    set out [dict create]
+    set tc [crossing $t $hv 8.1 rise]
+    if {$tc ne ""} { dict set out t_start [expr {$tc - $ten}] }
+    set ra [crossing $t $dr 0.9 rise $k1 $ten]; set rb [crossing $t $dr 0.9 rise $k2 $ten]
+    if {$ra eq "" || $rb eq ""} { error "$dir: no refresh $k1 and $k2 after EN" }
+    dict set out t_a $ra
+    dict set out t_b $rb
+    dict set out vhv [mean $t $hv $ra $rb]
+    dict set out vmid [mean $t $mid $ra $rb]
+    set d [sub $hv $mid]
+    dict set out rip_rails [expr {[top $t $d $ra $rb] - [bottom $t $d $ra $rb]}]
+    dict set out i_supply [expr {-([mean $t [col $w i(vdd3)] $ra $rb] + [mean $t [col $w i(vdd1)] $ra $rb])}]
+    dict set out i_vdd1 [expr {-[mean $t [col $w i(vdd1)] $ra $rb]}]
+    return $out
+}

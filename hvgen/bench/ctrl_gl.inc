@@ -1,0 +1,13 @@
+* ctrl_gl.inc: the control logic as it will be built, for the closed-loop bench (hvgen_reg.sp):
+* the synthesised pv_ctrl (digital/pv_ctrl_gl.spice, kit standard cells sky130_fd_sc_hd) on the
+* bench's VDD1V8 (node vdd1), so that I(VDD1) carries the logic's own current. No XSPICE device.
+* The including deck also includes digital/pv_ctrl_gl.spice and the kit's cell library.
+* Instruments: the serial register's inputs held low. KLU (sparse solver): the logic's 1900
+* MOSFETs dominate the run, and KLU halves its time (digital/bench/ctrl_supply.sp).
+* Nodes used: cko rst_n en cmpo (in), ph1i ph2i drsti ready (out).
+VSCLK sclk 0 0
+VSTB  strobe 0 0
+VSDI  sdi 0 0
+XCTL cko rst_n sclk strobe en cmpo sdi ph1i ph2i run drsti ready sdo sel3 sel2 sel1 sel0
++    rt1 rt0 ot1 ot0 vdd1 0 pv_ctrl
+.options klu

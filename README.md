@@ -31,13 +31,13 @@ reference thesis and papers are indexed in `../shared/reference/INDEX.md`.
 | `pump/bench/` | ngspice control-script benches of the pump |
 | `pump/layout/` | Magic Tcl layout of the pump core, one cell per file; DRC, LVS, layout check, RC extraction (`pump/layout/README.md`) |
 | `hvgen/hvgen.spice` | the regulated generator: bandgap reference, capacitive divider, comparator, level shifters, HV discharge, `peakvolt_hvgen` |
-| `hvgen/bench/` | closed-loop benches (with the control logic in d_cosim), reference/comparator, regulation threshold |
+| `hvgen/bench/` | closed-loop benches (control logic in d_cosim or as its gate-level netlist), reference/comparator, regulation threshold |
 | `driver/` | stacked level shifter and 2x2 switch matrix (`driver/README.md`) |
 | `tools/datasheet.tcl` | writes `docs/datasheet.md` and its plots from the measured results |
 | `tools/pv.tcl` | harness library: spec reader, netlist flattener, stress check, parallel ngspice runner |
 | `tools/run.tcl` | runs the benches at a corner form and prints the table |
 | `tools/unmet.tcl` | prints the unmet list with a count per kind |
-| `digital/` | Verilog control (serial select register, clock gating, regulation loop), Icarus tests, d_cosim benches, synthesis (see `digital/README.md`) |
+| `digital/` | Verilog control (serial select register, clock gating, regulation loop), Icarus tests, d_cosim benches, synthesis, the gate-level view `pv_ctrl_gl.spice` and its supply bench, static timing `digital/sta/` (see `digital/README.md`) |
 | `tests/` | test runner (`tests/run_tests.tcl`) and the cases the project writes itself (`tests/cases/`) |
 
 ## The pump core netlist IP
@@ -79,7 +79,8 @@ reference thesis and papers are indexed in `../shared/reference/INDEX.md`.
   tile, on the 1.8 V logic pins: `CKO` (ring clock) -> `pv_ctrl.clk`, `CMPO` (1 = HV below
   target) -> `pv_ctrl.cmp`, `pv_ctrl.phi1/phi2` -> `PH1I/PH2I`, `pv_ctrl.div_rst` -> `DRSTI`;
   the same `EN` drives `pv_ctrl.en`. `hvgen/bench/hvgen_reg.sp` is the worked example (its
-  `ctrl` model, then `hvgen/bench/ctrl_bridge.inc`, which both closed-loop benches include):
+  `ctrl` model, then `hvgen/bench/ctrl_bridge.inc`; or, as built, the gate-level
+  `digital/pv_ctrl_gl.spice` with the kit's cell library, `hvgen/bench/ctrl_gl.inc`):
 
 ```spice
 .model ctrl d_cosim(simulation="digital/build/pv_ctrl/pv_ctrl.so")   ; make -C digital cosim
@@ -153,6 +154,29 @@ The short form uses ss at -40 C and ff at 125 C as its extremes rather than the 
 (ss/125, ff/-40): the pump's weakest point is the slow, cold corner (highest thresholds: least
 clock amplitude and most switch drop), and its highest gain, rail stress and ripple are at the
 fast, hot corner.
+
+### The control logic in the figures
+
+The closed loop runs the control logic one of two ways (`tools/run.tcl -ctrl`, the bench's CTRL
+token):
+
+- `cosim` (default, CI and the forms): `pv_ctrl` in d_cosim, zero delay and zero current. Its
+  current comes from `digital/bench/ctrl_supply.sp`, the synthesised logic as kit standard cells
+  (`digital/pv_ctrl_gl.spice`) on its own 1.8 V source, clocked by the pump's ring oscillator at
+  the same corner (row `i_logic`); the harness adds it to the loop's `i_supply` at the same
+  column and prints both parts, and `i_supply` is not measured where `ctrl_supply` did not run.
+- `gl`: the gate-level netlist itself in the loop on VDD1V8 (`hvgen/bench/ctrl_gl.inc`, no
+  XSPICE device, so ngspice keeps its `trtol` of 7); `i_supply` is then the true sum of VDD3V3
+  and VDD1V8. The logic's 1900 MOSFETs make this loop about 2.6 h a corner on one core (it runs
+  with KLU, ngspice's sparse solver, which halves the logic's time), so it is a sign-off run:
+  `tclsh tools/run.tcl -corners tt_27 -bench hvgen_reg -ctrl gl -tag short_gl`, then
+  `tclsh tools/glref.tcl` keeps its figures in `tests/cases/gl_loop_tt27.txt` with the md5 of
+  each input; the tests refuse that file once an input has changed, and hold CI's d_cosim loop
+  against it at tt 27 C (rails, ripple, start-up, and `i_supply` of the two methods).
+
+Static timing of the logic (`digital/sta/`: OpenSTA on the synthesised netlist at the Liberty
+corners `@sta_corners`, clock period 1/max(`f_clk`)) gives the rows `sta_setup` and `sta_hold`,
+the worst over the corners; every form's run computes them (build/sta/).
 
 ### Stress check
 
