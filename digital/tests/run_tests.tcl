@@ -229,6 +229,25 @@ if {[info exists res($c0)]} {
         verdict $ok "sta planted period [format %.3f $p] ns ($lab): setup slack $sl ns [expr {$want eq "neg" ? "< 0 (caught)" : ">= 0"}]" $msg
     }
 } else { verdict 0 "sta planted period" "no result at $c0" }
+# (c2) planted: the hold check. The hold uncertainty of the SDC raised by the worst hold slack at
+# ff -40 C (the hold corner) plus 0.02 ns must make it negative; plus the slack less 0.02 ns
+# must leave it >= 0 (a copy of the SDC, build/sta/hold_*.sdc).
+set c1 ff_n40C_1v95
+if {[info exists res($c1)]} {
+    set h [expr {[dict get $res($c1) hold_slack]*1e9}]
+    set fh [open sta/pv_ctrl.sdc]; set sdc [read $fh]; close $fh
+    if {![regexp -line {^set_clock_uncertainty -hold (\S+) } $sdc -> hu]} { verdict 0 "sta planted hold" "no hold uncertainty in the SDC" } else {
+        foreach {d want} {0.02 neg -0.02 pos} {
+            set u [format %.4f [expr {$hu + $h + $d}]]
+            set f build/sta/hold_$want.sdc
+            set fh [open $f w]; puts -nonewline $fh [regsub -line {^set_clock_uncertainty -hold \S+ } $sdc "set_clock_uncertainty -hold $u "]; close $fh
+            lassign [run_sta $c1 planted_hold -sdc $f] rc r msg
+            set ok [expr {$rc == 0 && [dict exists $r hold_slack] && ($want eq "neg" ? [dict get $r hold_slack] < 0 : [dict get $r hold_slack] >= 0)}]
+            set sl [expr {[dict exists $r hold_slack] ? [format %.3f [expr {[dict get $r hold_slack]*1e9}]] : "none"}]
+            verdict $ok "sta planted hold uncertainty $u ns at $c1: hold slack $sl ns [expr {$want eq "neg" ? "< 0 (caught)" : ">= 0"}]" $msg
+        }
+    }
+} else { verdict 0 "sta planted hold" "no result at $c1" }
 # (d) a wrong corner name and a missing netlist: exit != 0 with a message, no result.txt
 lassign [run_sta nokit_tt bad] rc r msg
 verdict [expr {$rc != 0 && [string match *corner* $msg] && ![file exists build/sta/bad/result.txt]}] "sta bad corner nokit_tt refused" $msg

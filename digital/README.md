@@ -150,7 +150,7 @@ run the RTL's own Icarus test on it; one flop's D grounded in the view must fail
 
 ## Tests (`make -C digital test`)
 
-Testbenches are in `tests/cases/`. Each one is self-checking and uses directed plus `$random` stimulus with a fixed seed. Each prints `PASS <module>` or `FAIL <module>` last. `tests/run_tests.tcl` (Tcl) runs the 43 checks below:
+Testbenches are in `tests/cases/`. Each one is self-checking and uses directed plus `$random` stimulus with a fixed seed. Each prints `PASS <module>` or `FAIL <module>` last. `tests/run_tests.tcl` (Tcl) runs the 45 checks below:
 
 | group | checks |
 |---|---|
@@ -158,7 +158,7 @@ Testbenches are in `tests/cases/`. Each one is self-checking and uses directed p
 | gate level | the 4 Yosys netlists with `primitives.v` + `sky130_fd_sc_hd.v` (`-DFUNCTIONAL -DUNIT_DELAY=#1`), nominal and fault netlists (8) |
 | cosim | port order of serial_reg.so and pv_ctrl.so (2); `bench/cosim_serial.sp` nominal (1) and on the fault build, must FAIL (1); `bench/cosim_pv_ctrl.sp` smoke of the whole top (div_rst release, first phi1, ready, stop) nominal (1) and on the fault build, must FAIL (1); the smoke bench with EN held low must FAIL (1) |
 | gate-level view | `pv_ctrl_gl.spice` up to date with the synthesis (1); read back into Verilog it passes `tb_pv_ctrl` (1); one flop's D grounded in it must FAIL (1) |
-| static timing | SDC period, derates against the spec (2); setup and hold slack >= 0 at the 3 corners (3) and the corners run (1); planted periods on both sides of the minimum (3); bad corner and missing netlist refused (2); ngspice cross-check of the longest path and a doubled figure caught (2) |
+| static timing | SDC period, derates against the spec (2); setup and hold slack >= 0 at the 3 corners (3) and the corners run (1); planted periods on both sides of the minimum (3) and a planted hold uncertainty on both sides of the hold slack (2); bad corner and missing netlist refused (2); ngspice cross-check of the longest path and a doubled figure caught (2) |
 
 Planted faults (`define PLANT_FAULT`):
 
