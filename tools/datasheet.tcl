@@ -180,7 +180,7 @@ foreach form {mc_tt_mm mc_mc_mm} {
                 lappend mcout "- [dict get $r id], seed $cn: [fmt $v] [dict get $r unit]. [cause [dict get $r id] $cn $form]"
             }
         }
-        if {![llength $vals] || [dict get $r bench] in {* @footprint @layout_area}} continue
+        if {![llength $vals] || [dict get $r bench] in {* @footprint @layout_area @sta}} continue
         set n [llength $vals]
         set mean [expr {[tcl::mathop::+ {*}$vals]/double($n)}]
         set var 0.0; foreach v $vals { set var [expr {$var+($v-$mean)**2}] }
@@ -203,7 +203,7 @@ if {[dict exists $sum short_rc]} {
         foreach cn $cols {
             set a [val short $cn $r]; set b [val short_rc $cn $r]
             if {$a eq "" && $corner_form ne ""} { set a [val $corner_form $cn $r] }
-            if {$b ne "" && [dict get $r bench] ni {* @footprint @layout_area}} { set any 1 }
+            if {$b ne "" && [dict get $r bench] ni {* @footprint @layout_area @sta}} { set any 1 }
             foreach v [list $a $b] { lappend cells [cell $r $v] }
         }
         if {$any} { lappend out "| [dict get $r id] | [dict get $r figure] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] [dict get $r unit] | [join $cells { | }] |" }

@@ -186,6 +186,11 @@ by hand): for each MOSFET |Vgs|, |Vds| (brief: 5.5 V, 10.5 V), |Vgd|, |Vbs| (our
 each p-channel device its n-well to substrate (11.0 V, the kit's 11 V junction rating), for each
 MIM layer |V| <= 5.0 V (SkyWater validates the MIM models from 0 to 5 V only). The worst device,
 terminal pair, value and time are printed per run, and any violation fails the `stress` row.
+A deck of more than 1000 devices (the gate-level logic: each 1.8 V MOSFET of the kit adds three
+internal body nodes) saves only the vectors its control block names, the stress lines' nodes
+included (`.save`): with all 6000 vectors kept, every control line's lookup scanned them all
+(`ctrl_supply`'s stress lines took 6.5 min, 50 s with it), and the closed loop's time points
+would not fit in memory. What is saved does not change what is computed.
 
 ### Tests and the unmet list
 
