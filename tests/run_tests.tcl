@@ -369,6 +369,8 @@ foreach x $unmet {
     # a figure names a row of the table, or a row's cross-check (xc.<row>)
     set fr [regsub {^xc\.} [lindex $w 0] ""]
     if {[dict get $x kind] eq "figure" && [lindex $w 0] eq "ci"} continue
+    # (the gate-level loop's comparison names its own figures: xc.t_a, xc.t_win in run gl_tt)
+    if {[dict get $x kind] eq "figure" && [lindex $w 2] eq "gl_tt" && $fr in {t_a t_win}} continue
     if {[dict get $x kind] eq "figure" && ([row $fr] eq ""
         || ([lindex $w 0] eq "stress" && [lindex $w 2] in $ci_tags))} { lappend badf [dict get $x id] }
     if {[dict get $x kind] eq "attempt" && $w ni $figs} { lappend badf [dict get $x id] }
@@ -646,12 +648,27 @@ if {!$quick} {
     set il [pv::read_results [file join $root build runs short ctrl_supply tt_27 result.txt]]
     if {[dict exists $co i_supply] && [dict exists $il i_logic]} { dict set co i_supply [expr {[dict get $co i_supply] + [dict get $il i_logic]}] } else { dict unset co i_supply }
     proc gl_agree {a b tol} { lassign $tol k x; expr {$a ne "" && $b ne "" && abs($a - $b) <= ($k eq "abs" ? $x : $x*abs($b))} }
-    foreach {m tol} {vhv {abs 0.05} vmid {abs 0.05} rip_rails {rel 0.35} t_start {rel 0.05} i_supply {rel 0.1}} {
+    # (a disagreement is a finding: it passes only when the unmet list names it, as the figure
+    # 'xc.<row> tt_27 gl_tt', and a listed one that agrees again fails)
+    # the control's own timing on the same run: the first refresh after EN (t_a) and the refresh
+    # cycle (t_win), within one clock (40 ns at tt)
+    foreach d {co gl} { if {[dict exists [set $d] t_a] && [dict exists [set $d] t_b]} { dict set $d t_win [expr {[dict get [set $d] t_b] - [dict get [set $d] t_a]}] } }
+    foreach {m row tol} {vhv hv_reg {abs 0.05} vmid mid_reg {abs 0.05} rip_rails rip_rails {rel 0.35} t_start t_start {rel 0.05} i_supply i_supply {rel 0.1}
+                         t_a t_a {abs 40e-9} t_win t_win {abs 40e-9}} {
         set a [expr {[dict exists $co $m] ? [dict get $co $m] : ""}]
         set b [expr {[dict exists $gl $m] ? [dict get $gl $m] : ""}]
-        check "gl_loop.d_cosim_agrees_$m (d_cosim [fmt4 $a], gate level [fmt4 $b], $tol)" [gl_agree $a $b $tol]
-        # the tolerance catches a factor of 2
-        if {$a ne "" && $b ne ""} { check "gate.gl_loop_$m catches a doubled figure" [expr {![gl_agree [expr {2*$a}] $b $tol] && ![gl_agree $a [expr {2*$b}] $tol]}] }
+        set ag [gl_agree $a $b $tol]
+        set listed [pv::listed $triples xc.$row tt_27 gl_tt]
+        check "gl_loop.d_cosim_agrees_$m (d_cosim [fmt4 $a], gate level [fmt4 $b], $tol[expr {$listed ? ", on the unmet list" : ""}])" \
+            [expr {$a ne "" && $b ne "" && $ag != $listed}] [expr {$ag ? "agrees, but listed as not" : "outside the tolerance and not on the unmet list"}]
+        # the tolerance catches a factor of 2, and holds at its limit: just past it on either side
+        # fails, just inside passes
+        if {$a ne "" && $b ne ""} {
+            check "gate.gl_loop_$m catches a doubled figure" [expr {![gl_agree [expr {2*$a}] $b $tol] && ![gl_agree $a [expr {2*$b}] $tol]}]
+            set wt [expr {[lindex $tol 0] eq "abs" ? [lindex $tol 1] : [lindex $tol 1]*abs($b)}]
+            check "gate.gl_loop_$m at its tolerance" [expr {![gl_agree [expr {$b + 1.001*$wt}] $b $tol] && [gl_agree [expr {$b + 0.999*$wt}] $b $tol]
+                && ![gl_agree [expr {$b - 1.001*$wt}] $b $tol] && [gl_agree [expr {$b - 0.999*$wt}] $b $tol]}]
+        }
     }
 
     # ---- planted measurement faults: each must fail its row's cross-check, while the row itself

@@ -28,7 +28,7 @@ set dir [file join $root build runs $opt(-tag) hvgen_reg tt_27]
 set deck [file join $dir deck.sp]
 if {![file exists [file join $dir wave.txt]] || ![file exists $deck]} { puts stderr "no gate-level run in $dir"; exit 2 }
 set h [open $deck]; set d [read $h]; close $h
-if {![string match "*pv_ctrl_gl.spice*" $d] || [string match "*d_cosim*" $d]} { puts stderr "$deck is not a gate-level loop (-ctrl gl)"; exit 2 }
+if {![regexp -line {^\.include \S*pv_ctrl_gl\.spice$} $d] || [regexp -line {^\.model ctrl d_cosim} $d]} { puts stderr "$deck is not a gate-level loop (-ctrl gl)"; exit 2 }
 if {![regexp -line {^\.lib \S+ tt$} $d] || ![regexp -line {^\.temp 27$} $d]} { puts stderr "$deck is not at tt 27 C"; exit 2 }
 source [file join $here xcheck.tcl]
 if {[catch {xc::hvgen_window $dir 1 2} r]} { puts stderr "no figures: $r"; exit 2 }

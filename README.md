@@ -167,12 +167,19 @@ token):
   column and prints both parts, and `i_supply` is not measured where `ctrl_supply` did not run.
 - `gl`: the gate-level netlist itself in the loop on VDD1V8 (`hvgen/bench/ctrl_gl.inc`, no
   XSPICE device, so ngspice keeps its `trtol` of 7); `i_supply` is then the true sum of VDD3V3
-  and VDD1V8. The logic's 1900 MOSFETs make this loop about 2.6 h a corner on one core (it runs
-  with KLU, ngspice's sparse solver, which halves the logic's time), so it is a sign-off run:
-  `tclsh tools/run.tcl -corners tt_27 -bench hvgen_reg -ctrl gl -tag short_gl`, then
-  `tclsh tools/glref.tcl` keeps its figures in `tests/cases/gl_loop_tt27.txt` with the md5 of
-  each input; the tests refuse that file once an input has changed, and hold CI's d_cosim loop
-  against it at tt 27 C (rails, ripple, start-up, and `i_supply` of the two methods).
+  and VDD1V8. The logic's 1900 MOSFETs make this loop slow: about 120 s a simulated microsecond
+  on an idle core (with KLU, ngspice's sparse solver, which halves the logic's time) and
+  200-350 s on a loaded machine, against about 19 s for the d_cosim loop there; a whole run
+  (89 us) takes hours a corner, so it is a sign-off run. Its reference at tt 27 C runs to the
+  end of the first refresh cycle: `tclsh tools/run.tcl -corners tt_27 -bench hvgen_reg -ctrl gl
+  -tag gl_tt -def TSTOP=32u`, then `tclsh tools/glref.tcl` keeps its figures over that cycle
+  (`xc::hvgen_window`) in `tests/cases/gl_loop_tt27.txt` with the md5 of each input; the tests
+  refuse that file once an input has changed, and hold CI's d_cosim loop against it on the same
+  window (rails, ripple, start-up, `i_supply` of the two methods, and the control's refresh
+  timing). Found with it: the gate-level logic does not count like its RTL at transistor level
+  (its refresh comes after 233 clocks instead of 257 and lasts 5 clocks instead of 2; alone,
+  clocked by the ring, its counter missed its refresh altogether within 296 clocks); the cause
+  is not found yet (unmet list, `gl.t_a`).
 
 Static timing of the logic (`digital/sta/`: OpenSTA on the synthesised netlist at the Liberty
 corners `@sta_corners`, clock period 1/max(`f_clk`)) gives the rows `sta_setup` and `sta_hold`,

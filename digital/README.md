@@ -140,7 +140,7 @@ run the RTL's own Icarus test on it; one flop's D grounded in the view must fail
   through `pv_ls_dn`, its outputs loading the generator's level shifters, the comparator's
   decision a 50 % pattern. Row `i_logic`; `tools/run.tcl` adds it to the closed loop's
   `i_supply` at the same corner. The view in the loop itself: `tools/run.tcl -ctrl gl`
-  (`hvgen/bench/ctrl_gl.inc`), about 2.6 h a corner (the logic's 1900 MOSFETs).
+  (`hvgen/bench/ctrl_gl.inc`), hours a corner (the logic's 1900 MOSFETs; README, "The control logic in the figures").
 - The kit's cell netlist carries no diffusion areas and no wiring: the digital suite's timing
   cross-check found its cells about twice as fast as the Liberty (`sta/README.md`), so their
   switched capacitance, and `i_logic`, are on the low side; the hand analysis's Liberty estimate
