@@ -178,8 +178,10 @@ token):
   window (rails, ripple, start-up, `i_supply` of the two methods, and the control's refresh
   timing). Found with it: the gate-level logic does not count like its RTL at transistor level
   (its refresh comes after 233 clocks instead of 257 and lasts 5 clocks instead of 2; alone,
-  clocked by the ring, its counter missed its refresh altogether within 296 clocks); the cause
-  is not found yet (unmet list, `gl.t_a`).
+  clocked by the ring, its counter missed its refresh altogether within 296 clocks). With an
+  ideal 0.1 ns-edge clock the same netlist counts like its RTL: the generator's clock into the
+  logic (`pv_ls_dn`, 1.27 ns rising and 0.89 ns falling edges at tt) is the cause; it wants a
+  sharp clock buffer before the logic (unmet list, `gl.t_a`).
 
 Static timing of the logic (`digital/sta/`: OpenSTA on the synthesised netlist at the Liberty
 corners `@sta_corners`, clock period 1/max(`f_clk`)) gives the rows `sta_setup` and `sta_hold`,
