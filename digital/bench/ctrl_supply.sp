@@ -10,10 +10,12 @@
 * on and 0.5 us off, as in regulation where the loop pumps in bursts of a few tens of clocks.
 * Window: 1.5-2.5 us, one whole period of the comparator; with the ring at 19-36 MHz it holds
 * 19-36 clocks of regulation (the loop leaves its 8 + 2 start clocks by 0.8 us) and no refresh
-* of the divider (after 2^8 clocks). (CI runs it at three corners: each run costs about 4 min
-* of simulation and 2 of stress lines, 1900 MOSFETs.) The logic's 1900 MOSFETs dominate the run: KLU (the
-* sparse solver of ngspice) halves its time against the default one (tt: 128 s against 263 s
-* for 2 us, i_logic within 0.8 %).
+* of the divider (after 2^8 clocks). The logic's 1900 MOSFETs dominate the run (about 5 min a
+* corner, CI runs three): KLU (the sparse solver of ngspice) halves its time against the default
+* one (tt: 128 s against 263 s for 2 us, i_logic within 0.8 %).
+* Under this clock (pv_ls_dn's 1.3/0.9 ns edges at tt) the gate-level logic does not count like
+* its RTL (unmet list, gl.t_a); every flop is still clocked every cycle, which sets most of the
+* current.
 .include {PUMPNET}
 .include {ROOT}/hvgen/hvgen.spice
 .include {ROOT}/digital/pv_ctrl_gl.spice
