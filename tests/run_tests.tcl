@@ -643,16 +643,12 @@ if {!$quick} {
     foreach {f m} $glin { if {[md5::md5 -hex -file [file join $root $f]] ne $m} { lappend changed $f } }
     check "gl_loop.reference_not_stale ([expr {[llength $glin]/2}] inputs)" [expr {[llength $glin] >= 10 && ![llength $changed]}] \
         "changed since the gate-level run: $changed (re-run: tclsh tools/run.tcl -corners tt_27 -bench hvgen_reg -ctrl gl -tag gl_tt -def TSTOP=32u; tclsh tools/glref.tcl)"
-    set co {}
-    if {[catch {xc::hvgen_window [file join $root build runs short hvgen_reg tt_27] 1 2} co]} { puts "d_cosim loop: $co"; set co {} }
-    set il [pv::read_results [file join $root build runs short ctrl_supply tt_27 result.txt]]
-    if {[dict exists $co i_supply] && [dict exists $il i_logic]} { dict set co i_supply [expr {[dict get $co i_supply] + [dict get $il i_logic]}] } else { dict unset co i_supply }
+    if {[catch {xc::cosim_window [file join $root build runs short hvgen_reg tt_27] 1 2} co]} { puts "d_cosim loop: $co"; set co {} }
     proc gl_agree {a b tol} { lassign $tol k x; expr {$a ne "" && $b ne "" && abs($a - $b) <= ($k eq "abs" ? $x : $x*abs($b))} }
     # (a disagreement is a finding: it passes only when the unmet list names it, as the figure
     # 'xc.<row> tt_27 gl_tt', and a listed one that agrees again fails)
-    # the control's own timing on the same run: the first refresh after EN (t_a) and the refresh
-    # cycle (t_win), within one clock (40 ns at tt)
-    foreach d {co gl} { if {[dict exists [set $d] t_a] && [dict exists [set $d] t_b]} { dict set $d t_win [expr {[dict get [set $d] t_b] - [dict get [set $d] t_a]}] } }
+    # (and the control's own timing on the same run: the first refresh after EN, t_a, and the
+    # refresh cycle, t_win, within one clock: 40 ns at tt)
     foreach {m row tol} {vhv hv_reg {abs 0.05} vmid mid_reg {abs 0.05} rip_rails rip_rails {rel 0.35} t_start t_start {rel 0.05} i_supply i_supply {rel 0.1}
                          t_a t_a {abs 40e-9} t_win t_win {abs 40e-9}} {
         set a [expr {[dict exists $co $m] ? [dict get $co $m] : ""}]

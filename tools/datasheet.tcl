@@ -144,12 +144,8 @@ if {$corner_form ne ""} {
     lappend out ""
     set glf [file join $root tests cases gl_loop_tt27.txt]
     set cod [file join $root build runs $corner_form hvgen_reg tt_27]
-    if {[file exists $glf] && ![catch {xc::hvgen_window $cod 1 2} co]} {
+    if {[file exists $glf] && ![catch {xc::cosim_window $cod 1 2} co]} {
         set gl [pv::read_results $glf]
-        if {[dict exists $sum $corner_form tt_27 ctrl_supply i_logic]} {
-            dict set co i_supply [expr {[dict get $co i_supply] + [dict get $sum $corner_form tt_27 ctrl_supply i_logic]}]
-        } else { dict unset co i_supply }
-        foreach d {co gl} { if {[dict exists [set $d] t_a] && [dict exists [set $d] t_b]} { dict set $d t_win [expr {[dict get [set $d] t_b] - [dict get [set $d] t_a]}] } }
         lappend out "The loop with the gate-level logic in place of d_cosim (\`tools/run.tcl -ctrl gl\`, hours a corner, kept in \`tests/cases/gl_loop_tt27.txt\`), against the d_cosim loop of the $corner_form form, both over the first whole refresh cycle after EN (t_a: its start; t_win: its length) by the same code (\`xc::hvgen_window\`), tt 27 C. The tests hold the two together; the refresh timing differs (the gate-level logic does not count like its RTL at transistor level under the generator's slow clock edge, while it does with an ideal sharp clock: on the unmet list, gl.t_a)." ""
         lappend out "| figure | gate-level loop | d_cosim loop (+ ctrl_supply) |" "|---|---|---|"
         foreach m {vhv vmid rip_rails t_start i_supply t_a t_win} {

@@ -23,7 +23,6 @@ foreach {k v} $argv {
 }
 # the inputs of the gate-level loop (the kit's files do not change)
 set inputs {digital/pv_ctrl_gl.spice hvgen/hvgen.spice pump/pump_core.spice hvgen/bench/hvgen_reg.sp hvgen/bench/ctrl_gl.inc}
-proc glref_inputs {} { return $::inputs }
 set dir [file join $root build runs $opt(-tag) hvgen_reg tt_27]
 set deck [file join $dir deck.sp]
 if {![file exists [file join $dir wave.txt]] || ![file exists $deck]} { puts stderr "no gate-level run in $dir"; exit 2 }

@@ -170,12 +170,23 @@ proc stx::extract {rundir names} {
     }
     set f [open $rundir/cells_ext.spice w]; puts $f [join $out \n]; close $f
 }
-# run the deck in rundir at ss -40 C 1.60 V; returns dict t_q t_d (seconds)
-proc stx::run {rundir pathfile trise {which ext}} {
-    variable here; variable pdk; variable cells
-    file mkdir $rundir
+# run the deck <deck> of this folder in rundir (as deck.sp, one ngspice thread), with sim.inc
+# holding the text siminc (models, corner, includes); the deck writes result there (deleted first)
+proc stx::ngspice {rundir deck siminc result} {
+    variable here; variable pdk
     file copy -force $pdk/sky130A/libs.tech/combined/spinit $rundir/.spiceinit
     set f [open $rundir/.spiceinit a]; puts $f "set num_threads=1"; close $f
+    set f [open $rundir/sim.inc w]; puts $f $siminc; close $f
+    file copy -force $here/$deck $rundir/deck.sp
+    file delete -force $rundir/$result
+    set h [pwd]; cd $rundir
+    catch {exec ngspice -b deck.sp > ngspice.log 2>@1}
+    cd $h
+}
+# run the deck in rundir at ss -40 C 1.60 V; returns dict t_q t_d (seconds)
+proc stx::run {rundir pathfile trise {which ext}} {
+    variable pdk; variable cells
+    file mkdir $rundir
     set pinc [path_inc $pathfile $trise]
     set f [open $rundir/path.inc w]; puts $f $pinc; close $f
     if {$which eq "ext"} {
@@ -183,14 +194,7 @@ proc stx::run {rundir pathfile trise {which ext}} {
         extract $rundir $names
         set inc [file normalize $rundir/cells_ext.spice]
     } else { set inc $cells }
-    set f [open $rundir/sim.inc w]
-    puts $f ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice ss\n.include $inc\n.temp -40\n.param vdd=1.6"
-    close $f
-    file copy -force $here/xcheck_path.sp $rundir/deck.sp
-    file delete -force $rundir/xcheck.result
-    set h [pwd]; cd $rundir
-    catch {exec ngspice -b deck.sp > ngspice.log 2>@1}
-    cd $h
+    ngspice $rundir xcheck_path.sp ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice ss\n.include $inc\n.temp -40\n.param vdd=1.6" xcheck.result
     if {![file exists $rundir/xcheck.result]} { error "ngspice wrote no xcheck.result (see $rundir/ngspice.log)" }
     set f [open $rundir/xcheck.result]; set t [read $f]; close $f
     set d [dict create]
@@ -203,17 +207,7 @@ proc stx::ls {rundir corner temp} {
     variable here; variable pdk
     set root [file dirname [file dirname $here]]
     file mkdir $rundir
-    file copy -force $pdk/sky130A/libs.tech/combined/spinit $rundir/.spiceinit
-    set f [open $rundir/.spiceinit a]; puts $f "set num_threads=1"; close $f
-    set f [open $rundir/sim.inc w]
-    puts $f ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner\n.temp $temp\n.param VDL=1.6 VDH=2.97"
-    puts $f ".include $root/pump/pump_core.spice\n.include $root/hvgen/hvgen.spice"
-    close $f
-    file copy -force $here/ls_delay.sp $rundir/deck.sp
-    file delete -force $rundir/result.txt
-    set h [pwd]; cd $rundir
-    catch {exec ngspice -b deck.sp > ngspice.log 2>@1}
-    cd $h
+    ngspice $rundir ls_delay.sp ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner\n.temp $temp\n.param VDL=1.6 VDH=2.97\n.include $root/pump/pump_core.spice\n.include $root/hvgen/hvgen.spice" result.txt
     set f [open $rundir/result.txt]; set t [read $f]; close $f
     return $t
 }

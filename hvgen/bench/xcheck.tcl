@@ -105,9 +105,7 @@ proc xc::bench_hvgen_reg {dir} {
     set t [col $w time]; set hv [col $w v(hv)]; set mid [col $w v(mid)]
     set tend [lindex $t end]
     # EN's rise (its middle); the load's steps; the supply's steps
-    set en [pwl $deck VEN]
-    set k [lsearch -exact -real [lmap {a b} $en {set b}] 1.8]
-    set ten [expr {([lindex $en [expr {2*$k-2}]] + [lindex $en [expr {2*$k}]])/2.0}]
+    set ten [en_time $deck]
     set il [pwl $deck IL]
     set iload ""
     foreach {a b} $il { if {$b != 0} { set iload $b; break } }
@@ -127,17 +125,7 @@ proc xc::bench_hvgen_reg {dir} {
     set r2 [crossing $t $dr 0.9 rise 2 $ten]; set r4 [crossing $t $dr 0.9 rise 4 $ten]
     if {$r2 ne "" && $r4 ne "" && $r4 < $tl} {
         dict set out t_win2 [expr {$r4 - $r2}]
-        dict set out vhv [mean $t $hv $r2 $r4]
-        dict set out vhv_max [top $t $hv $r2 $r4]
-        dict set out vhv_min [bottom $t $hv $r2 $r4]
-        dict set out vmid [mean $t $mid $r2 $r4]
-        set d [sub $hv $mid]
-        dict set out dmid [mean $t $d $r2 $r4]
-        dict set out rip_rails [expr {[top $t $d $r2 $r4] - [bottom $t $d $r2 $r4]}]
-        set i3 [mean $t [col $w i(vdd3)] $r2 $r4]; set i1 [mean $t [col $w i(vdd1)] $r2 $r4]
-        # ngspice's source current flows from + through the source: a supply delivering
-        # current into the circuit reads negative
-        dict set out i_supply [expr {-($i3 + $i1)}]
+        set out [dict merge $out [loop_window $w $r2 $r4]]
     }
     # load released, overload, recovery
     dict set out hv_max_0u [top $t $hv $tl $tol1]
@@ -159,6 +147,32 @@ proc xc::bench_hvgen_reg {dir} {
     return $out
 }
 
+# EN's rise in a deck of hvgen_reg: the middle of VEN's step to 1.8 V
+proc xc::en_time {deck} {
+    set en [pwl $deck VEN]
+    set k [lsearch -exact -real [lmap {a b} $en {set b}] 1.8]
+    expr {([lindex $en [expr {2*$k-2}]] + [lindex $en [expr {2*$k}]])/2.0}
+}
+# The closed loop's steady-state figures over ta..tb from its waveforms (read_wave of wave.txt):
+# rails (average, extremes), HV-MID (average, p-p) and what the loop's supplies carry
+proc xc::loop_window {w ta tb} {
+    set t [col $w time]; set hv [col $w v(hv)]; set mid [col $w v(mid)]
+    set out [dict create]
+    dict set out vhv [mean $t $hv $ta $tb]
+    dict set out vhv_max [top $t $hv $ta $tb]
+    dict set out vhv_min [bottom $t $hv $ta $tb]
+    dict set out vmid [mean $t $mid $ta $tb]
+    set d [sub $hv $mid]
+    dict set out dmid [mean $t $d $ta $tb]
+    dict set out rip_rails [expr {[top $t $d $ta $tb] - [bottom $t $d $ta $tb]}]
+    set i3 [mean $t [col $w i(vdd3)] $ta $tb]; set i1 [mean $t [col $w i(vdd1)] $ta $tb]
+    # ngspice's source current flows from + through the source: a supply delivering
+    # current into the circuit reads negative
+    dict set out i_supply [expr {-($i3 + $i1)}]
+    dict set out i_vdd1 [expr {-$i1}]
+    return $out
+}
+
 # The closed loop's figures between the k1-th and the k2-th rising edge of DRSTI after EN (whole
 # refresh cycles), and its start-up, from a run folder of hvgen_reg (wave.txt, deck.sp): the same
 # code on two runs, so that two forms of the loop compare on one window (the gate-level loop
@@ -167,22 +181,25 @@ proc xc::bench_hvgen_reg {dir} {
 proc xc::hvgen_window {dir k1 k2} {
     set deck [file join $dir deck.sp]
     set w [read_wave [file join $dir wave.txt]]
-    set t [col $w time]; set hv [col $w v(hv)]; set mid [col $w v(mid)]; set dr [col $w v(drsti)]
-    set en [pwl $deck VEN]
-    set k [lsearch -exact -real [lmap {a b} $en {set b}] 1.8]
-    set ten [expr {([lindex $en [expr {2*$k-2}]] + [lindex $en [expr {2*$k}]])/2.0}]
+    set t [col $w time]; set dr [col $w v(drsti)]
+    set ten [en_time $deck]
     set out [dict create]
-    set tc [crossing $t $hv 8.1 rise]
+    set tc [crossing $t [col $w v(hv)] 8.1 rise]
     if {$tc ne ""} { dict set out t_start [expr {$tc - $ten}] }
     set ra [crossing $t $dr 0.9 rise $k1 $ten]; set rb [crossing $t $dr 0.9 rise $k2 $ten]
     if {$ra eq "" || $rb eq ""} { error "$dir: no refresh $k1 and $k2 after EN" }
     dict set out t_a $ra
     dict set out t_b $rb
-    dict set out vhv [mean $t $hv $ra $rb]
-    dict set out vmid [mean $t $mid $ra $rb]
-    set d [sub $hv $mid]
-    dict set out rip_rails [expr {[top $t $d $ra $rb] - [bottom $t $d $ra $rb]}]
-    dict set out i_supply [expr {-([mean $t [col $w i(vdd3)] $ra $rb] + [mean $t [col $w i(vdd1)] $ra $rb])}]
-    dict set out i_vdd1 [expr {-[mean $t [col $w i(vdd1)] $ra $rb]}]
+    dict set out t_win [expr {$rb - $ra}]
+    return [dict merge $out [loop_window $w $ra $rb]]
+}
+# The d_cosim loop's figures on that window with the logic's own current added to i_supply:
+# ctrl_supply's i_logic from the same run and column (hvgen_reg's run folder <run>/hvgen_reg/<col>);
+# without it i_supply is left out. What the gate-level loop's reference is compared with
+# (tests/run_tests.tcl, tools/datasheet.tcl).
+proc xc::cosim_window {dir k1 k2} {
+    set out [hvgen_window $dir $k1 $k2]
+    set r [pv::read_results [file join [file dirname [file dirname $dir]] ctrl_supply [file tail $dir] result.txt]]
+    if {[dict exists $r i_logic]} { dict set out i_supply [expr {[dict get $out i_supply] + [dict get $r i_logic]}] } else { dict unset out i_supply }
     return $out
 }
