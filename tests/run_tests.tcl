@@ -218,45 +218,62 @@ check gate.not_measured_fails [expr {$rc != 0 && [regexp -line {^vx_nomeas .* n/
     && [regexp -line {^va_ok .* 1\s*$} $out] && [lsearch $fl {vx_nomeas tt_27}] >= 0 && [llength $fl] == 1
     && [regexp {1 limit failures; 0 runs without results} $out]}] "(exit $rc, fails.txt: $fl)\n$out"
 
-# ---- machine-wide slots: two runners of three jobs each, side by side, on two slots: never more
-# than two jobs at once, and the first runner's third job (queued first) starts before the
-# second runner's jobs
-set sd [file join $build slots_case]
-file delete -force $sd; file mkdir $sd
-set sl {}
-foreach r {a b} {
-    set jl {}
-    foreach i {1 2 3} {
-        set d [file join $sd run_$r$i]; file mkdir $d
-        set h [open [file join $d deck.sp] w]
-        puts $h "slot case\nV1 x 0 1\nR1 x 0 1k\n.control\nshell cp /proc/uptime t0.txt\nshell sleep 1\nshell cp /proc/uptime t1.txt\nop\n.endc\n.end"
+# ---- machine-wide slots: two runners of three jobs each, side by side, on two slots. Returns the
+# peak number of jobs at once, each job's start (its /proc/uptime), and the tickets left behind.
+# costs: a costs file (PV_COSTS) or "" for the project's own, where every job here costs the same.
+proc slots_case {name costs} {
+    global build root env
+    set sd [file join $build $name]
+    file delete -force $sd; file mkdir $sd
+    foreach r {a b} {
+        set jl {}
+        foreach i {1 2 3} {
+            set d [file join $sd run_$r$i]; file mkdir $d
+            set h [open [file join $d deck.sp] w]
+            puts $h "slot case\nV1 x 0 1\nR1 x 0 1k\n.control\nshell cp /proc/uptime t0.txt\nshell sleep 1\nshell cp /proc/uptime t1.txt\nop\n.endc\n.end"
+            close $h
+            lappend jl [list $r$i $d]
+        }
+        set h [open [file join $sd $r.tcl] w]
+        puts $h "source [list [file join $root tools pv.tcl]]\npv::run_jobs [list $jl]\nclose \[open [list [file join $sd $r.done]] w\]"
         close $h
-        lappend jl [list $r$i $d]
     }
-    set h [open [file join $sd $r.tcl] w]
-    puts $h "source [list [file join $root tools pv.tcl]]\npv::run_jobs [list $jl]\nclose \[open [list [file join $sd $r.done]] w\]"
-    close $h
+    set env(PV_SLOTDIR) [file join $sd q]; set env(PV_SLOTS) 2
+    if {$costs ne ""} { set env(PV_COSTS) $costs }
+    exec tclsh [file join $sd a.tcl] &
+    after 300
+    catch {exec tclsh [file join $sd b.tcl]}
+    while {![file exists [file join $sd a.done]]} { after 100 }
+    unset -nocomplain env(PV_SLOTDIR) env(PV_SLOTS) env(PV_COSTS)
+    set ev {}
+    foreach r {a b} { foreach i {1 2 3} {
+        set d [file join $sd run_$r$i]
+        if {[catch {set h [open [file join $d t0.txt]]; set t0 [lindex [read $h] 0]; close $h
+                    set h [open [file join $d t1.txt]]; set t1 [lindex [read $h] 0]; close $h}]} { continue }
+        lappend ev [list $t0 1 $r$i] [list $t1 -1 $r$i]
+    } }
+    set peak 0; set n 0
+    foreach e [lsort -real -index 0 $ev] { incr n [lindex $e 1]; set peak [expr {max($peak, $n)}] }
+    set start [dict create]
+    foreach e $ev { if {[lindex $e 1] == 1} { dict set start [lindex $e 2] [lindex $e 0] } }
+    return [list $peak $start [llength $ev] [glob -nocomplain -directory [file join $sd q] *]]
 }
-set env(PV_SLOTDIR) [file join $sd q]; set env(PV_SLOTS) 2
-set pa [exec tclsh [file join $sd a.tcl] &]
-after 300
-catch {exec tclsh [file join $sd b.tcl]}
-while {![file exists [file join $sd a.done]]} { after 100 }
-unset env(PV_SLOTDIR) env(PV_SLOTS)
-set ev {}
-foreach r {a b} { foreach i {1 2 3} {
-    set d [file join $sd run_$r$i]
-    if {[catch {set h [open [file join $d t0.txt]]; set t0 [lindex [read $h] 0]; close $h
-                set h [open [file join $d t1.txt]]; set t1 [lindex [read $h] 0]; close $h}]} { continue }
-    lappend ev [list $t0 1 $r$i] [list $t1 -1 $r$i]
-} }
-set peak 0; set n 0
-foreach e [lsort -real -index 0 $ev] { incr n [lindex $e 1]; set peak [expr {max($peak, $n)}] }
-set start [dict create]
-foreach e $ev { if {[lindex $e 1] == 1} { dict set start [lindex $e 2] [lindex $e 0] } }
-check "harness.machine_wide_slots (peak [set peak] of 2, first runner's third job first)" [expr {[llength $ev] == 12 && $peak == 2
-    && [dict get $start a3] < [dict get $start b1] && [dict get $start a3] < [dict get $start b2]
-    && ![llength [glob -nocomplain -directory [file join $sd q] *]]}] $ev
+# equal costs: never more than two jobs at once, and the first runner's third job (queued first)
+# starts before the second runner's jobs
+lassign [slots_case slots_case ""] peak start nev left
+check "harness.machine_wide_slots (peak [set peak] of 2, equal costs: first runner's third job first)" [expr {$nev == 12 && $peak == 2
+    && [dict get $start a3] < [dict get $start b1] && [dict get $start a3] < [dict get $start b2] && ![llength $left]}] $start
+# the second runner's jobs costlier (tests/cases/costs_slots.txt): queued later, they take the
+# two slots that free first, before the first runner's third job
+lassign [slots_case slots_case_cost [file join $cases costs_slots.txt]] peak start nev left
+check "harness.machine_wide_slots_costliest_first (peak [set peak] of 2, second runner costlier: its jobs before the first runner's third)" [expr {$nev == 12 && $peak == 2
+    && [dict get $start b1] < [dict get $start a3] && [dict get $start b2] < [dict get $start a3] && ![llength $left]}] $start
+# a costs file that does not parse is refused, not read as 'no costs'
+set h [open [file join $build costs_bad.tcl] w]
+puts $h "source [list [file join $root tools pv.tcl]]\nset env(PV_COSTS) [list [file join $cases costs_bad.txt]]\npv::job_cost /x"
+close $h
+set rc [catch {exec tclsh [file join $build costs_bad.tcl] 2>@1} out]
+check harness.costs_file_garbled_refused [expr {$rc && [string match "*want '<glob> <seconds>'*" $out]}] $out
 
 # ---- conditions: the spec's values that the harness uses
 set cond [pv::read_conditions [file join $root spec spec.txt]]
@@ -450,6 +467,12 @@ check xcheck.signed_rows_bounded_below [expr {![llength $onesided]}] $onesided
 check gate.measurement_vector_shadowing_a_node_refused [expr {[raises {pv::build_deck [file join $cases shadow_node.sp] [file join $build shadow] tt 27}]
     && ![raises {pv::build_deck [file join $cases run_good.sp] [file join $build shadow_ok] tt 27}]}]
 
+# bench tokens with an offset ({TSTEP+3u}): the token's number plus the offset; a token whose
+# value is not a number refuses one
+set t [pv::run_folder [file join $cases tokens.sp] [file join $build tokens] {TSTEP 52u}]
+check harness.token_offsets [string match "*pwl(0 0 52u 1 5.5e-05 2 5.15e-05 3 5.201e-05 4)*" $t] $t
+check harness.token_offset_on_a_word_refused [raises {pv::run_folder [file join $cases tokens.sp] [file join $build tokens] {TSTEP abc}}]
+
 # ---- pump netlist generator: the committed netlist is what the parameters make
 set gen [file join $build pump_core.spice]
 exec tclsh [file join $root pump gen_pump.tcl] -o $gen
@@ -462,48 +485,150 @@ check pump.generator_rejects_bad_param [raises {exec tclsh [file join $root pump
 check analysis.runs [expr {![catch {exec tclsh [file join $root analysis hand_analysis.tcl]} out]
     && [string match "*stages*" $out]}] [string range $out 0 300]
 
+# ---- steps: every part of the run from here on is a step, a shell command whose output goes to
+# build/tests/steps/<name>.out. CI prints each step's wall time and CPU time in its time table
+# (before the unmet list). A step's CPU time is that of its shell and of everything the shell
+# waited for (the utime, stime, cutime and cstime fields of /proc/<shell>/stat, read by the
+# shell itself when the command has ended): ngspice, Magic, netgen, KLayout and the rest are
+# all waited for by their parents. The harness's own part above is measured on this process.
+set clk_tck [exec getconf CLK_TCK]
+proc proc_cpu {stat {kids 1}} {
+    # /proc/<pid>/stat: the fields after the command name; 14-17 are utime stime cutime cstime
+    set f [split [string trim [string range $stat [string last ")" $stat]+2 end]]]
+    set t [expr {[lindex $f 11] + [lindex $f 12] + ($kids ? [lindex $f 13] + [lindex $f 14] : 0)}]
+    return [expr {$t / double($::clk_tck)}]
+}
+proc self_cpu {{kids 1}} { set h [open /proc/self/stat]; set s [read $h]; close $h; proc_cpu $s $kids }
+set steps [dict create]
+set stepdir [file join $build steps]
+file delete -force $stepdir
+file mkdir $stepdir
+set harness_cpu [self_cpu]
+set own0 [self_cpu 0]
+dict set steps harness [dict create t0 0 wall [expr {[clock seconds] - $t_run0}] cpu $harness_cpu what "harness unit tests, gates, conditions, unmet list, cross-check table (this process)"]
+proc step_start {name what cmd} {
+    set out [file join $::stepdir $name.out]; set rcf [file join $::stepdir $name.rc]; set stf [file join $::stepdir $name.stat]
+    file delete -force $out $rcf $stf
+    set pid [exec sh -c "{ $cmd ; } > [q $out] 2>&1; echo \$? > [q $rcf.tmp]; cat /proc/\$\$/stat > [q $stf]; mv [q $rcf.tmp] [q $rcf]" &]
+    dict set ::steps $name [dict create t0 [expr {[clock milliseconds]/1000.0 - $::t_run0}] what $what pid $pid]
+}
+# wait for a step; returns {rc output} (rc 0 when it exited 0). While waiting, one progress line
+# every 5 minutes: the running steps and the last progress line each has printed.
+set next_progress [expr {[clock seconds] + 300}]
+proc step_wait {name} {
+    set rcf [file join $::stepdir $name.rc]
+    set pid [dict get $::steps $name pid]
+    while {![file exists $rcf]} {
+        after 1000
+        # a step whose shell is gone (or a zombie) without its status has died: not a pass
+        if {![file exists $rcf] && ![alive $pid]} {
+            after 500
+            if {![file exists $rcf]} {
+                dict set ::steps $name wall [expr {[clock milliseconds]/1000.0 - $::t_run0 - [dict get $::steps $name t0]}]
+                dict set ::steps $name cpu 0.0
+                return [list 1 "step $name died without an exit status"]
+            }
+        }
+        if {[clock seconds] >= $::next_progress} {
+            set run {}
+            dict for {n d} $::steps {
+                if {[dict exists $d wall] || [file exists [file join $::stepdir $n.rc]]} continue
+                set last ""
+                catch {
+                    set h [open [file join $::stepdir $n.out]]; set t [read $h]; close $h
+                    foreach l [split $t \n] { if {[string match progress:* $l]} { set last [string range $l 10 end] } }
+                }
+                lappend run [expr {$last eq "" ? $n : "$n ($last)"}]
+            }
+            puts "progress at [expr {[clock seconds] - $::t_run0}] s: [llength $run] steps running: [join $run {; }]"
+            flush stdout
+            set ::next_progress [expr {[clock seconds] + 300}]
+        }
+    }
+    set t1 [expr {[clock milliseconds]/1000.0 - $::t_run0}]
+    set h [open $rcf]; set rc [string trim [read $h]]; close $h
+    set h [open [file join $::stepdir $name.stat]]; set st [read $h]; close $h
+    set h [open [file join $::stepdir $name.out]]; set out [string trimright [read $h]]; close $h
+    dict set ::steps $name wall [expr {$t1 - [dict get $::steps $name t0]}]
+    dict set ::steps $name cpu [proc_cpu $st]
+    # the runs' own progress lines are for a reader of a running run, not for the log
+    set out [join [lmap l [split $out \n] {expr {[string match progress:* $l] ? [continue] : $l}}] \n]
+    return [list [expr {$rc eq "0" ? 0 : 1}] $out]
+}
+# is the process running (not gone, not a zombie)?
+proc alive {pid} {
+    if {[catch {open /proc/$pid/stat} h]} { return 0 }
+    set st [read $h]; close $h
+    expr {[lindex [split [string trim [string range $st [string last ")" $st]+2 end]]] 0] ne "Z"}
+}
+proc step_sync {name what cmd} { step_start $name $what $cmd; step_wait $name }
+proc q {s} { return "'[string map {' '\\''} $s]'" }
 # ---- a sub-suite whose last line is "N passed, N failed" (digital, layout, driver)
-proc suite {name cmd} {
+proc suite {name} {
     global npass nfail
-    set t0 [clock seconds]
-    catch {exec {*}$cmd 2>@1} out
+    lassign [step_wait $name] rc out
     set last [lindex [split [string trim $out] \n] end]
     if {[regexp {^(\d+) passed, (\d+) failed$} $last -> p f]} {
         incr npass $p; incr nfail $f
         foreach l [split $out \n] { if {[string match FAIL* $l]} { puts "  $name: $l" } }
-        puts "$name: $last ([expr {[clock seconds]-$t0}] s)"
+        puts "$name: $last ([format %.0f [dict get $::steps $name wall]] s)"
     } else {
         check $name.ran 0 [string range $out end-2000 end]
     }
 }
-set jobs [pv::ncpu]
-# Machine-wide ngspice slots (tools/pv.tcl, pv::run_jobs): every run below, the suites' included,
-# shares them, so the closed loop's short form (the longest runs: three corners on two cores
-# leave one core idle for a whole run) can start before the suites and the other runs fill the
-# slots it leaves free, without ever putting more ngspice processes on the machine than cores.
+# Machine-wide job slots (tools/pv.tcl, pv::run_cmds): every run below shares them, the suites'
+# included (their ngspice runs, the layout flow's chains, the digital suite as one job), so the
+# machine never runs more jobs than it has cores, no core idles while work is queued, and the
+# costliest job waiting (tools/costs.txt) takes the next free slot: the closed loop's corners
+# and the layout that the extracted benches wait for start first, short runs fill the gaps.
 set env(PV_SLOTDIR) [file join $root build slots]
 file delete -force $env(PV_SLOTDIR)
 file mkdir $env(PV_SLOTDIR)
-set bg {}
-# a bench run started in the background (judged later by bench_wait)
+# a bench run (tools/run.tcl with a run tag of this test) as a step in the background
 proc bench_bg {tag args} {
     if {$tag ni $::ci_tags} { error "bench run tag $tag is not in ci_tags" }
     file delete -force [file join $::root build runs $tag]
-    set out [file join $::build bg_$tag.out]; set rcf [file join $::build bg_$tag.rc]
-    file delete -force $out $rcf
-    set cmd "tclsh [list [file join $::root tools run.tcl]] -tag $tag $args > [list $out] 2>&1; echo \$? > [list $rcf]"
-    exec sh -c $cmd &
-    dict set ::bg $tag [list $out $rcf [clock seconds]]
+    step_start $tag "tools/run.tcl -tag $tag $args" "tclsh [q [file join $::root tools run.tcl]] -tag $tag [join [lmap a $args {q $a}]]"
 }
-# (the closed loop's control logic is a d_cosim model: build it first, as the digital suite would)
+set rcnet [file join $root pump layout build pv_pump_core pv_pump_core_rc.spice]
+set rcf [file join $root pump layout build fault_core_half_c4 pv_pump_core_rc.spice]
 if {!$quick} {
-    if {[catch {exec make -C [file join $root digital] cosim 2>@1} out]} { check digital.cosim_model_built 0 [string range $out end-1500 end] }
+    # (the closed loop's control logic is a d_cosim model: built first, as the digital suite
+    # would, before the closed loop and the driver's benches start)
+    lassign [step_sync cosim "make -C digital cosim" "make -C [q [file join $root digital]] cosim"] rc out
+    if {$rc} { check digital.cosim_model_built 0 [string range $out end-1500 end] }
     # (with the gate-level logic's own current at the same corners: i_supply adds it)
     bench_bg short -form short -bench hvgen_reg,ctrl_supply
 }
-suite digital [list make -C [file join $root digital] test]
-suite layout [list tclsh [file join $root pump layout check.tcl] -jobs $jobs]
-suite driver [list tclsh [file join $root driver check.tcl]]
+step_start digital "make -C digital test (one slot)" "tclsh [q [file join $root tools slot.tcl]] [q [file join $root digital]] make test"
+step_start layout "pump/layout/check.tcl" "tclsh [q [file join $root pump layout check.tcl]] -jobs [pv::ncpu]"
+step_start driver "driver/check.tcl" "tclsh [q [file join $root driver check.tcl]]"
+if {!$quick} {
+    # the driver's benches run in its own suite; its pump-powered bench (15-35 min a corner) is
+    # not run in CI (its rows are on the unmet list). The pump's load line is held on the
+    # extracted layout at the rc form's corners (the table is held on the extracted pump); its
+    # schematic short form runs in 'make short', not here (README, "CI time").
+    # The fast benches (reference, comparator, threshold, divider: seconds a run) run at all
+    # 15 corners instead of the short form: a corner outside it can break them alone (the
+    # reference's start-up at fs -40 C left it 0.074 V/V line-sensitive, seen in the full form).
+    # (with the schematic load line at tt 27 C, which the hand analysis predicts)
+    bench_bg full_fast -form full -bench pump_load@tt_27,ref_cmp,reg_trip,div_droop
+    # planted fault: the divider's reset switch with its far side grounded (the divider before
+    # the VREF hold): at 125 C its channel leaks tens of pA from the tap, which pumps HV up by
+    # hundreds of V/s; the table must catch it through hv_drift
+    bench_bg div_fault -bench div_droop -corners tt_125 -def DIVHOLD=0
+}
+suite layout
+if {!$quick} {
+    # the extracted pump (the layout suite wrote its RC netlist), and the planted capacitor
+    # fault: one pump capacitor (C4) halved in area, drawn in the layout (pump/layout/check.tcl,
+    # fault_core_half_c4, extracted like the good core), at the slow, cold corner, where the
+    # pump's current has the least headroom
+    bench_bg short_rc -bench pump_load -form rc -extracted $rcnet
+    bench_bg short_rc_fault -bench pump_load -corners ss_-40 -extracted $rcf
+}
+suite digital
+suite driver
 
 # ---- benches against the table (short form), Monte Carlo, planted fault, extracted
 # The unmet list (spec/shortfalls.txt) names the (row, column, run) triples known to miss their
@@ -511,24 +636,17 @@ suite driver [list tclsh [file join $root driver check.tcl]]
 # for its run; a listed figure that now holds its limit fails the tests (the list must stay true).
 set triples [pv::unmet_triples $unmet]
 set ran_tags {}
+# a bench run as a step, waited for here, then judged
 proc bench {name want tag args} {
-    set t0 [clock seconds]
-    if {$tag ni $::ci_tags} { error "bench $name: run tag $tag is not in ci_tags" }
-    # a fresh run folder: nothing of an earlier run is read as this one's
-    file delete -force [file join $::root build runs $tag]
-    set rc [catch {exec tclsh [file join $::root tools run.tcl] -tag $tag {*}$args 2>@1} out]
-    return [bench_judge $name $want $tag $rc $out $t0]
+    bench_bg $tag {*}$args
+    return [bench_wait $name $want $tag]
 }
-# wait for a run started by bench_bg and judge it like bench
+# wait for a bench run started by bench_bg and judge it
 proc bench_wait {name want tag} {
-    lassign [dict get $::bg $tag] outf rcf t0
-    while {![file exists $rcf] || [file size $rcf] == 0} { after 2000 }
-    after 200
-    set h [open $rcf]; set rc [string trim [read $h]]; close $h
-    set h [open $outf]; set out [string trimright [read $h]]; close $h
-    return [bench_judge $name $want $tag [expr {$rc eq "0" ? 0 : 1}] $out $t0]
+    lassign [step_wait $tag] rc out
+    return [bench_judge $name $want $tag $rc $out [dict get $::steps $tag wall]]
 }
-proc bench_judge {name want tag rc out t0} {
+proc bench_judge {name want tag rc out secs} {
     puts $out
     lappend ::ran_tags $tag
     set failed [read_pairs [file join $::root build runs $tag fails.txt]]
@@ -549,7 +667,7 @@ proc bench_judge {name want tag rc out t0} {
     } else {
         set ok [expr {$rc != 0 && !$noresult}]
     }
-    check $name $ok "(exit $rc, want $want, outside limit or not measured and not listed: $unlisted; [expr {[clock seconds]-$t0}] s)"
+    check $name $ok "(exit $rc, want $want, outside limit or not measured and not listed: $unlisted; [format %.0f $secs] s)"
     return $out
 }
 # rows of a run that left their limit with a value (a planted fault must be caught by a
@@ -585,38 +703,21 @@ proc run_corners {tag bench} {
 }
 proc form_cols {form} { lsort [lmap c [dict get $pv::forms $form] {join $c _}] }
 if {!$quick} {
-    # the driver's benches run in its own suite above; its pump-powered bench (15-35 min a
-    # corner) is not run in CI (its rows are on the unmet list). The pump's load line is held
-    # on the extracted layout at the rc form's corners (the table is held on the extracted
-    # pump); its schematic short form runs in 'make short', not here, for CI time (README).
-    # The fast benches (reference, comparator, threshold, divider: seconds a run) run at all
-    # 15 corners instead of the short form: a corner outside it can break them alone (the
-    # reference's start-up at fs -40 C left it 0.074 V/V line-sensitive, seen in the full form).
     set nseeds [dict get $cond mc_seeds_ci]
-    # (the closed loop's short form started before the suites, in the background: judged below)
-    # (with the schematic load line at tt 27 C, which the hand analysis predicts)
-    bench benches.full_corners_fast_benches_hold_table pass full_fast -form full -bench pump_load@tt_27,ref_cmp,reg_trip,div_droop
-    set rcnet [file join $root pump layout build pv_pump_core pv_pump_core_rc.spice]
-    bench extracted.short_form_holds_table pass short_rc -bench pump_load -form rc -extracted $rcnet
-    # the brief's planted fault: one pump capacitor (C4) halved in area, drawn in the layout
-    # (pump/layout/check.tcl, fault_core_half_c4, extracted like the good core). The slow,
-    # cold corner is where the pump's current has the least headroom; the extracted pump
-    # there must leave the table: its output current at 9.0 V falls below our iout_90 row
-    # (twice the brief's 1 uA load).
-    set rcf [file join $root pump layout build fault_core_half_c4 pv_pump_core_rc.spice]
-    set out [bench fault.pump_cap_halved_caught fail short_rc_fault -bench pump_load -corners ss_-40 -extracted $rcf]
+    bench_wait benches.full_corners_fast_benches_hold_table pass full_fast
+    bench_wait extracted.short_form_holds_table pass short_rc
+    # the planted capacitor fault: the extracted pump must leave the table through its output
+    # current at 9.0 V, below our iout_90 row (twice the brief's 1 uA load)
+    set out [bench_wait fault.pump_cap_halved_caught fail short_rc_fault]
     set caught [caught_rows short_rc_fault]
     puts "planted capacitor fault: rows outside their limit: [expr {[llength $caught] ? $caught : "none"}]"
     check fault.pump_cap_halved_fails_iout [expr {"iout_90" in $caught}] "(rows outside their limit: $caught)"
-    # planted fault: the divider's reset switch with its far side grounded (the divider before
-    # the VREF hold): at 125 C its channel leaks tens of pA from the tap, which pumps HV up by
-    # hundreds of V/s; the table must catch it through hv_drift
-    bench fault.div_leak_caught fail div_fault -bench div_droop -corners tt_125 -def DIVHOLD=0
+    bench_wait fault.div_leak_caught fail div_fault
     set caught [caught_rows div_fault]
     check fault.div_leak_fails_hv_drift [expr {"hv_drift" in $caught}] "(rows outside their limit: $caught)"
 
-    # the closed loop's short form (started before the suites), then the Monte Carlo, whose
-    # rail row takes the loop's overshoot from it
+    # the closed loop's short form (started first), then the Monte Carlo, whose rail row takes
+    # the loop's overshoot from it
     bench_wait benches.short_form_holds_table pass short
     bench mc.short_fixed_seed_holds_table pass mc_tt_mm -bench reg_trip -mc $nseeds -mccorner tt_mm
 
@@ -674,7 +775,7 @@ if {!$quick} {
     # -remeasure, seconds); the delay bench is simulated again with its line changed.
     proc plant_fault {name tag row args} {
         file delete -force [file join $::root build runs $tag]
-        set rc [catch {exec tclsh [file join $::root tools run.tcl] -tag $tag -corners tt_27 {*}$args 2>@1} out]
+        lassign [step_sync $tag "planted measurement fault $name" "tclsh [q [file join $::root tools run.tcl]] -tag $tag -corners tt_27 [join [lmap a $args {q $a}]]"] rc out
         set f [read_pairs [file join $::root build runs $tag fails.txt]]
         set ok [expr {$rc != 0 && [list xc.$row tt_27] in $f && [list $row tt_27] ni $f && ![regexp {[1-9]\d* runs without results} $out]}]
         puts "planted measurement fault $name: failed: [expr {[llength $f] ? $f : "none"}]"
@@ -683,7 +784,7 @@ if {!$quick} {
     # the control: the measurement lines on the stored waveforms give the run's own figures, and
     # every cross-check passes
     file delete -force [file join $root build runs xc_remeasure]
-    set rc [catch {exec tclsh [file join $root tools run.tcl] -tag xc_remeasure -corners tt_27 -remeasure short -bench hvgen_reg 2>@1} out]
+    lassign [step_sync xc_remeasure "the closed loop's measurement lines on its stored waveforms" "tclsh [q [file join $root tools run.tcl]] -tag xc_remeasure -corners tt_27 -remeasure short -bench hvgen_reg"] rc out
     set a [pv::read_results [file join $root build runs xc_remeasure hvgen_reg tt_27 result.txt]]
     set b [pv::read_results [file join $root build runs short hvgen_reg tt_27 result.txt]]
     set diff {}
@@ -758,6 +859,29 @@ if {!$quick} {
         }
     }
     check harness.closed_loop_iload_in_deck_equals_spec $ok
+    # the closed loop's load step (IL: ILOAD to 0) and its end (tran) at each short-form column
+    # are the spec's @tstep for that column and 20 us later
+    set ts [dict create]
+    foreach x [dict get $cond tstep] { lassign [split $x =] c v; dict set ts $c [si $v] }
+    set bad {}
+    foreach cn [form_cols short] {
+        set want [expr {[dict exists $ts $cn] ? [dict get $ts $cn] : [dict get $ts *]}]
+        set dk [file join $root build runs short hvgen_reg $cn deck.sp]
+        set got ""; set end ""
+        if {[file exists $dk]} {
+            set h [open $dk]; set t [read $h]; close $h
+            if {[regexp -line {^IL\s+hv\s+0\s+pwl\(([^)]*)\)} $t -> pts]} {
+                set prev ""
+                foreach {a b} [regexp -all -inline {\S+} $pts] {
+                    if {$prev ne "" && [si $prev] == [dict get $cond iload] && [si $b] == 0} { set got [si $pt]; break }
+                    set prev $b; set pt $a
+                }
+            }
+            regexp -line {^tran\s+\S+\s+(\S+)} $t -> end
+        }
+        if {$got eq "" || abs($got - $want) > 1e-12 || $end eq "" || abs([si $end] - $want - 20e-6) > 1e-12} { lappend bad "$cn: step $got, end $end, spec $want" }
+    }
+    check harness.closed_loop_step_start_equals_spec [expr {![llength $bad]}] $bad
 
     # ---- the tolerances catch real errors: at every comparison made in the runs above, the
     # figure doubled and the figure with its sign flipped fail the cross-check, unless the figure
@@ -838,18 +962,25 @@ if {!$quick} {
     check "ci.every_row_measured_or_listed ([llength $spec] rows at [llength [form_cols short]] corners)" [expr {![llength $missing]}] $missing
 }
 
-# ---- CI's own time: the brief's limit (60 minutes) on a two-core machine. On two cores the list
-# names it ('ci <limit>') exactly when this run took longer; on more cores it is only printed.
-set tci [expr {[clock seconds] - $t_run0}]
-set cie [lmap x $unmet {expr {[lindex [dict get $x where] 0] eq "ci" ? $x : [continue]}}]
-set ncores [pv::ncpu]
-puts "test run time: $tci s on $ncores cores"
-if {!$quick && $ncores <= 2} {
-    set lim 3600
-    foreach x $cie { set lim [lindex [dict get $x where] 1] }
-    check "ci.time_within_limit_or_listed ($tci s, limit $lim s)" [expr {($tci > $lim) == ([llength $cie] > 0)}] \
-        [expr {[llength $cie] ? "listed, but this run took $tci s" : "over the limit and not on the unmet list"}]
+# ---- the time table: each step's wall time (from its start, seconds into the run) and CPU time,
+# and the whole run's. CI's time is a figure measured on a two-core machine (README, "CI time"),
+# not a gate: a run's seconds depend on the machine and its load.
+set twall [expr {[clock seconds] - $t_run0}]
+set own [expr {[self_cpu 0] - $own0}]
+dict set steps "test runner" [dict create t0 0 wall $twall cpu [expr {max(0.0, $own)}] what "this process after the harness: reading results, cross-checks, judging"]
+set tcpu 0.0
+puts ""
+puts "time table ([pv::ncpu] cores; wall and CPU seconds; a step's CPU counts every process it waited for):"
+puts [format "  %-16s %7s %7s %8s  %s" step start wall cpu what]
+foreach name [lsort -command {apply {{a b} {
+        set x [dict get $::steps $a t0]; set y [dict get $::steps $b t0]
+        expr {$x < $y ? -1 : $x > $y ? 1 : 0}}}} [dict keys $steps]] {
+    set d [dict get $steps $name]
+    if {![dict exists $d wall]} { puts [format "  %-16s %7.0f %7s %8s  %s (not waited for)" $name [dict get $d t0] - - [dict get $d what]]; continue }
+    set tcpu [expr {$tcpu + [dict get $d cpu]}]
+    puts [format "  %-16s %7.0f %7.0f %8.0f  %s" $name [dict get $d t0] [dict get $d wall] [dict get $d cpu] [dict get $d what]]
 }
+puts [format "  %-16s %7s %7d %8.0f  (CPU over wall: %.2f of %d cores busy)" total "" $twall $tcpu [expr {$tcpu/max(1,$twall)}] [pv::ncpu]]
 
 # ---- the unmet list, in full, just before the count
 puts ""

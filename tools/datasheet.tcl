@@ -254,9 +254,22 @@ foreach form {full short typ} {
         set rr [pv::read_results $r]
         set t0 [expr {[dict exists $rr t_ref2] ? [dict get $rr t_ref2]*1e6 : 30}]
         set t1 [expr {[dict exists $rr t_win] ? $t0 + [dict get $rr t_win]*1e6 : 40}]
-        plot [file join $opt(-out) regulation.png] "HV and MID, start-up (EN at 10 us) and regulation (tt, 27 C, 1 uA, 2 pF)" $w {2 3} {HV MID} "0:69"
+        # the load and line steps start at the run's TSTEP (its deck's IL: the load's fall to 0)
+        set ts 69.0
+        set dk [file join [file dirname $w] deck.sp]
+        if {[file exists $dk]} {
+            set h [open $dk]; set d [read $h]; close $h
+            if {[regexp -line {^IL\s+hv\s+0\s+pwl\(([^)]*)\)} $d -> pts]} {
+                set prev ""
+                foreach {a b} [regexp -all -inline {\S+} $pts] {
+                    if {$prev ne "" && [pv::si $prev] > 0 && [pv::si $b] == 0} { set ts [expr {[pv::si $pa]*1e6}]; break }
+                    set prev $b; set pa $a
+                }
+            }
+        }
+        plot [file join $opt(-out) regulation.png] "HV and MID, start-up (EN at 10 us) and regulation (tt, 27 C, 1 uA, 2 pF)" $w {2 3} {HV MID} [format "0:%g" $ts]
         plot [file join $opt(-out) ripple.png] "Ripple between the rails: HV-MID over the measured refresh cycle (tt, 27 C)" $w {(\$2-\$3)} {HV-MID} [format %.2f:%.2f $t0 $t1]
-        plot [file join $opt(-out) steps.png] "Load steps 1-0-10-1 uA (69, 72, 76 us), VDD3V3 +-10 % (81.5, 85.5 us), tt 27 C" $w {2 3} {HV MID} "67:89"
+        plot [file join $opt(-out) steps.png] [format "Load steps 1-0-10-1 uA (%g, %g, %g us), VDD3V3 +-10 %% (%g, %g us), tt 27 C" $ts [expr {$ts+3}] [expr {$ts+7}] [expr {$ts+12.5}] [expr {$ts+16.5}]] $w {2 3} {HV MID} [format "%g:%g" [expr {$ts-2}] [expr {$ts+20}]]
         foreach k {reg ripple step} { dict set plots $k 1 }
     }
 }

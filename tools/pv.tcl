@@ -433,6 +433,20 @@ proc pv::run_folder {benchfile rundir defs} {
     set h [open [file join $rundir .spiceinit] a]; puts $h "set num_threads=1"; close $h
     set f [open $benchfile]; set btxt [read $f]; close $f
     set btxt [string map [list {{ROOT}} $root] $btxt]
+    # a token with an offset, {NAME+3u} or {NAME-0.5u}, is the token's number plus the offset
+    # (the closed loop's step times after its per-corner start, {TSTEP}); a token whose value
+    # is not a number cannot take one
+    set out ""
+    set i 0
+    foreach {m k sg off} [regexp -all -inline -indices {\{([A-Z][A-Z0-9_]*)([+-])([0-9.]+[a-z]*)\}} $btxt] {
+        set name [string range $btxt {*}$k]
+        set base [expr {[dict exists $defs $name] ? [si [dict get $defs $name]] : ""}]
+        set o [si [string range $btxt {*}$off]]
+        if {$base eq "" || $o eq ""} { error "$benchfile: token [string range $btxt {*}$m]: {$name} is not a number here" }
+        append out [string range $btxt $i [expr {[lindex $m 0]-1}]] [format %.10g [expr {[string range $btxt {*}$sg] eq "+" ? $base + $o : $base - $o}]]
+        set i [expr {[lindex $m 1]+1}]
+    }
+    set btxt "$out[string range $btxt $i end]"
     foreach {k v} $defs { set btxt [string map [list "{$k}" $v] $btxt] }
     return $btxt
 }
@@ -466,13 +480,14 @@ proc pv::build_deck {benchfile rundir corner temp {seed 1} {defs {}}} {
     }
     set stress [stress_control $devs]
     set btxt [string map [list "*@stress" $stress] $btxt]
-    # A large circuit (the gate-level logic: 1900 MOSFETs, each with three internal body nodes of
-    # the kit's 1.8 V models) saves only what its control block reads: every v(..) and i(..) its
-    # measurement, waveform and stress lines name. With all 6000 vectors kept, each control line's
-    # vector lookup scanned them all (the stress lines of ctrl_supply took 6.5 min, 50 s with
-    # this) and the closed loop's 1.2 M time points would not fit in memory. The solution is the
-    # same: saving selects what is stored, not how it is computed.
-    if {[llength $devs] > 1000} {
+    # A deck that does not choose its own saved vectors (no 'save' line in its control block)
+    # saves only what its control block reads: every v(..) and i(..) its measurement, waveform
+    # and stress lines name. With every vector kept, the gate-level logic (1900 MOSFETs, each
+    # with three internal body nodes of the kit's 1.8 V models: 6000 vectors) made each control
+    # line's vector lookup scan them all (the stress lines of ctrl_supply took 6.5 min, 50 s
+    # with this), and the closed loop stored 1.5 GB of waveforms at 45 us of its 89 us and
+    # took 5 % longer. Saving selects what is stored, not how it is computed.
+    if {![llength [lsearch -all -regexp [control_lines $btxt] {^\s*save\s}]]} {
         set want {}
         foreach {v} [regexp -all -inline -nocase {\m[vi]\([^()]+\)} [join [control_lines $btxt] \n]] {
             dict set want [string tolower $v] 1
@@ -498,12 +513,15 @@ proc pv::build_deck {benchfile rundir corner temp {seed 1} {defs {}}} {
     # method=gear: the default trapezoidal rule rings on floating series-PMOS nodes of
     # the NOR3 gates (+-2 V spikes, a false stress violation at tt/125 and fs/27);
     # gear damps that numerical ringing.
+    # klu: ngspice's KLU sparse solver for every deck. The same answers to four digits (the
+    # extracted load line at tt 27 C: i_out_90 4.876 uA either way) in less time: the
+    # RC-extracted pump 42 % less CPU, the closed loop about 10 %, the gate-level logic half.
     # corner mc_mm: process and mismatch Monte Carlo (the kit's mc section draws process
     # only; its mismatch switch is turned on after it)
     set libsec [expr {$corner eq "mc_mm" ? "mc" : $corner}]
     set deck "$title\n.lib $lib $libsec\n"
     if {$corner eq "mc_mm"} { append deck ".param MC_MM_SWITCH=1\n" }
-    append deck ".temp $temp\n.option scale=1u seed=$seed rshunt=1e13 method=gear\n"
+    append deck ".temp $temp\n.option scale=1u seed=$seed rshunt=1e13 method=gear klu\n"
     append deck [join [lrange $lines 1 end] \n]
     set g [open [file join $rundir deck.sp] w]; puts $g $deck; close $g
     file delete -force [file join $rundir result.txt] [file join $rundir stress.txt]
@@ -535,13 +553,44 @@ proc pv::ncpu {} {
     if {![catch {exec nproc} n]} { return $n }
     return 2
 }
+# A SPICE number with its scale suffix as a plain number (89u -> 8.9e-05); "" when it is none.
+proc pv::si {v} {
+    if {[regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf]?)[a-z]*$} $v -> m u]} {
+        if {![string is double -strict $m]} { return "" }
+        return [expr {$m * [dict get {"" 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} [string tolower $u]]}]
+    }
+    return ""
+}
+# The expected cost of a job in seconds of one core: the first glob of tools/costs.txt (or of
+# the file PV_COSTS names) that matches the job's folder (its absolute path); 10 s when none
+# does. The slots serve the costliest waiting job first, so that the longest runs start first
+# and never wait behind short ones. A line that does not parse is an error.
+proc pv::job_cost {dir} {
+    variable root; variable costs
+    if {![info exists costs]} {
+        set f [expr {[info exists ::env(PV_COSTS)] ? $::env(PV_COSTS) : [file join $root tools costs.txt]}]
+        set h [open $f]; set t [read $h]; close $h
+        set c {}
+        set n 0
+        foreach l [split $t \n] {
+            incr n
+            if {[regexp {^\s*(#|$)} $l]} continue
+            if {[llength $l] != 2 || ![string is double -strict [lindex $l 1]] || [lindex $l 1] < 0} { error "$f:$n: want '<glob> <seconds>', not '$l'" }
+            lappend c {*}$l
+        }
+        set costs $c
+    }
+    foreach {g s} $costs { if {[string match $g $dir]} { return $s } }
+    return 10
+}
 # Machine-wide job slots, shared by every runner that sees the same PV_SLOTDIR (the test
-# runner sets it, so that runs started side by side never put more ngspice processes on the
-# machine than PV_SLOTS, default ncpu): a job takes a slot by creating slot<i> there (atomic,
-# O_EXCL) and gives it back by deleting it. Jobs wait their turn in the order they were queued,
-# over all runners (ticket files q.<microseconds>.<pid>.<n>): the closed loop's last corner,
-# queued first, gets the first slot that frees, not a later runner's job. Slots and tickets of a
-# process that is gone are cleared. Without PV_SLOTDIR each runner has its own ncpu slots.
+# runner sets it, so that runs started side by side never put more jobs on the machine than
+# PV_SLOTS, default ncpu): a job takes a slot by creating slot<i> there (atomic, O_EXCL) and
+# gives it back by deleting it. Waiting jobs hold tickets, q.<rank>.<microseconds>.<pid>.<n>,
+# whose names sort by cost, the costliest first (rank = 999999999 - cost), then in the order
+# they were queued over all runners: the first slot that frees goes to the costliest job
+# waiting, and among equal costs to the first queued. Slots and tickets of a process that is
+# gone are cleared. Without PV_SLOTDIR each runner has its own ncpu slots.
 proc pv::slotdir {} { expr {[info exists ::env(PV_SLOTDIR)] ? $::env(PV_SLOTDIR) : ""} }
 proc pv::nslots {} {
     if {[info exists ::env(PV_SLOTS)]} { return $::env(PV_SLOTS) }
@@ -552,14 +601,15 @@ proc pv::_alive {f} {
     if {[catch {set h [open $f]; set p [string trim [read $h]]; close $h}]} { return 1 }
     expr {$p eq "" || [file exists /proc/$p]}
 }
-proc pv::ticket {} {
+proc pv::ticket {{cost 10}} {
     variable nticket
     if {![info exists nticket]} { set nticket 0 }
-    set f [file join [slotdir] [format "q.%020d.%08d.%06d" [clock microseconds] [pid] [incr nticket]]]
+    set rank [expr {999999999 - min(999999999, max(0, int($cost)))}]
+    set f [file join [slotdir] [format "q.%09d.%020d.%08d.%06d" $rank [clock microseconds] [pid] [incr nticket]]]
     set h [open $f w]; puts $h [pid]; close $h
     return $f
 }
-# a slot for the ticket if it is the oldest waiting and a slot is free: the slot's file, else ""
+# a slot for the ticket if it is the first waiting and a slot is free: the slot's file, else ""
 proc pv::slot_take {ticket} {
     set d [slotdir]
     foreach q [lsort [glob -nocomplain -directory $d q.*]] {
@@ -574,44 +624,53 @@ proc pv::slot_take {ticket} {
     }
     return ""
 }
-# jobs: list of {key rundir}; runs ngspice -b deck.sp in each, at most ncpu at once (and, with
-# PV_SLOTDIR, only in a machine-wide slot).
-proc pv::run_jobs {jobs} {
-    variable pending $jobs
+# cmds: list of {key dir command}: runs each shell command in its folder, at most ncpu at once
+# (with PV_SLOTDIR, only in a machine-wide slot), the costliest first (pv::job_cost of its
+# folder; equal costs in the order given). Returns key -> {rc 0|1 secs s out text}. progress,
+# when given, is called with the done count and the running keys and folders once a minute
+# while jobs run, to print one line.
+proc pv::run_cmds {cmds {progress ""}} {
+    variable pending
     variable running 0
     variable done [dict create]
     variable tickets {}
+    variable live [dict create]
     set max [ncpu]
+    set pending [lsort -decreasing -real -index 3 [lmap c $cmds {list {*}[lrange $c 0 2] [job_cost [lindex $c 1]]}]]
     if {[slotdir] ne ""} {
         file mkdir [slotdir]
-        foreach j $jobs { lappend tickets [ticket] }
+        foreach c $pending { lappend tickets [ticket [lindex $c 3]] }
     }
     proc ::pv::_start {slot} {
-        variable pending; variable running
-        lassign [lindex $pending 0] key dir
+        variable pending; variable running; variable live
+        lassign [lindex $pending 0] key dir cmd
         set pending [lrange $pending 1 end]
         set t0 [clock milliseconds]
-        # the shell waits for ngspice and then prints its exit status: the pipe reaches
-        # end-of-file only when the run has ended. (With 'exec ngspice > log.txt' the pipe
-        # closed at once, and the blocking close in _done waited for that one run while the
-        # free slots stayed empty: the jobs ran nearly one after the other.)
-        set ch [open "|sh -c {cd '$dir' && OMP_NUM_THREADS=1 ngspice -b deck.sp > log.txt 2>&1; echo rc=\$?}" r]
+        # the shell waits for the command and then prints its exit status: the pipe reaches
+        # end-of-file only when the command has ended (with 'exec cmd > log' the pipe closed
+        # at once, and the blocking close waited for that one run while free slots stayed empty)
+        set ch [open |[list sh -c "cd '$dir' && { $cmd ; } 2>&1; echo rc=\$?"] r]
         fconfigure $ch -blocking 0
         incr running
+        dict set live $key $dir
         fileevent $ch readable [list ::pv::_done $ch $key $t0 "" $slot]
     }
     proc ::pv::_done {ch key t0 acc slot} {
-        variable running; variable done
+        variable running; variable done; variable live
         append acc [read $ch]
         if {![eof $ch]} { fileevent $ch readable [list ::pv::_done $ch $key $t0 $acc $slot]; return }
         fconfigure $ch -blocking 1
         # failed: the pipe failed, or the shell printed no status or a non-zero one
-        set rc [expr {[catch {close $ch}] || ![regexp {rc=(\d+)} $acc -> n] || $n != 0}]
+        set rc [expr {[catch {close $ch}] || ![regexp {rc=(\d+)\s*$} $acc -> n] || $n != 0}]
+        regsub {rc=\d+\s*$} $acc "" acc
         incr running -1
+        dict unset live $key
         if {$slot ne ""} { file delete -force $slot }
-        dict set done $key [dict create rc $rc secs [expr {([clock milliseconds]-$t0)/1000.0}]]
+        dict set done $key [dict create rc $rc secs [expr {([clock milliseconds]-$t0)/1000.0}] out $acc]
         set ::pv::tick 1
     }
+    set nextp [expr {[clock seconds] + 60}]
+    set total [llength $pending]
     while {[llength $pending] || $running} {
         while {[llength $pending] && $running < $max} {
             if {[slotdir] eq ""} { _start ""; continue }
@@ -620,12 +679,48 @@ proc pv::run_jobs {jobs} {
             set tickets [lrange $tickets 1 end]
             _start $slot
         }
-        # waiting for a machine-wide slot: look again in a second
-        if {[llength $pending] && $running < $max} { set aid [after 1000 {set ::pv::tick 1}] }
+        # waiting for a slot or a job: look again in a second
+        set aid [after 1000 {set ::pv::tick 1}]
         vwait ::pv::tick
-        if {[info exists aid]} { after cancel $aid; unset aid }
+        after cancel $aid
+        if {$progress ne "" && [clock seconds] >= $nextp && $running} {
+            {*}$progress [dict size $done] $total $live
+            set nextp [expr {[clock seconds] + 60}]
+        }
     }
     return $done
+}
+# The simulated time an ngspice run has reached (the last 'Reference value' of its log.txt)
+# and the end of its transient (its deck's tran line): {reached tstop}, either "" when unknown.
+proc pv::sim_reached {dir} {
+    set reached ""; set tstop ""
+    if {![catch {open [file join $dir log.txt]} h]} {
+        seek $h 0 end
+        seek $h [expr {max(0, [tell $h] - 600)}]
+        set t [read $h]; close $h
+        foreach l [split [string map [list \r \n] $t] \n] { if {[regexp {Reference value\s*:\s*(\S+)} $l -> v]} { set reached $v } }
+    }
+    if {![catch {open [file join $dir deck.sp]} h]} {
+        set t [read $h]; close $h
+        if {[regexp -line -nocase {^\s*tran\s+\S+\s+(\S+)} $t -> ts]} { set tstop [si $ts] }
+    }
+    return [list $reached $tstop]
+}
+# One progress line of ngspice runs: runs done of the total, and each running one's simulated
+# time against its transient's end.
+proc pv::sim_progress {ndone total live} {
+    set parts {}
+    dict for {key dir} $live {
+        lassign [sim_reached $dir] r ts
+        lappend parts [expr {$r ne "" && $ts ne "" ? [format "%s %.1f of %.4g us" $key [expr {$r*1e6}] [expr {$ts*1e6}]] : "$key"}]
+    }
+    puts "progress: $ndone of $total runs done; running: [join $parts {, }]"
+    flush stdout
+}
+# jobs: list of {key rundir}; runs ngspice -b deck.sp in each (pv::run_cmds), printing a
+# progress line a minute; returns key -> {rc secs}.
+proc pv::run_jobs {jobs} {
+    pv::run_cmds [lmap j $jobs {list {*}$j "OMP_NUM_THREADS=1 ngspice -b deck.sp > log.txt 2>&1"}] pv::sim_progress
 }
 
 # Did the run in dir (ngspice exit: rc from run_jobs, 0 = clean) produce a measurement?

@@ -14,7 +14,9 @@
 #   -extracted  replaces the schematic pv_pump_core by the RC-extracted layout netlist
 #          (pump/layout/build/pv_pump_core/pv_pump_core_rc.spice); the other subckts stay.
 #   -def   sets a bench substitution token {NAME} (overrides the defaults below; planted
-#          faults in a bench's instruments or wiring, e.g. -def DIVHOLD=0).
+#          faults in a bench's instruments or wiring, e.g. -def DIVHOLD=0). A bench may write a
+#          numeric token with an offset, {TSTEP+3u}. TSTEP (the closed loop's step start) comes
+#          from the spec's @tstep for each column, TSTOP is TSTEP + 20u, unless -def sets them.
 #   -bench name@col+col  runs that bench at those columns of the form only
 #   -corners  runs only the listed columns (e.g. ss_27,tt_27) instead of a form; the run
 #          folder's tag is 'corners' unless -tag is given.
@@ -109,7 +111,7 @@ if {$opt(-extracted) ne ""} {
 }
 # substitutions the benches may use
 set defs [list PHI1 $phi1 STAGES $P(stages) PUMPNET $pumpnet VSTEPHI 1.24 VSTEPLO 1.14 VSTEPMID 1.19 \
-    ILOAD [dict get $pv::conditions iload] DIVHOLD vref XCHECK 1 TSTOP 89u]
+    ILOAD [dict get $pv::conditions iload] DIVHOLD vref XCHECK 1]
 # the control logic of the closed loop (-ctrl) and the kit's standard-cell library (gate level)
 set sclib [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 lappend defs SCLIB $sclib CTRL [expr {$opt(-ctrl) eq "gl"
@@ -123,10 +125,29 @@ if {![regexp -line {^XCT TAP HV pv_cap_ser side=(\S+)} $hvnet -> divct]
     puts stderr "hvgen/hvgen.spice: pv_div's XCT/XCB lines not found"; exit 2
 }
 lappend defs DIVCT $divct DIVCB $divcb
+set udefs {}
 foreach d $opt(-def) {
     if {![regexp {^(\w+)=(.*)$} $d -> k v]} { puts stderr "bad -def $d (want NAME=value)"; exit 2 }
     dict set defs $k $v
+    lappend udefs $k
     puts "planted: {$k} = $v"
+}
+# The closed loop's load and line steps start at {TSTEP}, after the 4th refresh after EN at that
+# column (its cross-check's second refresh cycle), and the run ends 20 us later ({TSTOP}: 12 us
+# of load steps, 8 us of supply steps). The spec's condition @tstep gives the start for each
+# column ('column=time'), '*' for every other column. A start set before the 4th refresh is not
+# silent: the steady-state rows are then not measured (n/m), a failure.
+set tsteps [dict create]
+foreach x [dict get $pv::conditions tstep] {
+    if {![regexp {^([^=]+)=(\S+)$} $x -> c v] || [pv::si $v] eq ""} { puts stderr "spec: @tstep: bad item '$x' (want column=time)"; exit 2 }
+    dict set tsteps $c $v
+}
+if {![dict exists $tsteps *]} { puts stderr "spec: @tstep has no default ('*=time')"; exit 2 }
+proc job_defs {cn} {
+    set d $::defs
+    if {"TSTEP" ni $::udefs} { dict set d TSTEP [expr {[dict exists $::tsteps $cn] ? [dict get $::tsteps $cn] : [dict get $::tsteps *]}] }
+    if {"TSTOP" ni $::udefs} { dict set d TSTOP [format %.10g [expr {[pv::si [dict get $d TSTEP]] + 20e-6}]] }
+    return $d
 }
 
 # benches to run: those the spec names (or the -bench list)
@@ -186,9 +207,9 @@ foreach b $benches {
             if {![file exists [file join $src meas.raw]]} {
                 puts stderr "-remeasure $opt(-remeasure): no waveforms $src/meas.raw (run the bench at $cn with tag $opt(-remeasure) first)"; exit 2
             }
-            pv::build_remeasure_deck [bench_file $b] $dir [file join $src meas.raw] $defs
+            pv::build_remeasure_deck [bench_file $b] $dir [file join $src meas.raw] [job_defs $cn]
         } else {
-            pv::build_deck [bench_file $b] $dir $corner $temp $seed $defs
+            pv::build_deck [bench_file $b] $dir $corner $temp $seed [job_defs $cn]
         }
         if {[llength $plants]} {
             set f [open [file join $dir deck.sp]]; set txt [read $f]; close $f

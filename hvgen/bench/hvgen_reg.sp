@@ -7,7 +7,7 @@
 *              comparator's bias settle (within 0.5 mV by 6.2 us at every corner) before EN
 *              releases the divider's tap, whose zero includes the comparator's input charge
 *              at that instant (README, power-up)
-*  10 - 69     EN at 10 us: start-up into 2 pF and 1 uA, then regulation. The control refreshes
+*  10 - TS     EN at 10 us: start-up into 2 pF and 1 uA, then regulation. The control refreshes
 *              the divider every 261 clocks (2^8 of regulation, 1 guard, 2 of reset, 2 of
 *              blanking; 7.3-14 us over the corners), and the loop's figures repeat with that
 *              period: a window that is not a whole number of refresh cycles aliases (an 8 us
@@ -19,23 +19,26 @@
 *              within about 13 us); the cross-check (hvgen/bench/xcheck.tcl) measures them
 *              again over two whole cycles (2nd to 4th refresh), which also shows they have
 *              settled. The 4th refresh comes by 66.5 us at the slowest clock (18.6 MHz, ss 125 C).
-*              A window that does not end before the load step is not measured (n/m).
-*  69 - 81     load released (1 -> 0 uA at 69 us), 10 uA overload (72-76 us), back to 1 uA
-*  81 - 89     VDD3V3 +10 % (81.5-85 us) and -10 % (85.5-89 us)
+*              TS, the token {TSTEP}, is set by tools/run.tcl for each corner from the spec's
+*              condition @tstep: after the 4th refresh at that corner (69 us at a corner it does
+*              not name). A window that does not end before the load step is not measured (n/m).
+*  TS - TS+12  load released (1 -> 0 uA at TS), 10 uA overload (TS+3 to TS+7 us), back to 1 uA
+*  TS+12 - +20 VDD3V3 +10 % (TS+12.5 to TS+16 us) and -10 % (TS+16.5 to TS+20 us); the run ends
+*              at TS+20 us ({TSTOP})
 * HV loaded by 2 pF (kit MIM) and {ILOAD}; pv_ctrl (digital/pv_ctrl.v, through Verilator or as
 * its gate-level netlist) closes the loop: ring clock in, comparator in, phase requests out.
 * Waveforms: wave.txt (the cross-check's input) and meas.raw (the vectors every measurement line
 * uses: tools/run.tcl -remeasure runs the measurement lines again on them, with planted faults).
 .include {PUMPNET}
 .include {ROOT}/hvgen/hvgen.spice
-VDD3 vdd3 0 pwl(0 0 100n 3.3 81u 3.3 81.5u 3.63 85u 3.63 85.5u 2.97)
+VDD3 vdd3 0 pwl(0 0 100n 3.3 {TSTEP+12u} 3.3 {TSTEP+12.5u} 3.63 {TSTEP+16u} 3.63 {TSTEP+16.5u} 2.97)
 VDD1 vdd1 0 pwl(0 0 100n 1.8)
 VEN  en 0 pwl(0 0 10u 0 10.01u 1.8)
 VRST rst_n 0 pwl(0 1.8 150n 1.8 160n 0 200n 0 210n 1.8)
 X1   vdd3 vdd1 0 en hv mid cko cmpo ph1i ph2i drsti peakvolt_hvgen
 * 2 pF load on HV: pv_cap_ser side 44.72 um (1 fF/um^2)
 XCL  hv 0 pv_cap_ser side=44.72
-IL   hv 0 pwl(0 0 10u 0 10.1u {ILOAD} 69u {ILOAD} 69.01u 0 72u 0 72.01u 10u 76u 10u 76.01u {ILOAD})
+IL   hv 0 pwl(0 0 10u 0 10.1u {ILOAD} {TSTEP} {ILOAD} {TSTEP+10n} 0 {TSTEP+3u} 0 {TSTEP+3.01u} 10u {TSTEP+7u} 10u {TSTEP+7.01u} {ILOAD})
 * ---- control logic: the CTRL token on the line below this comment is set by tools/run.tcl -ctrl:
 *   cosim (default)  pv_ctrl in d_cosim (the 'ctrl' model, then ctrl_bridge.inc), bridged at
 *                    1.8 V logic levels: zero delay, zero current; run.tcl adds the logic's
@@ -44,8 +47,16 @@ IL   hv 0 pwl(0 0 10u 0 10.1u {ILOAD} 69u {ILOAD} 69.01u 0 72u 0 72.01u 10u 76u 
 *                    vdd1 (ctrl_gl.inc): i_supply is then the true sum of VDD3V3 and VDD1V8
 {CTRL}
 .control
-* TSTOP is 89u (tools/run.tcl); the gate-level loop's reference at tt (tools/glref.tcl) may stop
-* after the first refresh cycle (-def TSTOP=32u): the figures after it are then not measured
+* The d_cosim devices make ngspice lower the transient's trtol from 7 to 1 for the whole circuit;
+* xtrtol sets it instead. At 4, tt 27 C (tools/run.tcl -corners tt_27), the loop took about 37 %
+* less CPU and its figures stayed within their cross-check tolerances of trtol 1 (vhv +0.5 mV, vmid
+* +0.8 mV, rip_rails 34.3 against 34.6 mV, t_start +0.19 %, i_supply -1.2 %, vhv_peak +0.6 mV,
+* hv_min_line -3.7 mV), all but hv_max_0u (+36 mV; 11 mV at xtrtol 2): the overshoot after the
+* load's release depends on where in a burst the release falls, which any change of the step
+* times moves as well (README, "CI time").
+set xtrtol=4
+* TSTOP is TSTEP + 20u (tools/run.tcl); the gate-level loop's reference at tt (tools/glref.tcl)
+* may stop after the first refresh cycle (-def TSTOP=32u): the figures after it are then not measured
 tran 5n {TSTOP}
 set wr_singlescale
 set wr_vecnames
@@ -56,11 +67,11 @@ let t_start = t_cross - 10.005u
 meas tran t_rdy when v(ready)=0.9 rise=1
 let t_ready = t_rdy - 10.005u
 * the steady-state window: the 2nd to the 3rd refresh after EN (DRSTI rising), before the
-* load step at 69 us
+* load step at TS
 meas tran t_ref2 when v(drsti)=0.9 rise=2 td=10.1u
 meas tran t_ref3 when v(drsti)=0.9 rise=3 td=10.1u
 let t_win = t_ref3 - t_ref2
-if t_ref3 < 69u
+if t_ref3 < {TSTEP}
   meas tran vhv avg v(hv) from=$&t_ref2 to=$&t_ref3
   meas tran vhv_max max v(hv) from=$&t_ref2 to=$&t_ref3
   meas tran vhv_min min v(hv) from=$&t_ref2 to=$&t_ref3
@@ -75,28 +86,28 @@ if t_ref3 < 69u
   let i_vdd1 = -i1
 end
 * the peak from EN to the load step, start-up included
-meas tran vhv_pk max v(hv) from=0 to=69u
-* load released (1 -> 0 uA at 69 us): overshoot
-meas tran hv_max_0u max v(hv) from=69u to=72u
-* 10 uA (72-76 us): the pump's capability at the rail; droop
-meas tran hv_min_10u min v(hv) from=72u to=76u
-* back to 1 uA at 76 us: recovery into the band (0 when HV is already in it then: a
+meas tran vhv_pk max v(hv) from=0 to={TSTEP}
+* load released (1 -> 0 uA at TS): overshoot
+meas tran hv_max_0u max v(hv) from={TSTEP} to={TSTEP+3u}
+* 10 uA (TS+3 to TS+7 us): the pump's capability at the rail; droop
+meas tran hv_min_10u min v(hv) from={TSTEP+3u} to={TSTEP+7u}
+* back to 1 uA at TS+7 us: recovery into the band (0 when HV is already in it then: a
 * strong pump climbs back above 8.6 V while still carrying the 10 uA, and 'when' finds no rise)
-meas tran hv_39 find v(hv) at=76u
+meas tran hv_39 find v(hv) at={TSTEP+7u}
 if hv_39 >= 8.6
   let t_recover = 0
 else
-  meas tran t_rec when v(hv)=8.6 rise=1 td=76u
-  let t_recover = t_rec - 76u
+  meas tran t_rec when v(hv)=8.6 rise=1 td={TSTEP+7u}
+  let t_recover = t_rec - {TSTEP+7u}
 end
-meas tran hv_max_rec max v(hv) from=76u to=81u
-* line: VDD3V3 +10 % (81.5-85 us) and -10 % (85.5-89 us)
-meas tran hv_hi_line avg v(hv) from=83u to=85u
-meas tran hv_lo_line avg v(hv) from=87u to=89u
-meas tran mid_hi_line avg v(mid) from=83u to=85u
-meas tran mid_lo_line avg v(mid) from=87u to=89u
-meas tran hv_max_line max v(hv) from=81u to=89u
-meas tran hv_min_line min v(hv) from=81u to=89u
+meas tran hv_max_rec max v(hv) from={TSTEP+7u} to={TSTEP+12u}
+* line: VDD3V3 +10 % (TS+12.5 to TS+16 us) and -10 % (TS+16.5 to TS+20 us)
+meas tran hv_hi_line avg v(hv) from={TSTEP+14u} to={TSTEP+16u}
+meas tran hv_lo_line avg v(hv) from={TSTEP+18u} to={TSTEP+20u}
+meas tran mid_hi_line avg v(mid) from={TSTEP+14u} to={TSTEP+16u}
+meas tran mid_lo_line avg v(mid) from={TSTEP+18u} to={TSTEP+20u}
+meas tran hv_max_line max v(hv) from={TSTEP+12u} to={TSTEP+20u}
+meas tran hv_min_line min v(hv) from={TSTEP+12u} to={TSTEP+20u}
 echo t_start $&t_start > result.txt
 echo t_ready $&t_ready >> result.txt
 echo t_ref2 $&t_ref2 >> result.txt

@@ -114,12 +114,12 @@ proc job {dir top fault steps schargs} {
     set d [file join $build $dir]
     file delete -force $d
     file mkdir $d
-    set sh "cd [list $d] && PV_TOP=$top PV_OUT=[list $d] PV_FAULT=[shq $fault] PV_STEPS=[shq $steps] magic -dnull -noconsole -rcfile [list $rc] [list [file join $here build.tcl]] > magic.log 2>&1"
+    set sh "PV_TOP=$top PV_OUT=[list $d] PV_FAULT=[shq $fault] PV_STEPS=[shq $steps] magic -dnull -noconsole -rcfile [list $rc] [list [file join $here build.tcl]] > magic.log 2>&1"
     append sh " ; tclsh [list [file join $here sch.tcl]] $top sch.spice $schargs > sch.log 2>&1"
     append sh " ; netgen -batch lvs \"$top.spice $top\" \"sch.spice $top\" [list $nsetup] comp.out -json > netgen.log 2>&1"
     append sh " ; klayout -b -rd input=$top.gds -rd top_cell=$top -rd report=kl.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd seal=1 -rd floating_met=1 -r [list $kdrc] > kl.log 2>&1"
     append sh " ; tclsh [list [file join $here layout_check.tcl]] $top.gds $top > lcheck.log 2>&1; echo \$? > lcheck.rc"
-    lappend ::queue $sh
+    lappend ::queue [list $dir $d $sh]
 }
 # netgen only: the extracted netlist of an already built cell against its schematic
 # written by sch.tcl with extra arguments (the W property gates)
@@ -128,33 +128,17 @@ proc lvs_job {dir top from schargs} {
     set d [file join $build $dir]
     file delete -force $d
     file mkdir $d
-    set sh "cd [list $d] && tclsh [list [file join $here sch.tcl]] $top sch.spice $schargs > sch.log 2>&1"
+    set sh "tclsh [list [file join $here sch.tcl]] $top sch.spice $schargs > sch.log 2>&1"
     append sh " ; netgen -batch lvs \"[file join $build $from $top.spice] $top\" \"sch.spice $top\" [list $nsetup] comp.out -json > netgen.log 2>&1"
-    lappend ::queue $sh
+    lappend ::queue [list $dir $d $sh]
 }
+# the queued jobs, through the harness's runner (tools/pv.tcl, pv::run_cmds): at most N at once,
+# or, under the test runner, in the machine-wide slots that every run shares, the costliest first
 proc run_all {n} {
-    global queue running
-    set running 0
-    proc ::next_job {} {
-        global queue running
-        if {![llength $queue]} { return }
-        set sh [lindex $queue 0]; set queue [lrange $queue 1 end]
-        incr running
-        set ch [open |[list sh -c $sh] r]
-        fconfigure $ch -blocking 0
-        fileevent $ch readable [list ::job_done $ch]
-    }
-    proc ::job_done {ch} {
-        global running
-        read $ch
-        if {![eof $ch]} return
-        catch {close $ch}
-        incr running -1
-        ::next_job
-        if {$running == 0} { set ::alldone 1 }
-    }
-    for {set i 0} {$i < $n} {incr i} { ::next_job }
-    if {$running} { vwait ::alldone }
+    global queue env
+    set env(PV_JOBS) $n
+    pv::run_cmds $queue
+    set queue {}
 }
 
 foreach {c args} $cells {

@@ -34,7 +34,9 @@ reference thesis and papers are indexed in `../shared/reference/INDEX.md`.
 | `hvgen/bench/` | closed-loop benches (control logic in d_cosim or as its gate-level netlist), reference/comparator, regulation threshold |
 | `driver/` | stacked level shifter and 2x2 switch matrix (`driver/README.md`) |
 | `tools/datasheet.tcl` | writes `docs/datasheet.md` and its plots from the measured results |
-| `tools/pv.tcl` | harness library: spec reader, netlist flattener, stress check, parallel ngspice runner |
+| `tools/pv.tcl` | harness library: spec reader, netlist flattener, stress check, the job runner (machine-wide slots, the costliest job first, a progress line a minute) |
+| `tools/costs.txt` | each kind of job's expected seconds on one core: the order in which the slots serve waiting jobs |
+| `tools/slot.tcl` | runs one command in a machine-wide slot (the digital suite under the test runner) |
 | `tools/run.tcl` | runs the benches at a corner form and prints the table |
 | `tools/unmet.tcl` | prints the unmet list with a count per kind |
 | `digital/` | Verilog control (serial select register, clock gating, regulation loop), Icarus tests, d_cosim benches, synthesis, the gate-level view `pv_ctrl_gl.spice` and its supply bench, static timing `digital/sta/` (see `digital/README.md`) |
@@ -136,7 +138,9 @@ tclsh tools/datasheet.tcl                                      # docs/datasheet.
 Every bench is an ngspice control script beside the cell it tests (`<cell>/bench/<name>.sp`). It
 measures with `meas`/`let` and writes `name value` lines to `result.txt`; the harness builds the
 deck (corner, temperature, seed), runs the jobs in parallel (`PV_JOBS` sets how many, default
-`nproc`), collects the numbers and holds each against `spec/spec.txt`. Per-run folders, decks and
+`nproc`; the costliest first, by `tools/costs.txt`; a progress line a minute with the runs done
+and each running run's simulated time), collects the numbers and holds each against
+`spec/spec.txt`. Per-run folders, decks and
 logs are under `build/runs/<form>/<bench>/<corner>_<temp>/`.
 
 The forms' corners and temperatures, the stress limits, the supplies, the load and the Monte
