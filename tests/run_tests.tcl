@@ -599,6 +599,14 @@ if {!$quick} {
     if {$rc} { check digital.cosim_model_built 0 [string range $out end-1500 end] }
     # (with the gate-level logic's own current at the same corners: i_supply adds it)
     bench_bg short -form short -bench hvgen_reg,ctrl_supply
+    # the closed loop's jobs queue first (tools/run.tcl prints "running N ngspice jobs" as it
+    # queues them): a step started beside it could otherwise take a free slot in the seconds
+    # its decks take to build
+    set f [file join $stepdir short.out]
+    while {![file exists [file join $stepdir short.rc]]} {
+        if {![catch {open $f} h]} { set t [read $h]; close $h; if {[string match "*running * ngspice jobs*" $t]} break }
+        after 500
+    }
 }
 step_start digital "make -C digital test (one slot)" "tclsh [q [file join $root tools slot.tcl]] [q [file join $root digital]] make test"
 step_start layout "pump/layout/check.tcl" "tclsh [q [file join $root pump layout check.tcl]] -jobs [pv::ncpu]"
@@ -618,15 +626,28 @@ if {!$quick} {
     # hundreds of V/s; the table must catch it through hv_drift
     bench_bg div_fault -bench div_droop -corners tt_125 -def DIVHOLD=0
 }
-suite layout
+# wait until the layout flow has ended the job chain of a cell (its lcheck.rc, the chain's last
+# file, written after this step started), or until the layout step has ended
+proc layout_chain_done {cell} {
+    set f [file join $::root pump layout build $cell lcheck.rc]
+    set t0 [expr {$::t_run0 + int([dict get $::steps layout t0])}]
+    while {![file exists [file join $::stepdir layout.rc]]} {
+        if {[file exists $f] && [file mtime $f] >= $t0} return
+        after 1000
+    }
+}
 if {!$quick} {
-    # the extracted pump (the layout suite wrote its RC netlist), and the planted capacitor
-    # fault: one pump capacitor (C4) halved in area, drawn in the layout (pump/layout/check.tcl,
+    # the extracted pump, as soon as the layout flow has extracted the core (its RC netlist; the
+    # suite's other cells and checks go on beside it), and the planted capacitor fault: one pump
+    # capacitor (C4) halved in area, drawn in the layout (pump/layout/check.tcl,
     # fault_core_half_c4, extracted like the good core), at the slow, cold corner, where the
     # pump's current has the least headroom
+    layout_chain_done pv_pump_core
     bench_bg short_rc -bench pump_load -form rc -extracted $rcnet
+    layout_chain_done fault_core_half_c4
     bench_bg short_rc_fault -bench pump_load -corners ss_-40 -extracted $rcf
 }
+suite layout
 suite digital
 suite driver
 
@@ -704,6 +725,27 @@ proc run_corners {tag bench} {
 proc form_cols {form} { lsort [lmap c [dict get $pv::forms $form] {join $c _}] }
 if {!$quick} {
     set nseeds [dict get $cond mc_seeds_ci]
+    # the closed loop's short form (started first) is judged first: the Monte Carlo, whose rail
+    # row takes the loop's overshoot from it, and the planted measurement faults, which run the
+    # loop's measurement lines again on its stored waveforms, start then, beside the rest
+    bench_wait benches.short_form_holds_table pass short
+    bench_bg mc_tt_mm -bench reg_trip -mc $nseeds -mccorner tt_mm
+    # planted measurement faults (each must fail its row's cross-check, while the row itself
+    # holds its limit with the wrong number: a max-only row takes a negative current, a peak
+    # written as a minimum, a doubled time, a delay measured on the other edge). The closed
+    # loop's measurement lines run again on the short form's stored tt 27 C waveforms (run.tcl
+    # -remeasure, seconds); the delay bench is simulated again with its line changed. The
+    # control: the same lines unchanged give the run's own figures.
+    proc plant_start {name tag args} {
+        file delete -force [file join $::root build runs $tag]
+        step_start $tag $name "tclsh [q [file join $::root tools run.tcl]] -tag $tag -corners tt_27 [join [lmap a $args {q $a}]]"
+    }
+    plant_start "the closed loop's measurement lines on its stored waveforms" xc_remeasure -remeasure short -bench hvgen_reg
+    plant_start "planted measurement fault sign_flipped" xc_fault_sign -remeasure short -bench hvgen_reg -plant {let i_supply = -(i3 + i1)=>let i_supply = (i3 + i1)}
+    plant_start "planted measurement fault min_for_max" xc_fault_minmax -remeasure short -bench hvgen_reg -plant {meas tran vhv_pk max v(hv)=>meas tran vhv_pk min v(hv)}
+    plant_start "planted measurement fault doubled" xc_fault_double -remeasure short -bench hvgen_reg -plant {let t_start = t_cross - 10.005u=>let t_start = 2*(t_cross - 10.005u)}
+    plant_start "planted measurement fault rise_fall_swapped" xc_fault_edge -bench ref_cmp \
+        -plant {trig v(inp) val=1.19 fall=1 td=24.5u targ v(out) val=1.65 rise=1 td=24.5u=>trig v(inp) val=1.19 rise=1 td=21.5u targ v(out) val=1.65 fall=1 td=21.5u}
     bench_wait benches.full_corners_fast_benches_hold_table pass full_fast
     bench_wait extracted.short_form_holds_table pass short_rc
     # the planted capacitor fault: the extracted pump must leave the table through its output
@@ -715,11 +757,7 @@ if {!$quick} {
     bench_wait fault.div_leak_caught fail div_fault
     set caught [caught_rows div_fault]
     check fault.div_leak_fails_hv_drift [expr {"hv_drift" in $caught}] "(rows outside their limit: $caught)"
-
-    # the closed loop's short form (started first), then the Monte Carlo, whose rail row takes
-    # the loop's overshoot from it
-    bench_wait benches.short_form_holds_table pass short
-    bench mc.short_fixed_seed_holds_table pass mc_tt_mm -bench reg_trip -mc $nseeds -mccorner tt_mm
+    bench_wait mc.short_fixed_seed_holds_table pass mc_tt_mm
 
     # ---- the gate-level loop against the d_cosim loop at tt 27 C. The loop with the synthesised
     # logic (1900 MOSFETs, hours on a core) runs outside CI; its figures over the first whole
@@ -768,14 +806,10 @@ if {!$quick} {
         }
     }
 
-    # ---- planted measurement faults: each must fail its row's cross-check, while the row itself
-    # holds its limit with the wrong number (a max-only row takes a negative current, a peak
-    # written as a minimum, a doubled time, a delay measured on the other edge). The closed
-    # loop's measurement lines run again on the short form's stored tt 27 C waveforms (run.tcl
-    # -remeasure, seconds); the delay bench is simulated again with its line changed.
-    proc plant_fault {name tag row args} {
-        file delete -force [file join $::root build runs $tag]
-        lassign [step_sync $tag "planted measurement fault $name" "tclsh [q [file join $::root tools run.tcl]] -tag $tag -corners tt_27 [join [lmap a $args {q $a}]]"] rc out
+    # ---- the planted measurement faults (started after the closed loop): each must fail its
+    # row's cross-check and hold the row's limit
+    proc plant_fault {name tag row} {
+        lassign [step_wait $tag] rc out
         set f [read_pairs [file join $::root build runs $tag fails.txt]]
         set ok [expr {$rc != 0 && [list xc.$row tt_27] in $f && [list $row tt_27] ni $f && ![regexp {[1-9]\d* runs without results} $out]}]
         puts "planted measurement fault $name: failed: [expr {[llength $f] ? $f : "none"}]"
@@ -783,18 +817,16 @@ if {!$quick} {
     }
     # the control: the measurement lines on the stored waveforms give the run's own figures, and
     # every cross-check passes
-    file delete -force [file join $root build runs xc_remeasure]
-    lassign [step_sync xc_remeasure "the closed loop's measurement lines on its stored waveforms" "tclsh [q [file join $root tools run.tcl]] -tag xc_remeasure -corners tt_27 -remeasure short -bench hvgen_reg"] rc out
+    lassign [step_wait xc_remeasure] rc out
     set a [pv::read_results [file join $root build runs xc_remeasure hvgen_reg tt_27 result.txt]]
     set b [pv::read_results [file join $root build runs short hvgen_reg tt_27 result.txt]]
     set diff {}
     dict for {k v} $b { if {![dict exists $a $k] || abs([dict get $a $k] - $v) > 1e-9*max(1.0,abs($v))} { lappend diff $k } }
     check remeasure.stored_waveforms_give_the_run_figures [expr {$rc == 0 && [dict size $b] > 10 && ![llength $diff]}] "(exit $rc; differ: $diff)\n[string range $out end-1500 end]"
-    plant_fault sign_flipped xc_fault_sign i_supply -remeasure short -bench hvgen_reg -plant {let i_supply = -(i3 + i1)=>let i_supply = (i3 + i1)}
-    plant_fault min_for_max xc_fault_minmax hv_max -remeasure short -bench hvgen_reg -plant {meas tran vhv_pk max v(hv)=>meas tran vhv_pk min v(hv)}
-    plant_fault doubled xc_fault_double t_start -remeasure short -bench hvgen_reg -plant {let t_start = t_cross - 10.005u=>let t_start = 2*(t_cross - 10.005u)}
-    plant_fault rise_fall_swapped xc_fault_edge td_cmp -bench ref_cmp \
-        -plant {trig v(inp) val=1.19 fall=1 td=24.5u targ v(out) val=1.65 rise=1 td=24.5u=>trig v(inp) val=1.19 rise=1 td=21.5u targ v(out) val=1.65 fall=1 td=21.5u}
+    plant_fault sign_flipped xc_fault_sign i_supply
+    plant_fault min_for_max xc_fault_minmax hv_max
+    plant_fault doubled xc_fault_double t_start
+    plant_fault rise_fall_swapped xc_fault_edge td_cmp
     # the stress cross-check, planted: in a copy of a run's stress.txt every pair's minimum
     # written as its maximum (a harness with max for min: the worst case here is a minimum, a
     # series MIM stack's negative voltage) must fail it
@@ -865,7 +897,7 @@ if {!$quick} {
     foreach x [dict get $cond tstep] { lassign [split $x =] c v; dict set ts $c [si $v] }
     set bad {}
     foreach cn [form_cols short] {
-        set want [expr {[dict exists $ts $cn] ? [dict get $ts $cn] : [dict get $ts *]}]
+        set wts [expr {[dict exists $ts $cn] ? [dict get $ts $cn] : [dict get $ts *]}]
         set dk [file join $root build runs short hvgen_reg $cn deck.sp]
         set got ""; set end ""
         if {[file exists $dk]} {
@@ -879,7 +911,7 @@ if {!$quick} {
             }
             regexp -line {^tran\s+\S+\s+(\S+)} $t -> end
         }
-        if {$got eq "" || abs($got - $want) > 1e-12 || $end eq "" || abs([si $end] - $want - 20e-6) > 1e-12} { lappend bad "$cn: step $got, end $end, spec $want" }
+        if {$got eq "" || abs($got - $wts) > 1e-12 || $end eq "" || abs([si $end] - $wts - 20e-6) > 1e-12} { lappend bad "$cn: step $got, end $end, spec $wts" }
     }
     check harness.closed_loop_step_start_equals_spec [expr {![llength $bad]}] $bad
 

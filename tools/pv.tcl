@@ -513,15 +513,17 @@ proc pv::build_deck {benchfile rundir corner temp {seed 1} {defs {}}} {
     # method=gear: the default trapezoidal rule rings on floating series-PMOS nodes of
     # the NOR3 gates (+-2 V spikes, a false stress violation at tt/125 and fs/27);
     # gear damps that numerical ringing.
-    # klu: ngspice's KLU sparse solver for every deck. The same answers to four digits (the
-    # extracted load line at tt 27 C: i_out_90 4.876 uA either way) in less time: the
-    # RC-extracted pump 42 % less CPU, the closed loop about 10 %, the gate-level logic half.
+    # klu: ngspice's KLU sparse solver for a deck of 50 devices or more. The same answers to
+    # four digits (the extracted load line at tt 27 C: i_out_90 4.876 uA either way) in less
+    # time: the RC-extracted pump 42 % less CPU, the closed loop 15 %, the schematic load line
+    # 10 %, the gate-level logic half; the pattern bench of the driver the same; but the
+    # reference, threshold and divider benches (15-25 devices) 8 % more, so they keep the default.
     # corner mc_mm: process and mismatch Monte Carlo (the kit's mc section draws process
     # only; its mismatch switch is turned on after it)
     set libsec [expr {$corner eq "mc_mm" ? "mc" : $corner}]
     set deck "$title\n.lib $lib $libsec\n"
     if {$corner eq "mc_mm"} { append deck ".param MC_MM_SWITCH=1\n" }
-    append deck ".temp $temp\n.option scale=1u seed=$seed rshunt=1e13 method=gear klu\n"
+    append deck ".temp $temp\n.option scale=1u seed=$seed rshunt=1e13 method=gear[expr {[llength $devs] >= 50 ? " klu" : ""}]\n"
     append deck [join [lrange $lines 1 end] \n]
     set g [open [file join $rundir deck.sp] w]; puts $g $deck; close $g
     file delete -force [file join $rundir result.txt] [file join $rundir stress.txt]

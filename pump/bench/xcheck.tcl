@@ -2,8 +2,7 @@
 
 # pump_load: every figure again from the waveforms (wave.txt: i(vhv), i(vdd), the clock phase
 # PHI1, v(mid)): the output current is the average current into the forcing source VHV over the
-# last part of each of its flat segments (9.4 V: 5-8 us, 9.0 V: 10-12 us, 8.6 V: 14-16 us, the
-# bench's windows), the efficiency the ratio of the averages with the stage count from
+# last part of each of its flat segments (9.4 V: 5-8 us, 9.0 V: 10-12 us, the bench's windows), the efficiency the ratio of the averages with the stage count from
 # pump/params.tcl, the clock frequency from PHI1's rising edges 20 to 60 (own crossing search).
 proc xc::bench_pump_load {dir} {
     variable root
@@ -14,7 +13,6 @@ proc xc::bench_pump_load {dir} {
     set io [col $w i(vhv)]; set is [col $w i(vdd)]; set ph [dict get $w [lindex $names 3]]
     dict set out i_out_94 [mean $t $io 5e-6 8e-6]
     dict set out i_out_90 [set i90 [mean $t $io 10e-6 12e-6]]
-    dict set out i_out_86 [mean $t $io 14e-6 16e-6]
     set isup [expr {-[mean $t $is 10e-6 12e-6]}]
     set P(stages) ""
     source [file join $root pump params.tcl]
