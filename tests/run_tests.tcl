@@ -512,9 +512,26 @@ proc step_start {name what cmd} {
     set pid [exec sh -c "{ $cmd ; } > [q $out] 2>&1; echo \$? > [q $rcf.tmp]; cat /proc/\$\$/stat > [q $stf]; mv [q $rcf.tmp] [q $rcf]" &]
     dict set ::steps $name [dict create t0 [expr {[clock milliseconds]/1000.0 - $::t_run0}] what $what pid $pid]
 }
-# wait for a step; returns {rc output} (rc 0 when it exited 0). While waiting, one progress line
-# every 5 minutes: the running steps and the last progress line each has printed.
+# one progress line every 5 minutes while the runner waits: the running steps and the last
+# progress line each has printed
 set next_progress [expr {[clock seconds] + 300}]
+proc progress_tick {} {
+    if {[clock seconds] < $::next_progress} return
+    set run {}
+    dict for {n d} $::steps {
+        if {[dict exists $d wall] || [file exists [file join $::stepdir $n.rc]]} continue
+        set last ""
+        catch {
+            set h [open [file join $::stepdir $n.out]]; set t [read $h]; close $h
+            foreach l [split $t \n] { if {[string match progress:* $l]} { set last [string range $l 10 end] } }
+        }
+        lappend run [expr {$last eq "" ? $n : "$n ($last)"}]
+    }
+    puts "progress at [expr {[clock seconds] - $::t_run0}] s: [llength $run] steps running: [join $run {; }]"
+    flush stdout
+    set ::next_progress [expr {[clock seconds] + 300}]
+}
+# wait for a step; returns {rc output} (rc 0 when it exited 0)
 proc step_wait {name} {
     set rcf [file join $::stepdir $name.rc]
     set pid [dict get $::steps $name pid]
@@ -529,21 +546,7 @@ proc step_wait {name} {
                 return [list 1 "step $name died without an exit status"]
             }
         }
-        if {[clock seconds] >= $::next_progress} {
-            set run {}
-            dict for {n d} $::steps {
-                if {[dict exists $d wall] || [file exists [file join $::stepdir $n.rc]]} continue
-                set last ""
-                catch {
-                    set h [open [file join $::stepdir $n.out]]; set t [read $h]; close $h
-                    foreach l [split $t \n] { if {[string match progress:* $l]} { set last [string range $l 10 end] } }
-                }
-                lappend run [expr {$last eq "" ? $n : "$n ($last)"}]
-            }
-            puts "progress at [expr {[clock seconds] - $::t_run0}] s: [llength $run] steps running: [join $run {; }]"
-            flush stdout
-            set ::next_progress [expr {[clock seconds] + 300}]
-        }
+        progress_tick
     }
     set t1 [expr {[clock milliseconds]/1000.0 - $::t_run0}]
     set h [open $rcf]; set rc [string trim [read $h]]; close $h
@@ -634,6 +637,7 @@ proc layout_chain_done {cell} {
     while {![file exists [file join $::stepdir layout.rc]]} {
         if {[file exists $f] && [file mtime $f] >= $t0} return
         after 1000
+        progress_tick
     }
 }
 if {!$quick} {

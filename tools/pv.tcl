@@ -485,8 +485,8 @@ proc pv::build_deck {benchfile rundir corner temp {seed 1} {defs {}}} {
     # and stress lines name. With every vector kept, the gate-level logic (1900 MOSFETs, each
     # with three internal body nodes of the kit's 1.8 V models: 6000 vectors) made each control
     # line's vector lookup scan them all (the stress lines of ctrl_supply took 6.5 min, 50 s
-    # with this), and the closed loop stored 1.5 GB of waveforms at 45 us of its 89 us and
-    # took 5 % longer. Saving selects what is stored, not how it is computed.
+    # with this), and the closed loop held 1.5 GB at 45 us of its (then) 89 us and
+    # took 8 % longer to 30 us. Saving selects what is stored, not how it is computed.
     if {![llength [lsearch -all -regexp [control_lines $btxt] {^\s*save\s}]]} {
         set want {}
         foreach {v} [regexp -all -inline -nocase {\m[vi]\([^()]+\)} [join [control_lines $btxt] \n]] {

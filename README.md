@@ -62,7 +62,9 @@ reference thesis and papers are indexed in `../shared/reference/INDEX.md`.
   committed netlist differs from what the parameters make). `-set name=value` writes a variant
   elsewhere (`-o file`), used for planted faults.
 - The core is open-loop: it pumps while `EN` is high. Do not run it open-loop unloaded: its
-  open-circuit rail (13.5 V at tt, 15.7 V at ff/125 C on the schematic netlist, extrapolated by `pump_load`) exceeds the ratings. The regulated
+  open-circuit rail (13.5 V at tt, 15.7 V at ff/125 C on the schematic netlist, extrapolated by
+  `pump_load` from its 9.4 and 8.6 V points before that bench dropped the 8.6 V one; it now
+  extrapolates from 9.4 and 9.0 V) exceeds the ratings. The regulated
   generator below uses `pv_pump_ext VDD3V3 VSS EN PH1 PH2 CK HV MID`, the same stages with the
   ring clock brought out (`CK`) and the phase requests (`PH1`, `PH2`, 3.3 V level) brought in.
 
@@ -143,10 +145,11 @@ and each running run's simulated time), collects the numbers and holds each agai
 `spec/spec.txt`. Per-run folders, decks and
 logs are under `build/runs/<form>/<bench>/<corner>_<temp>/`.
 
-The forms' corners and temperatures, the stress limits, the supplies, the load and the Monte
-Carlo seeds are the `@` lines of `spec/spec.txt`; the harness reads them there, and the tests
-compare them with what the runs actually used (the decks' `.lib` corner, `.temp` and seed, the
-benches' supply sources and load). A row whose bench ran but gave no value (a `meas` that found
+The forms' corners and temperatures, the stress limits, the supplies, the load, the Monte
+Carlo seeds and the closed loop's step start at each corner are the `@` lines of
+`spec/spec.txt`; the harness reads them there, and the tests compare them with what the runs
+actually used (the decks' `.lib` corner, `.temp` and seed, the benches' supply sources and
+load, the closed loop's load step and end). A row whose bench ran but gave no value (a `meas` that found
 nothing) prints `n/m!` and fails like a row outside its limit.
 
 The Monte Carlo runs only the threshold bench; the row `hv_reg_mc` holds the brief's 8.6-9.4 V
@@ -174,7 +177,8 @@ token):
   and VDD1V8. The logic's 1900 MOSFETs make this loop slow: about 120 s a simulated microsecond
   on an idle core (with KLU, ngspice's sparse solver, which halves the logic's time) and
   200-350 s on a loaded machine, against about 19 s for the d_cosim loop there; a whole run
-  (89 us) takes hours a corner, so it is a sign-off run. Its reference at tt 27 C runs to the
+  (65-82 us at the short form's corners, 89 us at the others) takes hours a corner, so it is a
+  sign-off run. Its reference at tt 27 C runs to the
   end of the first refresh cycle: `tclsh tools/run.tcl -corners tt_27 -bench hvgen_reg -ctrl gl
   -tag gl_tt -def TSTOP=32u`, then `tclsh tools/glref.tcl` keeps its figures over that cycle
   (`xc::hvgen_window`) in `tests/cases/gl_loop_tt27.txt` with the md5 of each input; the tests
@@ -244,49 +248,58 @@ printed in full, with a count per kind, just before the count line.
 
 ### CI time
 
-CI must end within 60 minutes and may run on two cores. The closed-loop bench dominates: with
-the control logic in d_cosim, ngspice lowers the transient's `trtol` from 7 to 1 for the whole
-circuit ("Reducing trtol to 1 for xspice 'A' devices"), so the loop takes about three times the
-time points of the open-loop pump, and the pump's ring clock sets a fine step all the time.
-Measured on two cores (`taskset -c 0,1`, clean clone, 2026-12-16), with the former two benches
-of 32 us each: `hvgen_reg` 942 s at tt/27, 1357 s at ss/-40; `hvgen_step` 1404 s at tt/27. The
-suites took 73 s (digital), 208 s (layout) and 477 s (driver), then the short form 3167 s
-(53 min), one after the other. What was done about it:
+CI must end within 60 minutes, on a machine that may have only two cores (the requirements'
+CI section). CI's time is a figure, measured on two cores (`taskset -c 0,1` on a larger machine,
+clean clone, empty HOME, `CI=true bash .ci/run`), not a gate in the tests: a run's seconds
+depend on the machine and its load. While it is over 60 minutes it is on the unmet list
+(`ci <seconds>`).
 
-- ngspice started two OpenMP threads per run whatever `OMP_NUM_THREADS` said; each run's
-  `.spiceinit` now sets `num_threads=1`, as the runner already puts one run on every core.
-- The start-up, half of a closed-loop run's time points, is simulated once: `hvgen_reg` carries
-  the load and line steps after its steady-state window (51.5 us after EN, was 2 x 32 us).
-- CI's short form skips the schematic `pump_load`: the load line is held on the extracted pump
-  at the same corners (`make short` still runs it).
-- Tried and taken back: starting the short form and the Monte Carlo in the background before
-  the suites. On two cores up to six processes then shared the two cores and the closed-loop
-  runs went slower (the ss/-40 run had reached 37 us of 52 after 57 minutes).
-- Measured again on two cores (`taskset -c 0,1`, clean clone of c17f6e9, empty HOME, 2026-12-17,
-  other runs on the machine's other cores): 200 passed, 0 failed in 2915 s (48.6 min): suites
-  38 s (digital), 111 s (layout, with the gates at their limits), 188 s (driver); closed loop
-  short form 1409 s; fast benches at 15 corners 165 s; 8-seed Monte Carlo 35 s; extracted load
-  line 621 s; the halved-C4 fault 323 s; the divider-leak fault 4 s. The closed loop and the
-  extracted load line are three quarters of it; the margin to 60 minutes is about 11 minutes.
-- Cross-checks (this release) made the closed loop longer: its steady-state window is now whole
-  refresh cycles, and the cross-check's second cycle must end before the load step at the
-  slowest clock, so `hvgen_reg` runs 89 us instead of 61.5 us. Measured side by side, each on
-  a core of its own of this machine (2026-12-17, tt/27, two other runs on the machine): the
-  former bench 1176 s, this one 1878 s (1.6 times). To keep CI's two cores busy, the test runner starts the closed loop's short
-  form before the suites, and every run shares machine-wide ngspice slots (`PV_SLOTDIR`,
-  first queued, first served): the first two corners take both cores, then the third runs on
-  one core while the suites' benches, the fast benches, the extracted load line and the faults
-  take the other; the closed loop no longer waits for the suites and no core idles while its
-  last corner runs. The cross-checks' own Tcl (waveform files of up to 30 MB) costs about 20 s
-  a closed-loop run. The two-core rehearsal of this release ran while other simulations loaded
-  the machine's remaining cores (they slowed its ngspice runs about fivefold for half an hour),
-  so its total is not a measurement of CI's time; see the closing note of issue 13.
-- Not done, and why: `set xtrtol=7` (ngspice's override of that `trtol`) halves the loop's run
-  time but moves its figures: tt/27 `vhv` 9.069 V and `i_supply` 67.2 uA (trtol 3: 9.124 V),
-  where `trtol` 1 gives 8.999 V and 72.0 uA and a tighter run (`reltol=2e-4`) 9.011 V and
-  71.9 uA. The loop's average sits where the comparator and the burst timing put it, and a
-  coarse step moves both; the benches keep `trtol` 1. KLU (`.option klu`) saved about 10 %
-  and device bypass nothing; neither is used.
+**Measured:** @@MEASURED@@
+
+How the test runner spends the cores:
+
+- After the harness's own unit tests every part is a step, a shell command in the background
+  with its output in `build/tests/steps/<name>.out`. Before the unmet list CI prints a time
+  table: each step's start, wall time and CPU time (its shell's and everything the shell waited
+  for: ngspice, Magic, netgen, KLayout, Yosys), and the totals. While steps run, the runner
+  prints one progress line every 5 minutes (the running steps and each one's last progress
+  line); `tools/run.tcl` prints one a minute (runs done of all, each running run's simulated
+  time against its end), which is what `make` shows.
+- Every job takes a machine-wide slot (`PV_SLOTDIR`, as many as cores): the ngspice runs of
+  every bench and suite, the layout flow's chains (Magic, netgen, KLayout, layout check a cell)
+  and the digital suite as one job (`tools/slot.tcl`). The machine never runs more jobs than
+  it has cores, and no core idles while a job waits. A free slot goes to the costliest job
+  waiting (`tools/costs.txt`, expected seconds of one core; equal costs first come, first
+  served): the closed loop's three corners start first, then the layout jobs that the
+  extracted benches wait for, then the gate-level logic's supply bench, the extracted load
+  line, and the short runs around them.
+- All steps start together: the closed loop first (its jobs are queued before the others
+  start), the suites, the fast benches and the divider fault beside it; the extracted load
+  line and the halved-C4 fault as soon as the layout flow has extracted the core; the Monte
+  Carlo and the planted measurement faults as soon as the closed loop has ended.
+
+What each change to the benches bought (CPU seconds of one run; tt 27 C unless said; "loaded":
+on an 8-core machine running 10-20 other simulations at the same time, so compare within a row):
+
+| change | measured | figures | taken |
+|---|---|---|---|
+| KLU (ngspice's sparse solver) | closed loop to 30 us: 537 s against 630 s (loaded); extracted load line 299 s against about 510 s (loaded); schematic load line 94 s against 105 s; pattern bench of the driver 128 s both; reference, threshold and divider benches 10 % slower | i_out_90 4.876 uA, eff_rel 0.2954, f_clk 21.04 MHz both ways | for decks of 50 devices or more (harness) |
+| save only what the control block reads | closed loop to 30 us: 577 s against 630 s (loaded); ngspice's memory at 25 us 0.24 GB against 0.73 GB | the same lines read the same vectors | every deck that does not choose its own `save` (harness) |
+| xtrtol 4 in the closed loop (ngspice lowers trtol from 7 to 1 for the whole circuit when a d_cosim device is in it; xtrtol sets it instead) | whole run (89 us): about 37 % less (loaded, 80 us: 1091 s against about 1760 s) | tt 27 C against trtol 1: vhv +0.5 mV, vmid +0.8 mV, rip_rails 34.3 against 34.6 mV, t_start +0.19 %, i_supply -1.2 %, vhv_peak +0.6 mV, hv_min_line -3.7 mV, hv_max_0u +36 mV (tolerance 5 mV: the overshoot after the load's release depends on where in a burst the release falls); ff 125 C: vmid 4.197 against 4.206 V (on the unmet list, mid_reg.ff_125) | yes |
+| xtrtol 2, xtrtol 7 | xtrtol 2: about 18 % less (loaded, 81 us); xtrtol 7: no clear gain over 4 (855 s to 73 us on one core beside other runs, against 832 s for the whole 74 us at xtrtol 4 in the two-core rehearsal) | xtrtol 2: hv_max_0u +11 mV | no |
+| the load and line steps after the 4th refresh at each corner (`@tstep`), not at 69 us for all | the run ends at 72, 65 and 82 us at tt 27, ss -40 and ff 125 C instead of 89 us: 17, 24 and 7 us of the ring's 79 us after EN | the steady-state window is the same; the step rows move with the instant of the release (hv_max_0u above) | yes |
+| a shorter refresh period (the control's K) | not run | a change of the design (RTL, synthesis, the gate-level view and its loop, static timing), not of the bench | no |
+| the steady state and the steps as two decks side by side | not run | the start-up (about a sixth of a run) twice: more CPU, less wall only where cores idle, which they do not | no |
+| the logic as an XSPICE digital model instead of d_cosim | a profile of the running closed loop (`perf`, 30 s): 0.16 % of its samples in the co-simulation (pv_ctrl.so and the digital code models), 87 % in ngspice itself and 11 % in the math library | an XSPICE model lowers trtol the same way | no |
+| a larger maximum step (tran's tmax 20 ns instead of 5 ns) | closed loop to 14 us: 172 s against 170 s; extracted load line 572 s against about 510 s (loaded): the steps between edges are 0.2-0.4 ns anyway | - | no |
+| the load line without its 8.6 V point (ends at 12 us, not 16 us) | a quarter fewer time points (75 % of the extracted run's points lie before 12 us) | i_out_94, i_out_90, eff_rel and f_clk of the extracted pump within 0.05 % (the same waveform to 12 us); r_out and v_oc now from the 9.4 and 9.0 V points | yes |
+| the gate-level logic's supply bench, window 1-2 us instead of 1.5-2.5 us | a fifth less simulated time | i_logic -1.5 % at tt, +0.4 % at ss -40 C, -10.8 % at ff 125 C (the cells' leakage, most of the current there, likely follows the flops' states; not checked) | yes |
+| the same bench with tmax 5 ns | no less (to 1 us: 145 s against 134 s, loaded) | - | no |
+| xtrtol 4 in the driver's pattern bench | not measured cleanly: beside other runs it took longer than the rehearsal's runs, not less | within 1.5 % (i_shoot; the rest within 0.7 %) | no |
+
+@@TABLE@@
+
+Budget: @@BUDGET@@
 
 ### Cross-checks: every figure measured twice
 
@@ -325,7 +338,10 @@ next. `hvgen_reg` measures its steady-state figures over one whole refresh cycle
 the 3rd rising edge of `DRSTI` after EN (settling criterion: the loop has run 528 clocks since EN;
 start-up ends within 7 us everywhere), and the cross-check measures them over two whole cycles
 (2nd to 4th refresh): a loop still settling, or a window that aliases, leaves the tolerance. The
-4th refresh comes by 66.5 us at the slowest clock (18.6 MHz), before the load step at 69 us.
+load step comes after the 4th refresh: 1.5-1.9 us after it at the short form's corners (the
+spec's `@tstep`: 52, 45 and 62 us at tt 27, ss -40 and ff 125 C), at 69 us at the others, where
+the 4th refresh comes by 66.5 us at the slowest clock (18.6 MHz, ss 125 C). A start set before
+the 4th refresh leaves the steady-state rows not measured, a failure.
 
 The tests prove the cross-checks can fail: four planted measurement faults (the supply current's
 sign flipped, `max` written `min` in the rail's peak, the start-up time doubled: the closed
