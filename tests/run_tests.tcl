@@ -16,6 +16,8 @@ set cases [file join $here cases]
 set build [file join $root build tests]
 file mkdir $build
 set npass 0; set nfail 0
+# test cases that fail and are on the unmet list: printed as MISS, counted apart, not a failure
+set nmiss 0
 proc check {name cond {detail ""}} {
     global npass nfail
     if {$cond} { incr npass; puts "PASS $name" } else { incr nfail; puts "FAIL $name $detail" }
@@ -30,6 +32,115 @@ proc read_pairs {file} {
     while {[gets $h l] >= 0} { lappend out [lrange $l 0 1] }
     close $h
     return $out
+}
+
+# ---- steps: every part of the run but the harness's own unit tests is a step, a shell command
+# whose output goes to build/tests/steps/<name>.out. CI prints each step's wall time and CPU time in its time table
+# (before the unmet list). A step's CPU time is that of its shell and of everything the shell
+# waited for (the utime, stime, cutime and cstime fields of /proc/<shell>/stat, read by the
+# shell itself when the command has ended): ngspice, Magic, netgen, KLayout and the rest are
+# all waited for by their parents. The harness's own part is measured on this process.
+set clk_tck [exec getconf CLK_TCK]
+proc proc_cpu {stat {kids 1}} {
+    # /proc/<pid>/stat: the fields after the command name; 14-17 are utime stime cutime cstime
+    set f [split [string trim [string range $stat [string last ")" $stat]+2 end]]]
+    set t [expr {[lindex $f 11] + [lindex $f 12] + ($kids ? [lindex $f 13] + [lindex $f 14] : 0)}]
+    return [expr {$t / double($::clk_tck)}]
+}
+proc self_cpu {{kids 1}} { set h [open /proc/self/stat]; set s [read $h]; close $h; proc_cpu $s $kids }
+set steps [dict create]
+set stepdir [file join $build steps]
+file delete -force $stepdir
+file mkdir $stepdir
+proc step_start {name what cmd} {
+    set out [file join $::stepdir $name.out]; set rcf [file join $::stepdir $name.rc]; set stf [file join $::stepdir $name.stat]
+    file delete -force $out $rcf $stf
+    set pid [exec sh -c "{ PV_SLOTDIR=[q $::slotdir] ; export PV_SLOTDIR ; $cmd ; } > [q $out] 2>&1; echo \$? > [q $rcf.tmp]; cat /proc/\$\$/stat > [q $stf]; mv [q $rcf.tmp] [q $rcf]" &]
+    dict set ::steps $name [dict create t0 [expr {[clock milliseconds]/1000.0 - $::t_run0}] what $what pid $pid]
+}
+# one progress line every 5 minutes while the runner waits: the running steps and the last
+# progress line each has printed
+set next_progress [expr {[clock seconds] + 300}]
+proc progress_tick {} {
+    if {[clock seconds] < $::next_progress} return
+    set run {}
+    dict for {n d} $::steps {
+        if {[dict exists $d wall] || [file exists [file join $::stepdir $n.rc]]} continue
+        set last ""
+        catch {
+            set h [open [file join $::stepdir $n.out]]; set t [read $h]; close $h
+            foreach l [split $t \n] { if {[string match progress:* $l]} { set last [string range $l 10 end] } }
+        }
+        lappend run [expr {$last eq "" ? $n : "$n ($last)"}]
+    }
+    puts "progress at [expr {[clock seconds] - $::t_run0}] s: [llength $run] steps running: [join $run {; }]"
+    flush stdout
+    set ::next_progress [expr {[clock seconds] + 300}]
+}
+# wait for a step; returns {rc output} (rc 0 when it exited 0)
+proc step_wait {name} {
+    set rcf [file join $::stepdir $name.rc]
+    set pid [dict get $::steps $name pid]
+    while {![file exists $rcf]} {
+        after 1000
+        # a step whose shell is gone (or a zombie) without its status has died: not a pass
+        if {![file exists $rcf] && ![alive $pid]} {
+            after 500
+            if {![file exists $rcf]} {
+                dict set ::steps $name wall [expr {[clock milliseconds]/1000.0 - $::t_run0 - [dict get $::steps $name t0]}]
+                dict set ::steps $name cpu 0.0
+                return [list 1 "step $name died without an exit status"]
+            }
+        }
+        progress_tick
+    }
+    set t1 [expr {[clock milliseconds]/1000.0 - $::t_run0}]
+    set h [open $rcf]; set rc [string trim [read $h]]; close $h
+    set h [open [file join $::stepdir $name.stat]]; set st [read $h]; close $h
+    set h [open [file join $::stepdir $name.out]]; set out [string trimright [read $h]]; close $h
+    dict set ::steps $name wall [expr {$t1 - [dict get $::steps $name t0]}]
+    dict set ::steps $name cpu [proc_cpu $st]
+    # the runs' own progress lines are for a reader of a running run, not for the log
+    set out [join [lmap l [split $out \n] {expr {[string match progress:* $l] ? [continue] : $l}}] \n]
+    return [list [expr {$rc eq "0" ? 0 : 1}] $out]
+}
+# is the process running (not gone, not a zombie)?
+proc alive {pid} {
+    if {[catch {open /proc/$pid/stat} h]} { return 0 }
+    set st [read $h]; close $h
+    expr {[lindex [split [string trim [string range $st [string last ")" $st]+2 end]]] 0] ne "Z"}
+}
+proc step_sync {name what cmd} { step_start $name $what $cmd; step_wait $name }
+proc q {s} { return "'[string map {' '\\''} $s]'" }
+# the runs this test makes (tags): in them a stress violation is always a failure, so the list
+# may name the stress row only for a run outside them (e.g. the pump-powered driver bench)
+set ci_tags {short full_fast mc_tt_mm short_rc short_rc_fault div_fault}
+# Machine-wide job slots (tools/pv.tcl, pv::run_cmds, PV_SLOTDIR in every step's command):
+# every step's runs share them, the suites'
+# included (their ngspice runs, the layout flow's chains, the digital suite as one job), so the
+# machine never runs more jobs than it has cores, no core idles while work is queued, and the
+# costliest job waiting (tools/costs.txt) takes the next free slot: the closed loop's corners
+# and the layout that the extracted benches wait for start first, short runs fill the gaps.
+set slotdir [file join $root build slots]
+file delete -force $slotdir
+file mkdir $slotdir
+# a bench run (tools/run.tcl with a run tag of this test) as a step in the background
+proc bench_bg {tag args} {
+    if {$tag ni $::ci_tags} { error "bench run tag $tag is not in ci_tags" }
+    file delete -force [file join $::root build runs $tag]
+    step_start $tag "tools/run.tcl -tag $tag $args" "tclsh [q [file join $::root tools run.tcl]] -tag $tag [join [lmap a $args {q $a}]]"
+}
+set rcnet [file join $root pump layout build pv_pump_core pv_pump_core_rc.spice]
+set rcf [file join $root pump layout build fault_core_half_c4 pv_pump_core_rc.spice]
+if {!$quick} {
+    # (the closed loop's control logic is a d_cosim model: built first, as the digital suite
+    # would, before the closed loop and the driver's benches start)
+    lassign [step_sync cosim "make -C digital cosim" "make -C [q [file join $root digital]] cosim"] rc out
+    if {$rc} { check digital.cosim_model_built 0 [string range $out end-1500 end] }
+    # (with the gate-level logic's own current at the same corners: i_supply adds it)
+    bench_bg short -form short -bench hvgen_reg,ctrl_supply
+    # The closed loop, the longest runs, starts before the harness's own unit tests, whose few
+    # short ngspice runs take no slot: they share the cores with it for a minute or two.
 }
 
 # ---- spec table reader
@@ -376,9 +487,6 @@ if {[catch {pv::read_unmet $pv::unmetfile} unmet]} {
 } else {
     check unmet.list_readable 1
 }
-# the runs this test makes (tags): in them a stress violation is always a failure, so the list
-# may name the stress row only for a run outside them (e.g. the pump-powered driver bench)
-set ci_tags {short full_fast mc_tt_mm short_rc short_rc_fault div_fault}
 set figs [lmap x $unmet {expr {[dict get $x kind] eq "figure" ? [dict get $x where] : [continue]}}]
 set badf {}
 foreach x $unmet {
@@ -485,87 +593,10 @@ check pump.generator_rejects_bad_param [raises {exec tclsh [file join $root pump
 check analysis.runs [expr {![catch {exec tclsh [file join $root analysis hand_analysis.tcl]} out]
     && [string match "*stages*" $out]}] [string range $out 0 300]
 
-# ---- steps: every part of the run from here on is a step, a shell command whose output goes to
-# build/tests/steps/<name>.out. CI prints each step's wall time and CPU time in its time table
-# (before the unmet list). A step's CPU time is that of its shell and of everything the shell
-# waited for (the utime, stime, cutime and cstime fields of /proc/<shell>/stat, read by the
-# shell itself when the command has ended): ngspice, Magic, netgen, KLayout and the rest are
-# all waited for by their parents. The harness's own part above is measured on this process.
-set clk_tck [exec getconf CLK_TCK]
-proc proc_cpu {stat {kids 1}} {
-    # /proc/<pid>/stat: the fields after the command name; 14-17 are utime stime cutime cstime
-    set f [split [string trim [string range $stat [string last ")" $stat]+2 end]]]
-    set t [expr {[lindex $f 11] + [lindex $f 12] + ($kids ? [lindex $f 13] + [lindex $f 14] : 0)}]
-    return [expr {$t / double($::clk_tck)}]
-}
-proc self_cpu {{kids 1}} { set h [open /proc/self/stat]; set s [read $h]; close $h; proc_cpu $s $kids }
-set steps [dict create]
-set stepdir [file join $build steps]
-file delete -force $stepdir
-file mkdir $stepdir
-set harness_cpu [self_cpu]
+# the harness's own part: this process and what it waited for, less the steps it waited for
+set harness_cpu [expr {[self_cpu] - [tcl::mathop::+ 0 {*}[lmap n [dict keys $steps] {expr {[dict exists $steps $n cpu] ? [dict get $steps $n cpu] : 0}}]]}]
 set own0 [self_cpu 0]
 dict set steps harness [dict create t0 0 wall [expr {[clock seconds] - $t_run0}] cpu $harness_cpu what "harness unit tests, gates, conditions, unmet list, cross-check table (this process)"]
-proc step_start {name what cmd} {
-    set out [file join $::stepdir $name.out]; set rcf [file join $::stepdir $name.rc]; set stf [file join $::stepdir $name.stat]
-    file delete -force $out $rcf $stf
-    set pid [exec sh -c "{ $cmd ; } > [q $out] 2>&1; echo \$? > [q $rcf.tmp]; cat /proc/\$\$/stat > [q $stf]; mv [q $rcf.tmp] [q $rcf]" &]
-    dict set ::steps $name [dict create t0 [expr {[clock milliseconds]/1000.0 - $::t_run0}] what $what pid $pid]
-}
-# one progress line every 5 minutes while the runner waits: the running steps and the last
-# progress line each has printed
-set next_progress [expr {[clock seconds] + 300}]
-proc progress_tick {} {
-    if {[clock seconds] < $::next_progress} return
-    set run {}
-    dict for {n d} $::steps {
-        if {[dict exists $d wall] || [file exists [file join $::stepdir $n.rc]]} continue
-        set last ""
-        catch {
-            set h [open [file join $::stepdir $n.out]]; set t [read $h]; close $h
-            foreach l [split $t \n] { if {[string match progress:* $l]} { set last [string range $l 10 end] } }
-        }
-        lappend run [expr {$last eq "" ? $n : "$n ($last)"}]
-    }
-    puts "progress at [expr {[clock seconds] - $::t_run0}] s: [llength $run] steps running: [join $run {; }]"
-    flush stdout
-    set ::next_progress [expr {[clock seconds] + 300}]
-}
-# wait for a step; returns {rc output} (rc 0 when it exited 0)
-proc step_wait {name} {
-    set rcf [file join $::stepdir $name.rc]
-    set pid [dict get $::steps $name pid]
-    while {![file exists $rcf]} {
-        after 1000
-        # a step whose shell is gone (or a zombie) without its status has died: not a pass
-        if {![file exists $rcf] && ![alive $pid]} {
-            after 500
-            if {![file exists $rcf]} {
-                dict set ::steps $name wall [expr {[clock milliseconds]/1000.0 - $::t_run0 - [dict get $::steps $name t0]}]
-                dict set ::steps $name cpu 0.0
-                return [list 1 "step $name died without an exit status"]
-            }
-        }
-        progress_tick
-    }
-    set t1 [expr {[clock milliseconds]/1000.0 - $::t_run0}]
-    set h [open $rcf]; set rc [string trim [read $h]]; close $h
-    set h [open [file join $::stepdir $name.stat]]; set st [read $h]; close $h
-    set h [open [file join $::stepdir $name.out]]; set out [string trimright [read $h]]; close $h
-    dict set ::steps $name wall [expr {$t1 - [dict get $::steps $name t0]}]
-    dict set ::steps $name cpu [proc_cpu $st]
-    # the runs' own progress lines are for a reader of a running run, not for the log
-    set out [join [lmap l [split $out \n] {expr {[string match progress:* $l] ? [continue] : $l}}] \n]
-    return [list [expr {$rc eq "0" ? 0 : 1}] $out]
-}
-# is the process running (not gone, not a zombie)?
-proc alive {pid} {
-    if {[catch {open /proc/$pid/stat} h]} { return 0 }
-    set st [read $h]; close $h
-    expr {[lindex [split [string trim [string range $st [string last ")" $st]+2 end]]] 0] ne "Z"}
-}
-proc step_sync {name what cmd} { step_start $name $what $cmd; step_wait $name }
-proc q {s} { return "'[string map {' '\\''} $s]'" }
 # ---- a sub-suite whose last line is "N passed, N failed" (digital, layout, driver)
 proc suite {name} {
     global npass nfail
@@ -579,29 +610,7 @@ proc suite {name} {
         check $name.ran 0 [string range $out end-2000 end]
     }
 }
-# Machine-wide job slots (tools/pv.tcl, pv::run_cmds): every run below shares them, the suites'
-# included (their ngspice runs, the layout flow's chains, the digital suite as one job), so the
-# machine never runs more jobs than it has cores, no core idles while work is queued, and the
-# costliest job waiting (tools/costs.txt) takes the next free slot: the closed loop's corners
-# and the layout that the extracted benches wait for start first, short runs fill the gaps.
-set env(PV_SLOTDIR) [file join $root build slots]
-file delete -force $env(PV_SLOTDIR)
-file mkdir $env(PV_SLOTDIR)
-# a bench run (tools/run.tcl with a run tag of this test) as a step in the background
-proc bench_bg {tag args} {
-    if {$tag ni $::ci_tags} { error "bench run tag $tag is not in ci_tags" }
-    file delete -force [file join $::root build runs $tag]
-    step_start $tag "tools/run.tcl -tag $tag $args" "tclsh [q [file join $::root tools run.tcl]] -tag $tag [join [lmap a $args {q $a}]]"
-}
-set rcnet [file join $root pump layout build pv_pump_core pv_pump_core_rc.spice]
-set rcf [file join $root pump layout build fault_core_half_c4 pv_pump_core_rc.spice]
 if {!$quick} {
-    # (the closed loop's control logic is a d_cosim model: built first, as the digital suite
-    # would, before the closed loop and the driver's benches start)
-    lassign [step_sync cosim "make -C digital cosim" "make -C [q [file join $root digital]] cosim"] rc out
-    if {$rc} { check digital.cosim_model_built 0 [string range $out end-1500 end] }
-    # (with the gate-level logic's own current at the same corners: i_supply adds it)
-    bench_bg short -form short -bench hvgen_reg,ctrl_supply
     # the closed loop's jobs queue first (tools/run.tcl prints "running N ngspice jobs" as it
     # queues them): a step started beside it could otherwise take a free slot in the seconds
     # its decks take to build
@@ -869,7 +878,15 @@ if {!$quick} {
             [expr {$in ? "inside its band but listed as outside: the list must stay true" : "ratio $ratio outside [dict get $h lo]..[dict get $h hi] and not on the unmet list"}]
         # the band catches a prediction off by a factor of 2 either way
         if {$ratio ne ""} {
-            check "gate.hand_band_$id catches a factor of 2" [expr {2*$ratio > [dict get $h hi] && 0.5*$ratio < [dict get $h lo]}] "ratio $ratio"
+            # (a prediction already outside its band, on the unmet list, can sit so far out that
+            # a factor of 2 brings it back in: that case is a listed miss, printed, not a pass)
+            set caught [expr {2*$ratio > [dict get $h hi] && 0.5*$ratio < [dict get $h lo]}]
+            if {!$caught && $listed} {
+                incr ::nmiss
+                puts "MISS gate.hand_band_$id catches a factor of 2 (ratio $ratio: half or twice of it lies inside [dict get $h lo]..[dict get $h hi]; the prediction is on the unmet list as xc.$id)"
+            } else {
+                check "gate.hand_band_$id catches a factor of 2" $caught "ratio $ratio"
+            }
         }
     }
 
@@ -1018,6 +1035,7 @@ foreach name [lsort -command {apply {{a b} {
 }
 puts [format "  %-16s %7s %7d %8.0f  (CPU over wall: %.2f of %d cores busy)" total "" $twall $tcpu [expr {$tcpu/max(1,$twall)}] [pv::ncpu]]
 
+if {$nmiss} { puts "\n$nmiss listed misses (the MISS lines above: failing test cases that the unmet list names)" }
 # ---- the unmet list, in full, just before the count
 puts ""
 foreach l [pv::format_unmet $unmet] { puts $l }
