@@ -94,7 +94,8 @@ proc step_wait {name} {
         }
         progress_tick
     }
-    set t1 [expr {[clock milliseconds]/1000.0 - $::t_run0}]
+    # (the step ended when its shell wrote the status: the file's time, not when this saw it)
+    set t1 [expr {[file mtime $rcf] - $::t_run0}]
     set h [open $rcf]; set rc [string trim [read $h]]; close $h
     set h [open [file join $::stepdir $name.stat]]; set st [read $h]; close $h
     set h [open [file join $::stepdir $name.out]]; set out [string trimright [read $h]]; close $h
@@ -660,9 +661,9 @@ if {!$quick} {
     layout_chain_done fault_core_half_c4
     bench_bg short_rc_fault -bench pump_load -corners ss_-40 -extracted $rcf
 }
-suite layout
-suite digital
-suite driver
+# (the suites are judged after the closed loop, below: the closed loop ends first, and what waits
+# for it starts then)
+if {$quick} { suite layout; suite digital; suite driver }
 
 # ---- benches against the table (short form), Monte Carlo, planted fault, extracted
 # The unmet list (spec/shortfalls.txt) names the (row, column, run) triples known to miss their
@@ -759,6 +760,9 @@ if {!$quick} {
     plant_start "planted measurement fault doubled" xc_fault_double -remeasure short -bench hvgen_reg -plant {let t_start = t_cross - 10.005u=>let t_start = 2*(t_cross - 10.005u)}
     plant_start "planted measurement fault rise_fall_swapped" xc_fault_edge -bench ref_cmp \
         -plant {trig v(inp) val=1.19 fall=1 td=24.5u targ v(out) val=1.65 rise=1 td=24.5u=>trig v(inp) val=1.19 rise=1 td=21.5u targ v(out) val=1.65 fall=1 td=21.5u}
+    suite layout
+    suite digital
+    suite driver
     bench_wait benches.full_corners_fast_benches_hold_table pass full_fast
     bench_wait extracted.short_form_holds_table pass short_rc
     # the planted capacitor fault: the extracted pump must leave the table through its output

@@ -254,7 +254,17 @@ clean clone, empty HOME, `CI=true bash .ci/run`), not a gate in the tests: a run
 depend on the machine and its load. While it is over 60 minutes it is on the unmet list
 (`ci <seconds>`).
 
-**Measured:** @@MEASURED@@
+**Measured:** `CI=true bash .ci/run` on a clean clone of d04b713, empty HOME, `taskset -c 0,1` on an
+otherwise idle 8-core machine (2026-12-17): **282 passed, 0 failed in 59 min 13 s** (3553 s;
+the test runner's own 3551 s), 6917 CPU seconds, 1.95 of the 2 cores busy on average. An
+earlier state (71a52c7: the closed loop's steps 3 us later, the load line to 16 us, the logic's
+supply bench to 2.5 us, KLU on every deck) ran 65 min 40 s the same way, with other
+simulations on the machine's other cores, and ended in an error of the runner. Later commits changed the order in which the runner waits
+for its steps (the closed loop first), the time table's end times and the documentation; their
+two-core time is not measured. The runs are CPU-bound, and the margin to 60 minutes is under a
+minute, less than the machine's own spread: the same runs took up to 15 % more or less CPU from
+one rehearsal to the next (the closed loop at tt 27 C: 832 s to 74 us in one, 893 s to 72 us in
+the measured one).
 
 How the test runner spends the cores:
 
@@ -297,9 +307,39 @@ on an 8-core machine running 10-20 other simulations at the same time, so compar
 | the same bench with tmax 5 ns | no less (to 1 us: 145 s against 134 s, loaded) | - | no |
 | xtrtol 4 in the driver's pattern bench | not measured cleanly: beside other runs it took longer than the rehearsal's runs, not less | within 1.5 % (i_shoot; the rest within 0.7 %) | no |
 
-@@TABLE@@
+The time table of that run (seconds; `start` from the runner's start; a step's wall time ends
+when the runner noticed its end, so the closed loop's shows 3436 s where its run ended at about
+2170 s: the runner waited for the suites first, which later commits changed):
 
-Budget: @@BUDGET@@
+| step | start | wall | CPU | what |
+|---|---|---|---|---|
+| harness | 0 | 125 | 76 | the harness's unit tests and gates (this process; beside the closed loop) |
+| cosim | 1 | 30 | 51 | the control logic's d_cosim model |
+| short | 31 | 3436 | 3967 | the closed loop (hvgen_reg, ngspice's own time: 893, 1205 and 703 s at tt 27, ss -40, ff 125 C) and the gate-level logic's supply (ctrl_supply: 376, 505, 331 s) |
+| digital | 125 | 2693 | 60 | the digital suite, one slot |
+| layout | 125 | 2693 | 349 | the layout flow's checks, faults and gates |
+| driver | 125 | 3342 | 629 | the driver's benches, fault and Monte Carlo |
+| full_fast | 125 | 3342 | 628 | reference, threshold, divider at 15 corners; schematic load line at tt |
+| div_fault | 125 | 3342 | 10 | the divider-leak fault |
+| short_rc | 1265 | 2202 | 718 | the extracted load line at three corners (217, 343, 189 s) |
+| short_rc_fault | 1287 | 2180 | 280 | the halved-C4 fault, extracted, ss -40 C (278 s) |
+| mc_tt_mm | 3467 | 77 | 112 | 8-seed Monte Carlo of the threshold |
+| xc_* (5) | 3467 | 83 | 31 | the closed loop's measurement lines on its stored waveforms, four planted measurement faults |
+| total | | 3551 | 6917 | |
+
+Budget: CI's two-core time is its CPU time over two: about 58 minutes of the 60. Of the 6917 CPU
+seconds the closed loop takes about 2800 (three corners), the gate-level logic's supply bench
+about 1200, the extracted load line and its fault about 1030, the driver and the fast
+benches about 630 each, the layout flow 350, the rest under 400. There is no room for the
+layout release (the level shifter's layout flow, the LVS damage cases, the extracted
+generator's closed loop, which alone would add about one closed-loop corner's CPU per corner)
+on two cores until CI's CPU time falls. Measured but not taken above: none would buy much.
+Not tried, and what each would change: a shorter refresh period of the control (K = 7 instead
+of 8: the 4th refresh 10-14 us after EN sooner, about a fifth of the closed loop's CPU; a
+change of the design and its gate-level view), merging the extracted netlist's sub-ohm
+resistors (1317 resistors from 1.2 mOhm up: a smaller matrix for the load line; a change of
+the extraction), the driver's four parts side by side instead of one after the other (its
+pattern bench, fault and Monte Carlo: they end last today).
 
 ### Cross-checks: every figure measured twice
 
