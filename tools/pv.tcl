@@ -94,7 +94,7 @@ proc pv::read_spec {file} {
 #                   xcheck <row>           a row without a second measurement (no line for it
 #                                          in spec/xcheck.txt)
 # A figure's row may be 'xc.<row>': the row's cross-check failed in that column and run.
-# A figure's where may be 'ci <seconds>': CI's own run time, on two cores, over the brief's limit.
+# A figure's where may be 'ci <seconds>': CI's own run time, on two cores, over the limit.
 # Returns a list of dicts (id kind where best cause line); errors on a malformed entry.
 proc pv::read_unmet {file} {
     set out {}
@@ -116,8 +116,8 @@ proc pv::read_unmet {file} {
         if {$cause eq ""} { error "$file:$n: entry $id has no cause" }
         set w [regexp -all -inline {\S+} $where]
         if {$kind eq "figure" && [lindex $w 0] eq "ci"} {
-            # CI's own run time against the brief's limit: 'ci <limit in s>' (tests/run_tests.tcl
-            # holds it on a two-core machine)
+            # CI's own run time over the specification's limit: 'ci <limit in s>', written while
+            # CI's time measured on two cores (README, "CI time") is over it
             if {[llength $w] != 2 || ![string is integer -strict [lindex $w 1]]} { error "$file:$n: CI's time is 'ci <seconds>', not '$where'" }
         } elseif {$kind in {figure attempt}} {
             if {[llength $w] != 3} { error "$file:$n: a $kind's where is 'row column run', not '$where'" }
