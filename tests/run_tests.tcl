@@ -925,15 +925,9 @@ if {!$quick} {
         set wts [expr {[dict exists $ts $cn] ? [dict get $ts $cn] : [dict get $ts *]}]
         set dk [file join $root build runs short hvgen_reg $cn deck.sp]
         set got ""; set end ""
-        if {[file exists $dk]} {
+        if {[file exists $dk] && ![catch {xc::pwl $dk IL} il]} {
+            set got [lindex [xc::pwl_steps $il [dict get $cond iload] 0] 0]
             set h [open $dk]; set t [read $h]; close $h
-            if {[regexp -line {^IL\s+hv\s+0\s+pwl\(([^)]*)\)} $t -> pts]} {
-                set prev ""
-                foreach {a b} [regexp -all -inline {\S+} $pts] {
-                    if {$prev ne "" && [si $prev] == [dict get $cond iload] && [si $b] == 0} { set got [si $pt]; break }
-                    set prev $b; set pt $a
-                }
-            }
             regexp -line {^tran\s+\S+\s+(\S+)} $t -> end
         }
         if {$got eq "" || abs($got - $wts) > 1e-12 || $end eq "" || abs([si $end] - $wts - 20e-6) > 1e-12} { lappend bad "$cn: step $got, end $end, spec $wts" }

@@ -256,16 +256,11 @@ foreach form {full short typ} {
         set t1 [expr {[dict exists $rr t_win] ? $t0 + [dict get $rr t_win]*1e6 : 40}]
         # the load and line steps start at the run's TSTEP (its deck's IL: the load's fall to 0)
         set ts 69.0
-        set dk [file join [file dirname $w] deck.sp]
-        if {[file exists $dk]} {
-            set h [open $dk]; set d [read $h]; close $h
-            if {[regexp -line {^IL\s+hv\s+0\s+pwl\(([^)]*)\)} $d -> pts]} {
-                set prev ""
-                foreach {a b} [regexp -all -inline {\S+} $pts] {
-                    if {$prev ne "" && [pv::si $prev] > 0 && [pv::si $b] == 0} { set ts [expr {[pv::si $pa]*1e6}]; break }
-                    set prev $b; set pa $a
-                }
-            }
+        if {![catch {xc::pwl [file join [file dirname $w] deck.sp] IL} il]} {
+            set iload ""
+            foreach {a b} $il { if {$b != 0} { set iload $b; break } }
+            set t [expr {$iload eq "" ? "" : [lindex [xc::pwl_steps $il $iload 0] 0]}]
+            if {$t ne ""} { set ts [expr {$t*1e6}] }
         }
         plot [file join $opt(-out) regulation.png] "HV and MID, start-up (EN at 10 us) and regulation (tt, 27 C, 1 uA, 2 pF)" $w {2 3} {HV MID} [format "0:%g" $ts]
         plot [file join $opt(-out) ripple.png] "Ripple between the rails: HV-MID over the measured refresh cycle (tt, 27 C)" $w {(\$2-\$3)} {HV-MID} [format %.2f:%.2f $t0 $t1]

@@ -16,8 +16,8 @@ and are checked). Generated files go to `build/`. CI (`.ci/run`) runs the set-up
 
 peakvolt is an on-chip high-voltage actuation tile for SKY130: a regulated Dickson charge pump
 with a 9 V high rail (HV) and a 4.5 V intermediate rail (MID), stacked level shifters and a 2x2
-high-voltage switch matrix driving on-chip capacitors. The brief is `../shared/BRIEF.md`; the
-reference thesis and papers are indexed in `../shared/reference/INDEX.md`.
+high-voltage switch matrix driving on-chip capacitors. The requirements are `../shared/REQUIREMENTS.md`;
+the reference thesis and papers are indexed in `../shared/reference/INDEX.md`.
 
 ## Layout of the repository
 
