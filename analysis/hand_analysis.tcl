@@ -334,11 +334,18 @@ say "the generator without its control logic: %.1f uA; the previous (N+1)*I + du
 # part of i_supply). Its flops are clocked by the ring all the time: reg_loop 2 + 3 + 3 + 8 + 3,
 # clk_gate 2 = 21 dfrtp; the Liberty (tt 1.8 V) gives 16 + 25 fJ of internal energy a clock
 # cycle and 1.8 fF of clock pin. The logic between the flops switches with the counter: left out.
+# The clock reaches the flops through the generator's buffer (pv_ckout: the kit's clkbuf_4),
+# which also charges the clock net's wiring (spec @ck_wire) and has its own internal energy: the
+# Liberty (tt 1.8 V) gives rise + fall internal energy of about 45 fJ a cycle into 0.05-0.16 pF
+# with a 0.12 ns input.
 set NFF 21
 set EFF [expr {(16.2e-15 + 24.8e-15) + 1.8e-15*$VDD18*$VDD18}]
-set ILOGIC [expr {$NFF*$EFF*$F/$VDD18}]
+set CKW [dict get $pv::conditions ck_wire]
+set ECKB [expr {45e-15 + $CKW*$VDD18*$VDD18}]
+set ILOGIC [expr {($NFF*$EFF + $ECKB)*$F/$VDD18}]
 say "  the control logic: %d flops clocked at f, %.0f fJ each a cycle (sky130_fd_sc_hd__dfrtp_1," $NFF [expr {$EFF*1e15}]
-say "  Liberty at tt 1.8 V): %.1f uA from VDD1V8" [expr {$ILOGIC*1e6}]
+say "  Liberty at tt 1.8 V), and its clock buffer with the net's wiring (%.0f fF), %.0f fJ a cycle:" [expr {$CKW*1e15}] [expr {$ECKB*1e15}]
+say "  %.1f uA from VDD1V8" [expr {$ILOGIC*1e6}]
 say "supply current while regulating, the logic included: %.1f uA (brief <= 100 uA)" [expr {($IDD+$ILOGIC)*1e6}]
 dict set PRED i_supply [expr {$IDD + $ILOGIC}]
 dict set PRED i_logic $ILOGIC

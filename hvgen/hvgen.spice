@@ -1,7 +1,10 @@
 * peakvolt regulated high-voltage generator: reference, capacitive divider, comparator,
 * level shifters and the externally gated pump core (pump/pump_core.spice, included by
 * the user beside this file). Sizes in um: simulate with .option scale=1u.
-* Devices: sky130_fd_pr g5v0d10v5 MOSFETs, pnp_05v5, res_xhigh_po, cap_mim_m3_1/_2.
+* Devices: sky130_fd_pr g5v0d10v5 MOSFETs, pnp_05v5, res_xhigh_po, cap_mim_m3_1/_2, and two
+* standard cells of the kit by reference, sky130_fd_sc_hd__clkbuf_4 (pv_ckout) and
+* sky130_fd_sc_hd__buf_2 (pv_cmpout): include the kit's cell library beside this file,
+*   .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ---------------------------------------------------------------- bandgap reference
 * Self-biased PTAT cell: XM4/XM5 force V(e1) = V(a2), so R1 carries Vt*ln(8)/R1;
@@ -74,6 +77,25 @@ XI1 IN o1 VDD18 VSS pv_inv wn=1 wp=2 l=0.5
 XI2 o1 OUT VDD18 VSS pv_inv wn=1 wp=2 l=0.5
 .ends pv_ls_dn
 
+* The logic's clock: the ring's 3.3 V clock through pv_ls_dn, then the kit's clock buffer
+* sky130_fd_sc_hd__clkbuf_4 on VDD18 into the control logic's clock net (26 clock pins, about
+* 47 fF, and its wiring, spec/spec.txt @ck_wire). pv_ls_dn's thick-oxide inverters alone drive
+* that net with rising edges (20-80 %) beyond the 1.5 ns for which the cells are characterised
+* (the Liberty's max_transition). The edge at the clock pins is the row tr_clk
+* (digital/bench/ctrl_supply.sp; at the static timing's corners digital/sta/clock.sp).
+.subckt pv_ckout IN OUT VDD18 VSS
+XLD IN ckd VDD18 VSS pv_ls_dn
+XCB ckd VSS VSS VDD18 VDD18 OUT sky130_fd_sc_hd__clkbuf_4
+.ends pv_ckout
+
+* The comparator's decision into the logic: pv_ls_dn, then the kit's buffer
+* sky130_fd_sc_hd__buf_2, for the same reason: pv_ls_dn alone gave the logic's cmp pin (one
+* flop's D and its route) 2.0 ns rising edges at ss -40 C, 1.60 V (digital/sta/clock.sp).
+.subckt pv_cmpout IN OUT VDD18 VSS
+XLD IN cmd VDD18 VSS pv_ls_dn
+XCB cmd VSS VSS VDD18 VDD18 OUT sky130_fd_sc_hd__buf_2
+.ends pv_cmpout
+
 * ---------------------------------------------------------------- divider, discharge
 * Capacitive divider HV -> TAP: Ctop (series stack, sees HV - TAP) over Cbot (parallel
 * stack) with the comparator's input and the reset switch's junction; TAP = HV*Ctop/Csum.
@@ -109,8 +131,8 @@ XD2 x ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1
 * ---------------------------------------------------------------- the generator
 * peakvolt_hvgen: pins VDD3V3 VDD1V8 VSS EN HV MID (the IP's pins), then the interface
 * to the control logic (1.8 V logic levels, see README):
-*   CKO   out  pump ring clock, to pv_ctrl clk
-*   CMPO  out  comparator decision, 1 = HV below target, to pv_ctrl cmp
+*   CKO   out  pump ring clock, to pv_ctrl clk (buffered for the logic's clock net: pv_ckout)
+*   CMPO  out  comparator decision, 1 = HV below target, to pv_ctrl cmp (buffered: pv_cmpout)
 *   PH1I  in   phase request 1 from pv_ctrl phi1
 *   PH2I  in   phase request 2 from pv_ctrl phi2
 *   DRSTI in   divider reset from pv_ctrl div_rst
@@ -121,13 +143,13 @@ XLS2 PH2I ph2 VDD1V8 VDD3V3 VSS pv_ls_up
 XLSR DRSTI drst VDD1V8 VDD3V3 VSS pv_ls_up
 XENB en3 enb3 VDD3V3 VSS pv_inv wn=1 wp=2 l=0.5
 XP VDD3V3 VSS en3 ph1 ph2 ck HV MID pv_pump_ext
-XLCK ck CKO VDD1V8 VSS pv_ls_dn
+XLCK ck CKO VDD1V8 VSS pv_ckout
 XBG VDD3V3 VSS vref pb pv_bgr
 XEND1 enb3 end1 VDD3V3 VSS pv_inv wn=1 wp=2 l=2
 XEND2 end1 end2 VDD3V3 VSS pv_inv wn=1 wp=2 l=2
 XEND3 end2 en3d VDD3V3 VSS pv_inv wn=1 wp=2 l=2
 XDIV HV tap drst enb3 en3d vref VSS pv_div
 XCMP tap vref pb cmp3 VDD3V3 VSS pv_cmp
-XLCM cmp3 CMPO VDD1V8 VSS pv_ls_dn
+XLCM cmp3 CMPO VDD1V8 VSS pv_cmpout
 XDIS HV MID enb3 VSS pv_hvdis
 .ends peakvolt_hvgen

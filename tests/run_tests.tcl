@@ -115,7 +115,7 @@ proc step_sync {name what cmd} { step_start $name $what $cmd; step_wait $name }
 proc q {s} { return "'[string map {' '\\''} $s]'" }
 # the runs this test makes (tags): in them a stress violation is always a failure, so the list
 # may name the stress row only for a run outside them (e.g. the pump-powered driver bench)
-set ci_tags {short full_fast mc_tt_mm short_rc short_rc_fault div_fault}
+set ci_tags {short full_fast mc_tt_mm short_rc short_rc_fault div_fault ckbuf_fault}
 # Machine-wide job slots (tools/pv.tcl, pv::run_cmds, PV_SLOTDIR in every step's command):
 # every step's runs share them, the suites'
 # included (their ngspice runs, the layout flow's chains, the digital suite as one job), so the
@@ -465,6 +465,89 @@ set ok [regexp -line {^XCL\s+hv\s+0\s+pv_cap_ser\s+side=(\S+)} $t -> side]
 check harness.closed_loop_load_equals_spec [expr {$ok && abs($side*$side*1e-15 - [dict get $cond cload]) < 0.005*[dict get $cond cload]
     && [regexp -line {^IL\s+hv\s+0\s.*\{ILOAD\}} $t]}] "side $side"
 
+# ---- limits read from the Liberty ('liberty:<net>' in the table): the least max_transition over
+# the Liberty files and over the pins of the net, each pin's own attribute (not a timing arc's),
+# else its library's default. Fixtures: two of the kit's cells on net clk (gl_clk.spice) and
+# Liberty files with made-up limits (lib_*.lib).
+set lm [pv::liberty_max_transition clk]
+check "liberty.clk_limit_is_the_kits ([format %.4g $lm] s over @lib_corners)" [expr {abs($lm - 1.5e-9) < 1e-15}] $lm
+check liberty.tr_clk_row_limit_is_read [expr {[dict get [row tr_clk] max] == $lm && [dict get [row tr_clk] min] eq ""}] [row tr_clk]
+set glc [file join $cases gl_clk.spice]
+proc libs {args} { lmap x $args {file join $::cases $x.lib} }
+foreach order {{lib_a lib_b} {lib_b lib_a}} {
+    set v [pv::liberty_max_transition clk [libs {*}$order] $glc]
+    check "liberty.least_over_files ([join $order ,]: 1.2 ns, not the greatest 1.5)" [expr {abs($v - 1.2e-9) < 1e-15}] $v
+}
+set v [pv::liberty_max_transition clk [libs lib_c] $glc]
+check "liberty.one_pin_below_the_rest (and2 A 1.49 ns, CLK 1.5)" [expr {abs($v - 1.49e-9) < 1e-15}] $v
+set v [pv::liberty_max_transition clk [libs lib_a] $glc]
+check "liberty.pin_attribute_not_its_timing_arcs (CLK 1.2 ns, a timing arc's 0.1)" [expr {abs($v - 1.2e-9) < 1e-15}] $v
+foreach {f what} {lib_nodef "no attribute and no default" lib_badval "a value that is not a number" lib_nocell "a cell missing" nonexistent "no file"} {
+    check "liberty.refuses ($what)" [raises {pv::liberty_max_transition clk [libs $f] $glc}]
+}
+check "liberty.refuses (a net without pins)" [raises {pv::liberty_max_transition nonet [libs lib_a] $glc}]
+check "liberty.spec_limit_refuses (a net without pins)" [raises {pv::limit liberty:nonet}]
+
+# ---- tr_clk's measurement lines (digital/bench/ctrl_supply.sp, between '* ---- tr_clk' and
+# '* ---- tr_clk end') on planted clocks: 10 periods of 40 ns from 0.31 us, 1.8 V, every rising
+# edge 0.3 ns and every falling edge 0.18 ns (20-80 %) but one: one rising edge, or one falling
+# edge, 0.01 ns past the row's limit (the rest well inside) must fail the row with that edge's
+# value; one of each 0.01 ns inside must pass with the slower one's value (the slowest, not the
+# fastest); a clock of 7 periods (an edge lost) leaves the row not measured.
+set h [open [file join $root digital bench ctrl_supply.sp]]; set t [read $h]; close $h
+set i0 [string first "* ---- tr_clk:" $t]; set i1 [string first "* ---- tr_clk end" $t]
+set trlines [expr {$i0 >= 0 && $i1 > $i0 ? [string range $t $i0 [expr {$i1 - 1}]] : ""}]
+check bench.tr_clk_lines_found [expr {$trlines ne "" && [string match "*echo tr_clk*" $trlines]}]
+set trlim [dict get [row tr_clk] max]
+# a clock whose k-th rising and fall-th falling edge take the given 20-80 % times (s)
+proc plant_clock {n rk rv fk fv} {
+    set pts {0 0 0.31u 0}
+    set t 0.31e-6
+    for {set k 1} {$k <= $n} {incr k} {
+        set r [expr {($k == $rk ? $rv : 0.3e-9)/0.6}]
+        set f [expr {($k == $fk ? $fv : 0.18e-9)/0.6}]
+        lappend pts [format %.6e [expr {$t + $r}]] 1.8 [format %.6e [expr {$t + 20e-9}]] 1.8 \
+            [format %.6e [expr {$t + 20e-9 + $f}]] 0 [format %.6e [expr {$t + 40e-9}]] 0
+        set t [expr {$t + 40e-9}]
+    }
+    return "pwl([join $pts { }])"
+}
+set trcases [list rise_past [list 10 4 [expr {$trlim + 1e-11}] 0 0] FAIL [expr {$trlim + 1e-11}] \
+                  fall_past [list 10 0 0 6 [expr {$trlim + 1e-11}]] FAIL [expr {$trlim + 1e-11}] \
+                  inside    [list 10 4 [expr {$trlim - 1e-11}] 6 [expr {$trlim - 2e-11}]] PASS [expr {$trlim - 1e-11}] \
+                  lost      [list 7 0 0 0 0] "NOT MEASURED" ""]
+set jobs {}
+foreach {c cs want val} $trcases {
+    set f [file join $build trclk_$c.sp]
+    set h [open $f w]
+    puts $h "* tr_clk's measurement lines on a planted clock ($c)\nVCK cko 0 [plant_clock {*}$cs]\nRCK cko 0 1meg\n.control\ntran 0.1n 0.8u\n$trlines\n.endc\n.end"
+    close $h
+    pv::build_deck $f [file join $build trclk_$c] tt 27
+    lappend jobs [list $c [file join $build trclk_$c]]
+}
+pv::run_jobs $jobs
+foreach {c cs want val} $trcases {
+    set r [pv::read_results [file join $build trclk_$c result.txt]]
+    set v [expr {[dict exists $r tr_clk] ? [dict get $r tr_clk] : ""}]
+    set got [pv::judge [row tr_clk] $v]
+    check "gate.tr_clk $c: $want ([expr {$v eq "" ? "none" : [format %.4g $v]}] s against [format %.4g $trlim])" \
+        [expr {$got eq $want && ($val eq "" || abs($v - $val) < 2e-12)}] "judged $got, value $v, want $val"
+}
+
+# ---- planted design faults as patches (tools/run.tcl -patch): each says in its first line that it
+# is a deliberate test bug; a patch that does not apply stops the run before any simulation
+foreach p [glob -nocomplain [file join $root * faults *.patch]] {
+    set h [open $p]; gets $h l1; close $h
+    check "fault.patch_says_deliberate [file tail $p]" [string match "*deliberate test bug*" $l1] $l1
+}
+set p [file join $root hvgen faults ckbuf_removed.patch]
+set h [open $p]; set pt [read $h]; close $h
+set h [open [file join $build garbled.patch] w]; puts -nonewline $h [string map {"-XCB ckd" "-XCB ckx"} $pt]; close $h
+set rc [catch {exec tclsh [file join $root tools run.tcl] -corners tt_27 -bench ctrl_supply -tag patch_bad -build [file join $build patch_bad] \
+    -patch [file join $build garbled.patch] 2>@1} msg]
+check harness.patch_that_does_not_apply_stops_the_run [expr {$rc && [string match "*does not apply*" $msg]
+    && ![llength [glob -nocomplain [file join $build patch_bad runs patch_bad ctrl_supply * deck.sp]]]}] $msg
+
 # ---- the unmet list: its reader, its truth check, planted
 set e [pv::read_unmet [file join $cases unmet_ok.txt]]
 check unmet.reader [expr {[llength $e] == 8 && [dict get [lindex $e 1] cause] eq "an attempt at it | with a bar in its cause"
@@ -638,6 +721,11 @@ if {!$quick} {
     # the VREF hold): at 125 C its channel leaks tens of pA from the tap, which pumps HV up by
     # hundreds of V/s; the table must catch it through hv_drift
     bench_bg div_fault -bench div_droop -corners tt_125 -def DIVHOLD=0
+    # planted fault: the generator's clock buffer removed (hvgen/faults/ckbuf_removed.patch, on a
+    # copy of the repository), so that pv_ls_dn alone drives the logic's clock net: the row
+    # tr_clk must fail. Its 16 edges from 0.3 us end by 0.62 us at tt 27 C: the run stops at
+    # 0.7 us (the logic's current, from 0.6 us to 1.6 us, is then not measured: n/m).
+    bench_bg ckbuf_fault -bench ctrl_supply -corners tt_27 -patch [file join $root hvgen faults ckbuf_removed.patch] -def CSTOP=0.7u
 }
 # wait until the layout flow has ended the job chain of a cell (its lcheck.rc, the chain's last
 # file, written after this step started), or until the layout step has ended
@@ -743,6 +831,66 @@ if {!$quick} {
     # row takes the loop's overshoot from it, and the planted measurement faults, which run the
     # loop's measurement lines again on its stored waveforms, start then, beside the rest
     bench_wait benches.short_form_holds_table pass short
+    # the counting check (digital/bench/count.tcl) on the short form's gate-level logic: its first
+    # 28 clocks (the slowest ring, ff 125 C, gives about 32 by the run's 1.6 us) bit for bit as
+    # the RTL's under the same clock and inputs, at every corner; the wiring estimate in the
+    # decks is the spec's @ck_wire
+    set ncount 28
+    # count.tcl's exit status (0 pass, 1 miscount, 2 cannot run) and its output
+    proc count_run {args} {
+        set rc [catch {exec tclsh [file join $::root digital bench count.tcl] {*}$args 2>@1} out opts]
+        if {$rc} {
+            set ec [dict get $opts -errorcode]
+            set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+            regsub {\nchild process exited abnormally$} $out "" out
+        }
+        return [list $rc $out]
+    }
+    foreach c [form_cols short] {
+        set d [file join $root build runs short ctrl_supply $c]
+        lassign [count_run -clocks $ncount $d] rc out
+        check "count.short_$c ([lindex [split [string trim $out] \n] end])" [expr {$rc == 0 && [string match "*count: PASS*" $out]}] $out
+        set h [open [file join $d deck.sp]]; set dk [read $h]; close $h
+        check "harness.ctrl_supply_wire_equals_spec $c" [expr {[regexp -line {^CKW\s+cko\s+0\s+(\S+)\s*$} $dk -> w] && [si $w] == [dict get $cond ck_wire]}]
+    }
+    # planted: the tt 27 C waveform with pcnt[0] inverted from just before the 20th falling clock
+    # edge to just after it (one clock wrong: must fail at clock 20); with a value of div_rst
+    # garbled, and cut after 20 clocks (fewer than asked): the check cannot run (exit 2)
+    set d [file join $root build runs short ctrl_supply tt_27]
+    if {![catch {xc::read_wave [file join $d wave.txt]} w]} {
+        set names [dict keys $w]
+        set t [dict get $w time]; set ck [dict get $w v(cko)]
+        set falls {}
+        foreach ta [lrange $t 0 end-1] tb [lrange $t 1 end] va [lrange $ck 0 end-1] vb [lrange $ck 1 end] {
+            if {$va > 0.9 && $vb <= 0.9} { lappend falls [expr {$ta + (0.9-$va)*($tb-$ta)/($vb-$va)}] }
+        }
+        proc write_wave {dir names rows} {
+            file mkdir $dir
+            set h [open [file join $dir wave.txt] w]; puts $h [join $names " "]
+            foreach r $rows { puts $h [join $r " "] }
+            close $h
+        }
+        set rows {}
+        set n [llength $t]
+        for {set i 0} {$i < $n} {incr i} { lappend rows [lmap k $names {lindex [dict get $w $k] $i}] }
+        set ip [lsearch $names v(xctl.u_loop_pcnt_0)]; set id [lsearch $names v(drsti)]
+        set tf [lindex $falls 19]
+        set flip [lmap r $rows {expr {abs([lindex $r 0] - $tf) < 2e-9 ? [lreplace $r $ip $ip [expr {1.8 - [lindex $r $ip]}]] : $r}}]
+        write_wave [file join $build count_flip] $names $flip
+        lassign [count_run -clocks $ncount [file join $build count_flip]] rc out
+        check "count.planted_one_bit_one_clock_fails_at_20 ([lindex [split [string trim $out] \n] end])" [expr {$rc == 1 && [string match "*FAIL at clock 20 *pcnt\\\[0\\\]*" $out]}] $out
+        set k [expr {$n/2}]
+        set garb [lreplace $rows $k $k [lreplace [lindex $rows $k] $id $id nan]]
+        write_wave [file join $build count_garbled] $names $garb
+        lassign [count_run -clocks $ncount [file join $build count_garbled]] rc out
+        check "count.garbled_value_cannot_run" [expr {$rc == 2 && [string match "*CANNOT RUN*" $out]}] $out
+        set cut [lmap r $rows {expr {[lindex $r 0] < [lindex $falls 19] + 5e-9 ? $r : [break]}}]
+        write_wave [file join $build count_short] $names $cut
+        lassign [count_run -clocks $ncount [file join $build count_short]] rc out
+        check "count.fewer_clocks_than_asked_cannot_run" [expr {$rc == 2 && [string match "*fewer than*" $out]}] $out
+        lassign [count_run -clocks $ncount [file join $build nonexistent]] rc out
+        check "count.no_waveform_cannot_run" [expr {$rc == 2 && [string match "*CANNOT RUN*" $out]}] $out
+    } else { check count.planted_cases 0 "no waveform at tt 27 C: $w" }
     bench_bg mc_tt_mm -bench reg_trip -mc $nseeds -mccorner tt_mm
     # planted measurement faults (each must fail its row's cross-check, while the row itself
     # holds its limit with the wrong number: a max-only row takes a negative current, a peak
@@ -774,6 +922,11 @@ if {!$quick} {
     bench_wait fault.div_leak_caught fail div_fault
     set caught [caught_rows div_fault]
     check fault.div_leak_fails_hv_drift [expr {"hv_drift" in $caught}] "(rows outside their limit: $caught)"
+    bench_wait fault.ckbuf_removed_caught fail ckbuf_fault
+    set caught [caught_rows ckbuf_fault]
+    set r [pv::read_results [file join $root build runs ckbuf_fault ctrl_supply tt_27 result.txt]]
+    check "fault.ckbuf_removed_fails_tr_clk ([expr {[dict exists $r tr_clk] ? [format %.3g [dict get $r tr_clk]] : "none"}] s)" \
+        [expr {"tr_clk" in $caught && [dict exists $r tr_clk]}] "(rows outside their limit: $caught)"
     bench_wait mc.short_fixed_seed_holds_table pass mc_tt_mm
 
     # ---- the gate-level loop against the d_cosim loop at tt 27 C. The loop with the synthesised

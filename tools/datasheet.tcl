@@ -8,8 +8,74 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here pv.tcl]
 set root $pv::root
-array set opt [list -forms "full short typ mc_tt_mm mc_mc_mm short_rc drv_pump" -out [file join $root docs]]
+array set opt [list -forms "full short typ mc_tt_mm mc_mc_mm short_rc drv_pump" -out [file join $root docs] -only ""]
 foreach {k v} $argv { set opt($k) $v }
+if {$opt(-only) ni {"" logic_clock}} { puts stderr "-only: want logic_clock"; exit 2 }
+if {[catch {exec git -C $root rev-parse --short HEAD} rev]} { set rev unknown }
+proc fmt {v} { if {$v eq ""} { return "-" }; return [format %.4g $v] }
+# The control logic's clock and counting (the section between its two markers): the edge at the
+# clock pins (row tr_clk) and i_logic of every ctrl_supply run, with the generator's clock buffer
+# and with it removed (the planted patch hvgen/faults/ckbuf_removed.patch); the counting check's
+# report (count.txt, digital/bench/count.tcl) of each run that has one; the clock figures of the
+# static timing. Runs read: build/runs/<tag>/ctrl_supply/<column>.
+proc logic_clock_section {} {
+    global root rev
+    set o {}
+    lappend o "<!-- section logic_clock -->" "## Control logic: its clock and its counting" ""
+    lappend o "Made by \`tclsh tools/datasheet.tcl -only logic_clock\` at commit $rev from the runs in \`build/runs/\`: CI's short form (\`short\`, and the planted patch \`ckbuf_fault\`, \`tools/run.tcl -bench ctrl_supply -corners tt_27 -patch hvgen/faults/ckbuf_removed.patch -def CSTOP=0.7u\`; \`ckbuf_before\` the same at ss_-40 and ff_125) and the counting check's sign-off form (\`count_long*\`: \`tools/run.tcl -bench ctrl_supply -def CSTOP=<stop>\` at tt_27 and ff_125 to 27 us, ss_-40 to 18.5 us, ff_-40 to 16.5 us, then \`tclsh digital/bench/count.tcl -clocks 535 <run folder>\`). The clock reaches the logic through the generator's \`pv_ckout\` (\`pv_ls_dn\`, then the kit's \`sky130_fd_sc_hd__clkbuf_4\`), loaded by the logic's 26 clock pins and the wiring estimate \`@ck_wire\` ([fmt [dict get $pv::conditions ck_wire]] F). Limit of \`tr_clk\`: the least Liberty max_transition of the clock pins over \`@lib_corners\`, [fmt [pv::liberty_max_transition clk]] s." ""
+    lappend o "| run | column | tr_clk (s) | i_logic (A) | clock (MHz) | clock path |" "|---|---|---|---|---|---|"
+    set runs {}
+    foreach d [lsort [glob -nocomplain -type d [file join $root build runs * ctrl_supply *]]] {
+        set tag [file tail [file dirname [file dirname $d]]]
+        if {$tag ni {short ckbuf_fault ckbuf_before} && ![string match count_long* $tag]} continue
+        set r [pv::read_results [file join $d result.txt]]
+        set path [expr {[string match *fault* $tag] || $tag eq "ckbuf_before" ? "buffer removed (planted)" : "pv_ckout"}]
+        set g [expr {[dict exists $r f_logic] ? [dict get $r f_logic]*1e-6 : ""}]
+        lappend o "| $tag | [file tail $d] | [expr {[dict exists $r tr_clk] ? [fmt [dict get $r tr_clk]] : "n/m"}] | [expr {[dict exists $r i_logic] ? [fmt [dict get $r i_logic]] : "n/m"}] | [fmt $g] | $path |"
+        lappend runs $d
+    }
+    lappend o ""
+    lappend o "The counting check: the first N falling clock edges of the run, the gate-level counters (pcnt, cnt) and divider reset against the RTL's (Icarus) under the same clock and inputs. Release: the clock of div_rst's first fall; refreshes: each later div_rst pulse, {clocks after the release, width}." ""
+    lappend o "| run | column | clocks | release (gate level / RTL) | refreshes (gate level / RTL) | verdict |" "|---|---|---|---|---|---|"
+    foreach d $runs {
+        set f [file join $d count.txt]
+        if {![file exists $f]} continue
+        set h [open $f]; set t [read $h]; close $h
+        set n ""; regexp {the first (\d+) clocks} $t -> n
+        set rel "-"; regexp -line {^release\s+(\S+)\s+(\S+)} $t -> a b; if {[info exists a]} { set rel "$a / $b"; unset a b }
+        set ref "-"; regexp -line {^refreshes\s+(\S+)\s+(\S+)} $t -> a b; if {[info exists a]} { set ref "$a / $b"; unset a b }
+        set v [lindex [split [string trim $t] \n] end]
+        lappend o "| [file tail [file dirname [file dirname $d]]] | [file tail $d] | $n | $rel | $ref | [string map {| /} $v] |"
+    }
+    lappend o ""
+    lappend o "Static timing's clock (\`digital/sta/clock.sp\` at each Liberty corner, as OpenSTA applied it: \`build/sta/<corner>/inuse.txt\`):" ""
+    lappend o "| Liberty corner | latency rise / fall (ns) | transition at the pins rise / fall (ns) | cmp transition rise / fall (ns) | setup / hold slack (ns) |" "|---|---|---|---|---|"
+    dict for {c rr} [pv::sta_results] {
+        set u [pv::read_results [file join $root build sta $c inuse.txt]]
+        if {![dict size $rr] || [dict size $u] < 6} { lappend o "| $c | failed | | | |"; continue }
+        set ns {{u k} {format %.3f [expr {[dict get $u $k]*1e9}]}}
+        lappend o "| $c | [apply $ns $u ck_lat_rise] / [apply $ns $u ck_lat_fall] | [apply $ns $u ck_tr_rise] / [apply $ns $u ck_tr_fall] | [apply $ns $u cmp_tr_rise] / [apply $ns $u cmp_tr_fall] | [format %.3f [expr {[dict get $rr setup_slack]*1e9}]] / [format %.3f [expr {[dict get $rr hold_slack]*1e9}]] |"
+    }
+    lappend o "" "<!-- end logic_clock -->" ""
+    return $o
+}
+if {$opt(-only) eq "logic_clock"} {
+    # only this section, into the datasheet as it stands (between its markers, else before the
+    # cross-checks)
+    set f [file join $opt(-out) datasheet.md]
+    if {[catch {open $f} h]} { puts stderr "no datasheet $f to update"; exit 2 }
+    set t [read $h]; close $h
+    set sec [join [logic_clock_section] \n]
+    set i0 [string first "<!-- section logic_clock -->" $t]; set i1 [string first "<!-- end logic_clock -->" $t]
+    if {$i0 >= 0 && $i1 > $i0} {
+        set t "[string range $t 0 [expr {$i0 - 1}]]$sec[string range $t [expr {$i1 + [string length "<!-- end logic_clock -->\n\n"]}] end]"
+    } elseif {[set i [string first "## Cross-checks" $t]] >= 0} {
+        set t "[string range $t 0 [expr {$i - 1}]]$sec[string range $t $i end]"
+    } else { puts stderr "$f: no place for the section"; exit 2 }
+    set h [open $f w]; puts -nonewline $h $t; close $h
+    puts "wrote the logic_clock section of $f"
+    exit 0
+}
 file mkdir $opt(-out)
 set spec [pv::read_spec [file join $root spec spec.txt]]
 
@@ -25,7 +91,6 @@ foreach form $opt(-forms) {
     foreach f $files { set s [pv::read_summary $f $s] }
     dict set sum $form $s
 }
-proc fmt {v} { if {$v eq ""} { return "-" }; return [format %.4g $v] }
 # the cross-checks (tools/run.tcl's xsummary.txt): form -> row -> column -> {figure second tolerance verdict}
 source [file join $here xcheck.tcl]
 set xtab [dict get [xc::read_table] rows]
@@ -60,7 +125,6 @@ proc val {form cn r} {
 }
 set out {}
 lappend out "# peakvolt high-voltage generator: datasheet" ""
-if {[catch {exec git -C $root rev-parse --short HEAD} rev]} { set rev unknown }
 lappend out "Generated by \`tools/datasheet.tcl\` from the results in \`build/runs/\` of a checkout at commit $rev, on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]." 
 lappend out "Limits are from \`spec/spec.txt\`; the brief's figure stands beside ours. A value marked **!** is outside our limit. n/m: not measured in this release." ""
 # every (row, column) outside its limit gets its cause from the unmet list, spec/shortfalls.txt
@@ -297,6 +361,7 @@ if {[dict exists $sum $corner_form]} {
 }
 # every row's cross-check: the method, the tolerance, the two values at tt 27 C and where they
 # differ most (largest |difference| over tolerance), over every form that ran it
+lappend out {*}[logic_clock_section]
 lappend out "## Cross-checks: every figure measured twice" ""
 lappend out "Each figure of the table is measured a second way that shares no code with the bench's \`meas\` line (\`spec/xcheck.txt\`, \`tools/xcheck.tcl\`, \`*/bench/xcheck.tcl\`): from the bench's own waveform file, or by another analysis in the same deck. Pass: \|figure - second\| <= max(abs, rel x \|figure\|), and both have the row's sign (+: > 0, 0+: >= 0, +-: either)." ""
 lappend out "| id | second measurement | tolerance | sign | tt_27: figure / second / difference | largest difference: column (form) figure / second / difference | result |"

@@ -10,6 +10,9 @@ namespace eval pv {
     variable spinit [file join $pdk sky130A libs.tech combined spinit]
     variable specfile [file join $root spec spec.txt]
     variable unmetfile [file join $root spec shortfalls.txt]
+    # the tree whose files the benches read ({ROOT}): the repository, or a patched copy of it
+    # (tools/run.tcl -patch, a planted design fault)
+    variable benchroot $root
 }
 
 # ---------------------------------------------------------------- conditions
@@ -61,6 +64,89 @@ proc pv::num {s} {
     if {![string is double -strict $s]} { error "spec: '$s' is not a number" }
     return $s
 }
+# A limit of the table: a number, '-' (none), or 'liberty:<net>': the least max_transition that
+# the kit's Liberty files give the pins of that net of the gate-level logic (liberty_max_transition).
+proc pv::limit {s} {
+    if {[regexp {^liberty:(\w+)$} [string trim $s] -> net]} { return [liberty_max_transition $net] }
+    return [num $s]
+}
+
+# ---------------------------------------------------------------- Liberty limits
+# The pins of one net of a gate-level SPICE view (default digital/pv_ctrl_gl.spice: instances of
+# the kit's cells, '<name> <nodes> <cell>'), as {cell pin} pairs; each pin's name is its position
+# in the cell's .subckt line of the kit's SPICE library. Errors on a missing file, cell or net.
+proc pv::net_pins {net {glfile ""}} {
+    variable root; variable pdk
+    if {$glfile eq ""} { set glfile [file join $root digital pv_ctrl_gl.spice] }
+    set sc [file join $pdk sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set f [open $sc]; set t [read $f]; close $f
+    foreach {- name pins} [regexp -all -line -inline {^\.subckt\s+(\S+)\s+(.*)$} $t] { set order($name) [string trim $pins] }
+    set f [open $glfile]; set t [read $f]; close $f
+    set out {}
+    foreach l [split [string map [list "\n+" " "] $t] \n] {
+        if {![regexp {^\s*[xX]\S*\s+(.*\S)\s*$} $l -> rest]} continue
+        set w [regexp -all -inline {\S+} $rest]
+        set cell [lindex $w end]; set nodes [lrange $w 0 end-1]
+        if {![info exists order($cell)]} { error "$glfile: cell $cell is not in the kit's library $sc" }
+        if {[llength $nodes] != [llength $order($cell)]} { error "$glfile: $cell has [llength $nodes] nodes, the kit's cell [llength $order($cell)] pins" }
+        foreach n $nodes p $order($cell) { if {$n eq $net} { lappend out [list $cell $p] } }
+    }
+    if {![llength $out]} { error "$glfile: no pin on net $net" }
+    return [lsort -unique $out]
+}
+# One Liberty file's max_transition of a cell's pin, in seconds: the pin's own attribute, else the
+# library's default_max_transition; the library's time_unit converts. Errors on a missing cell,
+# pin or attribute.
+proc pv::liberty_pin_max_transition {libtext file cell pin} {
+    if {![regexp {time_unit\s*:\s*"1(ns|ps|us)"} $libtext -> tu]} { error "$file: no time_unit" }
+    set scale [dict get {ns 1e-9 ps 1e-12 us 1e-6} $tu]
+    set i [string first "cell (\"$cell\")" $libtext]
+    if {$i < 0} { error "$file: no cell $cell" }
+    set iend [string first "cell (\"" $libtext [expr {$i + 6}]]
+    if {$iend < 0} { set iend [string length $libtext] }
+    set j [string first "pin (\"$pin\")" $libtext $i]
+    if {$j < 0 || $j > $iend} { error "$file: cell $cell has no pin $pin" }
+    set jend [string first "pin (\"" $libtext [expr {$j + 5}]]
+    if {$jend < 0 || $jend > $iend} { set jend $iend }
+    set body [string range $libtext $j $jend]
+    # the pin's own attributes (its first nesting level), not those of its timing arcs
+    set flat ""; set depth 0
+    foreach ch [split $body ""] {
+        if {$ch eq "\{"} { incr depth; continue }
+        if {$ch eq "\}"} { incr depth -1; continue }
+        if {$depth == 1} { append flat $ch }
+    }
+    if {[regexp {(?:^|[;\s])max_transition\s*:\s*([^;\s]+)\s*;} $flat -> v]} {
+    } elseif {![regexp {default_max_transition\s*:\s*([^;\s]+)\s*;} $libtext -> v]} {
+        error "$file: no max_transition for $cell/$pin and no default_max_transition"
+    }
+    if {![string is double -strict $v] || $v <= 0} { error "$file: max_transition '$v' of $cell/$pin is not a positive number" }
+    return [expr {$v * $scale}]
+}
+# The least max_transition (s) over the Liberty files (default: sky130_fd_sc_hd at the corners of
+# the condition @lib_corners) and over the pins of a net of the gate-level logic.
+proc pv::liberty_max_transition {net {libs ""} {glfile ""}} {
+    variable pdk; variable conditions; variable libmt
+    set key [list $net $libs $glfile]
+    if {[info exists libmt($key)]} { return $libmt($key) }
+    if {$libs eq ""} {
+        set libs [lmap c [dict get $conditions lib_corners] {file join $pdk sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$c.lib}]
+    }
+    if {![llength $libs]} { error "no Liberty file for the limit of net $net" }
+    set pins [net_pins $net $glfile]
+    set least ""
+    foreach lf $libs {
+        if {[catch {open $lf} f]} { error "Liberty $lf: $f" }
+        set t [read $f]; close $f
+        foreach cp $pins {
+            set v [liberty_pin_max_transition $t $lf {*}$cp]
+            if {$least eq "" || $v < $least} { set least $v }
+        }
+    }
+    set libmt($key) $least
+    return $least
+}
+
 proc pv::read_spec {file} {
     set rows {}
     set f [open $file]
@@ -72,7 +158,7 @@ proc pv::read_spec {file} {
         if {[llength $c] != 10} { error "$file:$n: expected 10 columns, got [llength $c]" }
         lassign $c id fig brief min max unit reason bench meas kind
         if {$kind ni {brief ours}} { error "$file:$n: kind must be brief or ours" }
-        lappend rows [dict create id $id figure $fig brief $brief min [num $min] max [num $max] \
+        lappend rows [dict create id $id figure $fig brief $brief min [limit $min] max [limit $max] \
             unit $unit reason $reason bench $bench measure $meas kind $kind]
     }
     close $f
@@ -424,7 +510,7 @@ proc pv::read_stress {file} {
 # with the token {ROOT}.
 # A run folder with its .spiceinit; returns the bench's text with its tokens substituted.
 proc pv::run_folder {benchfile rundir defs} {
-    variable root; variable spinit
+    variable benchroot; variable spinit
     file mkdir $rundir
     file copy -force $spinit [file join $rundir .spiceinit]
     # one thread per run: ngspice starts two OpenMP threads for device evaluation unless
@@ -432,7 +518,7 @@ proc pv::run_folder {benchfile rundir defs} {
     # with runs, so a second, spin-waiting thread per run only oversubscribes the machine.
     set h [open [file join $rundir .spiceinit] a]; puts $h "set num_threads=1"; close $h
     set f [open $benchfile]; set btxt [read $f]; close $f
-    set btxt [string map [list {{ROOT}} $root] $btxt]
+    set btxt [string map [list {{ROOT}} $benchroot] $btxt]
     # a token with an offset, {NAME+3u} or {NAME-0.5u}, is the token's number plus the offset
     # (the closed loop's step times after its per-corner start, {TSTEP}); a token whose value
     # is not a number cannot take one

@@ -5,7 +5,7 @@
 #        ?-spec file? ?-set pump_param=value ...? ?-tag name? ?-skip name,...?
 #        ?-mc N -mccorner tt_mm|mc_mm? ?-seed0 K? ?-extracted rc.spice?
 #        ?-corners corner_temp,...? ?-def NAME=value ...?
-#        ?-plant 'old=>new' ...? ?-remeasure tag? ?-ctrl cosim|gl?
+#        ?-plant 'old=>new' ...? ?-remeasure tag? ?-ctrl cosim|gl? ?-patch file ...?
 #   -set   regenerates the pump netlist into the build folder with a changed parameter
 #          (planted faults); the committed netlist is not touched.
 #   -mc    N fixed-seed runs (seeds seed0..seed0+N-1, default seed0 = 1) at @mc_temp (spec) with
@@ -23,6 +23,10 @@
 #   -plant  a planted measurement fault: the text 'old' of the deck is replaced by 'new' (every
 #          occurrence; a plant whose text is not in the deck is an error). The cross-checks
 #          (spec/xcheck.txt) must then fail for the row it touches.
+#   -patch  a planted design fault: a unified diff (paths from the repository's top, a/ and b/
+#          prefixes) applied with 'patch' to a copy of the repository's tracked files in the run
+#          folder (src/); the benches read that copy ({ROOT}, the pump netlist, the gate-level
+#          logic), the repository is not touched. A patch that does not apply is an error.
 #   -ctrl  the closed loop's control logic (hvgen_reg's CTRL token): cosim (default) runs pv_ctrl
 #          in d_cosim (zero current; the logic's current i_logic of the gate-level bench
 #          ctrl_supply at the same column is added to i_supply, and i_supply is not measured
@@ -47,11 +51,11 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here pv.tcl]
 set root $pv::root
 array set opt [list -form typ -bench "" -build [file join $root build] \
-    -spec [file join $root spec spec.txt] -set {} -def {} -plant {} -remeasure "" -tag "" -mc 0 -mccorner tt_mm -seed0 1 -extracted "" -skip "" -corners "" -ctrl cosim]
+    -spec [file join $root spec spec.txt] -set {} -def {} -plant {} -remeasure "" -tag "" -mc 0 -mccorner tt_mm -seed0 1 -extracted "" -skip "" -corners "" -ctrl cosim -patch {}]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set k [lindex $argv $i]
     set v [lindex $argv [incr i]]
-    if {$k in {-set -def -plant}} { lappend opt($k) $v; continue }
+    if {$k in {-set -def -plant -patch}} { lappend opt($k) $v; continue }
     if {![info exists opt($k)]} { puts stderr "unknown option $k"; exit 2 }
     set opt($k) $v
 }
@@ -73,7 +77,7 @@ if {$opt(-mc) > 0} {
     set corners [lmap c [dict get $pv::forms $opt(-form)] {list {*}$c 1}]
     set tag $opt(-form)
 }
-if {[llength $opt(-set)] || [llength $opt(-def)] || [llength $opt(-plant)]} { append tag _fault }
+if {[llength $opt(-set)] || [llength $opt(-def)] || [llength $opt(-plant)] || [llength $opt(-patch)]} { append tag _fault }
 if {$opt(-extracted) ne ""} { append tag _rc }
 if {$opt(-ctrl) ni {cosim gl}} { puts stderr "-ctrl $opt(-ctrl): want cosim or gl"; exit 2 }
 if {$opt(-ctrl) eq "gl"} { append tag _gl }
@@ -82,9 +86,26 @@ set spec [pv::read_spec $opt(-spec)]
 set bdir [file join $opt(-build) runs $tag]
 file mkdir $bdir
 
+# a planted design fault (-patch): the benches read a patched copy of the repository
+set broot $root
+if {[llength $opt(-patch)]} {
+    set broot [file join $bdir src]
+    file delete -force $broot
+    foreach f [pv::tracked_files] {
+        file mkdir [file dirname [file join $broot $f]]
+        file copy [file join $root $f] [file join $broot $f]
+    }
+    foreach p $opt(-patch) {
+        if {[catch {exec patch -p1 --batch --forward --no-backup-if-mismatch -r - -d $broot -i [file normalize $p]} e]} {
+            puts stderr "patch $p does not apply: $e"; exit 2
+        }
+        puts "planted: patch $p"
+    }
+    set pv::benchroot $broot
+}
 # the pump netlist: committed one, or a variant for a planted fault
 source [file join $root pump params.tcl]
-set pumpnet [file join $root pump pump_core.spice]
+set pumpnet [file join $broot pump pump_core.spice]
 if {[llength $opt(-set)]} {
     set pumpnet [file join $bdir pump_core.spice]
     set args [list -o $pumpnet]
@@ -111,15 +132,17 @@ if {$opt(-extracted) ne ""} {
 }
 # substitutions the benches may use
 set defs [list PHI1 $phi1 STAGES $P(stages) PUMPNET $pumpnet VSTEPHI 1.24 VSTEPLO 1.14 VSTEPMID 1.19 \
-    ILOAD [dict get $pv::conditions iload] DIVHOLD vref XCHECK 1]
-# the control logic of the closed loop (-ctrl) and the kit's standard-cell library (gate level)
+    ILOAD [dict get $pv::conditions iload] DIVHOLD vref XCHECK 1 CSTOP 1.6u]
+# the control logic of the closed loop (-ctrl), the kit's standard-cell library (the gate-level
+# logic, and the generator's clock buffer) and the wiring estimate of the logic's clock net
+# (@ck_wire: the gate-level loop and ctrl_supply load the clock with it)
 set sclib [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-lappend defs SCLIB $sclib CTRL [expr {$opt(-ctrl) eq "gl"
-    ? ".include [file join $root digital pv_ctrl_gl.spice]\n.include $sclib\n.include [file join $root hvgen bench ctrl_gl.inc]"
+lappend defs SCLIB $sclib CKWIRE [dict get $pv::conditions ck_wire] CTRL [expr {$opt(-ctrl) eq "gl"
+    ? ".include [file join $broot digital pv_ctrl_gl.spice]\n.include [file join $broot hvgen bench ctrl_gl.inc]\nCKW cko 0 [dict get $pv::conditions ck_wire]"
     : ".model ctrl d_cosim(simulation=\"[file join $root digital build pv_ctrl pv_ctrl.so]\")\n.include [file join $root hvgen bench ctrl_bridge.inc]"}]
 # the divider's drawn capacitor sides, read from the netlist so that div_droop's drawn ratio
 # cannot drift from pv_div
-set f [open [file join $root hvgen hvgen.spice]]; set hvnet [read $f]; close $f
+set f [open [file join $broot hvgen hvgen.spice]]; set hvnet [read $f]; close $f
 if {![regexp -line {^XCT TAP HV pv_cap_ser side=(\S+)} $hvnet -> divct]
     || ![regexp -line {^XCB TAP VSS pv_cap_par side=(\S+)} $hvnet -> divcb]} {
     puts stderr "hvgen/hvgen.spice: pv_div's XCT/XCB lines not found"; exit 2
@@ -175,7 +198,7 @@ foreach b $benches {
 set benches [lmap b $benches {expr {[string match *.sp $b] ? [file rootname [file tail $b]] : $b}}]
 proc bench_file {b} {
     if {[info exists ::bfile($b)]} { return $::bfile($b) }
-    set f [glob -nocomplain [file join $::root * bench $b.sp]]
+    set f [glob -nocomplain [file join $::broot * bench $b.sp]]
     if {[llength $f] != 1} { error "bench $b: found [llength $f] files" }
     return [lindex $f 0]
 }

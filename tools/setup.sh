@@ -1,6 +1,6 @@
 #!/bin/sh
 # Install what the project needs and is missing, on a fresh Debian machine of the
-# 'chip' kind: make, tclsh and gnuplot come from Debian's packages; ngspice, Icarus,
+# 'chip' kind: make, tclsh, gnuplot, git and patch come from Debian's packages; ngspice, Icarus,
 # Verilator, Yosys, Magic, netgen, KLayout and the sky130A kit come with the machine and
 # are checked here (a missing one stops the set-up with its name).
 # .ci/run calls this before make, so make itself is installed here when it is missing.
@@ -10,6 +10,7 @@ command -v make    >/dev/null 2>&1 || need="$need make"
 command -v tclsh   >/dev/null 2>&1 || need="$need tcl"
 command -v gnuplot >/dev/null 2>&1 || need="$need gnuplot-nox"
 command -v git     >/dev/null 2>&1 || need="$need git"
+command -v patch   >/dev/null 2>&1 || need="$need patch"
 if [ -n "$need" ]; then
     echo "setup: installing$need"
     SUDO=""; [ "$(id -u)" = 0 ] || SUDO=sudo

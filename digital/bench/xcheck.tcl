@@ -2,9 +2,10 @@
 #
 # ctrl_supply: the gate-level logic's own current, recomputed from the bench's waveform file
 # (wave.txt) over a window of its own: from the first rising edge of the logic's clock (CKO)
-# after the comparator's first whole period (the deck's VCMP pulse: delay + period) to the last
-# rising edge before the transient's end (the deck's tran line), the charge drawn from VLOG
-# over the elapsed time. The bench averages over whole periods of the comparator instead.
+# after the comparator's first rise (the deck's VCMP pulse: its delay) to the last rising edge
+# before the transient's end (the deck's tran line), the charge drawn from VLOG and the clock
+# path's (VCK less its unloaded twin VCK0) over the elapsed time. The bench averages over one
+# whole period of the comparator instead.
 proc xc::bench_ctrl_supply {dir} {
     set deck [file join $dir deck.sp]
     set f [open $deck]; set txt [read $f]; close $f
@@ -13,11 +14,34 @@ proc xc::bench_ctrl_supply {dir} {
     if {![regexp -nocase -line {^tran\s+\S+\s+(\S+)} $txt -> tstop]} { error "$deck: no tran line" }
     set tstop [si $tstop]
     set w [read_wave [file join $dir wave.txt]]
-    set t [col $w time]; set ck [col $w v(cko)]; set il [col $w i(vlog)]
-    set t0 [crossing $t $ck 0.9 rise 1 [expr {$td + $per}]]
-    # the last rising edge of the clock: count them from t0
-    set t1 ""; set n 1
-    while {[set x [crossing $t $ck 0.9 rise [incr n] $t0]] ne ""} { set t1 $x }
-    if {$t0 eq "" || $t1 eq "" || $t1 <= $t0} { error "no clock edges in the window" }
-    return [dict create i_logic [expr {-[mean $t $il $t0 $t1]}]]
+    set t [col $w time]; set ck [col $w v(cko)]
+    set il [lmap a [col $w i(vlog)] b [col $w i(vck)] c [col $w i(vck0)] {expr {$a + $b - $c}}]
+    set t0 [crossing $t $ck 0.9 rise 1 $td]
+    # the last rising edge of the clock: the last point pair crossing 0.9 V upwards, after t0
+    set t1 ""
+    for {set i [expr {[llength $t] - 1}]} {$i > 0 && $t0 ne ""} {incr i -1} {
+        set va [lindex $ck $i-1]; set vb [lindex $ck $i]
+        if {$va < 0.9 && $vb >= 0.9} {
+            set ta [lindex $t $i-1]; set tb [lindex $t $i]
+            set t1 [expr {$ta + (0.9-$va)*($tb-$ta)/($vb-$va)}]
+            break
+        }
+    }
+    if {$t1 ne "" && $t1 <= $t0} { set t1 "" }
+    set out [dict create]
+    if {$t0 ne "" && $t1 ne "" && $t1 > $t0} { dict set out i_logic [expr {-[mean $t $il $t0 $t1]}] }
+    # tr_clk: the slowest of 8 rising (20 % to 80 %) and 8 falling (80 % to 20 %) edges from 0.3 us
+    set lo [expr {0.2*1.8}]; set hi [expr {0.8*1.8}]
+    set worst ""
+    for {set k 1} {$k <= 8} {incr k} {
+        foreach {d a b} {rise lo hi fall hi lo} {
+            set ta [crossing $t $ck [set $a] $d $k 0.3e-6]
+            set tb [crossing $t $ck [set $b] $d $k 0.3e-6]
+            if {$ta eq "" || $tb eq ""} { set worst ""; break }
+            if {$worst eq "" || $tb - $ta > $worst} { set worst [expr {$tb - $ta}] }
+        }
+        if {$worst eq ""} break
+    }
+    if {$worst ne ""} { dict set out tr_clk $worst }
+    return $out
 }

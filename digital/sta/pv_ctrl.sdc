@@ -1,22 +1,24 @@
 # pv_ctrl.sdc -- timing constraints of the control logic pv_ctrl (digital/pv_ctrl.v), for
 # OpenSTA (digital/sta/sta.tcl). Units: ns, pF (the sky130_fd_sc_hd Liberty's).
-# Interface figures: digital/sta/ls_delay.sp (ngspice, the generator's interface cells,
-# ss at -40 and 125 C, VDD1V8 1.60 V, VDD3V3 2.97 V); see digital/sta/README.md.
+# Interface figures: digital/sta/ls_delay.sp (ngspice, the shifters pv_ls_up, ss at -40 and
+# 125 C, VDD1V8 1.60 V, VDD3V3 2.97 V) and, per corner, digital/sta/clock.sp (the clock and cmp
+# as the generator drives them: run_sta.tcl writes them into the corner's clock.sdc, which
+# sta.tcl reads after this file); see digital/sta/README.md.
 
-# ---- pump clock: the ring oscillator's CKO through pv_ls_dn (two inverters on VDD1V8).
-# Period 1/max(f_clk) = 1/40e6 Hz = 25 ns (spec/spec.txt row f_clk; the ring runs at
-# 19-36 MHz). run_sta.tcl -period overrides it (planted fault). 50 % waveform.
+# ---- pump clock: the ring oscillator's clock through the generator's pv_ckout (pv_ls_dn and the
+# kit's clkbuf_4 on VDD1V8) into the logic's clk. Period 1/max(f_clk) = 1/40e6 Hz = 25 ns
+# (spec/spec.txt row f_clk; the ring runs at 19-36 MHz). run_sta.tcl -period overrides it
+# (planted fault). 50 % waveform at the ring.
 create_clock -name clk -period 25.0 -waveform {0 12.5} [get_ports clk]
-# No clock tree: one net from pv_ls_dn to 26 pins (43 fF), so no skew is modelled; its
-# 20-80 % transition into that load is 1.68 ns rising / 0.77 ns falling at ss -40 C
-# (0.98 ns falling at ss 125 C).
-set_clock_transition -rise 1.7 [get_clocks clk]
-set_clock_transition -fall 1.0 [get_clocks clk]
+# One net from the buffer to the 26 clock pins, so no skew is modelled. Its transition at the
+# pins (each edge) and its latency from the ring (pv_ckout's delay, each edge, as source
+# latency: the difference of the two is the path's duty-cycle distortion) are the corner's
+# ngspice figures, in clock.sdc, not here.
 # Both edges are used (e1 on the falling edge, e2 and reg_loop on the rising), so half-period
 # paths see the duty cycle. Setup uncertainty 1.25 ns (5 % of the period): duty-cycle error
-# 1.0 ns (pv_ls_dn's rise and fall delays differ by 0.27 ns at ss -40 C; the ring's own
-# asymmetry assumed <= 0.7 ns) plus 0.25 ns of cycle jitter. Hold: 0.1 ns (one clock net,
-# launch and capture on the same edge).
+# 1.0 ns (the ring's own asymmetry assumed <= 0.7 ns, and margin; pv_ckout's own is in the
+# latencies) plus 0.25 ns of cycle jitter. Hold: 0.1 ns (one clock net, launch and capture on
+# the same edge).
 set_clock_uncertainty -setup 1.25 [get_clocks clk]
 set_clock_uncertainty -hold 0.1 [get_clocks clk]
 
@@ -29,8 +31,10 @@ create_clock -name strobe -period 100.0 -waveform {50 75} [get_ports strobe]
 set_clock_transition 1.0 [get_clocks {sclk strobe}]
 set_clock_groups -asynchronous -group {clk} -group {sclk strobe}
 
-# ---- inputs (transition 1.0 ns: pv_ls_dn-class drivers, lighter load than the clock's)
-set_input_transition 1.0 [get_ports {rst_n en cmp sdi}]
+# ---- inputs. cmp comes through the generator's pv_cmpout (pv_ls_dn and the kit's buf_2): its
+# transition is the corner's ngspice figure, in clock.sdc. rst_n, en and sdi come from the
+# host: 1.0 ns, a requirement on the host's drivers (the datasheet's interface figures).
+set_input_transition 1.0 [get_ports {rst_n en sdi}]
 # cmp: the comparator's decision, asynchronous to clk. It drives only the first flop of the
 # 2-flop synchroniser (sta.tcl checks that fan-out), so that flop's D is its only timing
 # endpoint. It has no real arrival time: input delay 0 only asks the wire from the pin to

@@ -1,7 +1,9 @@
 # sta.tcl -- OpenSTA static timing of pv_ctrl at one Liberty corner.
 # Run by digital/sta/run_sta.tcl as `sta -no_init -no_splash -exit sta.tcl`; its inputs come
 # in the environment: PV_STA_LIB (Liberty), PV_STA_NET (netlist), PV_STA_SDC, PV_STA_OUT
-# (output folder), PV_STA_PERIOD (optional: clk period in ns, overrides the SDC's).
+# (output folder), PV_STA_PERIOD (optional: clk period in ns, overrides the SDC's), PV_STA_CLK
+# (the corner's clock.sdc from digital/sta/clock.sp: latency and transition of clk, transition of
+# cmp; read after the SDC).
 # Writes OUT/sta.rpt (checks and the worst paths), OUT/result.txt (setup_slack, hold_slack,
 # period, crit_path_delay: seconds) and OUT/path.txt (the clk domain's longest flop-to-flop
 # path, for the ngspice cross-check, digital/sta/xcheck.tcl). Any failure prints
@@ -9,13 +11,14 @@
 proc fail {msg} { puts "sta.tcl: ERROR $msg"; exit 1 }
 # the report text of an OpenSTA command (evaluated at global level)
 proc capture {cmd} { set ::_cmd $cmd; with_output_to_variable s { uplevel #0 $::_cmd }; return $s }
-foreach v {LIB NET SDC OUT} { set $v $::env(PV_STA_$v) }
-file delete -force $OUT/result.txt $OUT/path.txt
+foreach v {LIB NET SDC OUT CLK} { set $v $::env(PV_STA_$v) }
+file delete -force $OUT/result.txt $OUT/path.txt $OUT/inuse.txt
 
 if {[catch {read_liberty $LIB} e]} { fail "Liberty $LIB: $e" }
 if {[catch {read_verilog $NET} e]} { fail "netlist $NET: $e" }
 if {[catch {link_design pv_ctrl} e] || !$e} { fail "link_design pv_ctrl failed: $e" }
 if {[catch {read_sdc $SDC} e]} { fail "SDC $SDC: $e" }
+if {[catch {read_sdc $CLK} e]} { fail "clock constraints $CLK: $e" }
 if {[info exists ::env(PV_STA_PERIOD)] && $::env(PV_STA_PERIOD) ne ""} {
     # the planted fault: the same clock at another period (every constraint on it is kept)
     set P $::env(PV_STA_PERIOD)
@@ -35,6 +38,32 @@ set rpt [open $OUT/sta.rpt w]
 puts $rpt "pv_ctrl static timing\nLiberty $LIB\nnetlist $NET\nSDC     $SDC\nperiod  [get_property [get_clocks clk] period] ns\n"
 puts $rpt "---- check_setup\n[expr {$v eq "" ? "(no warnings)" : $v}]"
 if {[string match *Warning* $v]} { close $rpt; fail "check_setup: constraints incomplete:\n$v" }
+
+# no pin beyond its Liberty max_transition (the inputs' transitions of the SDC and clock.sdc
+# propagated; the ideal clock's transition at the clock pins is held by run_sta.tcl)
+set v [capture {report_check_types -max_slew -violators}]
+if {[string match *VIOLATED* $v]} { close $rpt; fail "max_transition violated:\n$v" }
+puts $rpt "---- report_check_types -max_slew -violators\n[expr {[string trim $v] eq "" ? "(none)" : $v}]"
+
+# the clock and cmp figures as OpenSTA applies them (inuse.txt, seconds): the source latency of
+# each edge (report_clock_latency), the clock's transition at the clock pins of a path launched
+# by each edge (report_checks), the transition at the pin that cmp drives
+set inuse {}
+set v [capture {report_clock_latency -clock clk -digits 6}]
+foreach e {rise fall} {
+    if {![regexp "$e -> $e\\s+min\\s+max\\s+(\\S+)\\s+(\\S+)\\s+source latency" $v -> a b] || $a != $b} { close $rpt; fail "no $e source latency of clk in:\n$v" }
+    lappend inuse ck_lat_$e [expr {$a*1e-9}]
+}
+foreach {e opt} {rise -rise_from fall -fall_from} {
+    set v [capture "report_checks -path_delay max $opt \[get_clocks clk\] -format full_clock_expanded -fields {slew} -digits 4"]
+    if {![regexp -line "^\\s*(\\S+)\\s+\\S+\\s+\\S+\\s+clock clk \\($e edge\\)" $v -> sl]} { close $rpt; fail "no path launched by clk's $e edge" }
+    lappend inuse ck_tr_$e [expr {$sl*1e-9}]
+}
+set l [get_pins -of_objects [get_nets cmp] -filter "direction == input"]
+foreach e {rise fall} { lappend inuse cmp_tr_$e [expr {[get_property $l slew_max_$e]*1e-9}] }
+set f [open $OUT/inuse.txt w]
+foreach {k v} $inuse { puts $f "$k $v" }
+close $f
 
 set setup [sta::worst_slack_cmd max]
 set hold  [sta::worst_slack_cmd min]
@@ -57,21 +86,23 @@ set ::from [[lindex [get_property $crit points] 0] pin]
 set ::to [$crit pin]
 set arr [$crit data_arrival_time]
 set js [capture {report_checks -path_delay max -from $::from -to $::to -format json}]
-# launching edge of clk's 50 % waveform: rise at 0, fall at half the period (ideal clock)
+# launching edge of clk's 50 % waveform at the ring: rise at 0, fall at half the period
 if {![regexp {"source_clock": "clk",\s*"source_clock_edge": "(rise|fall)"} $js -> edge]} { close $rpt; fail "the critical path is not launched by clk" }
-set launch [expr {$edge eq "fall" ? [get_property [get_clocks clk] period]/2.0e9 : 0.0}]
+# (and its source latency: the clock reaches the launching flop that much after the ring's edge)
+set launch [expr {($edge eq "fall" ? [get_property [get_clocks clk] period]/2.0e9 : 0.0) + [dict get $inuse ck_lat_$edge]}]
 set crit [expr {$arr - $launch}]
 puts $rpt "---- the critical (setup) path"
 puts $rpt [capture {report_checks -path_delay max -from $::from -to $::to -format full_clock_expanded -fields {slew cap} -digits 3}]
 
-# the clk domain's longest flop-to-flop path (largest D arrival after its launching edge)
+# the clk domain's longest flop-to-flop path (largest D arrival after its launching edge at the
+# flop: the ring's edge plus the source latency)
 set best ""; set bd -1
 foreach pe [find_timing_paths -path_delay max -from [all_registers -clock clk] \
                 -to [all_registers -data_pins] -group_path_count 1000 -endpoint_path_count 1] {
     set pts [get_property $pe points]
     set q [[lindex $pts 0] pin]
     # launching edge: the clock pin's edge time of the start flop (CLK rising, CLK_N falling)
-    set t0 [expr {[get_property $q lib_pin_name] eq "Q" && [llength [get_pins -of_objects [get_cells -of_objects $q] -filter "lib_pin_name == CLK_N"]] ? [get_property [get_clocks clk] period]/2.0e9 : 0.0}]
+    set t0 [expr {[get_property $q lib_pin_name] eq "Q" && [llength [get_pins -of_objects [get_cells -of_objects $q] -filter "lib_pin_name == CLK_N"]] ? [get_property [get_clocks clk] period]/2.0e9 + [dict get $inuse ck_lat_fall] : [dict get $inuse ck_lat_rise]}]
     set d [expr {[$pe data_arrival_time] - $t0}]
     if {$d > $bd} { set bd $d; set best $pe; set bt0 $t0 }
 }

@@ -201,8 +201,8 @@ proc stx::run {rundir pathfile trise {which ext}} {
     foreach {k v} $t { if {![string is double -strict $v]} { error "xcheck: $k not measured ($v)" }; dict set d $k $v }
     return $d
 }
-# the generator's interface cells (ls_delay.sp) at a corner and temperature, VDD1V8 1.60 V and
-# VDD3V3 2.97 V: dict ls_up_rise ls_up_fall ls_dn_rise ls_dn_fall ck_tr_rise ck_tr_fall (s)
+# the generator's shifters pv_ls_up (ls_delay.sp) at a corner and temperature, VDD1V8 1.60 V and
+# VDD3V3 2.97 V: dict ls_up_rise ls_up_fall (s)
 proc stx::ls {rundir corner temp} {
     variable here; variable pdk
     set root [file dirname [file dirname $here]]

@@ -210,18 +210,78 @@ foreach c $corners {
         && abs([dict get $r period]/($per*1e-9) - 1) < 1e-9}] "sta $c slack >= 0 ($txt)" $msg
 }
 verdict [expr {[llength $corners] == 3 && $okc eq $corners}] "sta corners run = @sta_corners ($corners)" "ran: $okc"
+# (b2) the clock and cmp figures in use (sta.tcl's inuse.txt: OpenSTA's source latency of each
+# edge, the clock's transition at the pins of a path launched by each edge, the transition at
+# the pin cmp drives) are the corner's ngspice figures (digital/sta/clock.sp's result.txt),
+# edge by edge, to their rounding (0.1 ps); none is typed in the SDC. A copy of a corner's
+# clock.sdc with the clock's rise and fall transitions swapped must fail the same comparison.
+proc read_pairs {f} {
+    set d [dict create]
+    if {[catch {open $f} fh]} { return $d }
+    while {[gets $fh l] >= 0} { if {[llength $l] == 2 && [string is double -strict [lindex $l 1]]} { dict set d {*}$l } }
+    close $fh
+    return $d
+}
+proc inuse_vs_bench {inuse bench} {
+    set bad {}
+    foreach k {ck_lat_rise ck_lat_fall ck_tr_rise ck_tr_fall cmp_tr_rise cmp_tr_fall} {
+        if {![dict exists $inuse $k] || ![dict exists $bench $k]} { lappend bad "$k missing"; continue }
+        if {abs([dict get $inuse $k] - [dict get $bench $k]) > 1e-13} { lappend bad "$k in use [dict get $inuse $k], bench [dict get $bench $k]" }
+    }
+    return $bad
+}
+set sdctxt [read [set fh [open sta/pv_ctrl.sdc]]]; close $fh
+verdict [expr {![regexp -line {^\s*set_clock_(transition|latency)\s.*get_clocks clk\M} $sdctxt] && ![regexp -line {^\s*set_input_transition\s.*\mcmp\M} $sdctxt]}] \
+    "sta SDC types no transition or latency of clk and no transition of cmp (clock.sdc holds the bench's)"
+foreach c $corners {
+    set bad [inuse_vs_bench [read_pairs build/sta/$c/inuse.txt] [read_pairs build/sta/clock_$c/result.txt]]
+    set t [read_pairs build/sta/$c/inuse.txt]
+    set txt [expr {[dict size $t] ? [join [lmap {k v} $t {format "%s %.3f" $k [expr {$v*1e9}]}] {, }] : "none"}]
+    verdict [expr {![llength $bad]}] "sta $c clock in use = ngspice (digital/sta/clock.sp), ns: $txt" [join $bad {; }]
+}
+set c0 ss_n40C_1v60
+if {[file exists build/sta/$c0/clock.sdc]} {
+    set ck [read [set fh [open build/sta/$c0/clock.sdc]]]; close $fh
+    regexp -line {^set_clock_transition -rise (\S+) } $ck -> tr; regexp -line {^set_clock_transition -fall (\S+) } $ck -> tf
+    regexp -line {^set_input_transition -rise (\S+) } $ck -> cr
+    set sw [regsub -line {^set_clock_transition -fall \S+ } [regsub -line {^set_clock_transition -rise \S+ } $ck "set_clock_transition -rise $tf "] "set_clock_transition -fall $tr "]
+    set fh [open build/sta/swap.sdc w]; puts -nonewline $fh $sw; close $fh
+    lassign [run_sta $c0 planted_swap -clock build/sta/swap.sdc] rc r msg
+    verdict [expr {[llength [inuse_vs_bench [read_pairs build/sta/planted_swap/inuse.txt] [read_pairs build/sta/clock_$c0/result.txt]]] > 0}] \
+        "sta planted: clock transitions rise $tf / fall $tr ns swapped, the in-use comparison fails" $msg
+    # (b3) planted: each transition 0.01 ns past the least Liberty max_transition of its pins
+    # (1.5 ns) fails the run; all three 0.01 ns inside it pass
+    set lim 1.5
+    foreach {what re} {"clock rise" {^set_clock_transition -rise \S+ } "clock fall" {^set_clock_transition -fall \S+ } "cmp rise" {^set_input_transition -rise \S+ }} {
+        set cmd [lindex [regexp -inline -line -- $re $ck] 0]
+        set words [lrange $cmd 0 end-1]
+        set fh [open build/sta/past.sdc w]; puts -nonewline $fh [regsub -line -- $re $ck "$words [expr {$lim + 0.01}] "]; close $fh
+        lassign [run_sta $c0 planted_past -clock build/sta/past.sdc] rc r msg
+        verdict [expr {$rc != 0 && ![file exists build/sta/planted_past/result.txt] && [string match *max_transition* $msg]}] \
+            "sta planted: $what transition [expr {$lim + 0.01}] ns (0.01 past the Liberty's $lim) fails" $msg
+    }
+    set in $ck
+    foreach re {{^set_clock_transition -rise \S+ } {^set_clock_transition -fall \S+ } {^set_input_transition -rise \S+ }} {
+        set words [lrange [lindex [regexp -inline -line -- $re $in] 0] 0 end-1]
+        set in [regsub -line -- $re $in "$words [expr {$lim - 0.01}] "]
+    }
+    set fh [open build/sta/inside.sdc w]; puts -nonewline $fh $in; close $fh
+    lassign [run_sta $c0 planted_inside -clock build/sta/inside.sdc] rc r msg
+    verdict [expr {$rc == 0 && [dict exists $r setup_slack]}] "sta planted: clock rise, fall and cmp rise transitions [expr {$lim - 0.01}] ns (inside) pass" $msg
+    lassign [run_sta $c0 bad -clock build/sta/nonexistent.sdc] rc r msg
+    verdict [expr {$rc != 0 && [string match *clock* $msg] && ![file exists build/sta/bad/result.txt]}] "sta missing clock constraints refused" $msg
+} else { verdict 0 "sta planted clock figures" "no clock.sdc at $c0" }
 # (c) planted: the clock period. Slack falls linearly with the period, by all of it on a
 # full-period path and by half on a half-period one (phi1/phi2, e1), so the minimum period lies
 # in P - 2*s .. P - s (P, s: period and worst setup slack at ss -40 C). Just below the lower end
 # (the critical path's own limit when it is a half-period path) and below the critical path's
 # delay, the slack must be negative; just above the upper end, >= 0.
-set c0 ss_n40C_1v60
 if {[info exists res($c0)]} {
     set P [expr {[dict get $res($c0) period]*1e9}]; set s [expr {[dict get $res($c0) setup_slack]*1e9}]
     set cd [expr {[dict get $res($c0) crit_path_delay]*1e9}]
     foreach {p want lab} [list [expr {0.98*$cd}] neg "0.98 x crit_path_delay" [expr {$P - 2*$s - 0.05}] neg "P - 2 slack - 0.05 ns" \
                               [expr {$P - $s + 0.05}] pos "P - slack + 0.05 ns"] {
-        lassign [run_sta $c0 planted -period $p] rc r msg
+        lassign [run_sta $c0 planted -period $p -clock build/sta/$c0/clock.sdc] rc r msg
         set ok [expr {$rc == 0 && [dict exists $r setup_slack] && $p > 0
             && ($want eq "neg" ? [dict get $r setup_slack] < 0 : [dict get $r setup_slack] >= 0)}]
         set sl none
@@ -241,7 +301,7 @@ if {[info exists res($c1)]} {
             set u [format %.4f [expr {$hu + $h + $d}]]
             set f build/sta/hold_$want.sdc
             set fh [open $f w]; puts -nonewline $fh [regsub -line {^set_clock_uncertainty -hold \S+ } $sdc "set_clock_uncertainty -hold $u "]; close $fh
-            lassign [run_sta $c1 planted_hold -sdc $f] rc r msg
+            lassign [run_sta $c1 planted_hold -sdc $f -clock build/sta/$c1/clock.sdc] rc r msg
             set ok [expr {$rc == 0 && [dict exists $r hold_slack] && ($want eq "neg" ? [dict get $r hold_slack] < 0 : [dict get $r hold_slack] >= 0)}]
             set sl [expr {[dict exists $r hold_slack] ? [format %.3f [expr {[dict get $r hold_slack]*1e9}]] : "none"}]
             verdict $ok "sta planted hold uncertainty $u ns at $c1: hold slack $sl ns [expr {$want eq "neg" ? "< 0 (caught)" : ">= 0"}]" $msg
@@ -251,7 +311,7 @@ if {[info exists res($c1)]} {
 # (d) a wrong corner name and a missing netlist: exit != 0 with a message, no result.txt
 lassign [run_sta nokit_tt bad] rc r msg
 verdict [expr {$rc != 0 && [string match *corner* $msg] && ![file exists build/sta/bad/result.txt]}] "sta bad corner nokit_tt refused" $msg
-lassign [run_sta $c0 bad -netlist build/nonexistent_gl.v] rc r msg
+lassign [run_sta $c0 bad -netlist build/nonexistent_gl.v -clock build/sta/$c0/clock.sdc] rc r msg
 verdict [expr {$rc != 0 && [string match *netlist* $msg] && ![file exists build/sta/bad/result.txt]}] "sta missing netlist refused" $msg
 # (e) independent check: the clk domain's longest flop-to-flop path (sta.tcl's path.txt at
 # ss -40 C) in ngspice, the kit's cells extracted from their layouts by magic (sta/xcheck.tcl).
@@ -262,7 +322,7 @@ set tol 0.35
 if {[catch {
     set fh [open build/sta/$c0/path.txt]; regexp -line {^arrival (\S+)} [read $fh] -> arr; close $fh
     set sta_d [expr {$arr/[lindex $derate 0]}]
-    set sim [stx::run build/sta/xcheck build/sta/$c0/path.txt [sdc_num {^set_clock_transition -rise (\S+)}] ext]
+    set sim [stx::run build/sta/xcheck build/sta/$c0/path.txt [expr {[dict get [read_pairs build/sta/clock_$c0/result.txt] ck_tr_rise]*1e9}] ext]
     set sim_d [dict get $sim t_d]
 } msg]} {
     verdict 0 "sta cross-check (ngspice) of the longest path" $msg

@@ -11,3 +11,10 @@ VSDI  sdi 0 0
 XCTL cko rst_n sclk strobe en cmpo sdi ph1i ph2i run drsti ready sdo sel3 sel2 sel1 sel0
 +    rt1 rt0 ot1 ot0 vdd1 0 pv_ctrl
 .options klu
+* Time steps: ngspice's default trtol (7; no d_cosim device lowers it in this form of the loop).
+* At trtol 7 and 4 the gate-level logic alone (digital/bench/ctrl_supply.sp) miscounts from its
+* first clocks, at 3, 2 and 1 it counts like its RTL (16 clocks at tt 27 C; the counting check
+* digital/bench/count.tcl), so this loop's refresh timing is the simulator's, not the logic's
+* (unmet list, gl.t_a). With trtol 2 the loop took about 12 minutes of a core a simulated
+* microsecond on a loaded machine, 4 to 5 hours to the end of its second refresh cycle: not run.
+* tools/run.tcl adds the clock net's wiring estimate on cko (spec/spec.txt @ck_wire).

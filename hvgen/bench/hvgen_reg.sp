@@ -31,6 +31,7 @@
 * uses: tools/run.tcl -remeasure runs the measurement lines again on them, with planted faults).
 .include {PUMPNET}
 .include {ROOT}/hvgen/hvgen.spice
+.include {SCLIB}
 VDD3 vdd3 0 pwl(0 0 100n 3.3 {TSTEP+12u} 3.3 {TSTEP+12.5u} 3.63 {TSTEP+16u} 3.63 {TSTEP+16.5u} 2.97)
 VDD1 vdd1 0 pwl(0 0 100n 1.8)
 VEN  en 0 pwl(0 0 10u 0 10.01u 1.8)

@@ -170,8 +170,10 @@ token):
 - `cosim` (default, CI and the forms): `pv_ctrl` in d_cosim, zero delay and zero current. Its
   current comes from `digital/bench/ctrl_supply.sp`, the synthesised logic as kit standard cells
   (`digital/pv_ctrl_gl.spice`) on its own 1.8 V source, clocked by the pump's ring oscillator at
-  the same corner (row `i_logic`); the harness adds it to the loop's `i_supply` at the same
-  column and prints both parts, and `i_supply` is not measured where `ctrl_supply` did not run.
+  the same corner through the generator's clock path (row `i_logic`: the logic's own current and
+  what the clock path draws to drive its clock net); the harness adds it to the loop's `i_supply`
+  at the same column and prints both parts, and `i_supply` is not measured where `ctrl_supply`
+  did not run.
 - `gl`: the gate-level netlist itself in the loop on VDD1V8 (`hvgen/bench/ctrl_gl.inc`, no
   XSPICE device, so ngspice keeps its `trtol` of 7); `i_supply` is then the true sum of VDD3V3
   and VDD1V8. The logic's 1900 MOSFETs make this loop slow: about 120 s a simulated microsecond
@@ -184,12 +186,30 @@ token):
   (`xc::hvgen_window`) in `tests/cases/gl_loop_tt27.txt` with the md5 of each input; the tests
   refuse that file once an input has changed, and hold CI's d_cosim loop against it on the same
   window (rails, ripple, start-up, `i_supply` of the two methods, and the control's refresh
-  timing). Found with it: the gate-level logic does not count like its RTL at transistor level
-  (its refresh comes after 233 clocks instead of 257 and lasts 5 clocks instead of 2; alone,
-  clocked by the ring, its counter missed its refresh altogether within 296 clocks). With an
-  ideal 0.1 ns-edge clock the same netlist counts like its RTL: the generator's clock into the
-  logic (`pv_ls_dn`, 1.27 ns rising and 0.89 ns falling edges at tt) is the cause; it wants a
-  sharp clock buffer before the logic (unmet list, `gl.t_a`).
+  timing).
+
+The logic's clock. The ring's 3.3 V clock reaches the logic through `pv_ckout` in
+`hvgen/hvgen.spice`: `pv_ls_dn` (two thick-oxide inverters on VDD1V8), then the kit's
+`sky130_fd_sc_hd__clkbuf_4`, into the logic's 26 clock pins and the wiring estimate `@ck_wire`;
+the comparator's decision likewise through `pv_cmpout` (`pv_ls_dn`, then the kit's `buf_2`).
+`pv_ls_dn` alone gave the clock net edges beyond the 1.5 ns for which the cells are
+characterised (their Liberty's `max_transition`). The row `tr_clk` (`ctrl_supply`) holds the
+edge at the clock pins against the least `max_transition` of those pins in the Liberty files of
+`@lib_corners`, read from the files (`tools/pv.tcl`, `pv::liberty_max_transition`); the planted
+patch `hvgen/faults/ckbuf_removed.patch` (applied to a copy by `tools/run.tcl -patch`) removes
+the buffer and must fail it in CI. The static timing takes the clock's latency and transition,
+and the `cmp` pin's transition, from ngspice at each of its corners (`digital/sta/clock.sp`).
+
+The counting check (`digital/bench/count.tcl`) replays a `ctrl_supply` run's own clock, reset,
+enable and comparator waveforms on the RTL in Icarus and compares the counters and the divider
+reset, clock by clock; CI runs it on the short form's 28 first clocks at each corner. It found
+that the gate-level logic's miscounting (its refresh 233 clocks after the release instead of
+257 in the loop; alone, its counter's LSB rising 155 times in 296 clocks) is the simulator's:
+at ngspice's default `trtol` 7, and at 4, the time steps are too coarse for the kit's flops and
+they flip between clock edges; at 3, 2 and 1 the same netlist counts like its RTL (16 clocks at
+tt 27 C). `ctrl_supply` therefore runs at `trtol` 2. The gate-level loop still runs at 7 (at 2
+it takes about 12 minutes of a core a simulated microsecond on a loaded machine), so its refresh
+timing is not the logic's (unmet list, `gl.t_a`).
 
 Static timing of the logic (`digital/sta/`: OpenSTA on the synthesised netlist at the Liberty
 corners `@sta_corners`, clock period 1/max(`f_clk`)) gives the rows `sta_setup` and `sta_hold`,

@@ -137,9 +137,17 @@ run the RTL's own Icarus test on it; one flop's D grounded in the view must fail
 
 - `bench/ctrl_supply.sp` (a harness bench: `tclsh tools/run.tcl -bench ctrl_supply`): the
   view on its own 1.8 V source, clocked by the pump's ring oscillator at the corner's frequency
-  through `pv_ls_dn`, its outputs loading the generator's level shifters, the comparator's
-  decision a 50 % pattern. Row `i_logic`; `tools/run.tcl` adds it to the closed loop's
-  `i_supply` at the same corner. The view in the loop itself: `tools/run.tcl -ctrl gl`
+  through the generator's clock path `pv_ckout` (`pv_ls_dn` and the kit's `clkbuf_4`) into its
+  26 clock pins and the wiring estimate `@ck_wire`, its outputs loading the generator's level
+  shifters, the comparator's decision a 50 % pattern; ngspice's `trtol` 2 (at 7 and 4 the
+  kit's flops flip between clock edges). Rows `i_logic` (with the clock path's current for
+  driving the clock net; `tools/run.tcl` adds it to the closed loop's `i_supply` at the same
+  corner) and `tr_clk` (the edge at the clock pins, against the Liberty's `max_transition`).
+- `bench/count.tcl`: the counting check. The RTL in Icarus (`bench/count_tb.v`) replays a
+  `ctrl_supply` run's own clock, reset, enable and comparator crossings; the counters and the
+  divider reset of the two must agree at every one of the first N falling clock edges
+  (`tclsh digital/bench/count.tcl -clocks N <run folder>`; CI: 28 clocks of the short form, the
+  sign-off form 535 clocks, two refreshes). The view in the loop itself: `tools/run.tcl -ctrl gl`
   (`hvgen/bench/ctrl_gl.inc`), hours a corner (the logic's 1900 MOSFETs; README, "The control logic in the figures").
 - The kit's cell netlist carries no diffusion areas and no wiring: the digital suite's timing
   cross-check found its cells about twice as fast as the Liberty (`sta/README.md`), so their
@@ -150,7 +158,7 @@ run the RTL's own Icarus test on it; one flop's D grounded in the view must fail
 
 ## Tests (`make -C digital test`)
 
-Testbenches are in `tests/cases/`. Each one is self-checking and uses directed plus `$random` stimulus with a fixed seed. Each prints `PASS <module>` or `FAIL <module>` last. `tests/run_tests.tcl` (Tcl) runs the 45 checks below:
+Testbenches are in `tests/cases/`. Each one is self-checking and uses directed plus `$random` stimulus with a fixed seed. Each prints `PASS <module>` or `FAIL <module>` last. `tests/run_tests.tcl` (Tcl) runs the 55 checks below:
 
 | group | checks |
 |---|---|
@@ -158,7 +166,7 @@ Testbenches are in `tests/cases/`. Each one is self-checking and uses directed p
 | gate level | the 4 Yosys netlists with `primitives.v` + `sky130_fd_sc_hd.v` (`-DFUNCTIONAL -DUNIT_DELAY=#1`), nominal and fault netlists (8) |
 | cosim | port order of serial_reg.so and pv_ctrl.so (2); `bench/cosim_serial.sp` nominal (1) and on the fault build, must FAIL (1); `bench/cosim_pv_ctrl.sp` smoke of the whole top (div_rst release, first phi1, ready, stop) nominal (1) and on the fault build, must FAIL (1); the smoke bench with EN held low must FAIL (1) |
 | gate-level view | `pv_ctrl_gl.spice` up to date with the synthesis (1); read back into Verilog it passes `tb_pv_ctrl` (1); one flop's D grounded in it must FAIL (1) |
-| static timing | SDC period, derates against the spec (2); setup and hold slack >= 0 at the 3 corners (3) and the corners run (1); planted periods on both sides of the minimum (3) and a planted hold uncertainty on both sides of the hold slack (2); bad corner and missing netlist refused (2); ngspice cross-check of the longest path and a doubled figure caught (2) |
+| static timing | SDC period, derates against the spec (2); setup and hold slack >= 0 at the 3 corners (3) and the corners run (1); no clock or cmp figure typed in the SDC (1); at each corner the clock latencies and transitions and the cmp transition in use equal `sta/clock.sp`'s ngspice figures (3), and a clock.sdc with the clock's rise and fall transitions swapped fails that comparison (1); the clock's rise, its fall and cmp's rise transition each 0.01 ns past the Liberty's 1.5 ns fail the run (3), all three 0.01 ns inside pass (1); planted periods on both sides of the minimum (3) and a planted hold uncertainty on both sides of the hold slack (2); bad corner, missing netlist and missing clock constraints refused (3); ngspice cross-check of the longest path and a doubled figure caught (2) |
 
 Planted faults (`define PLANT_FAULT`):
 
@@ -168,7 +176,7 @@ Planted faults (`define PLANT_FAULT`):
 
 A fault check passes only if the faulty build's own test prints FAIL. A compile error does not count.
 
-Measured on the 2-core host: `make -C digital test` from a clean `build/` takes 47 s, including the four vlnggen builds and synthesis. A re-run takes 16 s.
+An earlier state of the suite, measured on the 2-core host: `make -C digital test` from a clean `build/` took 47 s, including the four vlnggen builds and synthesis, and a re-run 16 s. The clock bench (`sta/clock.sp`) now adds one ngspice run a Liberty corner, about 30 s each on a loaded machine, kept while its inputs are unchanged.
 
 On failure, the last stdout line is still `N passed, N failed`. Make then adds its own `make: *** … Error 1` on stderr, and the exit status is 2.
 

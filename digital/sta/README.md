@@ -7,25 +7,27 @@ tclsh digital/sta/run_sta.tcl -corner ss_n40C_1v60 -out digital/build/sta/ss_n40
 
 - `pv_ctrl.sdc` holds the constraints, each with its reason. `clk` runs at 25 ns (1/max(`f_clk`)) with a 50 % waveform. Setup uncertainty is 1.25 ns: duty cycle plus jitter, because half-period paths exist. The serial interface has its own clocks (`sclk` is assumed to be at most 10 MHz). `cmp` drives only the first flop of its synchroniser (`sta.tcl` checks this). `cmp` and `rst_n` are asynchronous, so they are timed for setup/recovery with an input delay of 0, and hold/removal are false paths.
 - `sta.tcl` is the OpenSTA script. `run_sta.tcl` is its tclsh wrapper. Outputs are `sta.rpt`, `result.txt` (in seconds) and `path.txt`.
-- `ls_delay.sp` measures, in ngspice, the generator's interface cells that the SDC uses:
-  - `pv_ls_up` delay: 0.80 ns at ss −40 °C and 1.05 ns at ss 125 °C, which gives an output delay of 1.2 ns.
-  - The clock's 20-80 % transition through `pv_ls_dn` into 43 fF: 1.68 ns rising and 0.77 ns falling at ss −40 °C.
+- `clock.sp` is run by `run_sta.tcl` at each corner (ngspice, the corner's process and temperature, VDD1V8 at the Liberty's voltage, VDD3V3 3.3 V at tt, −10 % at ss and +10 % at ff). It drives the logic's clock net through the generator's clock path `pv_ckout` (`pv_ls_dn` and the kit's `clkbuf_4`) and its `cmp` pin through `pv_cmpout` (`pv_ls_dn` and the kit's `buf_2`), loaded by the gate-level logic itself and the wiring estimate `@ck_wire`. Its figures become the corner's `clock.sdc`, read after `pv_ctrl.sdc`: the clock's source latency (ring to clock pins) and transition at the pins, each edge, and the transition at the `cmp` pin. Nothing of them is typed in the SDC. The result is kept in `digital/build/sta/clock_<corner>/` while the md5 of its inputs is unchanged.
+- `run_sta.tcl` stops with an error when a clock or `cmp` figure is missing, when a buffer's input or the clock at its pins is beyond the Liberty's `max_transition` (OpenSTA does not check an ideal clock's transition), and `sta.tcl` when any pin's transition is (`report_check_types -max_slew`). `sta.tcl` writes `inuse.txt`: the latencies and transitions as OpenSTA applied them, which the tests compare with the bench's figures.
+- `ls_delay.sp` measures the `pv_ls_up` delay: 0.80 ns at ss −40 °C and 1.05 ns at ss 125 °C, which gives an output delay of 1.2 ns.
 - `xcheck.tcl` and `xcheck_path.sp` are the independent ngspice check of the longest flop-to-flop path.
 - Corners, derates and period are the conditions `@sta_corners`, `@sta_derate` and `@sta_period` in `spec/spec.txt`. The rows are `sta_setup` and `sta_hold`.
 
 ## Results (netlist of this synthesis, 25 ns)
 
-| corner | setup slack | hold slack | critical path (its delay) |
-|---|---|---|---|
-| ss_n40C_1v60 | 8.20 ns | 0.82 ns | e2 → nor2b → `phi2`, half period (1.85 ns) |
-| ss_100C_1v60 | 8.39 ns | 0.79 ns | `en` → and2 → e1, half period (2.67 ns incl. 2 ns input delay) |
-| ff_n40C_1v95 | 9.06 ns | 0.16 ns | (2.31 ns); hold: synchroniser flop → flop |
+`make -C digital test` (the digital suite), this commit's netlist and clock path:
 
-The slack figures include the 1.05/0.95 derates and 1.25 ns of setup uncertainty. The minimum period lies between P − 2·slack and P − slack, depending on whether the worst path is a half-period or a full-period path. The tests check both ends with a planted period (section 5 of `tests/run_tests.tcl`).
+| corner | setup slack | hold slack | clock at the pins: latency rise / fall, transition rise / fall | cmp transition rise / fall |
+|---|---|---|---|---|
+| ss_n40C_1v60 | 8.29 ns | 0.66 ns | 0.757 / 1.022 ns, 0.410 / 0.192 ns | 0.501 / 0.156 ns |
+| ss_100C_1v60 | 8.48 ns | 0.63 ns | 0.679 / 0.967 ns, 0.322 / 0.246 ns | 0.380 / 0.183 ns |
+| ff_n40C_1v95 | 9.10 ns | 0.13 ns | 0.311 / 0.536 ns, 0.219 / 0.111 ns | 0.249 / 0.094 ns |
+
+The slack figures include the 1.05/0.95 derates and 1.25 ns of setup uncertainty. The minimum period lies between P − 2·slack and P − slack, depending on whether the worst path is a half-period or a full-period path. The tests check both ends with a planted period (section 5 of `tests/run_tests.tcl`). Before the clock buffer the SDC carried 1.7 / 1.0 ns of clock transition, typed from an ss −40 °C figure of `pv_ls_dn` alone.
 
 ## Cross-check (ngspice)
 
-At ss −40 °C the longest flop-to-flop path is `cnt[0]` → or4b → and3 → a2111o → mux2i → D. STA gives 4.73 ns without derate. The simulation gets 3.82 ns (−19 %) with the kit's cells extracted from their layouts by magic at run time. With the kit's schematic netlist `sky130_fd_sc_hd.spice` it gets 2.48 ns (−47 %). That netlist has no diffusion areas and no wiring capacitance, so it runs about 1.9 times faster than the Liberty. Every stage is about 2 times faster, and clock-to-Q alone is 0.84 vs 1.48 ns. A check on that netlist could therefore not catch a factor of 2, so the test uses the extracted cells with a ±35 % tolerance.
+At ss −40 °C the longest flop-to-flop path is `cnt[0]` → or4b → and3 → a2111o → mux2i → D. In the digital suite of this commit STA gives 4.25 ns without derate (from the clock at the launching flop, its 0.41 ns transition from `clock.sp`), and the simulation 3.44 ns (−19 %) with the kit's cells extracted from their layouts by magic at run time. An earlier run with the kit's schematic netlist `sky130_fd_sc_hd.spice` gave 2.48 ns against an STA figure of 4.73 ns (−47 %). That netlist has no diffusion areas and no wiring capacitance, so it runs about 1.9 times faster than the Liberty. Every stage is about 2 times faster, and clock-to-Q alone is 0.84 vs 1.48 ns. A check on that netlist could therefore not catch a factor of 2, so the test uses the extracted cells with a ±35 % tolerance.
 
 ## What 125 °C leaves
 
@@ -56,5 +58,6 @@ The smallest setup slack, 8.2 ns (a third of the period), would still cover a pa
 - `sclk` is at most 10 MHz, and `strobe` rises at least half an `sclk` period after the last `sclk` edge.
 - `en` comes from a clk-domain flop (2 ns input delay), as `reg_loop.v` requires.
 - `rst_n` is released with `en` low.
-- The clock is one net with no skew modelled. Its transition (1.7/1.0 ns) is the ss figure, used at every corner.
+- The clock is one net from the buffer with no skew modelled; its wiring is the estimate `@ck_wire` until the logic is placed and extracted.
+- `rst_n`, `en` and `sdi` arrive with at most 1.0 ns transitions (the host's drivers).
 - Outputs load 10 fF.
