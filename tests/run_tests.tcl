@@ -580,6 +580,8 @@ foreach x $unmet {
     if {[dict get $x kind] eq "figure" && [lindex $w 0] eq "ci"} continue
     # (the gate-level loop's comparison names its own figures: xc.t_a, xc.t_win in run gl_tt)
     if {[dict get $x kind] eq "figure" && [lindex $w 2] eq "gl_tt" && $fr in {t_a t_win}} continue
+    # (the counting check names its own verdicts: count <column> <run>)
+    if {[dict get $x kind] eq "figure" && [lindex $w 0] eq "count"} continue
     if {[dict get $x kind] eq "figure" && ([row $fr] eq ""
         || ([lindex $w 0] eq "stress" && [lindex $w 2] in $ci_tags))} { lappend badf [dict get $x id] }
     if {[dict get $x kind] eq "attempt" && $w ni $figs} { lappend badf [dict get $x id] }
@@ -846,10 +848,20 @@ if {!$quick} {
         }
         return [list $rc $out]
     }
+    # (a corner whose miscount the unmet list names, 'count <column> short', is a listed miss; a
+    # listed corner that counts right again fails: the list must stay true)
     foreach c [form_cols short] {
         set d [file join $root build runs short ctrl_supply $c]
         lassign [count_run -clocks $ncount $d] rc out
-        check "count.short_$c ([lindex [split [string trim $out] \n] end])" [expr {$rc == 0 && [string match "*count: PASS*" $out]}] $out
+        set last [lindex [split [string trim $out] \n] end]
+        set listed [pv::listed $triples count $c short]
+        if {$rc == 1 && $listed} {
+            incr ::nmiss
+            puts "MISS count.short_$c ($last; on the unmet list as count $c short)"
+        } else {
+            check "count.short_$c ($last)" [expr {$rc == 0 && [string match "*count: PASS*" $out] && !$listed}] \
+                [expr {$listed ? "counts like the RTL but listed as miscounting: the list must stay true" : $out}]
+        }
         set h [open [file join $d deck.sp]]; set dk [read $h]; close $h
         check "harness.ctrl_supply_wire_equals_spec $c" [expr {[regexp -line {^CKW\s+cko\s+0\s+(\S+)\s*$} $dk -> w] && [si $w] == [dict get $cond ck_wire]}]
     }
@@ -964,10 +976,18 @@ if {!$quick} {
         set b [expr {[dict exists $gl $m] ? [dict get $gl $m] : ""}]
         set ag [gl_agree $a $b $tol]
         set listed [pv::listed $triples xc.$row tt_27 gl_tt]
-        check "gl_loop.d_cosim_agrees_$m (d_cosim [fmt4 $a], gate level [fmt4 $b], $tol[expr {$listed ? ", on the unmet list" : ""}])" \
-            [expr {$a ne "" && $b ne "" && $ag != $listed}] [expr {$ag ? "agrees, but listed as not" : "outside the tolerance and not on the unmet list"}]
+        if {$a ne "" && $b eq "" && $listed} {
+            # a gate-level loop without the figure (its logic gave no refresh cycle: the file's
+            # @failed line) is a listed miss, never a pass
+            incr ::nmiss
+            puts "MISS gl_loop.d_cosim_agrees_$m (d_cosim [fmt4 $a], gate level not measured; on the unmet list as xc.$row tt_27 gl_tt)"
+        } else {
+            check "gl_loop.d_cosim_agrees_$m (d_cosim [fmt4 $a], gate level [fmt4 $b], $tol[expr {$listed ? ", on the unmet list" : ""}])" \
+                [expr {$a ne "" && $b ne "" && $ag != $listed}] [expr {$ag ? "agrees, but listed as not" : "outside the tolerance and not on the unmet list"}]
+        }
         # the tolerance catches a factor of 2, and holds at its limit: just past it on either side
-        # fails, just inside passes
+        # fails, just inside passes (on the d_cosim figure itself where the gate level has none)
+        if {$a ne "" && $b eq ""} { set b $a }
         if {$a ne "" && $b ne ""} {
             check "gate.gl_loop_$m catches a doubled figure" [expr {![gl_agree [expr {2*$a}] $b $tol] && ![gl_agree $a [expr {2*$b}] $tol]}]
             set wt [expr {[lindex $tol 0] eq "abs" ? [lindex $tol 1] : [lindex $tol 1]*abs($b)}]

@@ -72,6 +72,11 @@ if {$opt(-only) eq "logic_clock"} {
     } elseif {[set i [string first "## Cross-checks" $t]] >= 0} {
         set t "[string range $t 0 [expr {$i - 1}]]$sec[string range $t $i end]"
     } else { puts stderr "$f: no place for the section"; exit 2 }
+    # the rest of the datasheet is older than this section: say so under its first lines
+    regsub -line {^<!-- logic_clock note -->.*\n} $t "" t
+    regexp -line {at commit (\S+), on} $t -> old
+    set note "<!-- logic_clock note -->**Only the section \"Control logic: its clock and its counting\" is from commit $rev.** The rest is from the runs of commit [expr {[info exists old] ? $old : "unknown"}] (see its first line), before the generator's clock buffer (\`pv_ckout\`) and before \`ctrl_supply\` ran at \`trtol\` 2 and counted the clock path's current: their \`i_logic\` and \`i_supply\` are lower than this commit's (the section's \`i_logic\` column), and their unmet list is that commit's (\`spec/shortfalls.txt\` holds this one's).\n"
+    if {[set i [string first "\n## " $t]] >= 0} { set t "[string range $t 0 $i]$note\n[string range $t [expr {$i + 1}] end]" }
     set h [open $f w]; puts -nonewline $h $t; close $h
     puts "wrote the logic_clock section of $f"
     exit 0

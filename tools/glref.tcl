@@ -30,7 +30,21 @@ set h [open $deck]; set d [read $h]; close $h
 if {![regexp -line {^\.include \S*pv_ctrl_gl\.spice$} $d] || [regexp -line {^\.model ctrl d_cosim} $d]} { puts stderr "$deck is not a gate-level loop (-ctrl gl)"; exit 2 }
 if {![regexp -line {^\.lib \S+ tt$} $d] || ![regexp -line {^\.temp 27$} $d]} { puts stderr "$deck is not at tt 27 C"; exit 2 }
 source [file join $here xcheck.tcl]
-if {[catch {xc::hvgen_window $dir 1 2} r]} { puts stderr "no figures: $r"; exit 2 }
+# a loop whose logic gives no refresh cycle has no figures: its file then says why (@failed,
+# with the divider reset's edges after EN), and the tests hold each comparison as not measured
+set failed ""
+if {[catch {xc::hvgen_window $dir 1 2} r]} {
+    set failed $r
+    set w [xc::read_wave [file join $dir wave.txt]]
+    set t [xc::col $w time]; set dr [xc::col $w v(drsti)]
+    set edges {}
+    foreach ta [lrange $t 0 end-1] tb [lrange $t 1 end] va [lrange $dr 0 end-1] vb [lrange $dr 1 end] {
+        if {($va - 0.9)*($vb - 0.9) < 0} { lappend edges "[expr {$vb > $va ? "rise" : "fall"}] [format %.6g [expr {$ta + (0.9-$va)*($tb-$ta)/($vb-$va)}]]" }
+    }
+    set failed [string map [list "$root/" ""] $failed]
+    append failed "; div_rst's edges: [join $edges {, }], none after [format %.6g [lindex $t end]] s"
+    set r {}
+}
 # the run must not be older than its inputs
 set tres [file mtime $deck]
 foreach f $inputs { if {[file mtime [file join $root $f]] > $tres} { puts stderr "$f changed after the run ($deck): re-run it"; exit 2 } }
@@ -42,7 +56,8 @@ puts $h "# Figures over the 1st whole refresh cycle after EN (t_a to t_b, s; xc:
 puts $h "# start-up; i_supply: -(i(vdd3) + i(vdd1)), the logic's current included (it is on vdd1)."
 puts $h "# '@input <file> <md5>': the run's inputs; the tests refuse this file when one has changed."
 foreach f $inputs { puts $h "@input $f [md5::md5 -hex -file [file join $root $f]]" }
+if {$failed ne ""} { puts $h "@failed $failed" }
 dict for {k v} $r { puts $h "$k $v" }
 close $h
 file rename -force $out.tmp $out
-puts "wrote $out"
+puts "wrote $out[expr {$failed ne "" ? " (no figures: $failed)" : ""}]"

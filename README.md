@@ -209,7 +209,13 @@ at ngspice's default `trtol` 7, and at 4, the time steps are too coarse for the 
 they flip between clock edges; at 3, 2 and 1 the same netlist counts like its RTL (16 clocks at
 tt 27 C). `ctrl_supply` therefore runs at `trtol` 2. The gate-level loop still runs at 7 (at 2
 it takes about 12 minutes of a core a simulated microsecond on a loaded machine), so its refresh
-timing is not the logic's (unmet list, `gl.t_a`).
+timing is not the logic's: with the clock buffer its logic stopped at the divider's release and
+the loop has no refresh cycle to compare (`tests/cases/gl_loop_tt27.txt` says so on its
+`@failed` line; unmet list, `gl.t_a` and the comparisons after it). At ff 125 C the check
+fails at every `trtol`: at the first clock edge the FSM's OFF flop falls and its INIT flop,
+whose D comes from the OFF flop through one gate, takes the new value, a hold race between the
+kit's schematic cells, which run about twice as fast as their Liberty (unmet list,
+`count.ff_125`; CI prints it as a listed miss).
 
 Static timing of the logic (`digital/sta/`: OpenSTA on the synthesised netlist at the Liberty
 corners `@sta_corners`, clock period 1/max(`f_clk`)) gives the rows `sta_setup` and `sta_hold`,
