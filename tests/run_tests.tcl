@@ -493,15 +493,17 @@ check "liberty.spec_limit_refuses (a net without pins)" [raises {pv::limit liber
 # edge 0.3 ns and every falling edge 0.18 ns (20-80 %) but one: one rising edge, or one falling
 # edge, 0.01 ns past the row's limit (the rest well inside) must fail the row with that edge's
 # value; one of each 0.01 ns inside must pass with the slower one's value (the slowest, not the
-# fastest); a clock of 7 periods (an edge lost) leaves the row not measured.
+# fastest); a clock of 7 periods (an edge lost) leaves the row not measured; an edge split by the
+# measurement's start (0.3 us) is measured whole.
 set h [open [file join $root digital bench ctrl_supply.sp]]; set t [read $h]; close $h
 set i0 [string first "* ---- tr_clk:" $t]; set i1 [string first "* ---- tr_clk end" $t]
 set trlines [expr {$i0 >= 0 && $i1 > $i0 ? [string range $t $i0 [expr {$i1 - 1}]] : ""}]
 check bench.tr_clk_lines_found [expr {$trlines ne "" && [string match "*echo tr_clk*" $trlines]}]
 set trlim [dict get [row tr_clk] max]
-# a clock whose k-th rising and fall-th falling edge take the given 20-80 % times (s)
-proc plant_clock {n rk rv fk fv} {
-    set pts {0 0 0.31u 0}
+# a clock whose k-th rising and fall-th falling edge take the given 20-80 % times (s); 'straddle'
+# starts it high with a falling edge whose 80 % point lies before 0.3 us and its 50 % point after
+proc plant_clock {n rk rv fk fv {straddle 0}} {
+    set pts [expr {$straddle ? {0 1.8 0.29985u 1.8 0.30035u 0 0.31u 0} : {0 0 0.31u 0}}]
     set t 0.31e-6
     for {set k 1} {$k <= $n} {incr k} {
         set r [expr {($k == $rk ? $rv : 0.3e-9)/0.6}]
@@ -515,7 +517,8 @@ proc plant_clock {n rk rv fk fv} {
 set trcases [list rise_past [list 10 4 [expr {$trlim + 1e-11}] 0 0] FAIL [expr {$trlim + 1e-11}] \
                   fall_past [list 10 0 0 6 [expr {$trlim + 1e-11}]] FAIL [expr {$trlim + 1e-11}] \
                   inside    [list 10 4 [expr {$trlim - 1e-11}] 6 [expr {$trlim - 2e-11}]] PASS [expr {$trlim - 1e-11}] \
-                  lost      [list 7 0 0 0 0] "NOT MEASURED" ""]
+                  lost      [list 7 0 0 0 0] "NOT MEASURED" "" \
+                  straddle  [list 10 0 0 0 0 1] PASS 0.3e-9]
 set jobs {}
 foreach {c cs want val} $trcases {
     set f [file join $build trclk_$c.sp]

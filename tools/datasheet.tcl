@@ -200,7 +200,7 @@ if {$corner_form ne ""} {
 # reference at tt 27 C, and the static timing at each Liberty corner
 if {$corner_form ne ""} {
     lappend out "## Control logic: supply current and timing" ""
-    lappend out "The closed loop runs the control logic in d_cosim (zero current); \`i_supply\` above is the loop's VDD3V3 + VDD1V8 plus the synthesised logic's own current (\`digital/bench/ctrl_supply.sp\`: \`digital/pv_ctrl_gl.spice\`, kit standard cells on 1.8 V, clocked by the pump's ring at the same corner; row \`i_logic\`). The kit's cell netlist has no diffusion areas or wiring, so \`i_logic\` is on the low side (the hand analysis's Liberty estimate sits above it)." ""
+    lappend out "The closed loop runs the control logic in d_cosim (zero current); \`i_supply\` above is the loop's VDD3V3 + VDD1V8 plus the synthesised logic's own current and what the generator's clock path draws to drive the logic's clock net (\`digital/bench/ctrl_supply.sp\`: \`digital/pv_ctrl_gl.spice\`, kit standard cells on 1.8 V, clocked by the pump's ring at the same corner; row \`i_logic\`). The kit's cell netlist has no diffusion areas or wiring, so \`i_logic\` is on the low side (the hand analysis's Liberty estimate sits above it)." ""
     lappend out "| column | i_supply | generator (d_cosim loop) | logic (ctrl_supply) | logic clock (MHz) |" "|---|---|---|---|---|"
     foreach cn [lsort [dict keys [dict get $sum $corner_form]]] {
         set bb [dict get $sum $corner_form $cn]
@@ -215,7 +215,7 @@ if {$corner_form ne ""} {
     set cod [file join $root build runs $corner_form hvgen_reg tt_27]
     if {[file exists $glf] && ![catch {xc::cosim_window $cod 1 2} co]} {
         set gl [pv::read_results $glf]
-        lappend out "The loop with the gate-level logic in place of d_cosim (\`tools/run.tcl -ctrl gl\`, hours a corner, kept in \`tests/cases/gl_loop_tt27.txt\`), against the d_cosim loop of the $corner_form form, both over the first whole refresh cycle after EN (t_a: its start; t_win: its length) by the same code (\`xc::hvgen_window\`), tt 27 C. The tests hold the two together; the refresh timing differs (the gate-level logic does not count like its RTL at transistor level under the generator's slow clock edge, while it does with an ideal sharp clock: on the unmet list, gl.t_a)." ""
+        lappend out "The loop with the gate-level logic in place of d_cosim (\`tools/run.tcl -ctrl gl\`, hours a corner, kept in \`tests/cases/gl_loop_tt27.txt\`), against the d_cosim loop of the $corner_form form, both over the first whole refresh cycle after EN (t_a: its start; t_win: its length) by the same code (\`xc::hvgen_window\`), tt 27 C. The tests hold the two together. The gate-level loop runs at ngspice's default trtol, 7, at which the kit's flops flip between clock edges (the counting check, digital/bench/count.tcl): its logic's timing is the simulator's, and a reference whose logic gave no refresh cycle has no figures (its @failed line; on the unmet list, gl.t_a)." ""
         lappend out "| figure | gate-level loop | d_cosim loop (+ ctrl_supply) |" "|---|---|---|"
         foreach m {vhv vmid rip_rails t_start i_supply t_a t_win} {
             set a [expr {[dict exists $gl $m] ? [dict get $gl $m] : ""}]

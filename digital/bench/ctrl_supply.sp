@@ -62,14 +62,15 @@ set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(cko) v(ph1i) v(ph2i) v(drsti) i(vlog) i(vck) i(vck0) v(rst_n) v(en) v(cmpo) v(xctl.u_loop_pcnt_0) v(xctl.u_loop_pcnt_1) v(xctl.u_loop_pcnt_2) v(xctl.u_loop_pcnt_3) v(xctl.u_loop_pcnt_4) v(xctl.u_loop_pcnt_5) v(xctl.u_loop_pcnt_6) v(xctl.u_loop_pcnt_7) v(xctl.u_loop_cnt_0) v(xctl.u_loop_cnt_1) v(xctl.u_loop_cnt_2)
 * (a measurement that fails leaves its vector as set before it: 1 A marks it lost, and a lost
-* term leaves i_logic unmeasured)
+* term, or a run that ends before the window does, leaves i_logic unmeasured)
 let ilog = 1
 let ick = 1
 let ick0 = 1
 meas tran ilog avg i(vlog) from=0.6u to=1.6u
 meas tran ick avg i(vck) from=0.6u to=1.6u
 meas tran ick0 avg i(vck0) from=0.6u to=1.6u
-let ilost = (ilog ge 1) + (ick ge 1) + (ick0 ge 1)
+* (a window past the run's end is lost too: ngspice's avg would clip it)
+let ilost = (ilog ge 1) + (ick ge 1) + (ick0 ge 1) + (vecmax(time) lt 1.6e-6)
 let i_logic = -(ilog + ick - ick0)
 * the clock frequency over the window: 15 rising edges of the logic's clock
 meas tran tck0 when v(cko)=0.9 rise=1 td=0.6u
@@ -82,17 +83,32 @@ echo t_ph1 $&tph0 >> result.txt
 if ilost eq 0
   echo i_logic $&i_logic >> result.txt
 end
-* ---- tr_clk: the slower edge, 20-80 % (rising) and 80-20 % (falling), of 8 of each from 0.3 us
+* ---- tr_clk: the slower edge, 20-80 % (rising) and 80-20 % (falling), of 8 of each from 0.3 us.
+* Each edge is found by its 50 % crossing (the k-th after 0.3 us) and measured from 8 ns before
+* that, so that the start time never splits an edge into two; a lost crossing leaves the row
+* unmeasured.
 let trlo = 0.2*1.8
 let trhi = 0.8*1.8
 let trk = 1
 let trmax = 0
 let trlost = 0
 while trk le 8
+  let tmr = -1
+  let tmf = -1
+  meas tran tmr when v(cko)=0.9 rise=$&trk td=0.3u
+  meas tran tmf when v(cko)=0.9 fall=$&trk td=0.3u
+  if tmr le 0
+    let trlost = 1
+  end
+  if tmf le 0
+    let trlost = 1
+  end
+  let txr = tmr - 8n
+  let txf = tmf - 8n
   let trr = -1
   let trf = -1
-  meas tran trr trig v(cko) val=$&trlo rise=$&trk td=0.3u targ v(cko) val=$&trhi rise=$&trk td=0.3u
-  meas tran trf trig v(cko) val=$&trhi fall=$&trk td=0.3u targ v(cko) val=$&trlo fall=$&trk td=0.3u
+  meas tran trr trig v(cko) val=$&trlo rise=1 td=$&txr targ v(cko) val=$&trhi rise=1 td=$&txr
+  meas tran trf trig v(cko) val=$&trhi fall=1 td=$&txf targ v(cko) val=$&trlo fall=1 td=$&txf
   if trr le 0
     let trlost = 1
   end

@@ -30,18 +30,20 @@ proc xc::bench_ctrl_supply {dir} {
     if {$t1 ne "" && $t1 <= $t0} { set t1 "" }
     set out [dict create]
     if {$t0 ne "" && $t1 ne "" && $t1 > $t0} { dict set out i_logic [expr {-[mean $t $il $t0 $t1]}] }
-    # tr_clk: the slowest of 8 rising (20 % to 80 %) and 8 falling (80 % to 20 %) edges from 0.3 us
+    # tr_clk: the slowest of 8 rising (20 % to 80 %) and 8 falling (80 % to 20 %) edges from
+    # 0.3 us, each found by its own 50 % crossing and searched from 8 ns before it
     set lo [expr {0.2*1.8}]; set hi [expr {0.8*1.8}]
-    set worst ""
-    for {set k 1} {$k <= 8} {incr k} {
+    set worst ""; set lost 0
+    for {set k 1} {$k <= 8 && !$lost} {incr k} {
         foreach {d a b} {rise lo hi fall hi lo} {
-            set ta [crossing $t $ck [set $a] $d $k 0.3e-6]
-            set tb [crossing $t $ck [set $b] $d $k 0.3e-6]
-            if {$ta eq "" || $tb eq ""} { set worst ""; break }
+            set tm [crossing $t $ck 0.9 $d $k 0.3e-6]
+            if {$tm eq ""} { set lost 1; break }
+            set ta [crossing $t $ck [set $a] $d 1 [expr {$tm - 8e-9}]]
+            set tb [crossing $t $ck [set $b] $d 1 [expr {$tm - 8e-9}]]
+            if {$ta eq "" || $tb eq "" || $tb <= $ta} { set lost 1; break }
             if {$worst eq "" || $tb - $ta > $worst} { set worst [expr {$tb - $ta}] }
         }
-        if {$worst eq ""} break
     }
-    if {$worst ne ""} { dict set out tr_clk $worst }
+    if {!$lost && $worst ne ""} { dict set out tr_clk $worst }
     return $out
 }
