@@ -8,7 +8,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here pv.tcl]
 set root $pv::root
-array set opt [list -forms "full short typ mc_tt_mm mc_mc_mm short_rc drv_pump" -out [file join $root docs] -only ""]
+array set opt [list -forms "full short typ mc_tt_mm mc_mc_mm short_rc drv_pump" -out [file join $root docs] -only "" -note ""]
 foreach {k v} $argv { set opt($k) $v }
 if {$opt(-only) ni {"" logic_clock}} { puts stderr "-only: want logic_clock"; exit 2 }
 if {[catch {exec git -C $root rev-parse --short HEAD} rev]} { set rev unknown }
@@ -18,24 +18,27 @@ proc fmt {v} { if {$v eq ""} { return "-" }; return [format %.4g $v] }
 # and with it removed (the planted patch hvgen/faults/ckbuf_removed.patch); the counting check's
 # report (count.txt, digital/bench/count.tcl) of each run that has one; the clock figures of the
 # static timing. Runs read: build/runs/<tag>/ctrl_supply/<column>.
+# (-note: a sentence on where the runs come from, added to the section's first paragraph)
 proc logic_clock_section {} {
-    global root rev
+    global root rev opt
     set o {}
     lappend o "<!-- section logic_clock -->" "## Control logic: its clock and its counting" ""
-    lappend o "Made by \`tclsh tools/datasheet.tcl -only logic_clock\` at commit $rev from the runs in \`build/runs/\`: CI's short form (\`short\`, and the planted patch \`ckbuf_fault\`, \`tools/run.tcl -bench ctrl_supply -corners tt_27 -patch hvgen/faults/ckbuf_removed.patch -def CSTOP=0.7u\`; \`ckbuf_before\` the same at ss_-40 and ff_125) and the counting check's sign-off form (\`count_long*\`: \`tools/run.tcl -bench ctrl_supply -def CSTOP=<stop>\` at tt_27 and ff_125 to 27 us, ss_-40 to 18.5 us, ff_-40 to 16.5 us, then \`tclsh digital/bench/count.tcl -clocks 535 <run folder>\`). The clock reaches the logic through the generator's \`pv_ckout\` (\`pv_ls_dn\`, then the kit's \`sky130_fd_sc_hd__clkbuf_4\`), loaded by the logic's 26 clock pins and the wiring estimate \`@ck_wire\` ([fmt [dict get $pv::conditions ck_wire]] F). Limit of \`tr_clk\`: the least Liberty max_transition of the clock pins over \`@lib_corners\`, [fmt [pv::liberty_max_transition clk]] s." ""
+    lappend o "Made by \`tclsh tools/datasheet.tcl -only logic_clock\` at commit $rev from the runs in \`build/runs/\`: CI's short form (\`short\`, and the planted patch \`ckbuf_fault\`, \`tools/run.tcl -bench ctrl_supply -corners tt_27 -patch hvgen/faults/ckbuf_removed.patch -def CSTOP=0.7u\`; \`ckbuf_before\` the same at ss_-40 and ff_125) and the counting check's sign-off form (\`count_long*\`: \`tools/run.tcl -bench ctrl_supply -def CSTOP=<stop>\` at tt_27 and ff_125 to 27 us, ss_-40 to 18.5 us, ff_-40 to 16.5 us, then \`tclsh digital/bench/count.tcl -clocks 535 <run folder>\`). The clock reaches the logic through the generator's \`pv_ckout\` (\`pv_ls_dn\`, then the kit's \`sky130_fd_sc_hd__clkbuf_4\`), loaded by the logic's 26 clock pins and the wiring estimate \`@ck_wire\` ([fmt [dict get $pv::conditions ck_wire]] F). Limit of \`tr_clk\`: the least Liberty max_transition of the clock pins over \`@lib_corners\`, [fmt [pv::liberty_max_transition clk]] s.[expr {$opt(-note) ne "" ? " $opt(-note)" : ""}]" ""
     lappend o "| run | column | tr_clk (s) | i_logic (A) | clock (MHz) | clock path |" "|---|---|---|---|---|---|"
     set runs {}
     foreach d [lsort [glob -nocomplain -type d [file join $root build runs * ctrl_supply *]]] {
         set tag [file tail [file dirname [file dirname $d]]]
         if {$tag ni {short ckbuf_fault ckbuf_before} && ![string match count_long* $tag]} continue
+        lappend runs $d
+        # (the buffer-removed counting run is in the counting table; its edges are ckbuf_fault's)
+        if {$tag eq "count_long_fault"} continue
         set r [pv::read_results [file join $d result.txt]]
         set path [expr {[string match *fault* $tag] || $tag eq "ckbuf_before" ? "buffer removed (planted)" : "pv_ckout"}]
         set g [expr {[dict exists $r f_logic] ? [dict get $r f_logic]*1e-6 : ""}]
         lappend o "| $tag | [file tail $d] | [expr {[dict exists $r tr_clk] ? [fmt [dict get $r tr_clk]] : "n/m"}] | [expr {[dict exists $r i_logic] ? [fmt [dict get $r i_logic]] : "n/m"}] | [fmt $g] | $path |"
-        lappend runs $d
     }
     lappend o ""
-    lappend o "The counting check: the first N falling clock edges of the run, the gate-level counters (pcnt, cnt) and divider reset against the RTL's (Icarus) under the same clock and inputs. Release: the clock of div_rst's first fall; refreshes: each later div_rst pulse, {clocks after the release, width}." ""
+    lappend o "The counting check: the first N falling clock edges of the run, the gate-level counters (pcnt, cnt) and divider reset against the RTL's (Icarus) under the same clock and inputs. Release: the clock of div_rst's first fall; refreshes: each later div_rst pulse, clocks after the release:width in clocks." ""
     lappend o "| run | column | clocks | release (gate level / RTL) | refreshes (gate level / RTL) | verdict |" "|---|---|---|---|---|---|"
     foreach d $runs {
         set f [file join $d count.txt]
@@ -45,7 +48,8 @@ proc logic_clock_section {} {
         set rel "-"; regexp -line {^release\s+(\S+)\s+(\S+)} $t -> a b; if {[info exists a]} { set rel "$a / $b"; unset a b }
         set ref "-"; regexp -line {^refreshes\s+(\S+)\s+(\S+)} $t -> a b; if {[info exists a]} { set ref "$a / $b"; unset a b }
         set v [lindex [split [string trim $t] \n] end]
-        lappend o "| [file tail [file dirname [file dirname $d]]] | [file tail $d] | $n | $rel | $ref | [string map {| /} $v] |"
+        set tg [file tail [file dirname [file dirname $d]]]
+        lappend o "| $tg[expr {$tg eq "count_long_fault" ? " (buffer removed)" : ""}] | [file tail $d] | $n | $rel | $ref | [string map {| /} $v] |"
     }
     lappend o ""
     lappend o "Static timing's clock (\`digital/sta/clock.sp\` at each Liberty corner, as OpenSTA applied it: \`build/sta/<corner>/inuse.txt\`):" ""

@@ -12,8 +12,8 @@
 #     -clocks  the clocks compared (default 32: CI's 2 us run at 19-36 MHz, EN at 0.2 us)
 #     -out     the report (default RUNDIR/count.txt)
 # The report gives, gate level against RTL: each bit's toggles, the divider's release (the clock
-# at which div_rst first falls) and every later div_rst pulse (the refreshes: clock of its rise
-# after the release, width in clocks), and the first clock where they differ. Its last line is
+# at which div_rst first falls) and every later div_rst pulse (the refreshes, as
+# <clocks after the release>:<width in clocks>), and the first clock where they differ. Its last line is
 # "count: PASS ..." or "count: FAIL ...". Exit 0 on a pass, 1 on a miscount, 2 when the check
 # cannot run (no waveform, a missing vector, fewer clocks than N, Icarus failing, an unparsed
 # line): never a pass.
@@ -155,8 +155,9 @@ proc cnt::check {dir n} {
     }
     lassign [pulses $gs $n] grel gruns
     lassign [pulses $rs $n] rrel rruns
-    lappend rep [format "%-10s %12s %12s  clock of div_rst's first fall" release $grel $rrel]
-    lappend rep [format "%-10s %12s %12s  {clocks after the release, width in clocks} of each later div_rst pulse" refreshes [expr {[llength $gruns] ? [join $gruns ,] : "-"}] [expr {[llength $rruns] ? [join $rruns ,] : "-"}]]
+    lappend rep [format "%-10s %12s %12s  clock of div_rst's first fall ('-': none)" release [expr {$grel eq "" ? "-" : $grel}] [expr {$rrel eq "" ? "-" : $rrel}]]
+    set fr {{runs} {expr {[llength $runs] ? [join [lmap p $runs {join $p :}] ,] : "-"}}}
+    lappend rep [format "%-10s %12s %12s  each later div_rst pulse, clocks after the release:width in clocks" refreshes [apply $fr $gruns] [apply $fr $rruns]]
     if {$first eq ""} {
         lappend rep "count: PASS $n clocks, every bit as the RTL's"
         return [list PASS [join $rep \n]]

@@ -215,7 +215,11 @@ the loop has no refresh cycle to compare (`tests/cases/gl_loop_tt27.txt` says so
 fails at every `trtol`: at the first clock edge the FSM's OFF flop falls and its INIT flop,
 whose D comes from the OFF flop through one gate, takes the new value, a hold race between the
 kit's schematic cells, which run about twice as fast as their Liberty (unmet list,
-`count.ff_125`; CI prints it as a listed miss).
+`count.ff_125`; CI prints it as a listed miss). The sign-off form (`tools/run.tcl -bench
+ctrl_supply -def CSTOP=<stop>`, then `count.tcl -clocks 535`: two refreshes) is in the
+datasheet's section on the logic's clock. With the buffer removed (the planted patch) the logic
+still counts like its RTL over 535 clocks at tt 27 C and `trtol` 2: the check does not catch
+that fault, the row `tr_clk` does.
 
 Static timing of the logic (`digital/sta/`: OpenSTA on the synthesised netlist at the Liberty
 corners `@sta_corners`, clock period 1/max(`f_clk`)) gives the rows `sta_setup` and `sta_hold`,
@@ -280,17 +284,21 @@ clean clone, empty HOME, `CI=true bash .ci/run`), not a gate in the tests: a run
 depend on the machine and its load. While it is over 60 minutes it is on the unmet list
 (`ci <seconds>`).
 
-**Measured:** `CI=true bash .ci/run` on a clean clone of d04b713, empty HOME, `taskset -c 0,1` on an
-otherwise idle 8-core machine (2026-12-17): **282 passed, 0 failed in 59 min 13 s** (3553 s;
-the test runner's own 3551 s), 6917 CPU seconds, 1.95 of the 2 cores busy on average. An
-earlier state (71a52c7: the closed loop's steps 3 us later, the load line to 16 us, the logic's
-supply bench to 2.5 us, KLU on every deck) ran 65 min 40 s the same way, with other
-simulations on the machine's other cores, and ended in an error of the runner. Later commits changed the order in which the runner waits
-for its steps (the closed loop first), the time table's end times and the documentation; their
-two-core time is not measured. The runs are CPU-bound, and the margin to 60 minutes is under a
-minute, less than the machine's own spread: the same runs took up to 15 % more or less CPU from
-one rehearsal to the next (the closed loop at tt 27 C: 832 s to 74 us in one, 893 s to 72 us in
-the measured one).
+**Measured, over the limit:** `CI=true bash .ci/run` on a clean clone of f926d5c, empty HOME,
+`taskset -c 0,1`, with four to six other simulations on the machine's other six cores
+(2026-12-18): **315 passed, 1 failed, 8 listed misses in 75 min 14 s** (4514 s), 8635 CPU
+seconds, 1.91 of the 2 cores busy. The failure (the buffer-removed fault's `tr_clk` lost by a
+measurement start inside a clock edge) is fixed in d99e698, which changes only measurement
+lines. CI's time is on the unmet list (`ci.time`). Against the last state under the limit
+(d04b713: 282 passed in 59 min 13 s, 6917 CPU seconds, the machine otherwise idle) the CPU
+grew by 1718 s: the closed loop and the logic's bench (`short`) by 1143 s, 5110 against 3967 s
+(the generator's clock buffer and comparator buffer, the kit's `clkbuf_4` and `buf_2`, make the
+closed loop about 20 % slower: 30 us of it at tt 27 C, one run with and one without them side by
+side on a loaded machine, reached 21.8 us against 26.0 us in the same time; `ctrl_supply` runs
+at `trtol` 2, which its counting needs), the buffer-removed fault `ckbuf_fault` 298 s, the
+digital suite's clock bench (`digital/sta/clock.sp`, three corners) about 80 s; part of the
+rest is the other simulations' load on the machine. The earlier measurement: d04b713, 282
+passed, 0 failed in 59 min 13 s; before it, 71a52c7 ran 65 min 40 s.
 
 How the test runner spends the cores:
 
@@ -333,7 +341,7 @@ on an 8-core machine running 10-20 other simulations at the same time, so compar
 | the same bench with tmax 5 ns | no less (to 1 us: 145 s against 134 s, loaded) | - | no |
 | xtrtol 4 in the driver's pattern bench | not measured cleanly: beside other runs it took longer than the rehearsal's runs, not less | within 1.5 % (i_shoot; the rest within 0.7 %) | no |
 
-The time table of that run (seconds; `start` from the runner's start; a step's wall time ends
+The time table of d04b713's run (seconds; `start` from the runner's start; a step's wall time ends
 when the runner noticed its end, so the closed loop's shows 3436 s where its run ended at about
 2170 s: the runner waited for the suites first, which later commits changed):
 
@@ -353,7 +361,8 @@ when the runner noticed its end, so the closed loop's shows 3436 s where its run
 | xc_* (5) | 3467 | 83 | 31 | the closed loop's measurement lines on its stored waveforms, four planted measurement faults |
 | total | | 3551 | 6917 | |
 
-Budget: CI's two-core time is its CPU time over two: about 58 minutes of the 60. Of the 6917 CPU
+Budget (d04b713; f926d5c's 8635 CPU seconds are about 72 minutes on two cores): CI's two-core
+time is its CPU time over two: about 58 minutes of the 60. Of the 6917 CPU
 seconds the closed loop takes about 2800 (three corners), the gate-level logic's supply bench
 about 1200, the extracted load line and its fault about 1030, the driver and the fast
 benches about 630 each, the layout flow 350, the rest under 400. There is no room for the
