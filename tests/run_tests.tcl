@@ -875,10 +875,7 @@ if {!$quick} {
     if {![catch {xc::read_wave [file join $d wave.txt]} w]} {
         set names [dict keys $w]
         set t [dict get $w time]; set ck [dict get $w v(cko)]
-        set falls {}
-        foreach ta [lrange $t 0 end-1] tb [lrange $t 1 end] va [lrange $ck 0 end-1] vb [lrange $ck 1 end] {
-            if {$va > 0.9 && $vb <= 0.9} { lappend falls [expr {$ta + (0.9-$va)*($tb-$ta)/($vb-$va)}] }
-        }
+        set falls [lmap c [xc::crossings $t $ck 0.9] {expr {[lindex $c 1] ? [continue] : [lindex $c 0]}}]
         proc write_wave {dir names rows} {
             file mkdir $dir
             set h [open [file join $dir wave.txt] w]; puts $h [join $names " "]

@@ -37,10 +37,7 @@ if {[catch {xc::hvgen_window $dir 1 2} r]} {
     set failed $r
     set w [xc::read_wave [file join $dir wave.txt]]
     set t [xc::col $w time]; set dr [xc::col $w v(drsti)]
-    set edges {}
-    foreach ta [lrange $t 0 end-1] tb [lrange $t 1 end] va [lrange $dr 0 end-1] vb [lrange $dr 1 end] {
-        if {($va - 0.9)*($vb - 0.9) < 0} { lappend edges "[expr {$vb > $va ? "rise" : "fall"}] [format %.6g [expr {$ta + (0.9-$va)*($tb-$ta)/($vb-$va)}]]" }
-    }
+    set edges [lmap c [xc::crossings $t $dr 0.9] {format "%s %.6g" [expr {[lindex $c 1] ? "rise" : "fall"}] [lindex $c 0]}]
     set failed [string map [list "$root/" ""] $failed]
     append failed "; div_rst's edges: [join $edges {, }], none after [format %.6g [lindex $t end]] s"
     set r {}

@@ -177,6 +177,19 @@ proc xc::crossing {t v level dir {n 1} {tmin 0}} {
     }
     return ""
 }
+# every crossing of level, in one pass: a list of {time dir}, dir 1 rising and 0 falling, linear
+# between points
+proc xc::crossings {t v level} {
+    set out {}
+    set va [lindex $v 0]; set ta [lindex $t 0]
+    foreach tb [lrange $t 1 end] vb [lrange $v 1 end] {
+        if {($va < $level && $vb >= $level) || ($va > $level && $vb <= $level)} {
+            lappend out [list [expr {$ta + ($level-$va)*($tb-$ta)/($vb-$va)}] [expr {$vb > $va}]]
+        }
+        set va $vb; set ta $tb
+    }
+    return $out
+}
 # element-wise a - b
 proc xc::sub {a b} { lmap x $a y $b {expr {$x - $y}} }
 # least-squares slope of v against t over t0..t1 (the points of the window)

@@ -32,19 +32,6 @@ namespace eval cnt {
     variable vth 0.9
 }
 
-# all crossings of level in one pass: list of {time dir} (dir 1 rising, 0 falling)
-proc cnt::crossings {t v level} {
-    set out {}
-    set va [lindex $v 0]; set ta [lindex $t 0]
-    foreach tb [lrange $t 1 end] vb [lrange $v 1 end] {
-        if {($va < $level && $vb >= $level) || ($va > $level && $vb <= $level)} {
-            lappend out [list [expr {$ta + ($level-$va)*($tb-$ta)/($vb-$va)}] [expr {$vb > $va}]]
-        }
-        set va $vb; set ta $tb
-    }
-    return $out
-}
-
 # the gate-level states at the falling clock edges, and the RTL's event file: dict
 #   falls {t ...}  states {{bit ...} ...}  events {{ps input value} ...}
 proc cnt::from_wave {wavefile} {
@@ -65,13 +52,13 @@ proc cnt::from_wave {wavefile} {
     foreach {name id} {v(cko) 0 v(rst_n) 1 v(en) 2 v(cmpo) 3} {
         set v [xc::col $w $name]
         lappend ev [list 0 $id [expr {[lindex $v 0] > $vth}]]
-        foreach c [crossings $t $v $vth] {
+        foreach c [xc::crossings $t $v $vth] {
             lappend ev [list [expr {round([lindex $c 0]*1e12)}] $id [lindex $c 1]]
         }
     }
     set ev [lsort -integer -index 0 $ev]
     set falls {}
-    foreach c [crossings $t [xc::col $w v(cko)] $vth] { if {![lindex $c 1]} { lappend falls [lindex $c 0] } }
+    foreach c [xc::crossings $t [xc::col $w v(cko)] $vth] { if {![lindex $c 1]} { lappend falls [lindex $c 0] } }
     set cols {}
     foreach {name -} $bits { lappend cols [xc::col $w $name] }
     set states {}

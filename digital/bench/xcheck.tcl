@@ -17,17 +17,9 @@ proc xc::bench_ctrl_supply {dir} {
     set t [col $w time]; set ck [col $w v(cko)]
     set il [lmap a [col $w i(vlog)] b [col $w i(vck)] c [col $w i(vck0)] {expr {$a + $b - $c}}]
     set t0 [crossing $t $ck 0.9 rise 1 $td]
-    # the last rising edge of the clock: the last point pair crossing 0.9 V upwards, after t0
+    # the last rising edge of the clock after t0
     set t1 ""
-    for {set i [expr {[llength $t] - 1}]} {$i > 0 && $t0 ne ""} {incr i -1} {
-        set va [lindex $ck $i-1]; set vb [lindex $ck $i]
-        if {$va < 0.9 && $vb >= 0.9} {
-            set ta [lindex $t $i-1]; set tb [lindex $t $i]
-            set t1 [expr {$ta + (0.9-$va)*($tb-$ta)/($vb-$va)}]
-            break
-        }
-    }
-    if {$t1 ne "" && $t1 <= $t0} { set t1 "" }
+    if {$t0 ne ""} { foreach c [crossings $t $ck 0.9] { if {[lindex $c 1] && [lindex $c 0] > $t0} { set t1 [lindex $c 0] } } }
     set out [dict create]
     if {$t0 ne "" && $t1 ne "" && $t1 > $t0} { dict set out i_logic [expr {-[mean $t $il $t0 $t1]}] }
     # tr_clk: the slowest of 8 rising (20 % to 80 %) and 8 falling (80 % to 20 %) edges from
