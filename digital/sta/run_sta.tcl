@@ -11,8 +11,9 @@
 # The clock's latency and transition at the logic's pins and the cmp pin's transition come from
 # ngspice at the corner (digital/sta/clock.sp: the generator's clock path and comparator shifter
 # into the gate-level logic; process and temperature of the Liberty corner, VDD1V8 its voltage,
-# VDD3V3 3.3 V at tt, -10 % at ss, +10 % at ff; spec/spec.txt @vdd3v3, @vdd_step, @ck_wire):
-# DIR/clock/result.txt, written as DIR/clock.sdc, which sta.tcl reads after the SDC.
+# VDD3V3 3.3 V at tt, -10 % at ss, +10 % at ff; spec/spec.txt @vdd3v3, @vdd_step, @ck_wire),
+# run in digital/build/sta/clock_<corner>/ and written as DIR/clock.sdc, which sta.tcl reads
+# after the SDC.
 # Writes DIR/sta.rpt, DIR/result.txt (setup_slack, hold_slack, period, crit_path_delay, in
 # seconds), DIR/path.txt, DIR/inuse.txt (the clock figures as OpenSTA applied them) and DIR/sta.log.
 # Exit 1 with a message on a bad corner, a missing file, a clock figure that ngspice did not
@@ -81,14 +82,9 @@ if {$opt(-clock) ne ""} {
         file delete -force $cdir
         if {[catch {file rename $tdir $cdir}]} { set cdir $tdir }
     }
-    set r [dict create]
-    if {[file exists $cdir/result.txt]} {
-        set f [open $cdir/result.txt]
-        while {[gets $f l] >= 0} { if {[llength $l] == 2} { dict set r {*}$l } }
-        close $f
-    }
+    set r [pv::read_results $cdir/result.txt]
     foreach n $names {
-        if {![dict exists $r $n] || ![string is double -strict [dict get $r $n]] || [dict get $r $n] <= 0} {
+        if {![dict exists $r $n] || [dict get $r $n] <= 0} {
             die "clock figure $n not measured at $opt(-corner) (see $cdir/ngspice.log)"
         }
     }
