@@ -63,6 +63,23 @@ proc logic_clock_section {} {
     lappend o "" "<!-- end logic_clock -->" ""
     return $o
 }
+# the whole distance to the requirements: every entry of the unmet list (spec/shortfalls.txt as it
+# stands), up to the next section
+proc unmet_section {} {
+    set unmet [pv::read_unmet $pv::unmetfile]
+    set cnt [dict create figure 0 attempt 0 {not built} 0]
+    foreach e $unmet { dict incr cnt [dict get $e kind] }
+    set o {}
+    lappend o "## What is not met or not built yet (spec/shortfalls.txt)" ""
+    lappend o "Signed-off blocks: none. A block is signed off when its rows hold at all 15 corners and over its Monte Carlo, it is clean in both DRC decks and LVS, and its rows hold again after RC extraction; the list below says what each block still lacks." ""
+    lappend o "[llength $unmet] entries: [dict get $cnt figure] figures outside their limit, [dict get $cnt {not built}] not built, [dict get $cnt attempt] recorded attempts." ""
+    lappend o "| id | kind | where | best so far | cause |" "|---|---|---|---|---|"
+    foreach e $unmet {
+        lappend o "| [dict get $e id] | [dict get $e kind] | [join [dict get $e where]] | [dict get $e best] | [string map {| /} [dict get $e cause]] |"
+    }
+    lappend o ""
+    return $o
+}
 if {$opt(-only) eq "logic_clock"} {
     # only this section, into the datasheet as it stands (between its markers, else before the
     # cross-checks)
@@ -76,10 +93,14 @@ if {$opt(-only) eq "logic_clock"} {
     } elseif {[set i [string first "## Cross-checks" $t]] >= 0} {
         set t "[string range $t 0 [expr {$i - 1}]]$sec[string range $t $i end]"
     } else { puts stderr "$f: no place for the section"; exit 2 }
+    # the unmet list as it stands (it is not a run's)
+    set u0 [string first "## What is not met or not built yet" $t]; set u1 [string first "\n## " $t [expr {$u0 + 5}]]
+    if {$u0 < 0 || $u1 < 0} { puts stderr "$f: no unmet-list section"; exit 2 }
+    set t "[string range $t 0 [expr {$u0 - 1}]][join [unmet_section] \n]\n[string range $t [expr {$u1 + 1}] end]"
     # the rest of the datasheet is older than this section: say so under its first lines
     regsub -line {^<!-- logic_clock note -->.*\n} $t "" t
     regexp -line {at commit (\S+), on} $t -> old
-    set note "<!-- logic_clock note -->**Only the section \"Control logic: its clock and its counting\" is from commit $rev.** The rest is from the runs of commit [expr {[info exists old] ? $old : "unknown"}] (see its first line), before the generator's clock buffer (\`pv_ckout\`) and before \`ctrl_supply\` ran at \`trtol\` 2 and counted the clock path's current: their \`i_logic\` and \`i_supply\` are lower than this commit's (the section's \`i_logic\` column), and their unmet list is that commit's (\`spec/shortfalls.txt\` holds this one's).\n"
+    set note "<!-- logic_clock note -->**Only the section \"Control logic: its clock and its counting\" and the unmet list are from commit $rev.** The rest is from the runs of commit [expr {[info exists old] ? $old : "unknown"}] (see its first line), before the generator's clock buffer (\`pv_ckout\`) and before \`ctrl_supply\` ran at \`trtol\` 2 and counted the clock path's current: their \`i_logic\` and \`i_supply\` are lower than this commit's (the section's \`i_logic\` column), and their cross-check table is that commit's; the unmet list is this commit's.\n"
     if {[set i [string first "\n## " $t]] >= 0} { set t "[string range $t 0 $i]$note\n[string range $t [expr {$i + 1}] end]" }
     set h [open $f w]; puts -nonewline $h $t; close $h
     puts "wrote the logic_clock section of $f"
@@ -397,17 +418,7 @@ foreach r $spec {
 }
 lappend out ""
 
-# the whole distance to the brief: every entry of the unmet list
-set cnt [dict create figure 0 attempt 0 {not built} 0]
-foreach e $unmet { dict incr cnt [dict get $e kind] }
-lappend out "## What is not met or not built yet (spec/shortfalls.txt)" ""
-lappend out "Signed-off blocks: none. A block is signed off when its rows hold at all 15 corners and over its Monte Carlo, it is clean in both DRC decks and LVS, and its rows hold again after RC extraction; the list below says what each block still lacks." ""
-lappend out "[llength $unmet] entries: [dict get $cnt figure] figures outside their limit, [dict get $cnt {not built}] not built, [dict get $cnt attempt] recorded attempts." ""
-lappend out "| id | kind | where | best so far | cause |" "|---|---|---|---|---|"
-foreach e $unmet {
-    lappend out "| [dict get $e id] | [dict get $e kind] | [join [dict get $e where]] | [dict get $e best] | [string map {| /} [dict get $e cause]] |"
-}
-lappend out ""
+lappend out {*}[unmet_section]
 lappend out "## Plots" ""
 foreach {k png t} {reg regulation.png "Start-up and regulation" ripple ripple.png "Ripple between the rails" step steps.png "Load and line steps" load loadline.png "Load line"} {
     if {[dict exists $plots $k]} { lappend out "### $t" "" "!\[$t\]($png)" "" }

@@ -5,7 +5,8 @@ Limits are from `spec/spec.txt`; the brief's figure stands beside ours. A value 
 
 
 
-<!-- logic_clock note -->**Only the section "Control logic: its clock and its counting" is from commit d99e698.** The rest is from the runs of commit 28b93de (see its first line), before the generator's clock buffer (`pv_ckout`) and before `ctrl_supply` ran at `trtol` 2 and counted the clock path's current: their `i_logic` and `i_supply` are lower than this commit's (the section's `i_logic` column), and their unmet list is that commit's (`spec/shortfalls.txt` holds this one's).
+
+<!-- logic_clock note -->**Only the section "Control logic: its clock and its counting" and the unmet list are from commit 3936a78.** The rest is from the runs of commit 28b93de (see its first line), before the generator's clock buffer (`pv_ckout`) and before `ctrl_supply` ran at `trtol` 2 and counted the clock path's current: their `i_logic` and `i_supply` are lower than this commit's (the section's `i_logic` column), and their cross-check table is that commit's; the unmet list is this commit's.
 
 ## Specification table, full form
 
@@ -153,7 +154,7 @@ Pump core from `pump/layout` (Magic, `ext2spice cthresh 0 rthresh 0`, `extresist
 <!-- section logic_clock -->
 ## Control logic: its clock and its counting
 
-Made by `tclsh tools/datasheet.tcl -only logic_clock` at commit d99e698 from the runs in `build/runs/`: CI's short form (`short`, and the planted patch `ckbuf_fault`, `tools/run.tcl -bench ctrl_supply -corners tt_27 -patch hvgen/faults/ckbuf_removed.patch -def CSTOP=0.7u`; `ckbuf_before` the same at ss_-40 and ff_125) and the counting check's sign-off form (`count_long*`: `tools/run.tcl -bench ctrl_supply -def CSTOP=<stop>` at tt_27 and ff_125 to 27 us, ss_-40 to 18.5 us, ff_-40 to 16.5 us, then `tclsh digital/bench/count.tcl -clocks 535 <run folder>`). The clock reaches the logic through the generator's `pv_ckout` (`pv_ls_dn`, then the kit's `sky130_fd_sc_hd__clkbuf_4`), loaded by the logic's 26 clock pins and the wiring estimate `@ck_wire` (5e-14 F). Limit of `tr_clk`: the least Liberty max_transition of the clock pins over `@lib_corners`, 1.5e-09 s. Where the runs come from: short is CI's short form at commit f926d5c (its tr_clk lines before the edge fix of d99e698, which changes nothing where no edge straddles 0.3 us: the fixed cross-check on the same waveforms agrees to 2e-15 s); ckbuf_fault and ckbuf_before ran at d99e698; the count_long runs at 9e70b18 (the same netlist and bench but for those lines, which lost count_long_fault's tr_clk: its waveform's cross-check reads 1.826 ns); count_long at ff_125 was stopped, its logic failing from clock 1 as in the short form.
+Made by `tclsh tools/datasheet.tcl -only logic_clock` at commit 3936a78 from the runs in `build/runs/`: CI's short form (`short`, and the planted patch `ckbuf_fault`, `tools/run.tcl -bench ctrl_supply -corners tt_27 -patch hvgen/faults/ckbuf_removed.patch -def CSTOP=0.7u`; `ckbuf_before` the same at ss_-40 and ff_125) and the counting check's sign-off form (`count_long*`: `tools/run.tcl -bench ctrl_supply -def CSTOP=<stop>` at tt_27 and ff_125 to 27 us, ss_-40 to 18.5 us, ff_-40 to 16.5 us, then `tclsh digital/bench/count.tcl -clocks 535 <run folder>`). The clock reaches the logic through the generator's `pv_ckout` (`pv_ls_dn`, then the kit's `sky130_fd_sc_hd__clkbuf_4`), loaded by the logic's 26 clock pins and the wiring estimate `@ck_wire` (5e-14 F). Limit of `tr_clk`: the least Liberty max_transition of the clock pins over `@lib_corners`, 1.5e-09 s. Where the runs come from: short is CI's short form at commit f926d5c (its tr_clk lines before the edge fix of d99e698, which changes nothing where no edge straddles 0.3 us: the fixed cross-check on the same waveforms agrees to 2e-15 s); ckbuf_fault and ckbuf_before ran at d99e698; the count_long runs at 9e70b18 (the same netlist and bench but for those lines, which lost count_long_fault's tr_clk: its waveform's cross-check reads 1.826 ns); count_long at ff_125 was stopped, its logic failing from clock 1 as in the short form.
 
 | run | column | tr_clk (s) | i_logic (A) | clock (MHz) | clock path |
 |---|---|---|---|---|---|
@@ -188,7 +189,7 @@ Static timing's clock (`digital/sta/clock.sp` at each Liberty corner, as OpenSTA
 | ff_n40C_1v95 | 0.311 / 0.536 | 0.219 / 0.111 | 0.249 / 0.094 | 9.100 / 0.134 |
 
 <!-- end logic_clock -->
- Cross-checks: every figure measured twice
+Cross-checks: every figure measured twice
 
 Each figure of the table is measured a second way that shares no code with the bench's `meas` line (`spec/xcheck.txt`, `tools/xcheck.tcl`, `*/bench/xcheck.tcl`): from the bench's own waveform file, or by another analysis in the same deck. Pass: |figure - second| <= max(abs, rel x |figure|), and both have the row's sign (+: > 0, 0+: >= 0, +-: either).
 
@@ -247,16 +248,17 @@ Each figure of the table is measured a second way that shares no code with the b
 
 Signed-off blocks: none. A block is signed off when its rows hold at all 15 corners and over its Monte Carlo, it is clean in both DRC decks and LVS, and its rows hold again after RC extraction; the list below says what each block still lacks.
 
-84 entries: 29 figures outside their limit, 54 not built, 1 recorded attempts.
+93 entries: 36 figures outside their limit, 54 not built, 3 recorded attempts.
 
 | id | kind | where | best so far | cause |
 |---|---|---|---|---|
-| ci.time | figure | ci 3600 | 3766 s (issue 13's landing) | CI ends within 60 minutes (brief) on two cores: the closed loop's short form (hvgen_reg, 89 us at three corners, the logic in d_cosim: trtol 1) is about two thirds of CI's core time; this release adds the gate-level logic's supply bench (ctrl_supply) at the same three corners, about 5 min of a core each. What would bring it down: the load and line steps earlier in hvgen_reg (its cross-check's second refresh cycle sets them at 69 us), a shorter refresh period (K) |
+| ci.time | figure | ci 3600 | 4514 s (f926d5c: 315 passed, 1 failed, 8 listed misses) | CI within 60 minutes on two cores: CI=true bash .ci/run on a clean clone, taskset -c 0,1, with four to six other simulations on the machine's other cores, 8635 CPU seconds (1718 more than d04b713's 59 min 13 s): the generator's clock and comparator buffers (kit cells) make the closed loop about 20 % slower, ctrl_supply runs at trtol 2 (its counting needs it), and the buffer-removed fault and the static timing's clock bench are new. What would bring it down (README, CI time): a shorter refresh period K, merging the extracted netlist's sub-ohm resistors, the ctrl_supply stress lines once per distinct node pair (4278 of 7337 pairs distinct) |
 | rip_rails.ff_125 | figure | rip_rails ff_125 short | 70.6 mV | HV-MID ripple grows at 125 C (over one whole refresh cycle, the 2nd after EN: 54.2 mV at tt, 57.2 mV at fs, 40.8-46.4 mV at ss and sf; at ff 125 C the next cycles read 59.6 and 62.4 mV, the former 8 us window 65.3 mV). MID is set by its clamp (VDD3V3 + Vsg) and refilled by the tap from stage 2 only during bursts; a 4x larger MID reservoir made it worse (attempt below), so the clamp-drain picture alone does not explain it: cause open |
 | rip_rails.tt_125 | figure | rip_rails tt_125 full | 54.2 mV | HV-MID ripple grows at 125 C, cause open (see rip_rails.ff_125) |
 | rip_rails.fs_125 | figure | rip_rails fs_125 full | 57.2 mV | HV-MID ripple grows at 125 C, cause open (see rip_rails.ff_125) |
 | rip_rails.att1 | attempt | rip_rails ff_125 short | 118 mV | MID reservoir 4x larger (parallel stack, run.tcl -set cmid_stack=par): 118 mV at ff/125 and tt/125, 80 mV at ss/-40, worse than the series stack |
 | mid_reg.fs_125 | figure | mid_reg fs_125 full | 4.159 V | MID = VDD3V3 + Vsg of its clamp PMOS (0.5/8, gate on VDD3V3); at fs and 125 C that Vsg is smallest: 41 mV under the band (over one whole refresh cycle; the former 8 us window read 4.161 V) |
+| mid_reg.ff_125 | figure | mid_reg ff_125 short | 4.197 V | MID = VDD3V3 + Vsg of its clamp PMOS, as mid_reg.fs_125: at ff 125 C it sits at the band's lower edge. The closed loop at xtrtol 4 (the transient's tolerance that ngspice lowers to 1 for the d_cosim devices) reads 4.197 V, 3 mV under 4.2 V; at trtol 1 the same loop read 4.206 V, 6 mV inside. The two differ by 9 mV, inside the row's cross-check tolerance (20 mV): the figure's margin is below the simulator's own resolution here |
 | hv_line.sf_125 | figure | hv_line sf_125 full | 8.596 V | at VDD3V3 = 2.97 V (-10 %) the hot, slow-NMOS pump's packets shrink and HV sags 4 mV under the band (8.599 V in the former bench timing) |
 | reg_err.s20.tt_mm | figure | reg_err s20 mc_tt_mm | +0.346 V | 2 of 40 mismatch seeds leave +-0.3 V (sigma 0.145 V): comparator offset, reference and divider mismatch; the 2-bit regulation trim (tile release, not built) must take it up |
 | reg_err.s33.tt_mm | figure | reg_err s33 mc_tt_mm | -0.334 V | see reg_err.s20.tt_mm |
@@ -297,7 +299,7 @@ Signed-off blocks: none. A block is signed off when its rows hold at all 15 corn
 | layout.pv_hvdis | not built | cell pv_hvdis | - | HV discharge cascode (HV to ground, gate on MID) |
 | layout.pv_pump_ext | not built | cell pv_pump_ext | - | pump stages with the ring clock brought out (CK) and the phase requests in (PH1, PH2): the form the generator uses; only pv_pump_core is laid out |
 | layout.hvgen | not built | cell peakvolt_hvgen | - | the central block laid out whole (brief, CI): pump, reference, divider, comparator, level shifters, discharge and the placed control logic; clean in both decks and LVS, rows held after extraction |
-| layout.pv_ctrl | not built | cell pv_ctrl | - | control logic (serial register, clock gating, regulation loop) placed and routed from sky130_fd_sc_hd cells |
+| layout.pv_ctrl | not built | cell pv_ctrl | - | control logic (serial register, clock gating, regulation loop) placed and routed from sky130_fd_sc_hd cells; its extracted clock net then replaces the wiring estimate @ck_wire (50 fF) of ctrl_supply, the static timing's clock bench and the gate-level loop |
 | layout.pv_lshift | not built | cell pv_lshift | - | driver: stacked level shifter (driver/driver.spice) |
 | layout.pv_swcell | not built | cell pv_swcell | - | driver: HV switch cell with its break-before-make gates |
 | layout.pv_matrix2x2 | not built | cell pv_matrix2x2 | - | driver: 2x2 switch matrix with its 1 pF electrodes |
@@ -331,9 +333,17 @@ Signed-off blocks: none. A block is signed off when its rows hold at all 15 corn
 | tile.meas_plan | not built | file tile/measurement_plan.md | - | measurement plan: instruments, pad map, expected readings per trim code |
 | phase2.mim_compare | not built | file analysis/mim_compare.tcl | - | single MIM stages against stacked MIM stages, area at equal output |
 | phase2.pump4 | not built | subckt pv_pump4_clamp | - | four-stage pump variant whose regulation is clamped for rail stress |
-| xc.i_logic.hand | figure | xc.i_logic hand analysis | ratio 1.79 (hand 16.7 uA, bench 9.31 uA at tt 27 C; band 0.9-1.6) | the hand analysis prices 21 flops at the Liberty's clock energy (41 fJ internal + 1.8 fF of pin a cycle) at its own ring frequency (30.5 MHz, the bench's ring 25.9 MHz); the bench simulates the kit's schematic cells, which carry no diffusion areas or wiring (the digital suite's timing cross-check found them about twice as fast as the Liberty), so their switched charge, and i_logic, are low. If the Liberty is right, i_supply at ff -40 C (95.2 uA with 11.6 uA of logic) is about at the brief's 100 uA: the logic's current wants a bench on extracted cells (issue 18's placed logic) |
-| gl.t_a | figure | xc.t_a tt_27 gl_tt | 19.311 us (d_cosim loop 20.266 us) | the gate-level logic (digital/pv_ctrl_gl.spice, the kit's schematic cells) does not count like its RTL at transistor level: in the closed loop at tt 27 C its first refresh comes 233 clocks after the divider's release (RTL 257, d_cosim) and lasts 5 clocks (RTL 2); alone (ring clock through pv_ls_dn, no pump, 12 us at tt 27 C) its counter's LSB rose 155 times in 296 clocks and no refresh came by then. The same netlist passes the RTL's Icarus test (unit delay) and its STA holds at every Liberty corner. The clock's edge is the cause: driven alone by an ideal 0.1 ns-edge clock at the same 25.95 MHz, the same netlist counts like its RTL (its refresh 259 clocks after the release, 2 clocks long, the counter's MSB after 128), while the generator's clock (pv_ls_dn: two thick-oxide inverters on VDD1V8 driving the 26 clock pins) has 1.27 ns rising and 0.89 ns falling edges at tt (likely hold races between the kit's schematic cells, which run about twice as fast as the Liberty and carry no wiring). Wanted: a sharp clock into the logic (a library clock buffer after pv_ls_dn, or a stronger pv_ls_dn), then the gate-level loop again |
-| gl.t_win | figure | xc.t_win tt_27 gl_tt | 10.639 us (d_cosim loop 10.009 us) | as gl.t_a: the gate-level loop's second refresh cycle is 271 clocks of regulation instead of 257 and its second refresh had not ended by 32 us; the rails, ripple, start-up and supply current of that window still agree with the d_cosim loop within their tolerances |
+| xc.i_logic.hand | figure | xc.i_logic hand analysis | ratio 1.67 (hand 20.2 uA, bench 12.1 uA at tt 27 C; band 0.9-1.6) | the hand analysis prices 21 flops at the Liberty's clock energy (41 fJ internal + 1.8 fF of pin a cycle) and the clock buffer with the net's wiring (45 fJ + @ck_wire) at its own ring frequency (30.5 MHz, the bench's ring 26.1 MHz); the bench simulates the kit's schematic cells, which carry no diffusion areas or wiring (the digital suite's timing cross-check found them about twice as fast as the Liberty), so their switched charge, and i_logic, are low. If the Liberty is right, i_supply at ff -40 C would be about 110 uA, over i_supply's limit of 100 uA (the full form's 83.6 uA of generator, before the clock buffer, and the hand's logic at that corner's 35.7 MHz ring, about 27 uA): the logic's current wants a bench on extracted cells (the placed logic of the generator's layout). At this ratio the band cannot catch a factor of 2 (half of 1.67 is inside it): the test gate.hand_band_i_logic is a listed miss |
+| gl.t_a | figure | xc.t_a tt_27 gl_tt | not measured: no refresh cycle (the logic stops at the divider's release, 10.218 us) | the gate-level loop (tools/run.tcl -ctrl gl, tag gl_tt, to 32 us) runs at ngspice's default trtol, 7: no d_cosim device lowers it in this form of the loop. At trtol 7 and 4 the time steps are too coarse for the kit's flops: the logic of ctrl_supply alone miscounts from its first clocks, while at trtol 3, 2 and 1 it counts like its RTL (the counting check digital/bench/count.tcl, 16 clocks at tt 27 C; ctrl_supply runs at trtol 2 and passes it in CI at tt 27 and ss -40 C). In this loop, with the clock buffer, div_rst fell at the release (10.218 us) and rose again 1.4 ns later for good: no refresh, no regulation (tests/cases/gl_loop_tt27.txt, @failed); before the buffer, the same loop's first refresh came 233 clocks after the release (RTL 257) and lasted 5 (RTL 2). Wanted: the gate-level loop at trtol 2 to the end of its second refresh cycle: about 12 minutes of a core a simulated microsecond on a loaded machine, 4 to 5 hours at tt 27 C, not run |
+| gl.t_win | figure | xc.t_win tt_27 gl_tt | not measured: no refresh cycle | as gl.t_a |
+| gl.vhv | figure | xc.hv_reg tt_27 gl_tt | not measured: no refresh cycle | as gl.t_a: the gate-level loop's logic stopped at the release, so the loop has none of the figures that the tests compare with the d_cosim loop over its first refresh cycle |
+| gl.vmid | figure | xc.mid_reg tt_27 gl_tt | not measured: no refresh cycle | as gl.t_a: the gate-level loop's logic stopped at the release, so the loop has none of the figures that the tests compare with the d_cosim loop over its first refresh cycle |
+| gl.rip_rails | figure | xc.rip_rails tt_27 gl_tt | not measured: no refresh cycle | as gl.t_a: the gate-level loop's logic stopped at the release, so the loop has none of the figures that the tests compare with the d_cosim loop over its first refresh cycle |
+| gl.t_start | figure | xc.t_start tt_27 gl_tt | not measured: no refresh cycle | as gl.t_a: the gate-level loop's logic stopped at the release, so the loop has none of the figures that the tests compare with the d_cosim loop over its first refresh cycle |
+| gl.i_supply | figure | xc.i_supply tt_27 gl_tt | not measured: no refresh cycle | as gl.t_a: the gate-level loop's logic stopped at the release, so the loop has none of the figures that the tests compare with the d_cosim loop over its first refresh cycle |
+| count.ff_125 | figure | count ff_125 short | FAIL at clock 1 of 28 (the FSM leaves OFF and enters no state) | the counting check (digital/bench/count.tcl) on ctrl_supply at ff 125 C: the gate-level logic (the kit's schematic cells) has a hold race. At the first clock edge after EN the FSM's OFF flop (u_loop_state_0) falls and the INIT flop (u_loop_state_1), whose D comes from state_0 through one gate, takes the new value instead of the old: no state flop is set, the logic never counts and never pumps (the run's t_ph1 is empty and its i_logic, 9.1 uA, is that of a stopped logic). The same at trtol 1 (a 0.25 us probe), so not the time step. The clock at the pins is 0.24 ns there, as at tt 27 C (row tr_clk). The cells in ngspice run about twice as fast as their Liberty (digital/sta/README.md), while the static timing, on the Liberty, has 0.134 ns of hold slack at ff -40 C, 1.95 V, and no Liberty covers 125 C. Wanted: hold margin on the logic's short flop-to-flop paths (the hold repair of its placement, layout.pv_ctrl) and the check on the placed, extracted cells |
+| count.ff_125.att1 | attempt | count ff_125 short | clkbuf_8 in pv_ckout: the FSM enters INIT, its down-counter skips at clock 2 (111 then 101) | a sharper clock (a 0.25 us probe at trtol 2, the bench otherwise unchanged): the OFF-to-INIT race is gone, one between the counter's own flops is not |
+| count.ff_125.att2 | attempt | count ff_125 short | clkbuf_16 in pv_ckout: the counter skips at clock 4 (101 then 011) | as count.ff_125.att1, with the kit's largest clock buffer: later, but the same race |
 | logic.gl_full | not built | bench hvgen_reg full_gl | - | the closed loop with the gate-level logic (tools/run.tcl -ctrl gl) at the sign-off form's 15 corners, whole (89 us): the logic's 1900 MOSFETs make ngspice take about 120 s a simulated us on an idle core (KLU) and 290-350 s on a loaded machine, about 3 to 8 h a corner. It ran at tt 27 C to the end of the first refresh cycle (tag gl_tt, 32 us; tests/cases/gl_loop_tt27.txt, against which a test holds the d_cosim loop). The table's i_supply is the d_cosim loop plus the gate-level logic's own current (ctrl_supply) at the same corner, in CI and in the full form |
 
 ## Plots
