@@ -11,6 +11,8 @@ package require md5
 # the run's own time (CI's limit, at the end)
 set t_run0 [clock seconds]
 source [file join $root tools pv.tcl]
+# the kit before anything runs (compared with the kit after everything, at the end)
+if {[catch {pv::tree_snapshot $::env(PDK_ROOT)} kit_at_start]} { set kit_at_start "" }
 set quick [expr {"-quick" in $argv}]
 set cases [file join $here cases]
 set build [file join $root build tests]
@@ -537,6 +539,99 @@ foreach {c cs want val} $trcases {
         [expr {$got eq $want && ($val eq "" || abs($v - $val) < 2e-12)}] "judged $got, value $v, want $val"
 }
 
+# ---- the kit's cells as built (tools/cells.tcl): extracted by Magic from copies of the kit's
+# layouts, each held against the kit's netlist in netgen. On one flop (dfrtp_1): its extraction
+# matches; one device's W, or its L, 1.5 % off (netgen's tolerance in the kit's set-up is 1 %)
+# fails, 0.5 % off passes; two pins' labels swapped (CLK and D) fails; a netlist cut in half, a
+# missing netlist and a report without a final result fail; a cell the kit lacks, and a netlist
+# without cells, are refused. The wiring estimate: each net's capacitance is @pin_wire times
+# the fan-in pins it feeds (counted here on its own), the clock net gets none.
+source [file join $root tools cells.tcl]
+set cdir [file join $build cells]
+set ff sky130_fd_sc_hd__dfrtp_1
+if {[catch {cells::extract $cdir [list $ff]} e]} {
+    check cells.extract_one_flop 0 $e
+} else {
+    set h [open [file join $cdir lvs $ff.spice]]; set lv [read $h]; close $h
+    proc lvs_variant {name text} {
+        set d [file join $::cdir v_$name]
+        file mkdir [file join $d lvs]
+        if {$text ne ""} { set h [open [file join $d lvs $::ff.spice] w]; puts -nonewline $h $text; close $h }
+        return [dict get [cells::lvs $d [list $::ff]] $::ff]
+    }
+    # the first device line with w=1 (the output's PMOS): its W, or its L, scaled
+    set dl [lindex [regexp -all -inline -line {^X\S+ .* w=1 l=0\.15\s*$} $lv] 0]
+    proc scaled {lv dl key k} {
+        regexp "$key=(\\S+)" $dl -> v0
+        set new [regsub "$key=\\S+" $dl "$key=[format %.6g [expr {$v0*$k}]]"]
+        return [string map [list $dl $new] $lv]
+    }
+    check "cells.lvs_extracted_flop_matches" [expr {[lvs_variant ok $lv] eq ""}] [lvs_variant ok $lv]
+    check "cells.lvs_device_line_found" [expr {$dl ne ""}]
+    foreach key {w l} {
+        set v [lvs_variant ${key}_past [scaled $lv $dl $key 1.015]]
+        check "cells.lvs_${key}_1.5%_off_fails" [string match "*propert*" $v] $v
+        set v [lvs_variant ${key}_inside [scaled $lv $dl $key 1.005]]
+        check "cells.lvs_${key}_0.5%_off_passes" [expr {$v eq ""}] $v
+    }
+    set sw [regsub -all {\mCLK\M} $lv @@]; set sw [regsub -all {\mD\M} $sw CLK]; set sw [string map {@@ D} $sw]
+    set v [lvs_variant swapped $sw]
+    check "cells.lvs_two_pins_swapped_fails (CLK and D)" [expr {$v ne ""}] $v
+    set lines [split $lv \n]
+    set v [lvs_variant cut [join [lrange $lines 0 [expr {[llength $lines]/2}]] \n]]
+    check "cells.lvs_netlist_cut_in_half_fails" [expr {$v ne ""}] $v
+    set v [lvs_variant missing ""]
+    check "cells.lvs_missing_netlist_fails" [expr {$v ne ""}] $v
+    set h [open [file join $build lvs_empty.out] w]; puts $h "Netlists match uniquely."; close $h
+    check "cells.lvs_report_without_final_result_fails" [expr {[cells::lvs_verdict [file join $build lvs_empty.out]] ne ""}]
+    check "cells.lvs_missing_report_fails" [expr {[cells::lvs_verdict [file join $build nonexistent.out]] ne ""}]
+    # the simulation netlist: the kit's pin order, parasitic capacitances kept
+    set h [open [file join $cdir cells_ext.spice]]; set sx [read $h]; close $h
+    check "cells.sim_netlist_has_kit_pins_and_capacitance" [expr {[regexp -line "^\\.subckt $ff (.*)$" $sx -> sp]
+        && $sp eq [dict get [cells::kitpins] $ff] && [regexp -line {^C\S+ \S+ \S+ [0-9.e-]+f} $sx]}]
+}
+check "cells.extract_refuses_a_cell_the_kit_lacks" [raises {cells::extract [file join $build cells_bad] {sky130_fd_sc_hd__nokit_1}}]
+set h [open [file join $build nocells.spice] w]; puts $h "* no cells\n.subckt x a b\n.ends"; close $h
+check "cells.build_refuses_a_netlist_without_cells" [raises {cells::build [file join $build cells_none] [list [file join $build nocells.spice]]}]
+# wiring: fixture gl_clk.spice (two kit cells on net clk); each net's count of fan-in pins
+set pw [dict get $cond pin_wire]
+set wf [cells::wire [file join $cases gl_clk.spice] [file join $build gl_clk_wired.spice] $pw]
+set h [open $wf]; set wt [read $h]; close $h
+set fan [dict create]
+set h [open [file join $cases gl_clk.spice]]; set gt [read $h]; close $h
+foreach l [split $gt \n] {
+    if {![regexp {^X\S*\s+(.*\S)\s+(sky130_fd_sc_hd__\S+)\s*$} $l -> nets cell]} continue
+    foreach p [dict get [cells::kitpins] $cell] n $nets { if {$p ni {VPWR VGND VPB VNB X Y Q Q_N}} { dict incr fan $n } }
+}
+set wok 1; set nw 0
+dict for {n k} $fan {
+    set has [regexp -line "^CW_\\S+ $n VGND (\\S+)$" $wt -> c]
+    if {$n in {clk VPWR VGND}} { if {$has} { set wok 0 }; continue }
+    incr nw
+    if {!$has || abs([si $c] - $k*$pw) > 1e-6*$k*$pw} { set wok 0 }
+}
+check "cells.wire_each_net_pin_wire_a_fan_in_pin ($nw nets, clk none)" [expr {$wok && $nw > 0}] $wt
+check "cells.wire_refuses_a_netlist_without_subckt" [raises {cells::wire [file join $build nocells_x.spice] [file join $build x.spice] $pw}]
+
+# ---- the kit's folders are never written: a snapshot of $PDK_ROOT at the start of this run is
+# compared with one at its end (below). The snapshot itself, planted: a folder of three files;
+# a file added, one whose time changes, one removed, each is seen; the same folder is not.
+set kt [file join $build kittree]
+file delete -force $kt; file mkdir [file join $kt a]
+foreach n {a/x b c} { set h [open [file join $kt $n] w]; puts $h $n; close $h }
+set s0 [pv::tree_snapshot $kt]
+check "kit.snapshot_same_folder_no_change" [expr {![llength [pv::tree_diff $s0 [pv::tree_snapshot $kt]]]}]
+set h [open [file join $kt a y] w]; close $h
+check "kit.snapshot_sees_a_file_added" [expr {[llength [pv::tree_diff $s0 [pv::tree_snapshot $kt]]] > 0}]
+file delete [file join $kt a y]
+set s0 [pv::tree_snapshot $kt]
+file mtime [file join $kt b] [expr {[file mtime [file join $kt b]] - 100}]
+check "kit.snapshot_sees_a_time_changed" [expr {[llength [pv::tree_diff $s0 [pv::tree_snapshot $kt]]] > 0}]
+set s1 [pv::tree_snapshot $kt]
+file delete [file join $kt c]
+check "kit.snapshot_sees_a_file_removed" [expr {[llength [pv::tree_diff $s1 [pv::tree_snapshot $kt]]] > 0}]
+check "kit.snapshot_refuses_a_missing_folder" [raises {pv::tree_snapshot [file join $build nonexistent]}]
+
 # ---- planted design faults as patches (tools/run.tcl -patch): each says in its first line that it
 # is a deliberate test bug; a patch that does not apply stops the run before any simulation
 foreach p [glob -nocomplain [file join $root * faults *.patch]] {
@@ -867,6 +962,19 @@ if {!$quick} {
         }
         set h [open [file join $d deck.sp]]; set dk [read $h]; close $h
         check "harness.ctrl_supply_wire_equals_spec $c" [expr {[regexp -line {^CKW\s+cko\s+0\s+(\S+)\s*$} $dk -> w] && [si $w] == [dict get $cond ck_wire]}]
+        # the logic as built: the kit's cells extracted from its layouts, each net with @pin_wire a
+        # fan-in pin (every wiring capacitor a whole multiple of it)
+        set wok [expr {[regexp -line {^\.include\s+(\S*pv_ctrl_wired\.spice)\s*$} $dk -> wf] && [regexp -line {^\.include\s+\S*/cells_ext\.spice\s*$} $dk]}]
+        set ncw 0
+        if {$wok && ![catch {open $wf} h]} {
+            foreach {- v} [regexp -all -inline -line {^CW_\S+ \S+ VGND (\S+)$} [read $h]] {
+                incr ncw
+                set k [expr {[si $v]/[dict get $cond pin_wire]}]
+                if {abs($k - round($k)) > 1e-6 || $k < 1} { set wok 0 }
+            }
+            close $h
+        }
+        check "harness.ctrl_supply_cells_extracted_and_wiring_equals_spec $c ($ncw nets)" [expr {$wok && $ncw > 50}]
     }
     # planted: the tt 27 C waveform with pcnt[0] inverted from just before the 20th falling clock
     # edge to just after it (one clock wrong: must fail at clock 20); with a value of div_rst
@@ -1184,6 +1292,14 @@ if {!$quick} {
         }
     }
     check "ci.every_row_measured_or_listed ([llength $spec] rows at [llength [form_cols short]] corners)" [expr {![llength $missing]}] $missing
+}
+
+# ---- the kit's folders after every step of this run: unchanged since its start
+if {$kit_at_start eq "" || [catch {pv::tree_snapshot $::env(PDK_ROOT)} kit_at_end]} {
+    check kit.unchanged_by_the_run 0 "no snapshot of $::env(PDK_ROOT)"
+} else {
+    set d [pv::tree_diff $kit_at_start $kit_at_end]
+    check "kit.unchanged_by_the_run ([llength $kit_at_end] files and folders under \$PDK_ROOT)" [expr {![llength $d]}] [join [lrange $d 0 9] "; "]
 }
 
 # ---- the time table: each step's wall time (from its start, seconds into the run) and CPU time,

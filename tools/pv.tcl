@@ -923,6 +923,28 @@ proc pv::row_value {r res cn pumpnet} {
     return ""
 }
 
+# ---------------------------------------------------------------- the kit left as it is
+# A snapshot of a folder tree (the process kit, $PDK_ROOT): one line a file or folder, its path,
+# type, size and modification time, sorted. Nothing the project runs may write under the kit; a
+# test takes one before and one after. An error when the folder is missing or find fails.
+proc pv::tree_snapshot {dir} {
+    if {![file isdirectory $dir]} { error "no folder $dir" }
+    set out [exec find $dir -printf "%P %y %s %T@\n"]
+    set l [lsort [split [string trim $out] \n]]
+    if {[llength $l] < 2} { error "find listed nothing under $dir" }
+    return $l
+}
+# what changed between two snapshots: a list of "+ line" (new or changed), "- line" (gone or
+# changed); empty when they are the same
+proc pv::tree_diff {a b} {
+    set A [dict create]; foreach l $a { dict set A $l 1 }
+    set B [dict create]; foreach l $b { dict set B $l 1 }
+    set d {}
+    foreach l $a { if {![dict exists $B $l]} { lappend d "- $l" } }
+    foreach l $b { if {![dict exists $A $l]} { lappend d "+ $l" } }
+    return $d
+}
+
 # ---------------------------------------------------------------- the unmet list kept true
 # Tracked files of the repository (git ls-files; all files under root when it is not a git
 # checkout), relative paths.

@@ -49,9 +49,11 @@
 #   exit status: 0 when every row that should be measured passes and every run produced results.
 set here [file dirname [file normalize [info script]]]
 source [file join $here pv.tcl]
+source [file join $here cells.tcl]
+package require md5
 set root $pv::root
 array set opt [list -form typ -bench "" -build [file join $root build] \
-    -spec [file join $root spec spec.txt] -set {} -def {} -plant {} -remeasure "" -tag "" -mc 0 -mccorner tt_mm -seed0 1 -extracted "" -skip "" -corners "" -ctrl cosim -patch {}]
+    -spec [file join $root spec spec.txt] -set {} -def {} -plant {} -remeasure "" -tag "" -mc 0 -mccorner tt_mm -seed0 1 -extracted "" -skip "" -corners "" -ctrl cosim -patch {} -cells ext]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set k [lindex $argv $i]
     set v [lindex $argv [incr i]]
@@ -133,13 +135,6 @@ if {$opt(-extracted) ne ""} {
 # substitutions the benches may use
 set defs [list PHI1 $phi1 STAGES $P(stages) PUMPNET $pumpnet VSTEPHI 1.24 VSTEPLO 1.14 VSTEPMID 1.19 \
     ILOAD [dict get $pv::conditions iload] DIVHOLD vref XCHECK 1 CSTOP 1.6u]
-# the control logic of the closed loop (-ctrl), the kit's standard-cell library (the gate-level
-# logic, and the generator's clock buffer) and the wiring estimate of the logic's clock net
-# (@ck_wire: the gate-level loop and ctrl_supply load the clock with it)
-set sclib [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-lappend defs SCLIB $sclib CKWIRE [dict get $pv::conditions ck_wire] CTRL [expr {$opt(-ctrl) eq "gl"
-    ? ".include [file join $broot digital pv_ctrl_gl.spice]\n.include [file join $broot hvgen bench ctrl_gl.inc]\nCKW cko 0 [dict get $pv::conditions ck_wire]"
-    : ".model ctrl d_cosim(simulation=\"[file join $root digital build pv_ctrl pv_ctrl.so]\")\n.include [file join $root hvgen bench ctrl_bridge.inc]"}]
 # the divider's drawn capacitor sides, read from the netlist so that div_droop's drawn ratio
 # cannot drift from pv_div
 set f [open [file join $broot hvgen hvgen.spice]]; set hvnet [read $f]; close $f
@@ -206,6 +201,44 @@ proc colname {c} {
     lassign $c corner temp seed
     return [expr {$::opt(-mc) > 0 ? "s$seed" : "${corner}_$temp"}]
 }
+# the control logic of the closed loop (-ctrl), the kit's standard cells (the gate-level logic,
+# and the generator's clock and comparator buffers) and the wiring estimate of the logic's clock
+# net (@ck_wire: the gate-level loop and ctrl_supply load the clock with it). -cells ext (the
+# default): the cells as built, extracted from the kit's layouts (tools/cells.tcl; each held
+# against the kit's netlist in netgen, an error if one does not match), and the logic's netlist
+# with the wiring estimate @pin_wire on each of its nets ({CTRLNET}); -cells kit: the kit's
+# schematic cell netlist (no diffusion areas, no wiring) and the logic's netlist as committed,
+# the lower bound of the logic's current. The extraction is made once for a build folder and a
+# set of cells (build/cells/<key>) and shared by the runs that use it.
+if {$opt(-cells) ni {ext kit}} { puts stderr "-cells $opt(-cells): want ext or kit"; exit 2 }
+set glnet [file join $broot digital pv_ctrl_gl.spice]
+set needcells 0
+foreach b $benches {
+    if {[catch {bench_file $b} bf]} continue
+    set f [open $bf]; set t [read $f]; close $f
+    if {[string match "*{SCLIB}*" $t] || [string match "*{CTRLNET}*" $t]} { set needcells 1 }
+}
+if {$opt(-cells) eq "kit" || !$needcells || $opt(-remeasure) ne ""} {
+    set sclib [cells::kitnet]
+    set ctrlnet $glnet
+} else {
+    if {[catch {
+        set cfiles [list $glnet [file join $broot hvgen hvgen.spice]]
+        set key [md5::md5 -hex "[cells::used $cfiles] [file normalize [cells::kitnet]] [cells::readfile [file join $root tools cells.tcl]]"]
+        set cdir [file join $opt(-build) cells $key]
+        if {![file exists [file join $cdir cells_ext.spice]]} {
+            set tmp $cdir.[pid]
+            cells::build $tmp $cfiles
+            if {[catch {file rename $tmp $cdir}]} { file delete -force $tmp }
+        }
+        set sclib [file join $cdir cells_ext.spice]
+        set ctrlnet [cells::wire $glnet [file join $bdir pv_ctrl_wired.spice] [dict get $pv::conditions pin_wire]]
+    } e]} { puts stderr "the cells as built: $e"; exit 2 }
+    puts "cells: the kit's layouts extracted ([file tail [file dirname $sclib]]), logic wiring [dict get $pv::conditions pin_wire] F a fan-in pin"
+}
+lappend defs SCLIB $sclib CTRLNET $ctrlnet CKWIRE [dict get $pv::conditions ck_wire] CTRL [expr {$opt(-ctrl) eq "gl"
+    ? ".include $ctrlnet\n.include [file join $broot hvgen bench ctrl_gl.inc]\nCKW cko 0 [dict get $pv::conditions ck_wire]"
+    : ".model ctrl d_cosim(simulation=\"[file join $root digital build pv_ctrl pv_ctrl.so]\")\n.include [file join $root hvgen bench ctrl_bridge.inc]"}]
 # planted measurement faults: 'old=>new' text replacements of the deck
 set plants [lmap p $opt(-plant) {
     if {[set i [string first => $p]] < 1} { puts stderr "bad -plant '$p' (want 'old=>new')"; exit 2 }

@@ -1,8 +1,12 @@
 * ctrl_supply: the control logic's own supply current and its clock, gate level
-* (digital/pv_ctrl_gl.spice, kit cells sky130_fd_sc_hd on its own 1.8 V source VLOG), clocked as
-* in the generator: the pump's ring oscillator (pv_ring on VDD3V3, this corner's frequency)
-* through the generator's clock path pv_ckout (pv_ls_dn, then the kit's clkbuf_4) into the
-* logic's clock net, loaded by its 26 clock pins and the wiring estimate @ck_wire ({CKWIRE});
+* (digital/pv_ctrl_gl.spice, kit cells sky130_fd_sc_hd on its own 1.8 V source VLOG), as it will
+* be built: the kit's cells as extracted from their layouts (diffusion areas and parasitic
+* capacitance; tools/run.tcl's default, -cells ext) and each net of the logic loaded with the
+* wiring estimate @pin_wire a fan-in pin ({CTRLNET}, the committed netlist with the wiring added
+* by tools/cells.tcl); with -cells kit, the kit's schematic cells and no wiring (the lower bound
+* of the logic's current). Clocked as in the generator: the pump's ring oscillator (pv_ring on
+* VDD3V3, this corner's frequency) through the generator's clock path pv_ckout (pv_ls_dn, then
+* the kit's clkbuf_4) into the logic's clock net, loaded by its 26 clock pins and the wiring estimate @ck_wire ({CKWIRE});
 * its phase and divider-reset outputs load the generator's level shifters (pv_ls_up) as in
 * peakvolt_hvgen.
 * i_logic: what the logic adds to the generator's supplies: VLOG, plus the clock path's extra
@@ -32,7 +36,7 @@
 * against the default one (tt: 128 s against 263 s for 2 us, i_logic within 0.8 %).
 .include {PUMPNET}
 .include {ROOT}/hvgen/hvgen.spice
-.include {ROOT}/digital/pv_ctrl_gl.spice
+.include {CTRLNET}
 .include {SCLIB}
 .options klu trtol=2
 VDD3 vdd3 0 3.3

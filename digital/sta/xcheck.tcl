@@ -8,11 +8,12 @@
 # includes sim.inc (models, cells, corner) and path.inc (the generated path) from the run folder.
 # Cells: kit  the kit's cell netlist (sky130_fd_sc_hd.spice: schematic, no diffusion areas,
 #             no wiring capacitance)
-#        ext  (the test's) the same cells extracted at run time by magic from the kit's layouts
-#             (libs.ref/sky130_fd_sc_hd/mag: diffusion areas and wiring capacitance), into the
-#             run folder, never into the repository
+#        ext  (the test's) the same cells extracted at run time by magic from copies of the
+#             kit's layouts (libs.ref/sky130_fd_sc_hd/mag: diffusion areas and wiring
+#             capacitance) in the run folder (tools/cells.tcl), never in the repository or the kit
 #   stx::run rundir pathfile trise ?kit|ext? -> dict t_q t_d (s, after the launching clock
 #   edge's 50 % point)
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tools cells.tcl]
 namespace eval stx {
     variable here [file dirname [file normalize [info script]]]
     variable pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
@@ -145,30 +146,16 @@ proc stx::cellinst {name cell conn} {
     }
     return "$line $cell"
 }
-# the cells of path.inc extracted from the kit's layouts by magic: rundir/cells_ext.spice, one
-# subcircuit each with the kit netlist's pin order
+# the cells of path.inc extracted from the kit's layouts by magic: rundir/cells/cells_ext.spice,
+# one subcircuit each with the kit netlist's pin order, each held against the kit's netlist in
+# netgen (tools/cells.tcl: the layouts are copied into the run folder, nothing is written under
+# $PDK_ROOT)
 proc stx::extract {rundir names} {
-    variable pdk; variable pins
-    pinorder
-    set f [open $rundir/ext.tcl w]
-    foreach c $names {
-        puts $f "load $pdk/sky130A/libs.ref/sky130_fd_sc_hd/mag/$c.mag\nselect top cell\nextract all"
-        puts $f "ext2spice format ngspice\next2spice cthresh 0\next2spice rthresh infinite\next2spice -o $c.ext.spice"
-    }
-    puts $f "quit -noprompt"
-    close $f
-    set h [pwd]; cd $rundir
-    catch {exec magic -dnull -noconsole -rcfile $pdk/sky130A/libs.tech/magic/sky130A.magicrc ext.tcl > magic.log 2>@1}
-    cd $h
-    set out {}
-    foreach c $names {
-        if {![file exists $rundir/$c.ext.spice]} { error "magic extracted no $c (see $rundir/magic.log)" }
-        set f [open $rundir/$c.ext.spice]; set t [read $f]; close $f
-        set body [lsearch -all -inline -regexp [split $t \n] {^[XC]}]
-        if {![llength $body]} { error "empty extraction of $c" }
-        lappend out ".subckt $c $pins($c)" {*}$body ".ends"
-    }
-    set f [open $rundir/cells_ext.spice w]; puts $f [join $out \n]; close $f
+    set out [cells::extract $rundir/cells $names]
+    set bad {}
+    dict for {c why} [cells::lvs $rundir/cells $names] { if {$why ne ""} { lappend bad "$c: $why" } }
+    if {[llength $bad]} { error "extracted cells unlike the kit's netlist: [join $bad {; }]" }
+    return $out
 }
 # run the deck <deck> of this folder in rundir (as deck.sp, one ngspice thread), with sim.inc
 # holding the text siminc (models, corner, includes); the deck writes result there (deleted first)
@@ -191,8 +178,7 @@ proc stx::run {rundir pathfile trise {which ext}} {
     set f [open $rundir/path.inc w]; puts $f $pinc; close $f
     if {$which eq "ext"} {
         set names [lsort -unique [regexp -all -inline -line {sky130_fd_sc_hd__\w+$} $pinc]]
-        extract $rundir $names
-        set inc [file normalize $rundir/cells_ext.spice]
+        set inc [file normalize [extract $rundir $names]]
     } else { set inc $cells }
     ngspice $rundir xcheck_path.sp ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice ss\n.include $inc\n.temp -40\n.param vdd=1.6" xcheck.result
     if {![file exists $rundir/xcheck.result]} { error "ngspice wrote no xcheck.result (see $rundir/ngspice.log)" }

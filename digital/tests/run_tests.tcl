@@ -5,6 +5,9 @@
 # A planted-fault check PASSES only when the faulty build's own test reports
 # FAIL (a compile error or a missing verdict does not count as caught).
 set pdk  $::env(PDK_ROOT)
+# the kit as it is before the suite: nothing the suite runs may write under it (checked at the end)
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tools pv.tcl]
+if {[catch {pv::tree_snapshot $pdk} kit0]} { set kit0 "" }
 set cellv $pdk/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 set npass 0
 set nfail 0
@@ -331,6 +334,14 @@ if {[catch {
     verdict [expr {abs($dev) <= $tol}] [format "sta cross-check: longest path clock-to-D, STA %.3f ns (underated), ngspice %.3f ns (%+.0f %%, tolerance %.0f %%)" \
         [expr {$sta_d*1e9}] [expr {$sim_d*1e9}] [expr {100*$dev}] [expr {100*$tol}]]
     verdict [expr {abs(($sim_d - 2*$sta_d)/(2*$sta_d)) > $tol}] "sta cross-check: a doubled STA figure fails it"
+}
+
+# (f) the kit's folders unchanged by the suite (the extraction works on copies of its layouts)
+if {$kit0 eq "" || [catch {pv::tree_snapshot $pdk} kit1]} {
+    verdict 0 "kit unchanged by the suite" "no snapshot of $pdk"
+} else {
+    set d [pv::tree_diff $kit0 $kit1]
+    verdict [expr {![llength $d]}] "kit unchanged by the suite ([llength $kit1] files and folders under \$PDK_ROOT)" [join [lrange $d 0 9] "\n     "]
 }
 
 puts "$npass passed, $nfail failed"

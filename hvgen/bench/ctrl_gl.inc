@@ -1,7 +1,9 @@
 * ctrl_gl.inc: the control logic as it will be built, for the closed-loop bench (hvgen_reg.sp):
 * the synthesised pv_ctrl (digital/pv_ctrl_gl.spice, kit standard cells sky130_fd_sc_hd) on the
 * bench's VDD1V8 (node vdd1), so that I(VDD1) carries the logic's own current. No XSPICE device.
-* The including deck also includes digital/pv_ctrl_gl.spice and the kit's cell library.
+* The including deck also includes the logic's netlist and the kit's cells as tools/run.tcl
+* gives them (-cells ext: extracted from the kit's layouts, each net with the wiring estimate
+* @pin_wire; -cells kit: the kit's schematic cells).
 * Instruments: the serial register's inputs held low. KLU (sparse solver): the logic's 1900
 * MOSFETs dominate the run, and KLU halves its time (digital/bench/ctrl_supply.sp).
 * Nodes used: cko rst_n en cmpo (in), ph1i ph2i drsti ready (out).
