@@ -53,12 +53,6 @@ set IXS   14.1e-6  ;# wn/wp = 1/2, L = 0.5
 set IXL   0.75e-6  ;# wn/wp = 1/2, L = 4.5
 set RSHX  2000.0   ;# ohm/sq of res_xhigh_po (kit: sw_sky130_fd_pr__res_xhigh_po_rs)
 set ISU   1.13e-6  ;# reference start-up PMOS 0.42/8 at Vsg = 3.3 - VREF (DC point)
-# the comparator pv_cmp (DC sweep of its input about VREF, with the reference's PB): its
-# amplifier's output nb crosses the conducting window of the first output inverter (VTN0 to
-# 2.0 V; nb's high level is 2.2 V) over an input span of 9.3 mV (a gain of about 120), and
-# while nb is inside it both output inverters (1/2/0.5) conduct: 41 uA on average
-set WCMP  9.3e-3
-set ICMPW 41.1e-6
 # gate and junction capacitance of a device (F), from the numbers above
 proc cg {t w l} { if {$t eq "n"} { expr {$w*($::COXN*$l + 2*$::COVN)} } else { expr {$w*($::COXP*$l + 2*$::COVP)} } }
 proc cj {t w}   { if {$t eq "n"} { expr {$w*$::CJN} } else { expr {$w*$::CJP} } }
@@ -301,20 +295,21 @@ set R1L 27.0; set R1W 1.0
 set R1 [expr {$RSHX*($R1L-0.0592)/($R1W-0.056) + 2*188.2/($R1W-0.056+1.41)}]
 set IPT [expr {$VTH*log(8)/$R1}]
 set IBGR [expr {3*$IPT + $ISU}]
-# the comparator: tail XMT (8/4) mirrors PB (8/8): 2*Iptat. It is no clean comparator at
-# this ripple: its gain of about 120 spreads its output over a 9.3 mV input span, and the
-# tap's ripple (HV's ripple times the divider's VREF/8.88 V) is only a few times that, so
-# its output nb sits inside the output inverters' conducting window for the fraction
-# span/ripple of the time (a sawtooth spends equal time in equal voltage steps), drawing
-# ICMPW there. HV's ripple: the loop's latency times the pump's net current (below)
+# the comparator: tail XMT (8/4) mirrors PB (8/8): 2*Iptat; the second stage's current source
+# XMF (1/1) about another Iptat while its output o1 is low (XME on: the rail below its target, about
+# the pump's duty). Its output inverter XI2 (1/2/0.5) conducts while o1 crosses its window: o1
+# rises at Iptat/C(o1) (XMF alone), so each rising edge costs about IXS (the inverter's crowbar
+# averaged over its input swing) for C(o1)*VDD/Iptat; o1 falls fast (XME). One rising edge a
+# burst; bursts come at the rate at which the load takes HV's ripple back off the rail:
+# ILOAD/(ripple*C). HV's ripple: the loop's latency times the pump's net current.
 set TLAT [expr {40e-9 + 4.0/$F}]
 set CTR  [expr {$CL + $CMIM*$cr*0.5}]
 set RIPHV [expr {$TLAT*($V0-$VHV)/($RS*$CTR)}]
-set RIPTAP [expr {$RIPHV*1.18/8.88}]
-set FWIN [expr {min(1.0, $WCMP/$RIPTAP)}]
+set FBST [expr {$ILOAD/($RIPHV*$CTR)}]
+set CO1 [expr {[cin 1 2 $L5] + [cj p 1] + [cj n 0.42]}]
 set ITAIL [expr {2*$IPT}]
-set ICMPX [expr {$FWIN*($ICMPW - $ITAIL)}]
-set ICMP [expr {$ITAIL + $ICMPX}]
+set ICMPX [expr {$FBST*$IXS*$CO1*$VDD/$IPT}]
+set ICMP [expr {$ITAIL + $DUTY*$IPT + $ICMPX}]
 # 1.8 V: the clock's level shifter pv_ls_dn (two 1/2/0.5 inverters on VDD1V8) at f
 set ILSDN [expr {$F*([cin 1 2 $L5] + 2*[cout 1 2])*$VDD18}]
 set IDD [expr {$IPUMP + $IBURST + $IRING + $IBGR + $ICMP + $ILSDN}]
@@ -325,11 +320,10 @@ say "  phase generator, clock lines, top plates, request level shifters, duty*f*
 say "  ring oscillator and its clock inverter, all the time    %5.1f uA" [expr {$IRING*1e6}]
 say "  reference: 3 branches of Vt*ln(8)/R1 (R1 = %.1f kohm: %.2f uA) + start-up %.2f uA  %5.1f uA" \
     [expr {$R1/1e3}] [expr {$IPT*1e6}] [expr {$ISU*1e6}] [expr {$IBGR*1e6}]
-say "  comparator: tail 2*Iptat %.1f uA + (%.0f - %.1f uA) * span/ripple (%.1f mV / %.1f mV at the tap)  %5.1f uA" \
-    [expr {$ITAIL*1e6}] [expr {$ICMPW*1e6}] [expr {$ITAIL*1e6}] [expr {$WCMP*1e3}] [expr {$RIPTAP*1e3}] [expr {$ICMP*1e6}]
-say "    (the output inverters' crowbar while the comparator's output crosses slowly: the largest term after the ring)"
+say "  comparator: tail 2*Iptat %.1f uA + duty*Iptat %.2f uA + output inverter %.2f uA (%.0f fF at o1, a burst every %.2f us)  %5.1f uA" \
+    [expr {$ITAIL*1e6}] [expr {$DUTY*$IPT*1e6}] [expr {$ICMPX*1e6}] [expr {$CO1*1e15}] [expr {1e6/$FBST}] [expr {$ICMP*1e6}]
 say "  clock level shifter to 1.8 V (VDD1V8)                  %5.1f uA" [expr {$ILSDN*1e6}]
-say "the generator without its control logic: %.1f uA; the previous (N+1)*I + duty*overhead gave 26.9 uA" [expr {$IDD*1e6}]
+say "the generator without its control logic: %.1f uA" [expr {$IDD*1e6}]
 # the control logic (the synthesised pv_ctrl, sky130_fd_sc_hd on VDD1V8; the row i_logic, and
 # part of i_supply). Its flops are clocked by the ring all the time: reg_loop 2 + 3 + 3 + 8 + 3,
 # clk_gate 2 = 21 dfrtp; the Liberty (tt 1.8 V) gives 16 + 25 fJ of internal energy a clock

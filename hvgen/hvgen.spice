@@ -48,13 +48,29 @@ XMS PB su VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1
 * ---------------------------------------------------------------- comparator
 * PMOS-input comparator (input common mode ~1.2 V), tail from the reference's PB.
 * OUT (3.3 V level) is high when INP < INN, i.e. the divided rail is below the reference.
+* Two gain stages, then one inverter: the first stage (XMA/XMB into the mirror XMC/XMD, tail XMT
+* = 2 Iptat) drives the common-source XME against the current source XMF (PB), whose output o1
+* swings rail to rail and drives XI2. XMF (1/1) carries about Iptat (as the reference's diode XM2,
+* 8/8, up to its shorter channel) and limits the second stage's crowbar to it.
+* While regulating, the tap's ripple is a few tens of mV, a few times the first stage's linear
+* span: with an inverter in place of XME/XMF (the earlier cell) nb sat inside that inverter's
+* conducting window much of the time, and its crowbar current dominated the comparator's supply
+* (8-31 uA against 3-6 uA now, for a triangle of +-10 mV and +-30 mV around VREF at tt 27, ss -40,
+* ff -40 and ff 125 C; 38 uA at ff 125 C with the input held 50 mV below VREF).
+* XME is small (0.42/1) so that nb, whose swing the first stage's small current slews, sees little
+* gate and Miller capacitance: with XME 2/2 and XMF 8/8 the output fell only when the input, rising
+* at 0.1 V/us as the tap does in a pump burst, was 11-14 mV past VREF (tt 27, ss -40, ff 125 C;
+* the inverter-output cell: -2 to +4 mV), the bursts ran longer and the rails' ripple doubled
+* (tt 27 C: 64 mV against 34 mV). With 0.42/1 and 1/1: 2.4-5.3 mV. The second stage's own offset
+* reaches the input divided by the first stage's gain.
 .subckt pv_cmp INP INN PB OUT VDD VSS
 XMT t PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1
 XMA na INN t t sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1
 XMB nb INP t t sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1
 XMC na na VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1
 XMD nb na VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1
-XI1 nb o1 VDD VSS pv_inv wn=1 wp=2 l=0.5
+XMF o1 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1
+XME o1 nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1
 XI2 o1 OUT VDD VSS pv_inv wn=1 wp=2 l=0.5
 .ends pv_cmp
 

@@ -40,10 +40,15 @@ set P(mclamp_l)    8
 set P(cts_bl)      0.5
 
 # Clock generator on VDD3V3 with g5v0d10v5 devices.
-# Ring: NAND(EN) + ring_inv inverters (odd total inversion).
+# Ring: NAND(EN) + ring_inv inverters (odd total inversion). The long channel sets the
+# frequency; the width only the charge each stage moves (a self-loaded stage's delay does not
+# depend on it), so the widths are the kit's least (0.42 um) and twice that. From 1/2 um to
+# 0.42/0.84 um the open-loop supply at 9.0 V fell by 11-12 uA (tt 27 C: 140 to 129 uA; ff -40 C:
+# 174 to 163 uA) while f_clk moved from 26.0 to 25.6 MHz (tt 27 C), 18.6 to 17.4 MHz (ss 125 C)
+# and 35.7 to 36.8 MHz (ff -40 C).
 set P(ring_inv)    4
-set P(ring_wn)     1
-set P(ring_wp)     2
+set P(ring_wn)     0.42
+set P(ring_wp)     0.84
 set P(ring_l)      4.5
 # Gate sizes of the non-overlap NOR3 and the buffer chain into the stage caps.
 set P(nor_wn)      1
