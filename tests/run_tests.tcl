@@ -117,7 +117,7 @@ proc step_sync {name what cmd} { step_start $name $what $cmd; step_wait $name }
 proc q {s} { return "'[string map {' '\\''} $s]'" }
 # the runs this test makes (tags): in them a stress violation is always a failure, so the list
 # may name the stress row only for a run outside them (e.g. the pump-powered driver bench)
-set ci_tags {short full_fast mc_tt_mm short_rc short_rc_fault div_fault ckbuf_fault}
+set ci_tags {short full_fast mc_tt_mm short_rc short_rc_fault div_fault ckbuf_fault kitcells}
 # Machine-wide job slots (tools/pv.tcl, pv::run_cmds, PV_SLOTDIR in every step's command):
 # every step's runs share them, the suites'
 # included (their ngspice runs, the layout flow's chains, the digital suite as one job), so the
@@ -613,6 +613,46 @@ dict for {n k} $fan {
 check "cells.wire_each_net_pin_wire_a_fan_in_pin ($nw nets, clk none)" [expr {$wok && $nw > 0}] $wt
 check "cells.wire_refuses_a_netlist_without_subckt" [raises {cells::wire [file join $build nocells_x.spice] [file join $build x.spice] $pw}]
 
+# ---- the logic's current on the cells as built must lie above the same bench on the kit's
+# schematic cells without wiring (its lower bound): strictly above, a value missing is a failure.
+# Planted: 0.1 % above passes, 0.1 % below and equal fail, the two in either order.
+proc above_bound {v bound} {
+    foreach x [list $v $bound] { if {![string is double -strict $x] || [string match -nocase *nan* $x]} { return 0 } }
+    expr {$v > $bound}
+}
+check "gate.above_bound 0.1 % above passes" [above_bound 20.02e-6 20e-6]
+check "gate.above_bound 0.1 % below fails" [expr {![above_bound 19.98e-6 20e-6]}]
+check "gate.above_bound equal fails" [expr {![above_bound 20e-6 20e-6]}]
+check "gate.above_bound the two swapped fail (bound 23.6 uA over value 9.3 uA)" [expr {![above_bound 9.3e-6 23.6e-6] && [above_bound 23.6e-6 9.3e-6]}]
+check "gate.above_bound a missing value fails" [expr {![above_bound "" 20e-6] && ![above_bound 20e-6 ""] && ![above_bound nan 1]}]
+
+# ---- the supply current's margin below its limit (@i_margin) at every column of a run: the
+# columns whose i_supply is missing or above (1 - margin) * limit. Planted on three columns: one
+# column 0.01 uA past while the others pass fails (each column in turn), all 0.01 uA inside
+# passes, a column missing fails.
+proc margin_misses {res cols frac} {
+    set lim [dict get [row i_supply] max]
+    set out {}
+    foreach c $cols {
+        set v [expr {[dict exists $res $c hvgen_reg i_supply] ? [dict get $res $c hvgen_reg i_supply] : ""}]
+        if {![string is double -strict $v] || [string match -nocase *nan* $v] || $v > (1 - $frac)*$lim} { lappend out $c }
+    }
+    return $out
+}
+set imar [dict get $cond i_margin]
+set ilim [expr {(1 - $imar)*[dict get [row i_supply] max]}]
+set mcols {tt_27 ss_-40 ff_125}
+foreach past $mcols {
+    set res [dict create]
+    foreach c $mcols { dict set res $c hvgen_reg i_supply [expr {$c eq $past ? $ilim + 1e-8 : $ilim - 1e-8}] }
+    check "gate.i_supply_margin one column past ($past) fails" [expr {[margin_misses $res $mcols $imar] eq [list $past]}]
+}
+set res [dict create]
+foreach c $mcols { dict set res $c hvgen_reg i_supply [expr {$ilim - 1e-8}] }
+check "gate.i_supply_margin all inside passes" [expr {[margin_misses $res $mcols $imar] eq ""}]
+dict unset res ss_-40
+check "gate.i_supply_margin a column missing fails" [expr {[margin_misses $res $mcols $imar] eq "ss_-40"}]
+
 # ---- the kit's folders are never written: a snapshot of $PDK_ROOT at the start of this run is
 # compared with one at its end (below). The snapshot itself, planted: a folder of three files;
 # a file added, one whose time changes, one removed, each is seen; the same folder is not.
@@ -826,6 +866,9 @@ if {!$quick} {
     # tr_clk must fail. Its 16 edges from 0.3 us end by 0.62 us at tt 27 C: the run stops at
     # 0.7 us (the logic's current, from 0.6 us to 1.6 us, is then not measured: n/m).
     bench_bg ckbuf_fault -bench ctrl_supply -corners tt_27 -patch [file join $root hvgen faults ckbuf_removed.patch] -def CSTOP=0.7u
+    # the logic's current on the kit's schematic cells without wiring (-cells kit) at tt 27 C:
+    # the lower bound of the short form's i_logic there (the cells as built, with wiring)
+    bench_bg kitcells -bench ctrl_supply -corners tt_27 -cells kit
 }
 # wait until the layout flow has ended the job chain of a cell (its lcheck.rc, the chain's last
 # file, written after this step started), or until the layout step has ended
@@ -931,6 +974,10 @@ if {!$quick} {
     # row takes the loop's overshoot from it, and the planted measurement faults, which run the
     # loop's measurement lines again on its stored waveforms, start then, beside the rest
     bench_wait benches.short_form_holds_table pass short
+    # the supply current with its margin (@i_margin) below the limit at the short form's columns
+    set sres [pv::read_summary [file join $root build runs short summary.txt]]
+    set miss [margin_misses $sres [form_cols short] $imar]
+    check "benches.i_supply_margin [expr {int(100*$imar)}] % at [join [form_cols short] ,] ([join [lmap c [form_cols short] {expr {[dict exists $sres $c hvgen_reg i_supply] ? [format %.1f [expr {1e6*[dict get $sres $c hvgen_reg i_supply]}]] : "n/m"}}] {, }] uA; at most [format %.1f [expr {1e6*$ilim}]])" [expr {![llength $miss]}] "outside the margin: $miss"
     # the counting check (digital/bench/count.tcl) on the short form's gate-level logic: its first
     # 28 clocks (the slowest ring, ff 125 C, gives about 32 by the run's 1.6 us) bit for bit as
     # the RTL's under the same clock and inputs, at every corner; the wiring estimate in the
@@ -1048,6 +1095,12 @@ if {!$quick} {
     check "fault.ckbuf_removed_fails_tr_clk ([expr {[dict exists $r tr_clk] ? [format %.3g [dict get $r tr_clk]] : "none"}] s)" \
         [expr {"tr_clk" in $caught && [dict exists $r tr_clk]}] "(rows outside their limit: $caught)"
     bench_wait mc.short_fixed_seed_holds_table pass mc_tt_mm
+    bench_wait benches.kit_cells_run_holds_table pass kitcells
+    set ik [pv::read_results [file join $root build runs kitcells ctrl_supply tt_27 result.txt]]
+    set ie [pv::read_results [file join $root build runs short ctrl_supply tt_27 result.txt]]
+    set ik [expr {[dict exists $ik i_logic] ? [dict get $ik i_logic] : ""}]
+    set ie [expr {[dict exists $ie i_logic] ? [dict get $ie i_logic] : ""}]
+    check "xcheck.i_logic_above_its_schematic_cell_bound (tt 27 C: cells as built [fmt4 $ie] A, schematic cells [fmt4 $ik] A)" [above_bound $ie $ik]
 
     # ---- the gate-level loop against the d_cosim loop at tt 27 C. The loop with the synthesised
     # logic (1900 MOSFETs, hours on a core) runs outside CI; its figures over the first whole

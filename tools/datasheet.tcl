@@ -225,7 +225,7 @@ if {$corner_form ne ""} {
 # reference at tt 27 C, and the static timing at each Liberty corner
 if {$corner_form ne ""} {
     lappend out "## Control logic: supply current and timing" ""
-    lappend out "The closed loop runs the control logic in d_cosim (zero current); \`i_supply\` above is the loop's VDD3V3 + VDD1V8 plus the synthesised logic's own current and what the generator's clock path draws to drive the logic's clock net (\`digital/bench/ctrl_supply.sp\`: \`digital/pv_ctrl_gl.spice\`, kit standard cells on 1.8 V, clocked by the pump's ring at the same corner; row \`i_logic\`). The kit's cell netlist has no diffusion areas or wiring, so \`i_logic\` is on the low side (the hand analysis's Liberty estimate sits above it)." ""
+    lappend out "The closed loop runs the control logic in d_cosim (zero current); \`i_supply\` above is the loop's VDD3V3 + VDD1V8 plus the synthesised logic's own current and what the generator's clock path draws to drive the logic's clock net (\`digital/bench/ctrl_supply.sp\`: \`digital/pv_ctrl_gl.spice\` on 1.8 V, the kit's standard cells as extracted by Magic from the kit's layouts, each held against the kit's netlist in netgen, every net of the logic with the wiring estimate @pin_wire, the clock net with @ck_wire; clocked by the pump's ring at the same corner; row \`i_logic\`). The wiring is an estimate until the logic is placed: the placed and extracted logic is not built yet (unmet list)." ""
     lappend out "| column | i_supply | generator (d_cosim loop) | logic (ctrl_supply) | logic clock (MHz) |" "|---|---|---|---|---|"
     foreach cn [lsort [dict keys [dict get $sum $corner_form]]] {
         set bb [dict get $sum $corner_form $cn]

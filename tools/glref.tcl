@@ -21,13 +21,14 @@ foreach {k v} $argv {
     if {![info exists opt($k)]} { puts stderr "unknown option $k"; exit 2 }
     set opt($k) $v
 }
-# the inputs of the gate-level loop (the kit's files do not change)
-set inputs {digital/pv_ctrl_gl.spice hvgen/hvgen.spice pump/pump_core.spice hvgen/bench/hvgen_reg.sp hvgen/bench/ctrl_gl.inc}
+# the inputs of the gate-level loop (the kit's files do not change; tools/cells.tcl extracts its
+# cells and adds the logic's wiring)
+set inputs {digital/pv_ctrl_gl.spice hvgen/hvgen.spice pump/pump_core.spice hvgen/bench/hvgen_reg.sp hvgen/bench/ctrl_gl.inc tools/cells.tcl}
 set dir [file join $root build runs $opt(-tag) hvgen_reg tt_27]
 set deck [file join $dir deck.sp]
 if {![file exists [file join $dir wave.txt]] || ![file exists $deck]} { puts stderr "no gate-level run in $dir"; exit 2 }
 set h [open $deck]; set d [read $h]; close $h
-if {![regexp -line {^\.include \S*pv_ctrl_gl\.spice$} $d] || [regexp -line {^\.model ctrl d_cosim} $d]} { puts stderr "$deck is not a gate-level loop (-ctrl gl)"; exit 2 }
+if {![regexp -line {^\.include \S*pv_ctrl_(gl|wired)\.spice$} $d] || [regexp -line {^\.model ctrl d_cosim} $d]} { puts stderr "$deck is not a gate-level loop (-ctrl gl)"; exit 2 }
 if {![regexp -line {^\.lib \S+ tt$} $d] || ![regexp -line {^\.temp 27$} $d]} { puts stderr "$deck is not at tt 27 C"; exit 2 }
 source [file join $here xcheck.tcl]
 # a loop whose logic gives no refresh cycle has no figures: its file then says why (@failed,

@@ -44,8 +44,9 @@ IL   hv 0 pwl(0 0 10u 0 10.1u {ILOAD} {TSTEP} {ILOAD} {TSTEP+10n} 0 {TSTEP+3u} 0
 *   cosim (default)  pv_ctrl in d_cosim (the 'ctrl' model, then ctrl_bridge.inc), bridged at
 *                    1.8 V logic levels: zero delay, zero current; run.tcl adds the logic's
 *                    current from the gate-level bench digital/bench/ctrl_supply.sp (same corner)
-*   gl               the synthesised netlist (digital/pv_ctrl_gl.spice, kit standard cells) on
-*                    vdd1 (ctrl_gl.inc): i_supply is then the true sum of VDD3V3 and VDD1V8
+*   gl               the synthesised netlist (digital/pv_ctrl_gl.spice on the kit's cells as
+*                    tools/run.tcl -cells gives them, with its wiring estimate) on vdd1
+*                    (ctrl_gl.inc): i_supply is then the true sum of VDD3V3 and VDD1V8
 {CTRL}
 .control
 * The d_cosim devices make ngspice lower the transient's trtol from 7 to 1 for the whole circuit;
