@@ -322,6 +322,17 @@ check runstatus.table_reports_abort [expr {$rc != 0
     && [regexp -line {^va_abort .* abort\s*$} $out] && [regexp -line {^stress .* abort\s*$} $out]
     && [regexp -line {^va_good .* 1\s*$} $out] && ![regexp {ERROR run_good} $out]
     && [regexp {0 limit failures; 1 runs without results} $out]}] "(exit $rc)\n$out"
+# -reuse: the good bench's folder of that run copied in and judged as this run's, the aborted one
+# run again (it aborts again); a run to reuse that does not exist is refused before any simulation
+set rc [catch {exec tclsh [file join $root tools run.tcl] -spec [file join $cases spec_run.txt] \
+    -bench [file join $cases run_abort.sp],[file join $cases run_good.sp] -corners tt_27 \
+    -build $build -tag runreuse -reuse runstatus -reuse-bench run_good 2>@1} out]
+check runstatus.reuse_judges_the_copied_run [expr {$rc != 0 && [regexp {reused: 1 runs of run_good from run runstatus} $out]
+    && [regexp -line {^va_good .* 1\s*$} $out] && [regexp {running 1 ngspice jobs} $out]
+    && [file exists [file join $build runs runreuse run_good tt_27 result.txt]]}] "(exit $rc)\n$out"
+set rc [catch {exec tclsh [file join $root tools run.tcl] -spec [file join $cases spec_run.txt] \
+    -bench [file join $cases run_good.sp] -corners tt_27 -build $build -tag runreuse2 -reuse nosuchrun -reuse-bench run_good 2>@1} out]
+check runstatus.reuse_of_a_missing_run_refused [expr {$rc == 2 && [string match "*no run*" $out] && ![string match "*running*" $out]}] "(exit $rc)\n$out"
 
 # ---- not measured is a failure: run_nomeas.sp completes, but one of its meas lines finds
 # nothing; the table must show that row failing (n/m!), fails.txt must name it, the run must exit 1
@@ -974,6 +985,14 @@ if {!$quick} {
     # row takes the loop's overshoot from it, and the planted measurement faults, which run the
     # loop's measurement lines again on its stored waveforms, start then, beside the rest
     bench_wait benches.short_form_holds_table pass short
+    # every cell the short form simulated as extracted matched the kit's netlist in netgen (the
+    # extraction's own reports, build/cells/<set>/lvs/<cell>.out, read again here)
+    set dk [file join $root build runs short ctrl_supply tt_27 deck.sp]
+    set cx ""
+    if {![catch {open $dk} h]} { regexp -line {^\.include\s+(\S*/cells_ext\.spice)\s*$} [read $h] -> cx; close $h }
+    set names [expr {$cx eq "" ? {} : [cells::used [list [file join $root digital pv_ctrl_gl.spice] [file join $root hvgen hvgen.spice]]]}]
+    set bad [lmap c $names {expr {[cells::lvs_verdict [file join [file dirname $cx] lvs $c.out]] eq "" ? [continue] : $c}}]
+    check "cells.short_form_cells_match_the_kit ([llength $names] cells, netgen)" [expr {[llength $names] > 20 && ![llength $bad]}] "not matched: $bad"
     # the supply current with its margin (@i_margin) below the limit at the short form's columns
     set sres [pv::read_summary [file join $root build runs short summary.txt]]
     set miss [margin_misses $sres [form_cols short] $imar]

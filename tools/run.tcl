@@ -37,6 +37,12 @@
 #          bench wrote at the same column in run <tag> and runs the bench's measurement lines
 #          on them (with -plant: a planted measurement fault on a stored run, in seconds). The
 #          cross-checks take their second values from that run's folders; no stress check.
+#   -reuse  a run tag: the benches named in -reuse-bench (comma-separated) are not simulated here;
+#          their folders of run <tag> at this run's columns are copied into this run and judged
+#          with the rest, as if run here (e.g. the control logic changed, proven equivalent clock by
+#          clock, so the closed loop's d_cosim runs of an earlier commit still hold: only
+#          ctrl_supply runs again). A folder that is missing is an error. The run folder's reused.txt
+#          says which benches came from which run.
 #   After the table every row that spec/xcheck.txt names is compared with its second,
 #   independent measurement (tools/xcheck.tcl) at every column the run covers; a comparison
 #   outside its tolerance fails like a row outside its limit (fails.txt: row 'xc.<row>').
@@ -53,7 +59,7 @@ source [file join $here cells.tcl]
 package require md5
 set root $pv::root
 array set opt [list -form typ -bench "" -build [file join $root build] \
-    -spec [file join $root spec spec.txt] -set {} -def {} -plant {} -remeasure "" -tag "" -mc 0 -mccorner tt_mm -seed0 1 -extracted "" -skip "" -corners "" -ctrl cosim -patch {} -cells ext]
+    -spec [file join $root spec spec.txt] -set {} -def {} -plant {} -remeasure "" -tag "" -mc 0 -mccorner tt_mm -seed0 1 -extracted "" -skip "" -corners "" -ctrl cosim -patch {} -cells ext -reuse "" -reuse-bench ""]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set k [lindex $argv $i]
     set v [lindex $argv [incr i]]
@@ -279,8 +285,33 @@ foreach b $benches {
         lappend jobs [list "$b/$cn" $dir]
     }
 }
+# -reuse: the named benches' folders of an earlier run, copied in and judged as this run's
+set reused {}
+if {$opt(-reuse) ne ""} {
+    set rb [split $opt(-reuse-bench) ,]
+    if {![llength $rb]} { puts stderr "-reuse $opt(-reuse): name the benches with -reuse-bench"; exit 2 }
+    set jobs [lmap j $jobs {expr {[lindex [split [lindex $j 0] /] 0] in $rb ? [continue] : $j}}]
+    foreach b $rb {
+        foreach c $corners {
+            set cn [colname $c]
+            if {[dict exists $only $b] && $cn ni [dict get $only $b]} continue
+            set src [file join $opt(-build) runs $opt(-reuse) $b $cn]
+            if {![file exists [file join $src result.txt]]} { puts stderr "-reuse $opt(-reuse): no run $src"; exit 2 }
+            set dir [file join $bdir $b $cn]
+            file delete -force $dir; file mkdir [file dirname $dir]
+            file copy $src $dir
+            lappend reused [list "$b/$cn" $dir]
+        }
+    }
+    puts "reused: [llength $reused] runs of [join $rb ,] from run $opt(-reuse)"
+    set f [open [file join $bdir reused.txt] w]
+    foreach j $reused { puts $f "[lindex $j 0] [file join $opt(-build) runs $opt(-reuse) [lindex $j 0]]" }
+    close $f
+}
 puts "running [llength $jobs] ngspice jobs on [pv::ncpu] cores ..."
 set status [pv::run_jobs $jobs]
+foreach j $reused { dict set status [lindex $j 0] rc 0 }
+set jobs [concat $jobs $reused]
 set wall [expr {([clock milliseconds]-$t0)/1000.0}]
 
 # collect

@@ -38,6 +38,7 @@ the reference thesis and papers are indexed in `../shared/reference/INDEX.md`.
 | `tools/costs.txt` | each kind of job's expected seconds on one core: the order in which the slots serve waiting jobs |
 | `tools/slot.tcl` | runs one command in a machine-wide slot (the digital suite under the test runner) |
 | `tools/run.tcl` | runs the benches at a corner form and prints the table |
+| `tools/cells.tcl` | the kit's standard cells as built: extracted by Magic from copies of the kit's layouts, each held against the kit's netlist in netgen; the logic's wiring estimate |
 | `tools/unmet.tcl` | prints the unmet list with a count per kind |
 | `digital/` | Verilog control (serial select register, clock gating, regulation loop), Icarus tests, d_cosim benches, synthesis, the gate-level view `pv_ctrl_gl.spice` and its supply bench, static timing `digital/sta/` (see `digital/README.md`) |
 | `tests/` | test runner (`tests/run_tests.tcl`) and the cases the project writes itself (`tests/cases/`) |
@@ -168,12 +169,19 @@ The closed loop runs the control logic one of two ways (`tools/run.tcl -ctrl`, t
 token):
 
 - `cosim` (default, CI and the forms): `pv_ctrl` in d_cosim, zero delay and zero current. Its
-  current comes from `digital/bench/ctrl_supply.sp`, the synthesised logic as kit standard cells
+  current comes from `digital/bench/ctrl_supply.sp`, the synthesised logic
   (`digital/pv_ctrl_gl.spice`) on its own 1.8 V source, clocked by the pump's ring oscillator at
   the same corner through the generator's clock path (row `i_logic`: the logic's own current and
   what the clock path draws to drive its clock net); the harness adds it to the loop's `i_supply`
   at the same column and prints both parts, and `i_supply` is not measured where `ctrl_supply`
-  did not run.
+  did not run. The logic is simulated as it will be built: the kit's cells as Magic extracts
+  them from the kit's layouts (diffusion areas and parasitic capacitance), each net of the logic
+  with the wiring estimate `@pin_wire` a fan-in pin and the clock net with `@ck_wire`
+  (`tools/cells.tcl`: the layouts are copied into `build/cells/`, extracted there once for a set
+  of cells, and each extracted cell is held against the kit's netlist in netgen before any
+  bench uses it; nothing is written under `$PDK_ROOT`, which the test runs check). `tools/run.tcl
+  -cells kit` simulates the kit's schematic cell netlist without wiring instead: CI runs
+  `ctrl_supply` so at tt 27 C (run `kitcells`) as the lower bound of `i_logic`.
 - `gl`: the gate-level netlist itself in the loop on VDD1V8 (`hvgen/bench/ctrl_gl.inc`, no
   XSPICE device, so ngspice keeps its `trtol` of 7); `i_supply` is then the true sum of VDD3V3
   and VDD1V8. The logic's 1900 MOSFETs make this loop slow: about 120 s a simulated microsecond
@@ -211,13 +219,15 @@ tt 27 C). `ctrl_supply` therefore runs at `trtol` 2. The gate-level loop still r
 it takes about 12 minutes of a core a simulated microsecond on a loaded machine), so its refresh
 timing is not the logic's: with the clock buffer its logic stopped at the divider's release and
 the loop has no refresh cycle to compare (`tests/cases/gl_loop_tt27.txt` says so on its
-`@failed` line; unmet list, `gl.t_a` and the comparisons after it). At ff 125 C the check
-fails at every `trtol`: at the first clock edge the FSM's OFF flop falls and its INIT flop,
-whose D comes from the OFF flop through one gate, takes the new value, a hold race between the
-kit's schematic cells, which run about twice as fast as their Liberty (unmet list,
-`count.ff_125`; CI prints it as a listed miss). The sign-off form (`tools/run.tcl -bench
-ctrl_supply -def CSTOP=<stop>`, then `count.tcl -clocks 535`: two refreshes) is in the
-datasheet's section on the logic's clock. With the buffer removed (the planted patch) the logic
+`@failed` line; unmet list, `gl.t_a` and the comparisons after it). On the kit's schematic
+cell netlist the check failed at ff 125 C at every `trtol`: at the first clock edge the FSM's
+OFF flop fell and its INIT flop, whose D comes from the OFF flop through one gate, took the new
+value, a hold race between schematic cells, which run about twice as fast as their Liberty. On
+the cells as extracted from their layouts (diffusion areas, parasitic capacitance, the wiring
+estimate) the same bench counts like the RTL at ff 125 C as at tt 27 and ss -40 C (28 clocks,
+CI's short form). The sign-off form (`tools/run.tcl -bench ctrl_supply -def CSTOP=<stop>`,
+then `count.tcl -clocks 535`: two refreshes) on the schematic cells is in the datasheet's
+section on the logic's clock. With the buffer removed (the planted patch) the logic
 still counts like its RTL over 535 clocks at tt 27 C and `trtol` 2: the check does not catch
 that fault, the row `tr_clk` does.
 
