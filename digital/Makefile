@@ -11,7 +11,7 @@
 MAKEFLAGS += --no-print-directory
 export PDK_ROOT ?= /opt/pdk
 VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
-RTL     := serial_reg.v clk_gate.v reg_loop.v pv_ctrl.v
+RTL     := serial_reg.v clk_gate.v pv_icg.v reg_loop.v pv_ctrl.v
 
 .PHONY: test synth cosim glspice clean
 
@@ -50,9 +50,9 @@ build/cosim/serial_reg.so: serial_reg.v
 build/cosim_fault/serial_reg.so: serial_reg.v
 	$(call vlnggen,build/cosim_fault,-DPLANT_FAULT,serial_reg.v)
 build/pv_ctrl/pv_ctrl.so: $(RTL)
-	$(call vlnggen,build/pv_ctrl,--top-module pv_ctrl,pv_ctrl.v serial_reg.v clk_gate.v reg_loop.v)
+	$(call vlnggen,build/pv_ctrl,--top-module pv_ctrl,pv_ctrl.v serial_reg.v clk_gate.v pv_icg.v reg_loop.v)
 build/pv_ctrl_fault/pv_ctrl.so: $(RTL)
-	$(call vlnggen,build/pv_ctrl_fault,--top-module pv_ctrl -DPLANT_FAULT,pv_ctrl.v serial_reg.v clk_gate.v reg_loop.v)
+	$(call vlnggen,build/pv_ctrl_fault,--top-module pv_ctrl -DPLANT_FAULT,pv_ctrl.v serial_reg.v clk_gate.v pv_icg.v reg_loop.v)
 
 clean:
 	rm -rf build

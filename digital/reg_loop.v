@@ -35,6 +35,21 @@
 // phi pair already started in clk_gate still completes. In reset / en=0: run=0,
 // div_rst=1, ready=0 (safe: pump stopped, divider held).
 //
+// Clock gating (power: the logic is clocked by the ring all the time, and in REG, almost all
+// of it, only pcnt, run, sync and once ready change). Every register takes the same next
+// value as in the ungated loop (tests/reg_loop_ungated.v; tests/equiv.tcl proves the two
+// equal at every port and register, clock by clock); two groups are clocked through an
+// integrated clock gate (pv_icg, the kit's sky130_fd_sc_hd__dlclkp_1), only on the clock
+// edges at which their registers may change:
+//   A: state, cnt, div_rst        enable  !en | state != REG | pcnt == PMAX
+//   B: pcnt[K-1:2] (K > 2 only)   enable  !en | state != REG | pcnt[1:0] == 2'b11
+// sync, run, ready and pcnt[1:0] stay on clk. (ready, set once, could join A with the term
+// !cmp_s & !ready, but its D is two gates from the synchroniser's cmp_s, and behind the gate's
+// delay that is a short hold path: with ready in A, sta/run_sta.tcl at ff -40 C gave it
+// 0.064 ns of hold slack, and -0.037 ns with the gated clock net loaded by hand with its wiring
+// estimate (@pin_wire a pin: set_load 16.5 fF); on clk it keeps the synchroniser's margin.)
+// Reset is asynchronous to every register as before.
+//
 // `define PLANT_FAULT (test only): run follows cmp_s in every enabled state,
 // i.e. the pump runs while the divider is in reset. Tests must catch it.
 module reg_loop #(
@@ -60,65 +75,99 @@ module reg_loop #(
     localparam [CW-1:0] C_INIT = N_INIT - 1, C_REF = N_REF - 1, C_BLANK = N_BLANK - 1;
     /* verilator lint_on WIDTHTRUNC */
 
+    localparam PL = (K > 2) ? 2 : K;            // pcnt bits on the ungated clock
+
     reg [1:0]    sync;                        // 2-flop synchroniser
     wire         cmp_s = sync[1];
     reg [2:0]    state;
     reg [CW-1:0] cnt;
-    reg [K-1:0]  pcnt;
+    /* verilator lint_off MULTIDRIVEN */
+    reg [K-1:0]  pcnt;                        // [PL-1:0] on clk, the rest on group B's clock
+    /* verilator lint_on MULTIDRIVEN */
 
-    always @(posedge clk or negedge rst_n)
-        if (!rst_n) sync <= 2'b00;
-        else        sync <= {sync[0], cmp};
-
-    always @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            state <= S_OFF; cnt <= {CW{1'b0}}; pcnt <= {K{1'b0}};
-            run <= 1'b0; div_rst <= 1'b1; ready <= 1'b0;
-        end else if (!en) begin
-            state <= S_OFF; cnt <= {CW{1'b0}}; pcnt <= {K{1'b0}};
-            run <= 1'b0; div_rst <= 1'b1; ready <= 1'b0;
+    // ---- next state of every register (the ungated loop's sequence)
+    reg [2:0]    state_d;
+    reg [CW-1:0] cnt_d;
+    reg [K-1:0]  pcnt_d;
+    reg          run_d, div_rst_d, ready_d;
+    always @* begin
+        state_d = state; cnt_d = cnt; pcnt_d = pcnt;
+        run_d = run; div_rst_d = div_rst; ready_d = ready;
+        if (!en) begin
+            state_d = S_OFF; cnt_d = {CW{1'b0}}; pcnt_d = {K{1'b0}};
+            run_d = 1'b0; div_rst_d = 1'b1; ready_d = 1'b0;
         end else begin
 `ifdef PLANT_FAULT
-            run <= cmp_s;
+            run_d = cmp_s;
 `else
-            run <= 1'b0;
+            run_d = 1'b0;
 `endif
             case (state)
             S_OFF: begin
-                state <= S_INIT; cnt <= C_INIT; div_rst <= 1'b1;
+                state_d = S_INIT; cnt_d = C_INIT; div_rst_d = 1'b1;
             end
             S_INIT, S_REF: begin
-                div_rst <= 1'b1;
+                div_rst_d = 1'b1;
                 if (cnt == 0) begin
-                    state <= S_BLANK; cnt <= C_BLANK; div_rst <= 1'b0;
+                    state_d = S_BLANK; cnt_d = C_BLANK; div_rst_d = 1'b0;
                 end else
-                    cnt <= cnt - 1'b1;
+                    cnt_d = cnt - 1'b1;
             end
             S_BLANK: begin
-                div_rst <= 1'b0;
+                div_rst_d = 1'b0;
                 if (cnt == 0) begin
-                    state <= S_REG; pcnt <= {K{1'b0}};
-                    run <= cmp_s;
-                    if (!cmp_s) ready <= 1'b1;
+                    state_d = S_REG; pcnt_d = {K{1'b0}};
+                    run_d = cmp_s;
+                    if (!cmp_s) ready_d = 1'b1;
                 end else
-                    cnt <= cnt - 1'b1;
+                    cnt_d = cnt - 1'b1;
             end
             S_REG: begin
                 if (pcnt == PMAX) begin
-                    state <= S_PRE;           // run=0, divider not yet reset
+                    state_d = S_PRE;          // run=0, divider not yet reset
                 end else begin
-                    pcnt <= pcnt + 1'b1;
-                    run <= cmp_s;
-                    if (!cmp_s) ready <= 1'b1;
+                    pcnt_d = pcnt + 1'b1;
+                    run_d = cmp_s;
+                    if (!cmp_s) ready_d = 1'b1;
                 end
             end
             S_PRE: begin
-                state <= S_REF; cnt <= C_REF; div_rst <= 1'b1;
+                state_d = S_REF; cnt_d = C_REF; div_rst_d = 1'b1;
             end
             default: begin
-                state <= S_OFF; div_rst <= 1'b1;
+                state_d = S_OFF; div_rst_d = 1'b1;
             end
             endcase
         end
     end
+
+    // ---- the gated clocks: an enable may be 1 where nothing changes, never 0 where something does
+    wire in_reg = (state == S_REG);
+    wire gate_a = !en || !in_reg || (pcnt == PMAX);
+    wire clk_a;
+    pv_icg u_icg_a (.CLK(clk), .GATE(gate_a), .GCLK(clk_a));
+
+    // ---- registers
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            sync <= 2'b00; run <= 1'b0; ready <= 1'b0; pcnt[PL-1:0] <= {PL{1'b0}};
+        end else begin
+            sync <= {sync[0], cmp}; run <= run_d; ready <= ready_d; pcnt[PL-1:0] <= pcnt_d[PL-1:0];
+        end
+
+    always @(posedge clk_a or negedge rst_n)
+        if (!rst_n) begin
+            state <= S_OFF; cnt <= {CW{1'b0}}; div_rst <= 1'b1;
+        end else begin
+            state <= state_d; cnt <= cnt_d; div_rst <= div_rst_d;
+        end
+
+    generate if (K > PL) begin : g_b
+        wire gate_b = !en || !in_reg || (&pcnt[PL-1:0]);
+        wire clk_b;
+        pv_icg u_icg_b (.CLK(clk), .GATE(gate_b), .GCLK(clk_b));
+        always @(posedge clk_b or negedge rst_n)
+            if (!rst_n) pcnt[K-1:PL] <= {(K-PL){1'b0}};
+            else        pcnt[K-1:PL] <= pcnt_d[K-1:PL];
+    end endgenerate
 endmodule

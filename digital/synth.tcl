@@ -4,6 +4,9 @@
 # flattened top pv_ctrl. Writes gate-level netlists build/<mod>_gl.v and
 # build/<mod>_gl_fault.v (built with -DPLANT_FAULT, for the fault check of the
 # gate-level tests), and the report reports/synth.txt (cells + area).
+# The clock gate pv_icg (pv_icg.v, a behavioural latch and AND for simulation) is kept as a
+# black box and each instance retyped to the kit's integrated clock gate
+# sky130_fd_sc_hd__dlclkp_1 (same pin names CLK GATE GCLK), referenced, not copied.
 yosys -import
 set lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 file mkdir build reports
@@ -16,8 +19,8 @@ close $fh
 set mods {
     serial_reg {serial_reg.v}
     clk_gate   {clk_gate.v}
-    reg_loop   {reg_loop.v}
-    pv_ctrl    {serial_reg.v clk_gate.v reg_loop.v pv_ctrl.v}
+    reg_loop   {pv_icg.v reg_loop.v}
+    pv_ctrl    {serial_reg.v clk_gate.v pv_icg.v reg_loop.v pv_ctrl.v}
 }
 set summary {}
 foreach {top srcs} $mods {
@@ -26,12 +29,14 @@ foreach {top srcs} $mods {
         foreach s $srcs {
             if {$variant eq "fault"} { read_verilog -DPLANT_FAULT $s } else { read_verilog $s }
         }
+        if {"pv_icg.v" in $srcs} { blackbox pv_icg }
         synth -top $top -flatten
         dfflibmap -liberty $lib -dont_use sky130_fd_sc_hd__lpflow_*
         abc -liberty $lib -dont_use sky130_fd_sc_hd__lpflow_*
         opt_clean -purge
         hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
         setundef -zero
+        if {"pv_icg.v" in $srcs} { chtype -map pv_icg sky130_fd_sc_hd__dlclkp_1 }
         # short instance names (_<n>_) instead of abc's source-line names
         yosys rename -enumerate
         if {$variant eq "fault"} {

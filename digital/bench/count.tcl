@@ -78,7 +78,7 @@ proc cnt::rtl {events dir} {
     set f [open $ef w]
     foreach e $events { puts $f [join $e " "] }
     close $f
-    set srcs [lmap s {serial_reg.v clk_gate.v reg_loop.v pv_ctrl.v} {file join $digital $s}]
+    set srcs [lmap s {serial_reg.v clk_gate.v pv_icg.v reg_loop.v pv_ctrl.v} {file join $digital $s}]
     if {[catch {exec iverilog -g2005 -o $exe [file join $here count_tb.v] {*}$srcs 2>@1} msg]} {
         error "Icarus could not compile the RTL: $msg"
     }

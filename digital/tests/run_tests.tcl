@@ -48,8 +48,8 @@ proc expect {tb label srcs defs want} {
 file mkdir build
 set rtl(serial_reg) {serial_reg.v}
 set rtl(clk_gate)   {clk_gate.v}
-set rtl(reg_loop)   {reg_loop.v}
-set rtl(pv_ctrl)    {serial_reg.v clk_gate.v reg_loop.v pv_ctrl.v}
+set rtl(reg_loop)   {pv_icg.v reg_loop.v}
+set rtl(pv_ctrl)    {serial_reg.v clk_gate.v pv_icg.v reg_loop.v pv_ctrl.v}
 set mods {serial_reg clk_gate reg_loop pv_ctrl}
 
 # ---- 1. RTL unit tests and their planted faults ----
