@@ -66,6 +66,34 @@ foreach {tag p} {
     expect reg_loop "rtl reg_loop $tag fault" $rtl(reg_loop) [concat $p -DPLANT_FAULT] FAIL
 }
 
+# ---- 1b. the clock-gated reg_loop against its ungated reference (formal, tests/equiv.tcl) ----
+# sby (abc pdr, multiclock): from reset, at every clock phase, every output and the registers
+# sync, state, cnt, pcnt of reg_loop.v (gated) equal those of tests/reg_loop_ungated.v, in every
+# reachable state (a proof, no bound), at the default parameters and the unit tests' two corner
+# sets. Planted (on a copy of reg_loop.v): a gate enable that misses a change must give FAIL with
+# a trace from reset (an ERROR or an unfinished proof is not a catch).
+source tests/equiv.tcl
+foreach {tag p} {
+    default {N_INIT 8 K 8 N_REF 2 N_BLANK 2}
+    small   {N_INIT 1 K 2 N_REF 1 N_BLANK 1}
+    odd     {N_INIT 2 K 1 N_REF 3 N_BLANK 1}
+} {
+    set r [eqv::run build/equiv/$tag -params $p]
+    verdict [expr {[dict get $r status] eq "PASS"}] "equiv reg_loop gated = ungated reference, $tag ($p): ports and registers equal at every clock, proved for every reachable state" \
+        "[dict get $r status]: [dict get $r detail]"
+}
+foreach {tag old new what} {
+    plant_a "wire gate_a = !en || !in_reg || (pcnt == PMAX);" "wire gate_a = !en || !in_reg;"
+        "group A's enable without pcnt == PMAX (the step into PRE)"
+    plant_b "wire gate_b = !en || !in_reg || (&pcnt\[PL-1:0\]);" "wire gate_b = !en || !in_reg || (&pcnt\[PL:0\]);"
+        "group B's enable waiting for pcnt\[2\] too"
+} {
+    set r [eqv::run build/equiv/$tag -edit [list $old $new]]
+    set ok [expr {[dict get $r status] eq "FAIL" && [dict get $r step] ne ""}]
+    verdict $ok "equiv planted: $what fails[expr {$ok ? " (trace from reset, step [dict get $r step], clock [expr {[dict get $r step]/2}])" : ""}]" \
+        "[dict get $r status]: [dict get $r detail]"
+}
+
 # ---- 2. gate-level (Yosys netlists, sky130_fd_sc_hd functional models) ----
 set gldefs {-DFUNCTIONAL -DUNIT_DELAY=#1 -DGATE_LEVEL}
 set cells [list $cellv/primitives.v $cellv/sky130_fd_sc_hd.v]
