@@ -143,8 +143,8 @@ proc cells::wire {in out cpin} {
         set pins [dict get $kp $cell]
         if {[llength $pins] != [llength $nets]} { error "$in: $cell has [llength $pins] pins, the line has [llength $nets] nets: $l" }
         foreach p $pins n $nets {
-            # fan-in pins: every pin but the outputs and the supplies
-            if {$p in {VPWR VGND VPB VNB X Y Q Q_N}} continue
+            # fan-in pins: every pin but the outputs (GCLK: the clock gate's) and the supplies
+            if {$p in {VPWR VGND VPB VNB X Y Q Q_N GCLK}} continue
             dict incr fan $n
         }
     }
