@@ -5,7 +5,8 @@
 # (the corner's clock.sdc from digital/sta/clock.sp: latency and transition of clk, transition of
 # cmp; read after the SDC).
 # Writes OUT/sta.rpt (checks and the worst paths), OUT/result.txt (setup_slack, hold_slack,
-# period, crit_path_delay: seconds) and OUT/path.txt (the clk domain's longest flop-to-flop
+# period, crit_path_delay, and gating_setup_slack, gating_hold_slack: the clock gates' GATE
+# checks, which the first two include; seconds) and OUT/path.txt (the clk domain's longest flop-to-flop
 # path, for the ngspice cross-check, digital/sta/xcheck.tcl). Any failure prints
 # "sta.tcl: ERROR ..." and leaves no result.txt (run_sta.tcl turns that into exit 1).
 proc fail {msg} { puts "sta.tcl: ERROR $msg"; exit 1 }
@@ -39,12 +40,6 @@ puts $rpt "pv_ctrl static timing\nLiberty $LIB\nnetlist $NET\nSDC     $SDC\nperi
 puts $rpt "---- check_setup\n[expr {$v eq "" ? "(no warnings)" : $v}]"
 if {[string match *Warning* $v]} { close $rpt; fail "check_setup: constraints incomplete:\n$v" }
 
-# no pin beyond its Liberty max_transition (the inputs' transitions of the SDC and clock.sdc
-# propagated; the ideal clock's transition at the clock pins is held by run_sta.tcl)
-set v [capture {report_check_types -max_slew -violators}]
-if {[string match *VIOLATED* $v]} { close $rpt; fail "max_transition violated:\n$v" }
-puts $rpt "---- report_check_types -max_slew -violators\n[expr {[string trim $v] eq "" ? "(none)" : $v}]"
-
 # the clock and cmp figures as OpenSTA applies them (inuse.txt, seconds): the source latency of
 # each edge (report_clock_latency), the clock's transition at the clock pins of a path launched
 # by each edge (report_checks), the transition at the pin that cmp drives
@@ -64,11 +59,39 @@ foreach e {rise fall} { lappend inuse cmp_tr_$e [expr {[get_property $l slew_max
 set f [open $OUT/inuse.txt w]
 foreach {k v} $inuse { puts $f "$k $v" }
 close $f
+# the clock gates' CLK pins, from which the clock is propagated (pv_ctrl.sdc), see the clock's
+# transition at the clock net's pins: the port clk gets the same figures, edge by edge
+set_input_transition -rise [expr {[dict get $inuse ck_tr_rise]*1e9}] [get_ports clk]
+set_input_transition -fall [expr {[dict get $inuse ck_tr_fall]*1e9}] [get_ports clk]
+
+# no pin beyond its Liberty max_transition (the inputs' transitions of the SDC and clock.sdc
+# propagated, and the gated clocks from the clock gates' CLK pins; the ideal clock's transition
+# at the clock net's pins is held by run_sta.tcl)
+set v [capture {report_check_types -max_slew -violators}]
+if {[string match *VIOLATED* $v]} { close $rpt; fail "max_transition violated:\n$v" }
+puts $rpt "---- report_check_types -max_slew -violators\n[expr {[string trim $v] eq "" ? "(none)" : $v}]"
 
 set setup [sta::worst_slack_cmd max]
 set hold  [sta::worst_slack_cmd min]
 puts $rpt "---- worst slacks (ns)"
 puts $rpt [capture {report_worst_slack -max; report_worst_slack -min; report_tns}]
+# the clock gates' own checks (GATE against the rise of CLK, setup and hold; part of the worst
+# slacks above, and reported apart): the worst over the gates
+set ::gpins [get_pins -of_objects [get_cells -filter "ref_name == sky130_fd_sc_hd__dlclkp_1" *] -filter "lib_pin_name == GATE"]
+if {![llength $::gpins]} { close $rpt; fail "no clock gate (sky130_fd_sc_hd__dlclkp_1) in the netlist" }
+set gating {}
+foreach {mm key} {max gating_setup_slack min gating_hold_slack} {
+    set w ""
+    foreach pe [find_timing_paths -path_delay $mm -to $::gpins -group_path_count 100 -endpoint_path_count 1] {
+        if {$w eq "" || [$pe slack] < $w} { set w [$pe slack] }
+    }
+    if {$w eq ""} { close $rpt; fail "no $mm check at the clock gates' GATE pins" }
+    lappend gating $key $w
+}
+puts $rpt "---- the clock gates' checks: GATE against CLK (worst path of each gate)"
+foreach mm {max min} {
+    puts $rpt [capture "report_checks -path_delay $mm -to \$::gpins -endpoint_path_count 1 -group_path_count 10 -format full_clock_expanded -fields {slew cap} -digits 3"]
+}
 foreach {d n} {max 3 min 3} {
     puts $rpt "---- report_checks -path_delay $d (the $n worst paths of each group)"
     puts $rpt [capture "report_checks -path_delay $d -group_path_count $n -format full_clock_expanded \
@@ -95,14 +118,24 @@ puts $rpt "---- the critical (setup) path"
 puts $rpt [capture {report_checks -path_delay max -from $::from -to $::to -format full_clock_expanded -fields {slew cap} -digits 3}]
 
 # the clk domain's longest flop-to-flop path (largest D arrival after its launching edge at the
-# flop: the ring's edge plus the source latency)
+# flop: the ring's edge plus the source latency, and for a flop behind a clock gate the gate's
+# delay: the clock's arrival at the flop's clock pin)
+# launching edge: the clock's arrival at each flop's clock pin (CLK rising, CLK_N falling), taken
+# before the paths are searched (a property query may rebuild the search and free PathEnds)
+set ckarr [dict create]
+foreach reg [all_registers -clock clk] {
+    set ckn [get_pins -of_objects $reg -filter "lib_pin_name == CLK_N"]
+    set ckp [get_pins -of_objects $reg -filter "lib_pin_name == CLK"]
+    set t0 [expr {[llength $ckn] ? [get_property $ckn arrival_max_fall] : [get_property $ckp arrival_max_rise]}]
+    if {![string is double -strict $t0]} { close $rpt; fail "no clock arrival at the clock pin of [get_full_name $reg]" }
+    dict set ckarr [get_full_name $reg] [expr {$t0*1e-9}]
+}
 set best ""; set bd -1
 foreach pe [find_timing_paths -path_delay max -from [all_registers -clock clk] \
                 -to [all_registers -data_pins] -group_path_count 1000 -endpoint_path_count 1] {
     set pts [get_property $pe points]
     set q [[lindex $pts 0] pin]
-    # launching edge: the clock pin's edge time of the start flop (CLK rising, CLK_N falling)
-    set t0 [expr {[get_property $q lib_pin_name] eq "Q" && [llength [get_pins -of_objects [get_cells -of_objects $q] -filter "lib_pin_name == CLK_N"]] ? [get_property [get_clocks clk] period]/2.0e9 + [dict get $inuse ck_lat_fall] : [dict get $inuse ck_lat_rise]}]
+    set t0 [dict get $ckarr [get_full_name [get_cells -of_objects $q]]]
     set d [expr {[$pe data_arrival_time] - $t0}]
     if {$d > $bd} { set bd $d; set best $pe; set bt0 $t0 }
 }
@@ -140,5 +173,6 @@ puts $r "setup_slack $setup"
 puts $r "hold_slack $hold"
 puts $r "period [expr {[get_property [get_clocks clk] period]*1e-9}]"
 puts $r "crit_path_delay $crit"
+foreach {k v} $gating { puts $r "$k $v" }
 close $r
-puts "sta.tcl: setup_slack $setup hold_slack $hold crit_path_delay $crit"
+puts "sta.tcl: setup_slack $setup hold_slack $hold crit_path_delay $crit [join $gating]"
