@@ -20,7 +20,7 @@ module pv_icg (
 );
     reg l;
     /* verilator lint_off LATCH */
-    always @(CLK or GATE)
+    always @*
         if (!CLK) l = GATE;
     /* verilator lint_on LATCH */
     assign GCLK = CLK & l;

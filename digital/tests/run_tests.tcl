@@ -85,8 +85,10 @@ foreach {tag p} {
 foreach {tag old new what} {
     plant_a "wire gate_a = !en || !in_reg || (pcnt == PMAX);" "wire gate_a = !en || !in_reg;"
         "group A's enable without pcnt == PMAX (the step into PRE)"
-    plant_b "wire gate_b = !en || !in_reg || (&pcnt\[PL-1:0\]);" "wire gate_b = !en || !in_reg || (&pcnt\[PL:0\]);"
+    plant_b "(&pcnt\[PL-1:0\])" "(&pcnt\[PL:0\])"
         "group B's enable waiting for pcnt\[2\] too"
+    plant_r "(&pcnt\[PL-1:0\]) || (!cmp_s && !ready_r);" "(&pcnt\[PL-1:0\]);"
+        "group B's enable without !cmp_s & !ready (the setting of ready)"
 } {
     set r [eqv::run build/equiv/$tag -edit [list $old $new]]
     set ok [expr {[dict get $r status] eq "FAIL" && [dict get $r step] ne ""}]

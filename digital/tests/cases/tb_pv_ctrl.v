@@ -2,14 +2,17 @@
 // Serial load + read of the selects, then the closed loop with a random
 // (fixed seed) comparator: no phi pulse while div_rst=1, phi pulses in pairs,
 // both phases low when stopped, pumping only when the loop requested it,
-// selects/trims stable while the loop runs. Final line: PASS/FAIL pv_ctrl
+// selects/trims stable while the loop runs, the divider refreshed every
+// 2^K + 1 + N_REF + N_BLANK = 261 clocks (the default parameters) while enabled
+// (the refresh counter's every bit). Final line: PASS/FAIL pv_ctrl
 `timescale 1ns/1ps
 module tb_pv_ctrl;
     reg clk = 0, rst_n = 0, en = 0, cmp = 0, sclk = 0, sdi = 0, strobe = 0;
     wire phi1, phi2, run, div_rst, ready, sdo;
     wire [3:0] sel;
     wire [1:0] reg_trim, osc_trim;
-    integer seed, errors, checks, i, b, p1, p2, nrun_cyc;
+    integer seed, errors, checks, i, b, p1, p2, nrun_cyc, nrefr;
+    real t_refr;
 
     pv_ctrl dut (.clk(clk), .rst_n(rst_n), .en(en), .cmp(cmp), .sclk(sclk), .sdi(sdi),
                  .strobe(strobe), .phi1(phi1), .phi2(phi2), .run(run), .div_rst(div_rst),
@@ -37,6 +40,12 @@ module tb_pv_ctrl;
     always @(posedge clk) run_hist <= {run_hist[1:0], run};
     always @(posedge phi1) #0.5 if (run_hist == 3'b000 && run == 1'b0) err("phi1 without request");
     always @(word) if ($time > 0 && !strobe && rst_n) err("select word changed without strobe");
+    // refresh: while en stays high, div_rst rises every 261 clocks (2610 ns)
+    always @(posedge div_rst) if (en && rst_n) begin
+        checks = checks + 1;
+        if (nrefr > 0 && ($realtime - t_refr < 2609.5 || $realtime - t_refr > 2610.5)) err("refresh period");
+        nrefr = nrefr + 1; t_refr = $realtime;
+    end
 
     task send(input [7:0] w);
     begin
@@ -48,7 +57,7 @@ module tb_pv_ctrl;
     endtask
 
     initial begin
-        seed = 32'h5eed_0004; errors = 0; checks = 0; p1 = 0; p2 = 0; run_hist = 0;
+        seed = 32'h5eed_0004; errors = 0; checks = 0; p1 = 0; p2 = 0; run_hist = 0; nrefr = 0; t_refr = 0.0;
         #12.3;
         checks = checks + 1;
         if (phi1 | phi2 | run | ready | (word != 0) | !div_rst) err("reset state");
@@ -66,6 +75,7 @@ module tb_pv_ctrl;
             if (($random(seed) & 7) == 0) cmp = ~cmp;
         end
         checks = checks + 1; if (!ready) err("never became ready");
+        checks = checks + 1; if (nrefr < 5) err("fewer than 5 refreshes in 1548 clocks");
         // rail above target: pump must stop with both phases low
         cmp = 0; repeat (6) @(posedge clk); #1;
         checks = checks + 1; if (run) err("still requesting");
