@@ -41,16 +41,16 @@
 // equal at every port and register, clock by clock); two groups are clocked through an
 // integrated clock gate (pv_icg, the kit's sky130_fd_sc_hd__dlclkp_1), only on the clock
 // edges at which their registers may change:
-//   A: state, cnt, div_rst              enable  !en | state != REG | pcnt == PMAX
-//   B: pcnt[K-1:2], ready (K > 2 only)  enable  !en | state != REG | pcnt[1:0] == 2'b11
-//                                               | (!cmp_s & !ready)
-// sync, run and pcnt[1:0] stay on clk (and ready too for K <= 2, where there is no group B).
-// ready's D is two gates from the synchroniser's cmp_s, a short hold path behind a gate's delay;
-// it sits behind B's gate, whose net has 7 flops (A's 10): at ff -40 C (sta/run_sta.tcl) that
-// path has 0.109 ns of hold slack (it had 0.064 ns behind A's gate, in a variant with ready in
-// A), and 0.044 ns with the gated nets loaded by hand with their wiring estimate (@pin_wire a
-// pin; -0.037 ns behind A's). On clk, ready costs about 1 uA at ff -40 C (ctrl_supply: 20.5 uA
-// with ready on clk). Reset is asynchronous to every register as before.
+//   A: state, cnt, div_rst        enable  !en | state != REG | pcnt == PMAX
+//   B: pcnt[K-1:2] (K > 2 only)   enable  !en | state != REG | pcnt[1:0] == 2'b11
+// sync, run, ready and pcnt[1:0] stay on clk. ready, set once after enable, could join a group
+// with the enable term !cmp_s & !ready, but its D is two gates from the synchroniser's cmp_s, a
+// short hold path behind a gate's delay. Tried (sta/run_sta.tcl at ff -40 C; ctrl_supply,
+// tclsh tools/run.tcl -corners tt_27,ff_-40,ss_-40 -bench ctrl_supply): in A, 0.064 ns of hold
+// slack (-0.037 ns with the gated net loaded by hand with its wiring estimate, @pin_wire a pin);
+// in B (0a64563), 0.109 ns (0.044 ns), and i_logic 14.70 / 20.36 / 17.86 uA at tt 27 / ff -40 /
+// ss -40 C against 14.82 / 20.52 / 17.99 uA with ready on clk (e8303b1): 0.8 % for a third of
+// the hold margin, so ready stays on clk. Reset is asynchronous to every register as before.
 //
 // `define PLANT_FAULT (test only): run follows cmp_s in every enabled state,
 // i.e. the pump runs while the divider is in reset. Tests must catch it.
@@ -66,7 +66,7 @@ module reg_loop #(
     input  wire cmp,
     output reg  run,
     output reg  div_rst,
-    output wire ready
+    output reg  ready
 );
     localparam S_OFF = 3'd0, S_INIT = 3'd1, S_BLANK = 3'd2, S_REG = 3'd3, S_REF = 3'd4, S_PRE = 3'd5;
     localparam CMAX = (N_INIT > N_REF) ? ((N_INIT > N_BLANK) ? N_INIT : N_BLANK)
@@ -79,11 +79,6 @@ module reg_loop #(
 
     localparam PL = (K > 2) ? 2 : K;            // pcnt bits on the ungated clock
 
-    // ready's register: the port is a wire from it, so that Verilator, which lists a port that
-    // feeds a clock gate's enable among the clocks (inputs.h/outputs.h, the d_cosim order), keeps
-    // the declared order of the outputs
-    reg          ready_r;
-    assign       ready = ready_r;
     reg [1:0]    sync;                        // 2-flop synchroniser
     wire         cmp_s = sync[1];
     reg [2:0]    state;
@@ -99,7 +94,7 @@ module reg_loop #(
     reg          run_d, div_rst_d, ready_d;
     always @* begin
         state_d = state; cnt_d = cnt; pcnt_d = pcnt;
-        run_d = run; div_rst_d = div_rst; ready_d = ready_r;
+        run_d = run; div_rst_d = div_rst; ready_d = ready;
         if (!en) begin
             state_d = S_OFF; cnt_d = {CW{1'b0}}; pcnt_d = {K{1'b0}};
             run_d = 1'b0; div_rst_d = 1'b1; ready_d = 1'b0;
@@ -157,9 +152,9 @@ module reg_loop #(
     // ---- registers
     always @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            sync <= 2'b00; run <= 1'b0; pcnt[PL-1:0] <= {PL{1'b0}};
+            sync <= 2'b00; run <= 1'b0; ready <= 1'b0; pcnt[PL-1:0] <= {PL{1'b0}};
         end else begin
-            sync <= {sync[0], cmp}; run <= run_d; pcnt[PL-1:0] <= pcnt_d[PL-1:0];
+            sync <= {sync[0], cmp}; run <= run_d; ready <= ready_d; pcnt[PL-1:0] <= pcnt_d[PL-1:0];
         end
 
     always @(posedge clk_a or negedge rst_n)
@@ -170,18 +165,11 @@ module reg_loop #(
         end
 
     generate if (K > PL) begin : g_b
-        wire gate_b = !en || !in_reg || (&pcnt[PL-1:0]) || (!cmp_s && !ready_r);
+        wire gate_b = !en || !in_reg || (&pcnt[PL-1:0]);
         wire clk_b;
         pv_icg u_icg_b (.CLK(clk), .GATE(gate_b), .GCLK(clk_b));
         always @(posedge clk_b or negedge rst_n)
-            if (!rst_n) begin
-                pcnt[K-1:PL] <= {(K-PL){1'b0}}; ready_r <= 1'b0;
-            end else begin
-                pcnt[K-1:PL] <= pcnt_d[K-1:PL]; ready_r <= ready_d;
-            end
-    end else begin : g_nob
-        always @(posedge clk or negedge rst_n)
-            if (!rst_n) ready_r <= 1'b0;
-            else        ready_r <= ready_d;
+            if (!rst_n) pcnt[K-1:PL] <= {(K-PL){1'b0}};
+            else        pcnt[K-1:PL] <= pcnt_d[K-1:PL];
     end endgenerate
 endmodule

@@ -87,8 +87,6 @@ foreach {tag old new what} {
         "group A's enable without pcnt == PMAX (the step into PRE)"
     plant_b "(&pcnt\[PL-1:0\])" "(&pcnt\[PL:0\])"
         "group B's enable waiting for pcnt\[2\] too"
-    plant_r "(&pcnt\[PL-1:0\]) || (!cmp_s && !ready_r);" "(&pcnt\[PL-1:0\]);"
-        "group B's enable without !cmp_s & !ready (the setting of ready)"
 } {
     set r [eqv::run build/equiv/$tag -edit [list $old $new]]
     set ok [expr {[dict get $r status] eq "FAIL" && [dict get $r step] ne ""}]
