@@ -331,21 +331,37 @@ say "    (the output inverters' crowbar while the comparator's output crosses sl
 say "  clock level shifter to 1.8 V (VDD1V8)                  %5.1f uA" [expr {$ILSDN*1e6}]
 say "the generator without its control logic: %.1f uA; the previous (N+1)*I + duty*overhead gave 26.9 uA" [expr {$IDD*1e6}]
 # the control logic (the synthesised pv_ctrl, sky130_fd_sc_hd on VDD1V8; the row i_logic, and
-# part of i_supply). Its flops are clocked by the ring all the time: reg_loop 2 + 3 + 3 + 8 + 3,
-# clk_gate 2 = 21 dfrtp; the Liberty (tt 1.8 V) gives 16 + 25 fJ of internal energy a clock
-# cycle and 1.8 fF of clock pin. The logic between the flops switches with the counter: left out.
-# The clock reaches the flops through the generator's buffer (pv_ckout: the kit's clkbuf_4),
-# which also charges the clock net's wiring (spec @ck_wire) and has its own internal energy: the
-# Liberty (tt 1.8 V) gives rise + fall internal energy of about 45 fJ a cycle into 0.05-0.16 pF
-# with a 0.12 ns input.
-set NFF 21
+# part of i_supply). Its clock runs all the time; reg_loop gates two groups of its flops
+# (digital/reg_loop.v): on the clock every cycle are the synchroniser 2, pcnt[1:0] 2, run and
+# ready, and clk_gate's 2 = 8 flops, and the two clock gates (sky130_fd_sc_hd__dlclkp_1); group A
+# (state 3, cnt 3, div_rst: 7 flops) is clocked in the 1 + N_REF + N_BLANK clocks of each
+# refresh period (2^K + 1 + N_REF + N_BLANK clocks) that are not REG, and at pcnt == PMAX; group
+# B (pcnt[7:2], 6 flops) in those not in REG and at every 4th clock of REG. A flop: the Liberty (tt 1.8 V)
+# gives 16 + 25 fJ of internal energy a clock cycle and 1.8 fF of clock pin; a gate: 6 + 20 fJ
+# at its CLK and 4.2 fF of pin every cycle, and about 20 fJ more at its GCLK in a cycle it lets
+# through (GCLK's internal energy into about 20 fF). The logic between the flops switches with
+# the counter: left out. The clock reaches the flops through the generator's buffer (pv_ckout:
+# the kit's clkbuf_4), which also charges the clock net's wiring (spec @ck_wire) and has its own
+# internal energy: the Liberty (tt 1.8 V) gives rise + fall internal energy of about 45 fJ a
+# cycle into 0.05-0.16 pF with a 0.12 ns input.
+set NFF 8
 set EFF [expr {(16.2e-15 + 24.8e-15) + 1.8e-15*$VDD18*$VDD18}]
+set NICG 2
+set EICG [expr {(6.0e-15 + 19.7e-15) + 4.15e-15*$VDD18*$VDD18}]
+set EGCLK 20e-15
+set KP [expr {2**8}]
+set PER [expr {$KP + 1 + 2 + 2}]
+set ACT_A [expr {(1 + 2 + 2 + 1)/double($PER)}]
+set ACT_B [expr {(1 + 2 + 2 + $KP/4)/double($PER)}]
+set EGATED [expr {$ACT_A*(7*$EFF + $EGCLK) + $ACT_B*(6*$EFF + $EGCLK)}]
 set CKW [dict get $pv::conditions ck_wire]
 set ECKB [expr {45e-15 + $CKW*$VDD18*$VDD18}]
-set ILOGIC [expr {($NFF*$EFF + $ECKB)*$F/$VDD18}]
+set ILOGIC [expr {($NFF*$EFF + $NICG*$EICG + $EGATED + $ECKB)*$F/$VDD18}]
 say "  the control logic: %d flops clocked at f, %.0f fJ each a cycle (sky130_fd_sc_hd__dfrtp_1," $NFF [expr {$EFF*1e15}]
-say "  Liberty at tt 1.8 V), and its clock buffer with the net's wiring (%.0f fF), %.0f fJ a cycle:" [expr {$CKW*1e15}] [expr {$ECKB*1e15}]
-say "  %.1f uA from VDD1V8" [expr {$ILOGIC*1e6}]
+say "  Liberty at tt 1.8 V), %d clock gates, %.0f fJ each (dlclkp_1), the gated groups (7 flops %.1f %%" $NICG [expr {$EICG*1e15}] [expr {100*$ACT_A}]
+say "  and 6 flops %.1f %% of the clocks) %.0f fJ, and its clock buffer with the net's wiring (%.0f fF)," [expr {100*$ACT_B}] [expr {$EGATED*1e15}] [expr {$CKW*1e15}]
+say "  %.0f fJ a cycle: %.1f uA from VDD1V8 (without the gating, 21 flops: %.1f uA)" [expr {$ECKB*1e15}] [expr {$ILOGIC*1e6}] \
+    [expr {(21*$EFF + $ECKB)*$F/$VDD18*1e6}]
 say "supply current while regulating, the logic included: %.1f uA (brief <= 100 uA)" [expr {($IDD+$ILOGIC)*1e6}]
 dict set PRED i_supply [expr {$IDD + $ILOGIC}]
 dict set PRED i_logic $ILOGIC

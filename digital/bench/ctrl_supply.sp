@@ -6,7 +6,7 @@
 * by tools/cells.tcl); with -cells kit, the kit's schematic cells and no wiring (the lower bound
 * of the logic's current). Clocked as in the generator: the pump's ring oscillator (pv_ring on
 * VDD3V3, this corner's frequency) through the generator's clock path pv_ckout (pv_ls_dn, then
-* the kit's clkbuf_4) into the logic's clock net, loaded by its 26 clock pins and the wiring estimate @ck_wire ({CKWIRE});
+* the kit's clkbuf_4) into the logic's clock net, loaded by its 12 clock pins (26 before the clock gating of reg_loop.v) and the wiring estimate @ck_wire ({CKWIRE});
 * its phase and divider-reset outputs load the generator's level shifters (pv_ls_up) as in
 * peakvolt_hvgen.
 * i_logic: what the logic adds to the generator's supplies: VLOG, plus the clock path's extra

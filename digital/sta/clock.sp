@@ -8,7 +8,7 @@
 * cell library.
 *  1. The clock: a 3.3 V clock (the ring's, 0.5 ns edges) through the generator's clock path
 *     pv_ckout (pv_ls_dn and the kit's clkbuf_4, hvgen/hvgen.spice) into the logic's clock net:
-*     the gate-level logic's own 26 clock pins (held in reset, so that only the clock moves)
+*     the gate-level logic's own 12 clock pins (held in reset, so that only the clock moves)
 *     and CKW. Latency: the ring clock's 50 % to the pins' 50 %, each edge (set_clock_latency
 *     -source); of it, the buffer's own delay (its input's 50 % to the pins'). Transition: 20-80 %
 *     of VDL at the pins, each edge (set_clock_transition; the Liberty's slew thresholds).

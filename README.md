@@ -190,7 +190,8 @@ token):
 
 The logic's clock. The ring's 3.3 V clock reaches the logic through `pv_ckout` in
 `hvgen/hvgen.spice`: `pv_ls_dn` (two thick-oxide inverters on VDD1V8), then the kit's
-`sky130_fd_sc_hd__clkbuf_4`, into the logic's 26 clock pins and the wiring estimate `@ck_wire`;
+`sky130_fd_sc_hd__clkbuf_4`, into the logic's 12 clock pins (26 before the clock gating of
+`digital/reg_loop.v`) and the wiring estimate `@ck_wire`;
 the comparator's decision likewise through `pv_cmpout` (`pv_ls_dn`, then the kit's `buf_2`).
 `pv_ls_dn` alone gave the clock net edges beyond the 1.5 ns for which the cells are
 characterised (their Liberty's `max_transition`). The row `tr_clk` (`ctrl_supply`) holds the

@@ -89,6 +89,28 @@ Timing assumptions:
 - `clk` must keep running while `en=1`, and for at least one edge after `en` falls. Otherwise use `rst_n`.
 - Refresh while the rail is high resets the tap to its reference level. The analog divider/reference design must make that level correct at the regulated rail. That choice is analog, not something this logic decides.
 
+Clock gating (the logic's supply current: the ring clocks it all the time, and in REG, almost all of it, only `pcnt`, `run`, the synchroniser and once `ready` change). Every register takes the same next value as in the ungated loop; two groups are clocked through an integrated clock gate (`pv_icg`, the kit's `sky130_fd_sc_hd__dlclkp_1` in the netlists) only on the edges at which they may change:
+
+| group | registers | gate enable |
+|---|---|---|
+| A | `state`, `cnt`, `div_rst` | `!en \| state != REG \| pcnt == PMAX` |
+| B (only for K > 2) | `pcnt[K-1:2]` | `!en \| state != REG \| pcnt[1:0] == 2'b11` |
+| on `clk` | `sync`, `run`, `ready`, `pcnt[1:0]` | - |
+
+An enable that is 1 where nothing changes is harmless; one that is 0 where a register changes is a bug. `tests/equiv.tcl` proves the gated loop equal to the ungated one (`tests/reg_loop_ungated.v`, the loop as it was before the gating) at every port and register, every clock (see Tests). `ready` stays on `clk`: its D is two gates from the synchroniser's `cmp_s`, a short hold path behind a gate's delay, and behind B's gate it saved 0.8 % of `i_logic` while the worst hold slack at ff −40 °C fell from 0.130 to 0.109 ns (`reg_loop.v`'s header gives the figures). The clock net `clk` has 12 pins (26 before): the 8 flops on it (`sync`, `pcnt[1:0]`, `run`, `ready`, and `clk_gate`'s two), the two phase gates of `clk_gate` and the two gates' `CLK`.
+
+`ctrl_supply` (`tclsh tools/run.tcl -corners tt_27,ff_-40,ss_-40 -bench ctrl_supply`, the kit's cells extracted from their layouts, `@ck_wire` 50 fF as before), before the gating (7b3f605) and with it (1da9ac3):
+
+| column | `i_logic` before | `i_logic` gated | `tr_clk` before | `tr_clk` gated |
+|---|---|---|---|---|
+| tt_27 | 23.64 uA | 14.82 uA | 0.304 ns | 0.230 ns |
+| ff_-40 | 32.70 uA | 20.52 uA (over the 20 uA limit) | 0.304 ns | 0.230 ns |
+| ss_-40 | 28.45 uA | 17.99 uA | 0.375 ns | 0.288 ns |
+
+### `pv_icg.v`: integrated clock gate
+
+Ports `CLK`, `GATE`, `GCLK`, named and ordered as the kit's `sky130_fd_sc_hd__dlclkp_1`: a latch transparent while `CLK` is low holds `GATE`, and `GCLK = CLK & latch`, so `GCLK` has only whole high phases of `CLK`. Icarus and Verilator simulate this model; `synth.tcl` keeps it a black box and retypes each instance to `sky130_fd_sc_hd__dlclkp_1` (referenced, not copied), whose Liberty marks it a clock-gating integrated cell, so OpenSTA times `GATE` against `CLK` (`sta/`).
+
 ### `pv_ctrl.v`: top
 
 Inputs: `clk, rst_n, sclk, strobe, en, cmp, sdi` (7).
@@ -98,7 +120,7 @@ It has the same parameters as `reg_loop`. `run` is brought out for observation.
 ## Using `pv_ctrl` in an ngspice bench (d_cosim)
 
 Build: `make -C digital cosim` produces `digital/build/pv_ctrl/pv_ctrl.so`. `bench/cosim_pv_ctrl.sp` is a working example of the instance below. Under the hood it copies the `.v` files into the build folder, removes any stale `inputs.h`/`*_obj_dir`, and runs
-`ngspice -b /usr/local/share/ngspice/scripts/vlnggen -- --build-jobs 2 --top-module pv_ctrl pv_ctrl.v serial_reg.v clk_gate.v reg_loop.v`.
+`ngspice -b /usr/local/share/ngspice/scripts/vlnggen -- --build-jobs 2 --top-module pv_ctrl pv_ctrl.v serial_reg.v clk_gate.v pv_icg.v reg_loop.v`.
 Add `-DPLANT_FAULT` for the faulty variants, and `-GK=4` etc. for other parameters.
 
 ```spice
@@ -111,7 +133,7 @@ actl [dclk drst dsclk dstb den dcmp dsdi]
 adac [dphi1 dphi2 ddivrst] [phi1 phi2 div_rst] dacb
 ```
 
-- Port order: `d_cosim` takes the port order that Verilator writes into its generated header. Verilator lists inputs used as clocks or async resets first. All modules here therefore declare their edge-sensitive inputs first, so declaration order equals `d_cosim` order. `make test` checks this against the generated `inputs.h`/`outputs.h`. If you add ports, keep that rule.
+- Port order: `d_cosim` takes the port order that Verilator writes into its generated header. Verilator lists inputs used as clocks or async resets first, and with them any port that feeds a clock gate's enable (`en`, already fifth; an output that did, as `ready` in a variant with `ready` behind group B's gate, moved to the front of the outputs). All modules here therefore declare their edge-sensitive inputs first, so declaration order equals `d_cosim` order. `make test` checks this against the generated `inputs.h`/`outputs.h`. If you add ports, keep that rule.
 - Verilator is two-state and starts every register at 0. An async reset acts only on a real falling edge. Start `rst_n` high and pulse it low, as `bench/cosim_serial.sp` does, or the reset values are never exercised.
 - Keep `adc_bridge` thresholds at mid-supply (0.9 V). Drive transistor-level `sky130_fd_sc_hd` cells from `dac_bridge` outputs at 1.8 V.
 - In the run folder, put a copy of `$PDK_ROOT/sky130A/libs.tech/combined/spinit` as `.spiceinit`, and `.lib …/sky130.lib.spice tt` and `.include …/sky130_fd_sc_hd.spice` by absolute path. `tests/run_tests.tcl` writes these into `pdk.inc` at run time.
@@ -138,7 +160,8 @@ run the RTL's own Icarus test on it; one flop's D grounded in the view must fail
 - `bench/ctrl_supply.sp` (a harness bench: `tclsh tools/run.tcl -bench ctrl_supply`): the
   view on its own 1.8 V source, clocked by the pump's ring oscillator at the corner's frequency
   through the generator's clock path `pv_ckout` (`pv_ls_dn` and the kit's `clkbuf_4`) into its
-  26 clock pins and the wiring estimate `@ck_wire`, its outputs loading the generator's level
+  12 clock pins and the wiring estimate `@ck_wire` (the spec's estimate for the 26 pins before the
+  clock gating: high now), its outputs loading the generator's level
   shifters, the comparator's decision a 50 % pattern; ngspice's `trtol` 2 (at 7 and 4 the
   kit's flops flip between clock edges). Rows `i_logic` (with the clock path's current for
   driving the clock net; `tools/run.tcl` adds it to the closed loop's `i_supply` at the same
@@ -158,11 +181,12 @@ run the RTL's own Icarus test on it; one flop's D grounded in the view must fail
 
 ## Tests (`make -C digital test`)
 
-Testbenches are in `tests/cases/`. Each one is self-checking and uses directed plus `$random` stimulus with a fixed seed. Each prints `PASS <module>` or `FAIL <module>` last. `tests/run_tests.tcl` (Tcl) runs the 55 checks below:
+Testbenches are in `tests/cases/`. Each one is self-checking and uses directed plus `$random` stimulus with a fixed seed. Each prints `PASS <module>` or `FAIL <module>` last. `tests/run_tests.tcl` (Tcl) runs the 61 checks below (the last: nothing under `$PDK_ROOT` changed by the suite):
 
 | group | checks |
 |---|---|
-| RTL | serial_reg, clk_gate, reg_loop (defaults + two corner parameter sets), pv_ctrl; each with its `-DPLANT_FAULT` build, which must FAIL (12) |
+| RTL | serial_reg, clk_gate, reg_loop (defaults + two corner parameter sets), pv_ctrl (with the refresh every 261 clocks, which also catches a lost counter bit in the gate-level view); each with its `-DPLANT_FAULT` build, which must FAIL (12) |
+| equivalence | `tests/equiv.tcl` (SymbiYosys, `abc pdr`, `multiclock on`): a Yosys miter of the gated `reg_loop` and the ungated reference `tests/reg_loop_ungated.v` with the same inputs, every output and the registers `sync`, `state`, `cnt`, `pcnt` asserted equal at every step from reset (the gates' latches and the asynchronous reset simulated as written, one step a clock phase), proved for every reachable state, at the defaults and the two corner parameter sets (3); planted on copies of `reg_loop.v`: group A's enable without `pcnt == PMAX` and group B's waiting for `pcnt[2]` too must FAIL with a trace from reset (2). By hand: `tclsh digital/tests/equiv.tcl -top pv_ctrl`, the two tops at all their outputs (80 s) |
 | gate level | the 4 Yosys netlists with `primitives.v` + `sky130_fd_sc_hd.v` (`-DFUNCTIONAL -DUNIT_DELAY=#1`), nominal and fault netlists (8) |
 | cosim | port order of serial_reg.so and pv_ctrl.so (2); `bench/cosim_serial.sp` nominal (1) and on the fault build, must FAIL (1); `bench/cosim_pv_ctrl.sp` smoke of the whole top (div_rst release, first phi1, ready, stop) nominal (1) and on the fault build, must FAIL (1); the smoke bench with EN held low must FAIL (1) |
 | gate-level view | `pv_ctrl_gl.spice` up to date with the synthesis (1); read back into Verilog it passes `tb_pv_ctrl` (1); one flop's D grounded in it must FAIL (1) |

@@ -8,6 +8,7 @@ tclsh digital/sta/run_sta.tcl -corner ss_n40C_1v60 -out digital/build/sta/ss_n40
 - `pv_ctrl.sdc` holds the constraints, each with its reason. `clk` runs at 25 ns (1/max(`f_clk`)) with a 50 % waveform. Setup uncertainty is 1.25 ns: duty cycle plus jitter, because half-period paths exist. The serial interface has its own clocks (`sclk` is assumed to be at most 10 MHz). `cmp` drives only the first flop of its synchroniser (`sta.tcl` checks this). `cmp` and `rst_n` are asynchronous, so they are timed for setup/recovery with an input delay of 0, and hold/removal are false paths.
 - `sta.tcl` is the OpenSTA script. `run_sta.tcl` is its tclsh wrapper. Outputs are `sta.rpt`, `result.txt` (in seconds) and `path.txt`.
 - `clock.sp` is run by `run_sta.tcl` at each corner (ngspice, the corner's process and temperature, VDD1V8 at the Liberty's voltage, VDD3V3 3.3 V at tt, −10 % at ss and +10 % at ff). It drives the logic's clock net through the generator's clock path `pv_ckout` (`pv_ls_dn` and the kit's `clkbuf_4`) and its `cmp` pin through `pv_cmpout` (`pv_ls_dn` and the kit's `buf_2`), loaded by the gate-level logic itself and the wiring estimate `@ck_wire`. Its figures become the corner's `clock.sdc`, read after `pv_ctrl.sdc`: the clock's source latency (ring to clock pins) and transition at the pins, each edge, and the transition at the `cmp` pin. Nothing of them is typed in the SDC. The result is kept in `digital/build/sta/clock_<corner>/` while the md5 of its inputs is unchanged.
+- The clock gates (`reg_loop.v`: two `sky130_fd_sc_hd__dlclkp_1`, the Liberty's clock-gating integrated cell): the clock is ideal up to the clock net's 12 pins (latency and transition from `clock.sp`) and propagated from each gate's `CLK` pin on (`pv_ctrl.sdc`, `set_propagated_clock`), so the flops behind a gate get their clock the gate's Liberty delay later (group A's gate, 10 flops: 0.57 ns at ss −40 °C, 0.19 ns at ff −40 °C; group B's, 6 flops: 0.42-0.47 and 0.14 ns; `sta.rpt`), and the hold checks of the paths from the ungated flops into them see it. `sta.tcl` gives the port `clk` the clock's transition at the pins, edge by edge, for the gates' input slew. Each gate's `GATE` is timed against the rise of its `CLK` (setup and hold, as OpenSTA's clock-gating check end-points): part of the worst slacks, and written apart in `result.txt` as `gating_setup_slack` and `gating_hold_slack`. The gated nets carry no wiring here (nor does any net of the logic); by hand, with their wiring estimate as a load (`@pin_wire` a pin: `set_load` 15 fF and 9 fF), the worst hold slack at ff −40 °C read 0.110 ns (`pcnt[1]` on `clk` into group B's `pcnt[3]`).
 - `run_sta.tcl` stops with an error when a clock or `cmp` figure is missing, when a buffer's input or the clock at its pins is beyond the Liberty's `max_transition` (OpenSTA does not check an ideal clock's transition), and `sta.tcl` when any pin's transition is (`report_check_types -max_slew`). `sta.tcl` writes `inuse.txt`: the latencies and transitions as OpenSTA applied them, which the tests compare with the bench's figures.
 - `ls_delay.sp` measures the `pv_ls_up` delay: 0.80 ns at ss −40 °C and 1.05 ns at ss 125 °C, which gives an output delay of 1.2 ns.
 - `xcheck.tcl` and `xcheck_path.sp` are the independent ngspice check of the longest flop-to-flop path.
@@ -15,19 +16,21 @@ tclsh digital/sta/run_sta.tcl -corner ss_n40C_1v60 -out digital/build/sta/ss_n40
 
 ## Results (netlist of this synthesis, 25 ns)
 
-`make -C digital test` (the digital suite), this commit's netlist and clock path:
+`make -C digital test` (the digital suite), this commit's netlist (the clock-gated `reg_loop`) and clock path:
 
-| corner | setup slack | hold slack | clock at the pins: latency rise / fall, transition rise / fall | cmp transition rise / fall |
-|---|---|---|---|---|
-| ss_n40C_1v60 | 8.29 ns | 0.66 ns | 0.757 / 1.022 ns, 0.410 / 0.192 ns | 0.501 / 0.156 ns |
-| ss_100C_1v60 | 8.48 ns | 0.63 ns | 0.679 / 0.967 ns, 0.322 / 0.246 ns | 0.380 / 0.183 ns |
-| ff_n40C_1v95 | 9.10 ns | 0.13 ns | 0.311 / 0.536 ns, 0.219 / 0.111 ns | 0.249 / 0.094 ns |
+| corner | setup slack | hold slack | gates' GATE: setup / hold slack | clock at the pins: latency rise / fall, transition rise / fall | cmp transition rise / fall |
+|---|---|---|---|---|---|
+| ss_n40C_1v60 | 8.30 ns | 0.64 ns | 20.07 / 1.04 ns | 0.711 / 1.001 ns, 0.335 / 0.168 ns | 0.501 / 0.156 ns |
+| ss_100C_1v60 | 8.49 ns | 0.62 ns | 20.19 / 1.01 ns | 0.643 / 0.940 ns, 0.261 / 0.207 ns | 0.380 / 0.183 ns |
+| ff_n40C_1v95 | 9.11 ns | 0.13 ns | 21.15 / 0.26 ns | 0.284 / 0.524 ns, 0.176 / 0.092 ns | 0.249 / 0.094 ns |
+
+Before the clock gating (commit 7b3f605, 26 clock pins, `tclsh digital/sta/run_sta.tcl` at each corner): setup 8.29 / 8.48 / 9.10 ns and hold 0.66 / 0.63 / 0.13 ns in the same order, clock transition at the pins 0.410 / 0.192 ns (rise / fall) at ss −40 °C. The worst hold path at ff −40 °C is the synchroniser's (`sync[0]` to `sync[1]`, 0.130 ns, both on `clk`), as before the gating; the worst ones into a gated flop, `pcnt[1]` on `clk` into group B's `pcnt[3]` and `pcnt[2]`, have 0.165 ns (by hand, the same script's reports).
 
 The slack figures include the 1.05/0.95 derates and 1.25 ns of setup uncertainty. The minimum period lies between P − 2·slack and P − slack, depending on whether the worst path is a half-period or a full-period path. The tests check both ends with a planted period (section 5 of `tests/run_tests.tcl`). Before the clock buffer the SDC carried 1.7 / 1.0 ns of clock transition, typed from an ss −40 °C figure of `pv_ls_dn` alone.
 
 ## Cross-check (ngspice)
 
-At ss −40 °C the longest flop-to-flop path is `cnt[0]` → or4b → and3 → a2111o → mux2i → D. In the digital suite of this commit STA gives 4.25 ns without derate (from the clock at the launching flop, its 0.41 ns transition from `clock.sp`), and the simulation 3.44 ns (−19 %) with the kit's cells extracted from their layouts by magic at run time. An earlier run with the kit's schematic netlist `sky130_fd_sc_hd.spice` gave 2.48 ns against an STA figure of 4.73 ns (−47 %). That netlist has no diffusion areas and no wiring capacitance, so it runs about 1.9 times faster than the Liberty. Every stage is about 2 times faster, and clock-to-Q alone is 0.84 vs 1.48 ns. A check on that netlist could therefore not catch a factor of 2, so the test uses the extracted cells with a ±35 % tolerance.
+At ss −40 °C the longest flop-to-flop path is `cnt[0]` → or4b → and3 → a311oi → o21ba → D (`cnt[0]` behind group A's clock gate: measured from the clock at its clock pin, the gate's delay left out). In the digital suite of this commit STA gives 4.03 ns without derate (its clock's 0.335 ns transition from `clock.sp`), and the simulation 3.25 ns (−20 %) with the kit's cells extracted from their layouts by magic at run time. (Before the clock gating: `cnt[0]` → or4b → and3 → a2111o → mux2i → D, 4.25 ns and 3.44 ns, −19 %.) An earlier run with the kit's schematic netlist `sky130_fd_sc_hd.spice` gave 2.48 ns against an STA figure of 4.73 ns (−47 %). That netlist has no diffusion areas and no wiring capacitance, so it runs about 1.9 times faster than the Liberty. Every stage is about 2 times faster, and clock-to-Q alone is 0.84 vs 1.48 ns. A check on that netlist could therefore not catch a factor of 2, so the test uses the extracted cells with a ±35 % tolerance.
 
 ## What 125 °C leaves
 
@@ -51,13 +54,13 @@ Two analog parts do get slower at 125 °C:
 - The level shifter (`pv_ls_up`), already covered: the 1.2 ns output delay is its 125 °C figure.
 - The ring clock, which only slows down.
 
-The smallest setup slack, 8.2 ns (a third of the period), would still cover a path twice as slow. The 0.16 ns hold slack at ff −40 °C does not depend on 125 °C.
+The smallest setup slack, 8.3 ns (a third of the period), would still cover a path twice as slow. The 0.13 ns hold slack at ff −40 °C does not depend on 125 °C.
 
 ## Assumptions
 
 - `sclk` is at most 10 MHz, and `strobe` rises at least half an `sclk` period after the last `sclk` edge.
 - `en` comes from a clk-domain flop (2 ns input delay), as `reg_loop.v` requires.
 - `rst_n` is released with `en` low.
-- The clock is one net from the buffer with no skew modelled; its wiring is the estimate `@ck_wire` until the logic is placed and extracted.
+- The clock is one net from the buffer with no skew modelled; its wiring is the estimate `@ck_wire` until the logic is placed and extracted. The two gated clock nets have each one gate as their source, modelled by its Liberty delay without wiring.
 - `rst_n`, `en` and `sdi` arrive with at most 1.0 ns transitions (the host's drivers).
 - Outputs load 10 fF.
