@@ -78,9 +78,9 @@ XI2 o1 OUT VDD18 VSS pv_inv wn=1 wp=2 l=0.5
 .ends pv_ls_dn
 
 * The logic's clock: the ring's 3.3 V clock through pv_ls_dn, then the kit's clock buffer
-* sky130_fd_sc_hd__clkbuf_4 on VDD18 into the control logic's clock net (26 clock pins, about
-* 47 fF, and its wiring, spec/spec.txt @ck_wire). pv_ls_dn's thick-oxide inverters alone drive
-* that net with rising edges (20-80 %) beyond the 1.5 ns for which the cells are characterised
+* sky130_fd_sc_hd__clkbuf_4 on VDD18 into the control logic's clock net (12 clock pins, 26.6 fF
+* in the tt Liberty, since reg_loop's clock gating: 26 and 46.9 fF before; its wiring @ck_wire).
+* pv_ls_dn alone drives that net with rising edges (20-80 %) beyond the 1.5 ns the cells are characterised for
 * (the Liberty's max_transition). The edge at the clock pins is the row tr_clk
 * (digital/bench/ctrl_supply.sp; at the static timing's corners digital/sta/clock.sp).
 .subckt pv_ckout IN OUT VDD18 VSS
