@@ -49,8 +49,10 @@
 // tclsh tools/run.tcl -corners tt_27,ff_-40,ss_-40 -bench ctrl_supply): in A, 0.064 ns of hold
 // slack (-0.037 ns with the gated net loaded by hand with its wiring estimate, @pin_wire a pin);
 // in B (0a64563), 0.109 ns (0.044 ns), and i_logic 14.70 / 20.36 / 17.86 uA at tt 27 / ff -40 /
-// ss -40 C against 14.82 / 20.52 / 17.99 uA with ready on clk (e8303b1): 0.8 % for a third of
-// the hold margin, so ready stays on clk. Reset is asynchronous to every register as before.
+// ss -40 C against 14.82 / 20.52 / 17.99 uA with ready on clk (203c83a, 1da9ac3): 0.8 % of
+// i_logic for the worst hold slack at ff -40 C falling from 0.130 to 0.109 ns (from 0.110 to
+// 0.044 ns with the wiring estimate), so ready stays on clk. Reset is asynchronous to every
+// register as before.
 //
 // `define PLANT_FAULT (test only): run follows cmp_s in every enabled state,
 // i.e. the pump runs while the divider is in reset. Tests must catch it.

@@ -10,7 +10,7 @@
 # (spec/spec.txt row f_clk; the ring runs at 19-36 MHz). run_sta.tcl -period overrides it
 # (planted fault). 50 % waveform at the ring.
 create_clock -name clk -period 25.0 -waveform {0 12.5} [get_ports clk]
-# One net from the buffer to the 11 clock pins, so no skew is modelled. Its transition at the
+# One net from the buffer to the 12 clock pins, so no skew is modelled. Its transition at the
 # pins (each edge) and its latency from the ring (pv_ckout's delay, each edge, as source
 # latency: the difference of the two is the path's duty-cycle distortion) are the corner's
 # ngspice figures, in clock.sdc, not here.
@@ -26,7 +26,7 @@ set_clock_uncertainty -hold 0.1 [get_clocks clk]
 # clock.sdc), and propagated from each gate's CLK pin on, so that the flops behind a gate get
 # their clock the gate's own delay later (Liberty, at the transition of the clock at its CLK
 # pin: sta.tcl sets clk's input transition to the clock's, edge by edge). The hold checks of
-# the paths from the ungated flops (synchroniser, pcnt[1:0], run) into the gated ones see that
+# the paths from the ungated flops (synchroniser, pcnt[1:0], run, ready) into the gated ones see that
 # delay, and the setup and hold checks of each gate's GATE pin against its CLK (the Liberty's
 # clock-gating integrated cell, latch_posedge) are timed as any other check.
 set_propagated_clock [get_pins -of_objects [get_cells -filter "ref_name == sky130_fd_sc_hd__dlclkp_1" *] -filter "lib_pin_name == CLK"]
