@@ -160,8 +160,8 @@ run the RTL's own Icarus test on it; one flop's D grounded in the view must fail
 - `bench/ctrl_supply.sp` (a harness bench: `tclsh tools/run.tcl -bench ctrl_supply`): the
   view on its own 1.8 V source, clocked by the pump's ring oscillator at the corner's frequency
   through the generator's clock path `pv_ckout` (`pv_ls_dn` and the kit's `clkbuf_4`) into its
-  12 clock pins and the wiring estimate `@ck_wire` (the spec's estimate for the 26 pins before the
-  clock gating: high now), its outputs loading the generator's level
+  12 clock pins and the wiring estimate `@ck_wire` (35 fF for the 12 pins; 50 fF for the 26 pins
+  before the clock gating), its outputs loading the generator's level
   shifters, the comparator's decision a 50 % pattern; ngspice's `trtol` 2 (at 7 and 4 the
   kit's flops flip between clock edges). Rows `i_logic` (with the clock path's current for
   driving the clock net; `tools/run.tcl` adds it to the closed loop's `i_supply` at the same
