@@ -874,9 +874,13 @@ if {!$quick} {
     bench_bg div_fault -bench div_droop -corners tt_125 -def DIVHOLD=0
     # planted fault: the generator's clock buffer removed (hvgen/faults/ckbuf_removed.patch, on a
     # copy of the repository), so that pv_ls_dn alone drives the logic's clock net: the row
-    # tr_clk must fail. Its 16 edges from 0.3 us end by 0.62 us at tt 27 C: the run stops at
-    # 0.7 us (the logic's current, from 0.6 us to 1.6 us, is then not measured: n/m).
-    bench_bg ckbuf_fault -bench ctrl_supply -corners tt_27 -patch [file join $root hvgen faults ckbuf_removed.patch] -def CSTOP=0.7u
+    # tr_clk must fail. At ss -40 C, the slow, cold corner, where the edges are slowest: with the
+    # gated logic's 12 clock pins and @ck_wire 35 fF, pv_ls_dn alone gives 1.64 ns there and
+    # 1.41 ns at tt 27 C, inside the limit (tools/run.tcl -bench ctrl_supply -corners <c> -patch
+    # hvgen/faults/ckbuf_removed.patch -def CSTOP=0.7u). Its 16 edges from 0.3 us end by 0.56 us
+    # there: the run stops at 0.7 us (the logic's current, from 0.6 us to 1.6 us, is then not
+    # measured: n/m).
+    bench_bg ckbuf_fault -bench ctrl_supply -corners ss_-40 -patch [file join $root hvgen faults ckbuf_removed.patch] -def CSTOP=0.7u
     # the logic's current on the kit's schematic cells without wiring (-cells kit) at tt 27 C:
     # the lower bound of the short form's i_logic there (the cells as built, with wiring)
     bench_bg kitcells -bench ctrl_supply -corners tt_27 -cells kit
@@ -1110,7 +1114,7 @@ if {!$quick} {
     check fault.div_leak_fails_hv_drift [expr {"hv_drift" in $caught}] "(rows outside their limit: $caught)"
     bench_wait fault.ckbuf_removed_caught fail ckbuf_fault
     set caught [caught_rows ckbuf_fault]
-    set r [pv::read_results [file join $root build runs ckbuf_fault ctrl_supply tt_27 result.txt]]
+    set r [pv::read_results [file join $root build runs ckbuf_fault ctrl_supply ss_-40 result.txt]]
     check "fault.ckbuf_removed_fails_tr_clk ([expr {[dict exists $r tr_clk] ? [format %.3g [dict get $r tr_clk]] : "none"}] s)" \
         [expr {"tr_clk" in $caught && [dict exists $r tr_clk]}] "(rows outside their limit: $caught)"
     bench_wait mc.short_fixed_seed_holds_table pass mc_tt_mm

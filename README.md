@@ -206,7 +206,10 @@ characterised (their Liberty's `max_transition`). The row `tr_clk` (`ctrl_supply
 edge at the clock pins against the least `max_transition` of those pins in the Liberty files of
 `@lib_corners`, read from the files (`tools/pv.tcl`, `pv::liberty_max_transition`); the planted
 patch `hvgen/faults/ckbuf_removed.patch` (applied to a copy by `tools/run.tcl -patch`) removes
-the buffer and must fail it in CI. The static timing takes the clock's latency and transition,
+the buffer and must fail it in CI, at ss -40 C: with the gated logic's 12 clock pins and
+`@ck_wire` 35 fF, `pv_ls_dn` alone gives 1.64 ns there, and 1.41 ns at tt 27 C, inside the
+limit (`tools/run.tcl -bench ctrl_supply -corners <column> -patch
+hvgen/faults/ckbuf_removed.patch -def CSTOP=0.7u` at 4efd257). The static timing takes the clock's latency and transition,
 and the `cmp` pin's transition, from ngspice at each of its corners (`digital/sta/clock.sp`).
 
 The counting check (`digital/bench/count.tcl`) replays a `ctrl_supply` run's own clock, reset,
