@@ -331,8 +331,10 @@ check runstatus.reuse_judges_the_copied_run [expr {$rc != 0 && [regexp {reused: 
     && [regexp -line {^va_good .* 1\s*$} $out] && [regexp {running 1 ngspice jobs} $out]
     && [file exists [file join $build runs runreuse run_good tt_27 result.txt]]}] "(exit $rc)\n$out"
 set rc [catch {exec tclsh [file join $root tools run.tcl] -spec [file join $cases spec_run.txt] \
-    -bench [file join $cases run_good.sp] -corners tt_27 -build $build -tag runreuse2 -reuse nosuchrun -reuse-bench run_good 2>@1} out]
-check runstatus.reuse_of_a_missing_run_refused [expr {$rc == 2 && [string match "*no run*" $out] && ![string match "*running*" $out]}] "(exit $rc)\n$out"
+    -bench [file join $cases run_good.sp] -corners tt_27 -build $build -tag runreuse2 -reuse nosuchrun -reuse-bench run_good 2>@1} out opts]
+set ec [expr {$rc ? [dict get $opts -errorcode] : {}}]
+check runstatus.reuse_of_a_missing_run_refused [expr {[lindex $ec 0] eq "CHILDSTATUS" && [lindex $ec 2] == 2
+    && [string match "*no run*" $out] && ![string match "*running*" $out]}] "(exit $ec)\n$out"
 
 # ---- not measured is a failure: run_nomeas.sp completes, but one of its meas lines finds
 # nothing; the table must show that row failing (n/m!), fails.txt must name it, the run must exit 1
