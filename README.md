@@ -221,8 +221,9 @@ at ngspice's default `trtol` 7, and at 4, the time steps are too coarse for the 
 they flip between clock edges; at 3, 2 and 1 the same netlist counts like its RTL (16 clocks at
 tt 27 C). `ctrl_supply` therefore runs at `trtol` 2. The gate-level loop still runs at 7 (at 2
 it takes about 12 minutes of a core a simulated microsecond on a loaded machine), so its refresh
-timing is not the logic's: with the clock buffer its logic stopped at the divider's release and
-the loop has no refresh cycle to compare (`tests/cases/gl_loop_tt27.txt` says so on its
+timing is not the logic's: with the clock-gated logic on the cells as extracted it never releases
+the divider (the ungated logic on the schematic cells stopped at the release), and the loop has
+no refresh cycle to compare (`tests/cases/gl_loop_tt27.txt` says so on its
 `@failed` line; unmet list, `gl.t_a` and the comparisons after it). On the kit's schematic
 cell netlist the check failed at ff 125 C at every `trtol`: at the first clock edge the FSM's
 OFF flop fell and its INIT flop, whose D comes from the OFF flop through one gate, took the new
