@@ -20,16 +20,8 @@ namespace eval stx {
     variable cells $pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
     variable lib $pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
 }
-# pin order of every cell: .subckt lines of the kit's cell netlist
-proc stx::pinorder {} {
-    variable cells; variable pins
-    if {[info exists pins]} return
-    set f [open $cells]
-    while {[gets $f l] >= 0} {
-        if {[regexp {^\.subckt\s+(\S+)\s+(.*)$} $l -> c p]} { set pins($c) $p }
-    }
-    close $f
-}
+# pin order of every cell: the kit's cell netlist's .subckt lines (tools/cells.tcl)
+proc stx::pins {cell} { dict get [cells::kitpins] $cell }
 # Liberty function of a cell's output pin, as a Tcl expression over $v(<pin>)
 proc stx::func {cell out} {
     variable lib; variable libtext
@@ -76,8 +68,6 @@ proc stx::read_path {file} {
 # measured transition), D changes at 7 ns, the measured (active) edge starts at 11 ns.
 # trise: the clock's 20-80 % transition (ns) STA used (pv_ctrl.sdc) -> a linear ramp of trise/0.6.
 proc stx::path_inc {pathfile trise} {
-    pinorder
-    variable pins
     lassign [read_path $pathfile] pts loads sides
     set net {}; set L {}
     set inst() ""
@@ -87,7 +77,7 @@ proc stx::path_inc {pathfile trise} {
     lassign $q qpin qcell qlp qedge
     set qinst [lindex [split $qpin /] 0]
     # launch flop: active edge rising (CLK) or falling (CLK_N)
-    set neg [string match *CLK_N* $pins($qcell)]
+    set neg [string match *CLK_N* [pins $qcell]]
     set r [expr {$trise/0.6}]
     set lo [expr {$neg ? "{vdd}" : 0}]; set hi [expr {$neg ? 0 : "{vdd}"}]
     lappend L "vck ck 0 pwl(0 $lo 1n $lo [expr {1+$r}]n $hi 6n $hi [expr {6+$r}]n $lo 11n $lo [expr {11+$r}]n $hi)"
@@ -136,9 +126,8 @@ proc stx::path_inc {pathfile trise} {
 # one cell instance by reference: named pins from conn, supplies, other inputs to ground,
 # outputs to private nodes
 proc stx::cellinst {name cell conn} {
-    variable pins
     set line "$name"
-    foreach p $pins($cell) {
+    foreach p [pins $cell] {
         if {[dict exists $conn $p]} { append line " [dict get $conn $p]" } elseif {$p in {VPWR VPB}} {
             append line " vdd"
         } elseif {$p in {VGND VNB}} { append line " 0" } elseif {$p in {RESET_B SET_B}} { append line " vdd"
