@@ -614,7 +614,7 @@ set fan [dict create]
 set h [open [file join $cases gl_clk.spice]]; set gt [read $h]; close $h
 foreach l [split $gt \n] {
     if {![regexp {^X\S*\s+(.*\S)\s+(sky130_fd_sc_hd__\S+)\s*$} $l -> nets cell]} continue
-    foreach p [dict get [cells::kitpins] $cell] n $nets { if {$p ni {VPWR VGND VPB VNB X Y Q Q_N}} { dict incr fan $n } }
+    foreach p [dict get [cells::kitpins] $cell] n $nets { if {$p ni {VPWR VGND VPB VNB X Y Q Q_N GCLK}} { dict incr fan $n } }
 }
 set wok 1; set nw 0
 dict for {n k} $fan {

@@ -256,9 +256,13 @@ proc source_dir {b cn} {
     if {$::opt(-remeasure) eq ""} { return "" }
     return [file join $::opt(-build) runs $::opt(-remeasure) $b $cn]
 }
+# -reuse: these benches are not simulated here (their folders are copied in below)
+set rb [split $opt(-reuse-bench) ,]
+if {$opt(-reuse) ne "" && ![llength $rb]} { puts stderr "-reuse $opt(-reuse): name the benches with -reuse-bench"; exit 2 }
 set jobs {}
 set t0 [clock milliseconds]
 foreach b $benches {
+    if {$opt(-reuse) ne "" && $b in $rb} continue
     foreach c $corners {
         lassign $c corner temp seed
         set cn [colname $c]
@@ -288,9 +292,6 @@ foreach b $benches {
 # -reuse: the named benches' folders of an earlier run, copied in and judged as this run's
 set reused {}
 if {$opt(-reuse) ne ""} {
-    set rb [split $opt(-reuse-bench) ,]
-    if {![llength $rb]} { puts stderr "-reuse $opt(-reuse): name the benches with -reuse-bench"; exit 2 }
-    set jobs [lmap j $jobs {expr {[lindex [split [lindex $j 0] /] 0] in $rb ? [continue] : $j}}]
     foreach b $rb {
         foreach c $corners {
             set cn [colname $c]
