@@ -135,6 +135,8 @@ tclsh tools/run.tcl -bench reg_trip -mc 40 -mccorner tt_mm     # Monte Carlo, se
 tclsh tools/run.tcl -bench reg_trip -mc 40 -mccorner mc_mm     # process and mismatch
 tclsh tools/run.tcl -form rc -bench pump_load -extracted pump/layout/build/pv_pump_core/pv_pump_core_rc.spice -tag short_rc
 tclsh tools/run.tcl -bench div_droop -corners tt_125 -def DIVHOLD=0   # a planted fault: -def sets a bench token
+tclsh tools/run.tcl -bench ctrl_supply -corners tt_27 -cells kit   # the logic on the kit's schematic cells, no wiring
+tclsh tools/run.tcl -form full -tag full -reuse full_gen -reuse-bench hvgen_reg,pump_load   # judge an earlier run's folders as this run's
 tclsh tools/datasheet.tcl                                      # docs/datasheet.md from build/runs/*
 ```
 
