@@ -301,21 +301,17 @@ clean clone, empty HOME, `CI=true bash .ci/run`), not a gate in the tests: a run
 depend on the machine and its load. While it is over 60 minutes it is on the unmet list
 (`ci <seconds>`).
 
-**Measured, over the limit:** `CI=true bash .ci/run` on a clean clone of f926d5c, empty HOME,
-`taskset -c 0,1`, with four to six other simulations on the machine's other six cores
-(2026-12-18): **315 passed, 1 failed, 8 listed misses in 75 min 14 s** (4514 s), 8635 CPU
-seconds, 1.91 of the 2 cores busy. The failure (the buffer-removed fault's `tr_clk` lost by a
-measurement start inside a clock edge) is fixed in d99e698, which changes only measurement
-lines. CI's time is on the unmet list (`ci.time`). Against the last state under the limit
-(d04b713: 282 passed in 59 min 13 s, 6917 CPU seconds, the machine otherwise idle) the CPU
-grew by 1718 s: the closed loop and the logic's bench (`short`) by 1143 s, 5110 against 3967 s
-(the generator's clock buffer and comparator buffer, the kit's `clkbuf_4` and `buf_2`, make the
-closed loop about 20 % slower: 30 us of it at tt 27 C, one run with and one without them side by
-side on a loaded machine, reached 21.8 us against 26.0 us in the same time; `ctrl_supply` runs
-at `trtol` 2, which its counting needs), the buffer-removed fault `ckbuf_fault` 298 s, the
-digital suite's clock bench (`digital/sta/clock.sp`, three corners) about 80 s; part of the
-rest is the other simulations' load on the machine. The earlier measurement: d04b713, 282
-passed, 0 failed in 59 min 13 s; before it, 71a52c7 ran 65 min 40 s.
+**Measured, within the limit:** `CI=true bash .ci/run` on a clean clone of f6e2f61, empty HOME,
+`taskset -c 0,1`, the machine's other six cores running the quick test suite for its first 5
+minutes and idle after (2026-12-18): **366 passed, 0 failed,
+7 listed misses in 39 min (2339 s)**, 4598 CPU seconds, 1.97 of the 2 cores busy. The same
+commit's tests on eight cores (d717c20, the same code): 721 s of the test runner, 4654 CPU s.
+Against the last measurement over the limit (f926d5c: 75 min 14 s, 8635 CPU seconds, with four
+to six other simulations on the other cores) the CPU fell by about 4000 s, most of it in the
+closed loop and the logic's bench (`short`: 2649 CPU s against 5110 s). Why was not isolated:
+the logic has 12 clock pins instead of 26, the ring and the comparator changed, and the earlier
+figure includes the other simulations' load. Earlier: d04b713, 282 passed in 59 min 13 s;
+71a52c7, 65 min 40 s.
 
 How the test runner spends the cores:
 
