@@ -117,7 +117,7 @@ proc step_sync {name what cmd} { step_start $name $what $cmd; step_wait $name }
 proc q {s} { return "'[string map {' '\\''} $s]'" }
 # the runs this test makes (tags): in them a stress violation is always a failure, so the list
 # may name the stress row only for a run outside them (e.g. the pump-powered driver bench)
-set ci_tags {short full_fast mc_tt_mm short_rc short_rc_fault div_fault ckbuf_fault kitcells}
+set ci_tags {short full_fast mc_tt_mm short_rc short_rc_fault div_fault ckbuf_fault kitcells lshift_pullup_fault}
 # Machine-wide job slots (tools/pv.tcl, pv::run_cmds, PV_SLOTDIR in every step's command):
 # every step's runs share them, the suites'
 # included (their ngspice runs, the layout flow's chains, the digital suite as one job), so the
@@ -133,8 +133,9 @@ proc bench_bg {tag args} {
     file delete -force [file join $::root build runs $tag]
     step_start $tag "tools/run.tcl -tag $tag $args" "tclsh [q [file join $::root tools run.tcl]] -tag $tag [join [lmap a $args {q $a}]]"
 }
-set rcnet [file join $root pump layout build pv_pump_core pv_pump_core_rc.spice]
-set rcf [file join $root pump layout build fault_core_half_c4 pv_pump_core_rc.spice]
+set rcnet [file join $root build layout pv_pump_core pv_pump_core_rc.spice]
+set rcf [file join $root build layout fault_core_half_c4 pv_pump_core_rc.spice]
+set lsrc [file join $root build layout pv_lshift pv_lshift_rc.spice]
 if {!$quick} {
     # (the closed loop's control logic is a d_cosim model: built first, as the digital suite
     # would, before the closed loop and the driver's benches start)
@@ -691,6 +692,11 @@ foreach p [glob -nocomplain [file join $root * faults *.patch]] {
     set h [open $p]; gets $h l1; close $h
     check "fault.patch_says_deliberate [file tail $p]" [string match "*deliberate test bug*" $l1] $l1
 }
+# (and the gate cases just inside a limit, tests/cases/*.patch, say that they are test cases)
+foreach p [glob -nocomplain [file join $root tests cases *.patch]] {
+    set h [open $p]; gets $h l1; close $h
+    check "fault.patch_says_test_case [file tail $p]" [string match "*deliberate test case*" $l1] $l1
+}
 set p [file join $root hvgen faults ckbuf_removed.patch]
 set h [open $p]; set pt [read $h]; close $h
 set h [open [file join $build garbled.patch] w]; puts -nonewline $h [string map {"-XCB ckd" "-XCB ckx"} $pt]; close $h
@@ -818,6 +824,90 @@ set t [pv::run_folder [file join $cases tokens.sp] [file join $build tokens] {TS
 check harness.token_offsets [string match "*pwl(0 0 52u 1 5.5e-05 2 5.15e-05 3 5.201e-05 4)*" $t] $t
 check harness.token_offset_on_a_word_refused [raises {pv::run_folder [file join $cases tokens.sp] [file join $build tokens] {TSTEP abc}}]
 
+# ---- the datasheet's worst value of a row (pv::worst): the one nearest its limit, on unequal
+# values in both orders: the least for a min-only row, the greatest for a max-only row, the one
+# nearer its nearer limit for a two-sided row; none of nothing
+set wbad {}
+foreach {id a b want} {flip_mrg 0.7 0.9 0.7  i_ls 1e-9 5e-9 5e-9  hv_reg 8.7 9.35 9.35  hv_reg 8.65 9.3 8.65} {
+    foreach vals [list [list $a $b] [list $b $a]] { if {[pv::worst [row $id] $vals] != $want} { lappend wbad "$id $vals -> [pv::worst [row $id] $vals]" } }
+}
+check harness.worst_value_nearest_the_limit_in_both_orders [expr {![llength $wbad] && [pv::worst [row flip_mrg] {}] eq ""}] $wbad
+
+# ---- the blocks' sign-off evidence (tools/blocks.tcl, spec/blocks.txt): the committed reports
+# are read and judged against the specification's limits now. Planted on copies of the level
+# shifter's reports (bk::reportdir): one value just past a limit at one column while the rest
+# pass fails the piece, naming that column, on each side of a two-sided check (flip_mrg's min,
+# i_ls's max) and just inside passes; a stress violation, a column missing, a value garbled, a
+# source changed since the run (md5), a report without its commit, each fails it; the Monte
+# Carlo fails when either of its two reports has one seed past (each term of its verdict).
+source [file join $root tools blocks.tcl]
+if {[catch {bk::read_table $bk::table $spec} btab]} {
+    check blocks.table_readable 0 $btab
+    set btab {}
+} else {
+    check "blocks.table_readable ([llength $btab] blocks)" [expr {[llength $btab] >= 5}]
+}
+set lsblk [expr {[catch {bk::get $btab lshift} x] ? "" : $x}]
+check blocks.table_rejects_a_bench_no_row_names [raises {bk::read_table [file join $cases blocks_bad_bench.txt] $spec}]
+check blocks.table_rejects_a_netlist_without_its_cell [raises {bk::read_table [file join $cases blocks_bad_cell.txt] $spec}]
+if {$lsblk ne ""} {
+    set lsrows [bk::rows $spec $lsblk]
+    set fullcols {}
+    foreach p [dict get $cond corners] { foreach t [dict get $cond temps] { lappend fullcols ${p}_$t } }
+    check "blocks.lshift_rows ([lmap r $lsrows {dict get $r id}])" [expr {[lsort [lmap r $lsrows {dict get $r id}]] eq {flip_mrg i_ls}}]
+    # a copy of a committed report with the lines changed by script (a line in, a line or nothing out)
+    proc planted_report {name form script} {
+        set d [file join $::build bk_$name]
+        file delete -force $d; file mkdir $d
+        set src [file join $::root driver reports pv_lshift_$form.txt]
+        set h [open $src]; set t [read $h]; close $h
+        set out {}
+        foreach l [split [string trimright $t \n] \n] { set r [apply [list l $script] $l]; if {$r ne "-"} { lappend out $r } }
+        set h [open [file join $d pv_lshift_$form.txt] w]; puts $h [join $out \n]; close $h
+        return $d
+    }
+    proc piece_of {dir form cols rows bench} {
+        set bk::reportdir $dir
+        set r [bk::report_piece $rows $::lsblk $form $cols $bench]
+        set bk::reportdir ""
+        return $r
+    }
+    set lsmin [dict get [row flip_mrg] min]; set lsmax [dict get [row i_ls] max]
+    lassign [piece_of "" full $fullcols $lsrows drv_lsflip] ok why
+    check "blocks.lshift_full_report_as_committed_holds ($why)" $ok
+    foreach {name script want col} [list \
+        fm_past  "expr {\[lrange \$l 0 2\] eq {ss_-40 drv_lsflip flip_margin} ? \"ss_-40 drv_lsflip flip_margin [expr {$lsmin - 1e-4}]\" : \$l}" 0 ss_-40 \
+        fm_in    "expr {\[lrange \$l 0 2\] eq {ss_-40 drv_lsflip flip_margin} ? \"ss_-40 drv_lsflip flip_margin [expr {$lsmin + 1e-4}]\" : \$l}" 1 - \
+        ils_past "expr {\[lrange \$l 0 2\] eq {tt_125 drv_lsflip i_ls} ? \"tt_125 drv_lsflip i_ls [expr {$lsmax * 1.001}]\" : \$l}" 0 tt_125 \
+        ils_in   "expr {\[lrange \$l 0 2\] eq {tt_125 drv_lsflip i_ls} ? \"tt_125 drv_lsflip i_ls [expr {$lsmax * 0.999}]\" : \$l}" 1 - \
+        stress   "expr {\[lrange \$l 0 2\] eq {fs_27 drv_lsflip stress_violations} ? {fs_27 drv_lsflip stress_violations 1} : \$l}" 0 fs_27 \
+        nocol    "expr {\[lindex \$l 0\] eq {sf_-40} ? {-} : \$l}" 0 sf_-40 \
+        garbled  "expr {\[lrange \$l 0 2\] eq {tt_27 drv_lsflip flip_margin} ? {tt_27 drv_lsflip flip_margin nan} : \$l}" 0 - \
+        stale    "expr {\[lindex \$l 1\] eq {driver/driver.spice} ? \"@md5 driver/driver.spice [string repeat 0 32]\" : \$l}" 0 - \
+        nocommit "expr {\[string match @commit* \$l\] ? {-} : \$l}" 0 -] {
+        lassign [piece_of [planted_report $name full $script] full $fullcols $lsrows drv_lsflip] ok why
+        check "blocks.planted_full_$name [expr {$want ? "holds" : "fails"}] ($why)" [expr {$ok == $want && ($col eq "-" || [string match "*$col*" $why])}]
+    }
+    set seeds {}
+    for {set i 1} {$i <= [dict get $cond mc_seeds]} {incr i} { lappend seeds s$i }
+    foreach form {mc_tt_mm mc_mc_mm} {
+        lassign [piece_of "" $form $seeds $lsrows drv_lsflip] ok why
+        check "blocks.lshift_${form}_report_as_committed_holds ($why)" $ok
+    }
+    # the Monte Carlo piece: one seed past in either report, the other as committed
+    foreach bad {mc_tt_mm mc_mc_mm} {
+        set d [planted_report mc_$bad $bad "expr {\[lrange \$l 0 2\] eq {s17 drv_lsflip flip_margin} ? \"s17 drv_lsflip flip_margin [expr {$lsmin - 1e-4}]\" : \$l}"]
+        foreach form {mc_tt_mm mc_mc_mm} { if {$form ne $bad} { file copy -force [file join $root driver reports pv_lshift_$form.txt] $d } }
+        set bk::reportdir $d
+        set v [bk::verdict $spec $lsblk [dict create layout [file join $build nolayout] rc [file join $build nosummary.txt]]]
+        set bk::reportdir ""
+        check "blocks.planted_mc_one_seed_past_in_$bad fails the Monte Carlo ([lindex [dict get $v mc] 1])" \
+            [expr {![lindex [dict get $v mc] 0] && [string match "*s17*" [lindex [dict get $v mc] 1]] && ![dict get $v signed]}]
+        # (and no layout folder, no extracted run: those pieces fail too)
+        check "blocks.planted_no_layout_no_rc_fail_their_pieces ($bad)" [expr {![lindex [dict get $v layout] 0] && ![lindex [dict get $v rc] 0]}]
+    }
+}
+
 # ---- pump netlist generator: the committed netlist is what the parameters make
 set gen [file join $build pump_core.spice]
 exec tclsh [file join $root pump gen_pump.tcl] -o $gen
@@ -858,7 +948,7 @@ if {!$quick} {
     }
 }
 step_start digital "make -C digital test (one slot)" "tclsh [q [file join $root tools slot.tcl]] [q [file join $root digital]] make test"
-step_start layout "pump/layout/check.tcl" "tclsh [q [file join $root pump layout check.tcl]] -jobs [pv::ncpu]"
+step_start layout "layout/check.tcl (every block's cells, faults and gates)" "tclsh [q [file join $root layout check.tcl]] -jobs [pv::ncpu]"
 step_start driver "driver/check.tcl" "tclsh [q [file join $root driver check.tcl]]"
 if {!$quick} {
     # the driver's benches run in its own suite; its pump-powered bench (15-35 min a corner) is
@@ -886,11 +976,15 @@ if {!$quick} {
     # the logic's current on the kit's schematic cells without wiring (-cells kit) at tt 27 C:
     # the lower bound of the short form's i_logic there (the cells as built, with wiring)
     bench_bg kitcells -bench ctrl_supply -corners tt_27 -cells kit
+    # the requirements' planted fault on the level shifter: its GP pull-up (XPLA) widened 30 times
+    # (tests/faults/lshift_pullup_wide.patch, on a copy of the repository): the input branch can no
+    # longer pull GP down, the shifter does not flip, and the flip margin (flip_mrg) must fail
+    bench_bg lshift_pullup_fault -bench drv_lsflip -corners tt_27 -patch [file join $root tests faults lshift_pullup_wide.patch]
 }
 # wait until the layout flow has ended the job chain of a cell (its lcheck.rc, the chain's last
 # file, written after this step started), or until the layout step has ended
 proc layout_chain_done {cell} {
-    set f [file join $::root pump layout build $cell lcheck.rc]
+    set f [file join $::root build layout $cell lcheck.rc]
     set t0 [expr {$::t_run0 + int([dict get $::steps layout t0])}]
     while {![file exists [file join $::stepdir layout.rc]]} {
         if {[file exists $f] && [file mtime $f] >= $t0} return
@@ -899,13 +993,14 @@ proc layout_chain_done {cell} {
     }
 }
 if {!$quick} {
-    # the extracted pump, as soon as the layout flow has extracted the core (its RC netlist; the
-    # suite's other cells and checks go on beside it), and the planted capacitor fault: one pump
-    # capacitor (C4) halved in area, drawn in the layout (pump/layout/check.tcl,
+    # the extracted pump and level shifter, as soon as the layout flow has extracted both (their RC
+    # netlists; the suite's other cells and checks go on beside it), and the planted capacitor fault: one pump
+    # capacitor (C4) halved in area, drawn in the layout (pump/layout/checks.tcl,
     # fault_core_half_c4, extracted like the good core), at the slow, cold corner, where the
     # pump's current has the least headroom
+    layout_chain_done pv_lshift
     layout_chain_done pv_pump_core
-    bench_bg short_rc -bench pump_load -form rc -extracted $rcnet
+    bench_bg short_rc -bench pump_load,drv_lsflip -form rc -extracted $rcnet -extracted $lsrc
     layout_chain_done fault_core_half_c4
     bench_bg short_rc_fault -bench pump_load -corners ss_-40 -extracted $rcf
 }
@@ -1119,6 +1214,63 @@ if {!$quick} {
     set r [pv::read_results [file join $root build runs ckbuf_fault ctrl_supply ss_-40 result.txt]]
     check "fault.ckbuf_removed_fails_tr_clk ([expr {[dict exists $r tr_clk] ? [format %.3g [dict get $r tr_clk]] : "none"}] s)" \
         [expr {"tr_clk" in $caught && [dict exists $r tr_clk]}] "(rows outside their limit: $caught)"
+    bench_wait fault.lshift_pullup_wide_caught fail lshift_pullup_fault
+    set caught [caught_rows lshift_pullup_fault]
+    set r [pv::read_results [file join $root build runs lshift_pullup_fault drv_lsflip tt_27 result.txt]]
+    check "fault.lshift_pullup_wide_fails_flip_mrg ([expr {[dict exists $r flip_margin] ? [dict get $r flip_margin] : "none"}] V)" \
+        [expr {"flip_mrg" in $caught}] "(rows outside their limit: $caught)"
+
+    # ---- the blocks' verdicts from the committed reports and this run's own evidence (the layout
+    # flow's folders, the extracted run short_rc): every piece that does not hold is on the unmet
+    # list as 'block <cell> <piece>', and every such entry names a piece that does not hold (the
+    # list must stay true). Planted on copies of the level shifter's layout folder and of the
+    # extracted run's summary: each of the four layout checks failing alone fails the layout
+    # piece; one column past a limit, a column missing, a stress violation fail the rc piece.
+    set signed {}; set bmiss {}; set bstale {}
+    foreach blk $btab {
+        set v [bk::verdict $spec $blk [bk::ci_context]]
+        set cell [dict get $blk cell]
+        if {[dict get $v signed]} { lappend signed $cell }
+        puts "block [dict get $blk block] ($cell): [expr {[dict get $v signed] ? "SIGNED OFF" : "not signed off"}]"
+        foreach p $bk::pieces {
+            lassign [dict get $v $p] ok why
+            puts "  $p: [expr {$ok ? "holds" : "missing"}]: $why"
+            set listed [llength [lmap x $unmet {expr {[dict get $x kind] eq "not built" && [dict get $x where] eq [list block $cell $p] ? 1 : [continue]}}]]
+            if {!$ok && !$listed} { lappend bmiss "$cell $p ($why)" }
+            if {$ok && $listed} { lappend bstale "$cell $p" }
+        }
+    }
+    check "blocks.every_missing_piece_on_the_unmet_list (signed off: [expr {[llength $signed] ? [join $signed {, }] : "none"}])" [expr {![llength $bmiss]}] [join $bmiss "\n"]
+    check unmet.block_entries_still_missing [expr {![llength $bstale]}] "(hold now but listed: $bstale)"
+    if {$lsblk ne ""} {
+        set src [file join $root build layout pv_lshift]
+        set sum [file join $root build runs short_rc summary.txt]
+        proc planted_ctx {name what} {
+            set d [file join $::build bkl_$name]
+            file delete -force $d; file mkdir $d
+            file copy [file join $::root build layout pv_lshift] [file join $d pv_lshift]
+            file copy [file join $::root build runs short_rc summary.txt] [file join $d summary.txt]
+            set f [file join $d [lindex $what 0]]
+            set h [open $f]; set t [read $h]; close $h
+            set t [apply [list t [lindex $what 1]] $t]
+            set h [open $f w]; puts -nonewline $h $t; close $h
+            return [dict create layout $d rc [file join $d summary.txt]]
+        }
+        set rcmin [expr {$lsmin - 1e-4}]
+        foreach {name what piece} [list \
+            drc_magic  {pv_lshift/pv_lshift.magic_drc {regsub {total \d+} $t {total 1}}} layout \
+            drc_kl     {pv_lshift/kl.lyrdb {regsub {</items>} $t {<item><category>'m1.2'</category></item></items>}}} layout \
+            lvs        {pv_lshift/comp.out {regsub {Final result: [^\n]*} $t {Final result: Netlists do not match.}}} layout \
+            lcheck     {pv_lshift/lcheck.rc {string map {0 1} $t}} layout \
+            rc_past    [list summary.txt "regsub -line {^ff_125 drv_lsflip flip_margin \\S+} \$t {ff_125 drv_lsflip flip_margin $rcmin}"] rc \
+            rc_nocol   {summary.txt {regsub -all -line {^ss_-40 drv_lsflip .*\n} $t {}}} rc \
+            rc_stress  {summary.txt {regsub -line {^tt_27 drv_lsflip stress_violations \S+} $t {tt_27 drv_lsflip stress_violations 2}}} rc] {
+            set v [bk::verdict $spec $lsblk [planted_ctx $name $what]]
+            set other [expr {$piece eq "rc" ? "layout" : "rc"}]
+            check "blocks.planted_${name}_fails_the_${piece}_piece ([lindex [dict get $v $piece] 1])" \
+                [expr {![lindex [dict get $v $piece] 0] && [lindex [dict get $v $other] 0] && ![dict get $v signed]}]
+        }
+    }
     bench_wait mc.short_fixed_seed_holds_table pass mc_tt_mm
     bench_wait benches.kit_cells_run_holds_table pass kitcells
     set ik [pv::read_results [file join $root build runs kitcells ctrl_supply tt_27 result.txt]]

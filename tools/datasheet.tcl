@@ -12,7 +12,7 @@ source [file join $here pv.tcl]
 set root $pv::root
 array set opt [list -forms "full short typ mc_tt_mm mc_mc_mm short_rc drv_pump" -out [file join $root docs] -only "" -note "" -runs ""]
 foreach {k v} $argv { set opt($k) $v }
-if {$opt(-only) ni {"" logic_clock}} { puts stderr "-only: want logic_clock"; exit 2 }
+if {$opt(-only) ni {"" logic_clock blocks}} { puts stderr "-only: want logic_clock or blocks"; exit 2 }
 if {[catch {exec git -C $root rev-parse --short HEAD} rev]} { set rev unknown }
 proc fmt {v} { if {$v eq ""} { return "-" }; return [format %.4g $v] }
 # The control logic's clock and counting (the section between its two markers): the edge at the
@@ -65,15 +65,113 @@ proc logic_clock_section {} {
     lappend o "" "<!-- end logic_clock -->" ""
     return $o
 }
+# The blocks and their sign-off (spec/blocks.txt, tools/blocks.tcl): the verdict of each block
+# computed from its committed reports and from the layout flow's folders and the extracted run in
+# build/ (CI's own evidence, after 'make test' or the same runs), and the level shifter's own
+# figures: its rows at the 15 corners, its Monte Carlo, its rows on the extracted layout beside
+# the schematic's, its area and a picture of its layout.
+proc verdicts {} {
+    global root verdicts_cache
+    if {[info exists verdicts_cache]} { return $verdicts_cache }
+    source [file join $root tools blocks.tcl]
+    set spec [pv::read_spec $pv::specfile]
+    set verdicts_cache [lmap blk [bk::read_table $bk::table $spec] {list $blk [bk::verdict $spec $blk [bk::ci_context]]}]
+}
+proc signed_blocks {} { lmap x [verdicts] {expr {[dict get [lindex $x 1] signed] ? [dict get [lindex $x 0] cell] : [continue]}} }
+proc blocks_section {} {
+    global root rev opt
+    set vs [verdicts]
+    set spec [pv::read_spec $pv::specfile]
+    set table [lmap x $vs {lindex $x 0}]
+    set o {}
+    lappend o "<!-- section blocks -->" "## Blocks and their sign-off" ""
+    set ci ""; catch {set h [open [file join $root build runs short_rc command.txt]]; regexp -line {^commit (\S{7})} [read $h] -> ci; close $h}
+    lappend o "Made by \`tclsh tools/datasheet.tcl -only blocks\` at commit $rev from the blocks' committed reports (\`<block>/reports/\`, each naming its command, commit and the md5 of the netlist and benches it ran on; a report whose sources changed since counts for nothing) and from the evidence of a CI run in \`build/\` (\`tclsh tests/run_tests.tcl\`[expr {$ci ne "" ? ", its extracted run at commit $ci" : ""}]): the layout flow's folders \`build/layout/<cell>/\` and the extracted run \`build/runs/short_rc\`. A block is signed off when all four hold (\`spec/blocks.txt\`, \`tools/blocks.tcl\`); a piece that does not hold is on the unmet list as \`block <cell> <piece>\`." ""
+    lappend o "| block | cell | 15 corners | Monte Carlo | layout (DRC, LVS, layout check) | extracted | verdict |" "|---|---|---|---|---|---|---|"
+    set signed [signed_blocks]
+    foreach x $vs {
+        lassign $x blk v
+        set cells [lmap p $bk::pieces {
+            lassign [dict get $v $p] ok why
+            expr {$ok ? "holds: [string map {| /} $why]" : "**missing**: [string map {| /} $why]"}
+        }]
+        lappend o "| [dict get $blk block] | \`[dict get $blk cell]\` | [join $cells { | }] | [expr {[dict get $v signed] ? "**signed off**" : "not signed off"}] |"
+    }
+    lappend o "" "Signed off: [expr {[llength $signed] ? [join $signed {, }] : "none"}] ([llength $signed] of [llength $table] blocks)." ""
+    # the level shifter
+    set blk [bk::get $table lshift]
+    set rows [bk::rows $spec $blk]
+    lappend o "### Stacked level shifter \`pv_lshift\`" ""
+    set f [bk::report_path $blk full]
+    if {![catch {bk::read_report $f} rep]} {
+        set res [dict get $rep res]
+        set cols {}
+        foreach p [dict get $pv::conditions corners] { foreach t [dict get $pv::conditions temps] { lappend cols ${p}_$t } }
+        lappend o "Rows at the 15 corners (the report \`driver/reports/pv_lshift_full.txt\`: \`[dict get $rep command]\` at commit [string range [dict get $rep commit] 0 6]; worst: the value closest to its limit):" ""
+        lappend o "| id | figure | our limit | worst | [join $cols { | }] |" "|[string repeat ---| [expr {4+[llength $cols]}]]"
+        foreach r $rows {
+            if {[dict get $r bench] eq "@layout_area"} continue
+            set vals [lmap cn $cols {pv::row_value $r $res $cn ""}]
+            lappend o "| [dict get $r id] | [dict get $r figure] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] [dict get $r unit] | [fmt [pv::worst $r [lmap v $vals {expr {$v eq "" ? [continue] : $v}}]]] | [join [lmap v $vals {cell $r $v}] { | }] |"
+        }
+        lappend o ""
+    } else { lappend o "No full-form report: $rep" "" }
+    foreach form {mc_tt_mm mc_mc_mm} {
+        if {[catch {bk::read_report [bk::report_path $blk $form]} rep]} { lappend o "No $form report: $rep" ""; continue }
+        set res [dict get $rep res]
+        lappend o "Monte Carlo, [expr {$form eq "mc_tt_mm" ? "mismatch (tt_mm)" : "process and mismatch (mc_mm)"}], 27 C (\`driver/reports/pv_lshift_$form.txt\`: \`[dict get $rep command]\` at commit [string range [dict get $rep commit] 0 6]):" ""
+        lappend o "| id | our limit | n | mean | sigma | min | max | outside limit |" "|---|---|---|---|---|---|---|---|"
+        foreach r $rows {
+            if {[dict get $r bench] ne [dict get $blk mc]} continue
+            set vals [lmap cn [dict keys $res] {set v [pv::row_value $r $res $cn ""]; expr {$v eq "" ? [continue] : $v}}]
+            set n [llength $vals]
+            if {!$n} { lappend o "| [dict get $r id] | | 0 | | | | | |"; continue }
+            set mean [expr {[tcl::mathop::+ {*}$vals]/double($n)}]
+            set var 0.0; foreach v $vals { set var [expr {$var+($v-$mean)**2}] }
+            set nf [llength [lmap v $vals {expr {[pv::judge $r $v] eq "FAIL" ? 1 : [continue]}}]]
+            lappend o "| [dict get $r id] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] [dict get $r unit] | $n | [fmt $mean] | [fmt [expr {$n > 1 ? sqrt($var/($n-1)) : 0}]] | [fmt [tcl::mathfunc::min {*}$vals]] | [fmt [tcl::mathfunc::max {*}$vals]] | $nf |"
+        }
+        lappend o ""
+    }
+    set rs [pv::read_summary [file join $root build runs short_rc summary.txt]]
+    set full [expr {[catch {bk::read_report [bk::report_path $blk full]} rep] ? {} : [dict get $rep res]}]
+    set rcols [lmap x [dict get $pv::forms rc] {join $x _}]
+    if {[dict size $rs]} {
+        set cmd ""; catch {set h [open [file join $root build runs short_rc command.txt]]; regexp -line {^command (.*)$} [read $h] -> cmd; close $h}
+        lappend o "Schematic (the full-form report) against the RC-extracted layout (\`build/layout/pv_lshift/pv_lshift_rc.spice\`: Magic, \`ext2spice cthresh 0 rthresh 0\`, \`extresist\` on the flattened cell; the run \`$cmd\`[expr {$ci ne "" ? " at commit $ci" : ""}]):" ""
+        lappend o "| id | our limit | [join [lmap c $rcols {set c "$c sch | $c ext"}] { | }] |" "|[string repeat ---| [expr {2+2*[llength $rcols]}]]"
+        foreach r $rows {
+            if {[dict get $r bench] eq "@layout_area"} continue
+            set c {}
+            foreach cn $rcols { lappend c [cell $r [pv::row_value $r $full $cn ""]] [cell $r [pv::row_value $r $rs $cn ""]] }
+            lappend o "| [dict get $r id] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] [dict get $r unit] | [join $c { | }] |"
+        }
+        set sc [lmap cn $rcols {expr {[dict exists $rs $cn drv_lsflip stress_violations] ? [dict get $rs $cn drv_lsflip stress_violations] : "n/m"}}]
+        lappend o "" "Stress violations on the extracted layout: [join $sc {, }] at [join $rcols {, }]." ""
+    } else { lappend o "No extracted run in build/runs/short_rc: run the tests first." "" }
+    set bb [file join $root build layout pv_lshift pv_lshift.bbox]
+    if {![catch {open $bb} h]} {
+        lassign [read $h] - x0 y0 x1 y1; close $h
+        lappend o [format "Area (the layout's bounding box, \`build/layout/pv_lshift/pv_lshift.bbox\`): %.2f x %.2f um = %.1f um^2." [expr {$x1-$x0}] [expr {$y1-$y0}] [expr {($x1-$x0)*($y1-$y0)}]] ""
+        set gds [file join $root build layout pv_lshift pv_lshift.gds]
+        set png [file join $opt(-out) pv_lshift.png]
+        if {![catch {exec klayout -zz -rd gds=$gds -rd top=pv_lshift -rd png=$png -rd size=480 -r [file join $root layout snapshot.py]} msg]} {
+            lappend o "!\[pv_lshift layout\](pv_lshift.png)" "" "The layout (\`layout/snapshot.py\`, KLayout with the kit's layer colours)." ""
+        } else { lappend o "No picture: $msg" "" }
+    }
+    lappend o "<!-- end blocks -->" ""
+    return $o
+}
 # the whole distance to the requirements: every entry of the unmet list (spec/shortfalls.txt as it
 # stands), up to the next section
 proc unmet_section {} {
+    set signed [signed_blocks]
     set unmet [pv::read_unmet $pv::unmetfile]
     set cnt [dict create figure 0 attempt 0 {not built} 0]
     foreach e $unmet { dict incr cnt [dict get $e kind] }
     set o {}
     lappend o "## What is not met or not built yet (spec/shortfalls.txt)" ""
-    lappend o "Signed-off blocks: none. A block is signed off when its rows hold at all 15 corners and over its Monte Carlo, it is clean in both DRC decks and LVS, and its rows hold again after RC extraction; the list below says what each block still lacks." ""
+    lappend o "Signed-off blocks (section \"Blocks and their sign-off\", computed from the evidence): [expr {[llength $signed] ? [join $signed {, }] : "none"}]. A block is signed off when its rows hold at all 15 corners and over its Monte Carlo, it is clean in both DRC decks and LVS, and its rows hold again after RC extraction; the list below says what each block still lacks (entries 'block <cell> <piece>')." ""
     lappend o "[llength $unmet] entries: [dict get $cnt figure] figures outside their limit, [dict get $cnt {not built}] not built, [dict get $cnt attempt] recorded attempts." ""
     lappend o "| id | kind | where | best so far | cause |" "|---|---|---|---|---|"
     foreach e $unmet {
@@ -82,23 +180,43 @@ proc unmet_section {} {
     lappend o ""
     return $o
 }
+# the unmet list's section of a datasheet's text, as the list stands (it is not a run's)
+proc put_unmet {t} {
+    set u0 [string first "## What is not met or not built yet" $t]; set u1 [string first "\n## " $t [expr {$u0 + 5}]]
+    if {$u0 < 0 || $u1 < 0} { error "no unmet-list section" }
+    return "[string range $t 0 [expr {$u0 - 1}]][join [unmet_section] \n]\n[string range $t [expr {$u1 + 1}] end]"
+}
+# put a section's lines into a datasheet's text: in place of the section between its markers
+# ("<!-- section NAME -->" .. "<!-- end NAME -->"), else before the cross-checks
+proc put_section {t name lines} {
+    set sec [join $lines \n]
+    set a "<!-- section $name -->"; set b "<!-- end $name -->\n\n"
+    set i0 [string first $a $t]; set i1 [string first $b $t]
+    if {$i0 >= 0 && $i1 > $i0} { return "[string range $t 0 [expr {$i0 - 1}]]$sec[string range $t [expr {$i1 + [string length $b]}] end]" }
+    if {[set i [string first "## Cross-checks" $t]] >= 0} { return "[string range $t 0 [expr {$i - 1}]]$sec[string range $t $i end]" }
+    error "no place for the section $name"
+}
+if {$opt(-only) eq "blocks"} {
+    # only the blocks' section and the unmet list (with the signed-off blocks), into the
+    # datasheet as it stands; a note under its first lines says which parts are this commit's
+    set f [file join $opt(-out) datasheet.md]
+    if {[catch {open $f} h]} { puts stderr "no datasheet $f to update"; exit 2 }
+    set t [read $h]; close $h
+    if {[catch {put_unmet [put_section $t blocks [blocks_section]]} t]} { puts stderr "$f: $t"; exit 2 }
+    regsub -line {^<!-- blocks note -->.*\n\n?} $t "" t
+    set note "<!-- blocks note -->**The section \"Blocks and their sign-off\" and the unmet list are from commit $rev** (the section names the runs it read); the rest is from the runs its own lines name.\n"
+    if {[set i [string first "\n## " $t]] >= 0} { set t "[string range $t 0 $i]$note\n[string range $t [expr {$i + 1}] end]" }
+    set h [open $f w]; puts -nonewline $h $t; close $h
+    puts "wrote the blocks section of $f (signed off: [expr {[llength [signed_blocks]] ? [join [signed_blocks] {, }] : "none"}])"
+    exit 0
+}
 if {$opt(-only) eq "logic_clock"} {
     # only this section, into the datasheet as it stands (between its markers, else before the
     # cross-checks)
     set f [file join $opt(-out) datasheet.md]
     if {[catch {open $f} h]} { puts stderr "no datasheet $f to update"; exit 2 }
     set t [read $h]; close $h
-    set sec [join [logic_clock_section] \n]
-    set i0 [string first "<!-- section logic_clock -->" $t]; set i1 [string first "<!-- end logic_clock -->" $t]
-    if {$i0 >= 0 && $i1 > $i0} {
-        set t "[string range $t 0 [expr {$i0 - 1}]]$sec[string range $t [expr {$i1 + [string length "<!-- end logic_clock -->\n\n"]}] end]"
-    } elseif {[set i [string first "## Cross-checks" $t]] >= 0} {
-        set t "[string range $t 0 [expr {$i - 1}]]$sec[string range $t $i end]"
-    } else { puts stderr "$f: no place for the section"; exit 2 }
-    # the unmet list as it stands (it is not a run's)
-    set u0 [string first "## What is not met or not built yet" $t]; set u1 [string first "\n## " $t [expr {$u0 + 5}]]
-    if {$u0 < 0 || $u1 < 0} { puts stderr "$f: no unmet-list section"; exit 2 }
-    set t "[string range $t 0 [expr {$u0 - 1}]][join [unmet_section] \n]\n[string range $t [expr {$u1 + 1}] end]"
+    if {[catch {put_unmet [put_section $t logic_clock [logic_clock_section]]} t]} { puts stderr "$f: $t"; exit 2 }
     # the rest of the datasheet is older than this section: say so under its first lines
     regsub -line {^<!-- logic_clock note -->.*\n} $t "" t
     regexp -line {at commit (\S+), on} $t -> old
@@ -193,19 +311,7 @@ if {$corner_form ne ""} {
             if {$v ne ""} { lappend vals $v }
             lappend cells [cell $r $v]
         }
-        set worst "-"
-        if {[llength $vals]} {
-            # the value closest to (or furthest past) a limit
-            set mn [dict get $r min]; set mx [dict get $r max]
-            set best ""; set bm ""
-            foreach v $vals {
-                set m [expr {1e99}]
-                if {$mn ne ""} { set m [expr {min($m, $v-$mn)}] }
-                if {$mx ne ""} { set m [expr {min($m, $mx-$v)}] }
-                if {$bm eq "" || $m < $bm} { set bm $m; set best $v }
-            }
-            set worst [fmt $best]
-        }
+        set worst [fmt [pv::worst $r $vals]]
         lappend out "| [dict get $r id] | [dict get $r figure] | [dict get $r brief] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] | [dict get $r unit] | $worst | [xcell $corner_form [dict get $r id]] | [join $cells { | }] |"
     }
     lappend out ""
@@ -422,6 +528,7 @@ foreach r $spec {
 }
 lappend out ""
 
+lappend out {*}[blocks_section]
 lappend out {*}[unmet_section]
 lappend out "## Plots" ""
 foreach {k png t} {reg regulation.png "Start-up and regulation" ripple ripple.png "Ripple between the rails" step steps.png "Load and line steps" load loadline.png "Load line"} {

@@ -179,6 +179,8 @@ proc pv::read_spec {file} {
 #                   bench <bench> <run>    a bench not run in that run
 #                   xcheck <row>           a row without a second measurement (no line for it
 #                                          in spec/xcheck.txt)
+#                   block <cell> <piece>   a piece of a block's sign-off evidence that does not
+#                                          hold (full, mc, layout or rc: tools/blocks.tcl)
 # A figure's row may be 'xc.<row>': the row's cross-check failed in that column and run.
 # A figure's where may be 'ci <seconds>': CI's own run time, on two cores, over the limit.
 # Returns a list of dicts (id kind where best cause line); errors on a malformed entry.
@@ -212,9 +214,10 @@ proc pv::read_unmet {file} {
                 file - cell - subckt - fault - xcheck { expr {[llength $w] == 2} }
                 row { expr {[llength $w] == 4} }
                 bench { expr {[llength $w] == 3} }
+                block { expr {[llength $w] == 3 && [lindex $w 2] in {full mc layout rc}} }
                 default { expr 0 }
             }]
-            if {!$ok} { error "$file:$n: a 'not built' where is file|cell|subckt|fault|xcheck <name>, row <row> <col> <run> or bench <bench> <run>, not '$where'" }
+            if {!$ok} { error "$file:$n: a 'not built' where is file|cell|subckt|fault|xcheck <name>, row <row> <col> <run>, bench <bench> <run> or block <cell> full|mc|layout|rc, not '$where'" }
         }
         lappend out [dict create id $id kind $kind where $w best $best cause $cause line $n]
     }
@@ -293,6 +296,20 @@ proc pv::judge {row value} {
     if {$min ne "" && $value < $min} { return FAIL }
     if {$max ne "" && $value > $max} { return FAIL }
     return PASS
+}
+
+# The worst of a row's values: the one closest to (or furthest past) one of its limits (for a row
+# with a min only, the least; a max only, the greatest); "" for none. The datasheet's worst column.
+proc pv::worst {row vals} {
+    set mn [dict get $row min]; set mx [dict get $row max]
+    set best ""; set bm ""
+    foreach v $vals {
+        set m 1e99
+        if {$mn ne ""} { set m [expr {min($m, $v-$mn)}] }
+        if {$mx ne ""} { set m [expr {min($m, $mx-$v)}] }
+        if {$bm eq "" || $m < $bm} { set bm $m; set best $v }
+    }
+    return $best
 }
 
 # ---------------------------------------------------------------- netlist parser
@@ -850,11 +867,11 @@ proc pv::run_status {dir {rc 0}} {
 }
 
 # Area of a laid-out cell (mm^2) from the bounding box the layout flow writes
-# (pump/layout/build/<cell>/<cell>.bbox: "bbox_um x0 y0 x1 y1"); "" when not built.
-# An optional file reads that bounding-box file instead (pump/layout/check.tcl's area gate).
+# (build/layout/<cell>/<cell>.bbox: "bbox_um x0 y0 x1 y1"); "" when not built.
+# An optional file reads that bounding-box file instead (the pump's area gate, pump/layout/checks.tcl).
 proc pv::layout_area {cell {file ""}} {
     variable root
-    set f [expr {$file ne "" ? $file : [file join $root pump layout build $cell $cell.bbox]}]
+    set f [expr {$file ne "" ? $file : [file join $root build layout $cell $cell.bbox]}]
     if {![file exists $f]} { return "" }
     set h [open $f]; lassign [read $h] - x0 y0 x1 y1; close $h
     return [expr {($x1-$x0)*($y1-$y0)*1e-6}]
@@ -961,6 +978,24 @@ proc pv::tracked_files {} {
         }
     }
     return $out
+}
+# A copy of the repository's tracked files in folder dest (emptied first) with planted design
+# faults applied: each a unified diff (paths from the repository's top, a/ and b/ prefixes)
+# applied with 'patch'. A patch that does not apply is an error (nothing is judged on a copy
+# it did not change). Returns dest.
+proc pv::patched_copy {dest patches} {
+    variable root
+    file delete -force $dest
+    foreach f [tracked_files] {
+        file mkdir [file dirname [file join $dest $f]]
+        file copy [file join $root $f] [file join $dest $f]
+    }
+    foreach p $patches {
+        if {[catch {exec patch -p1 --batch --forward --no-backup-if-mismatch -r - -d $dest -i [file normalize $p]} e]} {
+            error "patch $p does not apply: $e"
+        }
+    }
+    return $dest
 }
 # The text of a tracked file, read once per process (the truth check reads every netlist and
 # script once for all entries, not once an entry)

@@ -11,8 +11,9 @@
 #   -mc    N fixed-seed runs (seeds seed0..seed0+N-1, default seed0 = 1) at @mc_temp (spec) with
 #          mismatch (tt_mm) or process + mismatch (mc_mm); every seed is held against
 #          the table and the mean, sigma and worst case are printed.
-#   -extracted  replaces the schematic pv_pump_core by the RC-extracted layout netlist
-#          (pump/layout/build/pv_pump_core/pv_pump_core_rc.spice); the other subckts stay.
+#   -extracted  an RC-extracted layout netlist <cell>_rc.spice (build/layout/<cell>/, as the layout
+#          flow writes it) replaces the schematic subckt <cell> (pv_pump_core, pv_lshift, ...) in the
+#          netlist that defines it; the other subckts stay. May be given once a cell.
 #   -def   sets a bench substitution token {NAME} (overrides the defaults below; planted
 #          faults in a bench's instruments or wiring, e.g. -def DIVHOLD=0). A bench may write a
 #          numeric token with an offset, {TSTEP+3u}. TSTEP (the closed loop's step start) comes
@@ -59,11 +60,11 @@ source [file join $here cells.tcl]
 package require md5
 set root $pv::root
 array set opt [list -form typ -bench "" -build [file join $root build] \
-    -spec [file join $root spec spec.txt] -set {} -def {} -plant {} -remeasure "" -tag "" -mc 0 -mccorner tt_mm -seed0 1 -extracted "" -skip "" -corners "" -ctrl cosim -patch {} -cells ext -reuse "" -reuse-bench ""]
+    -spec [file join $root spec spec.txt] -set {} -def {} -plant {} -remeasure "" -tag "" -mc 0 -mccorner tt_mm -seed0 1 -skip "" -corners "" -ctrl cosim -patch {} -extracted {} -cells ext -reuse "" -reuse-bench ""]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set k [lindex $argv $i]
     set v [lindex $argv [incr i]]
-    if {$k in {-set -def -plant -patch}} { lappend opt($k) $v; continue }
+    if {$k in {-set -def -plant -patch -extracted}} { lappend opt($k) $v; continue }
     if {![info exists opt($k)]} { puts stderr "unknown option $k"; exit 2 }
     set opt($k) $v
 }
@@ -86,29 +87,26 @@ if {$opt(-mc) > 0} {
     set tag $opt(-form)
 }
 if {[llength $opt(-set)] || [llength $opt(-def)] || [llength $opt(-plant)] || [llength $opt(-patch)]} { append tag _fault }
-if {$opt(-extracted) ne ""} { append tag _rc }
+if {[llength $opt(-extracted)]} { append tag _rc }
 if {$opt(-ctrl) ni {cosim gl}} { puts stderr "-ctrl $opt(-ctrl): want cosim or gl"; exit 2 }
 if {$opt(-ctrl) eq "gl"} { append tag _gl }
 if {$opt(-tag) ne ""} { set tag $opt(-tag) }
 set spec [pv::read_spec $opt(-spec)]
 set bdir [file join $opt(-build) runs $tag]
 file mkdir $bdir
+# what made this run: its command line and the checkout's commit (reports of the run name them)
+if {[catch {exec git -C $root rev-parse HEAD} head]} { set head unknown }
+set h [open [file join $bdir command.txt] w]
+puts $h "command tclsh tools/run.tcl [join [lmap a $argv {expr {[regexp {[\s'"{}$]} $a] ? "'$a'" : $a}}]]"
+puts $h "commit $head"
+close $h
 
 # a planted design fault (-patch): the benches read a patched copy of the repository
 set broot $root
 if {[llength $opt(-patch)]} {
     set broot [file join $bdir src]
-    file delete -force $broot
-    foreach f [pv::tracked_files] {
-        file mkdir [file dirname [file join $broot $f]]
-        file copy [file join $root $f] [file join $broot $f]
-    }
-    foreach p $opt(-patch) {
-        if {[catch {exec patch -p1 --batch --forward --no-backup-if-mismatch -r - -d $broot -i [file normalize $p]} e]} {
-            puts stderr "patch $p does not apply: $e"; exit 2
-        }
-        puts "planted: patch $p"
-    }
+    if {[catch {pv::patched_copy $broot $opt(-patch)} e]} { puts stderr $e; exit 2 }
+    foreach p $opt(-patch) { puts "planted: patch $p" }
     set pv::benchroot $broot
 }
 # the pump netlist: committed one, or a variant for a planted fault
@@ -123,20 +121,48 @@ if {[llength $opt(-set)]} {
 }
 # the core's internal phase PHI1, which the benches probe (bench token PHI1)
 set phi1 x1.phi1
-if {$opt(-extracted) ne ""} {
-    # the schematic netlist without its pv_pump_core, then the extracted pv_pump_core;
-    # Magic's '#' in generated node names is renamed for ngspice's vector syntax
-    set f [open $pumpnet]; set txt [read $f]; close $f
-    regsub {\n\.subckt pv_pump_core .*?\n\.ends pv_pump_core\n} $txt "\n" txt
-    set f [open $opt(-extracted)]; set rc [string map {# _h} [read $f]]; close $f
-    set pumpnet [file join $bdir pump_core_rc.spice]
-    set f [open $pumpnet w]; puts $f $txt; puts $f $rc; close $f
-    puts "extracted: $opt(-extracted)"
-    # in the extracted netlist PHI1 is named by its layout path (e.g. pv_pump_stages_0.PHI1):
-    # the shortest such name; without one the probe stays x1.phi1 and f_clk is not measured
-    set names [lsort -unique [regexp -all -inline -nocase {\m(?:[A-Za-z0-9_]+\.)*PHI1\M} $rc]]
-    set names [lsort -command {apply {{a b} {expr {[string length $a] - [string length $b]}}}} $names]
-    if {[llength $names]} { set phi1 "x1.[string tolower [lindex $names 0]]" }
+# -extracted: each RC netlist (<cell>_rc.spice, as the layout flow writes it) takes the place of
+# the schematic subckt <cell> in the netlist that defines it; Magic's '#' in generated node names
+# is renamed for ngspice's vector syntax
+proc drop_subckt {txt cell} {
+    set n [regsub "\n\.subckt $cell .*?\n\.ends $cell\n" "\n$txt" "\n" txt]
+    return [list $n [string range $txt 1 end]]
+}
+foreach x $opt(-extracted) {
+    if {![regexp {^(.+)_rc\.spice$} [file tail $x] -> cell] || [catch {open $x} f]} { puts stderr "-extracted $x: want an existing <cell>_rc.spice"; exit 2 }
+    set rc [string map {# _h} [read $f]]; close $f
+    if {![regexp -line "^\.subckt $cell " $rc]} { puts stderr "-extracted $x: no .subckt $cell in it"; exit 2 }
+    puts "extracted: $x"
+    if {$cell eq "pv_pump_core"} {
+        # the pump benches read the pump netlist through {PUMPNET}: a copy without its schematic core
+        set f [open $pumpnet]; set txt [read $f]; close $f
+        lassign [drop_subckt $txt pv_pump_core] n txt
+        set pumpnet [file join $bdir pump_core_rc.spice]
+        set f [open $pumpnet w]; puts $f $txt; puts $f $rc; close $f
+        # in the extracted netlist PHI1 is named by its layout path (e.g. pv_pump_stages_0.PHI1):
+        # the shortest such name; without one the probe stays x1.phi1 and f_clk is not measured
+        set names [lsort -unique [regexp -all -inline -nocase {\m(?:[A-Za-z0-9_]+\.)*PHI1\M} $rc]]
+        set names [lsort -command {apply {{a b} {expr {[string length $a] - [string length $b]}}}} $names]
+        if {[llength $names]} { set phi1 "x1.[string tolower [lindex $names 0]]" }
+        continue
+    }
+    # another cell: the benches read the repository through {ROOT}, so they get a copy of it
+    # whose netlist that defines the cell carries the extracted one in its place
+    if {$broot eq $root} {
+        set broot [file join $bdir src]
+        if {[catch {pv::patched_copy $broot {}} e]} { puts stderr $e; exit 2 }
+        set pv::benchroot $broot
+    }
+    set done 0
+    foreach nf [lsort [glob -nocomplain [file join $broot * *.spice]]] {
+        set f [open $nf]; set txt [read $f]; close $f
+        lassign [drop_subckt $txt $cell] n txt
+        if {!$n} continue
+        set f [open $nf w]; puts $f $txt; puts $f $rc; close $f
+        puts "  in place of .subckt $cell of [string range $nf [string length $broot]+1 end]"
+        incr done
+    }
+    if {$done != 1} { puts stderr "-extracted $x: .subckt $cell is defined in $done netlists of the repository, not one"; exit 2 }
 }
 # substitutions the benches may use
 set defs [list PHI1 $phi1 STAGES $P(stages) PUMPNET $pumpnet VSTEPHI 1.24 VSTEPLO 1.14 VSTEPMID 1.19 \
@@ -568,8 +594,8 @@ foreach r $spec {
         continue
     }
     if {$b in {@layout_area @footprint}} {
-        # once a run (column 'layout'), when the layout flow has built the core (pump/layout)
-        if {$opt(-remeasure) ne "" || ![file exists [file join $root pump layout build pv_pump_core pv_pump_core.gds]]} continue
+        # once a run (column 'layout'), when the layout flow has built the core (layout/check.tcl)
+        if {$opt(-remeasure) ne "" || ![file exists [file join $root build layout pv_pump_core pv_pump_core.gds]]} continue
         set p [rowvalue $r [lindex $cols 0]]
         if {[catch {expr {$b eq "@layout_area" ? [xc::area_core_second] : [xc::area_est_second]}} s]} { set why $s; set s "" } else { set why "" }
         lassign [xc::compare $p $s $e] v tol w2

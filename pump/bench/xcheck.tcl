@@ -23,10 +23,10 @@ proc xc::bench_pump_load {dir} {
 }
 
 # area_core: the laid-out core's bounding box read by KLayout from its GDS (the layout flow's
-# pump/layout/build/pv_pump_core/pv_pump_core.gds; the row: Magic's bounding box), mm^2.
+# build/layout/pv_pump_core/pv_pump_core.gds; the row: Magic's bounding box), mm^2.
 proc xc::area_core_second {} {
     variable root
-    set gds [file join $root pump layout build pv_pump_core pv_pump_core.gds]
+    set gds [file join $root build layout pv_pump_core pv_pump_core.gds]
     if {![file exists $gds]} { error "no $gds (run the layout flow)" }
     set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
     set out [exec $py -c "import klayout.db as db, sys\nl = db.Layout(); l.read(sys.argv\[1\])\nb = l.top_cell().dbbox()\nprint(b.left, b.bottom, b.right, b.top)" $gds]
@@ -34,12 +34,12 @@ proc xc::area_core_second {} {
     return [expr {($x1-$x0)*($y1-$y0)*1e-6}]
 }
 # area_est: the same footprint estimate over the devices of the laid-out core as Magic extracted
-# them (pump/layout/build/pv_pump_core/pv_pump_core.spice, flat; LVS matches it with the
+# them (build/layout/pv_pump_core/pv_pump_core.spice, flat; LVS matches it with the
 # schematic), summed by this code (the row: tools/pv.tcl's pv::footprint over the schematic):
 # MIM (w+2)(l+2) per stack (the upper layer shares it), MOSFET 2 (w/nf+1.8) nf (l+1.4), mm^2.
 proc xc::area_est_second {} {
     variable root
-    set f [file join $root pump layout build pv_pump_core pv_pump_core.spice]
+    set f [file join $root build layout pv_pump_core pv_pump_core.spice]
     if {![file exists $f]} { error "no $f (run the layout flow)" }
     set h [open $f]; set t [read $h]; close $h
     set t [regsub -all {\n\+} $t " "]

@@ -17,3 +17,4 @@ proc pv::make_cap_par {name side} {
     pin clk m3 [expr {$h+0.3}] -1.0 [expr {$h+1.0}] 1.0
     return $name
 }
+proc pv::make_pv_cap_par {} { global P; make_cap_par pv_cap_par [lindex $P(cap_side) 0] }

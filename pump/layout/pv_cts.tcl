@@ -5,6 +5,8 @@
 # tie), surrounded at HV spacing by a p-tap guard ring to the substrate (VSS).
 # Ports: a (met3, left edge), b (met2, right edge); guard ring on met1.
 # Geometry of the generated devices (guard 0, origin at centre): see pv::mosgeo.
+# the pump's parameters (array P): pump/params.tcl
+source [file join [file dirname [file normalize [info script]]] .. params.tcl]
 namespace eval pv { variable cts_geo }
 proc pv::make_cts {name w l nf} {
     global P

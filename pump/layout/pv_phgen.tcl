@@ -6,6 +6,8 @@
 # source = PHI) each in an isolated p-well (p-tap ring = PHI) inside one deep
 # n-well whose n-well ring and middle strip carry n-tap bars on VDD; the pull-downs
 # XMD1/XMD2 in the substrate beside it; one p-tap guard ring (VSS) around both.
+# the pump's parameters (array P): pump/params.tcl
+source [file join [file dirname [file normalize [info script]]] .. params.tcl]
 proc pv::nmos_t {x cy w l nf} {
     set wf [expr {double($w)/$nf}]
     set d [devdef sky130_fd_pr__nfet_g5v0d10v5 w $wf l $l nf $nf guard 0 topc 1 botc 0]

@@ -7,6 +7,8 @@
 # Core routing: EN, CK, CKB on met2 tracks (y 12.4, 11.8, 11.2) between the phgen row
 # and the stages, up/down to the met4 input pins of pv_phgen; PHI1/PHI2 from the
 # phgen pull-down bars on met2 to the stages' met3 risers; supplies on met1/met3.
+# the pump's parameters (array P): pump/params.tcl
+source [file join [file dirname [file normalize [info script]]] .. params.tcl]
 set pv::flatx(pv_pump_core) 1
 proc pv::make_pv_pump_core {} {
     global P

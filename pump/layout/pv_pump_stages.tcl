@@ -13,6 +13,8 @@
 # rails run on met2 across each row (local v = +4.5 PHI1, +5.5 PHI2); each capacitor's
 # met3 plate drops onto its rail with a via2 beside it. No met3/met4/met5 crosses a
 # capacitor except its own plates. Cap sides from params.tcl.
+# the pump's parameters (array P): pump/params.tcl
+source [file join [file dirname [file normalize [info script]]] .. params.tcl]
 set pv::flatx(pv_pump_stages) 1
 namespace eval pv { variable RW }
 # ---- row-local drawing: u along the row, v across (mapped by x0, y0, d = +-1)

@@ -3,6 +3,8 @@
 #   then the output inverter (nor_wn, 2*nor_wn, gate_l) driving CK.
 # Stage to stage on met2 (y = 3.5), the ring feedback on met2 above the VDD rail
 # (y = 12): no met3 in this cell.
+# the pump's parameters (array P): pump/params.tcl
+source [file join [file dirname [file normalize [info script]]] .. params.tcl]
 proc pv::make_pv_ring {} {
     global P
     set nd [string map {. p} "pv_nand2_$P(ring_wn)_$P(ring_wp)_$P(ring_l)"]

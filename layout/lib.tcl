@@ -1,16 +1,46 @@
-# peakvolt layout library: helpers shared by the Magic Tcl cell scripts.
-# Sourced inside Magic (sky130A tech). Units: um. Reads pump/params.tcl (array P).
+# peakvolt layout library: helpers shared by the Magic Tcl cell scripts of every block
+# (pump/layout, driver/layout, ...). Sourced inside Magic (sky130A tech) by layout/build.tcl,
+# after tools/pv.tcl (its netlist reader). Units: um. A cell script defines
+# pv::make_<cell>; a block's parameters are read by its own cell scripts.
 namespace eval pv {
     variable here [file dirname [file normalize [info script]]]
     variable defs
     array set defs {}
-    # planted faults requested through the environment (PV_FAULT), see check.tcl
+    # planted faults requested through the environment (PV_FAULT; the pump's cells)
     variable fault ""
     if {[info exists ::env(PV_FAULT)]} { set fault $::env(PV_FAULT) }
 }
-source [file join $pv::here .. params.tcl]
-array set ::P [array get P]
 
+# The devices of a subcircuit of a netlist, flattened with its parameters expanded (tools/pv.tcl):
+# dict of device path (lower case, dots between levels, e.g. xpla, xcx.xc1) ->
+# {model <kit model> w <um> l <um> nf <n> nodes {pin net ...}}. A layout script takes every size
+# from here, so that the layout cannot drift from its netlist.
+proc pv::devsizes {netfile sub} {
+    set subs [parse_files [list $netfile]]
+    set sub [string tolower $sub]
+    if {![dict exists $subs $sub]} { error "devsizes: no subckt $sub in $netfile" }
+    set ports [dict get $subs $sub ports]
+    set map {}
+    foreach p $ports { dict set map $p $p }
+    set out {}
+    foreach d [flatten $subs $sub "" $map [eval_params [dict get $subs $sub defaults] {}]] {
+        lassign $d path model pm pv
+        set e [dict create model $model nodes $pm]
+        foreach k {w l nf} {
+            if {![dict exists $pv $k]} { if {$k eq "nf"} { dict set e nf 1 }; continue }
+            set v [dict get $pv $k]
+            if {![string is double -strict $v]} { error "devsizes: $path $k = '$v' is not a number" }
+            dict set e $k $v
+        }
+        dict set out [string tolower $path] $e
+    }
+    return $out
+}
+# one size of one device of a devsizes dict (an error when it is not there)
+proc pv::dsz {devs path key} {
+    if {![dict exists $devs $path $key]} { error "no $key for device $path" }
+    return [dict get $devs $path $key]
+}
 proc pv::fmt {v} { return [format %.3fum $v] }
 proc pv::bx {x1 y1 x2 y2} {
     if {$x1 > $x2} { lassign [list $x1 $x2] x2 x1 }
@@ -32,6 +62,12 @@ proc pv::pin {name layer x1 y1 x2 y2} {
     paint $layer
     label $name c $layer
     port make
+}
+# a label naming an internal net (not a port): the extracted netlists then carry the netlist's
+# net name, which orients the extracted devices like the schematic's (layout/build.tcl)
+proc pv::netname {name layer x y} {
+    bx [expr {$x-0.01}] [expr {$y-0.01}] [expr {$x+0.01}] [expr {$y+0.01}]
+    label $name c $layer
 }
 # start a fresh cell for editing
 proc pv::newcell {name} {
@@ -82,6 +118,21 @@ proc pv::via {from to x y {sx 0.32} {sy 0.32}} {
     }
 }
 
+# ---------------------------------------------------------------- MIM stack
+# cap_mim_m3_1 under cap_mim_m3_2, both the kit generators, side x side um, centred near the
+# origin: met3 = m3_1's bottom plate, met4 = the shared plate, met5 = m3_2's top plate. m3_2 is
+# rotated 180 degrees so that its bottom-plate contact strip lies opposite the m3_1 bottom-plate
+# strip (met4). Returns the half side.
+proc pv::capstack {side} {
+    set mx [expr {max(70.0, $side+1)}]
+    set c1 [devdef sky130_fd_pr__cap_mim_m3_1 w $side l $side wmax $mx lmax $mx]
+    set c2 [devdef sky130_fd_pr__cap_mim_m3_2 w $side l $side wmax $mx lmax $mx]
+    # capm centre of m3_1 sits at x=-0.73 of its cell, capm2 of m3_2 at x=-1.345;
+    # capm2 is set 0.25 um left so it keeps 1.34 um (cap2m.11) from the met4 strip
+    place $c1 0.73 0
+    place $c2 -1.595 0 180
+    return [expr {$side/2.0}]
+}
 # ---------------------------------------------------------------- MOSFET geometry
 # Device drawn by the kit generator with guard 0, origin at its centre.
 # type n|p, w per finger, l, nf. Returns a dict of pin geometry (um, relative).
@@ -109,16 +160,10 @@ proc pv::mos {type x y w l nf {orient 0}} {
     return [mosgeo $type $w $l $nf]
 }
 
-# build a cell by name (the table of cells and their parameters from params.tcl)
+# build a cell by name: its script's pv::make_<cell>
 proc pv::make {top} {
-    global P
-    switch -glob -- $top {
-        pv_cap_par   { make_cap_par pv_cap_par [lindex $P(cap_side) 0] }
-        pv_cap_ser   { make_cap_ser pv_cap_ser [lindex $P(cap_side) end] }
-        default {
-            if {[info procs ::pv::make_$top] ne ""} { make_$top } else { error "unknown cell $top" }
-        }
-    }
+    if {[info procs ::pv::make_$top] eq ""} { error "unknown cell $top (no pv::make_$top in the cell scripts)" }
+    make_$top
 }
 
 # ---------------------------------------------------------------- taps and rings

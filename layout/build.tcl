@@ -1,12 +1,21 @@
-# Magic batch driver: build one top cell from the cell scripts, then
-#   write GDS, run drc(full), extract (LVS netlist, optional RC netlist).
-# usage: PV_TOP=cell PV_OUT=dir [PV_FAULT=name] [PV_STEPS="drc lvs rc mag"] \
-#        magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc build.tcl
+# Magic batch driver of the layout flow (every block): build one top cell from the cell scripts
+# of its block, then write GDS, run drc(full), extract (LVS netlist, optional RC netlist).
+# usage: PV_TOP=cell PV_OUT=dir PV_CELLS=<block>/layout PV_NET=<block netlist> [PV_FAULT=name] \
+#        [PV_STEPS="drc lvs rc mag"] \
+#        magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl
+# The extracted netlist's .subckt line: in the port order the cell script declares
+# (pv::ports(<cell>)), else in the order of the block netlist's .subckt line (PV_NET).
 set here [file dirname [file normalize [info script]]]
+source [file join $here .. tools pv.tcl]
 source [file join $here lib.tcl]
-foreach f [lsort [glob [file join $here pv_*.tcl]]] { source $f }
+source [file join $here lvs.tcl]
+foreach v {PV_TOP PV_OUT PV_CELLS} {
+    if {![info exists env($v)]} { puts stderr "build.tcl: $v is not set"; quit -noprompt }
+}
+foreach f [lsort [glob -nocomplain [file join $env(PV_CELLS) pv_*.tcl]]] { source $f }
 set top $env(PV_TOP)
 set out [file normalize $env(PV_OUT)]
+set net [expr {[info exists env(PV_NET)] ? $env(PV_NET) : ""}]
 set steps [expr {[info exists env(PV_STEPS)] ? $env(PV_STEPS) : "drc lvs"}]
 file mkdir $out
 cd $out
@@ -50,13 +59,18 @@ if {"rc" in $steps} {
     ext2spice -o ${top}_rc.spice
     ext2spice extresist off
 }
-# the flattened copy's netlist carries the cell's own name; the top subckt's ports
-# are put in the order of the schematic (pump/pump_core.spice), so that a bench can
-# instantiate the extracted netlist in place of the schematic one
+# the flattened copy's netlist carries the cell's own name; the top subckt's ports are put in
+# the order the cell script declares (pv::ports), else in the block netlist's order (so that a
+# bench can instantiate the extracted netlist in place of the schematic one)
 set sports {}
-if {![catch {open [file join $here .. pump_core.spice]} h]} {
+if {[info exists pv::ports($top)]} {
+    set sports $pv::ports($top)
+} elseif {$net ne "" && ![catch {open $net} h]} {
     foreach line [split [read $h] \n] {
-        if {[lindex $line 0] eq ".subckt" && [lindex $line 1] eq $top} { set sports [lrange $line 2 end] }
+        # (the ports, not the parameter defaults name=value)
+        if {[lindex $line 0] eq ".subckt" && [lindex $line 1] eq $top} {
+            set sports [lmap t [lrange $line 2 end] {expr {[string first = $t] >= 0 ? [continue] : $t}}]
+        }
     }
     close $h
 }
@@ -66,13 +80,25 @@ foreach f [list $top.spice ${top}_rc.spice] {
     if {$xtop ne $top} { regsub -all -- "${xtop}" $t $top t }
     set out {}
     foreach line [split $t \n] {
-        if {[lindex $line 0] eq ".subckt" && [lindex $line 1] eq $top && [llength $sports]
-            && [lsort [lrange $line 2 end]] eq [lsort $sports]} {
-            set line ".subckt $top [join $sports]"
+        if {[lindex $line 0] eq ".subckt" && [lindex $line 1] eq $top && [llength $sports]} {
+            if {[lsort [lrange $line 2 end]] eq [lsort $sports]} {
+                set line ".subckt $top [join $sports]"
+            } elseif {[info exists pv::ports($top)]} {
+                # the layout's pins are not the ports its script declares: no netlist
+                puts stderr "build.tcl: $top: extracted ports '[lrange $line 2 end]', declared '$sports'"
+                set out {}
+                break
+            }
         }
         lappend out $line
     }
-    set h [open $f w]; puts -nonewline $h [join $out \n]; close $h
+    set t [join $out \n]
+    # the devices oriented like the schematic's (layout/lvs.tcl)
+    if {$net ne "" && [llength $out] && ![catch {pv::devsizes $net $top} devs]} {
+        lassign [pv::orient_devices $t $top $devs] t nsw
+        puts "build.tcl: $f: $nsw device(s) written with drain and source exchanged, as in the schematic"
+    }
+    set h [open $f w]; puts -nonewline $h $t; close $h
 }
 load $top
 # GDS after extraction (writing GDS first loses the NMOS devices of the

@@ -1,12 +1,22 @@
 #!/usr/bin/env tclsh
-# Layout check: reads a GDS (the layout itself, not the drawing scripts) and
-# confirms, around every pump stage (each instance of pv_cts / pv_cts_mid, or the
-# cell itself when it is the top), that
-#   - an n-tap ring (well tie) closes around the stage's n-well inside it, and
-#   - a p-tap guard ring closes around the n-well outside it.
-# A ring counts as present when, on each of the four sides of the n-well, the
-# tap shapes of the right type in a band along that side cover the full side.
-# usage: tclsh layout_check.tcl file.gds top ; exit 1 on any missing ring
+# Layout check of the layout flow (every block): reads a GDS (the layout itself, not the drawing
+# scripts) and confirms the rings and ties the schematic's devices need:
+#   -stages  around every pump stage (each instance of pv_cts / pv_cts_mid, or the cell itself
+#            when it is the top; at least one, as many as the netlist has): its deep n-well, an
+#            n-tap ring (well tie) closing around the stage's n-well inside it, and a p-tap guard
+#            ring closing around the n-well outside it;
+#   -wells   every n-well (each n-well rectangle not inside another) with an n-tap ring inside
+#            it and a p-tap guard ring outside it, as many n-wells as the netlist's p-channel
+#            devices have body nets, every p-diffusion inside an n-well, and the n-channel
+#            devices on the substrate inside a closed p-tap ring;
+#   always   every n-channel device whose body is not VSS (the pump's pull-ups) in an isolated
+#            p-well: body ring, deep n-well with its n-well ring and tie, guard ring; as many as
+#            the netlist has.
+# A ring counts as present when, on each of the four sides of the box it surrounds, the tap
+# shapes of the right type in a band along that side cover the full side.
+# usage: tclsh layout/layout_check.tcl file.gds top netlist ?-stages? ?-wells?
+# Prints a FAIL line for each missing ring, a summary last; exit 1 on any failure, and when
+# the GDS, its top cell or the netlist cannot be read.
 namespace eval gds {}
 # ---- minimal GDSII reader: structures with boundaries/boxes and srefs/arefs
 proc gds::real8 {b} {
@@ -27,6 +37,7 @@ proc gds::read {file} {
     while {$pos + 4 <= $n} {
         binary scan $data @${pos}Sucucu len rt dt
         if {$len < 4} break
+        if {$pos + $len > $n} { error "$file: cut in the middle of a record" }
         set body [string range $data [expr {$pos+4}] [expr {$pos+$len-1}]]
         incr pos $len
         switch -- $rt {
@@ -52,8 +63,11 @@ proc gds::read {file} {
                 set el ""
             }
             7 { set cur "" }
+            4 { set S(endlib) 1 }
         }
     }
+    # a file cut short has no ENDLIB record: not a layout to pass
+    if {![info exists S(endlib)]} { error "$file: no ENDLIB record (cut short?)" }
 }
 # transform point by (refl, angle, dx, dy)
 proc gds::xf {x y t} {
@@ -146,13 +160,17 @@ proc inside {r box} {
     expr {$a >= $x1 && $c <= $x2 && $b >= $y1 && $d <= $y2}
 }
 
-lassign $argv file top
-gds::read $file
+lassign $argv file top netfile
+set opts [lrange $argv 3 end]
+foreach o $opts { if {$o ni {-stages -wells}} { puts "FAIL unknown option $o"; exit 1 } }
+if {$netfile eq "" || ![file exists $netfile]} { puts "FAIL no netlist '$netfile'"; exit 1 }
+if {[catch {gds::read $file} e]} { puts "FAIL cannot read $file: $e"; exit 1 }
+if {![info exists gds::S($top,b)]} { puts "FAIL no cell $top in $file"; exit 1 }
 set u [expr {1.0/($gds::S(dbu)*1e9)}]  ;# database units per nm
 set um [expr {1000.0*$u}]
 set fails 0
 set stages [gds::stages $top {0 0.0 0 0}]
-if {![llength $stages] && $top ne "pv_phgen"} { puts "FAIL no pump stage (pv_cts*) found in $top"; exit 1 }
+if {"-stages" in $opts && ![llength $stages]} { puts "FAIL no pump stage (pv_cts*) found in $top"; exit 1 }
 set nst 0
 foreach st $stages {
     lassign $st cell t
@@ -196,9 +214,9 @@ foreach st $stages {
     set m [ring_missing $pt $best [expr {int(0.5*$um)}] [expr {4*$um}]]
     if {[llength $m]} { puts "FAIL stage $nst ($cell): p-tap guard ring missing on side(s) $m"; incr fails }
 }
-# ---- expected counts from the schematic (pump/pump_core.spice)
+# ---- expected counts from the schematic (the block's netlist)
 proc sch_subckts {} {
-    set f [open [file join [file dirname [file normalize [info script]]] .. pump_core.spice]]
+    set f [open $::netfile]
     set t [read $f]; close $f
     set cur ""; set S {}
     foreach line [split $t \n] {
@@ -281,6 +299,77 @@ if {$niso_exp > 0} {
         incr fails
     }
     puts "layout check $top: $niso pull-up(s) in deep n-well"
+}
+# ---- -wells: every n-well with its tie and guard rings, one n-well a p-channel body net, the
+# n-channel devices inside a p-tap ring
+if {"-wells" in $opts} {
+    source [file join [file dirname [file normalize [info script]]] .. tools pv.tcl]
+    set subs [pv::parse_files [list $netfile]]
+    set ports [dict get $subs [string tolower $top] ports]
+    set map {}; foreach p $ports { dict set map $p $p }
+    set bodies {}
+    foreach dv [pv::flatten $subs [string tolower $top] "" $map] {
+        lassign $dv path model pm
+        if {[string match *pfet* $model] && [dict get $pm b] ni $bodies} { lappend bodies [dict get $pm b] }
+    }
+    set sh [gds::flat $top {0 0.0 0 0} {64/20 65/44 93/44 94/20 65/20 64/18}]
+    set nw {}; set taps {}; set nsd {}; set psd {}; set diff {}; set dnw {}
+    foreach r $sh {
+        switch [lindex $r 0] {
+            64/20 { lappend nw $r } 65/44 { lappend taps $r } 93/44 { lappend nsd $r }
+            94/20 { lappend psd $r } 65/20 { lappend diff $r } 64/18 { lappend dnw $r }
+        }
+    }
+    # the wells: n-well rectangles inside no other (a device's own n-well shape lies inside its well)
+    set wells {}
+    foreach r $nw {
+        set sub 0
+        foreach q $nw { if {[lrange $q 1 4] ne [lrange $r 1 4] && [inside $r [lrange $q 1 4]]} { set sub 1; break } }
+        if {!$sub} { lappend wells [lrange $r 1 4] }
+    }
+    set wells [lsort -unique $wells]
+    set nt {}; set pt {}
+    foreach r $taps {
+        lassign $r k a b c d
+        set cx [expr {($a+$c)/2.0}]; set cy [expr {($b+$d)/2.0}]
+        set isn 0
+        foreach q $nsd { if {[inside [list x $cx $cy $cx $cy] [lrange $q 1 4]]} { set isn 1; break } }
+        if {$isn} { lappend nt $r } else { lappend pt $r }
+    }
+    set k 0
+    foreach w $wells {
+        incr k
+        set m [ring_missing $nt $w [expr {-3*$um}] [expr {-int(0.2*$um)}]]
+        if {[llength $m]} { puts "FAIL n-well $k: n-tap well-tie ring missing on side(s) $m"; incr fails }
+        set m [ring_missing $pt $w [expr {int(0.5*$um)}] [expr {4*$um}]]
+        if {[llength $m]} { puts "FAIL n-well $k: p-tap guard ring missing on side(s) $m"; incr fails }
+    }
+    if {[llength $wells] != [llength $bodies]} {
+        puts "FAIL [llength $wells] n-well(s) found, the schematic's p-channel devices have [llength $bodies] body net(s) ([join $bodies {, }])"
+        incr fails
+    }
+    # diffusions: p-type (in psdm) inside an n-well; n-type outside the n-wells (the n-channel
+    # devices), whose bounding box a closed p-tap ring surrounds (0.2 to 5 um out)
+    set nbox {}
+    foreach r $diff {
+        set isp 0
+        foreach q $psd { if {[inside $r [lrange $q 1 4]]} { set isp 1; break } }
+        set inw 0
+        foreach w $wells { if {[inside $r $w]} { set inw 1; break } }
+        if {$isp && !$inw} { puts "FAIL p-diffusion at [lrange $r 1 4] outside every n-well"; incr fails }
+        if {!$isp && !$inw} {
+            lassign $r kk a b c d
+            if {$nbox eq ""} { set nbox [list $a $b $c $d] } else {
+                lassign $nbox x1 y1 x2 y2
+                set nbox [list [expr {min($x1,$a)}] [expr {min($y1,$b)}] [expr {max($x2,$c)}] [expr {max($y2,$d)}]]
+            }
+        }
+    }
+    if {$nbox ne ""} {
+        set m [ring_missing $pt $nbox [expr {int(0.2*$um)}] [expr {5*$um}]]
+        if {[llength $m]} { puts "FAIL n-channel devices: p-tap ring missing on side(s) $m"; incr fails }
+    }
+    puts "layout check $top: [llength $wells] n-well(s) with tie and guard rings checked"
 }
 puts "layout check $top: $nst pump stage(s), $fails failure(s)"
 exit [expr {$fails ? 1 : 0}]

@@ -1,17 +1,20 @@
 #!/usr/bin/env tclsh
-# Write a flat, parameter-expanded copy of a subckt of pump/pump_core.spice for
-# netgen (the committed netlist uses {param} expressions and nested subckts).
-# usage: tclsh sch.tcl subckt out.spice ?name=value ...? ?-scalew device factor ...?
+# Write a flat, parameter-expanded copy of a subckt of a block's netlist for netgen (the
+# committed netlists use {param} expressions and nested subckts), followed by the port-order
+# wrapper (layout/lvs.tcl's pv::lvs_wrapper).
+# usage: tclsh layout/sch.tcl netlist subckt out.spice ?name=value ...? ?-scalew device factor ...?
 #   name=value: parameter overrides of the subckt
-#   -scalew device factor: multiply the W of one device by factor (device = its
-#     instance path below the subckt as in pump_core.spice, dots between levels,
-#     any case, e.g. XM or XT4.XM); the LVS property gates of check.tcl use it
+#   -scalew device factor: multiply the W of one device by factor (device = its instance path
+#     below the subckt as in the netlist, dots between levels, any case, e.g. XM or XT4.XM);
+#     the pump's LVS property gates use it
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. .. tools pv.tcl]
-lassign $argv sub out
+source [file join $here .. tools pv.tcl]
+source [file join $here lvs.tcl]
+lassign $argv net sub out
+if {![file exists $net]} { puts stderr "sch.tcl: no netlist $net"; exit 1 }
 set scalew {}
 set args {}
-for {set i 2} {$i < [llength $argv]} {incr i} {
+for {set i 3} {$i < [llength $argv]} {incr i} {
     if {[lindex $argv $i] eq "-scalew"} {
         set dev [string tolower [lindex $argv [incr i]]]
         set fac [lindex $argv [incr i]]
@@ -19,8 +22,9 @@ for {set i 2} {$i < [llength $argv]} {incr i} {
         dict set scalew $dev $fac
     } else { lappend args [lindex $argv $i] }
 }
-set subs [pv::parse_files [list [file join $here .. pump_core.spice]]]
+set subs [pv::parse_files [list $net]]
 set sub [string tolower $sub]
+if {![dict exists $subs $sub]} { puts stderr "sch.tcl: no subckt $sub in $net"; exit 1 }
 set ports [dict get $subs $sub ports]
 set scope [pv::eval_params [dict get $subs $sub defaults] {}]
 foreach kv $args {
@@ -31,7 +35,7 @@ set map {}
 foreach p $ports { dict set map $p $p }
 set devs [pv::flatten $subs $sub "" $map $scope]
 set f [open $out w]
-puts $f "* flat copy of $sub from pump/pump_core.spice ($scope)"
+puts $f "* flat copy of $sub from $net ($scope)"
 puts $f ".subckt $sub $ports"
 set i 0
 foreach d $devs {
@@ -52,6 +56,7 @@ foreach d $devs {
     puts $f "X[string map {. _} $path] [join $nodes] $model [join $pl]"
 }
 puts $f ".ends $sub"
+puts $f [pv::lvs_wrapper $sub $ports]
 close $f
 # a -scalew device that was not found is an error (the gate would test nothing)
 if {[dict size $scalew]} {
