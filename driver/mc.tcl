@@ -4,15 +4,20 @@
 # (pv::build_deck / pv::run_jobs). Prints one line per seed and the worst case; writes
 # build/runs/mc/drv_lsflip/summary.txt.
 # usage: tclsh driver/mc.tcl ?-seeds 1..8? ?-corner tt_mm? ?-temp 27? ?-kpu N (planted fault)?
-#   ?-min 0.3 (flip-margin limit)? ; exit 0 when every seed flips with margin >= min and the
-#   static HV current stays below 10 nA, else 1. Last line: "mc flip_margin min=.. PASS|FAIL".
+#   exit 0 when every seed holds the rows flip_mrg (its min) and i_ls (its max) of spec/spec.txt
+#   with no stress violation, else 1. Last line: "mc flip_margin min=.. PASS|FAIL".
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] tools pv.tcl]
-array set opt {-seeds 1..8 -corner tt_mm -temp 27 -kpu 1 -min 0.3 -imax 10e-9}
+array set opt {-seeds 1..8 -corner tt_mm -temp 27 -kpu 1}
 foreach {k v} $argv {
     if {![info exists opt($k)]} { puts stderr "unknown option $k"; exit 2 }
     set opt($k) $v
 }
+# the limits: the specification's rows, never typed here
+set spec [pv::read_spec $pv::specfile]
+set opt(-min) [dict get [pv::spec_row $spec flip_mrg] min]
+set opt(-imax) [dict get [pv::spec_row $spec i_ls] max]
+if {$opt(-min) eq "" || $opt(-imax) eq ""} { puts stderr "spec: flip_mrg has no min or i_ls no max"; exit 2 }
 lassign [split [string map {.. " "} $opt(-seeds)]] s0 s1
 set bench [file join $here bench drv_lsflip.sp]
 set tag mc
@@ -52,6 +57,6 @@ foreach j $jobs {
     if {$nv} { incr bad }
 }
 close $sf
-set ok [expr {!$bad && $worst ne "" && $worst >= $opt(-min) && $iworst < $opt(-imax)}]
+set ok [expr {!$bad && $worst ne "" && $worst >= $opt(-min) && $iworst <= $opt(-imax)}]
 puts [format "mc flip_margin min=%s V (limit %s) i_ls max=%.3g A seeds %s %s" $worst $opt(-min) $iworst $opt(-seeds) [expr {$ok ? "PASS" : "FAIL"}]]
 exit [expr {$ok ? 0 : 1}]

@@ -219,9 +219,16 @@ proc lf::selftest {job top} {
     res [expr {[klayout_drc $d $top] < 0}] "gate readers: KLayout report cut fails" "([klayout_drc $d $top])"
     file delete [file join $d kl.lyrdb]
     res [expr {[klayout_drc $d $top] < 0}] "gate readers: KLayout report missing fails" "([klayout_drc $d $top])"
-    # the layout check on a missing GDS, and on a GDS cut in half
+    # the layout check on a missing GDS, and on a GDS cut in half; and on the GDS as built against
+    # a netlist whose XPKB has a body net of its own (three body nets for two n-wells)
     set lc [file join $lf::root layout layout_check.tcl]
     set net [file join $lf::root driver driver.spice]
+    set t [slurp $net]
+    set n3 [file join $d bodies.spice]
+    set h [open $n3 w]; puts -nonewline $h [regsub -line {^(XPKB MID MID sb) MID } $t {\1 NWX }]; close $h
+    set r0 [catch {exec tclsh $lc [file join $d $top.gds] $top $n3 -wells} m0]
+    res [expr {$r0 && [regexp {2 n-well\(s\) found, the schematic's p-channel devices have 3 body net} $m0]}] \
+        "gate readers: layout check with one body net more in the netlist than n-wells fails" "([string trim $m0])"
     set r1 [catch {exec tclsh $lc [file join $d nosuch.gds] $top $net -wells} m1]
     set g [file join $d $top.gds]
     set h [open $g rb]; set b [read $h]; close $h

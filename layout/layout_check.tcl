@@ -155,6 +155,18 @@ proc ring_missing {taps box din dout} {
     }
     return $miss
 }
+# the taps split by type: {n-taps p-taps}; a tap is an n-tap when its centre lies in an nsdm shape
+proc tap_types {taps nsd} {
+    set nt {}; set pt {}
+    foreach r $taps {
+        lassign $r k a b c d
+        set cx [expr {($a+$c)/2.0}]; set cy [expr {($b+$d)/2.0}]
+        set isn 0
+        foreach q $nsd { if {[inside [list x $cx $cy $cx $cy] [lrange $q 1 4]]} { set isn 1; break } }
+        if {$isn} { lappend nt $r } else { lappend pt $r }
+    }
+    return [list $nt $pt]
+}
 proc inside {r box} {
     lassign $r k a b c d; lassign $box x1 y1 x2 y2
     expr {$a >= $x1 && $c <= $x2 && $b >= $y1 && $d <= $y2}
@@ -196,15 +208,7 @@ foreach st $stages {
     set best ""; set ba 0
     foreach r $nw { lassign $r k a b c d; set ar [expr {double($c-$a)*($d-$b)}]; if {$ar > $ba} { set ba $ar; set best [lrange $r 1 4] } }
     if {$best eq ""} { puts "FAIL stage $nst ($cell): no n-well"; incr fails; continue }
-    # classify taps: n-tap when its centre lies in an nsdm shape, else p-tap
-    set nt {}; set pt {}
-    foreach r $taps {
-        set isn 0
-        lassign $r k a b c d
-        set cx [expr {($a+$c)/2.0}]; set cy [expr {($b+$d)/2.0}]
-        foreach s $nsd { if {[inside [list x $cx $cy $cx $cy] [lrange $s 1 4]]} { set isn 1; break } }
-        if {$isn} { lappend nt $r } else { lappend pt $r }
-    }
+    lassign [tap_types $taps $nsd] nt pt
     # every p-diffusion of the stage inside the n-well
     foreach r $diff { if {![inside $r $best]} { puts "FAIL stage $nst ($cell): diffusion outside the n-well"; incr fails } }
     # well tie: n-tap ring inside the n-well, 0.2..3 um in from its edge
@@ -261,14 +265,7 @@ if {$niso_exp > 0} {
             93/44 { lappend nsd $r } 65/20 { lappend diff $r }
         }
     }
-    set nt {}; set pt {}
-    foreach r $taps {
-        lassign $r k a b c d
-        set cx [expr {($a+$c)/2.0}]; set cy [expr {($b+$d)/2.0}]
-        set isn 0
-        foreach q $nsd { if {[inside [list x $cx $cy $cx $cy] [lrange $q 1 4]]} { set isn 1; break } }
-        if {$isn} { lappend nt $r } else { lappend pt $r }
-    }
+    lassign [tap_types $taps $nsd] nt pt
     set niso 0
     foreach r $diff {
         # n-diffusion (in nsdm), not in an n-well
@@ -328,14 +325,7 @@ if {"-wells" in $opts} {
         if {!$sub} { lappend wells [lrange $r 1 4] }
     }
     set wells [lsort -unique $wells]
-    set nt {}; set pt {}
-    foreach r $taps {
-        lassign $r k a b c d
-        set cx [expr {($a+$c)/2.0}]; set cy [expr {($b+$d)/2.0}]
-        set isn 0
-        foreach q $nsd { if {[inside [list x $cx $cy $cx $cy] [lrange $q 1 4]]} { set isn 1; break } }
-        if {$isn} { lappend nt $r } else { lappend pt $r }
-    }
+    lassign [tap_types $taps $nsd] nt pt
     set k 0
     foreach w $wells {
         incr k

@@ -15,6 +15,18 @@ foreach {k v} $argv { set opt($k) $v }
 if {$opt(-only) ni {"" logic_clock blocks}} { puts stderr "-only: want logic_clock or blocks"; exit 2 }
 if {[catch {exec git -C $root rev-parse --short HEAD} rev]} { set rev unknown }
 proc fmt {v} { if {$v eq ""} { return "-" }; return [format %.4g $v] }
+# a table cell: the value, marked when outside the row's limit, or n/m
+proc cell {r v} {
+    set j [pv::judge $r $v]
+    expr {$j eq "NOT MEASURED" ? "n/m" : "[fmt $v][expr {$j eq "FAIL" ? " **!**" : ""}]"}
+}
+# the statistics of a Monte Carlo row's values (at least one): the table cells n | mean | sigma | min | max
+proc mc_cells {vals} {
+    set n [llength $vals]
+    set mean [expr {[tcl::mathop::+ {*}$vals]/double($n)}]
+    set var 0.0; foreach v $vals { set var [expr {$var+($v-$mean)**2}] }
+    return "$n | [fmt $mean] | [fmt [expr {$n > 1 ? sqrt($var/($n-1)) : 0}]] | [fmt [tcl::mathfunc::min {*}$vals]] | [fmt [tcl::mathfunc::max {*}$vals]]"
+}
 # The control logic's clock and counting (the section between its two markers): the edge at the
 # clock pins (row tr_clk) and i_logic of every ctrl_supply run, with the generator's clock buffer
 # and with it removed (the planted patch hvgen/faults/ckbuf_removed.patch); the counting check's
@@ -124,12 +136,9 @@ proc blocks_section {} {
         foreach r $rows {
             if {[dict get $r bench] ne [dict get $blk mc]} continue
             set vals [lmap cn [dict keys $res] {set v [pv::row_value $r $res $cn ""]; expr {$v eq "" ? [continue] : $v}}]
-            set n [llength $vals]
-            if {!$n} { lappend o "| [dict get $r id] | | 0 | | | | | |"; continue }
-            set mean [expr {[tcl::mathop::+ {*}$vals]/double($n)}]
-            set var 0.0; foreach v $vals { set var [expr {$var+($v-$mean)**2}] }
+            if {![llength $vals]} { lappend o "| [dict get $r id] | | 0 | | | | | |"; continue }
             set nf [llength [lmap v $vals {expr {[pv::judge $r $v] eq "FAIL" ? 1 : [continue]}}]]
-            lappend o "| [dict get $r id] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] [dict get $r unit] | $n | [fmt $mean] | [fmt [expr {$n > 1 ? sqrt($var/($n-1)) : 0}]] | [fmt [tcl::mathfunc::min {*}$vals]] | [fmt [tcl::mathfunc::max {*}$vals]] | $nf |"
+            lappend o "| [dict get $r id] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] [dict get $r unit] | [mc_cells $vals] | $nf |"
         }
         lappend o ""
     }
@@ -152,12 +161,18 @@ proc blocks_section {} {
     set bb [file join $root build layout pv_lshift pv_lshift.bbox]
     if {![catch {open $bb} h]} {
         lassign [read $h] - x0 y0 x1 y1; close $h
-        lappend o [format "Area (the layout's bounding box, \`build/layout/pv_lshift/pv_lshift.bbox\`): %.2f x %.2f um = %.1f um^2." [expr {$x1-$x0}] [expr {$y1-$y0}] [expr {($x1-$x0)*($y1-$y0)}]] ""
         set gds [file join $root build layout pv_lshift pv_lshift.gds]
         set png [file join $opt(-out) pv_lshift.png]
-        if {![catch {exec klayout -zz -rd gds=$gds -rd top=pv_lshift -rd png=$png -rd size=480 -r [file join $root layout snapshot.py]} msg]} {
-            lappend o "!\[pv_lshift layout\](pv_lshift.png)" "" "The layout (\`layout/snapshot.py\`, KLayout with the kit's layer colours)." ""
-        } else { lappend o "No picture: $msg" "" }
+        set kl ""
+        if {[catch {exec klayout -zz -rd gds=$gds -rd top=pv_lshift -rd png=$png -rd size=480 -r [file join $root layout snapshot.py]} msg]} { set kl "KLayout could not draw it: $msg" }
+        set line [format "Area: Magic's bounding box of the cell (\`build/layout/pv_lshift/pv_lshift.bbox\`) %.2f x %.2f um = %.1f um^2" [expr {$x1-$x0}] [expr {$y1-$y0}] [expr {($x1-$x0)*($y1-$y0)}]]
+        if {[regexp {\(\d+x\d+ px, ([0-9.]+) x ([0-9.]+) um\)} $msg -> gw gh]} {
+            append line [format "; the GDS's (KLayout) %.2f x %.2f um = %.1f um^2, larger by the \`hvi\` marker that Magic writes around the thick-oxide devices and taps beyond its own box." $gw $gh [expr {$gw*$gh}]]
+        } else { append line "." }
+        lappend o $line ""
+        if {$kl eq ""} {
+            lappend o "!\[pv_lshift layout\](pv_lshift.png)" "" "The layout (\`layout/snapshot.py\`, KLayout with the kit's layer colours): the four NMOS in their p-tap ring at the bottom left, the MID n-well with XPKA and XPKB at the bottom right, the HV n-well with the six PMOS above them, the MIM stack over the HV n-well." ""
+        } else { lappend o $kl "" }
     }
     lappend o "<!-- end blocks -->" ""
     return $o
@@ -263,11 +278,6 @@ proc xcell {form id} {
         if {$p ne "" && $s ne "" && $tol ne "" && $tol > 0} { set q [expr {max($q, abs($s-$p)/$tol)}] }
     }
     return [expr {$nf ? "**FAIL** $nf of $n" : "ok $n/$n ([format %.2f $q] of tol.)"}]
-}
-# a table cell: the value, marked when outside the row's limit, or n/m
-proc cell {r v} {
-    set j [pv::judge $r $v]
-    expr {$j eq "NOT MEASURED" ? "n/m" : "[fmt $v][expr {$j eq "FAIL" ? " **!**" : ""}]"}
 }
 proc val {form cn r} {
     if {![dict exists $::sum $form]} { return "" }
@@ -384,11 +394,7 @@ foreach form {mc_tt_mm mc_mc_mm} {
             }
         }
         if {![llength $vals] || [dict get $r bench] in {* @footprint @layout_area @sta}} continue
-        set n [llength $vals]
-        set mean [expr {[tcl::mathop::+ {*}$vals]/double($n)}]
-        set var 0.0; foreach v $vals { set var [expr {$var+($v-$mean)**2}] }
-        set sd [expr {$n > 1 ? sqrt($var/($n-1)) : 0}]
-        lappend out "| [dict get $r id] | [dict get $r figure] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] [dict get $r unit] | $n | [fmt $mean] | [fmt $sd] | [fmt [tcl::mathfunc::min {*}$vals]] | [fmt [tcl::mathfunc::max {*}$vals]] | $nf |"
+        lappend out "| [dict get $r id] | [dict get $r figure] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] [dict get $r unit] | [mc_cells $vals] | $nf |"
     }
     lappend out "" {*}$mcout
     if {[llength $mcout]} { lappend out "" }

@@ -97,7 +97,9 @@ file mkdir $bdir
 # what made this run: its command line and the checkout's commit (reports of the run name them)
 if {[catch {exec git -C $root rev-parse HEAD} head]} { set head unknown }
 set h [open [file join $bdir command.txt] w]
-puts $h "command tclsh tools/run.tcl [join [lmap a $argv {expr {[regexp {[\s'"{}$]} $a] ? "'$a'" : $a}}]]"
+# (paths inside the checkout written from its top, so that the line reads the same in any clone)
+set rel [lmap a $argv {string map [list $root/ ""] $a}]
+puts $h "command tclsh tools/run.tcl [join [lmap a $rel {expr {[regexp {[\s'"{}$]} $a] ? "'$a'" : $a}}]]"
 puts $h "commit $head"
 close $h
 

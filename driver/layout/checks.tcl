@@ -17,7 +17,7 @@ namespace eval lf::driver {
     #   fail      LVS fails at its final result (DRC and layout check clean)
     #   match     everything clean: the case just inside a limit
     #   drc_m1    both decks flag met1 spacing (Magic met1.2, KLayout m1.2)
-    #   guard     the layout check names a missing p-tap guard ring
+    #   check:T   the layout check fails naming T (a guard ring, the well tie, the NMOS ring)
     variable cases {
         fault_lshift_w_past      tests/faults/lshift_w_past.patch          property
         gate_lshift_w_inside     tests/cases/lshift_w_inside.patch         match
@@ -28,7 +28,9 @@ namespace eval lf::driver {
         fault_lshift_short       tests/faults/lshift_net_short.patch       fail
         fault_lshift_spacing     tests/faults/lshift_spacing.patch         drc_m1
         gate_lshift_spacing_in   tests/cases/lshift_spacing_inside.patch   match
-        fault_lshift_no_guard    tests/faults/lshift_no_guard.patch        guard
+        fault_lshift_no_guard    tests/faults/lshift_no_guard.patch        {check:n-well 1: p-tap guard ring missing}
+        fault_lshift_no_welltie  tests/faults/lshift_no_welltie.patch      {check:n-well 1: n-tap well-tie ring missing}
+        fault_lshift_no_nmos     tests/faults/lshift_no_nmos_ring.patch    {check:n-channel devices: p-tap ring missing}
     }
 }
 proc lf::driver::queue {} {
@@ -77,7 +79,7 @@ proc lf::driver::results {} {
     foreach {job patch want} $cases {
         set d [lf::dir $job]
         set name "[expr {[string match fault* $job] ? "fault" : "gate"}] $patch"
-        switch $want {
+        switch -glob -- $want {
             property - fail { lf::lvs_caught $job pv_lshift $want "$name caught by LVS alone" }
             match {
                 set l [lf::lvs $d]; set m [lf::magic_drc $d pv_lshift]; set k [lf::klayout_drc $d pv_lshift]
@@ -91,10 +93,13 @@ proc lf::driver::results {} {
                 lf::res [expr {$n > 0}] "$name fails Magic drc(full) met1.2" "(met1.2: $n; see build/layout/$job/pv_lshift.magic_drc)"
                 lf::res [expr {$k > 0}] "$name fails KLayout m1.2" "(m1.2: $k; see build/layout/$job/kl.lyrdb)"
             }
-            guard {
+            check:* {
+                # the layout check fails and names what is missing, and nothing else of the cell
                 lassign [lf::lcheck $d] r lg
-                lf::res [expr {$r ne "" && $r ne "0" && [regexp {p-tap guard ring missing} $lg]}] "$name caught by the layout check" \
-                    "(layout check exit '$r': $lg)"
+                set what [string range $want 6 end]
+                set fl [regexp -all -line {^FAIL} $lg]
+                lf::res [expr {$r ne "" && $r ne "0" && [string first $what $lg] >= 0 && $fl == 1}] "$name caught by the layout check ($what)" \
+                    "(layout check exit '$r', $fl failure line(s): $lg)"
             }
         }
     }

@@ -11,7 +11,10 @@ netgen, KLayout and the sky130A kit at `$PDK_ROOT`, default `/opt/pdk`, come wit
 and are checked). Generated files go to `build/`. CI (`.ci/run`) runs the set-up, then
 `make test`, and ends with the unmet list and the count.
 
-**Status:** no block is signed off yet. What is not met or not built is in ONE list,
+**Status:** each block's sign-off (its rows at the 15 corners and over its Monte Carlo, both DRC
+decks, LVS, its rows after RC extraction) is computed from the evidence by `tools/blocks.tcl`
+from `spec/blocks.txt`; every test run prints the verdicts (`block ...` lines) and the datasheet's
+section "Blocks and their sign-off" tabulates them. What is not met or not built is in ONE list,
 `spec/shortfalls.txt` (printed by `tclsh tools/unmet.tcl`, by every test run and by CI).
 
 peakvolt is an on-chip high-voltage actuation tile for SKY130: a regulated Dickson charge pump
@@ -25,19 +28,24 @@ the reference thesis and papers are indexed in `../shared/reference/INDEX.md`.
 |---|---|
 | `spec/spec.txt` | the specification table: the single source for the checker, the hand analysis and the datasheet (brief's figure, our limit, reason, bench, measurement), and the conditions the harness uses (stress limits, corners, temperatures, supplies, load, Monte Carlo seeds) |
 | `spec/shortfalls.txt` | the unmet list: every figure not met and everything of the brief not built yet (`id \| kind \| where \| best \| cause`) |
+| `spec/blocks.txt` | the blocks, each with its cell, netlist, layout script, benches and Monte Carlo bench; `tools/blocks.tcl` computes each block's sign-off from it (see "Blocks and sign-off") |
 | `analysis/hand_analysis.tcl` | the hand analysis of the pump (plain `tclsh`): stages, losses, capacitors, area, current, start-up, ripple; confirms or revises each row of the brief's table |
 | `pump/params.tcl` | pump parameters: one source for the netlist generator, the hand analysis and (later) the layout |
 | `pump/gen_pump.tcl` | generates `pump/pump_core.spice`, the pump netlist IP (committed) |
 | `pump/bench/` | ngspice control-script benches of the pump |
-| `pump/layout/` | Magic Tcl layout of the pump core, one cell per file; DRC, LVS, layout check, RC extraction (`pump/layout/README.md`) |
+| `layout/` | the layout flow of every block: the Magic Tcl library, the Magic driver, LVS with the port-order wrapper, the layout check, the job runner with patched copies, one entry point `tclsh layout/check.tcl` (`layout/README.md`); output in `build/layout/<job>/` |
+| `pump/layout/` | Magic Tcl layout of the pump core, one cell per file, and its checks (`pump/layout/README.md`) |
 | `hvgen/hvgen.spice` | the regulated generator: bandgap reference, capacitive divider, comparator, level shifters, HV discharge, `peakvolt_hvgen` |
 | `hvgen/bench/` | closed-loop benches (control logic in d_cosim or as its gate-level netlist), reference/comparator, regulation threshold |
-| `driver/` | stacked level shifter and 2x2 switch matrix (`driver/README.md`) |
+| `driver/` | stacked level shifter and 2x2 switch matrix; `driver/layout/` the level shifter's layout and its checks (`driver/README.md`) |
+| `*/reports/` | the blocks' committed sign-off reports: a run's rows at the 15 corners or over the Monte Carlo, with its command, commit and the md5 of the sources it ran on |
+| `tests/faults/`, `tests/cases/*.patch` | planted faults (deliberate test bugs) and gate cases just inside a limit, each a patch applied to a copy of the repository |
 | `tools/datasheet.tcl` | writes `docs/datasheet.md` and its plots from the measured results |
 | `tools/pv.tcl` | harness library: spec reader, netlist flattener, stress check, the job runner (machine-wide slots, the costliest job first, a progress line a minute) |
 | `tools/costs.txt` | each kind of job's expected seconds on one core: the order in which the slots serve waiting jobs |
 | `tools/slot.tcl` | runs one command in a machine-wide slot (the digital suite under the test runner) |
 | `tools/run.tcl` | runs the benches at a corner form and prints the table |
+| `tools/blocks.tcl` | the blocks' sign-off: writes a block's report from a run, and computes each block's verdict |
 | `tools/cells.tcl` | the kit's standard cells as built: extracted by Magic from copies of the kit's layouts, each held against the kit's netlist in netgen; the logic's wiring estimate |
 | `tools/unmet.tcl` | prints the unmet list with a count per kind |
 | `digital/` | Verilog control (serial select register, clock gating, regulation loop), Icarus tests, d_cosim benches, synthesis, the gate-level view `pv_ctrl_gl.spice` and its supply bench, static timing `digital/sta/` (see `digital/README.md`) |
@@ -133,7 +141,11 @@ tclsh tools/run.tcl -form full     # tt ff ss fs sf at -40, 27, 125 C (sign-off)
 tclsh tools/run.tcl -bench pump_ol -form short
 tclsh tools/run.tcl -bench reg_trip -mc 40 -mccorner tt_mm     # Monte Carlo, seeds 1..40, mismatch
 tclsh tools/run.tcl -bench reg_trip -mc 40 -mccorner mc_mm     # process and mismatch
-tclsh tools/run.tcl -form rc -bench pump_load -extracted pump/layout/build/pv_pump_core/pv_pump_core_rc.spice -tag short_rc
+tclsh layout/check.tcl                                         # the layout flow: every block's cells, faults and gates
+tclsh tools/run.tcl -form rc -bench pump_load,drv_lsflip -extracted build/layout/pv_pump_core/pv_pump_core_rc.spice \
+    -extracted build/layout/pv_lshift/pv_lshift_rc.spice -tag short_rc   # the extracted cells in place of their schematics
+tclsh tools/blocks.tcl report lshift lshift_full full          # a block's report from a run (full, mc_tt_mm, mc_mc_mm)
+tclsh tools/blocks.tcl verdict                                 # every block's sign-off from the evidence in build/ and the reports
 tclsh tools/run.tcl -bench div_droop -corners tt_125 -def DIVHOLD=0   # a planted fault: -def sets a bench token
 tclsh tools/run.tcl -bench ctrl_supply -corners tt_27 -cells kit   # the logic on the kit's schematic cells, no wiring
 tclsh tools/run.tcl -form full -tag full -reuse full_gen -reuse-bench hvgen_reg,pump_load   # judge an earlier run's folders as this run's
@@ -268,13 +280,14 @@ LVS W property (3x and 0.5x netgen's tolerance), the n-tap well tie and one side
 ring removed, and the core area gate (141.43/141.42 um squares); the harness against the spec's
 conditions; the unmet list's reader and truth check (planted entries that name things that
 exist); the digital
-suite (`make -C digital test`), the layout suite (`pump/layout/check.tcl`: DRC on both decks,
-LVS, layout check, planted layout faults, RC extraction), the driver suite (`driver/check.tcl`),
+suite (`make -C digital test`), the layout suite (`layout/check.tcl`: for the pump's and the
+level shifter's cells DRC on both decks, LVS with the ports in order, layout check, planted
+layout faults, RC extraction), the driver suite (`driver/check.tcl`),
 the closed loop (`hvgen_reg`) at the short form, the fast benches (`ref_cmp`, `reg_trip`,
 `div_droop`) at all 15 corners, an 8-seed mismatch Monte Carlo, the pump load line on the
 extracted layout, the divider with its reset switch's far side grounded (a planted leak that
 `hv_drift` must catch at tt 125 C), and the brief's planted fault: one pump capacitor, C4, halved in area. The
-fault is drawn in the layout (`pump/layout/check.tcl`, `fault_core_half_c4`: LVS must report
+fault is drawn in the layout (`pump/layout/checks.tcl`, `fault_core_half_c4`: LVS must report
 the property error), extracted like the good core, and the pump load line is run on that
 extracted netlist at ss/-40 C, where the pump has the least headroom; the test fails unless
 the table catches it through `iout_90` (output current at 9.0 V below twice the 1 uA load).
@@ -292,6 +305,24 @@ value at each short-form corner in some run of the test (the Monte Carlo row at 
 listed. The stress row is listed only for a run that CI does not make (the pump-powered driver
 bench, run tag `drv_pump`): in CI's own runs a stress violation is always a failure. The list is
 printed in full, with a count per kind, just before the count line.
+
+### Blocks and sign-off
+
+`spec/blocks.txt` names each block (the level shifter `pv_lshift`, the pump core, the generator,
+the control logic, the switch matrix) with its netlist, layout script, benches and Monte Carlo
+bench. `tools/blocks.tcl` computes its verdict from four pieces of evidence, each judged against
+`spec/spec.txt` when it is read, never typed: its rows at the 15 corners (a committed report of
+its last full-form run, `<block>/reports/<cell>_full.txt`), its Monte Carlo (reports
+`<cell>_mc_tt_mm.txt` and `<cell>_mc_mc_mm.txt`, seeds 1..`@mc_seeds`), its layout in CI's own
+layout flow (Magic drc(full) 0, KLayout 0, LVS a unique match with ports in order and no
+property error, the layout check, its area row), and its rows on the RC-extracted layout in CI's
+own run `short_rc`. A report names its command and commit and the md5 of the block's netlist and
+benches; once one of them changes the report counts for nothing until the run is made again
+(`tclsh tools/run.tcl -form full -bench <benches> -tag <tag>`, `-mc 40 -mccorner tt_mm|mc_mm`,
+then `tclsh tools/blocks.tcl report <block> <tag> full|mc_tt_mm|mc_mc_mm`). The tests print
+every verdict and require each piece that does not hold to be on the unmet list as
+`block <cell> <piece>` (and each such entry to name a piece that does not hold); the datasheet
+prints the verdicts (`tclsh tools/datasheet.tcl -only blocks` after a test run).
 
 ### CI time
 

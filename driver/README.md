@@ -19,6 +19,9 @@ tclsh driver/gen_benches.tcl          # regenerates bench/drv_pattern.sp and ben
 | `bench/drv_lsflip.sp` | stand-alone level shifter: flip margin and static HV current (corners and MC) |
 | `bench/drv_pump.sp` | pump-powered form: `pv_pump_core` + ideal-comparator instrument + 2 pF, matrix on its rails |
 | `gen_benches.tcl`, `mc.tcl`, `check.tcl` | bench generator, Monte Carlo driver, check entry point |
+| `layout/pv_lshift.tcl` | the level shifter's layout (Magic Tcl), every size read from `driver.spice` |
+| `layout/checks.tcl` | the level shifter in the layout flow (`tclsh layout/check.tcl -blocks driver`): its cell, planted faults and gate cases |
+| `reports/` | sign-off reports: `pv_lshift_full.txt` (15 corners), `pv_lshift_mc_tt_mm.txt`, `pv_lshift_mc_mc_mm.txt` (40 seeds each), `pv_matrix2x2_full.txt` (the pattern bench at 15 corners) |
 
 ## Circuits
 
@@ -38,6 +41,59 @@ tclsh driver/gen_benches.tcl          # regenerates bench/drv_pattern.sp and ben
 - **pv_matrix2x2** `SEL0..3 OUT0..3 HV MID VDD1V8 VSS`: four cells, each with a 1 pF series MIM
   load (side 31.6 um) on chip.
 - The driver uses no VDD3V3; the cascodes are biased from MID only. NMOS bodies at VSS.
+
+## Level shifter layout (`layout/pv_lshift.tcl`)
+
+Magic Tcl, one file, every device size read from `driver.spice` (`pv::devsizes`); only
+spacings are typed. Floor plan, bottom to top: the four NMOS (XNIA, XNCA, XNCB, XNIB) in one
+p-tap ring, with the MID n-well (XPKB, XPKA sharing their MID drain strip, n-tap tie ring on MID,
+its own guard ring) at the right; above them the HV n-well (n-tap tie ring on HV, p-tap guard
+ring) with the six HV-body PMOS in four columns (XPFA | XPLA over XPCA | XPLB over XPCB | XPFB);
+the series MIM stack XCX (met3 = GP, met4 the floating middle plate, met5 = HV) over the HV well.
+Straps across the full width for abutment (met2): VDD1V8 at the top edge (a feed-through: no
+device uses it), HV, MID, VSS at the bottom edge; GP and GPB on met2 to the right edge, IN and INB
+the input NMOS's gate contacts (met1, bottom). Ports in the order of the `.subckt` line, declared
+by the script (`pv::ports`); the internal nets za, zb, sa, sb carry labels, so the extracted
+netlist names them and its devices are oriented like the schematic's.
+
+Measured by CI's own run on a clean clone of a669111 (`CI=true bash .ci/run`, 8 cores):
+
+- Magic `drc(full)` 0, KLayout `sky130A_mr.drc` (feol, beol, offgrid, seal, floating_met) 0,
+  netgen "Circuits match uniquely" with the port-order wrapper, no property error; the layout
+  check (`-wells`): 2 n-wells, each with its tie ring and guard ring, the NMOS in their ring.
+- Area: Magic's bounding box 12.13 x 13.815 um = 167.6 um^2; the GDS's extent is larger by the
+  `hvi` marker Magic writes around the thick-oxide devices and taps (about 0.21 um on the left,
+  right and top: 12.55 x 14.21 um from KLayout, measured on the working tree of a669111).
+- RC netlist (`build/layout/pv_lshift/pv_lshift_rc.spice`, flat, `ext2spice cthresh 0 rthresh 0`,
+  `extresist`): resistance on VSS, MID, HV, GP, GPB, IN and INB (194 resistors); the short
+  straps of za, zb, sa and sb carry none (extresist found them below its tolerance). 152
+  capacitors; among them 4.6 fF from GP to the MIM's middle plate and 4.1 fF from that plate
+  to HV: Magic's met3-met4 and met4-met5 overlap over the MIM area, in parallel with each 72 fF
+  MIM layer (about 6 % counted twice; left in).
+- `drv_lsflip` on the extracted cell (`tools/run.tcl -tag short_rc -form rc -bench pump_load,drv_lsflip
+  -extracted .../pv_pump_core_rc.spice -extracted .../pv_lshift_rc.spice`) against the schematic's
+  full-form report (`reports/pv_lshift_full.txt`):
+
+  | row | limit | tt 27 sch / ext | ss -40 sch / ext | ff 125 sch / ext |
+  |---|---|---|---|---|
+  | flip_mrg | >= 0.3 V | 0.831 / 0.818 | 0.706 / 0.707 | 0.992 / 0.972 |
+  | i_ls | <= 10 nA | 0.258 / 0.322 nA | 0.244 / 0.269 nA | 4.22 / 4.25 nA |
+  | stress | 0 | 0 / 0 (worst XPF Vgs 5.07 V) | 0 / 0 (5.12 V) | 0 / 0 (5.06 V) |
+
+- Sign-off runs (`reports/`, sources as at 8249a2e): the full form, `tclsh tools/run.tcl -form
+  full -bench drv_lsflip -tag lshift_full`, holds at all 15 corners (flip_mrg 0.645 V at fs -40 C
+  the least, i_ls 6.0 nA at sf 125 C the most); the Monte Carlo, `tclsh tools/run.tcl -bench
+  drv_lsflip -mc 40 -mccorner tt_mm|mc_mm`, holds at all 40 seeds of each. The verdict
+  (`tools/blocks.tcl`) signs the block off; the tests print it.
+
+Planted on copies (`tests/faults/`, each caught in CI's layout suite): XNIA's W and XPLA's L
+1.5 times netgen's tolerance past the netlist's (LVS property error, DRC clean), GP and GPB
+swapped in the `.subckt` line (LVS fails through the port-order wrapper), net sa opened and the
+za-zb short (LVS fails), a met1 strap at 0.135 um (Magic met1.2 and KLayout m1.2), the HV well's
+guard ring, its tie ring and the NMOS ring removed (the layout check names each); the gate cases
+at 0.5 times the tolerance and at 0.140 um pass (`tests/cases/`). The requirements' widened
+pull-up (`tests/faults/lshift_pullup_wide.patch`, XPLA 30 times wider) fails `flip_mrg` (-1: no
+flip) and `i_ls` (220 uA) at tt 27 C.
 
 ## Design window (finding)
 

@@ -1,0 +1,28 @@
+# layout: the layout flow of every block
+
+```sh
+tclsh layout/check.tcl ?-jobs N? ?-blocks pump,driver?   # last line "N passed, N failed"
+```
+
+Each block keeps its cells beside its netlist, one Magic Tcl script a cell (`<block>/layout/pv_<cell>.tcl`,
+each defining `pv::make_pv_<cell>`), and a `checks.tcl` that lists the block's cells, planted faults
+and gates through the procedures of `flow.tcl`. Everything else is shared here:
+
+| file | what |
+|---|---|
+| `check.tcl` | the one entry point: sources each block's `checks.tcl`, runs its jobs (through the harness's runner `pv::run_cmds`: at most N at once, or in the test runner's machine-wide slots), prints a PASS or FAIL line a check |
+| `flow.tcl` | a job (`lf::job`): one cell built and checked in `build/layout/<job>/`; with `-patch` on a copy of the repository with patches applied (`build/layout/<job>/src`, `pv::patched_copy`), every script of the chain the copy's; the readers of the reports (Magic, KLayout, netgen, layout check) and their own gates on planted reports (`lf::selftest`); limits read from the kit (met1 spacing, netgen's W and L tolerance) |
+| `lib.tcl` | the Magic Tcl library: rectangles, pins, net labels, vias, the kit's device generators, tap bars and rings, the MIM stack, the logic-row frame; `pv::devsizes` reads every device's size from the block's netlist |
+| `build.tcl` | the Magic batch driver: builds the cell, writes its GDS, runs `drc(full)` on a flattened copy, extracts the LVS netlist and, with step rc, the RC netlist (`ext2spice cthresh 0 rthresh 0`, `extresist` on the flattened cell when the script sets `pv::flatx`); writes the ports in the order the cell script declares (`pv::ports`), else the netlist's; orients each extracted MOSFET's drain and source like the schematic's where the nets carry its names (`pv::orient_devices`, `lvs.tcl`) |
+| `sch.tcl` | the flat, parameter-expanded schematic of a subckt that netgen compares with |
+| `lvs.tcl` | the port-order wrapper (`pvw_<cell>`, instantiating the cell by position in both netlists: netgen matches a top cell's pins by name, so without it two ports swapped in a `.subckt` line still "match uniquely") and the device orientation |
+| `layout_check.tcl` | reads the GDS: `-stages` every pump stage's deep n-well, well-tie ring and guard ring; `-wells` every n-well's n-tap tie ring inside and p-tap guard ring outside, one n-well a p-channel body net of the netlist, the n-channel devices inside a p-tap ring; always the pull-ups' isolated p-wells. A GDS that is missing or cut short fails |
+| `snapshot.py` | a PNG of a cell's layout (KLayout with the kit's layer colours), for the datasheet |
+
+A job's chain: Magic (`build.tcl`) → `sch.tcl` → `lvs.tcl` (the wrapper on the extracted netlist)
+→ netgen (`sky130A_setup.tcl`, the wrappers `pvw_<cell>`: comp.out) → KLayout `sky130A_mr.drc`
+with feol, beol, offgrid, seal and floating_met (kl.lyrdb) → the layout check (lcheck.log,
+lcheck.rc). A cell is clean when Magic counts 0, KLayout lists no item, netgen's final result
+is "Circuits match uniquely" with no property error and no pin mismatch, and the layout check
+exits 0. A planted LVS fault must leave both DRC decks and the layout check clean and fail LVS
+alone; a patch that does not apply is a failed check, never a skipped one.
