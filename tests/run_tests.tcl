@@ -866,14 +866,16 @@ if {$lsblk ne ""} {
         set h [open [file join $d pv_lshift_$form.txt] w]; puts $h [join $out \n]; close $h
         return $d
     }
-    proc piece_of {dir form cols rows bench} {
+    proc piece_of {dir form cols rows bench {conds {}}} {
         set bk::reportdir $dir
-        set r [bk::report_piece $rows $::lsblk $form $cols $bench]
+        set r [bk::report_piece $rows $::lsblk $form $cols $bench $conds]
         set bk::reportdir ""
         return $r
     }
     set lsmin [dict get [row flip_mrg] min]; set lsmax [dict get [row i_ls] max]
-    lassign [piece_of "" full $fullcols $lsrows drv_lsflip] ok why
+    set fullconds {}
+    foreach c $fullcols { dict set fullconds $c [list {*}[split $c _] 1] }
+    lassign [piece_of "" full $fullcols $lsrows drv_lsflip $fullconds] ok why
     check "blocks.lshift_full_report_as_committed_holds ($why)" $ok
     foreach {name script want col} [list \
         fm_past  "expr {\[lrange \$l 0 2\] eq {ss_-40 drv_lsflip flip_margin} ? \"ss_-40 drv_lsflip flip_margin [expr {$lsmin - 1e-4}]\" : \$l}" 0 ss_-40 \
@@ -884,16 +886,28 @@ if {$lsblk ne ""} {
         nocol    "expr {\[lindex \$l 0\] eq {sf_-40} ? {-} : \$l}" 0 sf_-40 \
         garbled  "expr {\[lrange \$l 0 2\] eq {tt_27 drv_lsflip flip_margin} ? {tt_27 drv_lsflip flip_margin nan} : \$l}" 0 - \
         stale    "expr {\[lindex \$l 1\] eq {driver/driver.spice} ? \"@md5 driver/driver.spice [string repeat 0 32]\" : \$l}" 0 - \
-        nocommit "expr {\[string match @commit* \$l\] ? {-} : \$l}" 0 -] {
-        lassign [piece_of [planted_report $name full $script] full $fullcols $lsrows drv_lsflip] ok why
+        nocommit "expr {\[string match @commit* \$l\] ? {-} : \$l}" 0 - \
+        wrongtemp "expr {\$l eq {@deck ss_-40 drv_lsflip ss -40 1} ? {@deck ss_-40 drv_lsflip ss 27 1} : \$l}" 0 ss_-40 \
+        nodeck   "expr {\[string match {@deck tt_125 *} \$l\] ? {-} : \$l}" 0 tt_125] {
+        lassign [piece_of [planted_report $name full $script] full $fullcols $lsrows drv_lsflip $fullconds] ok why
         check "blocks.planted_full_$name [expr {$want ? "holds" : "fails"}] ($why)" [expr {$ok == $want && ($col eq "-" || [string match "*$col*" $why])}]
     }
     set seeds {}
     for {set i 1} {$i <= [dict get $cond mc_seeds]} {incr i} { lappend seeds s$i }
     foreach form {mc_tt_mm mc_mc_mm} {
-        lassign [piece_of "" $form $seeds $lsrows drv_lsflip] ok why
+        set mc {}; foreach sd $seeds { dict set mc $sd [list [string range $form 3 end] [dict get $cond mc_temp] [string range $sd 1 end]] }
+        lassign [piece_of "" $form $seeds $lsrows drv_lsflip $mc] ok why
         check "blocks.lshift_${form}_report_as_committed_holds ($why)" $ok
     }
+    # a mismatch-only run filed as the process-and-mismatch report: its decks' corner gives it away
+    set d [file join $build bk_mc_swapped]
+    file delete -force $d; file mkdir $d
+    file copy [file join $root driver reports pv_lshift_mc_tt_mm.txt] [file join $d pv_lshift_mc_mc_mm.txt]
+    set cm {}; foreach sd $seeds { dict set cm $sd [list mc_mm [dict get $cond mc_temp] [string range $sd 1 end]] }
+    set bk::reportdir $d
+    lassign [bk::report_piece $lsrows $lsblk mc_mc_mm $seeds drv_lsflip $cm] ok why
+    set bk::reportdir ""
+    check "blocks.planted_tt_mm_run_filed_as_mc_mm fails ($why)" [expr {!$ok && [string match "*tt_mm*" $why]}]
     # the Monte Carlo piece: one seed past in either report, the other as committed
     foreach bad {mc_tt_mm mc_mc_mm} {
         set d [planted_report mc_$bad $bad "expr {\[lrange \$l 0 2\] eq {s17 drv_lsflip flip_margin} ? \"s17 drv_lsflip flip_margin [expr {$lsmin - 1e-4}]\" : \$l}"]

@@ -106,6 +106,16 @@ proc bk::write_report {spec blk tag form} {
     foreach cn [lsort -dictionary [dict keys $sum]] {
         dict for {b vals} [dict get $sum $cn] {
             if {$b ni $benches} continue
+            # the conditions the run's deck used at this column: its corner (.lib), temperature, seed
+            set lib ""; set temp ""; set seed ""
+            if {![catch {open [file join $d $b $cn deck.sp]} h]} {
+                set t [read $h]; close $h
+                regexp -line {^\.lib \S+ (\S+)$} $t -> lib; regexp -line {^\.temp (\S+)$} $t -> temp; regexp -line {seed=(\d+)} $t -> seed
+                # (the kit's process draw 'mc' with its mismatch switch on is the corner mc_mm)
+                if {[regexp -line {^\.param MC_MM_SWITCH=1$} $t] && ![string match *_mm $lib]} { append lib _mm }
+            }
+            if {$lib eq "" || $temp eq "" || $seed eq ""} { error "run $tag: no deck with its corner, temperature and seed for $b at $cn" }
+            lappend o "@deck $cn $b $lib $temp $seed"
             dict for {m v} $vals { lappend o "$cn $b $m $v"; incr n }
         }
     }
@@ -119,7 +129,7 @@ proc bk::write_report {spec blk tag form} {
 # an error on a line that does not parse or a value that is not a number
 proc bk::read_report {file} {
     set h [open $file]; set t [read $h]; close $h
-    set r [dict create command "" commit "" md5 {} res {}]
+    set r [dict create command "" commit "" md5 {} res {} deck {}]
     set n 0
     foreach l [split $t \n] {
         incr n
@@ -127,6 +137,7 @@ proc bk::read_report {file} {
         if {[regexp {^@command (.+)$} $l -> v]} { dict set r command $v; continue }
         if {[regexp {^@commit (\S+)$} $l -> v]} { dict set r commit $v; continue }
         if {[regexp {^@md5 (\S+) ([0-9a-fA-F]{32})$} $l -> f m]} { dict set r md5 $f [string tolower $m]; continue }
+        if {[regexp {^@deck (\S+) (\S+) (\S+) (\S+) (\d+)$} $l -> cn b lib temp seed]} { dict set r deck $cn $b [list $lib $temp $seed]; continue }
         if {[llength $l] != 4 || ![isnum [lindex $l 3]]} {
             error "$file:$n: want 'column bench name value', not '$l'"
         }
@@ -159,7 +170,7 @@ proc bk::problems {rows res cols benches} {
 }
 # a committed report as evidence: {ok why}; stale when an md5 differs from the file as it is or a
 # source of the block is not named
-proc bk::report_piece {rows blk form cols benches} {
+proc bk::report_piece {rows blk form cols benches {conds {}}} {
     set f [report_path $blk $form]
     set rel [expr {[string first $pv::root/ $f] == 0 ? [string range $f [string length $pv::root]+1 end] : $f}]
     if {![file exists $f]} { return [list 0 "no report $rel"] }
@@ -167,6 +178,14 @@ proc bk::report_piece {rows blk form cols benches} {
     foreach s [sources $blk] {
         if {![dict exists $r md5 $s]} { return [list 0 "$rel: made without $s"] }
         if {[dict get $r md5 $s] ne [md5 $s]} { return [list 0 "$rel is stale: $s changed since its run"] }
+    }
+    # the conditions each column ran at, as its deck had them: conds is column -> {corner temp seed}
+    foreach cn $cols {
+        foreach b $benches {
+            if {![dict exists $conds $cn]} continue
+            set got [expr {[dict exists $r deck $cn $b] ? [dict get $r deck $cn $b] : "none"}]
+            if {$got ne [dict get $conds $cn]} { return [list 0 "$rel: $b at $cn ran at corner, temperature, seed '$got', not '[dict get $conds $cn]'"] }
+        }
     }
     set p [problems $rows [dict get $r res] $cols $benches]
     if {[llength $p]} { return [list 0 "$rel: [join [lrange $p 0 4] {; }][expr {[llength $p] > 5 ? " (and [expr {[llength $p]-5}] more)" : ""}]"] }
@@ -177,18 +196,21 @@ proc bk::report_piece {rows blk form cols benches} {
 proc bk::verdict {spec blk ctx} {
     set rows [rows $spec $blk]
     set c $pv::conditions
-    set full {}
-    foreach p [dict get $c corners] { foreach t [dict get $c temps] { lappend full ${p}_$t } }
+    set full {}; set fc {}
+    foreach p [dict get $c corners] { foreach t [dict get $c temps] { lappend full ${p}_$t; dict set fc ${p}_$t [list $p $t 1] } }
     set v [dict create]
-    dict set v full [report_piece $rows $blk full $full [dict get $blk benches]]
+    dict set v full [report_piece $rows $blk full $full [dict get $blk benches] $fc]
     if {[dict get $blk mc] eq "-"} {
         dict set v mc [list 1 "no Monte Carlo: no row of the block depends on matching"]
     } else {
-        set seeds {}
-        for {set i 1} {$i <= [dict get $c mc_seeds]} {incr i} { lappend seeds s$i }
+        set seeds {}; set ct {}; set cm {}
+        for {set i 1} {$i <= [dict get $c mc_seeds]} {incr i} {
+            lappend seeds s$i
+            dict set ct s$i [list tt_mm [dict get $c mc_temp] $i]; dict set cm s$i [list mc_mm [dict get $c mc_temp] $i]
+        }
         set mrows [lmap r $rows {expr {[dict get $r bench] eq [dict get $blk mc] ? $r : [continue]}}]
-        set a [report_piece $mrows $blk mc_tt_mm $seeds [dict get $blk mc]]
-        set b [report_piece $mrows $blk mc_mc_mm $seeds [dict get $blk mc]]
+        set a [report_piece $mrows $blk mc_tt_mm $seeds [dict get $blk mc] $ct]
+        set b [report_piece $mrows $blk mc_mc_mm $seeds [dict get $blk mc] $cm]
         dict set v mc [list [expr {[lindex $a 0] && [lindex $b 0]}] "[lindex $a 1]; [lindex $b 1]"]
     }
     set cell [dict get $blk cell]
