@@ -838,8 +838,10 @@ check harness.worst_value_nearest_the_limit_in_both_orders [expr {![llength $wba
 # shifter's reports (bk::reportdir): one value just past a limit at one column while the rest
 # pass fails the piece, naming that column, on each side of a two-sided check (flip_mrg's min,
 # i_ls's max) and just inside passes; a stress violation, a column missing, a value garbled, a
-# source changed since the run (md5), a report without its commit, each fails it; the Monte
-# Carlo fails when either of its two reports has one seed past (each term of its verdict).
+# source changed since the run (md5), a report without its commit, a column whose deck ran at
+# other conditions or names none, each fails it; the Monte Carlo fails when either of its two
+# reports has one seed past (each term of its verdict), or when a mismatch-only run stands in for
+# the process-and-mismatch one.
 source [file join $root tools blocks.tcl]
 if {[catch {bk::read_table $bk::table $spec} btab]} {
     check blocks.table_readable 0 $btab
