@@ -101,8 +101,8 @@ foreach f [list $top.spice ${top}_rc.spice] {
     set h [open $f w]; puts -nonewline $h $t; close $h
 }
 load $top
-# GDS after extraction (writing GDS first loses the NMOS devices of the
-# generator cells in the extraction of this session)
+# GDS after extraction (written first, the GDS once made the same Magic run's extraction lose
+# the generator cells' NMOS devices)
 gds write $top.gds
 if {"drc" in $steps} {
     # checked on a flattened copy: the kit generators' device cells (guard 0)

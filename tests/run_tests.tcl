@@ -154,14 +154,14 @@ check spec.fields [expr {[dict get [lindex $rows 1] max] == 3e-6 && [dict get [l
     && [dict get [lindex $rows 1] reason] eq "tighter, see analysis"}]
 check spec.bad_columns [raises {pv::read_spec [file join $cases spec_bad.txt]}]
 check spec.bad_number [raises {pv::read_spec [file join $cases spec_badnum.txt]}]
-# the project's table: every row of the brief's table is there
+# the project's table: every row of the requirements' table is there
 set spec [pv::read_spec [file join $root spec spec.txt]]
 set brief [lmap r $spec {expr {[dict get $r kind] eq "brief" ? [dict get $r id] : [continue]}}]
 check spec.brief_rows_all_nine [expr {[llength $brief] == 9}] $brief
 set ids [lmap r $spec {dict get $r id}]
 check spec.ids_unique [expr {[llength $ids] == [llength [lsort -unique $ids]]}] $ids
-# the restored limits (never eased again): eff_rel's first limit, the brief's 4.5 V +-0.3 V on
-# the rails while cells switch, and the brief's band on the rail under mismatch
+# the restored limits (never eased again): eff_rel's first limit, the requirements' 4.5 V +-0.3 V on
+# the rails while cells switch, and the requirements' band on the rail under mismatch
 proc row {id} { pv::spec_row $::spec $id }
 check spec.restored_limits [expr {[dict get [row eff_rel] min] == 0.25 && [dict get [row mid_sw_min] min] == 4.2
     && [dict get [row mid_sw_max] max] == 4.8 && [dict get [row hv_reg_mc] min] == 8.6 && [dict get [row hv_reg_mc] max] == 9.4}]
@@ -1217,7 +1217,7 @@ if {!$quick} {
     bench_wait benches.full_corners_fast_benches_hold_table pass full_fast
     bench_wait extracted.short_form_holds_table pass short_rc
     # the planted capacitor fault: the extracted pump must leave the table through its output
-    # current at 9.0 V, below our iout_90 row (twice the brief's 1 uA load)
+    # current at 9.0 V, below our iout_90 row (twice the requirements' 1 uA load)
     set out [bench_wait fault.pump_cap_halved_caught fail short_rc_fault]
     set caught [caught_rows short_rc_fault]
     puts "planted capacitor fault: rows outside their limit: [expr {[llength $caught] ? $caught : "none"}]"

@@ -170,7 +170,7 @@ proc pv::read_spec {file} {
 #   kind figure     a figure outside its limit; where = 'row column run' (column: a corner
 #                   such as ss_-40, or a Monte Carlo seed such as s20; run: the run's tag)
 #   kind attempt    a recorded attempt at a listed figure; where = the figure's 'row column run'
-#   kind not built  something of the brief not built yet; where is one of
+#   kind not built  something of the requirements not built yet; where is one of
 #                   file <path>            a file of the repository (absent while not built)
 #                   cell <name>            a layout: no tracked file '.../layout/.../<name>.*'
 #                   subckt <name>          a circuit: no tracked netlist defines it

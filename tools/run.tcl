@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Run the benches named in the specification table at a corner form (or a Monte Carlo),
-# hold every measured figure against the table and print it beside the brief's figure.
+# hold every measured figure against the table and print it beside the requirements' figure.
 # usage: tclsh tools/run.tcl ?-form typ|short|rc|full? ?-bench name,...? ?-build dir?
 #        ?-spec file? ?-set pump_param=value ...? ?-tag name? ?-skip name,...?
 #        ?-mc N -mccorner tt_mm|mc_mm? ?-seed0 K? ?-extracted rc.spice?
@@ -455,7 +455,7 @@ foreach r $spec {
     set b [dict get $r bench]
     # a remeasured run has no stress check
     if {$b eq "*" && $opt(-remeasure) ne ""} continue
-    # a row is shown when its bench ran (or it is computed), or it belongs to the brief
+    # a row is shown when its bench ran (or it is computed), or it is a row of the requirements' table
     set ran [expr {$b in {@mc_rail @sta} ? [should_measure $r] : ($b eq "*" || [string match @* $b] || $b in $benches)}]
     if {!$ran && ([dict get $r kind] ne "brief" || $opt(-bench) ne "")} continue
     set lim "[fmt [dict get $r min]] .. [fmt [dict get $r max]] [dict get $r unit]"

@@ -80,7 +80,7 @@ proc lf::pump::queue {} {
         # the core's RC-extracted netlist is always written (build/layout/pv_pump_core/pv_pump_core_rc.spice)
         job $c $c "" [expr {$c eq "pv_pump_core" ? "drc lvs rc" : "drc lvs"}] $args
     }
-    # the brief's planted capacitor fault is also extracted: tests/run_tests.tcl runs the pump
+    # the requirements' planted capacitor fault is also extracted: tests/run_tests.tcl runs the pump
     # benches on build/layout/fault_core_half_c4/pv_pump_core_rc.spice and requires the table to fail
     foreach {name c f exp} $faults { job $name $c $f [expr {$f eq "core_half_c4" ? "drc lvs rc" : "drc lvs"}] {} }
 }
@@ -100,7 +100,7 @@ proc lf::pump::results {} {
         lf::cell_clean $c $c [expr {[string match pv_cts* $c] || $c in {pv_phgen pv_pump_stages pv_pump_core}}]
         if {$c eq "pv_pump_core"} {
             if {[regexp {bbox_um (\S+) (\S+) (\S+) (\S+)} [lf::slurp [file join $d $c.bbox]] -> x1 y1 x2 y2]} {
-                # the brief's pump core area (spec/spec.txt, row area_core, column max)
+                # the pump core's area limit (spec/spec.txt, row area_core, column max)
                 lassign [area_gate [file join $d $c.bbox]] ok a
                 if {$ok} {
                     lf::res 1 [format "area %s %.5f mm^2 <= %s mm^2" $c $a $area_max]

@@ -88,7 +88,7 @@ proc pv::stagerow {x0 y0 d elems start caps} {
             set side [lindex $P(cap_side) [expr {$i-1}]]
             set st [lindex $P(cap_stack) [expr {$i-1}]]
             set cc [capcell $st $side]
-            # planted fault (the brief's): stage capacitor C4 drawn with half its area, in
+            # planted fault (the requirements'): stage capacitor C4 drawn with half its area, in
             # the frame of the full one (node and clock wiring unchanged)
             # (a series stack, right-aligned: its clock and node contacts stay where they were)
             set ucc 0.0

@@ -26,10 +26,10 @@ the reference thesis and papers are indexed in `../shared/reference/INDEX.md`.
 
 | folder | what |
 |---|---|
-| `spec/spec.txt` | the specification table: the single source for the checker, the hand analysis and the datasheet (brief's figure, our limit, reason, bench, measurement), and the conditions the harness uses (stress limits, corners, temperatures, supplies, load, Monte Carlo seeds) |
-| `spec/shortfalls.txt` | the unmet list: every figure not met and everything of the brief not built yet (`id \| kind \| where \| best \| cause`) |
+| `spec/spec.txt` | the specification table: the single source for the checker, the hand analysis and the datasheet (the requirements' figure, our limit, reason, bench, measurement), and the conditions the harness uses (stress limits, corners, temperatures, supplies, load, Monte Carlo seeds) |
+| `spec/shortfalls.txt` | the unmet list: every figure not met and everything of the requirements not built yet (`id \| kind \| where \| best \| cause`) |
 | `spec/blocks.txt` | the blocks, each with its cell, netlist, layout script, benches and Monte Carlo bench; `tools/blocks.tcl` computes each block's sign-off from it (see "Blocks and sign-off") |
-| `analysis/hand_analysis.tcl` | the hand analysis of the pump (plain `tclsh`): stages, losses, capacitors, area, current, start-up, ripple; confirms or revises each row of the brief's table |
+| `analysis/hand_analysis.tcl` | the hand analysis of the pump (plain `tclsh`): stages, losses, capacitors, area, current, start-up, ripple; confirms or revises each row of the requirements' table |
 | `pump/params.tcl` | pump parameters: one source for the netlist generator, the hand analysis and (later) the layout |
 | `pump/gen_pump.tcl` | generates `pump/pump_core.spice`, the pump netlist IP (committed) |
 | `pump/bench/` | ngspice control-script benches of the pump |
@@ -167,12 +167,12 @@ actually used (the decks' `.lib` corner, `.temp` and seed, the benches' supply s
 load, the closed loop's load step and end). A row whose bench ran but gave no value (a `meas` that found
 nothing) prints `n/m!` and fails like a row outside its limit.
 
-The Monte Carlo runs only the threshold bench; the row `hv_reg_mc` holds the brief's 8.6-9.4 V
+The Monte Carlo runs only the threshold bench; the row `hv_reg_mc` holds the requirements' 8.6-9.4 V
 on each seed's regulated rail, taken as its trip plus the loop's overshoot above its trip at
 tt 27 C without mismatch (the closed loop's `vhv` less the trip bench's `hv_trip`, from a form
 run before the Monte Carlo).
 
-The short form uses ss at -40 C and ff at 125 C as its extremes rather than the brief's example
+The short form uses ss at -40 C and ff at 125 C as its extremes rather than the requirements' example (their CI section)
 (ss/125, ff/-40): the pump's weakest point is the slow, cold corner (highest thresholds: least
 clock amplitude and most switch drop), and its highest gain, rail stress and ripple are at the
 fast, hot corner.
@@ -286,7 +286,7 @@ layout faults, RC extraction), the driver suite (`driver/check.tcl`),
 the closed loop (`hvgen_reg`) at the short form, the fast benches (`ref_cmp`, `reg_trip`,
 `div_droop`) at all 15 corners, an 8-seed mismatch Monte Carlo, the pump load line on the
 extracted layout, the divider with its reset switch's far side grounded (a planted leak that
-`hv_drift` must catch at tt 125 C), and the brief's planted fault: one pump capacitor, C4, halved in area. The
+`hv_drift` must catch at tt 125 C), and the requirements' planted fault: one pump capacitor, C4, halved in area. The
 fault is drawn in the layout (`pump/layout/checks.tcl`, `fault_core_half_c4`: LVS must report
 the property error), extracted like the good core, and the pump load line is run on that
 extracted netlist at ss/-40 C, where the pump has the least headroom; the test fails unless
@@ -296,7 +296,7 @@ than the extracted one, and the table is held on the extracted pump.
 
 Rows that miss their limit are printed failing in every table and in the datasheet. The unmet
 list, `spec/shortfalls.txt`, holds every figure not met (kind `figure`: row, column, run, best
-figure, cause), the recorded attempts at them (`attempt`), and everything of the brief not built
+figure, cause), the recorded attempts at them (`attempt`), and everything of the requirements not built
 yet (`not built`: the file, layout cell, circuit, planted fault, row or bench that will hold
 it). A bench run passes in the tests only when every row it failed or did not measure is listed
 for that run; a listed figure that holds again, or a `not built` entry whose file, cell,

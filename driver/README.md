@@ -1,4 +1,4 @@
-# peakvolt driver release (issue 5): stacked level shifter and 2x2 HV switch matrix
+# peakvolt driver: stacked level shifter and 2x2 HV switch matrix
 
 ```sh
 make -C digital cosim                 # the serial register as a d_cosim model (check.tcl does it if missing)
@@ -140,7 +140,7 @@ both to fail.
 Pump-powered form (`drv_pump`, short form; the matrix is the only HV load besides the 2 pF), on
 the current pump core (run of 2026-12-16, `tclsh tools/run.tcl -form short -bench drv_pump`;
 from now on it runs with `-tag drv_pump`; it is not run in CI). Limits of `mid_sw_min/max` are
-the brief's 4.2/4.8 V:
+the requirements' 4.2/4.8 V:
 
 | figure | tt 27 | ss -40 | ff 125 |
 |---|---|---|---|
@@ -161,7 +161,7 @@ The stress violations are MID's start-up overshoot, before any cell is selected:
 cascode NMOS and clamp PMOS have their gates on MID and their other terminal near 0 V, and see
 MID itself, 5.556 V at 3.35 us (tt) and 5.801 V at 3.47 us (ff). Every failing figure is on the
 unmet list (`spec/shortfalls.txt`); the decision (one electrode at a time, current-limited edges)
-is issue 19's.
+is open.
 
 `check.tcl` took 4 min 41 s with PV_JOBS=2 on a machine shared with other jobs (load ~20): 4 passed,
 0 failed. Not run yet: the full 15-corner form.

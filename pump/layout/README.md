@@ -32,14 +32,14 @@ LVS against the flat schematic (unique match, no property errors, pins), the lay
 (pv_cts*, pv_phgen, pv_pump_stages, pv_pump_core: every stage has its deep n-well, n-tap
 ring and guard ring, the number of stages and of pull-ups in deep n-well equals the
 schematic's, each pull-up has its body ring, n-well ring with n-tap tie and guard ring),
-the core area against the brief's 0.02 mm^2, and the RC netlist
+the core area against the specification's 0.02 mm^2 (row area_core), and the RC netlist
 `build/layout/pv_pump_core/pv_pump_core_rc.spice` (`.subckt pv_pump_core VDD3V3 VSS EN HV MID`,
 coupling/area capacitance with `cthresh 0`, resistance from `extresist` on the flattened
 core). Planted faults (must be caught): pv_cts mis-sized / short / open / spacing / no
 guard ring / no deep n-well (and the gate cases below: spacing at the rule, pins swapped,
 no well tie, guard ring with one side missing); core: pull-up mis-sized (LVS property error), PHI1-PHI2
 short, MID tap opened (LVS), met1 spacing cut (both DRC decks), one stage's guard ring
-deleted and the pull-ups' deep n-well deleted (layout check). The brief's fault, stage capacitor C4 drawn with half its
+deleted and the pull-ups' deep n-well deleted (layout check). The requirements' planted fault, stage capacitor C4 drawn with half its
 area (`fault_core_half_c4`), must give an LVS property error; it is also RC-extracted
 (`build/layout/fault_core_half_c4/pv_pump_core_rc.spice`) and `tests/run_tests.tcl` runs the pump
 load line on it at ss/-40 C, where the table must fail.
