@@ -332,17 +332,14 @@ clean clone, empty HOME, `CI=true bash .ci/run`), not a gate in the tests: a run
 depend on the machine and its load. While it is over 60 minutes it is on the unmet list
 (`ci <seconds>`).
 
-**Measured, within the limit:** `CI=true bash .ci/run` on a clean clone of f6e2f61, empty HOME,
-`taskset -c 0,1`, the machine's other six cores running the quick test suite for its first 5
-minutes and idle after (2026-12-18): **366 passed, 0 failed,
-7 listed misses in 39 min (2339 s)**, 4598 CPU seconds, 1.97 of the 2 cores busy. The same
-commit's tests on eight cores (d717c20, the same code): 721 s of the test runner, 4654 CPU s.
-Against the last measurement over the limit (f926d5c: 75 min 14 s, 8635 CPU seconds, with four
-to six other simulations on the other cores) the CPU fell by about 4000 s, most of it in the
-closed loop and the logic's bench (`short`: 2649 CPU s against 5110 s). Why was not isolated:
-the logic has 12 clock pins instead of 26, the ring and the comparator changed, and the earlier
-figure includes the other simulations' load. Earlier: d04b713, 282 passed in 59 min 13 s;
-71a52c7, 65 min 40 s.
+**Measured, within the limit:** `CI=true bash .ci/run` on a clean clone of ac8ed90, empty HOME,
+`taskset -c 0,1`, the machine's other six cores running the layout flow and the quick test suite
+for part of the time (2026-12-18): **445 passed, 0 failed, 7 listed misses in 34 min 11 s** (the
+test runner 2050 s), 4021 CPU seconds of the test runner's steps, 1.96 of the 2 cores busy. The
+layout flow (now the pump's and the level shifter's cells, faults and gates) took 225 CPU s, the
+extracted run (the pump's load line and the level shifter's flip bench) 223 s, the widened
+pull-up 6 s. Earlier: f6e2f61, 366 passed in 39 min (2339 s), 4598 CPU s; f926d5c, 75 min 14 s
+with four to six other simulations on the other cores; d04b713, 59 min 13 s; 71a52c7, 65 min 40 s.
 
 How the test runner spends the cores:
 
