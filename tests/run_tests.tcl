@@ -1075,22 +1075,11 @@ proc caught_rows {tag} {
     close $h
     return $out
 }
-# the deck of a run folder: its corner (.lib section), temperature and seed
-proc deck_conditions {dir} {
-    set f [file join $dir deck.sp]
-    if {![file exists $f]} { return "" }
-    set h [open $f]; set t [read $h]; close $h
-    set lib ""; set temp ""; set seed ""
-    regexp -line {^\.lib \S+ (\S+)$} $t -> lib
-    regexp -line {^\.temp (\S+)$} $t -> temp
-    regexp -line {seed=(\d+)} $t -> seed
-    return [list $lib $temp $seed]
-}
-# the corners a run used, from its decks: list of corner_temp
+# the corners a run used, from its decks (pv::deck_conditions): list of corner_temp
 proc run_corners {tag bench} {
     set out {}
     foreach d [lsort [glob -nocomplain -type d [file join $::root build runs $tag $bench *]]] {
-        lassign [deck_conditions $d] lib temp
+        lassign [pv::deck_conditions $d] lib temp
         if {$lib ne ""} { lappend out ${lib}_$temp }
     }
     return [lsort $out]
@@ -1428,9 +1417,9 @@ if {!$quick} {
     check harness.bench_at_listed_columns_only [expr {[run_corners full_fast pump_load] eq {tt_27}}] [run_corners full_fast pump_load]
     check harness.extracted_run_corners_equal_spec [expr {[run_corners short_rc pump_load] eq [form_cols rc]}] [run_corners short_rc pump_load]
     check harness.driver_run_corners_equal_spec [expr {[lsort [lmap d [glob -nocomplain -type d [file join $root build drv_check runs short drv_pattern *]] {
-        lassign [deck_conditions $d] l t; expr {"${l}_$t"}}]] eq [form_cols short]}]
+        lassign [pv::deck_conditions $d] l t; expr {"${l}_$t"}}]] eq [form_cols short]}]
     set mcd [lsort -dictionary [glob -nocomplain -type d [file join $root build runs mc_tt_mm reg_trip s*]]]
-    set mcc [lmap d $mcd {deck_conditions $d}]
+    set mcc [lmap d $mcd {pv::deck_conditions $d}]
     set want {}
     for {set i 1} {$i <= $nseeds} {incr i} { lappend want [list tt_mm [dict get $cond mc_temp] $i] }
     check harness.mc_seeds_and_temperature_equal_spec [expr {$mcc eq $want}] $mcc

@@ -107,13 +107,7 @@ proc bk::write_report {spec blk tag form} {
         dict for {b vals} [dict get $sum $cn] {
             if {$b ni $benches} continue
             # the conditions the run's deck used at this column: its corner (.lib), temperature, seed
-            set lib ""; set temp ""; set seed ""
-            if {![catch {open [file join $d $b $cn deck.sp]} h]} {
-                set t [read $h]; close $h
-                regexp -line {^\.lib \S+ (\S+)$} $t -> lib; regexp -line {^\.temp (\S+)$} $t -> temp; regexp -line {seed=(\d+)} $t -> seed
-                # (the kit's process draw 'mc' with its mismatch switch on is the corner mc_mm)
-                if {[regexp -line {^\.param MC_MM_SWITCH=1$} $t] && ![string match *_mm $lib]} { append lib _mm }
-            }
+            lassign [pv::deck_conditions [file join $d $b $cn]] lib temp seed
             if {$lib eq "" || $temp eq "" || $seed eq ""} { error "run $tag: no deck with its corner, temperature and seed for $b at $cn" }
             lappend o "@deck $cn $b $lib $temp $seed"
             dict for {m v} $vals { lappend o "$cn $b $m $v"; incr n }

@@ -520,6 +520,20 @@ proc pv::read_stress {file} {
 }
 
 # ---------------------------------------------------------------- deck building
+# The conditions a run folder's deck used: {corner temperature seed}, "" when it has no deck.
+# The corner is the .lib section's name; the kit's process draw 'mc' with its mismatch switch on
+# (.param MC_MM_SWITCH=1) is the corner mc_mm. A value the deck lacks is "".
+proc pv::deck_conditions {dir} {
+    set f [file join $dir deck.sp]
+    if {![file exists $f]} { return "" }
+    set h [open $f]; set t [read $h]; close $h
+    set lib ""; set temp ""; set seed ""
+    regexp -line {^\.lib \S+ (\S+)$} $t -> lib
+    regexp -line {^\.temp (\S+)$} $t -> temp
+    regexp -line {seed=(\d+)} $t -> seed
+    if {[regexp -line {^\.param MC_MM_SWITCH=1$} $t] && ![string match *_mm $lib]} { append lib _mm }
+    return [list $lib $temp $seed]
+}
 # Build a run folder with .spiceinit and deck.sp for bench file at corner/temp/seed.
 # Bench text: a circuit with a .control block; a line '*@stress' in the control
 # block is replaced with the stress measurements of all devices in the circuit.
