@@ -1,6 +1,6 @@
 # Magic batch driver of the layout flow (every block): build one top cell from the cell scripts
 # of its block, then write GDS, run drc(full), extract (LVS netlist, optional RC netlist).
-# usage: PV_TOP=cell PV_OUT=dir PV_CELLS=<block>/layout PV_NET=<block netlist> [PV_FAULT=name] \
+# usage: PV_TOP=cell PV_OUT=dir PV_CELLS=<block>/layout PV_NET=<block netlist> \
 #        [PV_STEPS="drc lvs rc mag"] \
 #        magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl
 # The extracted netlist's .subckt line: in the port order the cell script declares
@@ -84,10 +84,9 @@ foreach f [list $top.spice ${top}_rc.spice] {
             if {[lsort [lrange $line 2 end]] eq [lsort $sports]} {
                 set line ".subckt $top [join $sports]"
             } elseif {[info exists pv::ports($top)]} {
-                # the layout's pins are not the ports its script declares: no netlist
+                # the layout's pins are not the ports its script declares (e.g. two pins shorted):
+                # the line is left as extracted, for LVS and the port-order check to reject
                 puts stderr "build.tcl: $top: extracted ports '[lrange $line 2 end]', declared '$sports'"
-                set out {}
-                break
             }
         }
         lappend out $line

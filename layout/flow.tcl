@@ -31,6 +31,7 @@ namespace eval lf {
     variable m1_klayout_rule "m1.2"
 }
 source [file join $lf::root tools pv.tcl]
+source [file join $lf::root layout lvs.tcl]
 
 proc lf::slurp {f} { if {[file exists $f]} { set h [open $f]; set t [read $h]; close $h; return $t }; return "" }
 proc lf::shq {s} { return "'[string map {' '\\''} $s]'" }
@@ -39,13 +40,13 @@ proc lf::dir {job} { variable build; return [file join $build $job] }
 # queue a job: cell top of the block whose cell scripts are in folder cells and whose netlist is
 # net (both relative to the repository's top). Options:
 #   -steps "drc lvs rc"  Magic's steps (default drc lvs)
-#   -fault name          the pump's cells' planted-fault switch (PV_FAULT)
-#   -schargs {..}        extra arguments of layout/sch.tcl (parameter overrides, -scalew)
+#   -schargs {..}        parameter values of layout/sch.tcl (a cell drawn at other values than
+#                        its netlist's defaults)
 #   -patch {files}       patches applied to a copy of the repository for this job
 #   -lcheck {opts}       options of the layout check (-stages, -wells); "none": no layout check
 proc lf::job {job top cells net args} {
     variable root; variable rc; variable kdrc; variable nsetup; variable queue
-    array set o {-steps "drc lvs" -fault "" -schargs {} -patch {} -lcheck {}}
+    array set o {-steps "drc lvs" -schargs {} -patch {} -lcheck {}}
     foreach {k v} $args {
         if {![info exists o($k)]} { error "lf::job $job: unknown option $k" }
         set o($k) $v
@@ -59,7 +60,7 @@ proc lf::job {job top cells net args} {
         if {[catch {pv::patched_copy [file join $d src] $o(-patch)} src]} { res 0 "job $job: patch applies" "($src)"; return $d }
     }
     set net [file join $src $net]
-    set sh "PV_TOP=$top PV_OUT=[list $d] PV_CELLS=[list [file join $src $cells]] PV_NET=[list $net] PV_FAULT=[shq $o(-fault)] PV_STEPS=[shq $o(-steps)] magic -dnull -noconsole -rcfile [list $rc] [list [file join $src layout build.tcl]] > magic.log 2>&1"
+    set sh "PV_TOP=$top PV_OUT=[list $d] PV_CELLS=[list [file join $src $cells]] PV_NET=[list $net] PV_STEPS=[shq $o(-steps)] magic -dnull -noconsole -rcfile [list $rc] [list [file join $src layout build.tcl]] > magic.log 2>&1"
     append sh " ; tclsh [list [file join $src layout sch.tcl]] [list $net] $top sch.spice $o(-schargs) > sch.log 2>&1"
     append sh " ; tclsh [list [file join $src layout lvs.tcl]] $top.spice $top lay.spice > lvsw.log 2>&1"
     append sh " ; netgen -batch lvs \"lay.spice pvw_$top\" \"sch.spice pvw_$top\" [list $nsetup] comp.out -json > netgen.log 2>&1"
@@ -70,15 +71,18 @@ proc lf::job {job top cells net args} {
     lappend queue [list $job $d $sh]
     return $d
 }
-# netgen only: the extracted netlist of an already built job against the schematic that
-# layout/sch.tcl writes with extra arguments (the pump's W property gates)
-proc lf::lvs_job {job top from net schargs} {
+# netgen only: the extracted netlist of an already built job (from: its job, whose layout is not
+# drawn again) against the schematic of a copy of the repository with patches applied (a damaged
+# netlist: a device's W or L, a subckt's ports); schargs as lf::job's. A patch that does not
+# apply: no job (its checks then fail on the missing report).
+proc lf::lvs_job {job top from net patches {schargs {}}} {
     variable root; variable nsetup; variable queue
     set d [dir $job]
     file delete -force $d
     file mkdir $d
-    set sh "tclsh [list [file join $root layout sch.tcl]] [list [file join $root $net]] $top sch.spice $schargs > sch.log 2>&1"
-    append sh " ; tclsh [list [file join $root layout lvs.tcl]] [list [file join [dir $from] $top.spice]] $top lay.spice > lvsw.log 2>&1"
+    if {[catch {pv::patched_copy [file join $d src] $patches} src]} { res 0 "job $job: patch applies" "($src)"; return $d }
+    set sh "tclsh [list [file join $src layout sch.tcl]] [list [file join $src $net]] $top sch.spice $schargs > sch.log 2>&1"
+    append sh " ; tclsh [list [file join $src layout lvs.tcl]] [list [file join [dir $from] $top.spice]] $top lay.spice > lvsw.log 2>&1"
     append sh " ; netgen -batch lvs \"lay.spice pvw_$top\" \"sch.spice pvw_$top\" [list $nsetup] comp.out -json > netgen.log 2>&1"
     lappend queue [list $job $d $sh]
 }
@@ -156,16 +160,30 @@ proc lf::cell_clean {job top {lcheck 1}} {
     }
 }
 # a planted LVS fault: LVS alone catches it, the cell staying clean in both DRC decks and in the
-# layout check. want: property (a property error) or fail (netgen ran to its final result and
-# did not match)
-proc lf::lvs_caught {job top want name} {
+# layout check (where the job ran it). want: property (a property error) or fail (netgen ran to
+# its final result and did not match); ok: a further condition of the caller (e.g. the property
+# named); from: the job whose drawn layout netgen compared (a netgen-only job), whose DRC and
+# layout check are the ones judged
+proc lf::lvs_caught {job top want name {ok 1} {from ""}} {
     set d [dir $job]
+    set dl [dir [expr {$from eq "" ? $job : $from}]]
     set l [lvs $d]
-    set drc [list [magic_drc $d $top] [klayout_drc $d $top]]
-    lassign [lcheck $d] r
+    set drc [list [magic_drc $dl $top] [klayout_drc $dl $top]]
+    set r [expr {[file exists [file join $dl lcheck.rc]] ? [lindex [lcheck $dl] 0] : "0"}]
     set hit [expr {$want eq "property" ? $l eq "property" : [string match "fail *" $l] && $l ne "fail no comp.out" && $l ne "fail no final result"}]
-    res [expr {$hit && $drc eq {0 0} && $r eq "0"}] $name \
+    res [expr {$hit && $ok && $drc eq {0 0} && $r eq "0"}] $name \
         "(LVS gave '$l', expected [expr {$want eq "property" ? "a property error" : "a failure"}]; DRC magic/klayout [join $drc /] and layout check exit '$r' must be clean: see build/layout/$job)"
+}
+# the ports of the extracted .subckt line of a built job (its <top>.spice), in order, against the
+# schematic's .subckt line in net (of the repository, or of the copy src); 1 when they are the
+# same. report: write a PASS/FAIL line
+proc lf::ports_match {job top net {src ""} {report 1}} {
+    variable root
+    set lay [pv::subckt_ports [slurp [file join [dir $job] $top.spice]] $top]
+    set sch [pv::subckt_ports [slurp [file join [expr {$src eq "" ? $root : $src}] $net]] $top]
+    set ok [expr {$lay ne "" && $lay eq $sch}]
+    if {$report} { res $ok "ports $top extracted in the schematic's order" "(extracted '$lay', $net '$sch')" }
+    return $ok
 }
 
 # ---- limits read from the kit, never typed

@@ -6,9 +6,6 @@ namespace eval pv {
     variable here [file dirname [file normalize [info script]]]
     variable defs
     array set defs {}
-    # planted faults requested through the environment (PV_FAULT; the pump's cells)
-    variable fault ""
-    if {[info exists ::env(PV_FAULT)]} { set fault $::env(PV_FAULT) }
 }
 
 # The devices of a subcircuit of a netlist, flattened with its parameters expanded (tools/pv.tcl):

@@ -23,6 +23,10 @@ namespace eval lf::driver {
         gate_lshift_w_inside     tests/cases/lshift_w_inside.patch         match
         fault_lshift_l_past      tests/faults/lshift_l_past.patch          property
         gate_lshift_l_inside     tests/cases/lshift_l_inside.patch         match
+        fault_lshift_wn_past     tests/faults/lshift_w_narrow_past.patch   property
+        gate_lshift_wn_inside    tests/cases/lshift_w_narrow_inside.patch  match
+        fault_lshift_ls_past     tests/faults/lshift_l_short_past.patch    property
+        gate_lshift_ls_inside    tests/cases/lshift_l_short_inside.patch   match
         fault_lshift_ports       tests/faults/lshift_ports_swapped.patch   fail
         fault_lshift_open        tests/faults/lshift_net_open.patch        fail
         fault_lshift_short       tests/faults/lshift_net_short.patch       fail
@@ -49,6 +53,7 @@ proc lf::driver::patch_factor {patch} {
 proc lf::driver::results {} {
     variable cases
     lf::cell_clean pv_lshift pv_lshift
+    lf::ports_match pv_lshift pv_lshift driver/driver.spice
     set d [lf::dir pv_lshift]
     # the RC netlist: the cell's ports in the layout's order, with resistors and capacitors
     set t [lf::slurp [file join $d pv_lshift_rc.spice]]
@@ -60,12 +65,15 @@ proc lf::driver::results {} {
         puts [format "area pv_lshift: %.1f um^2 (%.2f x %.2f um)" [expr {($x2-$x1)*($y2-$y1)}] [expr {$x2-$x1}] [expr {$y2-$y1}]]
     }
     # the W and L cases sit at 1.5 and 0.5 times netgen's tolerance on that property of that
-    # device class, read from the kit's setup file (XNIA's W: an NMOS; XPLA's L: a PMOS)
+    # device class, read from the kit's setup file (XNIA's W: an NMOS; XPLA's L: a PMOS), wider
+    # and narrower
     foreach {patch dev key k} {tests/faults/lshift_w_past.patch nfet w 1.5 tests/cases/lshift_w_inside.patch nfet w 0.5
-                               tests/faults/lshift_l_past.patch pfet l 1.5 tests/cases/lshift_l_inside.patch pfet l 0.5} {
+                               tests/faults/lshift_l_past.patch pfet l 1.5 tests/cases/lshift_l_inside.patch pfet l 0.5
+                               tests/faults/lshift_w_narrow_past.patch nfet w -1.5 tests/cases/lshift_w_narrow_inside.patch nfet w -0.5
+                               tests/faults/lshift_l_short_past.patch pfet l -1.5 tests/cases/lshift_l_short_inside.patch pfet l -0.5} {
         set tol [lf::netgen_tol sky130_fd_pr__${dev}_g5v0d10v5 $key]
         set f [patch_factor $patch]
-        lf::res [expr {$tol ne "" && $f ne "" && abs($f - (1 + $k*$tol)) < 1e-9}] "gate $patch scales $key by ${k}x netgen's tolerance" \
+        lf::res [expr {$tol ne "" && $f ne "" && abs($f - (1 + $k*$tol)) < 1e-9}] "gate $patch scales $key by 1 [expr {$k < 0 ? "-" : "+"}] [expr {abs($k)}]x netgen's tolerance" \
             "(factor '$f', tolerance '$tol' from $lf::nsetup)"
     }
     # the spacing cases sit one 0.005 um grid step under the decks' met1 spacing and at it
@@ -80,7 +88,18 @@ proc lf::driver::results {} {
         set d [lf::dir $job]
         set name "[expr {[string match fault* $job] ? "fault" : "gate"}] $patch"
         switch -glob -- $want {
-            property - fail { lf::lvs_caught $job pv_lshift $want "$name caught by LVS alone" }
+            property {
+                # the property error names the property the patch changed (w or l)
+                set key [expr {[string match *_w_* $patch] ? "w" : "l"}]
+                lf::lvs_caught $job pv_lshift property "$name caught by LVS alone (a property error on $key)" \
+                    [regexp -line "^\\s*$key circuit1: " [lf::slurp [file join $d comp.out]]]
+            }
+            fail {
+                # two ports swapped in the .subckt line: the port-order check rejects it too
+                set ok 1
+                if {[string match *ports* $patch]} { set ok [expr {![lf::ports_match $job pv_lshift driver/driver.spice [file join $d src] 0]}] }
+                lf::lvs_caught $job pv_lshift fail "$name caught by LVS alone" $ok
+            }
             match {
                 set l [lf::lvs $d]; set m [lf::magic_drc $d pv_lshift]; set k [lf::klayout_drc $d pv_lshift]
                 lassign [lf::lcheck $d] r

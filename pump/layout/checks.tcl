@@ -1,18 +1,84 @@
 # The pump's part of the layout flow (layout/check.tcl sources it; procedures of layout/flow.tcl):
 # every cell of pump/layout, built, checked in both DRC decks, LVS against a flat
-# parameter-expanded copy of pump/pump_core.spice, the layout check (guard rings and well ties
-# around each pump stage, the pull-ups' isolated p-wells), the core's area and RC netlist, the
-# planted faults and the gates at their limits (a case just past each limit must fail, one just
-# inside must pass).
+# parameter-expanded copy of pump/pump_core.spice (ports in order: layout/lvs.tcl's wrapper, and
+# the extracted .subckt line held to the schematic's), the layout check (guard rings and well ties
+# around each pump stage, the pull-ups' isolated p-wells), the core's area and RC netlist; then
+# the planted faults and the gate cases, each a patch applied to a copy of the repository:
+#   tests/faults/pump_*.patch  deliberate test bugs in the cell scripts, each caught by the check
+#                              that should catch it
+#   tests/faults/lvs_*.patch   a device's W or L just past netgen's tolerance, or two ports
+#                              swapped, in a copy of pump/pump_core.spice (tests/lvs_patches.tcl
+#                              writes them): LVS alone must fail, against the layout as drawn
+#   tests/cases/*.patch        the same changes just inside a limit: they must pass
 namespace eval lf::pump {
     variable net pump/pump_core.spice
     variable cells {}
-    variable faults {}
-    variable gate_sp {}
-    variable gate_w {}
-    variable wtol ""
-    variable m1lim ""
     variable area_max ""
+    # planted faults in the layout: job | cell | patch | expectation
+    #   lvs_property  LVS gives a property error
+    #   lvs_fail      LVS fails at its final result
+    #   lvs_pins      LVS fails at its final result on the pins (a mismatch)
+    #   drc_fail      both decks flag met1 spacing (Magic met1.2, KLayout m1.2)
+    #   drc_gate_past / drc_gate_inside   the met1 spacing gate's cases (gap read from the patch)
+    #   check:T       the layout check fails naming T (and no other failure)
+    variable faults {
+        fault_missized      pv_cts       tests/faults/pump_cts_w_halved.patch      lvs_property
+        fault_short         pv_cts       tests/faults/pump_cts_short.patch         lvs_fail
+        fault_open          pv_cts       tests/faults/pump_cts_open.patch          lvs_fail
+        fault_spacing       pv_cts       tests/faults/pump_cts_spacing.patch       drc_fail
+        fault_no_guard      pv_cts       tests/faults/pump_cts_no_guard.patch      {check:guard ring missing}
+        fault_no_dnw        pv_cts       tests/faults/pump_cts_no_dnw.patch        {check:deep n-well}
+        fault_pin_swap      pv_cts       tests/faults/pump_cts_labels_swapped.patch lvs_pins
+        fault_no_welltie    pv_cts       tests/faults/pump_cts_no_welltie.patch    {check:n-tap well-tie ring missing}
+        fault_guard_gap     pv_cts       tests/faults/pump_cts_guard_gap.patch     {check:p-tap guard ring missing on side(s) s}
+        gate_m1sp_past      pv_cts       tests/faults/pump_cts_spacing_past.patch  drc_gate_past
+        gate_m1sp_inside    pv_cts       tests/cases/pump_cts_spacing_inside.patch drc_gate_inside
+        fault_core_missized pv_pump_core tests/faults/pump_core_pullup_halved.patch lvs_property
+        fault_core_short    pv_pump_core tests/faults/pump_core_short.patch        lvs_fail
+        fault_core_open_mid pv_pump_core tests/faults/pump_core_open_mid.patch     lvs_fail
+        fault_core_spacing  pv_pump_core tests/faults/pump_core_spacing.patch      drc_fail
+        fault_core_no_guard pv_pump_core tests/faults/pump_core_no_guard.patch     {check:guard ring missing}
+        fault_core_no_dnw   pv_pump_core tests/faults/pump_core_no_dnw.patch       {check:deep n-well}
+        fault_core_half_c4  pv_pump_core tests/faults/pump_core_half_c4.patch      lvs_property
+    }
+    # LVS damaged in the schematic, for every laid-out cell: one device's W and separately its L
+    # (tests/lvs_patches.tcl writes the patches). cell | subckt | device | its W key | its L key |
+    # device class (netgen's tolerance) | with the cases just inside (0.5x) too. The device is one
+    # that the cell holds once (pv_pump_core: the phase generator's pull-up XMU1; pv_pump_stages:
+    # the MID clamp XMCL; pv_ring: the output inverter XCK, whose wn is its NMOS's W and whose l is
+    # the L of its two devices)
+    variable lvs_damage {
+        pv_cap_par     pv_cap_par     XC1  w  l sky130_fd_pr__cap_mim_m3_1   0
+        pv_cap_ser     pv_cap_ser     XC1  w  l sky130_fd_pr__cap_mim_m3_1   0
+        pv_cts         pv_cts         XM   w  l sky130_fd_pr__pfet_g5v0d10v5 1
+        pv_cts_mid     pv_cts_mid     XM   w  l sky130_fd_pr__pfet_g5v0d10v5 0
+        pv_inv         pv_inv         XMN  w  l sky130_fd_pr__nfet_g5v0d10v5 0
+        pv_nand2       pv_nand2       XMNA w  l sky130_fd_pr__nfet_g5v0d10v5 0
+        pv_nor3        pv_nor3        XMNA w  l sky130_fd_pr__nfet_g5v0d10v5 0
+        pv_ring        pv_ring        XCK  wn l sky130_fd_pr__nfet_g5v0d10v5 0
+        pv_phgen       pv_phgen       XMU1 w  l sky130_fd_pr__nfet_g5v0d10v5 0
+        pv_pump_stages pv_pump_stages XMCL w  l sky130_fd_pr__pfet_g5v0d10v5 0
+        pv_pump_core   pv_phgen       XMU1 w  l sky130_fd_pr__nfet_g5v0d10v5 1
+    }
+    # two ports swapped in a .subckt line: job | cell whose LVS must fail | subckt swapped. A
+    # cell's own line is caught through the port-order wrapper; pv_cts's line inside pv_pump_core,
+    # through its parent, which instantiates it by position
+    variable lvs_ports {
+        ports_pv_cap_par     pv_cap_par     pv_cap_par
+        ports_pv_cap_ser     pv_cap_ser     pv_cap_ser
+        ports_pv_cts         pv_cts         pv_cts
+        ports_pv_cts_mid     pv_cts_mid     pv_cts_mid
+        ports_pv_inv         pv_inv         pv_inv
+        ports_pv_nand2       pv_nand2       pv_nand2
+        ports_pv_nor3        pv_nor3        pv_nor3
+        ports_pv_ring        pv_ring        pv_ring
+        ports_pv_phgen       pv_phgen       pv_phgen
+        ports_pv_pump_stages pv_pump_stages pv_pump_stages
+        ports_pv_pump_core   pv_pump_core   pv_pump_core
+        ports_pv_cts_in_core pv_pump_core   pv_cts
+    }
+    # the netgen-only jobs made from those lists: job | cell | patch | past (property or fail) or inside
+    variable lvs_jobs {}
 }
 source [file join $lf::root pump params.tcl]
 
@@ -25,15 +91,40 @@ proc lf::pump::area_gate {bbox} {
     return [list [expr {$a <= $area_max}] $a]
 }
 # a job of a pump cell (the layout check: -stages for the stages and the cells that hold them,
-# none for the cells it does not judge)
-proc lf::pump::job {job top fault steps schargs} {
+# none for the cells it does not judge); patches as lf::job's
+proc lf::pump::job {job top steps schargs {patches {}}} {
     variable net
     set lc [expr {[string match pv_cts* $top] || $top in {pv_pump_stages pv_pump_core} ? "-stages" : ($top eq "pv_phgen" ? {} : "none")}]
-    lf::job $job $top pump/layout $net -fault $fault -steps $steps -schargs $schargs -lcheck $lc
+    lf::job $job $top pump/layout $net -steps $steps -schargs $schargs -lcheck $lc -patch $patches
+}
+# the layout check's verdict on a cell (as lf::cell_clean judges it): "0" when it passed or does
+# not judge that cell
+proc lf::pump::lcheck_ok {job top} {
+    if {!([string match pv_cts* $top] || $top in {pv_phgen pv_pump_stages pv_pump_core})} { return 1 }
+    lassign [lf::lcheck [lf::dir $job]] r
+    return [expr {$r eq "0"}]
+}
+proc lf::pump::schargs {cell} {
+    variable cells
+    return [expr {[dict exists $cells $cell] ? [dict get $cells $cell] : {}}]
 }
 
+# are the committed LVS patches (tests/faults/lvs_*.patch, tests/cases/lvs_*.patch) the ones
+# tests/lvs_patches.tcl writes now (from the kit's tolerances and the netlist as it is)?
+proc lf::pump::lvs_patches_current {} {
+    set d [file join $lf::build lvs_patches]
+    file delete -force $d; file mkdir $d
+    if {[catch {exec tclsh [file join $lf::root tests lvs_patches.tcl] $d} e]} { puts "lvs_patches.tcl: $e"; return 0 }
+    set gen [lsort [glob -nocomplain -tails -directory $d tests/faults/lvs_*.patch tests/cases/lvs_*.patch]]
+    set com [lsort [glob -nocomplain -tails -directory $lf::root tests/faults/lvs_*.patch tests/cases/lvs_*.patch]]
+    if {![llength $gen] || $gen ne $com} { puts "lvs patches: written [llength $gen], committed [llength $com]"; return 0 }
+    foreach p $gen {
+        if {[lf::slurp [file join $d $p]] ne [lf::slurp [file join $lf::root $p]]} { puts "lvs patches: $p differs"; return 0 }
+    }
+    return 1
+}
 proc lf::pump::queue {} {
-    variable cells; variable faults; variable gate_sp; variable gate_w; variable wtol; variable m1lim; variable area_max
+    variable cells; variable faults; variable area_max; variable lvs_damage; variable lvs_ports; variable lvs_jobs
     global P
     # cells and the schematic parameters they are compared with
     set cells [list \
@@ -41,63 +132,46 @@ proc lf::pump::queue {} {
         pv_cap_ser [list side=[lindex $P(cap_side) end]] \
         pv_cts {} pv_cts_mid {} pv_inv {} pv_nand2 {} pv_nor3 {} \
         pv_ring {} pv_phgen {} pv_pump_stages {} pv_pump_core {}]
-    # planted faults: name cell fault-option expectation
-    set faults {
-        fault_missized  pv_cts cts_w    lvs_property
-        fault_short     pv_cts short    lvs_fail
-        fault_open      pv_cts open     lvs_fail
-        fault_spacing   pv_cts spacing  drc_fail
-        fault_no_guard  pv_cts no_guard check_fail
-        fault_no_dnw    pv_cts no_dnw   check_fail_dnw
-        fault_core_missized pv_pump_core core_missized lvs_property
-        fault_core_short    pv_pump_core core_short    lvs_fail
-        fault_core_open_mid pv_pump_core core_open_mid lvs_fail
-        fault_core_spacing  pv_pump_core core_spacing  drc_fail
-        fault_core_no_guard pv_pump_core core_no_guard check_fail
-        fault_core_no_dnw   pv_pump_core core_no_dnw   check_fail_dnw
-        fault_core_half_c4  pv_pump_core core_half_c4  lvs_property
-    }
-    # ---- gates at their limits
-    # DRC, met1 spacing: the pv_cts spacing patch is drawn one 0.005 um grid step under the
-    # decks' limit (must be flagged by both decks) and exactly at it (neither deck may flag anything)
-    set m1lim [lf::m1_space_limit]
-    if {$m1lim ne ""} {
-        set gate_sp [list past [format %.3f [expr {$m1lim - 0.005}]] inside [format %.3f $m1lim]]
-        foreach {side g} $gate_sp { lappend faults gate_m1sp_$side pv_cts spacing=$g drc_gate_$side }
-    }
-    # LVS, pins: pv_cts with its labels a and b exchanged (the as-drawn pv_cts is the inside case)
-    lappend faults fault_pin_swap pv_cts pin_swap lvs_pins
-    # layout check: well tie removed, and one side (south) of the guard ring removed
-    lappend faults fault_no_welltie pv_cts no_welltie check_fail_welltie
-    lappend faults fault_guard_gap  pv_cts guard_gap  check_fail_side_s
-    # LVS, W property: 3x netgen's tolerance on a g5v0d10v5 PMOS's w past it, half of it inside
-    set wtol [lf::netgen_tol sky130_fd_pr__pfet_g5v0d10v5 w]
-    if {$wtol ne ""} { set gate_w [list past [expr {1.0 + 3*$wtol}] 3 inside [expr {1.0 + 0.5*$wtol}] 0.5] }
     set r [pv::spec_row [pv::read_spec [file join $lf::root spec spec.txt]] area_core]
     if {$r ne ""} { set area_max [dict get $r max] }
-
     foreach {c args} $cells {
         # the core's RC-extracted netlist is always written (build/layout/pv_pump_core/pv_pump_core_rc.spice)
-        job $c $c "" [expr {$c eq "pv_pump_core" ? "drc lvs rc" : "drc lvs"}] $args
+        job $c $c [expr {$c eq "pv_pump_core" ? "drc lvs rc" : "drc lvs"}] $args
     }
     # the requirements' planted capacitor fault is also extracted: tests/run_tests.tcl runs the pump
     # benches on build/layout/fault_core_half_c4/pv_pump_core_rc.spice and requires the table to fail
-    foreach {name c f exp} $faults { job $name $c $f [expr {$f eq "core_half_c4" ? "drc lvs rc" : "drc lvs"}] {} }
+    foreach {name c patch exp} $faults {
+        job $name $c [expr {$name eq "fault_core_half_c4" ? "drc lvs rc" : "drc lvs"}] {} [list [file join $lf::root $patch]]
+    }
+    # the netgen-only LVS cases (run in round 2, against the cells as drawn)
+    set lvs_jobs {}
+    foreach {c sub dev wk lk model inside} $lvs_damage {
+        foreach {kind sense} {w wide w narrow l long l short} {
+            set p lvs_${sub}_[string tolower $dev]_${kind}_$sense
+            lappend lvs_jobs lvs_${c}_${kind}_$sense $c tests/faults/$p.patch property
+            if {$inside} { lappend lvs_jobs lvs_${c}_${kind}_${sense}_inside $c tests/cases/${p}_inside.patch inside }
+        }
+    }
+    foreach {job c sub} $lvs_ports { lappend lvs_jobs $job $c tests/faults/lvs_${sub}_ports.patch fail }
 }
-# second round (needs build/layout/pv_cts/pv_cts.spice): the W property gates
+# second round (needs the cells as built): the LVS cases of a damaged schematic
 proc lf::pump::queue2 {} {
-    variable gate_w; variable net
-    foreach {side fac k} $gate_w { lf::lvs_job gate_lvs_w_$side pv_cts pv_cts $net [list -scalew XM $fac] }
+    variable net; variable lvs_jobs
+    foreach {job c patch want} $lvs_jobs {
+        lf::lvs_job $job $c $c $net [list [file join $lf::root $patch]] [schargs $c]
+    }
 }
 
 proc lf::pump::results {} {
-    variable cells; variable faults; variable gate_sp; variable gate_w; variable wtol; variable m1lim
-    variable area_max; variable net
+    variable cells; variable faults; variable area_max; variable net; variable lvs_jobs
     set m1_magic_rule $lf::m1_magic_rule; set m1_klayout_rule $lf::m1_klayout_rule
     set area ""
     foreach {c args} $cells {
         set d [lf::dir $c]
         lf::cell_clean $c $c [expr {[string match pv_cts* $c] || $c in {pv_phgen pv_pump_stages pv_pump_core}}]
+        # the extracted .subckt line's ports, in order, are the schematic's (benches instantiate a
+        # cell by position)
+        lf::ports_match $c $c $net
         if {$c eq "pv_pump_core"} {
             if {[regexp {bbox_um (\S+) (\S+) (\S+) (\S+)} [lf::slurp [file join $d $c.bbox]] -> x1 y1 x2 y2]} {
                 # the pump core's area limit (spec/spec.txt, row area_core, column max)
@@ -121,25 +195,36 @@ proc lf::pump::results {} {
             if {$hdr ne ""} { set rcinfo "build/layout/$c/${c}_rc.spice: .subckt $c $hdr, $nr R, $nc C" }
         }
     }
-    # planted faults must be caught
-    foreach {name c f exp} $faults {
+    # planted faults in the layout must be caught
+    set m1 [lf::m1_space_limit]
+    if {$m1 eq ""} { lf::res 0 "gate drc m1 spacing" "(met1.2 spacing not read from $lf::kdrc and $lf::mtech, or they differ)" }
+    foreach {name c patch exp} $faults {
         set d [lf::dir $name]
-        switch $exp {
-            lvs_property { set l [lf::lvs $d]; lf::res [expr {$l eq "property"}] $name "(LVS gave '$l', expected a property error)" }
-            lvs_fail {
-                # a failure only counts when netgen ran to its final result
-                set l [lf::lvs $d]
-                set ran [regexp {Final result} [lf::slurp [file join $d comp.out]]]
-                lf::res [expr {$ran && $l ne "match" && $l ne "property"}] $name "(LVS gave '$l', expected a failure)"
+        set nm "[expr {[string match fault* $name] ? "fault" : "gate"}] $patch"
+        switch -glob -- $exp {
+            lvs_property { lf::lvs_caught $name $c property "$nm caught by LVS alone (a property error)" [lcheck_ok $name $c] }
+            lvs_fail { lf::lvs_caught $name $c fail "$nm caught by LVS alone" [lcheck_ok $name $c] }
+            lvs_pins {
+                # netgen must have run to its final result and reported a pin-matching failure or
+                # a mismatch, the cell clean in both decks
+                set t [lf::slurp [file join $d comp.out]]
+                set pinf [regexp {failed pin matching|do not match|\*\*Mismatch\*\*} $t]
+                lf::lvs_caught $name $c fail "$nm (labels a and b swapped) caught by LVS alone on its pins" [expr {$pinf && [lcheck_ok $name $c]}]
             }
             drc_fail {
                 # counted on the met1 spacing rule itself: the planted patch may also be
                 # floating met1 (KLayout floating_met, m1.x), which alone must not count
                 set n [lf::magic_rule $d $c $m1_magic_rule]; set k [lf::klayout_rule $d $c $m1_klayout_rule]
-                lf::res [expr {$n > 0 && $k > 0}] $name "(met1 spacing: magic $n, klayout $k errors: both must be > 0)"
+                lf::res [expr {$n > 0 && $k > 0}] "$nm caught by both DRC decks" "(met1 spacing: magic $n, klayout $k errors: both must be > 0)"
             }
             drc_gate_past - drc_gate_inside {
-                set g [dict get $gate_sp [expr {$exp eq "drc_gate_past" ? "past" : "inside"}]]
+                # the gap the patch draws: one 0.005 um grid step under the decks' met1 spacing
+                # (past), exactly at it (inside)
+                set g ""
+                regexp -line {^\+\s*set px0 \[expr \{\$gx0\+0\.5\+([0-9.]+)\}\]} [lf::slurp [file join $lf::root $patch]] -> g
+                set want [expr {$exp eq "drc_gate_past" ? ($m1 ne "" ? $m1 - 0.005 : "") : $m1}]
+                lf::res [expr {$g ne "" && $want ne "" && abs($g - $want) < 1e-9}] "gate $patch draws met1 [format %.3f $g] um from its neighbour" \
+                    "(gap '$g' in the patch, met1 spacing '$m1' from the kit's decks: it must be [expr {$exp eq "drc_gate_past" ? "one 0.005 um step under" : "at"}] it)"
                 set n [lf::magic_rule $d $c $m1_magic_rule]; set nt [lf::magic_drc $d $c]
                 set k [lf::klayout_rule $d $c $m1_klayout_rule]; set kt [lf::klayout_drc $d $c]
                 set det "(met1 spacing $m1_magic_rule: $n, all rules: $nt; see build/layout/$name/$c.magic_drc)"
@@ -148,48 +233,49 @@ proc lf::pump::results {} {
                     lf::res [expr {$n > 0}] "gate drc_magic m1 spacing $g (past) fails" $det
                     lf::res [expr {$k > 0}] "gate drc_klayout m1 spacing $g (past) fails" $kdet
                 } else {
-                    # just inside: no met1 spacing error, and the cell clean in both decks
+                    # at the limit: no met1 spacing error, and the cell clean in both decks
                     lf::res [expr {$n == 0 && $nt == 0}] "gate drc_magic m1 spacing $g (inside) passes" $det
                     lf::res [expr {$k == 0 && $kt == 0}] "gate drc_klayout m1 spacing $g (inside) passes" $kdet
                 }
             }
-            lvs_pins {
-                # netgen must have run to its final result and reported a pin-matching
-                # failure or a mismatch
-                set t [lf::slurp [file join $d comp.out]]
-                set fin ""; regexp {Final result: ([^\n]*)} $t -> fin
-                set l [lf::lvs $d]
-                set pinf [regexp {failed pin matching|do not match|\*\*Mismatch\*\*} $t]
-                lf::res [expr {$fin ne "" && $l ne "match" && $pinf}] "gate lvs pins a/b swapped (past) fails" \
-                    "(LVS gave '$l', final result '$fin', see build/layout/$name/comp.out)"
-            }
-            check_fail_welltie {
+            check:* {
+                # the layout check fails and names what is missing, and nothing else of the cell
                 lassign [lf::lcheck $d] r lg
-                set ran [regexp {n-tap well-tie ring missing} $lg]
-                lf::res [expr {$ran && $r ne "" && $r ne "0"}] "gate layout_check n-tap well tie removed, $name (past) fails" \
-                    "(layout check exit '$r', expected 'n-tap well-tie ring missing')"
+                set what [string range $exp 6 end]
+                set fl [regexp -all -line {^FAIL} $lg]
+                lf::res [expr {$r ne "" && $r ne "0" && [string first $what $lg] >= 0 && $fl == 1}] "$nm caught by the layout check ($what)" \
+                    "(layout check exit '$r', $fl failure line(s): $lg)"
             }
-            check_fail_side_s {
-                # only the south bar is missing: the check must name that side and no other
-                lassign [lf::lcheck $d] r lg
-                set ran [regexp -line {p-tap guard ring missing on side\(s\) s$} $lg]
-                lf::res [expr {$ran && $r ne "" && $r ne "0"}] "gate layout_check guard ring south bar removed, $name (past) fails" \
-                    "(layout check exit '$r', expected 'p-tap guard ring missing on side(s) s': $lg)"
+            default { lf::res 0 "$nm" "(unknown expectation '$exp')" }
+        }
+    }
+    # LVS damaged in the schematic: LVS alone catches each case past netgen's tolerance (a
+    # property error naming w or l) and each swap of two ports (a failure); each case at half the
+    # tolerance matches. The layout is the cell as drawn, clean in both decks and the layout check.
+    lf::res [lvs_patches_current] "gate tests/faults/lvs_*.patch and tests/cases/lvs_*.patch are tests/lvs_patches.tcl's (W and L at 1.5x and 0.5x netgen's tolerance read from the kit)" \
+        "(regenerated in build/layout/lvs_patches: they differ from the committed ones; run tclsh tests/lvs_patches.tcl)"
+    foreach {job c patch want} $lvs_jobs {
+        set d [lf::dir $job]
+        set l [lf::lvs $d]
+        set t [lf::slurp [file join $d comp.out]]
+        switch $want {
+            property {
+                set key [expr {[regexp {_(w)_[a-z]+\.patch$} $patch] ? "w" : "l"}]
+                lf::lvs_caught $job $c property "fault $patch caught by LVS of $c alone (a property error on $key)" \
+                    [expr {[regexp -line "^\\s*$key circuit1: " $t] && [lcheck_ok $c $c]}] $c
             }
-            check_fail_dnw {
-                lassign [lf::lcheck $d] r lg
-                set ran [regexp {deep n-well} $lg]
-                lf::res [expr {$ran && $r ne "" && $r ne "0"}] $name "(layout check exit '$r', expected a missing deep n-well)"
+            fail {
+                set ok [lcheck_ok $c $c]
+                # a cell's own .subckt line: the port-order check catches it too
+                if {[regexp "lvs_${c}_ports\\.patch\$" $patch]} { set ok [expr {$ok && ![lf::ports_match $c $c $net [file join $d src] 0]}] }
+                lf::lvs_caught $job $c fail "fault $patch caught by LVS of $c alone" $ok $c
             }
-            check_fail {
-                lassign [lf::lcheck $d] r lg
-                set ran [regexp {guard ring missing} $lg]
-                lf::res [expr {$ran && $r ne "" && $r ne "0"}] $name "(layout check exit '$r', expected a missing guard ring)"
+            inside {
+                lf::res [expr {$l eq "match"}] "gate $patch (inside) passes LVS of $c" "(LVS gave '$l', see build/layout/$job/comp.out)"
             }
         }
     }
-    # ---- gates: the inside cases that are the as-drawn cells, and the netgen-only and area gates
-    if {$m1lim eq ""} { lf::res 0 "gate drc m1 spacing" "(met1.2 spacing not read from $lf::kdrc and $lf::mtech, or they differ)" }
+    # ---- gates whose inside case is the as-drawn cell
     set d [lf::dir pv_cts]
     set l [lf::lvs $d]
     lf::res [expr {$l eq "match" && ![regexp {\*\*Mismatch\*\*} [lf::slurp [file join $d comp.out]]]}] \
@@ -197,19 +283,6 @@ proc lf::pump::results {} {
     lassign [lf::lcheck $d] r lg
     lf::res [expr {$r eq "0" && [regexp {1 pump stage\(s\), 0 failure} $lg]}] \
         "gate layout_check rings complete, pv_cts (inside) passes" "($lg)"
-    if {$wtol eq ""} { lf::res 0 "gate lvs_property XM W" "(no w tolerance for sky130_fd_pr__pfet_g5v0d10v5 in $lf::nsetup)" }
-    foreach {side fac k} $gate_w {
-        set d [lf::dir gate_lvs_w_$side]
-        set l [lf::lvs $d]
-        set t [lf::slurp [file join $d comp.out]]
-        set nm [format "gate lvs_property XM W x%.6g (%sx the tolerance %s, %s)" $fac $k $wtol $side]
-        if {$side eq "past"} {
-            # a property error, and on w
-            lf::res [expr {$l eq "property" && [regexp -line {^\s*w circuit1: } $t]}] "$nm fails" "(LVS gave '$l', see build/layout/gate_lvs_w_$side/comp.out)"
-        } else {
-            lf::res [expr {$l eq "match"}] "$nm passes" "(LVS gave '$l', see build/layout/gate_lvs_w_$side/comp.out)"
-        }
-    }
     # area: two synthetic bounding boxes (squares on the 0.01 um grid) just over and just
     # under the spec's limit, through the same proc as the core's own box
     if {$area_max eq ""} {

@@ -18,3 +18,6 @@ proc pv::make_cap_par {name side} {
     return $name
 }
 proc pv::make_pv_cap_par {} { global P; make_cap_par pv_cap_par [lindex $P(cap_side) 0] }
+# the cell's ports in order (layout/build.tcl writes the extracted .subckt line so; the
+# layout flow holds it to the .subckt line of pump/pump_core.spice)
+set pv::ports(pv_cap_par) {node clk}

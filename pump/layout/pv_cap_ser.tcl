@@ -13,3 +13,6 @@ proc pv::make_cap_ser {name side} {
     return $name
 }
 proc pv::make_pv_cap_ser {} { global P; make_cap_ser pv_cap_ser [lindex $P(cap_side) end] }
+# the cell's ports in order (layout/build.tcl writes the extracted .subckt line so; the
+# layout flow holds it to the .subckt line of pump/pump_core.spice)
+set pv::ports(pv_cap_ser) {node clk}

@@ -13,7 +13,6 @@ proc pv::make_cts {name w l nf} {
     variable cts_geo
     newcell $name
     set wf [expr {double($w)/$nf}]
-    if {$pv::fault eq "cts_w" && $name eq "pv_cts"} { set wf [expr {$wf/2.0}] }
     set g [mos p 0 0 $wf $l $nf]
     set sd [dict get $g sd]; set hw [dict get $g hw]
     set gy0 [dict get $g gy0]; set gy1 [dict get $g gy1]
@@ -56,16 +55,7 @@ proc pv::make_cts {name w l nf} {
     set yg [expr {$sgy0+0.115}]
     rect m1 [expr {$xb-$sghw}] $sgy0 [expr {$xb+$sghw}] $sgy1
     v1 $xb $yg; v2 $xb $yg
-    # planted fault "open": the XMBB gate loses its link to the a bus
-    if {!($pv::fault eq "open" && $name eq "pv_cts")} {
-        rect m3 [expr {$xb-0.2}] 0 [expr {$xb+0.2}] $yg
-    }
-    # planted fault "short": met2 from the first a via onto the b bus
-    if {$pv::fault eq "short" && $name eq "pv_cts"} {
-        set x [lindex $sd 0]
-        rect m2 [expr {$x-0.13}] [expr {$yb-0.14}] [expr {$x+0.13}] 0
-        rect m2 [expr {$x-0.13}] [expr {$yb-0.14}] [lindex $sd 1] [expr {$yb+0.14}]
-    }
+    rect m3 [expr {$xb-0.2}] 0 [expr {$xb+0.2}] $yg
     rect m3 $xl -0.2 [expr {$xb+0.2}] 0.2
     rect m2 [lindex $sd 1] [expr {$yb-0.14}] $xr [expr {$yb+0.14}]
     # --- well: inner strips of XMBA/XMBB joined and taken down to the n-tap ring
@@ -76,55 +66,27 @@ proc pv::make_cts {name w l nf} {
     set rx0 [expr {-$dx - 0.8 - 0.6}]; set rx1 [expr {$xb + 0.54 + 0.8 + 0.6}]
     set ry0 [expr {-$yh - 0.6}]; set ry1 [expr {$yh + 0.6}]
     rect m1 [expr {$xm-0.2}] $ry0 [expr {$xm+0.2}] 0.5
-    if {!($pv::fault eq "no_welltie" && $name eq "pv_cts")} {
-        ring n $rx0 $ry0 $rx1 $ry1
-    }
+    ring n $rx0 $ry0 $rx1 $ry1
     # n-well over everything inside, HV enclosure of the n-tap
     set ne 0.5
     rect nwell [expr {$rx0-$ne}] [expr {$ry0-$ne}] [expr {$rx1+$ne}] [expr {$ry1+$ne}]
     # deep n-well under the stage's n-well (n-well overlaps it by 0.4 outside,
     # covers it inside): isolates the stage from the substrate
-    if {!($pv::fault eq "no_dnw" && $name eq "pv_cts")} {
-        rect dnwell [expr {$rx0-$ne+0.4}] [expr {$ry0-$ne+0.4}] [expr {$rx1+$ne-0.4}] [expr {$ry1+$ne-0.4}]
-    }
+    rect dnwell [expr {$rx0-$ne+0.4}] [expr {$ry0-$ne+0.4}] [expr {$rx1+$ne-0.4}] [expr {$ry1+$ne-0.4}]
     # p-tap guard ring to substrate, HV spacing from the n-well
     set gsp 1.3
     set gx0 [expr {$rx0-$ne-$gsp-0.6}]; set gx1 [expr {$rx1+$ne+$gsp+0.6}]
     set gy0r [expr {$ry0-$ne-$gsp-0.6}]; set gy1r [expr {$ry1+$ne+$gsp+0.6}]
-    if {$pv::fault eq "guard_gap" && $name eq "pv_cts"} {
-        # planted fault "guard_gap": the guard ring's south bar omitted (west, east
-        # and north bars drawn as by pv::ring): a partial ring
-        tapbar p $gx0 [expr {$gy1r-0.6}] $gx1 $gy1r
-        tapbar p $gx0 $gy0r [expr {$gx0+0.6}] $gy1r
-        tapbar p [expr {$gx1-0.6}] $gy0r $gx1 $gy1r
-    } elseif {!($pv::fault eq "no_guard" && $name eq "pv_cts") && $name ne "pv_cts_noguard"} {
-        ring p $gx0 $gy0r $gx1 $gy1r
-    }
-    # pins at the outer edges (met2 over the rings); planted fault "pin_swap": the
-    # labels (ports) a and b exchanged, the drawing unchanged
-    set pa a; set pb b
-    if {$pv::fault eq "pin_swap" && $name eq "pv_cts"} { set pa b; set pb a }
-    pin $pa m3 $gx0 -0.2 [expr {$gx0+0.5}] 0.2
+    ring p $gx0 $gy0r $gx1 $gy1r
+    # pins at the outer edges (met2 over the rings)
+    pin a m3 $gx0 -0.2 [expr {$gx0+0.5}] 0.2
     rect m3 $gx0 -0.2 $xl 0.2
-    pin $pb m2 [expr {$gx1-0.5}] [expr {$yb-0.14}] $gx1 [expr {$yb+0.14}]
+    pin b m2 [expr {$gx1-0.5}] [expr {$yb-0.14}] $gx1 [expr {$yb+0.14}]
     rect m2 $xr [expr {$yb-0.14}] $gx1 [expr {$yb+0.14}]
-    # planted fault "spacing" / "spacing=G": a met1 patch G um (default 0.10) right of
-    # the guard ring's west met1 bar (rule m1.2: 0.14 um). The patch carries an mcon
-    # (li-met1 contact), so it is not floating met1 (KLayout's floating_met rule m1.x
-    # would otherwise flag it whatever the gap).
-    if {[regexp {^spacing(?:=([0-9.]+))?$} $pv::fault -> gap] && $name eq "pv_cts"} {
-        if {$gap eq ""} { set gap 0.10 }
-        set ym [expr {$gy0r+2.0}]
-        set px0 [expr {$gx0+0.5+$gap}]
-        # every coordinate on the 0.005 um manufacturing grid
-        foreach v [list $px0 [expr {$ym-0.2}]] {
-            set q [expr {$v/0.005}]
-            if {abs($q-round($q)) > 1e-6} { error "spacing fault: $v um is off the 0.005 um grid" }
-        }
-        rect m1 $px0 [expr {$ym-0.2}] [expr {$px0+0.5}] [expr {$ym+0.2}]
-        rect mcon [expr {$px0+0.09}] [expr {$ym-0.16}] [expr {$px0+0.41}] [expr {$ym+0.16}]
-    }
     set cts_geo($name) [list $gx0 $gy0r $gx1 $gy1r]
     return $name
 }
 proc pv::make_pv_cts {} { global P; make_cts pv_cts $P(cts_w) $P(cts_l) $P(cts_nf) }
+# the cell's ports in order (layout/build.tcl writes the extracted .subckt line so; the
+# layout flow holds it to the .subckt line of pump/pump_core.spice)
+set pv::ports(pv_cts) {a b}

@@ -30,3 +30,6 @@ proc pv::inv {wn wp l} {
     return $n
 }
 proc pv::make_pv_inv {} { make_inv pv_inv 1 2 0.5 }
+# the cell's ports in order (layout/build.tcl writes the extracted .subckt line so; the
+# layout flow holds it to the .subckt line of pump/pump_core.spice)
+set pv::ports(pv_inv) {in out VDD VSS}

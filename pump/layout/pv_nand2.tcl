@@ -20,3 +20,6 @@ proc pv::make_nand2 {name wn wp l} {
     return $name
 }
 proc pv::make_pv_nand2 {} { make_nand2 pv_nand2 1 2 0.5 }
+# the cell's ports in order (layout/build.tcl writes the extracted .subckt line so; the
+# layout flow holds it to the .subckt line of pump/pump_core.spice)
+set pv::ports(pv_nand2) {a b y VDD VSS}

@@ -27,3 +27,6 @@ proc pv::make_nor3 {name wn wp l} {
     return $name
 }
 proc pv::make_pv_nor3 {} { make_nor3 pv_nor3 1 3 0.5 }
+# the cell's ports in order (layout/build.tcl writes the extracted .subckt line so; the
+# layout flow holds it to the .subckt line of pump/pump_core.spice)
+set pv::ports(pv_nor3) {a b c y VDD VSS}

@@ -66,8 +66,6 @@ proc pv::make_pv_phgen {} {
     set cy 3.4
     set l $P(drv_l)
     set wup $P(drv_up)
-    # planted fault: one size too small for the pull-ups (LVS property error)
-    if {$pv::fault eq "core_missized"} { set wup [expr {$wup/2.0}] }
     set nfu [expr {int(ceil($wup/5.0 - 1e-9))}]
     set nfd [expr {int(ceil($P(drv_dn)/5.0 - 1e-9))}]
     set gu [mosgeo n [expr {double($wup)/$nfu}] $l $nfu]
@@ -83,7 +81,7 @@ proc pv::make_pv_phgen {} {
     set ix1 [expr {$nx0+$nwr}]; set ix2 [expr {$ix1+$iw+$nwr}]
     set nx1 [expr {$ix2+$iw+$nwr}]
     set ny0 [expr {$iy0-$nwr}]; set ny1 [expr {$iy1+$nwr}]
-    if {$pv::fault ne "core_no_dnw"} { rect dnwell $dnx0 [expr {$ny0+0.4}] [expr {$nx1-0.4}] [expr {$ny1-0.4}] }
+    rect dnwell $dnx0 [expr {$ny0+0.4}] [expr {$nx1-0.4}] [expr {$ny1-0.4}]
     # n-well ring and middle strip with n-tap bars (VDD)
     rect nwell $nx0 $ny0 $nx1 $iy0
     rect nwell $nx0 $iy1 $nx1 $ny1
@@ -171,3 +169,6 @@ proc pv::make_pv_phgen {} {
     pin VDD m1 0.2 10.1 0.6 10.5
     return pv_phgen
 }
+# the cell's ports in order (layout/build.tcl writes the extracted .subckt line so; the
+# layout flow holds it to the .subckt line of pump/pump_core.spice)
+set pv::ports(pv_phgen) {PH1 PH2 EN PHI1 PHI2 VDD VSS}

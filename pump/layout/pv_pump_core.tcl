@@ -79,8 +79,6 @@ proc pv::make_pv_pump_core {} {
     rect m1 -2.6 -4.3 -2.2 [expr {$ys + 21.0}]
     rect m1 -2.6 -4.3 0.5 -3.9
     pin VSS m1 -2.0 -4.3 -1.5 -3.9
-    # planted fault "core_spacing": met1 patch 0.10 um from the VSS spine
-    if {$pv::fault eq "core_spacing"} { rect m1 -2.1 0.0 -1.6 0.4 }
     # ---- PHI1/PHI2: phgen pull-down bars -> stages risers
     foreach ph {1 2} dx {0 1.0} {
         lassign $phg(PHI$ph) xb yb
@@ -89,10 +87,6 @@ proc pv::make_pv_pump_core {} {
         v2 $xp $yb
         rect m3 [expr {$xp-0.2}] $yb [expr {$xp+0.2}] [expr {$ys+1.0}]
     }
-    # planted fault "core_short": PHI1 and PHI2 risers bridged
-    if {$pv::fault eq "core_short"} {
-        rect m3 [expr {$pv::stg(xp1)-0.2}] 6.0 [expr {$pv::stg(xp1)+1.2}] 6.4
-    }
     # ---- HV, MID pins (labels on metal of this cell over the stages' nets)
     lassign $pv::stg(HV) x y
     pin HV m3 [expr {$x-0.2}] [expr {$y+$ys}] [expr {$x+0.2}] [expr {$y+$ys+1.0}]
@@ -100,3 +94,6 @@ proc pv::make_pv_pump_core {} {
     pin MID m2 [expr {$x-0.15}] [expr {$y+$ys}] [expr {$x+0.15}] [expr {$y+$ys+1.0}]
     return pv_pump_core
 }
+# the cell's ports in order (layout/build.tcl writes the extracted .subckt line so; the
+# layout flow holds it to the .subckt line of pump/pump_core.spice)
+set pv::ports(pv_pump_core) {VDD3V3 VSS EN HV MID}

@@ -69,8 +69,6 @@ proc pv::stagerow {x0 y0 d elems start caps} {
             if {$prev eq "C"} { set u [expr {$u + 2.2}] }
             set uo [expr {$u + 4.735}]
             set tc [lindex $caps end]
-            # planted fault: one stage (XT4) drawn without its guard ring
-            if {$pv::fault eq "core_no_guard" && $id eq "4"} { set tc pv_cts_noguard }
             place $tc [X $uo] $y0 $orient
             set tl $u; set tr [expr {$uo + 9.215}]
             dict set out T$id [list $tl $tr]
@@ -88,20 +86,11 @@ proc pv::stagerow {x0 y0 d elems start caps} {
             set side [lindex $P(cap_side) [expr {$i-1}]]
             set st [lindex $P(cap_stack) [expr {$i-1}]]
             set cc [capcell $st $side]
-            # planted fault (the requirements'): stage capacitor C4 drawn with half its area, in
-            # the frame of the full one (node and clock wiring unchanged)
-            # (a series stack, right-aligned: its clock and node contacts stay where they were)
-            set ucc 0.0
-            if {$pv::fault eq "core_half_c4" && $i == 4} {
-                set s2 [format %.2f [expr {$side/sqrt(2)}]]
-                set cc [capcell $st $s2]
-                set ucc [expr {($side-$s2)/2.0}]
-            }
             set h [expr {$side/2.0}]
             set cl [expr {$u + 2.0}]
             set uc [expr {$cl + $h + 3.45}]
             set cr [expr {$uc + $h + ($st eq "par" ? 2.96 : 1.66)}]
-            place $cc [X [expr {$uc+$ucc}]] $y0 $orient
+            place $cc [X $uc] $y0 $orient
             # node plate: via stack beside the capacitor (parallel stack: met4, near side)
             set us [expr {$cl - 1.0}]
             if {$st eq "ser"} {
@@ -144,12 +133,6 @@ proc pv::make_pv_pump_stages {} {
     set cres [capcell $P(cres_stack) $P(cres_side)]
     foreach i {1 2 3 4 5 6 7 8} { capcell [lindex $P(cap_stack) [expr {$i-1}]] [lindex $P(cap_side) [expr {$i-1}]] }
     # (capacitor cells are made before pv_pump_stages is opened: making one switches cells)
-    if {$pv::fault eq "core_half_c4"} {
-        capcell [lindex $P(cap_stack) 3] [format %.2f [expr {[lindex $P(cap_side) 3]/sqrt(2)}]]
-    }
-    if {$pv::fault eq "core_no_guard" && [lsearch [cellname list allcells] pv_cts_noguard] < 0} {
-        make_cts pv_cts_noguard $P(cts_w) $P(cts_l) $P(cts_nf)
-    }
     newcell pv_pump_stages
     set x0 2.5
     # ---------------- band: CMID, XTMID, XMCL, CRES
@@ -279,10 +262,7 @@ proc pv::make_pv_pump_stages {} {
     v2 [expr {$x0+0.25}] $tmy
     # MID: XTMID.b -> riser -> XCMID node stack (above XCMID), XMCL source/body
     set xmr [expr {$tmx + 12.57 + 0.9}]
-    # planted fault "core_open_mid": the MID tap switch left unconnected
-    if {$pv::fault ne "core_open_mid"} {
-        rect m2 [expr {$tmx+12.07}] [expr {$tmy-0.66}] [expr {$xmr+0.15}] [expr {$tmy-0.38}]
-    }
+    rect m2 [expr {$tmx+12.07}] [expr {$tmy-0.66}] [expr {$xmr+0.15}] [expr {$tmy-0.38}]
     set ysm [expr {$cmy + $hm + 0.405 + 1.7}]
     stack $xmr $ysm m5
     rect m5 [expr {$xmr-0.8}] [expr {$cmy+$hm-0.5}] [expr {$xmr+0.8}] $ysm
@@ -327,3 +307,6 @@ proc pv::make_pv_pump_stages {} {
     rect m3 $xvd [expr {$ygt-0.2}] $xm [expr {$ygt+0.2}]
     return pv_pump_stages
 }
+# the cell's ports in order (layout/build.tcl writes the extracted .subckt line so; the
+# layout flow holds it to the .subckt line of pump/pump_core.spice)
+set pv::ports(pv_pump_stages) {PHI1 PHI2 HV MID VDD3V3 VSS}

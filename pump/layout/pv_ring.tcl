@@ -42,3 +42,6 @@ proc pv::make_pv_ring {} {
     pin VDD m1 0.2 10.1 0.6 10.5
     return pv_ring
 }
+# the cell's ports in order (layout/build.tcl writes the extracted .subckt line so; the
+# layout flow holds it to the .subckt line of pump/pump_core.spice)
+set pv::ports(pv_ring) {EN CK VDD VSS}
