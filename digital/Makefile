@@ -1,7 +1,9 @@
 # peakvolt digital control -- entry points (run as: make -C digital <target>)
-#   make test    everything: RTL unit tests + planted faults, gate-level tests
-#                + faults, d_cosim port-order check, ngspice co-simulation
-#                bench + its fault. Last line: "N passed, N failed"; exit 1 on failure.
+#   make test    everything: RTL unit tests, gate-level tests, d_cosim port-order
+#                check, ngspice co-simulation benches, static timing, and the planted
+#                faults (tests/faults/digital_*.patch, each applied to a copy of the
+#                repository under build/faults/, never to these sources).
+#                Last line: "N passed, N failed"; exit 1 on failure.
 #   make synth   Yosys -> sky130_fd_sc_hd netlists in build/, reports/synth.txt
 #   make cosim   vlnggen shared objects for d_cosim in build/
 #   make glspice the committed gate-level view pv_ctrl_gl.spice (kit standard cells by reference)
@@ -32,8 +34,7 @@ glspice: pv_ctrl_gl.spice
 pv_ctrl_gl.spice: build/synth.stamp gl2spice.tcl
 	tclsh gl2spice.tcl build/pv_ctrl_gl.json pv_ctrl $@
 
-cosim: build/cosim/serial_reg.so build/cosim_fault/serial_reg.so build/pv_ctrl/pv_ctrl.so \
-       build/pv_ctrl_fault/pv_ctrl.so
+cosim: build/cosim/serial_reg.so build/pv_ctrl/pv_ctrl.so
 
 # $(call vlnggen,dir,extra verilator args,sources): copy sources into the
 # build folder, drop stale headers/objects, build <first source>.so there
@@ -47,12 +48,8 @@ endef
 
 build/cosim/serial_reg.so: serial_reg.v
 	$(call vlnggen,build/cosim,,serial_reg.v)
-build/cosim_fault/serial_reg.so: serial_reg.v
-	$(call vlnggen,build/cosim_fault,-DPLANT_FAULT,serial_reg.v)
 build/pv_ctrl/pv_ctrl.so: $(RTL)
 	$(call vlnggen,build/pv_ctrl,--top-module pv_ctrl,pv_ctrl.v serial_reg.v clk_gate.v pv_icg.v reg_loop.v)
-build/pv_ctrl_fault/pv_ctrl.so: $(RTL)
-	$(call vlnggen,build/pv_ctrl_fault,--top-module pv_ctrl -DPLANT_FAULT,pv_ctrl.v serial_reg.v clk_gate.v pv_icg.v reg_loop.v)
 
 clean:
 	rm -rf build

@@ -20,9 +20,6 @@
 // non-overlap gap is made by the analog phase generator after this block.
 // Asynchronous reset forces e1 = e2 = 0 and hence both phases low
 // immediately (may truncate a pulse; reset is not a normal stop).
-//
-// `define PLANT_FAULT (test only): gate with the raw request, no flops
-// (runt pulses on both phases), which the tests must catch.
 module clk_gate (
     input  wire clk,
     input  wire rst_n,
@@ -42,11 +39,6 @@ module clk_gate (
         if (!rst_n) e2 <= 1'b0;
         else        e2 <= e1;
 
-`ifdef PLANT_FAULT
-    assign phi1 =  clk & req & rst_n;
-    assign phi2 = ~clk & req & rst_n;
-`else
     assign phi1 =  clk & e1;
     assign phi2 = ~clk & e2;
-`endif
 endmodule

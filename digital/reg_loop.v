@@ -53,9 +53,6 @@
 // i_logic for the worst hold slack at ff -40 C falling from 0.130 to 0.109 ns (from 0.110 to
 // 0.044 ns with the wiring estimate), so ready stays on clk. Reset is asynchronous to every
 // register as before.
-//
-// `define PLANT_FAULT (test only): run follows cmp_s in every enabled state,
-// i.e. the pump runs while the divider is in reset. Tests must catch it.
 module reg_loop #(
     parameter N_INIT  = 8,   // divider reset clocks at start-up (>= 1)
     parameter K       = 8,   // refresh period 2**K clocks of regulation
@@ -101,11 +98,7 @@ module reg_loop #(
             state_d = S_OFF; cnt_d = {CW{1'b0}}; pcnt_d = {K{1'b0}};
             run_d = 1'b0; div_rst_d = 1'b1; ready_d = 1'b0;
         end else begin
-`ifdef PLANT_FAULT
-            run_d = cmp_s;
-`else
             run_d = 1'b0;
-`endif
             case (state)
             S_OFF: begin
                 state_d = S_INIT; cnt_d = C_INIT; div_rst_d = 1'b1;

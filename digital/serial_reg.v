@@ -26,9 +26,6 @@
 // while shifting. Keep strobe low while sclk toggles and sclk stable around
 // the strobe edge (strobe is a separate clock domain; user sequencing).
 // At reset every output is 0 (all cells off, trims at code 0).
-//
-// `define PLANT_FAULT (test only) makes the outputs follow the shift
-// register directly (strobe leaks shift data), which the tests must catch.
 module serial_reg (
     input  wire       sclk,
     input  wire       strobe,
@@ -51,9 +48,5 @@ module serial_reg (
         else        latched <= shreg;
 
     assign sdo = shreg[7];
-`ifdef PLANT_FAULT
-    assign {osc_trim, reg_trim, sel} = shreg;
-`else
     assign {osc_trim, reg_trim, sel} = latched;
-`endif
 endmodule

@@ -995,17 +995,20 @@ proc pv::tracked_files {} {
 }
 # A copy of the repository's tracked files in folder dest (emptied first) with planted design
 # faults applied: each a unified diff (paths from the repository's top, a/ and b/ prefixes)
-# applied with 'patch'. A patch that does not apply is an error (nothing is judged on a copy
-# it did not change). Returns dest.
+# applied with 'patch' and no fuzz (every context line must match: a patch whose context has
+# drifted could otherwise land in the wrong place). A patch that does not apply is an error
+# (nothing is judged on a copy it did not change). Returns dest.
 proc pv::patched_copy {dest patches} {
     variable root
     file delete -force $dest
     foreach f [tracked_files] {
+        # (a tracked file deleted in the working tree is not copied)
+        if {![file exists [file join $root $f]]} continue
         file mkdir [file dirname [file join $dest $f]]
         file copy [file join $root $f] [file join $dest $f]
     }
     foreach p $patches {
-        if {[catch {exec patch -p1 --batch --forward --no-backup-if-mismatch -r - -d $dest -i [file normalize $p]} e]} {
+        if {[catch {exec patch -p1 --batch --forward --fuzz=0 --no-backup-if-mismatch -r - -d $dest -i [file normalize $p]} e]} {
             error "patch $p does not apply: $e"
         }
     }

@@ -7,8 +7,7 @@
 
 # ---- pump clock: the ring oscillator's clock through the generator's pv_ckout (pv_ls_dn and the
 # kit's clkbuf_4 on VDD1V8) into the logic's clk. Period 1/max(f_clk) = 1/40e6 Hz = 25 ns
-# (spec/spec.txt row f_clk; the ring runs at 19-36 MHz). run_sta.tcl -period overrides it
-# (planted fault). 50 % waveform at the ring.
+# (spec/spec.txt row f_clk; the ring runs at 19-36 MHz). 50 % waveform at the ring.
 create_clock -name clk -period 25.0 -waveform {0 12.5} [get_ports clk]
 # One net from the buffer to the 12 clock pins, so no skew is modelled. Its transition at the
 # pins (each edge) and its latency from the ring (pv_ckout's delay, each edge, as source

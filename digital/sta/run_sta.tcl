@@ -1,11 +1,10 @@
 #!/usr/bin/env tclsh
 # run_sta.tcl -- static timing of pv_ctrl at one Liberty corner (OpenSTA, digital/sta/sta.tcl)
-#   tclsh digital/sta/run_sta.tcl -corner ss_n40C_1v60 -out DIR ?-netlist FILE? ?-sdc FILE? ?-period NS? ?-clock FILE?
+#   tclsh digital/sta/run_sta.tcl -corner ss_n40C_1v60 -out DIR ?-netlist FILE? ?-sdc FILE? ?-clock FILE?
 # -corner   a sky130_fd_sc_hd Liberty corner: $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/
 #           sky130_fd_sc_hd__<corner>.lib (PDK_ROOT defaults to /opt/pdk)
 # -netlist  default digital/build/pv_ctrl_gl.v (make -C digital synth)
-# -sdc      default digital/sta/pv_ctrl.sdc
-# -period   clk period in ns instead of the SDC's (planted fault)
+# -sdc      default digital/sta/pv_ctrl.sdc (the tests' cases at the limits: a patched copy of it)
 # -clock    the corner's clock constraints (a clock.sdc that an earlier run at this corner wrote)
 #           instead of simulating them
 # The clock's latency and transition at the logic's pins and the cmp pin's transition come from
@@ -21,9 +20,9 @@
 set here [file dirname [file normalize [info script]]]
 set digital [file dirname $here]
 set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-array set opt [list -corner "" -out "" -netlist $digital/build/pv_ctrl_gl.v -sdc $here/pv_ctrl.sdc -period "" -clock ""]
+array set opt [list -corner "" -out "" -netlist $digital/build/pv_ctrl_gl.v -sdc $here/pv_ctrl.sdc -clock ""]
 proc die {msg} { puts stderr "run_sta: $msg"; exit 1 }
-if {[llength $argv] % 2} { die "usage: run_sta.tcl -corner C -out DIR ?-netlist F? ?-sdc F? ?-period NS? ?-clock F?" }
+if {[llength $argv] % 2} { die "usage: run_sta.tcl -corner C -out DIR ?-netlist F? ?-sdc F? ?-clock F?" }
 foreach {k v} $argv {
     if {![info exists opt($k)]} { die "unknown option $k" }
     set opt($k) $v
@@ -35,9 +34,6 @@ if {![regexp {^(tt|ss|ff)_(n?\d+)C_(\d)v(\d+)$} $opt(-corner) -> proc temp vi vf
 set lib $pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$opt(-corner).lib
 if {![file readable $lib]} { die "no Liberty for corner $opt(-corner): $lib" }
 foreach k {-netlist -sdc} { if {![file readable $opt($k)]} { die "missing $k file $opt($k)" } }
-if {$opt(-period) ne "" && !([string is double -strict $opt(-period)] && $opt(-period) > 0)} {
-    die "-period must be a positive number of ns, not '$opt(-period)'"
-}
 source [file join [file dirname $digital] tools pv.tcl]
 file mkdir $opt(-out)
 set out [file normalize $opt(-out)]
@@ -116,7 +112,6 @@ set ::env(PV_STA_LIB) $lib
 set ::env(PV_STA_NET) [file normalize $opt(-netlist)]
 set ::env(PV_STA_SDC) [file normalize $opt(-sdc)]
 set ::env(PV_STA_OUT) $out
-set ::env(PV_STA_PERIOD) $opt(-period)
 set ::env(PV_STA_CLK) $clocksdc
 catch {exec sta -no_init -no_splash -exit $here/sta.tcl > $out/sta.log 2>@1}
 if {![file exists $out/result.txt]} {

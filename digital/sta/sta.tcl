@@ -1,9 +1,8 @@
 # sta.tcl -- OpenSTA static timing of pv_ctrl at one Liberty corner.
 # Run by digital/sta/run_sta.tcl as `sta -no_init -no_splash -exit sta.tcl`; its inputs come
 # in the environment: PV_STA_LIB (Liberty), PV_STA_NET (netlist), PV_STA_SDC, PV_STA_OUT
-# (output folder), PV_STA_PERIOD (optional: clk period in ns, overrides the SDC's), PV_STA_CLK
-# (the corner's clock.sdc from digital/sta/clock.sp: latency and transition of clk, transition of
-# cmp; read after the SDC).
+# (output folder), PV_STA_CLK (the corner's clock.sdc from digital/sta/clock.sp: latency and
+# transition of clk, transition of cmp; read after the SDC).
 # Writes OUT/sta.rpt (checks and the worst paths), OUT/result.txt (setup_slack, hold_slack,
 # period, crit_path_delay, and gating_setup_slack, gating_hold_slack: the clock gates' GATE
 # checks, which the first two include; seconds) and OUT/path.txt (the clk domain's longest flop-to-flop
@@ -20,11 +19,6 @@ if {[catch {read_verilog $NET} e]} { fail "netlist $NET: $e" }
 if {[catch {link_design pv_ctrl} e] || !$e} { fail "link_design pv_ctrl failed: $e" }
 if {[catch {read_sdc $SDC} e]} { fail "SDC $SDC: $e" }
 if {[catch {read_sdc $CLK} e]} { fail "clock constraints $CLK: $e" }
-if {[info exists ::env(PV_STA_PERIOD)] && $::env(PV_STA_PERIOD) ne ""} {
-    # the planted fault: the same clock at another period (every constraint on it is kept)
-    set P $::env(PV_STA_PERIOD)
-    create_clock -name clk -period $P -waveform [list 0 [expr {$P/2.0}]] [get_ports clk]
-}
 
 # cmp is asynchronous: the SDC's treatment holds only if it drives one flop's D alone
 set loads [get_pins -of_objects [get_nets cmp] -filter "direction == input"]

@@ -1,4 +1,4 @@
-// reg_loop_ungated.v -- the ungated reference for the equivalence check (tests/equiv.tcl): reg_loop.v as it was before clock gating (commit 7b3f605), kept verbatim below this line.
+// reg_loop_ungated.v -- the ungated reference for the equivalence check (tests/equiv.tcl): reg_loop.v as it was before clock gating (commit 7b3f605), kept verbatim below this line less its planted-fault branch (the fault is a patch now, tests/faults/digital_reg_loop_run_follows_cmp.patch at the repository's top).
 // reg_loop.v -- peakvolt regulation loop control
 //
 // Ports (declaration order = d_cosim port order):
@@ -35,9 +35,6 @@
 // occurs while div_rst=1 (en=1). When en falls div_rst rises at once; a
 // phi pair already started in clk_gate still completes. In reset / en=0: run=0,
 // div_rst=1, ready=0 (safe: pump stopped, divider held).
-//
-// `define PLANT_FAULT (test only): run follows cmp_s in every enabled state,
-// i.e. the pump runs while the divider is in reset. Tests must catch it.
 module reg_loop #(
     parameter N_INIT  = 8,   // divider reset clocks at start-up (>= 1)
     parameter K       = 8,   // refresh period 2**K clocks of regulation
@@ -79,11 +76,7 @@ module reg_loop #(
             state <= S_OFF; cnt <= {CW{1'b0}}; pcnt <= {K{1'b0}};
             run <= 1'b0; div_rst <= 1'b1; ready <= 1'b0;
         end else begin
-`ifdef PLANT_FAULT
-            run <= cmp_s;
-`else
             run <= 1'b0;
-`endif
             case (state)
             S_OFF: begin
                 state <= S_INIT; cnt <= C_INIT; div_rst <= 1'b1;

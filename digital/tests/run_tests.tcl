@@ -3,7 +3,11 @@
 # Run from digital/. Every check prints "PASS name" or "FAIL name"; the last
 # line is "N passed, N failed" and the exit status is 1 if any check failed.
 # A planted-fault check PASSES only when the faulty build's own test reports
-# FAIL (a compile error or a missing verdict does not count as caught).
+# FAIL (a compile error or a missing verdict does not count as caught). The planted design
+# faults are patches (tests/faults/digital_*.patch from the repository's top), each applied with
+# patch -p1 to a copy of the repository in build/faults/<module>/ and tested there; a patch that
+# does not apply fails every check of its copy. The static timing's cases at the limits are
+# patches of sta/pv_ctrl.sdc (tests/sta_patches.tcl), applied the same way.
 set pdk  $::env(PDK_ROOT)
 # the kit as it is before the suite: nothing the suite runs may write under it (checked at the end)
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tools pv.tcl]
@@ -45,6 +49,63 @@ proc expect {tb label srcs defs want} {
     }
 }
 
+# ---- the planted design faults: copies of the repository with a patch applied, never these
+# sources (pv::patched_copy: the repository's tracked files, each patch applied without fuzz).
+# pv_ctrl's copy carries all three, as its faulty build always did.
+set fdir [file join $pv::root tests faults]
+array set fpatch {
+    serial_reg {digital_serial_reg_shift_through.patch}
+    clk_gate   {digital_clk_gate_raw_request.patch}
+    reg_loop   {digital_reg_loop_run_follows_cmp.patch}
+    pv_ctrl    {digital_serial_reg_shift_through.patch digital_clk_gate_raw_request.patch digital_reg_loop_run_follows_cmp.patch}
+}
+# module m's copy, made once: {"" <its digital/>} or {<why not> ""}
+proc fcopy {m} {
+    global fpatch fcache fdir
+    if {![info exists fcache($m)]} {
+        set dir build/faults/$m
+        if {[catch {pv::patched_copy $dir [lmap p $fpatch($m) {file join $fdir $p}]} e]} {
+            set fcache($m) [list "copy with $fpatch($m): $e" ""]
+        } else {
+            file mkdir $dir/digital/build
+            set fcache($m) [list "" [file normalize $dir/digital]]
+        }
+    }
+    return $fcache($m)
+}
+# a command run in module m's copy (its digital/ the working folder): its result, {ERROR why}
+# when the copy could not be made or the command failed
+proc in_fcopy {m cmd} {
+    lassign [fcopy $m] err dir
+    if {$err ne ""} { return [list ERROR $err] }
+    set here [pwd]; cd $dir
+    set rc [catch {uplevel #0 $cmd} out]
+    cd $here
+    if {$rc == 1} { return [list ERROR $out] }
+    return $out
+}
+# a fault check: test tb on module m's copy must report FAIL
+proc fexpect {m tb label srcs defs} {
+    lassign [in_fcopy $m [list icarus $tb $srcs $defs]] got line
+    verdict [expr {$got eq "FAIL"}] "$label (planted fault caught)" $line
+}
+# the copy's own synthesis (its synth.tcl through its Makefile), once
+proc fsynth {} {
+    if {[file exists build/synth.stamp]} { return }
+    if {[catch {exec make synth 2>@1} e]} { error "make synth in the copy: [string range $e end-300 end]" }
+}
+# a gate-level fault check: the copy's netlist of m with the kit's cell models
+proc fgate {m} {
+    global cells gldefs
+    fsynth
+    icarus $m [concat [list build/${m}_gl.v] $cells] $gldefs
+}
+# a co-simulation fault check: the copy's shared object (its Makefile's target), then the bench
+proc fcosim {target dir bench so} {
+    if {[catch {exec make $target 2>@1} e]} { return [list ERROR "make $target in the copy: [string range $e end-300 end]"] }
+    cosim $dir $bench $so
+}
+
 file mkdir build
 set rtl(serial_reg) {serial_reg.v}
 set rtl(clk_gate)   {clk_gate.v}
@@ -52,10 +113,10 @@ set rtl(reg_loop)   {pv_icg.v reg_loop.v}
 set rtl(pv_ctrl)    {serial_reg.v clk_gate.v pv_icg.v reg_loop.v pv_ctrl.v}
 set mods {serial_reg clk_gate reg_loop pv_ctrl}
 
-# ---- 1. RTL unit tests and their planted faults ----
+# ---- 1. RTL unit tests and their planted faults (the patched copies) ----
 foreach m $mods {
     expect $m "rtl $m" $rtl($m) {} PASS
-    expect $m "rtl $m fault" $rtl($m) {-DPLANT_FAULT} FAIL
+    fexpect $m $m "rtl $m fault" $rtl($m) {}
 }
 # reg_loop at corner parameter values
 foreach {tag p} {
@@ -63,7 +124,7 @@ foreach {tag p} {
     odd   {-DP_N_INIT=2 -DP_K=1 -DP_N_REF=3 -DP_N_BLANK=1}
 } {
     expect reg_loop "rtl reg_loop $tag" $rtl(reg_loop) $p PASS
-    expect reg_loop "rtl reg_loop $tag fault" $rtl(reg_loop) [concat $p -DPLANT_FAULT] FAIL
+    fexpect reg_loop reg_loop "rtl reg_loop $tag fault" $rtl(reg_loop) $p
 }
 
 # ---- 1b. the clock-gated reg_loop against its ungated reference (formal, tests/equiv.tcl) ----
@@ -94,15 +155,17 @@ foreach {tag old new what} {
         "[dict get $r status]: [dict get $r detail]"
 }
 
-# ---- 2. gate-level (Yosys netlists, sky130_fd_sc_hd functional models) ----
+# ---- 2. gate-level (Yosys netlists, sky130_fd_sc_hd functional models); the faults: the
+# netlists synth.tcl writes in the patched copies ----
 set gldefs {-DFUNCTIONAL -DUNIT_DELAY=#1 -DGATE_LEVEL}
 set cells [list $cellv/primitives.v $cellv/sky130_fd_sc_hd.v]
 foreach m $mods {
-    foreach {v want lab} [list gl PASS "gate $m" gl_fault FAIL "gate $m fault"] {
-        set net build/${m}_$v.v
-        if {![file exists $net]} { verdict 0 $lab "missing $net (make synth failed?)"; continue }
-        expect $m $lab [concat [list $net] $cells] $gldefs $want
+    set net build/${m}_gl.v
+    if {![file exists $net]} { verdict 0 "gate $m" "missing $net (make synth failed?)" } else {
+        expect $m "gate $m" [concat [list $net] $cells] $gldefs PASS
     }
+    lassign [in_fcopy $m [list fgate $m]] got line
+    verdict [expr {$got eq "FAIL"}] "gate $m fault (planted fault caught)" $line
 }
 
 # ---- 2b. the gate-level SPICE view (pv_ctrl_gl.spice, kit cells by reference) ----
@@ -145,7 +208,7 @@ foreach {dir want} {
     verdict [expr {$got eq $want}] "cosim port order [file tail $dir]" "got: $got"
 }
 
-# ---- 4. ngspice co-simulation bench (nominal must pass, fault build must fail) ----
+# ---- 4. ngspice co-simulation bench (nominal must pass, the patched copy's build must fail) ----
 # bench: a bench of bench/, or a path to a bench file (a planted variant); edit: a string
 # map applied to the bench text (planted faults in the stimulus)
 proc cosim {dir bench so {edit {}}} {
@@ -175,14 +238,14 @@ proc cosim {dir bench so {edit {}}} {
     if {[regexp "^(PASS|FAIL) $bench" $last -> v]} { return [list $v $last] }
     return [list ERROR $last]
 }
-foreach {dir bench so want label} {
-    build/cosim         cosim_serial  serial_reg.so PASS "cosim serial_reg + sky130 inverters"
-    build/cosim_fault   cosim_serial  serial_reg.so FAIL "cosim serial_reg fault (planted fault caught)"
-    build/pv_ctrl       cosim_pv_ctrl pv_ctrl.so    PASS "cosim pv_ctrl smoke"
-    build/pv_ctrl_fault cosim_pv_ctrl pv_ctrl.so    FAIL "cosim pv_ctrl fault (planted fault caught)"
+foreach {m dir bench so label} {
+    serial_reg build/cosim   cosim_serial  serial_reg.so "cosim serial_reg"
+    pv_ctrl    build/pv_ctrl cosim_pv_ctrl pv_ctrl.so    "cosim pv_ctrl"
 } {
     lassign [cosim $dir $bench $so] got line
-    verdict [expr {$got eq $want}] $label $line
+    verdict [expr {$got eq "PASS"}] [expr {$m eq "pv_ctrl" ? "$label smoke" : "$label + sky130 inverters"}] $line
+    lassign [in_fcopy $m [list fcosim $dir/$so $dir $bench $so]] got line
+    verdict [expr {$got eq "FAIL"}] "$label fault (planted fault caught)" $line
 }
 # planted: EN held low, so div_rst never falls, phi1 never rises and ready never comes: the
 # bench's meas lines find nothing and it must FAIL (a meas that finds nothing is never a pass)
@@ -302,43 +365,47 @@ if {[file exists build/sta/$c0/clock.sdc]} {
     lassign [run_sta $c0 bad -clock build/sta/nonexistent.sdc] rc r msg
     verdict [expr {$rc != 0 && [string match *clock* $msg] && ![file exists build/sta/bad/result.txt]}] "sta missing clock constraints refused" $msg
 } else { verdict 0 "sta planted clock figures" "no clock.sdc at $c0" }
-# (c) planted: the clock period. Slack falls linearly with the period, by all of it on a
-# full-period path and by half on a half-period one (phi1/phi2, e1), so the minimum period lies
-# in P - 2*s .. P - s (P, s: period and worst setup slack at ss -40 C). Just below the lower end
-# (the critical path's own limit when it is a half-period path) and below the critical path's
-# delay, the slack must be negative; just above the upper end, >= 0.
-if {[info exists res($c0)]} {
-    set P [expr {[dict get $res($c0) period]*1e9}]; set s [expr {[dict get $res($c0) setup_slack]*1e9}]
-    set cd [expr {[dict get $res($c0) crit_path_delay]*1e9}]
-    foreach {p want lab} [list [expr {0.98*$cd}] neg "0.98 x crit_path_delay" [expr {$P - 2*$s - 0.05}] neg "P - 2 slack - 0.05 ns" \
-                              [expr {$P - $s + 0.05}] pos "P - slack + 0.05 ns"] {
-        lassign [run_sta $c0 planted -period $p -clock build/sta/$c0/clock.sdc] rc r msg
-        set ok [expr {$rc == 0 && [dict exists $r setup_slack] && $p > 0
-            && ($want eq "neg" ? [dict get $r setup_slack] < 0 : [dict get $r setup_slack] >= 0)}]
-        set sl none
-        if {[dict exists $r setup_slack]} { set sl [format %.3f [expr {[dict get $r setup_slack]*1e9}]] }
-        verdict $ok "sta planted period [format %.3f $p] ns ($lab): setup slack $sl ns [expr {$want eq "neg" ? "< 0 (caught)" : ">= 0"}]" $msg
+# (c), (c2): the cases at the limits, patches of sta/pv_ctrl.sdc (tests/sta_patches.tcl: the
+# past ones in tests/faults/, must fail; the inside ones in tests/cases/, must pass), each applied
+# to a copy of the repository in build/faults/sta_<case>/ and timed with run_sta.tcl -sdc <the
+# copy's SDC>. Each patch holds a fixed number: it must also still sit on its side of the limit
+# computed from the slack measured above at its corner, no farther than twice the distance it was
+# written at (stp::check), or the check fails naming the patch to write again.
+# (c) the clock period. Slack falls linearly with the period, by all of it on a full-period path
+# and by half on a half-period one (phi1/phi2, e1), so the minimum period lies in P - 2*s .. P - s
+# (P, s: period and worst setup slack at ss -40 C). Just below the lower end (0.05 ns; the
+# critical path's own limit when it is a half-period path) and below the critical path's delay
+# (0.98 times it), the setup slack must be negative; just above the upper end (0.05 ns), >= 0.
+# (c2) the hold check at ff -40 C (the hold corner): the SDC's hold uncertainty raised by the worst
+# hold slack plus 0.02 ns must make it negative; by the slack less 0.02 ns it must stay >= 0.
+source tests/sta_patches.tcl
+set hu [sdc_num {^set_clock_uncertainty -hold (\S+) }]
+proc sta_case {name} {
+    global res hu
+    set c [stp::get $name corner]; set f [stp::get $name file]; set want [stp::get $name want]
+    set slk [expr {[stp::get $name knob] eq "period" ? "setup_slack" : "hold_slack"}]
+    set bad {}
+    if {[catch {stp::number $name} v]} { lappend bad $v; set v ? }
+    if {![info exists res($c)]} { lappend bad "no result at $c" } elseif {$hu eq ""} { lappend bad "no hold uncertainty in the SDC" } elseif {$v ne "?"} {
+        if {[catch {stp::check $name [stp::figures $res($c) $hu]} chk]} { lappend bad $chk } elseif {![lindex $chk 0]} { lappend bad [lindex $chk 3] }
     }
-} else { verdict 0 "sta planted period" "no result at $c0" }
-# (c2) planted: the hold check. The hold uncertainty of the SDC raised by the worst hold slack at
-# ff -40 C (the hold corner) plus 0.02 ns must make it negative; plus the slack less 0.02 ns
-# must leave it >= 0 (a copy of the SDC, build/sta/hold_*.sdc).
-set c1 ff_n40C_1v95
-if {[info exists res($c1)]} {
-    set h [expr {[dict get $res($c1) hold_slack]*1e9}]
-    set fh [open sta/pv_ctrl.sdc]; set sdc [read $fh]; close $fh
-    if {![regexp -line {^set_clock_uncertainty -hold (\S+) } $sdc -> hu]} { verdict 0 "sta planted hold" "no hold uncertainty in the SDC" } else {
-        foreach {d want} {0.02 neg -0.02 pos} {
-            set u [format %.4f [expr {$hu + $h + $d}]]
-            set f build/sta/hold_$want.sdc
-            set fh [open $f w]; puts -nonewline $fh [regsub -line {^set_clock_uncertainty -hold \S+ } $sdc "set_clock_uncertainty -hold $u "]; close $fh
-            lassign [run_sta $c1 planted_hold -sdc $f -clock build/sta/$c1/clock.sdc] rc r msg
-            set ok [expr {$rc == 0 && [dict exists $r hold_slack] && ($want eq "neg" ? [dict get $r hold_slack] < 0 : [dict get $r hold_slack] >= 0)}]
-            set sl [expr {[dict exists $r hold_slack] ? [format %.3f [expr {[dict get $r hold_slack]*1e9}]] : "none"}]
-            verdict $ok "sta planted hold uncertainty $u ns at $c1: hold slack $sl ns [expr {$want eq "neg" ? "< 0 (caught)" : ">= 0"}]" $msg
+    set sl none
+    if {[catch {pv::patched_copy build/faults/sta_$name [list [file join $pv::root $f]]} e]} { lappend bad $e } else {
+        lassign [run_sta $c sta_$name -sdc build/faults/sta_$name/digital/sta/pv_ctrl.sdc -clock build/sta/$c/clock.sdc] rc r msg
+        if {[dict exists $r $slk]} { set sl [format %.3f [expr {[dict get $r $slk]*1e9}]] }
+        if {!($rc == 0 && [dict exists $r $slk] && ($want eq "neg" ? [dict get $r $slk] < 0 : [dict get $r $slk] >= 0))} {
+            lappend bad "run_sta at $c on [file tail $f]: exit $rc, $slk $sl ns: $msg"
         }
     }
-} else { verdict 0 "sta planted hold" "no result at $c1" }
+    set end [expr {$want eq "neg" ? "< 0 (caught)" : ">= 0"}]
+    if {[stp::get $name knob] eq "period"} {
+        set lab "sta planted period [expr {$v eq "?" ? $v : [format %.3f $v]}] ns ([stp::get $name label], [file tail $f]): setup slack $sl ns $end"
+    } else {
+        set lab "sta planted hold uncertainty $v ns at $c ([file tail $f]): hold slack $sl ns $end"
+    }
+    verdict [expr {![llength $bad]}] $lab [join $bad "\n     "]
+}
+foreach name [stp::names] { sta_case $name }
 # (d) a wrong corner name and a missing netlist: exit != 0 with a message, no result.txt
 lassign [run_sta nokit_tt bad] rc r msg
 verdict [expr {$rc != 0 && [string match *corner* $msg] && ![file exists build/sta/bad/result.txt]}] "sta bad corner nokit_tt refused" $msg

@@ -121,7 +121,7 @@ It has the same parameters as `reg_loop`. `run` is brought out for observation.
 
 Build: `make -C digital cosim` produces `digital/build/pv_ctrl/pv_ctrl.so`. `bench/cosim_pv_ctrl.sp` is a working example of the instance below. Under the hood it copies the `.v` files into the build folder, removes any stale `inputs.h`/`*_obj_dir`, and runs
 `ngspice -b /usr/local/share/ngspice/scripts/vlnggen -- --build-jobs 2 --top-module pv_ctrl pv_ctrl.v serial_reg.v clk_gate.v pv_icg.v reg_loop.v`.
-Add `-DPLANT_FAULT` for the faulty variants, and `-GK=4` etc. for other parameters.
+Add `-GK=4` etc. for other parameters.
 
 ```spice
 .model adcb adc_bridge(in_low=0.9 in_high=0.9)            ; 1.8 V logic in
@@ -138,7 +138,7 @@ adac [dphi1 dphi2 ddivrst] [phi1 phi2 div_rst] dacb
 - Keep `adc_bridge` thresholds at mid-supply (0.9 V). Drive transistor-level `sky130_fd_sc_hd` cells from `dac_bridge` outputs at 1.8 V.
 - In the run folder, put a copy of `$PDK_ROOT/sky130A/libs.tech/combined/spinit` as `.spiceinit`, and `.lib …/sky130.lib.spice tt` and `.include …/sky130_fd_sc_hd.spice` by absolute path. `tests/run_tests.tcl` writes these into `pdk.inc` at run time.
 
-`bench/cosim_serial.sp` is the worked example. PWL sources drive `serial_reg.so` through `adc_bridge`. `dac_bridge` outputs drive 8 transistor-level `sky130_fd_sc_hd__inv_1` (tt models). It shifts in 0xA6 and checks at 175 ns that, before the strobe, all outputs are still 0 (inverters high) and `sdo`=1. After the strobe it checks at 250 ns that the inverter outputs are the inverted word. That is 17 measurements, written to `cosim_serial.result`, with PASS/FAIL on the last line. The planted fault is the same bench run on the `-DPLANT_FAULT` build, where outputs follow the shift register. It must report FAIL.
+`bench/cosim_serial.sp` is the worked example. PWL sources drive `serial_reg.so` through `adc_bridge`. `dac_bridge` outputs drive 8 transistor-level `sky130_fd_sc_hd__inv_1` (tt models). It shifts in 0xA6 and checks at 175 ns that, before the strobe, all outputs are still 0 (inverters high) and `sdo`=1. After the strobe it checks at 250 ns that the inverter outputs are the inverted word. That is 17 measurements, written to `cosim_serial.result`, with PASS/FAIL on the last line. The planted fault is the same bench run on the build of a copy of the repository with `tests/faults/digital_serial_reg_shift_through.patch` applied, where outputs follow the shift register. It must report FAIL.
 
 ## The gate-level view (`pv_ctrl_gl.spice`) and the logic's current
 
@@ -185,22 +185,25 @@ Testbenches are in `tests/cases/`. Each one is self-checking and uses directed p
 
 | group | checks |
 |---|---|
-| RTL | serial_reg, clk_gate, reg_loop (defaults + two corner parameter sets), pv_ctrl (with the refresh every 261 clocks, which also catches a lost counter bit in the gate-level view); each with its `-DPLANT_FAULT` build, which must FAIL (12) |
+| RTL | serial_reg, clk_gate, reg_loop (defaults + two corner parameter sets), pv_ctrl (with the refresh every 261 clocks, which also catches a lost counter bit in the gate-level view); each on its patched copy (see below), which must FAIL (12) |
 | equivalence | `tests/equiv.tcl` (SymbiYosys, `abc pdr`, `multiclock on`): a Yosys miter of the gated `reg_loop` and the ungated reference `tests/reg_loop_ungated.v` with the same inputs, every output and the registers `sync`, `state`, `cnt`, `pcnt` asserted equal at every step from reset (the gates' latches and the asynchronous reset simulated as written, one step a clock phase), proved for every reachable state, at the defaults and the two corner parameter sets (3); planted on copies of `reg_loop.v`: group A's enable without `pcnt == PMAX` and group B's waiting for `pcnt[2]` too must FAIL with a trace from reset (2). By hand: `tclsh digital/tests/equiv.tcl -top pv_ctrl`, the two tops at all their outputs (80 s) |
-| gate level | the 4 Yosys netlists with `primitives.v` + `sky130_fd_sc_hd.v` (`-DFUNCTIONAL -DUNIT_DELAY=#1`), nominal and fault netlists (8) |
-| cosim | port order of serial_reg.so and pv_ctrl.so (2); `bench/cosim_serial.sp` nominal (1) and on the fault build, must FAIL (1); `bench/cosim_pv_ctrl.sp` smoke of the whole top (div_rst release, first phi1, ready, stop) nominal (1) and on the fault build, must FAIL (1); the smoke bench with EN held low must FAIL (1) |
+| gate level | the 4 Yosys netlists with `primitives.v` + `sky130_fd_sc_hd.v` (`-DFUNCTIONAL -DUNIT_DELAY=#1`), nominal, and the netlists `synth.tcl` writes in the patched copies, which must FAIL (8) |
+| cosim | port order of serial_reg.so and pv_ctrl.so (2); `bench/cosim_serial.sp` nominal (1) and on the patched copy's build, must FAIL (1); `bench/cosim_pv_ctrl.sp` smoke of the whole top (div_rst release, first phi1, ready, stop) nominal (1) and on the patched copy's build, must FAIL (1); the smoke bench with EN held low must FAIL (1) |
 | gate-level view | `pv_ctrl_gl.spice` up to date with the synthesis (1); read back into Verilog it passes `tb_pv_ctrl` (1); one flop's D grounded in it must FAIL (1) |
-| static timing | SDC period, derates against the spec (2); setup and hold slack >= 0 at the 3 corners (3) and the corners run (1); no clock or cmp figure typed in the SDC (1); at each corner the clock latencies and transitions and the cmp transition in use equal `sta/clock.sp`'s ngspice figures (3), and a clock.sdc with the clock's rise and fall transitions swapped fails that comparison (1); the clock's rise, its fall and cmp's rise transition each 0.01 ns past the Liberty's 1.5 ns fail the run (3), all three 0.01 ns inside pass (1); planted periods on both sides of the minimum (3) and a planted hold uncertainty on both sides of the hold slack (2); bad corner, missing netlist and missing clock constraints refused (3); ngspice cross-check of the longest path and a doubled figure caught (2) |
+| static timing | SDC period, derates against the spec (2); setup and hold slack >= 0 at the 3 corners (3) and the corners run (1); no clock or cmp figure typed in the SDC (1); at each corner the clock latencies and transitions and the cmp transition in use equal `sta/clock.sp`'s ngspice figures (3), and a clock.sdc with the clock's rise and fall transitions swapped fails that comparison (1); the clock's rise, its fall and cmp's rise transition each 0.01 ns past the Liberty's 1.5 ns fail the run (3), all three 0.01 ns inside pass (1); clock periods on both sides of the minimum (3) and hold uncertainties on both sides of the hold slack (2), each a patch of `sta/pv_ctrl.sdc` (see below); bad corner, missing netlist and missing clock constraints refused (3); ngspice cross-check of the longest path and a doubled figure caught (2) |
 
-Planted faults (`define PLANT_FAULT`):
+Planted faults: patches in `tests/faults/` at the repository's top (unified diffs, `patch -p1` from the top), never built into these sources. Each says in its first lines that it is a deliberate test bug, what it breaks and which checks must catch it. `tests/run_tests.tcl` copies the repository's tracked files into `build/faults/<module>/`, applies the patch there with `patch -p1 --batch --forward --fuzz=0` and runs the checks in the copy's `digital/` (its own `build/`, its own `synth.tcl` and `Makefile`). A patch that no longer applies fails every check of its copy; nothing is skipped.
 
-- `serial_reg`: the strobe leaks shift data. Outputs follow the shift register.
-- `clk_gate`: gating uses the raw request with no flop, which produces runt pulses.
-- `reg_loop`: `run` follows the comparator in every state, so the pump runs during divider reset.
+- `digital_serial_reg_shift_through.patch`: the strobe leaks shift data. Outputs follow the shift register. Caught by the RTL, gate-level and `cosim_serial` checks of `serial_reg`.
+- `digital_clk_gate_raw_request.patch`: gating uses the raw request with no flop, which produces runt pulses. Caught by the RTL and gate-level checks of `clk_gate`.
+- `digital_reg_loop_run_follows_cmp.patch`: `run` follows the comparator in every state, so the pump runs during divider reset. Caught by the RTL checks of `reg_loop` (defaults and the two corner parameter sets) and its gate-level check.
+- `pv_ctrl`'s copy (`build/faults/pv_ctrl/`) carries all three; its RTL, gate-level and `cosim_pv_ctrl` checks must FAIL.
 
-A fault check passes only if the faulty build's own test prints FAIL. A compile error does not count.
+The static timing's cases at their limits are patches of `sta/pv_ctrl.sdc` too, written by `tests/sta_patches.tcl`: `tests/faults/digital_sta_period_below_crit_path.patch` (0.98 times the critical path's delay), `tests/faults/digital_sta_period_past_limit.patch` (0.05 ns below P − 2·slack) and `tests/faults/digital_sta_hold_uncertainty_past.patch` (the hold uncertainty raised by the hold slack plus 0.02 ns) must give a negative slack; `tests/cases/digital_sta_period_inside_limit.patch` (0.05 ns above P − slack) and `tests/cases/digital_sta_hold_uncertainty_inside.patch` (raised by the hold slack less 0.02 ns) must not. Each is timed on its copy with `sta/run_sta.tcl -sdc <the copy's SDC>`. A patch holds a fixed number while the measured slack moves with the design, so the check also reads the number back and fails, naming the patch, unless it still lies on its side of the limit computed from the slack the same run measured, no farther from it than twice the distance it was written at (0.10 ns for the periods written 0.05 ns from P − 2·slack and P − slack, 4 % of the critical path's delay for the one written 2 % below it, 0.04 ns for the hold uncertainties written 0.02 ns from theirs). After a change that moves the slack: `make -C digital test`, then `tclsh digital/tests/sta_patches.tcl` writes all five again from that run.
 
-An earlier state of the suite, measured on the 2-core host: `make -C digital test` from a clean `build/` took 47 s, including the four vlnggen builds and synthesis, and a re-run 16 s. The clock bench (`sta/clock.sp`) now adds one ngspice run a Liberty corner, about 30 s each on a loaded machine, kept while its inputs are unchanged.
+A fault check passes only if the faulty build's own test prints FAIL. A compile error, a build error or a patch that does not apply does not count.
+
+An earlier state of the suite, measured on the 2-core host: `make -C digital test` from a clean `build/` took 47 s, including the four vlnggen builds and synthesis, and a re-run 16 s. The clock bench (`sta/clock.sp`) now adds one ngspice run a Liberty corner, about 30 s each on a loaded machine, kept while its inputs are unchanged. With the planted faults as patches on copies (each copy synthesised, two vlnggen builds in the copies), on an 8-core host with the suite's builds at `--build-jobs 2`: 2 min 10 s after a new synthesis, 1 min 21 s for a re-run (`tclsh tools/slot.tcl digital make test`).
 
 On failure, the last stdout line is still `N passed, N failed`. Make then adds its own `make: *** … Error 1` on stderr, and the exit status is 2.
 
@@ -208,11 +211,11 @@ On failure, the last stdout line is still `N passed, N failed`. Make then adds i
 
 `synth.tcl` runs in Yosys Tcl mode with these steps: `synth -flatten`, `dfflibmap`, `abc -liberty`, `hilomap`, and `stat -liberty`. The liberty file is `sky130_fd_sc_hd__tt_025C_1v80.lib`. The `lpflow_*` isolation cells are excluded with `-dont_use`.
 
-Each module is synthesised at its default parameters. The netlists go to `build/<mod>_gl.v` and `build/<mod>_gl_fault.v`, and the full report is in `reports/synth.txt`.
+Each module is synthesised at its default parameters. The netlists go to `build/<mod>_gl.v`, and the full report is in `reports/synth.txt`. Yosys's result depends on what the same process read and synthesised before, not on the sources alone: with the fault variants gone from `synth.tcl`, `pv_ctrl` came out with 122 cells instead of 120 from the same logic, and `pv_ctrl_gl.spice` was written again from it.
 
 | module | cells | flops | area (µm²) |
 |---|---|---|---|
 | serial_reg | 16 | 16 | 400.4 |
 | clk_gate | 5 | 2 | 68.8 |
-| reg_loop | 94 | 22 | 1014.7 |
-| pv_ctrl (flattened) | 117 | 40 | 1490.2 |
+| reg_loop | 99 | 22 | 1053.5 |
+| pv_ctrl (flattened) | 122 | 40 | 1517.7 |

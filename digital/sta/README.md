@@ -2,7 +2,7 @@
 
 ```
 make -C digital synth
-tclsh digital/sta/run_sta.tcl -corner ss_n40C_1v60 -out digital/build/sta/ss_n40C_1v60 [-period NS]
+tclsh digital/sta/run_sta.tcl -corner ss_n40C_1v60 -out digital/build/sta/ss_n40C_1v60 [-sdc FILE] [-netlist FILE] [-clock FILE]
 ```
 
 - `pv_ctrl.sdc` holds the constraints, each with its reason. `clk` runs at 25 ns (1/max(`f_clk`)) with a 50 % waveform. Setup uncertainty is 1.25 ns: duty cycle plus jitter, because half-period paths exist. The serial interface has its own clocks (`sclk` is assumed to be at most 10 MHz). `cmp` drives only the first flop of its synchroniser (`sta.tcl` checks this). `cmp` and `rst_n` are asynchronous, so they are timed for setup/recovery with an input delay of 0, and hold/removal are false paths.
@@ -26,11 +26,11 @@ tclsh digital/sta/run_sta.tcl -corner ss_n40C_1v60 -out digital/build/sta/ss_n40
 
 Before the clock gating (commit 7b3f605, 26 clock pins, `tclsh digital/sta/run_sta.tcl` at each corner): setup 8.29 / 8.48 / 9.10 ns and hold 0.66 / 0.63 / 0.13 ns in the same order, clock transition at the pins 0.410 / 0.192 ns (rise / fall) at ss −40 °C. The worst hold path at ff −40 °C is the synchroniser's (`sync[0]` to `sync[1]`, 0.130 ns, both on `clk`), as before the gating; the worst ones into a gated flop, `pcnt[1]` on `clk` into group B's `pcnt[3]` and `pcnt[2]`, have 0.165 ns (by hand, the same script's reports).
 
-The slack figures include the 1.05/0.95 derates and 1.25 ns of setup uncertainty. The minimum period lies between P − 2·slack and P − slack, depending on whether the worst path is a half-period or a full-period path. The tests check both ends with a planted period (section 5 of `tests/run_tests.tcl`). Before the clock buffer the SDC carried 1.7 / 1.0 ns of clock transition, typed from an ss −40 °C figure of `pv_ls_dn` alone.
+The slack figures include the 1.05/0.95 derates and 1.25 ns of setup uncertainty. The minimum period lies between P − 2·slack and P − slack, depending on whether the worst path is a half-period or a full-period path. The tests check both ends with a patched copy of `pv_ctrl.sdc` given to `run_sta.tcl -sdc` (section 5 of `tests/run_tests.tcl`): `tests/faults/digital_sta_period_past_limit.patch` 0.05 ns below P − 2·slack and `tests/faults/digital_sta_period_below_crit_path.patch` below the critical path's delay must give a negative setup slack, `tests/cases/digital_sta_period_inside_limit.patch` 0.05 ns above P − slack must not; the hold check likewise with the hold uncertainty 0.02 ns past and inside the hold slack at ff −40 °C (`tests/faults/digital_sta_hold_uncertainty_past.patch`, `tests/cases/digital_sta_hold_uncertainty_inside.patch`). Each patch holds a fixed number, which the tests hold against the limit from the slack of the same run (`digital/README.md`, Tests; `tclsh digital/tests/sta_patches.tcl` writes them again). Before the clock buffer the SDC carried 1.7 / 1.0 ns of clock transition, typed from an ss −40 °C figure of `pv_ls_dn` alone.
 
 ## Cross-check (ngspice)
 
-At ss −40 °C the longest flop-to-flop path is `cnt[0]` → or4b → and3 → a311oi → o21ba → D (`cnt[0]` behind group A's clock gate: measured from the clock at its clock pin, the gate's delay left out). In the digital suite of this commit STA gives 4.03 ns without derate (its clock's 0.335 ns transition from `clock.sp`), and the simulation 3.25 ns (−20 %) with the kit's cells extracted from their layouts by magic at run time. (Before the clock gating: `cnt[0]` → or4b → and3 → a2111o → mux2i → D, 4.25 ns and 3.44 ns, −19 %.) An earlier run with the kit's schematic netlist `sky130_fd_sc_hd.spice` gave 2.48 ns against an STA figure of 4.73 ns (−47 %). That netlist has no diffusion areas and no wiring capacitance, so it runs about 1.9 times faster than the Liberty. Every stage is about 2 times faster, and clock-to-Q alone is 0.84 vs 1.48 ns. A check on that netlist could therefore not catch a factor of 2, so the test uses the extracted cells with a ±35 % tolerance.
+At ss −40 °C the longest flop-to-flop path is `cnt[0]` → nor3 → o22ai → a311oi → o21ba → D (`cnt[0]` behind group A's clock gate: measured from the clock at its clock pin, the gate's delay left out). In the digital suite, on the netlist synthesised without the fault variants (122 cells), STA gives 3.44 ns without derate (its clock's 0.261 ns transition from `clock.sp`), and the simulation 2.81 ns (−18 %) with the kit's cells extracted from their layouts by magic at run time. (On the 120-cell netlist before: `cnt[0]` → or4b → and3 → a311oi → o21ba → D, 4.03 ns against 3.21 to 3.25 ns, −20 %.) (Before the clock gating: `cnt[0]` → or4b → and3 → a2111o → mux2i → D, 4.25 ns and 3.44 ns, −19 %.) An earlier run with the kit's schematic netlist `sky130_fd_sc_hd.spice` gave 2.48 ns against an STA figure of 4.73 ns (−47 %). That netlist has no diffusion areas and no wiring capacitance, so it runs about 1.9 times faster than the Liberty. Every stage is about 2 times faster, and clock-to-Q alone is 0.84 vs 1.48 ns. A check on that netlist could therefore not catch a factor of 2, so the test uses the extracted cells with a ±35 % tolerance.
 
 ## What 125 °C leaves
 
