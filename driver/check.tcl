@@ -2,10 +2,12 @@
 # Driver release checks: tclsh driver/check.tcl
 #   1. drv_pattern + drv_lsflip at the short form (tt 27, ss -40, ff 125) against spec/spec.txt
 #      (every measured row and the stress check of every device must pass)
-#   2. planted fault (brief): level-shifter GP pull-up widened 30x (drv_fault, tt 27): the
-#      pattern checks must catch it (output never reaches HV -> t_sw / v_hi fail)
+#   2. the requirements' planted fault: level-shifter GP pull-up widened 30x
+#      (tests/faults/lshift_pullup_wide.patch, applied by tools/run.tcl -patch to a copy of the
+#      repository), pattern bench drv_pattern at tt 27: the pattern checks must catch it (output
+#      never reaches HV -> t_sw / v_hi fail)
 #   3. Monte Carlo of the flip margin, tt_mm, seeds 1..8 (driver/mc.tcl) must pass
-#   4. the same MC on the planted fault (seeds 1..2) must fail
+#   4. the same MC on the planted fault (mc.tcl -patch, seeds 1..2) must fail
 # Prints "PASS name" / "FAIL name detail" per check; last line "N passed, N failed"; exit 1 on failure.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -50,16 +52,15 @@ puts $out
 set f [table_fails $out]
 result [expr {$rc == 0 && [llength $f] == 0 && [no_results $out] == 0}] drv_pattern_short "rc=$rc failed rows: $f"
 
-# 2. planted fault: the same rows, bench drv_fault
-set fs [file join $root build drv_check spec_fault.txt]
-file mkdir [file dirname $fs]
-set g [open $spec]; set t [read $g]; close $g
-set g [open $fs w]; puts -nonewline $g [string map {"| drv_pattern |" "| drv_fault |"} $t]; close $g
-lassign [run tclsh tools/run.tcl -spec $fs -form typ -bench drv_fault -build build/drv_check_fault] rc out
+# 2. planted fault: the same rows of the pattern bench on a copy of the repository with the patch
+# (tools/run.tcl -patch; the copy links the repository's built d_cosim models)
+set fault [file join tests faults lshift_pullup_wide.patch]
+lassign [run tclsh tools/run.tcl -spec $spec -form typ -bench drv_pattern -patch $fault -build [file join $root build drv_check_fault]] rc out
 set f [table_fails $out]
-puts "planted fault (kpu=30), failed rows: $f"
+puts "planted fault ($fault), failed rows: $f"
 set caught [expr {$rc != 0 && [no_results $out] == 0 && ("t_sw" in $f || "v_hi" in $f)}]
-result $caught drv_fault_caught "rc=$rc failed rows: $f (t_sw or v_hi must fail)"
+if {!$caught} { puts $out }
+result $caught drv_pullup_fault_caught "rc=$rc failed rows: $f (t_sw or v_hi must fail)"
 
 # 3. Monte Carlo flip margin
 lassign [run tclsh [file join $here mc.tcl] -seeds 1..8] rc out
@@ -67,7 +68,7 @@ puts $out
 result [expr {$rc == 0}] drv_mc_flip_margin [lindex [split $out \n] end]
 
 # 4. Monte Carlo on the planted fault: must fail
-lassign [run tclsh [file join $here mc.tcl] -seeds 1..2 -kpu 30] rc out
+lassign [run tclsh [file join $here mc.tcl] -seeds 1..2 -patch $fault] rc out
 puts $out
 set last [lindex [split $out \n] end]
 result [expr {$rc == 1 && [string match "mc flip_margin*FAIL" $last]}] drv_mc_fault_caught $last

@@ -47,10 +47,9 @@ XC2 a m sky130_fd_pr__cap_mim_m3_2 w={side} l={side}
 *   Power-up without logic supply: floor diodes (PMOS, MID->GP/GPB) keep both nodes >= MID-|Vtp|
 *   while HV/MID ramp, and the series MIM CX couples GP to HV so the latch resolves to
 *   GP=HV (output off) by construction, not by chance.
-*   Params: wl latch PMOS width, kpu multiplies the width of the GP pull-up (planted fault:
-*   kpu large -> the input branch cannot pull GP down, the shifter cannot flip), cx side (um).
-.subckt pv_lshift IN INB GP GPB HV MID VDD1V8 VSS wl=1 ll=2 kpu=1 wn=4 wc=1 lc=1 wf=4 cx=6
-XPLA GP GPB HV HV sky130_fd_pr__pfet_g5v0d10v5 w={wl*kpu} l={ll} nf=1 ad={wl*kpu*0.5} as={wl*kpu*0.5} pd={2*wl*kpu+1} ps={2*wl*kpu+1}
+*   Params: wl latch PMOS width, ll its length, cx side (um).
+.subckt pv_lshift IN INB GP GPB HV MID VDD1V8 VSS wl=1 ll=2 wn=4 wc=1 lc=1 wf=4 cx=6
+XPLA GP GPB HV HV sky130_fd_pr__pfet_g5v0d10v5 w={wl} l={ll} nf=1 ad={wl*0.5} as={wl*0.5} pd={2*wl+1} ps={2*wl+1}
 XPLB GPB GP HV HV sky130_fd_pr__pfet_g5v0d10v5 w={wl} l={ll} nf=1 ad={wl*0.5} as={wl*0.5} pd={2*wl+1} ps={2*wl+1}
 XPCA za MID GP HV sky130_fd_pr__pfet_g5v0d10v5 w={wc} l={lc} nf=1 ad={wc*0.5} as={wc*0.5} pd={2*wc+1} ps={2*wc+1}
 XPCB zb MID GPB HV sky130_fd_pr__pfet_g5v0d10v5 w={wc} l={lc} nf=1 ad={wc*0.5} as={wc*0.5} pd={2*wc+1} ps={2*wc+1}
@@ -77,8 +76,8 @@ XPKB MID MID sb MID sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.25 as=0.2
 *   a delayed copy of SEL (long-channel inverter chain): on selection the pull-down is released
 *   at once and the shifter is set after the delay; on deselection the shifter is reset at once
 *   and the pull-down comes on after the delay.
-*   Params: kpu (level-shifter fault), wo output width, ld delay-chain channel length.
-.subckt pv_swcell SEL OUT HV MID VDD1V8 VSS kpu=1 wo=4 ld=8
+*   Params: wo output width, ld delay-chain channel length.
+.subckt pv_swcell SEL OUT HV MID VDD1V8 VSS wo=4 ld=8
 XD1 SEL d1 VDD1V8 VSS pv_dinv wn=0.5 wp=1 l={ld}
 XD2 d1 d2 VDD1V8 VSS pv_dinv wn=0.5 wp=1 l={ld}
 XD3 d2 d3 VDD1V8 VSS pv_dinv wn=0.5 wp=1 l={ld}
@@ -86,7 +85,7 @@ XD4 d3 seld VDD1V8 VSS pv_dinv wn=0.5 wp=1 l={ld}
 XPD SEL seld pd VDD1V8 VSS pv_dnor2 wn=2 wp=4
 XNA SEL seld inb VDD1V8 VSS pv_dnand2 wn=2 wp=2
 XIN inb in VDD1V8 VSS pv_dinv wn=2 wp=4
-XLS in inb gp gpb HV MID VDD1V8 VSS pv_lshift kpu={kpu}
+XLS in inb gp gpb HV MID VDD1V8 VSS pv_lshift
 XP1 a gp HV HV sky130_fd_pr__pfet_g5v0d10v5 w={wo} l=0.5 nf=1 ad={wo*0.5} as={wo*0.5} pd={2*wo+1} ps={2*wo+1}
 XP2 OUT MID a a sky130_fd_pr__pfet_g5v0d10v5 w={wo} l=0.5 nf=1 ad={wo*0.5} as={wo*0.5} pd={2*wo+1} ps={2*wo+1}
 * floor diode: keeps the cascode node a >= MID-|Vtp| when the output falls (P1 gate-drain)
@@ -100,11 +99,11 @@ XN1 c pd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps
 * pv_matrix2x2 SEL0 SEL1 SEL2 SEL3 OUT0 OUT1 OUT2 OUT3 HV MID VDD1V8 VSS
 *   cell k drives OUTk from SELk; each OUTk carries its on-chip 1 pF electrode stand-in
 *   (series MIM stack, side 31.6 um, 1 fF/um^2; each layer sees OUT/2 <= 4.7 V).
-.subckt pv_matrix2x2 SEL0 SEL1 SEL2 SEL3 OUT0 OUT1 OUT2 OUT3 HV MID VDD1V8 VSS kpu=1
-XS0 SEL0 OUT0 HV MID VDD1V8 VSS pv_swcell kpu={kpu}
-XS1 SEL1 OUT1 HV MID VDD1V8 VSS pv_swcell kpu={kpu}
-XS2 SEL2 OUT2 HV MID VDD1V8 VSS pv_swcell kpu={kpu}
-XS3 SEL3 OUT3 HV MID VDD1V8 VSS pv_swcell kpu={kpu}
+.subckt pv_matrix2x2 SEL0 SEL1 SEL2 SEL3 OUT0 OUT1 OUT2 OUT3 HV MID VDD1V8 VSS
+XS0 SEL0 OUT0 HV MID VDD1V8 VSS pv_swcell
+XS1 SEL1 OUT1 HV MID VDD1V8 VSS pv_swcell
+XS2 SEL2 OUT2 HV MID VDD1V8 VSS pv_swcell
+XS3 SEL3 OUT3 HV MID VDD1V8 VSS pv_swcell
 XL0 OUT0 VSS pv_dcap_ser side=31.6
 XL1 OUT1 VSS pv_dcap_ser side=31.6
 XL2 OUT2 VSS pv_dcap_ser side=31.6

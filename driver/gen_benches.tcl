@@ -1,13 +1,12 @@
 #!/usr/bin/env tclsh
-# Generates the driver benches (committed; regenerate after editing this file):
+# Generates the driver's pattern bench (committed; regenerate after editing this file):
 #   driver/bench/drv_pattern.sp   pattern bench, ideal HV/MID, select word through the Verilog
 #                                 serial register (d_cosim), two matrices at the rail extremes
-#   driver/bench/drv_fault.sp     the same bench with the planted level-shifter fault (kpu)
-#   driver/bench/drv_pump.sp      pump-powered form (pump core + ideal-comparator instrument)
-# usage: tclsh driver/gen_benches.tcl ?-kpu N (fault factor, default 30)?
+# (the other benches, drv_lsflip.sp and the pump-powered drv_pump.sp, are written by hand)
+# usage: tclsh driver/gen_benches.tcl
+# (the planted level-shifter fault is a patch, tests/faults/lshift_pullup_wide.patch, that
+# tools/run.tcl -patch applies to a copy of the repository: no bench of its own)
 set here [file dirname [file normalize [info script]]]
-set kpu_fault 30
-foreach {k v} $argv { if {$k eq "-kpu"} { set kpu_fault $v } }
 
 # ---------------------------------------------------------------- stimulus
 # serial words, MSB first: {osc_trim reg_trim sel3..sel0}; sel word per phase
@@ -132,7 +131,7 @@ proc echoes {names} {
     return [join $L \n]
 }
 # ---------------------------------------------------------------- pattern bench
-proc pattern_bench {file kpu title} {
+proc pattern_bench {file title} {
     global words T0 TP tsclk
     lassign [serial_pwl $words $T0 $TP $tsclk] sclk sdi stb
     set tend [expr {$T0 + [llength $words]*$TP - 0.2e-6}]
@@ -169,8 +168,8 @@ VRST rst_n 0 pwl(0 1.8 4u 1.8 4.01u 0 4.2u 0 4.21u 1.8)
 aadc \[sclk strobe rst_n sdi\] \[d_sclk d_strobe d_rst_n d_sdi\] adcb
 areg \[d_sclk d_strobe d_rst_n d_sdi\] \[d_sdo d_sel3 d_sel2 d_sel1 d_sel0 d_rt1 d_rt0 d_ot1 d_ot0\] sreg
 adac \[d_sel3 d_sel2 d_sel1 d_sel0\] \[sel3 sel2 sel1 sel0\] dacb
-XA sel0 sel1 sel2 sel3 xao0 xao1 xao2 xao3 hva mida vdd 0 pv_matrix2x2 kpu=$kpu
-XB sel0 sel1 sel2 sel3 xbo0 xbo1 xbo2 xbo3 hvb midb vdd 0 pv_matrix2x2 kpu=$kpu
+XA sel0 sel1 sel2 sel3 xao0 xao1 xao2 xao3 hva mida vdd 0 pv_matrix2x2
+XB sel0 sel1 sel2 sel3 xbo0 xbo1 xbo2 xbo3 hvb midb vdd 0 pv_matrix2x2
 .control
 set noaskquit
 save all
@@ -207,7 +206,5 @@ let i_hv_cell = abs(ia_on)/4
 .end"
     close $f
 }
-pattern_bench [file join $here bench drv_pattern.sp] 1 \
+pattern_bench [file join $here bench drv_pattern.sp] \
     "drv_pattern: 2x2 switch matrix pattern bench, ideal rails, serial register via d_cosim"
-pattern_bench [file join $here bench drv_fault.sp] $kpu_fault \
-    "drv_fault: planted fault - level-shifter GP pull-up widened ${kpu_fault}x (kpu), must FAIL"

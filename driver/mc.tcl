@@ -3,12 +3,18 @@
 # corner tt_mm (sky130.lib.spice: MC_MM_SWITCH=1), fixed seeds, through the harness
 # (pv::build_deck / pv::run_jobs). Prints one line per seed and the worst case; writes
 # build/runs/mc/drv_lsflip/summary.txt.
-# usage: tclsh driver/mc.tcl ?-seeds 1..8? ?-corner tt_mm? ?-temp 27? ?-kpu N (planted fault)?
+# usage: tclsh driver/mc.tcl ?-seeds 1..8? ?-corner tt_mm? ?-temp 27? ?-patch file?
+#   -patch  a unified diff (paths from the repository's top, a/ and b/ prefixes) applied to a
+#           copy of the repository's tracked files (pv::patched_copy, as tools/run.tcl -patch
+#           does) in build/runs/mc_changed/src; the bench and the netlists it includes are read
+#           from that copy, the repository is not touched (driver/check.tcl runs the planted
+#           fault tests/faults/lshift_pullup_wide.patch so). A patch that does not apply is an
+#           error (exit 2). The runs and summary then go to build/runs/mc_changed.
 #   exit 0 when every seed holds the rows flip_mrg (its min) and i_ls (its max) of spec/spec.txt
 #   with no stress violation, else 1. Last line: "mc flip_margin min=.. PASS|FAIL".
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] tools pv.tcl]
-array set opt {-seeds 1..8 -corner tt_mm -temp 27 -kpu 1}
+array set opt {-seeds 1..8 -corner tt_mm -temp 27 -patch ""}
 foreach {k v} $argv {
     if {![info exists opt($k)]} { puts stderr "unknown option $k"; exit 2 }
     set opt($k) $v
@@ -21,14 +27,14 @@ if {$opt(-min) eq "" || $opt(-imax) eq ""} { puts stderr "spec: flip_mrg has no 
 lassign [split [string map {.. " "} $opt(-seeds)]] s0 s1
 set bench [file join $here bench drv_lsflip.sp]
 set tag mc
-if {$opt(-kpu) != 1} {
-    # planted fault: a variant of the bench with the GP pull-up widened kpu times
-    set tag mc_fault
-    file mkdir [file join $pv::root build runs $tag]
-    set f [open $bench]; set t [read $f]; close $f
-    set t [string map [list "pv_lshift\n" "pv_lshift kpu=$opt(-kpu)\n"] $t]
-    set bench [file join $pv::root build runs $tag drv_lsflip_kpu.sp]
-    set f [open $bench w]; puts -nonewline $f $t; close $f
+if {$opt(-patch) ne ""} {
+    # the bench runs on a patched copy of the repository
+    set tag mc_changed
+    set src [file join $pv::root build runs $tag src]
+    if {[catch {pv::patched_copy $src [list $opt(-patch)]} e]} { puts stderr $e; exit 2 }
+    puts "patch applied to the copy: $opt(-patch)"
+    set pv::benchroot $src
+    set bench [file join $src driver bench drv_lsflip.sp]
 }
 set jobs {}
 for {set s $s0} {$s <= $s1} {incr s} {

@@ -1,10 +1,10 @@
 # Second, independent measurements of the driver's benches (sourced by tools/xcheck.tcl).
 # Nothing here reads result.txt or shares code with the benches' meas lines: the figures are
-# recomputed from the waveform files the benches write with wrdata (drv_pattern, drv_fault) or
+# recomputed from the waveform files the benches write with wrdata (drv_pattern) or
 # from a second analysis in the same deck (drv_lsflip). Stimulus times and levels are read from
 # the run's deck.sp (xc::pwl on its sources), never copied from the meas lines.
 
-# ---------------------------------------------------------------- drv_pattern (and drv_fault)
+# ---------------------------------------------------------------- drv_pattern
 # Waveform file drv_wave.txt: time, v(xao0..3) v(xbo0..3), v(sel0..3), i(vhva) i(vhvb), the
 # drain currents of every cell's N1 and P1 (driver/gen_benches.tcl, proc waves).
 # Stimulus from the deck: the strobe instants (rising ramps of VSTB), the select word of each
@@ -131,7 +131,6 @@ proc xc::bench_drv_pattern {dir} {
     }
     return $r
 }
-proc xc::bench_drv_fault {dir} { bench_drv_pattern $dir }
 
 # ---------------------------------------------------------------- drv_lsflip
 # flip_margin: the trip levels by bisection on static input levels (the deck's second analysis:

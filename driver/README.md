@@ -6,7 +6,7 @@ tclsh driver/check.tcl                # pattern bench short form, planted fault,
 tclsh tools/run.tcl -form short -bench drv_pattern,drv_lsflip
 tclsh tools/run.tcl -form short -bench drv_pump      # slow: ~20 min per corner
 tclsh driver/mc.tcl -seeds 1..8       # flip margin, tt_mm mismatch, fixed seeds
-tclsh driver/gen_benches.tcl          # regenerates bench/drv_pattern.sp and bench/drv_fault.sp
+tclsh driver/gen_benches.tcl          # regenerates bench/drv_pattern.sp
 ```
 
 ## Files
@@ -15,7 +15,6 @@ tclsh driver/gen_benches.tcl          # regenerates bench/drv_pattern.sp and ben
 |---|---|
 | `driver.spice` | `pv_lshift`, `pv_swcell`, `pv_matrix2x2` (+ 1.8 V gates `pv_dinv`, `pv_dnor2`, `pv_dnand2`, series MIM `pv_dcap_ser`); pin order in the comments |
 | `bench/drv_pattern.sp` | pattern bench (generated): ideal rails, select word through `digital/serial_reg.v` in d_cosim |
-| `bench/drv_fault.sp` | the same bench on the planted fault (generated, `kpu=30`) |
 | `bench/drv_lsflip.sp` | stand-alone level shifter: flip margin and static HV current (corners and MC) |
 | `bench/drv_pump.sp` | pump-powered form: `pv_pump_core` + ideal-comparator instrument + 2 pF, matrix on its rails |
 | `gen_benches.tcl`, `mc.tcl`, `check.tcl` | bench generator, Monte Carlo driver, check entry point |
@@ -32,8 +31,9 @@ tclsh driver/gen_benches.tcl          # regenerates bench/drv_pattern.sp and ben
   power-up and out-leak the clamp so the node settles at ~MID; PMOS diodes (MID -> cascode source)
   stop the floating cascode sources from being coupled above MID. Defined power-up: a series MIM
   (18 fF) couples GP to HV, so with the logic unpowered (IN=INB=0) the latch resolves to GP=HV,
-  output PMOS off; with the logic powered, SEL=0 resets it. Parameter `kpu` widens the GP
-  pull-up (planted fault).
+  output PMOS off; with the logic powered, SEL=0 resets it. The requirements' planted fault
+  (the GP pull-up widened so that the shifter cannot flip) is no parameter of the netlist but a
+  patch, `tests/faults/lshift_pullup_wide.patch`, applied to a copy of the repository.
 - **pv_swcell** `SEL OUT HV MID VDD1V8 VSS`: output stack PMOS (gate GP) | PMOS cascode (gate
   MID) | OUT | NMOS cascode (gate MID) | NMOS (gate PD, 1.8 V, w=1 l=4: limits the falling dV/dt so the
   cascode node stays within ratings). Break-before-make from a 4-stage long-channel delay
@@ -80,7 +80,8 @@ Measured by CI's own run on a clean clone of a669111 (`CI=true bash .ci/run`, 8 
   | i_ls | <= 10 nA | 0.258 / 0.322 nA | 0.244 / 0.269 nA | 4.22 / 4.25 nA |
   | stress | 0 | 0 / 0 (worst XPF Vgs 5.07 V) | 0 / 0 (5.12 V) | 0 / 0 (5.06 V) |
 
-- Sign-off runs (`reports/`, sources as at 8249a2e): the full form, `tclsh tools/run.tcl -form
+- Sign-off runs (`reports/`, re-run on the netlist without its former fault parameter, on top of
+  e61fc0a; every figure the same as the runs on the sources of 8249a2e): the full form, `tclsh tools/run.tcl -form
   full -bench drv_lsflip -tag lshift_full`, holds at all 15 corners (flip_mrg 0.645 V at fs -40 C
   the least, i_ls 6.0 nA at sf 125 C the most); the Monte Carlo, `tclsh tools/run.tcl -bench
   drv_lsflip -mc 40 -mccorner tt_mm|mc_mm`, holds at all 40 seeds of each. The verdict
@@ -132,10 +133,17 @@ reset before PD comes on.
 Monte Carlo (tt_mm, 27 C, seeds 1..8): flip margin 0.814..0.837 V, static current <= 0.20 nA, no
 stress violation.
 
-Planted fault (`kpu=30`, GP pull-up widened 30x): the shifter never flips; on the pattern bench the
-selected outputs stay at 0 (v_hi fails by 9.4 V), the rise and discharge checks fail, static HV
-current rises to 220 uA per cell; the MC run reports flip margin -1 (no flip). `check.tcl` requires
-both to fail.
+Planted fault (`tests/faults/lshift_pullup_wide.patch`: XPLA, the GP pull-up, 30 times wider
+than its netlist width, `w={30*wl}` with its areas and perimeters to match; a deliberate test bug
+on a copy of the repository, `tools/run.tcl -patch`): the shifter never flips. On the pattern
+bench at tt 27 C (`tools/run.tcl -form typ -bench drv_pattern -patch ...`) the selected outputs
+stay at 0 (v_hi 9.408 V, limit 0.05 V), the rise, fall and discharge checks find no edge (t_sw, t_sw_f,
+t_dis fail), static HV current rises to 220.6 uA per cell, and all eight outputs rise while
+VDD1V8 ramps (to 5.6 V in XA, 8.6 V in XB, at 3.26 us: v_pwrup fails); the MC run (`mc.tcl
+-patch`) reports flip margin -1 (no flip). `check.tcl` requires both to fail (on the pattern bench:
+t_sw or v_hi). The pattern bench's d_cosim model is built, not tracked, so the copy has none:
+`check.tcl` adds a second patch, written at run time, that points the copy's bench at the
+repository's `digital/build/cosim/serial_reg.so`.
 
 Pump-powered form (`drv_pump`, short form; the matrix is the only HV load besides the 2 pF), on
 the current pump core (run of 2026-12-16, `tclsh tools/run.tcl -form short -bench drv_pump`;
@@ -163,5 +171,7 @@ MID itself, 5.556 V at 3.35 us (tt) and 5.801 V at 3.47 us (ff). Every failing f
 unmet list (`spec/shortfalls.txt`); the decision (one electrode at a time, current-limited edges)
 is open.
 
-`check.tcl` took 4 min 41 s with PV_JOBS=2 on a machine shared with other jobs (load ~20): 4 passed,
-0 failed. Not run yet: the full 15-corner form.
+`check.tcl` took 1 min 51 s with PV_JOBS=3 (machine load about 2): 4 passed, 0 failed. The full
+15-corner form of the pattern bench (`tclsh tools/run.tcl -form full -bench drv_pattern -tag
+matrix_full`, 15 runs in 3 min 35 s on 3 cores) holds every row at every corner with no stress
+violation; its report is `reports/pv_matrix2x2_full.txt`.
