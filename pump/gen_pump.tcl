@@ -1,7 +1,9 @@
 #!/usr/bin/env tclsh
 # Generate the pump core netlist (the netlist IP) from pump/params.tcl.
 # usage: tclsh pump/gen_pump.tcl ?-o file? ?-set name=value ...?
-#   -set overrides a parameter (planted faults, e.g. -set "cap_side=12.7 12.7 ...").
+#   -set overrides a parameter in the netlist written (design exploration, e.g.
+#        -set "cap_side=12.7 12.7 ..." -o build/pump_try.spice: with -o the committed netlist stays
+#        what pump/params.tcl makes, which a test checks); pump/params.tcl is not changed.
 set here [file dirname [file normalize [info script]]]
 source [file join $here params.tcl]
 set out [file join $here pump_core.spice]

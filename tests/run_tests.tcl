@@ -207,26 +207,34 @@ check flat.params [expr {[dict get [lindex $devs 0 3] w] == 4 && [dict get [lind
     && [dict get [lindex $devs 2 3] w] == 1}] [lmap d $devs {lindex $d 3}]
 check flat.stress_pairs [expr {[llength [pv::stress_pairs $m1]] == 4 && [llength [pv::stress_pairs [lindex $devs 1]]] == 1}]
 
-# ---- stress check, through ngspice: 6 V on a gate is caught, 3 V is not
+# ---- stress check, through ngspice: 3 V on a gate is not caught (tests/cases/stress_gate.sp as
+# committed), 6 V is (a copy with tests/faults/stress_gate_6v.patch)
 set jobs {}
-foreach vg {6.0 3.0} {
-    pv::build_deck [file join $cases stress_gate.sp] [file join $build stress_$vg] tt 27 1 [list VG $vg]
-    lappend jobs [list $vg [file join $build stress_$vg]]
+pv::build_deck [file join $cases stress_gate.sp] [file join $build stress_3.0] tt 27 1
+lappend jobs [list 3.0 [file join $build stress_3.0]]
+file delete -force [file join $build stress_6.0]
+set e [catch {pv::patched_copy [file join $build stress_gate_src] [list [file join $root tests faults stress_gate_6v.patch]]} msg]
+check stress.gate_6v_patch_applies [expr {!$e}] $msg
+if {!$e} {
+    pv::build_deck [file join $build stress_gate_src tests cases stress_gate.sp] [file join $build stress_6.0] tt 27 1
+    lappend jobs [list 6.0 [file join $build stress_6.0]]
 }
 # every stress gate at its limit, both polarities (tests/cases/stress_limits.sp): one device a
-# pair and polarity, 0.1 V past its limit (must be caught, that pair only) and 0.1 V inside it
-# (must pass); the limits are the harness's own (pv::limits, from the spec's conditions)
+# pair and polarity, 0.1 V inside its limit as committed (must pass) and 0.1 V past it in a copy
+# with tests/faults/stress_limits_past.patch (must be caught, that pair only); the values are
+# held against the harness's own limits (pv::limits, from the spec's conditions) below
 set L $pv::limits
-foreach {k sg} {past 1 inside -1} {
-    set defs {}
-    foreach {tok pair} {VGS gs VGD gd VDS ds VBS bs VW well VM mim} {
-        lappend defs $tok [expr {[dict get $L $pair] + $sg*0.1}]
-    }
-    pv::build_deck [file join $cases stress_limits.sp] [file join $build stress_lim_$k] tt 27 1 $defs
-    lappend jobs [list lim_$k [file join $build stress_lim_$k]]
+pv::build_deck [file join $cases stress_limits.sp] [file join $build stress_lim_inside] tt 27 1
+lappend jobs [list lim_inside [file join $build stress_lim_inside]]
+file delete -force [file join $build stress_lim_past]
+set e [catch {pv::patched_copy [file join $build stress_lim_src] [list [file join $root tests faults stress_limits_past.patch]]} msg]
+check gate.stress_limits_past_patch_applies [expr {!$e}] $msg
+if {!$e} {
+    pv::build_deck [file join $build stress_lim_src tests cases stress_limits.sp] [file join $build stress_lim_past] tt 27 1
+    lappend jobs [list lim_past [file join $build stress_lim_past]]
 }
 pv::run_jobs $jobs
-set s6 [pv::read_stress [file join $build stress_6.0 stress.txt]]
+if {[catch {pv::read_stress [file join $build stress_6.0 stress.txt]} s6]} { set s6 [dict create violations {} worst {}] }
 set s3 [pv::read_stress [file join $build stress_3.0 stress.txt]]
 set v6 [dict get $s6 violations]
 check stress.catches_6V_gate [expr {[llength $v6] > 0 && [lsearch -index 1 $v6 gs] >= 0}] $v6
@@ -697,7 +705,24 @@ foreach p [glob -nocomplain [file join $root tests cases *.patch]] {
     set h [open $p]; gets $h l1; close $h
     check "fault.patch_says_test_case [file tail $p]" [string match "*deliberate test case*" $l1] $l1
 }
-set p [file join $root hvgen faults ckbuf_removed.patch]
+# no fault switch in the product (tests/fault_switches.tcl): the repository scans clean; a copy
+# with a switch planted by its own patch (tests/faults/switch_planted.patch) is caught on that
+# line; a tree without the product's files is a failure, not a pass
+set rc [catch {exec tclsh [file join $root tests fault_switches.tcl] $root} msg]
+check "fault.no_switch_in_the_product ([lindex [split $msg \n] end])" [expr {!$rc && [regexp {^(\d+) product files scanned, 0 switch} [lindex [split $msg \n] end] -> nf] && $nf > 30}] $msg
+set sw [file join $build switch_copy]
+if {[catch {pv::patched_copy $sw [list [file join $root tests faults switch_planted.patch]]} e]} {
+    check fault.switch_scan_catches_a_planted_switch 0 $e
+} else {
+    set rc [catch {exec tclsh [file join $root tests fault_switches.tcl] $sw} msg]
+    check fault.switch_scan_catches_a_planted_switch [expr {$rc && [regexp -line {^SWITCH pump/layout/pv_cts\.tcl:\d+: .*PV_FAULT} $msg]
+        && [regexp -all -line {^SWITCH } $msg] == 1}] $msg
+}
+file delete -force $sw
+file mkdir [file join $sw empty]
+set rc [catch {exec tclsh [file join $root tests fault_switches.tcl] [file join $sw empty]} msg]
+check fault.switch_scan_of_no_product_fails [expr {$rc && [string match "*no product file found*" $msg]}] $msg
+set p [file join $root tests faults ckbuf_removed.patch]
 set h [open $p]; set pt [read $h]; close $h
 set h [open [file join $build garbled.patch] w]; puts -nonewline $h [string map {"-XCB ckd" "-XCB ckx"} $pt]; close $h
 set rc [catch {exec tclsh [file join $root tools run.tcl] -corners tt_27 -bench ctrl_supply -tag patch_bad -build [file join $build patch_bad] \
@@ -977,18 +1002,19 @@ if {!$quick} {
     # (with the schematic load line at tt 27 C, which the hand analysis predicts)
     bench_bg full_fast -form full -bench pump_load@tt_27,ref_cmp,reg_trip,div_droop
     # planted fault: the divider's reset switch with its far side grounded (the divider before
-    # the VREF hold): at 125 C its channel leaks tens of pA from the tap, which pumps HV up by
-    # hundreds of V/s; the table must catch it through hv_drift
-    bench_bg div_fault -bench div_droop -corners tt_125 -def DIVHOLD=0
-    # planted fault: the generator's clock buffer removed (hvgen/faults/ckbuf_removed.patch, on a
+    # the VREF hold; tests/faults/div_hold_grounded.patch, on a copy of the repository): at 125 C
+    # its channel leaks tens of pA from the tap, which pumps HV up by hundreds of V/s; the table
+    # must catch it through hv_drift
+    bench_bg div_fault -bench div_droop -corners tt_125 -patch [file join $root tests faults div_hold_grounded.patch]
+    # planted fault: the generator's clock buffer removed (tests/faults/ckbuf_removed.patch, on a
     # copy of the repository), so that pv_ls_dn alone drives the logic's clock net: the row
     # tr_clk must fail. At ss -40 C, the slow, cold corner, where the edges are slowest: with the
     # gated logic's 12 clock pins and @ck_wire 35 fF, pv_ls_dn alone gives 1.64 ns there and
     # 1.41 ns at tt 27 C, inside the limit (tools/run.tcl -bench ctrl_supply -corners <c> -patch
-    # hvgen/faults/ckbuf_removed.patch -def CSTOP=0.7u). Its 16 edges from 0.3 us end by 0.56 us
+    # tests/faults/ckbuf_removed.patch -def CSTOP=0.7u). Its 16 edges from 0.3 us end by 0.56 us
     # there: the run stops at 0.7 us (the logic's current, from 0.6 us to 1.6 us, is then not
     # measured: n/m).
-    bench_bg ckbuf_fault -bench ctrl_supply -corners ss_-40 -patch [file join $root hvgen faults ckbuf_removed.patch] -def CSTOP=0.7u
+    bench_bg ckbuf_fault -bench ctrl_supply -corners ss_-40 -patch [file join $root tests faults ckbuf_removed.patch] -def CSTOP=0.7u
     # the logic's current on the kit's schematic cells without wiring (-cells kit) at tt 27 C:
     # the lower bound of the short form's i_logic there (the cells as built, with wiring)
     bench_bg kitcells -bench ctrl_supply -corners tt_27 -cells kit
@@ -1188,18 +1214,18 @@ if {!$quick} {
     # holds its limit with the wrong number: a max-only row takes a negative current, a peak
     # written as a minimum, a doubled time, a delay measured on the other edge). The closed
     # loop's measurement lines run again on the short form's stored tt 27 C waveforms (run.tcl
-    # -remeasure, seconds); the delay bench is simulated again with its line changed. The
-    # control: the same lines unchanged give the run's own figures.
+    # -remeasure, seconds); the delay bench is simulated again with its line changed. Each
+    # fault is a patch of the bench's measurement lines (tests/faults/xc_*.patch, run.tcl -patch,
+    # on a copy of the repository). The control: the same lines unchanged give the run's own figures.
     proc plant_start {name tag args} {
         file delete -force [file join $::root build runs $tag]
         step_start $tag $name "tclsh [q [file join $::root tools run.tcl]] -tag $tag -corners tt_27 [join [lmap a $args {q $a}]]"
     }
     plant_start "the closed loop's measurement lines on its stored waveforms" xc_remeasure -remeasure short -bench hvgen_reg
-    plant_start "planted measurement fault sign_flipped" xc_fault_sign -remeasure short -bench hvgen_reg -plant {let i_supply = -(i3 + i1)=>let i_supply = (i3 + i1)}
-    plant_start "planted measurement fault min_for_max" xc_fault_minmax -remeasure short -bench hvgen_reg -plant {meas tran vhv_pk max v(hv)=>meas tran vhv_pk min v(hv)}
-    plant_start "planted measurement fault doubled" xc_fault_double -remeasure short -bench hvgen_reg -plant {let t_start = t_cross - 10.005u=>let t_start = 2*(t_cross - 10.005u)}
-    plant_start "planted measurement fault rise_fall_swapped" xc_fault_edge -bench ref_cmp \
-        -plant {trig v(inp) val=1.19 fall=1 td=24.5u targ v(out) val=1.65 rise=1 td=24.5u=>trig v(inp) val=1.19 rise=1 td=21.5u targ v(out) val=1.65 fall=1 td=21.5u}
+    plant_start "planted measurement fault sign_flipped" xc_fault_sign -remeasure short -bench hvgen_reg -patch [file join $root tests faults xc_sign_flipped.patch]
+    plant_start "planted measurement fault min_for_max" xc_fault_minmax -remeasure short -bench hvgen_reg -patch [file join $root tests faults xc_min_for_max.patch]
+    plant_start "planted measurement fault doubled" xc_fault_double -remeasure short -bench hvgen_reg -patch [file join $root tests faults xc_doubled.patch]
+    plant_start "planted measurement fault rise_fall_swapped" xc_fault_edge -bench ref_cmp -patch [file join $root tests faults xc_rise_fall_swapped.patch]
     suite layout
     suite digital
     suite driver

@@ -29,7 +29,7 @@ proc mc_cells {vals} {
 }
 # The control logic's clock and counting (the section between its two markers): the edge at the
 # clock pins (row tr_clk) and i_logic of every ctrl_supply run, with the generator's clock buffer
-# and with it removed (the planted patch hvgen/faults/ckbuf_removed.patch); the counting check's
+# and with it removed (the planted patch tests/faults/ckbuf_removed.patch); the counting check's
 # report (count.txt, digital/bench/count.tcl) of each run that has one; the clock figures of the
 # static timing. Runs read: build/runs/<tag>/ctrl_supply/<column>.
 # (-note: a sentence on where the runs come from, added to the section's first paragraph)
@@ -37,7 +37,7 @@ proc logic_clock_section {} {
     global root rev opt
     set o {}
     lappend o "<!-- section logic_clock -->" "## Control logic: its clock and its counting" ""
-    lappend o "Made by \`tclsh tools/datasheet.tcl\` at commit $rev from the runs in \`build/runs/\` that hold \`ctrl_supply\` (the table's first column names each): CI's short form (\`short\`), the full form (\`full\`), the planted patch \`ckbuf_fault\` (\`tools/run.tcl -bench ctrl_supply -corners ss_-40 -patch hvgen/faults/ckbuf_removed.patch -def CSTOP=0.7u\`), and the counting check's sign-off form where it was run (\`count_long*\`: \`tools/run.tcl -bench ctrl_supply -def CSTOP=<stop>\`, then \`tclsh digital/bench/count.tcl -clocks 535 <run folder>\`; none at this commit when the counting table below has no such row). The clock reaches the logic through the generator's \`pv_ckout\` (\`pv_ls_dn\`, then the kit's \`sky130_fd_sc_hd__clkbuf_4\`), loaded by the logic's 12 clock pins (26 before the clock gating of \`digital/reg_loop.v\`) and the wiring estimate \`@ck_wire\` ([fmt [dict get $pv::conditions ck_wire]] F). Limit of \`tr_clk\`: the least Liberty max_transition of the clock pins over \`@lib_corners\`, [fmt [pv::liberty_max_transition clk]] s.[expr {$opt(-note) ne "" ? " $opt(-note)" : ""}]" ""
+    lappend o "Made by \`tclsh tools/datasheet.tcl\` at commit $rev from the runs in \`build/runs/\` that hold \`ctrl_supply\` (the table's first column names each): CI's short form (\`short\`), the full form (\`full\`), the planted patch \`ckbuf_fault\` (\`tools/run.tcl -bench ctrl_supply -corners ss_-40 -patch tests/faults/ckbuf_removed.patch -def CSTOP=0.7u\`), and the counting check's sign-off form where it was run (\`count_long*\`: \`tools/run.tcl -bench ctrl_supply -def CSTOP=<stop>\`, then \`tclsh digital/bench/count.tcl -clocks 535 <run folder>\`; none at this commit when the counting table below has no such row). The clock reaches the logic through the generator's \`pv_ckout\` (\`pv_ls_dn\`, then the kit's \`sky130_fd_sc_hd__clkbuf_4\`), loaded by the logic's 12 clock pins (26 before the clock gating of \`digital/reg_loop.v\`) and the wiring estimate \`@ck_wire\` ([fmt [dict get $pv::conditions ck_wire]] F). Limit of \`tr_clk\`: the least Liberty max_transition of the clock pins over \`@lib_corners\`, [fmt [pv::liberty_max_transition clk]] s.[expr {$opt(-note) ne "" ? " $opt(-note)" : ""}]" ""
     lappend o "| run | column | tr_clk (s) | i_logic (A) | clock (MHz) | clock path |" "|---|---|---|---|---|---|"
     set runs {}
     foreach d [lsort [glob -nocomplain -type d [file join $root build runs * ctrl_supply *]]] {

@@ -5,29 +5,31 @@
 #        ?-spec file? ?-set pump_param=value ...? ?-tag name? ?-skip name,...?
 #        ?-mc N -mccorner tt_mm|mc_mm? ?-seed0 K? ?-extracted rc.spice?
 #        ?-corners corner_temp,...? ?-def NAME=value ...?
-#        ?-plant 'old=>new' ...? ?-remeasure tag? ?-ctrl cosim|gl? ?-patch file ...?
-#   -set   regenerates the pump netlist into the build folder with a changed parameter
-#          (planted faults); the committed netlist is not touched.
+#        ?-remeasure tag? ?-ctrl cosim|gl? ?-patch file ...?
+#   -set   regenerates the pump netlist into the build folder with a changed parameter (design
+#          exploration: a pump parameter tried without editing pump/params.tcl); the committed
+#          netlist is not touched. Planted faults are patches (-patch), not parameters.
 #   -mc    N fixed-seed runs (seeds seed0..seed0+N-1, default seed0 = 1) at @mc_temp (spec) with
 #          mismatch (tt_mm) or process + mismatch (mc_mm); every seed is held against
 #          the table and the mean, sigma and worst case are printed.
 #   -extracted  an RC-extracted layout netlist <cell>_rc.spice (build/layout/<cell>/, as the layout
 #          flow writes it) replaces the schematic subckt <cell> (pv_pump_core, pv_lshift, ...) in the
 #          netlist that defines it; the other subckts stay. May be given once a cell.
-#   -def   sets a bench substitution token {NAME} (overrides the defaults below; planted
-#          faults in a bench's instruments or wiring, e.g. -def DIVHOLD=0). A bench may write a
+#   -def   sets a bench substitution token {NAME} (overrides the defaults below, e.g. a shorter
+#          run: -def CSTOP=0.7u, -def TSTOP=32u). A bench may write a
 #          numeric token with an offset, {TSTEP+3u}. TSTEP (the closed loop's step start) comes
 #          from the spec's @tstep for each column, TSTOP is TSTEP + 20u, unless -def sets them.
 #   -bench name@col+col  runs that bench at those columns of the form only
 #   -corners  runs only the listed columns (e.g. ss_27,tt_27) instead of a form; the run
 #          folder's tag is 'corners' unless -tag is given.
-#   -plant  a planted measurement fault: the text 'old' of the deck is replaced by 'new' (every
-#          occurrence; a plant whose text is not in the deck is an error). The cross-checks
-#          (spec/xcheck.txt) must then fail for the row it touches.
-#   -patch  a planted design fault: a unified diff (paths from the repository's top, a/ and b/
+#   -patch  a planted fault: a unified diff (paths from the repository's top, a/ and b/
 #          prefixes) applied with 'patch' to a copy of the repository's tracked files in the run
-#          folder (src/); the benches read that copy ({ROOT}, the pump netlist, the gate-level
-#          logic), the repository is not touched. A patch that does not apply is an error.
+#          folder (src/); the benches read that copy (the bench files themselves, {ROOT}, the
+#          pump netlist, the gate-level logic), the repository is not touched. A patch that does
+#          not apply is an error. A design fault patches a netlist (tests/faults/ckbuf_removed.patch);
+#          a fault in a bench's wiring or in its measurement lines patches the bench
+#          (tests/faults/div_hold_grounded.patch, tests/faults/xc_*.patch: the cross-checks of
+#          spec/xcheck.txt must then fail for the row it touches).
 #   -ctrl  the closed loop's control logic (hvgen_reg's CTRL token): cosim (default) runs pv_ctrl
 #          in d_cosim (zero current; the logic's current i_logic of the gate-level bench
 #          ctrl_supply at the same column is added to i_supply, and i_supply is not measured
@@ -36,7 +38,8 @@
 #          the run folder's tag gets '_gl'.
 #   -remeasure  runs no simulation: each deck loads the waveforms (meas.raw) that the same
 #          bench wrote at the same column in run <tag> and runs the bench's measurement lines
-#          on them (with -plant: a planted measurement fault on a stored run, in seconds). The
+#          on them (with -patch: the patched copy's measurement lines, a planted measurement
+#          fault on a stored run, in seconds). The
 #          cross-checks take their second values from that run's folders; no stress check.
 #   -reuse  a run tag: the benches named in -reuse-bench (comma-separated) are not simulated here;
 #          their folders of run <tag> at this run's columns are copied into this run and judged
@@ -60,11 +63,11 @@ source [file join $here cells.tcl]
 package require md5
 set root $pv::root
 array set opt [list -form typ -bench "" -build [file join $root build] \
-    -spec [file join $root spec spec.txt] -set {} -def {} -plant {} -remeasure "" -tag "" -mc 0 -mccorner tt_mm -seed0 1 -skip "" -corners "" -ctrl cosim -patch {} -extracted {} -cells ext -reuse "" -reuse-bench ""]
+    -spec [file join $root spec spec.txt] -set {} -def {} -remeasure "" -tag "" -mc 0 -mccorner tt_mm -seed0 1 -skip "" -corners "" -ctrl cosim -patch {} -extracted {} -cells ext -reuse "" -reuse-bench ""]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set k [lindex $argv $i]
     set v [lindex $argv [incr i]]
-    if {$k in {-set -def -plant -patch -extracted}} { lappend opt($k) $v; continue }
+    if {$k in {-set -def -patch -extracted}} { lappend opt($k) $v; continue }
     if {![info exists opt($k)]} { puts stderr "unknown option $k"; exit 2 }
     set opt($k) $v
 }
@@ -86,7 +89,8 @@ if {$opt(-mc) > 0} {
     set corners [lmap c [dict get $pv::forms $opt(-form)] {list {*}$c 1}]
     set tag $opt(-form)
 }
-if {[llength $opt(-set)] || [llength $opt(-def)] || [llength $opt(-plant)] || [llength $opt(-patch)]} { append tag _fault }
+# (a run on a changed copy: a parameter set, a token defined, a patch applied)
+if {[llength $opt(-set)] || [llength $opt(-def)] || [llength $opt(-patch)]} { append tag _changed }
 if {[llength $opt(-extracted)]} { append tag _rc }
 if {$opt(-ctrl) ni {cosim gl}} { puts stderr "-ctrl $opt(-ctrl): want cosim or gl"; exit 2 }
 if {$opt(-ctrl) eq "gl"} { append tag _gl }
@@ -103,15 +107,28 @@ puts $h "command tclsh tools/run.tcl [join [lmap a $rel {expr {[regexp {[\s'"{}$
 puts $h "commit $head"
 close $h
 
-# a planted design fault (-patch): the benches read a patched copy of the repository
+# -patch: the benches read a patched copy of the repository
 set broot $root
 if {[llength $opt(-patch)]} {
     set broot [file join $bdir src]
     if {[catch {pv::patched_copy $broot $opt(-patch)} e]} { puts stderr $e; exit 2 }
-    foreach p $opt(-patch) { puts "planted: patch $p" }
+    # the copy holds tracked files only; the benches' d_cosim models are built
+    # (digital/build, make -C digital cosim): the copy links the repository's. A patch of the
+    # RTL would then run against models built without it: refused (the digital suite runs its
+    # RTL faults on copies that it builds)
+    foreach p $opt(-patch) {
+        set h [open $p]; set pt [read $h]; close $h
+        if {[regexp -line {^\+\+\+ b/digital/[^/ ]+\.v} $pt]} {
+            puts stderr "-patch $p changes the RTL (digital/*.v): the benches' d_cosim models would not have it"; exit 2
+        }
+    }
+    if {[file isdirectory [file join $root digital build]] && ![file exists [file join $broot digital build]]} {
+        file link -symbolic [file join $broot digital build] [file join $root digital build]
+    }
+    foreach p $opt(-patch) { puts "patch applied to the copy: $p" }
     set pv::benchroot $broot
 }
-# the pump netlist: committed one, or a variant for a planted fault
+# the pump netlist: committed one, or a variant with changed parameters (-set)
 source [file join $root pump params.tcl]
 set pumpnet [file join $broot pump pump_core.spice]
 if {[llength $opt(-set)]} {
@@ -119,7 +136,7 @@ if {[llength $opt(-set)]} {
     set args [list -o $pumpnet]
     foreach s $opt(-set) { lappend args -set $s }
     exec tclsh [file join $root pump gen_pump.tcl] {*}$args
-    puts "planted: $opt(-set)"
+    puts "pump parameters changed: $opt(-set)"
 }
 # the core's internal phase PHI1, which the benches probe (bench token PHI1)
 set phi1 x1.phi1
@@ -168,7 +185,7 @@ foreach x $opt(-extracted) {
 }
 # substitutions the benches may use
 set defs [list PHI1 $phi1 STAGES $P(stages) PUMPNET $pumpnet VSTEPHI 1.24 VSTEPLO 1.14 VSTEPMID 1.19 \
-    ILOAD [dict get $pv::conditions iload] DIVHOLD vref XCHECK 1 CSTOP 1.6u]
+    ILOAD [dict get $pv::conditions iload] XCHECK 1 CSTOP 1.6u]
 # the divider's drawn capacitor sides, read from the netlist so that div_droop's drawn ratio
 # cannot drift from pv_div
 set f [open [file join $broot hvgen hvgen.spice]]; set hvnet [read $f]; close $f
@@ -182,7 +199,7 @@ foreach d $opt(-def) {
     if {![regexp {^(\w+)=(.*)$} $d -> k v]} { puts stderr "bad -def $d (want NAME=value)"; exit 2 }
     dict set defs $k $v
     lappend udefs $k
-    puts "planted: {$k} = $v"
+    puts "token: {$k} = $v"
 }
 # The closed loop's load and line steps start at {TSTEP}, after the 4th refresh after EN at that
 # column (its cross-check's second refresh cycle), and the run ends 20 us later ({TSTOP}: 12 us
@@ -273,12 +290,6 @@ if {$opt(-cells) eq "kit" || !$needcells || $opt(-remeasure) ne ""} {
 lappend defs SCLIB $sclib CTRLNET $ctrlnet CKWIRE [dict get $pv::conditions ck_wire] CTRL [expr {$opt(-ctrl) eq "gl"
     ? ".include $ctrlnet\n.include [file join $broot hvgen bench ctrl_gl.inc]\nCKW cko 0 [dict get $pv::conditions ck_wire]"
     : ".model ctrl d_cosim(simulation=\"[file join $root digital build pv_ctrl pv_ctrl.so]\")\n.include [file join $root hvgen bench ctrl_bridge.inc]"}]
-# planted measurement faults: 'old=>new' text replacements of the deck
-set plants [lmap p $opt(-plant) {
-    if {[set i [string first => $p]] < 1} { puts stderr "bad -plant '$p' (want 'old=>new')"; exit 2 }
-    list [string range $p 0 [expr {$i-1}]] [string range $p [expr {$i+2}] end]
-}]
-foreach p $plants { puts "planted measurement fault: '[lindex $p 0]' -> '[lindex $p 1]'" }
 # a run folder of the run that -remeasure reads (its waveforms, its cross-check files)
 proc source_dir {b cn} {
     if {$::opt(-remeasure) eq ""} { return "" }
@@ -304,15 +315,6 @@ foreach b $benches {
             pv::build_remeasure_deck [bench_file $b] $dir [file join $src meas.raw] [job_defs $cn]
         } else {
             pv::build_deck [bench_file $b] $dir $corner $temp $seed [job_defs $cn]
-        }
-        if {[llength $plants]} {
-            set f [open [file join $dir deck.sp]]; set txt [read $f]; close $f
-            foreach p $plants {
-                lassign $p old new
-                if {[string first $old $txt] < 0} { puts stderr "-plant: '$old' is not in the deck of $b ($cn)"; exit 2 }
-                set txt [string map [list $old $new] $txt]
-            }
-            set f [open [file join $dir deck.sp] w]; puts -nonewline $f $txt; close $f
         }
         lappend jobs [list "$b/$cn" $dir]
     }

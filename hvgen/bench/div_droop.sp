@@ -24,8 +24,9 @@ VRST rst 0 pwl(0 3.3 10u 3.3 10.01u 0)
 VENR enr 0 pwl(0 0 10.05u 0 10.06u 3.3)
 VHV  hv 0 pwl(0 0 10.5u 0 12u 9.0)
 XBG  vdd 0 vref pb pv_bgr
-* {DIVHOLD} is vref; a planted fault grounds the reset switch's far side instead (-def DIVHOLD=0)
-XDIV hv tap rst rst enr {DIVHOLD} 0 pv_div
+* the reset switch's far side held at vref (tests/faults/div_hold_grounded.patch grounds it: a
+* planted leak that hv_drift must catch at tt 125 C)
+XDIV hv tap rst rst enr vref 0 pv_div
 XCMP tap vref pb out vdd 0 pv_cmp
 .option gmin=1e-15
 .control

@@ -69,7 +69,8 @@ the reference thesis and papers are indexed in `../shared/reference/INDEX.md`.
   simulate with `.option scale=1u` and `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`.
 - Regenerate after changing `pump/params.tcl`: `tclsh pump/gen_pump.tcl` (a test fails when the
   committed netlist differs from what the parameters make). `-set name=value` writes a variant
-  elsewhere (`-o file`), used for planted faults.
+  elsewhere (`-o file`) to try a parameter (`tools/run.tcl -set` runs the benches on such a
+  variant); planted faults are patches (`tests/faults/`), not parameters.
 - The core is open-loop: it pumps while `EN` is high. Do not run it open-loop unloaded: its
   open-circuit rail (13.5 V at tt, 15.7 V at ff/125 C on the schematic netlist, extrapolated by
   `pump_load` from its 9.4 and 8.6 V points before that bench dropped the 8.6 V one; it now
@@ -146,7 +147,7 @@ tclsh tools/run.tcl -form rc -bench pump_load,drv_lsflip -extracted build/layout
     -extracted build/layout/pv_lshift/pv_lshift_rc.spice -tag short_rc   # the extracted cells in place of their schematics
 tclsh tools/blocks.tcl report lshift lshift_full full          # a block's report from a run (full, mc_tt_mm, mc_mc_mm)
 tclsh tools/blocks.tcl verdict                                 # every block's sign-off from the evidence in build/ and the reports
-tclsh tools/run.tcl -bench div_droop -corners tt_125 -def DIVHOLD=0   # a planted fault: -def sets a bench token
+tclsh tools/run.tcl -bench div_droop -corners tt_125 -patch tests/faults/div_hold_grounded.patch   # a planted fault: a patch on a copy
 tclsh tools/run.tcl -bench ctrl_supply -corners tt_27 -cells kit   # the logic on the kit's schematic cells, no wiring
 tclsh tools/run.tcl -form full -tag full -reuse full_gen -reuse-bench hvgen_reg,pump_load   # judge an earlier run's folders as this run's
 tclsh tools/datasheet.tcl                                      # docs/datasheet.md from build/runs/*
@@ -219,11 +220,11 @@ the comparator's decision likewise through `pv_cmpout` (`pv_ls_dn`, then the kit
 characterised (their Liberty's `max_transition`). The row `tr_clk` (`ctrl_supply`) holds the
 edge at the clock pins against the least `max_transition` of those pins in the Liberty files of
 `@lib_corners`, read from the files (`tools/pv.tcl`, `pv::liberty_max_transition`); the planted
-patch `hvgen/faults/ckbuf_removed.patch` (applied to a copy by `tools/run.tcl -patch`) removes
+patch `tests/faults/ckbuf_removed.patch` (applied to a copy by `tools/run.tcl -patch`) removes
 the buffer and must fail it in CI, at ss -40 C: with the gated logic's 12 clock pins and
 `@ck_wire` 35 fF, `pv_ls_dn` alone gives 1.64 ns there, and 1.41 ns at tt 27 C, inside the
 limit (`tools/run.tcl -bench ctrl_supply -corners <column> -patch
-hvgen/faults/ckbuf_removed.patch -def CSTOP=0.7u` at 4efd257). The static timing takes the clock's latency and transition,
+tests/faults/ckbuf_removed.patch -def CSTOP=0.7u` at 4efd257, the patch then in `hvgen/faults/`). The static timing takes the clock's latency and transition,
 and the `cmp` pin's transition, from ngspice at each of its corners (`digital/sta/clock.sp`).
 
 The counting check (`digital/bench/count.tcl`) replays a `ctrl_supply` run's own clock, reset,
@@ -274,10 +275,14 @@ would not fit in memory. What is saved does not change what is computed.
 netlist flattener, stress check through ngspice, netlist generator up to date); every gate at
 its limit, a case just past it that must fail and one just inside that must pass: every bound
 of every row of the table, every stress pair (|Vgs|, |Vgd|, |Vds|, |Vbs|, n-well, each MIM
-layer) in both polarities through ngspice (`tests/cases/stress_limits.sp`), a row not measured,
-and in the layout suite Magic and KLayout met1 spacing (0.135/0.140 um), LVS with pins swapped,
-LVS W property (3x and 0.5x netgen's tolerance), the n-tap well tie and one side of the guard
-ring removed, and the core area gate (141.43/141.42 um squares); the harness against the spec's
+layer) in both polarities through ngspice (`tests/cases/stress_limits.sp` 0.1 V inside, and a
+copy with `tests/faults/stress_limits_past.patch` 0.1 V past), a row not measured,
+and in the layout suite Magic and KLayout met1 spacing (0.135/0.140 um), LVS with pin labels
+swapped, LVS on every laid-out cell with one device's W and separately its L 1.5 times netgen's
+tolerance past it, wider and narrower (0.5 times inside), and with two ports swapped in a
+`.subckt` line (both DRC decks clean), the n-tap well tie and one side of the guard ring removed,
+and the core area gate (141.43/141.42 um squares); no fault switch in the product
+(`tests/fault_switches.tcl`, with a switch planted by a patch that it must find); the harness against the spec's
 conditions; the unmet list's reader and truth check (planted entries that name things that
 exist); the digital
 suite (`make -C digital test`), the layout suite (`layout/check.tcl`: for the pump's and the
@@ -287,7 +292,7 @@ the closed loop (`hvgen_reg`) at the short form, the fast benches (`ref_cmp`, `r
 `div_droop`) at all 15 corners, an 8-seed mismatch Monte Carlo, the pump load line on the
 extracted layout, the divider with its reset switch's far side grounded (a planted leak that
 `hv_drift` must catch at tt 125 C), and the requirements' planted fault: one pump capacitor, C4, halved in area. The
-fault is drawn in the layout (`pump/layout/checks.tcl`, `fault_core_half_c4`: LVS must report
+fault is drawn in a patched copy of the layout (`tests/faults/pump_core_half_c4.patch`, job `fault_core_half_c4`: LVS must report
 the property error), extracted like the good core, and the pump load line is run on that
 extracted netlist at ss/-40 C, where the pump has the least headroom; the test fails unless
 the table catches it through `iout_90` (output current at 9.0 V below twice the 1 uA load).
@@ -462,7 +467,9 @@ the 4th refresh leaves the steady-state rows not measured, a failure.
 The tests prove the cross-checks can fail: four planted measurement faults (the supply current's
 sign flipped, `max` written `min` in the rail's peak, the start-up time doubled: the closed
 loop's measurement lines run again on its stored waveforms, `tools/run.tcl -remeasure short
--plant 'old=>new'`; the comparator delay measured on the falling edge instead of the rising one)
+-patch`, `tests/faults/xc_sign_flipped.patch`, `xc_min_for_max.patch`, `xc_doubled.patch`; the
+comparator delay measured on the falling edge instead of the rising one,
+`xc_rise_fall_swapped.patch`)
 each hold their row's limit and fail their cross-check; the stress worst case with its maximum
 and minimum exchanged fails its own. Every tolerance is checked at its limit (just past fails,
 just inside passes, both sides, and the sign), and at every comparison made in CI a doubled or

@@ -170,7 +170,7 @@ The matrix on the pump core's HV and MID (ideal-comparator instrument in place o
 <!-- section logic_clock -->
 ## Control logic: its clock and its counting
 
-Made by `tclsh tools/datasheet.tcl` at commit 4dbcd23 from the runs in `build/runs/` that hold `ctrl_supply` (the table's first column names each): CI's short form (`short`), the full form (`full`), the planted patch `ckbuf_fault` (`tools/run.tcl -bench ctrl_supply -corners ss_-40 -patch hvgen/faults/ckbuf_removed.patch -def CSTOP=0.7u`), and the counting check's sign-off form where it was run (`count_long*`: `tools/run.tcl -bench ctrl_supply -def CSTOP=<stop>`, then `tclsh digital/bench/count.tcl -clocks 535 <run folder>`; none at this commit when the counting table below has no such row). The clock reaches the logic through the generator's `pv_ckout` (`pv_ls_dn`, then the kit's `sky130_fd_sc_hd__clkbuf_4`), loaded by the logic's 12 clock pins (26 before the clock gating of `digital/reg_loop.v`) and the wiring estimate `@ck_wire` (3.5e-14 F). Limit of `tr_clk`: the least Liberty max_transition of the clock pins over `@lib_corners`, 1.5e-09 s.
+Made by `tclsh tools/datasheet.tcl` at commit 4dbcd23 from the runs in `build/runs/` that hold `ctrl_supply` (the table's first column names each): CI's short form (`short`), the full form (`full`), the planted patch `ckbuf_fault` (`tools/run.tcl -bench ctrl_supply -corners ss_-40 -patch tests/faults/ckbuf_removed.patch -def CSTOP=0.7u`), and the counting check's sign-off form where it was run (`count_long*`: `tools/run.tcl -bench ctrl_supply -def CSTOP=<stop>`, then `tclsh digital/bench/count.tcl -clocks 535 <run folder>`; none at this commit when the counting table below has no such row). The clock reaches the logic through the generator's `pv_ckout` (`pv_ls_dn`, then the kit's `sky130_fd_sc_hd__clkbuf_4`), loaded by the logic's 12 clock pins (26 before the clock gating of `digital/reg_loop.v`) and the wiring estimate `@ck_wire` (3.5e-14 F). Limit of `tr_clk`: the least Liberty max_transition of the clock pins over `@lib_corners`, 1.5e-09 s.
 
 | run | column | tr_clk (s) | i_logic (A) | clock (MHz) | clock path |
 |---|---|---|---|---|---|
