@@ -174,7 +174,8 @@ proc pv::read_spec {file} {
 #                   file <path>            a file of the repository (absent while not built)
 #                   cell <name>            a layout: no tracked file '.../layout/.../<name>.*'
 #                   subckt <name>          a circuit: no tracked netlist defines it
-#                   fault <name>           a planted fault: no tracked Tcl script names it
+#                   fault <name>           a planted fault: no tests/faults/<name>.patch and no
+#                                          tracked Tcl script names it
 #                   row <row> <col|*> <run>  a row not measured in that run
 #                   bench <bench> <run>    a bench not run in that run
 #                   xcheck <row>           a row without a second measurement (no line for it
@@ -1048,7 +1049,9 @@ proc pv::built_evidence {where tracked} {
             }
         }
         fault {
+            # a patch of that name in tests/faults, or a Tcl script that names it
             foreach f $tracked {
+                if {$f eq "tests/faults/$name.patch"} { return $f }
                 if {![string match *.tcl $f]} continue
                 if {[regexp "\\m[string map {. \\.} $name]\\M" [tracked_text $f]]} { return $f }
             }
