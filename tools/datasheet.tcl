@@ -205,10 +205,14 @@ proc put_unmet {t} {
 # ("<!-- section NAME -->" .. "<!-- end NAME -->"), else before the cross-checks
 proc put_section {t name lines} {
     set sec [join $lines \n]
-    set a "<!-- section $name -->"; set b "<!-- end $name -->\n\n"
+    set a "<!-- section $name -->"; set b "<!-- end $name -->"
     set i0 [string first $a $t]; set i1 [string first $b $t]
-    if {$i0 >= 0 && $i1 > $i0} { return "[string range $t 0 [expr {$i0 - 1}]]$sec[string range $t [expr {$i1 + [string length $b]}] end]" }
-    if {[set i [string first "## Cross-checks" $t]] >= 0} { return "[string range $t 0 [expr {$i - 1}]]$sec[string range $t $i end]" }
+    # (the section's own lines end with its end marker and a newline; one blank line follows)
+    if {$i0 >= 0 && $i1 > $i0} {
+        set rest [string trimleft [string range $t [expr {$i1 + [string length $b]}] end] \n]
+        return "[string range $t 0 [expr {$i0 - 1}]]$sec\n$rest"
+    }
+    if {[set i [string first "## Cross-checks" $t]] >= 0} { return "[string range $t 0 [expr {$i - 1}]]$sec\n[string range $t $i end]" }
     error "no place for the section $name"
 }
 if {$opt(-only) eq "blocks"} {
