@@ -729,6 +729,12 @@ set rc [catch {exec tclsh [file join $root tools run.tcl] -corners tt_27 -bench 
     -patch [file join $build garbled.patch] 2>@1} msg]
 check harness.patch_that_does_not_apply_stops_the_run [expr {$rc && [string match "*does not apply*" $msg]
     && ![llength [glob -nocomplain [file join $build patch_bad runs patch_bad ctrl_supply * deck.sp]]]}] $msg
+# a patch of the RTL is refused by tools/run.tcl: its benches' d_cosim models are built from the
+# repository's RTL, not the copy's (the digital suite runs the RTL faults on copies it builds)
+set rc [catch {exec tclsh [file join $root tools run.tcl] -corners tt_27 -bench ctrl_supply -tag patch_rtl -build [file join $build patch_rtl] \
+    -patch [file join $root tests faults digital_serial_reg_shift_through.patch] 2>@1} msg]
+check harness.rtl_patch_refused_by_run [expr {$rc && [string match "*changes the RTL*" $msg]
+    && ![llength [glob -nocomplain [file join $build patch_rtl runs patch_rtl ctrl_supply * deck.sp]]]}] $msg
 
 # ---- the unmet list: its reader, its truth check, planted
 set e [pv::read_unmet [file join $cases unmet_ok.txt]]
