@@ -738,13 +738,13 @@ check harness.rtl_patch_refused_by_run [expr {$rc && [string match "*changes the
 
 # ---- the unmet list: its reader, its truth check, planted
 set e [pv::read_unmet [file join $cases unmet_ok.txt]]
-check unmet.reader [expr {[llength $e] == 8 && [dict get [lindex $e 1] cause] eq "an attempt at it | with a bar in its cause"
+check unmet.reader [expr {[llength $e] == 9 && [dict get [lindex $e 8] where] eq {survivor nosuch_patch} && [dict get [lindex $e 1] cause] eq "an attempt at it | with a bar in its cause"
     && [dict get [lindex $e 6] where] eq {row t_sw * short_rc}}] $e
 set tr [pv::unmet_triples $e]
 check unmet.triples [expr {$tr eq {{hv_reg tt_27 short} {t_sw * short_rc}} && [pv::listed $tr t_sw ss_-40 short_rc]
     && ![pv::listed $tr t_sw ss_-40 short] && [pv::listed $tr hv_reg tt_27 short] && ![pv::listed $tr hv_reg ss_-40 short]
     && [pv::listed $tr t_sw ss_-40 *] && [pv::listed $tr hv_reg tt_27 *] && ![pv::listed $tr hv_reg ss_-40 *]}] $tr
-foreach c {bad_kind bad_where bad_figure dup nocause} {
+foreach c {bad_kind bad_where bad_figure dup nocause bad_survivor} {
     check unmet.reader_rejects_$c [raises {pv::read_unmet [file join $cases unmet_$c.txt]}]
 }
 set tracked [pv::tracked_files]
@@ -785,6 +785,25 @@ foreach x $unmet {
 }
 set nnb [llength [lmap x $unmet {expr {[dict get $x kind] eq "not built" && [lindex [dict get $x where] 0] in {file cell subckt fault} ? 1 : [continue]}}]]
 check "unmet.not_built_entries_still_absent ($nnb entries)" [expr {![llength $stale]}] [join $stale "\n"]
+# every survivor of a random fault draw (a score: its patch is not run here) is kept as a patch
+# that says it is a deliberate test bug and still applies to the repository, and every kept patch
+# has its entry
+set sbad {}
+set snames {}
+foreach x $unmet {
+    if {[dict get $x kind] ne "survivor"} continue
+    set nm [lindex [dict get $x where] 1]
+    lappend snames $nm
+    set p [file join $root tests survivors $nm.patch]
+    if {![file exists $p]} { lappend sbad "[dict get $x id]: no tests/survivors/$nm.patch"; continue }
+    set h [open $p]; gets $h l1; close $h
+    if {![string match "*deliberate test bug*" $l1]} { lappend sbad "$nm.patch: its first line does not say it is a deliberate test bug" }
+    if {[catch {exec patch --dry-run --fuzz=0 -p1 -d $root -i $p} m]} { lappend sbad "$nm.patch does not apply: $m" }
+}
+foreach p [glob -nocomplain [file join $root tests survivors *.patch]] {
+    if {[file rootname [file tail $p]] ni $snames} { lappend sbad "[file tail $p] has no survivor entry" }
+}
+check "unmet.survivors_kept_as_patches_that_apply ([llength $snames] entries)" [expr {[llength $snames] && ![llength $sbad]}] [join $sbad "\n"]
 
 # ---- cross-checks: the table (spec/xcheck.txt), its gates at their limits, every reported row
 source [file join $root tools xcheck.tcl]

@@ -182,12 +182,12 @@ proc blocks_section {} {
 proc unmet_section {} {
     set signed [signed_blocks]
     set unmet [pv::read_unmet $pv::unmetfile]
-    set cnt [dict create figure 0 attempt 0 {not built} 0]
+    set cnt [dict create figure 0 attempt 0 {not built} 0 survivor 0]
     foreach e $unmet { dict incr cnt [dict get $e kind] }
     set o {}
     lappend o "## What is not met or not built yet (spec/shortfalls.txt)" ""
     lappend o "Signed-off blocks (section \"Blocks and their sign-off\", computed from the evidence): [expr {[llength $signed] ? [join $signed {, }] : "none"}]. A block is signed off when its rows hold at all 15 corners and over its Monte Carlo, it is clean in both DRC decks and LVS, and its rows hold again after RC extraction; the list below says what each block still lacks (entries 'block <cell> <piece>')." ""
-    lappend o "[llength $unmet] entries: [dict get $cnt figure] figures outside their limit, [dict get $cnt {not built}] not built, [dict get $cnt attempt] recorded attempts." ""
+    lappend o "[llength $unmet] entries: [dict get $cnt figure] figures outside their limit, [dict get $cnt {not built}] not built, [dict get $cnt attempt] recorded attempts, [dict get $cnt survivor] survivors of a random fault draw." ""
     lappend o "| id | kind | where | best so far | cause |" "|---|---|---|---|---|"
     foreach e $unmet {
         lappend o "| [dict get $e id] | [dict get $e kind] | [join [dict get $e where]] | [dict get $e best] | [string map {| /} [dict get $e cause]] |"

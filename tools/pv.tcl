@@ -182,6 +182,8 @@ proc pv::read_spec {file} {
 #                                          in spec/xcheck.txt)
 #                   block <cell> <piece>   a piece of a block's sign-off evidence that does not
 #                                          hold (full, mc, layout or rc: tools/blocks.tcl)
+#   kind survivor   a device fault of a random fault draw that no check caught; where =
+#                   'survivor <name>', the fault kept as tests/survivors/<name>.patch
 # A figure's row may be 'xc.<row>': the row's cross-check failed in that column and run.
 # A figure's where may be 'ci <seconds>': CI's own run time, on two cores, over the limit.
 # Returns a list of dicts (id kind where best cause line); errors on a malformed entry.
@@ -201,13 +203,16 @@ proc pv::read_unmet {file} {
         if {$id eq "" || [regexp {\s} $id]} { error "$file:$n: bad id '$id'" }
         if {$id in $ids} { error "$file:$n: id $id given twice" }
         lappend ids $id
-        if {$kind ni {figure attempt {not built}}} { error "$file:$n: kind must be figure, attempt or not built, not '$kind'" }
+        if {$kind ni {figure attempt {not built} survivor}} { error "$file:$n: kind must be figure, attempt, not built or survivor, not '$kind'" }
         if {$cause eq ""} { error "$file:$n: entry $id has no cause" }
         set w [regexp -all -inline {\S+} $where]
         if {$kind eq "figure" && [lindex $w 0] eq "ci"} {
             # CI's own run time over the specification's limit: 'ci <limit in s>', written while
             # CI's time measured on two cores (README, "CI time") is over it
             if {[llength $w] != 2 || ![string is integer -strict [lindex $w 1]]} { error "$file:$n: CI's time is 'ci <seconds>', not '$where'" }
+        } elseif {$kind eq "survivor"} {
+            # a survivor of a random fault draw: 'survivor <name>', its patch tests/survivors/<name>.patch
+            if {[llength $w] != 2 || [lindex $w 0] ne "survivor"} { error "$file:$n: a survivor's where is 'survivor <name>', not '$where'" }
         } elseif {$kind in {figure attempt}} {
             if {[llength $w] != 3} { error "$file:$n: a $kind's where is 'row column run', not '$where'" }
         } else {
@@ -250,9 +255,9 @@ proc pv::listed {triples row col run} {
 # One line per entry and a count per kind, as CI prints them before its count line.
 proc pv::format_unmet {entries} {
     set L {}
-    set count [dict create figure 0 attempt 0 {not built} 0]
+    set count [dict create figure 0 attempt 0 {not built} 0 survivor 0]
     foreach e $entries { dict incr count [dict get $e kind] }
-    lappend L "unmet list (spec/shortfalls.txt): [llength $entries] entries: [dict get $count figure] figure, [dict get $count {not built}] not built, [dict get $count attempt] attempt"
+    lappend L "unmet list (spec/shortfalls.txt): [llength $entries] entries: [dict get $count figure] figure, [dict get $count {not built}] not built, [dict get $count attempt] attempt, [dict get $count survivor] survivor"
     foreach e $entries {
         lappend L [format "  %-26s %-9s %-40s %-16s %s" [dict get $e id] [dict get $e kind] \
             [join [dict get $e where]] [dict get $e best] [dict get $e cause]]
