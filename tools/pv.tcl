@@ -313,6 +313,39 @@ proc pv::worst {row vals} {
     return $best
 }
 
+# A row held against its limits at each column of a run (tools/run.tcl's table): cv is a list
+# {column value ...} ("" = no value there), must the columns where the row should have been
+# measured (its bench ran there): a missing value there is a failure. Returns a dict
+#   cells   column -> PASS, FAIL, MISSING (no value where it must have one: a failure) or
+#           NOT MEASURED (no value, none expected)
+#   failed  {{id column value} ...} the columns that fail, in the order given (value n/m when
+#           missing): the lines of a run's fails.txt
+#   held    {{id column value} ...} the columns that pass: the lines of held.txt
+proc pv::judge_columns {row cv {must {}}} {
+    set id [dict get $row id]
+    set cells [dict create]; set failed {}; set held {}
+    foreach {cn v} $cv {
+        set j [judge $row $v]
+        if {$j eq "NOT MEASURED" && $cn in $must} { set j MISSING }
+        dict set cells $cn $j
+        if {$j in {FAIL MISSING}} { lappend failed [list $id $cn [expr {$j eq "MISSING" ? "n/m" : $v}]] }
+        if {$j eq "PASS"} { lappend held [list $id $cn $v] }
+    }
+    return [dict create cells $cells failed $failed held $held]
+}
+# The statistics of a row's values over Monte Carlo seeds (at least one value): dict n mean
+# sigma (sample standard deviation, 0.0 for one value) min max. tools/run.tcl's Monte Carlo
+# table and the datasheet's print them.
+proc pv::mc_stats {vals} {
+    set n [llength $vals]
+    if {!$n} { error "no values for the statistics over seeds" }
+    set mean [expr {[tcl::mathop::+ {*}$vals]/double($n)}]
+    set var 0.0
+    foreach v $vals { set var [expr {$var + ($v-$mean)**2}] }
+    set sd [expr {$n > 1 ? sqrt($var/($n-1)) : 0.0}]
+    return [dict create n $n mean $mean sigma $sd min [tcl::mathfunc::min {*}$vals] max [tcl::mathfunc::max {*}$vals]]
+}
+
 # ---------------------------------------------------------------- netlist parser
 # Parse SPICE text into subckts: dict name -> {ports {...} params {...} insts {{name node.. model params}}}
 # Top level is subckt "" . Continuation lines ('+') are joined; comments dropped.

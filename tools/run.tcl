@@ -463,34 +463,32 @@ foreach r $spec {
     set lim "[fmt [dict get $r min]] .. [fmt [dict get $r max]] [dict get $r unit]"
     set line [format "%-10s %-46s %-15s %-19s " [dict get $r id] [string range [dict get $r figure] 0 45] \
         [string range [dict get $r brief] 0 14] $lim]
-    set vals {}
-    set nf 0
+    # the row's value at each column whose run did not abort, held against its limits
+    # (pv::judge_columns); not measured where it should have been: a failure, never a pass
+    set ab [expr {$b eq "@mc_rail" ? "reg_trip" : $b}]
+    set cv {}; set must {}
     foreach cn $cols {
-        set ab [expr {$b eq "@mc_rail" ? "reg_trip" : $b}]
-        if {[dict exists $aborted $cn] && ($b eq "*" || [dict exists $aborted $cn $ab])} {
-            if {$opt(-mc) == 0} { append line [format "%-11s" abort] }
-            continue
-        }
-        set v [rowvalue $r $cn]
-        set j [pv::judge $r $v]
-        # not measured where it should have been: a failure, never a pass
-        set nm [expr {$j eq "NOT MEASURED" && [should_measure $r] && [ran_at $b $cn]}]
-        if {$j eq "FAIL" || $nm} { incr fails; incr nf; lappend failed [list [dict get $r id] $cn [expr {$nm ? "n/m" : $v}]] }
-        if {$j eq "PASS"} { lappend held [list [dict get $r id] $cn $v] }
-        if {$v ne ""} { lappend vals $v }
-        if {$opt(-mc) == 0} {
-            append line [format "%-11s" [expr {$j eq "NOT MEASURED" ? ($nm ? "n/m!" : "n/m") : "[fmt $v][expr {$j eq "FAIL" ? "!" : ""}]"}]]
-        }
+        if {[dict exists $aborted $cn] && ($b eq "*" || [dict exists $aborted $cn $ab])} continue
+        lappend cv $cn [rowvalue $r $cn]
+        if {[should_measure $r] && [ran_at $b $cn]} { lappend must $cn }
     }
-    if {$opt(-mc) > 0} {
-        set n [llength $vals]
-        if {$n == 0} { append line [expr {$nf ? "n/m! ($nf seeds not measured)" : "n/m"}]; puts $line; continue }
-        set mean [expr {[tcl::mathop::+ {*}$vals]/double($n)}]
-        set var 0.0
-        foreach v $vals { set var [expr {$var + ($v-$mean)**2}] }
-        set sd [expr {$n > 1 ? sqrt($var/($n-1)) : 0.0}]
-        append line [format "%-4d %-11s %-11s %-11s %-11s %d" $n [fmt $mean] [fmt $sd] \
-            [fmt [tcl::mathfunc::min {*}$vals]] [fmt [tcl::mathfunc::max {*}$vals]] $nf]
+    set jc [pv::judge_columns $r $cv $must]
+    set nf [llength [dict get $jc failed]]
+    incr fails $nf
+    lappend failed {*}[dict get $jc failed]
+    lappend held {*}[dict get $jc held]
+    set vals [lmap {cn v} $cv {expr {$v eq "" ? [continue] : $v}}]
+    if {$opt(-mc) == 0} {
+        foreach cn $cols {
+            if {![dict exists $jc cells $cn]} { append line [format "%-11s" abort]; continue }
+            set j [dict get $jc cells $cn]; set v [dict get $cv $cn]
+            append line [format "%-11s" [expr {$j eq "MISSING" ? "n/m!" : $j eq "NOT MEASURED" ? "n/m" : "[fmt $v][expr {$j eq "FAIL" ? "!" : ""}]"}]]
+        }
+    } elseif {$opt(-mc) > 0} {
+        if {![llength $vals]} { append line [expr {$nf ? "n/m! ($nf seeds not measured)" : "n/m"}]; puts $line; continue }
+        set st [pv::mc_stats $vals]
+        append line [format "%-4d %-11s %-11s %-11s %-11s %d" [dict get $st n] [fmt [dict get $st mean]] [fmt [dict get $st sigma]] \
+            [fmt [dict get $st min]] [fmt [dict get $st max]] $nf]
     }
     puts $line
     incr rows_shown
