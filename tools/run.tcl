@@ -605,11 +605,13 @@ foreach r $spec {
         continue
     }
     if {[string match @* $b] || $b ni $benches} continue
+    set pcs {}
     foreach cn $cols {
         if {[dict exists $aborted $cn $b] || ![ran_at $b $cn]} continue
-        set p [rowvalue $r $cn]
-        set s [second_of $e $cn]
-        lassign [xc::compare $p $s $e] v tol why
+        lappend pcs $cn [rowvalue $r $cn] [second_of $e $cn]
+    }
+    foreach x [xc::compare_columns $pcs $e] {
+        lassign $x cn p s v tol why
         if {$s eq "" && [info exists xc::why([file join $bdir [dict get $e bench] $cn])]} {
             append why ": $xc::why([file join $bdir [dict get $e bench] $cn])"
         }

@@ -85,6 +85,17 @@ proc xc::compare {primary second e} {
     if {abs($primary - $second) > $tol} { return [list FAIL $tol "differ by more than the tolerance"] }
     return [list PASS $tol ""]
 }
+# A row's comparisons at each column of a run (tools/run.tcl): pcs is a list {column primary
+# second ...}, e the row's entry of the table. Returns one {column primary second verdict
+# tolerance why} a column, in the order given (xc::compare at each).
+proc xc::compare_columns {pcs e} {
+    set out {}
+    foreach {cn p s} $pcs {
+        lassign [compare $p $s $e] v tol why
+        lappend out [list $cn $p $s $v $tol $why]
+    }
+    return $out
+}
 
 # ---------------------------------------------------------------- waveform files
 # A file written by ngspice's wrdata with wr_singlescale and wr_vecnames: a header line of
