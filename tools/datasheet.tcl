@@ -22,10 +22,8 @@ proc cell {r v} {
 }
 # the statistics of a Monte Carlo row's values (at least one): the table cells n | mean | sigma | min | max
 proc mc_cells {vals} {
-    set n [llength $vals]
-    set mean [expr {[tcl::mathop::+ {*}$vals]/double($n)}]
-    set var 0.0; foreach v $vals { set var [expr {$var+($v-$mean)**2}] }
-    return "$n | [fmt $mean] | [fmt [expr {$n > 1 ? sqrt($var/($n-1)) : 0}]] | [fmt [tcl::mathfunc::min {*}$vals]] | [fmt [tcl::mathfunc::max {*}$vals]]"
+    set st [pv::mc_stats $vals]
+    return "[dict get $st n] | [fmt [dict get $st mean]] | [fmt [dict get $st sigma]] | [fmt [dict get $st min]] | [fmt [dict get $st max]]"
 }
 # The control logic's clock and counting (the section between its two markers): the edge at the
 # clock pins (row tr_clk) and i_logic of every ctrl_supply run, with the generator's clock buffer
@@ -274,13 +272,7 @@ foreach form $opt(-forms) {
 # a row's cross-checks in a form: "ok n/n" or "FAIL k of n", with the largest |difference|/tolerance
 proc xcell {form id} {
     if {![dict exists $::xsum $form $id]} { return [expr {[dict exists $::xtab $id] ? "not run" : "none"}] }
-    set n 0; set nf 0; set q 0.0
-    dict for {cn x} [dict get $::xsum $form $id] {
-        lassign $x p s tol v
-        incr n
-        if {$v ne "PASS"} { incr nf }
-        if {$p ne "" && $s ne "" && $tol ne "" && $tol > 0} { set q [expr {max($q, abs($s-$p)/$tol)}] }
-    }
+    lassign [xc::tally [dict get $::xsum $form $id]] n nf q
     return [expr {$nf ? "**FAIL** $nf of $n" : "ok $n/$n ([format %.2f $q] of tol.)"}]
 }
 proc val {form cn r} {
@@ -521,7 +513,7 @@ foreach r $spec {
     if {![dict exists $xtab $id]} { lappend out "| $id | none: on the unmet list | | | | | |"; continue }
     set e [dict get $xtab $id]
     set tolt [string trim "[expr {[dict get $e tol_abs] > 0 ? "abs [fmt [dict get $e tol_abs]]" : ""}] [expr {[dict get $e tol_rel] > 0 ? "rel [fmt [dict get $e tol_rel]]" : ""}]"]
-    set typ "not run"; set wst "-"; set wq -1; set n 0; set nf 0
+    set typ "not run"; set n 0; set nf 0; set items {}
     foreach form $opt(-forms) {
         if {![dict exists $xsum $form $id]} continue
         dict for {cn x} [dict get $xsum $form $id] {
@@ -530,9 +522,11 @@ foreach r $spec {
             set d [expr {$p ne "" && $sv ne "" ? $sv - $p : ""}]
             set txt "[fmt $p] / [fmt $sv] / [fmt $d][expr {$v ne "PASS" ? " **FAIL**" : ""}]"
             if {($cn eq "tt_27" || $cn eq "layout" || ($id eq "stress" && [string match tt_27/* $cn])) && $typ eq "not run"} { set typ "[expr {$cn ne "tt_27" ? "$cn: " : ""}]$txt" }
-            if {$d ne "" && $tol ne "" && $tol > 0 && abs($d)/$tol > $wq} { set wq [expr {abs($d)/$tol}]; set wst "$cn ($form) $txt" }
+            lappend items [list "$cn ($form) $txt" $p $sv $tol]
         }
     }
+    set wst [lindex [xc::largest $items] 0]
+    if {$wst eq ""} { set wst "-" }
     set res [expr {$n ? ($nf ? "**FAIL** $nf of $n" : "ok $n/$n") : "not run"}]
     lappend out "| $id | [string map {| /} [dict get $e how]] | $tolt | [dict get $e sign] | $typ | $wst | $res |"
 }

@@ -252,6 +252,35 @@ proc xc::read_xsummary {file {d {}}} {
     return $d
 }
 
+# A row's comparisons over the columns of a run (dict column -> {figure second tolerance
+# verdict}, as xc::read_xsummary gives them): {n nfail q}, q the largest |second - figure| /
+# tolerance over the columns that have all three (0.0 for none). The datasheet's cross-check cell.
+proc xc::tally {cc} {
+    set n 0; set nf 0; set q 0.0
+    dict for {cn x} $cc {
+        lassign $x p s tol v
+        incr n
+        if {$v ne "PASS"} { incr nf }
+        if {$p ne "" && $s ne "" && $tol ne "" && $tol > 0} { set q [expr {max($q, abs($s-$p)/$tol)}] }
+    }
+    return [list $n $nf $q]
+}
+
+# The comparison that differs most: items is a list of {key figure second tolerance}; returns
+# {key q} of the item with the largest |second - figure| / tolerance (the first of equals) among
+# those that have all three and a tolerance > 0, {"" ""} when none has. The datasheet's column
+# "largest difference" over the columns and forms of a row.
+proc xc::largest {items} {
+    set best ""; set bq -1
+    foreach x $items {
+        lassign $x key p s tol
+        if {$p eq "" || $s eq "" || $tol eq "" || $tol <= 0} continue
+        set q [expr {abs($s - $p)/$tol}]
+        if {$q > $bq} { set bq $q; set best $key }
+    }
+    return [expr {$bq < 0 ? [list "" ""] : [list $best $bq]}]
+}
+
 # ---------------------------------------------------------------- stress: the worst case again
 # The harness's stress lines (tools/pv.tcl, pv::stress_control) name the worst pair of a run
 # (STRESSWORST path pair in stress.txt) and write its two terminal waveforms to
