@@ -863,6 +863,7 @@ foreach {id a b want} {flip_mrg 0.7 0.9 0.7  i_ls 1e-9 5e-9 5e-9  hv_reg 8.7 9.3
     foreach vals [list [list $a $b] [list $b $a]] { if {[pv::worst [row $id] $vals] != $want} { lappend wbad "$id $vals -> [pv::worst [row $id] $vals]" } }
 }
 check harness.worst_value_nearest_the_limit_in_both_orders [expr {![llength $wbad] && [pv::worst [row flip_mrg] {}] eq ""}] $wbad
+source [file join $here worst.tcl]
 
 # ---- the blocks' sign-off evidence (tools/blocks.tcl, spec/blocks.txt): the committed reports
 # are read and judged against the specification's limits now. Planted on copies of the level

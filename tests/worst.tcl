@@ -1,0 +1,481 @@
+# Worst values and checks over several items, without a simulator (sourced by tests/run_tests.tcl,
+# after the datasheet's worst value of a row; uses its check, raises, row and the globals root,
+# cases, build, spec).
+#   worst.*   every worst, least or greatest value that the harness judges or prints, on two
+#             unequal inputs in both orders: a min and a max that change places fail.
+#   onebad.*  every check over several items (corners, seeds, devices and their pairs, the
+#             columns of a cross-check) with exactly one item just past its limit and the rest
+#             inside, once for each side of the limit and each term of the verdict: the check
+#             must fail and name that item; just inside it must pass.
+# Fixtures are written into build/tests/worst. Limits and tolerances are read from the
+# specification (spec/spec.txt, its conditions, spec/xcheck.txt), never typed here.
+namespace eval wt {
+    variable dir [file join $::build worst]
+    file delete -force $dir
+    file mkdir $dir
+}
+# a file of lines in the fixtures' folder; returns its path
+proc wt::write {name lines} {
+    variable dir
+    set f [file join $dir $name]
+    file mkdir [file dirname $f]
+    set h [open $f w]; puts $h [join $lines \n]; close $h
+    return $f
+}
+# both orders of a list of two
+proc wt::orders {a b} { list [list $a $b] [list $b $a] }
+# a number just past (sg 1) or just inside (sg -1) a limit b, on the side side (min or max)
+proc wt::near {b side sg} {
+    set d [expr {$b == 0 ? 1e-6 : abs($b)*1e-4}]
+    expr {$side eq "min" ? $b - $sg*$d : $b + $sg*$d}
+}
+
+# ---------------------------------------------------------------- worst values keep their sense
+# ---- the stress check's worst pair (pv::read_stress): the largest |V| / limit, with its sign.
+# STRESS lines as the deck writes them (pv::stress_control): path pair limit max min time; the
+# pairs and limits of made-up devices from pv::stress_pairs (the conditions' @stress_*).
+proc wt::devs {} {
+    list [list xn1 sky130_fd_pr__nfet_g5v0d10v5 {d d1 g g1 s 0 b 0} {}] \
+         [list xn2 sky130_fd_pr__nfet_g5v0d10v5 {d d2 g g2 s 0 b 0} {}] \
+         [list xp3 sky130_fd_pr__pfet_g5v0d10v5 {d d3 g g3 s s3 b b3} {}] \
+         [list xn4 sky130_fd_pr__nfet_01v8 {d d4 g g4 s 0 b 0} {}] \
+         [list xc5 sky130_fd_pr__cap_mim_m3_1 {c0 t5 c1 b5} {}]
+}
+# the limit of a pair, as pv::stress_pairs gives it to the deck
+proc wt::lim {pair} {
+    foreach d [devs] { foreach p [pv::stress_pairs $d] { if {[lindex $p 0] eq $pair} { return [lindex $p 3] } } }
+    error "no device of the fixtures has the pair $pair"
+}
+# one STRESS line: fractions fx, fn of the pair's limit as its max and min
+proc wt::sline {path pair fx fn {t 1e-6}} {
+    set l [lim $pair]
+    format "STRESS %s %s %s %.10g %.10g %g" $path $pair $l [expr {$fx*$l}] [expr {$fn*$l}] $t
+}
+proc wt::stress_worst_tests {} {
+    set bad {}
+    # two devices on one pair, unequal ratios, both orders: the larger ratio is the worst
+    foreach o [orders [sline xn1 gs 0.5 -0.1 1e-6] [sline xn2 gs 0.8 -0.1 2e-6]] {
+        set w [dict get [pv::read_stress [write stress_w1.txt $o]] worst]
+        if {[lrange $w 0 1] ne {xn2 gs} || abs([lindex $w 2] - 0.8*[lim gs]) > 1e-9 || [lindex $w 4] != 2e-6} { lappend bad "$o -> $w" }
+    }
+    check worst.stress_ratio_both_orders [expr {![llength $bad]}] $bad
+    # the larger |V| with the smaller ratio (ds at 0.6 of its limit against gs at 0.9 of its own)
+    set bad {}
+    if {0.6*[lim ds] <= 0.9*[lim gs]} { lappend bad "the limits give no case: ds [lim ds], gs [lim gs]" }
+    foreach o [orders [sline xn1 ds 0.6 -0.05] [sline xn2 gs 0.9 -0.05]] {
+        set w [dict get [pv::read_stress [write stress_w2.txt $o]] worst]
+        if {[lrange $w 0 1] ne {xn2 gs}} { lappend bad "$o -> $w" }
+    }
+    check worst.stress_ratio_not_the_largest_voltage_both_orders [expr {![llength $bad]}] $bad
+    # the worst keeps its sign: a pair whose min is the larger magnitude is negative (its min), one
+    # whose max is, positive (its max); between two devices, both orders
+    set bad {}
+    foreach {fx fn want} {0.7 -0.5 0.7  0.5 -0.7 -0.7  0.1 -0.9 -0.9  0.9 -0.1 0.9} {
+        set w [dict get [pv::read_stress [write stress_w3.txt [list [sline xn1 gd $fx $fn]]]] worst]
+        if {abs([lindex $w 2] - $want*[lim gd]) > 1e-9} { lappend bad "max $fx min $fn (of the limit) -> [lindex $w 2]" }
+    }
+    foreach o [orders [sline xn1 gd 0.3 -0.85] [sline xn2 gd 0.75 -0.2]] {
+        set w [dict get [pv::read_stress [write stress_w4.txt $o]] worst]
+        if {[lindex $w 0] ne "xn1" || abs([lindex $w 2] + 0.85*[lim gd]) > 1e-9} { lappend bad "negative worst: $o -> $w" }
+    }
+    foreach o [orders [sline xn1 gd 0.3 -0.65] [sline xn2 gd 0.75 -0.2]] {
+        set w [dict get [pv::read_stress [write stress_w5.txt $o]] worst]
+        if {[lindex $w 0] ne "xn2" || abs([lindex $w 2] - 0.75*[lim gd]) > 1e-9} { lappend bad "positive worst: $o -> $w" }
+    }
+    check worst.stress_keeps_its_sign_max_for_positive_min_for_negative [expr {![llength $bad]}] $bad
+}
+wt::stress_worst_tests
+
+# ---- the statistics over Monte Carlo seeds (pv::mc_stats: tools/run.tcl's Monte Carlo table and
+# the datasheet's): min the least, max the greatest, on unequal values in both orders; none of
+# nothing is an error, not a zero
+proc wt::mc_stats_tests {} {
+    set bad {}
+    foreach {a b} {0.4 0.9  -2e-9 -1e-9  8.58 9.41} {
+        foreach o [orders $a $b] {
+            set st [pv::mc_stats $o]
+            if {[dict get $st min] != min($a,$b) || [dict get $st max] != max($a,$b) || [dict get $st n] != 2
+                || abs([dict get $st mean] - ($a+$b)/2.0) > 1e-12*abs($a+$b)
+                || abs([dict get $st sigma] - abs($a-$b)/sqrt(2)) > 1e-9*abs($a-$b)} { lappend bad "$o -> $st" }
+        }
+    }
+    set st [pv::mc_stats {8.9 8.7 9.1}]
+    if {[dict get $st min] != 8.7 || [dict get $st max] != 9.1} { lappend bad "three seeds -> $st" }
+    if {[dict get [pv::mc_stats {1.5}] sigma] != 0} { lappend bad "one seed: sigma [dict get [pv::mc_stats {1.5}] sigma]" }
+    check worst.mc_stats_min_max_both_orders [expr {![llength $bad] && [raises {pv::mc_stats {}}]}] $bad
+}
+wt::mc_stats_tests
+
+# ---- driver/mc.tcl's verdict over seeds (mc::verdict): the least flip margin and its seed, the
+# greatest i_ls and its seed; on two seeds in both orders, the seed of the least margin not that
+# of the greatest current; negative currents (a greatest that starts from 0 would print 0)
+apply {{f} { source $f }} [file join $::root driver mc.tcl]
+proc wt::mc_verdict_tests {} {
+    set fmin [dict get [row flip_mrg] min]; set imax [dict get [row i_ls] max]
+    set bad {}
+    foreach {m1 i1 m2 i2 wm wms wi wis} [list \
+        [expr {$fmin+0.1}] [expr {$imax*0.2}] [expr {$fmin+0.3}] [expr {$imax*0.6}] [expr {$fmin+0.1}] 1 [expr {$imax*0.6}] 2 \
+        [expr {$fmin+0.4}] [expr {$imax*0.2}] [expr {$fmin+0.2}] [expr {$imax*0.5}] [expr {$fmin+0.2}] 2 [expr {$imax*0.5}] 2 \
+        [expr {$fmin+0.1}] [expr {-$imax*0.2}] [expr {$fmin+0.3}] [expr {-$imax*0.6}] [expr {$fmin+0.1}] 1 [expr {-$imax*0.2}] 1] {
+        foreach o [orders [list 1 $m1 $i1 0] [list 2 $m2 $i2 0]] {
+            set v [mc::verdict $o $fmin $imax]
+            if {[dict get $v min] != $wm || [dict get $v min_seed] != $wms || [dict get $v max] != $wi || [dict get $v max_seed] != $wis
+                || ![dict get $v ok]} { lappend bad "$o -> $v" }
+        }
+    }
+    check worst.mc_seeds_least_margin_greatest_i_ls_both_orders [expr {![llength $bad]}] $bad
+}
+wt::mc_verdict_tests
+
+# ---- the datasheet's worst column (pv::worst) with a value past a limit: the furthest past, on
+# each side of a two-sided row, in both orders (limits read from the row)
+proc wt::worst_past_tests {} {
+    set bad {}
+    set r [row hv_reg]
+    set lo [dict get $r min]; set hi [dict get $r max]
+    foreach {a b want} [list [expr {$lo-0.01}] [expr {$hi-0.01}] [expr {$lo-0.01}] \
+                            [expr {$hi+0.01}] [expr {$lo+0.005}] [expr {$hi+0.01}] \
+                            [expr {$lo-0.02}] [expr {$hi+0.01}] [expr {$lo-0.02}]] {
+        foreach o [orders $a $b] { if {[pv::worst $r $o] != $want} { lappend bad "$o -> [pv::worst $r $o]" } }
+    }
+    check worst.datasheet_worst_past_a_limit_both_orders [expr {![llength $bad]}] $bad
+}
+wt::worst_past_tests
+
+# ---- the datasheet's cross-check cell (xc::tally): the largest |second - figure| / tolerance over
+# the columns, on two unequal columns in both orders; the failures counted
+proc wt::tally_tests {} {
+    set bad {}
+    foreach o [orders {tt_27 {9.0 9.006 0.02 PASS}} {ss_-40 {9.0 8.984 0.02 PASS}}] {
+        lassign [xc::tally [concat {*}$o]] n nf q
+        if {$n != 2 || $nf != 0 || abs($q - 0.8) > 1e-9} { lappend bad "$o -> $n $nf $q" }
+    }
+    foreach o [orders {tt_27 {9.0 9.03 0.02 FAIL}} {ss_-40 {9.0 8.99 0.02 PASS}}] {
+        lassign [xc::tally [concat {*}$o]] n nf q
+        if {$n != 2 || $nf != 1 || abs($q - 1.5) > 1e-9} { lappend bad "$o -> $n $nf $q" }
+    }
+    check worst.xcheck_cell_largest_fraction_of_tolerance_both_orders [expr {![llength $bad]}] $bad
+    # the datasheet's "largest difference" over columns and forms (xc::largest): the item with the
+    # largest |second - figure| / tolerance, both orders; an item without a value is left out; of
+    # nothing, none
+    set bad {}
+    foreach o [orders {a 9.0 9.006 0.02} {b 9.0 8.984 0.02}] {
+        if {[lindex [xc::largest $o] 0] ne "b" || abs([lindex [xc::largest $o] 1] - 0.8) > 1e-9} { lappend bad "$o -> [xc::largest $o]" }
+    }
+    foreach o [orders {a 9.0 9.006 0.02} {b 9.0 "" 0.02}] {
+        if {[lindex [xc::largest $o] 0] ne "a"} { lappend bad "$o -> [xc::largest $o]" }
+    }
+    if {[xc::largest {}] ne {{} {}} || [xc::largest {{a "" 1 1}}] ne {{} {}}} { lappend bad "none: [xc::largest {}]" }
+    check worst.xcheck_largest_difference_both_orders [expr {![llength $bad]}] $bad
+    # the tolerance is the greater of the absolute and the relative part: each the greater once
+    set e [dict create tol_abs 0.1 tol_rel 0.01 sign +-]
+    set bad {}
+    foreach {p tol} {1.0 0.1  100.0 1.0} {
+        if {[lindex [xc::compare $p $p $e] 1] != $tol} { lappend bad "primary $p: tolerance [lindex [xc::compare $p $p $e] 1], not $tol" }
+    }
+    check worst.xcheck_tolerance_the_greater_of_abs_and_rel [expr {![llength $bad]}] $bad
+}
+wt::tally_tests
+
+# ---- the datasheet's own selections are the ones tested here: its Monte Carlo cells and its
+# cross-check cells call pv::mc_stats, xc::tally and xc::largest, its worst column pv::worst; it
+# picks no least or greatest value of its own
+proc wt::datasheet_uses_tests {} {
+    set h [open [file join $::root tools datasheet.tcl]]; set t [read $h]; close $h
+    set miss {}
+    foreach p {pv::mc_stats xc::tally xc::largest pv::worst} { if {[string first $p $t] < 0} { lappend miss "no $p" } }
+    foreach p {mathfunc::min mathfunc::max {max($q} {> $wq}} { if {[string first $p $t] >= 0} { lappend miss "its own $p" } }
+    check worst.datasheet_selections_are_the_tested_procedures [expr {![llength $miss]}] $miss
+}
+wt::datasheet_uses_tests
+
+# ---- waveform extremes (xc::top, xc::bottom): the greatest and the least sample, on two unequal
+# samples in both orders; a window that leaves the extreme sample out does not see it; the
+# window's ends are interpolated
+proc wt::top_bottom_tests {} {
+    set bad {}
+    set t {0 1 2 3}
+    foreach v {{5 3 7 5} {5 7 3 5}} {
+        if {[xc::top $t $v 0 3] != 7} { lappend bad "top $v -> [xc::top $t $v 0 3]" }
+        if {[xc::bottom $t $v 0 3] != 3} { lappend bad "bottom $v -> [xc::bottom $t $v 0 3]" }
+    }
+    check worst.xcheck_top_bottom_both_orders [expr {![llength $bad]}] $bad
+    set bad {}
+    set t {0 1 2 3 4}
+    # the extreme at t = 1, the window 2..4
+    if {[xc::top $t {0 5 1 2 0} 2 4] != 2} { lappend bad "top leaves 5 out: [xc::top $t {0 5 1 2 0} 2 4]" }
+    if {[xc::bottom $t {0 -5 1 0.5 1} 2 4] != 0.5} { lappend bad "bottom leaves -5 out: [xc::bottom $t {0 -5 1 0.5 1} 2 4]" }
+    # the extreme inside, the window's ends on it and off it
+    if {[xc::top $t {0 5 1 2 0} 0.5 4] != 5} { lappend bad "top sees 5: [xc::top $t {0 5 1 2 0} 0.5 4]" }
+    # an end between two points is interpolated: the window 1.5..4 starts at (5+1)/2
+    if {[xc::top $t {0 5 1 2 0} 1.5 4] != 3} { lappend bad "top from 1.5: [xc::top $t {0 5 1 2 0} 1.5 4]" }
+    if {[xc::bottom $t {0 -5 1 0.5 1} 1.5 4] != -2} { lappend bad "bottom from 1.5: [xc::bottom $t {0 -5 1 0.5 1} 1.5 4]" }
+    lassign [xc::window $t {0 5 1 2 0} 1.5 3.5] ts vs
+    set ok [expr {[llength $ts] == 4 && [llength $vs] == 4}]
+    foreach a $ts b {1.5 2 3 3.5} c $vs d {3 1 2 1} { if {$ok && (abs($a-$b) > 1e-12 || abs($c-$d) > 1e-12)} { set ok 0 } }
+    if {!$ok} { lappend bad "window 1.5..3.5: $ts / $vs" }
+    check worst.xcheck_window_leaves_out_the_extreme_outside_it [expr {![llength $bad] && [raises {xc::top $t {0 5 1 2 0} 3 2}]
+        && [raises {xc::top $t {0 5 1 2 0} -1 2}]}] $bad
+}
+wt::top_bottom_tests
+
+# ---- crossings (xc::crossing, xc::crossings): 'rise' takes a rising crossing and 'fall' a falling
+# one, n = 1 the first and n = 2 the one after, tmin leaves the earlier out; on a waveform and its
+# mirror (the directions change places)
+proc wt::crossing_tests {} {
+    set bad {}
+    set t {0 1 2 3 4}
+    foreach {v rise1 rise2 fall1 fall2} {{0 1 0 1 0} 0.5 2.5 1.5 3.5  {1 0 1 0 1} 1.5 3.5 0.5 2.5} {
+        foreach {dir n tmin want} [list rise 1 0 $rise1 rise 2 0 $rise2 fall 1 0 $fall1 fall 2 0 $fall2 \
+                                        rise 1 1 [expr {$rise1 > 1 ? $rise1 : $rise2}] fall 1 1 [expr {$fall1 > 1 ? $fall1 : $fall2}] rise 3 0 ""] {
+            set got [xc::crossing $t $v 0.5 $dir $n $tmin]
+            if {$got ne $want && ($got eq "" || $want eq "" || abs($got - $want) > 1e-12)} { lappend bad "$v $dir n=$n tmin=$tmin -> '$got', not '$want'" }
+        }
+        set c [xc::crossings $t $v 0.5]
+        set want [lsort -real -index 0 [list [list $rise1 1] [list $rise2 1] [list $fall1 0] [list $fall2 0]]]
+        if {[llength $c] != 4} { lappend bad "crossings $v: $c" } else {
+            foreach x $c y $want { if {abs([lindex $x 0] - [lindex $y 0]) > 1e-12 || [lindex $x 1] != [lindex $y 1]} { lappend bad "crossings $v: $c, not $want" } }
+        }
+    }
+    check worst.xcheck_crossing_direction_and_order_both_polarities [expr {![llength $bad]}] $bad
+}
+wt::crossing_tests
+
+# ---- the stress cross-check's recomputed worst (xc::stress_second): the largest |difference| of
+# the worst pair's two waveforms, with its sign; positive and negative larger, samples in both orders
+proc wt::stress_second_tests {} {
+    set bad {}
+    set k 0
+    foreach {rows want} {{{0 1 0} {1 0 4} {2 3 0}} -4  {{0 0 1} {1 4 0} {2 0 3}} 4
+                         {{0 3 0} {1 0 4} {2 0 1}} -4  {{0 0 3} {1 4 0} {2 1 0}} 4} {
+        set d [file join $wt::dir ssec[incr k]]
+        file mkdir $d
+        write ssec$k/stress.txt [list [sline xn1 gs 0.1 -0.8] "STRESSWORST xn1 gs"]
+        write ssec$k/stress_worst.txt [concat [list " time v(g1) v(0)"] [lmap r $rows {join $r " "}]]
+        set s [xc::stress_second $d]
+        if {![dict exists $s value] || [dict get $s value] != $want || [dict get $s pair] ne "gs"} { lappend bad "$rows -> $s" }
+    }
+    check worst.stress_second_largest_difference_keeps_its_sign_both_orders [expr {![llength $bad]}] $bad
+}
+wt::stress_second_tests
+
+# ---------------------------------------------------------------- one bad item among good ones
+# ---- a row over the short form's corners (pv::judge_columns, tools/run.tcl's table and its
+# fails.txt): one corner just past a limit, the others just inside (one at each limit of a
+# two-sided row), fails naming that corner and its value, in each corner in turn; all just
+# inside pass; a corner not measured where its bench ran fails as n/m, one where it did not run
+# is no failure. A two-sided, a min-only and a max-only row of the specification.
+proc wt::one_past {r cols sides what} {
+    set id [dict get $r id]
+    set bad {}
+    foreach side $sides {
+        set b [dict get $r $side]
+        set other [expr {$side eq "min" ? "max" : "min"}]
+        for {set k 0} {$k < [llength $cols]} {incr k} {
+            set cv {}; set i 0
+            foreach cn $cols {
+                if {$i == $k} { set v [near $b $side 1] } elseif {$i % 2 && [dict get $r $other] ne ""} { set v [near [dict get $r $other] $other -1] } else { set v [near $b $side -1] }
+                lappend cv $cn $v
+                incr i
+            }
+            set past [lindex $cols $k]
+            set j [pv::judge_columns $r $cv $cols]
+            set want [list [list $id $past [dict get $cv $past]]]
+            if {[dict get $j failed] ne $want} { lappend bad "$side past at $past: failed [dict get $j failed], not $want" }
+            if {[llength [dict get $j held]] != [llength $cols]-1} { lappend bad "$side past at $past: held [dict get $j held]" }
+        }
+        check "onebad.${what}_${id}_$side (one of [llength $cols] just past its $side [fmt4 $b] fails naming it)" [expr {![llength $bad]}] $bad
+        set bad {}
+    }
+    # all just inside (at each limit of the row) pass; at the limit passes
+    set cv {}; set i 0
+    foreach cn $cols {
+        set side [lindex $sides [expr {$i % [llength $sides]}]]
+        lappend cv $cn [expr {$i == 0 ? [dict get $r $side] : [near [dict get $r $side] $side -1]}]
+        incr i
+    }
+    set j [pv::judge_columns $r $cv $cols]
+    check "onebad.${what}_${id}_all_inside_pass" [expr {![llength [dict get $j failed]] && [llength [dict get $j held]] == [llength $cols]}] $j
+    # not measured: where the bench ran, a failure naming the column (n/m); elsewhere none
+    set miss [lindex $cols end]
+    set cv {}
+    foreach cn $cols { lappend cv $cn [expr {$cn eq $miss ? "" : [near [dict get $r [lindex $sides 0]] [lindex $sides 0] -1]}] }
+    set j1 [pv::judge_columns $r $cv $cols]
+    set j2 [pv::judge_columns $r $cv [lrange $cols 0 end-1]]
+    check "onebad.${what}_${id}_not_measured_where_it_ran_fails_naming_it" [expr {[dict get $j1 failed] eq [list [list $id $miss n/m]]
+        && [dict get $j1 cells $miss] eq "MISSING" && ![llength [dict get $j2 failed]] && [dict get $j2 cells $miss] eq "NOT MEASURED"}] "$j1 / $j2"
+}
+set wt::short [lmap c [dict get $pv::forms short] {join $c _}]
+foreach {wt::id wt::sides} {hv_reg {min max} hv_min min t_start max} {
+    set wt::has [lmap wt::s {min max} {expr {[dict get [row $wt::id] $wt::s] ne "" ? $wt::s : [continue]}}]
+    if {$wt::has ne $wt::sides} {
+        check "onebad.row_corners_$wt::id (the row's limits are $wt::sides)" 0 [row $wt::id]; continue
+    }
+    wt::one_past [row $wt::id] $wt::short $wt::sides row_corners
+}
+# the Monte Carlo rows over CI's seeds (columns sNN, as tools/run.tcl names them)
+set wt::seeds {}
+for {set wt::i 1} {$wt::i <= [dict get $pv::conditions mc_seeds_ci]} {incr wt::i} { lappend wt::seeds s$wt::i }
+foreach wt::id {reg_err hv_reg_mc} { wt::one_past [row $wt::id] $wt::seeds {min max} mc_seeds }
+
+# ---- the stress check over devices (pv::read_stress): several devices, each pair just inside
+# its limit on one side, and exactly one pair of one device just past, for each pair and each
+# sign (its max past +limit, or its min past -limit): the violations hold exactly that device
+# and pair with its signed value; just inside there is none, at the limit none
+proc wt::stress_file {name past} {
+    # past: {device pair sign value} or ""; every other pair 0.999 of its limit on alternate sides
+    set L {}
+    set k 0
+    foreach d [devs] {
+        foreach p [pv::stress_pairs $d] {
+            set pair [lindex $p 0]; set lim [lindex $p 3]
+            set f [expr {[incr k] % 2 ? 0.999 : -0.999}]
+            set mx [expr {$f > 0 ? $f*$lim : 0.3*$lim}]; set mn [expr {$f < 0 ? $f*$lim : -0.3*$lim}]
+            if {[llength $past] && [lindex $past 0] eq [lindex $d 0] && [lindex $past 1] eq $pair} {
+                if {[lindex $past 2] > 0} { set mx [lindex $past 3]; set mn [expr {-0.3*$lim}] } else { set mn [lindex $past 3]; set mx [expr {0.3*$lim}] }
+            }
+            lappend L [format "STRESS %s %s %s %.10g %.10g %g" [lindex $d 0] $pair $lim $mx $mn [expr {$k*1e-7}]]
+        }
+    }
+    lappend L "STRESSWORST [lindex [devs] 0 0] gs"
+    write $name $L
+}
+proc wt::stress_onebad_tests {} {
+    set s [pv::read_stress [stress_file stress_inside.txt ""]]
+    set np [tcl::mathop::+ {*}[lmap d [devs] {llength [pv::stress_pairs $d]}]]
+    check "onebad.stress_every_pair_just_inside_passes ([dict get $s count] pairs)" [expr {![llength [dict get $s violations]] && [dict get $s count] == $np && $np >= 18}] [dict get $s violations]
+    # the devices that carry each pair: the plant goes on the second such device (or the only one)
+    foreach pair {gs gd ds bs well mim} {
+        set carriers [lmap d [devs] {expr {[lsearch -index 0 [pv::stress_pairs $d] $pair] >= 0 ? [lindex $d 0] : [continue]}}]
+        set dev [lindex $carriers [expr {[llength $carriers] > 1}]]
+        set lim [lim $pair]
+        foreach sg {1 -1} {
+            set sn [expr {$sg > 0 ? "+" : "-"}]
+            set v [expr {$sg*($lim + 1e-3)}]
+            set s [pv::read_stress [stress_file stress_${pair}_$sg.txt [list $dev $pair $sg $v]]]
+            set viol [dict get $s violations]
+            check "onebad.stress_${pair}_${sn}past (one pair of $dev at $v V, past $sn$lim, the rest inside) fails naming it" \
+                [expr {[llength $viol] == 1 && [lrange [lindex $viol 0] 0 1] eq [list $dev $pair] && abs([lindex $viol 0 2] - $v) < 1e-9}] $viol
+            foreach {what x} [list inside [expr {$sg*($lim - 1e-3)}] at_limit [expr {$sg*$lim}]] {
+                set s [pv::read_stress [stress_file stress_${pair}_${sg}_$what.txt [list $dev $pair $sg $x]]]
+                check "onebad.stress_${pair}_${sn}${what} ($dev at $x V, limit $lim) has no violation" [expr {![llength [dict get $s violations]]}] [dict get $s violations]
+            }
+        }
+    }
+}
+wt::stress_onebad_tests
+
+# ---- driver/mc.tcl's verdict over seeds (mc::verdict): CI's seeds just inside each term (the
+# margin just above flip_mrg's min, i_ls just below its max, no stress violation), and one seed
+# just past one term: the verdict fails and names that seed only, for each term; a seed without
+# results fails naming it; at the limits passes
+proc wt::mc_onebad_tests {} {
+    set fmin [dict get [row flip_mrg] min]; set imax [dict get [row i_ls] max]
+    set n [dict get $pv::conditions mc_seeds_ci]
+    set k [expr {$n / 2 + 1}]
+    proc ::wt::seeds {n k term} {
+        upvar fmin fmin imax imax
+        set out {}
+        for {set s 1} {$s <= $n} {incr s} {
+            set m [expr {$fmin + 1e-4}]; set i [expr {$imax * (1 - 1e-4)}]; set nv 0
+            if {$s == $k} {
+                switch -- $term {
+                    margin { set m [expr {$fmin - 1e-4}] }
+                    i_ls { set i [expr {$imax * (1 + 1e-4)}] }
+                    stress { set nv 1 }
+                    none { set m ""; set i ""; set nv "" }
+                    at { set m $fmin; set i $imax }
+                }
+            }
+            lappend out [list $s $m $i $nv]
+        }
+        return $out
+    }
+    set v [mc::verdict [seeds $n $k inside] $fmin $imax]
+    check "onebad.mc_seeds_all_just_inside_pass ($n seeds)" [expr {[dict get $v ok] && ![llength [dict get $v why]]}] $v
+    set v [mc::verdict [seeds $n $k at] $fmin $imax]
+    check "onebad.mc_seeds_one_at_the_limits_passes" [expr {[dict get $v ok]}] $v
+    foreach {term what} {margin "flip_margin just below flip_mrg's min" i_ls "i_ls just above its max" stress "one stress violation" none "no result"} {
+        set v [mc::verdict [seeds $n $k $term] $fmin $imax]
+        set why [dict get $v why]
+        check "onebad.mc_seeds_$term (seed $k of $n: $what) fails naming it ($why)" \
+            [expr {![dict get $v ok] && [llength $why] == 1 && [string match "seed $k: *" [lindex $why 0]]}] $v
+    }
+    set v [mc::verdict {} $fmin $imax]
+    check "onebad.mc_seeds_none_fails" [expr {![dict get $v ok]}] $v
+}
+wt::mc_onebad_tests
+
+# ---- the cross-checks over corners (xc::compare_columns, tools/run.tcl's cross-check table): the
+# rows' own tolerance and sign (spec/xcheck.txt); the seconds of all columns just inside the
+# tolerance (alternate sides) but one just past it, on each side: that column FAILs, the others
+# PASS; all just inside pass; one column without a second fails naming it; a column of the
+# wrong sign for a signed row fails naming it
+proc wt::xcheck_onebad_tests {} {
+    set rows [dict get [xc::read_table] rows]
+    set cols [lmap c [dict get $pv::forms short] {join $c _}]
+    foreach id {hv_reg i_supply t_recover reg_err} {
+        if {![dict exists $rows $id]} { check "onebad.xcheck_columns_$id (a line of spec/xcheck.txt)" 0 "no line for $id"; continue }
+        set e [dict get $rows $id]
+        set r [row $id]
+        # a primary inside the row's limits, of the row's sign
+        set lo [dict get $r min]; set hi [dict get $r max]
+        set p [expr {$lo ne "" && $hi ne "" ? ($lo+$hi)/2.0 + 0.1*($hi-$lo) : $hi ne "" ? 0.5*$hi : 1.5*$lo}]
+        if {[dict get $e sign] eq "+" && $p <= 0} { set p [expr {abs($p) + 1e-9}] }
+        set tol [expr {max([dict get $e tol_abs], [dict get $e tol_rel]*abs($p))}]
+        foreach {sg sn} {1 + -1 -} {
+            set bad {}
+            for {set k 0} {$k < [llength $cols]} {incr k} {
+                set pcs {}; set i 0
+                foreach cn $cols {
+                    set s [expr {$i == $k ? $p + $sg*$tol*1.001 : $p + ($i % 2 ? 1 : -1)*$tol*0.999}]
+                    lappend pcs $cn $p $s
+                    incr i
+                }
+                set got [xc::compare_columns $pcs $e]
+                set fails [lmap x $got {expr {[lindex $x 3] eq "PASS" ? [continue] : [lindex $x 0]}}]
+                if {$fails ne [list [lindex $cols $k]] || [llength $got] != [llength $cols]} { lappend bad "past at [lindex $cols $k]: failing $fails" }
+            }
+            check "onebad.xcheck_columns_${id}_${sn}past (one column's second just past ${sn}[fmt4 $tol], the rest inside) fails naming it" [expr {![llength $bad]}] $bad
+        }
+        set pcs {}; set i 0
+        foreach cn $cols { lappend pcs $cn $p [expr {$p + ($i % 2 ? 1 : -1)*$tol*0.999}]; incr i }
+        set got [xc::compare_columns $pcs $e]
+        check "onebad.xcheck_columns_${id}_all_inside_pass" [expr {[llength $got] == [llength $cols] && ![llength [lmap x $got {expr {[lindex $x 3] eq "PASS" ? [continue] : $x}}]]}] $got
+        set miss [lindex $cols 1]
+        set pcs {}
+        foreach cn $cols { lappend pcs $cn $p [expr {$cn eq $miss ? "" : $p}] }
+        set fails [lmap x [xc::compare_columns $pcs $e] {expr {[lindex $x 3] eq "PASS" ? [continue] : [lindex $x 0]}}]
+        check "onebad.xcheck_columns_${id}_no_second_fails_naming_it" [expr {$fails eq [list $miss]}] $fails
+        if {[dict get $e sign] in {+ 0+ -}} {
+            set wrong [lindex $cols end]
+            set q [expr {[dict get $e sign] eq "-" ? 1e-3 : -1e-3}]
+            set pcs {}
+            foreach cn $cols { lappend pcs $cn [expr {$cn eq $wrong ? $q : $p}] [expr {$cn eq $wrong ? $q : $p}] }
+            set fails [lmap x [xc::compare_columns $pcs $e] {expr {[lindex $x 3] eq "PASS" ? [continue] : [lindex $x 0]}}]
+            check "onebad.xcheck_columns_${id}_wrong_sign_fails_naming_it" [expr {$fails eq [list $wrong]}] $fails
+        }
+    }
+}
+wt::xcheck_onebad_tests
+
+# ---- a block's sign-off evidence over columns (bk::problems, tools/blocks.tcl): one column just
+# past a limit of a two-sided row, the rest inside, is one problem naming that column; each side
+proc wt::blocks_onebad_tests {} {
+    if {[info procs ::bk::problems] eq ""} { source [file join $::root tools blocks.tcl] }
+    set r [row hv_reg]
+    set cols [lmap c [dict get $pv::forms short] {join $c _}]
+    foreach side {min max} {
+        set b [dict get $r $side]
+        set k [expr {$side eq "min" ? 0 : 2}]
+        set res [dict create]; set i 0
+        foreach cn $cols { dict set res $cn hvgen_reg vhv [expr {$i == $k ? [near $b $side 1] : [near $b $side -1]}]; incr i }
+        set p [bk::problems [list $r] $res $cols {}]
+        check "onebad.blocks_columns_hv_reg_$side (one column past its $side) is one problem naming it" \
+            [expr {[llength $p] == 1 && [string match "hv_reg [lindex $cols $k]:*" [lindex $p 0]]}] $p
+    }
+    set res [dict create]
+    foreach cn $cols { dict set res $cn hvgen_reg vhv [near [dict get $r min] min -1] }
+    check "onebad.blocks_columns_hv_reg_all_inside_no_problem" [expr {![llength [bk::problems [list $r] $res $cols {}]]}]
+}
+wt::blocks_onebad_tests
