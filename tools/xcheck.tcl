@@ -85,6 +85,17 @@ proc xc::compare {primary second e} {
     if {abs($primary - $second) > $tol} { return [list FAIL $tol "differ by more than the tolerance"] }
     return [list PASS $tol ""]
 }
+# A row's comparisons at each column of a run (tools/run.tcl): pcs is a list {column primary
+# second ...}, e the row's entry of the table. Returns one {column primary second verdict
+# tolerance why} a column, in the order given (xc::compare at each).
+proc xc::compare_columns {pcs e} {
+    set out {}
+    foreach {cn p s} $pcs {
+        lassign [compare $p $s $e] v tol why
+        lappend out [list $cn $p $s $v $tol $why]
+    }
+    return $out
+}
 
 # ---------------------------------------------------------------- waveform files
 # A file written by ngspice's wrdata with wr_singlescale and wr_vecnames: a header line of
@@ -239,6 +250,35 @@ proc xc::read_xsummary {file {d {}}} {
     }
     close $f
     return $d
+}
+
+# A row's comparisons over the columns of a run (dict column -> {figure second tolerance
+# verdict}, as xc::read_xsummary gives them): {n nfail q}, q the largest |second - figure| /
+# tolerance over the columns that have all three (0.0 for none). The datasheet's cross-check cell.
+proc xc::tally {cc} {
+    set n 0; set nf 0; set q 0.0
+    dict for {cn x} $cc {
+        lassign $x p s tol v
+        incr n
+        if {$v ne "PASS"} { incr nf }
+        if {$p ne "" && $s ne "" && $tol ne "" && $tol > 0} { set q [expr {max($q, abs($s-$p)/$tol)}] }
+    }
+    return [list $n $nf $q]
+}
+
+# The comparison that differs most: items is a list of {key figure second tolerance}; returns
+# {key q} of the item with the largest |second - figure| / tolerance (the first of equals) among
+# those that have all three and a tolerance > 0, {"" ""} when none has. The datasheet's column
+# "largest difference" over the columns and forms of a row.
+proc xc::largest {items} {
+    set best ""; set bq -1
+    foreach x $items {
+        lassign $x key p s tol
+        if {$p eq "" || $s eq "" || $tol eq "" || $tol <= 0} continue
+        set q [expr {abs($s - $p)/$tol}]
+        if {$q > $bq} { set bq $q; set best $key }
+    }
+    return [expr {$bq < 0 ? [list "" ""] : [list $best $bq]}]
 }
 
 # ---------------------------------------------------------------- stress: the worst case again
