@@ -25,6 +25,11 @@ namespace eval lf {
     variable queue {}
     variable npass 0
     variable nfail 0
+    # lf::capture: the lines of lf::res kept (capture 1), not printed nor counted
+    variable capture 0
+    variable captured {}
+    # jobs queued without the layout check (-lcheck none): nolcheck(<job>) 1
+    variable nolcheck
     # met1 spacing as the decks name it: Magic's "drc listall why" text "Metal1 spacing < 0.14um
     # (met1.2)" and the KLayout report's category 'm1.2'
     variable m1_magic_rule "(met1.2)"
@@ -45,7 +50,7 @@ proc lf::dir {job} { variable build; return [file join $build $job] }
 #   -patch {files}       patches applied to a copy of the repository for this job
 #   -lcheck {opts}       options of the layout check (-stages, -wells); "none": no layout check
 proc lf::job {job top cells net args} {
-    variable root; variable rc; variable kdrc; variable nsetup; variable queue
+    variable root; variable rc; variable kdrc; variable nsetup; variable queue; variable nolcheck
     array set o {-steps "drc lvs" -schargs {} -patch {} -lcheck {}}
     foreach {k v} $args {
         if {![info exists o($k)]} { error "lf::job $job: unknown option $k" }
@@ -54,6 +59,19 @@ proc lf::job {job top cells net args} {
     set d [dir $job]
     file delete -force $d
     file mkdir $d
+    unset -nocomplain nolcheck($job)
+    if {$o(-lcheck) eq "none"} { set nolcheck($job) 1 }
+    # the cell's own script and the block's netlist must be there: one missing is a failed check
+    # that names it, and the job is not run (every check of it then fails, its readers giving
+    # this cause from job.why), never a job dropped in silence
+    foreach {what f} [list "cell script" [file join $cells $top.tcl] netlist $net] {
+        if {![file exists [file join $root $f]]} {
+            set why "$what $f missing: $top not built in job $job[expr {[llength $o(-patch)] ? " (patches [join [lmap p $o(-patch) {file tail $p}] {, }] not applied)" : ""}], so its DRC, LVS, ports and layout check were not checked"
+            set h [open [file join $d job.why] w]; puts $h $why; close $h
+            res 0 "job $job: $what $f present" "($why)"
+            return $d
+        }
+    }
     set src $root
     if {[llength $o(-patch)]} {
         # a patch that does not apply: no job (every check of it then fails on its missing files)
@@ -81,6 +99,8 @@ proc lf::lvs_job {job top from net patches {schargs {}}} {
     file delete -force $d
     file mkdir $d
     if {[catch {pv::patched_copy [file join $d src] $patches} src]} { res 0 "job $job: patch applies" "($src)"; return $d }
+    # the drawn cell's job was not run (its cell script missing): that is this job's cause too
+    if {[file exists [file join [dir $from] job.why]]} { file copy -force [file join [dir $from] job.why] $d }
     set sh "tclsh [list [file join $src layout sch.tcl]] [list [file join $src $net]] $top sch.spice $schargs > sch.log 2>&1"
     append sh " ; tclsh [list [file join $src layout lvs.tcl]] [list [file join [dir $from] $top.spice]] $top lay.spice > lvsw.log 2>&1"
     append sh " ; netgen -batch lvs \"lay.spice pvw_$top\" \"sch.spice pvw_$top\" [list $nsetup] comp.out -json > netgen.log 2>&1"
@@ -94,34 +114,186 @@ proc lf::run_all {n} {
     set queue {}
 }
 
-# ---- results: a PASS or FAIL line for each check, counted
+# ---- results: a PASS or FAIL line for each check, counted. Inside lf::capture (the readers' own
+# gates judging what a check would print), the lines are kept in lf::captured instead.
 proc lf::res {ok name {detail ""}} {
-    variable npass; variable nfail
+    variable npass; variable nfail; variable capture; variable captured
+    if {$capture} { lappend captured [list $ok $name $detail]; return }
     if {$ok} { puts "PASS $name"; incr npass } else { puts "FAIL $name $detail"; incr nfail }
 }
-# Magic drc(full): the error count, -1 when the report is missing or has no total
-proc lf::magic_drc {d top} {
-    if {![regexp {total (\d+)} [slurp [file join $d $top.magic_drc]] -> n]} { return -1 }
-    return $n
+# the lines {ok name detail} that script's checks would print, neither printed nor counted
+proc lf::capture {script} {
+    variable capture; variable captured
+    set was $capture; set keep $captured
+    set capture 1; set captured {}
+    set c [catch {uplevel 1 $script} e opts]
+    set out $captured
+    set capture $was; set captured $keep
+    if {$c == 1} { return -options $opts $e }
+    return $out
 }
-# KLayout: the item count, -1 when the report is missing or cut, or the GDS is missing or empty
-# (an empty GDS gives an empty report: not a pass)
-proc lf::klayout_drc {d {top ""}} {
+# why a step of a job left no usable report: the job's own note (job.why: e.g. a cell script
+# missing, so nothing was built), the tool missing from PATH as the step's log tells ("magic not
+# found on PATH"), else the log's first error line, else its last line; the log missing or empty
+# is said so
+proc lf::log_cause {d tool log} {
+    set why [string trim [slurp [file join $d job.why]]]
+    if {$why ne ""} { return $why }
+    set f [file join $d $log]
+    if {![file exists $f]} { return "no $log: $tool did not run" }
+    set t [slurp $f]
+    if {[string trim $t] eq ""} { return "$log empty: $tool printed nothing" }
+    set q [string map {. \\. + \\+} $tool]
+    if {[regexp -line "^.*\\m$q: (command )?not found.*\$" $t]} { return "$tool not found on PATH ($log)" }
+    foreach line [split $t \n] {
+        if {[regexp -nocase {no errors found} $line]} continue
+        if {[regexp -nocase {error|invalid command|unknown cell|couldn't|no such file|no netlist|no subckt|cannot|can't|not found|abort|segmentation} $line]} {
+            set line [string trim $line]
+            # a long line keeps its start and its end (where a missing file is named)
+            if {[string length $line] > 300} { set line "[string range $line 0 99] ... [string range $line end-199 end]" }
+            return "$log: $line"
+        }
+    }
+    set last [lindex [lmap l [split [string trim $t] \n] {expr {[string trim $l] eq "" ? [continue] : $l}}] end]
+    return "$log ends: [string range [string trim $last] 0 199]"
+}
+# Magic drc(full) (build.tcl's report <top>.magic_drc: "total N" then one line a rule, "<boxes>
+# <why> (<rule>) <first boxes>"): {count why}. count -1 when the report is missing, empty,
+# without its total, cut (no end of line at its end, a line that is not "<n> <text>" or a box
+# list cut open, a total above 0 without a rule line) or the tool did not run; why names the
+# cause, or for a count above 0 the rules flagged ("met1.2: 8 box(es)")
+proc lf::magic_read {d top} {
+    set f [file join $d $top.magic_drc]
+    set r "report $top.magic_drc"
+    if {![file exists $f]} { return [list -1 "no $r ([log_cause $d magic magic.log])"] }
+    set t [slurp $f]
+    if {[string trim $t] eq ""} { return [list -1 "$r empty ([log_cause $d magic magic.log])"] }
+    if {[string index $t end] ne "\n"} { return [list -1 "$r cut mid-line (its last line has no end)"] }
+    if {![regexp {^total (\d+)\n} $t -> n]} { return [list -1 "$r has no 'total N' first line: '[string range [lindex [split $t \n] 0] 0 79]'"] }
+    set rules {}
+    foreach line [lrange [split [string trimright $t \n] \n] 1 end] {
+        if {![info complete $line] || ![regexp {^(\d+) (.*\S)$} $line -> k why]} { return [list -1 "$r has an unreadable line '[string range $line 0 79]'"] }
+        set rule [expr {[regexp {\(([^()]+)\)} $why -> x] ? $x : [string range $why 0 59]}]
+        lappend rules "$rule: $k box(es)"
+    }
+    if {$n > 0 && ![llength $rules]} { return [list -1 "$r says total $n but lists no rule (cut)"] }
+    if {$n == 0 && [llength $rules]} { return [list -1 "$r says total 0 but lists [llength $rules] rule(s)"] }
+    return [list $n [join $rules {; }]]
+}
+# KLayout (kl.lyrdb, the report database of sky130A_mr.drc): {count why}. count -1 when the GDS
+# is missing or empty (an empty GDS gives an empty report: not a pass), the report is missing,
+# empty, not KLayout's XML report database, of another top cell, cut (no closing tag, no items
+# section, an item not closed) or the tool did not run; why names the cause, or for a count
+# above 0 the categories flagged ("m1.2: 1 item(s)")
+proc lf::klayout_read {d {top ""}} {
     if {$top ne ""} {
         set g [file join $d $top.gds]
-        if {![file exists $g] || [file size $g] < 1000} { return -1 }
+        if {![file exists $g]} { return [list -1 "no GDS $top.gds ([log_cause $d magic magic.log])"] }
+        if {[file size $g] < 1000} { return [list -1 "GDS $top.gds empty or cut ([file size $g] bytes)"] }
     }
-    set t [slurp [file join $d kl.lyrdb]]
-    if {$t eq "" || ![string match *</report-database>* [string trim $t]]} { return -1 }
-    return [regexp -all {<item>} $t]
+    set f [file join $d kl.lyrdb]
+    if {![file exists $f]} { return [list -1 "no report kl.lyrdb ([log_cause $d klayout kl.log])"] }
+    set t [string trim [slurp $f]]
+    if {$t eq ""} { return [list -1 "report kl.lyrdb empty ([log_cause $d klayout kl.log])"] }
+    if {![string match "<?xml*" $t] || ![regexp {<report-database>} $t]} { return [list -1 "report kl.lyrdb is not a KLayout XML report database: '[string range $t 0 59]'"] }
+    if {![string match *</report-database> $t]} { return [list -1 "report kl.lyrdb cut (no closing </report-database>)"] }
+    if {![regexp {<items>(.*)</items>} $t -> items] && ![regexp {<items/>} $t]} { return [list -1 "report kl.lyrdb has no items section"] }
+    if {$top ne "" && [regexp {<top-cell>([^<]*)</top-cell>} $t -> tc] && $tc ne $top} { return [list -1 "report kl.lyrdb is of top cell '$tc', not $top"] }
+    if {![info exists items]} { set items "" }
+    set n [regexp -all {<item>} $items]
+    if {$n != [regexp -all {</item>} $items]} { return [list -1 "report kl.lyrdb garbled: [regexp -all {<item>} $items] items opened, [regexp -all {</item>} $items] closed"] }
+    set cats [dict create]
+    foreach c [regexp -all -inline {<category>'?[^<']*'?</category>} $items] {
+        regexp {<category>'?([^<']*)'?</category>} $c -> c
+        dict incr cats $c
+    }
+    set nc [tcl::mathop::+ 0 {*}[dict values $cats]]
+    if {$nc != $n} { return [list -1 "report kl.lyrdb garbled: $n item(s), $nc with a category"] }
+    return [list $n [join [lmap {c k} $cats {format "%s: %d item(s)" $c $k}] {; }]]
+}
+# Magic drc(full): the error count, -1 when the report cannot be read (lf::magic_read)
+proc lf::magic_drc {d top} { lindex [magic_read $d $top] 0 }
+# KLayout: the item count, -1 when the report or the GDS cannot be read (lf::klayout_read)
+proc lf::klayout_drc {d {top ""}} { lindex [klayout_read $d $top] 0 }
+# LVS from netgen's report comp.out: {verdict why}. verdict: match (final result "Circuits match
+# uniquely.", every netlist line "Netlists match uniquely.", every pin list "equivalent", no
+# property error and no pin mismatch), property (a property error: why names the device and the
+# values), or "fail <final result>" ("fail no comp.out" when the report is missing or empty, "fail
+# no final result" when netgen did not reach one: a missing, cut or garbled report is never a
+# match); why names the cause (the tool missing from PATH, the pins that failed to match)
+proc lf::lvs_read {d} {
+    set f [file join $d comp.out]
+    set t [slurp $f]
+    if {[string trim $t] eq ""} {
+        set why [expr {[file exists $f] ? "comp.out empty" : "no comp.out"}]
+        set c [log_cause $d netgen netgen.log]
+        # netgen ran without its inputs: the wrapped netlists' own cause
+        foreach {n tool log} {lay.spice tclsh lvsw.log sch.spice tclsh sch.log} {
+            if {![string match "*not found on PATH*" $c] && ![file exists [file join $d $n]] && [file exists [file join $d $log]]} { append c "; no $n ([log_cause $d $tool $log])" }
+        }
+        return [list "fail no comp.out" "$why ($c)"]
+    }
+    if {![regexp {Final result: ([^\n]*)} $t -> fin]} { return [list "fail no final result" "comp.out has no 'Final result' line (cut or netgen stopped: [log_cause $d netgen netgen.log])"] }
+    # netgen writes the result on the line after "Final result: " when the line is empty
+    if {[string trim $fin] eq "" && [regexp {Final result: *\n([^\n]*)} $t -> fin2]} { set fin $fin2 }
+    set fin [string trim $fin]
+    set why {}
+    # property errors: "<model>:<n> vs. <model>:<instance>:" then " w circuit1: 4.06   circuit2: 4 ..."
+    set props {}
+    set dev ""
+    foreach line [split $t \n] {
+        if {[regexp {^(\S+) vs\. (\S+):\s*$} $line -> a b]} { set dev [lindex [split $b :] end]; continue }
+        if {[regexp {^\s*(\S+) circuit1: (\S+)\s+circuit2: (\S+)} $line -> k v1 v2]} {
+            lappend props "[expr {$dev eq "" ? "a device" : $dev}] $k (layout $v1, schematic $v2)"
+        }
+    }
+    set prop [expr {[llength $props] || [regexp -nocase {property error|properties mismatch|with property errors|There were property errors} $t]}]
+    if {$prop} { lappend why "property error: [expr {[llength $props] ? [join [lsort -unique $props] {, }] : {device not named in the report}}]" }
+    # pins: "<layout pin> |<schematic pin> **Mismatch**" in a pin table, or no matching pin
+    set pins {}
+    foreach line [split $t \n] {
+        if {[regexp {^(\S+)\s*\|(\S+)\s+\*\*Mismatch\*\*} $line -> a b] && ![string match Number* $line]} { lappend pins "$a (schematic $b)" }
+        if {[regexp {^(\S*)\s*\|(\S*).*no matching pin} $line -> a b]} { lappend pins "[expr {$a eq "" ? $b : $a}] (no matching pin)" }
+    }
+    if {[llength $pins]} { lappend why "pin mismatch: [join $pins {, }]" }
+    set odd {}
+    foreach line [split $t \n] {
+        if {[regexp {^Netlists } $line] && $line ne "Netlists match uniquely." && ![string match "Netlists match uniquely with property errors.*" $line]} { lappend odd $line }
+        if {[regexp {^Cell pin lists} $line] && $line ne "Cell pin lists are equivalent."} { lappend odd $line }
+        if {[regexp {failed pin matching} $line]} { lappend odd $line }
+    }
+    if {[llength $odd]} { lappend why "netgen: [join [lsort -unique $odd] {; }]" }
+    if {$fin eq "Circuits match uniquely." && ![llength $why]} { return [list match ""] }
+    if {$prop} { return [list property [join $why {; }]] }
+    return [list "fail $fin" [join $why {; }]]
+}
+proc lf::lvs {d} { lindex [lvs_read $d] 0 }
+# layout check: {rc log}; rc "" when it did not run
+proc lf::lcheck {d} { list [string trim [slurp [file join $d lcheck.rc]]] [string trim [slurp [file join $d lcheck.log]]] }
+# the layout check's verdict: {ok why}. ok when lcheck.rc is "0" and lcheck.log holds the
+# check's summary for top ("layout check <top>: N pump stage(s), 0 failure(s)") and no FAIL line;
+# a missing or garbled exit status, an empty or cut log fail with their cause
+proc lf::lcheck_read {d {top ""}} {
+    set rf [file join $d lcheck.rc]
+    set lg [string trim [slurp [file join $d lcheck.log]]]
+    if {![file exists $rf]} { return [list 0 "no lcheck.rc: the layout check did not run ([log_cause $d tclsh lcheck.log])"] }
+    set r [string trim [slurp $rf]]
+    if {![string is integer -strict $r]} { return [list 0 "lcheck.rc garbled: '[string range $r 0 39]' is not an exit status"] }
+    if {$lg eq ""} { return [list 0 "lcheck.log empty (exit status $r)"] }
+    set fails [regexp -all -inline -line {^FAIL.*$} $lg]
+    set sum [regexp -line "^layout check [expr {$top eq "" ? {\S+} : [string map {. \\.} $top]}]: \\d+ pump stage\\(s\\), (\\d+) failure\\(s\\)\$" $lg -> nf]
+    if {$r != 0} { return [list 0 "layout check exit $r: [expr {[llength $fails] ? [join $fails {; }] : [log_cause $d tclsh lcheck.log]}]"] }
+    if {[llength $fails]} { return [list 0 "layout check exit 0 but: [join $fails {; }]"] }
+    if {!$sum} { return [list 0 "lcheck.log has no summary line 'layout check [expr {$top eq "" ? "<cell>" : $top}]: N pump stage(s), N failure(s)' (cut): [string range $lg 0 199]"] }
+    if {$nf != 0} { return [list 0 "layout check counted $nf failure(s) but exited 0"] }
+    return [list 1 $lg]
 }
 # errors of one rule: Magic (boxes of the "why" lines naming the rule) and KLayout (items of the
-# category); -1 when the deck's output is missing
+# category); -1 when the deck's report cannot be read (lf::magic_read, lf::klayout_read)
 proc lf::magic_rule {d top rule} {
-    set t [slurp [file join $d $top.magic_drc]]
-    if {![regexp {total (\d+)} $t]} { return -1 }
+    if {[magic_drc $d $top] < 0} { return -1 }
     set n 0
-    foreach line [split $t \n] {
+    foreach line [split [slurp [file join $d $top.magic_drc]] \n] {
         if {[regexp {^(\d+) (.*)$} $line -> k why] && [string first $rule $why] >= 0} { incr n $k }
     }
     return $n
@@ -130,62 +302,72 @@ proc lf::klayout_rule {d top rule} {
     if {[klayout_drc $d $top] < 0} { return -1 }
     return [regexp -all "<category>'[string map {. \\.} $rule]'</category>" [slurp [file join $d kl.lyrdb]]]
 }
-# LVS verdict from netgen's report: match (final result "Circuits match uniquely", no property
-# error, no pin mismatch), property, or "fail <final result>" ("fail no final result" when netgen
-# did not reach one: a missing or cut report is never a match)
-proc lf::lvs {d} {
-    set t [slurp [file join $d comp.out]]
-    if {$t eq ""} { return "fail no comp.out" }
-    if {![regexp {Final result: ([^\n]*)} $t -> fin]} { return "fail no final result" }
-    set prop [regexp -nocase {property error|properties mismatch|with property errors|There were property errors} $t]
-    if {[string match "Circuits match uniquely*" $fin] && ![string match "*failed pin matching*" $t] && ![regexp {\*\*Mismatch\*\*} $t] && !$prop} { return "match" }
-    if {$prop} { return "property" }
-    return "fail $fin"
-}
-# layout check: {rc log}; rc "" when it did not run
-proc lf::lcheck {d} { list [string trim [slurp [file join $d lcheck.rc]]] [string trim [slurp [file join $d lcheck.log]]] }
 # the four checks of a laid-out cell: both DRC decks clean, LVS a unique match with pins and no
-# property error, the layout check passed (unless lcheck is 0)
+# property error, the layout check passed (unless lcheck is 0); each failure names its cause (the
+# rule or item flagged, the pin, the device, the report missing or cut, the tool not found)
 proc lf::cell_clean {job top {lcheck 1}} {
     set d [dir $job]
-    set n [magic_drc $d $top]
-    res [expr {$n == 0}] "drc_magic $top" "($n errors, see build/layout/$job/$top.magic_drc)"
-    set k [klayout_drc $d $top]
-    res [expr {$k == 0}] "drc_klayout $top" "($k items, see build/layout/$job/kl.lyrdb)"
-    set l [lvs $d]
-    res [expr {$l eq "match"}] "lvs $top" "($l, see build/layout/$job/comp.out)"
+    lassign [magic_read $d $top] n why
+    res [expr {$n == 0}] "drc_magic $top" "([expr {$n < 0 ? "unreadable: $why" : "$n errors: $why"}]; see build/layout/$job/$top.magic_drc)"
+    lassign [klayout_read $d $top] k why
+    res [expr {$k == 0}] "drc_klayout $top" "([expr {$k < 0 ? "unreadable: $why" : "$k items: $why"}]; see build/layout/$job/kl.lyrdb)"
+    lassign [lvs_read $d] l why
+    res [expr {$l eq "match"}] "lvs $top" "($l[expr {$why ne "" ? ": $why" : ""}]; see build/layout/$job/comp.out)"
     if {$lcheck} {
-        lassign [lcheck $d] r lg
-        res [expr {$r eq "0"}] "layout_check $top" "($lg)"
+        lassign [lcheck_read $d $top] ok why
+        res $ok "layout_check $top" "($why)"
     }
 }
 # a planted LVS fault: LVS alone catches it, the cell staying clean in both DRC decks and in the
-# layout check (where the job ran it). want: property (a property error) or fail (netgen ran to
-# its final result and did not match); ok: a further condition of the caller (e.g. the property
-# named); from: the job whose drawn layout netgen compared (a netgen-only job), whose DRC and
-# layout check are the ones judged
+# layout check (where the job ran it: a job queued with -lcheck none has none to judge; any other
+# needs its lcheck.rc). want: property (a property error) or fail (netgen ran to its final result
+# and did not match); ok: a further condition of the caller (e.g. the property named); from: the
+# job whose drawn layout netgen compared (a netgen-only job), whose DRC and layout check are the
+# ones judged
 proc lf::lvs_caught {job top want name {ok 1} {from ""}} {
+    variable nolcheck
     set d [dir $job]
-    set dl [dir [expr {$from eq "" ? $job : $from}]]
-    set l [lvs $d]
-    set drc [list [magic_drc $dl $top] [klayout_drc $dl $top]]
-    set r [expr {[file exists [file join $dl lcheck.rc]] ? [lindex [lcheck $dl] 0] : "0"}]
+    set fj [expr {$from eq "" ? $job : $from}]
+    set dl [dir $fj]
+    lassign [lvs_read $d] l lwhy
+    lassign [magic_read $dl $top] m mwhy
+    lassign [klayout_read $dl $top] k kwhy
+    if {[info exists nolcheck($fj)]} {
+        set lc 1; set lcwhy "not run for this cell"
+    } else {
+        lassign [lcheck_read $dl $top] lc lcwhy
+    }
     set hit [expr {$want eq "property" ? $l eq "property" : [string match "fail *" $l] && $l ne "fail no comp.out" && $l ne "fail no final result"}]
-    res [expr {$hit && $ok && $drc eq {0 0} && $r eq "0"}] $name \
-        "(LVS gave '$l', expected [expr {$want eq "property" ? "a property error" : "a failure"}]; DRC magic/klayout [join $drc /] and layout check exit '$r' must be clean: see build/layout/$job)"
+    set bad {}
+    if {$m != 0} { lappend bad "Magic [expr {$m < 0 ? "unreadable: $mwhy" : "$m errors: $mwhy"}]" }
+    if {$k != 0} { lappend bad "KLayout [expr {$k < 0 ? "unreadable: $kwhy" : "$k items: $kwhy"}]" }
+    if {!$lc} { lappend bad "layout check: $lcwhy" }
+    if {!$ok} { lappend bad "the check's own condition not met" }
+    res [expr {$hit && $ok && ![llength $bad]}] $name \
+        "(LVS gave '$l'[expr {$lwhy ne "" ? " ($lwhy)" : ""}], expected [expr {$want eq "property" ? "a property error" : "a failure"}]; DRC and the layout check must be clean[expr {[llength $bad] ? ": [join $bad {; }]" : ""}]; see build/layout/$job)"
 }
 # the ports of the extracted .subckt line of a built job (its <top>.spice), in order, against the
 # schematic's .subckt line in net (of the repository, or of the copy src); 1 when they are the
-# same. report: write a PASS/FAIL line
+# same. report: write a PASS/FAIL line naming each port out of place
 proc lf::ports_match {job top net {src ""} {report 1}} {
     variable root
     set lay [pv::subckt_ports [slurp [file join [dir $job] $top.spice]] $top]
     set sch [pv::subckt_ports [slurp [file join [expr {$src eq "" ? $root : $src}] $net]] $top]
     set ok [expr {$lay ne "" && $lay eq $sch}]
-    if {$report} { res $ok "ports $top extracted in the schematic's order" "(extracted '$lay', $net '$sch')" }
+    if {$report} {
+        set why {}
+        if {$lay eq ""} { lappend why "no .subckt $top in build/layout/$job/$top.spice" }
+        if {$sch eq ""} { lappend why "no .subckt $top in $net" }
+        if {$lay ne "" && $sch ne ""} {
+            for {set i 0} {$i < max([llength $lay], [llength $sch])} {incr i} {
+                set a [lindex $lay $i]; set b [lindex $sch $i]
+                if {$a ne $b} { lappend why "port [expr {$i+1}]: extracted '$a', schematic '$b'" }
+            }
+        }
+        res $ok "ports $top extracted in the schematic's order" "([join $why {; }]; extracted '$lay', $net '$sch')"
+    }
     return $ok
 }
-
 # ---- limits read from the kit, never typed
 # met1 spacing: KLayout rule m1.2 and Magic rule met1.2 in the kit's decks (they must agree); ""
 # when either is not found

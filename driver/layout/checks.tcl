@@ -101,10 +101,10 @@ proc lf::driver::results {} {
                 lf::lvs_caught $job pv_lshift fail "$name caught by LVS alone" $ok
             }
             match {
-                set l [lf::lvs $d]; set m [lf::magic_drc $d pv_lshift]; set k [lf::klayout_drc $d pv_lshift]
-                lassign [lf::lcheck $d] r
-                lf::res [expr {$l eq "match" && $m == 0 && $k == 0 && $r eq "0"}] "$name (inside) passes" \
-                    "(LVS '$l', DRC magic $m, klayout $k, layout check exit '$r': see build/layout/$job)"
+                lassign [lf::lvs_read $d] l lw; lassign [lf::magic_read $d pv_lshift] m mw; lassign [lf::klayout_read $d pv_lshift] k kw
+                lassign [lf::lcheck_read $d pv_lshift] r rw
+                lf::res [expr {$l eq "match" && $m == 0 && $k == 0 && $r}] "$name (inside) passes" \
+                    "(LVS '$l' $lw, DRC magic $m $mw, klayout $k $kw, layout check [expr {$r ? "passed" : "failed: $rw"}]: see build/layout/$job)"
             }
             drc_m1 {
                 set n [lf::magic_rule $d pv_lshift $lf::m1_magic_rule]
@@ -117,7 +117,7 @@ proc lf::driver::results {} {
                 lassign [lf::lcheck $d] r lg
                 set what [string range $want 6 end]
                 set fl [regexp -all -line {^FAIL} $lg]
-                lf::res [expr {$r ne "" && $r ne "0" && [string first $what $lg] >= 0 && $fl == 1}] "$name caught by the layout check ($what)" \
+                lf::res [expr {[string is integer -strict $r] && $r != 0 && [string first $what $lg] >= 0 && $fl == 1}] "$name caught by the layout check ($what)" \
                     "(layout check exit '$r', $fl failure line(s): $lg)"
             }
         }

@@ -101,8 +101,7 @@ proc lf::pump::job {job top steps schargs {patches {}}} {
 # not judge that cell
 proc lf::pump::lcheck_ok {job top} {
     if {!([string match pv_cts* $top] || $top in {pv_phgen pv_pump_stages pv_pump_core})} { return 1 }
-    lassign [lf::lcheck [lf::dir $job]] r
-    return [expr {$r eq "0"}]
+    return [lindex [lf::lcheck_read [lf::dir $job] $top] 0]
 }
 proc lf::pump::schargs {cell} {
     variable cells
@@ -243,7 +242,7 @@ proc lf::pump::results {} {
                 lassign [lf::lcheck $d] r lg
                 set what [string range $exp 6 end]
                 set fl [regexp -all -line {^FAIL} $lg]
-                lf::res [expr {$r ne "" && $r ne "0" && [string first $what $lg] >= 0 && $fl == 1}] "$nm caught by the layout check ($what)" \
+                lf::res [expr {[string is integer -strict $r] && $r != 0 && [string first $what $lg] >= 0 && $fl == 1}] "$nm caught by the layout check ($what)" \
                     "(layout check exit '$r', $fl failure line(s): $lg)"
             }
             default { lf::res 0 "$nm" "(unknown expectation '$exp')" }
