@@ -82,13 +82,26 @@ namespace eval lf::pump {
 }
 source [file join $lf::root pump params.tcl]
 
-# area gate: the pump core's bounding box (a bbox file as build.tcl writes it) against the limit
-# of spec/spec.txt row area_core, column max; returns {ok area_mm2}
+# area gate: the pump core's bounding box (a bbox file as build.tcl writes it, "bbox_um x0 y0 x1
+# y1") against the limit of spec/spec.txt row area_core, column max; returns {ok area_mm2 why}.
+# Not ok, why naming the cause, when the file is missing, empty, cut or garbled (not five fields,
+# a field not a number, an empty box), when pv::layout_area gives no area or raises an error, or
+# when the limit is missing; why is "" for a box read and judged against the limit
 proc lf::pump::area_gate {bbox} {
     variable area_max
-    set a [pv::layout_area pv_pump_core $bbox]
-    if {$a eq "" || $area_max eq ""} { return [list 0 $a] }
-    return [list [expr {$a <= $area_max}] $a]
+    if {![file exists $bbox]} { return [list 0 "" "no bounding box file $bbox"] }
+    set t [string trim [lf::slurp $bbox]]
+    if {$t eq ""} { return [list 0 "" "bounding box file $bbox empty"] }
+    if {[catch {llength $t} nf] || $nf != 5 || [lindex $t 0] ne "bbox_um"} { return [list 0 "" "bounding box file $bbox cut or garbled: '[string range $t 0 79]' is not 'bbox_um x0 y0 x1 y1'"] }
+    foreach v [lrange $t 1 end] {
+        if {![regexp {^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$} $v]} { return [list 0 "" "bounding box file $bbox garbled: '$v' is not a number"] }
+    }
+    lassign $t - x0 y0 x1 y1
+    if {$x1 <= $x0 || $y1 <= $y0} { return [list 0 "" "bounding box file $bbox holds an empty box '$t'"] }
+    if {[catch {pv::layout_area pv_pump_core $bbox} a]} { return [list 0 "" "pv::layout_area failed on $bbox: $a"] }
+    if {![string is double -strict $a]} { return [list 0 "" "pv::layout_area gave no area for $bbox ('$a')"] }
+    if {$area_max eq ""} { return [list 0 $a "no max for area_core in spec/spec.txt"] }
+    return [list [expr {$a <= $area_max}] $a ""]
 }
 # a job of a pump cell (the layout check: -stages for the stages and the cells that hold them,
 # none for the cells it does not judge); patches as lf::job's
@@ -172,16 +185,17 @@ proc lf::pump::results {} {
         # cell by position)
         lf::ports_match $c $c $net
         if {$c eq "pv_pump_core"} {
-            if {[regexp {bbox_um (\S+) (\S+) (\S+) (\S+)} [lf::slurp [file join $d $c.bbox]] -> x1 y1 x2 y2]} {
-                # the pump core's area limit (spec/spec.txt, row area_core, column max)
-                lassign [area_gate [file join $d $c.bbox]] ok a
-                if {$ok} {
-                    lf::res 1 [format "area %s %.5f mm^2 <= %s mm^2" $c $a $area_max]
-                } else {
-                    lf::res 0 [format "area %s %.5f mm^2 > %s mm^2" $c $a $area_max]
-                }
+            # the pump core's area limit (spec/spec.txt, row area_core, column max); a bounding
+            # box that cannot be read fails naming the cause
+            lassign [area_gate [file join $d $c.bbox]] ok a why
+            if {$ok} {
+                lf::res 1 [format "area %s %.5f mm^2 <= %s mm^2" $c $a $area_max]
+            } elseif {$why eq ""} {
+                lf::res 0 [format "area %s %.5f mm^2 > %s mm^2" $c $a $area_max]
+            } else { lf::res 0 "area $c" "($why)" }
+            if {$a ne "" && [regexp {bbox_um (\S+) (\S+) (\S+) (\S+)} [lf::slurp [file join $d $c.bbox]] -> x1 y1 x2 y2]} {
                 set area [format "%.5f mm^2 (%.2f x %.2f um)" $a [expr {$x2-$x1}] [expr {$y2-$y1}]]
-            } else { lf::res 0 "area $c" "(no bounding box)" }
+            }
             # RC netlist: same subckt name and ports (in order) as the schematic, with
             # extracted resistors and capacitors
             set rcf [file join $d ${c}_rc.spice]
@@ -292,10 +306,38 @@ proc lf::pump::results {} {
             set d [lf::dir gate_area_$side]
             file delete -force $d; file mkdir $d
             set h [open [file join $d pv_pump_core.bbox] w]; puts $h [format "bbox_um 0.0 0.0 %.2f %.2f" $sq $sq]; close $h
-            lassign [area_gate [file join $d pv_pump_core.bbox]] ok a
-            lf::res [expr {$ok == $want && $a ne ""}] [format "gate area %.2f x %.2f um (%s) %s" $sq $sq $side [expr {$want ? "passes" : "fails"}]] \
-                "([format %.7f $a] mm^2 against $area_max mm^2: the gate gave [expr {$ok ? "pass" : "fail"}])"
+            lassign [area_gate [file join $d pv_pump_core.bbox]] ok a why
+            lf::res [expr {$ok == $want && $a ne "" && $why eq ""}] [format "gate area %.2f x %.2f um (%s) %s" $sq $sq $side [expr {$want ? "passes" : "fails"}]] \
+                "([expr {$a eq "" ? "no area: $why" : [format %.7f $a]}] mm^2 against $area_max mm^2: the gate gave [expr {$ok ? "pass" : "fail"}])"
         }
+    }
+    # the area gate's input removed, emptied, cut or garbled, and pv::layout_area giving no area or
+    # raising an error: each fails, naming the cause
+    set d [lf::dir gate_area_garbled]
+    file delete -force $d; file mkdir $d
+    set bb [file join $d pv_pump_core.bbox]
+    set inside [format "bbox_um 0.0 0.0 %.2f %.2f" 100.0 100.0]
+    foreach {what text why} [list \
+        "file missing" "" {no bounding box file} \
+        "file empty" "\n" {empty} \
+        "cut to 'bbox_um 0 0 10'" "bbox_um 0 0 10\n" {cut or garbled} \
+        "with a garbled number (1O0)" "bbox_um 0 0 1O0 100\n" {'1O0' is not a number} \
+        "with an unbalanced brace" "bbox_um 0 0 \{100 100\n" {cut or garbled} \
+        "with an empty box" "bbox_um 10 10 10 100\n" {empty box} \
+        "through pv::layout_area giving no area" "$inside\n" {gave no area} \
+        "through pv::layout_area raising an error" "$inside\n" {pv::layout_area failed on .*: bbox unreadable}] {
+        file delete $bb
+        if {$what ne "file missing"} { set h [open $bb w]; puts -nonewline $h $text; close $h }
+        set stub [string match "through*" $what]
+        if {$stub} {
+            rename ::pv::layout_area ::pv::layout_area_kept
+            if {[string match "*giving no area" $what]} { proc ::pv::layout_area {cell {file ""}} { return "" } } else { proc ::pv::layout_area {cell {file ""}} { error "bbox unreadable" } }
+        }
+        set c [catch {area_gate $bb} r]
+        if {$stub} { rename ::pv::layout_area ""; rename ::pv::layout_area_kept ::pv::layout_area }
+        lassign $r ok a w
+        lf::res [expr {!$c && $ok == 0 && $a eq "" && [regexp -- $why $w]}] "gate readers: area gate with its bounding box $what fails naming the cause" \
+            "([expr {$c ? "the gate raised: $r" : "gave ok '$ok', area '$a', cause '$w'"}]; the cause must match '$why')"
     }
     if {$area ne ""} { puts "area pv_pump_core: $area" }
     if {[info exists rcinfo]} { puts "rc netlist: $rcinfo" }
