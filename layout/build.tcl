@@ -65,7 +65,10 @@ if {"rc" in $steps} {
 set sports {}
 if {[info exists pv::ports($top)]} {
     set sports $pv::ports($top)
-} elseif {$net ne "" && ![catch {open $net} h]} {
+} elseif {$net ne ""} {
+    # a netlist named and not readable: nothing is written (every check of the cell then fails,
+    # naming this line of magic.log), never ports taken silently in the extracted order
+    if {[catch {open $net} h]} { puts stderr "build.tcl: error: the netlist $net cannot be read ($h)"; file delete $top.spice ${top}_rc.spice; quit -noprompt }
     foreach line [split [read $h] \n] {
         # (the ports, not the parameter defaults name=value)
         if {[lindex $line 0] eq ".subckt" && [lindex $line 1] eq $top} {
@@ -93,7 +96,10 @@ foreach f [list $top.spice ${top}_rc.spice] {
     }
     set t [join $out \n]
     # the devices oriented like the schematic's (layout/lvs.tcl)
-    if {$net ne "" && [llength $out] && ![catch {pv::devsizes $net $top} devs]} {
+    if {$net ne "" && [llength $out]} {
+        # the devices' sizes not read from the netlist: the netlist is left unwritten (a failure
+        # naming this cause), never written silently without its orientation
+        if {[catch {pv::devsizes $net $top} devs]} { puts stderr "build.tcl: error: $f: the devices of $top not read from $net: $devs"; file delete $f; quit -noprompt }
         lassign [pv::orient_devices $t $top $devs] t nsw
         puts "build.tcl: $f: $nsw device(s) written with drain and source exchanged, as in the schematic"
     }
