@@ -8,6 +8,7 @@
 # "N passed, N failed" last; exit 1 when any failed. A block whose checks file is missing fails.
 set here [file dirname [file normalize [info script]]]
 source [file join $here flow.tcl]
+source [file join $here selftest.tcl]
 set jobs 2
 set blocks {pump driver}
 for {set i 0} {$i < [llength $argv]} {incr i} {
@@ -32,8 +33,18 @@ lf::run_all $jobs
 foreach b $ok { if {[info procs ::lf::${b}::queue2] ne ""} { lf::${b}::queue2 } }
 lf::run_all $jobs
 foreach b $ok { lf::${b}::results }
-# the readers' own gates, on copies of a built cell's reports
-if {"driver" in $ok} { lf::selftest pv_lshift pv_lshift }
+# the readers' own gates, on copies of the driver's built reports (and its cell built again with
+# tools missing from PATH); a block asked for whose checks file is missing leaves them unrun: a
+# failure. Each block's queue on a copy of the repository without one of its cell scripts.
+if {"driver" in $ok} {
+    lf::selftest pv_lshift pv_lshift
+    lf::selftest2 pv_lshift pv_lshift $jobs
+} elseif {"driver" in $blocks} {
+    lf::res 0 "gate readers" "(not run: they read the driver's built pv_lshift, and driver/layout/checks.tcl is missing)"
+} else {
+    puts "NOTE gate readers not run: they read the driver's built pv_lshift, and -blocks left the driver out"
+}
+foreach b $ok { lf::script_selftest $b $jobs }
 puts "runtime [expr {[clock seconds]-$t0}] s"
 puts "$lf::npass passed, $lf::nfail failed"
 exit [expr {$lf::nfail ? 1 : 0}]
