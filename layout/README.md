@@ -12,6 +12,7 @@ and gates through the procedures of `flow.tcl`. Everything else is shared here:
 |---|---|
 | `check.tcl` | the one entry point: sources each block's `checks.tcl`, runs its jobs (through the harness's runner `pv::run_cmds`: at most N at once, or in the test runner's machine-wide slots), prints a PASS or FAIL line a check |
 | `flow.tcl` | a job (`lf::job`): one cell built and checked in `build/layout/<job>/`; with `-patch` on a copy of the repository with patches applied (`build/layout/<job>/src`, `pv::patched_copy`), every script of the chain the copy's; the readers of the reports (Magic, KLayout, netgen, layout check) and their own gates on planted reports (`lf::selftest`); a netgen-only job (`lf::lvs_job`) of a patched copy's schematic against a cell as drawn; the port-order check (`lf::ports_match`: the extracted `.subckt` line's ports, in order, are the schematic's); limits read from the kit (met1 spacing, netgen's W and L tolerance) |
+| `selftest.tcl` | the readers' own gates beyond `lf::selftest` (`check.tcl` runs them, lines "gate readers: ..."): each report removed, emptied, cut or garbled, the GDS missing or empty, the layout check's exit status and log missing, garbled or cut; one bad item among good ones (one deck of two, one pin, one port, one device, a planted LVS job spoiled by one deck or the layout check); the cell built for real with `magic`, then `netgen` and `klayout`, missing from PATH; each block's queue on a copy of the repository without a cell script or its netlist |
 | `lib.tcl` | the Magic Tcl library: rectangles, pins, net labels, vias, the kit's device generators, tap bars and rings, the MIM stack, the logic-row frame; `pv::devsizes` reads every device's size from the block's netlist |
 | `build.tcl` | the Magic batch driver: builds the cell, writes its GDS, runs `drc(full)` on a flattened copy, extracts the LVS netlist and, with step rc, the RC netlist (`ext2spice cthresh 0 rthresh 0`, `extresist` on the flattened cell when the script sets `pv::flatx`); writes the ports in the order the cell script declares (`pv::ports`), else the netlist's; orients each extracted MOSFET's drain and source like the schematic's where the nets carry its names (`pv::orient_devices`, `lvs.tcl`) |
 | `sch.tcl` | the flat, parameter-expanded schematic of a subckt that netgen compares with (parameter values as `name=value`, e.g. a capacitor cell's side) |
@@ -24,7 +25,9 @@ A job's chain: Magic (`build.tcl`) → `sch.tcl` → `lvs.tcl` (the wrapper on t
 with feol, beol, offgrid, seal and floating_met (kl.lyrdb) → the layout check (lcheck.log,
 lcheck.rc). A cell is clean when Magic counts 0, KLayout lists no item, netgen's final result
 is "Circuits match uniquely" with no property error and no pin mismatch, and the layout check
-exits 0. A planted LVS fault must leave both DRC decks and the layout check clean and fail LVS
+exits 0 with its summary line in its log. A report that is missing, empty, cut or garbled, or a
+tool not found on PATH, fails, the line naming the cause; a cell whose script (or whose block's
+netlist) is missing fails every job of it by name, none of them is dropped. A planted LVS fault must leave both DRC decks and the layout check clean and fail LVS
 alone; a patch that does not apply is a failed check, never a skipped one.
 
 Planted faults and gate cases are patches (`tests/faults/*.patch` must be caught,
