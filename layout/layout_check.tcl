@@ -232,6 +232,9 @@ proc sch_subckts {} {
     return $S
 }
 set S [sch_subckts]
+# the top cell must be a subckt of the netlist: its expected counts (stages, isolated pull-ups,
+# body nets) come from it, and a top not found there would expect none and pass unchecked
+if {![dict exists $S $top]} { puts "FAIL no .subckt $top in the netlist $netfile"; exit 1 }
 # instances of subckt $sub below $top in the schematic hierarchy (counts)
 proc sch_count {S top pred} {
     set n 0

@@ -143,6 +143,10 @@ proc lf::selftest2 {job top jobs} {
     st_write $lf $lg
     set r [catch {exec tclsh [file join $lf::root layout layout_check.tcl] [file join $d $top.gds] $top [file join $d nosuch.spice] -wells} m]
     res [expr {$r && [string match "*no netlist*nosuch.spice*" $m]}] "gate readers: layout check with its netlist missing fails naming it" "(exit [expr {$r ? "non-zero" : 0}]: $m)"
+    set other [file join $d other.spice]
+    st_write $other ".subckt pv_other a b\n.ends\n"
+    set r [catch {exec tclsh [file join $lf::root layout layout_check.tcl] [file join $d $top.gds] $top $other -wells} m]
+    res [expr {$r && [string match "*no .subckt $top in the netlist*" $m]}] "gate readers: layout check against a netlist without the cell's subckt fails naming it" "(exit [expr {$r ? "non-zero" : 0}]: $m)"
 
     # ---- a planted LVS job's verdict (lf::lvs_caught): LVS alone must catch it; one DRC error in
     # one deck, or the layout check failing, means it is not caught
