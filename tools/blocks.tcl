@@ -220,9 +220,10 @@ proc bk::verdict {spec blk ctx} {
         # the cell's laid-out area, where a row of the block holds it
         foreach r $rows {
             if {[dict get $r bench] ne "@layout_area"} continue
-            set a [pv::layout_area $cell [file join $d $cell.bbox]]
+            # (a bounding box missing or garbled: not measured, its cause named)
+            if {[catch {pv::layout_area $cell [file join $d $cell.bbox]} a]} { set nmw ": $a"; set a "" } else { set nmw "" }
             if {[pv::judge $r $a] ne "PASS"} { set ok 0 }
-            append why ", [dict get $r id] [expr {$a eq "" ? "not measured" : [format %.5f $a]}] [dict get $r unit] (limit [dict get $r max])"
+            append why ", [dict get $r id] [expr {$a eq "" ? "not measured$nmw" : [format %.5f $a]}] [dict get $r unit] (limit [dict get $r max])"
         }
         dict set v layout [list $ok $why]
     }

@@ -14,7 +14,7 @@ array set opt [list -forms "full short typ mc_tt_mm mc_mc_mm short_rc drv_pump" 
 foreach {k v} $argv { set opt($k) $v }
 if {$opt(-only) ni {"" logic_clock blocks}} { puts stderr "-only: want logic_clock or blocks"; exit 2 }
 if {[catch {exec git -C $root rev-parse --short HEAD} rev]} { set rev unknown }
-proc fmt {v} { if {$v eq ""} { return "-" }; return [format %.4g $v] }
+proc fmt {v} { if {$v eq ""} { return "-" }; if {![pv::finite $v]} { return $v }; return [format %.4g $v] }
 # a table cell: the value, marked when outside the row's limit, or n/m
 proc cell {r v} {
     set j [pv::judge $r $v]
@@ -22,10 +22,14 @@ proc cell {r v} {
 }
 # the statistics of a Monte Carlo row's values (at least one): the table cells n | mean | sigma | min | max
 proc mc_cells {vals} {
+    # (a value that is not a finite number is counted in n, not in the statistics: it fails its row)
+    set nv [llength $vals]
+    set vals [lmap v $vals {if {![pv::finite $v]} continue; set v}]
+    if {![llength $vals]} { return "$nv | - | - | - | -" }
     set n [llength $vals]
     set mean [expr {[tcl::mathop::+ {*}$vals]/double($n)}]
     set var 0.0; foreach v $vals { set var [expr {$var+($v-$mean)**2}] }
-    return "$n | [fmt $mean] | [fmt [expr {$n > 1 ? sqrt($var/($n-1)) : 0}]] | [fmt [tcl::mathfunc::min {*}$vals]] | [fmt [tcl::mathfunc::max {*}$vals]]"
+    return "$nv | [fmt $mean] | [fmt [expr {$n > 1 ? sqrt($var/($n-1)) : 0}]] | [fmt [tcl::mathfunc::min {*}$vals]] | [fmt [tcl::mathfunc::max {*}$vals]]"
 }
 # The control logic's clock and counting (the section between its two markers): the edge at the
 # clock pins (row tr_clk) and i_logic of every ctrl_supply run, with the generator's clock buffer
@@ -124,7 +128,7 @@ proc blocks_section {} {
         foreach r $rows {
             if {[dict get $r bench] eq "@layout_area"} continue
             set vals [lmap cn $cols {pv::row_value $r $res $cn ""}]
-            lappend o "| [dict get $r id] | [dict get $r figure] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] [dict get $r unit] | [fmt [pv::worst $r [lmap v $vals {expr {$v eq "" ? [continue] : $v}}]]] | [join [lmap v $vals {cell $r $v}] { | }] |"
+            lappend o "| [dict get $r id] | [dict get $r figure] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] [dict get $r unit] | [fmt [pv::worst $r [lmap v $vals {if {$v eq ""} continue; set v}]]] | [join [lmap v $vals {cell $r $v}] { | }] |"
         }
         lappend o ""
     } else { lappend o "No full-form report: $rep" "" }
@@ -135,7 +139,7 @@ proc blocks_section {} {
         lappend o "| id | our limit | n | mean | sigma | min | max | outside limit |" "|---|---|---|---|---|---|---|---|"
         foreach r $rows {
             if {[dict get $r bench] ne [dict get $blk mc]} continue
-            set vals [lmap cn [dict keys $res] {set v [pv::row_value $r $res $cn ""]; expr {$v eq "" ? [continue] : $v}}]
+            set vals [lmap cn [dict keys $res] {set v [pv::row_value $r $res $cn ""]; if {$v eq ""} continue; set v}]
             if {![llength $vals]} { lappend o "| [dict get $r id] | | 0 | | | | | |"; continue }
             set nf [llength [lmap v $vals {expr {[pv::judge $r $v] eq "FAIL" ? 1 : [continue]}}]]
             lappend o "| [dict get $r id] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] [dict get $r unit] | [mc_cells $vals] | $nf |"
@@ -285,7 +289,9 @@ proc xcell {form id} {
 }
 proc val {form cn r} {
     if {![dict exists $::sum $form]} { return "" }
-    pv::row_value $r [dict get $::sum $form] $cn [file join $::root pump pump_core.spice]
+    # (a layout not built: the area row is not measured here; the runs judge it)
+    if {[catch {pv::row_value $r [dict get $::sum $form] $cn [file join $::root pump pump_core.spice]} v]} { return "" }
+    return $v
 }
 set out {}
 lappend out "# peakvolt high-voltage generator: datasheet" ""

@@ -61,9 +61,18 @@ pv::load_conditions
 proc pv::num {s} {
     set s [string trim $s]
     if {$s eq "-" || $s eq ""} { return "" }
-    if {![string is double -strict $s]} { error "spec: '$s' is not a number" }
+    if {![finite $s]} { error "spec: '$s' is not a finite number" }
     return $s
 }
+# Is v a finite number written in decimal (as ngspice and the tables write them: 1.5, -2e-06)?
+# NaN, inf, -inf, a number past the double range (1e400), hexadecimal and any other text are not.
+proc pv::finite {v} {
+    if {![regexp {^\s*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s*$} $v]} { return 0 }
+    expr {abs(double($v)) <= 1.7976931348623157e308}
+}
+# Is v a spelling of a value that is not finite (nan, -nan, inf, -inf, infinity; any case)? Such
+# a value from a bench is kept, so that its row fails as not a finite number.
+proc pv::nonfinite_word {v} { regexp -nocase {^[-+]?(nan|inf|infinity)$} [string trim $v] }
 # A limit of the table: a number, '-' (none), or 'liberty:<net>': the least max_transition that
 # the kit's Liberty files give the pins of that net of the gate-level logic (liberty_max_transition).
 proc pv::limit {s} {
@@ -147,21 +156,27 @@ proc pv::liberty_max_transition {net {libs ""} {glfile ""}} {
     return $least
 }
 
+# The rows of a specification table (spec/spec.txt); an error naming the file (and line) when it
+# is missing, holds no row, or a row does not parse (not 10 columns, a kind other than brief or
+# ours, an id or bench missing, a limit that is not a finite number).
 proc pv::read_spec {file} {
     set rows {}
-    set f [open $file]
+    if {[catch {open $file} f]} { error "specification table $file: cannot be read: $f" }
     set n 0
     while {[gets $f line] >= 0} {
         incr n
         if {[regexp {^\s*(#|@|$)} $line]} continue
         set c [lmap x [split $line |] {string trim $x}]
-        if {[llength $c] != 10} { error "$file:$n: expected 10 columns, got [llength $c]" }
+        if {[llength $c] != 10} { close $f; error "$file:$n: expected 10 columns, got [llength $c]: '$line'" }
         lassign $c id fig brief min max unit reason bench meas kind
-        if {$kind ni {brief ours}} { error "$file:$n: kind must be brief or ours" }
-        lappend rows [dict create id $id figure $fig brief $brief min [limit $min] max [limit $max] \
+        if {$kind ni {brief ours}} { close $f; error "$file:$n: kind must be brief or ours, not '$kind'" }
+        if {$id eq "" || $bench eq "" || $meas eq ""} { close $f; error "$file:$n: a row needs an id, a bench and a measure" }
+        if {[catch {list [limit $min] [limit $max]} lims]} { close $f; error "$file:$n: row $id: $lims" }
+        lappend rows [dict create id $id figure $fig brief $brief min [lindex $lims 0] max [lindex $lims 1] \
             unit $unit reason $reason bench $bench measure $meas kind $kind]
     }
     close $f
+    if {![llength $rows]} { error "$file: no row (an empty specification table)" }
     return $rows
 }
 
@@ -268,43 +283,87 @@ proc pv::spec_row {spec id} {
 
 # ---------------------------------------------------------------- results
 # A run's summary (tools/run.tcl: lines "column bench name value"), merged into the dict res
-# (column -> bench -> name -> value); res unchanged when the file does not exist.
+# (column -> bench -> name -> value); res unchanged when the file does not exist. A line that is
+# not four words with a number (or a spelling of nan/inf, kept so that its row fails as not
+# finite) as the value is an error naming the file, the line and its text.
 proc pv::read_summary {file {res {}}} {
     if {![file exists $file]} { return $res }
     set f [open $file]
-    while {[gets $f l] >= 0} { lassign $l cn b m v; dict set res $cn $b $m $v }
+    set n 0
+    while {[gets $f l] >= 0} {
+        incr n
+        set w [regexp -all -inline {\S+} $l]
+        if {![llength $w]} continue
+        lassign $w cn b m v
+        if {[llength $w] != 4 || ![regexp {^[\w.+-]+$} $cn] || ![regexp {^[\w.+-]+$} $b] || ![regexp {^\w+$} $m]
+            || !([finite $v] || [nonfinite_word $v])} {
+            close $f
+            error "$file:$n: does not parse: '[string range $l 0 199]' (want 'column bench name value' with a numeric value)"
+        }
+        dict set res $cn $b $m $v
+    }
     close $f
     return $res
 }
-# result file: lines "name value"; later lines win.
+# result file: lines "name value"; later lines win. A line with the name alone, or the name and
+# 'failed', is a measurement that failed in the bench (ngspice's echo of a vector that its meas
+# did not make): the name gets no value (its row is then not measured). A value that spells nan or
+# inf is kept (its row then fails as not finite). Any other line (a value that is not a number,
+# words after the value, a number without a name, a binary garble) is an error naming the file,
+# the line and its text (pv::run_status: the run is without results).
 proc pv::read_results {file} {
     set r [dict create]
     if {![file exists $file]} { return $r }
     set f [open $file]
+    fconfigure $f -encoding binary
+    set n 0
     while {[gets $f line] >= 0} {
-        if {[llength $line] >= 2 && [string is double -strict [lindex $line 1]]} {
-            dict set r [lindex $line 0] [lindex $line 1]
+        incr n
+        set w [regexp -all -inline {\S+} $line]
+        if {![llength $w]} continue
+        set ok [regexp {^[A-Za-z_]\w*$} [lindex $w 0]]
+        if {$ok && [llength $w] == 2 && ([finite [lindex $w 1]] || [nonfinite_word [lindex $w 1]])} {
+            dict set r [lindex $w 0] [lindex $w 1]
+        } elseif {!($ok && ([llength $w] == 1 || ([llength $w] == 2 && [string tolower [lindex $w 1]] eq "failed")))} {
+            close $f
+            set t [string range $line 0 119]
+            if {[regexp {[^\x20-\x7e\t\r]} $t]} { set t "[regsub -all {[^\x20-\x7e]} $t ?] (binary)" }
+            return -code error -errorcode [list PV RESULTS $n] "$file:$n: does not parse: '$t' (want a name and a numeric value, or the name alone for a failed measurement)"
         }
     }
     close $f
     return $r
 }
 
-# check one value against a row: returns PASS, FAIL or NOT MEASURED
+# check one value against a row: returns PASS, FAIL or NOT MEASURED. A value that is not a finite
+# number (nan, inf, a word) FAILS: every comparison with NaN is false, so it would pass any limit.
 proc pv::judge {row value} {
     if {$value eq ""} { return "NOT MEASURED" }
+    if {![finite $value]} { return FAIL }
     set min [dict get $row min]; set max [dict get $row max]
     if {$min ne "" && $value < $min} { return FAIL }
     if {$max ne "" && $value > $max} { return FAIL }
     return PASS
 }
+# Why a value fails its row: "" when it passes or is not measured, else the cause.
+proc pv::judge_why {row value} {
+    if {$value eq ""} { return "" }
+    if {![finite $value]} { return "not a finite number '$value'" }
+    set min [dict get $row min]; set max [dict get $row max]
+    if {$min ne "" && $value < $min} { return "below its min $min" }
+    if {$max ne "" && $value > $max} { return "above its max $max" }
+    return ""
+}
 
 # The worst of a row's values: the one closest to (or furthest past) one of its limits (for a row
 # with a min only, the least; a max only, the greatest); "" for none. The datasheet's worst column.
+# A value that is not a finite number (nan, inf) is the worst (the first such one).
 proc pv::worst {row vals} {
     set mn [dict get $row min]; set mx [dict get $row max]
     set best ""; set bm ""
     foreach v $vals {
+        # a value that is not a finite number fails its row: it is the worst
+        if {![finite $v]} { return $v }
         set m 1e99
         if {$mn ne ""} { set m [expr {min($m, $v-$mn)}] }
         if {$mx ne ""} { set m [expr {min($m, $mx-$v)}] }
@@ -372,20 +431,40 @@ proc pv::leaf_pins {model} {
         default { return "" }
     }
 }
-proc pv::eval_params {plist scope} {
+# Instance (or default) parameters name=value of plist, with the names of scope (the enclosing
+# subckt's parameters) replaced by their values: a value is a number, a SPICE number with a scale
+# suffix (kept as written: 1e+06u, as the kit's cell netlists give widths), or an expression that
+# evaluates to a finite number. Anything else is an error naming the parameter, its expression
+# and where (the instance or the subckt's defaults): no netlist of the repository has a
+# parameter whose value is not numeric, and one that does not evaluate (an unknown name, a typo)
+# would otherwise be carried on as text.
+proc pv::eval_params {plist scope {where ""}} {
     set out {}
     foreach t $plist {
         set eq [string first = $t]
         set k [string range $t 0 [expr {$eq-1}]]
-        set e [string trim [string range $t [expr {$eq+1}] end] "{}'"]
+        set e0 [string trim [string range $t [expr {$eq+1}] end] "{}'"]
+        set e $e0
         dict for {n v} $scope { set e [regsub -all "\\m$n\\M" $e $v] }
-        if {[catch {expr $e} v]} { set v $e }
+        if {[finite $e]} {
+            set v [string trim $e]
+        } elseif {[si $e] ne ""} {
+            set v $e
+        } elseif {[regexp {[][$\\;]} $e] || [catch {expr $e} v] || ![finite $v]} {
+            error "parameter $k = '$e0'[expr {$e ne $e0 ? " ('$e')" : ""}][expr {$where ne "" ? " of $where" : ""}] does not evaluate to a number[expr {[info exists v] && $v ne $e ? ": $v" : ""}]"
+        }
         dict set out $k $v
+        unset -nocomplain v
     }
     return $out
 }
 proc pv::flatten {subs {sub ""} {prefix ""} {map {}} {scope {}}} {
     set out {}
+    # the subckt's own defaults under the scope given (a subckt flattened from its own top
+    # without a scope still has its parameters)
+    if {$sub ne "" && [dict exists $subs $sub defaults]} {
+        set scope [dict merge [eval_params [dict get $subs $sub defaults] {} "the defaults of subckt $sub"] $scope]
+    }
     foreach inst [dict get $subs $sub insts] {
         lassign $inst name nodes model params
         set path [expr {$prefix eq "" ? $name : "$prefix.$name"}]
@@ -395,7 +474,7 @@ proc pv::flatten {subs {sub ""} {prefix ""} {map {}} {scope {}}} {
             elseif {$n eq "0" || $n eq "gnd" || $prefix eq ""} { lappend gn $n } \
             else { lappend gn "$prefix.$n" }
         }
-        set pv [eval_params $params $scope]
+        set pv [eval_params $params $scope "instance $path ($model)[expr {$sub ne "" ? " in subckt $sub" : ""}]"]
         if {[dict exists $subs $model]} {
             set ports [dict get $subs $model ports]
             if {[llength $ports] != [llength $gn]} {
@@ -403,7 +482,7 @@ proc pv::flatten {subs {sub ""} {prefix ""} {map {}} {scope {}}} {
             }
             set m {}
             foreach p $ports n $gn { dict set m $p $n }
-            set sc [dict merge [eval_params [dict get $subs $model defaults] {}] $pv]
+            set sc [dict merge [eval_params [dict get $subs $model defaults] {} "the defaults of subckt $model"] $pv]
             lappend out {*}[flatten $subs $model $path $m $sc]
         } elseif {[string match sky130_fd_pr__* $model]} {
             set pins [leaf_pins $model]
@@ -497,7 +576,9 @@ proc pv::stress_control {devs} {
         "wrdata stress_worst.txt \$stwa \$stwb"
     return [join $L \n]
 }
-# Read stress.txt; returns dict: violations, worst {path pair value limit time}
+# Read stress.txt; returns dict: violations, worst {path pair value limit time}. An error naming
+# the cause when the file is missing, holds no STRESS line, or a STRESS line does not have its
+# seven fields with finite numbers (a line cut short, a word, nan).
 proc pv::read_stress {file} {
     set viol {}
     set worst ""
@@ -505,10 +586,19 @@ proc pv::read_stress {file} {
     set n 0
     if {![file exists $file]} { error "no stress output $file: the bench did not run its stress check" }
     set f [open $file]
+    set ln 0
     while {[gets $f l] >= 0} {
-        if {[lindex $l 0] ne "STRESS"} continue
+        incr ln
+        set w [regexp -all -inline {\S+} $l]
+        if {[lindex $w 0] ne "STRESS"} continue
         incr n
-        lassign $l - path pair lim mx mn tm
+        # STRESS path pair limit max min time: seven fields, the last four finite numbers
+        if {[llength $w] != 7} { close $f; error "$file:$ln: a STRESS line with [llength $w] fields, not 7 (STRESS path pair limit max min time): '[string range $l 0 199]'" }
+        lassign $w - path pair lim mx mn tm
+        foreach k {lim mx mn tm} what {limit max min time} {
+            if {![finite [set $k]]} { close $f; error "$file:$ln: $path $pair: its $what '[set $k]' is not a finite number" }
+        }
+        if {$lim <= 0} { close $f; error "$file:$ln: $path $pair: its limit $lim is not > 0" }
         set v [expr {max(abs($mx), abs($mn))}]
         set sv [expr {abs($mx) >= abs($mn) ? $mx : $mn}]
         set r [expr {$v / $lim}]
@@ -717,9 +807,22 @@ proc pv::nslots {} {
     if {![catch {exec nproc} n]} { return $n }
     return 2
 }
+# Is the process that holds a slot or ticket file (its pid inside) alive? A process that is gone
+# or a zombie is not. A file that cannot be read or holds no pid (being written) is taken as alive
+# for 3 looks in a row, then as left by a process that died while writing it: a waiting runner
+# never waits for it forever.
 proc pv::_alive {f} {
-    if {[catch {set h [open $f]; set p [string trim [read $h]]; close $h}]} { return 1 }
-    expr {$p eq "" || [file exists /proc/$p]}
+    variable unread
+    if {[catch {set h [open $f]; set p [string trim [read $h]]; close $h}] || ![string is integer -strict $p]} {
+        if {![file exists $f]} { unset -nocomplain unread($f); return 0 }
+        if {[incr unread($f)] < 3} { return 1 }
+        unset -nocomplain unread($f)
+        return 0
+    }
+    unset -nocomplain unread($f)
+    if {[catch {open /proc/$p/stat} h]} { return 0 }
+    set st [read $h]; close $h
+    expr {[lindex [split [string trim [string range $st [string last ")" $st]+2 end]]] 0] ne "Z"}
 }
 proc pv::ticket {{cost 10}} {
     variable nticket
@@ -849,9 +952,11 @@ proc pv::run_jobs {jobs} {
 # bench's measurements would still write numbers over the partial waveform) or of a
 # co-simulation model that did not load (the transient then runs without the control logic, and
 # rows bounded on one side passed on its dead rail), a
-# non-zero exit status, or a result.txt that is missing or holds no numeric value. A
-# single measurement that failed in a complete run (its line has no value) is not an
-# abort: that row stays "not measured", as before.
+# non-zero exit status (ngspice not found on PATH named as such), or a result.txt that is
+# missing, empty, holds no numeric value or has a line that does not parse (pv::read_results).
+# A single measurement that failed in a complete run (its line has no value) is not an
+# abort: that row stays "not measured", as before; a value nan or inf is kept and its row fails
+# as not a finite number.
 proc pv::run_status {dir {rc 0}} {
     set log [file join $dir log.txt]
     set first ""
@@ -871,24 +976,45 @@ proc pv::run_status {dir {rc 0}} {
     if {$rc != 0} {
         set f [open $log]
         set err ""
-        while {[gets $f l] >= 0} { if {[regexp -nocase {^\s*error} $l]} { set err ": [string trim $l]"; break } }
+        while {[gets $f l] >= 0} {
+            # the shell could not start ngspice (not on PATH): its own message in log.txt
+            if {[regexp -nocase {ngspice: (command )?not found|ngspice: No such file|can't execute 'ngspice'} $l]} {
+                close $f
+                return "run aborted: ngspice not found (not on PATH): [string trim $l]"
+            }
+            if {$err eq "" && [regexp -nocase {^\s*error} $l]} { set err ": [string trim $l]" }
+        }
         close $f
         return "run aborted: ngspice exited with an error status$err"
     }
     set res [file join $dir result.txt]
     if {![file exists $res]} { return "run aborted: no result.txt" }
-    if {[dict size [read_results $res]] == 0} { return "run aborted: result.txt holds no numeric value" }
+    if {[file size $res] == 0} { return "run aborted: result.txt is empty" }
+    if {[catch {read_results $res} r opts]} {
+        set ec [dict get $opts -errorcode]
+        set line [expr {[lindex $ec 0] eq "PV" && [lindex $ec 1] eq "RESULTS" ? [lindex $ec 2] : "?"}]
+        return "run aborted: result.txt line $line does not parse: [regsub {^.*?:\d+: does not parse: } $r {}]"
+    }
+    if {[dict size $r] == 0} { return "run aborted: result.txt holds no numeric value" }
     return ""
 }
 
 # Area of a laid-out cell (mm^2) from the bounding box the layout flow writes
-# (build/layout/<cell>/<cell>.bbox: "bbox_um x0 y0 x1 y1"); "" when not built.
-# An optional file reads that bounding-box file instead (the pump's area gate, pump/layout/checks.tcl).
+# (build/layout/<cell>/<cell>.bbox: "bbox_um x0 y0 x1 y1"). An optional file reads that
+# bounding-box file instead (the pump's area gate, pump/layout/checks.tcl). An error naming the
+# cause when the file is missing (the layout flow has not built the cell), empty, not that one
+# line, or a coordinate is not a finite number, or the box is empty.
 proc pv::layout_area {cell {file ""}} {
     variable root
     set f [expr {$file ne "" ? $file : [file join $root build layout $cell $cell.bbox]}]
-    if {![file exists $f]} { return "" }
-    set h [open $f]; lassign [read $h] - x0 y0 x1 y1; close $h
+    if {![file exists $f]} { error "no bounding box $f: the layout flow has not built $cell" }
+    set h [open $f]; set t [read $h]; close $h
+    set w [regexp -all -inline {\S+} $t]
+    if {![llength $w]} { error "bounding box $f is empty" }
+    if {[llength $w] != 5 || [lindex $w 0] ne "bbox_um"} { error "bounding box $f: want 'bbox_um x0 y0 x1 y1', not '[string range [string trim $t] 0 119]'" }
+    lassign $w - x0 y0 x1 y1
+    foreach v [list $x0 $y0 $x1 $y1] { if {![finite $v]} { error "bounding box $f: '$v' is not a finite number" } }
+    if {$x1 <= $x0 || $y1 <= $y0} { error "bounding box $f: an empty box ($x0 $y0 $x1 $y1)" }
     return [expr {($x1-$x0)*($y1-$y0)*1e-6}]
 }
 
@@ -915,11 +1041,37 @@ proc pv::sta_results {} {
     return $sta_cache
 }
 
+# The hand analysis's predictions (build/analysis/predictions.txt, analysis/hand_analysis.tcl:
+# '<row> <value in SI units>' a line): dict row -> value. An error naming the cause when the file
+# is missing (the hand analysis has not run), empty, or a line is not a row's name and a finite
+# number, or names a row twice.
+proc pv::read_predictions {file} {
+    if {![file exists $file]} { error "no predictions $file: the hand analysis (analysis/hand_analysis.tcl) has not written them" }
+    set h [open $file]
+    set pred [dict create]
+    set n 0
+    while {[gets $h l] >= 0} {
+        incr n
+        if {[regexp {^\s*(#|$)} $l]} continue
+        set w [regexp -all -inline {\S+} $l]
+        if {[llength $w] != 2 || ![regexp {^[A-Za-z_]\w*$} [lindex $w 0]] || ![finite [lindex $w 1]]} {
+            close $h
+            error "$file:$n: does not parse: '[string range $l 0 119]' (want '<row> <finite number>')"
+        }
+        if {[dict exists $pred [lindex $w 0]]} { close $h; error "$file:$n: row [lindex $w 0] predicted twice" }
+        dict set pred {*}$w
+    }
+    close $h
+    if {![dict size $pred]} { error "predictions $file hold no line (empty)" }
+    return $pred
+}
+
 # The value of a spec row in one column of a result set (column -> bench -> name -> value):
 # the sum over every bench for the stress row ('*'), the layout bounding box ('@layout_area'),
 # the netlist footprint of the pump ('@footprint', from netlist file pumpnet), the worst static
 # timing slack of the control logic over its Liberty corners ('@sta'), else the bench's
-# measurement; "" when it was not measured there.
+# measurement; "" when it was not measured there. The layout's bounding box that is missing or
+# does not parse is an error naming the cause (pv::layout_area).
 proc pv::row_value {r res cn pumpnet} {
     set b [dict get $r bench]; set m [dict get $r measure]
     switch -- $b {

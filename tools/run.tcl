@@ -147,12 +147,17 @@ proc drop_subckt {txt cell} {
     set n [regsub "\n\.subckt $cell .*?\n\.ends $cell\n" "\n$txt" "\n" txt]
     return [list $n [string range $txt 1 end]]
 }
+set coredir ""
 foreach x $opt(-extracted) {
     if {![regexp {^(.+)_rc\.spice$} [file tail $x] -> cell] || [catch {open $x} f]} { puts stderr "-extracted $x: want an existing <cell>_rc.spice"; exit 2 }
     set rc [string map {# _h} [read $f]]; close $f
     if {![regexp -line "^\.subckt $cell " $rc]} { puts stderr "-extracted $x: no .subckt $cell in it"; exit 2 }
     puts "extracted: $x"
     if {$cell eq "pv_pump_core"} {
+        # a run on an extracted core judges that layout's area (row @layout_area, the core's
+        # bounding box) and the area cross-checks (its GDS, its extracted devices), from the
+        # layout flow's folder that holds the extracted netlist: built before the run starts
+        set coredir [file dirname [file normalize $x]]
         # the pump benches read the pump netlist through {PUMPNET}: a copy without its schematic core
         set f [open $pumpnet]; set txt [read $f]; close $f
         lassign [drop_subckt $txt pv_pump_core] n txt
@@ -387,7 +392,8 @@ proc logic_current {cn} {
     set f [file join [source_dir ctrl_supply $cn] result.txt]
     if {![file exists $f]} { return "" }
     set r [pv::read_results $f]
-    expr {[dict exists $r i_logic] ? [dict get $r i_logic] : ""}
+    if {[dict exists $r i_logic]} { return [dict get $r i_logic] }
+    return ""
 }
 if {$opt(-ctrl) eq "cosim"} {
     dict for {cn bb} $res {
@@ -397,8 +403,10 @@ if {$opt(-ctrl) eq "cosim"} {
         dict set res $cn hvgen_reg i_supply_analog $ia
         if {$il ne ""} {
             dict set ilogic $cn $il
-            dict set res $cn hvgen_reg i_supply [expr {$ia + $il}]
-            puts [format "i_supply at %s: %.4g A = %.4g A (hvgen_reg, logic in d_cosim) + %.4g A (ctrl_supply, gate-level logic)" $cn [expr {$ia + $il}] $ia $il]
+            # (a value that is not a finite number stays one: its row then fails, named)
+            if {![pv::finite $ia]} { set sum $ia } elseif {![pv::finite $il]} { set sum $il } else { set sum [expr {$ia + $il}] }
+            dict set res $cn hvgen_reg i_supply $sum
+            puts "i_supply at $cn: [fmt [dict get $res $cn hvgen_reg i_supply]] A = [fmt $ia] A (hvgen_reg, logic in d_cosim) + [fmt $il] A (ctrl_supply, gate-level logic)"
         } else {
             dict unset res $cn hvgen_reg i_supply
             puts "i_supply at $cn: not measured: the logic's current (bench ctrl_supply) did not run at $cn (run it beside hvgen_reg, or use -ctrl gl)"
@@ -416,30 +424,54 @@ if {$opt(-mc) > 0 && "reg_trip" in $benches} {
             if {![dict exists $nom $b] && [dict exists $s tt_27 $b $m]} { dict set nom $b [list [dict get $s tt_27 $b $m] $form] }
         }
     }
-    if {[dict exists $nom hvgen_reg] && [dict exists $nom reg_trip]} {
+    if {[dict exists $nom hvgen_reg] && [dict exists $nom reg_trip] && ![pv::finite [lindex [dict get $nom hvgen_reg] 0]]} {
+        puts "hv_reg_mc: not measured: the closed loop's vhv at tt_27 ([lindex [dict get $nom hvgen_reg] 1] form) is not a finite number '[lindex [dict get $nom hvgen_reg] 0]'"
+    } elseif {[dict exists $nom reg_trip] && ![pv::finite [lindex [dict get $nom reg_trip] 0]]} {
+        puts "hv_reg_mc: not measured: the trip's hv_trip at tt_27 ([lindex [dict get $nom reg_trip] 1] form) is not a finite number '[lindex [dict get $nom reg_trip] 0]'"
+    } elseif {[dict exists $nom hvgen_reg] && [dict exists $nom reg_trip]} {
         lassign [dict get $nom hvgen_reg] vhv f1
         lassign [dict get $nom reg_trip] trip f2
         set overshoot [expr {$vhv - $trip}]
         puts [format "hv_reg_mc: loop overshoot at tt 27 C %.4f V (vhv %.4f V from the %s form, hv_trip %.4f V from the %s form)" $overshoot $vhv $f1 $trip $f2]
         dict for {cn bb} $res {
             if {[dict exists $bb reg_trip hv_trip]} {
-                dict set res $cn reg_trip hv_rail [expr {[dict get $bb reg_trip hv_trip] + $overshoot}]
+                set ht [dict get $bb reg_trip hv_trip]
+                if {[pv::finite $ht]} { set ht [expr {$ht + $overshoot}] }
+                dict set res $cn reg_trip hv_rail $ht
             }
         }
     } else {
         puts "hv_reg_mc: not measured: no closed-loop (hvgen_reg vhv) and trip (reg_trip hv_trip) figures at tt_27 in build/runs/{typ,short,full,full_fast}: run the short form of hvgen_reg first"
     }
 }
-proc rowvalue {r cn} { pv::row_value $r $::res $cn $::pumpnet }
+# a row's value at a column; a value that cannot be had (the layout's bounding box missing or
+# garbled) is "" with its cause in ::nmwhy(<row>,<column>)
+proc rowvalue {r cn} {
+    if {[catch {
+        if {[dict get $r bench] eq "@layout_area" && [dict get $r measure] eq "pv_pump_core" && $::coredir ne ""} {
+            # the extracted core's own layout folder
+            pv::layout_area pv_pump_core [file join $::coredir pv_pump_core.bbox]
+        } else {
+            pv::row_value $r $::res $cn $::pumpnet
+        }
+    } v]} { set ::nmwhy([dict get $r id],$cn) $v; return "" }
+    return $v
+}
 # should this run have measured the row? (its bench ran; hv_reg_mc in a Monte Carlo of reg_trip)
 proc should_measure {r} {
     set b [dict get $r bench]
     if {$b eq "@mc_rail"} { return [expr {$::opt(-mc) > 0 && "reg_trip" in $::benches}] }
     # the control logic's static timing: in every run of a whole form (typ, short, full)
     if {$b eq "@sta"} { return [expr {$::opt(-bench) eq "" && $::opt(-mc) == 0 && $::opt(-remeasure) eq ""}] }
+    # the laid-out area: in a run on the extracted core (-extracted <folder>/pv_pump_core_rc.spice;
+    # in CI the run short_rc on build/layout/pv_pump_core, started when the layout flow has built
+    # the core, and short_rc_fault on its planted copy), from the bounding box in that folder:
+    # there a missing or garbled one is a failure, named. Other runs do not read the layout (it
+    # may be being rebuilt beside them): n/m.
+    if {$b eq "@layout_area"} { return [expr {$::coredir ne "" && [dict get $r measure] eq "pv_pump_core" && $::opt(-remeasure) eq ""}] }
     return [expr {$b in $::benches}]
 }
-proc fmt {v} { if {$v eq ""} { return "-" }; return [format %.4g $v] }
+proc fmt {v} { if {$v eq ""} { return "-" }; if {![pv::finite $v]} { return $v }; return [format %.4g $v] }
 # did the bench run at this column (a bench@col item restricts it)?
 proc ran_at {b cn} { expr {![dict exists $::only $b] || $cn in [dict get $::only $b]} }
 set cols [lmap c $corners {colname $c}]
@@ -447,6 +479,7 @@ set fails 0
 set rows_shown 0
 set failed {}
 set held {}
+set causes {}
 puts ""
 if {$opt(-mc) == 0} {
     puts [format "%-10s %-46s %-15s %-19s %s" id figure "brief" "our limit" [join [lmap c $cols {format %-11s $c}] ""]]
@@ -471,13 +504,19 @@ foreach r $spec {
             if {$opt(-mc) == 0} { append line [format "%-11s" abort] }
             continue
         }
-        set v [rowvalue $r $cn]
+        # (the laid-out area is read only in the run that judges it: should_measure)
+        if {$b eq "@layout_area" && ![should_measure $r]} { set v "" } else { set v [rowvalue $r $cn] }
         set j [pv::judge $r $v]
         # not measured where it should have been: a failure, never a pass
         set nm [expr {$j eq "NOT MEASURED" && [should_measure $r] && [ran_at $b $cn]}]
-        if {$j eq "FAIL" || $nm} { incr fails; incr nf; lappend failed [list [dict get $r id] $cn [expr {$nm ? "n/m" : $v}]] }
+        if {$j eq "FAIL" || $nm} { incr fails; incr nf; lappend failed [list [dict get $r id] $cn [if {$nm} { string cat n/m } else { set v }]] }
         if {$j eq "PASS"} { lappend held [list [dict get $r id] $cn $v] }
-        if {$v ne ""} { lappend vals $v }
+        # the cause of a failure that the table's '!' does not tell: a value that is not a finite
+        # number, a value that could not be had
+        if {$j eq "FAIL" && ![pv::finite $v]} { lappend causes "[dict get $r id] $cn: [pv::judge_why $r $v]" }
+        if {$nm && [info exists nmwhy([dict get $r id],$cn)]} { lappend causes "[dict get $r id] $cn: not measured: $nmwhy([dict get $r id],$cn)" }
+        # (Monte Carlo statistics over the finite values; the others failed above)
+        if {$v ne "" && [pv::finite $v]} { lappend vals $v }
         if {$opt(-mc) == 0} {
             append line [format "%-11s" [expr {$j eq "NOT MEASURED" ? ($nm ? "n/m!" : "n/m") : "[fmt $v][expr {$j eq "FAIL" ? "!" : ""}]"}]]
         }
@@ -496,6 +535,7 @@ foreach r $spec {
     incr rows_shown
 }
 puts "(! = outside our limit; n/m! = not measured where its bench ran: a failure; n/m = its bench did not run here)"
+foreach c $causes { puts "FAIL $c" }
 # the control logic's static timing at each Liberty corner (the rows above: the worst of them)
 if {[llength [lsearch -all -inline -index 0 [lmap r $spec {list [dict get $r bench]}] @sta]] && [should_measure [dict create bench @sta]]} {
     puts "static timing of the control logic (digital/sta, OpenSTA; period [dict get $pv::conditions sta_period] s):"
@@ -530,7 +570,12 @@ foreach j $jobs {
 # the second i_supply gets the same gate-level logic current as the row (the cross-check holds
 # the closed loop's own part; ctrl_supply's i_logic has its own second)
 dict for {cn il} $ilogic {
-    if {[dict exists $sec $cn hvgen_reg i_supply]} { dict set sec $cn hvgen_reg i_supply [expr {[dict get $sec $cn hvgen_reg i_supply] + $il}] }
+    if {[dict exists $sec $cn hvgen_reg i_supply]} {
+        set x [dict get $sec $cn hvgen_reg i_supply]
+        # (a term that is not a finite number leaves the sum not one: the comparison fails, named)
+        if {[pv::finite $x] && [pv::finite $il]} { set x [expr {$x + $il}] } elseif {[pv::finite $x]} { set x $il }
+        dict set sec $cn hvgen_reg i_supply $x
+    }
 }
 # the second value of a row's measurement: the Monte Carlo rail is the seed's trip (second) plus
 # the loop's overshoot at tt 27 C from the seconds of the form run before (xsummary.txt)
@@ -542,7 +587,7 @@ proc second_of {e cn} {
 set xlines {}
 proc xline {id cn p s tol v why} {
     lappend ::xlines [list $id $cn $p $s $tol $v $why]
-    if {$v ne "PASS"} { incr ::fails; lappend ::failed [list xc.$id $cn [expr {$p eq "" ? "n/m" : $p}]] }
+    if {$v ne "PASS"} { incr ::fails; lappend ::failed [list xc.$id $cn [if {$p eq ""} { string cat n/m } else { set p }]] }
 }
 set xnom ""
 foreach r $spec {
@@ -589,7 +634,8 @@ foreach r $spec {
             set p [rowvalue $r $cn]
             set s ""
             set re [second_of $ee $cn]
-            if {$re ne "" && [dict exists $xnom hv_reg] && [dict exists $xnom reg_err]} {
+            if {[pv::finite $re] && [dict exists $xnom hv_reg] && [dict exists $xnom reg_err]
+                && [pv::finite [dict get $xnom hv_reg]] && [pv::finite [dict get $xnom reg_err]]} {
                 set s [expr {$re - [dict get $xnom reg_err] + [dict get $xnom hv_reg]}]
             }
             lassign [xc::compare $p $s $e] v tol why
@@ -598,10 +644,16 @@ foreach r $spec {
         continue
     }
     if {$b in {@layout_area @footprint}} {
-        # once a run (column 'layout'), when the layout flow has built the core (layout/check.tcl)
-        if {$opt(-remeasure) ne "" || ![file exists [file join $root build layout pv_pump_core pv_pump_core.gds]]} continue
-        set p [rowvalue $r [lindex $cols 0]]
-        if {[catch {expr {$b eq "@layout_area" ? [xc::area_core_second] : [xc::area_est_second]}} s]} { set why $s; set s "" } else { set why "" }
+        # once a run (column 'layout'), in a run that judges the laid-out area (should_measure of
+        # @layout_area: a run on the extracted core, in CI short_rc, started after the layout flow
+        # has built the core), on the files of the extracted core's folder: there a GDS, bounding
+        # box or extracted netlist that is missing or garbled fails the cross-check, named. Other
+        # runs do not read the layout (it may be being rebuilt beside them).
+        if {![should_measure [dict create bench @layout_area measure pv_pump_core]]} continue
+        set c0 [lindex $cols 0]
+        set p [rowvalue $r $c0]
+        set why [expr {[info exists nmwhy($id,$c0)] ? "$nmwhy($id,$c0);" : ""}]
+        if {[catch {expr {$b eq "@layout_area" ? [xc::area_core_second $coredir] : [xc::area_est_second $coredir]}} s]} { append why " $s;"; set s "" }
         lassign [xc::compare $p $s $e] v tol w2
         xline $id layout $p $s $tol $v [string trim "$why $w2"]
         continue
@@ -624,7 +676,7 @@ if {[llength $xlines]} {
     puts [format "  %-10s %-19s %-13s %-13s %-11s %-11s %s" row column figure second difference tolerance verdict]
     foreach x $xlines {
         lassign $x id cn p s tol v why
-        set d [expr {$p ne "" && $s ne "" ? [format %.3g [expr {$s - $p}]] : "-"}]
+        set d [expr {[pv::finite $p] && [pv::finite $s] ? [format %.3g [expr {$s - $p}]] : "-"}]
         puts [format "  %-10s %-19s %-13s %-13s %-11s %-11s %s" $id $cn [fmt $p] [fmt $s] $d [fmt $tol] \
             [expr {$v eq "PASS" ? "ok" : "FAIL ($why)"}]]
     }
@@ -634,7 +686,7 @@ set xf [file join $bdir xsummary.txt]
 set xall [xc::read_xsummary $xf]
 foreach x $xlines { lassign $x id cn p s tol v; dict set xall $id $cn [list $p $s $tol $v] }
 set f [open $xf w]
-dict for {id cc} $xall { dict for {cn x} $cc { puts $f [list $id $cn {*}[lmap y $x {expr {$y eq "" ? "-" : $y}}]] } }
+dict for {id cc} $xall { dict for {cn x} $cc { puts $f [list $id $cn {*}[lmap y $x {if {$y eq ""} { string cat - } else { set y }}]] } }
 close $f
 
 # rows outside their limit and rows within it: id column value

@@ -34,7 +34,7 @@ proc xc::read_table {{file ""}} {
     variable table
     if {$file eq ""} { set file $table }
     set rows [dict create]; set hand [dict create]
-    set f [open $file]
+    if {[catch {open $file} f]} { error "cross-check table $file: cannot be read: $f" }
     set n 0
     while {[gets $f l] >= 0} {
         incr n
@@ -43,8 +43,8 @@ proc xc::read_table {{file ""}} {
         if {[lindex $c 0] eq "@hand"} {
             if {[llength $c] != 4} { error "$file:$n: expected '@hand | row | lo hi | how'" }
             lassign $c - id band how
-            if {[llength $band] != 2 || ![string is double -strict [lindex $band 0]] || ![string is double -strict [lindex $band 1]]
-                || [lindex $band 0] >= [lindex $band 1]} { error "$file:$n: band must be 'lo hi' with lo < hi" }
+            if {[llength $band] != 2 || ![finite [lindex $band 0]] || ![finite [lindex $band 1]]
+                || [lindex $band 0] >= [lindex $band 1]} { close $f; error "$file:$n: band must be 'lo hi' (finite numbers) with lo < hi, not '$band'" }
             if {[dict exists $hand $id]} { error "$file:$n: @hand $id given twice" }
             dict set hand $id [dict create lo [lindex $band 0] hi [lindex $band 1] how $how]
             continue
@@ -59,7 +59,7 @@ proc xc::read_table {{file ""}} {
         set w [regexp -all -inline {\S+} $tol]
         if {![llength $w] || [llength $w] % 2} { error "$file:$n: tolerance must be 'abs A', 'rel R' or 'abs A rel R'" }
         foreach {k v} $w {
-            if {![string is double -strict $v] || $v < 0} { error "$file:$n: tolerance '$v' is not a number >= 0" }
+            if {![finite $v] || $v < 0} { close $f; error "$file:$n: tolerance '$v' is not a finite number >= 0" }
             switch -- $k { abs { set ta $v } rel { set tr $v } default { error "$file:$n: tolerance kind '$k' (abs or rel)" } }
         }
         if {$ta == 0 && $tr == 0} { error "$file:$n: a zero tolerance" }
@@ -68,14 +68,24 @@ proc xc::read_table {{file ""}} {
         dict set rows $id [dict create second $second bench $b name $m tol_abs $ta tol_rel $tr sign $sign how $how]
     }
     close $f
+    if {![dict size $rows]} { error "$file: no cross-check line (an empty table)" }
     return [dict create rows $rows hand $hand]
 }
 
+# a finite number written in decimal (nan, inf, 1e400, words are not)
+proc xc::finite {v} {
+    if {![regexp {^\s*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s*$} $v]} { return 0 }
+    expr {abs(double($v)) <= 1.7976931348623157e308}
+}
 # One comparison: primary (the bench's meas), second (this file's), an entry of the table.
 # Returns {verdict tolerance why}: verdict PASS or FAIL.
 proc xc::compare {primary second e} {
     if {$primary eq ""} { return [list FAIL "" "no primary value"] }
     if {$second eq ""} { return [list FAIL "" "no second value"] }
+    # every comparison with NaN is false: a value that is not a finite number fails
+    foreach v [list $primary $second] w {primary second} {
+        if {![finite $v]} { return [list FAIL "" "the $w value '$v' is not a finite number"] }
+    }
     set tol [expr {max([dict get $e tol_abs], [dict get $e tol_rel]*abs($primary))}]
     switch -- [dict get $e sign] {
         + { if {$primary <= 0 || $second <= 0} { return [list FAIL $tol "sign: must be > 0"] } }
@@ -235,7 +245,7 @@ proc xc::read_xsummary {file {d {}}} {
     while {[gets $f l] >= 0} {
         if {[llength $l] < 6} continue
         lassign $l id cn p s tol v
-        dict set d $id $cn [lmap y [list $p $s $tol $v] {expr {$y eq "-" ? "" : $y}}]
+        dict set d $id $cn [lmap y [list $p $s $tol $v] {if {$y eq "-"} { string cat } else { set y }}]
     }
     close $f
     return $d

@@ -23,10 +23,12 @@ proc xc::bench_pump_load {dir} {
 }
 
 # area_core: the laid-out core's bounding box read by KLayout from its GDS (the layout flow's
-# build/layout/pv_pump_core/pv_pump_core.gds; the row: Magic's bounding box), mm^2.
-proc xc::area_core_second {} {
+# build/layout/pv_pump_core/pv_pump_core.gds, or that of the folder dir; the row: Magic's
+# bounding box), mm^2.
+proc xc::area_core_second {{dir ""}} {
     variable root
-    set gds [file join $root build layout pv_pump_core pv_pump_core.gds]
+    if {$dir eq ""} { set dir [file join $root build layout pv_pump_core] }
+    set gds [file join $dir pv_pump_core.gds]
     if {![file exists $gds]} { error "no $gds (run the layout flow)" }
     set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
     set out [exec $py -c "import klayout.db as db, sys\nl = db.Layout(); l.read(sys.argv\[1\])\nb = l.top_cell().dbbox()\nprint(b.left, b.bottom, b.right, b.top)" $gds]
@@ -37,9 +39,11 @@ proc xc::area_core_second {} {
 # them (build/layout/pv_pump_core/pv_pump_core.spice, flat; LVS matches it with the
 # schematic), summed by this code (the row: tools/pv.tcl's pv::footprint over the schematic):
 # MIM (w+2)(l+2) per stack (the upper layer shares it), MOSFET 2 (w/nf+1.8) nf (l+1.4), mm^2.
-proc xc::area_est_second {} {
+# (dir: another layout folder of the core than build/layout/pv_pump_core)
+proc xc::area_est_second {{dir ""}} {
     variable root
-    set f [file join $root build layout pv_pump_core pv_pump_core.spice]
+    if {$dir eq ""} { set dir [file join $root build layout pv_pump_core] }
+    set f [file join $dir pv_pump_core.spice]
     if {![file exists $f]} { error "no $f (run the layout flow)" }
     set h [open $f]; set t [read $h]; close $h
     set t [regsub -all {\n\+} $t " "]
