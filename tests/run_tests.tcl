@@ -79,22 +79,35 @@ proc progress_tick {} {
     flush stdout
     set ::next_progress [expr {[clock seconds] + 300}]
 }
+# Poll a step every ms milliseconds until the script (run in the caller) returns true ("met") or
+# the step has written its status ("done"). A step whose shell is gone (or a zombie) without its
+# status has died: seen so on 3 polls in a row, this returns "dead" (a bounded count of polls after
+# the process is gone; a live step is waited for as long as it runs).
+set dead_polls 3
+proc step_poll {name ms {script {expr 0}}} {
+    set rcf [file join $::stepdir $name.rc]
+    set pid [dict get $::steps $name pid]
+    set dead 0
+    while {![file exists $rcf]} {
+        if {[uplevel 1 $script]} { return met }
+        if {![alive $pid]} {
+            if {[incr dead] >= $::dead_polls && ![file exists $rcf]} { return dead }
+        } else {
+            set dead 0
+        }
+        after $ms
+        progress_tick
+    }
+    return done
+}
 # wait for a step; returns {rc output} (rc 0 when it exited 0)
 proc step_wait {name} {
     set rcf [file join $::stepdir $name.rc]
-    set pid [dict get $::steps $name pid]
-    while {![file exists $rcf]} {
-        after 1000
-        # a step whose shell is gone (or a zombie) without its status has died: not a pass
-        if {![file exists $rcf] && ![alive $pid]} {
-            after 500
-            if {![file exists $rcf]} {
-                dict set ::steps $name wall [expr {[clock milliseconds]/1000.0 - $::t_run0 - [dict get $::steps $name t0]}]
-                dict set ::steps $name cpu 0.0
-                return [list 1 "step $name died without an exit status"]
-            }
-        }
-        progress_tick
+    if {[step_poll $name 1000] eq "dead"} {
+        # not a pass
+        dict set ::steps $name wall [expr {[clock milliseconds]/1000.0 - $::t_run0 - [dict get $::steps $name t0]}]
+        dict set ::steps $name cpu 0.0
+        return [list 1 "step $name died without an exit status"]
     }
     # (the step ended when its shell wrote the status: the file's time, not when this saw it)
     set t1 [expr {[file mtime $rcf] - $::t_run0}]
@@ -989,10 +1002,8 @@ if {!$quick} {
     # queues them): a step started beside it could otherwise take a free slot in the seconds
     # its decks take to build
     set f [file join $stepdir short.out]
-    while {![file exists [file join $stepdir short.rc]]} {
-        if {![catch {open $f} h]} { set t [read $h]; close $h; if {[string match "*running * ngspice jobs*" $t]} break }
-        after 500
-    }
+    set st [step_poll short 500 {expr {![catch {open $f} h] && [string match "*running * ngspice jobs*" [read $h][close $h]]}}]
+    if {$st eq "dead"} { check steps.short_alive 0 "step short died without an exit status (while its jobs were being queued)" }
 }
 step_start digital "make -C digital test (one slot)" "tclsh [q [file join $root tools slot.tcl]] [q [file join $root digital]] make test"
 step_start layout "layout/check.tcl (every block's cells, faults and gates)" "tclsh [q [file join $root layout check.tcl]] -jobs [pv::ncpu]"
@@ -1031,13 +1042,12 @@ if {!$quick} {
 }
 # wait until the layout flow has ended the job chain of a cell (its lcheck.rc, the chain's last
 # file, written after this step started), or until the layout step has ended
+# (a layout step that died without its status ends the wait: a failure, named)
 proc layout_chain_done {cell} {
     set f [file join $::root build layout $cell lcheck.rc]
     set t0 [expr {$::t_run0 + int([dict get $::steps layout t0])}]
-    while {![file exists [file join $::stepdir layout.rc]]} {
-        if {[file exists $f] && [file mtime $f] >= $t0} return
-        after 1000
-        progress_tick
+    if {[step_poll layout 1000 {expr {[file exists $f] && [file mtime $f] >= $t0}}] eq "dead"} {
+        check "steps.layout_alive (waiting for $cell)" 0 "step layout died without an exit status"
     }
 }
 if {!$quick} {
@@ -1414,14 +1424,14 @@ if {!$quick} {
     # ---- the hand analysis's predictions against the simulated figures at tt 27 C (the closed
     # loop's short form, the schematic load line of the fast benches' run): the ratio inside each row's band
     # (spec/xcheck.txt '@hand'), or the row on the unmet list (figure xc.<row> hand analysis)
-    set pred [dict create]
+    # (pv::read_predictions: a file missing, empty or with a line that does not parse fails here, named)
     set pf [file join $root build analysis predictions.txt]
-    if {[file exists $pf]} { set h [open $pf]; while {[gets $h l] >= 0} { if {[llength $l] >= 2} { dict set pred [lindex $l 0] [lindex $l 1] } }; close $h }
+    if {[catch {pv::read_predictions $pf} pred]} { check xcheck.hand_analysis_predictions_readable 0 $pred; set pred [dict create] }
     set simres [pv::read_summary [file join $root build runs full_fast summary.txt] [pv::read_summary [file join $root build runs short summary.txt]]]
     dict for {id h} [dict get $xtab hand] {
-        set sim [pv::row_value [row $id] $simres tt_27 ""]
+        if {[catch {pv::row_value [row $id] $simres tt_27 ""} sim]} { puts "hand analysis $id: $sim"; set sim "" }
         set p [expr {[dict exists $pred $id] ? [dict get $pred $id] : ""}]
-        set ratio [expr {$p ne "" && $sim ne "" && $sim != 0 ? $p/double($sim) : ""}]
+        set ratio [expr {[pv::finite $p] && [pv::finite $sim] && $sim != 0 ? $p/double($sim) : ""}]
         set in [expr {$ratio ne "" && $ratio >= [dict get $h lo] && $ratio <= [dict get $h hi]}]
         set listed [pv::listed $triples xc.$id hand analysis]
         puts [format "hand analysis %-9s predicted %-11s simulated %-11s ratio %-7s band %s..%s%s" $id [fmt4 $p] [fmt4 $sim] \
@@ -1554,8 +1564,10 @@ if {!$quick} {
             continue
         }
         foreach cn [form_cols short] {
-            if {[pv::row_value $r $res $cn [file join $root pump pump_core.spice]] ne ""} continue
-            if {![pv::listed $triples $id $cn *]} { lappend missing "$id $cn" }
+            # (a value that cannot be had, e.g. the layout's bounding box missing: missing, its cause named)
+            if {[catch {pv::row_value $r $res $cn [file join $root pump pump_core.spice]} v]} { set why " ($v)"; set v "" } else { set why "" }
+            if {$v ne ""} continue
+            if {![pv::listed $triples $id $cn *]} { lappend missing "$id $cn$why" }
         }
     }
     check "ci.every_row_measured_or_listed ([llength $spec] rows at [llength [form_cols short]] corners)" [expr {![llength $missing]}] $missing
