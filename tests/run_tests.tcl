@@ -207,6 +207,9 @@ foreach r $spec {
 check "gate.spec_rows_at_limits ($ngate bounds: past fails, inside and at the limit pass; missing is not measured)" \
     [expr {$ngate > 40 && ![llength $bad]}] $bad
 
+# ---- every gate's input removed, emptied, cut short or garbled (tests/inputs.tcl)
+source [file join $here inputs.tcl]
+
 # ---- netlist parser and flattener
 set f [open [file join $cases flat.spice]]; set subs [pv::parse_spice [read $f]]; close $f
 set devs [pv::flatten $subs]
