@@ -392,10 +392,18 @@ proc slots_case {name costs} {
     }
     set env(PV_SLOTDIR) [file join $sd q]; set env(PV_SLOTS) 2
     if {$costs ne ""} { set env(PV_COSTS) $costs }
-    exec tclsh [file join $sd a.tcl] &
+    set apid [exec tclsh [file join $sd a.tcl] &]
     after 300
     catch {exec tclsh [file join $sd b.tcl]}
-    while {![file exists [file join $sd a.done]]} { after 100 }
+    # (a first runner that died without finishing ends the wait after dead_polls polls: the case
+    # then fails on its missing jobs)
+    set dead 0
+    while {![file exists [file join $sd a.done]]} {
+        if {![alive $apid]} {
+            if {[incr dead] >= $::dead_polls && ![file exists [file join $sd a.done]]} { puts "slots case $name: the first runner died without finishing"; break }
+        } else { set dead 0 }
+        after 100
+    }
     unset -nocomplain env(PV_SLOTDIR) env(PV_SLOTS) env(PV_COSTS)
     set ev {}
     foreach r {a b} { foreach i {1 2 3} {
