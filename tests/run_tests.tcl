@@ -1069,6 +1069,9 @@ if {!$quick} {
     # pump's current has the least headroom
     layout_chain_done pv_lshift
     layout_chain_done pv_pump_core
+    # (short_rc, on the layout flow's extracted core, is the run that judges the core's laid-out
+    # area, row area_core, and the area cross-checks, from build/layout/pv_pump_core: built by
+    # now; missing or garbled there, they fail, named. The runs before it do not read the layout.)
     bench_bg short_rc -bench pump_load,drv_lsflip -form rc -extracted $rcnet -extracted $lsrc
     layout_chain_done fault_core_half_c4
     bench_bg short_rc_fault -bench pump_load -corners ss_-40 -extracted $rcf
