@@ -14,7 +14,11 @@
 #          the table and the mean, sigma and worst case are printed.
 #   -extracted  an RC-extracted layout netlist <cell>_rc.spice (build/layout/<cell>/, as the layout
 #          flow writes it) replaces the schematic subckt <cell> (pv_pump_core, pv_lshift, ...) in the
-#          netlist that defines it; the other subckts stay. May be given once a cell.
+#          netlist that defines it; the other subckts stay. May be given once a cell. A run on
+#          an extracted pump core judges the core's laid-out area (the row @layout_area) and the
+#          area cross-checks from the files of the folder that holds its RC netlist (bounding box,
+#          GDS, extracted devices): missing or garbled, they fail, named. Other runs do not read
+#          the layout (the row prints n/m).
 #   -def   sets a bench substitution token {NAME} (overrides the defaults below, e.g. a shorter
 #          run: -def CSTOP=0.7u, -def TSTOP=32u). A bench may write a
 #          numeric token with an offset, {TSTEP+3u}. TSTEP (the closed loop's step start) comes
@@ -56,6 +60,9 @@
 #   regulation trip (reg_trip's hv_trip) plus the loop's overshoot above its trip at tt 27 C
 #   without mismatch (hvgen_reg's vhv - reg_trip's hv_trip, read from the summary of the
 #   typ, short or full form run before; without them the row is not measured).
+#   A value that is not a finite number (nan, inf) fails its row; the cause is printed under the
+#   table ('FAIL <row> <column>: not a finite number ...'), as is the cause of a row not measured
+#   when it is known. A result.txt with a line that does not parse is a run without results.
 #   exit status: 0 when every row that should be measured passes and every run produced results.
 set here [file dirname [file normalize [info script]]]
 source [file join $here pv.tcl]
