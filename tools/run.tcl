@@ -398,7 +398,8 @@ proc logic_current {cn} {
     }
     set f [file join [source_dir ctrl_supply $cn] result.txt]
     if {![file exists $f]} { return "" }
-    set r [pv::read_results $f]
+    # (a result file that does not parse: no current, named; i_supply is then not measured)
+    if {[catch {pv::read_results $f} r]} { puts "i_logic at $cn: $r"; return "" }
     if {[dict exists $r i_logic]} { return [dict get $r i_logic] }
     return ""
 }
