@@ -392,7 +392,8 @@ proc pv::judge_columns {row cv {must {}}} {
         set j [judge $row $v]
         if {$j eq "NOT MEASURED" && $cn in $must} { set j MISSING }
         dict set cells $cn $j
-        if {$j in {FAIL MISSING}} { lappend failed [list $id $cn [expr {$j eq "MISSING" ? "n/m" : $v}]] }
+        # (if, not expr's ?: : expr would read a value 'nan' as a number and fail on it)
+        if {$j in {FAIL MISSING}} { lappend failed [list $id $cn [if {$j eq "MISSING"} { string cat n/m } else { set v }]] }
         if {$j eq "PASS"} { lappend held [list $id $cn $v] }
     }
     return [dict create cells $cells failed $failed held $held]

@@ -511,7 +511,8 @@ foreach r $spec {
     foreach cn $cols {
         if {[dict exists $aborted $cn] && ($b eq "*" || [dict exists $aborted $cn $ab])} continue
         # (the laid-out area is read only in the run that judges it: should_measure)
-        lappend cv $cn [expr {$b eq "@layout_area" && ![should_measure $r] ? "" : [rowvalue $r $cn]}]
+        # (if, not expr's ?: : expr would read a value 'nan' as a number and fail on it)
+        lappend cv $cn [if {$b eq "@layout_area" && ![should_measure $r]} { string cat } else { rowvalue $r $cn }]
         if {[should_measure $r] && [ran_at $b $cn]} { lappend must $cn }
     }
     set jc [pv::judge_columns $r $cv $must]
@@ -532,7 +533,7 @@ foreach r $spec {
         foreach cn $cols {
             if {![dict exists $jc cells $cn]} { append line [format "%-11s" abort]; continue }
             set j [dict get $jc cells $cn]; set v [dict get $cv $cn]
-            append line [format "%-11s" [expr {$j eq "MISSING" ? "n/m!" : $j eq "NOT MEASURED" ? "n/m" : "[fmt $v][expr {$j eq "FAIL" ? "!" : ""}]"}]]
+            append line [format "%-11s" [switch -- $j { MISSING { string cat n/m! } {NOT MEASURED} { string cat n/m } FAIL { string cat [fmt $v] ! } default { fmt $v } }]]
         }
     } elseif {$opt(-mc) > 0} {
         if {![llength $vals]} { append line [expr {$nf ? "n/m! ($nf seeds not measured)" : "n/m"}]; puts $line; continue }
