@@ -21,6 +21,8 @@ actl [dclk drst dsclk dstb den dcmp dsdi]
 +    [dphi1 dphi2 drun ddivrst dready dsdo dsel3 dsel2 dsel1 dsel0 drt1 drt0 dot1 dot0] ctrl
 adac [dphi1 dphi2 ddivrst dready] [phi1 phi2 div_rst ready] dacb
 .control
+* one thread per ngspice run (ngspice otherwise starts two OpenMP threads)
+set num_threads=1
 set noaskquit
 tran 0.5n 800n
 let nerr = 0

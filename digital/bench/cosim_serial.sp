@@ -65,6 +65,8 @@ cl6 y_ot0 0 5f
 cl7 y_ot1 0 5f
 
 .control
+* one thread per ngspice run (ngspice otherwise starts two OpenMP threads)
+set num_threads=1
 set noaskquit
 tran 0.1n 260n
 * expected word A6: bit order ot1 ot0 rt1 rt0 sel3 sel2 sel1 sel0 = 1 0 1 0 0 1 1 0

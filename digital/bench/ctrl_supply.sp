@@ -61,6 +61,8 @@ XLS1 ph1i ph1 vdd1 vdd3 0 pv_ls_up
 XLS2 ph2i ph2 vdd1 vdd3 0 pv_ls_up
 XLSR drsti drst vdd1 vdd3 0 pv_ls_up
 .control
+* one thread per ngspice run (ngspice otherwise starts two OpenMP threads)
+set num_threads=1
 tran 1n {CSTOP}
 set wr_singlescale
 set wr_vecnames

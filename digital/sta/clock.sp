@@ -33,6 +33,8 @@ VZ z 0 0
 XCTL cko rst_n z z en cmpo z ph1i ph2i run drsti ready sdo sel3 sel2 sel1 sel0
 +    rt1 rt0 ot1 ot0 vl 0 pv_ctrl
 .control
+* one thread per ngspice run (ngspice otherwise starts two OpenMP threads)
+set num_threads=1
 tran 50p 10n
 let l2 = v(vl)[0]/2
 let l20 = v(vl)[0]*0.2

@@ -15,6 +15,8 @@ VIN in 0 pwl(0 0 2n 0 2.3n {VDL} 22n {VDL} 22.3n 0)
 XU in out vl vh 0 pv_ls_up
 CU out 0 10f
 .control
+* one thread per ngspice run (ngspice otherwise starts two OpenMP threads)
+set num_threads=1
 tran 10p 40n
 let l2 = v(vl)[0]/2
 let h2 = v(vh)[0]/2

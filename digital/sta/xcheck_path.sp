@@ -12,6 +12,8 @@
 vsup vdd 0 {vdd}
 .include path.inc
 .control
+* one thread per ngspice run (ngspice otherwise starts two OpenMP threads)
+set num_threads=1
 tran 10p 24n
 let vh = v(vdd)[0]/2
 meas tran t_q trig v(ck) val=$&vh cross=3 targ v(n0) val=$&vh cross=1 td=10n

@@ -431,6 +431,35 @@ if {[catch {
     verdict [expr {abs(($sim_d - 2*$sta_d)/(2*$sta_d)) > $tol}] "sta cross-check: a doubled STA figure fails it"
 }
 
+# ---- 6. the static timing's inputs removed and garbled, one bad item among good ones, the
+# worst values, one thread per ngspice deck, a failed build step
+# (shared by the checks below: the run above's files, a writer, a complete result.txt)
+set ck0 build/sta/$c0/clock.sdc
+set sdc0 [read [set fh [open sta/pv_ctrl.sdc]]]; close $fh
+set net0 build/pv_ctrl_gl.v
+file mkdir build/sta/in
+proc writef {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
+set good "setup_slack 8e-09\nhold_slack 6e-10\nperiod 2.5e-08\ncrit_path_delay 2.8e-09\ngating_setup_slack 2e-08\ngating_hold_slack 1e-09\n"
+# One thread per ngspice run: every deck under bench/ and sta/ sets num_threads=1 in its control
+# block (the benches that tools/run.tcl builds, ctrl_supply, also get it from pv::run_folder's
+# .spiceinit; cosim and the STA's decks from their runners' .spiceinit); a deck with the line
+# removed fails the same check
+proc deck_threads {t} {
+    set in 0; set found 0
+    foreach l [split $t \n] {
+        if {[regexp -nocase {^\s*\.control\s*$} $l]} { set in 1 } elseif {[regexp -nocase {^\s*\.endc\s*$} $l]} { set in 0 } \
+        elseif {$in && [regexp -nocase {^\s*set\s+num_threads\s*=\s*1\s*$} $l]} { set found 1 }
+    }
+    return $found
+}
+set decks [lsort [concat [glob -nocomplain bench/*.sp] [glob -nocomplain sta/*.sp]]]
+set miss {}
+foreach d $decks { set t [read [set fh [open $d]]]; close $fh; if {![deck_threads $t]} { lappend miss $d } }
+verdict [expr {[llength $decks] >= 6 && ![llength $miss]}] "every ngspice deck of bench/ and sta/ sets num_threads=1 in its control block ([llength $decks] decks)" "missing in: $miss"
+set t [read [set fh [open bench/cosim_serial.sp]]]; close $fh
+set t2 [regsub -all -line {^\s*set\s+num_threads\s*=\s*1\s*$} $t "* (removed)"]
+verdict [expr {$t2 ne $t && ![deck_threads $t2]}] "a deck without num_threads=1 in its control block fails the thread check"
+
 # (f) the kit's folders unchanged by the suite (the extraction works on copies of its layouts)
 if {$kit0 eq "" || [catch {pv::tree_snapshot $pdk} kit1]} {
     verdict 0 "kit unchanged by the suite" "no snapshot of $pdk"
