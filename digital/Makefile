@@ -17,15 +17,19 @@ RTL     := serial_reg.v clk_gate.v pv_icg.v reg_loop.v pv_ctrl.v
 
 .PHONY: test synth cosim glspice clean
 
+# a build step that fails stops the suite: make exits non-zero naming the step and its log
+# (the tests would otherwise run on a stale or missing netlist or shared object)
 test:
 	@mkdir -p build
-	@$(MAKE) synth cosim > build/prep.log 2>&1 || echo "build step failed, see digital/build/prep.log"
+	@$(MAKE) synth > build/prep_synth.log 2>&1 || { echo "make test: step 'synth' (Yosys, synth.tcl) failed, see digital/build/prep_synth.log:"; tail -n 20 build/prep_synth.log; exit 1; }
+	@$(MAKE) cosim > build/prep_cosim.log 2>&1 || { echo "make test: step 'cosim' (vlnggen shared objects) failed, see digital/build/prep_cosim.log:"; tail -n 20 build/prep_cosim.log; exit 1; }
 	@tclsh tests/run_tests.tcl
 
 synth: build/synth.stamp
 build/synth.stamp: synth.tcl $(RTL)
 	@mkdir -p build reports
-	yosys -q -c synth.tcl > build/synth.log 2>&1
+	@rm -f $@
+	yosys -q -c synth.tcl > build/synth.log 2>&1 || { echo "synth: yosys -c synth.tcl failed, see digital/build/synth.log:"; tail -n 20 build/synth.log; exit 1; }
 	@touch $@
 
 # the gate-level view: a committed file, rewritten from the synthesis (tests: up to date, and it
@@ -42,7 +46,7 @@ define vlnggen
 	@mkdir -p $(1)
 	rm -rf $(1)/*_obj_dir $(1)/inputs.h $(1)/*.so
 	cp $(3) $(1)/
-	cd $(1) && ngspice -b $(VLNGGEN) -- --build-jobs 2 $(2) $(notdir $(3)) > vlnggen.log 2>&1
+	cd $(1) && ngspice -b $(VLNGGEN) -- --build-jobs 2 $(2) $(notdir $(3)) > vlnggen.log 2>&1 || { echo "vlnggen failed: $(1)/vlnggen.log"; tail -n 20 vlnggen.log; exit 1; }
 	@test -f $@ || { echo "vlnggen failed: $(1)/vlnggen.log"; exit 1; }
 endef
 

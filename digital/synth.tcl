@@ -42,10 +42,12 @@ foreach {top srcs} $mods {
     tee -q -o build/${top}_stat.txt stat -liberty $lib
     # pull the totals out of the stat report
     set f [open build/${top}_stat.txt r]; set txt [read $f]; close $f
-    set cells ?; set area ?
+    # (a report whose totals are not found stops the synthesis: never a '?' in synth.txt)
+    set cells ""; set area ""
     regexp -line {^\s*(\d+)\s+[\d.Ee+-]+\s+cells\s*$} $txt -> cells
     regexp -line {Number of cells:\s+(\d+)} $txt -> cells
     regexp {Chip area for (?:top )?module[^:]*:\s+([\d.]+)} $txt -> area
+    if {$cells eq "" || $area eq ""} { error "synth.tcl: no cell count or chip area of $top in build/${top}_stat.txt" }
     set fh [open $rpt a]
     puts $fh [format "%-12s %6s %10s" $top $cells $area]
     close $fh

@@ -460,6 +460,28 @@ set t [read [set fh [open bench/cosim_serial.sp]]]; close $fh
 set t2 [regsub -all -line {^\s*set\s+num_threads\s*=\s*1\s*$} $t "* (removed)"]
 verdict [expr {$t2 ne $t && ![deck_threads $t2]}] "a deck without num_threads=1 in its control block fails the thread check"
 
+# A failed build step stops make test, naming the step, before any test runs: copies of the
+# repository whose tests/run_tests.tcl only prints a marker; (1) synth.tcl garbled, (2) the
+# vlnggen script missing (its synthesis up to date from this run's netlists)
+foreach {step edit args} {synth garble {} cosim vlnggen {VLNGGEN=/nonexistent/vlnggen}} {
+    set mc build/faults/make_$step
+    if {[catch {
+        pv::patched_copy $mc {}
+        writef $mc/digital/tests/run_tests.tcl "puts {TESTS RAN}\nputs {1 passed, 0 failed}\n"
+        if {$edit eq "garble"} {
+            set h [open $mc/digital/synth.tcl a]; puts $h "this is not a synthesis command \{"; close $h
+        } else {
+            file mkdir $mc/digital/build
+            foreach f [glob build/*_gl.v build/*_gl.json build/*_stat.txt] { file copy -force $f $mc/digital/build/ }
+            writef $mc/digital/build/synth.stamp ""
+            file mtime $mc/digital/build/synth.stamp [expr {[clock seconds] + 60}]
+        }
+        set rc [catch {exec make -C $mc/digital test {*}$args 2>@1} out]
+    } e]} { set rc 0; set out $e }
+    verdict [expr {$rc != 0 && [string match "*step '$step'*failed*" $out] && ![string match "*TESTS RAN*" $out]}] \
+        "make test: a failed '$step' step stops it with a non-zero status, naming the step" [string range $out end-500 end]
+}
+
 # (f) the kit's folders unchanged by the suite (the extraction works on copies of its layouts)
 if {$kit0 eq "" || [catch {pv::tree_snapshot $pdk} kit1]} {
     verdict 0 "kit unchanged by the suite" "no snapshot of $pdk"
