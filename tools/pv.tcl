@@ -894,25 +894,98 @@ proc pv::layout_area {cell {file ""}} {
 
 # The static timing of the control logic (digital/sta/run_sta.tcl, OpenSTA on the synthesised
 # netlist) at each Liberty corner of the conditions' @sta_corners, run once a process into
-# build/sta/<corner>: corner -> {setup_slack s hold_slack s ...}; a corner whose run failed has
-# no entries (its rows are then not measured). The netlist comes from make -C digital synth.
+# build/sta/<corner>: corner -> {setup_slack s hold_slack s period s crit_path_delay s ...}. A
+# corner without its figures has no entries (its rows are then not measured, a failure where
+# they should have been) and its reason in sta_why (corner -> reason), printed: the synthesis
+# failed ("synthesis failed: ..."; no corner is timed on a stale or absent netlist), run_sta.tcl
+# failed, or its result.txt is missing, empty, or lacks a finite figure. The netlist comes from
+# make -C digital synth, run every time (make rebuilds it when its sources changed). A test may
+# set sta_cache (and sta_why) to planted figures before the first call.
 proc pv::sta_results {} {
-    variable root; variable conditions; variable sta_cache
-    if {[info exists sta_cache]} { return $sta_cache }
+    variable root; variable conditions; variable sta_cache; variable sta_why
+    if {[info exists sta_cache]} {
+        if {![info exists sta_why]} { set sta_why [dict create] }
+        return $sta_cache
+    }
     set sta_cache [dict create]
-    if {![file exists [file join $root digital build pv_ctrl_gl.v]]} {
-        catch {exec make -C [file join $root digital] synth >@ stdout 2>@1}
+    set sta_why [dict create]
+    set dig [file join $root digital]
+    set syn ""
+    # (runs of tools/run.tcl side by side: one synthesis at a time)
+    file mkdir [file join $dig build]
+    set lock [expr {[auto_execok flock] ne "" ? [list flock [file join $dig build synth.lock]] : ""}]
+    if {[catch {exec {*}$lock make -C $dig synth 2>@1} msg]} {
+        set syn "synthesis failed (make -C digital synth): [join [lrange [split [string trim $msg] \n] end-5 end] { | }]"
+    } elseif {![file exists [file join $dig build pv_ctrl_gl.v]]} {
+        set syn "synthesis failed: make -C digital synth wrote no digital/build/pv_ctrl_gl.v"
     }
     foreach c [dict get $conditions sta_corners] {
-        set out [file join $root build sta $c]
-        if {[catch {exec tclsh [file join $root digital sta run_sta.tcl] -corner $c -out $out} msg]} {
-            puts "static timing at $c failed: $msg"
-            dict set sta_cache $c {}
-            continue
+        if {$syn ne ""} {
+            set r {}; set why $syn
+        } else {
+            lassign [sta_corner $c [file join $root build sta $c]] r why
         }
-        dict set sta_cache $c [read_results [file join $out result.txt]]
+        dict set sta_cache $c $r
+        if {$why ne ""} {
+            dict set sta_why $c $why
+            puts "static timing at $c failed: $why"
+        }
     }
     return $sta_cache
+}
+# One corner's static timing into folder out: {figures ""}, or {{} reason}.
+proc pv::sta_corner {c out} {
+    variable root
+    if {[catch {exec tclsh [file join $root digital sta run_sta.tcl] -corner $c -out $out} msg]} {
+        return [list {} "run_sta.tcl -corner $c: [string trim $msg]"]
+    }
+    if {[catch {sta_read [file join $out result.txt]} r]} { return [list {} $r] }
+    return [list $r ""]
+}
+# The figures of a run_sta.tcl result.txt: setup_slack, hold_slack, period and crit_path_delay
+# must each be there and finite; an error naming the file and the cause otherwise (a missing or
+# empty file, a figure missing, not a number, NaN or infinite).
+proc pv::sta_read {file} {
+    if {![file exists $file]} { error "no $file" }
+    if {[file size $file] == 0} { error "$file is empty" }
+    if {[catch {read_results $file} r]} { error "$file: $r" }
+    foreach k {setup_slack hold_slack period crit_path_delay} {
+        if {![dict exists $r $k]} { error "$file has no $k (a line '$k <seconds>')" }
+        set v [dict get $r $k]
+        if {![string is double -strict $v] || [catch {expr {abs($v) < 1e30}} ok] || !$ok} {
+            error "$file: $k '$v' is not a finite number"
+        }
+    }
+    return $r
+}
+# The worst (least) of figure m over the corners of sta_results: {value corner ""}, the first
+# corner of the least value; {"" corner reason} when a corner has no such figure (the reason
+# names the corner and why), {"" "" reason} when there is no corner.
+proc pv::sta_worst {m} {
+    variable sta_why
+    set res [sta_results]
+    if {![dict size $res]} { return [list "" "" "static timing: no corner (@sta_corners)"] }
+    set v ""; set wc ""
+    dict for {c rr} $res {
+        if {![dict exists $rr $m]} {
+            set why [expr {[info exists sta_why] && [dict exists $sta_why $c] ? [dict get $sta_why $c] : "no $m in its result"}]
+            return [list "" $c "static timing at $c: $why"]
+        }
+        set x [dict get $rr $m]
+        if {![string is double -strict $x] || [catch {expr {abs($x) < 1e30}} ok] || !$ok} {
+            return [list "" $c "static timing at $c: $m '$x' is not a finite number"]
+        }
+        if {$v eq "" || $x < $v} { set v $x; set wc $c }
+    }
+    return [list $v $wc ""]
+}
+# The verdict of an @sta row and its detail, naming the corner: {PASS|FAIL|"NOT MEASURED" detail}
+proc pv::sta_verdict {r} {
+    set m [dict get $r measure]
+    lassign [sta_worst $m] v c why
+    if {$v eq ""} { return [list "NOT MEASURED" "[dict get $r id]: not measured: $why"] }
+    set j [judge $r $v]
+    return [list $j "[dict get $r id]: worst $m [format %.4g $v] s at $c (limits [dict get $r min] .. [dict get $r max]): $j"]
 }
 
 # The value of a spec row in one column of a result set (column -> bench -> name -> value):
@@ -941,14 +1014,10 @@ proc pv::row_value {r res cn pumpnet} {
             return [expr {[dict get $fp total]*1e-6}]
         }
         @sta {
-            # the control logic's static timing: the worst over the Liberty corners @sta_corners
-            set v ""
-            dict for {c rr} [sta_results] {
-                if {![dict exists $rr $m]} { return "" }
-                set x [dict get $rr $m]
-                if {$v eq "" || $x < $v} { set v $x }
-            }
-            return $v
+            # the control logic's static timing: the worst (least) over the Liberty corners
+            # @sta_corners (pv::sta_worst, which names its corner); "" when a corner has none
+            # (sta_results printed why)
+            return [lindex [sta_worst $m] 0]
         }
     }
     if {[dict exists $res $cn $b $m]} { return [dict get $res $cn $b $m] }

@@ -271,15 +271,14 @@ proc sdc_num {re} {
     if {[regexp -line $re $t -> v]} { return $v }
     return ""
 }
-# run_sta at a corner into build/sta/<tag>: {rc result-dict message}
+# run_sta at a corner into build/sta/<tag>: {rc result-dict message}; a result.txt that
+# pv::sta_read refuses (a figure missing, not a finite number) is a failed run (rc 1, its cause)
 proc run_sta {corner tag args} {
     file delete -force build/sta/$tag
     set rc [catch {exec tclsh sta/run_sta.tcl -corner $corner -out build/sta/$tag {*}$args 2>@1} msg]
     set r [dict create]
-    if {[file exists build/sta/$tag/result.txt]} {
-        set fh [open build/sta/$tag/result.txt]
-        foreach {k v} [read $fh] { dict set r $k $v }
-        close $fh
+    if {[file exists build/sta/$tag/result.txt] && [catch {pv::sta_read build/sta/$tag/result.txt} r]} {
+        set msg "$r\n$msg"; set r [dict create]; set rc 1
     }
     return [list $rc $r $msg]
 }
@@ -440,6 +439,99 @@ set net0 build/pv_ctrl_gl.v
 file mkdir build/sta/in
 proc writef {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
 set good "setup_slack 8e-09\nhold_slack 6e-10\nperiod 2.5e-08\ncrit_path_delay 2.8e-09\ngating_setup_slack 2e-08\ngating_hold_slack 1e-09\n"
+# pv::sta_read, the reader of tools/run.tcl's STA rows, on the same planted files: each an error
+# naming the cause; the good one read
+foreach {what txt pat} [list \
+    missing "" {no *} empty "" {*is empty*} \
+    "no hold_slack" [regsub -line {^hold_slack .*\n} $good ""] {*hold_slack*} \
+    "setup_slack not a number" [string map {"setup_slack 8e-09" "setup_slack abc"} $good] {*setup_slack*} \
+    "hold_slack NaN" [string map {"hold_slack 6e-10" "hold_slack NaN"} $good] {*hold_slack*NaN*} \
+    "crit_path_delay infinite" [string map {"crit_path_delay 2.8e-09" "crit_path_delay -inf"} $good] {*crit_path_delay*inf*}] {
+    set f build/sta/in/read.txt
+    file delete $f
+    if {$what ne "missing"} { writef $f $txt }
+    set rc [catch {pv::sta_read $f} e]
+    verdict [expr {$rc == 1 && [string match $pat $e]}] "sta reader: result.txt $what is an error naming it" $e
+}
+writef build/sta/in/read.txt $good
+set rc [catch {pv::sta_read build/sta/in/read.txt} e]
+verdict [expr {$rc == 0 && [dict get $e hold_slack] == 6e-10}] "sta reader: a complete result.txt is read" $e
+# pv::sta_results: a synthesis that fails makes every corner's rows fail with the cause, never a
+# timing of a stale netlist. A copy of the repository whose pv_ctrl.v is garbled and whose
+# digital/build holds this run's (stale) netlist; its own pv::sta_results in a child tclsh.
+set sc build/faults/sta_synth_fails
+if {[catch {
+    pv::patched_copy $sc {}
+    set h [open $sc/digital/pv_ctrl.v a]; puts $h "garbled ( text"; close $h
+    file mkdir $sc/digital/build
+    file copy -force $net0 $sc/digital/build/pv_ctrl_gl.v
+    set ch [open "|[list [info nameofexecutable]] 2>@1" r+]
+    puts $ch "source [file normalize $sc/tools/pv.tcl]; set r \[pv::sta_results\]; puts \"WHY \[list \$pv::sta_why\]\"; puts \"VERDICT \[pv::sta_verdict \[pv::spec_row \[pv::read_spec \$pv::specfile\] sta_setup\]\]\"; exit 0"
+    flush $ch
+    set out [read $ch]; close $ch
+    set why ""; set vd ""
+    regexp -line {^WHY (.*)$} $out -> why; regexp -line {^VERDICT (.*)$} $out -> vd
+    set why [lindex $why 0]
+} e]} { set why ""; set vd ""; set out $e }
+set ok [expr {[dict size $why] == [llength $corners] && [llength [lmap c $corners {expr {[dict exists $why $c] && [string match "synthesis failed*" [dict get $why $c]] ? $c : [continue]}}]] == [llength $corners]
+    && [lindex $vd 0] eq "NOT MEASURED" && [string match "*synthesis failed*" [lindex $vd 1]]
+    && ![file exists $sc/build/sta/$c0/result.txt] && [regexp -line "^static timing at $c0 failed: synthesis failed" $out]}]
+verdict $ok "sta rows: a failed synthesis (garbled RTL, a stale netlist in place) fails every corner's rows naming 'synthesis failed', no corner timed" [string range $out 0 600]
+# pv::sta_corner: a corner whose run fails has its reason
+lassign [pv::sta_corner nokit_tt [file normalize build/sta/in/corner]] r why
+verdict [expr {![dict size $r] && [string match "*nokit_tt*bad corner name*" $why]}] "sta rows: a corner whose run fails carries its cause" $why
+
+# One bad corner among good ones (pv::sta_results' figures planted in pv::sta_cache): each row of
+# bench @sta (spec/spec.txt: sta_setup, sta_hold, limit min) with one corner 1 ps past its limit,
+# the others well inside, must fail naming that corner, for each corner; 1 ps inside passes.
+set spec [pv::read_spec $pv::specfile]
+set starows [lmap r $spec {expr {[dict get $r bench] eq "@sta" ? $r : [continue]}}]
+verdict [expr {[lsort [lmap r $starows {dict get $r measure}]] eq {hold_slack setup_slack}}] "sta rows of spec/spec.txt: setup_slack and hold_slack" [lmap r $starows {dict get $r id}]
+proc plant_sta {vals {why {}}} {
+    # vals: corner -> {measure value ...}; the other figures of a complete result alongside
+    set d [dict create]
+    dict for {c v} $vals {
+        if {![dict size $v]} { dict set d $c {}; continue }
+        dict set d $c [dict merge {setup_slack 5e-9 hold_slack 5e-10 period 2.5e-8 crit_path_delay 3e-9} $v]
+    }
+    set pv::sta_cache $d; set pv::sta_why $why
+}
+foreach r $starows {
+    set m [dict get $r measure]; set lim [dict get $r min]
+    if {$lim eq "" || [dict get $r max] ne ""} { verdict 0 "sta row [dict get $r id]: a lower limit only" "min '$lim' max '[dict get $r max]'"; continue }
+    foreach bad $corners {
+        foreach {side v want} [list past [expr {$lim - 1e-12}] FAIL inside [expr {$lim + 1e-12}] PASS] {
+            set vals [dict create]
+            foreach c $corners { dict set vals $c [list $m [expr {$c eq $bad ? $v : $lim + 2e-9}]] }
+            plant_sta $vals
+            lassign [pv::sta_verdict $r] j det
+            lassign [pv::sta_worst $m] wv wc
+            set rv [pv::row_value $r {} {} {}]
+            verdict [expr {$j eq $want && $wc eq $bad && $rv == $v && ($want eq "PASS" || [string match "*at $bad *" $det])}] \
+                "sta row [dict get $r id]: $m 1 ps $side its limit at $bad alone, the other corners inside: $want[expr {$want eq "FAIL" ? ", naming $bad" : ""}]" $det
+        }
+    }
+    # the worst (least) of two unequal corners, in both orders
+    lassign [lrange $corners 0 1] ca cb
+    foreach {va vb} {1e-9 2e-9 2e-9 1e-9} {
+        plant_sta [dict create $ca [list $m $va] $cb [list $m $vb]]
+        lassign [pv::sta_worst $m] wv wc
+        set exp [expr {$va < $vb ? $ca : $cb}]
+        verdict [expr {$wv == min($va, $vb) && $wc eq $exp && [pv::row_value $r {} {} {}] == min($va, $vb)}] \
+            "sta row [dict get $r id]: the worst of $ca $va s and $cb $vb s is the least, at $exp" "got $wv at $wc"
+    }
+    # a corner without figures (its run failed), a NaN figure: not measured, the cause named
+    plant_sta [dict create $ca [list $m 1e-9] $cb {}] [dict create $cb "run_sta.tcl -corner $cb: OpenSTA (sta) not found in PATH"]
+    lassign [pv::sta_verdict $r] j det
+    verdict [expr {$j eq "NOT MEASURED" && [string match "*$cb*not found in PATH*" $det] && [pv::row_value $r {} {} {}] eq ""}] \
+        "sta row [dict get $r id]: a corner whose run failed leaves the row not measured, naming the corner and the cause" $det
+    plant_sta [dict create $ca [list $m 1e-9] $cb [list $m NaN]]
+    lassign [pv::sta_verdict $r] j det
+    verdict [expr {$j eq "NOT MEASURED" && [string match "*$cb*NaN*" $det] && [pv::row_value $r {} {} {}] eq ""}] \
+        "sta row [dict get $r id]: a NaN figure at one corner leaves the row not measured, naming it" $det
+}
+unset -nocomplain pv::sta_cache pv::sta_why
+
 # One thread per ngspice run: every deck under bench/ and sta/ sets num_threads=1 in its control
 # block (the benches that tools/run.tcl builds, ctrl_supply, also get it from pv::run_folder's
 # .spiceinit; cosim and the STA's decks from their runners' .spiceinit); a deck with the line
