@@ -15,8 +15,9 @@
 # after the SDC.
 # Writes DIR/sta.rpt, DIR/result.txt (setup_slack, hold_slack, period, crit_path_delay, in
 # seconds), DIR/path.txt, DIR/inuse.txt (the clock figures as OpenSTA applied them) and DIR/sta.log.
-# Exit 1 with a message on a bad corner, a missing file, a clock figure that ngspice did not
-# measure, or incomplete constraints (no result.txt then).
+# Exit 1 with a message on a bad corner, a missing or empty file, a tool not found (sta, ngspice),
+# a clock figure that ngspice did not measure, incomplete constraints, or a result.txt without
+# one of its figures or with one that is not a finite number (no result.txt then).
 set here [file dirname [file normalize [info script]]]
 set digital [file dirname $here]
 set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
@@ -33,7 +34,11 @@ if {![regexp {^(tt|ss|ff)_(n?\d+)C_(\d)v(\d+)$} $opt(-corner) -> proc temp vi vf
 }
 set lib $pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$opt(-corner).lib
 if {![file readable $lib]} { die "no Liberty for corner $opt(-corner): $lib" }
-foreach k {-netlist -sdc} { if {![file readable $opt($k)]} { die "missing $k file $opt($k)" } }
+foreach k {-netlist -sdc} {
+    if {![file readable $opt($k)]} { die "missing $k file $opt($k)" }
+    if {[file size $opt($k)] == 0} { die "empty $k file $opt($k)" }
+}
+if {[auto_execok sta] eq ""} { die "OpenSTA (sta) not found in PATH" }
 source [file join [file dirname $digital] tools pv.tcl]
 file mkdir $opt(-out)
 set out [file normalize $opt(-out)]
@@ -71,7 +76,9 @@ if {$opt(-clock) ne ""} {
         set f [open $tdir/.spiceinit a]; puts $f "set num_threads=1"; close $f
         set f [open $tdir/sim.inc w]; puts -nonewline $f $siminc; close $f
         file copy -force $here/clock.sp $tdir/deck.sp
+        if {[auto_execok ngspice] eq ""} { die "ngspice not found in PATH (the clock at $opt(-corner), digital/sta/clock.sp)" }
         set h [pwd]; cd $tdir
+        # (its exit status is not the verdict: the figures it measured are, each checked below)
         catch {exec ngspice -b deck.sp > ngspice.log 2>@1}
         cd $h
         set f [open $tdir/inputs.md5 w]; puts $f $key; close $f
@@ -113,11 +120,31 @@ set ::env(PV_STA_NET) [file normalize $opt(-netlist)]
 set ::env(PV_STA_SDC) [file normalize $opt(-sdc)]
 set ::env(PV_STA_OUT) $out
 set ::env(PV_STA_CLK) $clocksdc
-catch {exec sta -no_init -no_splash -exit $here/sta.tcl > $out/sta.log 2>@1}
+file delete -force $out/sta.log
+set src [catch {exec sta -no_init -no_splash -exit $here/sta.tcl > $out/sta.log 2>@1} smsg]
 if {![file exists $out/result.txt]} {
-    set f [open $out/sta.log]; set log [read $f]; close $f
-    set err [lsearch -all -inline -regexp [split $log \n] {ERROR|Error}]
-    die "STA at $opt(-corner) failed: [join [lrange $err 0 5] "\n  "] (see $out/sta.log)"
+    # the first error line and the report lines after it (a max_transition violation names its pins)
+    set err {}
+    if {![catch {open $out/sta.log} f]} {
+        set log [split [read $f] \n]; close $f
+        set i [lsearch -regexp $log {ERROR|Error}]
+        if {$i >= 0} { set err [lsearch -all -inline -not -regexp [lrange $log $i [expr {$i + 15}]] {^\s*$}] }
+    }
+    if {![llength $err]} { lappend err [expr {$src ? [string trim $smsg] : "sta.tcl wrote no result.txt and no error"}] }
+    die "STA at $opt(-corner) failed: [join $err "\n  "] (see $out/sta.log)"
+}
+# the result complete: its four figures (pv::sta_read) and the clock gates' two, each a finite
+# number; otherwise no result.txt and the cause named
+if {[catch {
+    set res [pv::sta_read $out/result.txt]
+    foreach k {gating_setup_slack gating_hold_slack} {
+        if {![dict exists $res $k]} { error "$out/result.txt has no $k" }
+        set v [dict get $res $k]
+        if {![string is double -strict $v] || [catch {expr {abs($v) < 1e30}} ok] || !$ok} { error "$out/result.txt: $k '$v' is not a finite number" }
+    }
+} e]} {
+    file delete $out/result.txt
+    die "STA at $opt(-corner): $e (see $out/sta.log)"
 }
 # the ideal clock's transition at the clock pins (OpenSTA does not hold it against the pins'
 # max_transition): within the least Liberty max_transition of the pins on the net clk

@@ -9,6 +9,8 @@
 # path, for the ngspice cross-check, digital/sta/xcheck.tcl). Any failure prints
 # "sta.tcl: ERROR ..." and leaves no result.txt (run_sta.tcl turns that into exit 1).
 proc fail {msg} { puts "sta.tcl: ERROR $msg"; exit 1 }
+# the choosing step of the worst figures below (stw::least, stw::greatest; tested apart)
+source [file join [file dirname [file normalize [info script]]] worst.tcl]
 # the report text of an OpenSTA command (evaluated at global level)
 proc capture {cmd} { set ::_cmd $cmd; with_output_to_variable s { uplevel #0 $::_cmd }; return $s }
 foreach v {LIB NET SDC OUT CLK} { set $v $::env(PV_STA_$v) }
@@ -18,6 +20,7 @@ if {[catch {read_liberty $LIB} e]} { fail "Liberty $LIB: $e" }
 if {[catch {read_verilog $NET} e]} { fail "netlist $NET: $e" }
 if {[catch {link_design pv_ctrl} e] || !$e} { fail "link_design pv_ctrl failed: $e" }
 if {[catch {read_sdc $SDC} e]} { fail "SDC $SDC: $e" }
+if {[catch {get_clocks clk} e] || ![llength $e]} { fail "SDC $SDC defines no clock clk" }
 if {[catch {read_sdc $CLK} e]} { fail "clock constraints $CLK: $e" }
 
 # cmp is asynchronous: the SDC's treatment holds only if it drives one flop's D alone
@@ -74,15 +77,20 @@ puts $rpt [capture {report_worst_slack -max; report_worst_slack -min; report_tns
 set ::gpins [get_pins -of_objects [get_cells -filter "ref_name == sky130_fd_sc_hd__dlclkp_1" *] -filter "lib_pin_name == GATE"]
 if {![llength $::gpins]} { close $rpt; fail "no clock gate (sky130_fd_sc_hd__dlclkp_1) in the netlist" }
 set gating {}
+set gworst {}
 foreach {mm key} {max gating_setup_slack min gating_hold_slack} {
-    set w ""
+    set pairs {}
     foreach pe [find_timing_paths -path_delay $mm -to $::gpins -group_path_count 100 -endpoint_path_count 1] {
-        if {$w eq "" || [$pe slack] < $w} { set w [$pe slack] }
+        lappend pairs [list [get_full_name [$pe pin]] [$pe slack]]
     }
-    if {$w eq ""} { close $rpt; fail "no $mm check at the clock gates' GATE pins" }
+    if {![llength $pairs]} { close $rpt; fail "no $mm check at the clock gates' GATE pins" }
+    if {[catch {stw::least $pairs} g]} { close $rpt; fail "the clock gates' $mm checks: $g" }
+    lassign $g gp w
     lappend gating $key $w
+    lappend gworst "$key $w at $gp (of [llength $pairs] gates)"
 }
 puts $rpt "---- the clock gates' checks: GATE against CLK (worst path of each gate)"
+puts $rpt [join $gworst \n]
 foreach mm {max min} {
     puts $rpt [capture "report_checks -path_delay $mm -to \$::gpins -endpoint_path_count 1 -group_path_count 10 -format full_clock_expanded -fields {slew cap} -digits 3"]
 }
@@ -93,11 +101,14 @@ foreach {d n} {max 3 min 3} {
 }
 # the critical path: the worst setup (or output) check of clk, recovery excluded (a reset
 # pin's path has no logic); its data arrival minus its launching clock edge
-set crit ""
+set cand {}; set pairs {}
 foreach pe [find_timing_paths -path_delay max -group_path_count 20 -endpoint_path_count 1 -sort_by_slack] {
-    if {[$pe check_role] ne "recovery"} { set crit $pe; break }
+    if {[$pe check_role] ne "recovery"} { lappend pairs [list [llength $cand] [$pe slack]] }
+    lappend cand $pe
 }
-if {$crit eq ""} { close $rpt; fail "no setup path found" }
+if {![llength $pairs]} { close $rpt; fail "no setup path found" }
+if {[catch {stw::least $pairs} g]} { close $rpt; fail "the setup paths: $g" }
+set crit [lindex $cand [lindex $g 0]]
 # (PathEnd objects die at the next report: take what is needed first)
 set ::from [[lindex [get_property $crit points] 0] pin]
 set ::to [$crit pin]
@@ -124,44 +135,50 @@ foreach reg [all_registers -clock clk] {
     if {![string is double -strict $t0]} { close $rpt; fail "no clock arrival at the clock pin of [get_full_name $reg]" }
     dict set ckarr [get_full_name $reg] [expr {$t0*1e-9}]
 }
-set best ""; set bd -1
+set cand {}; set pairs {}
 foreach pe [find_timing_paths -path_delay max -from [all_registers -clock clk] \
                 -to [all_registers -data_pins] -group_path_count 1000 -endpoint_path_count 1] {
     set pts [get_property $pe points]
     set q [[lindex $pts 0] pin]
     set t0 [dict get $ckarr [get_full_name [get_cells -of_objects $q]]]
-    set d [expr {[$pe data_arrival_time] - $t0}]
-    if {$d > $bd} { set bd $d; set best $pe; set bt0 $t0 }
+    lappend pairs [list [llength $cand] [expr {[$pe data_arrival_time] - $t0}]]
+    lappend cand [list $pe $t0]
 }
+if {![llength $pairs]} { close $rpt; fail "no flop-to-flop path of clk (path.txt, the cross-check's input)" }
+if {[catch {stw::greatest $pairs} g]} { close $rpt; fail "the flop-to-flop paths of clk: $g" }
+lassign $g k bd
+lassign [lindex $cand $k] best bt0
 puts $rpt "---- the longest flop-to-flop path of clk (cross-checked in ngspice: digital/sta/xcheck.tcl)"
-if {$best ne ""} {
-    set f [open $OUT/path.txt w]
-    puts $f "# point: pin cell lib_pin edge arrival(s, after the launching edge); load: net pin cell lib_pin"
-    puts $f "launch_edge $bt0"
-    puts $f "arrival $bd"
-    foreach pt [get_property $best points] {
-        set pin [$pt pin]; set inst [get_cells -of_objects $pin]
-        puts $f "point [get_full_name $pin] [get_property $inst ref_name] [get_property $pin lib_pin_name] [$pt edge] [expr {[$pt arrival] - $bt0}]"
-        if {[get_property $pin direction] eq "output"} {
-            set net [get_nets -of_objects $pin]
-            foreach l [get_pins -of_objects $net -filter "direction == input"] {
-                puts $f "load [get_full_name $net] [get_full_name $l] [get_property [get_cells -of_objects $l] ref_name] [get_property $l lib_pin_name]"
-            }
-        }
-        # side inputs of each cell on the path: the pins of its instance, for sensitisation
-        if {[get_property $pin direction] eq "input"} {
-            foreach s [get_pins -of_objects $inst -filter "direction == input"] {
-                if {$s ne $pin} { puts $f "side [get_full_name $pin] [get_property $s lib_pin_name]" }
-            }
+set f [open $OUT/path.txt w]
+puts $f "# point: pin cell lib_pin edge arrival(s, after the launching edge); load: net pin cell lib_pin"
+puts $f "launch_edge $bt0"
+puts $f "arrival $bd"
+foreach pt [get_property $best points] {
+    set pin [$pt pin]; set inst [get_cells -of_objects $pin]
+    puts $f "point [get_full_name $pin] [get_property $inst ref_name] [get_property $pin lib_pin_name] [$pt edge] [expr {[$pt arrival] - $bt0}]"
+    if {[get_property $pin direction] eq "output"} {
+        set net [get_nets -of_objects $pin]
+        foreach l [get_pins -of_objects $net -filter "direction == input"] {
+            puts $f "load [get_full_name $net] [get_full_name $l] [get_property [get_cells -of_objects $l] ref_name] [get_property $l lib_pin_name]"
         }
     }
-    close $f
-    set ::from [get_cells -of_objects [[lindex [get_property $best points] 0] pin]]
-    set ::to [[lindex [get_property $best points] end] pin]
-    puts $rpt [capture {report_checks -path_delay max -from $::from -to $::to -format full_clock_expanded -fields {slew cap} -digits 3}]
+    # side inputs of each cell on the path: the pins of its instance, for sensitisation
+    if {[get_property $pin direction] eq "input"} {
+        foreach s [get_pins -of_objects $inst -filter "direction == input"] {
+            if {$s ne $pin} { puts $f "side [get_full_name $pin] [get_property $s lib_pin_name]" }
+        }
+    }
 }
+close $f
+set ::from [get_cells -of_objects [[lindex [get_property $best points] 0] pin]]
+set ::to [[lindex [get_property $best points] end] pin]
+puts $rpt [capture {report_checks -path_delay max -from $::from -to $::to -format full_clock_expanded -fields {slew cap} -digits 3}]
 close $rpt
 
+# every figure a finite number (an unconstrained check gives none: never an infinite slack)
+foreach {k v} [list setup_slack $setup hold_slack $hold crit_path_delay $crit {*}$gating] {
+    if {![stw::finite $v]} { fail "$k '$v' is not a finite number" }
+}
 set r [open $OUT/result.txt w]
 puts $r "setup_slack $setup"
 puts $r "hold_slack $hold"

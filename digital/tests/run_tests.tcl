@@ -282,6 +282,15 @@ proc run_sta {corner tag args} {
     }
     return [list $rc $r $msg]
 }
+# the same with environment variables set for the run (name value ...: PATH, PDK_ROOT)
+proc run_sta_env {envs corner tag args} {
+    set save {}
+    foreach {k v} $envs { if {[info exists ::env($k)]} { lappend save $k $::env($k) }; set ::env($k) $v }
+    set rv [run_sta $corner $tag {*}$args]
+    foreach {k v} $envs { unset -nocomplain ::env($k) }
+    foreach {k v} $save { set ::env($k) $v }
+    return $rv
+}
 # (a) the constraints are the spec's: period 1/max(f_clk), corners @sta_corners, derates @sta_derate
 set fmax [lindex [spec_row f_clk] 4]
 set per [sdc_num {^create_clock -name clk -period (\S+)}]
@@ -291,6 +300,8 @@ verdict [expr {$fmax ne "" && $per ne "" && abs($per*1e-9*$fmax - 1) < 1e-9
 set derate [list [sdc_num {^set_timing_derate -late (\S+)}] [sdc_num {^set_timing_derate -early (\S+)}]]
 verdict [expr {$derate eq [spec_cond sta_derate]}] "sta SDC derates (late early) $derate = @sta_derate" "@sta_derate: [spec_cond sta_derate]"
 set corners [spec_cond sta_corners]
+# (the choosing step of sta.tcl's worst figures, and the finite-number test of read_pairs)
+source sta/worst.tcl
 # (b) every corner: result has its four lines, setup and hold slack >= 0, period the SDC's
 set okc {}
 foreach c $corners {
@@ -308,11 +319,20 @@ verdict [expr {[llength $corners] == 3 && $okc eq $corners}] "sta corners run = 
 # the pin cmp drives) are the corner's ngspice figures (digital/sta/clock.sp's result.txt),
 # edge by edge, to their rounding (0.1 ps); none is typed in the SDC. A copy of a corner's
 # clock.sdc with the clock's rise and fall transitions swapped must fail the same comparison.
+# "name number" lines of a file (blank and '#' lines aside): a dict; an error naming the file
+# when it is missing, holds no figure, or has a line that is not a name and a finite number
 proc read_pairs {f} {
     set d [dict create]
-    if {[catch {open $f} fh]} { return $d }
-    while {[gets $fh l] >= 0} { if {[llength $l] == 2 && [string is double -strict [lindex $l 1]]} { dict set d {*}$l } }
+    if {[catch {open $f} fh]} { error "cannot read $f: $fh" }
+    set n 0
+    while {[gets $fh l] >= 0} {
+        incr n
+        if {[regexp {^\s*(#|$)} $l]} continue
+        if {[catch {llength $l} k] || $k != 2 || ![stw::finite [lindex $l 1]]} { close $fh; error "$f:$n: not a 'name number' line: $l" }
+        dict set d {*}$l
+    }
     close $fh
+    if {![dict size $d]} { error "$f holds no figure" }
     return $d
 }
 proc inuse_vs_bench {inuse bench} {
@@ -327,8 +347,12 @@ set sdctxt [read [set fh [open sta/pv_ctrl.sdc]]]; close $fh
 verdict [expr {![regexp -line {^\s*set_clock_(transition|latency)\s.*get_clocks clk\M} $sdctxt] && ![regexp -line {^\s*set_input_transition\s.*\mcmp\M} $sdctxt]}] \
     "sta SDC types no transition or latency of clk and no transition of cmp (clock.sdc holds the bench's)"
 foreach c $corners {
-    set bad [inuse_vs_bench [read_pairs build/sta/$c/inuse.txt] [read_pairs build/sta/clock_$c/result.txt]]
-    set t [read_pairs build/sta/$c/inuse.txt]
+    if {[catch {list [read_pairs build/sta/$c/inuse.txt] [read_pairs build/sta/clock_$c/result.txt]} io]} {
+        set bad [list $io]; set t {}
+    } else {
+        lassign $io t b
+        set bad [inuse_vs_bench $t $b]
+    }
     set txt [expr {[dict size $t] ? [join [lmap {k v} $t {format "%s %.3f" $k [expr {$v*1e9}]}] {, }] : "none"}]
     verdict [expr {![llength $bad]}] "sta $c clock in use = ngspice (digital/sta/clock.sp), ns: $txt" [join $bad {; }]
 }
@@ -340,8 +364,14 @@ if {[file exists build/sta/$c0/clock.sdc]} {
     set sw [regsub -line {^set_clock_transition -fall \S+ } [regsub -line {^set_clock_transition -rise \S+ } $ck "set_clock_transition -rise $tf "] "set_clock_transition -fall $tr "]
     set fh [open build/sta/swap.sdc w]; puts -nonewline $fh $sw; close $fh
     lassign [run_sta $c0 planted_swap -clock build/sta/swap.sdc] rc r msg
-    verdict [expr {[llength [inuse_vs_bench [read_pairs build/sta/planted_swap/inuse.txt] [read_pairs build/sta/clock_$c0/result.txt]]] > 0}] \
-        "sta planted: clock transitions rise $tf / fall $tr ns swapped, the in-use comparison fails" $msg
+    # (caught only by the comparison itself, naming the two swapped figures: an unreadable
+    # inuse.txt is not a catch)
+    if {[catch {inuse_vs_bench [read_pairs build/sta/planted_swap/inuse.txt] [read_pairs build/sta/clock_$c0/result.txt]} d]} {
+        set ok 0; set d "$d\n$msg"
+    } else {
+        set ok [expr {[lsort [lmap x $d {lindex $x 0}]] eq {ck_tr_fall ck_tr_rise}}]
+    }
+    verdict $ok "sta planted: clock transitions rise $tf / fall $tr ns swapped, the in-use comparison fails naming ck_tr_rise and ck_tr_fall" $d
     # (b3) planted: each transition 0.01 ns past the least Liberty max_transition of its pins
     # (1.5 ns) fails the run; all three 0.01 ns inside it pass
     set lim 1.5
@@ -439,6 +469,75 @@ set net0 build/pv_ctrl_gl.v
 file mkdir build/sta/in
 proc writef {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
 set good "setup_slack 8e-09\nhold_slack 6e-10\nperiod 2.5e-08\ncrit_path_delay 2.8e-09\ngating_setup_slack 2e-08\ngating_hold_slack 1e-09\n"
+# Each run below gives run_sta.tcl one broken input at ss -40 C (the clock constraints of the run
+# above: no ngspice); each must exit non-zero, leave no result.txt and name the cause.
+proc sta_refused {tag rv pat} {
+    lassign $rv rc r msg
+    expr {$rc != 0 && ![dict size $r] && ![file exists build/sta/$tag/result.txt] && [string match -nocase $pat $msg]}
+}
+# the SDC: removed, empty, a line garbled (an option misspelt), every clock removed
+set cases [list \
+    removed    build/sta/in/none.sdc "" {*missing -sdc file*none.sdc*} \
+    empty      build/sta/in/empty.sdc "" {*empty -sdc file*empty.sdc*} \
+    garbled    build/sta/in/garbled.sdc [regsub -line {^(create_clock -name clk) -period } $sdc0 {\1 -peri0d }] {*SDC*garbled.sdc*peri0d*} \
+    "no clock" build/sta/in/noclock.sdc [regsub -all -line {^create_clock .*$} $sdc0 ""] {*SDC*noclock.sdc*clk*}]
+foreach {what f txt pat} $cases {
+    if {$what ne "removed"} { writef $f $txt }
+    if {$what eq "garbled" && $txt eq $sdc0} { verdict 0 "sta input: SDC garbled" "the planted edit did not apply"; continue }
+    set rv [run_sta $c0 inputs -sdc $f -clock $ck0]
+    verdict [sta_refused inputs $rv $pat] "sta input: the SDC $what fails, naming it" [lindex $rv 2]
+}
+# the gate-level netlist: removed (above, 'sta missing netlist refused'), empty, cut in half
+set nt [read [set fh [open $net0]]]; close $fh
+writef build/sta/in/empty_gl.v ""
+writef build/sta/in/half_gl.v [string range $nt 0 [expr {[string length $nt]/2}]]
+foreach {what f pat} {empty build/sta/in/empty_gl.v {*empty -netlist file*} truncated build/sta/in/half_gl.v {*netlist*half_gl.v*}} {
+    set rv [run_sta $c0 inputs -netlist $f -clock $ck0]
+    verdict [sta_refused inputs $rv $pat] "sta input: the netlist $what fails, naming it" [lindex $rv 2]
+}
+# the corner's Liberty (run_sta.tcl: $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/
+# sky130_fd_sc_hd__<corner>.lib): a kit of links in build/ (never the kit itself) whose corner
+# file is missing, then cut to its first third
+set fk [file normalize build/sta/in/kit]
+file delete -force $fk
+set libd sky130A/libs.ref/sky130_fd_sc_hd/lib
+file mkdir $fk/$libd $fk/sky130A/libs.ref/sky130_fd_sc_hd
+file link -symbolic $fk/sky130A/libs.ref/sky130_fd_sc_hd/spice $pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice
+foreach l [glob -directory $pdk/$libd *.lib] {
+    if {[file tail $l] ne "sky130_fd_sc_hd__$c0.lib"} { file link -symbolic $fk/$libd/[file tail $l] $l }
+}
+set rv [run_sta_env [list PDK_ROOT $fk] $c0 inputs -clock $ck0]
+verdict [sta_refused inputs $rv "*no Liberty for corner $c0*sky130_fd_sc_hd__$c0.lib*"] "sta input: the corner's Liberty missing fails, naming it" [lindex $rv 2]
+set lt [read [set fh [open $pdk/$libd/sky130_fd_sc_hd__$c0.lib]]]; close $fh
+writef $fk/$libd/sky130_fd_sc_hd__$c0.lib [string range $lt 0 [expr {[string length $lt]/3}]]
+unset lt
+set rv [run_sta_env [list PDK_ROOT $fk] $c0 inputs -clock $ck0]
+verdict [sta_refused inputs $rv "*Liberty*sky130_fd_sc_hd__$c0.lib*"] "sta input: the corner's Liberty truncated fails, naming it" [lindex $rv 2]
+# OpenSTA missing from PATH (the folders of PATH that hold no 'sta'; tclsh by its own path)
+set nosta [join [lmap d [split $::env(PATH) :] {expr {[file executable $d/sta] ? [continue] : $d}}] :]
+set save $::env(PATH); set ::env(PATH) $nosta
+file delete -force build/sta/inputs
+set rc [catch {exec [info nameofexecutable] sta/run_sta.tcl -corner $c0 -out build/sta/inputs -clock $ck0 2>@1} msg]
+set ::env(PATH) $save
+verdict [expr {$rc != 0 && ![file exists build/sta/in/result.txt] && [string match {*sta*not found in PATH*} $msg]}] "sta input: OpenSTA (sta) missing from PATH fails, naming it" $msg
+# sta.tcl's result.txt (read by run_sta.tcl and pv::sta_read): a stand-in 'sta' first in PATH
+# writes a planted result.txt; missing, empty, a figure missing, not a number, NaN, infinite
+set fsd [file normalize build/sta/in/fakesta]
+file mkdir $fsd
+writef $fsd/sta "#!/bin/sh\n# a stand-in for OpenSTA: writes \$PV_TEST_RESULT as result.txt (none when unset)\nif \[ -n \"\${PV_TEST_RESULT+x}\" \]; then printf '%s' \"\$PV_TEST_RESULT\" > \"\$PV_STA_OUT/result.txt\"; fi\nexit 0\n"
+file attributes $fsd/sta -permissions 0755
+foreach {what rtxt pat} [list \
+    missing        ""                                              {*STA at*failed*no result.txt*} \
+    empty          ""                                              {*is empty*} \
+    "no hold_slack" [regsub -line {^hold_slack .*\n} $good ""]     {*no hold_slack*} \
+    "no gating_hold_slack" [regsub -line {^gating_hold_slack .*\n} $good ""] {*no gating_hold_slack*} \
+    "setup_slack not a number" [string map {"setup_slack 8e-09" "setup_slack 8e-09ns"} $good] {*setup_slack*} \
+    "hold_slack NaN" [string map {"hold_slack 6e-10" "hold_slack NaN"} $good] {*hold_slack*NaN*} \
+    "hold_slack infinite" [string map {"hold_slack 6e-10" "hold_slack Inf"} $good] {*hold_slack*Inf*}] {
+    if {$what eq "missing"} { set e [list PATH $fsd:$::env(PATH)] } else { set e [list PATH $fsd:$::env(PATH) PV_TEST_RESULT $rtxt] }
+    set rv [run_sta_env $e $c0 inputs -clock $ck0]
+    verdict [sta_refused inputs $rv $pat] "sta input: result.txt $what fails, naming it" [lindex $rv 2]
+}
 # pv::sta_read, the reader of tools/run.tcl's STA rows, on the same planted files: each an error
 # naming the cause; the good one read
 foreach {what txt pat} [list \
@@ -531,6 +630,39 @@ foreach r $starows {
         "sta row [dict get $r id]: a NaN figure at one corner leaves the row not measured, naming it" $det
 }
 unset -nocomplain pv::sta_cache pv::sta_why
+
+# sta.tcl's choosing step (sta/worst.tcl): the longest of two unequal paths and the least of two
+# unequal slacks, in both orders; one clock gate 1 ps past 0 among good ones named, for each
+# position; an empty list and a NaN refused
+foreach {a b} {1.1e-9 2.3e-9 2.3e-9 1.1e-9} {
+    set g [stw::greatest [list [list pA $a] [list pB $b]]]
+    set l [stw::least [list [list pA $a] [list pB $b]]]
+    set eg [expr {$a > $b ? "pA" : "pB"}]; set el [expr {$a < $b ? "pA" : "pB"}]
+    verdict [expr {$g eq [list $eg [expr {max($a,$b)}]]}] "sta longest flop-to-flop path: of arrivals $a and $b s the greater ($eg)" $g
+    verdict [expr {$l eq [list $el [expr {min($a,$b)}]]}] "sta clock gates' worst slack: of $a and $b s the least ($el)" $l
+}
+set gates {u_loop.u_icg_a/GATE u_loop.g_b.u_icg_b/GATE u_other/GATE}
+foreach bad $gates {
+    foreach {side v} {past -1e-12 inside 1e-12} {
+        set l [stw::least [lmap gp $gates {list $gp [expr {$gp eq $bad ? $v : 2e-9}]}]]
+        verdict [expr {[lindex $l 0] eq $bad && ([lindex $l 1] < 0) == ($side eq "past")}] \
+            "sta clock gates: $bad alone 1 ps $side 0, the others inside: the worst names it, [expr {$side eq "past" ? "< 0" : ">= 0"}]" $l
+    }
+}
+foreach {what pairs pat} {empty {} {*nothing*} NaN {{pA 1e-9} {pB NaN}} {pB*NaN*} text {{pA 1e-9} {pB 1ns}} {pB*1ns*}} {
+    set rc [catch {stw::least $pairs} e]
+    verdict [expr {$rc == 1 && [string match $pat $e]}] "sta worst: a choice over $what is an error naming it" $e
+}
+# the in-use comparison (b2): one figure 0.2 ps off (past its 0.1 ps) among six alike, each
+# side, names it; 0.05 ps off passes
+set ref [dict create ck_lat_rise 6e-10 ck_lat_fall 9e-10 ck_tr_rise 2e-10 ck_tr_fall 1e-10 cmp_tr_rise 3e-10 cmp_tr_fall 1e-10]
+dict for {k v} $ref {
+    foreach {off want} {2e-13 1 -2e-13 1 5e-14 0} {
+        set bad [inuse_vs_bench [dict replace $ref $k [expr {$v + $off}]] $ref]
+        set ok [expr {$want ? [llength $bad] == 1 && [string match "$k *" [lindex $bad 0]] : ![llength $bad]}]
+        verdict $ok "sta clock in use: $k alone [format %+.2f [expr {$off*1e12}]] ps from the bench's [expr {$want ? "fails naming it" : "passes"}]" [join $bad {; }]
+    }
+}
 
 # One thread per ngspice run: every deck under bench/ and sta/ sets num_threads=1 in its control
 # block (the benches that tools/run.tcl builds, ctrl_supply, also get it from pv::run_folder's
