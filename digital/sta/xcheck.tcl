@@ -61,6 +61,8 @@ proc stx::read_path {file} {
         }
     }
     close $f
+    if {![info exists arr]} { error "$file: no arrival line" }
+    if {[llength $pts] < 2} { error "$file: fewer than two points" }
     return [list $pts $loads $sides $arr]
 }
 # path.inc: the launch flop, the path's cells, the loads and the capturing flop's D.
@@ -173,7 +175,11 @@ proc stx::run {rundir pathfile trise {which ext}} {
     if {![file exists $rundir/xcheck.result]} { error "ngspice wrote no xcheck.result (see $rundir/ngspice.log)" }
     set f [open $rundir/xcheck.result]; set t [read $f]; close $f
     set d [dict create]
-    foreach {k v} $t { if {![string is double -strict $v]} { error "xcheck: $k not measured ($v)" }; dict set d $k $v }
+    foreach {k v} $t {
+        if {![string is double -strict $v] || [catch {expr {abs($v) < 1e30}} ok] || !$ok} { error "xcheck: $k not measured ($v)" }
+        dict set d $k $v
+    }
+    foreach k {t_q t_d} { if {![dict exists $d $k]} { error "xcheck: no $k in $rundir/xcheck.result" } }
     return $d
 }
 # the generator's shifters pv_ls_up (ls_delay.sp) at a corner and temperature, VDD1V8 1.60 V and

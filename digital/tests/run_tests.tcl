@@ -230,9 +230,11 @@ proc cosim {dir bench so {edit {}}} {
     close $fh
     file delete $dir/$bench.result
     set here [pwd]; cd $dir
-    catch {exec ngspice -b $bench.sp > $bench.log 2>@1}
+    set nrc [catch {exec ngspice -b $bench.sp > $bench.log 2>@1} nmsg]
     cd $here
-    if {![file exists $dir/$bench.result]} { return [list ERROR "no result file"] }
+    if {![file exists $dir/$bench.result]} {
+        return [list ERROR "no result file $dir/$bench.result[expr {$nrc ? " (ngspice: [string range [string trim $nmsg] 0 200])" : ""}], see $dir/$bench.log"]
+    }
     set fh [open $dir/$bench.result]; set t [string trim [read $fh]]; close $fh
     set last [lindex [split $t \n] end]
     if {[regexp "^(PASS|FAIL) $bench" $last -> v]} { return [list $v $last] }
@@ -447,7 +449,8 @@ verdict [expr {$rc != 0 && [string match *netlist* $msg] && ![file exists build/
 source sta/xcheck.tcl
 set tol 0.35
 if {[catch {
-    set fh [open build/sta/$c0/path.txt]; regexp -line {^arrival (\S+)} [read $fh] -> arr; close $fh
+    set fh [open build/sta/$c0/path.txt]; set pt [read $fh]; close $fh
+    if {![regexp -line {^arrival (\S+)} $pt -> arr] || ![stw::finite $arr]} { error "build/sta/$c0/path.txt: no finite 'arrival' line" }
     set sta_d [expr {$arr/[lindex $derate 0]}]
     set sim [stx::run build/sta/xcheck build/sta/$c0/path.txt [expr {[dict get [read_pairs build/sta/clock_$c0/result.txt] ck_tr_rise]*1e9}] ext]
     set sim_d [dict get $sim t_d]

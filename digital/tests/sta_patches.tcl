@@ -98,7 +98,15 @@ proc stp::check {name fig} {
 proc stp::readf {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc stp::pairs {f} {
     set d [dict create]
-    foreach l [split [readf $f] \n] { if {[llength $l] == 2 && [string is double -strict [lindex $l 1]]} { dict set d {*}$l } }
+    set n 0
+    foreach l [split [readf $f] \n] {
+        incr n
+        if {[regexp {^\s*(#|$)} $l]} continue
+        if {[catch {llength $l} k] || $k != 2 || ![string is double -strict [lindex $l 1]] || [catch {expr {abs([lindex $l 1]) < 1e30}} ok] || !$ok} {
+            error "$f:$n: not a 'name number' line: $l"
+        }
+        dict set d {*}$l
+    }
     return $d
 }
 # the SDC's text with the case's number; the number
