@@ -10,6 +10,8 @@ tclsh digital/sta/run_sta.tcl -corner ss_n40C_1v60 -out digital/build/sta/ss_n40
 - `clock.sp` is run by `run_sta.tcl` at each corner (ngspice, the corner's process and temperature, VDD1V8 at the Liberty's voltage, VDD3V3 3.3 V at tt, −10 % at ss and +10 % at ff). It drives the logic's clock net through the generator's clock path `pv_ckout` (`pv_ls_dn` and the kit's `clkbuf_4`) and its `cmp` pin through `pv_cmpout` (`pv_ls_dn` and the kit's `buf_2`), loaded by the gate-level logic itself and the wiring estimate `@ck_wire`. Its figures become the corner's `clock.sdc`, read after `pv_ctrl.sdc`: the clock's source latency (ring to clock pins) and transition at the pins, each edge, and the transition at the `cmp` pin. Nothing of them is typed in the SDC. The result is kept in `digital/build/sta/clock_<corner>/` while the md5 of its inputs is unchanged.
 - The clock gates (`reg_loop.v`: two `sky130_fd_sc_hd__dlclkp_1`, the Liberty's clock-gating integrated cell): the clock is ideal up to the clock net's 12 pins (latency and transition from `clock.sp`) and propagated from each gate's `CLK` pin on (`pv_ctrl.sdc`, `set_propagated_clock`), so the flops behind a gate get their clock the gate's Liberty delay later (group A's gate, 10 flops: 0.57 ns at ss −40 °C, 0.19 ns at ff −40 °C; group B's, 6 flops: 0.42-0.47 and 0.14 ns; `sta.rpt`), and the hold checks of the paths from the ungated flops into them see it. `sta.tcl` gives the port `clk` the clock's transition at the pins, edge by edge, for the gates' input slew. Each gate's `GATE` is timed against the rise of its `CLK` (setup and hold, as OpenSTA's clock-gating check end-points): part of the worst slacks, and written apart in `result.txt` as `gating_setup_slack` and `gating_hold_slack`. The gated nets carry no wiring here (nor does any net of the logic); by hand, with their wiring estimate as a load (`@pin_wire` a pin: `set_load` 15 fF and 9 fF), the worst hold slack at ff −40 °C read 0.110 ns (`pcnt[1]` on `clk` into group B's `pcnt[3]`).
 - `run_sta.tcl` stops with an error when a clock or `cmp` figure is missing, when a buffer's input or the clock at its pins is beyond the Liberty's `max_transition` (OpenSTA does not check an ideal clock's transition), and `sta.tcl` when any pin's transition is (`report_check_types -max_slew`). `sta.tcl` writes `inuse.txt`: the latencies and transitions as OpenSTA applied them, which the tests compare with the bench's figures.
+- `run_sta.tcl` also stops, naming the cause and leaving no `result.txt`, on an empty `-sdc` or `-netlist` file, a missing Liberty, `sta` or `ngspice` not in `PATH`, an SDC without the clock `clk`, and a `result.txt` without one of its six figures or with one that is not a finite number (`pv::sta_read` in `tools/pv.tcl`, the reader of the `@sta` rows too). `sta.tcl` chooses its worst figures (the longest flop-to-flop path, the clock gates' least slack, the critical setup path) with the procs of `worst.tcl`, which the tests feed planted pairs.
+- `pv::sta_results` (`tools/pv.tcl`) runs `make -C digital synth` first every time: when it fails, every corner's rows fail with "synthesis failed: ..." and no corner is timed on a stale netlist; a corner whose run fails keeps its cause (`pv::sta_why`, printed). `pv::sta_worst` gives the least of a figure over the corners and the corner it is at.
 - `ls_delay.sp` measures the `pv_ls_up` delay: 0.80 ns at ss −40 °C and 1.05 ns at ss 125 °C, which gives an output delay of 1.2 ns.
 - `xcheck.tcl` and `xcheck_path.sp` are the independent ngspice check of the longest flop-to-flop path.
 - Corners, derates and period are the conditions `@sta_corners`, `@sta_derate` and `@sta_period` in `spec/spec.txt`. The rows are `sta_setup` and `sta_hold`.
