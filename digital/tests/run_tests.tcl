@@ -382,8 +382,13 @@ if {[file exists build/sta/$c0/clock.sdc]} {
         set words [lrange $cmd 0 end-1]
         set fh [open build/sta/past.sdc w]; puts -nonewline $fh [regsub -line -- $re $ck "$words [expr {$lim + 0.01}] "]; close $fh
         lassign [run_sta $c0 planted_past -clock build/sta/past.sdc] rc r msg
-        verdict [expr {$rc != 0 && ![file exists build/sta/planted_past/result.txt] && [string match *max_transition* $msg]}] \
-            "sta planted: $what transition [expr {$lim + 0.01}] ns (0.01 past the Liberty's $lim) fails" $msg
+        # the one figure past its limit among good ones, named: its pins and no other (the clock's:
+        # the clock gates' CLK pins; cmp's: the one D pin it drives)
+        set pins [lmap {- p} [regexp -all -inline -line {^\s*(\S+)\s+\S+\s+\S+\s+\S+ \(VIOLATED\)} $msg] {set p}]
+        set named [expr {[string match cmp* $what] ? [llength $pins] == 1 && [string match */D [lindex $pins 0]]
+                                                   : [llength $pins] >= 1 && [llength [lsearch -all -not $pins */CLK]] == 0}]
+        verdict [expr {$rc != 0 && ![file exists build/sta/planted_past/result.txt] && [string match *max_transition* $msg] && $named}] \
+            "sta planted: $what transition [expr {$lim + 0.01}] ns (0.01 past the Liberty's $lim) fails, naming its pins ([join $pins {, }])" $msg
     }
     set in $ck
     foreach re {{^set_clock_transition -rise \S+ } {^set_clock_transition -fall \S+ } {^set_input_transition -rise \S+ }} {

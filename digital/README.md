@@ -191,7 +191,7 @@ Testbenches are in `tests/cases/`. Each one is self-checking and uses directed p
 | cosim | port order of serial_reg.so and pv_ctrl.so (2); `bench/cosim_serial.sp` nominal (1) and on the patched copy's build, must FAIL (1); `bench/cosim_pv_ctrl.sp` smoke of the whole top (div_rst release, first phi1, ready, stop) nominal (1) and on the patched copy's build, must FAIL (1); the smoke bench with EN held low must FAIL (1) |
 | gate-level view | `pv_ctrl_gl.spice` up to date with the synthesis (1); read back into Verilog it passes `tb_pv_ctrl` (1); one flop's D grounded in it must FAIL (1) |
 | static timing's inputs, readers and worst values | run_sta.tcl with one input broken at ss −40 °C, each must exit 1 with no `result.txt` and a message naming the cause: the SDC removed, empty, a line garbled (an option misspelt), every clock removed (4); the netlist empty, cut in half (2); the corner's Liberty missing and cut to a third (a kit of links in `build/`) (2); `sta` missing from `PATH` (1); a stand-in `sta` writing `result.txt` missing, empty, without `hold_slack`, without `gating_hold_slack`, a slack not a number, NaN, infinite (7); `pv::sta_read` on such files (6) and on a complete one (1); `pv::sta_results` in a copy with garbled RTL and a stale netlist in place: every corner "synthesis failed", none timed (1); a corner whose run fails carries its cause (1); the spec's `@sta` rows (1) with `pv::sta_cache` planted: one corner 1 ps past the limit among good ones fails naming it, 1 ps inside passes, each corner, setup and hold (12), the least of two unequal corners in both orders (4), a failed corner and a NaN leave the row not measured naming them (4); `sta/worst.tcl` (the choosing step of `sta.tcl`): the longest of two paths and the least of two slacks in both orders (4), one clock gate 1 ps past or inside 0 among good ones named (6), an empty list, NaN or text refused (3); the in-use comparison with one figure 0.2 ps past its 0.1 ps on either side named, 0.05 ps passes (18); every deck of `bench/` and `sta/` sets `num_threads=1` in its control block (1), a deck without it fails that check (1); `make test` stops, naming the step, when `synth` or `cosim` fails (2) |
-| static timing | SDC period, derates against the spec (2); setup and hold slack >= 0 at the 3 corners (3) and the corners run (1); no clock or cmp figure typed in the SDC (1); at each corner the clock latencies and transitions and the cmp transition in use equal `sta/clock.sp`'s ngspice figures (3), and a clock.sdc with the clock's rise and fall transitions swapped fails that comparison (1); the clock's rise, its fall and cmp's rise transition each 0.01 ns past the Liberty's 1.5 ns fail the run (3), all three 0.01 ns inside pass (1); clock periods on both sides of the minimum (3) and hold uncertainties on both sides of the hold slack (2), each a patch of `sta/pv_ctrl.sdc` (see below); bad corner, missing netlist and missing clock constraints refused (3); ngspice cross-check of the longest path and a doubled figure caught (2) |
+| static timing | SDC period, derates against the spec (2); setup and hold slack >= 0 at the 3 corners (3) and the corners run (1); no clock or cmp figure typed in the SDC (1); at each corner the clock latencies and transitions and the cmp transition in use equal `sta/clock.sp`'s ngspice figures (3), and a clock.sdc with the clock's rise and fall transitions swapped fails that comparison (1); the clock's rise, its fall and cmp's rise transition each 0.01 ns past the Liberty's 1.5 ns fail the run, naming their pins and no other (the clock gates' `CLK`, the one `D` that cmp drives) (3), all three 0.01 ns inside pass (1); clock periods on both sides of the minimum (3) and hold uncertainties on both sides of the hold slack (2), each a patch of `sta/pv_ctrl.sdc` (see below); bad corner, missing netlist and missing clock constraints refused (3); ngspice cross-check of the longest path and a doubled figure caught (2) |
 
 A build step that fails (`synth`, `cosim`) stops `make test` before any check runs, with a non-zero status and a message naming the step and its log (`build/prep_synth.log`, `build/prep_cosim.log`).
 
