@@ -181,7 +181,7 @@ run the RTL's own Icarus test on it; one flop's D grounded in the view must fail
 
 ## Tests (`make -C digital test`)
 
-Testbenches are in `tests/cases/`. Each one is self-checking and uses directed plus `$random` stimulus with a fixed seed. Each prints `PASS <module>` or `FAIL <module>` last. `tests/run_tests.tcl` (Tcl) runs the 61 checks below (the last: nothing under `$PDK_ROOT` changed by the suite):
+Testbenches are in `tests/cases/`. Each one is self-checking and uses directed plus `$random` stimulus with a fixed seed. Each prints `PASS <module>` or `FAIL <module>` last. `tests/run_tests.tcl` (Tcl) runs the 142 checks below (the last: nothing under `$PDK_ROOT` changed by the suite):
 
 | group | checks |
 |---|---|
