@@ -230,9 +230,11 @@ proc cosim {dir bench so {edit {}}} {
     close $fh
     file delete $dir/$bench.result
     set here [pwd]; cd $dir
-    catch {exec ngspice -b $bench.sp > $bench.log 2>@1}
+    set nrc [catch {exec ngspice -b $bench.sp > $bench.log 2>@1} nmsg]
     cd $here
-    if {![file exists $dir/$bench.result]} { return [list ERROR "no result file"] }
+    if {![file exists $dir/$bench.result]} {
+        return [list ERROR "no result file $dir/$bench.result[expr {$nrc ? " (ngspice: [string range [string trim $nmsg] 0 200])" : ""}], see $dir/$bench.log"]
+    }
     set fh [open $dir/$bench.result]; set t [string trim [read $fh]]; close $fh
     set last [lindex [split $t \n] end]
     if {[regexp "^(PASS|FAIL) $bench" $last -> v]} { return [list $v $last] }
@@ -271,17 +273,25 @@ proc sdc_num {re} {
     if {[regexp -line $re $t -> v]} { return $v }
     return ""
 }
-# run_sta at a corner into build/sta/<tag>: {rc result-dict message}
+# run_sta at a corner into build/sta/<tag>: {rc result-dict message}; a result.txt that
+# pv::sta_read refuses (a figure missing, not a finite number) is a failed run (rc 1, its cause)
 proc run_sta {corner tag args} {
     file delete -force build/sta/$tag
     set rc [catch {exec tclsh sta/run_sta.tcl -corner $corner -out build/sta/$tag {*}$args 2>@1} msg]
     set r [dict create]
-    if {[file exists build/sta/$tag/result.txt]} {
-        set fh [open build/sta/$tag/result.txt]
-        foreach {k v} [read $fh] { dict set r $k $v }
-        close $fh
+    if {[file exists build/sta/$tag/result.txt] && [catch {pv::sta_read build/sta/$tag/result.txt} r]} {
+        set msg "$r\n$msg"; set r [dict create]; set rc 1
     }
     return [list $rc $r $msg]
+}
+# the same with environment variables set for the run (name value ...: PATH, PDK_ROOT)
+proc run_sta_env {envs corner tag args} {
+    set save {}
+    foreach {k v} $envs { if {[info exists ::env($k)]} { lappend save $k $::env($k) }; set ::env($k) $v }
+    set rv [run_sta $corner $tag {*}$args]
+    foreach {k v} $envs { unset -nocomplain ::env($k) }
+    foreach {k v} $save { set ::env($k) $v }
+    return $rv
 }
 # (a) the constraints are the spec's: period 1/max(f_clk), corners @sta_corners, derates @sta_derate
 set fmax [lindex [spec_row f_clk] 4]
@@ -292,6 +302,8 @@ verdict [expr {$fmax ne "" && $per ne "" && abs($per*1e-9*$fmax - 1) < 1e-9
 set derate [list [sdc_num {^set_timing_derate -late (\S+)}] [sdc_num {^set_timing_derate -early (\S+)}]]
 verdict [expr {$derate eq [spec_cond sta_derate]}] "sta SDC derates (late early) $derate = @sta_derate" "@sta_derate: [spec_cond sta_derate]"
 set corners [spec_cond sta_corners]
+# (the choosing step of sta.tcl's worst figures, and the finite-number test of read_pairs)
+source sta/worst.tcl
 # (b) every corner: result has its four lines, setup and hold slack >= 0, period the SDC's
 set okc {}
 foreach c $corners {
@@ -309,11 +321,20 @@ verdict [expr {[llength $corners] == 3 && $okc eq $corners}] "sta corners run = 
 # the pin cmp drives) are the corner's ngspice figures (digital/sta/clock.sp's result.txt),
 # edge by edge, to their rounding (0.1 ps); none is typed in the SDC. A copy of a corner's
 # clock.sdc with the clock's rise and fall transitions swapped must fail the same comparison.
+# "name number" lines of a file (blank and '#' lines aside): a dict; an error naming the file
+# when it is missing, holds no figure, or has a line that is not a name and a finite number
 proc read_pairs {f} {
     set d [dict create]
-    if {[catch {open $f} fh]} { return $d }
-    while {[gets $fh l] >= 0} { if {[llength $l] == 2 && [string is double -strict [lindex $l 1]]} { dict set d {*}$l } }
+    if {[catch {open $f} fh]} { error "cannot read $f: $fh" }
+    set n 0
+    while {[gets $fh l] >= 0} {
+        incr n
+        if {[regexp {^\s*(#|$)} $l]} continue
+        if {[catch {llength $l} k] || $k != 2 || ![stw::finite [lindex $l 1]]} { close $fh; error "$f:$n: not a 'name number' line: $l" }
+        dict set d {*}$l
+    }
     close $fh
+    if {![dict size $d]} { error "$f holds no figure" }
     return $d
 }
 proc inuse_vs_bench {inuse bench} {
@@ -328,8 +349,12 @@ set sdctxt [read [set fh [open sta/pv_ctrl.sdc]]]; close $fh
 verdict [expr {![regexp -line {^\s*set_clock_(transition|latency)\s.*get_clocks clk\M} $sdctxt] && ![regexp -line {^\s*set_input_transition\s.*\mcmp\M} $sdctxt]}] \
     "sta SDC types no transition or latency of clk and no transition of cmp (clock.sdc holds the bench's)"
 foreach c $corners {
-    set bad [inuse_vs_bench [read_pairs build/sta/$c/inuse.txt] [read_pairs build/sta/clock_$c/result.txt]]
-    set t [read_pairs build/sta/$c/inuse.txt]
+    if {[catch {list [read_pairs build/sta/$c/inuse.txt] [read_pairs build/sta/clock_$c/result.txt]} io]} {
+        set bad [list $io]; set t {}
+    } else {
+        lassign $io t b
+        set bad [inuse_vs_bench $t $b]
+    }
     set txt [expr {[dict size $t] ? [join [lmap {k v} $t {format "%s %.3f" $k [expr {$v*1e9}]}] {, }] : "none"}]
     verdict [expr {![llength $bad]}] "sta $c clock in use = ngspice (digital/sta/clock.sp), ns: $txt" [join $bad {; }]
 }
@@ -341,8 +366,14 @@ if {[file exists build/sta/$c0/clock.sdc]} {
     set sw [regsub -line {^set_clock_transition -fall \S+ } [regsub -line {^set_clock_transition -rise \S+ } $ck "set_clock_transition -rise $tf "] "set_clock_transition -fall $tr "]
     set fh [open build/sta/swap.sdc w]; puts -nonewline $fh $sw; close $fh
     lassign [run_sta $c0 planted_swap -clock build/sta/swap.sdc] rc r msg
-    verdict [expr {[llength [inuse_vs_bench [read_pairs build/sta/planted_swap/inuse.txt] [read_pairs build/sta/clock_$c0/result.txt]]] > 0}] \
-        "sta planted: clock transitions rise $tf / fall $tr ns swapped, the in-use comparison fails" $msg
+    # (caught only by the comparison itself, naming the two swapped figures: an unreadable
+    # inuse.txt is not a catch)
+    if {[catch {inuse_vs_bench [read_pairs build/sta/planted_swap/inuse.txt] [read_pairs build/sta/clock_$c0/result.txt]} d]} {
+        set ok 0; set d "$d\n$msg"
+    } else {
+        set ok [expr {[lsort [lmap x $d {lindex $x 0}]] eq {ck_tr_fall ck_tr_rise}}]
+    }
+    verdict $ok "sta planted: clock transitions rise $tf / fall $tr ns swapped, the in-use comparison fails naming ck_tr_rise and ck_tr_fall" $d
     # (b3) planted: each transition 0.01 ns past the least Liberty max_transition of its pins
     # (1.5 ns) fails the run; all three 0.01 ns inside it pass
     set lim 1.5
@@ -351,8 +382,13 @@ if {[file exists build/sta/$c0/clock.sdc]} {
         set words [lrange $cmd 0 end-1]
         set fh [open build/sta/past.sdc w]; puts -nonewline $fh [regsub -line -- $re $ck "$words [expr {$lim + 0.01}] "]; close $fh
         lassign [run_sta $c0 planted_past -clock build/sta/past.sdc] rc r msg
-        verdict [expr {$rc != 0 && ![file exists build/sta/planted_past/result.txt] && [string match *max_transition* $msg]}] \
-            "sta planted: $what transition [expr {$lim + 0.01}] ns (0.01 past the Liberty's $lim) fails" $msg
+        # the one figure past its limit among good ones, named: its pins and no other (the clock's:
+        # the clock gates' CLK pins; cmp's: the one D pin it drives)
+        set pins [lmap {- p} [regexp -all -inline -line {^\s*(\S+)\s+\S+\s+\S+\s+\S+ \(VIOLATED\)} $msg] {set p}]
+        set named [expr {[string match cmp* $what] ? [llength $pins] == 1 && [string match */D [lindex $pins 0]]
+                                                   : [llength $pins] >= 1 && [llength [lsearch -all -not $pins */CLK]] == 0}]
+        verdict [expr {$rc != 0 && ![file exists build/sta/planted_past/result.txt] && [string match *max_transition* $msg] && $named}] \
+            "sta planted: $what transition [expr {$lim + 0.01}] ns (0.01 past the Liberty's $lim) fails, naming its pins ([join $pins {, }])" $msg
     }
     set in $ck
     foreach re {{^set_clock_transition -rise \S+ } {^set_clock_transition -fall \S+ } {^set_input_transition -rise \S+ }} {
@@ -418,7 +454,8 @@ verdict [expr {$rc != 0 && [string match *netlist* $msg] && ![file exists build/
 source sta/xcheck.tcl
 set tol 0.35
 if {[catch {
-    set fh [open build/sta/$c0/path.txt]; regexp -line {^arrival (\S+)} [read $fh] -> arr; close $fh
+    set fh [open build/sta/$c0/path.txt]; set pt [read $fh]; close $fh
+    if {![regexp -line {^arrival (\S+)} $pt -> arr] || ![stw::finite $arr]} { error "build/sta/$c0/path.txt: no finite 'arrival' line" }
     set sta_d [expr {$arr/[lindex $derate 0]}]
     set sim [stx::run build/sta/xcheck build/sta/$c0/path.txt [expr {[dict get [read_pairs build/sta/clock_$c0/result.txt] ck_tr_rise]*1e9}] ext]
     set sim_d [dict get $sim t_d]
@@ -429,6 +466,252 @@ if {[catch {
     verdict [expr {abs($dev) <= $tol}] [format "sta cross-check: longest path clock-to-D, STA %.3f ns (underated), ngspice %.3f ns (%+.0f %%, tolerance %.0f %%)" \
         [expr {$sta_d*1e9}] [expr {$sim_d*1e9}] [expr {100*$dev}] [expr {100*$tol}]]
     verdict [expr {abs(($sim_d - 2*$sta_d)/(2*$sta_d)) > $tol}] "sta cross-check: a doubled STA figure fails it"
+}
+
+# ---- 6. the static timing's inputs removed and garbled, one bad item among good ones, the
+# worst values, one thread per ngspice deck, a failed build step
+# (shared by the checks below: the run above's files, a writer, a complete result.txt)
+set ck0 build/sta/$c0/clock.sdc
+set sdc0 [read [set fh [open sta/pv_ctrl.sdc]]]; close $fh
+set net0 build/pv_ctrl_gl.v
+file mkdir build/sta/in
+proc writef {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
+set good "setup_slack 8e-09\nhold_slack 6e-10\nperiod 2.5e-08\ncrit_path_delay 2.8e-09\ngating_setup_slack 2e-08\ngating_hold_slack 1e-09\n"
+# Each run below gives run_sta.tcl one broken input at ss -40 C (the clock constraints of the run
+# above: no ngspice); each must exit non-zero, leave no result.txt and name the cause.
+proc sta_refused {tag rv pat} {
+    lassign $rv rc r msg
+    expr {$rc != 0 && ![dict size $r] && ![file exists build/sta/$tag/result.txt] && [string match -nocase $pat $msg]}
+}
+# the SDC: removed, empty, a line garbled (an option misspelt), every clock removed
+set cases [list \
+    removed    build/sta/in/none.sdc "" {*missing -sdc file*none.sdc*} \
+    empty      build/sta/in/empty.sdc "" {*empty -sdc file*empty.sdc*} \
+    garbled    build/sta/in/garbled.sdc [regsub -line {^(create_clock -name clk) -period } $sdc0 {\1 -peri0d }] {*SDC*garbled.sdc*peri0d*} \
+    "no clock" build/sta/in/noclock.sdc [regsub -all -line {^create_clock .*$} $sdc0 ""] {*SDC*noclock.sdc*clk*}]
+foreach {what f txt pat} $cases {
+    if {$what ne "removed"} { writef $f $txt }
+    if {$what eq "garbled" && $txt eq $sdc0} { verdict 0 "sta input: SDC garbled" "the planted edit did not apply"; continue }
+    set rv [run_sta $c0 inputs -sdc $f -clock $ck0]
+    verdict [sta_refused inputs $rv $pat] "sta input: the SDC $what fails, naming it" [lindex $rv 2]
+}
+# the gate-level netlist: removed (above, 'sta missing netlist refused'), empty, cut in half
+set nt [read [set fh [open $net0]]]; close $fh
+writef build/sta/in/empty_gl.v ""
+writef build/sta/in/half_gl.v [string range $nt 0 [expr {[string length $nt]/2}]]
+foreach {what f pat} {empty build/sta/in/empty_gl.v {*empty -netlist file*} truncated build/sta/in/half_gl.v {*netlist*half_gl.v*}} {
+    set rv [run_sta $c0 inputs -netlist $f -clock $ck0]
+    verdict [sta_refused inputs $rv $pat] "sta input: the netlist $what fails, naming it" [lindex $rv 2]
+}
+# the corner's Liberty (run_sta.tcl: $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/
+# sky130_fd_sc_hd__<corner>.lib): a kit of links in build/ (never the kit itself) whose corner
+# file is missing, then cut to its first third
+set fk [file normalize build/sta/in/kit]
+file delete -force $fk
+set libd sky130A/libs.ref/sky130_fd_sc_hd/lib
+file mkdir $fk/$libd $fk/sky130A/libs.ref/sky130_fd_sc_hd
+file link -symbolic $fk/sky130A/libs.ref/sky130_fd_sc_hd/spice $pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice
+foreach l [glob -directory $pdk/$libd *.lib] {
+    if {[file tail $l] ne "sky130_fd_sc_hd__$c0.lib"} { file link -symbolic $fk/$libd/[file tail $l] $l }
+}
+set rv [run_sta_env [list PDK_ROOT $fk] $c0 inputs -clock $ck0]
+verdict [sta_refused inputs $rv "*no Liberty for corner $c0*sky130_fd_sc_hd__$c0.lib*"] "sta input: the corner's Liberty missing fails, naming it" [lindex $rv 2]
+set lt [read [set fh [open $pdk/$libd/sky130_fd_sc_hd__$c0.lib]]]; close $fh
+writef $fk/$libd/sky130_fd_sc_hd__$c0.lib [string range $lt 0 [expr {[string length $lt]/3}]]
+unset lt
+set rv [run_sta_env [list PDK_ROOT $fk] $c0 inputs -clock $ck0]
+verdict [sta_refused inputs $rv "*Liberty*sky130_fd_sc_hd__$c0.lib*"] "sta input: the corner's Liberty truncated fails, naming it" [lindex $rv 2]
+# OpenSTA missing from PATH (the folders of PATH that hold no 'sta'; tclsh by its own path)
+set nosta [join [lmap d [split $::env(PATH) :] {expr {[file executable $d/sta] ? [continue] : $d}}] :]
+set save $::env(PATH); set ::env(PATH) $nosta
+file delete -force build/sta/inputs
+set rc [catch {exec [info nameofexecutable] sta/run_sta.tcl -corner $c0 -out build/sta/inputs -clock $ck0 2>@1} msg]
+set ::env(PATH) $save
+verdict [expr {$rc != 0 && ![file exists build/sta/in/result.txt] && [string match {*sta*not found in PATH*} $msg]}] "sta input: OpenSTA (sta) missing from PATH fails, naming it" $msg
+# sta.tcl's result.txt (read by run_sta.tcl and pv::sta_read): a stand-in 'sta' first in PATH
+# writes a planted result.txt; missing, empty, a figure missing, not a number, NaN, infinite
+set fsd [file normalize build/sta/in/fakesta]
+file mkdir $fsd
+writef $fsd/sta "#!/bin/sh\n# a stand-in for OpenSTA: writes \$PV_TEST_RESULT as result.txt (none when unset)\nif \[ -n \"\${PV_TEST_RESULT+x}\" \]; then printf '%s' \"\$PV_TEST_RESULT\" > \"\$PV_STA_OUT/result.txt\"; fi\nexit 0\n"
+file attributes $fsd/sta -permissions 0755
+foreach {what rtxt pat} [list \
+    missing        ""                                              {*STA at*failed*no result.txt*} \
+    empty          ""                                              {*is empty*} \
+    "no hold_slack" [regsub -line {^hold_slack .*\n} $good ""]     {*no hold_slack*} \
+    "no gating_hold_slack" [regsub -line {^gating_hold_slack .*\n} $good ""] {*no gating_hold_slack*} \
+    "setup_slack not a number" [string map {"setup_slack 8e-09" "setup_slack 8e-09ns"} $good] {*setup_slack*} \
+    "hold_slack NaN" [string map {"hold_slack 6e-10" "hold_slack NaN"} $good] {*hold_slack*NaN*} \
+    "hold_slack infinite" [string map {"hold_slack 6e-10" "hold_slack Inf"} $good] {*hold_slack*Inf*}] {
+    if {$what eq "missing"} { set e [list PATH $fsd:$::env(PATH)] } else { set e [list PATH $fsd:$::env(PATH) PV_TEST_RESULT $rtxt] }
+    set rv [run_sta_env $e $c0 inputs -clock $ck0]
+    verdict [sta_refused inputs $rv $pat] "sta input: result.txt $what fails, naming it" [lindex $rv 2]
+}
+# pv::sta_read, the reader of tools/run.tcl's STA rows, on the same planted files: each an error
+# naming the cause; the good one read
+foreach {what txt pat} [list \
+    missing "" {no *} empty "" {*is empty*} \
+    "no hold_slack" [regsub -line {^hold_slack .*\n} $good ""] {*hold_slack*} \
+    "setup_slack not a number" [string map {"setup_slack 8e-09" "setup_slack abc"} $good] {*setup_slack*} \
+    "hold_slack NaN" [string map {"hold_slack 6e-10" "hold_slack NaN"} $good] {*hold_slack*NaN*} \
+    "crit_path_delay infinite" [string map {"crit_path_delay 2.8e-09" "crit_path_delay -inf"} $good] {*crit_path_delay*inf*}] {
+    set f build/sta/in/read.txt
+    file delete $f
+    if {$what ne "missing"} { writef $f $txt }
+    set rc [catch {pv::sta_read $f} e]
+    verdict [expr {$rc == 1 && [string match $pat $e]}] "sta reader: result.txt $what is an error naming it" $e
+}
+writef build/sta/in/read.txt $good
+set rc [catch {pv::sta_read build/sta/in/read.txt} e]
+verdict [expr {$rc == 0 && [dict get $e hold_slack] == 6e-10}] "sta reader: a complete result.txt is read" $e
+# pv::sta_results: a synthesis that fails makes every corner's rows fail with the cause, never a
+# timing of a stale netlist. A copy of the repository whose pv_ctrl.v is garbled and whose
+# digital/build holds this run's (stale) netlist; its own pv::sta_results in a child tclsh.
+set sc build/faults/sta_synth_fails
+if {[catch {
+    pv::patched_copy $sc {}
+    set h [open $sc/digital/pv_ctrl.v a]; puts $h "garbled ( text"; close $h
+    file mkdir $sc/digital/build
+    file copy -force $net0 $sc/digital/build/pv_ctrl_gl.v
+    set ch [open "|[list [info nameofexecutable]] 2>@1" r+]
+    puts $ch "source [file normalize $sc/tools/pv.tcl]; set r \[pv::sta_results\]; puts \"WHY \[list \$pv::sta_why\]\"; puts \"VERDICT \[pv::sta_verdict \[pv::spec_row \[pv::read_spec \$pv::specfile\] sta_setup\]\]\"; exit 0"
+    flush $ch
+    set out [read $ch]; close $ch
+    set why ""; set vd ""
+    regexp -line {^WHY (.*)$} $out -> why; regexp -line {^VERDICT (.*)$} $out -> vd
+    set why [lindex $why 0]
+} e]} { set why ""; set vd ""; set out $e }
+set ok [expr {[dict size $why] == [llength $corners] && [llength [lmap c $corners {expr {[dict exists $why $c] && [string match "synthesis failed*" [dict get $why $c]] ? $c : [continue]}}]] == [llength $corners]
+    && [lindex $vd 0] eq "NOT MEASURED" && [string match "*synthesis failed*" [lindex $vd 1]]
+    && ![file exists $sc/build/sta/$c0/result.txt] && [regexp -line "^static timing at $c0 failed: synthesis failed" $out]}]
+verdict $ok "sta rows: a failed synthesis (garbled RTL, a stale netlist in place) fails every corner's rows naming 'synthesis failed', no corner timed" [string range $out 0 600]
+# pv::sta_corner: a corner whose run fails has its reason
+lassign [pv::sta_corner nokit_tt [file normalize build/sta/in/corner]] r why
+verdict [expr {![dict size $r] && [string match "*nokit_tt*bad corner name*" $why]}] "sta rows: a corner whose run fails carries its cause" $why
+
+# One bad corner among good ones (pv::sta_results' figures planted in pv::sta_cache): each row of
+# bench @sta (spec/spec.txt: sta_setup, sta_hold, limit min) with one corner 1 ps past its limit,
+# the others well inside, must fail naming that corner, for each corner; 1 ps inside passes.
+set spec [pv::read_spec $pv::specfile]
+set starows [lmap r $spec {expr {[dict get $r bench] eq "@sta" ? $r : [continue]}}]
+verdict [expr {[lsort [lmap r $starows {dict get $r measure}]] eq {hold_slack setup_slack}}] "sta rows of spec/spec.txt: setup_slack and hold_slack" [lmap r $starows {dict get $r id}]
+proc plant_sta {vals {why {}}} {
+    # vals: corner -> {measure value ...}; the other figures of a complete result alongside
+    set d [dict create]
+    dict for {c v} $vals {
+        if {![dict size $v]} { dict set d $c {}; continue }
+        dict set d $c [dict merge {setup_slack 5e-9 hold_slack 5e-10 period 2.5e-8 crit_path_delay 3e-9} $v]
+    }
+    set pv::sta_cache $d; set pv::sta_why $why
+}
+foreach r $starows {
+    set m [dict get $r measure]; set lim [dict get $r min]
+    if {$lim eq "" || [dict get $r max] ne ""} { verdict 0 "sta row [dict get $r id]: a lower limit only" "min '$lim' max '[dict get $r max]'"; continue }
+    foreach bad $corners {
+        foreach {side v want} [list past [expr {$lim - 1e-12}] FAIL inside [expr {$lim + 1e-12}] PASS] {
+            set vals [dict create]
+            foreach c $corners { dict set vals $c [list $m [expr {$c eq $bad ? $v : $lim + 2e-9}]] }
+            plant_sta $vals
+            lassign [pv::sta_verdict $r] j det
+            lassign [pv::sta_worst $m] wv wc
+            set rv [pv::row_value $r {} {} {}]
+            verdict [expr {$j eq $want && $wc eq $bad && $rv == $v && ($want eq "PASS" || [string match "*at $bad *" $det])}] \
+                "sta row [dict get $r id]: $m 1 ps $side its limit at $bad alone, the other corners inside: $want[expr {$want eq "FAIL" ? ", naming $bad" : ""}]" $det
+        }
+    }
+    # the worst (least) of two unequal corners, in both orders
+    lassign [lrange $corners 0 1] ca cb
+    foreach {va vb} {1e-9 2e-9 2e-9 1e-9} {
+        plant_sta [dict create $ca [list $m $va] $cb [list $m $vb]]
+        lassign [pv::sta_worst $m] wv wc
+        set exp [expr {$va < $vb ? $ca : $cb}]
+        verdict [expr {$wv == min($va, $vb) && $wc eq $exp && [pv::row_value $r {} {} {}] == min($va, $vb)}] \
+            "sta row [dict get $r id]: the worst of $ca $va s and $cb $vb s is the least, at $exp" "got $wv at $wc"
+    }
+    # a corner without figures (its run failed), a NaN figure: not measured, the cause named
+    plant_sta [dict create $ca [list $m 1e-9] $cb {}] [dict create $cb "run_sta.tcl -corner $cb: OpenSTA (sta) not found in PATH"]
+    lassign [pv::sta_verdict $r] j det
+    verdict [expr {$j eq "NOT MEASURED" && [string match "*$cb*not found in PATH*" $det] && [pv::row_value $r {} {} {}] eq ""}] \
+        "sta row [dict get $r id]: a corner whose run failed leaves the row not measured, naming the corner and the cause" $det
+    plant_sta [dict create $ca [list $m 1e-9] $cb [list $m NaN]]
+    lassign [pv::sta_verdict $r] j det
+    verdict [expr {$j eq "NOT MEASURED" && [string match "*$cb*NaN*" $det] && [pv::row_value $r {} {} {}] eq ""}] \
+        "sta row [dict get $r id]: a NaN figure at one corner leaves the row not measured, naming it" $det
+}
+unset -nocomplain pv::sta_cache pv::sta_why
+
+# sta.tcl's choosing step (sta/worst.tcl): the longest of two unequal paths and the least of two
+# unequal slacks, in both orders; one clock gate 1 ps past 0 among good ones named, for each
+# position; an empty list and a NaN refused
+foreach {a b} {1.1e-9 2.3e-9 2.3e-9 1.1e-9} {
+    set g [stw::greatest [list [list pA $a] [list pB $b]]]
+    set l [stw::least [list [list pA $a] [list pB $b]]]
+    set eg [expr {$a > $b ? "pA" : "pB"}]; set el [expr {$a < $b ? "pA" : "pB"}]
+    verdict [expr {$g eq [list $eg [expr {max($a,$b)}]]}] "sta longest flop-to-flop path: of arrivals $a and $b s the greater ($eg)" $g
+    verdict [expr {$l eq [list $el [expr {min($a,$b)}]]}] "sta clock gates' worst slack: of $a and $b s the least ($el)" $l
+}
+set gates {u_loop.u_icg_a/GATE u_loop.g_b.u_icg_b/GATE u_other/GATE}
+foreach bad $gates {
+    foreach {side v} {past -1e-12 inside 1e-12} {
+        set l [stw::least [lmap gp $gates {list $gp [expr {$gp eq $bad ? $v : 2e-9}]}]]
+        verdict [expr {[lindex $l 0] eq $bad && ([lindex $l 1] < 0) == ($side eq "past")}] \
+            "sta clock gates: $bad alone 1 ps $side 0, the others inside: the worst names it, [expr {$side eq "past" ? "< 0" : ">= 0"}]" $l
+    }
+}
+foreach {what pairs pat} {empty {} {*nothing*} NaN {{pA 1e-9} {pB NaN}} {pB*NaN*} text {{pA 1e-9} {pB 1ns}} {pB*1ns*}} {
+    set rc [catch {stw::least $pairs} e]
+    verdict [expr {$rc == 1 && [string match $pat $e]}] "sta worst: a choice over $what is an error naming it" $e
+}
+# the in-use comparison (b2): one figure 0.2 ps off (past its 0.1 ps) among six alike, each
+# side, names it; 0.05 ps off passes
+set ref [dict create ck_lat_rise 6e-10 ck_lat_fall 9e-10 ck_tr_rise 2e-10 ck_tr_fall 1e-10 cmp_tr_rise 3e-10 cmp_tr_fall 1e-10]
+dict for {k v} $ref {
+    foreach {off want} {2e-13 1 -2e-13 1 5e-14 0} {
+        set bad [inuse_vs_bench [dict replace $ref $k [expr {$v + $off}]] $ref]
+        set ok [expr {$want ? [llength $bad] == 1 && [string match "$k *" [lindex $bad 0]] : ![llength $bad]}]
+        verdict $ok "sta clock in use: $k alone [format %+.2f [expr {$off*1e12}]] ps from the bench's [expr {$want ? "fails naming it" : "passes"}]" [join $bad {; }]
+    }
+}
+
+# One thread per ngspice run: every deck under bench/ and sta/ sets num_threads=1 in its control
+# block (the benches that tools/run.tcl builds, ctrl_supply, also get it from pv::run_folder's
+# .spiceinit; cosim and the STA's decks from their runners' .spiceinit); a deck with the line
+# removed fails the same check
+proc deck_threads {t} {
+    set in 0; set found 0
+    foreach l [split $t \n] {
+        if {[regexp -nocase {^\s*\.control\s*$} $l]} { set in 1 } elseif {[regexp -nocase {^\s*\.endc\s*$} $l]} { set in 0 } \
+        elseif {$in && [regexp -nocase {^\s*set\s+num_threads\s*=\s*1\s*$} $l]} { set found 1 }
+    }
+    return $found
+}
+set decks [lsort [concat [glob -nocomplain bench/*.sp] [glob -nocomplain sta/*.sp]]]
+set miss {}
+foreach d $decks { set t [read [set fh [open $d]]]; close $fh; if {![deck_threads $t]} { lappend miss $d } }
+verdict [expr {[llength $decks] >= 6 && ![llength $miss]}] "every ngspice deck of bench/ and sta/ sets num_threads=1 in its control block ([llength $decks] decks)" "missing in: $miss"
+set t [read [set fh [open bench/cosim_serial.sp]]]; close $fh
+set t2 [regsub -all -line {^\s*set\s+num_threads\s*=\s*1\s*$} $t "* (removed)"]
+verdict [expr {$t2 ne $t && ![deck_threads $t2]}] "a deck without num_threads=1 in its control block fails the thread check"
+
+# A failed build step stops make test, naming the step, before any test runs: copies of the
+# repository whose tests/run_tests.tcl only prints a marker; (1) synth.tcl garbled, (2) the
+# vlnggen script missing (its synthesis up to date from this run's netlists)
+foreach {step edit args} {synth garble {} cosim vlnggen {VLNGGEN=/nonexistent/vlnggen}} {
+    set mc build/faults/make_$step
+    if {[catch {
+        pv::patched_copy $mc {}
+        writef $mc/digital/tests/run_tests.tcl "puts {TESTS RAN}\nputs {1 passed, 0 failed}\n"
+        if {$edit eq "garble"} {
+            set h [open $mc/digital/synth.tcl a]; puts $h "this is not a synthesis command \{"; close $h
+        } else {
+            file mkdir $mc/digital/build
+            foreach f [glob build/*_gl.v build/*_gl.json build/*_stat.txt] { file copy -force $f $mc/digital/build/ }
+            writef $mc/digital/build/synth.stamp ""
+            file mtime $mc/digital/build/synth.stamp [expr {[clock seconds] + 60}]
+        }
+        set rc [catch {exec make -C $mc/digital test {*}$args 2>@1} out]
+    } e]} { set rc 0; set out $e }
+    verdict [expr {$rc != 0 && [string match "*step '$step'*failed*" $out] && ![string match "*TESTS RAN*" $out]}] \
+        "make test: a failed '$step' step stops it with a non-zero status, naming the step" [string range $out end-500 end]
 }
 
 # (f) the kit's folders unchanged by the suite (the extraction works on copies of its layouts)
