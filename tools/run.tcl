@@ -459,6 +459,11 @@ proc rowvalue {r cn} {
         if {[dict get $r bench] eq "@layout_area" && [dict get $r measure] eq "pv_pump_core" && $::coredir ne ""} {
             # the extracted core's own layout folder
             pv::layout_area pv_pump_core [file join $::coredir pv_pump_core.bbox]
+        } elseif {[dict get $r bench] eq "@sta"} {
+            # the worst over the Liberty corners; a corner that could not be timed gives its reason
+            lassign [pv::sta_worst [dict get $r measure]] v c why
+            if {$v eq ""} { error $why }
+            set v
         } else {
             pv::row_value $r $::res $cn $::pumpnet
         }
@@ -525,6 +530,7 @@ foreach r $spec {
     foreach {cn v} $cv {
         set j [dict get $jc cells $cn]
         if {$j eq "FAIL" && ![pv::finite $v]} { lappend causes "[dict get $r id] $cn: [pv::judge_why $r $v]" }
+        if {$j eq "FAIL" && $b eq "@sta"} { lappend causes "$cn: [lindex [pv::sta_verdict $r] 1]" }
         if {$j eq "MISSING" && [info exists nmwhy([dict get $r id],$cn)]} { lappend causes "[dict get $r id] $cn: not measured: $nmwhy([dict get $r id],$cn)" }
     }
     # (Monte Carlo statistics over the finite values; the others failed above)
