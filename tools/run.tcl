@@ -66,6 +66,8 @@
 #   exit status: 0 when every row that should be measured passes and every run produced results.
 set here [file dirname [file normalize [info script]]]
 source [file join $here pv.tcl]
+# a figure as printed: 4 digits; "-" for none; a value that is not a finite number as it is
+proc fmt {v} { if {$v eq ""} { return "-" }; if {![pv::finite $v]} { return $v }; return [format %.4g $v] }
 source [file join $here cells.tcl]
 package require md5
 set root $pv::root
@@ -484,7 +486,6 @@ proc should_measure {r} {
     if {$b eq "@layout_area"} { return [expr {$::coredir ne "" && [dict get $r measure] eq "pv_pump_core" && $::opt(-remeasure) eq ""}] }
     return [expr {$b in $::benches}]
 }
-proc fmt {v} { if {$v eq ""} { return "-" }; if {![pv::finite $v]} { return $v }; return [format %.4g $v] }
 # did the bench run at this column (a bench@col item restricts it)?
 proc ran_at {b cn} { expr {![dict exists $::only $b] || $cn in [dict get $::only $b]} }
 set cols [lmap c $corners {colname $c}]
