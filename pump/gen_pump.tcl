@@ -77,7 +77,9 @@ emit ""
 
 # ---- charge transfer switch ----
 emit "* Shin CTS: main PMOS a->b diode-connected (gate on b); MBA/MBB tie the n-well"
-emit "* to the higher of a and b so Vsb stays ~0 (thesis 000_4f5482c496500429.txt l.602-615)"
+emit "* to the higher of a and b so Vsb stays ~0 (the thesis 'Fully Integrated BiCMOS"
+emit "* High-Voltage Driver Circuits for On-Chip RF-MEMS Switch Matrices', section 3.2.1"
+emit "* 'Dickson Charge Pump')"
 foreach {name w l nf} [list pv_cts $P(cts_w) $P(cts_l) $P(cts_nf) pv_cts_mid $P(cts_mid_w) $P(cts_mid_l) 1] {
     emit ".subckt $name a b"
     emit "XM a b b well sky130_fd_pr__pfet_g5v0d10v5 w=$w l=$l nf=$nf"

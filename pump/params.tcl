@@ -24,7 +24,8 @@ set P(cmid_stack)  ser
 set P(cres_side)   62
 set P(cres_stack)  ser
 
-# Charge-transfer switch (Shin's CTS, thesis 000_4f5482c496500429.txt l.602-615):
+# Charge-transfer switch (Shin's CTS; the thesis 'Fully Integrated BiCMOS High-Voltage Driver
+# Circuits for On-Chip RF-MEMS Switch Matrices', section 3.2.1 'Dickson Charge Pump'):
 # main PMOS diode-connected, two PMOS that switch the n-well to the higher node.
 set P(cts_w)       16
 set P(cts_l)       0.5
