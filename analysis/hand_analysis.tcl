@@ -220,8 +220,10 @@ for {set i 0} {$i < $m} {incr i} { set ci [lindex $CLIST $i]; set KM [expr {$KM 
 say "  carries only leakage and sits at the open-circuit level of the lower stages whatever"
 say "  the regulated HV is (%.2f V from n%d here), because in a gated Dickson the lower nodes" \
     [expr {$VDD + $KM*$VCLK - $m*[vd 0]}] $m
-say "  rest at their no-load level; the thesis' tap two stages below the output"
-say "  (000_4f5482c496500429.txt l.806-810, 856-858) holds HV-MID only for a pump that runs"
+say "  rest at their no-load level; the tap two stages below the output in the pump of the thesis"
+say "  'Fully Integrated BiCMOS High-Voltage Driver Circuits for On-Chip RF-MEMS Switch Matrices'"
+say "  (sections 4.2.1 'Comparative Circuit Simulations for Various Charge Pump Topologies' and"
+say "  4.2.2 'Charge Pump Design') holds HV-MID only for a pump that runs"
 say "  continuously. The clamp makes MID independent of the pump: its spread is that of Vsg,"
 say "  about +-0.15 V over corners and temperature, and it follows VDD3V3 one to one."
 say "MID's reservoir is tied to HV, not to ground: MID then follows HV's"
