@@ -171,6 +171,7 @@ adac \[d_sel3 d_sel2 d_sel1 d_sel0\] \[sel3 sel2 sel1 sel0\] dacb
 XA sel0 sel1 sel2 sel3 xao0 xao1 xao2 xao3 hva mida vdd 0 pv_matrix2x2
 XB sel0 sel1 sel2 sel3 xbo0 xbo1 xbo2 xbo3 hvb midb vdd 0 pv_matrix2x2
 .control
+set num_threads=1
 set noaskquit
 save all
 [saves]

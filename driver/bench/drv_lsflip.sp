@@ -17,6 +17,7 @@ XLS in inb gp gpb hv mid vdd 0 pv_lshift
 XP1 a gp hv hv sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2 as=2 pd=9 ps=9
 XPF a a mid hv sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2 as=2 pd=9 ps=9
 .control
+set num_threads=1
 set noaskquit
 tran 5n 37u
 let vth = (9.4+4.4)/2

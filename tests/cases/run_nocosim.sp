@@ -9,6 +9,7 @@ AB [vin] [a] adcb
 VIN vin 0 pwl(0 0 10n 1)
 R1 vin 0 1k
 .control
+set num_threads=1
 tran 1n 20n
 meas tran vmax max v(vin)
 echo vmax $&vmax > result.txt
