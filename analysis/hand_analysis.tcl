@@ -2,7 +2,7 @@
 # peakvolt hand analysis of the pump (release 1). Plain tclsh, no simulator.
 # Reads the pump parameters (pump/params.tcl) and the specification table
 # (spec/spec.txt); prints each derived figure with its reason, then confirms or
-# revises each row of the brief's table. Writes its predictions of the rows that benches
+# revises each row of the requirements' table. Writes its predictions of the rows that benches
 # also simulate to build/analysis/predictions.txt ('<row> <value in SI units>') and, when a
 # schematic run exists (build/runs/<short|full|typ>/summary.txt), prints them beside the
 # simulated values at tt 27 C with their ratio and the band of spec/xcheck.txt ('@hand').
@@ -17,20 +17,20 @@ proc say {fmt args} { puts [format $fmt {*}$args] }
 proc sec {t} { puts "\n== $t" }
 set PRED [dict create]   ;# row -> predicted value (SI), written to build/analysis/predictions.txt
 
-# ---- conditions (brief) and device numbers (kit models, tt 27 C)
-set VDD   3.3      ;# clock supply and pump input (brief)
-set VDD18 1.8      ;# logic supply (brief)
-set VHV   9.0      ;# regulated high rail (brief)
-set ILOAD 1e-6     ;# load (brief)
-set CL    2e-12    ;# load capacitance (brief)
-set VMID  4.5      ;# intermediate rail (brief)
+# ---- conditions (requirements) and device numbers (kit models, tt 27 C)
+set VDD   3.3      ;# clock supply and pump input (requirements)
+set VDD18 1.8      ;# logic supply (requirements)
+set VHV   9.0      ;# regulated high rail (requirements)
+set ILOAD 1e-6     ;# load (requirements)
+set CL    2e-12    ;# load capacitance (requirements)
+set VMID  4.5      ;# intermediate rail (requirements)
 # g5v0d10v5 thresholds at about 1 uA/um, tt 27 C (ngspice DC sweep of the kit model):
 set VTN0  0.86
 set VTP0  1.07
 set IUT   1e-6     ;# the current per um of width at which VTN0/VTP0 are taken
 set VTH   0.02585  ;# kT/q at 27 C
 set NSS   1.4      ;# subthreshold slope factor of g5v0d10v5 (about 84 mV a decade)
-set VGOX  5.5      ;# gate-oxide rating (brief)
+set VGOX  5.5      ;# gate-oxide rating (requirements)
 set VMIM  5.0      ;# MIM layer validated range (SkyWater)
 set CMIM  2.0e-15  ;# F/um^2 per MIM layer (kit: sw_cap_mim_ca)
 set DWMIM 0.15     ;# um added to each side of a MIM plate (kit: sw_cap_mim_dw)
@@ -358,7 +358,7 @@ say "  Liberty at tt 1.8 V), %d clock gates, %.0f fJ each (dlclkp_1), the gated 
 say "  and 6 flops %.1f %% of the clocks) %.0f fJ, and its clock buffer with the net's wiring (%.0f fF)," [expr {100*$ACT_B}] [expr {$EGATED*1e15}] [expr {$CKW*1e15}]
 say "  %.0f fJ a cycle: %.1f uA from VDD1V8 (without the gating, 21 flops: %.1f uA)" [expr {$ECKB*1e15}] [expr {$ILOGIC*1e6}] \
     [expr {(21*$EFF + $ECKB)*$F/$VDD18*1e6}]
-say "supply current while regulating, the logic included: %.1f uA (brief <= 100 uA)" [expr {($IDD+$ILOGIC)*1e6}]
+say "supply current while regulating, the logic included: %.1f uA (requirements: <= 100 uA)" [expr {($IDD+$ILOGIC)*1e6}]
 dict set PRED i_supply [expr {$IDD + $ILOGIC}]
 dict set PRED i_logic $ILOGIC
 # open loop at 9.0 V (pump_load: the self-clocked core, pumping all the time): efficiency
@@ -388,7 +388,7 @@ for {set n 0} {$n < 20} {incr n} {
 }
 set TS [expr {$TS + $TCTL}]
 say "start-up to 8.1 V into 2 pF + HV and MID reservoirs (%.1f pF): Rs*C*ln(V/(V-8.1)) + 12 clocks of the" [expr {$CTSU*1e12}]
-say "  control = %.2f us (brief <= 20 us; V = %.2f V with the drops at the mean current %.1f uA)" [expr {$TS*1e6}] $VI [expr {$IM*1e6}]
+say "  control = %.2f us (requirements: <= 20 us; V = %.2f V with the drops at the mean current %.1f uA)" [expr {$TS*1e6}] $VI [expr {$IM*1e6}]
 dict set PRED t_start $TS
 set CT $CTR
 set STEP [expr {($V0-$VHV)*$C/($N*$CT)}]
@@ -404,15 +404,15 @@ say "  (W/L %.1f/%.0f) and the clamp are not modelled here: the benches measure 
 
 sec "Pump core area"
 set fp [pv::footprint [pv::parse_files [file join $root pump pump_core.spice]] pv_pump_core]
-say "netlist footprint estimate: MIM %.0f um^2 + transistors %.0f um^2 = %.4f mm^2 (brief <= 0.02 mm^2)" \
+say "netlist footprint estimate: MIM %.0f um^2 + transistors %.0f um^2 = %.4f mm^2 (requirements: <= 0.02 mm^2)" \
     [dict get $fp mim] [dict get $fp fet] [expr {[dict get $fp total]*1e-6}]
 
-sec "The brief's table: confirmed or revised"
+sec "The requirements' table: confirmed or revised"
 foreach r $spec {
-    if {[dict get $r kind] ne "brief"} continue
+    if {[dict get $r kind] ne "req"} continue
     set lim "[expr {[dict get $r min] eq "" ? "-" : [dict get $r min]}] .. [expr {[dict get $r max] eq "" ? "-" : [dict get $r max]}] [dict get $r unit]"
     set why [dict get $r reason]
-    say "  %-10s brief: %-32s ours: %-20s %s" [dict get $r id] [dict get $r brief] $lim \
+    say "  %-10s requirements: %-32s ours: %-20s %s" [dict get $r id] [dict get $r req] $lim \
         [expr {$why eq "" ? "confirmed" : "REVISED: $why"}]
 }
 

@@ -1,4 +1,4 @@
-# peakvolt layout library: helpers shared by the Magic Tcl cell scripts of every block
+# peakvolt layout library: procedures shared by the Magic Tcl cell scripts of every block
 # (pump/layout, driver/layout, ...). Sourced inside Magic (sky130A tech) by layout/build.tcl,
 # after tools/pv.tcl (its netlist reader). Units: um. A cell script defines
 # pv::make_<cell>; a block's parameters are read by its own cell scripts.

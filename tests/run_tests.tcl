@@ -156,8 +156,8 @@ check spec.bad_columns [raises {pv::read_spec [file join $cases spec_bad.txt]}]
 check spec.bad_number [raises {pv::read_spec [file join $cases spec_badnum.txt]}]
 # the project's table: every row of the requirements' table is there
 set spec [pv::read_spec [file join $root spec spec.txt]]
-set brief [lmap r $spec {expr {[dict get $r kind] eq "brief" ? [dict get $r id] : [continue]}}]
-check spec.brief_rows_all_nine [expr {[llength $brief] == 9}] $brief
+set req [lmap r $spec {expr {[dict get $r kind] eq "req" ? [dict get $r id] : [continue]}}]
+check spec.req_rows_all_nine [expr {[llength $req] == 9}] $req
 set ids [lmap r $spec {dict get $r id}]
 check spec.ids_unique [expr {[llength $ids] == [llength [lsort -unique $ids]]}] $ids
 # the restored limits (never eased again): eff_rel's first limit, the requirements' 4.5 V +-0.3 V on

@@ -313,7 +313,7 @@ foreach form {full short typ} { if {[dict exists $sum $form]} { set corner_form 
 if {$corner_form ne ""} {
     set cols [lsort [dict keys [dict get $sum $corner_form]]]
     lappend out "## Specification table, $corner_form form" ""
-    lappend out "| id | figure | brief | our limit | unit | worst | cross-check | [join $cols { | }] |"
+    lappend out "| id | figure | requirements | our limit | unit | worst | cross-check | [join $cols { | }] |"
     lappend out "|[string repeat ---| [expr {7+[llength $cols]}]]"
     foreach r $spec {
         # the Monte Carlo row has no corner columns (its section is below)
@@ -326,7 +326,7 @@ if {$corner_form ne ""} {
             lappend cells [cell $r $v]
         }
         set worst [fmt [pv::worst $r $vals]]
-        lappend out "| [dict get $r id] | [dict get $r figure] | [dict get $r brief] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] | [dict get $r unit] | $worst | [xcell $corner_form [dict get $r id]] | [join $cells { | }] |"
+        lappend out "| [dict get $r id] | [dict get $r figure] | [dict get $r req] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] | [dict get $r unit] | $worst | [xcell $corner_form [dict get $r id]] | [join $cells { | }] |"
     }
     lappend out ""
     lappend out "Cross-check: each figure measured a second, independent way (\`spec/xcheck.txt\`, section below): ok n/n = the two agreed within the row's tolerance at all n corners (in brackets the largest difference as a fraction of the tolerance)." ""
@@ -437,12 +437,12 @@ if {[dict size $dp]} {
     set cols [lsort [dict keys $dp]]
     lappend out "## Switch matrix on the pump's rails (driver/bench/drv_pump.sp)" ""
     lappend out "The matrix on the pump core's HV and MID (ideal-comparator instrument in place of the loop), one cell then three more selected. Not run in CI; stress counts this bench's devices only." ""
-    lappend out "| id | figure | brief | our limit | unit | [join $cols { | }] |"
+    lappend out "| id | figure | requirements | our limit | unit | [join $cols { | }] |"
     lappend out "|[string repeat ---| [expr {5+[llength $cols]}]]"
     foreach r $spec {
         if {[dict get $r bench] ni {drv_pump *}} continue
         set cells [lmap cn $cols {cell $r [pv::row_value $r $dp $cn ""]}]
-        lappend out "| [dict get $r id] | [dict get $r figure] | [dict get $r brief] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] | [dict get $r unit] | [join $cells { | }] |"
+        lappend out "| [dict get $r id] | [dict get $r figure] | [dict get $r req] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] | [dict get $r unit] | [join $cells { | }] |"
     }
     lappend out ""
 }

@@ -156,9 +156,9 @@ proc pv::read_spec {file} {
         if {[regexp {^\s*(#|@|$)} $line]} continue
         set c [lmap x [split $line |] {string trim $x}]
         if {[llength $c] != 10} { error "$file:$n: expected 10 columns, got [llength $c]" }
-        lassign $c id fig brief min max unit reason bench meas kind
-        if {$kind ni {brief ours}} { error "$file:$n: kind must be brief or ours" }
-        lappend rows [dict create id $id figure $fig brief $brief min [limit $min] max [limit $max] \
+        lassign $c id fig req min max unit reason bench meas kind
+        if {$kind ni {req ours}} { error "$file:$n: kind must be req or ours" }
+        lappend rows [dict create id $id figure $fig req $req min [limit $min] max [limit $max] \
             unit $unit reason $reason bench $bench measure $meas kind $kind]
     }
     close $f

@@ -449,9 +449,9 @@ set failed {}
 set held {}
 puts ""
 if {$opt(-mc) == 0} {
-    puts [format "%-10s %-46s %-15s %-19s %s" id figure "brief" "our limit" [join [lmap c $cols {format %-11s $c}] ""]]
+    puts [format "%-10s %-46s %-15s %-19s %s" id figure "requirements" "our limit" [join [lmap c $cols {format %-11s $c}] ""]]
 } else {
-    puts [format "%-10s %-46s %-15s %-19s %-4s %-11s %-11s %-11s %-11s %s" id figure brief "our limit" n mean sigma min max fails]
+    puts [format "%-10s %-46s %-15s %-19s %-4s %-11s %-11s %-11s %-11s %s" id figure requirements "our limit" n mean sigma min max fails]
 }
 foreach r $spec {
     set b [dict get $r bench]
@@ -459,10 +459,10 @@ foreach r $spec {
     if {$b eq "*" && $opt(-remeasure) ne ""} continue
     # a row is shown when its bench ran (or it is computed), or it is a row of the requirements' table
     set ran [expr {$b in {@mc_rail @sta} ? [should_measure $r] : ($b eq "*" || [string match @* $b] || $b in $benches)}]
-    if {!$ran && ([dict get $r kind] ne "brief" || $opt(-bench) ne "")} continue
+    if {!$ran && ([dict get $r kind] ne "req" || $opt(-bench) ne "")} continue
     set lim "[fmt [dict get $r min]] .. [fmt [dict get $r max]] [dict get $r unit]"
     set line [format "%-10s %-46s %-15s %-19s " [dict get $r id] [string range [dict get $r figure] 0 45] \
-        [string range [dict get $r brief] 0 14] $lim]
+        [string range [dict get $r req] 0 14] $lim]
     set vals {}
     set nf 0
     foreach cn $cols {

@@ -259,7 +259,7 @@ the worst over the corners; every form's run computes them (build/sta/).
 
 A line `*@stress` in a bench's control block is replaced by the harness with measurements of
 every device in the flattened circuit (it parses the bench and its includes; nothing is listed
-by hand): for each MOSFET |Vgs|, |Vds| (brief: 5.5 V, 10.5 V), |Vgd|, |Vbs| (ours: 5.5 V), for
+by hand): for each MOSFET |Vgs|, |Vds| (requirements: 5.5 V, 10.5 V), |Vgd|, |Vbs| (ours: 5.5 V), for
 each p-channel device its n-well to substrate (11.0 V, the kit's 11 V junction rating), for each
 MIM layer |V| <= 5.0 V (SkyWater validates the MIM models from 0 to 5 V only). The worst device,
 terminal pair, value and time are printed per run, and any violation fails the `stress` row.

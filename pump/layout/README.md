@@ -6,7 +6,7 @@ tclsh layout/check.tcl -blocks pump ?-jobs N?    # everything below; last line "
 
 One cell per script (`pv_<cell>.tcl`, each defines `pv::make_pv_<cell>`), reading
 `pump/params.tcl`; `checks.tcl` lists the pump's cells, planted faults and gates for the layout
-flow of every block (`layout/`: the shared helpers `lib.tcl`, the Magic batch driver
+flow of every block (`layout/`: the shared procedures `lib.tcl`, the Magic batch driver
 `build.tcl`, the flat schematic `sch.tcl` and port-order wrapper `lvs.tcl` netgen compares
 with, the layout check `layout_check.tcl`; `layout/README.md`). Output goes to
 `build/layout/<job>/` (not committed).
