@@ -19,8 +19,10 @@ section "Blocks and their sign-off" tabulates them. What is not met or not built
 
 peakvolt is an on-chip high-voltage actuation tile for SKY130: a regulated Dickson charge pump
 with a 9 V high rail (HV) and a 4.5 V intermediate rail (MID), stacked level shifters and a 2x2
-high-voltage switch matrix driving on-chip capacitors. The requirements are `../shared/REQUIREMENTS.md`;
-the reference thesis and papers are indexed in `../shared/reference/INDEX.md`.
+high-voltage switch matrix driving on-chip capacitors. The requirements are those of the product
+requirements document; the reference documents (the thesis 'Fully Integrated BiCMOS High-Voltage
+Driver Circuits for On-Chip RF-MEMS Switch Matrices' and three papers) are cited by title and
+section.
 
 ## Layout of the repository
 
@@ -62,8 +64,8 @@ the reference thesis and papers are indexed in `../shared/reference/INDEX.md`.
   sinks the tap's current to ground). MID's reservoir sits between MID and HV, so MID follows
   HV's burst ripple and HV-MID stays steady; MID therefore also moves with any dip of HV, and it
   settles on its clamp more slowly than HV after start-up (the closed-loop bench measures from the
-  second refresh of the divider after EN, 15-28 us after it, and checks that the figures agree over
-  the cycle after: see "Cross-checks").
+  second refresh of the divider after EN and checks that the figures agree over the cycle after:
+  see "Cross-checks").
 - Devices: `sky130_fd_pr__pfet_g5v0d10v5`, `sky130_fd_pr__nfet_g5v0d10v5`,
   `sky130_fd_pr__cap_mim_m3_1` stacked over `sky130_fd_pr__cap_mim_m3_2`. Sizes in um:
   simulate with `.option scale=1u` and `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`.
@@ -72,9 +74,9 @@ the reference thesis and papers are indexed in `../shared/reference/INDEX.md`.
   elsewhere (`-o file`) to try a parameter (`tools/run.tcl -set` runs the benches on such a
   variant); planted faults are patches (`tests/faults/`), not parameters.
 - The core is open-loop: it pumps while `EN` is high. Do not run it open-loop unloaded: its
-  open-circuit rail (13.5 V at tt, 15.7 V at ff/125 C on the schematic netlist, extrapolated by
-  `pump_load` from its 9.4 and 8.6 V points before that bench dropped the 8.6 V one; it now
-  extrapolates from 9.4 and 9.0 V) exceeds the ratings. The regulated
+  open-circuit rail (`v_oc`, extrapolated by `pump_load` from its 9.4 and 9.0 V points on the
+  schematic netlist: 13.18 V at tt 27 C, 15.91 V at tt 125 C, the most of the 15 corners;
+  `tclsh tools/run.tcl -form full -bench pump_load -tag pump_full` at 5912eee, the report `pump/reports/pv_pump_core_full.txt`) exceeds the ratings. The regulated
   generator below uses `pv_pump_ext VDD3V3 VSS EN PH1 PH2 CK HV MID`, the same stages with the
   ring clock brought out (`CK`) and the phase requests (`PH1`, `PH2`, 3.3 V level) brought in.
 
@@ -105,7 +107,8 @@ ADAC [dphi1 dphi2 ddivrst dready] [ph1i ph2i drsti ready] dacb
 ```
 
 - Regulation: a capacitive divider (series MIM stack over a parallel one) brings HV down to the
-  1.18 V bandgap reference; a PMOS-input comparator tells the loop whether to pump; the loop
+  1.18 V bandgap reference (the divider's design value; `vref` 1.18 V at tt 27 C in the
+  datasheet's full form, `tools/run.tcl -form full -skip ctrl_supply` at 55ecc18); a PMOS-input comparator tells the loop whether to pump; the loop
   gates the pump's phases cycle by cycle. The divider has no DC path: its tap is grounded while
   `EN` is low, when `HV` is also discharged (cascode from HV to ground with its gate on MID), and
   released with `HV` at 0 V. The control's periodic refresh (`div_rst` while `EN` is high) only
@@ -113,7 +116,9 @@ ADAC [dphi1 dphi2 ddivrst dready] [ph1i ph2i drsti ready] dacb
   until HV has discharged before re-enabling (the discharge time is not characterised yet).
 - Power-up: `EN` must rise at least 10 us after `VDD3V3` is up. The tap is released when `EN`
   rises, and its zero includes the comparator's input charge at that instant, which depends on
-  whether the reference and its bias have settled. Released at 1 us (the reference then took
+  whether the reference and its bias have settled (the figures of this item and the next two:
+  the full form, `tclsh tools/run.tcl -form full`, before and after the change of commit a442a68,
+  as its message records). Released at 1 us (the reference then took
   1.2-1.7 us), `reg_trip` and `div_droop` saw the divider ratio spread by 1.3 % over the
   corners and the threshold at sf 125 C 0.11 V lower; released after settling, the ratio
   spreads by 0.13 %. The reference now carries a 1.8 pF filter (below) and settles within
@@ -126,10 +131,11 @@ ADAC [dphi1 dphi2 ddivrst dready] [ph1i ph2i drsti ready] dacb
   below 9.0 V; `reg_err` is the trip's error against 8.88 V.
 - The tap's only leak is its reset switch, and a leaking tap is pumped back up by HV: the
   regulation point drifts by I_leak/(C_tap*ratio). With the switch's far side grounded it
-  drifted 270 V/s at tt 125 C and 1800 V/s at sf 125 C (`div_droop`), out of the band within
-  a millisecond. The switch's far side is therefore held at `VREF` while `EN` is high (the
-  tap sits near `VREF`, so the switch sees Vgs = -VREF and Vds near 0). `div_droop` now
-  measures about 3 V/s at every corner, which is the simulator's own floor (the decks'
+  drifted 266 V/s at tt 125 C and 1810 V/s at sf 125 C (`div_droop` at the full form,
+  `tclsh tools/run.tcl -form full -bench div_droop`, before the change of commit 0a42b94, as its
+  message records), out of the band within a millisecond. The switch's far side is therefore held at `VREF` while `EN` is high (the
+  tap sits near `VREF`, so the switch sees Vgs = -VREF and Vds near 0). `div_droop` then
+  measured about 3 V/s at every corner (the same run after the change, commit 0a42b94), which is the simulator's own floor (the decks'
   `rshunt`); the hold time below that floor (junction and MIM leakage) is for measurement.
 
 ## Benches, corners and the table
@@ -201,7 +207,10 @@ token):
   XSPICE device, so ngspice keeps its `trtol` of 7); `i_supply` is then the true sum of VDD3V3
   and VDD1V8. The logic's 1900 MOSFETs make this loop slow: about 120 s a simulated microsecond
   on an idle core (with KLU, ngspice's sparse solver, which halves the logic's time) and
-  200-350 s on a loaded machine, against about 19 s for the d_cosim loop there; a whole run
+  200-350 s on a loaded machine, against about 19 s for the d_cosim loop there (its reference
+  run, `tclsh tools/run.tcl -corners tt_27 -bench hvgen_reg -ctrl gl -tag gl_tt -def TSTOP=32u`,
+  at 28b93de, 627925f and 5acaacf: 5291 s on one loaded core at 627925f, 3449 s at 5acaacf, as
+  their messages record); a whole run
   (65-82 us at the short form's corners, 89 us at the others) takes hours a corner, so it is a
   sign-off run. Its reference at tt 27 C runs to the
   end of the first refresh cycle: `tclsh tools/run.tcl -corners tt_27 -bench hvgen_reg -ctrl gl
@@ -230,14 +239,16 @@ and the `cmp` pin's transition, from ngspice at each of its corners (`digital/st
 The counting check (`digital/bench/count.tcl`) replays a `ctrl_supply` run's own clock, reset,
 enable and comparator waveforms on the RTL in Icarus and compares the counters and the divider
 reset, clock by clock; CI runs it on the short form's 28 first clocks at each corner. It found
-that the gate-level logic's miscounting (its refresh 233 clocks after the release instead of
+(the gate-level loop's reference run above and `ctrl_supply` with `tclsh digital/bench/count.tcl`,
+at 9e70b18, as its message records) that the gate-level logic's miscounting (its refresh 233 clocks after the release instead of
 257 in the loop; alone, its counter's LSB rising 155 times in 296 clocks) is the simulator's:
 at ngspice's default `trtol` 7, and at 4, the time steps are too coarse for the kit's flops and
 they flip between clock edges; at 3, 2 and 1 the same netlist counts like its RTL (16 clocks at
 tt 27 C). `ctrl_supply` therefore runs at `trtol` 2. The gate-level loop still runs at 7 (at 2
-it takes about 12 minutes of a core a simulated microsecond on a loaded machine), so its refresh
-timing is not the logic's: with the clock-gated logic on the cells as extracted it never releases
-the divider (the ungated logic on the schematic cells stopped at the release), and the loop has
+it is several times slower: the run that timed it is not recorded with its command and commit), so its refresh
+timing is not the logic's: with the clock-gated logic (122 cells) on the cells as extracted it
+releases the divider once, at 10.34 us, and never refreshes it by 32 us (the reference run above
+at 5acaacf; the ungated logic on the schematic cells stopped at the release), and the loop has
 no refresh cycle to compare (`tests/cases/gl_loop_tt27.txt` says so on its
 `@failed` line; unmet list, `gl.t_a` and the comparisons after it). On the kit's schematic
 cell netlist the check failed at ff 125 C at every `trtol`: at the first clock edge the FSM's
@@ -245,11 +256,13 @@ OFF flop fell and its INIT flop, whose D comes from the OFF flop through one gat
 value, a hold race between schematic cells, which run about twice as fast as their Liberty. On
 the cells as extracted from their layouts (diffusion areas, parasitic capacitance, the wiring
 estimate) the same bench counts like the RTL at ff 125 C as at tt 27 and ss -40 C (28 clocks,
-CI's short form). The sign-off form (`tools/run.tcl -bench ctrl_supply -def CSTOP=<stop>`,
+CI's short form, `tclsh tools/run.tcl -form short -bench hvgen_reg,ctrl_supply` and `count.tcl`,
+at 284d5fc, as its message records). The sign-off form (`tools/run.tcl -bench ctrl_supply -def CSTOP=<stop>`,
 then `count.tcl -clocks 535`: two refreshes) on the schematic cells is in the datasheet's
 section on the logic's clock. With the buffer removed (the planted patch) the logic
-still counts like its RTL over 535 clocks at tt 27 C and `trtol` 2: the check does not catch
-that fault, the row `tr_clk` does.
+still counts like its RTL over 535 clocks at tt 27 C and `trtol` 2 (the same commands with
+`-patch tests/faults/ckbuf_removed.patch`, at fab856d, as its message records): the check does
+not catch that fault, the row `tr_clk` does.
 
 Static timing of the logic (`digital/sta/`: OpenSTA on the synthesised netlist at the Liberty
 corners `@sta_corners`, clock period 1/max(`f_clk`)) gives the rows `sta_setup` and `sta_hold`,
@@ -266,8 +279,8 @@ terminal pair, value and time are printed per run, and any violation fails the `
 A deck of more than 1000 devices (the gate-level logic: each 1.8 V MOSFET of the kit adds three
 internal body nodes) saves only the vectors its control block names, the stress lines' nodes
 included (`.save`): with all 6000 vectors kept, every control line's lookup scanned them all
-(`ctrl_supply`'s stress lines took 6.5 min, 50 s with it), and the closed loop's time points
-would not fit in memory. What is saved does not change what is computed.
+and the closed loop's time points would not fit in memory (the runs that timed this are not
+recorded with a command and commit, so their figures are left out here). What is saved does not change what is computed.
 
 ### Tests and the unmet list
 
@@ -452,16 +465,18 @@ of `wrdata` files, crossing search, trapezoid average, extremes, least-squares s
   `build/analysis/predictions.txt`; the tests print each beside the simulated figure at tt 27 C
   with their ratio, which must lie in the row's band (`@hand` lines of `spec/xcheck.txt`).
 
-Windows that do not alias: the control refreshes the divider every 261 ring clocks (7.3-14 us
-over the corners) and the loop's figures repeat with that period, so an 8 us window read the
-ripple 24.7-34.4 mV and the supply current 62.6-68.1 uA at tt/27 from one refresh cycle to the
-next. `hvgen_reg` measures its steady-state figures over one whole refresh cycle, from the 2nd to
+Windows that do not alias: the control refreshes the divider every 261 ring clocks (7.1-15.0 us
+over the corners: `f_clk` from 36.8 MHz at ff -40 C to 17.4 MHz at ss 125 C, `tclsh tools/run.tcl -form full -bench pump_load -tag pump_full` at 5912eee) and the loop's figures repeat with that period, so an 8 us window read a
+different ripple and supply current at tt/27 from one refresh cycle to the next (that run is not
+recorded with its command and commit: its figures are left out). `hvgen_reg` measures its steady-state figures over one whole refresh cycle, from the 2nd to
 the 3rd rising edge of `DRSTI` after EN (settling criterion: the loop has run 528 clocks since EN;
-start-up ends within 7 us everywhere), and the cross-check measures them over two whole cycles
+start-up ends within 7.5 us everywhere: `t_start` 7.43 us at ss -40 C the most, in the
+datasheet's full form, `tools/run.tcl -form full -skip ctrl_supply` at 55ecc18, ss -40 and
+ss 125 C run again with 4dbcd23's `@tstep`, as the datasheet's header names them), and the cross-check measures them over two whole cycles
 (2nd to 4th refresh): a loop still settling, or a window that aliases, leaves the tolerance. The
-load step comes after the 4th refresh: 1.5-1.9 us after it at the short form's corners (the
-spec's `@tstep`: 52, 45 and 62 us at tt 27, ss -40 and ff 125 C), at 69 us at the others, where
-the 4th refresh comes by 66.5 us at the slowest clock (18.6 MHz, ss 125 C). A start set before
+load step comes after the 4th refresh: at the short form's corners at the spec's `@tstep` (52,
+45 and 62 us at tt 27, ss -40 and ff 125 C), at 69 us at the others, set after the 4th refresh at
+the slowest clock (ss 125 C). A start set before
 the 4th refresh leaves the steady-state rows not measured, a failure.
 
 The tests prove the cross-checks can fail: four planted measurement faults (the supply current's
@@ -488,4 +503,6 @@ a circuit element, 1 pA at 10 V) to give that plate a DC path. They integrate wi
 the default trapezoidal rule rang on floating series nodes of the NOR3 gates and showed false
 stress peaks. With `rshunt=1e14` the closed-loop bench `hvgen_reg` aborted at ss/27 ("timestep
 too small" at 1.6 us, on the node between the divider's two series reset NMOS); with `1e13` it
-runs to the end and the tt/27 figures move only in the fifth digit.
+runs to the end and the tt/27 figures move only in the fifth digit (`hvgen_reg` at ss 27 and
+tt 27 C in `tools/run.tcl`, before and after the change of commit 91780c1, as its message
+records).
