@@ -80,8 +80,10 @@ Measured by CI's own run on a clean clone of a669111 (`CI=true bash .ci/run`, 8 
   | i_ls | <= 10 nA | 0.258 / 0.322 nA | 0.244 / 0.269 nA | 4.22 / 4.25 nA |
   | stress | 0 | 0 / 0 (worst XPF Vgs 5.07 V) | 0 / 0 (5.12 V) | 0 / 0 (5.06 V) |
 
-- Sign-off runs (`reports/`, re-run on the netlist without its former fault parameter, on top of
-  e61fc0a; every figure the same as the runs on the sources of 8249a2e): the full form, `tclsh tools/run.tcl -form
+- Sign-off runs (`reports/`, made at 5912eee, where the flip and pattern benches set
+  `num_threads=1` in their control blocks; every figure the same as the runs at e61fc0a on the
+  netlist without its former fault parameter, and those the same as the runs on the sources of
+  8249a2e): the full form, `tclsh tools/run.tcl -form
   full -bench drv_lsflip -tag lshift_full`, holds at all 15 corners (flip_mrg 0.645 V at fs -40 C
   the least, i_ls 6.0 nA at sf 125 C the most); the Monte Carlo, `tclsh tools/run.tcl -bench
   drv_lsflip -mc 40 -mccorner tt_mm|mc_mm`, holds at all 40 seeds of each. The verdict
@@ -94,20 +96,25 @@ za-zb short (LVS fails), a met1 strap at 0.135 um (Magic met1.2 and KLayout m1.2
 guard ring, its tie ring and the NMOS ring removed (the layout check names each); the gate cases
 at 0.5 times the tolerance and at 0.140 um pass (`tests/cases/`). The requirements' widened
 pull-up (`tests/faults/lshift_pullup_wide.patch`, XPLA 30 times wider) fails `flip_mrg` (-1: no
-flip) and `i_ls` (220 uA) at tt 27 C.
+flip) and `i_ls` (220 uA) at tt 27 C (`tclsh tools/run.tcl -bench drv_lsflip -corners tt_27
+-patch tests/faults/lshift_pullup_wide.patch -tag lshift_pullup_fault` at 5912eee, CI's run of
+the same name).
 
 ## Design window (finding)
 
 Every protected device sees about HV - MID. With HV 9.4 V and MID 4.0 V (5.4 V) the low latch node
 would have to stay within 0.1 V of MID in every transient; it cannot with leakage-only biasing
-(first version: 8 violations at 5.6..6.0 V). The design holds for **HV - MID <= 5.0 V**, the
+(the first version of the shifter showed stress violations there; that run is not recorded with
+its command and commit, so its figures are left out). The design holds for **HV - MID <= 5.0 V**, the
 project's own row `dmid` (3.5..5.0 V). The pattern bench therefore runs two matrices at once: XA at
 HV 9.4 / MID 4.4 (HV-MID 5.0, stress corner) and XB at HV 8.6 / MID 5.0 (HV-MID 3.6, weakest drive).
 
-## Results (all figures from runs of this release)
+## Results
 
-Pattern bench + flip bench, short form (`tools/run.tcl -form short -bench drv_pattern,drv_lsflip`), worst over
-both matrices, all cells, all 6 phases:
+Pattern bench and flip bench at the short form's corners, from the blocks' full-form reports
+(`reports/pv_matrix2x2_full.txt`: `tclsh tools/run.tcl -form full -bench drv_pattern -tag
+matrix_full`; `reports/pv_lshift_full.txt`: `tclsh tools/run.tcl -form full -bench drv_lsflip
+-tag lshift_full`; both at 5912eee), worst over both matrices, all cells, all 6 phases:
 
 | figure | tt 27 | ss -40 | ff 125 | limit |
 |---|---|---|---|---|
@@ -115,27 +122,33 @@ both matrices, all cells, all 6 phases:
 | fall 10-90 % | 751 ns | 692 ns | 831 ns | 2 us |
 | discharge below 0.5 V, from strobe | 0.98 us | 0.91 us | 1.08 us | 5 us |
 | HV - selected output at phase end | 0 | 0 | 1 uV | 50 mV |
-| deselected output | 2.0 uV | 1.3 uV | 31 uV | 50 mV |
-| unselected cell while others switch | 4.9 uV | 3.1 uV | 32 uV | 0.1 V |
+| deselected output | 1.9 uV | 1.3 uV | 31 uV | 50 mV |
+| unselected cell while others switch | 4.8 uV | 3.1 uV | 32 uV | 0.1 V |
 | outputs at power-up (HV first, 1.8 V later) | 59 mV | 56 mV | 61 mV | 0.5 V |
-| static HV current per cell | 0.55 nA | 0.55 nA | 4.6 nA | 10 nA |
+| static HV current per cell | 0.59 nA | 0.58 nA | 4.6 nA | 10 nA |
 | peak current of the opposite output device | 0.65 uA | 0.61 uA | 0.69 uA | 1 uA |
-| level-shifter flip margin (1.8 V - trip) | 0.83 V | 0.70 V | 0.99 V | >= 0.3 V |
-| level-shifter static HV current | 0.19 nA | 0.18 nA | 4.2 nA | 10 nA |
+| level-shifter flip margin (1.8 V - trip) | 0.83 V | 0.71 V | 0.99 V | >= 0.3 V |
+| level-shifter static HV current | 0.26 nA | 0.24 nA | 4.2 nA | 10 nA |
 | stress violations (every device) | 0 | 0 | 0 | 0 |
-| worst stress, pattern bench | P1 Vgd 5.24 V | MIM 4.70 V | P1 Vgd 5.41 V | 5.5 / 5.0 |
+| worst stress, pattern bench (the same run's stress report) | P1 Vgd 5.24 V | MIM 4.70 V | P1 Vgd 5.41 V | 5.5 / 5.0 |
 
 The "opposite device" current is the largest current in the off device of the stack during an
 edge (N1 while rising, P1 while falling). It is the charge of the cascode node and junctions
 (~0.6 uA for ns), not a through-path: PD is released before the shifter is set, and the shifter is
 reset before PD comes on.
 
-Monte Carlo (tt_mm, 27 C, seeds 1..8): flip margin 0.814..0.837 V, static current <= 0.20 nA, no
-stress violation.
+Monte Carlo of the flip bench at 27 C, seeds 1..40 (the reports `reports/pv_lshift_mc_tt_mm.txt`
+and `reports/pv_lshift_mc_mc_mm.txt`: `tclsh tools/run.tcl -bench drv_lsflip -mc 40 -mccorner
+tt_mm|mc_mm -tag lshift_mc_tt_mm|lshift_mc_mc_mm`, at 5912eee): flip margin 0.817..0.838 V with
+mismatch (tt_mm) and 0.818..0.835 V with process and mismatch (mc_mm), static HV current at most
+0.26 nA in either, no stress violation.
 
 Planted fault (`tests/faults/lshift_pullup_wide.patch`: XPLA, the GP pull-up, 30 times wider
 than its netlist width, `w={30*wl}` with its areas and perimeters to match; a deliberate test bug
-on a copy of the repository, `tools/run.tcl -patch`): the shifter never flips. On the pattern
+on a copy of the repository, `tools/run.tcl -patch`): the shifter never flips (the figures of
+this paragraph: `tclsh driver/check.tcl` at 5912eee, its runs `tools/run.tcl -form typ -bench
+drv_pattern -patch tests/faults/lshift_pullup_wide.patch` and `mc.tcl -patch`; the outputs' peaks
+read from that run's waveform file). On the pattern
 bench at tt 27 C (`tools/run.tcl -form typ -bench drv_pattern -patch ...`) the selected outputs
 stay at 0 (v_hi 9.408 V, limit 0.05 V), the rise, fall and discharge checks find no edge (t_sw, t_sw_f,
 t_dis fail), static HV current rises to 220.6 uA per cell, and all eight outputs rise while
@@ -171,7 +184,7 @@ MID itself, 5.556 V at 3.35 us (tt) and 5.801 V at 3.47 us (ff). Every failing f
 unmet list (`spec/shortfalls.txt`); the decision (one electrode at a time, current-limited edges)
 is open.
 
-`check.tcl` took 1 min 51 s with PV_JOBS=3 (machine load about 2): 4 passed, 0 failed. The full
-15-corner form of the pattern bench (`tclsh tools/run.tcl -form full -bench drv_pattern -tag
-matrix_full`, 15 runs in 3 min 35 s on 3 cores) holds every row at every corner with no stress
-violation; its report is `reports/pv_matrix2x2_full.txt`.
+`check.tcl` at 5912eee took 3 min 39 s with PV_JOBS=1 (beside one other simulation): 4 passed,
+0 failed. The full 15-corner form of the pattern bench (`tclsh tools/run.tcl -form full -bench
+drv_pattern -tag matrix_full` at 5912eee, 15 runs in 579 s on one core) holds every row at every
+corner with no stress violation; its report is `reports/pv_matrix2x2_full.txt`.
