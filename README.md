@@ -247,8 +247,12 @@ they flip between clock edges; at 3, 2 and 1 the same netlist counts like its RT
 tt 27 C). `ctrl_supply` therefore runs at `trtol` 2. The gate-level loop still runs at 7 (at 2
 it is several times slower: the run that timed it is not recorded with its command and commit), so its refresh
 timing is not the logic's: with the clock-gated logic (122 cells) on the cells as extracted it
-releases the divider once, at 10.34 us, and never refreshes it by 32 us (the reference run above
-at 5acaacf; the ungated logic on the schematic cells stopped at the release), and the loop has
+released the divider once, at 10.34 us, and never refreshed it by 32 us in the reference run
+above at 5acaacf, and never released it by 32 us in the same run at 5912eee, whose decks and
+inputs differ only by a comment of the pump's netlist and by the order in which Magic wrote the
+same extracted cells' elements (the cells are extracted again in each checkout): at this `trtol`
+the outcome moves with such numerical noise (the ungated logic on the schematic cells stopped at
+the release), and the loop has
 no refresh cycle to compare (`tests/cases/gl_loop_tt27.txt` says so on its
 `@failed` line; unmet list, `gl.t_a` and the comparisons after it). On the kit's schematic
 cell netlist the check failed at ff 125 C at every `trtol`: at the first clock edge the FSM's
