@@ -4,7 +4,7 @@
 make -C digital cosim                 # the serial register as a d_cosim model (check.tcl does it if missing)
 tclsh driver/check.tcl                # pattern bench short form, planted fault, Monte Carlo; last line "N passed, N failed"
 tclsh tools/run.tcl -form short -bench drv_pattern,drv_lsflip
-tclsh tools/run.tcl -form short -bench drv_pump      # slow: ~20 min per corner
+tclsh tools/run.tcl -form short -bench drv_pump -tag drv_pump   # slow: about 10 min a corner on one core (at 5912eee)
 tclsh driver/mc.tcl -seeds 1..8       # flip margin, tt_mm mismatch, fixed seeds
 tclsh driver/gen_benches.tcl          # regenerates bench/drv_pattern.sp
 ```
@@ -159,20 +159,20 @@ t_sw or v_hi). The pattern bench's d_cosim model is built, not tracked, so the c
 repository's `digital/build/cosim/serial_reg.so`.
 
 Pump-powered form (`drv_pump`, short form; the matrix is the only HV load besides the 2 pF), on
-the current pump core (run of 2026-12-16, `tclsh tools/run.tcl -form short -bench drv_pump`;
-from now on it runs with `-tag drv_pump`; it is not run in CI). Limits of `mid_sw_min/max` are
-the requirements' 4.2/4.8 V:
+the current pump core (`tclsh tools/run.tcl -form short -bench drv_pump -tag drv_pump` at 5912eee,
+1820 s for the three corners on one core; the same figures as the datasheet's section on the
+pump's rails; it is not run in CI). Limits of `mid_sw_min/max` are the requirements' 4.2/4.8 V:
 
 | figure | tt 27 | ss -40 | ff 125 |
 |---|---|---|---|
-| HV before switching | 9.002 V | 9.001 V | 9.002 V |
-| HV minimum, one cell selected (dip) | 7.696 V (1.305 V) | 7.649 V (1.351 V) | 7.694 V (1.308 V) |
-| HV minimum, three more cells at once (dip) | 6.227 V (2.774 V) | 6.181 V (2.819 V) | 6.237 V (2.765 V) |
-| HV back above 8.6 V after that | 2.72 us | 3.95 us | 2.22 us |
-| HV maximum | 9.027 V | 9.012 V | 9.048 V |
-| MID min..max while cells switch | 1.818..4.980 V | 1.806..4.839 V | 1.850..5.095 V |
-| HV-MID maximum (from 1 us) | 4.699 V | 4.656 V | 4.734 V |
-| cell 0 rise 10-90 % / discharge | 307 ns / 0.952 us | 451 ns / 0.888 us | 245 ns / 1.043 us |
+| HV before switching | 9.001 V | 9.000 V | 9.006 V |
+| HV minimum, one cell selected (dip) | 7.687 V (1.314 V) | 7.652 V (1.348 V) | 7.729 V (1.277 V) |
+| HV minimum, three more cells at once (dip) | 6.226 V (2.775 V) | 6.187 V (2.813 V) | 6.268 V (2.738 V) |
+| HV back above 8.6 V after that | 2.74 us | 4.20 us | 2.11 us |
+| HV maximum | 9.023 V | 9.011 V | 9.043 V |
+| MID min..max while cells switch | 1.816..4.974 V | 1.817..4.831 V | 1.940..5.099 V |
+| HV-MID maximum (from 1 us) | 4.700 V | 4.633 V | 4.740 V |
+| cell 0 rise 10-90 % / discharge | 311 ns / 0.952 us | 478 ns / 0.888 us | 230 ns / 1.044 us |
 | stress violations | 40 | 0 | 40 |
 
 The HV dip is charge sharing: each 1 pF electrode charged to 9 V takes 9 pC from a rail holding
@@ -180,7 +180,7 @@ about 5.8 pF (3.8 pF reservoir in the core + 2 pF load); the pump's few uA canno
 the edge. MID now falls with HV (its reservoir sits between MID and HV) and lower still, to 1.8 V.
 The stress violations are MID's start-up overshoot, before any cell is selected: the shifter's
 cascode NMOS and clamp PMOS have their gates on MID and their other terminal near 0 V, and see
-MID itself, 5.556 V at 3.35 us (tt) and 5.801 V at 3.47 us (ff). Every failing figure is on the
+MID itself, 5.553 V at 3.34 us (tt) and 5.839 V at 3.34 us (ff) (the same run's stress report). Every failing figure is on the
 unmet list (`spec/shortfalls.txt`); the decision (one electrode at a time, current-limited edges)
 is open.
 
