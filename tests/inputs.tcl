@@ -142,12 +142,12 @@ raises_named input.spec.empty {pv::read_spec [input_file spec_empty.txt ""]} "*s
 raises_named input.spec.no_rows {pv::read_spec [input_file spec_norows.txt [join [lsearch -all -inline -regexp [split $st \n] {^\s*(#|@|$)}] \n]]} "*spec_norows.txt: no row*"
 lassign [input_replace $st {^hv_reg\s*\|} {hv_reg    | High rail, regulated, 1 uA into 2 pF      | 9.0 V +-0.4 V | 8.6  | 9.4}] t n
 raises_named input.spec.truncated {pv::read_spec [input_file spec_cut.txt $t]} "*spec_cut.txt:$n: expected 10 columns, got 5*"
-lassign [input_replace $st {^hv_reg\s*\|} {hv_reg    | High rail, regulated, 1 uA into 2 pF      | 9.0 V +-0.4 V | 8.6  | 9.4V   | V   | | hvgen_reg | vhv | brief}] t n
+lassign [input_replace $st {^hv_reg\s*\|} {hv_reg    | High rail, regulated, 1 uA into 2 pF      | 9.0 V +-0.4 V | 8.6  | 9.4V   | V   | | hvgen_reg | vhv | req}] t n
 raises_named input.spec.garbled {pv::read_spec [input_file spec_9.4V.txt $t]} "*spec_9.4V.txt:$n: row hv_reg: *'9.4V' is not a finite number*"
-lassign [input_replace $st {^hv_reg\s*\|} {hv_reg    | High rail, regulated, 1 uA into 2 pF      | 9.0 V +-0.4 V | nan  | 9.4   | V   | | hvgen_reg | vhv | brief}] t n
+lassign [input_replace $st {^hv_reg\s*\|} {hv_reg    | High rail, regulated, 1 uA into 2 pF      | 9.0 V +-0.4 V | nan  | 9.4   | V   | | hvgen_reg | vhv | req}] t n
 raises_named input.spec.nan {pv::read_spec [input_file spec_nan.txt $t]} "*spec_nan.txt:$n: row hv_reg: *'nan' is not a finite number*"
-lassign [input_replace $st {^hv_reg\s*\|} {hv_reg    | High rail, regulated, 1 uA into 2 pF      | 9.0 V +-0.4 V | 8.6  | 9.4   | V   | | hvgen_reg | vhv | briefx}] t n
-raises_named input.spec.garbled_kind {pv::read_spec [input_file spec_kind.txt $t]} "*spec_kind.txt:$n: kind must be brief or ours*"
+lassign [input_replace $st {^hv_reg\s*\|} {hv_reg    | High rail, regulated, 1 uA into 2 pF      | 9.0 V +-0.4 V | 8.6  | 9.4   | V   | | hvgen_reg | vhv | reqx}] t n
+raises_named input.spec.garbled_kind {pv::read_spec [input_file spec_kind.txt $t]} "*spec_kind.txt:$n: kind must be req or ours*"
 check input.spec.as_committed [expr {![catch {pv::read_spec [input_file spec_copy.txt $st]} x] && [llength $x] == [llength $spec]}] $x
 
 # ---- stress output (pv::read_stress)

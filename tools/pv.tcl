@@ -157,7 +157,7 @@ proc pv::liberty_max_transition {net {libs ""} {glfile ""}} {
 }
 
 # The rows of a specification table (spec/spec.txt); an error naming the file (and line) when it
-# is missing, holds no row, or a row does not parse (not 10 columns, a kind other than brief or
+# is missing, holds no row, or a row does not parse (not 10 columns, a kind other than req or
 # ours, an id or bench missing, a limit that is not a finite number).
 proc pv::read_spec {file} {
     set rows {}
@@ -168,11 +168,11 @@ proc pv::read_spec {file} {
         if {[regexp {^\s*(#|@|$)} $line]} continue
         set c [lmap x [split $line |] {string trim $x}]
         if {[llength $c] != 10} { close $f; error "$file:$n: expected 10 columns, got [llength $c]: '$line'" }
-        lassign $c id fig brief min max unit reason bench meas kind
-        if {$kind ni {brief ours}} { close $f; error "$file:$n: kind must be brief or ours, not '$kind'" }
+        lassign $c id fig req min max unit reason bench meas kind
+        if {$kind ni {req ours}} { close $f; error "$file:$n: kind must be req or ours, not '$kind'" }
         if {$id eq "" || $bench eq "" || $meas eq ""} { close $f; error "$file:$n: a row needs an id, a bench and a measure" }
         if {[catch {list [limit $min] [limit $max]} lims]} { close $f; error "$file:$n: row $id: $lims" }
-        lappend rows [dict create id $id figure $fig brief $brief min [lindex $lims 0] max [lindex $lims 1] \
+        lappend rows [dict create id $id figure $fig req $req min [lindex $lims 0] max [lindex $lims 1] \
             unit $unit reason $reason bench $bench measure $meas kind $kind]
     }
     close $f
