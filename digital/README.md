@@ -97,9 +97,9 @@ Clock gating (the logic's supply current: the ring clocks it all the time, and i
 | B (only for K > 2) | `pcnt[K-1:2]` | `!en \| state != REG \| pcnt[1:0] == 2'b11` |
 | on `clk` | `sync`, `run`, `ready`, `pcnt[1:0]` | - |
 
-An enable that is 1 where nothing changes is harmless; one that is 0 where a register changes is a bug. `tests/equiv.tcl` proves the gated loop equal to the ungated one (`tests/reg_loop_ungated.v`, the loop as it was before the gating) at every port and register, every clock (see Tests). `ready` stays on `clk`: its D is two gates from the synchroniser's `cmp_s`, a short hold path behind a gate's delay, and behind B's gate it saved 0.8 % of `i_logic` while the worst hold slack at ff −40 °C fell from 0.130 to 0.109 ns (`reg_loop.v`'s header gives the figures). The clock net `clk` has 12 pins (26 before): the 8 flops on it (`sync`, `pcnt[1:0]`, `run`, `ready`, and `clk_gate`'s two), the two phase gates of `clk_gate` and the two gates' `CLK`.
+An enable that is 1 where nothing changes is harmless; one that is 0 where a register changes is a bug. `tests/equiv.tcl` proves the gated loop equal to the ungated one (`tests/reg_loop_ungated.v`, the loop as it was before the gating) at every port and register, every clock (see Tests). `ready` stays on `clk`: its D is two gates from the synchroniser's `cmp_s`, a short hold path behind a gate's delay, and behind B's gate it saved 0.8 % of `i_logic` while the worst hold slack at ff −40 °C fell from 0.130 to 0.109 ns (`reg_loop.v`'s header gives the figures; runs of the netlists of that time, before the present synthesis: `tclsh tools/run.tcl -corners tt_27,ff_-40,ss_-40 -bench ctrl_supply` at commit 0a64563 with `ready` behind B's gate and at commit 203c83a with it on `clk`; `tclsh digital/sta/run_sta.tcl -corner ff_n40C_1v95` at commit 0a64563 for the 0.109 ns; `PV_JOBS=2 make -C digital test` at commit 87b4ad2, the 120-cell netlist with `ready` on `clk`, re-run now, for the 0.130 ns; the present netlist's is 0.126 ns, `sta/README.md`). The clock net `clk` has 12 pins (26 before): the 8 flops on it (`sync`, `pcnt[1:0]`, `run`, `ready`, and `clk_gate`'s two), the two phase gates of `clk_gate` and the two gates' `CLK`.
 
-`ctrl_supply` (`tclsh tools/run.tcl -corners tt_27,ff_-40,ss_-40 -bench ctrl_supply`, the kit's cells extracted from their layouts, `@ck_wire` 50 fF as before), before the gating (7b3f605) and with it (1da9ac3):
+`ctrl_supply` (`tclsh tools/run.tcl -corners tt_27,ff_-40,ss_-40 -bench ctrl_supply`, the kit's cells extracted from their layouts, `@ck_wire` 50 fF as before), before the gating (commit 7b3f605) and with it (commit 203c83a, whose netlist commit 1da9ac3 kept: 120 cells). These are runs of that earlier netlist: the present synthesis (122 cells, see Synthesis) has not been run in `ctrl_supply`, so its `i_logic` and `tr_clk` are not measured here.
 
 | column | `i_logic` before | `i_logic` gated | `tr_clk` before | `tr_clk` gated |
 |---|---|---|---|---|
@@ -171,9 +171,9 @@ run the RTL's own Icarus test on it; one flop's D grounded in the view must fail
   divider reset of the two must agree at every one of the first N falling clock edges
   (`tclsh digital/bench/count.tcl -clocks N <run folder>`; CI: 28 clocks of the short form, the
   sign-off form 535 clocks, two refreshes). The view in the loop itself: `tools/run.tcl -ctrl gl`
-  (`hvgen/bench/ctrl_gl.inc`), hours a corner (the logic's 1900 MOSFETs; README, "The control logic in the figures").
-- The kit's cell netlist carries no diffusion areas and no wiring: the digital suite's timing
-  cross-check found its cells about twice as fast as the Liberty (`sta/README.md`), so their
+  (`hvgen/bench/ctrl_gl.inc`), slow: 2911 s on one core for 32 µs at tt 27 °C (`tclsh tools/run.tcl -corners tt_27 -bench hvgen_reg -ctrl gl -tag gl_tt -def TSTOP=32u`, commit 5912eee), the logic being 122 cells, 1706 MOSFETs in the kit's cell netlist (counted from `pv_ctrl_gl.spice` and that netlist; README, "The control logic in the figures").
+- The kit's cell netlist carries no diffusion areas and no wiring: the timing cross-check's
+  path simulated on it ran about 1.85 times as fast as the Liberty (`sta/README.md`), so their
   switched capacitance, and `i_logic`, are on the low side; the hand analysis's Liberty estimate
   sits above it (its `@hand` band in `spec/xcheck.txt`).
 - Static timing: `sta/` (OpenSTA at the Liberty corners nearest the spec's extremes; rows
@@ -186,7 +186,7 @@ Testbenches are in `tests/cases/`. Each one is self-checking and uses directed p
 | group | checks |
 |---|---|
 | RTL | serial_reg, clk_gate, reg_loop (defaults + two corner parameter sets), pv_ctrl (with the refresh every 261 clocks, which also catches a lost counter bit in the gate-level view); each on its patched copy (see below), which must FAIL (12) |
-| equivalence | `tests/equiv.tcl` (SymbiYosys, `abc pdr`, `multiclock on`): a Yosys miter of the gated `reg_loop` and the ungated reference `tests/reg_loop_ungated.v` with the same inputs, every output and the registers `sync`, `state`, `cnt`, `pcnt` asserted equal at every step from reset (the gates' latches and the asynchronous reset simulated as written, one step a clock phase), proved for every reachable state, at the defaults and the two corner parameter sets (3); planted on copies of `reg_loop.v`: group A's enable without `pcnt == PMAX` and group B's waiting for `pcnt[2]` too must FAIL with a trace from reset (2). By hand: `tclsh digital/tests/equiv.tcl -top pv_ctrl`, the two tops at all their outputs (80 s) |
+| equivalence | `tests/equiv.tcl` (SymbiYosys, `abc pdr`, `multiclock on`): a Yosys miter of the gated `reg_loop` and the ungated reference `tests/reg_loop_ungated.v` with the same inputs, every output and the registers `sync`, `state`, `cnt`, `pcnt` asserted equal at every step from reset (the gates' latches and the asynchronous reset simulated as written, one step a clock phase), proved for every reachable state, at the defaults and the two corner parameter sets (3); planted on copies of `reg_loop.v`: group A's enable without `pcnt == PMAX` and group B's waiting for `pcnt[2]` too must FAIL with a trace from reset (2). By hand: `tclsh digital/tests/equiv.tcl -top pv_ctrl`, the two tops at all their outputs (PASS in 92 s wall with `-out build/equiv_pv_ctrl`, commit cd7b89f, on the shared 8-core host) |
 | gate level | the 4 Yosys netlists with `primitives.v` + `sky130_fd_sc_hd.v` (`-DFUNCTIONAL -DUNIT_DELAY=#1`), nominal, and the netlists `synth.tcl` writes in the patched copies, which must FAIL (8) |
 | cosim | port order of serial_reg.so and pv_ctrl.so (2); `bench/cosim_serial.sp` nominal (1) and on the patched copy's build, must FAIL (1); `bench/cosim_pv_ctrl.sp` smoke of the whole top (div_rst release, first phi1, ready, stop) nominal (1) and on the patched copy's build, must FAIL (1); the smoke bench with EN held low must FAIL (1) |
 | gate-level view | `pv_ctrl_gl.spice` up to date with the synthesis (1); read back into Verilog it passes `tb_pv_ctrl` (1); one flop's D grounded in it must FAIL (1) |
@@ -206,7 +206,7 @@ The static timing's cases at their limits are patches of `sta/pv_ctrl.sdc` too, 
 
 A fault check passes only if the faulty build's own test prints FAIL. A compile error, a build error or a patch that does not apply does not count.
 
-An earlier state of the suite, measured on the 2-core host: `make -C digital test` from a clean `build/` took 47 s, including the four vlnggen builds and synthesis, and a re-run 16 s. The clock bench (`sta/clock.sp`) now adds one ngspice run a Liberty corner, about 30 s each on a loaded machine, kept while its inputs are unchanged. With the planted faults as patches on copies (each copy synthesised, two vlnggen builds in the copies), on an 8-core host with the suite's builds at `--build-jobs 2`: 2 min 10 s after a new synthesis, 1 min 21 s for a re-run (`tclsh tools/slot.tcl digital make test`).
+Time of the whole suite (`PV_JOBS=2 make -C digital test`, commit cd7b89f, 142 passed, on an 8-core host shared with other work, load average up to 9 during the runs, the suite's builds at `--build-jobs 2`): 2 min 18 s from a clean `build/` (the synthesis and vlnggen builds in the tree and in the planted copies, and the clock bench `sta/clock.sp` once a Liberty corner), 1 min 22 s for a re-run. The clock bench is kept in `build/sta/clock_<corner>/` while its inputs are unchanged; with it removed, `tclsh digital/sta/run_sta.tcl -corner <c> -out build/sta/<c>` took 15 to 16 s a corner including that ngspice run (same commit). Earlier timings of the suite are not kept: their runs' commits were not recorded.
 
 On failure, the last stdout line is still `N passed, N failed`. Make then adds its own `make: *** … Error 1` on stderr, and the exit status is 2.
 
@@ -214,7 +214,9 @@ On failure, the last stdout line is still `N passed, N failed`. Make then adds i
 
 `synth.tcl` runs in Yosys Tcl mode with these steps: `synth -flatten`, `dfflibmap`, `abc -liberty`, `hilomap`, and `stat -liberty`. The liberty file is `sky130_fd_sc_hd__tt_025C_1v80.lib`. The `lpflow_*` isolation cells are excluded with `-dont_use`.
 
-Each module is synthesised at its default parameters. The netlists go to `build/<mod>_gl.v`, and the full report is in `reports/synth.txt`. Yosys's result depends on what the same process read and synthesised before, not on the sources alone: with the fault variants gone from `synth.tcl`, `pv_ctrl` came out with 122 cells instead of 120 from the same logic, and `pv_ctrl_gl.spice` was written again from it.
+Each module is synthesised at its default parameters. The netlists go to `build/<mod>_gl.v`, and the full report is in `reports/synth.txt`. Yosys's result depends on what the same process read and synthesised before, not on the sources alone: with the fault variants gone from `synth.tcl`, `pv_ctrl` came out with 122 cells instead of 120 from the same logic (`reports/synth.txt`, which `make -C digital synth` writes, as committed at commit 1da9ac3, 120 cells, and at commit 3446f3b, 122), and `pv_ctrl_gl.spice` was written again from it.
+
+The table is `reports/synth.txt` (`make -C digital synth`); the synthesis of `PV_JOBS=2 make -C digital test` at commit cd7b89f wrote it again unchanged. Flops count the `dfrtp`, `dfrtn` and `dfstp` cells, not the two clock gates (`dlclkp`).
 
 | module | cells | flops | area (µm²) |
 |---|---|---|---|
