@@ -729,7 +729,7 @@ proc pv::build_deck {benchfile rundir corner temp {seed 1} {defs {}}} {
     set btxt [string map [list "*@stress" $stress] $btxt]
     # A deck that does not choose its own saved vectors (no 'save' line in its control block)
     # saves only what its control block reads: every v(..) and i(..) its measurement, waveform
-    # and stress lines name. With every vector kept, the gate-level logic (1900 MOSFETs, each
+    # and stress lines name. With every vector kept, the gate-level logic (1706 MOSFETs, each
     # with three internal body nodes of the kit's 1.8 V models: 6000 vectors) made each control
     # line's vector lookup scan them all (the stress lines of ctrl_supply took 6.5 min, 50 s
     # with this), and the closed loop held 1.5 GB at 45 us of its (then) 89 us and

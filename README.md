@@ -205,7 +205,7 @@ token):
   `ctrl_supply` so at tt 27 C (run `kitcells`) as the lower bound of `i_logic`.
 - `gl`: the gate-level netlist itself in the loop on VDD1V8 (`hvgen/bench/ctrl_gl.inc`, no
   XSPICE device, so ngspice keeps its `trtol` of 7); `i_supply` is then the true sum of VDD3V3
-  and VDD1V8. The logic's 1900 MOSFETs make this loop slow: about 120 s a simulated microsecond
+  and VDD1V8. The logic's 1706 MOSFETs (its 122 cells in the kit's cell netlist) make this loop slow: about 120 s a simulated microsecond
   on an idle core (with KLU, ngspice's sparse solver, which halves the logic's time) and
   200-350 s on a loaded machine, against about 19 s for the d_cosim loop there (its reference
   run, `tclsh tools/run.tcl -corners tt_27 -bench hvgen_reg -ctrl gl -tag gl_tt -def TSTOP=32u`,
