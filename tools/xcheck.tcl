@@ -180,6 +180,28 @@ proc xc::mean {t v t0 t1} {
 }
 proc xc::top {t v t0 t1} { lassign [window $t $v $t0 $t1] ts vs; tcl::mathfunc::max {*}$vs }
 proc xc::bottom {t v t0 t1} { lassign [window $t $v $t0 $t1] ts vs; tcl::mathfunc::min {*}$vs }
+# the greatest and the least of a list of numbers; an error for an empty list or an item that is
+# not a number (NaN included: tcl::mathfunc::max and min refuse it)
+proc xc::greatest {values} {
+    if {![llength $values]} { error "no value to take the greatest of" }
+    tcl::mathfunc::max {*}$values
+}
+proc xc::least {values} {
+    if {![llength $values]} { error "no value to take the least of" }
+    tcl::mathfunc::min {*}$values
+}
+# the greatest magnitude |v| over t0..t1 (the points of the window)
+proc xc::top_abs {t v t0 t1} {
+    lassign [window $t $v $t0 $t1] ts vs
+    greatest [lmap x $vs {expr {abs($x)}}]
+}
+# a running worst: the entry key of the dict in the caller's variable dictVar becomes value when
+# value is greater; a value that is not a number (NaN, empty) is an error, never passed over
+proc xc::keep_greatest {dictVar key value} {
+    upvar 1 $dictVar d
+    if {![string is double -strict $value] || $value != $value} { error "$key: '$value' is not a number" }
+    if {$value > [dict get $d $key]} { dict set d $key $value }
+}
 # the n-th crossing of level in direction dir (rise or fall) after tmin, linear between
 # points; "" when there is none
 proc xc::crossing {t v level dir {n 1} {tmin 0}} {
