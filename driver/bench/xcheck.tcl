@@ -39,11 +39,11 @@ proc xc::drv_pwl_times_values {pts} {
 }
 proc xc::drv_phases {deck} {
     set stb [pwl $deck VSTB]
-    set hi [tcl::mathfunc::max {*}[lmap {t v} $stb {set v}]]
+    set hi [greatest [lmap {t v} $stb {set v}]]
     set strobes [pwl_steps $stb 0 $hi]
     if {[llength $strobes] < 2} { error "$deck: fewer than two strobes in VSTB" }
     set sclk [pwl $deck VSCLK]
-    set shi [tcl::mathfunc::max {*}[lmap {t v} $sclk {set v}]]
+    set shi [greatest [lmap {t v} $sclk {set v}]]
     # rising ramps of SCLK (0 -> high): sample SDI halfway up each ramp
     set mid {}
     set tp ""; set vp ""
@@ -52,10 +52,10 @@ proc xc::drv_phases {deck} {
         set tp $tc; set vp $vc
     }
     lassign [drv_pwl_times_values [pwl $deck VSDI]] dt dv
-    set dhi [tcl::mathfunc::max {*}$dv]
+    set dhi [greatest $dv]
     # reset: the register is cleared by rst_n; only edges after its last release count
     set rst [pwl $deck VRST]
-    set rhi [tcl::mathfunc::max {*}[lmap {t v} $rst {set v}]]
+    set rhi [greatest [lmap {t v} $rst {set v}]]
     set trel [lindex [pwl_steps $rst 0 $rhi] end]
     if {$trel eq ""} { set trel 0 }
     set words {}
@@ -89,7 +89,6 @@ proc xc::bench_drv_pattern {dir} {
         }
     }
     set r [dict create t_rise 0.0 t_fall 0.0 t_dis 0.0 v_hi_def -1.0 v_lo -1.0 v_idle -1.0 v_pwrup -1.0 i_hv_cell 0.0 i_shoot 0.0]
-    set upd {{r k v} { upvar $r d; if {$v > [dict get $d $k]} { dict set d $k $v } }}
     foreach m {a b} {
         set hv [lindex [pwl $deck VHV[string toupper $m]] end]
         set outs [lsort [lmap n [dict keys $w] {expr {[string match "v(x${m}o*)" $n] ? $n : [continue]}}]]
@@ -101,33 +100,31 @@ proc xc::bench_drv_pattern {dir} {
                 if {$c && !$p} {
                     set a [crossing $t $o [expr {0.1*$hv}] rise 1 $ts]
                     set b [crossing $t $o [expr {0.9*$hv}] rise 1 $ts]
-                    apply $upd r t_rise [expr {$a ne "" && $b ne "" ? $b - $a : 1.0}]
+                    keep_greatest r t_rise [expr {$a ne "" && $b ne "" ? $b - $a : 1.0}]
                     set id [col $w "@m.x$m.xs$j.xn1.msky130_fd_pr__nfet_g5v0d10v5\[id\]"]
-                    lassign [window $t $id $ts $te] - iw
-                    apply $upd r i_shoot [tcl::mathfunc::max {*}[lmap x $iw {expr {abs($x)}}]]
+                    keep_greatest r i_shoot [top_abs $t $id $ts $te]
                 }
                 if {!$c && $p} {
                     set a [crossing $t $o [expr {0.9*$hv}] fall 1 $ts]
                     set b [crossing $t $o [expr {0.1*$hv}] fall 1 $ts]
                     set d [crossing $t $o 0.5 fall 1 $ts]
-                    apply $upd r t_fall [expr {$a ne "" && $b ne "" ? $b - $a : 1.0}]
-                    apply $upd r t_dis [expr {$d ne "" ? $d - $ts : 1.0}]
+                    keep_greatest r t_fall [expr {$a ne "" && $b ne "" ? $b - $a : 1.0}]
+                    keep_greatest r t_dis [expr {$d ne "" ? $d - $ts : 1.0}]
                     set id [col $w "@m.x$m.xs$j.xp1.msky130_fd_pr__pfet_g5v0d10v5\[id\]"]
-                    lassign [window $t $id $ts $te] - iw
-                    apply $upd r i_shoot [tcl::mathfunc::max {*}[lmap x $iw {expr {abs($x)}}]]
+                    keep_greatest r i_shoot [top_abs $t $id $ts $te]
                 }
                 set ve [at $t $o $te]
-                if {$c} { apply $upd r v_hi_def [expr {$hv - $ve}] } else { apply $upd r v_lo $ve }
-                if {!$c && !$p} { apply $upd r v_idle [top $t $o $ts $te] }
+                if {$c} { keep_greatest r v_hi_def [expr {$hv - $ve}] } else { keep_greatest r v_lo $ve }
+                if {!$c && !$p} { keep_greatest r v_idle [top $t $o $ts $te] }
             }
             # static current: phases with every cell on or every cell off
             if {[lsort -unique $word] in {0 1}} {
                 set i [mean $t [col $w i(vhv$m)] [expr {$te - 2e-6}] $te]
-                apply $upd r i_hv_cell [expr {-$i / [llength $outs]}]
+                keep_greatest r i_hv_cell [expr {-$i / [llength $outs]}]
             }
             set prev $word
         }
-        foreach o $outs { apply $upd r v_pwrup [top $t [col $w $o] [lindex $t 0] [lindex $strobes 0]] }
+        foreach o $outs { keep_greatest r v_pwrup [top $t [col $w $o] [lindex $t 0] [lindex $strobes 0]] }
     }
     return $r
 }
@@ -145,6 +142,21 @@ proc xc::bench_drv_pattern {dir} {
 #   2 us of each held state (set: up to IN's fall, from the deck's VIN; reset: to the end of
 #   the run), the larger. i_ls_dc (reported, not compared): the same current at the DC
 #   operating point of each state (t = 0 of the trials: reset with INB high, set with IN high).
+# A trip level from a bisection's trials: the middle of the bracket between the highest input
+# level that held (0 V when none did) and the lowest that flipped; "" when none flipped; an error
+# naming what (the bisection) when a level that held is not below every level that flipped.
+proc xc::trip_level {held flipped what} {
+    if {![llength $flipped]} { return "" }
+    set lo [expr {[llength $held] ? [greatest $held] : 0.0}]
+    set hi [least $flipped]
+    if {$lo >= $hi} { error "$what not monotonic: held at $lo V, flipped at $hi V" }
+    return [expr {($lo + $hi)/2.0}]
+}
+# flip_margin: the logic swing less the larger of the set and reset trips; -1 when either is ""
+# (the full swing does not flip the latch)
+proc xc::flip_margin {swing vfs vfr} {
+    expr {$vfs eq "" || $vfr eq "" ? -1.0 : $swing - [greatest [list $vfs $vfr]]}
+}
 proc xc::bench_drv_lsflip {dir} {
     set deck [file join $dir deck.sp]
     set swing [lindex [pwl $deck VDD] end]
@@ -165,26 +177,22 @@ proc xc::bench_drv_lsflip {dir} {
             if {$d == 1 ? $gp < $vm : $gp > $vm} { lappend flipped $x } else { lappend held $x }
             if {[string match *k0.txt $f]} { lappend iop [expr {-[lindex [col $w i(vhv)] 0]}] }
         }
-        if {![llength $flipped]} { lappend trips ""; continue }
-        set lo [expr {[llength $held] ? [tcl::mathfunc::max {*}$held] : 0.0}]
-        set hi [tcl::mathfunc::min {*}$flipped]
-        if {$lo >= $hi} { error "bisection $d not monotonic: held at $lo V, flipped at $hi V" }
-        lappend trips [expr {($lo + $hi)/2.0}]
+        lappend trips [trip_level $held $flipped "bisection $d"]
     }
     lassign $trips vfs vfr
     dict set r v_flip_set $vfs
     dict set r v_flip_rst $vfr
-    dict set r flip_margin [expr {$vfs eq "" || $vfr eq "" ? -1.0 : $swing - max($vfs, $vfr)}]
+    dict set r flip_margin [flip_margin $swing $vfs $vfr]
     # static current from the transient
     set w [drv_wave $dir lsf_tran.txt]
     set t [col $w time]; set i [col $w i(vhv)]
     set vin [pwl $deck VIN]
-    set inhi [tcl::mathfunc::max {*}[lmap {tt v} $vin {set v}]]
+    set inhi [greatest [lmap {tt v} $vin {set v}]]
     set tset [lindex [pwl_steps $vin $inhi 0] 0]
     set tend [lindex $t end]
     set iset [expr {-[mean $t $i [expr {$tset - 2e-6}] $tset]}]
     set irst [expr {-[mean $t $i [expr {$tend - 2e-6}] $tend]}]
-    dict set r i_ls [expr {max($iset, $irst)}]
-    dict set r i_ls_dc [tcl::mathfunc::max {*}$iop]
+    dict set r i_ls [greatest [list $iset $irst]]
+    dict set r i_ls_dc [greatest $iop]
     return $r
 }
