@@ -25,7 +25,7 @@ proc xc::bench_ctrl_supply {dir} {
     # tr_clk: the slowest of 8 rising (20 % to 80 %) and 8 falling (80 % to 20 %) edges from
     # 0.3 us, each found by its own 50 % crossing and searched from 8 ns before it
     set lo [expr {0.2*1.8}]; set hi [expr {0.8*1.8}]
-    set worst ""; set lost 0
+    set edges {}; set lost 0
     for {set k 1} {$k <= 8 && !$lost} {incr k} {
         foreach {d a b} {rise lo hi fall hi lo} {
             set tm [crossing $t $ck 0.9 $d $k 0.3e-6]
@@ -33,9 +33,23 @@ proc xc::bench_ctrl_supply {dir} {
             set ta [crossing $t $ck [set $a] $d 1 [expr {$tm - 8e-9}]]
             set tb [crossing $t $ck [set $b] $d 1 [expr {$tm - 8e-9}]]
             if {$ta eq "" || $tb eq "" || $tb <= $ta} { set lost 1; break }
-            if {$worst eq "" || $tb - $ta > $worst} { set worst [expr {$tb - $ta}] }
+            lappend edges [list $ta $tb]
         }
     }
-    if {!$lost && $worst ne ""} { dict set out tr_clk $worst }
+    if {!$lost && [llength $edges]} { dict set out tr_clk [slowest_edge $edges] }
     return $out
+}
+# The slowest of a clock's edges: edges is a list of {ta tb} (an edge's start and end, from the
+# first level it crosses to the second); returns the largest tb - ta. An error for no edge, an
+# edge with an end missing or not after its start, or a time that is not a number.
+proc xc::slowest_edge {edges} {
+    if {![llength $edges]} { error "no clock edge" }
+    set d {}
+    foreach e $edges {
+        if {[llength $e] != 2} { error "clock edge '$e': not a start and an end" }
+        lassign $e ta tb
+        if {!([string is double -strict $ta] && [string is double -strict $tb] && $tb > $ta)} { error "clock edge '$e': its end is not after its start" }
+        lappend d [expr {$tb - $ta}]
+    }
+    greatest $d
 }
