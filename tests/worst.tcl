@@ -479,3 +479,167 @@ proc wt::blocks_onebad_tests {} {
     check "onebad.blocks_columns_hv_reg_all_inside_no_problem" [expr {![llength [bk::problems [list $r] $res $cols {}]]}]
 }
 wt::blocks_onebad_tests
+
+# ---------------------------------------------------------------- the benches' second measurements
+# ---- every worst, least or greatest value that a bench's second measurement (xc::bench_<bench>,
+# */bench/xcheck.tcl) takes is one of the procedures tested here, on two unequal inputs in both
+# orders, a NaN or an empty input refused:
+#   xc::greatest, xc::least  (tools/xcheck.tcl) the high levels of drv_pattern's and
+#             drv_lsflip's stimuli (VSTB, VSCLK, VSDI, VRST, VIN); drv_lsflip's i_ls (the larger
+#             of the set and the reset state's current) and i_ls_dc
+#   xc::keep_greatest  (tools/xcheck.tcl) drv_pattern's worst over cells and phases of t_rise,
+#             t_fall, t_dis, v_hi_def, v_lo, v_idle, v_pwrup, i_hv_cell and i_shoot
+#   xc::top_abs  (tools/xcheck.tcl) drv_pattern's i_shoot of one edge: the greatest |id| over
+#             its phase
+#   xc::trip_level, xc::flip_margin  (driver/bench/xcheck.tcl) drv_lsflip's trips (the highest
+#             level that held, the lowest that flipped) and flip_margin (the larger trip)
+#   xc::slowest_edge  (digital/bench/xcheck.tcl) ctrl_supply's tr_clk, the slowest of 8 rising
+#             and 8 falling edges
+# Plain xc::top or xc::bottom over one window, no selection of their own (tested above:
+# worst.xcheck_top_bottom_both_orders, worst.xcheck_window_leaves_out_the_extreme_outside_it):
+#   drv_pattern   v_idle and v_pwrup of one cell (their worst over cells: xc::keep_greatest)
+#   hvgen_reg     vhv_peak, hv_max_0u, hv_min_10u, hv_max_rec, hv_max_line, hv_min_line
+#                 (xc::bench_hvgen_reg); vhv_max, vhv_min, rip_rails = top - bottom of HV - MID
+#                 (xc::loop_window, also under xc::hvgen_window and xc::cosim_window), tested
+#                 once more below on a made-up waveform
+# No least or greatest value: pump_load (averages, crossings), area_core and area_est's seconds,
+# ref_cmp, reg_trip, div_droop (interpolation, crossings, averages, slopes), ctrl_supply's i_logic
+# (an average up to the last rising edge, the crossings being in time order).
+proc wt::second_tests {} {
+    # greatest and least of a list
+    set bad {}
+    foreach o [orders -2.5 3] {
+        if {[catch {list [xc::greatest $o] [xc::least $o]} g] || [lindex $g 0] != 3 || [lindex $g 1] != -2.5} { lappend bad "$o -> $g" }
+    }
+    foreach v [list {} {1 nan} {nan 1} {1 ""} {"" 1} {1 x}] {
+        foreach p {xc::greatest xc::least} { if {![raises [list $p $v]]} { lappend bad "$p {$v} not refused" } }
+    }
+    check worst.second_xcheck_greatest_least_both_orders [expr {![llength $bad]}] $bad
+
+    # drv_pattern: the running worst of each figure, from the bench's own starting values, two
+    # values above the start in both orders: the greater stays; each figure goes through it
+    set body [info body xc::bench_drv_pattern]
+    if {![regexp {set r \[dict create ([^]]*)\]} $body -> start] || [llength $start] % 2} {
+        check worst.second_drv_pattern_starting_values 0 "no 'set r \[dict create ...\]' in xc::bench_drv_pattern"
+        return
+    }
+    dict for {fig v0} $start {
+        set bad {}
+        foreach o [orders [expr {$v0 + 0.25}] [expr {$v0 + 2.0}]] {
+            set r $start
+            if {[catch {foreach x $o { xc::keep_greatest r $fig $x }} m]} { lappend bad "$o: $m"; continue }
+            if {[dict get $r $fig] != $v0 + 2.0} { lappend bad "$o -> [dict get $r $fig]" }
+            # a value below the worst so far leaves it
+            xc::keep_greatest r $fig [expr {$v0 - 1.0}]
+            if {[dict get $r $fig] != $v0 + 2.0} { lappend bad "$o then [expr {$v0 - 1.0}] -> [dict get $r $fig]" }
+        }
+        if {![regexp "keep_greatest r $fig " $body]} { lappend bad "xc::bench_drv_pattern does not take $fig through xc::keep_greatest" }
+        check worst.second_drv_pattern_${fig}_both_orders [expr {![llength $bad]}] $bad
+    }
+    set bad {}
+    foreach v {nan NaN "" x {1 2}} {
+        set r $start
+        if {![raises {xc::keep_greatest r t_rise $v}]} { lappend bad "'$v' not refused" }
+        if {$r ne $start} { lappend bad "'$v' changed the dict: $r" }
+    }
+    check worst.second_drv_pattern_keep_greatest_refuses_nan_and_empty [expr {![llength $bad]}] $bad
+
+    # i_shoot of one edge: the greatest magnitude, the larger one positive or negative, both orders;
+    # a window that leaves a larger sample out does not see it; NaN refused
+    set bad {}
+    set t {0 1 2 3}
+    foreach v {{0 -5 3 0} {0 3 -5 0} {0 5 -3 0} {0 -3 5 0}} {
+        if {[catch {xc::top_abs $t $v 0 3} g] || $g != 5} { lappend bad "$v -> $g" }
+    }
+    if {[catch {xc::top_abs $t {0 -9 3 0} 2 3} g] || $g != 3} { lappend bad "window 2..3 of {0 -9 3 0} -> $g" }
+    if {![raises {xc::top_abs $t {0 nan 3 0} 0 3}]} { lappend bad "NaN not refused" }
+    if {[regexp -all {keep_greatest r i_shoot \[top_abs } $body] != 2} { lappend bad "xc::bench_drv_pattern's i_shoot is not xc::top_abs on both edges" }
+    check worst.second_drv_pattern_i_shoot_one_edge_both_orders [expr {![llength $bad]}] $bad
+
+    # drv_lsflip: the trip is the middle of the highest level that held and the lowest that
+    # flipped (unequal gaps, so that either swapped gives another value), both orders of each;
+    # flip_margin the swing less the larger trip, both orders
+    set bad {}
+    foreach h [orders 0.9 1.2] {
+        foreach f [orders 1.5 1.4] {
+            if {[catch {xc::trip_level $h $f b1} g] || abs($g - 1.3) > 1e-12} { lappend bad "held $h flipped $f -> $g" }
+        }
+    }
+    if {[catch {xc::trip_level {} {1.5 1.4} b1} g] || abs($g - 0.7) > 1e-12} { lappend bad "none held -> $g" }
+    if {[catch {xc::trip_level {0.9 1.2} {} b1} g] || $g ne ""} { lappend bad "none flipped -> $g" }
+    if {![raises {xc::trip_level {0.9 1.45} {1.5 1.4} b1}]} { lappend bad "held above a flipped level not refused" }
+    if {![raises {xc::trip_level {0.9 nan} {1.5 1.4} b1}] || ![raises {xc::trip_level {0.9} {nan 1.4} b1}]} { lappend bad "NaN not refused" }
+    foreach o [orders 1.0 1.3] {
+        if {[catch {xc::flip_margin 1.8 {*}$o} g] || abs($g - 0.5) > 1e-12} { lappend bad "flip_margin trips $o -> $g" }
+    }
+    foreach o [orders "" 1.3] { if {[xc::flip_margin 1.8 {*}$o] != -1.0} { lappend bad "flip_margin trips {$o} -> [xc::flip_margin 1.8 {*}$o]" } }
+    if {![raises {xc::flip_margin 1.8 nan 1.3}]} { lappend bad "flip_margin NaN not refused" }
+    set lb [info body xc::bench_drv_lsflip]
+    foreach p {{trip_level $held $flipped} {flip_margin $swing $vfs $vfr}} { if {[string first $p $lb] < 0} { lappend bad "xc::bench_drv_lsflip does not call $p" } }
+    check worst.second_drv_lsflip_flip_margin_both_orders [expr {![llength $bad]}] $bad
+    set bad {}
+    foreach o [orders 2.6e-10 2.5e-10] { if {[catch {xc::greatest $o} g] || $g != 2.6e-10} { lappend bad "i_ls of $o -> $g" } }
+    foreach p {{dict set r i_ls [greatest [list $iset $irst]]} {dict set r i_ls_dc [greatest $iop]}} { if {[string first $p $lb] < 0} { lappend bad "xc::bench_drv_lsflip has no '$p'" } }
+    check worst.second_drv_lsflip_i_ls_both_orders [expr {![llength $bad]}] $bad
+
+    # ctrl_supply's tr_clk: the slowest edge, the slow one first or last; a missing end, an end
+    # not after its start, NaN and no edge refused
+    set bad {}
+    foreach o [orders {1e-9 1.6e-9} {5e-9 5.2e-9}] {
+        if {[catch {xc::slowest_edge $o} g] || abs($g - 0.6e-9) > 1e-21} { lappend bad "$o -> $g" }
+    }
+    foreach e [list {} {{1e-9 ""}} {{2e-9 1e-9}} {{1e-9 1e-9}} {{nan 1e-9}} {{1e-9 nan}} {{1e-9 2e-9} {3e-9}}] {
+        if {![raises {xc::slowest_edge $e}]} { lappend bad "{$e} not refused" }
+    }
+    # on the bench's code: a made-up clock (20 ns period from 0.3 us, linear edges of 0.2 ns, one
+    # of them slower) in a run folder; the slow edge rising early or falling late, and the other
+    # way round: 20-80 % of a linear edge is 0.6 of it
+    foreach {slow_r slow_f} {{2 1.0e-9} {7 0.5e-9}  {2 0.5e-9} {7 1.0e-9}} {
+        set d [file join $wt::dir ctrl_[join [concat $slow_r $slow_f] _]]
+        file mkdir $d
+        write [file join [file tail $d] deck.sp] [list "* made up" "VCMP cmpo 0 pulse(0 1.8 0.1u 1n 1n 0.499u 1u)" "tran 1n 0.6u"]
+        set rows [list " time v(cko) i(vlog) i(vck) i(vck0)" "0 0 -1e-6 0 0"]
+        set tk 0.3e-6
+        for {set k 1} {$k <= 12} {incr k} {
+            set tr [expr {$k == [lindex $slow_r 0] ? [lindex $slow_r 1] : 0.2e-9}]
+            set tf [expr {$k == [lindex $slow_f 0] ? [lindex $slow_f 1] : 0.2e-9}]
+            lappend rows "$tk 0 -1e-6 0 0" "[expr {$tk + $tr}] 1.8 -1e-6 0 0" "[expr {$tk + 10e-9}] 1.8 -1e-6 0 0" "[expr {$tk + 10e-9 + $tf}] 0 -1e-6 0 0"
+            set tk [expr {$tk + 20e-9}]
+        }
+        lappend rows "0.6e-6 0 -1e-6 0 0"
+        write [file join [file tail $d] wave.txt] $rows
+        set want [expr {0.6*1.0e-9}]
+        if {[catch {xc::bench_ctrl_supply $d} r] || ![dict exists $r tr_clk] || abs([dict get $r tr_clk] - $want) > 1e-15} { lappend bad "slow rising edge $slow_r, falling $slow_f -> $r" }
+    }
+    check worst.second_ctrl_supply_tr_clk_both_orders [expr {![llength $bad]}] $bad
+
+    # hvgen_reg's loop window: HV's highest and lowest and the rails' ripple, the peak before the
+    # dip and after it
+    set bad {}
+    foreach hv {{9 9.2 9 8.8 9} {9 8.8 9 9.2 9}} {
+        set w [dict create time {0 1 2 3 4} v(hv) $hv v(mid) {4.5 4.5 4.5 4.5 4.5} i(vdd3) {-1 -1 -1 -1 -1} i(vdd1) {0 0 0 0 0}]
+        if {[catch {xc::loop_window $w 0 4} r]} { lappend bad "$hv: $r"; continue }
+        if {abs([dict get $r vhv_max] - 9.2) > 1e-12 || abs([dict get $r vhv_min] - 8.8) > 1e-12 || abs([dict get $r rip_rails] - 0.4) > 1e-12} {
+            lappend bad "$hv -> max [dict get $r vhv_max] min [dict get $r vhv_min] ripple [dict get $r rip_rails]"
+        }
+    }
+    check worst.second_hvgen_reg_vhv_max_vhv_min_rip_rails_both_orders [expr {![llength $bad]}] $bad
+
+    # the four files take no least or greatest value of their own (outside comments): no
+    # tcl::mathfunc::max or min, no max( or min( in expressions, no running worst but
+    # xc::keep_greatest
+    set bad {}
+    foreach f [lsort [glob [file join $::root * bench xcheck.tcl]]] {
+        set h [open $f]; set n 0
+        while {[gets $h l] >= 0} {
+            incr n
+            if {[regexp {^\s*#} $l]} continue
+            foreach p {mathfunc::max mathfunc::min max( min( {apply $upd} {> $worst}} {
+                if {[string first $p $l] >= 0} { lappend bad "[file join [file tail [file dirname [file dirname $f]]] bench xcheck.tcl]:$n: $p" }
+            }
+        }
+        close $h
+    }
+    check worst.second_benches_take_no_worst_value_of_their_own [expr {![llength $bad]}] $bad
+}
+wt::second_tests
