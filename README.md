@@ -354,14 +354,18 @@ clean clone, empty HOME, `CI=true bash .ci/run`), not a gate in the tests: a run
 depend on the machine and its load. While it is over 60 minutes it is on the unmet list
 (`ci <seconds>`).
 
-**Measured, within the limit:** `CI=true bash .ci/run` on a clean clone of ac8ed90, empty HOME,
-`taskset -c 0,1`, the machine's other six cores running the layout flow and the quick test suite
-for part of the time (2026-12-18): **445 passed, 0 failed, 7 listed misses in 34 min 11 s** (the
-test runner 2050 s), 4021 CPU seconds of the test runner's steps, 1.96 of the 2 cores busy. The
-layout flow (now the pump's and the level shifter's cells, faults and gates) took 225 CPU s, the
-extracted run (the pump's load line and the level shifter's flip bench) 223 s, the widened
-pull-up 6 s. Earlier: f6e2f61, 366 passed in 39 min (2339 s), 4598 CPU s; f926d5c, 75 min 14 s
-with four to six other simulations on the other cores; d04b713, 59 min 13 s; 71a52c7, 65 min 40 s.
+**Measured, within the limit on a quiet host, not with room for busy neighbours:** `CI=true bash
+.ci/run` on a clean clone of 83278a1, empty HOME, `taskset -c 0,1`, the machine's other six cores
+idle (2026-12-18): **963 passed, 0 failed, 7 listed misses in 43 min 13 s** (the test runner
+2592 s), 5120 CPU seconds of the test runner's steps, 1.98 of the 2 cores busy. The closed loop's
+short form (hvgen_reg and ctrl_supply at three corners) took 2712 CPU s, the layout flow 301 s,
+the driver's check 294 s, the extracted run 305 s, the harness's own tests 137 s. The same run
+on a clean clone of cd7b89f, beside two other workers on the machine's other cores, took
+53 min 42 s (4849 CPU s, 1.50 of the 2 cores busy). Over the 40 minutes that leave room for busy
+neighbours (about 60 % more CPU, which would bring it past 60 minutes): on the unmet list as
+`ci.busy`. Earlier: ac8ed90, 445 passed in 34 min 11 s, 4021 CPU s, 1.96 cores busy; f6e2f61,
+366 passed in 39 min (2339 s), 4598 CPU s; f926d5c, 75 min 14 s with four to six other
+simulations on the other cores; d04b713, 59 min 13 s; 71a52c7, 65 min 40 s.
 
 How the test runner spends the cores:
 
