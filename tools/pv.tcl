@@ -1107,6 +1107,8 @@ proc pv::sta_corner {c out} {
     if {[catch {sta_read [file join $out result.txt]} r]} { return [list {} $r] }
     return [list $r ""]
 }
+# (a timing figure is finite as digital/sta/worst.tcl says: stw::finite, shared with sta.tcl)
+source [file join $pv::root digital sta worst.tcl]
 # The figures of a run_sta.tcl result.txt: setup_slack, hold_slack, period and crit_path_delay
 # must each be there and finite; an error naming the file and the cause otherwise (a missing or
 # empty file, a figure missing, not a number, NaN or infinite).
@@ -1117,7 +1119,7 @@ proc pv::sta_read {file} {
     foreach k {setup_slack hold_slack period crit_path_delay} {
         if {![dict exists $r $k]} { error "$file has no $k (a line '$k <seconds>')" }
         set v [dict get $r $k]
-        if {![string is double -strict $v] || [catch {expr {abs($v) < 1e30}} ok] || !$ok} {
+        if {![stw::finite $v]} {
             error "$file: $k '$v' is not a finite number"
         }
     }
@@ -1137,7 +1139,7 @@ proc pv::sta_worst {m} {
             return [list "" $c "static timing at $c: $why"]
         }
         set x [dict get $rr $m]
-        if {![string is double -strict $x] || [catch {expr {abs($x) < 1e30}} ok] || !$ok} {
+        if {![stw::finite $x]} {
             return [list "" $c "static timing at $c: $m '$x' is not a finite number"]
         }
         if {$v eq "" || $x < $v} { set v $x; set wc $c }

@@ -140,7 +140,7 @@ if {[catch {
     foreach k {gating_setup_slack gating_hold_slack} {
         if {![dict exists $res $k]} { error "$out/result.txt has no $k" }
         set v [dict get $res $k]
-        if {![string is double -strict $v] || [catch {expr {abs($v) < 1e30}} ok] || !$ok} { error "$out/result.txt: $k '$v' is not a finite number" }
+        if {![stw::finite $v]} { error "$out/result.txt: $k '$v' is not a finite number" }
     }
 } e]} {
     file delete $out/result.txt

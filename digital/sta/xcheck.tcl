@@ -14,6 +14,8 @@
 #   stx::run rundir pathfile trise ?kit|ext? -> dict t_q t_d (s, after the launching clock
 #   edge's 50 % point)
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tools cells.tcl]
+# (stw::finite: a timing figure that is a finite number)
+source [file join [file dirname [file normalize [info script]]] worst.tcl]
 namespace eval stx {
     variable here [file dirname [file normalize [info script]]]
     variable pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
@@ -176,7 +178,7 @@ proc stx::run {rundir pathfile trise {which ext}} {
     set f [open $rundir/xcheck.result]; set t [read $f]; close $f
     set d [dict create]
     foreach {k v} $t {
-        if {![string is double -strict $v] || [catch {expr {abs($v) < 1e30}} ok] || !$ok} { error "xcheck: $k not measured ($v)" }
+        if {![stw::finite $v]} { error "xcheck: $k not measured ($v)" }
         dict set d $k $v
     }
     foreach k {t_q t_d} { if {![dict exists $d $k]} { error "xcheck: no $k in $rundir/xcheck.result" } }

@@ -11,6 +11,8 @@
 # design; after a change that moves it, write the five patches again from the suite's last run
 # (digital/build/sta/<corner>/result.txt and the committed SDC):
 #   make -C digital test; tclsh digital/tests/sta_patches.tcl
+# (stw::finite: a timing figure that is a finite number)
+source [file join [file dirname [file dirname [file normalize [info script]]]] sta worst.tcl]
 namespace eval stp {
     variable digital [file dirname [file dirname [file normalize [info script]]]]
     variable root [file dirname $digital]
@@ -102,7 +104,7 @@ proc stp::pairs {f} {
     foreach l [split [readf $f] \n] {
         incr n
         if {[regexp {^\s*(#|$)} $l]} continue
-        if {[catch {llength $l} k] || $k != 2 || ![string is double -strict [lindex $l 1]] || [catch {expr {abs([lindex $l 1]) < 1e30}} ok] || !$ok} {
+        if {[catch {llength $l} k] || $k != 2 || ![stw::finite [lindex $l 1]]} {
             error "$f:$n: not a 'name number' line: $l"
         }
         dict set d {*}$l
