@@ -151,15 +151,19 @@ raises_named input.spec.garbled_kind {pv::read_spec [input_file spec_kind.txt $t
 check input.spec.as_committed [expr {![catch {pv::read_spec [input_file spec_copy.txt $st]} x] && [llength $x] == [llength $spec]}] $x
 
 # ---- stress output (pv::read_stress)
-set sl "STRESS x1.xm1 gs 5.5 3.3 -0.2 1.5e-08"
+set sl "STRESS x1.xm1 5v0 gs 5.5 3.3 -0.2 1.5e-08"
 raises_named input.stress.removed {pv::read_stress [file join $ibuild nosuch stress.txt]} "no stress output *nosuch/stress.txt*"
 raises_named input.stress.empty {pv::read_stress [input_file stress_empty.txt ""]} "stress output *stress_empty.txt is empty"
-raises_named input.stress.truncated {pv::read_stress [input_file stress_cut.txt "$sl\nSTRESS x1.xm2 gs 5.5 3.3\n"]} "*stress_cut.txt:2: a STRESS line with 5 fields, not 7*"
-raises_named input.stress.garbled {pv::read_stress [input_file stress_word.txt "$sl\nSTRESS x1.xm2 gs 5.5 3.3 abc 1e-9\n"]} "*stress_word.txt:2: x1.xm2 gs: its min 'abc' is not a finite number*"
-raises_named input.stress.nan {pv::read_stress [input_file stress_nan.txt "$sl\nSTRESS x1.xm2 gs 5.5 nan -0.1 1e-9\n"]} "*stress_nan.txt:2: x1.xm2 gs: its max 'nan' is not a finite number*"
-raises_named input.stress.garbled_limit {pv::read_stress [input_file stress_lim.txt "STRESS x1.xm2 gs 0 1.0 -0.1 1e-9\n"]} "*stress_lim.txt:1: x1.xm2 gs: its limit 0 is not > 0*"
-set s [pv::read_stress [input_file stress_ok.txt "$sl\nSTRESS x1.xm2 ds 10.5 10.6 0.0 2e-08\nSTRESSWORST x1.xm2 ds\n"]]
-check input.stress.as_written [expr {[dict get $s count] == 2 && [llength [dict get $s violations]] == 1 && [lindex [dict get $s worst] 0] eq "x1.xm2"}] $s
+raises_named input.stress.truncated {pv::read_stress [input_file stress_cut.txt "$sl\nSTRESS x1.xm2 5v0 gs 5.5 3.3\n"]} "*stress_cut.txt:2: a STRESS line with 6 fields, not 8*"
+raises_named input.stress.garbled {pv::read_stress [input_file stress_word.txt "$sl\nSTRESS x1.xm2 5v0 gs 5.5 3.3 abc 1e-9\n"]} "*stress_word.txt:2: x1.xm2 gs: its min 'abc' is not a finite number*"
+raises_named input.stress.nan {pv::read_stress [input_file stress_nan.txt "$sl\nSTRESS x1.xm2 5v0 gs 5.5 nan -0.1 1e-9\n"]} "*stress_nan.txt:2: x1.xm2 gs: its max 'nan' is not a finite number*"
+raises_named input.stress.garbled_limit {pv::read_stress [input_file stress_lim.txt "STRESS x1.xm2 5v0 gs 0 1.0 -0.1 1e-9\n"]} "*stress_lim.txt:1: x1.xm2 gs: its limit: '0' is not > 0*"
+raises_named input.stress.garbled_range {pv::read_stress [input_file stress_rng.txt "STRESS x1.xm2 1v8n bs 0.3:-1.95 0.1 -0.1 1e-9\n"]} "*stress_rng.txt:1: x1.xm2 bs: its limit: range '0.3:-1.95' does not hold 0 strictly inside*"
+raises_named input.stress.range_word {pv::read_stress [input_file stress_rngw.txt "STRESS x1.xm2 1v8n bs -1.95:abc 0.1 -0.1 1e-9\n"]} "*stress_rngw.txt:1: x1.xm2 bs: its limit: '-1.95:abc' is neither a magnitude nor a range lo:hi*"
+raises_named input.stress.unknown_class {pv::read_stress [input_file stress_cls.txt "STRESS x1.xm2 nokit gs 5.5 1.0 -0.1 1e-9\n"]} "*stress_cls.txt:1: x1.xm2: device class 'nokit' is not one of*"
+set s [pv::read_stress [input_file stress_ok.txt "$sl\nSTRESS x1.xm2 5v0 ds 10.5 10.6 0.0 2e-08\nSTRESS x1.xm3 1v8n bs -1.95:0.3 0.31 -0.2 2e-08\nSTRESSWORST x1.xm2 ds\n"]]
+check input.stress.as_written [expr {[dict get $s count] == 3 && [llength [dict get $s violations]] == 2 && [lindex [dict get $s worst] 0] eq "x1.xm3"
+    && [dict get $s classes 5v0 devices] == 2 && [dict get $s classes 1v8n devices] == 1 && [dict get $s classes 5v0 violations] == 1}] $s
 
 # ---- the cross-check table (xc::read_table), on copies of spec/xcheck.txt; a comparison whose
 # second value is missing or not finite fails
@@ -262,18 +266,25 @@ set nl ".subckt cell a b w=2\nXM1 a b a a sky130_fd_pr__nfet_g5v0d10v5 w={w*2} l
 set dv [pv::flatten [pv::parse_spice $nl]]
 check input.params.as_written [expr {[dict get [lindex $dv 0 3] w] == 6 && [dict get [lindex $dv 0 3] l] eq "0.5u"}] $dv
 # every netlist of the repository flattens, each subckt from its own top (as layout/sch.tcl and
-# the layout check read them)
+# the layout check read them), with the netlists it instantiates from (the generator uses the
+# pump's cells; the generator and the gate-level logic the kit's standard cells): an instance of
+# a subckt that none of them defines is an error (pv::flatten), never a cell left out unseen
 set fbad {}
-foreach net {pump/pump_core.spice hvgen/hvgen.spice driver/driver.spice digital/pv_ctrl_gl.spice} {
-    set subs [pv::parse_files [list [file join $root $net]]]
-    foreach sub [dict keys $subs] {
-        if {$sub eq ""} continue
+set kitsc [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+foreach {net deps} [list pump/pump_core.spice {} hvgen/hvgen.spice [list [file join $root pump pump_core.spice] $kitsc] \
+        driver/driver.spice {} digital/pv_ctrl_gl.spice [list $kitsc]] {
+    set subs [pv::parse_files [concat $deps [list [file join $root $net]]]]
+    set own [dict keys [pv::parse_files [list [file join $root $net]]]]
+    set keys [lmap k $own {expr {$k eq "" ? [continue] : $k}}]
+    foreach sub $keys {
         set map {}; foreach p [dict get $subs $sub ports] { dict set map $p $p }
         if {[catch {pv::flatten $subs $sub "" $map [pv::eval_params [dict get $subs $sub defaults] {}]} e]} { lappend fbad "$net $sub: $e" }
         if {[catch {pv::flatten $subs $sub "" $map} e]} { lappend fbad "$net $sub (no scope): $e" }
     }
 }
 check input.params.every_netlist_flattens [expr {![llength $fbad]}] $fbad
+# alone, the generator's netlist names cells it does not define: refused, naming one
+raises_named input.params.undefined_cell_refused {pv::flatten [pv::parse_files [list [file join $root hvgen hvgen.spice]]] peakvolt_hvgen} "*is neither a subckt of the parsed netlists nor a kit device*"
 
 # ---- machine-wide slots (pv::slot_take): a ticket left empty by a runner that died while
 # writing it is waited for a bounded number of looks (3), then cleared; one with a live pid

@@ -279,8 +279,8 @@ foreach {dev pair sg} $cases_lim {
     set lim [dict get $L $pair]
     set v ""
     foreach l [split $st \n] {
-        if {[lindex $l 0] eq "STRESS" && [lindex $l 1] eq $dev && [lindex $l 2] eq $pair} {
-            set v [expr {$sg > 0 ? [lindex $l 4] : [lindex $l 5]}]
+        if {[lindex $l 0] eq "STRESS" && [lindex $l 1] eq $dev && [lindex $l 3] eq $pair} {
+            set v [expr {$sg > 0 ? [lindex $l 5] : [lindex $l 6]}]
         }
     }
     set mine [lmap x [dict get $si violations] {expr {[lindex $x 0] eq $dev ? $x : [continue]}}]
@@ -291,7 +291,7 @@ check gate.stress_inside_deck_clean [expr {![llength [dict get $si violations]]}
 # the limits the harness wrote into the deck are the spec's, pair by pair
 set seen {}
 foreach l [split $st \n] {
-    if {[lindex $l 0] eq "STRESS"} { dict set seen [lindex $l 2] [lindex $l 3] }
+    if {[lindex $l 0] eq "STRESS"} { dict set seen [lindex $l 3] [lindex $l 4] }
 }
 set cond [pv::read_conditions [file join $root spec spec.txt]]
 set diff {}
@@ -301,6 +301,127 @@ foreach pair {gs gd ds bs well mim} {
     }
 }
 check harness.stress_limits_in_deck_equal_spec [expr {![llength $diff]}] $diff
+
+# ---- each device class at its own rating (tests/cases/stress_classes.sp): the 1.8 V NMOS and
+# PMOS of the kit's cells, the PNP and the P- poly resistor, each pair and side 0.01 V inside its
+# bound as committed (must pass) and 0.01 V past it in a copy with
+# tests/faults/stress_classes_past.patch (must be caught, that device and pair only, with its sign);
+# bounds read from the harness (pv::climits, the spec's conditions)
+set jobs {}
+pv::build_deck [file join $cases stress_classes.sp] [file join $build stress_cls_inside] tt 27 1
+lappend jobs [list cls_inside [file join $build stress_cls_inside]]
+file delete -force [file join $build stress_cls_past]
+set e [catch {pv::patched_copy [file join $build stress_cls_src] [list [file join $root tests faults stress_classes_past.patch]]} msg]
+check gate.stress_classes_past_patch_applies [expr {!$e}] $msg
+if {!$e} {
+    pv::build_deck [file join $build stress_cls_src tests cases stress_classes.sp] [file join $build stress_cls_past] tt 27 1
+    lappend jobs [list cls_past [file join $build stress_cls_past]]
+}
+# two classes in one deck: a 5 V gate at 5.4 V passes, a 1.8 V gate at 2.0 V fails (stress_mixed.sp)
+pv::build_deck [file join $cases stress_mixed.sp] [file join $build stress_mixed] tt 27 1
+lappend jobs [list mixed [file join $build stress_mixed]]
+pv::run_jobs $jobs
+# device, class, pair, sign of the value, the bound it sits at
+set cases_cls {xngsp 1v8n gs 1 xngsn 1v8n gs -1 xngdp 1v8n gd 1 xngdn 1v8n gd -1 xndsp 1v8n ds 1 xndsn 1v8n ds -1
+    xnbsp 1v8n bs 1 xnbsn 1v8n bs -1 xnbdp 1v8n bd 1 xnbdn 1v8n bd -1
+    xpgsp 1v8p gs 1 xpgsn 1v8p gs -1 xpgdp 1v8p gd 1 xpgdn 1v8p gd -1 xpdsp 1v8p ds 1 xpdsn 1v8p ds -1
+    xpbsp 1v8p bs 1 xpbsn 1v8p bs -1 xpbdp 1v8p bd 1 xpbdn 1v8p bd -1 xpwlp 1v8p well 1 xpwln 1v8p well -1
+    xqcep pnp ce 1 xqcen pnp ce -1 xqbep pnp be 1 xqben pnp be -1 xrrrp res rr 1 xrrrn res rr -1}
+if {[catch {pv::read_stress [file join $build stress_cls_past stress.txt]} sp]} { set sp [dict create violations {} classes {}] }
+if {[catch {pv::read_stress [file join $build stress_cls_inside stress.txt]} si]} { set si [dict create violations {{read failed}} classes {}] }
+set f [open [file join $build stress_cls_inside stress.txt]]; set st [read $f]; close $f
+set viol [dict get $sp violations]
+foreach {dev cl pair sg} $cases_cls {
+    set b [lindex [pv::limit_range [dict get $pv::climits $cl $pair]] [expr {$sg > 0}]]
+    set hit [lmap v $viol {expr {[lindex $v 0] eq $dev ? $v : [continue]}}]
+    set ok [expr {[llength $hit] == 1 && [lindex $hit 0 1] eq $pair
+        && abs([lindex $hit 0 2] - ($b + $sg*0.01)) < 1e-3}]
+    check "gate.stress $cl $pair [format %+g [expr {$b + $sg*0.01}]] V (past [format %+g $b]) fails" $ok $hit
+    set v ""
+    foreach l [split $st \n] {
+        if {[lindex $l 0] eq "STRESS" && [lindex $l 1] eq $dev && [lindex $l 2] eq $cl && [lindex $l 3] eq $pair} {
+            set v [expr {$sg > 0 ? [lindex $l 5] : [lindex $l 6]}]
+        }
+    }
+    set mine [lmap x [dict get $si violations] {expr {[lindex $x 0] eq $dev ? $x : [continue]}}]
+    set ok [expr {$v ne "" && abs($v - ($b - $sg*0.01)) < 1e-3 && ![llength $mine]}]
+    check "gate.stress $cl $pair [format %+g [expr {$b - $sg*0.01}]] V (inside [format %+g $b]) passes" $ok "(value $v, violations $mine)"
+}
+check gate.stress_classes_inside_deck_clean [expr {![llength [dict get $si violations]]}] [dict get $si violations]
+set want {1v8n 10 1v8p 12 pnp 4 res 2}
+set got [lmap {c n} $want {expr {[dict exists $si classes $c devices] ? [dict get $si classes $c devices] : 0}}]
+check gate.stress_classes_device_counts [expr {$got eq [lmap {c n} $want {set n}]}] "want $want, got $got"
+if {[catch {pv::read_stress [file join $build stress_mixed stress.txt]} sm]} { set sm [dict create violations {{read failed}}] }
+set mv [dict get $sm violations]
+check gate.stress_two_classes_in_one_deck_5V_gate_5.4_passes_1.8V_gate_2.0_fails \
+    [expr {[llength $mv] == 1 && [lrange [lindex $mv 0] 0 1] eq {xl18 gs} && abs([lindex $mv 0 2] - 2.0) < 1e-3
+        && [dict get $sm classes 5v0 violations] == 0 && [dict get $sm classes 1v8n violations] == 1}] $mv
+# a device whose model no class names is an error, never a silent pass; so is an instance of a
+# cell that no parsed netlist defines (a missing or garbled kit-cell netlist)
+check gate.stress_unknown_class_refused [raises {pv::stress_pairs [list x1 sky130_fd_pr__nfet_nokit {d a g b s 0 b 0} {}]}]
+set h [open [file join $root spec spec.txt]]; set sct [read $h]; close $h
+set h [open [file join $build spec_class_twice.txt] w]; puts $h "$sct\n@class_x | nfet_01v8 | - | a second class"; close $h
+set pv::specfile [file join $build spec_class_twice.txt]
+set e [catch {pv::load_conditions} msg]
+set pv::specfile [file join $root spec spec.txt]; pv::load_conditions
+check gate.stress_class_table_names_each_model_once [expr {$e && [string match "*nfet_01v8 is named by @class_1v8 and @class_x*" $msg]}] $msg
+if {[info procs ::cells::kitnet] eq ""} { source [file join $root tools cells.tcl] }
+# the kit cells' netlist: missing, one cell's subckt gone, a device's model garbled, a device line
+# cut short: building a deck that includes it is an error naming the cause
+set kitnet [cells::kitnet]
+set h [open $kitnet]; set kt [read $h]; close $h
+set cb "\n.subckt sky130_fd_sc_hd__clkbuf_4 "
+set i0 [string first $cb $kt]; set i1 [string first "\n.ends" $kt [expr {$i0 + 1}]]
+set cell [string range $kt $i0 [expr {$i1 + 5}]]
+foreach {name text want} [list \
+    missing "" "*couldn't open*" \
+    cell_removed [string replace $kt $i0 [expr {$i1 + 5}] ""] "*sky130_fd_sc_hd__clkbuf_4 is neither a subckt*" \
+    model_garbled [string replace $kt $i0 [expr {$i1 + 5}] [string map {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v9} $cell]] "*nfet_01v9 is of no device class*" \
+    line_cut [string replace $kt $i0 [expr {$i1 + 5}] [regsub {\nX0 (\S+) (\S+) } $cell "\nX0 "]] "*wrong pin count*"] {
+    set kf [file join $build kitnet_$name.spice]
+    file delete -force $kf
+    if {$name ne "missing"} { set h [open $kf w]; puts -nonewline $h $text; close $h }
+    set e [catch {pv::build_deck [file join $cases stress_cells.sp] [file join $build stress_kit_$name] tt 27 1 [list SCLIB $kf VIN 1.8]} msg]
+    check "gate.stress_kit_cells_$name (the cells' netlist [string map {_ " "} $name]) fails the deck" [expr {$e && [string match $want $msg]}] $msg
+}
+# the check descends into the kit's cells, schematic (-cells kit) and as extracted from the kit's
+# layouts (-cells ext): a clkbuf_4 whose input is driven 0.01 V inside and past the 1.8 V gate
+# rating (tests/cases/stress_cells.sp) passes and fails on a 1.8 V device inside the cell; the
+# run's stress summary counts the cell's devices in their classes
+foreach cl {kit ext} {
+    foreach {vin want} {1.94 0 1.96 1} {
+        set tag cells_${cl}_$vin
+        set rc [catch {exec tclsh [file join $root tools run.tcl] -bench [file join $cases stress_cells.sp] \
+            -corners tt_27 -cells $cl -def VIN=$vin -build $build -tag $tag 2>@1} out]
+        set sf [file join $build runs $tag stress_cells tt_27 stress.txt]
+        if {[catch {pv::read_stress $sf} s]} { set s [dict create violations {{read failed}} classes {}] }
+        set v [dict get $s violations]
+        set nn [expr {[dict exists $s classes 1v8n devices] ? [dict get $s classes 1v8n devices] : 0}]
+        set np [expr {[dict exists $s classes 1v8p devices] ? [dict get $s classes 1v8p devices] : 0}]
+        # the cell's devices in the netlist the run included (the deck's .include of {SCLIB})
+        set want_n {}; set want_p {}
+        set dk [file join $build runs $tag stress_cells tt_27 deck.sp]
+        if {![catch {open $dk} h]} {
+            set dt [read $h]; close $h
+            if {[regexp -line {^\.include (\S+)$} $dt -> inc] && ![catch {open $inc} h]} {
+                set it [read $h]; close $h
+                if {[regexp {\n\.subckt sky130_fd_sc_hd__clkbuf_4 [^\n]*\n(.*?)\n\.ends} "\n$it" -> body]} {
+                    set want_n [regexp -all -line {^X\S*\s.*\s\S*nfet_01v8\s} $body]
+                    set want_p [regexp -all -line {^X\S*\s.*\s\S*pfet_01v8_hvt\s} $body]
+                }
+            }
+        }
+        set inside [expr {[llength $v] && [lsearch -not -glob -index 0 $v xb.*] < 0}]
+        set counted [expr {[regexp -line "classes held: .*1v8n $nn devices" $out] && [regexp -line "classes held: .*1v8p $np devices" $out]}]
+        set counts [expr {$want_n ne "" && $nn == $want_n && $np == $want_p && $nn > 0 && $np > 0}]
+        if {$want} {
+            set ok [expr {$rc != 0 && $inside && [lsearch -index 1 $v gs] >= 0 && $counts && $counted}]
+        } else {
+            set ok [expr {$rc == 0 && ![llength $v] && $counts && $counted}]
+        }
+        check "gate.stress_inside_kit_cells_$cl: clkbuf_4 input at $vin V [expr {$want ? "fails on a device inside the cell" : "passes"}] (its 1.8 V devices held and counted: $nn NMOS, $np PMOS)" $ok "(exit $rc, violations $v, 1.8 V devices $nn + $np, the cell's $want_n + $want_p)\n[string range $out end-1500 end]"
+    }
+}
 
 # ---- run status: an aborted transient is not a measurement
 # run_abort.sp stops with "Timestep too small" after writing a number over its partial waveform;
@@ -1398,7 +1519,7 @@ if {!$quick} {
     set changed {}
     foreach {f m} $glin { if {[md5::md5 -hex -file [file join $root $f]] ne $m} { lappend changed $f } }
     check "gl_loop.reference_not_stale ([expr {[llength $glin]/2}] inputs)" [expr {[llength $glin] >= 10 && ![llength $changed]}] \
-        "changed since the gate-level run: $changed (re-run: tclsh tools/run.tcl -corners tt_27 -bench hvgen_reg -ctrl gl -tag gl_tt -def TSTOP=32u; tclsh tools/glref.tcl)"
+        "changed since the gate-level run: $changed (re-run: tclsh tools/run.tcl -corners tt_27 -bench hvgen_reg -ctrl gl -tag gl_tt -def TEND=32u; tclsh tools/glref.tcl)"
     if {[catch {xc::cosim_window [file join $root build runs short hvgen_reg tt_27] 1 2} co]} { puts "d_cosim loop: $co"; set co {} }
     proc gl_agree {a b tol} { lassign $tol k x; expr {$a ne "" && $b ne "" && abs($a - $b) <= ($k eq "abs" ? $x : $x*abs($b))} }
     # (a disagreement is a finding: it passes only when the unmet list names it, as the figure
@@ -1462,7 +1583,7 @@ if {!$quick} {
     set w [xc::stress_second $cp]
     set out {}
     foreach l [split [string trimright $st \n] \n] {
-        if {[lindex $l 0] eq "STRESS"} { lassign $l k p q lim mx mn tm; set l [list $k $p $q $lim $mx $mx $tm] }
+        if {[lindex $l 0] eq "STRESS"} { lassign $l k p c q lim mx mn tm; set l [list $k $p $c $q $lim $mx $mx $tm] }
         lappend out $l
     }
     set h [open [file join $cp stress.txt] w]; puts $h [join $out \n]; close $h
@@ -1525,7 +1646,7 @@ if {!$quick} {
     }
     check harness.closed_loop_iload_in_deck_equals_spec $ok
     # the closed loop's load step (IL: ILOAD to 0) and its end (tran) at each short-form column
-    # are the spec's @tstep for that column and 20 us later
+    # are the spec's @tstep for that column and 20 us + @hvdis_win later (EN falls at 20 us)
     set ts [dict create]
     foreach x [dict get $cond tstep] { lassign [split $x =] c v; dict set ts $c [si $v] }
     set bad {}
@@ -1538,7 +1659,11 @@ if {!$quick} {
             set h [open $dk]; set t [read $h]; close $h
             regexp -line {^tran\s+\S+\s+(\S+)} $t -> end
         }
-        if {$got eq "" || abs($got - $wts) > 1e-12 || $end eq "" || abs([si $end] - $wts - 20e-6) > 1e-12} { lappend bad "$cn: step $got, end $end, spec $wts" }
+        set ten ""
+        if {[file exists $dk] && ![catch {xc::pwl $dk VEN} ven]} { set ten [lindex [xc::pwl_steps $ven 1.8 0] 0] }
+        set win [dict get $cond hvdis_win]
+        if {$got eq "" || abs($got - $wts) > 1e-12 || $end eq "" || abs([si $end] - $wts - 20e-6 - $win) > 1e-12
+            || $ten eq "" || abs($ten - $wts - 20e-6) > 1e-12} { lappend bad "$cn: step $got, EN's fall $ten, end $end, spec $wts and $win" }
     }
     check harness.closed_loop_step_start_equals_spec [expr {![llength $bad]}] $bad
 

@@ -31,25 +31,37 @@ proc wt::near {b side sg} {
 }
 
 # ---------------------------------------------------------------- worst values keep their sense
-# ---- the stress check's worst pair (pv::read_stress): the largest |V| / limit, with its sign.
-# STRESS lines as the deck writes them (pv::stress_control): path pair limit max min time; the
-# pairs and limits of made-up devices from pv::stress_pairs (the conditions' @stress_*).
+# ---- the stress check's worst pair (pv::read_stress): the value nearest or furthest past its
+# limit, as a fraction of the limit on its own side, with its sign. STRESS lines as the deck writes
+# them (pv::stress_control): path class pair limit max min time; the classes, pairs and limits of
+# made-up devices from pv::stress_pairs (the conditions' @class_ and @stress_ lines).
 proc wt::devs {} {
     list [list xn1 sky130_fd_pr__nfet_g5v0d10v5 {d d1 g g1 s 0 b 0} {}] \
          [list xn2 sky130_fd_pr__nfet_g5v0d10v5 {d d2 g g2 s 0 b 0} {}] \
          [list xp3 sky130_fd_pr__pfet_g5v0d10v5 {d d3 g g3 s s3 b b3} {}] \
          [list xn4 sky130_fd_pr__nfet_01v8 {d d4 g g4 s 0 b 0} {}] \
-         [list xc5 sky130_fd_pr__cap_mim_m3_1 {c0 t5 c1 b5} {}]
+         [list xc5 sky130_fd_pr__cap_mim_m3_1 {c0 t5 c1 b5} {}] \
+         [list xp6 sky130_fd_pr__pfet_01v8_hvt {d d6 g g6 s s6 b b6} {}] \
+         [list xn7 sky130_fd_pr__nfet_01v8 {d d7 g g7 s 0 b 0} {}] \
+         [list xq8 sky130_fd_pr__pnp_05v5_W0p68L0p68 {c 0 b 0 e e8} {}] \
+         [list xr9 sky130_fd_pr__res_xhigh_po {r0 r9 r1 q9 b 0} {}]
 }
-# the limit of a pair, as pv::stress_pairs gives it to the deck
-proc wt::lim {pair} {
-    foreach d [devs] { foreach p [pv::stress_pairs $d] { if {[lindex $p 0] eq $pair} { return [lindex $p 3] } } }
-    error "no device of the fixtures has the pair $pair"
+proc wt::dev {path} {
+    foreach d [devs] { if {[lindex $d 0] eq $path} { return $d } }
+    error "no fixture device $path"
 }
-# one STRESS line: fractions fx, fn of the pair's limit as its max and min
+# the class and limit of a device's pair, as pv::stress_pairs gives them to the deck
+proc wt::cls {path} { pv::device_class $path [lindex [dev $path] 1] }
+proc wt::lim {pair {path xn1}} {
+    foreach p [pv::stress_pairs [dev $path]] { if {[lindex $p 0] eq $pair} { return [lindex $p 3] } }
+    error "fixture device $path has no pair $pair"
+}
+# the bound of a limit on one side (sg 1: the positive bound, -1: the negative one), signed
+proc wt::bound {lim sg} { lindex [pv::limit_range $lim] [expr {$sg > 0}] }
+# one STRESS line: fractions fx, fn of the pair's bounds (positive, negative) as its max and min
 proc wt::sline {path pair fx fn {t 1e-6}} {
-    set l [lim $pair]
-    format "STRESS %s %s %s %.10g %.10g %g" $path $pair $l [expr {$fx*$l}] [expr {$fn*$l}] $t
+    set l [lim $pair $path]
+    format "STRESS %s %s %s %s %.10g %.10g %g" $path [cls $path] $pair $l [expr {$fx*[bound $l 1]}] [expr {-$fn*[bound $l -1]}] $t
 }
 proc wt::stress_worst_tests {} {
     set bad {}
@@ -83,6 +95,37 @@ proc wt::stress_worst_tests {} {
         if {[lindex $w 0] ne "xn2" || abs([lindex $w 2] - 0.75*[lim gd]) > 1e-9} { lappend bad "positive worst: $o -> $w" }
     }
     check worst.stress_keeps_its_sign_max_for_positive_min_for_negative [expr {![llength $bad]}] $bad
+    # a signed range (a 1.8 V NMOS's Vbs, -1.95:0.3): each side judged against its own bound, so a
+    # small forward value can be worse than a larger reverse one; between two devices, both orders
+    set bad {}
+    set l [lim bs xn4]
+    foreach {fx fn want} {0.9 -0.5 hi  0.5 -0.9 lo  0.2 -0.95 lo  0.95 -0.2 hi} {
+        set w [dict get [pv::read_stress [write stress_w6.txt [list [sline xn4 bs $fx $fn]]]] worst]
+        set wv [expr {$want eq "hi" ? $fx*[bound $l 1] : $fn*(-[bound $l -1])}]
+        set wb [expr {abs([bound $l [expr {$want eq "hi" ? 1 : -1}]])}]
+        if {abs([lindex $w 2] - $wv) > 1e-9 || abs([lindex $w 3] - $wb) > 1e-9} { lappend bad "range $l, max $fx min $fn (of its bounds) -> $w" }
+    }
+    foreach o [orders [sline xn4 bs 0.8 -0.1] [sline xn7 bs 0.1 -0.7]] {
+        set w [dict get [pv::read_stress [write stress_w7.txt $o]] worst]
+        if {[lindex $w 0] ne "xn4" || abs([lindex $w 2] - 0.8*[bound $l 1]) > 1e-9} { lappend bad "forward worse: $o -> $w" }
+    }
+    foreach o [orders [sline xn4 bs 0.6 -0.1] [sline xn7 bs 0.1 -0.7]] {
+        set w [dict get [pv::read_stress [write stress_w8.txt $o]] worst]
+        if {[lindex $w 0] ne "xn7" || abs([lindex $w 2] - 0.7*[bound $l -1]) > 1e-9} { lappend bad "reverse worse: $o -> $w" }
+    }
+    check worst.stress_signed_range_each_side_its_own_bound_both_orders [expr {![llength $bad]}] $bad
+    # two classes: a 1.8 V gate at 0.95 of its 1.95 V is worse than a 5 V gate at 0.8 of 5.5 V
+    # (the larger voltage); both orders; and each class's own worst in the per-class summary
+    set bad {}
+    foreach o [orders [sline xn1 gs 0.8 -0.1] [sline xn4 gs 0.95 -0.1]] {
+        set s [pv::read_stress [write stress_w9.txt $o]]
+        set w [dict get $s worst]
+        if {[lindex $w 0] ne "xn4"} { lappend bad "worst of two classes: $o -> $w" }
+        set c [dict get $s classes]
+        if {[lsort [dict keys $c]] ne {1v8n 5v0} || [lindex [dict get $c 5v0 worst] 0] ne "xn1"
+            || [lindex [dict get $c 1v8n worst] 0] ne "xn4" || [dict get $c 5v0 devices] != 1} { lappend bad "classes: $o -> $c" }
+    }
+    check worst.stress_worst_over_classes_by_fraction_of_each_class_limit_both_orders [expr {![llength $bad]}] $bad
 }
 wt::stress_worst_tests
 
@@ -323,18 +366,19 @@ foreach wt::id {reg_err hv_reg_mc} { wt::one_past [row $wt::id] $wt::seeds {min 
 # sign (its max past +limit, or its min past -limit): the violations hold exactly that device
 # and pair with its signed value; just inside there is none, at the limit none
 proc wt::stress_file {name past} {
-    # past: {device pair sign value} or ""; every other pair 0.999 of its limit on alternate sides
+    # past: {device pair sign value} or ""; every other pair 0.999 of its bound on alternate sides
     set L {}
     set k 0
     foreach d [devs] {
         foreach p [pv::stress_pairs $d] {
             set pair [lindex $p 0]; set lim [lindex $p 3]
+            set hi [bound $lim 1]; set lo [bound $lim -1]
             set f [expr {[incr k] % 2 ? 0.999 : -0.999}]
-            set mx [expr {$f > 0 ? $f*$lim : 0.3*$lim}]; set mn [expr {$f < 0 ? $f*$lim : -0.3*$lim}]
+            set mx [expr {$f > 0 ? $f*$hi : 0.3*$hi}]; set mn [expr {$f < 0 ? -$f*$lo : 0.3*$lo}]
             if {[llength $past] && [lindex $past 0] eq [lindex $d 0] && [lindex $past 1] eq $pair} {
-                if {[lindex $past 2] > 0} { set mx [lindex $past 3]; set mn [expr {-0.3*$lim}] } else { set mn [lindex $past 3]; set mx [expr {0.3*$lim}] }
+                if {[lindex $past 2] > 0} { set mx [lindex $past 3]; set mn [expr {0.3*$lo}] } else { set mn [lindex $past 3]; set mx [expr {0.3*$hi}] }
             }
-            lappend L [format "STRESS %s %s %s %.10g %.10g %g" [lindex $d 0] $pair $lim $mx $mn [expr {$k*1e-7}]]
+            lappend L [format "STRESS %s %s %s %s %.10g %.10g %g" [lindex $d 0] [pv::device_class [lindex $d 0] [lindex $d 1]] $pair $lim $mx $mn [expr {$k*1e-7}]]
         }
     }
     lappend L "STRESSWORST [lindex [devs] 0 0] gs"
@@ -343,25 +387,37 @@ proc wt::stress_file {name past} {
 proc wt::stress_onebad_tests {} {
     set s [pv::read_stress [stress_file stress_inside.txt ""]]
     set np [tcl::mathop::+ {*}[lmap d [devs] {llength [pv::stress_pairs $d]}]]
-    check "onebad.stress_every_pair_just_inside_passes ([dict get $s count] pairs)" [expr {![llength [dict get $s violations]] && [dict get $s count] == $np && $np >= 18}] [dict get $s violations]
-    # the devices that carry each pair: the plant goes on the second such device (or the only one)
-    foreach pair {gs gd ds bs well mim} {
-        set carriers [lmap d [devs] {expr {[lsearch -index 0 [pv::stress_pairs $d] $pair] >= 0 ? [lindex $d 0] : [continue]}}]
-        set dev [lindex $carriers [expr {[llength $carriers] > 1}]]
-        set lim [lim $pair]
-        foreach sg {1 -1} {
-            set sn [expr {$sg > 0 ? "+" : "-"}]
-            set v [expr {$sg*($lim + 1e-3)}]
-            set s [pv::read_stress [stress_file stress_${pair}_$sg.txt [list $dev $pair $sg $v]]]
-            set viol [dict get $s violations]
-            check "onebad.stress_${pair}_${sn}past (one pair of $dev at $v V, past $sn$lim, the rest inside) fails naming it" \
-                [expr {[llength $viol] == 1 && [lrange [lindex $viol 0] 0 1] eq [list $dev $pair] && abs([lindex $viol 0 2] - $v) < 1e-9}] $viol
-            foreach {what x} [list inside [expr {$sg*($lim - 1e-3)}] at_limit [expr {$sg*$lim}]] {
-                set s [pv::read_stress [stress_file stress_${pair}_${sg}_$what.txt [list $dev $pair $sg $x]]]
-                check "onebad.stress_${pair}_${sn}${what} ($dev at $x V, limit $lim) has no violation" [expr {![llength [dict get $s violations]]}] [dict get $s violations]
+    check "onebad.stress_every_pair_just_inside_passes ([dict get $s count] pairs)" [expr {![llength [dict get $s violations]] && [dict get $s count] == $np && $np >= 30}] [dict get $s violations]
+    # each class's pairs (its devices in the fixtures): the plant goes on the second device of the
+    # class that carries the pair (or the only one)
+    set done {}
+    foreach d [devs] {
+        set cl [pv::device_class [lindex $d 0] [lindex $d 1]]
+        foreach p [pv::stress_pairs $d] {
+            set pair [lindex $p 0]
+            if {"$cl $pair" in $done} continue
+            lappend done "$cl $pair"
+            set carriers [lmap e [devs] {expr {[pv::device_class [lindex $e 0] [lindex $e 1]] eq $cl && [lsearch -index 0 [pv::stress_pairs $e] $pair] >= 0 ? [lindex $e 0] : [continue]}}]
+            set dev [lindex $carriers [expr {[llength $carriers] > 1}]]
+            set lim [lim $pair $dev]
+            foreach sg {1 -1} {
+                set sn [expr {$sg > 0 ? "+" : "-"}]
+                set b [bound $lim $sg]
+                set v [expr {$b + $sg*1e-3}]
+                set s [pv::read_stress [stress_file stress_${cl}_${pair}_$sg.txt [list $dev $pair $sg $v]]]
+                set viol [dict get $s violations]
+                check "onebad.stress_${cl}_${pair}_${sn}past (one pair of $dev at $v V, past $b, the rest inside) fails naming it" \
+                    [expr {[llength $viol] == 1 && [lrange [lindex $viol 0] 0 1] eq [list $dev $pair] && abs([lindex $viol 0 2] - $v) < 1e-9}] $viol
+                foreach {what x} [list inside [expr {$b - $sg*1e-3}] at_limit $b] {
+                    set s [pv::read_stress [stress_file stress_${cl}_${pair}_${sg}_$what.txt [list $dev $pair $sg $x]]]
+                    check "onebad.stress_${cl}_${pair}_${sn}${what} ($dev at $x V, bound $b) has no violation" [expr {![llength [dict get $s violations]]}] [dict get $s violations]
+                }
             }
         }
     }
+    set want {5v0 gs 5v0 gd 5v0 ds 5v0 bs 5v0 well 1v8n gs 1v8n gd 1v8n ds 1v8n bs 1v8n bd 1v8p gs 1v8p gd 1v8p ds 1v8p bs 1v8p bd 1v8p well mim mim pnp ce pnp be res rr}
+    set missing [lmap {c p} $want {expr {"$c $p" in $done ? [continue] : "$c $p"}}]
+    check "onebad.stress_every_class_and_pair_planted ([llength $done] class pairs)" [expr {![llength $missing]}] "not planted: $missing"
 }
 wt::stress_onebad_tests
 

@@ -78,6 +78,13 @@ proc bk::sources {blk} {
     }
     return $out
 }
+# does a bench include the kit's standard cells (its deck's {SCLIB})?
+proc bk::kitcells {b} {
+    set f [glob -nocomplain -directory $pv::root */bench/$b.sp]
+    if {[llength $f] != 1} { return 1 }
+    set h [open [lindex $f 0]]; set t [read $h]; close $h
+    return [string match "*{SCLIB}*" $t]
+}
 # a plain decimal number (no NaN, no Inf, no word)
 proc bk::isnum {v} { regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v }
 proc bk::md5 {f} { package require md5; string tolower [md5::md5 -hex -file [file join $pv::root $f]] }
@@ -158,6 +165,15 @@ proc bk::problems {rows res cols benches} {
             if {![dict exists $res $cn $b stress_violations]} { lappend out "stress $cn $b: not counted"; continue }
             set s [dict get $res $cn $b stress_violations]
             if {![isnum $s] || $s != 0} { lappend out "stress $cn $b: $s violations" }
+            # the kit cells' 1.8 V devices (row stress_1v8): counted by every run since the check
+            # held each device class at its own rating; a run without the count is of a bench
+            # without kit cells (reports made before then), unless the bench includes them
+            if {[dict exists $res $cn $b stress_1v8_violations]} {
+                set s [dict get $res $cn $b stress_1v8_violations]
+                if {![isnum $s] || $s != 0} { lappend out "stress_1v8 $cn $b: $s violations" }
+            } elseif {[kitcells $b]} {
+                lappend out "stress_1v8 $cn $b: not counted"
+            }
         }
     }
     return $out

@@ -6,7 +6,7 @@
 # window: the first whole refresh cycle after EN (1st to 2nd rising edge of DRSTI) and the
 # start-up, computed by the same code on both runs (xc::hvgen_window, hvgen/bench/xcheck.tcl);
 # the gate-level run need only reach the end of that cycle:
-#   tclsh tools/run.tcl -corners tt_27 -bench hvgen_reg -ctrl gl -tag gl_tt -def TSTOP=32u
+#   tclsh tools/run.tcl -corners tt_27 -bench hvgen_reg -ctrl gl -tag gl_tt -def TEND=32u
 #   tclsh tools/glref.tcl -tag gl_tt
 # The tests refuse the file when any input of the gate-level run has changed since (the md5 of
 # each is recorded): re-run both commands then.

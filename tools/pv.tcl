@@ -32,15 +32,51 @@ proc pv::read_conditions {file} {
     close $f
     return $c
 }
+# A stress limit: a magnitude L (the value must lie in -L..L) or a signed range lo:hi with
+# lo < 0 < hi. Returns {lo hi}; an error naming where on anything else.
+proc pv::limit_range {l {where "stress limit"}} {
+    if {[finite $l]} {
+        if {$l <= 0} { error "$where: '$l' is not > 0" }
+        return [list [expr {-$l}] $l]
+    }
+    if {[regexp {^([^:]+):([^:]+)$} $l -> lo hi] && [finite $lo] && [finite $hi]} {
+        if {!($lo < 0 && $hi > 0)} { error "$where: range '$l' does not hold 0 strictly inside" }
+        return [list $lo $hi]
+    }
+    error "$where: '$l' is neither a magnitude nor a range lo:hi"
+}
 # stress limits (V) and corner forms, from the conditions of the specification table:
 #   limits: pair -> limit (gs ds gd bs: MOSFET terminal pairs, well: n-well to substrate,
 #   mim: each MIM layer); forms: name -> {{corner temp} ...} (full: every corner at every
 #   temperature, tt at 27 C first)
+#   classes: kit model (without sky130_fd_pr__) -> device class (the @class_<class> lines);
+#   climits: class -> pair -> limit, a magnitude (5.5) or a signed range lo:hi (-1.95:0.3), the
+#   pairs each class is held on (pv::stress_pairs); limits: the 5 V class's, with mim and well
 proc pv::load_conditions {} {
-    variable specfile; variable conditions; variable limits; variable forms
+    variable specfile; variable conditions; variable limits; variable forms; variable classes
+    variable climits
     set conditions [read_conditions $specfile]
     set limits [dict create]
     foreach k {gs ds gd bs mim well} { dict set limits $k [dict get $conditions stress_$k] }
+    set classes [dict create]
+    foreach k [lsort [dict keys $conditions class_*]] {
+        foreach m [dict get $conditions $k] {
+            if {[dict exists $classes $m]} { error "spec: model $m is named by @class_[dict get $classes $m] and @$k" }
+            dict set classes [string tolower $m] [string range $k 6 end]
+        }
+    }
+    set c $conditions
+    set climits [dict create \
+        5v0 [dict create gs [dict get $c stress_gs] gd [dict get $c stress_gd] ds [dict get $c stress_ds] \
+                bs [dict get $c stress_bs] well [dict get $c stress_well]] \
+        1v8n [dict create gs [dict get $c stress_1v8_gs] gd [dict get $c stress_1v8_gd] ds [dict get $c stress_1v8_ds] \
+                bs [dict get $c stress_1v8_bsn] bd [dict get $c stress_1v8_bsn]] \
+        1v8p [dict create gs [dict get $c stress_1v8_gs] gd [dict get $c stress_1v8_gd] ds [dict get $c stress_1v8_ds] \
+                bs [dict get $c stress_1v8_bsp] bd [dict get $c stress_1v8_bsp] well [dict get $c stress_well]] \
+        mim [dict create mim [dict get $c stress_mim]] \
+        pnp [dict create ce [dict get $c stress_pnp] be [dict get $c stress_pnp]] \
+        res [dict create rr [dict get $c stress_res]]]
+    dict for {cl pl} $climits { dict for {pair l} $pl { limit_range $l "@stress limit of $cl $pair" } }
     set full {{tt 27}}
     foreach c [dict get $conditions corners] {
         foreach t [dict get $conditions temps] {
@@ -55,7 +91,6 @@ proc pv::load_conditions {} {
         }]
     }
 }
-pv::load_conditions
 
 # ---------------------------------------------------------------- spec table
 proc pv::num {s} {
@@ -73,6 +108,8 @@ proc pv::finite {v} {
 # Is v a spelling of a value that is not finite (nan, -nan, inf, -inf, infinity; any case)? Such
 # a value from a bench is kept, so that its row fails as not a finite number.
 proc pv::nonfinite_word {v} { regexp -nocase {^[-+]?(nan|inf|infinity)$} [string trim $v] }
+# (the conditions are read once the readers above exist)
+pv::load_conditions
 # A limit of the table: a number, '-' (none), or 'liberty:<net>': the least max_transition that
 # the kit's Liberty files give the pins of that net of the gate-level logic (liberty_max_transition).
 proc pv::limit {s} {
@@ -530,8 +567,12 @@ proc pv::flatten {subs {sub ""} {prefix ""} {map {}} {scope {}}} {
             set pm {}
             foreach p $pins n $gn { dict set pm $p $n }
             lappend out [list $path $model $pm $pv]
+        } else {
+            # every instance is a subckt the parsed files define (ours, or the kit's standard
+            # cells from their netlist) or a kit device: a cell whose netlist is missing or
+            # garbled would otherwise leave its devices out of the stress check unseen
+            error "instance $path: $model is neither a subckt of the parsed netlists nor a kit device (sky130_fd_pr__*)"
         }
-        # standard cells and other kit subckts are not stress-checked here
     }
     return $out
 }
@@ -562,20 +603,33 @@ proc pv::footprint {subs top} {
 }
 
 # ---------------------------------------------------------------- stress check
-# For each leaf device, the terminal pairs and their limit.
+# The device class of a leaf device's model (spec @class_ lines), as the stress check holds it:
+# 5v0, 1v8n, 1v8p (the 1.8 V class by channel type), mim, pnp, res. An error for a kit device
+# whose model no class names: it is never passed unchecked.
+proc pv::device_class {path model} {
+    variable classes
+    set m [string tolower [regsub -nocase {^sky130_fd_pr__} $model ""]]
+    if {![dict exists $classes $m]} {
+        error "device $path: model $model is of no device class the stress check knows (spec/spec.txt, @class_ lines)"
+    }
+    set cl [dict get $classes $m]
+    if {$cl eq "1v8"} { append cl [expr {[string match *pfet* $m] ? "p" : "n"}] }
+    return $cl
+}
+# For each leaf device, the terminal pairs and their limit: {pair node_a node_b limit}, the pair's
+# value being v(a) - v(b). The pairs and limits are its class's (spec @class_ and @stress_ lines).
 proc pv::stress_pairs {dev} {
-    variable limits
+    variable climits
     lassign $dev path model pm pv
+    set cl [device_class $path $model]
+    set lims [dict get $climits $cl]
     set out {}
-    if {[string match *fet_g5v0d10v5 $model] || [string match *fet_01v8* $model]} {
-        foreach {pair a b} {gs g s gd g d ds d s bs b s} {
-            lappend out [list $pair [dict get $pm $a] [dict get $pm $b] [dict get $limits $pair]]
-        }
-        if {[string match *pfet* $model]} {
-            lappend out [list well [dict get $pm b] 0 [dict get $limits well]]
-        }
-    } elseif {[string match *cap_mim* $model]} {
-        lappend out [list mim [dict get $pm c0] [dict get $pm c1] [dict get $limits mim]]
+    foreach {pair a b} {gs g s gd g d ds d s bs b s bd b d well b 0 mim c0 c1 ce c e be b e rr r0 r1} {
+        if {![dict exists $lims $pair]} continue
+        if {$pair eq "well" && ![string match *pfet* $model]} continue
+        set na [expr {$a eq "0" ? 0 : [dict get $pm $a]}]
+        set nb [expr {$b eq "0" ? 0 : [dict get $pm $b]}]
+        lappend out [list $pair $na $nb [dict get $lims $pair]]
     }
     return $out
 }
@@ -584,45 +638,86 @@ proc pv::vexpr {a b} {
     if {$a eq "0" || $a eq "gnd"} { return "-v($b)" }
     return "v($a)-v($b)"
 }
-# ngspice control lines that measure max/min of each pair over the transient and
-# append "STRESS path pair limit max min" lines to stress.txt; then the time of the
-# time of the worst value of each pair is written beside it (tran analyses).
+# ngspice control lines that measure max/min of each pair over the transient and append
+# "STRESS path class pair limit max min time" lines to stress.txt: the device's class (5v0, 1v8n,
+# 1v8p, mim, pnp, res), its pair's limit as the spec gives it (a magnitude, or a signed range
+# lo:hi), the pair's greatest and least value, and the time of the value nearest or furthest past
+# its limit (tran analyses).
 proc pv::stress_control {devs} {
     set L {}
     set i 0
-    # the worst pair (largest |V| over its limit) is tracked as the lines run, and its two
-    # terminal waveforms are written to stress_worst.txt (STRESSWORST line in stress.txt names
-    # it): the cross-check (tools/xcheck.tcl, xc::stress_second) recomputes its value from them
-    lappend L "let stw = -1" "let stz = 0*time" "set stwa = stz" "set stwb = stz" "set stwn = none" "set stwq = none"
+    # the worst pair of each group of classes (its value as a fraction of the limit on its side:
+    # the 1.8 V devices of the kit's cells, group 1v8, row stress_1v8; every other class, group
+    # main, row stress) is tracked as the lines run, and its two terminal waveforms are written to
+    # stress_worst.txt and stress_worst_1v8.txt (STRESSWORST and STRESSWORST_1V8 lines in
+    # stress.txt name them): the cross-check (tools/xcheck.tcl, xc::stress_second) recomputes
+    # each value from them
+    foreach g {{} 8} {
+        lappend L "let stw$g = -1" "set stwa$g = stz" "set stwb$g = stz" "set stwn$g = none" "set stwq$g = none"
+    }
+    set L [linsert $L 0 "let stz = 0*time"]
     foreach dev $devs {
+        set cl [device_class [lindex $dev 0] [lindex $dev 1]]
+        set g [expr {[string match 1v8* $cl] ? "8" : ""}]
         foreach p [stress_pairs $dev] {
             lassign $p pair a b lim
             if {$a eq $b} continue
             incr i
+            lassign [limit_range $lim] lo hi
             lappend L "let stv = [vexpr $a $b]"
             lappend L "let stx = vecmax(stv)"
             lappend L "let stn = vecmin(stv)"
-            lappend L "let sta = abs(stv)"
-            lappend L "let stt = vecmax(time * (sta ge (vecmax(sta) - 1e-6)))"
-            lappend L "echo STRESS [lindex $dev 0] $pair $lim \$&stx \$&stn \$&stt >> stress.txt"
+            # stk: the value as a fraction of the limit on its own side
+            if {[finite $lim]} {
+                lappend L "let stk = abs(stv)/$lim"
+            } else {
+                lappend L "let stk = (stv ge 0)*stv/$hi + (stv lt 0)*stv/($lo)"
+            }
+            lappend L "let str = vecmax(stk)"
+            lappend L "let stt = vecmax(time * (stk ge (str - 1e-7)))"
+            lappend L "echo STRESS [lindex $dev 0] $cl $pair $lim \$&stx \$&stn \$&stt >> stress.txt"
             set va [expr {$a in {0 gnd} ? "stz" : "v($a)"}]
             set vb [expr {$b in {0 gnd} ? "stz" : "v($b)"}]
-            lappend L "let str = vecmax(sta)/$lim" "if str > stw" "let stw = str" "set stwa = \"$va\"" \
-                "set stwb = \"$vb\"" "set stwn = \"[lindex $dev 0]\"" "set stwq = $pair" "end"
+            lappend L "if str > stw$g" "let stw$g = str" "set stwa$g = \"$va\"" \
+                "set stwb$g = \"$vb\"" "set stwn$g = \"[lindex $dev 0]\"" "set stwq$g = $pair" "end"
         }
     }
-    lappend L "echo STRESSWORST \$stwn \$stwq >> stress.txt" "set wr_singlescale" "set wr_vecnames" \
-        "wrdata stress_worst.txt \$stwa \$stwb"
+    lappend L "echo STRESSWORST \$stwn \$stwq >> stress.txt" "echo STRESSWORST_1V8 \$stwn8 \$stwq8 >> stress.txt" \
+        "set wr_singlescale" "set wr_vecnames" "wrdata stress_worst.txt \$stwa \$stwb" "wrdata stress_worst_1v8.txt \$stwa8 \$stwb8"
     return [join $L \n]
 }
-# Read stress.txt; returns dict: violations, worst {path pair value limit time}. An error naming
-# the cause when the file is missing, holds no STRESS line, or a STRESS line does not have its
-# seven fields with finite numbers (a line cut short, a word, nan).
+# The group of a device class: the kit cells' 1.8 V devices (row stress_1v8) or the rest (row
+# stress)
+proc pv::stress_group {cl} { expr {[string match 1v8* $cl] ? "1v8" : "main"} }
+# The device classes of a flattened circuit and how many devices of each: dict class -> count
+proc pv::class_counts {devs} {
+    set n [dict create]
+    foreach d $devs { dict incr n [device_class [lindex $d 0] [lindex $d 1]] }
+    return $n
+}
+# A pair's value v against its limit lim (a magnitude or lo:hi): {ratio bound}, ratio = v as a
+# fraction of the bound on its own side (> 1: past it), bound = that bound's magnitude
+proc pv::stress_ratio {v lim} {
+    lassign [limit_range $lim] lo hi
+    if {$v >= 0} { return [list [expr {$v / $hi}] $hi] }
+    return [list [expr {$v / $lo}] [expr {-$lo}]]
+}
+# Read stress.txt; returns dict: count (pairs), violations, worst {path pair value limit time} (the
+# value nearest or furthest past its limit, as a fraction of the limit on its side; limit: that
+# bound's magnitude), classes: class -> {devices N worst {...} violations N}, groups: main|1v8 ->
+# {devices N worst {...} wr ratio violations {...}} (pv::stress_group: the rows stress and
+# stress_1v8). An error naming the
+# cause when the file is missing, holds no STRESS line, or a STRESS line does not have its eight
+# fields (STRESS path class pair limit max min time) with a known class, a valid limit and finite
+# numbers (a line cut short, a word, nan).
 proc pv::read_stress {file} {
+    variable climits
     set viol {}
     set worst ""
     set wr -1
     set n 0
+    set cls [dict create]
+    set pclass [dict create]
     if {![file exists $file]} { error "no stress output $file: the bench did not run its stress check" }
     set f [open $file]
     set ln 0
@@ -631,22 +726,41 @@ proc pv::read_stress {file} {
         set w [regexp -all -inline {\S+} $l]
         if {[lindex $w 0] ne "STRESS"} continue
         incr n
-        # STRESS path pair limit max min time: seven fields, the last four finite numbers
-        if {[llength $w] != 7} { close $f; error "$file:$ln: a STRESS line with [llength $w] fields, not 7 (STRESS path pair limit max min time): '[string range $l 0 199]'" }
-        lassign $w - path pair lim mx mn tm
-        foreach k {lim mx mn tm} what {limit max min time} {
+        if {[llength $w] != 8} { close $f; error "$file:$ln: a STRESS line with [llength $w] fields, not 8 (STRESS path class pair limit max min time): '[string range $l 0 199]'" }
+        lassign $w - path cl pair lim mx mn tm
+        if {![dict exists $climits $cl]} { close $f; error "$file:$ln: $path: device class '$cl' is not one of [dict keys $climits]" }
+        foreach k {mx mn tm} what {max min time} {
             if {![finite [set $k]]} { close $f; error "$file:$ln: $path $pair: its $what '[set $k]' is not a finite number" }
         }
-        if {$lim <= 0} { close $f; error "$file:$ln: $path $pair: its limit $lim is not > 0" }
-        set v [expr {max(abs($mx), abs($mn))}]
-        set sv [expr {abs($mx) >= abs($mn) ? $mx : $mn}]
-        set r [expr {$v / $lim}]
-        if {$r > $wr} { set wr $r; set worst [list $path $pair $sv $lim $tm] }
-        if {$v > $lim} { lappend viol [list $path $pair $sv $lim $tm] }
+        if {[catch {limit_range $lim "$file:$ln: $path $pair: its limit"} e]} { close $f; error $e }
+        lassign [stress_ratio $mx $lim] rx bx
+        lassign [stress_ratio $mn $lim] rn bn
+        if {$rx >= $rn} { set r $rx; set sv $mx; set b $bx } else { set r $rn; set sv $mn; set b $bn }
+        set item [list $path $pair $sv $b $tm]
+        if {![dict exists $cls $cl]} { dict set cls $cl [dict create devices {} worst "" wr -1 violations 0] }
+        dict set cls $cl devices $path 1
+        dict set pclass $path $cl
+        if {$r > [dict get $cls $cl wr]} { dict set cls $cl wr $r; dict set cls $cl worst $item }
+        if {$rx > 1 || $rn > 1} { dict set cls $cl violations [expr {[dict get $cls $cl violations] + 1}] }
+        if {$r > $wr} { set wr $r; set worst $item }
+        if {$rx > 1 || $rn > 1} { lappend viol $item }
     }
     close $f
     if {$n == 0} { error "stress output $file is empty" }
-    return [dict create count $n violations $viol worst $worst]
+    set classes [dict create]
+    # each group of classes (pv::stress_group): its devices, worst item and violations
+    set groups [dict create main [dict create devices 0 worst "" wr -1 violations {}] 1v8 [dict create devices 0 worst "" wr -1 violations {}]]
+    dict for {cl d} $cls {
+        dict set classes $cl [dict create devices [dict size [dict get $d devices]] worst [dict get $d worst] violations [dict get $d violations]]
+        set g [stress_group $cl]
+        dict set groups $g devices [expr {[dict get $groups $g devices] + [dict size [dict get $d devices]]}]
+        if {[dict get $d wr] > [dict get $groups $g wr]} { dict set groups $g wr [dict get $d wr]; dict set groups $g worst [dict get $d worst] }
+    }
+    foreach v $viol {
+        set g [stress_group [dict get $pclass [lindex $v 0]]]
+        dict set groups $g violations [concat [dict get $groups $g violations] [list $v]]
+    }
+    return [dict create count $n violations $viol worst $worst classes $classes groups $groups]
 }
 
 # ---------------------------------------------------------------- deck building

@@ -20,9 +20,10 @@
 #          GDS, extracted devices): missing or garbled, they fail, named. Other runs do not read
 #          the layout (the row prints n/m).
 #   -def   sets a bench substitution token {NAME} (overrides the defaults below, e.g. a shorter
-#          run: -def CSTOP=0.7u, -def TSTOP=32u). A bench may write a
+#          run: -def CSTOP=0.7u, -def TEND=32u). A bench may write a
 #          numeric token with an offset, {TSTEP+3u}. TSTEP (the closed loop's step start) comes
-#          from the spec's @tstep for each column, TSTOP is TSTEP + 20u, unless -def sets them.
+#          from the spec's @tstep for each column, TSTOP is TSTEP + 20u (EN falls) and TEND, the
+#          run's end, TSTOP + @hvdis_win, unless -def sets them.
 #   -bench name@col+col  runs that bench at those columns of the form only
 #   -corners  runs only the listed columns (e.g. ss_27,tt_27) instead of a form; the run
 #          folder's tag is 'corners' unless -tag is given.
@@ -199,7 +200,8 @@ foreach x $opt(-extracted) {
 }
 # substitutions the benches may use
 set defs [list PHI1 $phi1 STAGES $P(stages) PUMPNET $pumpnet VSTEPHI 1.24 VSTEPLO 1.14 VSTEPMID 1.19 \
-    ILOAD [dict get $pv::conditions iload] XCHECK 1 CSTOP 1.6u]
+    ILOAD [dict get $pv::conditions iload] XCHECK 1 CSTOP 1.6u REFBAND [dict get $pv::conditions ref_band] \
+    HVSAFE [dict get $pv::conditions hv_safe]]
 # the divider's drawn capacitor sides, read from the netlist so that div_droop's drawn ratio
 # cannot drift from pv_div
 set f [open [file join $broot hvgen hvgen.spice]]; set hvnet [read $f]; close $f
@@ -216,8 +218,9 @@ foreach d $opt(-def) {
     puts "token: {$k} = $v"
 }
 # The closed loop's load and line steps start at {TSTEP}, after the 4th refresh after EN at that
-# column (its cross-check's second refresh cycle), and the run ends 20 us later ({TSTOP}: 12 us
-# of load steps, 8 us of supply steps). The spec's condition @tstep gives the start for each
+# column (its cross-check's second refresh cycle); 20 us later ({TSTOP}: 12 us of load steps, 8 us
+# of supply steps) EN falls, and the run ends @hvdis_win after that ({TEND}: HV's discharge).
+# The spec's condition @tstep gives the start for each
 # column ('column=time'), '*' for every other column. A start set before the 4th refresh is not
 # silent: the steady-state rows are then not measured (n/m), a failure.
 set tsteps [dict create]
@@ -230,6 +233,7 @@ proc job_defs {cn} {
     set d $::defs
     if {"TSTEP" ni $::udefs} { dict set d TSTEP [expr {[dict exists $::tsteps $cn] ? [dict get $::tsteps $cn] : [dict get $::tsteps *]}] }
     if {"TSTOP" ni $::udefs} { dict set d TSTOP [format %.10g [expr {[pv::si [dict get $d TSTEP]] + 20e-6}]] }
+    if {"TEND" ni $::udefs} { dict set d TEND [format %.10g [expr {[pv::si [dict get $d TSTOP]] + [dict get $pv::conditions hvdis_win]}]] }
     return $d
 }
 
@@ -382,7 +386,16 @@ foreach j $jobs {
         incr bad
         continue
     }
-    dict set r stress_violations [llength [dict get $s violations]]
+    # the rows stress (every class but the kit cells' 1.8 V devices) and stress_1v8 (those)
+    dict set r stress_violations [llength [dict get $s groups main violations]]
+    dict set r stress_1v8_violations [llength [dict get $s groups 1v8 violations]]
+    # each device class the check held (its devices, its worst value and the bound on that side)
+    # for the datasheet's table of the classes
+    dict for {c d} [dict get $s classes] {
+        dict set r stress_n_$c [dict get $d devices]
+        dict set r stress_worst_$c [lindex [dict get $d worst] 2]
+        dict set r stress_bound_$c [lindex [dict get $d worst] 3]
+    }
     dict set res $cn $b $r
     lappend stressrep [list $key $s]
 }
@@ -563,11 +576,18 @@ if {[llength [lsearch -all -inline -index 0 [lmap r $spec {list [dict get $r ben
     }
 }
 puts ""
-puts "worst stress per bench and run (device, pair, value, limit, time):"
+puts "worst stress per bench and run (device, pair, value, limit on its side, time), then each device class held"
+puts "at its own rating (spec/spec.txt, @class_ and @stress_ lines): devices, its worst, violations:"
 foreach sr $stressrep {
     lassign $sr key s
     lassign [dict get $s worst] p pair v l t
-    puts [format "  %-28s %-32s %-5s %8.3f V (limit %4.1f) at %.3g s, %d violations" $key $p $pair $v $l $t [llength [dict get $s violations]]]
+    puts [format "  %-28s %-32s %-5s %8.3f V (limit %g) at %.3g s, %d violations" $key $p $pair $v $l $t [llength [dict get $s violations]]]
+    set cls {}
+    dict for {c d} [dict get $s classes] {
+        lassign [dict get $d worst] cp cpair cv cl
+        lappend cls [format "%s %d devices (worst %s %s %.3f V of %g, %d violations)" $c [dict get $d devices] $cp $cpair $cv $cl [dict get $d violations]]
+    }
+    puts "      classes held: [join $cls {; }]"
     foreach vv [lrange [dict get $s violations] 0 4] { puts "      VIOLATION $vv" }
 }
 # ---- cross-checks: each row that spec/xcheck.txt names, against its second measurement
@@ -582,7 +602,7 @@ foreach j $jobs {
     if {[dict exists $aborted $cn $b]} continue
     set sdir [expr {$opt(-remeasure) ne "" ? [source_dir $b $cn] : $dir}]
     dict set sec $cn $b [xc::second $b $sdir]
-    if {$opt(-remeasure) eq ""} { dict set sworst $cn $b [xc::stress_second $dir] }
+    if {$opt(-remeasure) eq ""} { dict set sworst $cn $b [dict create main [xc::stress_second $dir] 1v8 [xc::stress_second $dir 1v8]] }
 }
 # the second i_supply gets the same gate-level logic current as the row (the cross-check holds
 # the closed loop's own part; ctrl_supply's i_logic has its own second)
@@ -613,19 +633,23 @@ foreach r $spec {
     set e [dict get $xtab $id]
     set b [dict get $r bench]
     if {$b eq "*"} {
-        # stress: the worst pair of each run, recomputed from its two terminal waveforms
+        # stress (group main) and stress_1v8 (group 1v8): the worst pair of the group in each run
+        # that holds devices of it, recomputed from its two terminal waveforms
+        set grp [expr {$id eq "stress_1v8" ? "1v8" : "main"}]
         dict for {cn bb} $sworst {
-            dict for {bn w} $bb {
+            dict for {bn ww} $bb {
+                set w [dict get $ww $grp]
                 set p ""; set s ""; set why ""; set nviol 0
                 if {[catch {pv::read_stress [file join $bdir $bn $cn stress.txt]} st]} { set why $st } else {
-                    set p [lindex [dict get $st worst] 2]
-                    set nviol [llength [dict get $st violations]]
+                    if {[dict get $st groups $grp devices] == 0} continue
+                    set p [lindex [dict get $st groups $grp worst] 2]
+                    set nviol [llength [dict get $st groups $grp violations]]
                 }
                 if {[dict exists $w error]} { set why [dict get $w error] } else { set s [dict get $w value] }
                 lassign [xc::compare $p $s $e] v tol w2
                 if {$why eq ""} { set why $w2 }
                 # the count agrees with the recomputed worst case: none over its limit <=> 0
-                if {$v eq "PASS" && (($nviol == 0) != (abs($s) <= [dict get $w limit]))} {
+                if {$v eq "PASS" && (($nviol == 0) != ([lindex [pv::stress_ratio $s [dict get $w limit]] 0] <= 1))} {
                     set v FAIL; set why "the recomputed worst case ([format %.4g $s] V, limit [dict get $w limit]) disagrees with $nviol violations"
                 }
                 # one comparison a run: the column names the bench too (column/bench)

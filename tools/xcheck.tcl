@@ -317,23 +317,37 @@ proc xc::largest {items} {
 # The harness's stress lines (tools/pv.tcl, pv::stress_control) name the worst pair of a run
 # (STRESSWORST path pair in stress.txt) and write its two terminal waveforms to
 # stress_worst.txt. Here its value is recomputed from those waveforms: the difference of the
-# two columns at every point, its largest magnitude with its sign. Returns dict path pair
-# value limit, or dict error.
-proc xc::stress_second {dir} {
+# two columns at every point, the one that is the largest fraction of the limit on its own side
+# (a magnitude, or a signed range lo:hi as the 1.8 V devices' Vbs), with its sign. Returns dict
+# path pair value limit, or dict error.
+proc xc::stress_second {dir {group main}} {
     set sf [file join $dir stress.txt]
     if {![file exists $sf]} { return [dict create error "no stress.txt"] }
     set f [open $sf]; set txt [read $f]; close $f
-    if {![regexp -line {^STRESSWORST (\S+) (\S+)\s*$} $txt -> path pair] || $path eq "none"} { return [dict create error "no STRESSWORST line"] }
+    # the group of classes: main (row stress: STRESSWORST, stress_worst.txt) or 1v8 (row
+    # stress_1v8, the kit cells' 1.8 V devices: STRESSWORST_1V8, stress_worst_1v8.txt)
+    lassign [expr {$group eq "1v8" ? {STRESSWORST_1V8 stress_worst_1v8.txt} : {STRESSWORST stress_worst.txt}}] key wf
+    if {![regexp -line "^$key (\\S+) (\\S+)\\s*\$" $txt -> path pair] || $path eq "none"} { return [dict create error "no $key line"] }
     set lim ""
-    foreach l [split $txt \n] { if {[lindex $l 0] eq "STRESS" && [lindex $l 1] eq $path && [lindex $l 2] eq $pair} { set lim [lindex $l 3] } }
+    foreach l [split $txt \n] { if {[lindex $l 0] eq "STRESS" && [lindex $l 1] eq $path && [lindex $l 3] eq $pair} { set lim [lindex $l 4] } }
     if {$lim eq ""} { return [dict create error "worst pair $path $pair has no STRESS line"] }
-    if {[catch {read_wave [file join $dir stress_worst.txt]} w]} { return [dict create error $w] }
+    # the limit: a magnitude L or a signed range lo:hi (each side judged against its own bound)
+    if {[regexp {^([^:]+):([^:]+)$} $lim -> lo hi]} {
+        if {![string is double -strict $lo] || ![string is double -strict $hi] || $lo >= 0 || $hi <= 0} { return [dict create error "worst pair $path $pair: limit '$lim' is not a range lo < 0 < hi"] }
+    } elseif {[string is double -strict $lim] && $lim > 0} {
+        set lo [expr {-$lim}]; set hi $lim
+    } else {
+        return [dict create error "worst pair $path $pair: limit '$lim' is not a number > 0"]
+    }
+    if {[catch {read_wave [file join $dir $wf]} w]} { return [dict create error $w] }
     set names [dict keys $w]
-    if {[llength $names] != 3} { return [dict create error "stress_worst.txt has [llength $names] columns, not 3"] }
+    if {[llength $names] != 3} { return [dict create error "$wf has [llength $names] columns, not 3"] }
     set best 0.0
+    set br -1.0
     foreach a [dict get $w [lindex $names 1]] b [dict get $w [lindex $names 2]] {
         set d [expr {$a - $b}]
-        if {abs($d) > abs($best)} { set best $d }
+        set r [expr {$d >= 0 ? $d / $hi : $d / $lo}]
+        if {$r > $br} { set br $r; set best $d }
     }
     return [dict create path $path pair $pair value $best limit $lim]
 }

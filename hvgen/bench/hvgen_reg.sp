@@ -23,8 +23,10 @@
 *              condition @tstep: after the 4th refresh at that corner (69 us at a corner it does
 *              not name). A window that does not end before the load step is not measured (n/m).
 *  TS - TS+12  load released (1 -> 0 uA at TS), 10 uA overload (TS+3 to TS+7 us), back to 1 uA
-*  TS+12 - +20 VDD3V3 +10 % (TS+12.5 to TS+16 us) and -10 % (TS+16.5 to TS+20 us); the run ends
-*              at TS+20 us ({TSTOP})
+*  TS+12 - +20 VDD3V3 +10 % (TS+12.5 to TS+16 us) and -10 % (TS+16.5 to TS+20 us)
+*  TS+20 - end EN falls at TS+20 us ({TSTOP}), the supply still at -10 % (the discharge's least
+*              drive), and the load current stops with it (the 2 pF stay): HV's discharge to
+*              @hv_safe (row t_hvdis); the run ends @hvdis_win later ({TEND}), past the row's limit
 * HV loaded by 2 pF (kit MIM) and {ILOAD}; pv_ctrl (digital/pv_ctrl.v, through Verilator or as
 * its gate-level netlist) closes the loop: ring clock in, comparator in, phase requests out.
 * Waveforms: wave.txt (the cross-check's input) and meas.raw (the vectors every measurement line
@@ -34,12 +36,12 @@
 .include {SCLIB}
 VDD3 vdd3 0 pwl(0 0 100n 3.3 {TSTEP+12u} 3.3 {TSTEP+12.5u} 3.63 {TSTEP+16u} 3.63 {TSTEP+16.5u} 2.97)
 VDD1 vdd1 0 pwl(0 0 100n 1.8)
-VEN  en 0 pwl(0 0 10u 0 10.01u 1.8)
+VEN  en 0 pwl(0 0 10u 0 10.01u 1.8 {TSTOP} 1.8 {TSTOP+10n} 0)
 VRST rst_n 0 pwl(0 1.8 150n 1.8 160n 0 200n 0 210n 1.8)
 X1   vdd3 vdd1 0 en hv mid cko cmpo ph1i ph2i drsti peakvolt_hvgen
 * 2 pF load on HV: pv_cap_ser side 44.72 um (1 fF/um^2)
 XCL  hv 0 pv_cap_ser side=44.72
-IL   hv 0 pwl(0 0 10u 0 10.1u {ILOAD} {TSTEP} {ILOAD} {TSTEP+10n} 0 {TSTEP+3u} 0 {TSTEP+3.01u} 10u {TSTEP+7u} 10u {TSTEP+7.01u} {ILOAD})
+IL   hv 0 pwl(0 0 10u 0 10.1u {ILOAD} {TSTEP} {ILOAD} {TSTEP+10n} 0 {TSTEP+3u} 0 {TSTEP+3.01u} 10u {TSTEP+7u} 10u {TSTEP+7.01u} {ILOAD} {TSTOP} {ILOAD} {TSTOP+10n} 0)
 * ---- control logic: the CTRL token on the line below this comment is set by tools/run.tcl -ctrl:
 *   cosim (default)  pv_ctrl in d_cosim (the 'ctrl' model, then ctrl_bridge.inc), bridged at
 *                    1.8 V logic levels: zero delay, zero current; run.tcl adds the logic's
@@ -57,9 +59,10 @@ IL   hv 0 pwl(0 0 10u 0 10.1u {ILOAD} {TSTEP} {ILOAD} {TSTEP+10n} 0 {TSTEP+3u} 0
 * load's release depends on where in a burst the release falls, which any change of the step
 * times moves as well (README, "CI time").
 set xtrtol=4
-* TSTOP is TSTEP + 20u (tools/run.tcl); the gate-level loop's reference at tt (tools/glref.tcl)
-* may stop after the first refresh cycle (-def TSTOP=32u): the figures after it are then not measured
-tran 5n {TSTOP}
+* TSTOP is TSTEP + 20u and TEND is TSTOP + @hvdis_win (tools/run.tcl); the gate-level loop's
+* reference at tt (tools/glref.tcl) may stop after the first refresh cycle (-def TEND=32u): the
+* figures after it are then not measured
+tran 5n {TEND}
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(hv) v(mid) v(drsti) v(ready) i(vdd3) i(vdd1)
@@ -110,6 +113,15 @@ meas tran mid_hi_line avg v(mid) from={TSTEP+14u} to={TSTEP+16u}
 meas tran mid_lo_line avg v(mid) from={TSTEP+18u} to={TSTEP+20u}
 meas tran hv_max_line max v(hv) from={TSTEP+12u} to={TSTEP+20u}
 meas tran hv_min_line min v(hv) from={TSTEP+12u} to={TSTEP+20u}
+* HV's discharge after EN falls (its middle at TSTOP + 5 ns): the last point above {HVSAFE};
+* a rail still above it at the run's end gives the whole window, past the row's limit
+let hvup = (v(hv) gt {HVSAFE}) * (time gt {TSTOP})
+let t_hvlast = vecmax(time * hvup)
+if t_hvlast > {TSTOP}
+  let t_hvdis = t_hvlast - {TSTOP+5n}
+else
+  let t_hvdis = 0
+end
 echo t_start $&t_start > result.txt
 echo t_ready $&t_ready >> result.txt
 echo t_ref2 $&t_ref2 >> result.txt
@@ -134,6 +146,7 @@ echo mid_hi_line $&mid_hi_line >> result.txt
 echo mid_lo_line $&mid_lo_line >> result.txt
 echo hv_max_line $&hv_max_line >> result.txt
 echo hv_min_line $&hv_min_line >> result.txt
+echo t_hvdis $&t_hvdis >> result.txt
 *@stress
 .endc
 .end

@@ -46,6 +46,25 @@ proc xc::bench_ref_cmp {dir} {
     set tin [crossing $t [col $w v(inp)] $mid fall 1 [expr {$t1 - 0.5e-6}]]
     set tout [crossing $t [col $w v(out)] 1.65 rise 1 [expr {$t1 - 0.5e-6}]]
     if {$tin ne "" && $tout ne ""} { dict set out td_cmp_rise [expr {$tout - $tin}] }
+    # the settling at power-up: VDD3V3's 90 % point on the deck's VDD ramp, the settled value
+    # from the DC sweep at 3.3 V, and the last exit of VREF from the band (spec @ref_band) before
+    # 12 us, interpolated between the two points around it (the bench: the last point outside)
+    set band [dict get $pv::conditions ref_band]
+    lassign [lrange $p 0 3] ta va tb vb
+    set tup [expr {$ta + ($tb - $ta)*(0.9*3.3 - $va)/($vb - $va)}]
+    set vdc [dict get $out vref]
+    set vr [col $w v(vref)]
+    set last -1
+    for {set i 0} {$i < [llength $t] && [lindex $t $i] <= 12e-6} {incr i} {
+        if {abs([lindex $vr $i] - $vdc) > $band} { set last $i }
+    }
+    if {$last >= 0 && $last + 1 < [llength $t]} {
+        set e0 [expr {abs([lindex $vr $last] - $vdc) - $band}]
+        set e1 [expr {abs([lindex $vr $last+1] - $vdc) - $band}]
+        set t0 [lindex $t $last]; set t1 [lindex $t $last+1]
+        set tx [expr {$e1 < 0 ? $t0 + ($t1 - $t0)*$e0/($e0 - $e1) : $t0}]
+        dict set out t_ref [expr {$tx - $tup}]
+    }
     return $out
 }
 
@@ -115,7 +134,11 @@ proc xc::bench_hvgen_reg {dir} {
     set vd [pwl $deck VDD3]
     set tup [lindex [pwl_steps $vd 3.3 3.63] 0]
     set tdn [lindex [pwl_steps $vd 3.63 2.97] 0]
-    foreach v {tl tol1 tol2 tup tdn} { if {[set $v] eq ""} { error "deck: a step of IL or VDD3 not found ($v)" } }
+    # EN's fall (the end of the supply steps; HV's discharge after it), from the deck's VEN
+    set toff [lindex [pwl_steps [pwl $deck VEN] 1.8 0] 0]
+    foreach v {tl tol1 tol2 tup tdn toff} { if {[set $v] eq ""} { error "deck: a step of IL, VDD3 or VEN not found ($v)" } }
+    # (a run cut short before EN falls, the gate-level reference: its supply window ends there)
+    set tsup [expr {min($toff, $tend)}]
     # start-up
     set tc [crossing $t $hv 8.1 rise]
     if {$tc ne ""} { dict set out t_start [expr {$tc - $ten}] }
@@ -139,11 +162,21 @@ proc xc::bench_hvgen_reg {dir} {
     dict set out hv_max_rec [top $t $hv $tol2 $tup]
     # supply steps: the last 2 us of each, and the extremes over both
     dict set out hv_hi_line [mean $t $hv [expr {$tdn - 2e-6}] $tdn]
-    dict set out hv_lo_line [mean $t $hv [expr {$tend - 2e-6}] $tend]
+    dict set out hv_lo_line [mean $t $hv [expr {$tsup - 2e-6}] $tsup]
     dict set out mid_hi_line [mean $t $mid [expr {$tdn - 2e-6}] $tdn]
-    dict set out mid_lo_line [mean $t $mid [expr {$tend - 2e-6}] $tend]
-    dict set out hv_max_line [top $t $hv $tup $tend]
-    dict set out hv_min_line [bottom $t $hv $tup $tend]
+    dict set out mid_lo_line [mean $t $mid [expr {$tsup - 2e-6}] $tsup]
+    dict set out hv_max_line [top $t $hv $tup $tsup]
+    dict set out hv_min_line [bottom $t $hv $tup $tsup]
+    # HV's discharge: EN's fall (the middle of VEN's 10 ns step) to HV's last falling crossing of
+    # @hv_safe after it, linear between points (the bench: the last point above it); a rail still
+    # above it at the run's end gives the whole window
+    if {$tend > $toff} {
+        set safe [dict get $pv::conditions hv_safe]
+        set last ""
+        foreach c [crossings $t $hv $safe] { lassign $c tc up; if {$tc > $toff && !$up} { set last $tc } }
+        if {[lindex $hv end] > $safe} { set last $tend }
+        if {$last ne ""} { dict set out t_hvdis [expr {$last - ($toff + 5e-9)}] }
+    }
     return $out
 }
 

@@ -208,13 +208,13 @@ token):
   and VDD1V8. The logic's 1706 MOSFETs (its 122 cells in the kit's cell netlist) make this loop slow: about 120 s a simulated microsecond
   on an idle core (with KLU, ngspice's sparse solver, which halves the logic's time) and
   200-350 s on a loaded machine, against about 19 s for the d_cosim loop there (its reference
-  run, `tclsh tools/run.tcl -corners tt_27 -bench hvgen_reg -ctrl gl -tag gl_tt -def TSTOP=32u`,
+  run, `tclsh tools/run.tcl -corners tt_27 -bench hvgen_reg -ctrl gl -tag gl_tt -def TEND=32u`,
   at 28b93de, 627925f and 5acaacf: 5291 s on one loaded core at 627925f, 3449 s at 5acaacf, as
   their messages record); a whole run
   (65-82 us at the short form's corners, 89 us at the others) takes hours a corner, so it is a
   sign-off run. Its reference at tt 27 C runs to the
   end of the first refresh cycle: `tclsh tools/run.tcl -corners tt_27 -bench hvgen_reg -ctrl gl
-  -tag gl_tt -def TSTOP=32u`, then `tclsh tools/glref.tcl` keeps its figures over that cycle
+  -tag gl_tt -def TEND=32u`, then `tclsh tools/glref.tcl` keeps its figures over that cycle
   (`xc::hvgen_window`) in `tests/cases/gl_loop_tt27.txt` with the md5 of each input; the tests
   refuse that file once an input has changed, and hold CI's d_cosim loop against it on the same
   window (rails, ripple, start-up, `i_supply` of the two methods, and the control's refresh
