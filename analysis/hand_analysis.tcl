@@ -402,6 +402,55 @@ say "  HV-MID to first order; what remains is the tap's charge into MID during a
 say "  the MID reservoir, Q/Cmid, taken back by the clamp between bursts. The tap switch"
 say "  (W/L %.1f/%.0f) and the clamp are not modelled here: the benches measure it." $P(cts_mid_w) $P(cts_mid_l)
 
+sec "Reference settling at power-up"
+# VREF's node: the mirror XM3 (a current source) into R2 + Q3, filtered by XCVR (both MIM layers
+# in parallel) to VSS: one time constant C*(R2 + 1/gm(Q3)), the small-signal one of the settled
+# cell. From zero (or from the start-up's overshoot, which the estimate leaves out, as it leaves
+# out the PTAT loop's own settling) VREF enters a band d around its value after tau*ln(VREF/d).
+# Sizes read from the generator's netlist.
+set h [open [file join $root hvgen hvgen.spice]]; set hvtxt [read $h]; close $h
+if {![regexp -line {^XCVR VREF VSS pv_cap_par side=(\S+)} $hvtxt -> CFSIDE]
+    || ![regexp -line {^XR2 VREF e3 VSS sky130_fd_pr__res_xhigh_po w=(\S+) l=(\S+)} $hvtxt -> R2W R2L]} {
+    error "hvgen/hvgen.spice: pv_bgr's XCVR or XR2 line not found"
+}
+set CF [expr {2*$CMIM*($CFSIDE + $DWMIM)**2}]
+set R2 [expr {$RSHX*($R2L-0.0592)/($R2W-0.056) + 2*188.2/($R2W-0.056+1.41)}]
+set TAUR [expr {$CF*($R2 + $VTH/$IPT)}]
+set VREFD 1.18
+set BAND [dict get $pv::conditions ref_band]
+set TREF [expr {$TAUR*log($VREFD/$BAND)}]
+say "VREF filter %.2f pF (XCVR, side %s um, two layers), R2 %.0f kohm (%s/%s um), 1/gm(Q3) %.1f kohm at Iptat %.2f uA:" \
+    [expr {$CF*1e12}] $CFSIDE [expr {$R2/1e3}] $R2W $R2L [expr {$VTH/$IPT/1e3}] [expr {$IPT*1e6}]
+say "  tau = %.2f us; into +-%.1f mV of %.2f V after tau*ln(VREF/d) = %.2f us (row t_ref: <= 10 us, EN's earliest rise)" \
+    [expr {$TAUR*1e6}] [expr {$BAND*1e3}] $VREFD [expr {$TREF*1e6}]
+dict set PRED t_ref $TREF
+
+sec "HV's discharge after EN falls"
+# pv_hvdis: the cascode XD1 (gate on MID) over the switch XD2 (gate ENB = VDD3V3), HV's capacitance
+# to ground: the load, the HV reservoir (series stack), the MID reservoir (series stack between
+# MID and HV: MID is held, an AC ground), the divider's top stack. When EN falls MID is still on
+# its clamp, XD1 conducts hard and HV drags MID down through its reservoir until XDM (a diode from
+# VDD3V3) holds MID at VDD3V3 - Vt: HV falls by about VMID - MIDH at once; then XD1 carries its
+# saturation current at Vgs = MIDH - V(x) down to the band's 0.5 V. The bench drops EN with the
+# supply at -10 % (hvgen_reg's last step): VDD3V3 2.97 V. VTNB: Vt of the hold diode with its body
+# effect (a DC point of the kit model, 2/0.5 at 2 uA from 2.97 V: MID at 1.82 V), V(x) of XD2 1/1
+# in triode at 0.16 V.
+set VDDLO [expr {$VDD*0.9}]
+set VTNB 1.15
+set MIDH [expr {$VDDLO - $VTNB}]
+set VX 0.16
+set CHV [expr {$CL + $CMIM*($P(cres_side)+$DWMIM)**2*0.5 + $CMIM*($P(cmid_side)+$DWMIM)**2*0.5}]
+if {[regexp -line {^XCT TAP HV pv_cap_ser side=(\S+)} $hvtxt -> CTSIDE]} { set CHV [expr {$CHV + $CMIM*($CTSIDE+$DWMIM)**2*0.5}] }
+if {![regexp -line {^XD1 HV MID x VSS sky130_fd_pr__nfet_g5v0d10v5 w=(\S+) l=(\S+)} $hvtxt -> D1W D1L]} { error "hvgen/hvgen.spice: pv_hvdis's XD1 line not found" }
+set ID1 [expr {[isq [expr {$IDN45*4.5*$D1W/$D1L}] $VTN0 [expr {$MIDH - $VX}] 5.0]}]
+set HVSAFE [dict get $pv::conditions hv_safe]
+set TDIS [expr {$CHV*($VHV - ($VMID - $MIDH) - $HVSAFE)/$ID1}]
+say "HV's capacitance %.1f pF (load, HV and MID reservoirs, divider); MID held at VDD3V3 - Vt = %.2f V (VDD3V3 %.2f V)" \
+    [expr {$CHV*1e12}] $MIDH $VDDLO
+say "  HV falls by VMID - MIDH = %.2f V at once, then XD1 (%s/%s) carries %.1f uA at Vgs %.2f V:" [expr {$VMID-$MIDH}] $D1W $D1L [expr {$ID1*1e6}] [expr {$MIDH-$VX}]
+say "  below %.1f V after C*(%.1f - %.2f - %.1f)/I = %.2f us (row t_hvdis: <= 5 us)" $HVSAFE $VHV [expr {$VMID-$MIDH}] $HVSAFE [expr {$TDIS*1e6}]
+dict set PRED t_hvdis $TDIS
+
 sec "Pump core area"
 set fp [pv::footprint [pv::parse_files [file join $root pump pump_core.spice]] pv_pump_core]
 say "netlist footprint estimate: MIM %.0f um^2 + transistors %.0f um^2 = %.4f mm^2 (requirements: <= 0.02 mm^2)" \
@@ -417,7 +466,7 @@ foreach r $spec {
 }
 
 # ---- predictions: build/analysis/predictions.txt, one line a row: '<row> <value in SI units>'
-set PROWS {i_supply i_logic t_start mid_reg iout_90 f_clk eff_rel}
+set PROWS {i_supply i_logic t_start mid_reg iout_90 f_clk eff_rel t_ref t_hvdis}
 set outdir [file join $root build analysis]
 file mkdir $outdir
 set pf [file join $outdir predictions.txt]

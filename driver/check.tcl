@@ -61,6 +61,16 @@ puts "planted fault ($fault), failed rows: $f"
 set caught [expr {$rc != 0 && [no_results $out] == 0 && ("t_sw" in $f || "v_hi" in $f)}]
 if {!$caught} { puts $out }
 result $caught drv_pullup_fault_caught "rc=$rc failed rows: $f (t_sw or v_hi must fail)"
+# the patched run loaded its logic: the copy's deck names the serial register's d_cosim model under
+# the copy (src/, {ROOT}), the file is there (the copy links the repository's built models), and
+# the run gave results (a model that does not load stops ngspice before any result)
+set fdir [file join $root build drv_check_fault runs typ_changed drv_pattern tt_27]
+set so ""
+if {![catch {open [file join $fdir deck.sp]} h]} { regexp {simulation="([^"]+serial_reg\.so)"} [read $h] -> so; close $h }
+set src [file join $root build drv_check_fault runs typ_changed src]
+set loaded [expr {$so ne "" && [string first $src/ $so] == 0 && [file exists $so]
+    && [file exists [file join $fdir result.txt]] && [file size [file join $fdir result.txt]] > 0 && [no_results $out] == 0}]
+result $loaded drv_patched_run_loads_its_logic "(d_cosim model '$so', copy $src)"
 
 # 3. Monte Carlo flip margin
 lassign [run tclsh [file join $here mc.tcl] -seeds 1..8] rc out

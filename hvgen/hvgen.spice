@@ -88,9 +88,18 @@ XB2 o3 OUT VDD33 VSS pv_inv wn=1 wp=2 l=0.5
 .ends pv_ls_up
 
 * 3.3 V -> 1.8 V logic: two inverters on VDD18 (thick-oxide devices take the 3.3 V input).
+* OUT drives a kit cell's 1.8 V input (the clock and comparator buffers). On VDD18 the thick-oxide
+* devices leave a dead band: at ss -40 C neither device of XI2 conducts while its input is
+* between about 0.7 and 1.0 V, OUT floats through that part of each edge, and XI2's gate-drain
+* coupling kicked it 0.2-0.25 V past the rails (row stress_1v8 at ss -40 C: the clock buffer's
+* input devices to |Vgs| 2.03 V against their 1.95 V in ctrl_supply, the buffers' devices in the
+* closed loop too). XCP and XCN, gate capacitors on OUT (each inverted on one side of the swing,
+* about 5 fF at ss -40 C), take the kick.
 .subckt pv_ls_dn IN OUT VDD18 VSS
 XI1 IN o1 VDD18 VSS pv_inv wn=1 wp=2 l=0.5
 XI2 o1 OUT VDD18 VSS pv_inv wn=1 wp=2 l=0.5
+XCP VDD18 OUT VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
+XCN VSS OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
 .ends pv_ls_dn
 
 * The logic's clock: the ring's 3.3 V clock through pv_ls_dn, then the kit's clock buffer
@@ -139,9 +148,19 @@ XMD2 y DIS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 
 * HV (and through it the divider) discharged while ENB (3.3 V) is high: cascode with its
 * gate on MID keeps every device under 5.5 V gate stress while HV is up.
-.subckt pv_hvdis HV MID ENB VSS
+* XDM holds MID at or above VDD - Vt (a diode-connected NMOS from VDD, off while MID sits on its
+* clamp above VDD). Without it MID, whose reservoir sits between MID and HV, fell with HV when EN
+* fell (to 1.1 V within 0.5 us, then 0.37 V), the cascode's gate lost its drive and HV crept down
+* at about 0.1 V/us in XD1's subthreshold: 1.73 V at tt 27 C and 1.60 V at ss -40 C 30 us after EN
+* fell, below 0.5 V only after 21.6 us at ff 125 C (the closed loop with EN falling at 30 us and
+* its 1 uA load left on, before this device). Held at VDD - Vt, the cascode conducts until HV is
+* down (row t_hvdis). Its gate sits on VDD, not on ENB: MID
+* overshoots to 5.9 V at start-up (ff 125 C), 5.9 V from a gate at 0 V would be past the 5.5 V
+* rating, 2.6 V from VDD is not; and with EN high MID never falls to VDD - Vt.
+.subckt pv_hvdis HV MID ENB VDD VSS
 XD1 HV MID x VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1
 XD2 x ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1
+XDM MID VDD VDD VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
 .ends pv_hvdis
 
 * ---------------------------------------------------------------- the generator
@@ -167,5 +186,5 @@ XEND3 end2 en3d VDD3V3 VSS pv_inv wn=1 wp=2 l=2
 XDIV HV tap drst enb3 en3d vref VSS pv_div
 XCMP tap vref pb cmp3 VDD3V3 VSS pv_cmp
 XLCM cmp3 CMPO VDD1V8 VSS pv_cmpout
-XDIS HV MID enb3 VSS pv_hvdis
+XDIS HV MID enb3 VDD3V3 VSS pv_hvdis
 .ends peakvolt_hvgen

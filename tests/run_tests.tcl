@@ -405,7 +405,10 @@ foreach cl {kit ext} {
             set dt [read $h]; close $h
             if {[regexp -line {^\.include (\S+)$} $dt -> inc] && ![catch {open $inc} h]} {
                 set it [read $h]; close $h
-                if {[regexp {\n\.subckt sky130_fd_sc_hd__clkbuf_4 [^\n]*\n(.*?)\n\.ends} "\n$it" -> body]} {
+                set i0 [string first "\n.subckt sky130_fd_sc_hd__clkbuf_4 " "\n$it"]
+                set i1 [string first "\n.ends" "\n$it" [expr {$i0 + 1}]]
+                if {$i0 >= 0 && $i1 > $i0} {
+                    set body [string range "\n$it" $i0 $i1]
                     set want_n [regexp -all -line {^X\S*\s.*\s\S*nfet_01v8\s} $body]
                     set want_p [regexp -all -line {^X\S*\s.*\s\S*pfet_01v8_hvt\s} $body]
                 }
@@ -1666,6 +1669,21 @@ if {!$quick} {
             || $ten eq "" || abs($ten - $wts - 20e-6) > 1e-12} { lappend bad "$cn: step $got, EN's fall $ten, end $end, spec $wts and $win" }
     }
     check harness.closed_loop_step_start_equals_spec [expr {![llength $bad]}] $bad
+    # the levels the new rows' measurement lines use are the spec's: HV's discharge level
+    # (@hv_safe, hvgen_reg at each short-form column) and the reference's settling band
+    # (@ref_band, ref_cmp at every column of the fast benches' run)
+    set bad {}
+    foreach {tag bn key re} [list short hvgen_reg hv_safe {let hvup = \(v\(hv\) gt (\S+)\)} full_fast ref_cmp ref_band {\(dref gt (\S+)\)}] {
+        set n 0
+        foreach dk [glob -nocomplain [file join $root build runs $tag $bn * deck.sp]] {
+            set h [open $dk]; set dt [read $h]; close $h
+            incr n
+            if {![regexp $re $dt -> got] || abs([si $got] - [dict get $cond $key]) > 1e-12} { lappend bad "$dk: [expr {[info exists got] ? $got : "no line"}], spec @$key [dict get $cond $key]" }
+            unset -nocomplain got
+        }
+        if {$n == 0} { lappend bad "no deck of $bn in run $tag" }
+    }
+    check harness.new_rows_levels_in_decks_equal_spec [expr {![llength $bad]}] $bad
 
     # ---- the tolerances catch real errors: at every comparison made in the runs above, the
     # figure doubled and the figure with its sign flipped fail the cross-check, unless the figure

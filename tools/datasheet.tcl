@@ -341,6 +341,37 @@ if {$corner_form ne ""} {
     lappend out {*}[expr {[llength $outside] ? $outside : [list "none"]}] ""
     set revs [lmap r $spec {expr {[dict get $r reason] ne "" ? "- [dict get $r id]: [dict get $r reason]" : [continue]}}]
     lappend out "Revised limits: [expr {[llength $revs] ? "" : "none; every row of the requirements' table stands at the requirements' figure."}]" {*}$revs ""
+    # the stress check by device class: each bench's devices of each class, the class's worst pair
+    # over the form's columns (as a fraction of the bound on its side) and its violations
+    lappend out "## Device stress by class ($corner_form form)" ""
+    lappend out "Every device of every bench, the kit's standard cells included, held at its own class's rating (\`spec/spec.txt\`, @class_ and @stress_ lines; README, \"Stress check\"): 5v0 the 5 V MOSFETs, 1v8n/1v8p the kit cells' 1.8 V MOSFETs (row stress_1v8), mim, pnp, res. Per bench and class: the devices held (the most over the columns), the worst value against the bound on its side, where, and the violations summed over the columns." ""
+    lappend out "| bench | class | devices | worst (V) | bound (V) | at | violations | columns |"
+    lappend out "|---|---|---|---|---|---|---|---|"
+    set sb [dict create]
+    dict for {cn bb} [dict get $sum $corner_form] {
+        dict for {b rr} $bb {
+            dict for {k v} $rr {
+                if {![regexp {^stress_n_(\w+)$} $k -> c]} continue
+                foreach x {worst bound viol} { set $x [expr {[dict exists $rr stress_${x}_$c] ? [dict get $rr stress_${x}_$c] : ""}] }
+                set q [expr {[pv::finite $worst] && [pv::finite $bound] && $bound > 0 ? abs($worst)/$bound : -1}]
+                if {![dict exists $sb $b $c]} { dict set sb $b $c [dict create n 0 q -1 worst "" bound "" at "" viol 0 cols 0] }
+                set e [dict get $sb $b $c]
+                dict set e n [expr {max([dict get $e n], $v)}]
+                if {$q > [dict get $e q]} { dict set e q $q; dict set e worst $worst; dict set e bound $bound; dict set e at $cn }
+                dict set e viol [expr {[dict get $e viol] + ($viol eq "" ? 0 : $viol)}]
+                dict set e cols [expr {[dict get $e cols] + 1}]
+                dict set sb $b $c $e
+            }
+        }
+    }
+    foreach b [lsort [dict keys $sb]] {
+        foreach c [lsort [dict keys [dict get $sb $b]]] {
+            set e [dict get $sb $b $c]
+            lappend out "| $b | $c | [dict get $e n] | [fmt [dict get $e worst]] | [fmt [dict get $e bound]] | [dict get $e at] | [expr {[dict get $e viol] ? "**[dict get $e viol]**" : 0}] | [dict get $e cols] |"
+        }
+    }
+    if {![dict size $sb]} { lappend out "| - | no run of this form counted its classes | | | | | | |" }
+    lappend out ""
 }
 # the control logic: the supply current's two parts at each corner, the gate-level loop's
 # reference at tt 27 C, and the static timing at each Liberty corner

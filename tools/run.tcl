@@ -395,6 +395,7 @@ foreach j $jobs {
         dict set r stress_n_$c [dict get $d devices]
         dict set r stress_worst_$c [lindex [dict get $d worst] 2]
         dict set r stress_bound_$c [lindex [dict get $d worst] 3]
+        dict set r stress_viol_$c [dict get $d violations]
     }
     dict set res $cn $b $r
     lappend stressrep [list $key $s]

@@ -138,7 +138,7 @@ proc xc::bench_hvgen_reg {dir} {
     set toff [lindex [pwl_steps [pwl $deck VEN] 1.8 0] 0]
     foreach v {tl tol1 tol2 tup tdn toff} { if {[set $v] eq ""} { error "deck: a step of IL, VDD3 or VEN not found ($v)" } }
     # (a run cut short before EN falls, the gate-level reference: its supply window ends there)
-    set tsup [expr {min($toff, $tend)}]
+    set tsup [least [list $toff $tend]]
     # start-up
     set tc [crossing $t $hv 8.1 rise]
     if {$tc ne ""} { dict set out t_start [expr {$tc - $ten}] }

@@ -110,10 +110,16 @@ ADAC [dphi1 dphi2 ddivrst dready] [ph1i ph2i drsti ready] dacb
   1.18 V bandgap reference (the divider's design value; `vref` 1.18 V at tt 27 C in the
   datasheet's full form, `tools/run.tcl -form full -skip ctrl_supply` at 55ecc18); a PMOS-input comparator tells the loop whether to pump; the loop
   gates the pump's phases cycle by cycle. The divider has no DC path: its tap is grounded while
-  `EN` is low, when `HV` is also discharged (cascode from HV to ground with its gate on MID), and
-  released with `HV` at 0 V. The control's periodic refresh (`div_rst` while `EN` is high) only
-  pauses the pump: resetting the tap with HV up would move the regulation point. Keep `EN` low
-  until HV has discharged before re-enabling (the discharge time is not characterised yet).
+  `EN` is low and the control holds `div_rst` (after its reset, at power-up), when `HV` is also
+  discharged (cascode from HV to ground with its gate on MID), and released with `HV` at 0 V. The
+  control's periodic refresh (`div_rst` while `EN` is high) only pauses the pump: resetting the
+  tap with HV up would move the regulation point. When `EN` falls the ring stops, and with it the
+  control's clock: `div_rst` stays low (the closed loop with a tail after EN's fall), so the tap
+  is not grounded again; it follows HV down through the divider. Keep `EN` low until HV has
+  discharged before re-enabling: `t_hvdis` (HV below 0.5 V after EN falls, with VDD3V3 at
+  -10 %) is held to 5 us, the requirements' figure for an electrode's discharge, since a
+  selected electrode falls with HV. MID is held at or above VDD3V3 - Vt meanwhile (`XDM` in
+  `pv_hvdis`), so that the cascode keeps its gate drive while HV falls.
 - Power-up: `EN` must rise at least 10 us after `VDD3V3` is up. The tap is released when `EN`
   rises, and its zero includes the comparator's input charge at that instant, which depends on
   whether the reference and its bias have settled (the figures of this item and the next two:
@@ -121,8 +127,9 @@ ADAC [dphi1 dphi2 ddivrst dready] [ph1i ph2i drsti ready] dacb
   as its message records). Released at 1 us (the reference then took
   1.2-1.7 us), `reg_trip` and `div_droop` saw the divider ratio spread by 1.3 % over the
   corners and the threshold at sf 125 C 0.11 V lower; released after settling, the ratio
-  spreads by 0.13 %. The reference now carries a 1.8 pF filter (below) and settles within
-  0.5 mV by 6.2 us at every corner; the benches raise `EN` at 10 us.
+  spreads by 0.13 %. The reference now carries a 1.8 pF filter (below); the row `t_ref`
+  (`ref_cmp`: VDD3V3 ramped in 1 us, from its 90 % point to VREF's last exit from +-0.5 mV of
+  its DC value) holds its settling to the 10 us that EN waits; the benches raise `EN` at 10 us.
 - The reference is filtered (1.8 pF from VREF to VSS): without it VREF rose 11 mV above its
   settled value during the benches' 0.5 us ramp of `VDD3V3` to 3.63 V and fell 23 mV below it on
   the ramp to 2.97 V, at every corner, and the loop followed (0.08 and 0.18 V on HV).
@@ -275,11 +282,24 @@ the worst over the corners; every form's run computes them (build/sta/).
 ### Stress check
 
 A line `*@stress` in a bench's control block is replaced by the harness with measurements of
-every device in the flattened circuit (it parses the bench and its includes; nothing is listed
-by hand): for each MOSFET |Vgs|, |Vds| (requirements: 5.5 V, 10.5 V), |Vgd|, |Vbs| (ours: 5.5 V), for
-each p-channel device its n-well to substrate (11.0 V, the kit's 11 V junction rating), for each
-MIM layer |V| <= 5.0 V (SkyWater validates the MIM models from 0 to 5 V only). The worst device,
-terminal pair, value and time are printed per run, and any violation fails the `stress` row.
+every device in the flattened circuit (it parses the bench and its includes, the kit's standard
+cells included, schematic or as extracted; nothing is listed by hand). Each device is held at its
+own class's rating, from the `@class_` and `@stress_` lines of `spec/spec.txt`:
+
+| class | devices | pairs and limits |
+|---|---|---|
+| 5v0 | `nfet_g5v0d10v5`, `pfet_g5v0d10v5` (our circuits) | \|Vgs\| 5.5 V, \|Vds\| 10.5 V (requirements), \|Vgd\|, \|Vbs\| 5.5 V; PMOS n-well to substrate 11.0 V |
+| 1v8n, 1v8p | `nfet_01v8`, `special_nfet_01v8`, `pfet_01v8`, `pfet_01v8_hvt` (inside the kit's standard cells: the control logic, the generator's clock and comparator buffers) | \|Vgs\|, \|Vgd\|, \|Vds\| 1.95 V; Vbs and Vbd within -1.95..+0.3 V (NMOS) and -0.1..+1.95 V (PMOS); PMOS n-well 11.0 V (SKY130 device details, "1.8V NMOS FET", "1.8V PMOS FET", "1.8V high-VT PMOS FET") |
+| mim | `cap_mim_m3_1`, `cap_mim_m3_2` | \|V\| 5.0 V a layer (the kit validates the MIM models from 0 to 5 V only) |
+| pnp | `pnp_05v5_W0p68L0p68` (the reference) | \|Vce\|, \|Vbe\| 5.0 V (SKY130 device details, "Bipolar (PNP)") |
+| res | `res_xhigh_po` (the reference) | \|Vr0 - Vr1\| 5.0 V ("P- poly precision resistors"; its body terminal has no rating there) |
+
+A kit device of no class, or an instance of a cell that no parsed netlist defines (a missing or
+garbled cell netlist), stops the deck's build with an error naming it. The worst device, terminal
+pair, value and time are printed per run, then each class with its device count, its worst pair
+and its violations (`classes held: ...`); the run's summary keeps them (`stress_n_<class>`,
+`stress_worst_<class>`). Violations of the kit cells' 1.8 V devices fail the row `stress_1v8`,
+those of every other class the row `stress`.
 A deck of more than 1000 devices (the gate-level logic: each 1.8 V MOSFET of the kit adds three
 internal body nodes) saves only the vectors its control block names, the stress lines' nodes
 included (`.save`): with all 6000 vectors kept, every control line's lookup scanned them all
@@ -293,7 +313,13 @@ netlist flattener, stress check through ngspice, netlist generator up to date); 
 its limit, a case just past it that must fail and one just inside that must pass: every bound
 of every row of the table, every stress pair (|Vgs|, |Vgd|, |Vds|, |Vbs|, n-well, each MIM
 layer) in both polarities through ngspice (`tests/cases/stress_limits.sp` 0.1 V inside, and a
-copy with `tests/faults/stress_limits_past.patch` 0.1 V past), a row not measured,
+copy with `tests/faults/stress_limits_past.patch` 0.1 V past), every pair of the 1.8 V, PNP and
+resistor classes on each side of its bound (`tests/cases/stress_classes.sp` 0.01 V inside, a copy
+with `tests/faults/stress_classes_past.patch` 0.01 V past), a 5 V gate at 5.4 V beside a 1.8 V
+gate at 2.0 V in one deck (`stress_mixed.sp`: only the second fails), a kit cell's input 0.01 V
+inside and past 1.95 V on the kit's schematic cells and on the cells as extracted
+(`stress_cells.sp`: the violation is named inside the cell), the cells' netlist missing, a
+cell removed, a model garbled or a device line cut short (each an error), a row not measured,
 and in the layout suite Magic and KLayout met1 spacing (0.135/0.140 um), LVS with pin labels
 swapped, LVS on every laid-out cell with one device's W and separately its L 1.5 times netgen's
 tolerance past it, wider and narrower (0.5 times inside), and with two ports swapped in a
