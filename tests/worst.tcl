@@ -124,6 +124,9 @@ proc wt::stress_worst_tests {} {
         set c [dict get $s classes]
         if {[lsort [dict keys $c]] ne {1v8n 5v0} || [lindex [dict get $c 5v0 worst] 0] ne "xn1"
             || [lindex [dict get $c 1v8n worst] 0] ne "xn4" || [dict get $c 5v0 devices] != 1} { lappend bad "classes: $o -> $c" }
+        # each row's group (stress: every class but the 1.8 V ones; stress_1v8: those) keeps its own worst
+        set g [dict get $s groups]
+        if {[lindex [dict get $g main worst] 0] ne "xn1" || [lindex [dict get $g 1v8 worst] 0] ne "xn4"} { lappend bad "groups: $o -> $g" }
     }
     check worst.stress_worst_over_classes_by_fraction_of_each_class_limit_both_orders [expr {![llength $bad]}] $bad
 }

@@ -60,9 +60,9 @@ proc pv::load_conditions {} {
     foreach k {gs ds gd bs mim well} { dict set limits $k [dict get $conditions stress_$k] }
     set classes [dict create]
     foreach k [lsort [dict keys $conditions class_*]] {
-        foreach m [dict get $conditions $k] {
+        foreach m [string tolower [dict get $conditions $k]] {
             if {[dict exists $classes $m]} { error "spec: model $m is named by @class_[dict get $classes $m] and @$k" }
-            dict set classes [string tolower $m] [string range $k 6 end]
+            dict set classes $m [string range $k 6 end]
         }
     }
     set c $conditions
@@ -689,12 +689,6 @@ proc pv::stress_control {devs} {
 # The group of a device class: the kit cells' 1.8 V devices (row stress_1v8) or the rest (row
 # stress)
 proc pv::stress_group {cl} { expr {[string match 1v8* $cl] ? "1v8" : "main"} }
-# The device classes of a flattened circuit and how many devices of each: dict class -> count
-proc pv::class_counts {devs} {
-    set n [dict create]
-    foreach d $devs { dict incr n [device_class [lindex $d 0] [lindex $d 1]] }
-    return $n
-}
 # A pair's value v against its limit lim (a magnitude or lo:hi): {ratio bound}, ratio = v as a
 # fraction of the bound on its own side (> 1: past it), bound = that bound's magnitude
 proc pv::stress_ratio {v lim} {

@@ -482,17 +482,21 @@ The second measurements live beside the benches (`hvgen/bench/xcheck.tcl`,
 `pump/bench/xcheck.tcl`, `driver/bench/xcheck.tcl`) and use `tools/xcheck.tcl` (its own reader
 of `wrdata` files, crossing search, trapezoid average, extremes, least-squares slope):
 
-- waveform figures (rails, ripple, start-up, supply current, load and line steps, transition and
-  discharge times, the load line, the clock) are recomputed from the bench's own waveform file,
-  with the stimulus times read from the deck's sources, not from the `meas` lines;
+- waveform figures (rails, ripple, start-up, supply current, load and line steps, HV's discharge
+  after EN falls, transition and discharge times, the load line, the clock) are recomputed from
+  the bench's own waveform file, with the stimulus times read from the deck's sources, not from
+  the `meas` lines;
 - the small benches' figures come from a second analysis in the same deck: the reference from
-  its DC sweep against the transient's average; the line sensitivity from transient supply steps
+  its DC sweep against the transient's average; the reference's settling at power-up by its own
+  band search on the waveform, interpolated (the bench: the last point outside the band); the line sensitivity from transient supply steps
   against the DC secant; the comparator offset from a DC sweep of its input against the up and
   down ramps; the divider ratio as the fitted slope of the tap against HV over the ramp against
   tap/HV at one instant; the drift from a fit over the whole hold against two points;
-- the stress row: the harness writes the worst pair's two terminal waveforms (`stress_worst.txt`)
-  and its value is recomputed from them; the violation count must agree with it (none <=> the
-  recomputed worst within its limit);
+- the stress rows: the harness writes the worst pair's two terminal waveforms of each group of
+  classes (`stress_worst.txt` for the row `stress`, `stress_worst_1v8.txt` for the kit cells'
+  1.8 V devices, row `stress_1v8`) and its value is recomputed from them, as a fraction of the
+  limit on its own side; the violation count must agree with it (none <=> the recomputed worst
+  within its limit);
 - the layout rows: the core's bounding box read by KLayout from the GDS against Magic's, the
   footprint estimate summed over the devices Magic extracted against the schematic's;
 - the hand analysis (`analysis/hand_analysis.tcl`) writes its predictions to
