@@ -1003,11 +1003,11 @@ dict for {id h} [dict get $xtab hand] { if {[row $id] eq ""} { lappend orphan "@
 check xcheck.lines_name_rows_and_procedures [expr {![llength $orphan]}] $orphan
 
 # a row whose quantity takes either sign (sign +-) has a lower bound: a max-only row would pass
-# any negative value (the stress row's sign is its worst pair's voltage, its count is >= 0)
+# any negative value (the stress rows' sign is their worst pair's voltage, their count is >= 0)
 set onesided {}
 dict for {id e} $xrows {
     set r [row $id]
-    if {$r ne "" && [dict get $e sign] eq "+-" && $id ne "stress" && [dict get $r min] eq ""} { lappend onesided $id }
+    if {$r ne "" && [dict get $e sign] eq "+-" && $id ni {stress stress_1v8} && [dict get $r min] eq ""} { lappend onesided $id }
 }
 check xcheck.signed_rows_bounded_below [expr {![llength $onesided]}] $onesided
 

@@ -10,6 +10,7 @@ VIN in 0 pwl(0 0 5n 0 6n {VIN})
 XB in 0 0 vdd vdd out sky130_fd_sc_hd__clkbuf_4
 CL out 0 10f
 .control
+set num_threads=1
 tran 10p 20n
 meas tran vout find v(out) at=19n
 echo vout $&vout > result.txt

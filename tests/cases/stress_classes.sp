@@ -122,6 +122,7 @@ V53 rrrp 0 {v5}
 XRRRN 0 rrrn 0 sky130_fd_pr__res_xhigh_po w=1 l=27
 V54 rrrn 0 {v5}
 .control
+set num_threads=1
 tran 1n 20n
 echo done 1 > result.txt
 *@stress

@@ -9,6 +9,7 @@ XL18 l18_d l18_g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
 V3 l18_d 0 1
 V4 l18_g 0 2.0
 .control
+set num_threads=1
 tran 1n 20n
 echo done 1 > result.txt
 *@stress
