@@ -915,7 +915,7 @@ foreach x $unmet {
     set fr [regsub {^xc\.} [lindex $w 0] ""]
     if {[dict get $x kind] eq "figure" && [lindex $w 0] eq "ci"} continue
     # (the gate-level loop's comparison names its own figures: xc.t_a, xc.t_win in run gl_tt)
-    if {[dict get $x kind] eq "figure" && [lindex $w 2] eq "gl_tt" && $fr in {t_a t_win}} continue
+    if {[dict get $x kind] eq "figure" && [lindex $w 2] eq "gl_tt" && $fr in {t_a t_win gl_ref}} continue
     # (the counting check names its own verdicts: count <column> <run>)
     if {[dict get $x kind] eq "figure" && [lindex $w 0] eq "count"} continue
     if {[dict get $x kind] eq "figure" && ([row $fr] eq ""
@@ -1521,8 +1521,16 @@ if {!$quick} {
     }
     set changed {}
     foreach {f m} $glin { if {[md5::md5 -hex -file [file join $root $f]] ne $m} { lappend changed $f } }
-    check "gl_loop.reference_not_stale ([expr {[llength $glin]/2}] inputs)" [expr {[llength $glin] >= 10 && ![llength $changed]}] \
-        "changed since the gate-level run: $changed (re-run: tclsh tools/run.tcl -corners tt_27 -bench hvgen_reg -ctrl gl -tag gl_tt -def TEND=32u; tclsh tools/glref.tcl)"
+    # (a reference made stale by a change of the design, not yet run again, is a listed miss: the
+    # unmet list names it as xc.gl_ref tt_27 gl_tt; a listed one that is not stale fails)
+    set glstale [expr {[llength $glin] < 10 || [llength $changed]}]
+    if {$glstale && [pv::listed $triples xc.gl_ref tt_27 gl_tt]} {
+        incr ::nmiss
+        puts "MISS gl_loop.reference_not_stale ([expr {[llength $glin]/2}] inputs; changed since the gate-level run: $changed; on the unmet list as xc.gl_ref tt_27 gl_tt)"
+    } else {
+        check "gl_loop.reference_not_stale ([expr {[llength $glin]/2}] inputs)" [expr {!$glstale && ![pv::listed $triples xc.gl_ref tt_27 gl_tt]}] \
+            [expr {$glstale ? "changed since the gate-level run: $changed (re-run: tclsh tools/run.tcl -corners tt_27 -bench hvgen_reg -ctrl gl -tag gl_tt -def TEND=32u; tclsh tools/glref.tcl)" : "not stale, but listed as stale: the list must stay true"}]
+    }
     if {[catch {xc::cosim_window [file join $root build runs short hvgen_reg tt_27] 1 2} co]} { puts "d_cosim loop: $co"; set co {} }
     proc gl_agree {a b tol} { lassign $tol k x; expr {$a ne "" && $b ne "" && abs($a - $b) <= ($k eq "abs" ? $x : $x*abs($b))} }
     # (a disagreement is a finding: it passes only when the unmet list names it, as the figure

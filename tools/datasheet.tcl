@@ -12,7 +12,7 @@ source [file join $here pv.tcl]
 set root $pv::root
 array set opt [list -forms "full short typ mc_tt_mm mc_mc_mm short_rc drv_pump" -out [file join $root docs] -only "" -note "" -runs ""]
 foreach {k v} $argv { set opt($k) $v }
-if {$opt(-only) ni {"" logic_clock blocks}} { puts stderr "-only: want logic_clock or blocks"; exit 2 }
+if {$opt(-only) ni {"" logic_clock blocks stress}} { puts stderr "-only: want logic_clock, blocks or stress"; exit 2 }
 if {[catch {exec git -C $root rev-parse --short HEAD} rev]} { set rev unknown }
 proc fmt {v} { if {$v eq ""} { return "-" }; if {![pv::finite $v]} { return $v }; return [format %.4g $v] }
 # a table cell: the value, marked when outside the row's limit, or n/m
@@ -198,6 +198,43 @@ proc unmet_section {} {
     return $o
 }
 # the unmet list's section of a datasheet's text, as the list stands (it is not a run's)
+# the stress check by device class (a form's summary s: column -> bench -> name -> value): each
+# bench's devices of each class, the class's worst pair over the form's columns (as a fraction of
+# the bound on its side) and its violations summed over the columns
+proc stress_section {form s} {
+    global rev
+    set out {}
+    lappend out "<!-- section stress -->" "## Device stress by class ($form form)" ""
+    lappend out "Made by \`tclsh tools/datasheet.tcl\` at commit $rev from \`build/runs/$form\`. Every device of every bench, the kit's standard cells included, held at its own class's rating (\`spec/spec.txt\`, @class_ and @stress_ lines; README, \"Stress check\"): 5v0 the 5 V MOSFETs, 1v8n/1v8p the kit cells' 1.8 V MOSFETs (row stress_1v8), mim, pnp, res. Per bench and class: the devices held (the most over the columns), the worst value against the bound on its side, where, and the violations summed over the columns." ""
+    lappend out "| bench | class | devices | worst (V) | bound (V) | at | violations | columns |"
+    lappend out "|---|---|---|---|---|---|---|---|"
+    set sb [dict create]
+    dict for {cn bb} $s {
+        dict for {b rr} $bb {
+            dict for {k v} $rr {
+                if {![regexp {^stress_n_(\w+)$} $k -> c]} continue
+                foreach x {worst bound viol} { set $x [expr {[dict exists $rr stress_${x}_$c] ? [dict get $rr stress_${x}_$c] : ""}] }
+                set q [expr {[pv::finite $worst] && [pv::finite $bound] && $bound > 0 ? abs($worst)/$bound : -1}]
+                if {![dict exists $sb $b $c]} { dict set sb $b $c [dict create n 0 q -1 worst "" bound "" at "" viol 0 cols 0] }
+                set e [dict get $sb $b $c]
+                dict set e n [expr {max([dict get $e n], $v)}]
+                if {$q > [dict get $e q]} { dict set e q $q; dict set e worst $worst; dict set e bound $bound; dict set e at $cn }
+                dict set e viol [expr {[dict get $e viol] + ($viol eq "" ? 0 : $viol)}]
+                dict set e cols [expr {[dict get $e cols] + 1}]
+                dict set sb $b $c $e
+            }
+        }
+    }
+    foreach b [lsort [dict keys $sb]] {
+        foreach c [lsort [dict keys [dict get $sb $b]]] {
+            set e [dict get $sb $b $c]
+            lappend out "| $b | $c | [dict get $e n] | [fmt [dict get $e worst]] | [fmt [dict get $e bound]] | [dict get $e at] | [expr {[dict get $e viol] ? "**[dict get $e viol]**" : 0}] | [dict get $e cols] |"
+        }
+    }
+    if {![dict size $sb]} { lappend out "| - | no run of this form counted its classes | | | | | | |" }
+    lappend out "" "<!-- end stress -->" ""
+    return $out
+}
 proc put_unmet {t} {
     set u0 [string first "## What is not met or not built yet" $t]; set u1 [string first "\n## " $t [expr {$u0 + 5}]]
     if {$u0 < 0 || $u1 < 0} { error "no unmet-list section" }
@@ -229,6 +266,23 @@ if {$opt(-only) eq "blocks"} {
     if {[set i [string first "\n## " $t]] >= 0} { set t "[string range $t 0 $i]$note\n[string range $t [expr {$i + 1}] end]" }
     set h [open $f w]; puts -nonewline $h $t; close $h
     puts "wrote the blocks section of $f (signed off: [expr {[llength [signed_blocks]] ? [join [signed_blocks] {, }] : "none"}])"
+    exit 0
+}
+if {$opt(-only) eq "stress"} {
+    # only the stress-by-class section (from the first form that has runs, short before full when
+    # the full form is older) and the unmet list, into the datasheet as it stands
+    set f [file join $opt(-out) datasheet.md]
+    if {[catch {open $f} h]} { puts stderr "no datasheet $f to update"; exit 2 }
+    set t [read $h]; close $h
+    set s ""
+    foreach form {short full} {
+        set sf [file join $root build runs $form summary.txt]
+        if {[file exists $sf]} { set s [pv::read_summary $sf]; break }
+    }
+    if {$s eq ""} { puts stderr "no build/runs/short or full summary to read"; exit 2 }
+    if {[catch {put_unmet [put_section $t stress [stress_section $form $s]]} t]} { puts stderr "$f: $t"; exit 2 }
+    set h [open $f w]; puts -nonewline $h $t; close $h
+    puts "wrote the stress section of $f from run $form"
     exit 0
 }
 if {$opt(-only) eq "logic_clock"} {
@@ -341,37 +395,7 @@ if {$corner_form ne ""} {
     lappend out {*}[expr {[llength $outside] ? $outside : [list "none"]}] ""
     set revs [lmap r $spec {expr {[dict get $r reason] ne "" ? "- [dict get $r id]: [dict get $r reason]" : [continue]}}]
     lappend out "Revised limits: [expr {[llength $revs] ? "" : "none; every row of the requirements' table stands at the requirements' figure."}]" {*}$revs ""
-    # the stress check by device class: each bench's devices of each class, the class's worst pair
-    # over the form's columns (as a fraction of the bound on its side) and its violations
-    lappend out "## Device stress by class ($corner_form form)" ""
-    lappend out "Every device of every bench, the kit's standard cells included, held at its own class's rating (\`spec/spec.txt\`, @class_ and @stress_ lines; README, \"Stress check\"): 5v0 the 5 V MOSFETs, 1v8n/1v8p the kit cells' 1.8 V MOSFETs (row stress_1v8), mim, pnp, res. Per bench and class: the devices held (the most over the columns), the worst value against the bound on its side, where, and the violations summed over the columns." ""
-    lappend out "| bench | class | devices | worst (V) | bound (V) | at | violations | columns |"
-    lappend out "|---|---|---|---|---|---|---|---|"
-    set sb [dict create]
-    dict for {cn bb} [dict get $sum $corner_form] {
-        dict for {b rr} $bb {
-            dict for {k v} $rr {
-                if {![regexp {^stress_n_(\w+)$} $k -> c]} continue
-                foreach x {worst bound viol} { set $x [expr {[dict exists $rr stress_${x}_$c] ? [dict get $rr stress_${x}_$c] : ""}] }
-                set q [expr {[pv::finite $worst] && [pv::finite $bound] && $bound > 0 ? abs($worst)/$bound : -1}]
-                if {![dict exists $sb $b $c]} { dict set sb $b $c [dict create n 0 q -1 worst "" bound "" at "" viol 0 cols 0] }
-                set e [dict get $sb $b $c]
-                dict set e n [expr {max([dict get $e n], $v)}]
-                if {$q > [dict get $e q]} { dict set e q $q; dict set e worst $worst; dict set e bound $bound; dict set e at $cn }
-                dict set e viol [expr {[dict get $e viol] + ($viol eq "" ? 0 : $viol)}]
-                dict set e cols [expr {[dict get $e cols] + 1}]
-                dict set sb $b $c $e
-            }
-        }
-    }
-    foreach b [lsort [dict keys $sb]] {
-        foreach c [lsort [dict keys [dict get $sb $b]]] {
-            set e [dict get $sb $b $c]
-            lappend out "| $b | $c | [dict get $e n] | [fmt [dict get $e worst]] | [fmt [dict get $e bound]] | [dict get $e at] | [expr {[dict get $e viol] ? "**[dict get $e viol]**" : 0}] | [dict get $e cols] |"
-        }
-    }
-    if {![dict size $sb]} { lappend out "| - | no run of this form counted its classes | | | | | | |" }
-    lappend out ""
+    lappend out {*}[stress_section $corner_form [dict get $sum $corner_form]]
 }
 # the control logic: the supply current's two parts at each corner, the gate-level loop's
 # reference at tt 27 C, and the static timing at each Liberty corner
