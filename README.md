@@ -261,7 +261,12 @@ same extracted cells' elements (the cells are extracted again in each checkout):
 the outcome moves with such numerical noise (the ungated logic on the schematic cells stopped at
 the release), and the loop has
 no refresh cycle to compare (`tests/cases/gl_loop_tt27.txt` says so on its
-`@failed` line; unmet list, `gl.t_a` and the comparisons after it). On the kit's schematic
+`@failed` line; unmet list, `gl.t_a` and the comparisons after it). That reference is stale since
+the generator's netlist and the closed loop's bench changed (the MID hold of `pv_hvdis`, the
+capacitors of `pv_ls_dn`, EN's fall after the steps): its run again, started at b2e45f3, had
+reached 13.9 of its 32 us after 46 minutes, about 600 s of a core a simulated microsecond once the
+pump ran, and was stopped unfinished; the test refuses the file as a listed miss (unmet list,
+`gl.ref_stale`) until it is run to its end. On the kit's schematic
 cell netlist the check failed at ff 125 C at every `trtol`: at the first clock edge the FSM's
 OFF flop fell and its INIT flop, whose D comes from the OFF flop through one gate, took the new
 value, a hold race between schematic cells, which run about twice as fast as their Liberty. On
