@@ -30,6 +30,7 @@ VS2  s2 0 pwl(0 0 30u 0 30.01u 1.8 40u 1.8 40.01u 0)
 VS3  s3 0 pwl(0 0 30u 0 30.01u 1.8 40u 1.8 40.01u 0)
 XM   s0 s1 s2 s3 o0 o1 o2 o3 hv mid v18 0 pv_matrix2x2
 .control
+set num_threads=1
 set noaskquit
 tran 2n 50u
 meas tran hv_pre avg v(hv) from=18u to=19.9u

@@ -30,6 +30,7 @@ XDIV hv tap rst rst enr vref 0 pv_div
 XCMP tap vref pb out vdd 0 pv_cmp
 .option gmin=1e-15
 .control
+set num_threads=1
 tran 50n 2.019m 0 2u
 meas tran tap0 find v(tap) at=19u
 meas tran tap1 find v(tap) at=2.019m

@@ -51,6 +51,7 @@ IL   hv 0 pwl(0 0 10u 0 10.1u {ILOAD} {TSTEP} {ILOAD} {TSTEP+10n} 0 {TSTEP+3u} 0
 *                    (ctrl_gl.inc): i_supply is then the true sum of VDD3V3 and VDD1V8
 {CTRL}
 .control
+set num_threads=1
 * The d_cosim devices make ngspice lower the transient's trtol from 7 to 1 for the whole circuit;
 * xtrtol sets it instead. At 4, tt 27 C (tools/run.tcl -corners tt_27), the loop took about 37 %
 * less CPU and its figures stayed within their cross-check tolerances of trtol 1 (vhv +0.5 mV, vmid

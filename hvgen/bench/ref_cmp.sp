@@ -21,6 +21,7 @@ XBG  vdd 0 vref pb pv_bgr
 VIN  inp 0 pwl(0 0 8u 1.0 10u 1.0 20u 1.6 21u 1.0 22u 1.0 22.001u {VSTEPHI} 25u {VSTEPHI} 25.001u {VSTEPLO})
 XCMP inp vref pb out vdd 0 pv_cmp
 .control
+set num_threads=1
 * reference against the clock supply (3.3 V +-10 %) and temperature, DC
 dc vdd 2.97 3.63 0.33
 let vr = v(vref)

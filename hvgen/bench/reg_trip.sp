@@ -23,6 +23,7 @@ XCMP tap vref pb out vdd 0 pv_cmp
 VIN  inp 0 pwl(0 0 8u 1.0 28u 1.4 48u 1.0)
 XCO  inp vref pb out2 vdd 0 pv_cmp
 .control
+set num_threads=1
 * the second comparator's trip in DC (VDD3V3 at 3.3 V): second measurement of its offset
 dc vin 1.05 1.35 0.0002 vdd 3.3 3.3 1
 set wr_singlescale
