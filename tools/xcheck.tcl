@@ -233,6 +233,18 @@ proc xc::crossings {t v level} {
     }
     return $out
 }
+# the time of v's last falling crossing of level after tmin and up to tmax (linear between points):
+# when a signal last came down through level; tmax itself when v is still above level at the last
+# point up to tmax; "" when it never was above it there
+proc xc::last_fall {t v level tmin tmax} {
+    set last ""
+    foreach c [crossings $t $v $level] { lassign $c tc up; if {$tc > $tmin && $tc <= $tmax && !$up} { set last $tc } }
+    # the last point up to tmax
+    set i [index $t $tmax]
+    if {$i >= [llength $t] || [lindex $t $i] > $tmax} { incr i -1 }
+    if {$i >= 0 && [lindex $v $i] > $level} { set last $tmax }
+    return $last
+}
 # element-wise a - b
 proc xc::sub {a b} { lmap x $a y $b {expr {$x - $y}} }
 # least-squares slope of v against t over t0..t1 (the points of the window)
@@ -331,14 +343,10 @@ proc xc::stress_second {dir {group main}} {
     set lim ""
     foreach l [split $txt \n] { if {[lindex $l 0] eq "STRESS" && [lindex $l 1] eq $path && [lindex $l 3] eq $pair} { set lim [lindex $l 4] } }
     if {$lim eq ""} { return [dict create error "worst pair $path $pair has no STRESS line"] }
-    # the limit: a magnitude L or a signed range lo:hi (each side judged against its own bound)
-    if {[regexp {^([^:]+):([^:]+)$} $lim -> lo hi]} {
-        if {![string is double -strict $lo] || ![string is double -strict $hi] || $lo >= 0 || $hi <= 0} { return [dict create error "worst pair $path $pair: limit '$lim' is not a range lo < 0 < hi"] }
-    } elseif {[string is double -strict $lim] && $lim > 0} {
-        set lo [expr {-$lim}]; set hi $lim
-    } else {
-        return [dict create error "worst pair $path $pair: limit '$lim' is not a number > 0"]
-    }
+    # the limit: a magnitude L or a signed range lo:hi (each side judged against its own bound),
+    # read as the harness reads it (pv::limit_range)
+    if {[catch {pv::limit_range $lim "worst pair $path $pair: limit"} r]} { return [dict create error $r] }
+    lassign $r lo hi
     if {[catch {read_wave [file join $dir $wf]} w]} { return [dict create error $w] }
     set names [dict keys $w]
     if {[llength $names] != 3} { return [dict create error "$wf has [llength $names] columns, not 3"] }

@@ -53,18 +53,9 @@ proc xc::bench_ref_cmp {dir} {
     lassign [lrange $p 0 3] ta va tb vb
     set tup [expr {$ta + ($tb - $ta)*(0.9*3.3 - $va)/($vb - $va)}]
     set vdc [dict get $out vref]
-    set vr [col $w v(vref)]
-    set last -1
-    for {set i 0} {$i < [llength $t] && [lindex $t $i] <= 12e-6} {incr i} {
-        if {abs([lindex $vr $i] - $vdc) > $band} { set last $i }
-    }
-    if {$last >= 0 && $last + 1 < [llength $t]} {
-        set e0 [expr {abs([lindex $vr $last] - $vdc) - $band}]
-        set e1 [expr {abs([lindex $vr $last+1] - $vdc) - $band}]
-        set t0 [lindex $t $last]; set t1 [lindex $t $last+1]
-        set tx [expr {$e1 < 0 ? $t0 + ($t1 - $t0)*$e0/($e0 - $e1) : $t0}]
-        dict set out t_ref [expr {$tx - $tup}]
-    }
+    set dv [lmap x [col $w v(vref)] {expr {abs($x - $vdc)}}]
+    set tx [last_fall $t $dv $band 0 12e-6]
+    if {$tx ne ""} { dict set out t_ref [expr {$tx - $tup}] }
     return $out
 }
 
@@ -171,10 +162,7 @@ proc xc::bench_hvgen_reg {dir} {
     # @hv_safe after it, linear between points (the bench: the last point above it); a rail still
     # above it at the run's end gives the whole window
     if {$tend > $toff} {
-        set safe [dict get $pv::conditions hv_safe]
-        set last ""
-        foreach c [crossings $t $hv $safe] { lassign $c tc up; if {$tc > $toff && !$up} { set last $tc } }
-        if {[lindex $hv end] > $safe} { set last $tend }
+        set last [last_fall $t $hv [dict get $pv::conditions hv_safe] $toff $tend]
         if {$last ne ""} { dict set out t_hvdis [expr {$last - ($toff + 5e-9)}] }
     }
     return $out
