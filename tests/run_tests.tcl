@@ -240,15 +240,21 @@ if {!$e} {
 # with tests/faults/stress_limits_past.patch (must be caught, that pair only); the values are
 # held against the harness's own limits (pv::limits, from the spec's conditions) below
 set L $pv::limits
-pv::build_deck [file join $cases stress_limits.sp] [file join $build stress_lim_inside] tt 27 1
-lappend jobs [list lim_inside [file join $build stress_lim_inside]]
-file delete -force [file join $build stress_lim_past]
-set e [catch {pv::patched_copy [file join $build stress_lim_src] [list [file join $root tests faults stress_limits_past.patch]]} msg]
-check gate.stress_limits_past_patch_applies [expr {!$e}] $msg
-if {!$e} {
-    pv::build_deck [file join $build stress_lim_src tests cases stress_limits.sp] [file join $build stress_lim_past] tt 27 1
-    lappend jobs [list lim_past [file join $build stress_lim_past]]
+# a gate deck of tests/cases as committed (folder stress_<key>_inside, job <key>_inside) and a copy
+# with its past patch (stress_<key>_past, job <key>_past): the jobs, the patch's check made
+proc gate_decks {key deck patch} {
+    pv::build_deck [file join $::cases $deck] [file join $::build stress_${key}_inside] tt 27 1
+    set jobs [list [list ${key}_inside [file join $::build stress_${key}_inside]]]
+    file delete -force [file join $::build stress_${key}_past]
+    set e [catch {pv::patched_copy [file join $::build stress_${key}_src] [list [file join $::root tests faults $patch]]} msg]
+    check gate.[file rootname $patch]_patch_applies [expr {!$e}] $msg
+    if {!$e} {
+        pv::build_deck [file join $::build stress_${key}_src tests cases $deck] [file join $::build stress_${key}_past] tt 27 1
+        lappend jobs [list ${key}_past [file join $::build stress_${key}_past]]
+    }
+    return $jobs
 }
+lappend jobs {*}[gate_decks lim stress_limits.sp stress_limits_past.patch]
 pv::run_jobs $jobs
 if {[catch {pv::read_stress [file join $build stress_6.0 stress.txt]} s6]} { set s6 [dict create violations {} worst {}] }
 set s3 [pv::read_stress [file join $build stress_3.0 stress.txt]]
@@ -307,16 +313,7 @@ check harness.stress_limits_in_deck_equal_spec [expr {![llength $diff]}] $diff
 # bound as committed (must pass) and 0.01 V past it in a copy with
 # tests/faults/stress_classes_past.patch (must be caught, that device and pair only, with its sign);
 # bounds read from the harness (pv::climits, the spec's conditions)
-set jobs {}
-pv::build_deck [file join $cases stress_classes.sp] [file join $build stress_cls_inside] tt 27 1
-lappend jobs [list cls_inside [file join $build stress_cls_inside]]
-file delete -force [file join $build stress_cls_past]
-set e [catch {pv::patched_copy [file join $build stress_cls_src] [list [file join $root tests faults stress_classes_past.patch]]} msg]
-check gate.stress_classes_past_patch_applies [expr {!$e}] $msg
-if {!$e} {
-    pv::build_deck [file join $build stress_cls_src tests cases stress_classes.sp] [file join $build stress_cls_past] tt 27 1
-    lappend jobs [list cls_past [file join $build stress_cls_past]]
-}
+set jobs [gate_decks cls stress_classes.sp stress_classes_past.patch]
 # two classes in one deck: a 5 V gate at 5.4 V passes, a 1.8 V gate at 2.0 V fails (stress_mixed.sp)
 pv::build_deck [file join $cases stress_mixed.sp] [file join $build stress_mixed] tt 27 1
 lappend jobs [list mixed [file join $build stress_mixed]]
