@@ -1,7 +1,8 @@
 * peakvolt driver release: stacked level shifter, cascoded push-pull switch cell, 2x2 matrix.
 * Devices: sky130_fd_pr__nfet_g5v0d10v5 / pfet_g5v0d10v5 (w, l in um with .option scale=1u),
 * MIM cap_mim_m3_1 stacked in series with cap_mim_m3_2. No ideal elements.
-* Rails: HV 8.6..9.4 V, MID 4.0..5.0 V (HV-MID <= 5.4 V), VDD1V8 logic, VSS ground.
+* Rails: the driver's window, HV 8.6..9.4 V, MID 4.0..5.0 V, HV-MID 3.5..5.0 V (spec/spec.txt:
+* @drv_hv, @drv_mid, @drv_dmid, with their reasons), VDD1V8 logic, VSS ground.
 * Every HV-side device is protected by MID: no gate sees more than HV-MID or MID,
 * no n-well/p-well body is more than HV-MID away from its source.
 * NMOS bodies are all at VSS (plain p-substrate), PMOS n-wells at HV or at their own source.
@@ -37,8 +38,13 @@ XC2 a m sky130_fd_pr__cap_mim_m3_2 w={side} l={side}
 
 * ---------------------------------------------------------------- level shifter
 * pv_lshift IN INB GP GPB HV MID VDD1V8 VSS
-*   IN, INB : complementary 1.8 V inputs. IN=1 (INB=0) sets GP low (~MID+|Vtp|, output PMOS on);
+*   IN, INB : 1.8 V inputs. IN=1 (INB=0) sets GP low (~MID+|Vtp|, output PMOS on);
 *             INB=1 resets GP to HV (output PMOS off). IN=INB=0 (logic unpowered) keeps the state.
+*             At each flip the input that turns on must rise before the other falls and both stay
+*             high until the flip is over (tens of ns: pv_swin gives one to three stages of its
+*             delay line): a branch released while the other swings its drain by HV floats and is
+*             coupled below ground, past the cascodes' gate rating at MID's top end (README:
+*             driver window).
 *   GP      : gate drive of the high-side output PMOS, HV..MID domain; GPB its complement.
 *   Stack per branch: latch PMOS (HV) | clamp PMOS (gate MID, keeps GP/GPB >= MID+|Vtp|) |
 *   cascode NMOS (gate MID) | input NMOS (gate IN/INB). Static current: leakage only.
@@ -68,23 +74,41 @@ XPKB MID MID sb MID sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.25 as=0.2
 .ends pv_lshift
 
 * ---------------------------------------------------------------- switch cell
-* pv_swcell SEL OUT HV MID VDD1V8 VSS
-*   SEL  : 1.8 V select bit (1 = OUT driven to HV, 0 = OUT pulled to VSS)
-*   OUT  : electrode (load outside the cell)
-*   Output stack: PMOS (HV, gate GP) | PMOS cascode (gate MID) | OUT | NMOS cascode (gate MID) |
-*   NMOS (gate PD, 1.8 V). Break-before-make: PD = nor(SEL, SELD), IN = and(SEL, SELD) with SELD
-*   a delayed copy of SEL (long-channel inverter chain): on selection the pull-down is released
-*   at once and the shifter is set after the delay; on deselection the shifter is reset at once
-*   and the pull-down comes on after the delay.
-*   Params: wo output width, ld delay-chain channel length.
-.subckt pv_swcell SEL OUT HV MID VDD1V8 VSS wo=4 ld=8
+* pv_swin SEL PD IN INB VDD1V8 VSS : the switch cell's input logic (1.8 V)
+*   A delay line of four long-channel inverters gives SEL one stage later (IN, through a strong
+*   inverter from the first tap) and four stages later (SELD, the last tap):
+*     IN = SEL after one stage, INB = nand(SEL, SELD), PD = nor(SEL, SELD).
+*   Selection: PD falls at once, IN rises one stage later, INB falls after four stages.
+*   Deselection: INB rises at once, IN falls one stage later, PD rises after four stages.
+*   Break-before-make of the output stack: the pull-down is released before the shifter is set,
+*   and the shifter is reset before the pull-down comes on. Make-before-break of the shifter's
+*   inputs: IN and INB are both high for about three stages at selection and one at deselection,
+*   so the branch being released is still held by its input NMOS while the other branch swings its
+*   drain by HV. Released at once, that branch's cascode nodes would float and be coupled below
+*   ground (to the NMOS junction, about -0.6 V), and MID minus that node would exceed the 5 V
+*   devices' gate rating at MID's top end. The nand's devices (l=1) rise INB in a few ns, so
+*   the shifter's branch that pulls at deselection swings its drain slowly enough that its
+*   coupling into GP moves the output PMOS little (row i_shoot).
+*   Params: ld delay-line channel length.
+.subckt pv_swin SEL PD IN INB VDD1V8 VSS ld=8
 XD1 SEL d1 VDD1V8 VSS pv_dinv wn=0.5 wp=1 l={ld}
 XD2 d1 d2 VDD1V8 VSS pv_dinv wn=0.5 wp=1 l={ld}
 XD3 d2 d3 VDD1V8 VSS pv_dinv wn=0.5 wp=1 l={ld}
 XD4 d3 seld VDD1V8 VSS pv_dinv wn=0.5 wp=1 l={ld}
-XPD SEL seld pd VDD1V8 VSS pv_dnor2 wn=2 wp=4
-XNA SEL seld inb VDD1V8 VSS pv_dnand2 wn=2 wp=2
-XIN inb in VDD1V8 VSS pv_dinv wn=2 wp=4
+XPD SEL seld PD VDD1V8 VSS pv_dnor2 wn=2 wp=4
+XNA SEL seld INB VDD1V8 VSS pv_dnand2 wn=1 wp=1 l=1
+XIN d1 IN VDD1V8 VSS pv_dinv wn=2 wp=4
+.ends pv_swin
+
+* pv_swcell SEL OUT HV MID VDD1V8 VSS
+*   SEL  : 1.8 V select bit (1 = OUT driven to HV, 0 = OUT pulled to VSS)
+*   OUT  : electrode (load outside the cell)
+*   Output stack: PMOS (HV, gate GP) | PMOS cascode (gate MID) | OUT | NMOS cascode (gate MID) |
+*   NMOS (gate PD, 1.8 V). Input logic pv_swin (below): break-before-make of the stack,
+*   make-before-break of the shifter's inputs.
+*   Params: wo output width.
+.subckt pv_swcell SEL OUT HV MID VDD1V8 VSS wo=4
+XIL SEL pd in inb VDD1V8 VSS pv_swin
 XLS in inb gp gpb HV MID VDD1V8 VSS pv_lshift
 XP1 a gp HV HV sky130_fd_pr__pfet_g5v0d10v5 w={wo} l=0.5 nf=1 ad={wo*0.5} as={wo*0.5} pd={2*wo+1} ps={2*wo+1}
 XP2 OUT MID a a sky130_fd_pr__pfet_g5v0d10v5 w={wo} l=0.5 nf=1 ad={wo*0.5} as={wo*0.5} pd={2*wo+1} ps={2*wo+1}

@@ -62,8 +62,9 @@ if {$opt(-patch) ne ""} {
 set jobs {}
 for {set s $s0} {$s <= $s1} {incr s} {
     set dir [file join $pv::root build runs $tag drv_lsflip $opt(-corner)_$opt(-temp)_s$s]
-    # (no cross-check here: the bench's bisection, its second measurement, is left out)
-    pv::build_deck $bench $dir $opt(-corner) $opt(-temp) $s {XCHECK 0}
+    # (no cross-check here: the bench's bisection, its second measurement, is left out). The
+    # window's vertices as tools/run.tcl -mc takes them: every one with the sign-off seed count
+    pv::build_deck $bench $dir $opt(-corner) $opt(-temp) $s [list XCHECK 0 {*}[pv::win_defs [expr {$s1 - $s0 + 1 >= [dict get $pv::conditions mc_seeds]}]]]
     lappend jobs [list $s $dir]
 }
 pv::run_jobs $jobs

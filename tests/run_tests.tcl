@@ -130,7 +130,7 @@ proc step_sync {name what cmd} { step_start $name $what $cmd; step_wait $name }
 proc q {s} { return "'[string map {' '\\''} $s]'" }
 # the runs this test makes (tags): in them a stress violation is always a failure, so the list
 # may name the stress row only for a run outside them (e.g. the pump-powered driver bench)
-set ci_tags {short full_fast mc_tt_mm short_rc short_rc_fault div_fault ckbuf_fault kitcells lshift_pullup_fault}
+set ci_tags {short full_fast mc_tt_mm short_rc short_rc_fault div_fault ckbuf_fault kitcells lshift_pullup_fault swin_overlap_fault}
 # Machine-wide job slots (tools/pv.tcl, pv::run_cmds, PV_SLOTDIR in every step's command):
 # every step's runs share them, the suites'
 # included (their ngspice runs, the layout flow's chains, the digital suite as one job), so the
@@ -633,6 +633,83 @@ set ok [regexp -line {^XCL\s+hv\s+0\s+pv_cap_ser\s+side=(\S+)} $t -> side]
 # pv_cap_ser: two 2 fF/um^2 MIM layers in series, 1 fF/um^2
 check harness.closed_loop_load_equals_spec [expr {$ok && abs($side*$side*1e-15 - [dict get $cond cload]) < 0.005*[dict get $cond cload]
     && [regexp -line {^IL\s+hv\s+0\s.*\{ILOAD\}} $t]}] "side $side"
+
+# ---- the driver's rail window (@drv_hv, @drv_mid, @drv_dmid): its vertices, the vertices the
+# shorter forms run (@drv_win_short), the netlist's and the README's statements of it, the
+# benches generated at its vertices
+proc vset {l} { lsort [lmap v $l {list [format %.3f [lindex $v 0]] [format %.3f [lindex $v 1]]}] }
+check driver.window.box_uncut [expr {[vset [pv::window_vertices {8 9} {4 5} {0 10}]] eq [vset {{8 4} {8 5} {9 4} {9 5}}]}] \
+    [pv::window_vertices {8 9} {4 5} {0 10}]
+check driver.window.cut_at_top [expr {[vset [pv::window_vertices {8.6 9.4} {4.0 5.0} {3.5 5.0}]] eq [vset {{8.6 4.0} {8.6 5.0} {9.0 4.0} {9.4 4.4} {9.4 5.0}}]}] \
+    [pv::window_vertices {8.6 9.4} {4.0 5.0} {3.5 5.0}]
+check driver.window.cut_at_both_ends [expr {[vset [pv::window_vertices {8 9} {4 5} {3.5 4.5}]] eq [vset {{8 4} {8 4.5} {8.5 5} {9 5} {9 4.5} {8.5 4}}]}] \
+    [pv::window_vertices {8 9} {4 5} {3.5 4.5}]
+check driver.window.empty_is_an_error [raises {pv::window_vertices {8 9} {4 5} {6 7}}]
+foreach {name r} {reversed 9.4:8.6 garbled 8.6-9.4 nan nan:9.4 empty {} one 9.4} {
+    check driver.window.range_$name\_refused [raises [list pv::range $r test]]
+}
+set wc $pv::conditions
+check driver.window.spec_vertices [expr {[llength [pv::drv_window]] >= 3}] [pv::drv_window]
+foreach {name k v} {missing_hv drv_hv "" garbled_mid drv_mid 4.0..5.0 short_not_vertex drv_win_short 9.0:4.5 short_garbled drv_win_short 9.4/4.4} {
+    set c $wc
+    if {$v eq ""} { dict unset c $k } else { dict set c $k $v }
+    check driver.window.$name\_refused [raises [list pv::drv_win_short $c]]
+}
+# the run's tokens: every vertex in the full form, the short set's otherwise; a bench token no
+# definition sets is refused by the deck builder, named
+set wd1 [pv::win_defs 1]; set wd0 [pv::win_defs 0]
+set k 0; set tok_ok [expr {[llength $wd1] == 2*[llength [pv::drv_window]]}]
+foreach v [pv::drv_window] {
+    incr k
+    if {[dict get $wd1 WIN$k] ne ""} { set tok_ok 0 }
+    if {[dict get $wd0 WIN$k] ne [expr {$v in [pv::drv_win_short] ? "" : "*"}]} { set tok_ok 0 }
+}
+check driver.window.tokens_per_form $tok_ok "all: $wd1; short: $wd0"
+set td [file join $root build tests wintok]
+file delete -force $td
+check driver.window.unset_token_refused [expr {[catch {pv::run_folder [file join $root driver bench drv_pattern.sp] $td {}} e] && [string match "*{WIN1}*not set*" $e]}] $e
+# the netlist's header and the README state the window as the spec does: "HV a..b V, MID c..d V,
+# HV-MID e..f V" (each number against the spec's range; a changed number, a missing line fails)
+proc window_stated {text} {
+    set c $::pv::conditions
+    if {![regexp {HV (\S+)\.\.(\S+) V, MID (\S+)\.\.(\S+) V, HV-MID (\S+)\.\.(\S+) V} $text -> a b cc d e f]} { return [list 0 "no window statement"] }
+    set want [concat [pv::range [dict get $c drv_hv] @drv_hv] [pv::range [dict get $c drv_mid] @drv_mid] [pv::range [dict get $c drv_dmid] @drv_dmid]]
+    foreach x [list $a $b $cc $d $e $f] y $want { if {![pv::finite $x] || abs($x - $y) > 1e-9} { return [list 0 "states $a..$b, $cc..$d, $e..$f; spec $want"] } }
+    return [list 1 ""]
+}
+foreach {name f} {netlist driver/driver.spice readme driver/README.md} {
+    set h [open [file join $root $f]]; set t [read $h]; close $h
+    lassign [window_stated $t] ok why
+    check driver.window.$name\_states_spec $ok "$f: $why"
+    set bad 1
+    foreach {from to} {{HV 8.6..} {HV 8.7..} {MID 4.0..5.0} {MID 4.0..5.1} {HV-MID 3.5..5.0} {HV-MID 3.5..5.4}} {
+        if {[lindex [window_stated [string map [list $from $to] $t]] 0]} { set bad 0 }
+    }
+    if {[lindex [window_stated [regsub -all {HV-MID} $t {HV minus MID}]] 0]} { set bad 0 }
+    check driver.window.$name\_changed_number_or_missing_fails $bad
+}
+# the driver's benches are generated at the window's vertices and committed as generated
+set gd [file join $root build tests gen_benches]
+file delete -force $gd
+lassign [list [catch {exec tclsh [file join $root driver gen_benches.tcl] $gd} e]] grc
+foreach b {drv_pattern drv_lsflip} {
+    set same 0
+    if {!$grc && ![catch {open [file join $gd $b.sp]} h]} {
+        set g [read $h]; close $h
+        set h [open [file join $root driver bench $b.sp]]; set c [read $h]; close $h
+        set same [expr {$g eq $c}]
+        check driver.window.$b\_stale_copy_differs [expr {[string map {"9.4)" "9.3)"} $c] ne $g}]
+    }
+    check driver.window.$b\_as_generated $same "(tclsh driver/gen_benches.tcl writes it from spec/spec.txt: regenerate after changing the window)$e"
+    # its rails: the window's vertices, in order (HV and MID sources of vertex k, {WINk} lines)
+    set h [open [file join $root driver bench $b.sp]]; set t [read $h]; close $h
+    set got {}
+    foreach {- k hv} [regexp -all -inline -line {^\{WIN(\d+)\}VHVW\d+ \S+ 0 pwl\(.* (\S+)\)$} $t] {
+        if {![regexp -line "^\\{WIN$k\\}VMIDW$k \\S+ 0 pwl\\(.* (\\S+)\\)\$" $t -> mid]} { set mid nan }
+        lappend got [list $hv $mid]
+    }
+    check driver.window.$b\_rails_are_the_vertices [expr {[vset $got] eq [vset [pv::drv_window]]}] "bench $got, window [pv::drv_window]"
+}
 
 # ---- limits read from the Liberty ('liberty:<net>' in the table): the least max_transition over
 # the Liberty files and over the pins of the net, each pin's own attribute (not a timing arc's),
@@ -1230,6 +1307,12 @@ if {!$quick} {
     # area, row area_core, and the area cross-checks, from build/layout/pv_pump_core: built by
     # now; missing or garbled there, they fail, named. The runs before it do not read the layout.)
     bench_bg short_rc -bench pump_load,drv_lsflip -form rc -extracted $rcnet -extracted $lsrc
+    # planted fault: the make-before-break taken out of the switch cell's input logic
+    # (tests/faults/swin_no_overlap.patch, on a copy of the repository), on the extracted shifter
+    # at ss -40 C: the branch each flip releases floats and is coupled below ground, and at the
+    # window's vertex with MID at its top (w2, HV 8.6 V / MID 5.0 V) the stress row must fail,
+    # at that vertex only (the other vertex of the short set, w4 with MID 4.4 V, holds)
+    bench_bg swin_overlap_fault -bench drv_lsflip -corners ss_-40 -extracted $lsrc -patch [file join $root tests faults swin_no_overlap.patch]
     layout_chain_done fault_core_half_c4
     bench_bg short_rc_fault -bench pump_load -corners ss_-40 -extracted $rcf
 }
@@ -1432,6 +1515,21 @@ if {!$quick} {
     set r [pv::read_results [file join $root build runs ckbuf_fault ctrl_supply ss_-40 result.txt]]
     check "fault.ckbuf_removed_fails_tr_clk ([expr {[dict exists $r tr_clk] ? [format %.3g [dict get $r tr_clk]] : "none"}] s)" \
         [expr {"tr_clk" in $caught && [dict exists $r tr_clk]}] "(rows outside their limit: $caught)"
+    bench_wait fault.swin_overlap_caught fail swin_overlap_fault
+    set caught [caught_rows swin_overlap_fault]
+    set sv {}
+    set sf [file join $root build runs swin_overlap_fault drv_lsflip ss_-40 stress.txt]
+    if {![catch {pv::read_stress $sf} st]} { set sv [dict get $st violations] }
+    # the devices past their rating: every one at a vertex with MID at the window's top (its
+    # instances' names end in w<k> of such a vertex), none elsewhere
+    set topk {}
+    set k 0
+    set mtop [lindex [pv::range [dict get $pv::conditions drv_mid] @drv_mid] 1]
+    foreach v [pv::drv_window] { incr k; if {abs([lindex $v 1] - $mtop) < 1e-6} { lappend topk $k } }
+    set where [lsort -unique [lmap x $sv {expr {[regexp {^x[a-z0-9]*?w(\d+)(?:\.|$)} [lindex $x 0] -> kk] ? $kk : "?"}}]]
+    check "fault.swin_no_overlap_fails_stress_at_mid_top (violations [llength $sv] at vertices w[join $where {, w}])" \
+        [expr {"stress" in $caught && [llength $sv] > 0 && "?" ni $where
+               && [llength [lmap w $where {expr {$w in $topk ? [continue] : $w}}]] == 0}] "(rows outside their limit: $caught; violations: [lrange $sv 0 5])"
     bench_wait fault.lshift_pullup_wide_caught fail lshift_pullup_fault
     set caught [caught_rows lshift_pullup_fault]
     set r [pv::read_results [file join $root build runs lshift_pullup_fault drv_lsflip tt_27 result.txt]]

@@ -45,6 +45,76 @@ proc pv::limit_range {l {where "stress limit"}} {
     }
     error "$where: '$l' is neither a magnitude nor a range lo:hi"
 }
+# A range lo:hi of two finite numbers with lo < hi: {lo hi}; an error naming where otherwise.
+proc pv::range {r where} {
+    if {[regexp {^([^:]+):([^:]+)$} $r -> lo hi] && [finite $lo] && [finite $hi] && $lo < $hi} {
+        return [list [expr {double($lo)}] [expr {double($hi)}]]
+    }
+    error "$where: '$r' is not a range lo:hi with lo < hi"
+}
+# The driver's rail window: HV in hv, MID in mid, HV-MID in dmid (each {lo hi}). Its vertices
+# (the polygon of the box hv x mid cut by the two bounds of HV-MID), each {HV MID} rounded to
+# 1 mV, ordered by HV and then MID. An empty window is an error.
+proc pv::window_vertices {hv mid dmid} {
+    lassign $hv h0 h1; lassign $mid m0 m1; lassign $dmid d0 d1
+    set eps 1e-9
+    set in [list apply {{h m h0 h1 m0 m1 d0 d1 eps} {
+        expr {$h >= $h0-$eps && $h <= $h1+$eps && $m >= $m0-$eps && $m <= $m1+$eps
+              && $h-$m >= $d0-$eps && $h-$m <= $d1+$eps}
+    }}]
+    set cand {}
+    foreach h [list $h0 $h1] { foreach m [list $m0 $m1] { lappend cand [list $h $m] } }
+    foreach d [list $d0 $d1] {
+        foreach h [list $h0 $h1] { lappend cand [list $h [expr {$h - $d}]] }
+        foreach m [list $m0 $m1] { lappend cand [list [expr {$m + $d}] $m] }
+    }
+    set v {}
+    foreach c $cand {
+        lassign $c h m
+        if {![{*}$in $h $m $h0 $h1 $m0 $m1 $d0 $d1 $eps]} continue
+        set p [list [expr {round($h*1000)/1000.0}] [expr {round($m*1000)/1000.0}]]
+        if {$p ni $v} { lappend v $p }
+    }
+    if {[llength $v] < 3} { error "driver window HV $h0..$h1 V, MID $m0..$m1 V, HV-MID $d0..$d1 V: empty (vertices: $v)" }
+    return [lsort -real -index 0 [lsort -real -index 1 $v]]
+}
+# The driver's window from the conditions (@drv_hv, @drv_mid, @drv_dmid): its vertices as
+# pv::window_vertices gives them
+proc pv::drv_window {{c ""}} {
+    if {$c eq ""} { set c $::pv::conditions }
+    foreach k {drv_hv drv_mid drv_dmid} {
+        if {![dict exists $c $k]} { error "spec: condition @$k missing (the driver's rail window)" }
+        set r($k) [range [dict get $c $k] "@$k"]
+    }
+    return [window_vertices $r(drv_hv) $r(drv_mid) $r(drv_dmid)]
+}
+# The vertices of the driver's window that the typical, short and rc forms run the pattern
+# bench at (@drv_win_short, HV:MID pairs): each must be a vertex of the window
+proc pv::drv_win_short {{c ""}} {
+    if {$c eq ""} { set c $::pv::conditions }
+    if {![dict exists $c drv_win_short]} { error "spec: condition @drv_win_short missing" }
+    set w [drv_window $c]
+    set out {}
+    foreach p [dict get $c drv_win_short] {
+        if {![regexp {^([^:]+):([^:]+)$} $p -> h m] || ![finite $h] || ![finite $m]} { error "@drv_win_short: '$p' is not HV:MID" }
+        set q [list [expr {round($h*1000)/1000.0}] [expr {round($m*1000)/1000.0}]]
+        if {$q ni $w} { error "@drv_win_short: $p is not a vertex of the driver's window ($w)" }
+        lappend out $q
+    }
+    if {![llength $out]} { error "@drv_win_short: no vertex" }
+    return $out
+}
+# The bench tokens {WINk} of the driver's benches (drv_pattern, drv_lsflip: the lines of window
+# vertex k start with it): "" for a vertex the run covers, "*" (a comment line) for one it leaves
+# out. all 1: every vertex (the full form, the sign-off Monte Carlo); 0: @drv_win_short's.
+proc pv::win_defs {all} {
+    set w [drv_window]
+    set sh [drv_win_short]
+    set d {}
+    set k 0
+    foreach v $w { incr k; lappend d WIN$k [expr {$all || $v in $sh ? "" : "*"}] }
+    return $d
+}
 # stress limits (V) and corner forms, from the conditions of the specification table:
 #   limits: pair -> limit (gs ds gd bs: MOSFET terminal pairs, well: n-well to substrate,
 #   mim: each MIM layer); forms: name -> {{corner temp} ...} (full: every corner at every
@@ -803,6 +873,9 @@ proc pv::run_folder {benchfile rundir defs} {
     }
     set btxt "$out[string range $btxt $i end]"
     foreach {k v} $defs { set btxt [string map [list "{$k}" $v] $btxt] }
+    # a token no definition replaced would reach ngspice as text: refuse it here, named
+    set left [lsort -unique [regexp -all -inline {\{[A-Z][A-Z0-9_]*\}} $btxt]]
+    if {[llength $left]} { error "$benchfile: bench token(s) [join $left {, }] not set" }
     return $btxt
 }
 # The lines of a bench's .control block (without .control and .endc); "" when it has none.

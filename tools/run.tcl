@@ -23,7 +23,8 @@
 #          run: -def CSTOP=0.7u, -def TEND=32u). A bench may write a
 #          numeric token with an offset, {TSTEP+3u}. TSTEP (the closed loop's step start) comes
 #          from the spec's @tstep for each column, TSTOP is TSTEP + 20u (EN falls) and TEND, the
-#          run's end, TSTOP + @hvdis_win, unless -def sets them.
+#          run's end, TSTOP + @hvdis_win, unless -def sets them. WINk ("" or "*") chooses
+#          the driver window's vertex k of the driver's benches (see below at the tokens).
 #   -bench name@col+col  runs that bench at those columns of the form only
 #   -corners  runs only the listed columns (e.g. ss_27,tt_27) instead of a form; the run
 #          folder's tag is 'corners' unless -tag is given.
@@ -117,6 +118,15 @@ puts $h "command tclsh tools/run.tcl [join [lmap a $rel {expr {[regexp {[\s'"{}$
 puts $h "commit $head"
 close $h
 
+# the benches' d_cosim models are built (digital/build, make -C digital cosim), not tracked: a
+# copy of the repository (-patch, -extracted of a cell other than the pump core) links the
+# repository's
+proc link_models {broot} {
+    set b [file join $::root digital build]
+    if {[file isdirectory $b] && ![file exists [file join $broot digital build]]} {
+        file link -symbolic [file join $broot digital build] $b
+    }
+}
 # -patch: the benches read a patched copy of the repository
 set broot $root
 if {[llength $opt(-patch)]} {
@@ -132,9 +142,7 @@ if {[llength $opt(-patch)]} {
             puts stderr "-patch $p changes the RTL (digital/*.v): the benches' d_cosim models would not have it"; exit 2
         }
     }
-    if {[file isdirectory [file join $root digital build]] && ![file exists [file join $broot digital build]]} {
-        file link -symbolic [file join $broot digital build] [file join $root digital build]
-    }
+    link_models $broot
     foreach p $opt(-patch) { puts "patch applied to the copy: $p" }
     set pv::benchroot $broot
 }
@@ -185,6 +193,7 @@ foreach x $opt(-extracted) {
     if {$broot eq $root} {
         set broot [file join $bdir src]
         if {[catch {pv::patched_copy $broot {}} e]} { puts stderr $e; exit 2 }
+        link_models $broot
         set pv::benchroot $broot
     }
     set done 0
@@ -210,6 +219,12 @@ if {![regexp -line {^XCT TAP HV pv_cap_ser side=(\S+)} $hvnet -> divct]
     puts stderr "hvgen/hvgen.spice: pv_div's XCT/XCB lines not found"; exit 2
 }
 lappend defs DIVCT $divct DIVCB $divcb
+# the driver's benches (drv_pattern, drv_lsflip) have their lines of each vertex k of the
+# driver's rail window behind the token {WINk} (pv::win_defs): the full form and the sign-off
+# Monte Carlo (-mc with @mc_seeds seeds or more) run every vertex, the other forms (and -corners)
+# the vertices of @drv_win_short; -def WINk= runs vertex k too, -def WINk=* leaves it out
+if {[catch {pv::win_defs [expr {$opt(-form) eq "full" || $opt(-mc) >= [dict get $pv::conditions mc_seeds]}]} wd]} { puts stderr "spec: $wd"; exit 2 }
+lappend defs {*}$wd
 set udefs {}
 foreach d $opt(-def) {
     if {![regexp {^(\w+)=(.*)$} $d -> k v]} { puts stderr "bad -def $d (want NAME=value)"; exit 2 }
@@ -578,7 +593,7 @@ if {[llength [lsearch -all -inline -index 0 [lmap r $spec {list [dict get $r ben
 }
 puts ""
 puts "worst stress per bench and run (device, pair, value, limit on its side, time), then each device class held"
-puts "at its own rating (spec/spec.txt, @class_ and @stress_ lines): devices, its worst, violations:"
+puts "at its own rating (spec/spec.txt, @class_ and @stress_ lines): devices, its worst and margin, violations:"
 foreach sr $stressrep {
     lassign $sr key s
     lassign [dict get $s worst] p pair v l t
@@ -586,7 +601,9 @@ foreach sr $stressrep {
     set cls {}
     dict for {c d} [dict get $s classes] {
         lassign [dict get $d worst] cp cpair cv cl
-        lappend cls [format "%s %d devices (worst %s %s %.3f V of %g, %d violations)" $c [dict get $d devices] $cp $cpair $cv $cl [dict get $d violations]]
+        # margin: the worst's distance to the limit on its side (negative past it)
+        set mg [expr {[pv::finite $cv] && [pv::finite $cl] ? [format %.3f [expr {abs($cl) - abs($cv)}]] : "none"}]
+        lappend cls [format "%s %d devices (worst %s %s %.3f V of %g, margin %s V, %d violations)" $c [dict get $d devices] $cp $cpair $cv $cl $mg [dict get $d violations]]
     }
     puts "      classes held: [join $cls {; }]"
     foreach vv [lrange [dict get $s violations] 0 4] { puts "      VIOLATION $vv" }

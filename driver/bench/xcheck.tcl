@@ -5,12 +5,14 @@
 # the run's deck.sp (xc::pwl on its sources), never copied from the meas lines.
 
 # ---------------------------------------------------------------- drv_pattern
-# Waveform file drv_wave.txt: time, v(xao0..3) v(xbo0..3), v(sel0..3), i(vhva) i(vhvb), the
-# drain currents of every cell's N1 and P1 (driver/gen_benches.tcl, proc waves).
+# One 2x2 matrix per vertex of the driver's window that the run covers: the deck's uncommented
+# sources VHVWk (tools/run.tcl comments out the vertices it leaves out); matrix wk's waveform
+# file drv_wave_wk.txt: time, v(xwko0..3), v(sel0..3), i(vhvwk), the drain currents of every
+# cell's N1 and P1 (driver/gen_benches.tcl, proc waves).
 # Stimulus from the deck: the strobe instants (rising ramps of VSTB), the select word of each
 # phase decoded from the serial stream (VSDI sampled at the rising ramps of VSCLK, the last 8
 # bits before each strobe, bit 3..0 = sel3..sel0, as digital/serial_reg.v latches them; checked
-# against the select lines in the waveform), the rail of each matrix (final value of VHVA, VHVB).
+# against the select lines in the waveform), the rail of each matrix (final value of VHVWk).
 # A phase runs from its strobe to the next (the last one as long as the one before); its end
 # is 0.3 us before that, the bench's definition of "phase end".
 #   t_rise   10-90 % of the matrix's rail for every cell that turns on: worst (largest)
@@ -75,23 +77,31 @@ proc xc::drv_phases {deck} {
     }
     return [list $strobes $ends $words]
 }
+# the matrices a pattern deck runs: the k of its uncommented VHVWk sources (none is an error)
+proc xc::drv_matrices {deck} {
+    set h [open $deck]; set t [read $h]; close $h
+    set ms [lsort -integer [lmap {- k} [regexp -all -inline -line {^VHVW(\d+)\s} $t] {set k}]]
+    if {![llength $ms]} { error "$deck: no matrix (no source VHVWk)" }
+    return $ms
+}
 proc xc::bench_drv_pattern {dir} {
     set deck [file join $dir deck.sp]
-    set w [drv_wave $dir drv_wave.txt]
-    set t [col $w time]
     lassign [drv_phases $deck] strobes ends words
     set vdd [lindex [pwl $deck VDD] end]
-    # the select lines must carry the decoded words (a wrong decoding or register: no value)
-    foreach ts $strobes te $ends word $words {
-        foreach j {0 1 2 3} {
-            set s [expr {[at $t [col $w v(sel$j)] [expr {($ts+$te)/2}]] > $vdd/2}]
-            if {$s != [lindex $word $j]} { error "phase at $ts s: sel$j is $s, the serial stream says [lindex $word $j]" }
-        }
-    }
     set r [dict create t_rise 0.0 t_fall 0.0 t_dis 0.0 v_hi_def -1.0 v_lo -1.0 v_idle -1.0 v_pwrup -1.0 i_hv_cell 0.0 i_shoot 0.0]
-    foreach m {a b} {
-        set hv [lindex [pwl $deck VHV[string toupper $m]] end]
-        set outs [lsort [lmap n [dict keys $w] {expr {[string match "v(x${m}o*)" $n] ? $n : [continue]}}]]
+    foreach k [drv_matrices $deck] {
+        set m w$k
+        set w [drv_wave $dir drv_wave_$m.txt]
+        set t [col $w time]
+        # the select lines must carry the decoded words (a wrong decoding or register: no value)
+        foreach ts $strobes te $ends word $words {
+            foreach j {0 1 2 3} {
+                set s [expr {[at $t [col $w v(sel$j)] [expr {($ts+$te)/2}]] > $vdd/2}]
+                if {$s != [lindex $word $j]} { error "phase at $ts s: sel$j is $s, the serial stream says [lindex $word $j]" }
+            }
+        }
+        set hv [lindex [pwl $deck VHVW$k] end]
+        set outs [lmap j {0 1 2 3} {expr {"v(x${m}o$j)"}}]
         set prev {0 0 0 0}
         foreach ts $strobes te $ends word $words {
             foreach j {0 1 2 3} {
@@ -130,17 +140,21 @@ proc xc::bench_drv_pattern {dir} {
 }
 
 # ---------------------------------------------------------------- drv_lsflip
+# At each vertex wk of the driver's window (the deck's sources VHVWk), from that vertex's columns:
 # flip_margin: the trip levels by bisection on static input levels (the deck's second analysis:
-#   a transient trial per level from a DC operating point with the latch forced into the other
-#   state; files lsx<d>k<k>.txt, d = 1 set trip (IN), 2 reset trip (INB)). A trial flipped when
-#   GP ends beyond the midpoint of the rails (below it for the set trip, above for the reset
-#   trip); the trip is the middle of the bracket (highest level that held, lowest that flipped).
+#   a transient trial per level from a DC operating point with the latch held in the other
+#   state by the other input at the logic swing, which is released once the input under test
+#   holds its level, as the switch cell orders its inputs; files lsx<d>k<k>.txt, d = 1 set trip
+#   (IN), 2 reset trip (INB)). A trial flipped when the latch completed the flip: GP ends beyond
+#   the midpoint of the rails (below it for the set trip, above for the reset trip); the trip is
+#   the middle of the bracket (highest level that held, lowest that flipped).
 #   flip_margin = logic swing (final value of the deck's VDD) - the larger trip; -1 when the
-#   full swing does not flip it. Static: the quasi-static trip, where the bench's is the level
-#   at which GP crosses during a 1 us ramp (it includes the flip's delay).
+#   full swing does not flip it. Static and functional: the level that completes the flip, where
+#   the bench's is the level at which GP (GPB) leaves HV by a quarter of HV-MID during a 1 us
+#   ramp (it includes the delay).
 # i_ls: supply current into HV (-i(vhv)) from the bench's transient, averaged here over the last
-#   2 us of each held state (set: up to IN's fall, from the deck's VIN; reset: to the end of
-#   the run), the larger. i_ls_dc (reported, not compared): the same current at the DC
+#   2 us of each held state (set: up to the start of INB's last rise, from the deck's VINB;
+#   reset: to the end of the run), the larger. i_ls_dc (reported, not compared): the same current at the DC
 #   operating point of each state (t = 0 of the trials: reset with INB high, set with IN high).
 # A trip level from a bisection's trials: the middle of the bracket between the highest input
 # level that held (0 V when none did) and the lowest that flipped; "" when none flipped; an error
@@ -157,42 +171,74 @@ proc xc::trip_level {held flipped what} {
 proc xc::flip_margin {swing vfs vfr} {
     expr {$vfs eq "" || $vfr eq "" ? -1.0 : $swing - [greatest [list $vfs $vfr]]}
 }
+# the vertices a flip deck runs: the k of its sources VHVWk (none is an error)
+proc xc::drv_flip_vertices {deck} {
+    set h [open $deck]; set t [read $h]; close $h
+    set ks [lsort -integer [lmap {- k} [regexp -all -inline -line {^VHVW(\d+)\s} $t] {set k}]]
+    if {![llength $ks]} { error "$deck: no vertex (no source VHVWk)" }
+    return $ks
+}
+# per vertex wk: its trips and margin from its own columns of the bisection's files; the bench's
+# figures are the least margin, the greatest trips and the greatest static current over them
 proc xc::bench_drv_lsflip {dir} {
     set deck [file join $dir deck.sp]
     set swing [lindex [pwl $deck VDD] end]
+    set ks [drv_flip_vertices $deck]
     set r [dict create]
-    set trips {}
-    set iop {}
-    foreach d {1 2} inp {v(in) v(inb)} {
-        set held {}; set flipped {}
-        # the trials of this run (files older than the deck are left over from an earlier run)
-        set dm [file mtime $deck]
+    # the trials of this run (files older than the deck are left over from an earlier run)
+    set dm [file mtime $deck]
+    set trials {}
+    foreach d {1 2} {
         set files [lmap f [glob -nocomplain -directory $dir lsx${d}k*.txt] {expr {[file mtime $f] >= $dm ? $f : [continue]}}]
         if {![llength $files]} { error "no bisection files lsx${d}k*.txt of this run in $dir" }
-        foreach f $files {
-            set w [read_wave $f]
-            set gp [lindex [col $w v(gp)] end]
-            set vm [expr {([lindex [col $w v(hv)] end] + [lindex [col $w v(mid)] end])/2.0}]
-            set x [lindex [col $w $inp] end]
-            if {$d == 1 ? $gp < $vm : $gp > $vm} { lappend flipped $x } else { lappend held $x }
-            if {[string match *k0.txt $f]} { lappend iop [expr {-[lindex [col $w i(vhv)] 0]}] }
-        }
-        lappend trips [trip_level $held $flipped "bisection $d"]
+        dict set trials $d [lmap f $files {list $f [read_wave $f]}]
     }
-    lassign $trips vfs vfr
-    dict set r v_flip_set $vfs
-    dict set r v_flip_rst $vfr
-    dict set r flip_margin [flip_margin $swing $vfs $vfr]
-    # static current from the transient
     set w [drv_wave $dir lsf_tran.txt]
-    set t [col $w time]; set i [col $w i(vhv)]
-    set vin [pwl $deck VIN]
-    set inhi [greatest [lmap {tt v} $vin {set v}]]
-    set tset [lindex [pwl_steps $vin $inhi 0] 0]
+    set t [col $w time]
     set tend [lindex $t end]
-    set iset [expr {-[mean $t $i [expr {$tset - 2e-6}] $tset]}]
-    set irst [expr {-[mean $t $i [expr {$tend - 2e-6}] $tend]}]
-    dict set r i_ls [greatest [list $iset $irst]]
-    dict set r i_ls_dc [greatest $iop]
+    set fm ""; set vfsw ""; set vfrw ""; set ils ""; set idc ""
+    foreach k $ks {
+        set s w$k
+        set trips {}
+        set iop {}
+        foreach d {1 2} inp [list v(in$s) v(inb$s)] {
+            set held {}; set flipped {}
+            foreach fw [dict get $trials $d] {
+                lassign $fw f wv
+                # the latch completed the flip: GP ends below the rails' midpoint (set trip) or
+                # above it (reset trip)
+                set g [lindex [col $wv v(gp$s)] end]
+                set vm [expr {([lindex [col $wv v(hv$s)] end] + [lindex [col $wv v(mid$s)] end])/2.0}]
+                set x [lindex [col $wv $inp] end]
+                if {$d == 1 ? $g < $vm : $g > $vm} { lappend flipped $x } else { lappend held $x }
+                if {[string match *k0.txt $f]} { lappend iop [expr {-[lindex [col $wv i(vhvw$k)] 0]}] }
+            }
+            lappend trips [trip_level $held $flipped "vertex $s, bisection $d"]
+        }
+        lassign $trips vfs vfr
+        set m [flip_margin $swing $vfs $vfr]
+        dict set r flip_margin_$s $m
+        if {$fm eq "" || $m < $fm} { set fm $m }
+        foreach v [list $vfs $vfr] var {vfsw vfrw} {
+            # a trip that did not happen counts as the full swing's miss (99 in the bench)
+            set x [expr {$v eq "" ? 99.0 : $v}]
+            if {[set $var] eq "" || $x > [set $var]} { set $var $x }
+        }
+        # static current from the transient: the last 2 us of the set state (up to the start of
+        # INB's last rise, the reset ramp) and of the reset state (to the run's end)
+        set i [col $w i(vhvw$k)]
+        set vinb [pwl $deck VINBW$k]
+        set inhi [greatest [lmap {tt v} $vinb {set v}]]
+        set tset [lindex [pwl_steps $vinb 0 $inhi] end]
+        set iset [expr {-[mean $t $i [expr {$tset - 2e-6}] $tset]}]
+        set irst [expr {-[mean $t $i [expr {$tend - 2e-6}] $tend]}]
+        foreach x [list $iset $irst] { if {$ils eq "" || $x > $ils} { set ils $x } }
+        foreach x $iop { if {$idc eq "" || $x > $idc} { set idc $x } }
+    }
+    dict set r v_flip_set $vfsw
+    dict set r v_flip_rst $vfrw
+    dict set r flip_margin $fm
+    dict set r i_ls $ils
+    dict set r i_ls_dc $idc
     return $r
 }
