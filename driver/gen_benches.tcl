@@ -292,7 +292,7 @@ proc flip_bench {file title} {
             [upd i_ls abs(ils$s) >] [upd i_ls abs(ilr$s) >] \
             ]
         lappend ms [tok $k [join $ml \n]]
-        lappend ech [tok $k "echo flip_margin_$s \$&fm$s >> result.txt"]
+        lappend ech [tok $k "echo flip_margin_$s \$&fm$s >> result.txt\nlet ilv$s = abs(ils$s)\nif abs(ilr$s) > ilv$s\n  let ilv$s = abs(ilr$s)\nend\necho i_ls_$s \$&ilv$s >> result.txt"]
         lappend tv [tok $k "set tvl = ( \$tvl v(in$s) v(inb$s) v(gp$s) v(gpb$s) v(hv$s) v(mid$s) i(vhv[string tolower $K]) )"]
         set al [list "alter @vhv[string tolower $K]\[pwl\] = \[ 0 [fmt $hv] 1 [fmt $hv] \]" \
             "alter @vhs[string tolower $K]\[pwl\] = \[ 0 [fmt $hv] 1 [fmt $hv] \]" \
@@ -361,7 +361,7 @@ proc flip_bench {file title} {
 *          at 11 us; the stress check holds its devices at those flips (HV source VHSWk).
 * Each shifter drives the switch cell's output PMOS gate (P1, w=4; its drain on the floor diode).
 * Results: flip_margin the least over the vertices (flip_margin_wk each), v_flip_set and
-* v_flip_rst the greatest, i_ls the greatest.
+* v_flip_rst the greatest, i_ls the greatest (i_ls_wk each).
 * After the stress lines: a second measurement for tools/xcheck.tcl (see there).
 .include {ROOT}/driver/driver.spice
 VDD vdd 0 pwl(0 0 2.5u 0 3u 1.8)

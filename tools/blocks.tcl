@@ -17,6 +17,8 @@
 # is stale and counts for nothing. Limits are read from spec/spec.txt when the verdict is made,
 # never from the report.
 #   tclsh tools/blocks.tcl report <block> <run tag> full|mc_tt_mm|mc_mc_mm   write a report
+#     (full_rc: the full form on RC-extracted layouts, evidence the datasheet prints beside the
+#     verdict's pieces; its report names the md5 of each extracted cell's layout script too)
 #   tclsh tools/blocks.tcl verdict                                          print every verdict
 namespace eval bk {
     variable pieces {full mc layout rc}
@@ -109,6 +111,15 @@ proc bk::write_report {spec blk tag form} {
     set o [list "# [dict get $blk cell], [dict get $blk block] block: form $form, run $tag (tools/blocks.tcl report; judged against spec/spec.txt when read)" \
         "@command $cmd" "@commit $commit"]
     foreach f [sources $blk] { lappend o "@md5 $f [md5 $f]" }
+    # a run on RC-extracted layouts (-extracted <cell>_rc.spice): the layout script of each such
+    # cell too (the extracted netlist is built from it, not tracked)
+    foreach {- x} [regexp -all -inline {\-extracted (\S+)} $cmd] {
+        if {![regexp {^(.+)_rc\.spice$} [file tail $x] -> c]} { error "run $tag: -extracted $x is no <cell>_rc.spice" }
+        set lay ""
+        foreach b [read_table $bk::table $spec] { if {[dict get $b cell] eq $c && [dict get $b layout] ne "-"} { set lay [dict get $b layout] } }
+        if {$lay eq ""} { error "run $tag: extracted cell $c has no layout script in spec/blocks.txt" }
+        lappend o "@md5 $lay [md5 $lay]"
+    }
     set n 0
     foreach cn [lsort -dictionary [dict keys $sum]] {
         dict for {b vals} [dict get $sum $cn] {
@@ -261,7 +272,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     switch -- [lindex $argv 0] {
         report {
             lassign $argv - b tag form
-            if {$form ni {full mc_tt_mm mc_mc_mm}} { puts stderr "usage: tclsh tools/blocks.tcl report <block> <run tag> full|mc_tt_mm|mc_mc_mm"; exit 2 }
+            if {$form ni {full mc_tt_mm mc_mc_mm full_rc}} { puts stderr "usage: tclsh tools/blocks.tcl report <block> <run tag> full|mc_tt_mm|mc_mc_mm|full_rc"; exit 2 }
             if {[catch {bk::write_report $spec [bk::get $table $b] $tag $form} f]} { puts stderr $f; exit 1 }
             puts "wrote $f"
         }

@@ -160,6 +160,27 @@ proc blocks_section {} {
         set sc [lmap cn $rcols {expr {[dict exists $rs $cn drv_lsflip stress_violations] ? [dict get $rs $cn drv_lsflip stress_violations] : "n/m"}}]
         lappend o "" "Stress violations on the extracted layout: [join $sc {, }] at [join $rcols {, }]." ""
     } else { lappend o "No extracted run in build/runs/short_rc: run the tests first." "" }
+    # the full form on the extracted layout, at every vertex of the driver's window: the shifter's
+    # rows and the pattern bench's (the switch matrix with the extracted shifter in each cell)
+    foreach b {lshift matrix} {
+        set bb2 [bk::get $table $b]
+        set f [bk::report_path $bb2 full_rc]
+        set rel [string range $f [string length $root]+1 end]
+        if {[catch {bk::read_report $f} rep]} { lappend o "No report $rel: $rep" ""; continue }
+        set res [dict get $rep res]
+        set cols {}
+        foreach p [dict get $pv::conditions corners] { foreach t [dict get $pv::conditions temps] { lappend cols ${p}_$t } }
+        lappend o "[expr {$b eq "lshift" ? "The shifter's rows" : "The pattern bench's rows (the matrix, every cell's shifter extracted)"}] at the 15 corners on the RC-extracted shifter, every vertex of the driver's rail window (\`$rel\`: \`[dict get $rep command]\` at commit [string range [dict get $rep commit] 0 6]):" ""
+        lappend o "| id | figure | our limit | worst | [join $cols { | }] |" "|[string repeat ---| [expr {4+[llength $cols]}]]"
+        foreach r [bk::rows $spec $bb2] {
+            if {[dict get $r bench] eq "@layout_area"} continue
+            set vals [lmap cn $cols {pv::row_value $r $res $cn ""}]
+            lappend o "| [dict get $r id] | [dict get $r figure] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] [dict get $r unit] | [fmt [pv::worst $r [lmap v $vals {if {$v eq ""} continue; set v}]]] | [join [lmap v $vals {cell $r $v}] { | }] |"
+        }
+        set sv {}
+        foreach cn $cols { foreach bn [dict get $bb2 benches] { lappend sv [expr {[dict exists $res $cn $bn stress_violations] ? [dict get $res $cn $bn stress_violations] : "n/m"}] } }
+        lappend o "" "Stress violations over those columns: [expr {[lsort -unique $sv] eq {0} ? "none at any of the [llength $sv]" : "[join $sv {, }] (in column order)"}]." ""
+    }
     set bb [file join $root build layout pv_lshift pv_lshift.bbox]
     if {![catch {open $bb} h]} {
         lassign [read $h] - x0 y0 x1 y1; close $h

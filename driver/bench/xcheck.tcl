@@ -232,6 +232,7 @@ proc xc::bench_drv_lsflip {dir} {
         set tset [lindex [pwl_steps $vinb 0 $inhi] end]
         set iset [expr {-[mean $t $i [expr {$tset - 2e-6}] $tset]}]
         set irst [expr {-[mean $t $i [expr {$tend - 2e-6}] $tend]}]
+        dict set r i_ls_$s [expr {$iset > $irst ? $iset : $irst}]
         foreach x [list $iset $irst] { if {$ils eq "" || $x > $ils} { set ils $x } }
         foreach x $iop { if {$idc eq "" || $x > $idc} { set idc $x } }
     }

@@ -6,16 +6,20 @@ tclsh driver/check.tcl                # pattern bench short form, planted fault,
 tclsh tools/run.tcl -form short -bench drv_pattern,drv_lsflip
 tclsh tools/run.tcl -form short -bench drv_pump -tag drv_pump   # slow: about 10 min a corner on one core (at 5912eee)
 tclsh driver/mc.tcl -seeds 1..8       # flip margin, tt_mm mismatch, fixed seeds
-tclsh driver/gen_benches.tcl          # regenerates bench/drv_pattern.sp
+tclsh driver/gen_benches.tcl          # regenerates bench/drv_pattern.sp and bench/drv_lsflip.sp from the window
 ```
+
+The benches run at the vertices of the driver's rail window (below): every vertex in the full
+form and the sign-off Monte Carlo, two of them in the other forms (`-def WINk=` adds vertex k,
+`-def WINk=*` leaves it out).
 
 ## Files
 
 | file | what |
 |---|---|
-| `driver.spice` | `pv_lshift`, `pv_swcell`, `pv_matrix2x2` (+ 1.8 V gates `pv_dinv`, `pv_dnor2`, `pv_dnand2`, series MIM `pv_dcap_ser`); pin order in the comments |
-| `bench/drv_pattern.sp` | pattern bench (generated): ideal rails, select word through `digital/serial_reg.v` in d_cosim |
-| `bench/drv_lsflip.sp` | stand-alone level shifter: flip margin and static HV current (corners and MC) |
+| `driver.spice` | `pv_lshift`, `pv_swin` (the switch cell's input logic), `pv_swcell`, `pv_matrix2x2` (+ 1.8 V gates `pv_dinv`, `pv_dnor2`, `pv_dnand2`, series MIM `pv_dcap_ser`); pin order in the comments |
+| `bench/drv_pattern.sp` | pattern bench (generated): a 2x2 matrix at each window vertex, ideal rails, select word through `digital/serial_reg.v` in d_cosim |
+| `bench/drv_lsflip.sp` | stand-alone level shifter (generated) at each window vertex: flip margin and static HV current with the inputs in the switch cell's order, and a second shifter driven through the cell's input logic `pv_swin` (corners and MC) |
 | `bench/drv_pump.sp` | pump-powered form: `pv_pump_core` + ideal-comparator instrument + 2 pF, matrix on its rails |
 | `gen_benches.tcl`, `mc.tcl`, `check.tcl` | bench generator, Monte Carlo driver, check entry point |
 | `layout/pv_lshift.tcl` | the level shifter's layout (Magic Tcl), every size read from `driver.spice` |
@@ -34,10 +38,17 @@ tclsh driver/gen_benches.tcl          # regenerates bench/drv_pattern.sp
   output PMOS off; with the logic powered, SEL=0 resets it. The requirements' planted fault
   (the GP pull-up widened so that the shifter cannot flip) is no parameter of the netlist but a
   patch, `tests/faults/lshift_pullup_wide.patch`, applied to a copy of the repository.
-- **pv_swcell** `SEL OUT HV MID VDD1V8 VSS`: output stack PMOS (gate GP) | PMOS cascode (gate
-  MID) | OUT | NMOS cascode (gate MID) | NMOS (gate PD, 1.8 V, w=1 l=4: limits the falling dV/dt so the
-  cascode node stays within ratings). Break-before-make from a 4-stage long-channel delay
-  (SELD): PD = nor(SEL, SELD), IN = and(SEL, SELD).
+  Its inputs must come make-before-break (the input that turns on rises while the other is
+  still high; see the rail window below): `pv_swin` gives them so.
+- **pv_swin** `SEL PD IN INB VDD1V8 VSS`: a delay line of four long-channel inverters (l=8);
+  IN = SEL one stage later (a strong inverter on the first tap), INB = nand(SEL, SELD) and
+  PD = nor(SEL, SELD), SELD the last tap. Selection: PD falls at once, IN rises one stage later,
+  INB falls four stages later; deselection: INB rises at once, IN falls one stage later, PD rises
+  four stages later. The output stack is break-before-make, the shifter's inputs
+  make-before-break (both high for about three stages at selection, one at deselection).
+- **pv_swcell** `SEL OUT HV MID VDD1V8 VSS`: `pv_swin`, `pv_lshift`, and the output stack PMOS
+  (gate GP) | PMOS cascode (gate MID) | OUT | NMOS cascode (gate MID) | NMOS (gate PD, 1.8 V, w=1
+  l=4: limits the falling dV/dt so the cascode node stays within ratings).
 - **pv_matrix2x2** `SEL0..3 OUT0..3 HV MID VDD1V8 VSS`: four cells, each with a 1 pF series MIM
   load (side 31.6 um) on chip.
 - The driver uses no VDD3V3; the cascodes are biased from MID only. NMOS bodies at VSS.
@@ -100,14 +111,45 @@ flip) and `i_ls` (220 uA) at tt 27 C (`tclsh tools/run.tcl -bench drv_lsflip -co
 -patch tests/faults/lshift_pullup_wide.patch -tag lshift_pullup_fault` at 5912eee, CI's run of
 the same name).
 
-## Design window (finding)
+## Rail window
 
-Every protected device sees about HV - MID. With HV 9.4 V and MID 4.0 V (5.4 V) the low latch node
-would have to stay within 0.1 V of MID in every transient; it cannot with leakage-only biasing
-(the first version of the shifter showed stress violations there; that run is not recorded with
-its command and commit, so its figures are left out). The design holds for **HV - MID <= 5.0 V**, the
-project's own row `dmid` (3.5..5.0 V). The pattern bench therefore runs two matrices at once: XA at
-HV 9.4 / MID 4.4 (HV-MID 5.0, stress corner) and XB at HV 8.6 / MID 5.0 (HV-MID 3.6, weakest drive).
+The driver is built for one window of its two rails, stated once in `spec/spec.txt` with its
+reasons (`@drv_hv`, `@drv_mid`, `@drv_dmid`): **HV 8.6..9.4 V, MID 4.0..5.0 V, HV-MID 3.5..5.0 V**.
+
+- HV: the generator's band, held while regulating (rows `hv_min`, `hv_max` with the start-up
+  overshoot, `hv_0u`, `hv_line`, `hv_line_x`) and while cells switch (`hv_sw_min`, `hv_sw_max`).
+- MID: the generator's rows hold 4.2..4.8 V (`mid_reg`; `mid_sw_min`, `mid_sw_max` while cells
+  switch); the window adds 0.2 V at each end, because MID is a clamp that follows VDD3V3 one to one
+  and is seen outside that band (unmet list: `mid_reg` at fs and ff 125 C, `mid_sw_max`). MID's
+  start-up peak (5.35..5.93 V in `hvgen_reg` before HV is up) lies outside the window and is on the
+  unmet list (`stress.drv_pump`).
+- HV-MID: rows `dmid` and `dmid_sw`. The latch and output PMOS see HV-MID on their gates plus the
+  low node's excursion below MID; 5.0 V leaves that excursion 0.5 V of the 5.5 V rating. 3.5 V
+  does not cut inside the other ends (8.6 - 5.0 = 3.6 V).
+
+Its vertices (`pv::drv_window`), the rails of the benches: w1 8.6/4.0, w2 8.6/5.0, w3 9.0/4.0,
+w4 9.4/4.4, w5 9.4/5.0 (HV/MID, V). The full form and the sign-off Monte Carlo run all five;
+the typical, short and rc forms and CI's Monte Carlo run `@drv_win_short`, w2 and w4, so that CI
+keeps the pattern bench at two matrices as before: w2 has the least gate drive of the output
+stack and MID at its top (the cascodes' gate stress from a released branch grows with MID), w4
+HV-MID at its top with HV at its top (the most gate stress of the latch and output PMOS, and the
+strongest latch against the input branch).
+
+**The released branch (finding and fix).** At each flip one input branch turns on and swings its
+drain (za or zb) by the whole HV, while the other is released. With complementary inputs (the
+switch cell's logic before `pv_swin`: IN = not INB) the released branch's input NMOS is off
+during that swing, its cascode nodes (sa with za, or sb with zb) float, and the extracted
+layout's coupling (za-zb 0.90 fF, GP-zb 0.57 fF, sa-sb 0.34 fF in `pv_lshift_rc.spice`) takes them
+down to the NMOS junction, about -0.6 V. MID minus that node is then over the 5 V devices' 5.5 V
+gate rating at MID's top end: on the sources of 5e4ff33 (its `pv_swcell`; `tools/run.tcl` as at
+772e8e8, which links the d_cosim models into the copy), `tclsh tools/run.tcl -form full -bench
+drv_pattern -extracted build/layout/pv_lshift/pv_lshift_rc.spice` gave 40 violations at each of
+the ten -40 and 27 C corners, worst 5.596 V at fs -40 C (XNCB, Vgd, matrix at HV 8.6 / MID 5.0),
+and 5.436..5.455 V at 125 C. The fix removes the float: `pv_swin` raises the input that turns on
+while the other is still high, and releases that one only stages later, so the branch being
+released is held by its input NMOS until the other branch's drain has swung. The layout is
+unchanged (its coupling no longer reaches a floating node); the cell's area is the same
+(12.13 x 13.815 um, Magic's bounding box).
 
 ## Results
 
