@@ -43,8 +43,8 @@ XC2 a m sky130_fd_pr__cap_mim_m3_2 w={side} l={side}
 *             At each flip the input that turns on must rise before the other falls and both stay
 *             high until the flip is over (tens of ns: pv_swin gives one to three stages of its
 *             delay line): a branch released while the other swings its drain by HV floats and is
-*             coupled below ground, past the cascodes' gate rating at MID's top end (README:
-*             driver window).
+*             coupled below ground, past the cascodes' gate rating at MID's top end
+*             (driver/README.md, section Rail window).
 *   GP      : gate drive of the high-side output PMOS, HV..MID domain; GPB its complement.
 *   Stack per branch: latch PMOS (HV) | clamp PMOS (gate MID, keeps GP/GPB >= MID+|Vtp|) |
 *   cascode NMOS (gate MID) | input NMOS (gate IN/INB). Static current: leakage only.
@@ -104,7 +104,7 @@ XIN d1 IN VDD1V8 VSS pv_dinv wn=2 wp=4
 *   SEL  : 1.8 V select bit (1 = OUT driven to HV, 0 = OUT pulled to VSS)
 *   OUT  : electrode (load outside the cell)
 *   Output stack: PMOS (HV, gate GP) | PMOS cascode (gate MID) | OUT | NMOS cascode (gate MID) |
-*   NMOS (gate PD, 1.8 V). Input logic pv_swin (below): break-before-make of the stack,
+*   NMOS (gate PD, 1.8 V). Input logic pv_swin (above): break-before-make of the stack,
 *   make-before-break of the shifter's inputs.
 *   Params: wo output width.
 .subckt pv_swcell SEL OUT HV MID VDD1V8 VSS wo=4

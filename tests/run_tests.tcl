@@ -1501,6 +1501,42 @@ if {!$quick} {
     suite driver
     bench_wait benches.full_corners_fast_benches_hold_table pass full_fast
     bench_wait extracted.short_form_holds_table pass short_rc
+    # the flip bench's figures over the window's vertices: flip_margin the least of its
+    # flip_margin_wk, i_ls the greatest of its i_ls_wk (the bench's and the second measurement's
+    # own aggregation, on unequal values in both orders: min and max swapped fail)
+    proc vertex_agg {res} {
+        set fm {}; set il {}
+        dict for {k v} $res {
+            if {[regexp {^flip_margin_w\d+$} $k]} { lappend fm $v }
+            if {[regexp {^i_ls_w\d+$} $k]} { lappend il $v }
+        }
+        if {[llength $fm] < 2 || [llength $fm] != [llength $il]} { return [list 0 "vertices: [llength $fm] margins, [llength $il] currents"] }
+        foreach v [concat $fm $il [list [dict get $res flip_margin] [dict get $res i_ls]]] { if {![pv::finite $v]} { return [list 0 "not a number: $v"] } }
+        set mn [tcl::mathfunc::min {*}$fm]; set mx [tcl::mathfunc::max {*}$il]
+        if {abs([dict get $res flip_margin] - $mn) > 1e-9} { return [list 0 "flip_margin [dict get $res flip_margin], least of the vertices $mn"] }
+        if {abs([dict get $res i_ls] - $mx) > 1e-6*$mx} { return [list 0 "i_ls [dict get $res i_ls], greatest of the vertices $mx"] }
+        return [list 1 ""]
+    }
+    foreach {name d want} {
+        lo_first  {flip_margin_w2 0.7 flip_margin_w4 0.8 i_ls_w2 1e-10 i_ls_w4 3e-10 flip_margin 0.7 i_ls 3e-10} 1
+        hi_first  {flip_margin_w2 0.8 flip_margin_w4 0.7 i_ls_w2 3e-10 i_ls_w4 1e-10 flip_margin 0.7 i_ls 3e-10} 1
+        fm_max_lo {flip_margin_w2 0.7 flip_margin_w4 0.8 i_ls_w2 1e-10 i_ls_w4 3e-10 flip_margin 0.8 i_ls 3e-10} 0
+        fm_max_hi {flip_margin_w2 0.8 flip_margin_w4 0.7 i_ls_w2 3e-10 i_ls_w4 1e-10 flip_margin 0.8 i_ls 3e-10} 0
+        il_min_lo {flip_margin_w2 0.7 flip_margin_w4 0.8 i_ls_w2 1e-10 i_ls_w4 3e-10 flip_margin 0.7 i_ls 1e-10} 0
+        il_min_hi {flip_margin_w2 0.8 flip_margin_w4 0.7 i_ls_w2 3e-10 i_ls_w4 1e-10 flip_margin 0.7 i_ls 1e-10} 0
+        one_vertex {flip_margin_w2 0.7 i_ls_w2 1e-10 flip_margin 0.7 i_ls 1e-10} 0
+        nan_vertex {flip_margin_w2 nan flip_margin_w4 0.8 i_ls_w2 1e-10 i_ls_w4 3e-10 flip_margin 0.8 i_ls 3e-10} 0
+    } {
+        check driver.vertex_agg.$name\_[expr {$want ? "holds" : "fails"}] [expr {[lindex [vertex_agg $d] 0] == $want}] [vertex_agg $d]
+    }
+    foreach cn [form_cols rc] {
+        set dir [file join $root build runs short_rc drv_lsflip $cn]
+        set r [pv::read_results [file join $dir result.txt]]
+        lassign [expr {[dict size $r] ? [vertex_agg $r] : {0 "no results"}}] ok why
+        check driver.vertex_agg.bench_$cn $ok $why
+        if {[catch {xc::bench_drv_lsflip $dir} x]} { set ok 0; set why $x } else { lassign [vertex_agg $x] ok why }
+        check driver.vertex_agg.second_$cn $ok $why
+    }
     # the planted capacitor fault: the extracted pump must leave the table through its output
     # current at 9.0 V, below our iout_90 row (twice the requirements' 1 uA load)
     set out [bench_wait fault.pump_cap_halved_caught fail short_rc_fault]
