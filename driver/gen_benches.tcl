@@ -353,7 +353,7 @@ proc flip_bench {file title} {
 *          INB is released at 7 us and the latch completes). Reset: INB ramps over 15-16 us with
 *          IN high: v_flip_rst = INB where GPB falls through that level; IN released at 17 us.
 *          flip_margin = 1.8 V - the larger of both (the logic swing left over); -1 when the
-*          shifter does not flip at all (planted fault). Static HV current in both held states
+*          shifter does not flip at all. Static HV current in both held states
 *          (i_ls: the last 2 us before the reset ramp, 13-15 us, and before the end, 23-25 us;
 *          source VHVWk).
 *   XSSWk  driven as in the switch cell: its inputs come from the cell's input logic (pv_swin,

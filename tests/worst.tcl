@@ -544,8 +544,10 @@ wt::blocks_onebad_tests
 # */bench/xcheck.tcl) takes is one of the procedures tested here, on two unequal inputs in both
 # orders, a NaN or an empty input refused:
 #   xc::greatest, xc::least  (tools/xcheck.tcl) the high levels of drv_pattern's and
-#             drv_lsflip's stimuli (VSTB, VSCLK, VSDI, VRST, VIN); drv_lsflip's i_ls (the larger
-#             of the set and the reset state's current) and i_ls_dc
+#             drv_lsflip's stimuli (VSTB, VSCLK, VSDI, VRST, VINBWk); drv_lsflip's i_ls (the larger
+#             of the set and the reset state's current at each vertex, the greatest over the
+#             vertices), i_ls_dc, v_flip_set and v_flip_rst (the greatest over the vertices), and
+#             flip_margin (the least over the vertices)
 #   xc::keep_greatest  (tools/xcheck.tcl) drv_pattern's worst over cells and phases of t_rise,
 #             t_fall, t_dis, v_hi_def, v_lo, v_idle, v_pwrup, i_hv_cell and i_shoot
 #   xc::top_abs  (tools/xcheck.tcl) drv_pattern's i_shoot of one edge: the greatest |id| over
@@ -634,11 +636,11 @@ proc wt::second_tests {} {
     foreach o [orders "" 1.3] { if {[xc::flip_margin 1.8 {*}$o] != -1.0} { lappend bad "flip_margin trips {$o} -> [xc::flip_margin 1.8 {*}$o]" } }
     if {![raises {xc::flip_margin 1.8 nan 1.3}]} { lappend bad "flip_margin NaN not refused" }
     set lb [info body xc::bench_drv_lsflip]
-    foreach p {{trip_level $held $flipped} {flip_margin $swing $vfs $vfr}} { if {[string first $p $lb] < 0} { lappend bad "xc::bench_drv_lsflip does not call $p" } }
+    foreach p {{trip_level $held $flipped} {flip_margin $swing $vfs $vfr} {dict set r flip_margin [least $fms]} {dict set r v_flip_set [greatest $vfss]} {dict set r v_flip_rst [greatest $vfrs]}} { if {[string first $p $lb] < 0} { lappend bad "xc::bench_drv_lsflip does not call $p" } }
     check worst.second_drv_lsflip_flip_margin_both_orders [expr {![llength $bad]}] $bad
     set bad {}
     foreach o [orders 2.6e-10 2.5e-10] { if {[catch {xc::greatest $o} g] || $g != 2.6e-10} { lappend bad "i_ls of $o -> $g" } }
-    foreach p {{dict set r i_ls [greatest [list $iset $irst]]} {dict set r i_ls_dc [greatest $iop]}} { if {[string first $p $lb] < 0} { lappend bad "xc::bench_drv_lsflip has no '$p'" } }
+    foreach p {{dict set r i_ls_$s [greatest [list $iset $irst]]} {dict set r i_ls [greatest $ils]} {dict set r i_ls_dc [greatest $iop]}} { if {[string first $p $lb] < 0} { lappend bad "xc::bench_drv_lsflip has no '$p'" } }
     check worst.second_drv_lsflip_i_ls_both_orders [expr {![llength $bad]}] $bad
 
     # ctrl_supply's tr_clk: the slowest edge, the slow one first or last; a missing end, an end

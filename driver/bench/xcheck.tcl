@@ -196,11 +196,10 @@ proc xc::bench_drv_lsflip {dir} {
     set w [drv_wave $dir lsf_tran.txt]
     set t [col $w time]
     set tend [lindex $t end]
-    set fm ""; set vfsw ""; set vfrw ""; set ils ""; set idc ""
+    set fms {}; set vfss {}; set vfrs {}; set ils {}; set iop {}
     foreach k $ks {
         set s w$k
         set trips {}
-        set iop {}
         foreach d {1 2} inp [list v(in$s) v(inb$s)] {
             set held {}; set flipped {}
             foreach fw [dict get $trials $d] {
@@ -216,14 +215,11 @@ proc xc::bench_drv_lsflip {dir} {
             lappend trips [trip_level $held $flipped "vertex $s, bisection $d"]
         }
         lassign $trips vfs vfr
-        set m [flip_margin $swing $vfs $vfr]
-        dict set r flip_margin_$s $m
-        if {$fm eq "" || $m < $fm} { set fm $m }
-        foreach v [list $vfs $vfr] var {vfsw vfrw} {
-            # a trip that did not happen counts as the full swing's miss (99 in the bench)
-            set x [expr {$v eq "" ? 99.0 : $v}]
-            if {[set $var] eq "" || $x > [set $var]} { set $var $x }
-        }
+        dict set r flip_margin_$s [flip_margin $swing $vfs $vfr]
+        lappend fms [dict get $r flip_margin_$s]
+        # a trip that did not happen counts as the bench's miss (99)
+        lappend vfss [expr {$vfs eq "" ? 99.0 : $vfs}]
+        lappend vfrs [expr {$vfr eq "" ? 99.0 : $vfr}]
         # static current from the transient: the last 2 us of the set state (up to the start of
         # INB's last rise, the reset ramp) and of the reset state (to the run's end)
         set i [col $w i(vhvw$k)]
@@ -232,14 +228,14 @@ proc xc::bench_drv_lsflip {dir} {
         set tset [lindex [pwl_steps $vinb 0 $inhi] end]
         set iset [expr {-[mean $t $i [expr {$tset - 2e-6}] $tset]}]
         set irst [expr {-[mean $t $i [expr {$tend - 2e-6}] $tend]}]
-        dict set r i_ls_$s [expr {$iset > $irst ? $iset : $irst}]
-        foreach x [list $iset $irst] { if {$ils eq "" || $x > $ils} { set ils $x } }
-        foreach x $iop { if {$idc eq "" || $x > $idc} { set idc $x } }
+        dict set r i_ls_$s [greatest [list $iset $irst]]
+        lappend ils [dict get $r i_ls_$s]
     }
-    dict set r v_flip_set $vfsw
-    dict set r v_flip_rst $vfrw
-    dict set r flip_margin $fm
-    dict set r i_ls $ils
-    dict set r i_ls_dc $idc
+    # over the vertices: the least margin, the greatest trips and currents
+    dict set r flip_margin [least $fms]
+    dict set r v_flip_set [greatest $vfss]
+    dict set r v_flip_rst [greatest $vfrs]
+    dict set r i_ls [greatest $ils]
+    dict set r i_ls_dc [greatest $iop]
     return $r
 }
