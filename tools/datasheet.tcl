@@ -180,6 +180,23 @@ proc blocks_section {} {
         set sv {}
         foreach cn $cols { foreach bn [dict get $bb2 benches] { lappend sv [expr {[dict exists $res $cn $bn stress_violations] ? [dict get $res $cn $bn stress_violations] : "n/m"}] } }
         lappend o "" "Stress violations over those columns: [expr {[lsort -unique $sv] eq {0} ? "none at any of the [llength $sv]" : "[join $sv {, }] (in column order)"}]." ""
+        # each device class's worst over the columns (its value nearest the bound on its side)
+        set cw {}
+        foreach cn $cols {
+            foreach bn [dict get $bb2 benches] {
+                if {![dict exists $res $cn $bn]} continue
+                dict for {m v} [dict get $res $cn $bn] {
+                    if {![regexp {^stress_worst_(\w+)$} $m -> cl] || ![dict exists $res $cn $bn stress_bound_$cl]} continue
+                    set bd [dict get $res $cn $bn stress_bound_$cl]
+                    if {![pv::finite $v] || ![pv::finite $bd] || $bd == 0} continue
+                    set q [expr {abs($v/$bd)}]
+                    if {![dict exists $cw $cl] || $q > [lindex [dict get $cw $cl] 0]} { dict set cw $cl [list $q $v $bd $cn] }
+                }
+            }
+        }
+        if {[dict size $cw]} {
+            lappend o "Each device class's worst over those columns: [join [lmap cl [lsort [dict keys $cw]] {lassign [dict get $cw $cl] q v bd cn; format "%s %.3f V of %g (margin %.3f V, %s)" $cl $v $bd [expr {abs($bd)-abs($v)}] $cn}] {; }]." ""
+        }
     }
     set bb [file join $root build layout pv_lshift pv_lshift.bbox]
     if {![catch {open $bb} h]} {

@@ -155,42 +155,67 @@ unchanged (its coupling no longer reaches a floating node); the cell's area is t
 
 Pattern bench and flip bench at the short form's corners, from the blocks' full-form reports
 (`reports/pv_matrix2x2_full.txt`: `tclsh tools/run.tcl -form full -bench drv_pattern -tag
-matrix_full`; `reports/pv_lshift_full.txt`: `tclsh tools/run.tcl -form full -bench drv_lsflip
--tag lshift_full`; both at 5912eee), worst over both matrices, all cells, all 6 phases:
+matrix_full` at 76c0a4b; `reports/pv_lshift_full.txt`: `tclsh tools/run.tcl -form full -bench
+drv_lsflip -tag lshift_full` at 0ae33f4; the two commits have the same netlist and pattern bench),
+worst over the five window vertices, all cells, all 6 phases:
 
 | figure | tt 27 | ss -40 | ff 125 | limit |
 |---|---|---|---|---|
-| rise 10-90 % into 1 pF | 39.7 ns | 50.3 ns | 33.0 ns | 2 us |
-| fall 10-90 % | 751 ns | 692 ns | 831 ns | 2 us |
-| discharge below 0.5 V, from strobe | 0.98 us | 0.91 us | 1.08 us | 5 us |
+| rise 10-90 % into 1 pF | 57.9 ns | 78.7 ns | 44.7 ns | 2 us |
+| fall 10-90 % | 755 ns | 697 ns | 834 ns | 2 us |
+| discharge below 0.5 V, from strobe | 1.01 us | 0.94 us | 1.10 us | 5 us |
 | HV - selected output at phase end | 0 | 0 | 1 uV | 50 mV |
 | deselected output | 1.9 uV | 1.3 uV | 31 uV | 50 mV |
 | unselected cell while others switch | 4.8 uV | 3.1 uV | 32 uV | 0.1 V |
-| outputs at power-up (HV first, 1.8 V later) | 59 mV | 56 mV | 61 mV | 0.5 V |
-| static HV current per cell | 0.59 nA | 0.58 nA | 4.6 nA | 10 nA |
-| peak current of the opposite output device | 0.65 uA | 0.61 uA | 0.69 uA | 1 uA |
-| level-shifter flip margin (1.8 V - trip) | 0.83 V | 0.71 V | 0.99 V | >= 0.3 V |
-| level-shifter static HV current | 0.26 nA | 0.24 nA | 4.2 nA | 10 nA |
+| outputs at power-up (HV first, 1.8 V later) | 61 mV | 59 mV | 64 mV | 0.5 V |
+| static HV current per cell | 0.60 nA | 0.62 nA | 4.6 nA | 10 nA |
+| peak current of the opposite output device | 0.58 uA | 0.55 uA | 0.60 uA | 1 uA |
+| level-shifter flip margin (1.8 V - trip) | 0.84 V | 0.71 V | 1.01 V | >= 0.3 V |
+| level-shifter static HV current | 0.42 nA | 0.43 nA | 4.4 nA | 10 nA |
 | stress violations (every device) | 0 | 0 | 0 | 0 |
-| worst stress, pattern bench (the same run's stress report) | P1 Vgd 5.24 V | MIM 4.70 V | P1 Vgd 5.41 V | 5.5 / 5.0 |
+| worst 5 V device, pattern bench (the same run's stress report) | P1 Vgd 5.24 V | P1 Vgd 5.08 V | P1 Vgd 5.41 V | 5.5 V |
+
+Over all 15 corners: flip margin 0.648 V at fs -40 C the least, static HV current 6.2 nA at sf
+125 C the most; no stress violation in either bench. The 5 V class's worst of the pattern bench is
+the output PMOS P1 of the switch cell at vertex w4 (HV-MID 5.0 V), Vgd 5.448 V at ss 125 C, 52
+mV under the rating: its drain (the cascode node between P1 and P2) is pulled below MID when the
+output falls and is held by the floor diode XPFO only at MID - |Vtp|; this is the switch cell's
+output stack, not the shifter.
+
+Rise time and flip margin moved with the change of the input logic (the figures at 5912eee: rise
+39.7 / 50.3 / 33.0 ns, flip margin 0.83 / 0.71 / 0.99 V): IN now comes from the delay line's
+first tap and the flip margin is measured with the inputs in the switch cell's order, at five
+rail pairs instead of one.
 
 The "opposite device" current is the largest current in the off device of the stack during an
 edge (N1 while rising, P1 while falling). It is the charge of the cascode node and junctions
 (~0.6 uA for ns), not a through-path: PD is released before the shifter is set, and the shifter is
 reset before PD comes on.
 
-Monte Carlo of the flip bench at 27 C, seeds 1..40 (the reports `reports/pv_lshift_mc_tt_mm.txt`
-and `reports/pv_lshift_mc_mc_mm.txt`: `tclsh tools/run.tcl -bench drv_lsflip -mc 40 -mccorner
-tt_mm|mc_mm -tag lshift_mc_tt_mm|lshift_mc_mc_mm`, at 5912eee): flip margin 0.817..0.838 V with
-mismatch (tt_mm) and 0.818..0.835 V with process and mismatch (mc_mm), static HV current at most
-0.26 nA in either, no stress violation.
+Monte Carlo of the flip bench at 27 C, seeds 1..40, at all five window vertices (the reports
+`reports/pv_lshift_mc_tt_mm.txt` and `reports/pv_lshift_mc_mc_mm.txt`: `tclsh tools/run.tcl
+-bench drv_lsflip -mc 40 -mccorner tt_mm|mc_mm -tag lshift_mc_tt_mm|lshift_mc_mc_mm` at
+0ae33f4): flip margin 0.825..0.847 V with mismatch (tt_mm) and 0.824..0.846 V with process and
+mismatch (mc_mm), static HV current at most 0.42 nA (tt_mm) and 0.44 nA (mc_mm), no stress
+violation.
+
+Planted fault on the input logic (`tests/faults/swin_no_overlap.patch`: `pv_swin` with IN the
+inverse of INB again, the make-before-break removed; a deliberate test bug on a copy of the
+repository): on the extracted shifter at ss -40 C, `tclsh tools/run.tcl -corners ss_-40 -bench
+drv_lsflip -extracted build/layout/pv_lshift/pv_lshift_rc.spice -patch
+tests/faults/swin_no_overlap.patch` (CI's run `swin_overlap_fault`, at CI's two vertices) gave
+10 violations, all in the shifter driven through `pv_swin` at w2 (MID 5.0 V), worst 5.574 V
+(XNCB, Vgd, at the selection) and none at w4 (at 772e8e8; the bench has gained only printed
+lines since). CI requires the stress row to fail with every violation at a vertex whose MID is the window's top.
 
 Planted fault (`tests/faults/lshift_pullup_wide.patch`: XPLA, the GP pull-up, 30 times wider
 than its netlist width, `w={30*wl}` with its areas and perimeters to match; a deliberate test bug
 on a copy of the repository, `tools/run.tcl -patch`): the shifter never flips (the figures of
 this paragraph: `tclsh driver/check.tcl` at 5912eee, its runs `tools/run.tcl -form typ -bench
 drv_pattern -patch tests/faults/lshift_pullup_wide.patch` and `mc.tcl -patch`; the outputs' peaks
-read from that run's waveform file). On the pattern
+read from that run's waveform file; the pattern bench then had two matrices, XA at HV 9.4 / MID
+4.4 V and XB at HV 8.6 / MID 5.0 V, and the switch cell its input logic before `pv_swin`;
+`check.tcl` runs both again in CI, on the current benches). On the pattern
 bench at tt 27 C (`tools/run.tcl -form typ -bench drv_pattern -patch ...`) the selected outputs
 stay at 0 (v_hi 9.408 V, limit 0.05 V), the rise, fall and discharge checks find no edge (t_sw, t_sw_f,
 t_dis fail), static HV current rises to 220.6 uA per cell, and all eight outputs rise while
@@ -201,7 +226,7 @@ t_sw or v_hi). The pattern bench's d_cosim model is built, not tracked, so the c
 repository's `digital/build/cosim/serial_reg.so`.
 
 Pump-powered form (`drv_pump`, short form; the matrix is the only HV load besides the 2 pF), on
-the current pump core (`tclsh tools/run.tcl -form short -bench drv_pump -tag drv_pump` at 5912eee,
+the pump core as at 5912eee and the switch cell before `pv_swin` (not run since) (`tclsh tools/run.tcl -form short -bench drv_pump -tag drv_pump` at 5912eee,
 1820 s for the three corners on one core; the same figures as the datasheet's section on the
 pump's rails; it is not run in CI). Limits of `mid_sw_min/max` are the requirements' 4.2/4.8 V:
 
@@ -226,7 +251,7 @@ MID itself, 5.553 V at 3.34 us (tt) and 5.839 V at 3.34 us (ff) (the same run's 
 unmet list (`spec/shortfalls.txt`); the decision (one electrode at a time, current-limited edges)
 is open.
 
-`check.tcl` at 5912eee took 3 min 39 s with PV_JOBS=1 (beside one other simulation): 4 passed,
-0 failed. The full 15-corner form of the pattern bench (`tclsh tools/run.tcl -form full -bench
-drv_pattern -tag matrix_full` at 5912eee, 15 runs in 579 s on one core) holds every row at every
-corner with no stress violation; its report is `reports/pv_matrix2x2_full.txt`.
+The full 15-corner form of the pattern bench at the five window vertices (`tclsh tools/run.tcl
+-form full -bench drv_pattern -tag matrix_full` at 76c0a4b, 15 runs in 808 s on eight cores beside
+other runs) holds every row at every corner with no stress violation; its report is
+`reports/pv_matrix2x2_full.txt`.
