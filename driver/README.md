@@ -67,7 +67,9 @@ the input NMOS's gate contacts (met1, bottom). Ports in the order of the `.subck
 by the script (`pv::ports`); the internal nets za, zb, sa, sb carry labels, so the extracted
 netlist names them and its devices are oriented like the schematic's.
 
-Measured by CI's own run on a clean clone of a669111 (`CI=true bash .ci/run`, 8 cores):
+Measured by CI's own run on a clean clone of a669111 (`CI=true bash .ci/run`, 8 cores), and the
+same again by CI's run at 56368d3 (the cell unchanged; its RC netlist again 194 resistors and 152
+capacitors, za-zb 0.90 fF, GP-zb 0.57 fF, sa-sb 0.34 fF):
 
 - Magic `drc(full)` 0, KLayout `sky130A_mr.drc` (feol, beol, offgrid, seal, floating_met) 0,
   netgen "Circuits match uniquely" with the port-order wrapper, no property error; the layout
@@ -81,24 +83,26 @@ Measured by CI's own run on a clean clone of a669111 (`CI=true bash .ci/run`, 8 
   capacitors; among them 4.6 fF from GP to the MIM's middle plate and 4.1 fF from that plate
   to HV: Magic's met3-met4 and met4-met5 overlap over the MIM area, in parallel with each 72 fF
   MIM layer (about 6 % counted twice; left in).
-- `drv_lsflip` on the extracted cell (`tools/run.tcl -tag short_rc -form rc -bench pump_load,drv_lsflip
-  -extracted .../pv_pump_core_rc.spice -extracted .../pv_lshift_rc.spice`) against the schematic's
-  full-form report (`reports/pv_lshift_full.txt`):
+- On the extracted cell, at the five window vertices and the 15 corners (the reports
+  `reports/pv_lshift_full_rc.txt` and `reports/pv_matrix2x2_full_rc.txt`: `tclsh tools/run.tcl
+  -form full -bench drv_lsflip,drv_pattern -extracted build/layout/pv_lshift/pv_lshift_rc.spice
+  -tag driver_full_rc` at 0ae33f4, each cell's shifter extracted): every row of both benches
+  holds at every corner, no stress violation; flip margin 0.646 V at fs -40 C the least (the
+  schematic's 0.648 V), static HV current 6.3 nA at sf 125 C the most (6.2 nA). The worst of each
+  class over both benches: 5 V devices 5.448 V (the switch cell's output PMOS P1, Vgd, at w4, ss
+  125 C, as on the schematic), MIM 4.702 V (the electrode stand-in's layers); of the shifters'
+  own devices 5.172 V (XPCB, Vgd, in the shifter driven through `pv_swin` at w2, sf -40 C; 0.33 V
+  under the rating) and 2.08 V on CX's layers. Before the input logic changed, the pattern bench
+  on the same extracted cell reached 5.596 V in the shifter (section Rail window). CI runs
+  `drv_lsflip` on the extracted cell at the rc form's three corners and its two vertices (run
+  `short_rc`), the blocks' rc piece.
 
-  | row | limit | tt 27 sch / ext | ss -40 sch / ext | ff 125 sch / ext |
-  |---|---|---|---|---|
-  | flip_mrg | >= 0.3 V | 0.831 / 0.818 | 0.706 / 0.707 | 0.992 / 0.972 |
-  | i_ls | <= 10 nA | 0.258 / 0.322 nA | 0.244 / 0.269 nA | 4.22 / 4.25 nA |
-  | stress | 0 | 0 / 0 (worst XPF Vgs 5.07 V) | 0 / 0 (5.12 V) | 0 / 0 (5.06 V) |
-
-- Sign-off runs (`reports/`, made at 5912eee, where the flip and pattern benches set
-  `num_threads=1` in their control blocks; every figure the same as the runs at e61fc0a on the
-  netlist without its former fault parameter, and those the same as the runs on the sources of
-  8249a2e): the full form, `tclsh tools/run.tcl -form
-  full -bench drv_lsflip -tag lshift_full`, holds at all 15 corners (flip_mrg 0.645 V at fs -40 C
-  the least, i_ls 6.0 nA at sf 125 C the most); the Monte Carlo, `tclsh tools/run.tcl -bench
-  drv_lsflip -mc 40 -mccorner tt_mm|mc_mm`, holds at all 40 seeds of each. The verdict
-  (`tools/blocks.tcl`) signs the block off; the tests print it.
+- Sign-off runs (`reports/`, at the window's five vertices): the full form, `tclsh
+  tools/run.tcl -form full -bench drv_lsflip -tag lshift_full` at 0ae33f4, holds at all 15
+  corners (flip_mrg 0.648 V at fs -40 C the least, i_ls 6.2 nA at sf 125 C the most); the Monte
+  Carlo, `tclsh tools/run.tcl -bench drv_lsflip -mc 40 -mccorner tt_mm|mc_mm` at 0ae33f4, holds
+  at all 40 seeds of each. The verdict (`tools/blocks.tcl`) signs the block off; the tests print
+  it.
 
 Planted on copies (`tests/faults/`, each caught in CI's layout suite): XNIA's W and XPLA's L
 1.5 times netgen's tolerance past the netlist's (LVS property error, DRC clean), GP and GPB
