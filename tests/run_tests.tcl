@@ -1205,18 +1205,17 @@ check pump.netlist_up_to_date [expr {[read $a] eq [read $b]}]
 close $a; close $b
 check pump.generator_rejects_bad_param [raises {exec tclsh [file join $root pump gen_pump.tcl] -o $gen -set nosuch=1}]
 
-# ---- one thread per deck: every committed deck outside digital/ with a control block sets
-# num_threads=1 in it, or is built by pv::build_deck, whose run folder's .spiceinit sets it (the
-# cells' benches */bench/*.sp, which tools/run.tcl builds, and the cases these tests build with it)
+# ---- one thread per deck: every committed deck outside digital/ with a control block (*.sp,
+# *.spice) sets num_threads=1 in it, so that it runs on one thread by hand too; the run folders
+# pv::build_deck makes set it again in their .spiceinit
 pv::run_folder [file join $cases tokens.sp] [file join $build one_thread] {TSTEP 52u}
 set h [open [file join $build one_thread .spiceinit]]; set init [read $h]; close $h
 set byb [regexp -line {^\s*set\s+num_threads\s*=\s*1\s*$} $init]
 set nt {}
-foreach f [lsearch -all -inline -glob [pv::tracked_files] *.sp] {
+foreach f [lsearch -all -inline -regexp [pv::tracked_files] {\.(sp|spice)$}] {
     if {[string match digital/* $f]} continue
     set h [open [file join $root $f]]; set ctl [pv::control_lines [read $h]]; close $h
     if {![llength $ctl] || [lsearch -regexp $ctl {^\s*set\s+num_threads\s*=\s*1\s*$}] >= 0} continue
-    if {$byb && ([string match */bench/*.sp $f] || [file tail $f] in {run_abort.sp run_good.sp run_nomeas.sp shadow_node.sp stress_gate.sp stress_limits.sp})} continue
     lappend nt $f
 }
 check harness.one_thread_per_deck [expr {$byb && ![llength $nt]}] "deck builder sets it: $byb; decks without it: $nt"

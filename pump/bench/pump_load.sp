@@ -14,6 +14,7 @@ VEN  en 0 pwl(0 0 200n 0 201n 3.3)
 X1   vdd 0 en hvp mid pv_pump_core
 VHV  hvp 0 pwl(0 0 100n 2.5 200n 2.5 1.2u 9.4 8u 9.4 8.01u 9.0 12u 9.0)
 .control
+set num_threads=1
 tran 5n 12u
 meas tran i94 avg i(vhv) from=5u to=8u
 meas tran i90 avg i(vhv) from=10u to=12u

@@ -23,6 +23,7 @@ XCL  hv 0 pv_cap_ser side=44.72
 * the load starts with the pump, so the DC operating point has every node at rest
 IL   hv 0 pwl(0 0 200n 0 300n 1u)
 .control
+set num_threads=1
 tran 5n 30u
 * start-up to 90 % of the 9.0 V target, from EN rising at 200 ns
 meas tran t_cross when v(hv)=8.1 rise=1

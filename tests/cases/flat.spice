@@ -10,5 +10,6 @@ XI2 mid q inner
 .ends
 X1 n1 n2 outer
 .control
+set num_threads=1
 * not a netlist line: X9 a b c
 .endc

@@ -10,6 +10,7 @@ S1 a 0 a 0 swm
 XM1 d a 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 VD d 0 1.0
 .control
+set num_threads=1
 tran 0.1n 30n
 meas tran va max v(a)
 echo va $&va > result.txt

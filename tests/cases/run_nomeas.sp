@@ -6,6 +6,7 @@ R1 in a 1k
 XM1 d a 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 VD d 0 1.0
 .control
+set num_threads=1
 tran 0.1n 10n
 meas tran va max v(a)
 meas tran vx when v(a)=5 rise=1

@@ -8,6 +8,7 @@ VM m 0 0.8
 VG g 0 pwl(0 0 10n 0 11n 3.0 20n 3.0 21n 0)
 XC m g sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .control
+set num_threads=1
 tran 0.1n 30n
 echo done 1 > result.txt
 *@stress

@@ -52,6 +52,7 @@ V19 mp 0 {vm}
 XMN 0 mn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 V20 mn 0 {vm}
 .control
+set num_threads=1
 tran 1n 20n
 echo done 1 > result.txt
 *@stress
