@@ -52,6 +52,8 @@ proc pv::range {r where} {
     }
     error "$where: '$r' is not a range lo:hi with lo < hi"
 }
+# a rail pair {HV MID} rounded to 1 mV: the form in which window vertices are compared
+proc pv::mv_pair {h m} { list [expr {round($h*1000)/1000.0}] [expr {round($m*1000)/1000.0}] }
 # The driver's rail window: HV in hv, MID in mid, HV-MID in dmid (each {lo hi}). Its vertices
 # (the polygon of the box hv x mid cut by the two bounds of HV-MID), each {HV MID} rounded to
 # 1 mV, ordered by HV and then MID. An empty window is an error.
@@ -72,7 +74,7 @@ proc pv::window_vertices {hv mid dmid} {
     foreach c $cand {
         lassign $c h m
         if {![{*}$in $h $m $h0 $h1 $m0 $m1 $d0 $d1 $eps]} continue
-        set p [list [expr {round($h*1000)/1000.0}] [expr {round($m*1000)/1000.0}]]
+        set p [mv_pair $h $m]
         if {$p ni $v} { lappend v $p }
     }
     if {[llength $v] < 3} { error "driver window HV $h0..$h1 V, MID $m0..$m1 V, HV-MID $d0..$d1 V: empty (vertices: $v)" }
@@ -97,7 +99,7 @@ proc pv::drv_win_short {{c ""}} {
     set out {}
     foreach p [dict get $c drv_win_short] {
         if {![regexp {^([^:]+):([^:]+)$} $p -> h m] || ![finite $h] || ![finite $m]} { error "@drv_win_short: '$p' is not HV:MID" }
-        set q [list [expr {round($h*1000)/1000.0}] [expr {round($m*1000)/1000.0}]]
+        set q [mv_pair $h $m]
         if {$q ni $w} { error "@drv_win_short: $p is not a vertex of the driver's window ($w)" }
         lappend out $q
     }

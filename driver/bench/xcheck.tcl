@@ -77,19 +77,20 @@ proc xc::drv_phases {deck} {
     }
     return [list $strobes $ends $words]
 }
-# the matrices a pattern deck runs: the k of its uncommented VHVWk sources (none is an error)
-proc xc::drv_matrices {deck} {
+# the window vertices a driver deck runs (drv_pattern's matrices, drv_lsflip's shifters): the k
+# of its uncommented VHVWk sources (none is an error)
+proc xc::drv_vertices {deck} {
     set h [open $deck]; set t [read $h]; close $h
-    set ms [lsort -integer [lmap {- k} [regexp -all -inline -line {^VHVW(\d+)\s} $t] {set k}]]
-    if {![llength $ms]} { error "$deck: no matrix (no source VHVWk)" }
-    return $ms
+    set ks [lsort -integer [lmap {- k} [regexp -all -inline -line {^VHVW(\d+)\s} $t] {set k}]]
+    if {![llength $ks]} { error "$deck: no window vertex (no source VHVWk)" }
+    return $ks
 }
 proc xc::bench_drv_pattern {dir} {
     set deck [file join $dir deck.sp]
     lassign [drv_phases $deck] strobes ends words
     set vdd [lindex [pwl $deck VDD] end]
     set r [dict create t_rise 0.0 t_fall 0.0 t_dis 0.0 v_hi_def -1.0 v_lo -1.0 v_idle -1.0 v_pwrup -1.0 i_hv_cell 0.0 i_shoot 0.0]
-    foreach k [drv_matrices $deck] {
+    foreach k [drv_vertices $deck] {
         set m w$k
         set w [drv_wave $dir drv_wave_$m.txt]
         set t [col $w time]
@@ -171,19 +172,12 @@ proc xc::trip_level {held flipped what} {
 proc xc::flip_margin {swing vfs vfr} {
     expr {$vfs eq "" || $vfr eq "" ? -1.0 : $swing - [greatest [list $vfs $vfr]]}
 }
-# the vertices a flip deck runs: the k of its sources VHVWk (none is an error)
-proc xc::drv_flip_vertices {deck} {
-    set h [open $deck]; set t [read $h]; close $h
-    set ks [lsort -integer [lmap {- k} [regexp -all -inline -line {^VHVW(\d+)\s} $t] {set k}]]
-    if {![llength $ks]} { error "$deck: no vertex (no source VHVWk)" }
-    return $ks
-}
 # per vertex wk: its trips and margin from its own columns of the bisection's files; the bench's
 # figures are the least margin, the greatest trips and the greatest static current over them
 proc xc::bench_drv_lsflip {dir} {
     set deck [file join $dir deck.sp]
     set swing [lindex [pwl $deck VDD] end]
-    set ks [drv_flip_vertices $deck]
+    set ks [drv_vertices $deck]
     set r [dict create]
     # the trials of this run (files older than the deck are left over from an earlier run)
     set dm [file mtime $deck]
