@@ -92,6 +92,23 @@ proc verdicts {} {
     set verdicts_cache [lmap blk [bk::read_table $bk::table $spec] {list $blk [bk::verdict $spec $blk [bk::ci_context]]}]
 }
 proc signed_blocks {} { lmap x [verdicts] {expr {[dict get [lindex $x 1] signed] ? [dict get [lindex $x 0] cell] : [continue]}} }
+# the full form's 15 columns, every corner at every temperature, in the spec's order
+proc full_cols {} {
+    set cols {}
+    foreach p [dict get $pv::conditions corners] { foreach t [dict get $pv::conditions temps] { lappend cols ${p}_$t } }
+    return $cols
+}
+# a block's rows at the columns of a report's results res: a markdown table, each row's worst (the
+# value closest to its limit) and its value at each column (the laid-out area's row left out)
+proc corner_table {rows res cols} {
+    set o [list "| id | figure | our limit | worst | [join $cols { | }] |" "|[string repeat ---| [expr {4+[llength $cols]}]]"]
+    foreach r $rows {
+        if {[dict get $r bench] eq "@layout_area"} continue
+        set vals [lmap cn $cols {pv::row_value $r $res $cn ""}]
+        lappend o "| [dict get $r id] | [dict get $r figure] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] [dict get $r unit] | [fmt [pv::worst $r [lmap v $vals {if {$v eq ""} continue; set v}]]] | [join [lmap v $vals {cell $r $v}] { | }] |"
+    }
+    return $o
+}
 proc blocks_section {} {
     global root rev opt
     set vs [verdicts]
@@ -119,15 +136,9 @@ proc blocks_section {} {
     set f [bk::report_path $blk full]
     if {![catch {bk::read_report $f} rep]} {
         set res [dict get $rep res]
-        set cols {}
-        foreach p [dict get $pv::conditions corners] { foreach t [dict get $pv::conditions temps] { lappend cols ${p}_$t } }
+        set cols [full_cols]
         lappend o "Rows at the 15 corners (the report \`driver/reports/pv_lshift_full.txt\`: \`[dict get $rep command]\` at commit [string range [dict get $rep commit] 0 6]; worst: the value closest to its limit):" ""
-        lappend o "| id | figure | our limit | worst | [join $cols { | }] |" "|[string repeat ---| [expr {4+[llength $cols]}]]"
-        foreach r $rows {
-            if {[dict get $r bench] eq "@layout_area"} continue
-            set vals [lmap cn $cols {pv::row_value $r $res $cn ""}]
-            lappend o "| [dict get $r id] | [dict get $r figure] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] [dict get $r unit] | [fmt [pv::worst $r [lmap v $vals {if {$v eq ""} continue; set v}]]] | [join [lmap v $vals {cell $r $v}] { | }] |"
-        }
+        lappend o {*}[corner_table $rows $res $cols]
         lappend o ""
     } else { lappend o "No full-form report: $rep" "" }
     foreach form {mc_tt_mm mc_mc_mm} {
@@ -168,15 +179,9 @@ proc blocks_section {} {
         set rel [string range $f [string length $root]+1 end]
         if {[catch {bk::read_report $f} rep]} { lappend o "No report $rel: $rep" ""; continue }
         set res [dict get $rep res]
-        set cols {}
-        foreach p [dict get $pv::conditions corners] { foreach t [dict get $pv::conditions temps] { lappend cols ${p}_$t } }
+        set cols [full_cols]
         lappend o "[expr {$b eq "lshift" ? "The shifter's rows" : "The pattern bench's rows (the matrix, every cell's shifter extracted)"}] at the 15 corners on the RC-extracted shifter, every vertex of the driver's rail window (\`$rel\`: \`[dict get $rep command]\` at commit [string range [dict get $rep commit] 0 6]):" ""
-        lappend o "| id | figure | our limit | worst | [join $cols { | }] |" "|[string repeat ---| [expr {4+[llength $cols]}]]"
-        foreach r [bk::rows $spec $bb2] {
-            if {[dict get $r bench] eq "@layout_area"} continue
-            set vals [lmap cn $cols {pv::row_value $r $res $cn ""}]
-            lappend o "| [dict get $r id] | [dict get $r figure] | [fmt [dict get $r min]] .. [fmt [dict get $r max]] [dict get $r unit] | [fmt [pv::worst $r [lmap v $vals {if {$v eq ""} continue; set v}]]] | [join [lmap v $vals {cell $r $v}] { | }] |"
-        }
+        lappend o {*}[corner_table [bk::rows $spec $bb2] $res $cols]
         set sv {}
         foreach cn $cols { foreach bn [dict get $bb2 benches] { lappend sv [expr {[dict exists $res $cn $bn stress_violations] ? [dict get $res $cn $bn stress_violations] : "n/m"}] } }
         lappend o "" "Stress violations over those columns: [expr {[lsort -unique $sv] eq {0} ? "none at any of the [llength $sv]" : "[join $sv {, }] (in column order)"}]." ""
