@@ -149,7 +149,7 @@ say "  at the end of a half period (%.1f ns) the follower (W = %g um) has charge
 say "  weak inversion to Vclk = VDD - Vtn0 + n*Vt*ln(1uA/um*W*T/2/(n*Vt*C)) = %.2f V (used for the gain;" $VCLK
 say "  the stress figure above keeps VDD - Vtn0)"
 
-sec "Per-stage gain, stage count, intermediate tap"
+sec "Per-stage gain, stage count"
 set N $P(stages)
 # stage capacitors from the kit (side + dw), and the top-plate parasitic of each node from the
 # transfer switches' sizes: in the schematic nothing ties a pump node to ground; the node sees
@@ -209,26 +209,39 @@ set I90 [irail 9.0]
 set I94 [irail 9.4]
 say "pump current at HV = 9.0 V (open loop): %.2f uA (Vd = %.2f V); at 9.4 V: %.2f uA" [expr {$I90*1e6}] [vd $I90] [expr {$I94*1e6}]
 dict set PRED iout_90 $I90
-set m $P(mid_tap)
-set VSG 1.15 ;# clamp PMOS (W/L = mclamp_w/mclamp_l = 0.5/8), weak inversion, tt 27 C: the 1/2
-             ;# clamp's 0.95 V plus 0.23 V a decade (a DC sweep of the 1/2 device) for 8x less W/L
-say "MID: rectified from node n%d through a narrow, long switch and clamped by a PMOS whose" $m
-say "  gate sits on VDD3V3: MID = VDD3V3 + Vsg = %.2f V (target %.1f V). A rectified tap alone" [expr {$VDD+$VSG}] $VMID
-dict set PRED mid_reg [expr {$VDD+$VSG}]
-set KM 0.0
-for {set i 0} {$i < $m} {incr i} { set ci [lindex $CLIST $i]; set KM [expr {$KM + $ci/($ci+$CS)}] }
-say "  carries only leakage and sits at the open-circuit level of the lower stages whatever"
-say "  the regulated HV is (%.2f V from n%d here), because in a gated Dickson the lower nodes" \
-    [expr {$VDD + $KM*$VCLK - $m*[vd 0]}] $m
-say "  rest at their no-load level; the tap two stages below the output in the pump of the thesis"
-say "  'Fully Integrated BiCMOS High-Voltage Driver Circuits for On-Chip RF-MEMS Switch Matrices'"
-say "  (sections 4.2.1 'Comparative Circuit Simulations for Various Charge Pump Topologies' and"
-say "  4.2.2 'Charge Pump Design') holds HV-MID only for a pump that runs"
-say "  continuously. The clamp makes MID independent of the pump: its spread is that of Vsg,"
-say "  about +-0.15 V over corners and temperature, and it follows VDD3V3 one to one."
-say "MID's reservoir is tied to HV, not to ground: MID then follows HV's"
-say "  burst ripple, and HV-MID (the level shifters' stack voltage) carries only what the tap"
-say "  injects into MID during a burst before the clamp takes it away (below)."
+# MID: the pump core's MID reservoir (between MID and HV) and the generator's pv_midreg
+# (hvgen/hvgen.spice): a clamp PMOS (XMC1/XMC2, 0.63/32 in all) from MID to ground whose gate g
+# sits on a capacitive divider of HV (XCGA over XCGB, reset with HV at 0 V while EN is low), and
+# a steady current I_s fed into MID from HV by a PMOS mirror. Sizes read from the netlist.
+set h [open [file join $root hvgen hvgen.spice]]; set hvtxt0 [read $h]; close $h
+if {![regexp -line {^XCGA g HV pv_cap_ser side=(\S+)$} $hvtxt0 -> GASIDE]
+    || ![regexp -line {^XCGB g VSS pv_cap_par side=(\S+)$} $hvtxt0 -> GBSIDE]} {
+    error "hvgen/hvgen.spice: pv_midreg's divider XCGA, XCGB not found"
+}
+set CGA [expr {$CMIM*$GASIDE**2*0.5}]   ;# series stack, HV to g
+set CGB [expr {$CMIM*$GBSIDE**2*2.0}]   ;# parallel stack, g to ground
+set ALPHA [expr {$CGA/($CGA+$CGB)}]
+set IS 220e-9 ;# I_s: PB's mirror XB1 (0.42/16 against the reference's 8/8) about 50 nA, times 4.5 in XB5/XB6
+set VSG 1.80  ;# the clamp (0.63/32) at I_s, tt 27 C: a DC point of the kit's model, 1.815 V (at the same
+              ;# current density: 8 x 0.42/20 at 30 nA; -40 and 125 C: 1.794 and 1.826 V, the 15 corners
+              ;# 1.72-1.92 V); a subthreshold clamp (0.5/8) spreads 0.88-1.25 V over the same corners
+set VOV 0.8   ;# its overdrive there (Vsg - |Vt|, |Vt| about 1.0 V): moderate inversion
+set CM [expr {$CMIM*$P(cmid_side)**2*0.5}]
+set TAUM [expr {$CM*$VOV/(2*$IS)}]
+say "MID: the pump core's MID reservoir (%.1f pF, between MID and HV) makes MID follow HV's burst" [expr {$CM*1e12}]
+say "  ripple; pv_midreg sets its DC level. Its clamp (MID to ground) has its gate on g = alpha*HV,"
+say "  a capacitive divider of HV (%.0f fF over %.0f fF, alpha = %.3f; the clamp's own gate lowers it a" [expr {$CGA*1e15}] [expr {$CGB*1e15}] $ALPHA
+say "  little), and carries a steady current I_s = %.0f nA that a PMOS mirror feeds into MID from HV:" [expr {$IS*1e9}]
+say "  MID = alpha*HV + Vsg(I_s) = %.3f*%.1f + %.2f = %.2f V (target %.1f V)." $ALPHA $VHV $VSG [expr {$ALPHA*$VHV + $VSG}] $VMID
+dict set PRED mid_reg [expr {$ALPHA*$VHV + $VSG}]
+say "  MID does not follow VDD3V3 (the former clamp, gate on VDD3V3, gave MID = VDD3V3 + Vsg). At"
+say "  I_s the clamp runs near its zero-temperature-coefficient point, so Vsg spreads with process"
+say "  (about 0.2 V) but little with temperature; over a few us MID follows HV one to one (the"
+say "  reservoir), so the rows at the supply's steps carry HV's own move (0.1-0.17 V) on top."
+say "  The clamp's gm = 2*I_s/Vov sets how fast MID settles: Cmid*Vov/(2*I_s) = %.1f us." [expr {$TAUM*1e6}]
+say "  Both currents that cross MID are steady, not tied to the pump's bursts: the former rail was"
+say "  rectified from stage 2, whose charge arrived in each burst and left through the clamp"
+say "  between bursts, a step of HV-MID of Q/Cmid at every burst (below)."
 sec "Capacitors: stacking and area"
 # the nodes stand highest at no load: the smallest drop Vd(0)
 set VDS [vd 0.0]
@@ -373,8 +386,8 @@ set ETAI [expr {$VHV/(($N+1)*$VDD)}]
 say "efficiency while regulating %.1f %%, ideal Dickson limit Vout/((N+1)*VDD) = %.1f %%, ratio %.2f" [expr {$ETA*100}] [expr {$ETAI*100}] [expr {$ETA/$ETAI}]
 
 sec "Start-up, ripple between rails"
-# the rail charges CL, the HV reservoir and MID's reservoir (MID sits on its clamp from
-# early in the ramp, so HV's rise above it charges Cmid too) through Rs; the diode drops
+# the rail charges CL, the HV reservoir and MID's reservoir (MID sits on its clamp, at
+# alpha*HV + Vsg, from early in the ramp, so most of HV's rise charges Cmid too) through Rs; the diode drops
 # are taken at the mean charging current; the control first holds the divider (N_INIT = 8
 # clocks) and blanks (2) before it lets the pump run, and its synchroniser adds 2
 set CTSU [expr {$CL + $CMIM*($P(cres_side)+$DWMIM)**2*0.5 + $CMIM*($P(cmid_side)+$DWMIM)**2*0.5}]
@@ -398,9 +411,12 @@ say "  (synchroniser, registered run, clock gate) = %.0f ns, over which HV keeps
 say "  rising (pump minus load): HV ripple ~ Tlat*Ipump/C = Tlat*(V0-V)/(Rs*C) = %.0f mV." [expr {$TLAT*($V0-$VHV)/($RS*$CT)*1e3}]
 say "  The packet grows with V0 - V: at the fast, hot corner V0 is about 3.5 V higher: %.0f mV." [expr {($V0+3.5-$VHV)*$C/($N*$CT)*1e3}]
 say "  That is HV's ripple. MID follows it through its reservoir (tied to HV), so it cancels in"
-say "  HV-MID to first order; what remains is the tap's charge into MID during a burst over"
-say "  the MID reservoir, Q/Cmid, taken back by the clamp between bursts. The tap switch"
-say "  (W/L %.1f/%.0f) and the clamp are not modelled here: the benches measure it." $P(cts_mid_w) $P(cts_mid_l)
+say "  HV-MID to first order. What remains: the share of HV's ripple that MID's own capacitance"
+say "  to ground keeps from it (a few %% of it), and the clamp's current, which the ripple"
+say "  modulates (its gate g moves by alpha of HV's ripple, MID by all of it): over a burst period T"
+say "  about (T/8)/(Cmid*Vov/(2*I_s)) * (1-alpha) of HV's ripple, %.0f mV for T = 2.4 us and 0.36 V." \
+    [expr {2.4e-6/8/$TAUM*(1-$ALPHA)*0.36*1e3}]
+say "  The benches measure it."
 
 sec "Reference settling at power-up"
 # VREF's node: the mirror XM3 (a current source) into R2 + Q3, filtered by XCVR (both MIM layers
@@ -428,8 +444,8 @@ dict set PRED t_ref $TREF
 sec "HV's discharge after EN falls"
 # pv_hvdis: the cascode XD1 (gate on MID) over the switch XD2 (gate ENB = VDD3V3), HV's capacitance
 # to ground: the load, the HV reservoir (series stack), the MID reservoir (series stack between
-# MID and HV: MID is held, an AC ground), the divider's top stack. When EN falls MID is still on
-# its clamp, XD1 conducts hard and HV drags MID down through its reservoir until XDM (a diode from
+# MID and HV: MID is held, an AC ground), the divider's top stack. When EN falls MID is still at
+# its level (pv_midreg's clamp is switched off with EN), XD1 conducts hard and HV drags MID down through its reservoir until XDM (a diode from
 # VDD3V3) holds MID at VDD3V3 - Vt: HV falls by about VMID - MIDH at once; then XD1 carries its
 # saturation current at Vgs = MIDH - V(x) down to the band's 0.5 V. The bench drops EN with the
 # supply at -10 % (hvgen_reg's last step): VDD3V3 2.97 V. VTNB: Vt of the hold diode with its body

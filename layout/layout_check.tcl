@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Layout check of the layout flow (every block): reads a GDS (the layout itself, not the drawing
 # scripts) and confirms the rings and ties the schematic's devices need:
-#   -stages  around every pump stage (each instance of pv_cts / pv_cts_mid, or the cell itself
+#   -stages  around every pump stage (each instance of pv_cts, or the cell itself
 #            when it is the top; at least one, as many as the netlist has): its deep n-well, an
 #            n-tap ring (well tie) closing around the stage's n-well inside it, and a p-tap guard
 #            ring closing around the n-well outside it;
@@ -245,7 +245,7 @@ proc sch_count {S top pred} {
     }
     return $n
 }
-proc is_stage {w} { expr {[lsearch -regexp $w {^pv_cts(_mid)?$}] >= 0} }
+proc is_stage {w} { expr {[lsearch -regexp $w {^pv_cts$}] >= 0} }
 # an NMOS whose body is not VSS needs an isolated p-well (the phgen pull-ups)
 proc is_isonmos {w} {
     expr {[lsearch $w sky130_fd_pr__nfet_g5v0d10v5] == 5 && [lindex $w 4] ne "VSS"}

@@ -2,11 +2,10 @@
 # (pump/gen_pump.tcl), the hand analysis (analysis/hand_analysis.tcl) and,
 # later, the layout scripts. Units: um for device sizes, fF/um^2 for MIM.
 
-# Dickson stages (clocked nodes n1..nN); HV is rectified from nN, MID from
-# n(mid_tap). mid_tap and N must be both odd or both even, so that HV and MID are
-# charged on the same clock phase (synchronised rails).
+# Dickson stages (clocked nodes n1..nN); HV is rectified from nN. MID is the plate of the
+# MID reservoir (between MID and HV), so that it follows HV's burst ripple (synchronised
+# rails); the generator sets its DC level (pv_midreg in hvgen/hvgen.spice)
 set P(stages)      8
-set P(mid_tap)     2
 
 # Stage capacitors: side (um) of each square MIM plate and the stacking.
 # par = cap_mim_m3_1 and cap_mim_m3_2 in parallel (met3+met5 | met4), 4 fF/um^2,
@@ -31,13 +30,6 @@ set P(cts_w)       16
 set P(cts_l)       0.5
 set P(cts_nf)      2
 set P(cts_bw)      1
-# MID tap: a narrow, long switch limits the current it takes from stage 2 while
-# pumping (a few 100 nA) and keeps its clock feedthrough into the MID reservoir small;
-# the MID clamp (PMOS, gate on VDD3V3) sinks that current and sets MID = VDD3V3 + Vsg.
-set P(cts_mid_w)   0.5
-set P(cts_mid_l)   8
-set P(mclamp_w)    0.5
-set P(mclamp_l)    8
 set P(cts_bl)      0.5
 
 # Clock generator on VDD3V3 with g5v0d10v5 devices.

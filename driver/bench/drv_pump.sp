@@ -1,6 +1,8 @@
 * drv_pump: 2x2 matrix powered by the pump core (pump-powered form of the pattern bench)
 * Pump core as in pump/bench/pump_ol.sp: ideal XSPICE comparator at 9.00 V gating EN (instrument
-* standing in for the regulation loop), 2 pF on HV. The matrix draws HV and MID from the pump.
+* standing in for the regulation loop), 2 pF on HV. The matrix draws HV and MID from the pump;
+* MID's level is set as in the generator, by pv_midreg (hvgen/hvgen.spice) biased from the
+* generator's reference, enabled from the start (the bench's HV and MID start at rest).
 * Power-up: VDD3V3 0->3.3 V in 100 ns, EN at 200 ns, VDD1V8 1..1.5 us, pump start-up ~10 us.
 * Select (1.8 V PWL instruments): cell 0 at 20 us, all four at 30 us, none at 40 us, end 50 us.
 * Results: hv_min/hv_max and mid_min/mid_max while the cells switch (20..50 us), hv_pre (HV just
@@ -9,6 +11,7 @@
 * HV to 8.6 V after the all-select, cell-0 rise time and discharge, output highs at phase ends.
 .include {PUMPNET}
 .include {ROOT}/driver/driver.spice
+.include {ROOT}/hvgen/hvgen.spice
 VDD  vdd 0 pwl(0 0 100n 3.3)
 VENS ens 0 pwl(0 0 200n 0 201n 3.3)
 AHI  [hv] [hvd] acmp
@@ -22,6 +25,8 @@ AEN  [hvdn ensd] en_d dand
 ADRV [en_d] [en] adrv
 .model adrv dac_bridge(out_low=0 out_high=3.3 t_rise=2n t_fall=2n)
 X1   vdd 0 en hv mid pv_pump_core
+XBG  vdd 0 vref pb pv_bgr
+XMR  hv mid pb vdd 0 0 vdd 0 pv_midreg
 XCL  hv 0 pv_cap_ser side=44.72
 V18  v18 0 pwl(0 0 1u 0 1.5u 1.8)
 VS0  s0 0 pwl(0 0 20u 0 20.01u 1.8 40u 1.8 40.01u 0)

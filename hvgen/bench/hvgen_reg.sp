@@ -112,6 +112,9 @@ meas tran hv_hi_line avg v(hv) from={TSTEP+14u} to={TSTEP+16u}
 meas tran hv_lo_line avg v(hv) from={TSTEP+18u} to={TSTEP+20u}
 meas tran mid_hi_line avg v(mid) from={TSTEP+14u} to={TSTEP+16u}
 meas tran mid_lo_line avg v(mid) from={TSTEP+18u} to={TSTEP+20u}
+let dmid_s = v(hv) - v(mid)
+meas tran dmid_hi_line avg dmid_s from={TSTEP+14u} to={TSTEP+16u}
+meas tran dmid_lo_line avg dmid_s from={TSTEP+18u} to={TSTEP+20u}
 meas tran hv_max_line max v(hv) from={TSTEP+12u} to={TSTEP+20u}
 meas tran hv_min_line min v(hv) from={TSTEP+12u} to={TSTEP+20u}
 * HV's discharge after EN falls (its middle at TSTOP + 5 ns): the last point above {HVSAFE};
@@ -145,6 +148,8 @@ echo hv_hi_line $&hv_hi_line >> result.txt
 echo hv_lo_line $&hv_lo_line >> result.txt
 echo mid_hi_line $&mid_hi_line >> result.txt
 echo mid_lo_line $&mid_lo_line >> result.txt
+echo dmid_hi_line $&dmid_hi_line >> result.txt
+echo dmid_lo_line $&dmid_lo_line >> result.txt
 echo hv_max_line $&hv_max_line >> result.txt
 echo hv_min_line $&hv_min_line >> result.txt
 echo t_hvdis $&t_hvdis >> result.txt

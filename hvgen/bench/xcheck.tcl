@@ -156,6 +156,9 @@ proc xc::bench_hvgen_reg {dir} {
     dict set out hv_lo_line [mean $t $hv [expr {$tsup - 2e-6}] $tsup]
     dict set out mid_hi_line [mean $t $mid [expr {$tdn - 2e-6}] $tdn]
     dict set out mid_lo_line [mean $t $mid [expr {$tsup - 2e-6}] $tsup]
+    set dm [lmap a $hv b $mid {expr {$a - $b}}]
+    dict set out dmid_hi_line [mean $t $dm [expr {$tdn - 2e-6}] $tdn]
+    dict set out dmid_lo_line [mean $t $dm [expr {$tsup - 2e-6}] $tsup]
     dict set out hv_max_line [top $t $hv $tup $tsup]
     dict set out hv_min_line [bottom $t $hv $tup $tsup]
     # HV's discharge: EN's fall (the middle of VEN's 10 ns step) to HV's last falling crossing of

@@ -18,7 +18,6 @@ set num_threads=1
 tran 5n 12u
 meas tran i94 avg i(vhv) from=5u to=8u
 meas tran i90 avg i(vhv) from=10u to=12u
-meas tran vmid90 avg v(mid) from=10u to=12u
 meas tran ivdd90 avg i(vdd) from=10u to=12u
 * the clock: phase PHI1 inside the core (bench token PHI1: x1.phi1 on the schematic; on an extracted
 * netlist the net carries its layout path, which tools/run.tcl finds)
@@ -36,7 +35,6 @@ echo i_out_94 $&i_out_94 > result.txt
 echo i_out_90 $&i_out_90 >> result.txt
 echo r_out $&r_out >> result.txt
 echo v_oc $&v_oc >> result.txt
-echo vmid_90 $&vmid90 >> result.txt
 echo eff_90 $&eff_90 >> result.txt
 echo eff_rel_90 $&eff_rel_90 >> result.txt
 echo f_clk $&f_clk >> result.txt

@@ -2,6 +2,7 @@
 * HV loaded by 2 pF (kit MIM, series stack) and 1 uA. The bench instrument (ideal XSPICE
 * comparator at 9.00 V and a 2 ns-edge driver) pulls EN low above the target, standing in
 * for the regulation loop of release 1 part 2; it keeps the open-loop pump inside its ratings.
+* MID is not measured: the core alone has no DC path to it (the generator's pv_midreg sets it).
 .include {PUMPNET}
 * power-up: VDD3V3 ramps from 0, so every node (also the floating middle plate of
 * the series MIM stacks) starts from rest, as in silicon
@@ -29,19 +30,12 @@ tran 5n 30u
 meas tran t_cross when v(hv)=8.1 rise=1
 let t_start = t_cross - 200n
 meas tran vhv avg v(hv) from=22u to=30u
-meas tran vmid avg v(mid) from=22u to=30u
-let dmid = v(hv) - v(mid)
-meas tran dmid_avg avg dmid from=22u to=30u
-meas tran rip_rails pp dmid from=22u to=30u
 meas tran rip_hv pp v(hv) from=22u to=30u
 meas tran i_vdd avg i(vdd) from=22u to=30u
 let i_vdd = -i_vdd
 let eff = vhv*1e-6/(3.3*i_vdd)
 echo t_start $&t_start > result.txt
 echo vhv $&vhv >> result.txt
-echo vmid $&vmid >> result.txt
-echo dmid $&dmid_avg >> result.txt
-echo rip_rails $&rip_rails >> result.txt
 echo rip_hv $&rip_hv >> result.txt
 echo i_vdd $&i_vdd >> result.txt
 echo eff $&eff >> result.txt

@@ -44,20 +44,20 @@ namespace eval lf::pump {
     # LVS damaged in the schematic, for every laid-out cell: one device's W and separately its L
     # (tests/lvs_patches.tcl writes the patches). cell | subckt | device | its W key | its L key |
     # device class (netgen's tolerance) | with the cases just inside (0.5x) too. The device is one
-    # that the cell holds once (pv_pump_core: the phase generator's pull-up XMU1; pv_pump_stages:
-    # the MID clamp XMCL; pv_ring: the output inverter XCK, whose wn is its NMOS's W and whose l is
-    # the L of its two devices)
+    # that the cell holds once (pv_pump_core: the phase generator's pull-up XMU1; pv_ring: the
+    # output inverter XCK, whose wn is its NMOS's W and whose l is the L of its two devices), or for
+    # pv_pump_stages, which holds no device of its own (only stage switches and capacitors), the
+    # main PMOS of its stage switches (pv_cts XM, in each of its nine)
     variable lvs_damage {
         pv_cap_par     pv_cap_par     XC1  w  l sky130_fd_pr__cap_mim_m3_1   0
         pv_cap_ser     pv_cap_ser     XC1  w  l sky130_fd_pr__cap_mim_m3_1   0
         pv_cts         pv_cts         XM   w  l sky130_fd_pr__pfet_g5v0d10v5 1
-        pv_cts_mid     pv_cts_mid     XM   w  l sky130_fd_pr__pfet_g5v0d10v5 0
         pv_inv         pv_inv         XMN  w  l sky130_fd_pr__nfet_g5v0d10v5 0
         pv_nand2       pv_nand2       XMNA w  l sky130_fd_pr__nfet_g5v0d10v5 0
         pv_nor3        pv_nor3        XMNA w  l sky130_fd_pr__nfet_g5v0d10v5 0
         pv_ring        pv_ring        XCK  wn l sky130_fd_pr__nfet_g5v0d10v5 0
         pv_phgen       pv_phgen       XMU1 w  l sky130_fd_pr__nfet_g5v0d10v5 0
-        pv_pump_stages pv_pump_stages XMCL w  l sky130_fd_pr__pfet_g5v0d10v5 0
+        pv_pump_stages pv_cts         XM   w  l sky130_fd_pr__pfet_g5v0d10v5 0
         pv_pump_core   pv_phgen       XMU1 w  l sky130_fd_pr__nfet_g5v0d10v5 1
     }
     # two ports swapped in a .subckt line: job | cell whose LVS must fail | subckt swapped. A
@@ -67,7 +67,6 @@ namespace eval lf::pump {
         ports_pv_cap_par     pv_cap_par     pv_cap_par
         ports_pv_cap_ser     pv_cap_ser     pv_cap_ser
         ports_pv_cts         pv_cts         pv_cts
-        ports_pv_cts_mid     pv_cts_mid     pv_cts_mid
         ports_pv_inv         pv_inv         pv_inv
         ports_pv_nand2       pv_nand2       pv_nand2
         ports_pv_nor3        pv_nor3        pv_nor3
@@ -142,7 +141,7 @@ proc lf::pump::queue {} {
     set cells [list \
         pv_cap_par [list side=[lindex $P(cap_side) 0]] \
         pv_cap_ser [list side=[lindex $P(cap_side) end]] \
-        pv_cts {} pv_cts_mid {} pv_inv {} pv_nand2 {} pv_nor3 {} \
+        pv_cts {} pv_inv {} pv_nand2 {} pv_nor3 {} \
         pv_ring {} pv_phgen {} pv_pump_stages {} pv_pump_core {}]
     set r [pv::spec_row [pv::read_spec [file join $lf::root spec spec.txt]] area_core]
     if {$r ne ""} { set area_max [dict get $r max] }

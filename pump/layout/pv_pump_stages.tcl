@@ -1,8 +1,8 @@
 # pv_pump_stages: the Dickson stages (PHI1 PHI2 HV MID VDD3V3 VSS).
 # Floor plan (y up):
-#   band (y 0..): MID reservoir XCMID (left, bottom; met3 plate on HV), clamp XMCL and
-#                 MID switch XTMID above it, HV reservoir XCRES (right; its met3 plate,
-#                 VSS, may cover logic drawn without met3)
+#   band (y 0..): MID reservoir XCMID (left, bottom; met3 plate on HV) with the MID pin's
+#                 riser above it, HV reservoir XCRES (right; its met3 plate, VSS, may cover
+#                 logic drawn without met3)
 #   row A (left to right):  XT0 XC1 XT1 XC2 XT2 XC3
 #   row B (right to left, cells rotated 180):  XT3 XC4 XT4 XC5 XT5
 #   row C (left to right):  XC6 XT6 XC7 XT7 XC8 XTHV
@@ -15,6 +15,8 @@
 # capacitor except its own plates. Cap sides from params.tcl.
 # the pump's parameters (array P): pump/params.tcl
 source [file join [file dirname [file normalize [info script]]] .. params.tcl]
+# the stage switch (pv_cts, pv::make_cts) that the rows place
+source [file join [file dirname [file normalize [info script]]] pv_cts.tcl]
 set pv::flatx(pv_pump_stages) 1
 namespace eval pv { variable RW }
 # ---- row-local drawing: u along the row, v across (mapped by x0, y0, d = +-1)
@@ -128,14 +130,13 @@ proc pv::make_pv_pump_stages {} {
     global P
     set cts pv_cts
     if {[lsearch [cellname list allcells] pv_cts] < 0} { make_pv_cts }
-    if {[lsearch [cellname list allcells] pv_cts_mid] < 0} { make_pv_cts_mid }
     set cm [capcell $P(cmid_stack) $P(cmid_side)]
     set cres [capcell $P(cres_stack) $P(cres_side)]
     foreach i {1 2 3 4 5 6 7 8} { capcell [lindex $P(cap_stack) [expr {$i-1}]] [lindex $P(cap_side) [expr {$i-1}]] }
     # (capacitor cells are made before pv_pump_stages is opened: making one switches cells)
     newcell pv_pump_stages
     set x0 2.5
-    # ---------------- band: CMID, XTMID, XMCL, CRES
+    # ---------------- band: CMID, CRES
     set sm $P(cmid_side); set hm [expr {$sm/2.0}]
     set sr $P(cres_side); set hr [expr {$sr/2.0}]
     set bandh [expr {max($sr, $sm) + 0.81}]
@@ -248,63 +249,15 @@ proc pv::make_pv_pump_stages {} {
     rect m1 [expr {$xsp-0.2}] [expr {$yv-0.2}] [expr {$xsp+0.2}] [expr {$yC-7.785}]
     # spine on met1 under XCMID to the via stack onto XCRES's plate in the gap
     rect m1 [expr {$xsp-0.2}] [expr {$yv-0.2}] [expr {$xg+0.2}] [expr {$yv+0.2}]
-    # ---------------- XTMID, MID, XMCL
-    set tmx [expr {$x0 + 8.09}]; set tmy [expr {$bandh - 4.785}]
-    place pv_cts_mid $tmx $tmy
-    # n2 from row A (node via at XT2.a) down to XTMID.a
-    lassign [dict get $rA n2] - - xn2 yn2
-    set ych [expr {$bandh + 1.2}]
-    rect m3 [expr {$xn2-0.2}] $ych [expr {$xn2+0.2}] $yn2
-    v2 $xn2 $ych
-    set xa [expr {$x0 + 0.5}]
-    rect m2 [expr {$xa-0.15}] [expr {$ych-0.15}] $xn2 [expr {$ych+0.15}]
-    rect m2 [expr {$xa-0.15}] $tmy [expr {$xa+0.15}] [expr {$ych+0.15}]
-    v2 [expr {$x0+0.25}] $tmy
-    # MID: XTMID.b -> riser -> XCMID node stack (above XCMID), XMCL source/body
-    set xmr [expr {$tmx + 12.57 + 0.9}]
-    rect m2 [expr {$tmx+12.07}] [expr {$tmy-0.66}] [expr {$xmr+0.15}] [expr {$tmy-0.38}]
+    # ---------------- MID: a riser on the XCMID node stack (above XCMID) carries the pin; the
+    # generator's pv_midreg sets MID's DC level (the pump core has no DC path to MID)
+    set xmr [expr {$x0 + 8.09 + 12.57 + 0.9}]
     set ysm [expr {$cmy + $hm + 0.405 + 1.7}]
     stack $xmr $ysm m5
     rect m5 [expr {$xmr-0.8}] [expr {$cmy+$hm-0.5}] [expr {$xmr+0.8}] $ysm
-    rect m2 [expr {$xmr-0.15}] $ysm [expr {$xmr+0.15}] [expr {$tmy-0.38}]
+    rect m2 [expr {$xmr-0.15}] $ysm [expr {$xmr+0.15}] [expr {$ysm+6.0}]
     pin MID m2 [expr {$xmr-0.15}] [expr {$ysm+2.0}] [expr {$xmr+0.15}] [expr {$ysm+3.0}]
     set ::pv::stg(MID) [list $xmr [expr {$ysm+4.0}]]
-    # XMCL: PMOS (source = body = MID, gate VDD3V3, drain VSS), n-tap ring, guard ring
-    set xm [expr {$x0 + 11.5}]; set ym [expr {($ysm + $tmy - 4.785)/2.0}]
-    set d [devdef sky130_fd_pr__pfet_g5v0d10v5 w $P(mclamp_w) l $P(mclamp_l) nf 1 guard 0 topc 1 botc 0]
-    place $d $xm [expr {$ym+0.18}]
-    set g [mosgeo p $P(mclamp_w) $P(mclamp_l) 1]
-    set sd [dict get $g sd]; set hw [dict get $g hw]; set dx [dict get $g dhw]
-    set gy0 [dict get $g gy0]; set gy1 [dict get $g gy1]; set ghw [dict get $g ghw]
-    set xs0 [expr {$xm+[lindex $sd 0]}]; set xs1 [expr {$xm+[lindex $sd 1]}]
-    foreach x [list $xs0 $xs1] { rect m1 [expr {$x-0.115}] [expr {$ym-$hw}] [expr {$x+0.115}] [expr {$ym+$hw}] }
-    rect m1 [expr {$xm-$ghw}] [expr {$ym+$gy0}] [expr {$xm+$ghw}] [expr {$ym+$gy1}]
-    set ygv [expr {$ym+$gy1+0.11}]
-    rect m1 [expr {$xm-0.15}] [expr {$ym+$gy0}] [expr {$xm+0.15}] [expr {$ygv+0.16}]
-    v1 $xm $ygv
-    set ex [expr {$dx + 0.8}]
-    set nx0 [expr {$xm-$ex-0.6}]; set nx1 [expr {$xm+$ex+0.6}]
-    set ny0 [expr {$ym-$hw-0.8-0.6}]; set ny1 [expr {$ygv+0.16+0.6+0.6}]
-    ring n $nx0 $ny0 $nx1 $ny1
-    rect nwell [expr {$nx0-0.5}] [expr {$ny0-0.5}] [expr {$nx1+0.5}] [expr {$ny1+0.5}]
-    set gx0 [expr {$nx0-0.5-1.3-0.6}]; set gx1 [expr {$nx1+0.5+1.3+0.6}]
-    set gy0r [expr {$ny0-0.5-1.3-0.6}]; set gy1r [expr {$ny1+0.5+1.3+0.6}]
-    ring p $gx0 $gy0r $gx1 $gy1r
-    # source -> n-tap ring (m1); ring -> MID riser (met2)
-    rect m1 [expr {$xs0-0.115}] [expr {$ny0+0.3}] [expr {$xs0+0.115}] $ym
-    v1 [expr {$nx1-0.3}] $ym
-    rect m2 [expr {$nx1-0.3}] [expr {$ym-0.13}] [expr {$xmr+0.15}] [expr {$ym+0.13}]
-    # drain -> guard ring and on met2 to the VSS spine (met1)
-    v1 $xs1 [expr {$ym-0.2}]
-    rect m2 [expr {$xs1-0.13}] [expr {$gy0r+0.3}] [expr {$xs1+0.13}] [expr {$ym-0.2}]
-    v1 $xs1 [expr {$gy0r+0.3}]
-    rect m2 $xsp [expr {$gy0r+0.17}] $xs1 [expr {$gy0r+0.43}]
-    v1 $xsp [expr {$gy0r+0.3}]
-    # gate -> VDD3V3 riser (met2 up, met3 across)
-    set ygt [expr {$gy1r + 0.8}]
-    rect m2 [expr {$xm-0.13}] $ygv [expr {$xm+0.13}] $ygt
-    v2 $xm $ygt
-    rect m3 $xvd [expr {$ygt-0.2}] $xm [expr {$ygt+0.2}]
     return pv_pump_stages
 }
 # the cell's ports in order (layout/build.tcl writes the extracted .subckt line so; the

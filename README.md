@@ -60,12 +60,10 @@ section.
 - `VDD3V3` 3.3 V supply, also the pump input; `VSS` ground; `EN` enable at 3.3 V level (low: the
   ring oscillator stops and both clock phases are held low).
 - `HV` the high rail (rectified from the last stage, with an on-chip reservoir to ground);
-  `MID` the intermediate rail (rectified from stage 2, clamped at VDD3V3 + Vsg by a PMOS that
-  sinks the tap's current to ground). MID's reservoir sits between MID and HV, so MID follows
-  HV's burst ripple and HV-MID stays steady; MID therefore also moves with any dip of HV, and it
-  settles on its clamp more slowly than HV after start-up (the closed-loop bench measures from the
-  second refresh of the divider after EN and checks that the figures agree over the cycle after:
-  see "Cross-checks").
+  `MID` the plate of the MID reservoir, which sits between MID and HV, so MID follows HV's burst
+  ripple and HV-MID stays steady; MID therefore also moves with any dip of HV. The core has no DC
+  path to MID: the generator's `pv_midreg` sets its level (below); the core alone leaves MID
+  where the reservoir's charge puts it.
 - Devices: `sky130_fd_pr__pfet_g5v0d10v5`, `sky130_fd_pr__nfet_g5v0d10v5`,
   `sky130_fd_pr__cap_mim_m3_1` stacked over `sky130_fd_pr__cap_mim_m3_2`. Sizes in um:
   simulate with `.option scale=1u` and `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`.
@@ -120,6 +118,23 @@ ADAC [dphi1 dphi2 ddivrst dready] [ph1i ph2i drsti ready] dacb
   -10 %) is held to 5 us, the requirements' figure for an electrode's discharge, since a
   selected electrode falls with HV. MID is held at or above VDD3V3 - Vt meanwhile (`XDM` in
   `pv_hvdis`), so that the cascode keeps its gate drive while HV falls.
+- MID: `pv_midreg` sets the level of the pump core's MID reservoir (which sits between MID and
+  HV, so MID follows HV's burst ripple). A clamp (two long PMOS in series) sinks a steady current
+  (about 220 nA, the reference's PTAT current mirrored up to HV) that a PMOS mirror feeds into MID
+  from HV; the clamp's gate sits on a capacitive divider of HV (reset with the HV divider's tap
+  while `EN` is low), so MID = alpha*HV + Vsg: MID no longer follows VDD3V3 (the former clamp,
+  gate on VDD3V3, gave VDD3V3 + Vsg), and at that current the clamp runs near its
+  zero-temperature-coefficient point. A wide start-up clamp on a second divider tap holds MID
+  while HV rises and stays off while regulating. Over a few microseconds MID follows HV one to one
+  (the reservoir), so MID at the supply's steps (rows `mid_lo`, `mid_hi`) carries HV's own move
+  on top of its level. Why the former MID rippled: its tap on pump stage 2 delivered its charge in
+  each burst of the pump and the clamp took it away between bursts, a step of HV-MID of Q/Cmid
+  at every burst. Measured in the closed loop of commit 333ce2c with 0 V sense sources on the
+  tap and the clamp (a copy of the netlists, `hvgen_reg`'s deck to 45 us, after the 2nd
+  refresh): 39 fC a burst at tt 27 C (6 bursts in 30.5-40.7 us), 95 fC at ff 125 C (5 bursts in
+  34.1-44.9 us; tap and clamp 44 nA each), where the clamp is strongest and MID sits lowest under
+  stage 2; 25 and 59 mV on the 1.6 pF reservoir, against HV-MID's 34 and 59 mV peak to peak over
+  the same windows. Now both currents that cross MID are steady.
 - Power-up: `EN` must rise at least 10 us after `VDD3V3` is up. The tap is released when `EN`
   rises, and its zero includes the comparator's input charge at that instant, which depends on
   whether the reference and its bias have settled (the figures of this item and the next two:

@@ -14,11 +14,11 @@ with, the layout check `layout_check.tcl`; `layout/README.md`). Output goes to
 | cell | what |
 |---|---|
 | `pv_cap_par`, `pv_cap_ser` | stacked MIM (cap_mim_m3_1 under cap_mim_m3_2), parallel / series |
-| `pv_cts`, `pv_cts_mid` | Shin CTS stage: shared n-well, n-tap well-tie ring, deep n-well, p-tap guard ring |
+| `pv_cts` | Shin CTS stage: shared n-well, n-tap well-tie ring, deep n-well, p-tap guard ring |
 | `pv_inv`, `pv_nand2`, `pv_nor3` | logic gates in one abutting row frame |
 | `pv_ring` | NAND + ring inverters (L from params) + output inverter; m1/m2 only |
 | `pv_phgen` | input inverters, NOR3 pair, driver chains; NMOS pull-ups XMU1/XMU2 each in an isolated p-well (p-tap body ring = PHI) inside one deep n-well (n-well ring and middle strip with n-tap bars on VDD), pull-downs beside it, one p-tap guard ring around both |
-| `pv_pump_stages` | band: XCMID, XTMID, XMCL (own n-well, n-tap ring, guard ring), XCRES; three rows of stages (CTS + capacitor), node runs on met2 under each capacitor, clock rails on met2 per row, risers on met3 at the edges |
+| `pv_pump_stages` | band: XCMID with the MID pin's riser on its node stack, XCRES; three rows of stages (CTS + capacitor), node runs on met2 under each capacitor, clock rails on met2 per row, risers on met3 at the edges |
 | `pv_pump_core` | pv_phgen at the bottom, pv_ring + clock inverter above it under XCRES (its met3 plate is VSS), pv_pump_stages above; pins VDD3V3 VSS EN HV MID |
 
 Cells with isolated p-wells (`pv_phgen`, `pv_pump_stages`, `pv_pump_core`, marked by
@@ -62,9 +62,11 @@ property error on w or l), with the cases at 0.5 times the tolerance on pv_cts a
 (`tests/cases/lvs_*_inside.patch`, a unique match); and the first two ports of each cell's
 `.subckt` line swapped (`tests/faults/lvs_<cell>_ports.patch`: LVS fails through the port-order
 wrapper; pv_cts's swap also fails pv_pump_core's LVS, whose stages instantiate it by position).
-The device is one that the cell holds once: XC1 of the capacitors, XM of the switches, XMN or
+The device is one that the cell holds once: XC1 of the capacitors, XM of the switch, XMN or
 XMNA of the gates, the output inverter XCK of the ring (its wn, and its l, which sets the L of
-its two devices), XMU1 of the phase generator (also for the core), XMCL of the stages.
+its two devices), XMU1 of the phase generator (also for the core); the stages hold no device of
+their own (only switches and capacitors), so their patches change XM of the switch, in each of
+the nine.
 
 Gates at their limits (`... (past) fails` must be rejected, `... (inside) passes` must be
 accepted; a PASS line means the gate did what it should):
