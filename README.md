@@ -73,8 +73,10 @@ section.
   variant); planted faults are patches (`tests/faults/`), not parameters.
 - The core is open-loop: it pumps while `EN` is high. Do not run it open-loop unloaded: its
   open-circuit rail (`v_oc`, extrapolated by `pump_load` from its 9.4 and 9.0 V points on the
-  schematic netlist: 13.18 V at tt 27 C, 15.91 V at tt 125 C, the most of the 15 corners;
-  `tclsh tools/run.tcl -form full -bench pump_load -tag pump_full` at 5912eee, and again at a48a412 with every figure the same, the report `pump/reports/pv_pump_core_full.txt`) exceeds the ratings. The regulated
+  schematic netlist: 13.60 V at tt 27 C, 17.66 V at tt 125 C, the most of the 15 corners;
+  `tclsh tools/run.tcl -form full -bench pump_load -tag pump_full` at 831098d, the report
+  `pump/reports/pv_pump_core_full.txt`; 13.18 and 15.91 V before, while the MID tap still loaded
+  stage 2) exceeds the ratings. The regulated
   generator below uses `pv_pump_ext VDD3V3 VSS EN PH1 PH2 CK HV MID`, the same stages with the
   ring clock brought out (`CK`) and the phase requests (`PH1`, `PH2`, 3.3 V level) brought in.
 
