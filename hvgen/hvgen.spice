@@ -172,7 +172,8 @@ XDM MID VDD VDD VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
 *    as a stage switch of the pump) passes it on to MID and blocks the reverse path: while EN is
 *    low MID sits above HV (held at VDD3V3 - Vt by pv_hvdis's XDM), and XB6's drain junction
 *    would charge HV from MID before the divider's tap is released.
-*  - the clamp XMC1/XMC2 (0.63/32 in all) sinks it from MID to ground. Its gate g is a capacitive
+*  - the clamp XMC (0.42/20, one device: two in series left their middle node floating while EN
+*    is low, and the transient drove it to -9 V at power-up) sinks it from MID to ground. Its gate g is a capacitive
 *    divider of HV (XCGA over XCGB, alpha about 0.31), so MID = alpha*HV + Vsg(I_s). At I_s the
 *    clamp runs near its zero-temperature-coefficient point (moderate inversion, Vsg about 1.8 V),
 *    so Vsg spreads by process (about 0.3 V over the 15 corners, a DC point at g = 2.70 V) but not
@@ -194,7 +195,7 @@ XDM MID VDD VDD VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
 * step of HV-MID of Q/Cmid at every burst (the ripple, 53-65 mV at 125 C).
 .subckt pv_midreg HV MID PB EN ENB RST VDD VSS
 XCGA g HV pv_cap_ser side=17
-XCGB g VSS pv_cap_par side=12.65
+XCGB g VSS pv_cap_par side=12.6
 XCHA g2 HV pv_cap_ser side=12
 XCHB g2 VSS pv_cap_par side=6.37
 XGR g ENB xg VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
@@ -202,8 +203,7 @@ XGR2 g2 ENB xg VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 XGH xg ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 XGD1 xg RST yg VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 XGD2 yg ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
-XMC1 c1 g MID MID sky130_fd_pr__pfet_g5v0d10v5 w=0.63 l=16 nf=1
-XMC2 cd g c1 MID sky130_fd_pr__pfet_g5v0d10v5 w=0.63 l=16 nf=1
+XMC cd g MID MID sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1
 XMS cd g2 MID MID sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=1
 XME cd EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 XB1 b1 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1

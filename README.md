@@ -121,7 +121,7 @@ ADAC [dphi1 dphi2 ddivrst dready] [ph1i ph2i drsti ready] dacb
   selected electrode falls with HV. MID is held at or above VDD3V3 - Vt meanwhile (`XDM` in
   `pv_hvdis`), so that the cascode keeps its gate drive while HV falls.
 - MID: `pv_midreg` sets the level of the pump core's MID reservoir (which sits between MID and
-  HV, so MID follows HV's burst ripple). A clamp (two long PMOS in series) sinks a steady current
+  HV, so MID follows HV's burst ripple). A clamp (a long PMOS) sinks a steady current
   (about 220 nA, the reference's PTAT current mirrored up to HV) that a PMOS mirror feeds into MID
   from HV; the clamp's gate sits on a capacitive divider of HV (reset with the HV divider's tap
   while `EN` is low), so MID = alpha*HV + Vsg: MID no longer follows VDD3V3 (the former clamp,
