@@ -166,26 +166,33 @@ XDM MID VDD VDD VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
 * ---------------------------------------------------------------- MID
 * pv_midreg sets MID's DC level; the pump core's MID reservoir (between MID and HV) makes MID
 * follow HV's burst ripple, so that HV-MID stays steady. Both currents that cross MID are steady:
-*  - XB6 feeds I_s (about 220 nA at tt 27 C) into MID from HV: the reference's PTAT current (PB)
+*  - XB6 feeds I_s (about 330 nA at tt 27 C) into MID from HV: the reference's PTAT current (PB)
 *    mirrored by XB1 (about 50 nA) into the NMOS mirror XB2/XB3, through the cascode XB4 (gate on
-*    MID) into the PMOS mirror XB5/XB6 at HV (1:4.5). XB7 (with its well switched to the higher of m6 and MID by XB7A/XB7B,
-*    as a stage switch of the pump) passes it on to MID and blocks the reverse path: while EN is
-*    low MID sits above HV (held at VDD3V3 - Vt by pv_hvdis's XDM), and XB6's drain junction
-*    would charge HV from MID before the divider's tap is released.
-*  - the clamp XMC (0.42/20, one device: two in series left their middle node floating while EN
-*    is low, and the transient drove it to -9 V at power-up) sinks it from MID to ground. Its gate g is a capacitive
-*    divider of HV (XCGA over XCGB, alpha about 0.31), so MID = alpha*HV + Vsg(I_s). At I_s the
-*    clamp runs near its zero-temperature-coefficient point (moderate inversion, Vsg about 1.8 V),
-*    so Vsg spreads by process (about 0.3 V over the 15 corners, a DC point at g = 2.70 V) but not
-*    much with temperature; a subthreshold clamp (0.5/8) spreads by 0.37 V, most of it temperature.
-*    Its transconductance sets how fast MID settles after start-up (Cmid*Vov/(2*I_s), about 3 us)
-*    and how much of HV's burst ripple it lets into HV-MID (the clamp sees (1 - alpha) of it): at
-*    30 nA MID still moved 0.1 V per 10 us 20 us after start-up at ss -40 C, at 150 nA 0.08 V
-*    over the bench's first window there; 220 nA is the compromise.
+*    MID) into the PMOS mirror XB5/XB6 at HV (1:6.75). XB7 (with its well switched to the higher
+*    of m6 and MID by XB7A/XB7B, as a stage switch of the pump) passes it on to MID and blocks the
+*    reverse path: while EN is low MID sits above HV (held at VDD3V3 - Vt by pv_hvdis's XDM), and
+*    XB6's drain junction would charge HV from MID before the divider's tap is released.
+*  - the clamp XMC (0.63/20, one device: two in series left their middle node floating while EN
+*    is low, and the transient drove it to -9 V at power-up) sinks it from MID to ground. Its
+*    gate g is a capacitive divider of HV (XCGA over XCGB, alpha about 0.32), so
+*    MID = alpha*HV + Vsg(I_s). At I_s the clamp runs near its zero-temperature-coefficient
+*    point (moderate inversion, Vsg about 1.8 V), so Vsg spreads by process (about 0.3 V over
+*    the 15 corners, a DC point at g = 2.70 V) but not much with temperature; a subthreshold
+*    clamp (0.5/8) spreads by 0.37 V, most of it temperature.
+*    Its transconductance sets two things that pull apart: how fast MID settles after start-up
+*    (Cmid*Vov/(2*I_s), about 2 us), which is what HV-MID's ripple row reads at -40 C (MID comes
+*    down from the start-up clamp's level, about 0.5 V above its own, inside the window), and how
+*    much of HV's burst ripple it lets into HV-MID (the clamp sees (1 - alpha) of it), which is
+*    what the row reads at 125 C. pv_midreg alone (a scratch bench: HV a source replaying the
+*    closed loop's HV of each corner, the reference for PB, pv_hvdis and the reservoir), I_s and
+*    the clamp's width scaled together so that Vsg stays: at 220 nA HV-MID's peak to peak over
+*    the row's window was 40 mV at ss -40 C and 19 mV at ff 125 C (14 corners); at 330 nA 18 and
+*    22 mV (24 mV at most, ff 27 C; 14 corners); at 440 nA 11 and 26 mV (5 corners).
 *  - the start-up clamp XMS (8/1, gate g2 = alpha2*HV, alpha2 about 0.47) holds MID near
 *    g2 + Vsg while HV rises and drags MID up through the reservoir (about 3 uA at the end of the
 *    ramp); while regulating it stays below its threshold (g2 is set so that it stays off at the
-*    tops of MID's ripple at 125 C, where it leaks most).
+*    tops of MID's ripple at 125 C, where it leaks most: with alpha2 about 0.44 the scratch bench
+*    above read 23 mV at ff 125 C against 19 mV, though MID's start-up peak came down).
 * Each divider's tap is grounded while EN is low (with the HV divider's reset: RST = div_rst and
 * ENB), when HV is at 0 V, and held off through XGR/XGR2 with its far side at VDD3V3 (XGH) while
 * EN is high, so that their junctions only leak. The clamps are switched off with EN (XME), so
@@ -195,7 +202,7 @@ XDM MID VDD VDD VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
 * step of HV-MID of Q/Cmid at every burst (the ripple, 53-65 mV at 125 C).
 .subckt pv_midreg HV MID PB EN ENB RST VDD VSS
 XCGA g HV pv_cap_ser side=17
-XCGB g VSS pv_cap_par side=12.6
+XCGB g VSS pv_cap_par side=12.31
 XCHA g2 HV pv_cap_ser side=12
 XCHB g2 VSS pv_cap_par side=6.37
 XGR g ENB xg VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
@@ -203,7 +210,7 @@ XGR2 g2 ENB xg VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 XGH xg ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 XGD1 xg RST yg VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 XGD2 yg ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
-XMC cd g MID MID sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1
+XMC cd g MID MID sky130_fd_pr__pfet_g5v0d10v5 w=0.63 l=20 nf=1
 XMS cd g2 MID MID sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=1
 XME cd EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 XB1 b1 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1
@@ -211,7 +218,7 @@ XB2 b1 b1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1
 XB3 b3 b1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1
 XB4 hb MID b3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1
 XB5 hb hb HV HV sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1
-XB6 m6 hb HV HV sky130_fd_pr__pfet_g5v0d10v5 w=1.89 l=16 nf=1
+XB6 m6 hb HV HV sky130_fd_pr__pfet_g5v0d10v5 w=2.835 l=16 nf=1
 XB7 MID MID m6 w7 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1
 XB7A w7 MID m6 w7 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 XB7B w7 m6 MID w7 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1
