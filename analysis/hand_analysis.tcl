@@ -210,7 +210,7 @@ set I94 [irail 9.4]
 say "pump current at HV = 9.0 V (open loop): %.2f uA (Vd = %.2f V); at 9.4 V: %.2f uA" [expr {$I90*1e6}] [vd $I90] [expr {$I94*1e6}]
 dict set PRED iout_90 $I90
 # MID: the pump core's MID reservoir (between MID and HV) and the generator's pv_midreg
-# (hvgen/hvgen.spice): a clamp PMOS (XMC, 0.63/20) from MID to ground whose gate g
+# (hvgen/hvgen.spice): a clamp PMOS (XMC, 0.525/20) from MID to ground whose gate g
 # sits on a capacitive divider of HV (XCGA over XCGB, reset with HV at 0 V while EN is low), and
 # a steady current I_s fed into MID from HV by a PMOS mirror. Sizes read from the netlist.
 set h [open [file join $root hvgen hvgen.spice]]; set hvtxt0 [read $h]; close $h
@@ -227,7 +227,7 @@ if {![regexp -line {^XB5 hb hb HV HV \S+ w=(\S+) l=} $hvtxt0 -> W5]
 }
 set IB1 50e-9 ;# PB's mirror XB1 (0.42/16 against the reference's 8/8): about 50 nA at tt 27 C
 set IS [expr {$IB1*$W6/$W5}] ;# I_s: XB1's current times the PMOS mirror XB5/XB6 at HV
-set VSG 1.78  ;# the clamp (0.63/20, the same current density as 0.42/20 at 220 nA) at I_s, tt 27 C: a
+set VSG 1.78  ;# the clamp (0.525/20, the same current density as 0.42/20 at 220 nA) at I_s, tt 27 C: a
               ;# DC point of the kit's model, 1.815 V (at the same current density: 8 x 0.42/20 at
               ;# 30 nA; -40 and 125 C: 1.794 and 1.826 V, the 15 corners 1.72-1.92 V); a subthreshold
               ;# clamp (0.5/8) spreads 0.88-1.25 V over the same corners

@@ -166,13 +166,13 @@ XDM MID VDD VDD VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
 * ---------------------------------------------------------------- MID
 * pv_midreg sets MID's DC level; the pump core's MID reservoir (between MID and HV) makes MID
 * follow HV's burst ripple, so that HV-MID stays steady. Both currents that cross MID are steady:
-*  - XB6 feeds I_s (about 330 nA at tt 27 C) into MID from HV: the reference's PTAT current (PB)
+*  - XB6 feeds I_s (about 280 nA at tt 27 C) into MID from HV: the reference's PTAT current (PB)
 *    mirrored by XB1 (about 50 nA) into the NMOS mirror XB2/XB3, through the cascode XB4 (gate on
-*    MID) into the PMOS mirror XB5/XB6 at HV (1:6.75). XB7 (with its well switched to the higher
+*    MID) into the PMOS mirror XB5/XB6 at HV (1:5.625). XB7 (with its well switched to the higher
 *    of m6 and MID by XB7A/XB7B, as a stage switch of the pump) passes it on to MID and blocks the
 *    reverse path: while EN is low MID sits above HV (held at VDD3V3 - Vt by pv_hvdis's XDM), and
 *    XB6's drain junction would charge HV from MID before the divider's tap is released.
-*  - the clamp XMC (0.63/20, one device: two in series left their middle node floating while EN
+*  - the clamp XMC (0.525/20, one device: two in series left their middle node floating while EN
 *    is low, and the transient drove it to -9 V at power-up) sinks it from MID to ground. Its
 *    gate g is a capacitive divider of HV (XCGA over XCGB, alpha about 0.32), so
 *    MID = alpha*HV + Vsg(I_s). At I_s the clamp runs near its zero-temperature-coefficient
@@ -180,14 +180,21 @@ XDM MID VDD VDD VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
 *    the 15 corners, a DC point at g = 2.70 V) but not much with temperature; a subthreshold
 *    clamp (0.5/8) spreads by 0.37 V, most of it temperature.
 *    Its transconductance sets two things that pull apart: how fast MID settles after start-up
-*    (Cmid*Vov/(2*I_s), about 2 us), which is what HV-MID's ripple row reads at -40 C (MID comes
+*    (Cmid*Vov/(2*I_s), about 2.3 us), which is what HV-MID's ripple row reads at -40 C (MID comes
 *    down from the start-up clamp's level, about 0.5 V above its own, inside the window), and how
 *    much of HV's burst ripple it lets into HV-MID (the clamp sees (1 - alpha) of it), which is
 *    what the row reads at 125 C. pv_midreg alone (a scratch bench: HV a source replaying the
 *    closed loop's HV of each corner, the reference for PB, pv_hvdis and the reservoir), I_s and
 *    the clamp's width scaled together so that Vsg stays: at 220 nA HV-MID's peak to peak over
-*    the row's window was 40 mV at ss -40 C and 19 mV at ff 125 C (14 corners); at 330 nA 18 and
-*    22 mV (24 mV at most, ff 27 C; 14 corners); at 440 nA 11 and 26 mV (5 corners).
+*    the row's window was 40 mV at ss -40 C and 19 mV at ff 125 C (14 corners); at 280 nA 21 and
+*    20 mV (23 mV at most, ff 27 C; the 8 corners that were worst at the other currents); at
+*    330 nA 18 and 22 mV (24 mV at most, ff 27 C; 14 corners); at 440 nA 11 and 26 mV (5 corners).
+*    The current comes from HV, which the pump must carry: the scratch bench's HV current was
+*    215, 237 and 262 nA at ss -40 C for 220, 280 and 330 nA (tt 27 C: 241, 272, 305 nA), and in
+*    the closed loop at ss -40 C HV's least value over the supply's -10 % step (row hv_line) was
+*    8.644 V with 220 nA (full form) and 8.591 V with 330 nA (short form): HV is falling there,
+*    the pump cannot carry the load at that supply (unmet list, hv_lo_dc). 280 nA is the
+*    compromise.
 *  - the start-up clamp XMS (8/1, gate g2 = alpha2*HV, alpha2 about 0.47) holds MID near
 *    g2 + Vsg while HV rises and drags MID up through the reservoir (about 3 uA at the end of the
 *    ramp); while regulating it stays below its threshold (g2 is set so that it stays off at the
@@ -210,7 +217,7 @@ XGR2 g2 ENB xg VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 XGH xg ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 XGD1 xg RST yg VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 XGD2 yg ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
-XMC cd g MID MID sky130_fd_pr__pfet_g5v0d10v5 w=0.63 l=20 nf=1
+XMC cd g MID MID sky130_fd_pr__pfet_g5v0d10v5 w=0.525 l=20 nf=1
 XMS cd g2 MID MID sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=1
 XME cd EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 XB1 b1 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1
@@ -218,7 +225,7 @@ XB2 b1 b1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1
 XB3 b3 b1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1
 XB4 hb MID b3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1
 XB5 hb hb HV HV sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1
-XB6 m6 hb HV HV sky130_fd_pr__pfet_g5v0d10v5 w=2.835 l=16 nf=1
+XB6 m6 hb HV HV sky130_fd_pr__pfet_g5v0d10v5 w=2.3625 l=16 nf=1
 XB7 MID MID m6 w7 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1
 XB7A w7 MID m6 w7 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 XB7B w7 m6 MID w7 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1

@@ -122,7 +122,7 @@ ADAC [dphi1 dphi2 ddivrst dready] [ph1i ph2i drsti ready] dacb
   `pv_hvdis`), so that the cascode keeps its gate drive while HV falls.
 - MID: `pv_midreg` sets the level of the pump core's MID reservoir (which sits between MID and
   HV, so MID follows HV's burst ripple). A clamp (a long PMOS) sinks a steady current
-  (about 330 nA, the reference's PTAT current mirrored up to HV) that a PMOS mirror feeds into MID
+  (about 280 nA, the reference's PTAT current mirrored up to HV) that a PMOS mirror feeds into MID
   from HV; the clamp's gate sits on a capacitive divider of HV (reset with the HV divider's tap
   while `EN` is low), so MID = alpha*HV + Vsg: MID no longer follows VDD3V3 (the former clamp,
   gate on VDD3V3, gave VDD3V3 + Vsg), and at that current the clamp runs near its
