@@ -129,7 +129,16 @@ ADAC [dphi1 dphi2 ddivrst dready] [ph1i ph2i drsti ready] dacb
   zero-temperature-coefficient point. A wide start-up clamp on a second divider tap holds MID
   while HV rises and stays off while regulating. Over a few microseconds MID follows HV one to one
   (the reservoir), so MID at the supply's steps (rows `mid_lo`, `mid_hi`) carries HV's own move
-  on top of its level. Why the former MID rippled: its tap on pump stage 2 delivered its charge in
+  on top of its level. The full form at a548072 (`tclsh tools/run.tcl -form full -bench
+  hvgen_reg,ref_cmp,reg_trip,div_droop,ctrl_supply,pump_load -tag full`, the report
+  `hvgen/reports/peakvolt_hvgen_full.txt`): MID 4.380-4.562 V while regulating and 4.283-4.649 V
+  at the supply's steps, HV-MID's peak to peak 10.6-20.7 mV over the row's one refresh cycle
+  (the most at ss -40 C, where MID is still settling from its start-up clamp in the window) and
+  up to 25.4 mV over two (tt 125 C: the cross-check's window holds an event after a refresh that
+  the row's does not; unmet list, xc.rip_rails). The current is a compromise: more
+  settles MID faster but lets more of HV's burst ripple through and loads HV, which at the
+  supply's -10 % end at -40 C the pump barely carries (unmet list, `hv_lo_dc`). Why the former
+  MID rippled: its tap on pump stage 2 delivered its charge in
   each burst of the pump and the clamp took it away between bursts, a step of HV-MID of Q/Cmid
   at every burst. Measured in the closed loop of commit 333ce2c with 0 V sense sources on the
   tap and the clamp (a copy of the netlists, `hvgen_reg`'s deck to 45 us, after the 2nd
