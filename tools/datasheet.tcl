@@ -458,8 +458,20 @@ if {$corner_form ne ""} {
     set glf [file join $root tests cases gl_loop_tt27.txt]
     set cod [file join $root build runs $corner_form hvgen_reg tt_27]
     if {[file exists $glf] && ![catch {xc::cosim_window $cod 1 2} co]} {
-        set gl [pv::read_results $glf]
-        lappend out "The loop with the gate-level logic in place of d_cosim (\`tools/run.tcl -ctrl gl\`, hours a corner, kept in \`tests/cases/gl_loop_tt27.txt\`), against the d_cosim loop of the $corner_form form, both over the first whole refresh cycle after EN (t_a: its start; t_win: its length) by the same code (\`xc::hvgen_window\`), tt 27 C. The tests hold the two together. The gate-level loop runs at ngspice's default trtol, 7, at which the kit's flops flip between clock edges (the counting check, digital/bench/count.tcl): its logic's timing is the simulator's, and a reference whose logic gave no refresh cycle has no figures (its @failed line; on the unmet list, gl.t_a)." ""
+        # the reference as the tests read it: '#' comment lines, '@input <file> <md5>' lines (its
+        # inputs: a changed one makes it stale), and 'name value' lines
+        set gl [dict create]; set changed {}
+        set h [open $glf]
+        while {[gets $h l] >= 0} {
+            if {[lindex $l 0] eq "@input"} {
+                package require md5
+                set f [file join $root [lindex $l 1]]
+                if {![file exists $f] || [md5::md5 -hex -file $f] ne [lindex $l 2]} { lappend changed [lindex $l 1] }
+            } elseif {[llength $l] == 2 && [string is double -strict [lindex $l 1]]} { dict set gl {*}$l }
+        }
+        close $h
+        set stale [expr {[llength $changed] ? " **This reference is stale**: its inputs changed since its run ([join $changed {, }]); the tests list it as a miss (unmet list, gl.ref_stale) and do not hold the two together until it is run again." : " The tests hold the two together."}]
+        lappend out "The loop with the gate-level logic in place of d_cosim (\`tools/run.tcl -ctrl gl\`, hours a corner, kept in \`tests/cases/gl_loop_tt27.txt\`), against the d_cosim loop of the $corner_form form, both over the first whole refresh cycle after EN (t_a: its start; t_win: its length) by the same code (\`xc::hvgen_window\`), tt 27 C.$stale The gate-level loop runs at ngspice's default trtol, 7, at which the kit's flops flip between clock edges (the counting check, digital/bench/count.tcl): its logic's timing is the simulator's, and a reference whose logic gave no refresh cycle has no figures (its @failed line; on the unmet list, gl.t_a)." ""
         lappend out "| figure | gate-level loop | d_cosim loop (+ ctrl_supply) |" "|---|---|---|"
         foreach m {vhv vmid rip_rails t_start i_supply t_a t_win} {
             set a [expr {[dict exists $gl $m] ? [dict get $gl $m] : ""}]
